@@ -1,0 +1,71 @@
+# ==============================================================================
+# Makefile - Biotex build, lane and sign-off targets
+# ==============================================================================
+
+PYTHON   ?= python3
+JOBS     ?= $(shell nproc)
+BUILD    := build
+SIGNOFF  := signoff
+APT_PKGS := cmake g++ make python3 python3-pip rsync
+PIP_PKGS := numpy matplotlib
+LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
+
+.PHONY: all deps measure lane channel-plot test unit signoff pending clean
+
+all: measure
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps:
+	@mkdir -p $(BUILD)
+	@if command -v apt-get >/dev/null 2>&1 && [ "$$(id -u)" = 0 ]; then \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $(APT_PKGS) >/dev/null; \
+	else \
+	  echo "deps: not root or no apt-get; assuming $(APT_PKGS) are installed"; \
+	fi
+	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore $(PIP_PKGS)
+	@command -v ngspice >/dev/null || { echo "deps: ngspice is missing"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "deps: signoff is missing"; exit 1; }
+	@touch $@
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+measure: deps
+	cmake -S measure -B $(BUILD)/measure -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/measure -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Lane at typical
+# ------------------------------------------------------------------------------
+
+lane: measure
+	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
+	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/plots/eye_tt.png
+
+channel-plot: deps
+	$(PYTHON) channel/plot_loss.py doc/plots/channel_loss.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff pending
+
+unit: measure
+	ctest --test-dir $(BUILD)/measure --output-on-failure
+
+signoff: measure
+	$(SIGNOFF) run signoff/lane.toml
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

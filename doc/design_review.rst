@@ -1,0 +1,145 @@
+=====================
+Biotex design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by reading and arithmetic, without
+simulation. The table below keeps each finding with its failing case, its
+severity, the fix taken into the plan and the run that covers it. A run marked
+*later* does not exist yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The trim ladder hung from the die rail while each pad returns to the
+       board rail, so cell 1 needed code 16.5 at typical and CAL_FAIL was
+       raised at slow and slow_cold.
+     - serious
+     - Compare PADP minus PADN, trim a ladder scale DAC first at level 3,
+       keep cell 2 as the reference.
+     - *later*: driver bench (level_ratio_trimmed, 4 corners, 5 seeds), the
+       model's trim run, a logic case with the rail offset.
+   * - DR2
+     - Tap and trim codes moved current between pads and dummy load, so the
+       die's VCC current followed the code by 2.2%.
+     - serious
+     - A companion of 0.485 times each segment flows into the dummy load
+       while the segment feeds a cell.
+     - Companions are in output_stage. *later*: driver bench
+       (supply_current_code, supply_current_data).
+   * - DR3
+     - The pad that a set bit steers into was not fixed, so the slicer could
+       read every level mirrored or the trim could run to code 0.
+     - serious
+     - A set thermometer bit steers into PADN, so PADP minus PADN rises with
+       the level.
+     - decoder bench (cells_per_level_step_max and _min, level_map_errors);
+       lane bench symbol comparison with the Gray map. *later*: a model unit
+       case.
+   * - DR4
+     - First-rank pass-gate inputs changed on the edge that selected them,
+       which left about 50 ps of common window at the first CML latch.
+     - serious
+     - A static latch on the opposite clock phase ahead of one input of each
+       2:1 mux, so every input changes while deselected.
+     - lane bench at every corner with one set of bench clock phases, and its
+       printed timing margin per retiming stage.
+   * - DR5
+     - Typical BVCEO was used and thin-oxide tails sat near 1.67 V at fast.
+     - serious
+     - VCE at most 1.6 V with a low-impedance base, else 1.4 V, reverse VBE at
+       most 1.0 V, sg13_hv on any 2.5 V-domain node unless shown within
+       1.32 V.
+     - lane bench prints worst_hbt_vce_v, worst_hbt_vbe_reverse_v and
+       worst_thin_oxide_v, with ngspice's safe-operating-area warnings on.
+       *later*: the same in the driver bench.
+   * - DR6
+     - With bias off the tails carried no current and the top of a cascoded
+       source reached 1.48 V against gates at 0 V.
+     - moderate
+     - Tail devices are sg13_hv, or every tail keeps a bleed that needs
+       neither IREF nor the sequencer.
+     - bias-off operating point at fast in the bias block bench (blk_bias).
+       *later*: the same point in the driver bench.
+   * - DR7
+     - AC-coupled bench clocks started from the source's first value, so the
+       clocks had no zero crossing for over 100 ns.
+     - moderate
+     - DC-coupled CML clocks from 50 ohm sources centred on the receivers'
+       common mode.
+     - lane bench duty check (50 +/- 2% on every die-side clock before data),
+       which fails the bench.
+   * - DR8
+     - One HBT input pair has about 3.7 mV sigma of offset against a trim
+       step of 1.29 mV.
+     - moderate
+     - Settle at the middle of the disagreement band, and build each input
+       from several instances.
+     - *later*: driver bench level_ratio_trimmed at 5 seeds, the model's trim
+       run.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan and the specification gave the cases below. None
+was simulated by the reviewers. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - With cells at 5.00, 5.00 and 5.05 mA, repeating passes until one makes
+       no step cycles through four states for ever, so a matched part raises
+       CAL_FAIL.
+     - serious
+     - A fixed count of passes, then accept codes that the last pass moved by
+       at most two.
+     - *later*: logic bench case with this mismatch.
+   * - SR2
+     - TAP strapped to 7 stays active during trim, so held level 3 falls by
+       35% and calibration fails.
+     - serious
+     - TAP passes through the logic, which holds the tap DAC at code 0 from
+       reset until trim ends.
+     - *later*: logic bench case that starts with TAP at 7.
+   * - SR3
+     - The order of the 32 lines between logic and serialiser was undefined,
+       so logic and mux tree could each pass alone and scramble every word
+       together.
+     - serious
+     - Every 2:1 rank pairs input k with k + N/2, input k first. Line k
+       carries symbol k of each 32-symbol group.
+     - lane bench compares the far end with the symbols in WORD order.
+       *later*: flip-flops driven from line values recorded from the
+       Verilated logic.
+   * - SR4
+     - The lane could pass on the schematic output stage although the
+       binding row needs the extracted one.
+     - serious
+     - The lane prints which netlist it used, and prbs_symbol_errors stays
+       pending until the extracted output stage passes at every corner.
+     - lane bench netlist line; signoff/pending.
+   * - SR5
+     - The routed logic's outputs had no constraint tying them to the first
+       rank's deselected half-cycle, so a late output could show positive
+       slack and corrupt symbols.
+     - serious
+     - Output delays from the CK312M pin that match the serialiser's window
+       at slow and fast.
+     - *later*: flow script and its slack rows.
