@@ -1,0 +1,52 @@
+# Biotex
+
+Biotex is a 10 GBd PAM4 transmitter slice (20 Gb/s) in IHP SG13G2. It takes a 128-bit word of 64 Gray-coded symbols at 156.25 MHz and drives a differential current-mode signal into a coupled stripline and package with 7 dB of loss at 5 GHz. The data path is built like a current-steering data converter: the last retiming sits directly at the switches of cascoded current sources, and each of the three main and three post-cursor tap cells makes the full-rate edge itself in a CML 2:1 mux-switch clocked at 5 GHz. The serialiser is sg13_lv CMOS at 1.2 V down to 1.25 Gb/s and npn13G2 CML at 2.5 V above it.
+
+## 1. Block diagram
+
+The drawing shows one bit stream of the data path (MSB and LSB each have their own) and the shared output stage.
+
+```
+ WORD[127:0] -> logic 64:32 --32--> serialiser_cmos 32:8 --8--> level_shifter --8--> serialiser_cml 8:2
+ (156.25 MHz)   (312.5 MHz)         (312.5 / 625 MHz)                               (1.25 / 2.5 GHz)
+                                                                                         | even, odd
+                                                                                         v
+                      MSB and LSB, even and odd --> 2 x gray_decoder --> output_stage
+                                                                          | half-rate latches, 1 UI delay
+                                                                          | 3 main cells 5 mA, 3 tap cells
+                                                                          | mux-switches at 5 GHz
+                                                                          v
+                           pad_esd (200 fF) -- PADP/PADN -- package + coupled stripline -- 200 fF, 2 x 50 ohm
+```
+
+A set thermometer bit steers its cell's current into PADN, so PADP minus PADN rises with the level, and Gray 10 is the highest level. Every 2:1 serialising rank with N inputs pairs input k with input k + N/2 and sends input k first, so line k of the 32 between logic and serialiser carries symbol k of each 32-symbol group.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Getting started
+
+On a fresh machine of this kind, two commands do everything, set-up included:
+
+| Command | What it does |
+|---|---|
+| `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
+| `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
+
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, and `make channel-plot` redraws doc/plots/channel_loss.png.
+
+The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
+
+## 4. Layout of the repository
+
+The folders follow the plan.
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written subcircuit per block, and lane.spice, which wires them |
+| channel/ | the channel subcircuit and its generator |
+| benches/ | ngspice decks, the lane bench and block benches |
+| measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| doc/ | design review, design notes and plots |
