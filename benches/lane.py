@@ -22,8 +22,8 @@ WORD_PERIOD = 32 * UI                 # CK312M period, 32 symbols per line cycle
 PREAMBLE_WORDS = 2                    # fills the serialiser pipeline
 CHECKED_WORDS = 4                     # 128 PRBS7 symbols
 TAIL_WORDS = 1
-LATENCY_MAX = 8e-9                    # flop launch to far end, generous
-LATENCY_SEARCH_UI = 60
+LATENCY_MIN = 2e-9                    # flop launch to far end, search range
+LATENCY_MAX = 8e-9
 
 # Bench clock phases: time of the first rising edge at each pin, in ps. One set
 # for every corner.
@@ -243,7 +243,8 @@ wrdata pulse.txt v(rxp)-v(rxn)
 def choose_tap(directory, header, vcc):
     deck = directory / "pulse.sp"
     deck.write_text(channel_pulse_deck(header, vcc))
-    run = subprocess.run(["ngspice", "-b", "-o", "pulse.log", "pulse.sp"], cwd=directory)
+    run = subprocess.run(["ngspice", "-b", "-o", "pulse.log", "pulse.sp"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     if run.returncode != 0 or not (directory / "pulse.txt").exists():
         fail("the channel pulse run failed; see pulse.log")
     samples = []
@@ -431,10 +432,12 @@ def main():
 
     # lane transient
     first_edge = CLOCK_PHASES_PS["ck312m"] * 1e-12 % WORD_PERIOD
-    stop_time = first_edge + words * WORD_PERIOD + LATENCY_MAX
+    launch = first_edge + first_checked / 32 * WORD_PERIOD
+    stop_time = launch + LATENCY_MAX + (32 * CHECKED_WORDS + 2) * UI
     deck = lane_deck(env, symbols, tap_code, stop_time, device_checks(devices))
     (directory / "lane.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=directory)
+    run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     log = (directory / "lane.log").read_text(errors="replace")
     if run.returncode != 0 or not (directory / "lane.raw").exists():
         fail("the lane transient failed; see lane.log")
@@ -460,17 +463,18 @@ def main():
             duty_fail.append(name)
 
     # eye and symbol errors
-    launch = first_edge + first_checked / 32 * WORD_PERIOD
+    window = round((LATENCY_MAX - LATENCY_MIN) / UI)
     eye = run_tool("pam4_eye", ["--raw", str(raw), "--pos", "v(rxp)", "--neg", "v(rxn)",
                                 "--symbols", "sent.txt", "--ui", f"{UI:.6g}",
-                                "--start", f"{launch:.6g}", "--window", str(LATENCY_SEARCH_UI * 2),
+                                "--start", f"{launch + LATENCY_MIN:.6g}", "--window", str(window),
                                 "--dump", "eye.txt"], directory)
     for key in ("symbol_errors", "symbols_checked", "eye_lower_mv", "eye_middle_mv",
-                "eye_upper_mv", "eye_phase_ps", "latency_ui"):
+                "eye_upper_mv", "eye_phase_ps"):
         print(f"{key} = {eye[key]:g}")
+    print(f"latency_ui = {round(LATENCY_MIN / UI) + eye['latency_ui']:g}")
     for level in range(4):
         print(f"level{level}_mv = {eye[f'level{level}_mv']:.1f}")
-    data_start = launch + eye["latency_ui"] * UI
+    data_start = launch + LATENCY_MIN + eye["latency_ui"] * UI
     data_stop = data_start + len(checked) * UI
 
     # supply
