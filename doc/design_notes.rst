@@ -1,0 +1,131 @@
+====================
+Biotex design notes
+====================
+
+Each note records a design failure met while building the slice, with its
+cause and the fix that was taken. Notes are grouped by block.
+
+1. Channel
+==========
+
+1.1 Reflections from a delay-compressed ladder
+----------------------------------------------
+
+Skin and dielectric branches with their physical values packed into a few ps
+of ladder delay reflected strongly and left about 0.2 dB of ripple on the
+loss. The shunt branches were made the exact duals of the series branches at
+50 ohm, so every section stays matched in the odd mode.
+
+1.2 Stop bands between delay segments
+-------------------------------------
+
+Loss lumps placed between several T segments made notches of up to 4 dB.
+One ladder with a single lossless line behind it removed them.
+
+1.3 Termination of the ladder
+-----------------------------
+
+L-sections ending on a full shunt reflected 0.15 at 5 GHz. Ending the ladder
+with half shunts (pi sections) brought it to 0.03.
+
+1.4 Package section
+-------------------
+
+An L-then-C package section of 45 ohm reflected 0.27 at 10 GHz, so the loss
+fell in places above 8.6 GHz. A 50 ohm T section (L/2, C, L/2) keeps the
+loss rising to 14 GHz.
+
+1.5 DC bin of the pulse check
+-----------------------------
+
+An ac point at 0 Hz is singular in ngspice. The channel bench takes a 1 Hz
+point as the DC bin of its FFT.
+
+2. Bias
+=======
+
+2.1 Output conductance of the hv NMOS unit
+------------------------------------------
+
+A plain diode reference at 0.9 V set the tails, whose drains sit near 1.6 V,
+about 10% high. The reference drain is raised by 50 uA through 14.6 kohm,
+which leaves 93 uA per unit at slow_cold and 104 uA at fast.
+
+2.2 IREF copy against the pin voltage
+-------------------------------------
+
+The NMOS copy of IREF worked at 1.6 V of drain against 0.8 V at the pin,
+which put every bias 3% high. A diode-connected level shift under the PMOS
+diode and 4 um mirror length fixed it.
+
+2.3 Reference npn VCE
+---------------------
+
+Two stacked VBEs put about 1.8 V across the reference npn. An hv NMOS
+cascode with its gate at VCC holds it at 0.84 to 1.24 V.
+
+2.4 Follower npn VCE
+--------------------
+
+The vbcml follower saw VCC minus vbcml in operation and the full VCC with
+bias off. Its collector now sits behind 0.97 kohm on a supply that is
+switched to VSS when IREF is absent, so its VCE stays at 1.11 V or less at
+fast.
+
+2.5 PMOS copy headroom at slow_cold
+-----------------------------------
+
+Only 0.33 V is left for the PMOS copy into the reference collector at
+slow_cold. A 200u/2u device keeps 99% of the current there.
+
+2.6 Bias-off operating point at slow
+------------------------------------
+
+With IREF at 0 the PMOS mirror gate floated and the operating point did not
+converge. A clamp on the mirror gate fixed it.
+
+2.7 Decoupling split
+--------------------
+
+Splitting the 300 pF into a direct part and a damped part gave a peak of 3.0
+to 3.7 ohm. The whole capacitance behind 1.65 ohm of rppd gives Q near 1 and
+a 2.5 ohm peak.
+
+3. CML clock receivers, serialiser and decoder
+==============================================
+
+3.1 npn tails with bias off
+---------------------------
+
+With the bias off the clock pins still hold the receiver emitters near 2 V,
+so an npn tail saw 2.0 V of VCE at fast, over its 1.6 V limit. Every CML tail
+outside the output stage is an sg13_hv NMOS on vbn.
+
+3.2 Swing against the forward base-collector limit
+--------------------------------------------------
+
+The static forward base-collector voltage of a CML gate that drives the next
+gate's bases directly equals the swing, and rppd runs 8% high at slow. A
+0.3 V swing therefore broke the 0.3 V limit. Every load is sized for 0.25 V.
+Edge overshoot in the serialiser still reaches 0.32 to 0.33 V, which is open.
+
+3.3 Operating point of the latches
+----------------------------------
+
+Balanced cross-coupled latches stalled the operating point. The benches start
+the latch outputs from a valid level with .nodeset.
+
+3.4 Operating point at 105 C
+----------------------------
+
+npn self-heating produced NaN in the first iterations at slow. The benches
+start vbn and vbcml near their levels with .nodeset.
+
+3.5 Decoder path mismatch
+-------------------------
+
+The LSB path of the decoder has an extra follower and a lower pair, so it is
+4.6 to 7.2 ps slower than the MSB path from 50 ohm sources. More follower
+current did not help. Driven from the serialiser's 167 ohm output, the MSB
+input's larger capacitance brings the spread over level steps to 1.8 ps at
+tt. The decoder itself is not yet balanced.
