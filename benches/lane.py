@@ -19,27 +19,38 @@ MEASURE = ROOT / "build" / "measure"
 
 UI = 100e-12
 WORD_PERIOD = 32 * UI                 # CK312M period, 32 symbols per line cycle
-PREAMBLE_WORDS = 2                    # fills the serialiser pipeline
+PREAMBLE_WORDS = 1                    # fills the serialiser pipeline
 CHECKED_WORDS = 4                     # 128 PRBS7 symbols
 TAIL_WORDS = 1
 LATENCY_MIN = 2e-9                    # flop launch to far end, search range
 LATENCY_MAX = 8e-9
 
-# Bench clock phases: time of the first rising edge at each pin, in ps. One set
-# for every corner.
+# Bench clock phases: mid-swing crossing of the first rising edge at each pin,
+# in ps. One set for every corner. CK625M rises 580 ps after each CK312M edge,
+# CK1G25 latches the level shifters' data in the middle of its 800 ps bit,
+# CK2G5 rises 130 ps after each CK1G25 edge, and the output stage captures on
+# the falling edge of its latch clock in the middle of the decoders' bit.
 CLOCK_PHASES_PS = {
     "ck312m": 400.0,
-    "ck625m": 400.0,
-    "ck1g25": 0.0,
-    "ck2g5": 0.0,
-    "ck5g": 0.0,
+    "ck625m": 980.0,
+    "ck1g25": 380.0,
+    "ck2g5": 110.0,
+    "ck5g": 102.0,
+}
+
+# Retiming stages: data, clock, latching edges
+TIMING_STAGES = {
+    "cmos_rank1": (("dm0", None), ("xlane.c312", None), "both"),
+    "cmos_rank2": (("xlane.xser_cmos_m.r0", None), ("xlane.c625", None), "both"),
+    "cml_input": (("xlane.sm0_p", "xlane.sm0_n"), ("xlane.c1g25_p", "xlane.c1g25_n"), "rise"),
+    "output_capture": (("xlane.t1e_p", "xlane.t1e_n"), ("xlane.xout.lc1_p", "xlane.xout.lc1_n"), "fall"),
 }
 
 CML_SWING = 0.5                       # Vppd at the pins
 CML_EDGE = 25e-12
 CMOS_EDGE = 60e-12
 DATA_EDGE = 50e-12
-TIME_STEP_MAX = 2e-12
+TIME_STEP_MAX = 5e-12
 
 DUTY_LIMIT_PCT = 2.0
 DUTY_WINDOW = (2e-9, 8e-9)
@@ -90,11 +101,23 @@ def symbol_stream(count):
 # Sources
 # ------------------------------------------------------------------------------
 
-def pulse_clock(name, node, low, high, period, delay, edge):
+SETTLE = {"on": False}
+SETTLE_RAMP = 10e-9
+SETTLE_TIME = 0.8e-6
+
+
+def source(name, node, initial, waveform):
+    if SETTLE["on"]:
+        return f"{name} {node} 0 pwl(0 0 {SETTLE_RAMP:.6g} {initial:.6g})"
+    return f"{name} {node} 0 {waveform}"
+
+
+def pulse_clock(name, node, low, high, period, crossing, edge):
     width = period / 2 - edge
-    delay = delay % period
-    return (f"v{name} {node} 0 pulse({low:.6g} {high:.6g} {delay:.6g} {edge:.6g} "
-            f"{edge:.6g} {width:.6g} {period:.6g})")
+    delay = (crossing - edge / 2) % period
+    return source(f"v{name}", node, low,
+                  f"pulse({low:.6g} {high:.6g} {delay:.6g} {edge:.6g} "
+                  f"{edge:.6g} {width:.6g} {period:.6g})")
 
 
 def cml_clock(name, frequency, phase, vcc):
@@ -103,7 +126,7 @@ def cml_clock(name, frequency, phase, vcc):
     low, high = centre - CML_SWING / 2, centre + CML_SWING / 2
     lines = [
         pulse_clock(f"{name}_p", f"{name}_ps", low, high, period, phase, CML_EDGE),
-        pulse_clock(f"{name}_n", f"{name}_ns", low, high, period, phase + period / 2, CML_EDGE),
+        pulse_clock(f"{name}_n", f"{name}_ns", high, low, period, phase, CML_EDGE),
         f"r{name}_p {name}_ps {name}_p 50",
         f"r{name}_n {name}_ns {name}_n 50",
     ]
@@ -125,7 +148,8 @@ def data_pwl(name, node, values, change_times, vdd):
             points.append((time, value_before * vdd))
             points.append((time + DATA_EDGE, value * vdd))
     text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
-    return [f"v{name} {node}_s 0 pwl({text})", f"r{name} {node}_s {node} 50"]
+    return [source(f"v{name}", f"{node}_s", values[0] * vdd, f"pwl({text})"),
+            f"r{name} {node}_s {node} 50"]
 
 
 # ------------------------------------------------------------------------------
@@ -144,18 +168,21 @@ def read_subcircuits(texts):
                 logical[-1] += " " + line[1:]
             else:
                 logical.append(line)
-        current = None
+        stack = []
         for line in logical:
             tokens = line.lower().split()
             if tokens[0] == ".subckt":
                 ports = [t for t in tokens[2:] if "=" not in t]
-                current = (tokens[1], ports, [])
+                stack.append((tokens[1], ports, []))
             elif tokens[0] == ".ends":
-                if current:
-                    subcircuits[current[0]] = (current[1], current[2])
-                current = None
-            elif current and tokens[0].startswith("x"):
-                current[2].append(tokens)
+                if not stack:
+                    fail(f"unmatched .ends: {line}")
+                name, ports, instances = stack.pop()
+                subcircuits[name] = (ports, instances)
+            elif stack and tokens[0].startswith("x"):
+                stack[-1][2].append(tokens)
+        if stack:
+            fail(f".subckt {stack[-1][0]} has no .ends")
     return subcircuits
 
 
@@ -280,10 +307,10 @@ def choose_tap(directory, header, vcc):
 # Lane deck
 # ------------------------------------------------------------------------------
 
-def lane_deck(env, symbols, tap_code, stop_time, devices_text):
+def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
     vdd, vcc = env["vdd"], env["vcc"]
     lines = [
-        f"Biotex lane at {env['corner']}",
+        f"Biotex lane at {env['corner']}" + (", power-up" if SETTLE["on"] else ""),
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'circuits' / 'lane.spice'}",
@@ -292,15 +319,16 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text):
         ".option warn=1 maxwarns=20",
         "",
         "* supplies",
-        f"vvcc vcc_pkg 0 {vcc}",
+        source("vvcc", "vcc_pkg", vcc, f"{vcc}"),
         "lpkg vcc_pkg vcc_l 1n",
         "rpkg vcc_l vcc_die 0.2",
-        f"vvdd vdd 0 {vdd}",
-        f"vvdd_logic vdd_logic 0 {vdd}",
-        f"vboard board 0 {vcc}",
+        source("vvdd", "vdd", vdd, f"{vdd}"),
+        source("vvdd_logic", "vdd_logic", vdd, f"{vdd}"),
+        source("vboard", "board", vcc, f"{vcc}"),
         "",
         "* reference current",
-        "ibench 0 iref 100u",
+        "ibench 0 iref " + (f"pwl(0 0 {SETTLE_RAMP:.6g} 0 {2 * SETTLE_RAMP:.6g} 100u)"
+                            if SETTLE["on"] else "100u"),
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
         "",
@@ -308,7 +336,7 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text):
     ]
     for bit in range(3):
         level = vdd if (tap_code >> bit) & 1 else 0.0
-        lines.append(f"vtap{bit} tap{bit} 0 {level}")
+        lines.append(source(f"vtap{bit}", f"tap{bit}", level, f"{level}"))
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
@@ -345,15 +373,69 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text):
         "rrxp rxp board 50",
         "rrxn rxn board 50",
         "",
+    ]
+    if nodeset:
+        lines.append(f".include {nodeset}")
+    if SETTLE["on"]:
+        lines += [".control", "set filetype=binary",
+                  f"tran 1n {SETTLE_TIME:.6g} uic", "write settle.raw", ".endc", ".end", ""]
+        return "\n".join(lines)
+    lines += [
         ".control",
         "set filetype=binary",
-        f"tran 1p {stop_time:.6g} 0 {TIME_STEP_MAX:.6g}",
+        f"tran {TIME_STEP_MAX:.6g} {stop_time:.6g}",
         "write lane.raw v(rxp) v(rxn) v(vcc_die) i(vvcc) i(vvdd) "
-        + " ".join(f"v({p})" for pair in DIE_CLOCKS.values() for p in pair if p),
+        + " ".join(sorted({f"v({p})" for pair in DIE_CLOCKS.values() for p in pair if p}
+                          | {f"v({p})" for stage in TIMING_STAGES.values()
+                             for pair in stage[:2] for p in pair if p})),
     ]
     lines += devices_text
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Power-up state
+# ------------------------------------------------------------------------------
+
+def last_point(raw_path):
+    data = raw_path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        fail(f"{raw_path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names = []
+    in_variables = False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append((fields[1], fields[2]))
+    body = data[marker + len(b"Binary:\n"):]
+    if count is None or points is None or len(names) != count or len(body) != 8 * count * points:
+        fail(f"{raw_path} is truncated or garbled")
+    import struct
+    values = struct.unpack(f"<{count}d", body[-8 * count:])
+    return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
+
+
+def write_nodeset(raw_path, path):
+    state = last_point(raw_path)
+    lines = ["* operating point guess from the power-up run"]
+    for name, value in sorted(state.items()):
+        if "#" in name or name == "0":
+            continue
+        node = name[2:-1] if name.startswith("v(") else name
+        lines.append(f".nodeset v({node})={value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+    return len(lines) - 1
 
 
 # ------------------------------------------------------------------------------
@@ -434,7 +516,21 @@ def main():
     first_edge = CLOCK_PHASES_PS["ck312m"] * 1e-12 % WORD_PERIOD
     launch = first_edge + first_checked / 32 * WORD_PERIOD
     stop_time = launch + LATENCY_MAX + (32 * CHECKED_WORDS + 2) * UI
-    deck = lane_deck(env, symbols, tap_code, stop_time, device_checks(devices))
+    # Power-up with static clocks and data, then the lane from that state: the
+    # whole slice's operating point does not converge from a cold guess.
+    SETTLE["on"] = True
+    (directory / "settle.sp").write_text(lane_deck(env, symbols, tap_code, stop_time, []))
+    SETTLE["on"] = False
+    run = subprocess.run(["ngspice", "-b", "-o", "settle.log", "settle.sp"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    if run.returncode != 0 or not (directory / "settle.raw").exists():
+        fail("the power-up run failed; see settle.log")
+    nodes = write_nodeset(directory / "settle.raw", directory / "nodeset.inc")
+    print(f"nodeset_nodes = {nodes}")
+    (directory / "settle.raw").unlink()
+
+    deck = lane_deck(env, symbols, tap_code, stop_time, device_checks(devices),
+                     nodeset=directory / "nodeset.inc")
     (directory / "lane.sp").write_text(deck)
     run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=directory,
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
@@ -476,6 +572,14 @@ def main():
         print(f"level{level}_mv = {eye[f'level{level}_mv']:.1f}")
     data_start = launch + LATENCY_MIN + eye["latency_ui"] * UI
     data_stop = data_start + len(checked) * UI
+
+    # retiming margins
+    for name, (data, clock, edge) in TIMING_STAGES.items():
+        figures = run_tool("timing_margin", [
+            "--raw", str(raw), "--data", ",".join(f"v({n})" for n in data if n),
+            "--clock", ",".join(f"v({n})" for n in clock if n), "--edge", edge,
+            "--from", f"{launch:.6g}", "--to", f"{stop_time - 2e-10:.6g}"], directory)
+        print(f"margin_{name}_ps = {figures['margin_ps']:.1f}")
 
     # supply
     rail = raw_window_stats(raw, "v(vcc_die)", data_start, data_stop)
