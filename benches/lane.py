@@ -518,8 +518,14 @@ def main():
     stop_time = launch + LATENCY_MAX + (32 * CHECKED_WORDS + 2) * UI
     # Power-up with static clocks and data, then the lane from that state: the
     # whole slice's operating point does not converge from a cold guess.
+    # Nodesets inside the cells act as initial conditions under uic, against
+    # supplies at 0 V, so the power-up run takes the cells without them.
+    cells = Path(env["netlist"]).read_text().splitlines()
+    (directory / "settle_cells.spice").write_text(
+        "\n".join(line for line in cells if not line.strip().lower().startswith(".nodeset")) + "\n")
     SETTLE["on"] = True
-    (directory / "settle.sp").write_text(lane_deck(env, symbols, tap_code, stop_time, []))
+    (directory / "settle.sp").write_text(
+        lane_deck(dict(env, netlist=directory / "settle_cells.spice"), symbols, tap_code, stop_time, []))
     SETTLE["on"] = False
     run = subprocess.run(["ngspice", "-b", "-o", "settle.log", "settle.sp"], cwd=directory,
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)

@@ -129,3 +129,57 @@ The LSB path of the decoder has an extra follower and a lower pair, so it is
 current did not help. Driven from the serialiser's 167 ohm output, the MSB
 input's larger capacitance brings the spread over level steps to 1.8 ps at
 tt. The decoder itself is not yet balanced.
+
+4. CMOS clock receivers, serialiser and level shifter
+=====================================================
+
+4.1 Level shifter topology
+--------------------------
+
+An sg13_hv NMOS pair with its gates at VDD over a vbn tail left under 0.25 V
+for the tail at slow_cold, because the hv device needs about 0.95 V of
+gate-source voltage at 0.3 mA. Each side is now a switched hv current source
+under its rppd load, switched at the source by a thin-oxide NMOS whose nodes
+stay at or below VDD.
+
+4.2 Operating point of the serialiser bench
+-------------------------------------------
+
+With 64 kit flip-flops the clock bench needed gmin stepping at slow_cold and
+ran for over 17 CPU minutes. The bench holds the flip-flop reset low at the
+start, starts CK625M high so that every latch starts transparent, and sets
+rshunt. It then runs in about 2.5 minutes.
+
+4.3 Time step of the serialiser bench
+-------------------------------------
+
+A 2 ps step made a serialiser corner run take over 6 minutes. A 10 ps step
+gave the same figures.
+
+5. Lane
+=======
+
+5.1 Operating point of the whole slice
+--------------------------------------
+
+The operating point of the complete lane did not converge: the first Newton
+iteration drove npn self-heating to NaN, and gmin and source stepping both
+failed. Each block converged alone. The lane bench now powers the slice up
+first, with supplies and bench sources ramped from 0 V and clocks and data
+static (uic), and takes the last point of that run as .nodeset for the lane's
+own operating point, which then converges.
+
+5.2 Nodesets inside cells under uic
+-----------------------------------
+
+A .nodeset inside a cell acts as an initial condition in a uic run, against
+supplies at 0 V, and stopped the power-up run at its first time point. The
+power-up run takes the cells without their nodesets.
+
+5.3 Time step
+-------------
+
+ngspice limits the step to the printing step when that is smaller than the
+run's fiftieth, so a 1 ps printing step forced 1 ps steps, and a first lane
+run at tt did not finish inside the bench's 40 minute limit. The lane runs
+with a 5 ps step. A 10 ps step made ngspice reject steps and iterate more.
