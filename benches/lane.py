@@ -102,8 +102,8 @@ def symbol_stream(count):
 # ------------------------------------------------------------------------------
 
 SETTLE = {"on": False}
-SETTLE_RAMP = 10e-9
-SETTLE_TIME = 0.8e-6
+SETTLE_RAMP = 20e-9
+SETTLE_TIME = 0.2e-6
 
 
 def source(name, node, initial, waveform):
@@ -377,8 +377,8 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
     if nodeset:
         lines.append(f".include {nodeset}")
     if SETTLE["on"]:
-        lines += [".control", "set filetype=binary",
-                  f"tran 1n {SETTLE_TIME:.6g} uic", "write settle.raw", ".endc", ".end", ""]
+        lines += [".option method=gear", ".control", "set filetype=binary",
+                  f"tran 0.5n {SETTLE_TIME:.6g} 0 0.5n uic", "write settle.raw", ".endc", ".end", ""]
         return "\n".join(lines)
     lines += [
         ".control",
