@@ -101,14 +101,20 @@ def symbol_stream(count):
 # Sources
 # ------------------------------------------------------------------------------
 
-SETTLE = {"on": False}
-SETTLE_RAMP = 20e-9
+SETTLE = {"on": False, "ramp": 20e-9, "options": ".option method=gear"}
+
+# Power-up attempts, tried in order until one finishes: ramp time and options.
+SETTLE_ATTEMPTS = [
+    (20e-9, ".option method=gear"),
+    (60e-9, ".option method=gear rshunt=1e10"),
+    (5e-9, ".option rshunt=1e10"),
+]
 SETTLE_TIME = 0.2e-6
 
 
 def source(name, node, initial, waveform):
     if SETTLE["on"]:
-        return f"{name} {node} 0 pwl(0 0 {SETTLE_RAMP:.6g} {initial:.6g})"
+        return f"{name} {node} 0 pwl(0 0 {SETTLE['ramp']:.6g} {initial:.6g})"
     return f"{name} {node} 0 {waveform}"
 
 
@@ -327,7 +333,7 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
         source("vboard", "board", vcc, f"{vcc}"),
         "",
         "* reference current",
-        "ibench 0 iref " + (f"pwl(0 0 {SETTLE_RAMP:.6g} 0 {2 * SETTLE_RAMP:.6g} 100u)"
+        "ibench 0 iref " + (f"pwl(0 0 {SETTLE['ramp']:.6g} 0 {2 * SETTLE['ramp']:.6g} 100u)"
                             if SETTLE["on"] else "100u"),
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
@@ -377,7 +383,7 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
     if nodeset:
         lines.append(f".include {nodeset}")
     if SETTLE["on"]:
-        lines += [".option method=gear", ".control", "set filetype=binary",
+        lines += [SETTLE["options"], ".control", "set filetype=binary",
                   f"tran 0.5n {SETTLE_TIME:.6g} 0 0.5n uic", "write settle.raw", ".endc", ".end", ""]
         return "\n".join(lines)
     lines += [
@@ -523,14 +529,22 @@ def main():
     cells = Path(env["netlist"]).read_text().splitlines()
     (directory / "settle_cells.spice").write_text(
         "\n".join(line for line in cells if not line.strip().lower().startswith(".nodeset")) + "\n")
-    SETTLE["on"] = True
-    (directory / "settle.sp").write_text(
-        lane_deck(dict(env, netlist=directory / "settle_cells.spice"), symbols, tap_code, stop_time, []))
-    SETTLE["on"] = False
-    run = subprocess.run(["ngspice", "-b", "-o", "settle.log", "settle.sp"], cwd=directory,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    if run.returncode != 0 or not (directory / "settle.raw").exists():
-        fail("the power-up run failed; see settle.log")
+    for attempt, (ramp, options) in enumerate(SETTLE_ATTEMPTS, 1):
+        SETTLE.update(on=True, ramp=ramp, options=options)
+        (directory / "settle.sp").write_text(
+            lane_deck(dict(env, netlist=directory / "settle_cells.spice"), symbols, tap_code,
+                      stop_time, []))
+        SETTLE["on"] = False
+        (directory / "settle.raw").unlink(missing_ok=True)
+        run = subprocess.run(["ngspice", "-b", "-o", f"settle{attempt}.log", "settle.sp"],
+                             cwd=directory, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+        log = (directory / f"settle{attempt}.log").read_text(errors="replace")
+        if run.returncode == 0 and "aborted" not in log and (directory / "settle.raw").exists():
+            break
+        print(f"power-up attempt {attempt} failed (ramp {ramp * 1e9:g} ns); see settle{attempt}.log")
+    else:
+        fail("every power-up attempt failed")
+    print(f"power_up_attempt = {attempt}")
     nodes = write_nodeset(directory / "settle.raw", directory / "nodeset.inc")
     print(f"nodeset_nodes = {nodes}")
     (directory / "settle.raw").unlink()
