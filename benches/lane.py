@@ -109,7 +109,7 @@ SETTLE_ATTEMPTS = [
     (60e-9, ".option method=gear rshunt=1e10"),
     (5e-9, ".option rshunt=1e10"),
 ]
-SETTLE_TIME = 0.2e-6
+SETTLE_TIME = 1.0e-6
 
 
 def source(name, node, initial, waveform):
@@ -384,7 +384,7 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
         lines.append(f".include {nodeset}")
     if SETTLE["on"]:
         lines += [SETTLE["options"], ".control", "set filetype=binary",
-                  f"tran 0.5n {SETTLE_TIME:.6g} 0 0.5n uic", "write settle.raw", ".endc", ".end", ""]
+                  f"tran 2n {SETTLE_TIME:.6g} 0 2n uic", "write settle.raw", ".endc", ".end", ""]
         return "\n".join(lines)
     lines += [
         ".control",
