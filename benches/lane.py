@@ -105,9 +105,9 @@ SETTLE = {"on": False, "ramp": 20e-9, "options": ".option method=gear"}
 
 # Power-up attempts, tried in order until one finishes: ramp time and options.
 SETTLE_ATTEMPTS = [
-    (20e-9, ".option method=gear"),
-    (60e-9, ".option method=gear rshunt=1e10"),
-    (5e-9, ".option rshunt=1e10"),
+    (20e-9, ".option method=gear", 2e-9),
+    (60e-9, ".option method=gear rshunt=1e10", 0.5e-9),
+    (5e-9, ".option rshunt=1e10", 0.5e-9),
 ]
 SETTLE_TIME = 1.0e-6
 
@@ -384,7 +384,7 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
         lines.append(f".include {nodeset}")
     if SETTLE["on"]:
         lines += [SETTLE["options"], ".control", "set filetype=binary",
-                  f"tran 2n {SETTLE_TIME:.6g} 0 2n uic", "write settle.raw", ".endc", ".end", ""]
+                  f"tran {SETTLE['step']:.6g} {SETTLE_TIME:.6g} 0 {SETTLE['step']:.6g} uic", "write settle.raw", ".endc", ".end", ""]
         return "\n".join(lines)
     lines += [
         ".control",
@@ -529,8 +529,8 @@ def main():
     cells = Path(env["netlist"]).read_text().splitlines()
     (directory / "settle_cells.spice").write_text(
         "\n".join(line for line in cells if not line.strip().lower().startswith(".nodeset")) + "\n")
-    for attempt, (ramp, options) in enumerate(SETTLE_ATTEMPTS, 1):
-        SETTLE.update(on=True, ramp=ramp, options=options)
+    for attempt, (ramp, options, step) in enumerate(SETTLE_ATTEMPTS, 1):
+        SETTLE.update(on=True, ramp=ramp, options=options, step=step)
         (directory / "settle.sp").write_text(
             lane_deck(dict(env, netlist=directory / "settle_cells.spice"), symbols, tap_code,
                       stop_time, []))
