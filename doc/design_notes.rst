@@ -183,3 +183,31 @@ ngspice limits the step to the printing step when that is smaller than the
 run's fiftieth, so a 1 ps printing step forced 1 ps steps, and a first lane
 run at tt did not finish inside the bench's 40 minute limit. The lane runs
 with a 5 ps step. A 10 ps step made ngspice reject steps and iterate more.
+
+5.4 Power-up at slow
+--------------------
+
+At slow (105 C) every power-up attempt stopped with a time step too small at
+the output stage's diode-connected npn that sets the dummy load's clock level
+(xqdf), between 4 and 39 ns into the supply ramp. One attempt with a 60 ns
+ramp, rshunt and a 0.5 ns step passed before the last change of the output
+stage. This is open.
+
+5.5 Operating point from the power-up state
+-------------------------------------------
+
+With a 200 ns power-up the bias had not settled, and the lane's operating
+point from that state failed at fast (self-heating NaN in the first
+iteration) and did not finish at tt. Holding the internal nodes with .ic
+instead of .nodeset gave the same NaN. The power-up now runs for 1 us, which
+makes it the slowest step of the bench at a 2 ns step. This is open.
+
+5.6 Run time
+------------
+
+The whole slice is about 3,700 kit devices, of which 64 flip-flops and the
+CMOS serialisers are most of the 1.2 V side. At a 5 ps step ngspice spends
+about 60 ms per Newton iteration, about 70 s per ns of lane. With the
+power-up and the operating point the bench does not finish inside its 40
+minute limit, so the lane has not yet carried PRBS7 on transistors. This is
+open.

@@ -23,7 +23,24 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-RESULTS_TABLE
+The table holds every figure measured so far. Each names the run that made it, and every circuit figure comes from the schematic netlists in circuits/, with no extracted layout. The lane bench does not yet finish inside its 40 minute limit, so no figure of the whole lane on transistors stands yet, and signoff/pending lists every row that is not met.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Channel differential loss at 5 GHz | 7.097 dB | 7.0 to 7.2 dB | `signoff sim signoff/lane.toml channel --corner tt` |
+| Channel pulse against FFT of S21 | 0.025 % | at most 5 % | same run |
+| Channel first post-cursor, pads and receiver | 20.2 % of the main cursor | | same run |
+| Cells switched per level step, most and least | 1 and 1 | 1 | `decoder` bench at tt (and at slow, slow_cold, fast in its block runs) |
+| Gray to level map errors | 0 | | same runs |
+| PRBS7 symbol errors, lane at tt | not measured | 0 | `lane` bench at tt: its power-up, operating point and transient did not finish inside 40 minutes |
+| Tap code for the lane | 4 | | `lane` bench at tt, chosen from the channel's pulse response until the model exists |
+| Die-side clock duty, c5, c2g5, c1g25 | 49.66 to 49.93 % | 50 +/- 2 % | `blk_clock_rx_cml` at tt, slow, slow_cold, fast |
+| Die-side clock duty, c625, c312 | 49.06 to 50.47 % | 50 +/- 2 % | `blk_clock_rx_cmos` at tt, slow, slow_cold, fast |
+| CMOS path from CK625M pin to CML crossing | 0.43 to 0.79 ns | spread at most 0.4 ns | `blk_serialiser_cmos` and `blk_level_shifter` at the four corners |
+| Serialiser order errors, 32:8 and 8:2 | 0 of 128 and 0 of 40 | 0 | `blk_serialiser_cmos` and `blk_serialiser_cml` at the four corners |
+| Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
+| Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
+| Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
 
 ## 3. Getting started
 
