@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by reading and arithmetic, without
 simulation. The table below keeps each finding with its failing case, its
 severity, the fix taken into the plan and the run that covers it. A run marked
-*later* does not exist yet and stands in signoff/pending.
+*later* does not exist yet and stands in signoff/pending. The lane bench and
+its checks are written, but the bench has not yet finished a run inside its
+time limit, so the lane's coverage below has not yet been exercised.
 
 .. list-table::
    :header-rows: 1
