@@ -156,10 +156,62 @@ rshunt. It then runs in about 2.5 minutes.
 A 2 ps step made a serialiser corner run take over 6 minutes. A 10 ps step
 gave the same figures.
 
-5. Lane
+5. Output stage
+===============
+
+5.1 Operating point at the cold corners
+---------------------------------------
+
+The first iteration at -40 C drives npn self-heating to NaN, and the block's
+operating point does not converge at slow_cold or fast in its bench. At tt it
+converges with rshunt and start values for vcas, the tails and the dummy
+nodes. One source is the bench's 100 uA reference into the vbn diode, which
+drives the hv NMOS sinks hard, but other npn groups give the NaN too. Start
+values, KLU, gmin and source stepping options, optran and uic did not cure
+it. This is open.
+
+5.2 Level shifts across stages
+------------------------------
+
+Each retiming stage must hang its loads at its own cumulative shift below VCC
+(0.1, 0.2 and 0.3 V), or the shifts do not add up at the mux data bases.
+
+5.3 Data changing while selected
+--------------------------------
+
+The cell clock first lagged the latch clock, so cell inputs moved while
+selected. The cell clock is now taken one buffer earlier than the latch
+clock, so it leads.
+
+5.4 Glitch at the clock crossing
+--------------------------------
+
+Wide cascodes put enough capacitance on the tails to make a 0.17 V
+differential glitch at every clock crossing. Halving the cascode widths and
+joining the segments below the cascodes brought it to about 0.1 V, away from
+the eye centre.
+
+5.5 Forward base-collector voltage of the clock pair
+----------------------------------------------------
+
+Glitches on the latch outputs at the clock edges, while the cell clock is
+high, give 0.52 V of forward base-collector voltage on the clock pair against
+the plan's 0.3 V. The static value is 0.33 V. A 0.05 to 0.1 V drop at the
+cell followers would cure it but costs headroom at slow_cold, where the tail
+already has only 0.37 V. This is open.
+
+5.6 Mirror error of short devices
+---------------------------------
+
+An l = 0.5 um hv NMOS at 0.27 V of drain carries 14% less than the bias
+unit's diode, and narrow companion devices carry more per micron. Widths and
+multipliers are calibrated at tt (main m=54, segment 5.6 um, companion
+2.09 um).
+
+6. Lane
 =======
 
-5.1 Operating point of the whole slice
+6.1 Operating point of the whole slice
 --------------------------------------
 
 The operating point of the complete lane did not converge: the first Newton
@@ -169,14 +221,14 @@ first, with supplies and bench sources ramped from 0 V and clocks and data
 static (uic), and takes the last point of that run as .nodeset for the lane's
 own operating point, which then converges.
 
-5.2 Nodesets inside cells under uic
+6.2 Nodesets inside cells under uic
 -----------------------------------
 
 A .nodeset inside a cell acts as an initial condition in a uic run, against
 supplies at 0 V, and stopped the power-up run at its first time point. The
 power-up run takes the cells without their nodesets.
 
-5.3 Time step
+6.3 Time step
 -------------
 
 ngspice limits the step to the printing step when that is smaller than the
@@ -184,7 +236,7 @@ run's fiftieth, so a 1 ps printing step forced 1 ps steps, and a first lane
 run at tt did not finish inside the bench's 40 minute limit. The lane runs
 with a 5 ps step. A 10 ps step made ngspice reject steps and iterate more.
 
-5.4 Power-up at slow
+6.4 Power-up at slow
 --------------------
 
 At slow (105 C) every power-up attempt stopped with a time step too small at
@@ -193,7 +245,7 @@ the output stage's diode-connected npn that sets the dummy load's clock level
 ramp, rshunt and a 0.5 ns step passed before the last change of the output
 stage. This is open.
 
-5.5 Operating point from the power-up state
+6.5 Operating point from the power-up state
 -------------------------------------------
 
 With a 200 ns power-up the bias had not settled, and the lane's operating
@@ -202,7 +254,7 @@ iteration) and did not finish at tt. Holding the internal nodes with .ic
 instead of .nodeset gave the same NaN. The power-up now runs for 1 us, which
 makes it the slowest step of the bench at a 2 ns step. This is open.
 
-5.6 Run time
+6.6 Run time
 ------------
 
 The whole slice is about 3,700 kit devices, of which 64 flip-flops and the

@@ -41,6 +41,11 @@ The table holds every figure measured so far. Each names the run that made it, a
 | Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
+| Output stage far-end held levels, tap off, trim 8 | -0.379, -0.127, +0.125, +0.376 V | | `blk_output_stage` at tt, with a stand-in 50 ohm line |
+| Output stage outer swing, tap off | 0.755 Vppd | at least 0.65 Vppd at slow (driver bench, not built) | same run |
+| De-emphasis, tap code 7 against code 0 | 6.26 dB | at least 6 dB (driver bench, not built) | same run |
+| Die VCC current spread over data and over tap codes | 0.010 % and 0.24 % | at most 1 % (driver bench, not built) | same run |
+| Output stage symbol errors | 0 of 28 | | same run |
 
 ## 3. Getting started
 
