@@ -555,7 +555,7 @@ def main():
     run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=directory,
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     log = (directory / "lane.log").read_text(errors="replace")
-    if run.returncode != 0 or not (directory / "lane.raw").exists():
+    if run.returncode != 0 or "aborted" in log or not (directory / "lane.raw").exists():
         fail("the lane transient failed; see lane.log")
     for line in log.splitlines():
         match = re.match(r"^\s*(worst_\w+)\s*=\s*(\S+)", line)
