@@ -3,15 +3,16 @@
 # lane.py - transistor lane bench: PRBS7 through pads and channel
 # ==============================================================================
 
-import math
 import os
 import re
+import struct
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "measure"
+STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ------------------------------------------------------------------------------
 # Stimulus plan
@@ -22,14 +23,15 @@ WORD_PERIOD = 32 * UI                 # CK312M period, 32 symbols per line cycle
 PREAMBLE_WORDS = 1                    # fills the serialiser pipeline
 CHECKED_WORDS = 4                     # 128 PRBS7 symbols
 TAIL_WORDS = 1
-LATENCY_MIN = 2e-9                    # flop launch to far end, search range
+LATENCY_MIN = 2e-9                    # line launch to far end, search range
 LATENCY_MAX = 8e-9
 
-# Bench clock phases: mid-swing crossing of the first rising edge at each pin,
-# in ps. One set for every corner. CK625M rises 580 ps after each CK312M edge,
-# CK1G25 latches the level shifters' data in the middle of its 800 ps bit,
-# CK2G5 rises 130 ps after each CK1G25 edge, and the output stage captures on
-# the falling edge of its latch clock in the middle of the decoders' bit.
+# Bench clock phases: mid-swing crossing of the first rising edge at each
+# source, in ps. One set for every corner. CK625M rises 580 ps after each
+# CK312M edge, CK1G25 latches the level shifters' data in the middle of its
+# 800 ps bit, CK2G5 rises 130 ps after each CK1G25 edge, and the output stage
+# captures on the falling edge of its latch clock in the middle of the
+# decoders' bit.
 CLOCK_PHASES_PS = {
     "ck312m": 400.0,
     "ck625m": 980.0,
@@ -38,9 +40,8 @@ CLOCK_PHASES_PS = {
     "ck5g": 102.0,
 }
 
-# Retiming stages: data, clock, latching edges
+# Retiming stages after the first rank: data, clock, latching edges
 TIMING_STAGES = {
-    "cmos_rank1": (("dm0", None), ("xlane.c312", None), "both"),
     "cmos_rank2": (("xlane.xser_cmos_m.r0", None), ("xlane.c625", None), "both"),
     "cml_input": (("xlane.sm0_p", "xlane.sm0_n"), ("xlane.c1g25_p", "xlane.c1g25_n"), "rise"),
     "output_capture": (("xlane.t1e_p", "xlane.t1e_n"), ("xlane.xout.lc1_p", "xlane.xout.lc1_n"), "fall"),
@@ -49,8 +50,17 @@ TIMING_STAGES = {
 CML_SWING = 0.5                       # Vppd at the pins
 CML_EDGE = 25e-12
 CMOS_EDGE = 60e-12
-DATA_EDGE = 50e-12
+DATA_EDGE = 50e-12                    # ramp into each line buffer
 TIME_STEP_MAX = 5e-12
+
+POWER_UP_TIME = 200e-9
+POWER_UP_RAMP = 20e-9
+POWER_UP_STEP = 1e-9
+
+# The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)
+# stay on the die-side logic clock, less the one that the timing run holds.
+LOGIC_CLOCK_PIN = 2.8e-15
+LINES = 64
 
 DUTY_LIMIT_PCT = 2.0
 DUTY_WINDOW = (2e-9, 8e-9)
@@ -68,6 +78,10 @@ KIT_DEVICES = {
     "sg13_lv_nmos": ("d", "g", "s", "b"),
     "sg13_lv_pmos": ("d", "g", "s", "b"),
 }
+
+LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
+              + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
+              + " c312_logic iref tap0 tap1 tap2 padp padn vcc_die vdd 0").split()
 
 
 def fail(message):
@@ -100,82 +114,91 @@ def symbol_stream(count):
 # ------------------------------------------------------------------------------
 # Sources
 # ------------------------------------------------------------------------------
+# During the power-up run every source ramps from 0 V to its value at time 0,
+# so the slice wakes up with static clocks and data.
 
-SETTLE = {"on": False, "ramp": 20e-9, "options": ".option method=gear"}
-
-# Power-up attempts, tried in order until one finishes: ramp time and options.
-SETTLE_ATTEMPTS = [
-    (20e-9, ".option method=gear", 2e-9),
-    (60e-9, ".option method=gear rshunt=1e10", 0.5e-9),
-    (5e-9, ".option rshunt=1e10", 0.5e-9),
-]
-SETTLE_TIME = 1.0e-6
-
-
-def source(name, node, initial, waveform):
-    if SETTLE["on"]:
-        return f"{name} {node} 0 pwl(0 0 {SETTLE['ramp']:.6g} {initial:.6g})"
+def source(name, node, initial, waveform, power_up):
+    if power_up:
+        return f"{name} {node} 0 pwl(0 0 {POWER_UP_RAMP:.6g} {initial:.6g})"
     return f"{name} {node} 0 {waveform}"
 
 
-def pulse_clock(name, node, low, high, period, crossing, edge):
+def pulse_clock(name, node, low, high, period, crossing, edge, power_up):
     width = period / 2 - edge
     delay = (crossing - edge / 2) % period
     return source(f"v{name}", node, low,
                   f"pulse({low:.6g} {high:.6g} {delay:.6g} {edge:.6g} "
-                  f"{edge:.6g} {width:.6g} {period:.6g})")
+                  f"{edge:.6g} {width:.6g} {period:.6g})", power_up)
 
 
-def cml_clock(name, frequency, phase, vcc):
+def cml_clock(name, frequency, phase, vcc, power_up):
     period = 1.0 / frequency
     centre = vcc - 0.5                 # open-circuit centre for vcc - 0.25 V at the pin
     low, high = centre - CML_SWING / 2, centre + CML_SWING / 2
-    lines = [
-        pulse_clock(f"{name}_p", f"{name}_ps", low, high, period, phase, CML_EDGE),
-        pulse_clock(f"{name}_n", f"{name}_ns", high, low, period, phase, CML_EDGE),
+    return [
+        pulse_clock(f"{name}_p", f"{name}_ps", low, high, period, phase, CML_EDGE, power_up),
+        pulse_clock(f"{name}_n", f"{name}_ns", high, low, period, phase, CML_EDGE, power_up),
         f"r{name}_p {name}_ps {name}_p 50",
         f"r{name}_n {name}_ns {name}_n 50",
     ]
-    return lines
 
 
-def cmos_clock(name, frequency, phase, vdd):
+def cmos_clock(name, frequency, phase, vdd, power_up):
     period = 1.0 / frequency
     return [
-        pulse_clock(name, f"{name}_s", 0.0, vdd, period, phase, CMOS_EDGE),
+        pulse_clock(name, f"{name}_s", 0.0, vdd, period, phase, CMOS_EDGE, power_up),
         f"r{name} {name}_s {name} 50",
     ]
 
 
-def data_pwl(name, node, values, change_times, vdd):
+def ramp_pwl(values, starts, vdd):
     points = [(0.0, values[0] * vdd)]
-    for value_before, value, time in zip(values, values[1:], change_times[1:]):
-        if value != value_before:
-            points.append((time, value_before * vdd))
-            points.append((time + DATA_EDGE, value * vdd))
-    text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
-    return [source(f"v{name}", f"{node}_s", values[0] * vdd, f"pwl({text})"),
-            f"r{name} {node}_s {node} 50"]
+    for before, value, start in zip(values, values[1:], starts):
+        if value != before:
+            points.append((start, before * vdd))
+            points.append((start + DATA_EDGE, value * vdd))
+    return "pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
 # ------------------------------------------------------------------------------
-# Netlist flattening for the device voltage checks
+# Netlist handling
 # ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def without_self_heating(text):
+    # Cells' .nodeset lines act as initial conditions under uic, against
+    # supplies at 0 V, so the copy drops them.
+    lines = []
+    count = 0
+    for line in logical_lines(text):
+        tokens = line.split()
+        if tokens[0].lower() == ".nodeset":
+            continue
+        positional = [t for t in tokens[1:] if "=" not in t]
+        if tokens[0].lower().startswith("x") and positional and positional[-1].lower() == "npn13g2":
+            line += " selft=0"
+            count += 1
+        lines.append(line)
+    return "\n".join(lines) + "\n", count
+
 
 def read_subcircuits(texts):
     subcircuits = {}
     for text in texts:
-        logical = []
-        for raw in text.splitlines():
-            line = raw.split("$")[0].split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and logical:
-                logical[-1] += " " + line[1:]
-            else:
-                logical.append(line)
         stack = []
-        for line in logical:
+        for line in logical_lines(text):
             tokens = line.lower().split()
             if tokens[0] == ".subckt":
                 ports = [t for t in tokens[2:] if "=" not in t]
@@ -197,9 +220,8 @@ def flatten(subcircuits, cell, path, mapping, devices):
     for tokens in instances:
         positional = [t for t in tokens[1:] if "=" not in t]
         model = positional[-1]
-        nodes = positional[:-1]
         resolved = []
-        for node in nodes:
+        for node in positional[:-1]:
             if node in mapping:
                 resolved.append(mapping[node])
             elif node in ("0", "gnd"):
@@ -216,12 +238,26 @@ def flatten(subcircuits, cell, path, mapping, devices):
             devices.append((name, model, dict(zip(KIT_DEVICES[model], resolved))))
 
 
+def lane_devices(netlist_text):
+    subcircuits = read_subcircuits([netlist_text, (ROOT / "circuits" / "lane.spice").read_text()])
+    if "biotex_lane" not in subcircuits:
+        fail("biotex_lane is not defined")
+    ports = subcircuits["biotex_lane"][0]
+    if len(ports) != len(LANE_PORTS):
+        fail(f"biotex_lane has {len(ports)} ports, the bench wires {len(LANE_PORTS)}")
+    devices = []
+    flatten(subcircuits, "biotex_lane", "xlane", {p: f"xlane_{p}" for p in ports}, devices)
+    rename = {f"xlane_{p}": n for p, n in zip(ports, LANE_PORTS)}
+    return [(n, m, {k: rename.get(v, v) for k, v in nodes.items()}) for n, m, nodes in devices]
+
+
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
 def device_checks(devices):
-    lines = ["let worst_vce = -10", "let worst_vbe_reverse = -10", "let worst_thin_oxide = -10"]
+    lines = ["let worst_vce = -10", "let worst_vbc_forward = -10",
+             "let worst_vbe_reverse = -10", "let worst_thin_oxide = -10"]
 
     def worst(variable, expression):
         lines.append(f"let probe = vecmax({expression})")
@@ -232,6 +268,7 @@ def device_checks(devices):
     for name, model, nodes in devices:
         if model == "npn13g2":
             worst("worst_vce", f"{voltage(nodes['c'])} - {voltage(nodes['e'])}")
+            worst("worst_vbc_forward", f"{voltage(nodes['b'])} - {voltage(nodes['c'])}")
             worst("worst_vbe_reverse", f"{voltage(nodes['e'])} - {voltage(nodes['b'])}")
         else:
             terminals = [nodes[t] for t in ("d", "g", "s", "b")]
@@ -241,100 +278,210 @@ def device_checks(devices):
                     if a != b:
                         worst("worst_thin_oxide", f"abs({voltage(a)} - {voltage(b)})")
     lines.append("echo worst_hbt_vce_v = $&worst_vce")
+    lines.append("echo worst_hbt_vbc_forward_v = $&worst_vbc_forward")
     lines.append("echo worst_hbt_vbe_reverse_v = $&worst_vbe_reverse")
     lines.append("echo worst_thin_oxide_v = $&worst_thin_oxide")
     return lines
 
 
+def checked_nodes(devices):
+    nodes = set()
+    for _, _, terminals in devices:
+        nodes.update(n for n in terminals.values() if n != "0")
+    return nodes
+
+
 # ------------------------------------------------------------------------------
-# Tap code from the channel's pulse response
+# ngspice runs
 # ------------------------------------------------------------------------------
 
-def channel_pulse_deck(header, vcc):
-    return f"""channel pulse for the tap choice
-.include {header}
-.include {ROOT / 'channel' / 'channel.spice'}
-vsp sp 0 pwl(0 0 100p 0 110p 1 200p 1 210p 0)
-vsn sn 0 0
-rsp sp padp 50
-rsn sn padn 50
-cpadp padp 0 200f
-cpadn padn 0 200f
-xch padp padn rxp rxn channel
-crxp rxp 0 200f
-crxn rxn 0 200f
-rrxp rxp 0 50
-rrxn rxn 0 50
-.control
-tran 1p 6n 0 1p
-wrdata pulse.txt v(rxp)-v(rxn)
-.endc
-.end
-"""
-
-
-def choose_tap(directory, header, vcc):
-    deck = directory / "pulse.sp"
-    deck.write_text(channel_pulse_deck(header, vcc))
-    run = subprocess.run(["ngspice", "-b", "-o", "pulse.log", "pulse.sp"], cwd=directory,
+def run_ngspice(directory, deck_name, text, log_name, what):
+    (directory / deck_name).write_text(text)
+    run = subprocess.run(["ngspice", "-b", "-o", log_name, deck_name], cwd=directory,
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    if run.returncode != 0 or not (directory / "pulse.txt").exists():
-        fail("the channel pulse run failed; see pulse.log")
-    samples = []
-    for line in (directory / "pulse.txt").read_text().split("\n"):
-        fields = line.split()
-        if len(fields) >= 2:
-            samples.append((float(fields[0]), float(fields[1])))
-    if len(samples) < 100:
-        fail("the channel pulse run wrote too few points")
-    peak_time = max(samples, key=lambda s: s[1])[0]
+    log = (directory / log_name).read_text(errors="replace")
+    if run.returncode != 0 or re.search(r"aborted|simulation\(s\) aborted|Error:", log):
+        fail(f"{what} failed; see {log_name}")
+    return log
 
-    def at(time):
-        for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
-            if t0 <= time <= t1:
-                return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v0
-        return 0.0
 
-    cursors = [at(peak_time + k * UI) for k in range(-2, 12)]
-    main = cursors[2]
-    best_code, best_eye = 0, -1e9
-    for code in range(8):
-        weight = 0.75 * code / 15.0            # tap current over main current
-        response = [c - weight * p for c, p in zip(cursors, [0.0] + cursors[:-1])]
-        centre = response[2]
-        distortion = sum(abs(r) for i, r in enumerate(response) if i != 2)
-        eye = (centre - 3 * distortion) / 3
-        if eye > best_eye:
-            best_code, best_eye = code, eye
-    return best_code, main, cursors[3] / main if main else float("nan")
+def convergence_aids(log):
+    aids = []
+    if re.search(r"gmin stepping", log, re.IGNORECASE):
+        aids.append("gmin stepping")
+    if re.search(r"source stepping", log, re.IGNORECASE):
+        aids.append("source stepping")
+    return ", ".join(aids) if aids else "plain Newton"
+
+
+def run_cost(step, log):
+    names = {
+        "Total iterations": "iterations",
+        "Transient timepoints": "timepoints",
+        "Rejected timepoints": "rejected_timepoints",
+        "Total analysis time (seconds)": "cpu_s",
+    }
+    for line in log.splitlines():
+        key, _, value = line.partition("=")
+        key = key.strip()
+        if key in names:
+            try:
+                number = float(value.split()[0])
+            except (ValueError, IndexError):
+                fail(f"unreadable ngspice usage line: {line!r}")
+            print(f"{step}_{names[key]} = {number:g}")
+
+
+def last_point(raw_path):
+    data = raw_path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        fail(f"{raw_path} is not a binary raw file")
+    count = points = None
+    names = []
+    in_variables = False
+    for line in data[:marker].decode(errors="replace").splitlines():
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append((fields[1], fields[2]))
+    body = data[marker + len(b"Binary:\n"):]
+    if count is None or not points or len(names) != count or len(body) != 8 * count * points:
+        fail(f"{raw_path} is truncated or garbled")
+    values = struct.unpack(f"<{count}d", body[-8 * count:])
+    return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
+
+
+def write_nodeset(raw_path, path, title):
+    lines = [f"* {title}"]
+    for name, value in sorted(last_point(raw_path).items()):
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or node == "0":
+            continue
+        lines.append(f".nodeset v({node})={value:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+    raw_path.unlink()
+    return len(lines) - 1
+
+
+# ------------------------------------------------------------------------------
+# Logic timing at the corner
+# ------------------------------------------------------------------------------
+# One kit flip-flop on the die-side logic clock and one kit buffer, each
+# driving an input of a serialiser as in the lane. The flip-flop's D rises
+# ahead of the logic clock's second rising edge and falls ahead of its third.
+
+def timing_deck(env):
+    vdd = env["vdd"]
+    phase = CLOCK_PHASES_PS["ck312m"] * 1e-12
+    buffer_rise, buffer_fall = 1.0e-9, 2.0e-9
+    d_rise, d_fall = phase + 0.5 * WORD_PERIOD, phase + 1.5 * WORD_PERIOD
+    lines = [
+        f"logic last-stage timing at {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {os.environ['PDK_ROOT']}/{STDCELL}",
+        "",
+        "* supplies",
+        f"vvdd vdd 0 {vdd}",
+        f"vlogic vdd_logic 0 {vdd}",
+        "",
+        "* clocks as in the lane",
+    ]
+    lines += cmos_clock("ck625m", 625e6, CLOCK_PHASES_PS["ck625m"] * 1e-12, vdd, False)
+    lines += cmos_clock("ck312m", 312.5e6, phase, vdd, False)
+    lines += [
+        "xclk ck625m ck312m c625 c625_b c312 c312_b c312_logic vdd 0 clock_rx_cmos",
+        f"xwlogic c312_logic 0 cparasitic c={(LINES - 1) * LOGIC_CLOCK_PIN:.4g}",
+        "",
+        "* flip-flop and buffer",
+        f"vd d 0 pwl(0 0 {d_rise:.6g} 0 {d_rise + DATA_EDGE:.6g} {vdd} "
+        f"{d_fall:.6g} {vdd} {d_fall + DATA_EDGE:.6g} 0)",
+        "xff q qb c312_logic d vdd_logic vdd_logic 0 sg13g2_dfrbp_1",
+        f"va a 0 pwl(0 0 {buffer_rise:.6g} 0 {buffer_rise + DATA_EDGE:.6g} {vdd} "
+        f"{buffer_fall:.6g} {vdd} {buffer_fall + DATA_EDGE:.6g} 0)",
+        "xbuf x a vdd_logic 0 sg13g2_buf_1",
+        "",
+        "* serialiser inputs as loads",
+        "xser q x " + " ".join(["0"] * 30)
+        + " c312 c312_b c625 c625_b o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 serialiser_cmos",
+        "",
+        ".control",
+        f"tran {TIME_STEP_MAX:.6g} {phase + 2.5 * WORD_PERIOD:.6g}",
+        f"meas tran source_to_pin trig v(ck312m_s) val={vdd / 2} rise=2 targ v(ck312m) val={vdd / 2} rise=2",
+        f"meas tran pin_to_die trig v(ck312m) val={vdd / 2} rise=2 targ v(c312_logic) val={vdd / 2} rise=2",
+        f"meas tran pin_to_serialiser trig v(ck312m) val={vdd / 2} rise=2 targ v(c312) val={vdd / 2} rise=2",
+        f"meas tran clock_to_q_rise trig v(c312_logic) val={vdd / 2} rise=2 targ v(q) val={vdd / 2} rise=last",
+        f"meas tran clock_to_q_fall trig v(c312_logic) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} fall=last",
+        f"meas tran buffer_rise trig v(a) val={vdd / 2} rise=1 targ v(x) val={vdd / 2} rise=1",
+        f"meas tran buffer_fall trig v(a) val={vdd / 2} fall=1 targ v(x) val={vdd / 2} fall=1",
+        "echo timing_source_to_pin = $&source_to_pin",
+        "echo timing_pin_to_die = $&pin_to_die",
+        "echo timing_pin_to_serialiser = $&pin_to_serialiser",
+        "echo timing_clock_to_q_rise = $&clock_to_q_rise",
+        "echo timing_clock_to_q_fall = $&clock_to_q_fall",
+        "echo timing_buffer_rise = $&buffer_rise",
+        "echo timing_buffer_fall = $&buffer_fall",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def logic_timing(env, directory):
+    log = run_ngspice(directory, "timing.sp", timing_deck(env), "timing.log",
+                      "the logic timing run of clock_rx_cmos with one flip-flop and one buffer")
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^timing_(\w+)\s*=\s*(\S+)", line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                fail(f"the logic timing run could not measure {match.group(1)}; see timing.log")
+    needed = ("source_to_pin", "pin_to_die", "pin_to_serialiser", "clock_to_q_rise",
+              "clock_to_q_fall", "buffer_rise", "buffer_fall")
+    for name in needed:
+        if name not in figures or not 0 < figures[name] < 2e-9:
+            fail(f"the logic timing run gave no valid {name}; see timing.log")
+        print(f"logic_{name}_ps = {figures[name] * 1e12:.1f}")
+    return figures
 
 
 # ------------------------------------------------------------------------------
 # Lane deck
 # ------------------------------------------------------------------------------
 
-def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
+def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=None):
     vdd, vcc = env["vdd"], env["vcc"]
+    power_up = analysis == "power_up"
     lines = [
-        f"Biotex lane at {env['corner']}" + (", power-up" if SETTLE["on"] else ""),
+        f"Biotex lane at {env['corner']}",
         f".include {env['header']}",
-        f".include {env['netlist']}",
+        f".include {netlist}",
         f".include {ROOT / 'circuits' / 'lane.spice'}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
-        f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        f".include {os.environ['PDK_ROOT']}/{STDCELL}",
         ".option warn=1 maxwarns=20",
         "",
         "* supplies",
-        source("vvcc", "vcc_pkg", vcc, f"{vcc}"),
+        source("vvcc", "vcc_pkg", vcc, f"{vcc}", power_up),
         "lpkg vcc_pkg vcc_l 1n",
         "rpkg vcc_l vcc_die 0.2",
-        source("vvdd", "vdd", vdd, f"{vdd}"),
-        source("vvdd_logic", "vdd_logic", vdd, f"{vdd}"),
-        source("vboard", "board", vcc, f"{vcc}"),
+        source("vvdd", "vdd", vdd, f"{vdd}", power_up),
+        source("vvdd_logic", "vdd_logic", vdd, f"{vdd}", power_up),
+        source("vboard", "board", vcc, f"{vcc}", power_up),
         "",
         "* reference current",
-        "ibench 0 iref " + (f"pwl(0 0 {SETTLE['ramp']:.6g} 0 {2 * SETTLE['ramp']:.6g} 100u)"
-                            if SETTLE["on"] else "100u"),
+        "ibench 0 iref " + (f"pwl(0 0 {POWER_UP_RAMP:.6g} 0 {2 * POWER_UP_RAMP:.6g} 100u)"
+                            if power_up else "100u"),
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
         "",
@@ -342,28 +489,36 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
     ]
     for bit in range(3):
         level = vdd if (tap_code >> bit) & 1 else 0.0
-        lines.append(source(f"vtap{bit}", f"tap{bit}", level, f"{level}"))
+        lines.append(source(f"vtap{bit}", f"tap{bit}", level, f"{level}", power_up))
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
-    lines += cml_clock("ck5g", 5e9, phases["ck5g"], vcc)
-    lines += cml_clock("ck2g5", 2.5e9, phases["ck2g5"], vcc)
-    lines += cml_clock("ck1g25", 1.25e9, phases["ck1g25"], vcc)
-    lines += cmos_clock("ck625m", 625e6, phases["ck625m"], vdd)
-    lines += cmos_clock("ck312m", 312.5e6, phases["ck312m"], vdd)
+    lines += cml_clock("ck5g", 5e9, phases["ck5g"], vcc, power_up)
+    lines += cml_clock("ck2g5", 2.5e9, phases["ck2g5"], vcc, power_up)
+    lines += cml_clock("ck1g25", 1.25e9, phases["ck1g25"], vcc, power_up)
+    lines += cmos_clock("ck625m", 625e6, phases["ck625m"], vdd, power_up)
+    lines += cmos_clock("ck312m", 312.5e6, phases["ck312m"], vdd, power_up)
+    lines.append(f"xwlogic c312_logic 0 cparasitic c={LINES * LOGIC_CLOCK_PIN:.4g}")
 
-    # Each flop captures word c on CK312M rising edge c, so D changes half a
-    # period ahead of that edge.
-    lines += ["", "* logic's last stage: 64 kit flip-flops on the die-side CK312M"]
+    # Line k shows word c from the die-side edge c of the logic clock plus the
+    # flip-flop's clock-to-Q, so each buffer's ramp starts one buffer delay
+    # and half a ramp earlier.
+    lines += ["", "* logic's last stage: kit buffers timed as its flip-flops"]
     words = len(symbols) // 32
-    first_edge = phases["ck312m"] % WORD_PERIOD
-    change_times = [max(0.0, first_edge + (c - 0.5) * WORD_PERIOD) for c in range(words)]
+    edge_at = [phases["ck312m"] + c * WORD_PERIOD + timing["source_to_pin"] + timing["pin_to_die"]
+               for c in range(words)]
     for stream, tag in ((0, "m"), (1, "l")):
         for line in range(32):
             values = [symbols[32 * c + line][stream] for c in range(words)]
-            lines += data_pwl(f"d{tag}{line}", f"dsrc_{tag}{line}", values, change_times, vdd)
-            lines.append(f"xff_{tag}{line} d{tag}{line} qb_{tag}{line} c312_logic dsrc_{tag}{line} "
-                         f"vdd_logic vdd_logic 0 sg13g2_dfrbp_1")
+            starts = []
+            for c in range(1, words):
+                rising = values[c] > values[c - 1]
+                launch = timing["clock_to_q_rise" if rising else "clock_to_q_fall"]
+                buffer = timing["buffer_rise" if rising else "buffer_fall"]
+                starts.append(edge_at[c] + launch - buffer - DATA_EDGE / 2)
+            lines.append(source(f"va{tag}{line}", f"a{tag}{line}", values[0] * vdd,
+                                ramp_pwl(values, starts, vdd), power_up))
+            lines.append(f"xbuf_{tag}{line} d{tag}{line} a{tag}{line} vdd_logic 0 sg13g2_buf_1")
 
     pins = " ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
     lines += [
@@ -382,66 +537,45 @@ def lane_deck(env, symbols, tap_code, stop_time, devices_text, nodeset=None):
     ]
     if nodeset:
         lines.append(f".include {nodeset}")
-    if SETTLE["on"]:
-        lines += [SETTLE["options"], ".control", "set filetype=binary",
-                  f"tran {SETTLE['step']:.6g} {SETTLE_TIME:.6g} 0 {SETTLE['step']:.6g} uic", "write settle.raw", ".endc", ".end", ""]
-        return "\n".join(lines)
+    lines += analysis_lines(analysis)
+    lines += [".end", ""]
+    return "\n".join(lines)
+
+
+def analysis_lines(analysis):
+    if analysis == "power_up":
+        return [".option method=gear", ".control", "set filetype=binary",
+                f"tran {POWER_UP_STEP:.6g} {POWER_UP_TIME:.6g} 0 {POWER_UP_STEP:.6g} uic",
+                "rusage all", "write power_up.raw", ".endc"]
+    if analysis == "op":
+        return [".control", "set filetype=binary", "op", "rusage all", "write op.raw", ".endc"]
+    return analysis
+
+
+def measured_vectors():
+    vectors = {"v(rxp)", "v(rxn)", "v(vcc_die)"}
+    vectors |= {f"v({p})" for pair in DIE_CLOCKS.values() for p in pair if p}
+    vectors |= {f"v({p})" for stage in TIMING_STAGES.values() for pair in stage[:2] for p in pair if p}
+    vectors |= {f"v(d{tag}{k})" for tag in "ml" for k in range(32)}
+    return sorted(vectors)
+
+
+def transient_lines(stop_time, devices):
+    saved = measured_vectors() + sorted(f"v({n})" for n in checked_nodes(devices)) \
+        + ["vvcc#branch", "vvdd#branch"]
+    lines = []
+    for start in range(0, len(saved), 20):
+        lines.append(".save " + " ".join(saved[start:start + 20]))
     lines += [
         ".control",
         "set filetype=binary",
         f"tran {TIME_STEP_MAX:.6g} {stop_time:.6g}",
-        "write lane.raw v(rxp) v(rxn) v(vcc_die) i(vvcc) i(vvdd) "
-        + " ".join(sorted({f"v({p})" for pair in DIE_CLOCKS.values() for p in pair if p}
-                          | {f"v({p})" for stage in TIMING_STAGES.values()
-                             for pair in stage[:2] for p in pair if p})),
+        "rusage all",
+        "write lane.raw i(vvcc) i(vvdd) " + " ".join(measured_vectors()),
     ]
-    lines += devices_text
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-# ------------------------------------------------------------------------------
-# Power-up state
-# ------------------------------------------------------------------------------
-
-def last_point(raw_path):
-    data = raw_path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        fail(f"{raw_path} is not a binary raw file")
-    header = data[:marker].decode(errors="replace").splitlines()
-    count = points = None
-    names = []
-    in_variables = False
-    for line in header:
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif in_variables:
-            fields = line.split()
-            if len(fields) >= 3:
-                names.append((fields[1], fields[2]))
-    body = data[marker + len(b"Binary:\n"):]
-    if count is None or points is None or len(names) != count or len(body) != 8 * count * points:
-        fail(f"{raw_path} is truncated or garbled")
-    import struct
-    values = struct.unpack(f"<{count}d", body[-8 * count:])
-    return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
-
-
-def write_nodeset(raw_path, path):
-    state = last_point(raw_path)
-    lines = ["* operating point guess from the power-up run"]
-    for name, value in sorted(state.items()):
-        if "#" in name or name == "0":
-            continue
-        node = name[2:-1] if name.startswith("v(") else name
-        lines.append(f".nodeset v({node})={value:.6g}")
-    path.write_text("\n".join(lines) + "\n")
-    return len(lines) - 1
+    lines += device_checks(devices)
+    lines.append(".endc")
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -464,109 +598,10 @@ def run_tool(name, arguments, directory):
     return figures
 
 
-def raw_window_stats(raw_path, vector, start, stop):
-    figures = run_tool("raw_stats", ["--raw", str(raw_path), "--vec", vector,
-                                     "--from", f"{start:.6g}", "--to", f"{stop:.6g}"],
-                       raw_path.parent)
-    return figures
-
-
-def main():
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-        }
-    except KeyError as missing:
-        fail(f"{missing} is not set; the bench runs under signoff")
-    directory = env["dir"]
-    directory.mkdir(parents=True, exist_ok=True)
-
-    # tap code from the channel
-    tap_code, main_cursor, post_ratio = choose_tap(directory, env["header"], env["vcc"])
-    print("tap code chosen from the channel's pulse response (no model yet)")
-    print(f"tap_code = {tap_code}")
-    print(f"channel_post_cursor_pct = {100 * post_ratio:.2f}")
-
-    # symbols
-    words = PREAMBLE_WORDS + CHECKED_WORDS + TAIL_WORDS
-    symbols = symbol_stream(32 * words)
-    first_checked = 32 * PREAMBLE_WORDS
-    checked = symbols[first_checked:first_checked + 32 * CHECKED_WORDS]
-    with open(directory / "sent.txt", "w") as sent:
-        sent.write("# PRBS7 PAM4 levels, in the order sent\n")
-        for symbol in checked:
-            sent.write(f"{GRAY_TO_LEVEL[symbol]}\n")
-
-    # device checks
-    texts = [Path(env["netlist"]).read_text(), (ROOT / "circuits" / "lane.spice").read_text()]
-    subcircuits = read_subcircuits(texts)
-    if "biotex_lane" not in subcircuits:
-        fail("biotex_lane is not defined")
-    lane_ports = subcircuits["biotex_lane"][0]
-    devices = []
-    flatten(subcircuits, "biotex_lane", "xlane", {p: f"xlane_{p}" for p in lane_ports}, devices)
-    top_nodes = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
-                 + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
-                 + " c312_logic iref tap0 tap1 tap2 padp padn vcc_die vdd 0").split()
-    rename = {f"xlane_{p}": n for p, n in zip(lane_ports, top_nodes)}
-    devices = [(n, m, {k: rename.get(v, v) for k, v in nodes.items()}) for n, m, nodes in devices]
-    print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
-    print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
-
-    # lane transient
-    first_edge = CLOCK_PHASES_PS["ck312m"] * 1e-12 % WORD_PERIOD
-    launch = first_edge + first_checked / 32 * WORD_PERIOD
-    stop_time = launch + LATENCY_MAX + (32 * CHECKED_WORDS + 2) * UI
-    # Power-up with static clocks and data, then the lane from that state: the
-    # whole slice's operating point does not converge from a cold guess.
-    # Nodesets inside the cells act as initial conditions under uic, against
-    # supplies at 0 V, so the power-up run takes the cells without them.
-    cells = Path(env["netlist"]).read_text().splitlines()
-    (directory / "settle_cells.spice").write_text(
-        "\n".join(line for line in cells if not line.strip().lower().startswith(".nodeset")) + "\n")
-    for attempt, (ramp, options, step) in enumerate(SETTLE_ATTEMPTS, 1):
-        SETTLE.update(on=True, ramp=ramp, options=options, step=step)
-        (directory / "settle.sp").write_text(
-            lane_deck(dict(env, netlist=directory / "settle_cells.spice"), symbols, tap_code,
-                      stop_time, []))
-        SETTLE["on"] = False
-        (directory / "settle.raw").unlink(missing_ok=True)
-        run = subprocess.run(["ngspice", "-b", "-o", f"settle{attempt}.log", "settle.sp"],
-                             cwd=directory, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-        log = (directory / f"settle{attempt}.log").read_text(errors="replace")
-        if run.returncode == 0 and "aborted" not in log and (directory / "settle.raw").exists():
-            break
-        print(f"power-up attempt {attempt} failed (ramp {ramp * 1e9:g} ns); see settle{attempt}.log")
-    else:
-        fail("every power-up attempt failed")
-    print(f"power_up_attempt = {attempt}")
-    nodes = write_nodeset(directory / "settle.raw", directory / "nodeset.inc")
-    print(f"nodeset_nodes = {nodes}")
-    (directory / "settle.raw").unlink()
-
-    deck = lane_deck(env, symbols, tap_code, stop_time, device_checks(devices),
-                     nodeset=directory / "nodeset.inc")
-    (directory / "lane.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "-o", "lane.log", "lane.sp"], cwd=directory,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    log = (directory / "lane.log").read_text(errors="replace")
-    if run.returncode != 0 or "aborted" in log or not (directory / "lane.raw").exists():
-        fail("the lane transient failed; see lane.log")
-    for line in log.splitlines():
-        match = re.match(r"^\s*(worst_\w+)\s*=\s*(\S+)", line)
-        if match:
-            print(f"{match.group(1)} = {float(match.group(2)):.4f}")
-    warnings = sum(1 for line in log.splitlines() if "exceeded" in line.lower())
-    print(f"soa_warnings = {warnings}")
-
+def measure(env, directory, checked, launch, stop_time):
     raw = directory / "lane.raw"
 
-    # duty of the die-side clocks
+    # die-side clock duty
     duty_fail = []
     for name, (positive, negative) in DIE_CLOCKS.items():
         arguments = ["--raw", str(raw), "--pos", f"v({positive})", "--from", f"{DUTY_WINDOW[0]:.6g}",
@@ -593,7 +628,21 @@ def main():
     data_start = launch + LATENCY_MIN + eye["latency_ui"] * UI
     data_stop = data_start + len(checked) * UI
 
-    # retiming margins
+    # first CMOS rank: every line must change while c312 is high, where d[k]
+    # is deselected and the latch ahead of d[k+16] holds
+    worst = None
+    for tag in "ml":
+        for line in range(32):
+            figures = run_tool("timing_margin", [
+                "--raw", str(raw), "--data", f"v(d{tag}{line})", "--clock", "v(xlane.c312)",
+                "--within", "high", "--from", f"{launch - WORD_PERIOD / 2:.6g}",
+                "--to", f"{stop_time - 2e-10:.6g}"], directory)
+            if worst is None or figures["margin_ps"] < worst[0]:
+                worst = (figures["margin_ps"], f"d{tag}{line}")
+    print(f"margin_cmos_rank1_ps = {worst[0]:.1f}")
+    print(f"margin_cmos_rank1_line = {worst[1]}")
+
+    # later retiming stages
     for name, (data, clock, edge) in TIMING_STAGES.items():
         figures = run_tool("timing_margin", [
             "--raw", str(raw), "--data", ",".join(f"v({n})" for n in data if n),
@@ -601,16 +650,116 @@ def main():
             "--from", f"{launch:.6g}", "--to", f"{stop_time - 2e-10:.6g}"], directory)
         print(f"margin_{name}_ps = {figures['margin_ps']:.1f}")
 
-    # supply
-    rail = raw_window_stats(raw, "v(vcc_die)", data_start, data_stop)
-    print(f"vcc_bounce_mvpp = {1000 * (rail['max'] - rail['min']):.2f}")
-    vcc_current = raw_window_stats(raw, "i(vvcc)", data_start, data_stop)
-    vdd_current = raw_window_stats(raw, "i(vvdd)", data_start, data_stop)
+    # supplies during the checked symbols
+    def stats(vector):
+        return run_tool("raw_stats", ["--raw", str(raw), "--vec", vector, "--from",
+                                      f"{data_start:.6g}", "--to", f"{data_stop:.6g}"], directory)
+
+    rail = stats("v(vcc_die)")
+    vcc_current = stats("i(vvcc)")
+    vdd_current = stats("i(vvdd)")
     power = -env["vcc"] * vcc_current["mean"] - env["vdd"] * vdd_current["mean"]
+    print(f"vcc_bounce_mvpp = {1000 * (rail['max'] - rail['min']):.2f}")
     print(f"vcc_current_ma = {-1000 * vcc_current['mean']:.2f}")
     print(f"vdd_current_ma = {-1000 * vdd_current['mean']:.2f}")
     print(f"power_mw = {1000 * power:.1f}")
     print(f"energy_pj_per_bit = {power / 20e9 * 1e12:.3f}")
+    return duty_fail
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+        }
+    except KeyError as missing:
+        fail(f"{missing} is not set; the bench runs under signoff")
+    directory = env["dir"]
+    directory.mkdir(parents=True, exist_ok=True)
+
+    # tap code
+    tap_code = choose_tap(directory, env["header"])
+    print("tap code chosen from the channel's pulse response (no model yet)")
+    print(f"tap_code = {tap_code}")
+
+    # symbols
+    words = PREAMBLE_WORDS + CHECKED_WORDS + TAIL_WORDS
+    symbols = symbol_stream(32 * words)
+    first_checked = 32 * PREAMBLE_WORDS
+    checked = symbols[first_checked:first_checked + 32 * CHECKED_WORDS]
+    with open(directory / "sent.txt", "w") as sent:
+        sent.write("# PRBS7 PAM4 levels, in the order sent\n")
+        for symbol in checked:
+            sent.write(f"{GRAY_TO_LEVEL[symbol]}\n")
+
+    netlist_text = Path(env["netlist"]).read_text()
+    devices = lane_devices(netlist_text)
+    print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
+    print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
+
+    timing = logic_timing(env, directory)
+
+    launch = CLOCK_PHASES_PS["ck312m"] * 1e-12 + first_checked / 32 * WORD_PERIOD
+    stop_time = launch + LATENCY_MAX + (32 * CHECKED_WORDS + 2) * UI
+
+    # Operating point in three steps, because the slice's own fails from
+    # scratch: a power-up and an operating point of a copy without
+    # self-heating, whose point seeds the real one.
+    copy_text, heated = without_self_heating(netlist_text)
+    copy = directory / "cells_selft0.spice"
+    copy.write_text(copy_text)
+    print(f"self_heating_off_in_copy = {heated}")
+
+    log = run_ngspice(directory, "power_up.sp",
+                      lane_deck(env, copy, symbols, tap_code, timing, analysis="power_up"),
+                      "power_up.log", "step 1, the power-up of the copy without self-heating")
+    if not (directory / "power_up.raw").exists():
+        fail("step 1 wrote no power_up.raw; see power_up.log")
+    print(f"step 1, power-up of the copy: {convergence_aids(log)}")
+    run_cost("power_up", log)
+    write_nodeset(directory / "power_up.raw", directory / "power_up.inc",
+                  "last point of the power-up without self-heating")
+
+    log = run_ngspice(directory, "op_copy.sp",
+                      lane_deck(env, copy, symbols, tap_code, timing,
+                                nodeset=directory / "power_up.inc", analysis="op"),
+                      "op_copy.log", "step 2, the operating point of the copy without self-heating")
+    if not (directory / "op.raw").exists():
+        fail("step 2 wrote no op.raw; see op_copy.log")
+    print(f"step 2, operating point of the copy: {convergence_aids(log)}")
+    run_cost("op_copy", log)
+    nodes = write_nodeset(directory / "op.raw", directory / "op_copy.inc",
+                          "operating point without self-heating")
+    print(f"nodeset_nodes = {nodes}")
+
+    log = run_ngspice(directory, "lane.sp",
+                      lane_deck(env, env["netlist"], symbols, tap_code, timing,
+                                nodeset=directory / "op_copy.inc",
+                                analysis=transient_lines(stop_time, devices)),
+                      "lane.log", "step 3, the lane's operating point and transient")
+    if not (directory / "lane.raw").exists():
+        fail("step 3 wrote no lane.raw; see lane.log")
+    operating_point = log.split("Initial Transient Solution")[0]
+    print(f"step 3, operating point of the lane as given: {convergence_aids(operating_point)}")
+    run_cost("lane", log)
+
+    for line in log.splitlines():
+        match = re.match(r"^\s*(worst_\w+)\s*=\s*(\S+)", line)
+        if match:
+            print(f"{match.group(1)} = {float(match.group(2)):.4f}")
+    print(f"soa_warnings = {sum(1 for line in log.splitlines() if 'exceeded' in line.lower())}")
+
+    duty_fail = measure(env, directory, checked, launch, stop_time)
 
     for key, value in CLOCK_PHASES_PS.items():
         print(f"phase_{key}_ps = {value:g}")
@@ -618,6 +767,61 @@ def main():
 
     if duty_fail:
         fail("die-side clock duty outside 50 +/- 2%: " + ", ".join(duty_fail))
+
+
+# ------------------------------------------------------------------------------
+# Tap code from the channel's pulse response
+# ------------------------------------------------------------------------------
+
+def choose_tap(directory, header):
+    deck = f"""channel pulse for the tap choice
+.include {header}
+.include {ROOT / 'channel' / 'channel.spice'}
+vsp sp 0 pwl(0 0 100p 0 110p 1 200p 1 210p 0)
+vsn sn 0 0
+rsp sp padp 50
+rsn sn padn 50
+cpadp padp 0 200f
+cpadn padn 0 200f
+xch padp padn rxp rxn channel
+crxp rxp 0 200f
+crxn rxn 0 200f
+rrxp rxp 0 50
+rrxn rxn 0 50
+.control
+tran 1p 6n 0 1p
+wrdata pulse.txt v(rxp)-v(rxn)
+.endc
+.end
+"""
+    run_ngspice(directory, "pulse.sp", deck, "pulse.log", "the channel pulse run")
+    samples = []
+    for line in (directory / "pulse.txt").read_text().split("\n"):
+        fields = line.split()
+        if len(fields) >= 2:
+            samples.append((float(fields[0]), float(fields[1])))
+    if len(samples) < 100:
+        fail("the channel pulse run wrote too few points")
+    peak_time = max(samples, key=lambda s: s[1])[0]
+
+    def at(time):
+        for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
+            if t0 <= time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v0
+        return 0.0
+
+    cursors = [at(peak_time + k * UI) for k in range(-2, 12)]
+    best_code, best_eye = 0, -1e9
+    for code in range(8):
+        weight = 0.75 * code / 15.0            # tap current over main current
+        response = [c - weight * p for c, p in zip(cursors, [0.0] + cursors[:-1])]
+        distortion = sum(abs(r) for i, r in enumerate(response) if i != 2)
+        eye = (response[2] - 3 * distortion) / 3
+        if eye > best_eye:
+            best_code, best_eye = code, eye
+    main_cursor = cursors[2]
+    print(f"channel_post_cursor_pct = {100 * cursors[3] / main_cursor:.2f}")
+    return best_code
 
 
 if __name__ == "__main__":

@@ -145,3 +145,88 @@ was simulated by the reviewers. Each held for the plan as written.
      - Output delays from the CK312M pin that match the serialiser's window
        at slow and fast.
      - *later*: flow script and its slack rows.
+
+3. Findings on the first lane
+=============================
+
+The first landed lane was reviewed by reading its netlists and design notes,
+by short runs of its blocks, and by one whole-lane run at tt with the bench
+repaired. The table below keeps each finding, its fix and the run that covers
+it. A run marked *later* does not exist yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - The lane's operating point failed from scratch, npn self-heating gave
+       NaN in the first Newton iterations at the cold corners, and the 1 us
+       power-up that stood in took most of the bench's time limit.
+     - blocking
+     - Three steps: a 200 ns power-up of a copy with selft=0 on every
+       npn13G2, an operating point of that copy seeded from its last point,
+       and the real operating point seeded from that one.
+     - lane bench at every corner, which prints each step's convergence aid,
+       iterations and time points. The output stage bench uses the same
+       steps.
+   * - LR2
+     - 64 kit flip-flops on CK312M were half of the lane's devices and
+       doubled its cost, so the bench never finished.
+     - blocking
+     - Each line is driven by a kit sg13g2_buf_1, which has the flip-flop's
+       output stage, from a source timed by the flip-flop's clock-to-Q
+       measured at the same corner.
+     - lane bench in CI (prbs_symbol_errors_tt), and its logic timing run,
+       which fails the bench when it fails.
+   * - LR3
+     - Block benches biased their tails from a plain diode, so a main cell
+       carried 4.21 mA at slow on the real vbn and the outer swing fell to
+       0.639 Vppd.
+     - serious
+     - Block benches take vbn from the bias block. Main sources and segments
+       resized for 5.0 mA at trim code 8 on the real vbn, with VDS above
+       VDSAT at slow and slow_cold.
+     - blk_output_stage at the four corners (main currents, VDS against
+       VDSAT, far-end swing). *later*: the driver bench's outer_swing and
+       deemphasis_range.
+   * - LR4
+     - Narrow companions drifted from 0.44 to 0.58 of their segments over
+       the corners, so the die's VCC current moved 1.2% over the tap codes at
+       fast.
+     - serious
+     - Each companion is built from its segment's own finger.
+     - blk_output_stage at the four corners (VCC current over tap codes and
+       held levels). *later*: the driver bench's supply_current_code.
+   * - LR5
+     - The 5 GHz clock buffers swung 0.32 to 0.35 V with the on-side base at
+       VCC, over the 0.3 V forward base-collector limit.
+     - moderate
+     - Buffer loads sized for 0.25 V, chain delay rechecked.
+     - worst forward base-collector voltage printed by the lane bench and the
+       output stage bench. *later*: the driver bench.
+   * - LR6
+     - Each pad already carries 368 to 373 fF at slow, close to the 400 fF
+       that 10 dB of return loss allows.
+     - watch
+     - The level comparator may load each pad by at most 20 fF.
+     - *later*: return_loss bench at slow, on the schematic and the extracted
+       output stage.
+   * - LR7
+     - The decoder rows were listed as faults of signoff because the decoder
+       deck has no 1.2 V supply.
+     - moderate
+     - The locked rows give the reason, and the pending rows are gone.
+     - one_cell_per_step_max and _min in CI.
+   * - LR8
+     - The channel header named a stripline geometry whose exact line gives
+       6.95 dB at 5 GHz, outside the 7.0 to 7.2 dB row, and whose copper has
+       2.12 ohm against the ladder's 3.84 ohm.
+     - minor
+     - The header says that the loss was fitted to the 7 dB class and which
+       values were scaled.
+     - channel_loss and channel_pulse_check in CI.

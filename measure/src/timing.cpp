@@ -89,6 +89,15 @@ Edge parseEdge(const std::string& text)
     throw std::runtime_error("edge must be rise, fall or both, not '" + text + "'");
 }
 
+Level parseLevel(const std::string& text)
+{
+    if (text == "high")
+        return Level::high;
+    if (text == "low")
+        return Level::low;
+    throw std::runtime_error("level must be high or low, not '" + text + "'");
+}
+
 // ------------------------------------------------------------------------------
 // Clock duty and period
 // ------------------------------------------------------------------------------
@@ -152,6 +161,40 @@ MarginResult timingMargin(const Waveform& data, const Waveform& clock, Edge edge
             result.margin = std::min(result.margin, *next - transition.time);
         if (next != edges.begin())
             result.margin = std::min(result.margin, transition.time - *std::prev(next));
+    }
+    result.crossings = static_cast<int>(transitions.size());
+    return result;
+}
+
+// ------------------------------------------------------------------------------
+// Margin inside a clock level
+// ------------------------------------------------------------------------------
+
+MarginResult windowMargin(const Waveform& data, const Waveform& clock, Level level,
+                          double from, double to)
+{
+    const auto transitions = findCrossings(data, midThreshold(data, from, to), from, to);
+    if (transitions.empty())
+        throw std::runtime_error("data signal has no crossing between " + seconds(from) +
+                                 " and " + seconds(to));
+    const auto edges =
+        findCrossings(clock, midThreshold(clock, from, to), clock.start(), clock.end());
+    if (edges.empty())
+        throw std::runtime_error("clock has no edge");
+
+    MarginResult result;
+    result.margin = std::numeric_limits<double>::infinity();
+    for (const auto& transition : transitions) {
+        const auto next = std::lower_bound(
+            edges.begin(), edges.end(), transition.time,
+            [](const Crossing& edge, double t) { return edge.time < t; });
+        if (next == edges.begin() || next == edges.end())
+            throw std::runtime_error("data crossing at " + seconds(transition.time) +
+                                     " has no clock edge on one side");
+        const auto& before = *std::prev(next);
+        const double distance = std::min(transition.time - before.time, next->time - transition.time);
+        const bool inside = before.rising == (level == Level::high);
+        result.margin = std::min(result.margin, inside ? distance : -distance);
     }
     result.crossings = static_cast<int>(transitions.size());
     return result;

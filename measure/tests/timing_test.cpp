@@ -150,6 +150,37 @@ TEST(margin_without_data)
     CHECK_THROWS(measure::parseEdge("rising"), "rising");
 }
 
+TEST(margin_inside_level)
+{
+    // 30 ps after the rising crossing lies in the 80 ps high time, 30 ps from
+    // its start and 50 ps from its end
+    const auto early = data(30e-12);
+    auto result = measure::windowMargin(early, referenceClock(), measure::Level::high, from, to);
+    CHECK_NEAR(result.margin, 30e-12, 1e-18);
+    CHECK(result.crossings == 10);
+    CHECK_NEAR(measure::windowMargin(early, referenceClock(), measure::Level::low, from, to).margin,
+               -30e-12, 1e-18);
+
+    // 100 ps after the rising crossing lies in the low time, 20 ps past its start
+    const auto low = data(100e-12);
+    CHECK_NEAR(measure::windowMargin(low, referenceClock(), measure::Level::low, from, to).margin,
+               20e-12, 1e-18);
+    CHECK_NEAR(measure::windowMargin(low, referenceClock(), measure::Level::high, from, to).margin,
+               -20e-12, 1e-18);
+}
+
+TEST(margin_inside_level_worst_crossing)
+{
+    // One crossing pushed 60 ps later leaves the high time by 10 ps
+    auto wave = data(30e-12);
+    for (auto& t : wave.time)
+        if (t > 1.9e-9 && t < 2.0e-9)
+            t += 60e-12;
+    CHECK_NEAR(measure::windowMargin(wave, referenceClock(), measure::Level::high, from, to).margin,
+               -10e-12, 1e-18);
+    CHECK_THROWS(measure::parseLevel("middle"), "middle");
+}
+
 // ------------------------------------------------------------------------------
 // Window statistics
 // ------------------------------------------------------------------------------

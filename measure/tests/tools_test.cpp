@@ -213,6 +213,25 @@ TEST(timing_margin_edges)
     CHECK(result.status != 0 && result.errors.find("unknown option") != std::string::npos);
 }
 
+TEST(timing_margin_within)
+{
+    const std::string common = marginTool + " --raw " + folder +
+                               "/clock.raw --data 'v(d_p),v(d_n)' --clock 'v(ck_p),v(ck_n)'"
+                               " --from 1e-9 --to 3e-9";
+    auto result = run(common + " --within high");
+    CHECK(result.status == 0);
+    CHECK_NEAR(value(result, "margin_ps"), 30.0, 0.001);
+    result = run(common + " --within low");
+    CHECK_NEAR(value(result, "margin_ps"), -30.0, 0.001);
+
+    result = run(common + " --within high --edge rise");
+    CHECK(result.status != 0 && result.errors.find("exactly one") != std::string::npos);
+    result = run(common);
+    CHECK(result.status != 0 && result.errors.find("exactly one") != std::string::npos);
+    result = run(common + " --within sideways");
+    CHECK(result.status != 0 && result.errors.find("sideways") != std::string::npos);
+}
+
 // ------------------------------------------------------------------------------
 // raw_stats
 // ------------------------------------------------------------------------------

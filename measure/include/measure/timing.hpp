@@ -18,6 +18,8 @@ struct Crossing {
 
 enum class Edge { rise, fall, both };
 
+enum class Level { high, low };
+
 struct ClockResult {
     double duty = 0.0;
     double period = 0.0;
@@ -40,6 +42,13 @@ ClockResult measureClock(const Waveform& clock, double from, double to,
 MarginResult timingMargin(const Waveform& data, const Waveform& clock, Edge edge,
                           double from, double to);
 
+// Signed distance of every data crossing to the edges that bound the chosen
+// clock level: positive inside that level, negative outside it.
+MarginResult windowMargin(const Waveform& data, const Waveform& clock, Level level,
+                          double from, double to);
+
 Edge parseEdge(const std::string& text);
+
+Level parseLevel(const std::string& text);
 
 }  // namespace measure
