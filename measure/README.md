@@ -16,7 +16,7 @@ The programs and their options are listed below. Times are in seconds. Every opt
 |---------------|------------------------------------------------------------------------------------------------------|
 | pam4_eye      | `--raw FILE --pos VEC [--neg VEC] --symbols FILE --ui T --start T --window N [--dump FILE]`          |
 | clock_check   | `--raw FILE --pos VEC [--neg VEC] --from T --to T`                                                   |
-| timing_margin | `--raw FILE --data VEC[,VEC] --clock VEC[,VEC] --edge rise\|fall\|both --from T --to T`             |
+| timing_margin | `--raw FILE --data VEC[,VEC] --clock VEC[,VEC] (--edge rise\|fall\|both \| --within high\|low) --from T --to T` |
 | raw_stats     | `--raw FILE --vec VEC[,VEC] --from T --to T`                                                         |
 
 The symbols file holds one sent level (0 to 3) per line. Text after `#` is ignored.
@@ -36,7 +36,7 @@ The results of each program are given in the following table.
 | pam4_eye      | level0_mv to level3_mv                        | mV   | mean sample of each sent level                  |
 | clock_check   | duty_pct                                      | %    | high time over whole periods                    |
 | clock_check   | period_ps                                     | ps   | mean period over whole periods                  |
-| timing_margin | margin_ps                                     | ps   | closest data crossing to a chosen clock edge    |
+| timing_margin | margin_ps                                     | ps   | closest data crossing to a chosen clock edge, or signed margin inside a clock level |
 | timing_margin | crossings                                     |      | data crossings in the window                    |
 | raw_stats     | min, max                                      | V, A | extremes in the window                          |
 | raw_stats     | mean                                          | V, A | time-weighted mean in the window                |
@@ -55,6 +55,8 @@ Crossings are found by linear interpolation at a threshold, which is the middle 
 
 The retiming margin is the smallest distance from any data crossing in the window to the nearest clock edge of the chosen kind. Clock edges are searched over the whole record, so a data crossing near a window end still meets its nearest edge.
 
+With `--within`, every data crossing must fall while the clock is at the given level, as at a pass-gate mux whose input may change only while deselected. The margin of a crossing is its distance to the nearer of the two clock edges around it, positive inside the level and negative outside it, and the smallest is printed. A crossing with no clock edge on one side is an error.
+
 ## 6. Build and Tests
 
 The library, programs and tests are built and run as follows.
@@ -71,7 +73,7 @@ The tests are listed in the following table. They write their inputs into the bu
 |---------------------------|-----------------------------------------------------------------------------------------|
 | raw                       | binary and ASCII round trips, real and complex, each fault of a bad file               |
 | eye                       | known eyes, latency and phase, inverted signal, unequal eyes in each order, tie rules  |
-| timing                    | crossings, 40% duty clock, margin to rising against falling edges, window statistics   |
+| timing                    | crossings, 40% duty clock, margin to rising against falling edges, signed margin inside a clock level, window statistics |
 | tools                     | each program on its own raw file, and bad command lines                                |
 | ngspice                   | raw files written by ngspice against the known sine and RC response                   |
 | *_no_options              | each program run without options must fail                                             |
