@@ -598,7 +598,7 @@ def run_tool(name, arguments, directory):
     return figures
 
 
-def measure(env, directory, checked, launch, stop_time):
+def measure(env, directory, symbols, checked, launch, stop_time):
     raw = directory / "lane.raw"
 
     # die-side clock duty
@@ -631,16 +631,24 @@ def measure(env, directory, checked, launch, stop_time):
     # first CMOS rank: every line must change while c312 is high, where d[k]
     # is deselected and the latch ahead of d[k+16] holds
     worst = None
-    for tag in "ml":
+    steady = 0
+    for stream, tag in ((0, "m"), (1, "l")):
         for line in range(32):
+            values = [symbols[32 * c + line][stream] for c in range(len(symbols) // 32)]
+            if len(set(values)) == 1:
+                steady += 1
+                continue
             figures = run_tool("timing_margin", [
                 "--raw", str(raw), "--data", f"v(d{tag}{line})", "--clock", "v(xlane.c312)",
                 "--within", "high", "--from", f"{launch - WORD_PERIOD / 2:.6g}",
                 "--to", f"{stop_time - 2e-10:.6g}"], directory)
             if worst is None or figures["margin_ps"] < worst[0]:
                 worst = (figures["margin_ps"], f"d{tag}{line}")
+    if worst is None:
+        fail("no serialiser line changed during the checked words")
     print(f"margin_cmos_rank1_ps = {worst[0]:.1f}")
-    print(f"margin_cmos_rank1_line = {worst[1]}")
+    print(f"first rank: worst line {worst[1]}; {steady} of {2 * 32} lines hold one value "
+          "over the run and have no crossing")
 
     # later retiming stages
     for name, (data, clock, edge) in TIMING_STAGES.items():
@@ -759,7 +767,7 @@ def main():
             print(f"{match.group(1)} = {float(match.group(2)):.4f}")
     print(f"soa_warnings = {sum(1 for line in log.splitlines() if 'exceeded' in line.lower())}")
 
-    duty_fail = measure(env, directory, checked, launch, stop_time)
+    duty_fail = measure(env, directory, symbols, checked, launch, stop_time)
 
     for key, value in CLOCK_PHASES_PS.items():
         print(f"phase_{key}_ps = {value:g}")
