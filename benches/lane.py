@@ -54,7 +54,7 @@ DATA_EDGE = 50e-12                    # ramp into each line buffer
 TIME_STEP_MAX = 5e-12
 
 POWER_UP_TIME = 200e-9
-POWER_UP_RAMP = 20e-9
+POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
 
 # The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)

@@ -214,52 +214,59 @@ multipliers are calibrated at tt (main m=54, segment 5.6 um, companion
 6.1 Operating point of the whole slice
 --------------------------------------
 
-The operating point of the complete lane did not converge: the first Newton
-iteration drove npn self-heating to NaN, and gmin and source stepping both
-failed. Each block converged alone. The lane bench now powers the slice up
-first, with supplies and bench sources ramped from 0 V and clocks and data
-static (uic), and takes the last point of that run as .nodeset for the lane's
-own operating point, which then converges.
+The operating point of the complete lane did not converge from scratch. The
+first Newton iteration drove npn self-heating to NaN, and gmin and source
+stepping both failed, although each block converged alone. A power-up run
+that stood in for it had to last 1 us, took most of the bench's time limit
+and still failed at slow (notes 6.4 and 6.5 of the first lane). The bench
+now finds the point in three steps. A copy of the netlist with selft=0 on
+every npn13G2 is powered up from 0 V for 200 ns with static clocks and data.
+The supplies and bench sources ramp over 100 ns and IREF over the 20 ns after
+that. A 20 ns ramp stopped with a time step too small at slow and slow_cold,
+on an npn of the CML clock receiver and of the CML serialiser, 10 to 14 ns
+into the ramp.
+Its last point seeds an operating point of the same copy, and that point
+seeds the real operating point, with self-heating on, from which the
+transient starts. The bench prints the convergence aid, iterations and
+time points of each step.
 
 6.2 Nodesets inside cells under uic
 -----------------------------------
 
 A .nodeset inside a cell acts as an initial condition in a uic run, against
 supplies at 0 V, and stopped the power-up run at its first time point. The
-power-up run takes the cells without their nodesets.
+power-up copy drops the cells' nodesets.
 
 6.3 Time step
 -------------
 
 ngspice limits the step to the printing step when that is smaller than the
-run's fiftieth, so a 1 ps printing step forced 1 ps steps, and a first lane
-run at tt did not finish inside the bench's 40 minute limit. The lane runs
+run's fiftieth, so a 1 ps printing step forced 1 ps steps. The lane runs
 with a 5 ps step. A 10 ps step made ngspice reject steps and iterate more.
 
-6.4 Power-up at slow
---------------------
-
-At slow (105 C) every power-up attempt stopped with a time step too small at
-the output stage's diode-connected npn that sets the dummy load's clock level
-(xqdf), between 4 and 39 ns into the supply ramp. One attempt with a 60 ns
-ramp, rshunt and a 0.5 ns step passed before the last change of the output
-stage. This is open.
-
-6.5 Operating point from the power-up state
--------------------------------------------
-
-With a 200 ns power-up the bias had not settled, and the lane's operating
-point from that state failed at fast (self-heating NaN in the first
-iteration) and did not finish at tt. Holding the internal nodes with .ic
-instead of .nodeset gave the same NaN. The power-up now runs for 1 us, which
-makes it the slowest step of the bench at a 2 ns step. This is open.
-
-6.6 Run time
+6.4 Run time
 ------------
 
-The whole slice is about 3,700 kit devices, of which 64 flip-flops and the
-CMOS serialisers are most of the 1.2 V side. At a 5 ps step ngspice spends
-about 60 ms per Newton iteration, about 70 s per ns of lane. With the
-power-up and the operating point the bench does not finish inside its 40
-minute limit, so the lane has not yet carried PRBS7 on transistors. This is
-open.
+The 64 kit flip-flops that stood for the logic's last stage were 2,176 of
+the lane's MOS devices and doubled its cost to about 70 CPU s per ns. Each
+line is now driven by a kit sg13g2_buf_1, whose output stage is the
+flip-flop's, from a ramp timed by the flip-flop's clock-to-Q. A short run of
+clock_rx_cmos with one flip-flop and one buffer, each driving a serialiser
+input, measures the pin-to-die clock delay, the clock-to-Q and the buffer
+delay at the same corner. The die-side logic clock keeps the load of the 64
+clock pins as a wire estimate.
+
+6.5 Edge pairing in the timing run
+----------------------------------
+
+The first timing run moved the flip-flop's D one clock period later than
+the edge that its measurement triggered on, so it read a clock-to-Q of
+3.42 ns and the bench stopped on it. D now moves ahead of the second and
+third rising edges of the logic clock, which are the edges measured.
+
+6.6 Lines that never change
+---------------------------
+
+Some of the 64 lines hold one value over the whole PRBS run, so they have
+no crossing for the first-rank margin, which the margin program rightly
+refuses. The bench skips those lines and prints how many it skipped.
