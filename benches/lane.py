@@ -56,6 +56,7 @@ TIME_STEP_MAX = 5e-12
 POWER_UP_TIME = 200e-9
 POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
+IREF_RAMP = 20e-9                     # after the supplies
 
 # The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)
 # stay on the die-side logic clock, less the one that the timing run holds.
@@ -480,7 +481,7 @@ def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=No
         source("vboard", "board", vcc, f"{vcc}", power_up),
         "",
         "* reference current",
-        "ibench 0 iref " + (f"pwl(0 0 {POWER_UP_RAMP:.6g} 0 {2 * POWER_UP_RAMP:.6g} 100u)"
+        "ibench 0 iref " + (f"pwl(0 0 {POWER_UP_RAMP:.6g} 0 {POWER_UP_RAMP + IREF_RAMP:.6g} 100u)"
                             if power_up else "100u"),
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
