@@ -23,8 +23,8 @@ WORD_PERIOD = 32 * UI                 # CK312M period, 32 symbols per line cycle
 PREAMBLE_WORDS = 1                    # fills the serialiser pipeline
 CHECKED_WORDS = 4                     # 128 PRBS7 symbols
 TAIL_WORDS = 1
-LATENCY_MIN = 2e-9                    # line launch to far end, search range
-LATENCY_MAX = 8e-9
+LATENCY_MIN = 3e-9                    # line launch to far end, search range
+LATENCY_MAX = 6.5e-9
 
 # Bench clock phases: mid-swing crossing of the first rising edge at each
 # source, in ps. One set for every corner. CK625M rises 580 ps after each
@@ -260,24 +260,28 @@ def device_checks(devices):
     lines = ["let worst_vce = -10", "let worst_vbc_forward = -10",
              "let worst_vbe_reverse = -10", "let worst_thin_oxide = -10"]
 
-    def worst(variable, expression):
+    # Each new worst value names its device, so the last name printed for a
+    # figure is the device that sets it.
+    def worst(variable, expression, device):
         lines.append(f"let probe = vecmax({expression})")
         lines.append(f"if probe > {variable}")
         lines.append(f"let {variable} = probe")
+        lines.append(f"echo worst_device {variable} {device}")
         lines.append("end")
 
     for name, model, nodes in devices:
         if model == "npn13g2":
-            worst("worst_vce", f"{voltage(nodes['c'])} - {voltage(nodes['e'])}")
-            worst("worst_vbc_forward", f"{voltage(nodes['b'])} - {voltage(nodes['c'])}")
-            worst("worst_vbe_reverse", f"{voltage(nodes['e'])} - {voltage(nodes['b'])}")
+            worst("worst_vce", f"{voltage(nodes['c'])} - {voltage(nodes['e'])}", name)
+            worst("worst_vbc_forward", f"{voltage(nodes['b'])} - {voltage(nodes['c'])}", name)
+            worst("worst_vbe_reverse", f"{voltage(nodes['e'])} - {voltage(nodes['b'])}", name)
         else:
             terminals = [nodes[t] for t in ("d", "g", "s", "b")]
             for first in range(4):
                 for second in range(first + 1, 4):
                     a, b = terminals[first], terminals[second]
                     if a != b:
-                        worst("worst_thin_oxide", f"abs({voltage(a)} - {voltage(b)})")
+                        worst("worst_thin_oxide", f"abs({voltage(a)} - {voltage(b)})",
+                              f"{name}:{'dgsb'[first]}{'dgsb'[second]}")
     lines.append("echo worst_hbt_vce_v = $&worst_vce")
     lines.append("echo worst_hbt_vbc_forward_v = $&worst_vbc_forward")
     lines.append("echo worst_hbt_vbe_reverse_v = $&worst_vbe_reverse")
@@ -762,10 +766,17 @@ def main():
     print(f"step 3, operating point of the lane as given: {convergence_aids(operating_point)}")
     run_cost("lane", log)
 
+    worst_device = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "worst_device":
+            worst_device[fields[1]] = fields[2]
     for line in log.splitlines():
         match = re.match(r"^\s*(worst_\w+)\s*=\s*(\S+)", line)
         if match:
             print(f"{match.group(1)} = {float(match.group(2)):.4f}")
+    for variable, device in sorted(worst_device.items()):
+        print(f"{variable} set by {device}")
     print(f"soa_warnings = {sum(1 for line in log.splitlines() if 'exceeded' in line.lower())}")
 
     duty_fail = measure(env, directory, symbols, checked, launch, stop_time)
