@@ -3,19 +3,23 @@ decoder - gray_decoder level map at the four Gray codes
 * decoder.sp - Gray decoder level map and steps
 * ==============================================================================
 
-.include benches/blocks/fixture.inc
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* The bias block's vdd pin is unused inside it, and the decoder has no
+* 1.2 V supply, so the pin is tied to ground.
 
-vcc   vcc 0 {vcc}
-xbn   vbn   vcc 0 fixture_vbn
-xbcml vbcml vcc 0 fixture_vbcml
+vcc    vcc   0     {vcc}
+ibench 0     iref  100u
+rbench iref  0     1meg
+cbench iref  0     1p
+xbias  iref  vbn   vbcml vcc 0 0 bias
 
-* The operating point at 105 C stalls on NaN from the npn self-heating
-* unless the bias nets start near their levels.
-.nodeset v(vbn)=0.95 v(vbcml)=1.05
+* npn self-heating gives NaN in the first iterations of the operating point
+* unless the bias nets and the bias block's loop start near their levels.
+.nodeset v(iref)=0.8 v(vbn)=0.9 v(vbcml)=1.1
+.nodeset v(xbias.pgate)={vcc - 0.9} v(xbias.ydrain)=1.65 v(xbias.xcol)=1.9
+.nodeset v(xbias.refcol)={vcc - 1.2} v(xbias.fsup)={vcc - 0.2} v(xbias.fcol)={vcc - 0.55}
 
 * ------------------------------------------------------------------------------
 * Inputs from 50 ohm

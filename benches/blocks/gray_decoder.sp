@@ -3,21 +3,25 @@ blk_gray_decoder - gray_decoder delays, swing and current
 * gray_decoder.sp - Gray decoder block testbench
 * ==============================================================================
 
-.include benches/blocks/fixture.inc
 .option warn=1 maxwarns=20
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
 
-vcc   vcc 0 {vcc}
-vdut  vcc vcc_dut 0
-xbn   vbn   vcc 0 fixture_vbn
-xbcml vbcml vcc 0 fixture_vbcml
+vcc    vcc   0       {vcc}
+vdd    vdd   0       {vdd}
+vdut   vcc   vcc_dut 0
+ibench 0     iref    100u
+rbench iref  0       1meg
+cbench iref  0       1p
+xbias  iref  vbn     vbcml vcc vdd 0 bias
 
-* The operating point at 105 C stalls on NaN from the npn self-heating
-* unless the bias nets start near their levels.
-.nodeset v(vbn)=0.95 v(vbcml)=1.05
+* npn self-heating gives NaN in the first iterations of the operating point
+* unless the bias nets and the bias block's loop start near their levels.
+.nodeset v(iref)=0.8 v(vbn)=0.9 v(vbcml)=1.1
+.nodeset v(xbias.pgate)={vcc - 0.9} v(xbias.ydrain)=1.65 v(xbias.xcol)=1.9
+.nodeset v(xbias.refcol)={vcc - 1.2} v(xbias.fsup)={vcc - 0.2} v(xbias.fcol)={vcc - 0.55}
 
 * ------------------------------------------------------------------------------
 * Inputs from 50 ohm, 5 Gb/s

@@ -3,16 +3,22 @@ blk_level_shifter
 * level_shifter.sp - level shifter swing, delay, current and oxide stress
 * ==============================================================================
 
-.include benches/blocks/fixture.inc
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vvdd  vdd  0  {vdd}
-vvcc  vcc  0  {vcc}
-vvss  vss  0  0
-xbn   vbn   vcc vss fixture_vbn
-xbc   vbcml vcc vss fixture_vbcml
+vvdd   vdd   0     {vdd}
+vvcc   vcc   0     {vcc}
+vvss   vss   0     0
+ibench vss   iref  100u
+rbench iref  vss   1meg
+cbench iref  vss   1p
+xbias  iref  vbn   vbcml vcc vdd vss bias
+
+* npn self-heating gives NaN in the first iterations of the operating point
+* unless the bias nets and the bias block's loop start near their levels.
+.nodeset v(iref)=0.8 v(vbn)=0.9 v(vbcml)=1.1
+.nodeset v(xbias.pgate)={vcc - 0.9} v(xbias.ydrain)=1.65 v(xbias.xcol)=1.9
+.nodeset v(xbias.refcol)={vcc - 1.2} v(xbias.fsup)={vcc - 0.2} v(xbias.fcol)={vcc - 0.55}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -44,9 +50,8 @@ xwn   out_n vss cparasitic c=20f
 .control
 set num_threads=1
 
-* bias off: operating point with both bias nets at zero
-alter @i.xbn.iref[dc] = 0
-alter @i.xbc.iref[dc] = 0
+* bias off: operating point with IREF at zero
+alter @ibench[dc] = 0
 op
 let off_vbn = v(vbn)
 let off_oxide = v(vdd)
@@ -54,8 +59,7 @@ let off_oxide = (v(xdut.src_p) gt off_oxide) ? v(xdut.src_p) : off_oxide
 let off_oxide = (v(xdut.src_n) gt off_oxide) ? v(xdut.src_n) : off_oxide
 print off_vbn
 print off_oxide
-alter @i.xbn.iref[dc] = 1e-4
-alter @i.xbc.iref[dc] = 1e-4
+alter @ibench[dc] = 1e-4
 
 * transient
 tran 2p 7n

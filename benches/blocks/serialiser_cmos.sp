@@ -3,7 +3,6 @@ blk_serialiser_cmos
 * serialiser_cmos.sp - 32:8 serialiser order and output timing
 * ==============================================================================
 
-.include benches/blocks/fixture.inc
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * The operating point of 64 flip-flops needs gmin stepping at slow_cold and
@@ -22,8 +21,16 @@ vvcc   vcc    0  {vcc}
 vvss   vss    0  0
 vsera  vdd    vdd_sera 0
 vclk   vdd    vdd_clk  0
-xbn    vbn    vcc vss fixture_vbn
-xbc    vbcml  vcc vss fixture_vbcml
+ibench vss    iref   100u
+rbench iref   vss    1meg
+cbench iref   vss    1p
+xbias  iref   vbn    vbcml vcc vdd vss bias
+
+* npn self-heating gives NaN in the first iterations of the operating point
+* unless the bias nets and the bias block's loop start near their levels.
+.nodeset v(iref)=0.8 v(vbn)=0.9 v(vbcml)=1.1
+.nodeset v(xbias.pgate)={vcc - 0.9} v(xbias.ydrain)=1.65 v(xbias.xcol)=1.9
+.nodeset v(xbias.refcol)={vcc - 1.2} v(xbias.fsup)={vcc - 0.2} v(xbias.fcol)={vcc - 0.55}
 
 * ------------------------------------------------------------------------------
 * Clocks through 50 ohm
