@@ -14,12 +14,6 @@ rbench iref  vss   1meg
 cbench iref  vss   1p
 xbias  iref  vbn   vbcml vcc vdd vss bias
 
-* npn self-heating gives NaN in the first iterations of the operating point
-* unless the bias nets and the bias block's loop start near their levels.
-.nodeset v(iref)=0.8 v(vbn)=0.9 v(vbcml)=1.1
-.nodeset v(xbias.pgate)={vcc - 0.9} v(xbias.ydrain)=1.65 v(xbias.xcol)=1.9
-.nodeset v(xbias.refcol)={vcc - 1.2} v(xbias.fsup)={vcc - 0.2} v(xbias.fcol)={vcc - 0.55}
-
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
