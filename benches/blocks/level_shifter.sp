@@ -14,6 +14,9 @@ rbench iref  vss   1meg
 cbench iref  vss   1p
 xbias  iref  vbn   vbcml vcc vdd vss bias
 
+* The bias nets get no start values here, because start values near the
+* running levels stall the bias-off operating point at slow.
+
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
