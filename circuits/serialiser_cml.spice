@@ -98,8 +98,10 @@ xm13  a3_p a3_n h3_p h3_n s1_p s1_n r3_p r3_n vbn vcc vss mux units=6 width=0.6u
 * edge. Output k is sent while c2g5 is high, and output k + 2, held by a
 * latch closing at the falling edge, while it is low.
 
-xl20  r2_p r2_n s2_p s2_n g0_p g0_n vbn vcc vss latch units=8 width=0.8u length=0.70u
-xl21  r3_p r3_n s2_p s2_n g1_p g1_n vbn vcc vss latch units=8 width=0.8u length=0.70u
+* Loads 0.65 um long, not 0.70 um, because edge overshoot on the bias block's
+* vbn put 0.308 V of forward base-collector voltage on the hold pairs at fast.
+xl20  r2_p r2_n s2_p s2_n g0_p g0_n vbn vcc vss latch units=8 width=0.8u length=0.65u
+xl21  r3_p r3_n s2_p s2_n g1_p g1_n vbn vcc vss latch units=8 width=0.8u length=0.65u
 
 * 1.5 mA into the decoder inputs, 0.25 V into 167 ohm
 xm20  r0_p r0_n g0_p g0_n s2_p s2_n ev_p ev_n vbn vcc vss mux units=15 width=1.5u length=0.70u
