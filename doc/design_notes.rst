@@ -91,6 +91,29 @@ Splitting the 300 pF into a direct part and a damped part gave a peak of 3.0
 to 3.7 ohm. The whole capacitance behind 1.65 ohm of rppd gives Q near 1 and
 a 2.5 ohm peak.
 
+2.8 Tail current below the reference drain voltage
+--------------------------------------------------
+
+The block benches first took their bias from a plain hv NMOS diode at
+0.916 V fed by an ideal 100 uA source, while the bias block gives vbn
+0.899 V at tt. Every tail therefore carried 6 to 12% more in its bench than
+in the lane. On the bias block a unit carries 100 uA only with its drain
+near 1.6 V, and less where the drain sits lower. The following table
+compares the two at tt.
+
+=================================  =========  ==========  ======================
+Figure                             Diode      Bias block  Run
+=================================  =========  ==========  ======================
+Clock receiver current             4.33 mA    3.89 mA     blk_clock_rx_cml, tt
+Gray decoder current               3.52 mA    3.16 mA     blk_gray_decoder, tt
+Gray decoder swing (t1)            0.248 V    0.221 V     blk_gray_decoder, tt
+Serialiser current                 14.74 mA   13.19 mA    blk_serialiser_cml, tt
+Level shifter swing                0.311 V    0.286 V     blk_level_shifter, tt
+=================================  =========  ==========  ======================
+
+Every block still meets its own targets on the bias block, so no tail was
+resized. The block benches now take their bias from the bias block itself.
+
 3. CML clock receivers, serialiser and decoder
 ==============================================
 
@@ -107,7 +130,8 @@ outside the output stage is an sg13_hv NMOS on vbn.
 The static forward base-collector voltage of a CML gate that drives the next
 gate's bases directly equals the swing, and rppd runs 8% high at slow. A
 0.3 V swing therefore broke the 0.3 V limit. Every load is sized for 0.25 V.
-Edge overshoot in the serialiser still reaches 0.32 to 0.33 V, which is open.
+Edge overshoot in the serialiser reached 0.32 to 0.33 V on the old
+bench bias. Note 3.7 gives the figures on the bias block.
 
 3.3 Operating point of the latches
 ----------------------------------
@@ -129,6 +153,35 @@ The LSB path of the decoder has an extra follower and a lower pair, so it is
 current did not help. Driven from the serialiser's 167 ohm output, the MSB
 input's larger capacitance brings the spread over level steps to 1.8 ps at
 tt. The decoder itself is not yet balanced.
+
+3.6 Operating point on the bias block
+-------------------------------------
+
+With the bias block in place of the bench diode, the decoder bench's
+operating point failed at tt. The self-heating node of the bias block's
+reference npn (xqref) received NaN in the first iteration, and gmin stepping,
+source stepping and the transient operating point all failed. The CML benches
+now also start the bias block's loop (iref, pgate, ydrain, xcol, refcol, fsup
+and fcol) near its levels with .nodeset, and then converge at every corner.
+
+3.7 Forward base-collector voltage of the rank 2 latches
+--------------------------------------------------------
+
+On the bias block the serialiser's rank 2 latches (xl20, xl21) put 0.308 V
+of forward base-collector voltage on their hold pairs at fast, from edge
+overshoot (blk_serialiser_cml, fast). Their loads were
+shortened from 0.70 um to 0.65 um. The following table gives the worst
+figure over the serialiser with the shorter loads (blk_serialiser_cml at
+each corner). Order errors stay at 0 and the capture window is unchanged.
+
+==========  ===========
+Corner      Worst VBC
+==========  ===========
+tt          0.285 V
+slow_cold   0.280 V
+fast        0.295 V
+slow        0.288 V
+==========  ===========
 
 4. CMOS clock receivers, serialiser and level shifter
 =====================================================
@@ -155,6 +208,14 @@ rshunt. It then runs in about 2.5 minutes.
 
 A 2 ps step made a serialiser corner run take over 6 minutes. A 10 ps step
 gave the same figures.
+
+4.4 Bias-off point of the level shifter bench
+---------------------------------------------
+
+On the bias block, start values near the running bias levels stalled the
+level shifter bench's bias-off operating point (IREF at 0) at slow, even
+with rshunt. The bench gives the bias nets no start values, and both of its
+operating points then converge at all four corners.
 
 5. Output stage
 ===============
