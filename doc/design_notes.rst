@@ -169,10 +169,10 @@ and fcol) near its levels with .nodeset, and then converge at every corner.
 
 On the bias block the serialiser's rank 2 latches (xl20, xl21) put 0.308 V
 of forward base-collector voltage on their hold pairs at fast, from edge
-overshoot (blk_serialiser_cml, fast). Their loads were
-shortened from 0.70 um to 0.65 um. The following table gives the worst
-figure over the serialiser with the shorter loads (blk_serialiser_cml at
-each corner). Order errors stay at 0 and the capture window is unchanged.
+overshoot (blk_serialiser_cml, fast). Their loads were shortened from
+0.70 um to 0.65 um. The following table gives the worst figure over the
+serialiser with the shorter loads (blk_serialiser_cml at each corner).
+Order errors stay at 0 and the capture window is unchanged.
 
 ==========  ===========
 Corner      Worst VBC
