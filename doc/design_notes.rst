@@ -96,10 +96,10 @@ a 2.5 ohm peak.
 
 The block benches first took their bias from a plain hv NMOS diode at
 0.916 V fed by an ideal 100 uA source, while the bias block gives vbn
-0.899 V at tt. Every tail therefore carried 6 to 12% more in its bench than
-in the lane. On the bias block a unit carries 100 uA only with its drain
-near 1.6 V, and less where the drain sits lower. The following table
-compares the two at tt.
+0.899 V at tt. Every tail therefore carried more in its bench than in the
+lane, 6 to 12% at tt and up to 17% at slow_cold. On the bias block a unit
+carries 100 uA only with its drain near 1.6 V, and less where the drain sits
+lower. The following table compares the two at tt.
 
 =================================  =========  ==========  ======================
 Figure                             Diode      Bias block  Run
