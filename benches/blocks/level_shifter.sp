@@ -3,16 +3,19 @@ blk_level_shifter
 * level_shifter.sp - level shifter swing, delay, current and oxide stress
 * ==============================================================================
 
-.include benches/blocks/fixture.inc
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vvdd  vdd  0  {vdd}
-vvcc  vcc  0  {vcc}
-vvss  vss  0  0
-xbn   vbn   vcc vss fixture_vbn
-xbc   vbcml vcc vss fixture_vbcml
+vvdd   vdd   0     {vdd}
+vvcc   vcc   0     {vcc}
+vvss   vss   0     0
+ibench vss   iref  100u
+rbench iref  vss   1meg
+cbench iref  vss   1p
+xbias  iref  vbn   vbcml vcc vdd vss bias
+
+* The bias nets get no start values here, because start values near the
+* running levels stall the bias-off operating point at slow.
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -44,9 +47,8 @@ xwn   out_n vss cparasitic c=20f
 .control
 set num_threads=1
 
-* bias off: operating point with both bias nets at zero
-alter @i.xbn.iref[dc] = 0
-alter @i.xbc.iref[dc] = 0
+* bias off: operating point with IREF at zero
+alter @ibench[dc] = 0
 op
 let off_vbn = v(vbn)
 let off_oxide = v(vdd)
@@ -54,8 +56,7 @@ let off_oxide = (v(xdut.src_p) gt off_oxide) ? v(xdut.src_p) : off_oxide
 let off_oxide = (v(xdut.src_n) gt off_oxide) ? v(xdut.src_n) : off_oxide
 print off_vbn
 print off_oxide
-alter @i.xbn.iref[dc] = 1e-4
-alter @i.xbc.iref[dc] = 1e-4
+alter @ibench[dc] = 1e-4
 
 * transient
 tran 2p 7n
