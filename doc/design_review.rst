@@ -9,9 +9,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by reading and arithmetic, without
 simulation. The table below keeps each finding with its failing case, its
 severity, the fix taken into the plan and the run that covers it. A run marked
-*later* does not exist yet and stands in signoff/pending. The lane bench and
-its checks are written, but the bench has not yet finished a run inside its
-time limit, so the lane's coverage below has not yet been exercised.
+*later* does not exist yet and stands in signoff/pending. The lane bench runs
+at all four corners on the schematic netlists, so its coverage below is
+exercised there, and not yet on an extracted output stage.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +55,19 @@ time limit, so the lane's coverage below has not yet been exercised.
      - A static latch on the opposite clock phase ahead of one input of each
        2:1 mux, so every input changes while deselected.
      - lane bench at every corner with one set of bench clock phases, and its
-       printed timing margin per retiming stage.
+       printed timing margin per retiming stage. The first rank's margin is
+       signed, so it shows that every line changes while c312 is high,
+       where its input is deselected or its latch holds.
    * - DR5
      - Typical BVCEO was used and thin-oxide tails sat near 1.67 V at fast.
      - serious
      - VCE at most 1.6 V with a low-impedance base, else 1.4 V, reverse VBE at
        most 1.0 V, sg13_hv on any 2.5 V-domain node unless shown within
        1.32 V.
-     - lane bench prints worst_hbt_vce_v, worst_hbt_vbe_reverse_v and
-       worst_thin_oxide_v, with ngspice's safe-operating-area warnings on.
-       *later*: the same in the driver bench.
+     - lane bench prints worst_hbt_vce_v, worst_hbt_vbc_forward_v,
+       worst_hbt_vbe_reverse_v and worst_thin_oxide_v with the device behind
+       each, with ngspice's safe-operating-area warnings on. *later*: the
+       same in the driver bench.
    * - DR6
      - With bias off the tails carried no current and the top of a cascoded
        source reached 1.48 V against gates at 0 V.
