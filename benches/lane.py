@@ -53,7 +53,7 @@ CMOS_EDGE = 60e-12
 DATA_EDGE = 50e-12                    # ramp into each line buffer
 TIME_STEP_MAX = 5e-12
 
-POWER_UP_TIME = 200e-9
+POWER_UP_TIME = 500e-9                # lets vbn settle, see the design notes
 POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
 IREF_RAMP = 20e-9                     # after the supplies

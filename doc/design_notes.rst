@@ -281,11 +281,15 @@ stepping both failed, although each block converged alone. A power-up run
 that stood in for it had to last 1 us, took most of the bench's time limit
 and still failed at slow (notes 6.4 and 6.5 of the first lane). The bench
 now finds the point in three steps. A copy of the netlist with selft=0 on
-every npn13G2 is powered up from 0 V for 200 ns with static clocks and data.
+every npn13G2 is powered up from 0 V for 500 ns with static clocks and data.
 The supplies and bench sources ramp over 100 ns and IREF over the 20 ns after
 that. A 20 ns ramp stopped with a time step too small at slow and slow_cold,
 on an npn of the CML clock receiver and of the CML serialiser, 10 to 14 ns
-into the ramp.
+into the ramp. The plan's 200 ns power-up left vbn, with its 10.8 pF, still
+charging, so the copy's operating point needed dynamic gmin stepping: 730
+CPU s at tt and 700 at slow with the resized output stage. After 500 ns the
+same point took 19 Newton iterations and 31 CPU s at tt, for 65 s of
+power-up (lane bench steps run by hand on the tt decks).
 Its last point seeds an operating point of the same copy, and that point
 seeds the real operating point, with self-heating on, from which the
 transient starts. The bench prints the convergence aid, iterations and
