@@ -171,9 +171,11 @@ it. A run marked *later* does not exist yet and stands in signoff/pending.
        NaN in the first Newton iterations at the cold corners, and the 1 us
        power-up that stood in took most of the bench's time limit.
      - blocking
-     - Three steps: a 200 ns power-up of a copy with selft=0 on every
-       npn13G2, an operating point of that copy seeded from its last point,
-       and the real operating point seeded from that one.
+     - Three steps: a power-up of a copy with selft=0 on every npn13G2, an
+       operating point of that copy seeded from its last point, and the real
+       operating point seeded from that one. The power-up lasts 500 ns
+       rather than the planned 200 ns, because vbn is still charging at
+       200 ns and the copy's operating point then needs long gmin stepping.
      - lane bench at every corner, which prints each step's convergence aid,
        iterations and time points. The output stage bench uses the same
        steps.
