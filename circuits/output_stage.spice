@@ -43,8 +43,8 @@ xw_n   q_n  vss  cparasitic c=5f
 .subckt output_stage_clock_buffer d_p d_n q_p q_n vbn vcc vss
 xq_p   q_n  d_p  tail vss npn13G2 Nx=1                       $ 1.2 mA, under ikf
 xq_n   q_p  d_n  tail vss npn13G2 Nx=1                       $ 1.2 mA, under ikf
-xrl_p  vcc  q_p  vss  rppd w=2u l=2.06u                      $ 300 ohm, 0.36 V swing
-xrl_n  vcc  q_n  vss  rppd w=2u l=2.06u                      $ 300 ohm, 0.36 V swing
+xrl_p  vcc  q_p  vss  rppd w=2u l=1.38u                      $ 214 ohm, 0.25 V swing at slow
+xrl_n  vcc  q_n  vss  rppd w=2u l=1.38u                      $ 214 ohm, 0.25 V swing at slow
 xmt    tail vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m=11     $ 11 units at VDS 1.6 V, 1.2 mA
 xw_p   q_p  vss  cparasitic c=10f
 xw_n   q_n  vss  cparasitic c=10f
@@ -129,18 +129,17 @@ xqb_n  unset b_n  xb   vss npn13G2 Nx={nxd}
 * ------------------------------------------------------------------------------
 * Steered segment with its companion
 * ------------------------------------------------------------------------------
-* n units of 50 uA flow into cell while on is at vbn and into dummy while off
+* The segment flows into cell while on is at vbn and into dummy while off
 * is. Both nodes are the sources of cascodes, so every segment sees the same
 * VDS. The companion adds 0.485 of the segment to dummy while on, because the
 * die feeds only 53/103 of a pad current and the whole of a dummy current.
-* Widths are set by simulation at tt, because l=0.5u at VDS 0.27 V gives 14%
-* less than the bias unit's diode and the narrow companion gives more per
-* micron.
+* Segment and companion are built from the same finger, so their ratio is a
+* finger count and holds at every corner.
 
-.subckt output_stage_segment cell dummy on off vss n=1
-xmc    cell  on   vss  vss sg13_hv_nmos w=5.6u  l=0.5u m={n}
-xmd    dummy off  vss  vss sg13_hv_nmos w=5.6u  l=0.5u m={n}
-xmp    dummy on   vss  vss sg13_hv_nmos w=2.09u l=0.5u m={n}
+.subckt output_stage_segment cell dummy on off vss ns=2 nc=1 w=2.35u
+xmc    cell  on   vss  vss sg13_hv_nmos w={w} l=0.5u m={ns}
+xmd    dummy off  vss  vss sg13_hv_nmos w={w} l=0.5u m={ns}
+xmp    dummy on   vss  vss sg13_hv_nmos w={w} l=0.5u m={nc}
 .ends output_stage_segment
 
 * ------------------------------------------------------------------------------
@@ -261,15 +260,16 @@ xwtt3  tt3 vss cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Main and tap sources
 * ------------------------------------------------------------------------------
-* 54 units at VDS 0.27 V give 4.6 mA, 14% under the bias unit's diode. The
-* trim and tap segments join below the cascodes, so the switching nodes see
-* only the cascodes' drains.
+* The sources sit at 0.34 V of VDS at tt and 0.27 V at slow_cold, where a
+* unit carries about 80 and 75 uA against the 100 uA of the bias block's
+* lifted-drain unit. The trim and tap segments join below the cascodes, so
+* the switching nodes see only the cascodes' drains.
 
-xms1   ms1 vbn  vss vss sg13_hv_nmos w=10u l=0.5u m=54
+xms1   ms1 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc1   tm1 vcas ms1 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
-xms2   ms2 vbn  vss vss sg13_hv_nmos w=10u l=0.5u m=54
+xms2   ms2 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc2   tm2 vcas ms2 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
-xms3   ms3 vbn  vss vss sg13_hv_nmos w=10u l=0.5u m=54
+xms3   ms3 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc3   tm3 vcas ms3 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
 xmt1   tt1 vcas mt1 vss sg13_hv_nmos w=10u l=0.5u m=17       $ 10 uA/um at 1.75 mA
 xmt2   tt2 vcas mt2 vss sg13_hv_nmos w=10u l=0.5u m=17       $ 10 uA/um at 1.75 mA
@@ -279,6 +279,11 @@ xmdc   dt  vcas md  vss sg13_hv_nmos w=10u l=0.5u m=80       $ 6 to 10 mA
 * ------------------------------------------------------------------------------
 * Trim segments, 50 uA per code step
 * ------------------------------------------------------------------------------
+* Fingers of 2.35 um carry more per micron than the 10 um units, and more so
+* when cold, so the trim step grows at slow_cold and fast. The trim range
+* absorbs this. Each companion is half its segment, 3% over the 0.485 that
+* balances the die current, which moves the die current by about 0.01 mA per
+* cell over the whole trim range.
 
 xc1_0  trim1_0 on1_0 off1_0 vbn vdd vss output_stage_code
 xc1_1  trim1_1 on1_1 off1_1 vbn vdd vss output_stage_code
@@ -296,56 +301,85 @@ xc3_2  trim3_2 on3_2 off3_2 vbn vdd vss output_stage_code
 xc3_3  trim3_3 on3_3 off3_3 vbn vdd vss output_stage_code
 xc3_4  trim3_4 on3_4 off3_4 vbn vdd vss output_stage_code
 
-xg1_0  ms1 md on1_0 off1_0 vss output_stage_segment n=1
-xg1_1  ms1 md on1_1 off1_1 vss output_stage_segment n=2
-xg1_2  ms1 md on1_2 off1_2 vss output_stage_segment n=4
-xg1_3  ms1 md on1_3 off1_3 vss output_stage_segment n=8
-xg1_4  ms1 md on1_4 off1_4 vss output_stage_segment n=16
-xg2_0  ms2 md on2_0 off2_0 vss output_stage_segment n=1
-xg2_1  ms2 md on2_1 off2_1 vss output_stage_segment n=2
-xg2_2  ms2 md on2_2 off2_2 vss output_stage_segment n=4
-xg2_3  ms2 md on2_3 off2_3 vss output_stage_segment n=8
-xg2_4  ms2 md on2_4 off2_4 vss output_stage_segment n=16
-xg3_0  ms3 md on3_0 off3_0 vss output_stage_segment n=1
-xg3_1  ms3 md on3_1 off3_1 vss output_stage_segment n=2
-xg3_2  ms3 md on3_2 off3_2 vss output_stage_segment n=4
-xg3_3  ms3 md on3_3 off3_3 vss output_stage_segment n=8
-xg3_4  ms3 md on3_4 off3_4 vss output_stage_segment n=16
+xg1_0  ms1 md on1_0 off1_0 vss output_stage_segment
++      ns=2 nc=1 w=2.35u                    $ 50 uA, 25 uA fingers
+xg1_1  ms1 md on1_1 off1_1 vss output_stage_segment
++      ns=4 nc=2 w=2.35u                    $ 100 uA, 25 uA fingers
+xg1_2  ms1 md on1_2 off1_2 vss output_stage_segment
++      ns=8 nc=4 w=2.35u                    $ 200 uA, 25 uA fingers
+xg1_3  ms1 md on1_3 off1_3 vss output_stage_segment
++      ns=16 nc=8 w=2.35u                   $ 400 uA, 25 uA fingers
+xg1_4  ms1 md on1_4 off1_4 vss output_stage_segment
++      ns=32 nc=16 w=2.35u                  $ 800 uA, 25 uA fingers
+xg2_0  ms2 md on2_0 off2_0 vss output_stage_segment
++      ns=2 nc=1 w=2.35u                    $ 50 uA, 25 uA fingers
+xg2_1  ms2 md on2_1 off2_1 vss output_stage_segment
++      ns=4 nc=2 w=2.35u                    $ 100 uA, 25 uA fingers
+xg2_2  ms2 md on2_2 off2_2 vss output_stage_segment
++      ns=8 nc=4 w=2.35u                    $ 200 uA, 25 uA fingers
+xg2_3  ms2 md on2_3 off2_3 vss output_stage_segment
++      ns=16 nc=8 w=2.35u                   $ 400 uA, 25 uA fingers
+xg2_4  ms2 md on2_4 off2_4 vss output_stage_segment
++      ns=32 nc=16 w=2.35u                  $ 800 uA, 25 uA fingers
+xg3_0  ms3 md on3_0 off3_0 vss output_stage_segment
++      ns=2 nc=1 w=2.35u                    $ 50 uA, 25 uA fingers
+xg3_1  ms3 md on3_1 off3_1 vss output_stage_segment
++      ns=4 nc=2 w=2.35u                    $ 100 uA, 25 uA fingers
+xg3_2  ms3 md on3_2 off3_2 vss output_stage_segment
++      ns=8 nc=4 w=2.35u                    $ 200 uA, 25 uA fingers
+xg3_3  ms3 md on3_3 off3_3 vss output_stage_segment
++      ns=16 nc=8 w=2.35u                   $ 400 uA, 25 uA fingers
+xg3_4  ms3 md on3_4 off3_4 vss output_stage_segment
++      ns=32 nc=16 w=2.35u                  $ 800 uA, 25 uA fingers
 
 * ------------------------------------------------------------------------------
 * Tap segments, 0.25 mA per cell and code step
 * ------------------------------------------------------------------------------
+* Fingers of 7.77 um track the 10 um main units over the corners within a
+* few percent, which holds the de-emphasis at slow. Fingers of 3 um would
+* lose 11% against the main units between tt and slow.
 
 xct0   tap0 ton0 toff0 vbn vdd vss output_stage_code
 xct1   tap1 ton1 toff1 vbn vdd vss output_stage_code
 xct2   tap2 ton2 toff2 vbn vdd vss output_stage_code
 
-xh1_0  mt1 md ton0 toff0 vss output_stage_segment n=5
-xh1_1  mt1 md ton1 toff1 vss output_stage_segment n=10
-xh1_2  mt1 md ton2 toff2 vss output_stage_segment n=20
-xh2_0  mt2 md ton0 toff0 vss output_stage_segment n=5
-xh2_1  mt2 md ton1 toff1 vss output_stage_segment n=10
-xh2_2  mt2 md ton2 toff2 vss output_stage_segment n=20
-xh3_0  mt3 md ton0 toff0 vss output_stage_segment n=5
-xh3_1  mt3 md ton1 toff1 vss output_stage_segment n=10
-xh3_2  mt3 md ton2 toff2 vss output_stage_segment n=20
+xh1_0  mt1 md ton0 toff0 vss output_stage_segment
++      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
+xh1_1  mt1 md ton1 toff1 vss output_stage_segment
++      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
+xh1_2  mt1 md ton2 toff2 vss output_stage_segment
++      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
+xh2_0  mt2 md ton0 toff0 vss output_stage_segment
++      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
+xh2_1  mt2 md ton1 toff1 vss output_stage_segment
++      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
+xh2_2  mt2 md ton2 toff2 vss output_stage_segment
++      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
+xh3_0  mt3 md ton0 toff0 vss output_stage_segment
++      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
+xh3_1  mt3 md ton1 toff1 vss output_stage_segment
++      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
+xh3_2  mt3 md ton2 toff2 vss output_stage_segment
++      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
 
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* A 50 uA replica at the cascodes' density stands on 6 kohm, so every source
-* below a cascode sees VDS near 0.3 V. Both resistors are rppd, so the drop
-* follows vcc and not the resistor corner.
+* A 45 uA replica at the cascodes' density stands on 8.2 kohm, so every
+* source below a cascode sees VDS above its saturation voltage at slow and
+* slow_cold. Both resistors are rppd, so the drop follows vcc and not the
+* resistor corner. At slow_cold the main cascodes leave saturation (0.20 V
+* of VDS) because the clock stack sets the tail near 0.47 V.
 
 xrvc   vcc  vcas vss rppd w=0.5u l=48.4u                     $ 25 kohm, 50 uA
 xmvc   vcas vcas vcs vss sg13_hv_nmos w=5u l=0.5u            $ 10 uA/um
-xrvs   vcs  vss  vss rppd w=0.5u l=11.4u                     $ 6 kohm, 0.3 V
+xrvs   vcs  vss  vss rppd w=0.5u l=15.5u                     $ 8.2 kohm, 0.37 V
 
 * Start values for the operating point, which fails to converge from zero
 * at tt once the segments steer current. They are guesses, not constraints.
-.nodeset v(vcas)=1.26 v(tm1)=0.72 v(tm2)=0.72 v(tm3)=0.72 v(tt1)=0.72
+.nodeset v(vcas)=1.34 v(tm1)=0.72 v(tm2)=0.72 v(tm3)=0.72 v(tt1)=0.72
 .nodeset v(tt2)=0.72 v(tt3)=0.72 v(dt)=0.76 v(dx)=1.29 v(dl)=2.3
-.nodeset v(ms1)=0.26 v(ms2)=0.26 v(ms3)=0.26 v(md)=0.26 v(vckdc)=1.6
+.nodeset v(ms1)=0.34 v(ms2)=0.34 v(ms3)=0.34 v(md)=0.32 v(vckdc)=1.6
 .nodeset v(vdh)=2.1
 
 * ------------------------------------------------------------------------------

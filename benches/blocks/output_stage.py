@@ -1,0 +1,562 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# output_stage.py - output stage block testbench
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+UI = 100e-12
+PAIR = 2 * UI
+EDGE = 25e-12
+DATA_DELAY = 50e-12
+CLOCK_DELAY = 187.5e-12
+CML_SWING = 0.3
+TIME_STEP_MAX = 2e-12
+TRIM_CODE = 8
+HOLD = 6                               # symbols per held level
+
+# Held levels, then every transition, then zeros. Even symbols take the e
+# inputs and odd ones the o inputs.
+SYMBOLS = ([0] * HOLD + [1] * HOLD + [2] * HOLD + [3] * HOLD
+           + [0, 1, 0, 2, 0, 3, 1, 3, 2, 1, 2, 3, 0] + [0] * 3)
+FIRST_CHECKED = 4
+STOP_TIME = len(SYMBOLS) * UI + 2.2e-9       # block latency and 1.3 ns of channel
+
+KIT_DEVICES = {
+    "npn13g2": ("c", "b", "e", "bn"),
+    "sg13_lv_nmos": ("d", "g", "s", "b"),
+    "sg13_lv_pmos": ("d", "g", "s", "b"),
+}
+
+DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
+             "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
+             "trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 "
+             "trim3_4 vbn vbcml padp padn vblk vdd 0").split()
+
+
+def fail(message):
+    print(f"output_stage: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ------------------------------------------------------------------------------
+# Netlist flattening for the device voltage checks
+# ------------------------------------------------------------------------------
+
+def logical_lines(text):
+    logical = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    return logical
+
+
+def read_subcircuits(text):
+    subcircuits = {}
+    stack = []
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            stack.append((tokens[1], [t for t in tokens[2:] if "=" not in t], []))
+        elif tokens[0] == ".ends" and stack:
+            name, ports, instances = stack.pop()
+            subcircuits[name] = (ports, instances)
+        elif stack and tokens[0].startswith("x"):
+            stack[-1][2].append(tokens)
+    return subcircuits
+
+
+def flatten(subcircuits, cell, path, mapping, devices):
+    ports, instances = subcircuits[cell]
+    for tokens in instances:
+        positional = [t for t in tokens[1:] if "=" not in t]
+        model, nodes = positional[-1], positional[:-1]
+        resolved = []
+        for node in nodes:
+            if node in mapping:
+                resolved.append(mapping[node])
+            elif node in ("0", "gnd"):
+                resolved.append("0")
+            else:
+                resolved.append(f"{path}.{node}")
+        name = f"{path}.{tokens[0]}"
+        if model in subcircuits:
+            flatten(subcircuits, model, name, dict(zip(subcircuits[model][0], resolved)), devices)
+        elif model in KIT_DEVICES:
+            devices.append((name, model, dict(zip(KIT_DEVICES[model], resolved))))
+
+
+def voltage(node):
+    return "0" if node == "0" else f"v({node})"
+
+
+def device_checks(devices):
+    lines = []
+
+    def worst(variable, expression, name):
+        lines.append(f"let probe = vecmax({expression})")
+        lines.append(f"if probe > {variable}")
+        lines.append(f"let {variable} = probe")
+        lines.append(f"set {variable}_at = {name}")
+        lines.append("end")
+
+    for name, model, nodes in devices:
+        if model == "npn13g2":
+            c, b, e = (voltage(nodes[t]) for t in ("c", "b", "e"))
+            worst("worst_vce", f"{c} - {e}", name)
+            worst("worst_vbc", f"{b} - {c}", name)
+            worst("worst_vbe_reverse", f"{e} - {b}", name)
+        else:
+            terminals = [nodes[t] for t in ("d", "g", "s", "b")]
+            for first in range(4):
+                for second in range(first + 1, 4):
+                    a, b = terminals[first], terminals[second]
+                    if a != b:
+                        worst("worst_thin_oxide", f"abs({voltage(a)} - {voltage(b)})", name)
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+
+def data_sources():
+    lines = []
+    pairs = (len(SYMBOLS) + 1) // 2
+    for cell in (1, 2, 3):
+        for side, offset in (("e", 0), ("o", 1)):
+            bits = [int(SYMBOLS[2 * j + offset] >= cell) if 2 * j + offset < len(SYMBOLS) else 0
+                    for j in range(pairs)]
+            for polarity in ("p", "n"):
+                def level(bit):
+                    high = bit if polarity == "p" else 1 - bit
+                    return "{vcc}" if high else f"{{vcc-{CML_SWING}}}"
+                points = [f"0 {level(bits[0])}"]
+                for j in range(1, pairs):
+                    if bits[j] != bits[j - 1]:
+                        start = j * PAIR - EDGE / 2
+                        points.append(f"{start * 1e12:.1f}p {level(bits[j - 1])}")
+                        points.append(f"{(start + EDGE) * 1e12:.1f}p {level(bits[j])}")
+                node = f"t{cell}{side}_{polarity}"
+                lines.append(f"v{node} {node}_src 0 pwl({' '.join(points)}) td={DATA_DELAY * 1e12:.1f}p")
+                lines.append(f"r{node} {node}_src {node} 50")
+    return lines
+
+
+def bench_circuit():
+    lines = [
+        ".param tapc=0 trimc=8",
+        "",
+        "* supplies, die rail behind the package feed",
+        "vbench vbench 0     {vcc}",
+        "lfeed  vbench vfeed 1n",
+        "rfeed  vfeed  vdie  0.2",
+        "xdecap vdie   0     decap",
+        "vsense vdie   vblk  0",
+        "vvdd   vdd    0     {vdd}",
+        "vboard vboard 0     {vcc}",
+        "",
+        "* bias",
+        "ibench 0 iref 100u",
+        "rbench iref 0 1meg",
+        "cbench iref 0 1p",
+        "xbias  iref vbn vbcml vdie vdd 0 bias",
+        "",
+        "* codes",
+    ]
+    for bit in range(3):
+        lines.append(f"vtap{bit} tap{bit} 0 {{vdd*(floor(tapc/{2 ** bit})%2)}}")
+    for cell in (1, 2, 3):
+        for bit in range(5):
+            lines.append(f"vtrim{cell}_{bit} trim{cell}_{bit} 0 {{vdd*(floor(trimc/{2 ** bit})%2)}}")
+    low, high = f"{{vcc-{CML_SWING}}}", "{vcc}"
+    period = 2 * PAIR / 2
+    width = PAIR / 2 - EDGE
+    lines += [
+        "",
+        "* 5 GHz clock, 50 ohm CML source",
+        f"vc5p c5_src_p 0 pulse({low} {high} {CLOCK_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p {period * 1e12:.1f}p)",
+        f"vc5n c5_src_n 0 pulse({high} {low} {CLOCK_DELAY * 1e12:.1f}p 25p 25p {width * 1e12:.1f}p {period * 1e12:.1f}p)",
+        "rc5p c5_src_p c5_p 50",
+        "rc5n c5_src_n c5_n 50",
+        "",
+        "* thermometer data, 50 ohm CML sources",
+    ]
+    lines += data_sources()
+    lines += [
+        "",
+        "* block",
+        "xdut " + " ".join(DUT_PORTS) + " output_stage",
+        "",
+        "* pads, channel and receiver",
+        "xpadp padp vdie 0 pad_esd",
+        "xpadn padn vdie 0 pad_esd",
+        "xch   padp padn farp farn channel",
+        "cfarp farp 0 200f",
+        "cfarn farn 0 200f",
+        "rfarp farp vboard 50",
+        "rfarn farn vboard 50",
+    ]
+    return lines
+
+
+def deck(title, env, netlist, body_control, nodeset=None):
+    lines = [
+        title,
+        f".include {env['header']}",
+        f".include {netlist}",
+        f".include {ROOT / 'channel' / 'channel.spice'}",
+        ".option warn=1 maxwarns=20 rshunt=1e10",
+        "",
+    ]
+    lines += bench_circuit()
+    if nodeset:
+        lines += ["", f".include {nodeset}"]
+    lines += ["", ".control"] + body_control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Operating point guess without self-heating
+# ------------------------------------------------------------------------------
+
+def without_self_heating(text):
+    lines = []
+    for line in text.splitlines():
+        body, _, comment = line.partition("$")
+        tokens = body.split()
+        if tokens and tokens[0].lower().startswith("x") and "npn13g2" in (t.lower() for t in tokens):
+            line = body.rstrip() + " selft=0" + (f" ${comment}" if comment else "")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_ascii_raw(path):
+    names = []
+    values = []
+    section = None
+    for line in path.read_text().splitlines():
+        if line.startswith("Variables:"):
+            section = "variables"
+            continue
+        if line.startswith("Values:"):
+            section = "values"
+            continue
+        if section == "variables":
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append((fields[1], fields[2]))
+        elif section == "values":
+            fields = line.split()
+            if fields:
+                values.append(float(fields[-1]))
+    if len(values) < len(names):
+        fail(f"{path} holds {len(values)} values for {len(names)} vectors")
+    return {name: value for (name, kind), value in zip(names, values[:len(names)])
+            if kind == "voltage"}
+
+
+def run_ngspice(directory, name, text):
+    (directory / f"{name}.sp").write_text(text)
+    start = time.time()
+    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    elapsed = time.time() - start
+    log = (directory / f"{name}.log").read_text(errors="replace")
+    if run.returncode != 0:
+        fail(f"{name} run failed (ngspice {run.returncode}); see {name}.log")
+    for marker in ("simulation(s) aborted", "Timestep too small", "no convergence",
+                   "doAnalyses:", "iteration limit reached"):
+        if marker.lower() in log.lower():
+            fail(f"{name} run: '{marker}'; see {name}.log")
+    return log, elapsed
+
+
+def guess(env, directory):
+    copy = directory / "cells_no_self_heating.spice"
+    copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
+    control = ["set filetype=ascii", "op", "write guess.raw"]
+    log, elapsed = run_ngspice(directory, "guess",
+                               deck("output stage, operating point without self-heating",
+                                    env, copy, control))
+    state = read_ascii_raw(directory / "guess.raw")
+    nodeset = directory / "nodeset.inc"
+    lines = ["* operating point without self-heating, a guess only"]
+    for name, value in sorted(state.items()):
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or node == "0":
+            continue
+        lines.append(f".nodeset v({node})={value:.6g}")
+    nodeset.write_text("\n".join(lines) + "\n")
+    return nodeset, elapsed, len(lines) - 1
+
+
+# ------------------------------------------------------------------------------
+# Measurement session
+# ------------------------------------------------------------------------------
+
+def hv(device, quantity):
+    return f"@n.{device}.nsg13_hv_nmos[{quantity}]"
+
+
+def echo(name, expression=None):
+    return [f"let {name} = {expression}", f"echo {name} = $&{name}"] if expression else \
+        [f"echo {name} = $&{name}"]
+
+
+def keep(name):
+    return f'set {name}_kept = "$&{name}"'
+
+
+def operating_points():
+    # Each analysis makes a new plot, so figures that later steps need are
+    # carried in shell variables.
+    lines = ["* operating point at tap 0, trim 8", "op"]
+    for cell in (1, 2, 3):
+        lines += echo(f"main{cell}_ma", f"1e3*{hv(f'xdut.xmc{cell}', 'ids')}")
+    lines += echo("main_source_vds_v", "v(xdut.ms1)")
+    lines += echo("main_source_vdsat_v", hv("xdut.xms1", "vdss"))
+    lines += echo("trim_code8_ma", f"1e3*{hv('xdut.xg1_3.xmc', 'ids')}")
+    lines += echo("trim_companion_ratio", f"{hv('xdut.xg1_3.xmp', 'ids')}/{hv('xdut.xg1_3.xmc', 'ids')}")
+    lines += echo("trim_segment_vdsat_v", hv("xdut.xg1_3.xmc", "vdss"))
+    lines += echo("dummy_source_vds_v", "v(xdut.md)")
+    lines += echo("dummy_segment_vdsat_v", hv("xdut.xg1_0.xmd", "vdss"))
+    lines += echo("main_cascode_vds_v", "v(xdut.tm1) - v(xdut.ms1)")
+    lines += echo("main_cascode_vdsat_v", hv("xdut.xmc1", "vdss"))
+    lines += echo("main_tail_v", "v(xdut.tm1)")
+    lines += echo("vcas_v", "v(xdut.vcas)")
+    lines += echo("vbn_v", "v(vbn)")
+    lines += [
+        "let main_total = main1_ma + main2_ma + main3_ma",
+        keep("main_total"),
+        "let die_min = 1e3*i(vsense)",
+        "echo vcc_current_code0_ma = $&die_min",
+        "let die_max = die_min",
+        "let die_sum = die_min",
+        keep("die_min"), keep("die_max"), keep("die_sum"),
+    ]
+    for code in range(1, 8):
+        lines += [
+            "",
+            f"* operating point at tap {code}",
+            f"alterparam tapc={code}",
+            "reset",
+            "op",
+            "let die_code = 1e3*i(vsense)",
+            f"echo vcc_current_code{code}_ma = $&die_code",
+            "let die_min = $die_min_kept",
+            "let die_max = $die_max_kept",
+            "let die_sum = $die_sum_kept + die_code",
+            "if die_code < die_min",
+            "let die_min = die_code",
+            "end",
+            "if die_code > die_max",
+            "let die_max = die_code",
+            "end",
+            keep("die_min"), keep("die_max"), keep("die_sum"),
+        ]
+    for cell in (1, 2, 3):
+        lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xmt{cell}', 'ids')}")
+    lines += echo("tap_source_vds_v", "v(xdut.mt1)")
+    lines += echo("tap_segment_vdsat_v", hv("xdut.xh1_2.xmc", "vdss"))
+    lines += echo("tap_companion_ratio", f"{hv('xdut.xh1_2.xmp', 'ids')}/{hv('xdut.xh1_2.xmc', 'ids')}")
+    lines += [
+        "let main_total = $main_total_kept",
+        "let tap_total = tap1_code7_ma + tap2_code7_ma + tap3_code7_ma",
+    ]
+    lines += echo("deemphasis_code7_db",
+                  "20*log10((main_total + tap_total)/(main_total - tap_total))")
+    lines += echo("vcc_current_code_spread_pct", "100*(die_max - die_min)/(die_sum/8)")
+    return lines
+
+
+def read_symbols(prefix):
+    # The far-end falling crossing that ends the held level 3 marks the
+    # boundary before symbol 4*HOLD, and each symbol is read over its middle
+    # 30 ps from there.
+    boundary_index = 4 * HOLD
+    held3_start = (3 * HOLD) * UI
+    return [
+        "linearize v(farp) v(farn) v(padp) v(padn) i(vsense) v(c5_p) v(c5_n) v(xdut.k2_p) v(xdut.k2_n) "
+        "v(xdut.k3_p) v(xdut.k3_n)",
+        "let vd = v(farp) - v(farn)",
+        "let vp = v(padp) - v(padn)",
+        "let idie = 1e3*i(vsense)",
+        f"meas tran boundary when vd=0 fall=1 from={held3_start * 1e12:.0f}p",
+        f"meas tran pad_boundary when vp=0 fall=1 from={held3_start * 1e12:.0f}p",
+        f"let got = vector({len(SYMBOLS)})",
+        "let j = 0",
+        f"while j < {len(SYMBOLS)}",
+        f"let i0 = floor((boundary + (j - {boundary_index} + 0.5)*100p)/1p) - 15",
+        "let i1 = i0 + 30",
+        "let got[j] = mean(vd[i0,i1])",
+        "let j = j + 1",
+        "end",
+        f"let {prefix}_level0 = (got[{len(SYMBOLS) - 2}] + got[{len(SYMBOLS) - 1}])/2",
+        f"let {prefix}_level1 = (got[{2 * HOLD - 2}] + got[{2 * HOLD - 1}])/2",
+        f"let {prefix}_level2 = (got[{3 * HOLD - 2}] + got[{3 * HOLD - 1}])/2",
+        f"let {prefix}_level3 = (got[{4 * HOLD - 2}] + got[{4 * HOLD - 1}])/2",
+    ]
+
+
+def transient(code, checks):
+    rise_after_0 = 4 * HOLD + 5                 # a 3 right after a 0
+    fall_after_3 = 4 * HOLD + 12                # a 0 right after a 3
+    lines = [
+        "",
+        f"* pattern at tap {code}",
+        f"alterparam tapc={code}",
+        "reset",
+        f"tran 1p {STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
+    ]
+    lines += checks
+    lines += read_symbols(f"tap{code}")
+    lines += [
+        f"let tap{code}_transition_db = 20*log10((got[{rise_after_0}] - got[{fall_after_3}])"
+        f"/(tap{code}_level3 - tap{code}_level0))",
+    ]
+    if code == 0:
+        sent = " ".join(str(s) for s in SYMBOLS)
+        lines += [
+            f"compose sent values {sent}",
+            "let lo = (tap0_level0 + tap0_level1)/2",
+            "let mid = (tap0_level1 + tap0_level2)/2",
+            "let hi = (tap0_level2 + tap0_level3)/2",
+            "let symbol_errors = 0",
+            f"let j = {FIRST_CHECKED}",
+            f"while j < {len(SYMBOLS)}",
+            "let read = (got[j] gt lo) + (got[j] gt mid) + (got[j] gt hi)",
+            "let symbol_errors = symbol_errors + (read ne sent[j])",
+            "let j = j + 1",
+            "end",
+            f"let symbols_checked = {len(SYMBOLS) - FIRST_CHECKED}",
+            "echo symbol_errors = $&symbol_errors",
+            "echo symbols_checked = $&symbols_checked",
+            "let far_level0_v = tap0_level0",
+            "let far_level1_v = tap0_level1",
+            "let far_level2_v = tap0_level2",
+            "let far_level3_v = tap0_level3",
+            "let outer_swing_vppd = tap0_level3 - tap0_level0",
+        ]
+        lines += echo("far_level0_v") + echo("far_level1_v") + echo("far_level2_v")
+        lines += echo("far_level3_v") + echo("outer_swing_vppd")
+
+        # die current over the last four symbols of each held level
+        lines += ["let held = vector(4)"]
+        for level in range(4):
+            end = (level + 1) * HOLD - 4 * HOLD
+            lines += [
+                f"let i0 = floor((pad_boundary + ({end} - 4)*100p)/1p)",
+                "let i1 = i0 + 400",
+                f"let held[{level}] = mean(idie[i0,i1])",
+                f"let vcc_current_level{level}_ma = held[{level}]",
+                f"echo vcc_current_level{level}_ma = $&vcc_current_level{level}_ma",
+            ]
+        lines += echo("vcc_current_data_spread_pct", "100*(vecmax(held) - vecmin(held))/mean(held)")
+
+        # 5 GHz chain: block input to the cell clock (k2) and latch clock (k3)
+        lines += [
+            "let vc5 = v(c5_p) - v(c5_n)",
+            "let vk2 = v(xdut.k2_p) - v(xdut.k2_n)",
+            "let vk3 = v(xdut.k3_p) - v(xdut.k3_n)",
+            "meas tran c5_rise when vc5=0 rise=1 from=1n",
+            "meas tran k2_rise when vk2=0 rise=1 from=1n",
+            "meas tran k3_rise when vk3=0 rise=1 from=1n",
+            "let chain_delay_cell_ps = 1e12*(k2_rise - c5_rise)",
+            "let chain_delay_latch_ps = 1e12*(k3_rise - c5_rise)",
+            "let k2_swing = vecmax(v(xdut.k2_p)) - vecmin(v(xdut.k2_p))",
+        ]
+        lines += echo("chain_delay_cell_ps") + echo("chain_delay_latch_ps")
+        lines += echo("clock_buffer_swing_v", "k2_swing")
+        lines += ["let transition0_db = tap0_transition_db", keep("transition0_db")]
+    else:
+        lines += echo("deemphasis_far_end_db",
+                      f"tap{code}_transition_db - $transition0_db_kept")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def main():
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        }
+    except KeyError as missing:
+        fail(f"{missing} is not set; the bench runs under signoff")
+    directory = env["dir"]
+    directory.mkdir(parents=True, exist_ok=True)
+
+    subcircuits = read_subcircuits(Path(env["netlist"]).read_text())
+    if "output_stage" not in subcircuits:
+        fail("output_stage is not defined")
+    devices = []
+    ports = subcircuits["output_stage"][0]
+    flatten(subcircuits, "output_stage", "xdut", dict(zip(ports, DUT_PORTS)), devices)
+    print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
+    print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
+
+    nodeset, guess_seconds, nodes = guess(env, directory)
+    print(f"operating point guess without self-heating: {nodes} nodes")
+    print(f"op_guess_seconds = {guess_seconds:.1f}")
+
+    checks = device_checks(devices)
+    control = ["set filetype=binary"]
+    control += operating_points()
+    worst = ("worst_vce", "worst_vbc", "worst_vbe_reverse", "worst_thin_oxide")
+    control += [f'set {name}_kept = "-10"' for name in worst]
+    checks = ([f"let {name} = $" + f"{name}_kept" for name in worst] + checks
+              + [keep(name) for name in worst])
+    control += transient(0, checks)
+    control += transient(7, checks)
+    control += [f"let {name} = $" + f"{name}_kept" for name in worst]
+    control += [
+        "echo worst_hbt_vce_v = $&worst_vce",
+        "echo worst_hbt_vce_device: $worst_vce_at",
+        "echo worst_hbt_vbc_forward_v = $&worst_vbc",
+        "echo worst_hbt_vbc_device: $worst_vbc_at",
+        "echo worst_hbt_vbe_reverse_v = $&worst_vbe_reverse",
+        "echo worst_hbt_vbe_reverse_device: $worst_vbe_reverse_at",
+        "echo worst_thin_oxide_v = $&worst_thin_oxide",
+        "echo worst_thin_oxide_device: $worst_thin_oxide_at",
+        "echo bench_complete",
+    ]
+    log, seconds = run_ngspice(directory, "bench",
+                               deck("output stage block, self-heating on", env,
+                                    env["netlist"], control, nodeset))
+    if "bench_complete" not in log:
+        fail("the bench stopped early; see bench.log")
+    print(f"bench_seconds = {seconds:.1f}")
+
+    failed = False
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            print(f"{match.group(1)} = {match.group(2)}")
+            if match.group(2).lower() in ("nan", "-nan", "inf", "-inf"):
+                failed = True
+        elif line.startswith("worst_") and ":" in line:
+            print(line.strip())
+    if failed:
+        fail("a figure is not a number; see bench.log")
+
+
+if __name__ == "__main__":
+    main()
