@@ -265,16 +265,16 @@ xwtt3  tt3 vss cparasitic c=10f
 * lifted-drain unit. The trim and tap segments join below the cascodes, so
 * the switching nodes see only the cascodes' drains.
 
-xms1   ms1 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
+xms1   ms1 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=57    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc1   tm1 vcas ms1 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
-xms2   ms2 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
+xms2   ms2 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=57    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc2   tm2 vcas ms2 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
-xms3   ms3 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=58    $ 4.6 mA at tt, 5.0 mA at trim code 8
+xms3   ms3 vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u m=57    $ 4.6 mA at tt, 5.0 mA at trim code 8
 xmc3   tm3 vcas ms3 vss sg13_hv_nmos w=10u l=0.5u m=50       $ 10 uA/um at 5 mA
 xmt1   tt1 vcas mt1 vss sg13_hv_nmos w=10u l=0.5u m=17       $ 10 uA/um at 1.75 mA
 xmt2   tt2 vcas mt2 vss sg13_hv_nmos w=10u l=0.5u m=17       $ 10 uA/um at 1.75 mA
 xmt3   tt3 vcas mt3 vss sg13_hv_nmos w=10u l=0.5u m=17       $ 10 uA/um at 1.75 mA
-xmdc   dt  vcas md  vss sg13_hv_nmos w=10u l=0.5u m=80       $ 6 to 10 mA
+xmdc   dt  vcas md  vss sg13_hv_nmos w=10u l=0.5u m=110      $ 6 to 10 mA, sources at the cells' VDS
 
 * ------------------------------------------------------------------------------
 * Trim segments, 50 uA per code step
@@ -335,7 +335,7 @@ xg3_4  ms3 md on3_4 off3_4 vss output_stage_segment
 * ------------------------------------------------------------------------------
 * Tap segments, 0.25 mA per cell and code step
 * ------------------------------------------------------------------------------
-* Fingers of 7.77 um track the 10 um main units over the corners within a
+* Fingers of 7.64 um track the 10 um main units over the corners within a
 * few percent, which holds the de-emphasis at slow. Fingers of 3 um would
 * lose 11% against the main units between tt and slow.
 
@@ -344,23 +344,23 @@ xct1   tap1 ton1 toff1 vbn vdd vss output_stage_code
 xct2   tap2 ton2 toff2 vbn vdd vss output_stage_code
 
 xh1_0  mt1 md ton0 toff0 vss output_stage_segment
-+      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
++      ns=4 nc=2 w=7.64u                    $ 0.25 mA, 62.5 uA fingers
 xh1_1  mt1 md ton1 toff1 vss output_stage_segment
-+      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
++      ns=8 nc=4 w=7.64u                    $ 0.5 mA, 62.5 uA fingers
 xh1_2  mt1 md ton2 toff2 vss output_stage_segment
-+      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
++      ns=16 nc=8 w=7.64u                   $ 1 mA, 62.5 uA fingers
 xh2_0  mt2 md ton0 toff0 vss output_stage_segment
-+      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
++      ns=4 nc=2 w=7.64u                    $ 0.25 mA, 62.5 uA fingers
 xh2_1  mt2 md ton1 toff1 vss output_stage_segment
-+      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
++      ns=8 nc=4 w=7.64u                    $ 0.5 mA, 62.5 uA fingers
 xh2_2  mt2 md ton2 toff2 vss output_stage_segment
-+      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
++      ns=16 nc=8 w=7.64u                   $ 1 mA, 62.5 uA fingers
 xh3_0  mt3 md ton0 toff0 vss output_stage_segment
-+      ns=4 nc=2 w=7.77u                    $ 0.25 mA, 62.5 uA fingers
++      ns=4 nc=2 w=7.64u                    $ 0.25 mA, 62.5 uA fingers
 xh3_1  mt3 md ton1 toff1 vss output_stage_segment
-+      ns=8 nc=4 w=7.77u                    $ 0.5 mA, 62.5 uA fingers
++      ns=8 nc=4 w=7.64u                    $ 0.5 mA, 62.5 uA fingers
 xh3_2  mt3 md ton2 toff2 vss output_stage_segment
-+      ns=16 nc=8 w=7.77u                   $ 1 mA, 62.5 uA fingers
++      ns=16 nc=8 w=7.64u                   $ 1 mA, 62.5 uA fingers
 
 * ------------------------------------------------------------------------------
 * Cascode bias
@@ -373,7 +373,7 @@ xh3_2  mt3 md ton2 toff2 vss output_stage_segment
 
 xrvc   vcc  vcas vss rppd w=0.5u l=48.4u                     $ 25 kohm, 50 uA
 xmvc   vcas vcas vcs vss sg13_hv_nmos w=5u l=0.5u            $ 10 uA/um
-xrvs   vcs  vss  vss rppd w=0.5u l=15.5u                     $ 8.2 kohm, 0.37 V
+xrvs   vcs  vss  vss rppd w=0.5u l=19u                       $ 10 kohm, 0.45 V at tt
 
 * Start values for the operating point, which fails to converge from zero
 * at tt once the segments steer current. They are guesses, not constraints.

@@ -163,12 +163,14 @@ gave the same figures.
 ---------------------------------------
 
 The first iteration at -40 C drives npn self-heating to NaN, and the block's
-operating point does not converge at slow_cold or fast in its bench. At tt it
-converges with rshunt and start values for vcas, the tails and the dummy
-nodes. One source is the bench's 100 uA reference into the vbn diode, which
-drives the hv NMOS sinks hard, but other npn groups give the NaN too. Start
+operating point did not converge at slow_cold or fast in its testbench. Start
 values, KLU, gmin and source stepping options, optran and uic did not cure
-it. This is open.
+it. The testbench now finds an operating point of a copy of the netlist with
+selft=0 on every npn13G2 and uses its node voltages as .nodeset for the
+operating point of the netlist as drawn, with self-heating on. Every measured
+analysis keeps self-heating on. The seeded operating point still fails at tt
+without rshunt=1e10, so the testbench keeps that option. Operating points at
+other tap codes reload the circuit and recover by gmin or source stepping.
 
 5.2 Level shifts across stages
 ------------------------------
@@ -204,9 +206,39 @@ already has only 0.37 V. This is open.
 ---------------------------------
 
 An l = 0.5 um hv NMOS at 0.27 V of drain carries 14% less than the bias
-unit's diode, and narrow companion devices carry more per micron. Widths and
-multipliers are calibrated at tt (main m=54, segment 5.6 um, companion
-2.09 um).
+unit's diode, and narrow devices carry more per micron. Widths and
+multipliers are calibrated at tt on the bias block's own vbn.
+
+5.7 Main current on the real bias
+---------------------------------
+
+The block testbench first biased the tails from a plain diode at 0.916 V,
+while the bias block's lifted-drain reference gives vbn 0.899 V at tt. On
+the real vbn a main cell carried 4.49 mA at tt and 4.21 mA at slow, and its
+source sat at 0.234 V of VDS against 0.283 V of saturation voltage at slow,
+which took the outer swing at slow under 0.65 Vppd. The cascode replica now
+stands on 10 kohm in place of 6 kohm, which raises every source's VDS by
+about 0.08 V, and the main sources and segments were resized on the real
+vbn.
+
+5.8 Companion ratio over corners
+--------------------------------
+
+Each companion was a 2.09 um device beside a 5.6 um segment, and narrow
+devices gain current when cold, so the ratio ran from 0.44 at slow to 0.58
+at slow_cold and fast. Each companion is now made of its segment's own
+finger at half the count. The same width effect sets the tap finger. A 3 um
+finger carries 26% more per micron than a 10 um main unit at tt but only 12%
+more at slow, which would cost the de-emphasis about 0.8 dB at slow, so the tap
+segments use 7.64 um fingers. The trim segments keep 2.35 um fingers, so the
+trim step is smaller at slow and larger at slow_cold than at tt.
+
+5.9 Forward base-collector voltage of the clock buffers
+-------------------------------------------------------
+
+The 5 GHz buffers swung 0.32 V at tt and 0.35 V at slow with the on-side
+base at VCC, so their forward base-collector voltage broke the 0.3 V limit.
+Their loads are now 214 ohm, for 0.25 V of swing at slow.
 
 6. Lane
 =======

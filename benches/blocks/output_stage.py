@@ -20,14 +20,22 @@ CLOCK_DELAY = 187.5e-12
 CML_SWING = 0.3
 TIME_STEP_MAX = 2e-12
 TRIM_CODE = 8
-HOLD = 6                               # symbols per held level
+LEAD = 10                              # zeros ahead of the transitions
+TRANSITIONS = [0, 1, 0, 2, 0, 3, 1, 3, 2, 1, 2, 3, 0]
+HOLD = 24                              # symbols per held level
+CHANNEL_DELAY = 1.3e-9
+LATENCY_MARGIN = 0.9e-9                # block latency and the channel's tail
 
-# Held levels, then every transition, then zeros. Even symbols take the e
-# inputs and odd ones the o inputs.
-SYMBOLS = ([0] * HOLD + [1] * HOLD + [2] * HOLD + [3] * HOLD
-           + [0, 1, 0, 2, 0, 3, 1, 3, 2, 1, 2, 3, 0] + [0] * 3)
-FIRST_CHECKED = 4
-STOP_TIME = len(SYMBOLS) * UI + 2.2e-9       # block latency and 1.3 ns of channel
+# Zeros, every transition, then each level held long enough for the far end
+# to settle within 0.5%. Even symbols take the e inputs and odd ones the o
+# inputs.
+SYMBOLS = [0] * LEAD + TRANSITIONS + [0] * 4 + [1] * HOLD + [2] * HOLD + [3] * HOLD + [0] * HOLD
+MARKER = LEAD + 3                      # first symbol above zero, a 2 after a 0
+HELD_END = {level: LEAD + len(TRANSITIONS) + 4 + HOLD * (level if level else 4)
+            for level in range(4)}
+FIRST_CHECKED = LEAD
+STOP_TIME = len(SYMBOLS) * UI + CHANNEL_DELAY + LATENCY_MARGIN
+STRESS_STOP_TIME = (LEAD + len(TRANSITIONS) + 8) * UI + CHANNEL_DELAY + LATENCY_MARGIN
 
 KIT_DEVICES = {
     "npn13g2": ("c", "b", "e", "bn"),
@@ -382,109 +390,106 @@ def operating_points():
     return lines
 
 
-def read_symbols(prefix):
-    # The far-end falling crossing that ends the held level 3 marks the
-    # boundary before symbol 4*HOLD, and each symbol is read over its middle
-    # 30 ps from there.
-    boundary_index = 4 * HOLD
-    held3_start = (3 * HOLD) * UI
-    return [
-        "linearize v(farp) v(farn) v(padp) v(padn) i(vsense) v(c5_p) v(c5_n) v(xdut.k2_p) v(xdut.k2_n) "
-        "v(xdut.k3_p) v(xdut.k3_n)",
-        "let vd = v(farp) - v(farn)",
-        "let vp = v(padp) - v(padn)",
-        "let idie = 1e3*i(vsense)",
-        f"meas tran boundary when vd=0 fall=1 from={held3_start * 1e12:.0f}p",
-        f"meas tran pad_boundary when vp=0 fall=1 from={held3_start * 1e12:.0f}p",
-        f"let got = vector({len(SYMBOLS)})",
+def read_symbols(signal, marker_from):
+    # The rising crossing into the first 2 marks the start of symbol MARKER,
+    # and each symbol is read over its middle 30 ps from there. A held level
+    # is the mean of six symbols that end three before the level does.
+    lines = [
+        f"meas tran {signal}_marker when {signal}=0 rise=1 from={marker_from * 1e12:.0f}p",
+        f"let {signal}_got = vector({len(SYMBOLS)})",
         "let j = 0",
         f"while j < {len(SYMBOLS)}",
-        f"let i0 = floor((boundary + (j - {boundary_index} + 0.5)*100p)/1p) - 15",
+        f"let i0 = floor(({signal}_marker + (j - {MARKER} + 0.5)*100p)/1p) - 15",
         "let i1 = i0 + 30",
-        "let got[j] = mean(vd[i0,i1])",
+        f"let {signal}_got[j] = mean({signal}[i0,i1])",
         "let j = j + 1",
         "end",
-        f"let {prefix}_level0 = (got[{len(SYMBOLS) - 2}] + got[{len(SYMBOLS) - 1}])/2",
-        f"let {prefix}_level1 = (got[{2 * HOLD - 2}] + got[{2 * HOLD - 1}])/2",
-        f"let {prefix}_level2 = (got[{3 * HOLD - 2}] + got[{3 * HOLD - 1}])/2",
-        f"let {prefix}_level3 = (got[{4 * HOLD - 2}] + got[{4 * HOLD - 1}])/2",
     ]
+    for level, end in HELD_END.items():
+        lines.append(f"let {signal}_level{level} = mean({signal}_got[{end - 9},{end - 4}])")
+    sent = " ".join(str(symbol) for symbol in SYMBOLS)
+    lines += [
+        f"compose sent values {sent}",
+        f"let lo = ({signal}_level0 + {signal}_level1)/2",
+        f"let mid = ({signal}_level1 + {signal}_level2)/2",
+        f"let hi = ({signal}_level2 + {signal}_level3)/2",
+        f"let {signal}_errors = 0",
+        f"let j = {FIRST_CHECKED}",
+        f"while j < {len(SYMBOLS)}",
+        f"let read = ({signal}_got[j] gt lo) + ({signal}_got[j] gt mid) + ({signal}_got[j] gt hi)",
+        f"let {signal}_errors = {signal}_errors + (read ne sent[j])",
+        "let j = j + 1",
+        "end",
+    ]
+    return lines
 
 
-def transient(code, checks):
-    rise_after_0 = 4 * HOLD + 5                 # a 3 right after a 0
-    fall_after_3 = 4 * HOLD + 12                # a 0 right after a 3
+def pattern_run(checks):
     lines = [
         "",
-        f"* pattern at tap {code}",
-        f"alterparam tapc={code}",
+        "* pattern at tap 0",
+        "alterparam tapc=0",
         "reset",
         f"tran 1p {STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
     ]
     lines += checks
-    lines += read_symbols(f"tap{code}")
     lines += [
-        f"let tap{code}_transition_db = 20*log10((got[{rise_after_0}] - got[{fall_after_3}])"
-        f"/(tap{code}_level3 - tap{code}_level0))",
+        "linearize v(farp) v(farn) v(padp) v(padn) i(vsense) v(c5_p) v(c5_n) "
+        "v(xdut.k2_p) v(xdut.k2_n) v(xdut.k3_p) v(xdut.k3_n)",
+        "let far = v(farp) - v(farn)",
+        "let pad = v(padp) - v(padn)",
+        "let idie = 1e3*i(vsense)",
     ]
-    if code == 0:
-        sent = " ".join(str(s) for s in SYMBOLS)
-        lines += [
-            f"compose sent values {sent}",
-            "let lo = (tap0_level0 + tap0_level1)/2",
-            "let mid = (tap0_level1 + tap0_level2)/2",
-            "let hi = (tap0_level2 + tap0_level3)/2",
-            "let symbol_errors = 0",
-            f"let j = {FIRST_CHECKED}",
-            f"while j < {len(SYMBOLS)}",
-            "let read = (got[j] gt lo) + (got[j] gt mid) + (got[j] gt hi)",
-            "let symbol_errors = symbol_errors + (read ne sent[j])",
-            "let j = j + 1",
-            "end",
-            f"let symbols_checked = {len(SYMBOLS) - FIRST_CHECKED}",
-            "echo symbol_errors = $&symbol_errors",
-            "echo symbols_checked = $&symbols_checked",
-            "let far_level0_v = tap0_level0",
-            "let far_level1_v = tap0_level1",
-            "let far_level2_v = tap0_level2",
-            "let far_level3_v = tap0_level3",
-            "let outer_swing_vppd = tap0_level3 - tap0_level0",
-        ]
-        lines += echo("far_level0_v") + echo("far_level1_v") + echo("far_level2_v")
-        lines += echo("far_level3_v") + echo("outer_swing_vppd")
+    lines += read_symbols("pad", LEAD * UI)
+    lines += read_symbols("far", LEAD * UI + CHANNEL_DELAY)
+    lines += [f"let symbols_checked = {len(SYMBOLS) - FIRST_CHECKED}"]
+    lines += echo("symbols_checked") + echo("pad_symbol_errors", "pad_errors")
+    lines += echo("far_symbol_errors", "far_errors")
+    for level in range(4):
+        lines += echo(f"pad_level{level}_v", f"pad_level{level}")
+    for level in range(4):
+        lines += echo(f"far_level{level}_v", f"far_level{level}")
+    lines += echo("outer_swing_vppd", "far_level3 - far_level0")
 
-        # die current over the last four symbols of each held level
-        lines += ["let held = vector(4)"]
-        for level in range(4):
-            end = (level + 1) * HOLD - 4 * HOLD
-            lines += [
-                f"let i0 = floor((pad_boundary + ({end} - 4)*100p)/1p)",
-                "let i1 = i0 + 400",
-                f"let held[{level}] = mean(idie[i0,i1])",
-                f"let vcc_current_level{level}_ma = held[{level}]",
-                f"echo vcc_current_level{level}_ma = $&vcc_current_level{level}_ma",
-            ]
-        lines += echo("vcc_current_data_spread_pct", "100*(vecmax(held) - vecmin(held))/mean(held)")
-
-        # 5 GHz chain: block input to the cell clock (k2) and latch clock (k3)
+    # die current over the same windows of each held level
+    lines += ["let held = vector(4)"]
+    for level, end in HELD_END.items():
         lines += [
-            "let vc5 = v(c5_p) - v(c5_n)",
-            "let vk2 = v(xdut.k2_p) - v(xdut.k2_n)",
-            "let vk3 = v(xdut.k3_p) - v(xdut.k3_n)",
-            "meas tran c5_rise when vc5=0 rise=1 from=1n",
-            "meas tran k2_rise when vk2=0 rise=1 from=1n",
-            "meas tran k3_rise when vk3=0 rise=1 from=1n",
-            "let chain_delay_cell_ps = 1e12*(k2_rise - c5_rise)",
-            "let chain_delay_latch_ps = 1e12*(k3_rise - c5_rise)",
-            "let k2_swing = vecmax(v(xdut.k2_p)) - vecmin(v(xdut.k2_p))",
+            f"let i0 = floor((pad_marker + ({end - 9} - {MARKER})*100p)/1p)",
+            "let i1 = i0 + 600",
+            f"let held[{level}] = mean(idie[i0,i1])",
         ]
-        lines += echo("chain_delay_cell_ps") + echo("chain_delay_latch_ps")
-        lines += echo("clock_buffer_swing_v", "k2_swing")
-        lines += ["let transition0_db = tap0_transition_db", keep("transition0_db")]
-    else:
-        lines += echo("deemphasis_far_end_db",
-                      f"tap{code}_transition_db - $transition0_db_kept")
+        lines += echo(f"vcc_current_level{level}_ma", f"held[{level}]")
+    lines += echo("vcc_current_data_spread_pct", "100*(vecmax(held) - vecmin(held))/mean(held)")
+
+    # 5 GHz chain: block input to the cell clock (k2) and latch clock (k3)
+    lines += [
+        "let vc5 = v(c5_p) - v(c5_n)",
+        "let vk2 = v(xdut.k2_p) - v(xdut.k2_n)",
+        "let vk3 = v(xdut.k3_p) - v(xdut.k3_n)",
+        "meas tran c5_rise when vc5=0 rise=1 from=1n",
+        "meas tran k2_rise when vk2=0 rise=1 from=1n",
+        "meas tran k3_rise when vk3=0 rise=1 from=1n",
+    ]
+    lines += echo("chain_delay_cell_ps", "1e12*(k2_rise - c5_rise)")
+    lines += echo("chain_delay_latch_ps", "1e12*(k3_rise - c5_rise)")
+    lines += echo("clock_buffer_swing_v", "vecmax(v(xdut.k2_p)) - vecmin(v(xdut.k2_p))")
     return lines
+
+
+def stress_run(checks):
+    # Tap code 7 moves the pads furthest, so the device voltages are taken
+    # over every transition at that code as well.
+    return [
+        "",
+        "* transitions at tap 7",
+        "alterparam tapc=7",
+        "reset",
+        f"tran 1p {STRESS_STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
+    ] + checks + [
+        "let low_p = vecmin(v(padp))",
+        "let low_n = vecmin(v(padn))",
+    ] + echo("pad_low_tap7_v", "(low_p + low_n - abs(low_p - low_n))/2")
 
 
 # ------------------------------------------------------------------------------
@@ -524,8 +529,8 @@ def main():
     control += [f'set {name}_kept = "-10"' for name in worst]
     checks = ([f"let {name} = $" + f"{name}_kept" for name in worst] + checks
               + [keep(name) for name in worst])
-    control += transient(0, checks)
-    control += transient(7, checks)
+    control += pattern_run(checks)
+    control += stress_run(checks)
     control += [f"let {name} = $" + f"{name}_kept" for name in worst]
     control += [
         "echo worst_hbt_vce_v = $&worst_vce",
