@@ -110,6 +110,14 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
+GROUPS = {"xck": "clock_buffers", "xfl": "followers", "xfm": "followers", "xft": "followers",
+          "xs": "retiming", "xm": "main_cells", "xt": "tap_cells", "xqd": "dummy", "xqdf": "dummy"}
+
+
+def group(name):
+    return GROUPS.get(re.sub(r"[\d_]+$", "", name.split(".")[1]), "other")
+
+
 def device_checks(devices):
     lines = []
 
@@ -125,6 +133,7 @@ def device_checks(devices):
             c, b, e = (voltage(nodes[t]) for t in ("c", "b", "e"))
             worst("worst_vce", f"{c} - {e}", name)
             worst("worst_vbc", f"{b} - {c}", name)
+            worst(f"worst_vbc_{group(name)}", f"{b} - {c}", name)
             worst("worst_vbe_reverse", f"{e} - {b}", name)
         else:
             terminals = [nodes[t] for t in ("d", "g", "s", "b")]
@@ -444,7 +453,7 @@ def pattern_run(checks):
     lines += read_symbols("far", LEAD * UI + CHANNEL_DELAY)
     lines += [f"let symbols_checked = {len(SYMBOLS) - FIRST_CHECKED}"]
     lines += echo("symbols_checked") + echo("pad_symbol_errors", "pad_errors")
-    lines += echo("far_symbol_errors", "far_errors")
+    lines += echo("far_symbol_errors_tap0", "far_errors")
     for level in range(4):
         lines += echo(f"pad_level{level}_v", f"pad_level{level}")
     for level in range(4):
@@ -525,7 +534,9 @@ def main():
     checks = device_checks(devices)
     control = ["set filetype=binary"]
     control += operating_points()
-    worst = ("worst_vce", "worst_vbc", "worst_vbe_reverse", "worst_thin_oxide")
+    groups = sorted({group(name) for name, model, _ in devices if model == "npn13g2"})
+    worst = ("worst_vce", "worst_vbc", "worst_vbe_reverse", "worst_thin_oxide") + tuple(
+        f"worst_vbc_{name}" for name in groups)
     control += [f'set {name}_kept = "-10"' for name in worst]
     checks = ([f"let {name} = $" + f"{name}_kept" for name in worst] + checks
               + [keep(name) for name in worst])
@@ -541,6 +552,8 @@ def main():
         "echo worst_hbt_vbe_reverse_device: $worst_vbe_reverse_at",
         "echo worst_thin_oxide_v = $&worst_thin_oxide",
         "echo worst_thin_oxide_device: $worst_thin_oxide_at",
+    ] + [f"echo worst_hbt_vbc_forward_{name}_v = $&worst_vbc_{name}" for name in groups] + [
+        f"echo worst_hbt_vbc_{name}_device: $worst_vbc_{name}_at" for name in groups] + [
         "echo bench_complete",
     ]
     log, seconds = run_ngspice(directory, "bench",
