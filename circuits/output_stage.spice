@@ -260,8 +260,9 @@ xwtt3  tt3 vss cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Main and tap sources
 * ------------------------------------------------------------------------------
-* The sources sit at 0.34 V of VDS at tt and 0.27 V at slow_cold, where a
-* unit carries about 80 and 75 uA against the 100 uA of the bias block's
+* The sources sit at 0.38 V of VDS at tt, 0.32 V at slow and 0.31 V at
+* slow_cold, at least 0.05 V above their saturation voltage. A unit then
+* carries about 80 uA at tt against the 100 uA of the bias block's
 * lifted-drain unit. The trim and tap segments join below the cascodes, so
 * the switching nodes see only the cascodes' drains.
 
@@ -365,15 +366,15 @@ xh3_2  mt3 md ton2 toff2 vss output_stage_segment
 * ------------------------------------------------------------------------------
 * Cascode bias
 * ------------------------------------------------------------------------------
-* A 45 uA replica at the cascodes' density stands on 8.2 kohm, so every
+* A 43 uA replica at the cascodes' density stands on 10 kohm, so every
 * source below a cascode sees VDS above its saturation voltage at slow and
 * slow_cold. Both resistors are rppd, so the drop follows vcc and not the
-* resistor corner. At slow_cold the main cascodes leave saturation (0.20 V
-* of VDS) because the clock stack sets the tail near 0.47 V.
+* resistor corner. At slow_cold the main cascodes leave saturation (0.17 V
+* of VDS) because the clock stack holds the tail near 0.47 V.
 
-xrvc   vcc  vcas vss rppd w=0.5u l=48.4u                     $ 25 kohm, 50 uA
+xrvc   vcc  vcas vss rppd w=0.5u l=48.4u                     $ 25 kohm, 43 uA
 xmvc   vcas vcas vcs vss sg13_hv_nmos w=5u l=0.5u            $ 10 uA/um
-xrvs   vcs  vss  vss rppd w=0.5u l=19u                       $ 10 kohm, 0.45 V at tt
+xrvs   vcs  vss  vss rppd w=0.5u l=19u                       $ 10 kohm, 0.43 V at tt
 
 * Start values for the operating point, which fails to converge from zero
 * at tt once the segments steer current. They are guesses, not constraints.
