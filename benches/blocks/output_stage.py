@@ -400,22 +400,31 @@ def operating_points():
 
 
 def read_symbols(signal, marker_from):
-    # The rising crossing into the first 2 marks the start of symbol MARKER,
-    # and each symbol is read over its middle 30 ps from there. A held level
-    # is the mean of six symbols that end three before the level does.
-    lines = [
-        f"meas tran {signal}_marker when {signal}=0 rise=1 from={marker_from * 1e12:.0f}p",
-        f"let {signal}_got = vector({len(SYMBOLS)})",
-        "let j = 0",
-        f"while j < {len(SYMBOLS)}",
-        f"let i0 = floor(({signal}_marker + (j - {MARKER} + 0.5)*100p)/1p) - 15",
-        "let i1 = i0 + 30",
-        f"let {signal}_got[j] = mean({signal}[i0,i1])",
-        "let j = j + 1",
-        "end",
-    ]
-    for level, end in HELD_END.items():
-        lines.append(f"let {signal}_level{level} = mean({signal}_got[{end - 9},{end - 4}])")
+    # The rising edge into the first 2 marks the start of symbol MARKER, and
+    # each symbol is read over its middle 30 ps from there. A held level is
+    # the mean of six symbols that end three before the level does. The
+    # marker is taken at zero and then again halfway between levels 0 and 2,
+    # because a slow edge crosses zero late.
+    def read(threshold, marker):
+        lines = [
+            f"meas tran {marker} when {signal}={threshold} rise=1 from={marker_from * 1e12:.0f}p",
+            f"let {signal}_got = vector({len(SYMBOLS)})",
+            "let j = 0",
+            f"while j < {len(SYMBOLS)}",
+            f"let i0 = floor(({marker} + (j - {MARKER} + 0.5)*100p)/1p) - 15",
+            "let i1 = i0 + 30",
+            f"let {signal}_got[j] = mean({signal}[i0,i1])",
+            "let j = j + 1",
+            "end",
+        ]
+        for level, end in HELD_END.items():
+            lines.append(f"let {signal}_level{level} = mean({signal}_got[{end - 9},{end - 4}])")
+        return lines
+
+    lines = read(0, f"{signal}_zero_marker")
+    lines += [f"let {signal}_half = ({signal}_level0 + {signal}_level2)/2",
+              f'set {signal}_half_kept = "$&{signal}_half"']
+    lines += read(f"${signal}_half_kept", f"{signal}_marker")
     sent = " ".join(str(symbol) for symbol in SYMBOLS)
     lines += [
         f"compose sent values {sent}",
