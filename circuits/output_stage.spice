@@ -395,7 +395,7 @@ xqd2   dl   vdh   dx vss npn13G2 Nx=4 m=2                    $ up to 10 mA, 1.25
 xrd    vcc  dl   vss rppd w=12u l=0.895u                     $ 25 ohm like a pad, 1 mA/um at most
 xqdf   vcc  vcc  vckdc vss npn13G2 Nx=1                      $ clock high level
 xmdf   vckdc vbn vss vss sg13_hv_nmos w=10u l=0.5u m=5
-xrdh   vcc  vdh  vss rppd w=0.5u l=4.5u                      $ 2.4 kohm, data high level
+xrdh   vcc  vdh  vss rppd w=0.5u l=2.48u                     $ 1.43 kohm, data high 0.15 V under vcc
 xmdh   vdh  vbn  vss vss sg13_hv_nmos w=10u l=0.5u
 
 * ------------------------------------------------------------------------------

@@ -30,7 +30,7 @@ LATENCY_MARGIN = 0.9e-9                # block latency and the channel's tail
 # to settle within 0.5%. Even symbols take the e inputs and odd ones the o
 # inputs.
 SYMBOLS = [0] * LEAD + TRANSITIONS + [0] * 4 + [1] * HOLD + [2] * HOLD + [3] * HOLD + [0] * HOLD
-MARKER = LEAD + 3                      # first symbol above zero, a 2 after a 0
+MARKER = LEAD + 5                      # the 3 after a 0
 HELD_END = {level: LEAD + len(TRANSITIONS) + 4 + HOLD * (level if level else 4)
             for level in range(4)}
 FIRST_CHECKED = LEAD
@@ -110,12 +110,13 @@ def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
 
-GROUPS = {"xck": "clock_buffers", "xfl": "followers", "xfm": "followers", "xft": "followers",
+GROUPS = {"xck1": "clock_buffer1", "xck2": "clock_buffer2", "xck3": "clock_buffer3", "xfl": "followers", "xfm": "followers", "xft": "followers",
           "xs": "retiming", "xm": "main_cells", "xt": "tap_cells", "xqd": "dummy", "xqdf": "dummy"}
 
 
 def group(name):
-    return GROUPS.get(re.sub(r"[\d_]+$", "", name.split(".")[1]), "other")
+    instance = name.split(".")[1]
+    return GROUPS.get(instance, GROUPS.get(re.sub(r"[\d_]+$", "", instance), "other"))
 
 
 def device_checks(devices):
@@ -400,31 +401,23 @@ def operating_points():
 
 
 def read_symbols(signal, marker_from):
-    # The rising edge into the first 2 marks the start of symbol MARKER, and
-    # each symbol is read over its middle 30 ps from there. A held level is
-    # the mean of six symbols that end three before the level does. The
-    # marker is taken at zero and then again halfway between levels 0 and 2,
-    # because a slow edge crosses zero late.
-    def read(threshold, marker):
-        lines = [
-            f"meas tran {marker} when {signal}={threshold} rise=1 from={marker_from * 1e12:.0f}p",
-            f"let {signal}_got = vector({len(SYMBOLS)})",
-            "let j = 0",
-            f"while j < {len(SYMBOLS)}",
-            f"let i0 = floor(({marker} + (j - {MARKER} + 0.5)*100p)/1p) - 15",
-            "let i1 = i0 + 30",
-            f"let {signal}_got[j] = mean({signal}[i0,i1])",
-            "let j = j + 1",
-            "end",
-        ]
-        for level, end in HELD_END.items():
-            lines.append(f"let {signal}_level{level} = mean({signal}_got[{end - 9},{end - 4}])")
-        return lines
-
-    lines = read(0, f"{signal}_zero_marker")
-    lines += [f"let {signal}_half = ({signal}_level0 + {signal}_level2)/2",
-              f'set {signal}_half_kept = "$&{signal}_half"']
-    lines += read(f"${signal}_half_kept", f"{signal}_marker")
+    # The second rising zero crossing is the middle of the edge from 0 to 3,
+    # which marks the start of symbol MARKER, and each symbol is read over
+    # its middle 30 ps from there. A held level is the mean of six symbols
+    # that end three before the level does.
+    lines = [
+        f"meas tran {signal}_marker when {signal}=0 rise=2 from={marker_from * 1e12:.0f}p",
+        f"let {signal}_got = vector({len(SYMBOLS)})",
+        "let j = 0",
+        f"while j < {len(SYMBOLS)}",
+        f"let i0 = floor(({signal}_marker + (j - {MARKER} + 0.5)*100p)/1p) - 15",
+        "let i1 = i0 + 30",
+        f"let {signal}_got[j] = mean({signal}[i0,i1])",
+        "let j = j + 1",
+        "end",
+    ]
+    for level, end in HELD_END.items():
+        lines.append(f"let {signal}_level{level} = mean({signal}_got[{end - 9},{end - 4}])")
     sent = " ".join(str(symbol) for symbol in SYMBOLS)
     lines += [
         f"compose sent values {sent}",
