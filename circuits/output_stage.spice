@@ -39,12 +39,15 @@ xw_n   q_n  vss  cparasitic c=5f
 * ------------------------------------------------------------------------------
 * 5 GHz clock buffer
 * ------------------------------------------------------------------------------
+* The on-side base sits at vcc, so the forward base-collector voltage is the
+* swing plus the edges' overshoot of about 0.06 V. The loads give 0.23 V of
+* static swing at slow to keep the sum under 0.3 V.
 
 .subckt output_stage_clock_buffer d_p d_n q_p q_n vbn vcc vss
 xq_p   q_n  d_p  tail vss npn13G2 Nx=1                       $ 1.2 mA, under ikf
 xq_n   q_p  d_n  tail vss npn13G2 Nx=1                       $ 1.2 mA, under ikf
-xrl_p  vcc  q_p  vss  rppd w=2u l=1.38u                      $ 214 ohm, 0.25 V swing at slow
-xrl_n  vcc  q_n  vss  rppd w=2u l=1.38u                      $ 214 ohm, 0.25 V swing at slow
+xrl_p  vcc  q_p  vss  rppd w=2u l=1.19u                      $ 190 ohm, 0.23 V swing at slow
+xrl_n  vcc  q_n  vss  rppd w=2u l=1.19u                      $ 190 ohm, 0.23 V swing at slow
 xmt    tail vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m=11     $ 11 units at VDS 1.6 V, 1.2 mA
 xw_p   q_p  vss  cparasitic c=10f
 xw_n   q_n  vss  cparasitic c=10f
