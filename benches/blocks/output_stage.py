@@ -3,6 +3,7 @@
 # output_stage.py - output stage block testbench
 # ==============================================================================
 
+import math
 import os
 import re
 import subprocess
@@ -173,9 +174,9 @@ def data_sources():
     return lines
 
 
-def bench_circuit():
+def bench_circuit(tap_code):
     lines = [
-        ".param tapc=0 trimc=8",
+        f".param tapc={tap_code} trimc={TRIM_CODE}",
         "",
         "* supplies, die rail behind the package feed",
         "vbench vbench 0     {vcc}",
@@ -230,7 +231,7 @@ def bench_circuit():
     return lines
 
 
-def deck(title, env, netlist, body_control, nodeset=None):
+def deck(title, env, netlist, body_control, tap_code, nodeset=None):
     lines = [
         title,
         f".include {env['header']}",
@@ -239,7 +240,7 @@ def deck(title, env, netlist, body_control, nodeset=None):
         ".option warn=1 maxwarns=20 rshunt=1e10",
         "",
     ]
-    lines += bench_circuit()
+    lines += bench_circuit(tap_code)
     if nodeset:
         lines += ["", f".include {nodeset}"]
     lines += ["", ".control"] + body_control + [".endc", ".end", ""]
@@ -302,23 +303,55 @@ def run_ngspice(directory, name, text):
     return log, elapsed
 
 
-def guess(env, directory):
+def guess(env, directory, tap_code):
     copy = directory / "cells_no_self_heating.spice"
-    copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
-    control = ["set filetype=ascii", "op", "write guess.raw"]
-    log, elapsed = run_ngspice(directory, "guess",
+    if not copy.exists():
+        copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
+    name = f"guess_tap{tap_code}"
+    control = ["set filetype=ascii", "op", f"write {name}.raw"]
+    log, elapsed = run_ngspice(directory, name,
                                deck("output stage, operating point without self-heating",
-                                    env, copy, control))
-    state = read_ascii_raw(directory / "guess.raw")
-    nodeset = directory / "nodeset.inc"
+                                    env, copy, control, tap_code))
+    state = read_ascii_raw(directory / f"{name}.raw")
+    nodeset = directory / f"nodeset_tap{tap_code}.inc"
     lines = ["* operating point without self-heating, a guess only"]
-    for name, value in sorted(state.items()):
-        node = name[2:-1] if name.startswith("v(") else name
+    for node_name, value in sorted(state.items()):
+        node = node_name[2:-1] if node_name.startswith("v(") else node_name
         if "#" in node or node == "0":
             continue
         lines.append(f".nodeset v({node})={value:.6g}")
     nodeset.write_text("\n".join(lines) + "\n")
-    return nodeset, elapsed, len(lines) - 1
+    return nodeset, elapsed
+
+
+GUESSES = {}
+
+
+def session(env, directory, name, title, control, tap_code):
+    # Each session first finds a guess without self-heating at its own tap
+    # code, because the operating point with self-heating gives NaN from a
+    # guess taken at another code.
+    if tap_code in GUESSES:
+        nodeset, guess_seconds = GUESSES[tap_code], 0.0
+    else:
+        nodeset, guess_seconds = guess(env, directory, tap_code)
+        GUESSES[tap_code] = nodeset
+    log, seconds = run_ngspice(directory, name,
+                               deck(title, env, env["netlist"], control + ["echo session_complete"],
+                                    tap_code, nodeset))
+    if "session_complete" not in log:
+        fail(f"the {name} run stopped early; see {name}.log")
+    figures = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+    names = {}
+    for line in log.splitlines():
+        match = re.match(r"^(worst_\w+_device): (\S+)$", line.strip())
+        if match:
+            names[match.group(1)] = match.group(2)
+    return figures, names, guess_seconds, seconds
 
 
 # ------------------------------------------------------------------------------
@@ -338,65 +371,30 @@ def keep(name):
     return f'set {name}_kept = "$&{name}"'
 
 
-def operating_points():
-    # Each analysis makes a new plot, so figures that later steps need are
-    # carried in shell variables.
-    lines = ["* operating point at tap 0, trim 8", "op"]
-    for cell in (1, 2, 3):
-        lines += echo(f"main{cell}_ma", f"1e3*{hv(f'xdut.xmc{cell}', 'ids')}")
-    lines += echo("main_source_vds_v", "v(xdut.ms1)")
-    lines += echo("main_source_vdsat_v", hv("xdut.xms1", "vdss"))
-    lines += echo("trim_code8_ma", f"1e3*{hv('xdut.xg1_3.xmc', 'ids')}")
-    lines += echo("trim_companion_ratio", f"{hv('xdut.xg1_3.xmp', 'ids')}/{hv('xdut.xg1_3.xmc', 'ids')}")
-    lines += echo("trim_segment_vdsat_v", hv("xdut.xg1_3.xmc", "vdss"))
-    lines += echo("dummy_source_vds_v", "v(xdut.md)")
-    lines += echo("dummy_segment_vdsat_v", hv("xdut.xg1_0.xmd", "vdss"))
-    lines += echo("main_cascode_vds_v", "v(xdut.tm1) - v(xdut.ms1)")
-    lines += echo("main_cascode_vdsat_v", hv("xdut.xmc1", "vdss"))
-    lines += echo("main_tail_v", "v(xdut.tm1)")
-    lines += echo("vcas_v", "v(xdut.vcas)")
-    lines += echo("vbn_v", "v(vbn)")
-    lines += [
-        "let main_total = main1_ma + main2_ma + main3_ma",
-        keep("main_total"),
-        "let die_min = 1e3*i(vsense)",
-        "echo vcc_current_code0_ma = $&die_min",
-        "let die_max = die_min",
-        "let die_sum = die_min",
-        keep("die_min"), keep("die_max"), keep("die_sum"),
-    ]
-    for code in range(1, 8):
-        lines += [
-            "",
-            f"* operating point at tap {code}",
-            f"alterparam tapc={code}",
-            "reset",
-            "op",
-            "let die_code = 1e3*i(vsense)",
-            f"echo vcc_current_code{code}_ma = $&die_code",
-            "let die_min = $die_min_kept",
-            "let die_max = $die_max_kept",
-            "let die_sum = $die_sum_kept + die_code",
-            "if die_code < die_min",
-            "let die_min = die_code",
-            "end",
-            "if die_code > die_max",
-            "let die_max = die_code",
-            "end",
-            keep("die_min"), keep("die_max"), keep("die_sum"),
-        ]
-    for cell in (1, 2, 3):
-        lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xmt{cell}', 'ids')}")
-    lines += echo("tap_source_vds_v", "v(xdut.mt1)")
-    lines += echo("tap_segment_vdsat_v", hv("xdut.xh1_2.xmc", "vdss"))
-    lines += echo("tap_companion_ratio", f"{hv('xdut.xh1_2.xmp', 'ids')}/{hv('xdut.xh1_2.xmc', 'ids')}")
-    lines += [
-        "let main_total = $main_total_kept",
-        "let tap_total = tap1_code7_ma + tap2_code7_ma + tap3_code7_ma",
-    ]
-    lines += echo("deemphasis_code7_db",
-                  "20*log10((main_total + tap_total)/(main_total - tap_total))")
-    lines += echo("vcc_current_code_spread_pct", "100*(die_max - die_min)/(die_sum/8)")
+def operating_point(code):
+    lines = ["op"]
+    lines += echo("vcc_current_ma", "1e3*i(vsense)")
+    if code == 0:
+        for cell in (1, 2, 3):
+            lines += echo(f"main{cell}_ma", f"1e3*{hv(f'xdut.xmc{cell}', 'ids')}")
+        lines += echo("main_source_vds_v", "v(xdut.ms1)")
+        lines += echo("main_source_vdsat_v", hv("xdut.xms1", "vdss"))
+        lines += echo("trim_code8_ma", f"1e3*{hv('xdut.xg1_3.xmc', 'ids')}")
+        lines += echo("trim_companion_ratio", f"{hv('xdut.xg1_3.xmp', 'ids')}/{hv('xdut.xg1_3.xmc', 'ids')}")
+        lines += echo("trim_segment_vdsat_v", hv("xdut.xg1_3.xmc", "vdss"))
+        lines += echo("dummy_source_vds_v", "v(xdut.md)")
+        lines += echo("dummy_segment_vdsat_v", hv("xdut.xg1_0.xmd", "vdss"))
+        lines += echo("main_cascode_vds_v", "v(xdut.tm1) - v(xdut.ms1)")
+        lines += echo("main_cascode_vdsat_v", hv("xdut.xmc1", "vdss"))
+        lines += echo("main_tail_v", "v(xdut.tm1)")
+        lines += echo("vcas_v", "v(xdut.vcas)")
+        lines += echo("vbn_v", "v(vbn)")
+    if code == 7:
+        for cell in (1, 2, 3):
+            lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xmt{cell}', 'ids')}")
+        lines += echo("tap_source_vds_v", "v(xdut.mt1)")
+        lines += echo("tap_segment_vdsat_v", hv("xdut.xh1_2.xmc", "vdss"))
+        lines += echo("tap_companion_ratio", f"{hv('xdut.xh1_2.xmp', 'ids')}/{hv('xdut.xh1_2.xmc', 'ids')}")
     return lines
 
 
@@ -439,8 +437,6 @@ def pattern_run(checks):
     lines = [
         "",
         "* pattern at tap 0",
-        "alterparam tapc=0",
-        "reset",
         f"tran 1p {STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
     ]
     lines += checks
@@ -494,8 +490,6 @@ def stress_run(checks):
     return [
         "",
         "* transitions at tap 7",
-        "alterparam tapc=7",
-        "reset",
         f"tran 1p {STRESS_STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
     ] + checks + [
         "let low_p = vecmin(v(padp))",
@@ -529,53 +523,68 @@ def main():
     print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
     print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
 
-    nodeset, guess_seconds, nodes = guess(env, directory)
-    print(f"operating point guess without self-heating: {nodes} nodes")
-    print(f"op_guess_seconds = {guess_seconds:.1f}")
+    figures = {}
+    timing = []
 
+    # operating points over the tap codes
+    die = []
+    for code in range(8):
+        found, _, guess_seconds, seconds = session(
+            env, directory, f"op_tap{code}", f"output stage at tap {code}, self-heating on",
+            operating_point(code), code)
+        timing.append((f"op_tap{code}", guess_seconds, seconds))
+        die.append(float(found.pop("vcc_current_ma")))
+        figures[f"vcc_current_code{code}_ma"] = f"{die[-1]:.6g}"
+        figures.update(found)
+    figures["vcc_current_code_spread_pct"] = f"{100 * (max(die) - min(die)) / (sum(die) / len(die)):.4g}"
+    main_total = sum(float(figures[f"main{cell}_ma"]) for cell in (1, 2, 3))
+    tap_total = sum(float(figures[f"tap{cell}_code7_ma"]) for cell in (1, 2, 3))
+    figures["deemphasis_code7_db"] = (
+        f"{20 * math.log10((main_total + tap_total) / (main_total - tap_total)):.4g}")
+
+    # pattern at tap 0 and transitions at tap 7, device voltages over both
     checks = device_checks(devices)
-    control = ["set filetype=binary"]
-    control += operating_points()
     groups = sorted({group(name) for name, model, _ in devices if model == "npn13g2"})
     worst = ("worst_vce", "worst_vbc", "worst_vbe_reverse", "worst_thin_oxide") + tuple(
         f"worst_vbc_{name}" for name in groups)
-    control += [f'set {name}_kept = "-10"' for name in worst]
-    checks = ([f"let {name} = $" + f"{name}_kept" for name in worst] + checks
-              + [keep(name) for name in worst])
-    control += pattern_run(checks)
-    control += stress_run(checks)
-    control += [f"let {name} = $" + f"{name}_kept" for name in worst]
-    control += [
-        "echo worst_hbt_vce_v = $&worst_vce",
-        "echo worst_hbt_vce_device: $worst_vce_at",
-        "echo worst_hbt_vbc_forward_v = $&worst_vbc",
-        "echo worst_hbt_vbc_device: $worst_vbc_at",
-        "echo worst_hbt_vbe_reverse_v = $&worst_vbe_reverse",
-        "echo worst_hbt_vbe_reverse_device: $worst_vbe_reverse_at",
-        "echo worst_thin_oxide_v = $&worst_thin_oxide",
-        "echo worst_thin_oxide_device: $worst_thin_oxide_at",
-    ] + [f"echo worst_hbt_vbc_forward_{name}_v = $&worst_vbc_{name}" for name in groups] + [
-        f"echo worst_hbt_vbc_{name}_device: $worst_vbc_{name}_at" for name in groups] + [
-        "echo bench_complete",
-    ]
-    log, seconds = run_ngspice(directory, "bench",
-                               deck("output stage block, self-heating on", env,
-                                    env["netlist"], control, nodeset))
-    if "bench_complete" not in log:
-        fail("the bench stopped early; see bench.log")
-    print(f"bench_seconds = {seconds:.1f}")
+    labels = {"worst_vce": "worst_hbt_vce", "worst_vbc": "worst_hbt_vbc_forward",
+              "worst_vbe_reverse": "worst_hbt_vbe_reverse", "worst_thin_oxide": "worst_thin_oxide"}
+    labels.update({f"worst_vbc_{name}": f"worst_hbt_vbc_forward_{name}" for name in groups})
+    # Linearizing makes a new plot, so the worst values are carried in shell
+    # variables.
+    checks = [f"let {name} = -10" for name in worst] + checks + [keep(name) for name in worst]
+    report = []
+    for name in worst:
+        report += [f"echo {labels[name]}_v = ${name}_kept", f"echo {labels[name]}_device: ${name}_at"]
+    extremes = {}
+    for run, control, code in (("pattern_tap0", pattern_run(checks), 0),
+                               ("transitions_tap7", stress_run(checks), 7)):
+        found, names, guess_seconds, seconds = session(
+            env, directory, run, f"output stage {run}, self-heating on",
+            ["set filetype=binary"] + control + report, code)
+        timing.append((run, guess_seconds, seconds))
+        for name in worst:
+            value = float(found.pop(f"{labels[name]}_v"))
+            device = names.get(f"{labels[name]}_device", "")
+            if name not in extremes or value > extremes[name][0]:
+                extremes[name] = (value, device)
+        figures.update(found)
 
     failed = False
-    for line in log.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            print(f"{match.group(1)} = {match.group(2)}")
-            if match.group(2).lower() in ("nan", "-nan", "inf", "-inf"):
-                failed = True
-        elif line.startswith("worst_") and ":" in line:
-            print(line.strip())
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+        if str(value).lower() in ("nan", "-nan", "inf", "-inf"):
+            failed = True
+    for name in worst:
+        value, device = extremes[name]
+        print(f"{labels[name]}_v = {value:.6g}")
+        print(f"{labels[name]}_device: {device}")
+    print("operating point: a guess with selft=0 on every npn13G2, then self-heating on")
+    for run, guess_seconds, seconds in timing:
+        print(f"{run}_guess_seconds = {guess_seconds:.1f}")
+        print(f"{run}_seconds = {seconds:.1f}")
     if failed:
-        fail("a figure is not a number; see bench.log")
+        fail("a figure is not a number; see the session logs")
 
 
 if __name__ == "__main__":
