@@ -169,8 +169,10 @@ it. The testbench now finds an operating point of a copy of the netlist with
 selft=0 on every npn13G2 and uses its node voltages as .nodeset for the
 operating point of the netlist as drawn, with self-heating on. Every measured
 analysis keeps self-heating on. The seeded operating point still fails at tt
-without rshunt=1e10, so the testbench keeps that option. Operating points at
-other tap codes reload the circuit and recover by gmin or source stepping.
+without rshunt=1e10, so the testbench keeps that option. A guess taken at one
+tap code did not serve another: after alterparam and reset the operating
+point at tap code 2 gave NaN again at tt. Each tap code therefore runs in its
+own session from its own guess.
 
 5.2 Level shifts across stages
 ------------------------------
@@ -197,10 +199,14 @@ the eye centre.
 ----------------------------------------------------
 
 Glitches on the latch outputs at the clock edges, while the cell clock is
-high, give 0.52 V of forward base-collector voltage on the clock pair against
-the plan's 0.3 V. The static value is 0.33 V. A 0.05 to 0.1 V drop at the
-cell followers would cure it but costs headroom at slow_cold, where the tail
-already has only 0.37 V. This is open.
+high, give 0.46 to 0.47 V of forward base-collector voltage on the clock pair
+against the plan's 0.3 V (blk_output_stage at tt and slow). The static value
+is 0.33 V. Curing the edges would need a drop of about 0.16 V at the cell
+followers, which would take the tail at slow_cold from 0.47 V to about
+0.31 V and leave the main sources and their cascodes with no margin. This is
+open. The retiming buffers (0.38 to 0.39 V) and the tap cells' clock pairs
+(0.32 to 0.36 V) exceed the limit on their edges in the same way, with
+static values at or under 0.3 V.
 
 5.6 Mirror error of short devices
 ---------------------------------
@@ -218,8 +224,12 @@ the real vbn a main cell carried 4.49 mA at tt and 4.21 mA at slow, and its
 source sat at 0.234 V of VDS against 0.283 V of saturation voltage at slow,
 which took the outer swing at slow under 0.65 Vppd. The cascode replica now
 stands on 10 kohm in place of 6 kohm, which raises every source's VDS by
-about 0.08 V, and the main sources and segments were resized on the real
-vbn.
+about 0.05 V, and the main sources and segments were resized on the real
+vbn. The main source now sits at 0.38, 0.32 and 0.31 V of VDS against 0.23,
+0.27 and 0.20 V of saturation voltage at tt, slow and slow_cold. A main cell
+carries 5.00 mA at tt, 4.77 mA at slow, 4.68 mA at slow_cold and 5.26 mA at
+fast, and the outer swing at slow is 0.662 Vppd (blk_output_stage at the
+four corners).
 
 5.8 Companion ratio over corners
 --------------------------------
@@ -231,14 +241,30 @@ finger at half the count. The same width effect sets the tap finger. A 3 um
 finger carries 26% more per micron than a 10 um main unit at tt but only 12%
 more at slow, which would cost the de-emphasis about 0.8 dB at slow, so the tap
 segments use 7.64 um fingers. The trim segments keep 2.35 um fingers, so the
-trim step is smaller at slow and larger at slow_cold than at tt.
+trim step is smaller at slow and larger at slow_cold than at tt (42 and
+59 uA against 51 uA). The companions now carry 0.50 to 0.52 of their
+segments at every corner, and the die's VCC current spreads by at most
+0.47% over tap codes 0 to 7 (blk_output_stage at fast).
 
 5.9 Forward base-collector voltage of the clock buffers
 -------------------------------------------------------
 
 The 5 GHz buffers swung 0.32 V at tt and 0.35 V at slow with the on-side
 base at VCC, so their forward base-collector voltage broke the 0.3 V limit.
-Their loads are now 214 ohm, for 0.25 V of swing at slow.
+Loads for 0.25 V of static swing (214 ohm) still reached 0.33 to 0.34 V on
+the first buffer and 0.30 to 0.31 V on the third on their edges
+(blk_output_stage at tt and slow), because the edges overshoot by about
+0.06 V. The loads are now 190 ohm, for 0.23 V of static swing at slow,
+which gives 0.23 to 0.30 V over the four corners. The highest, 0.300 V at
+fast, is on the first buffer, whose bases the testbench drives from the
+board rail, 11 mV above the die rail.
+
+5.10 Forward base-collector voltage of the dummy
+------------------------------------------------
+
+The dummy's data-high level hung 0.25 V under VCC, which put its clock
+transistor at 0.35 V of forward base-collector voltage at tt. Its resistor
+is now 1.43 kohm, for 0.15 V, which gives 0.22 V at tt and 0.27 V at slow.
 
 6. Lane
 =======

@@ -41,11 +41,12 @@ The table holds every figure measured so far. Each names the run that made it, a
 | Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
-| Output stage far-end held levels, tap off, trim 8 | -0.379, -0.127, +0.125, +0.376 V | | `blk_output_stage` at tt, with a stand-in 50 ohm line |
-| Output stage outer swing, tap off | 0.755 Vppd | at least 0.65 Vppd at slow (driver bench, not built) | same run |
-| De-emphasis, tap code 7 against code 0 | 6.26 dB | at least 6 dB (driver bench, not built) | same run |
-| Die VCC current spread over data and over tap codes | 0.010 % and 0.24 % | at most 1 % (driver bench, not built) | same run |
-| Output stage symbol errors | 0 of 28 | | same run |
+| Output stage main cell current, trim code 8 | 5.00, 4.77, 4.68 and 5.26 mA at tt, slow, slow_cold and fast | 5.0 mA at tt | `blk_output_stage` at the four corners, with the bias block, pads, decap and channel |
+| Output stage far-end held levels, tap off, trim 8 | -0.348, -0.119, +0.115, +0.350 V | | `blk_output_stage` at tt |
+| Output stage outer swing, tap off | 0.698, 0.662, 0.696 and 0.716 Vppd at tt, slow, slow_cold and fast | at least 0.65 Vppd at slow and slow_cold (driver bench, not built) | `blk_output_stage` at the four corners |
+| De-emphasis at tap code 7, from the cell currents | 6.32 to 6.36 dB | at least 6 dB (driver bench, not built) | same runs |
+| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.47 % | at most 1 % (driver bench, not built) | same runs |
+| Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
 
 ## 3. Getting started
 
