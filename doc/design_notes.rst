@@ -257,7 +257,10 @@ the first buffer and 0.30 to 0.31 V on the third on their edges
 0.06 V. The loads are now 190 ohm, for 0.23 V of static swing at slow,
 which gives 0.23 to 0.30 V over the four corners. The highest, 0.300 V at
 fast, is on the first buffer, whose bases the testbench drives from the
-board rail, 11 mV above the die rail.
+board rail, 11 mV above the die rail. The smaller swing also shortens the
+chain: the 5 GHz pin to the cell clock takes 12.3 ps and to the latch clock
+18.1 ps at tt, against 16.1 and 23.7 ps with the first loads (the same
+testbench on both circuits at tt).
 
 5.10 Forward base-collector voltage of the dummy
 ------------------------------------------------
