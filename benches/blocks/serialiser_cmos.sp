@@ -114,38 +114,107 @@ xffa29 da29 qna29 c312_logic dd29 rst_b vdd vss sg13g2_dfrbp_1
 xffa30 da30 qna30 c312_logic dd30 rst_b vdd vss sg13g2_dfrbp_1
 xffa31 da31 qna31 c312_logic dd31 rst_b vdd vss sg13g2_dfrbp_1
 
-xffb0  db0  qnb0  c312_logic dd1  rst_b vdd vss sg13g2_dfrbp_1
-xffb1  db1  qnb1  c312_logic dd2  rst_b vdd vss sg13g2_dfrbp_1
-xffb2  db2  qnb2  c312_logic dd3  rst_b vdd vss sg13g2_dfrbp_1
-xffb3  db3  qnb3  c312_logic dd4  rst_b vdd vss sg13g2_dfrbp_1
-xffb4  db4  qnb4  c312_logic dd5  rst_b vdd vss sg13g2_dfrbp_1
-xffb5  db5  qnb5  c312_logic dd6  rst_b vdd vss sg13g2_dfrbp_1
-xffb6  db6  qnb6  c312_logic dd7  rst_b vdd vss sg13g2_dfrbp_1
-xffb7  db7  qnb7  c312_logic dd8  rst_b vdd vss sg13g2_dfrbp_1
-xffb8  db8  qnb8  c312_logic dd9  rst_b vdd vss sg13g2_dfrbp_1
-xffb9  db9  qnb9  c312_logic dd10 rst_b vdd vss sg13g2_dfrbp_1
-xffb10 db10 qnb10 c312_logic dd11 rst_b vdd vss sg13g2_dfrbp_1
-xffb11 db11 qnb11 c312_logic dd12 rst_b vdd vss sg13g2_dfrbp_1
-xffb12 db12 qnb12 c312_logic dd13 rst_b vdd vss sg13g2_dfrbp_1
-xffb13 db13 qnb13 c312_logic dd14 rst_b vdd vss sg13g2_dfrbp_1
-xffb14 db14 qnb14 c312_logic dd15 rst_b vdd vss sg13g2_dfrbp_1
-xffb15 db15 qnb15 c312_logic dd16 rst_b vdd vss sg13g2_dfrbp_1
-xffb16 db16 qnb16 c312_logic dd17 rst_b vdd vss sg13g2_dfrbp_1
-xffb17 db17 qnb17 c312_logic dd18 rst_b vdd vss sg13g2_dfrbp_1
-xffb18 db18 qnb18 c312_logic dd19 rst_b vdd vss sg13g2_dfrbp_1
-xffb19 db19 qnb19 c312_logic dd20 rst_b vdd vss sg13g2_dfrbp_1
-xffb20 db20 qnb20 c312_logic dd21 rst_b vdd vss sg13g2_dfrbp_1
-xffb21 db21 qnb21 c312_logic dd22 rst_b vdd vss sg13g2_dfrbp_1
-xffb22 db22 qnb22 c312_logic dd23 rst_b vdd vss sg13g2_dfrbp_1
-xffb23 db23 qnb23 c312_logic dd24 rst_b vdd vss sg13g2_dfrbp_1
-xffb24 db24 qnb24 c312_logic dd25 rst_b vdd vss sg13g2_dfrbp_1
-xffb25 db25 qnb25 c312_logic dd26 rst_b vdd vss sg13g2_dfrbp_1
-xffb26 db26 qnb26 c312_logic dd27 rst_b vdd vss sg13g2_dfrbp_1
-xffb27 db27 qnb27 c312_logic dd28 rst_b vdd vss sg13g2_dfrbp_1
-xffb28 db28 qnb28 c312_logic dd29 rst_b vdd vss sg13g2_dfrbp_1
-xffb29 db29 qnb29 c312_logic dd30 rst_b vdd vss sg13g2_dfrbp_1
-xffb30 db30 qnb30 c312_logic dd31 rst_b vdd vss sg13g2_dfrbp_1
-xffb31 db31 qnb31 c312_logic dd0  rst_b vdd vss sg13g2_dfrbp_1
+xffb0  fb0  qnb0  c312_logic dd1  rst_b vdd vss sg13g2_dfrbp_1
+xffb1  fb1  qnb1  c312_logic dd2  rst_b vdd vss sg13g2_dfrbp_1
+xffb2  fb2  qnb2  c312_logic dd3  rst_b vdd vss sg13g2_dfrbp_1
+xffb3  fb3  qnb3  c312_logic dd4  rst_b vdd vss sg13g2_dfrbp_1
+xffb4  fb4  qnb4  c312_logic dd5  rst_b vdd vss sg13g2_dfrbp_1
+xffb5  fb5  qnb5  c312_logic dd6  rst_b vdd vss sg13g2_dfrbp_1
+xffb6  fb6  qnb6  c312_logic dd7  rst_b vdd vss sg13g2_dfrbp_1
+xffb7  fb7  qnb7  c312_logic dd8  rst_b vdd vss sg13g2_dfrbp_1
+xffb8  fb8  qnb8  c312_logic dd9  rst_b vdd vss sg13g2_dfrbp_1
+xffb9  fb9  qnb9  c312_logic dd10 rst_b vdd vss sg13g2_dfrbp_1
+xffb10 fb10 qnb10 c312_logic dd11 rst_b vdd vss sg13g2_dfrbp_1
+xffb11 fb11 qnb11 c312_logic dd12 rst_b vdd vss sg13g2_dfrbp_1
+xffb12 fb12 qnb12 c312_logic dd13 rst_b vdd vss sg13g2_dfrbp_1
+xffb13 fb13 qnb13 c312_logic dd14 rst_b vdd vss sg13g2_dfrbp_1
+xffb14 fb14 qnb14 c312_logic dd15 rst_b vdd vss sg13g2_dfrbp_1
+xffb15 fb15 qnb15 c312_logic dd16 rst_b vdd vss sg13g2_dfrbp_1
+xffb16 fb16 qnb16 c312_logic dd17 rst_b vdd vss sg13g2_dfrbp_1
+xffb17 fb17 qnb17 c312_logic dd18 rst_b vdd vss sg13g2_dfrbp_1
+xffb18 fb18 qnb18 c312_logic dd19 rst_b vdd vss sg13g2_dfrbp_1
+xffb19 fb19 qnb19 c312_logic dd20 rst_b vdd vss sg13g2_dfrbp_1
+xffb20 fb20 qnb20 c312_logic dd21 rst_b vdd vss sg13g2_dfrbp_1
+xffb21 fb21 qnb21 c312_logic dd22 rst_b vdd vss sg13g2_dfrbp_1
+xffb22 fb22 qnb22 c312_logic dd23 rst_b vdd vss sg13g2_dfrbp_1
+xffb23 fb23 qnb23 c312_logic dd24 rst_b vdd vss sg13g2_dfrbp_1
+xffb24 fb24 qnb24 c312_logic dd25 rst_b vdd vss sg13g2_dfrbp_1
+xffb25 fb25 qnb25 c312_logic dd26 rst_b vdd vss sg13g2_dfrbp_1
+xffb26 fb26 qnb26 c312_logic dd27 rst_b vdd vss sg13g2_dfrbp_1
+xffb27 fb27 qnb27 c312_logic dd28 rst_b vdd vss sg13g2_dfrbp_1
+xffb28 fb28 qnb28 c312_logic dd29 rst_b vdd vss sg13g2_dfrbp_1
+xffb29 fb29 qnb29 c312_logic dd30 rst_b vdd vss sg13g2_dfrbp_1
+xffb30 fb30 qnb30 c312_logic dd31 rst_b vdd vss sg13g2_dfrbp_1
+xffb31 fb31 qnb31 c312_logic dd0  rst_b vdd vss sg13g2_dfrbp_1
+
+* The second stream is driven as in the lane, through kit buffers from 50 ps
+* ramps, each line crossing about when its flip-flop would. Its flip-flops
+* stay as clock load with their outputs open.
+vb0    ab0   0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb1    ab1   0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb2    ab2   0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n 0)
+vb3    ab3   0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb4    ab4   0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n {vdd})
+vb5    ab5   0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n 0)
+vb6    ab6   0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb7    ab7   0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb8    ab8   0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n 0)
+vb9    ab9   0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n 0)
+vb10   ab10  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n {vdd})
+vb11   ab11  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n 0)
+vb12   ab12  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb13   ab13  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb14   ab14  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb15   ab15  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n {vdd})
+vb16   ab16  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n {vdd})
+vb17   ab17  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb18   ab18  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb19   ab19  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb20   ab20  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb21   ab21  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n 0)
+vb22   ab22  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n 0)
+vb23   ab23  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n {vdd})
+vb24   ab24  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb25   ab25  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n 0)
+vb26   ab26  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb27   ab27  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n {vdd} 11.05n {vdd} 11.10n {vdd} 14.25n {vdd} 14.30n 0)
+vb28   ab28  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n 0)
+vb29   ab29  0  pwl(0 0 4.65n 0 4.70n 0 7.85n 0 7.90n 0 11.05n 0 11.10n {vdd} 14.25n {vdd} 14.30n {vdd})
+vb30   ab30  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n 0 11.05n 0 11.10n 0 14.25n 0 14.30n {vdd})
+vb31   ab31  0  pwl(0 0 4.65n 0 4.70n {vdd} 7.85n {vdd} 7.90n {vdd} 11.05n {vdd} 11.10n 0 14.25n 0 14.30n {vdd})
+
+xbufb0  db0   ab0   vdd vss sg13g2_buf_1
+xbufb1  db1   ab1   vdd vss sg13g2_buf_1
+xbufb2  db2   ab2   vdd vss sg13g2_buf_1
+xbufb3  db3   ab3   vdd vss sg13g2_buf_1
+xbufb4  db4   ab4   vdd vss sg13g2_buf_1
+xbufb5  db5   ab5   vdd vss sg13g2_buf_1
+xbufb6  db6   ab6   vdd vss sg13g2_buf_1
+xbufb7  db7   ab7   vdd vss sg13g2_buf_1
+xbufb8  db8   ab8   vdd vss sg13g2_buf_1
+xbufb9  db9   ab9   vdd vss sg13g2_buf_1
+xbufb10 db10  ab10  vdd vss sg13g2_buf_1
+xbufb11 db11  ab11  vdd vss sg13g2_buf_1
+xbufb12 db12  ab12  vdd vss sg13g2_buf_1
+xbufb13 db13  ab13  vdd vss sg13g2_buf_1
+xbufb14 db14  ab14  vdd vss sg13g2_buf_1
+xbufb15 db15  ab15  vdd vss sg13g2_buf_1
+xbufb16 db16  ab16  vdd vss sg13g2_buf_1
+xbufb17 db17  ab17  vdd vss sg13g2_buf_1
+xbufb18 db18  ab18  vdd vss sg13g2_buf_1
+xbufb19 db19  ab19  vdd vss sg13g2_buf_1
+xbufb20 db20  ab20  vdd vss sg13g2_buf_1
+xbufb21 db21  ab21  vdd vss sg13g2_buf_1
+xbufb22 db22  ab22  vdd vss sg13g2_buf_1
+xbufb23 db23  ab23  vdd vss sg13g2_buf_1
+xbufb24 db24  ab24  vdd vss sg13g2_buf_1
+xbufb25 db25  ab25  vdd vss sg13g2_buf_1
+xbufb26 db26  ab26  vdd vss sg13g2_buf_1
+xbufb27 db27  ab27  vdd vss sg13g2_buf_1
+xbufb28 db28  ab28  vdd vss sg13g2_buf_1
+xbufb29 db29  ab29  vdd vss sg13g2_buf_1
+xbufb30 db30  ab30  vdd vss sg13g2_buf_1
+xbufb31 db31  ab31  vdd vss sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
 * Serialisers
@@ -404,6 +473,133 @@ meas tran iclk avg i(vclk)  from=6.4n to=19.2n
 let ser_current_ma = iser * 1000
 let clk_current_ma = iclk * 1000
 print ser_current_ma clk_current_ma
+
+* worst terminal pair of every thin-oxide device in both serialisers
+define pair(one, two) vecmax(abs(one - two))
+define larger(left, right) (left gt right) ? left : right
+define device3(drain, gate, source) larger(larger(pair(drain, gate), pair(drain, source)), pair(gate, source))
+define device4(drain, gate, source, bulk) larger(device3(drain, gate, source), larger(larger(pair(drain, bulk), pair(gate, bulk)), pair(source, bulk)))
+let worst_thin_oxide = 0
+set worst_device = none
+foreach tag a b
+  let k = 0
+  while k < 24
+    if k < 16
+      let other = k + 16
+      set stage  = "xser{$tag}.xr1s$&k"
+      set first  = "d{$tag}$&k"
+      set second = "d{$tag}$&other"
+      set out    = "xser{$tag}.r$&k"
+      set sel    = c312_b
+      set sel_b  = c312
+    else
+      let j = k - 16
+      let other = j + 8
+      set stage  = "xser{$tag}.xr2s$&j"
+      set first  = "xser{$tag}.r$&j"
+      set second = "xser{$tag}.r$&other"
+      set out    = "q{$tag}$&j"
+      set sel    = c625
+      set sel_b  = c625_b
+    end
+    let n_first    = v($first)
+    let n_second   = v($second)
+    let n_out      = v($out)
+    let n_sel      = v($sel)
+    let n_sel_b    = v($sel_b)
+    let n_vdd      = v(vdd)
+    let n_vss      = v(vss)
+    let n_first_b  = v({$stage}.first_b)
+    let n_hold     = v({$stage}.hold)
+    let n_second_b = v({$stage}.second_b)
+    let n_back     = v({$stage}.back)
+    let n_mux      = v({$stage}.mux)
+
+    let probe = device3(n_first_b, n_first, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmi_n
+    end
+    let probe = device3(n_first_b, n_first, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmi_p
+    end
+    let probe = device4(n_second, n_sel, n_hold, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmla_n
+    end
+    let probe = device4(n_second, n_sel_b, n_hold, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmla_p
+    end
+    let probe = device3(n_second_b, n_hold, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlf_n
+    end
+    let probe = device3(n_second_b, n_hold, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlf_p
+    end
+    let probe = device3(n_back, n_second_b, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlb_n
+    end
+    let probe = device3(n_back, n_second_b, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlb_p
+    end
+    let probe = device4(n_back, n_sel_b, n_hold, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlk_n
+    end
+    let probe = device4(n_back, n_sel, n_hold, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmlk_p
+    end
+    let probe = device4(n_first_b, n_sel, n_mux, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmsa_n
+    end
+    let probe = device4(n_first_b, n_sel_b, n_mux, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmsa_p
+    end
+    let probe = device4(n_second_b, n_sel_b, n_mux, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmsb_n
+    end
+    let probe = device4(n_second_b, n_sel, n_mux, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmsb_p
+    end
+    let probe = device3(n_out, n_mux, n_vss)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmo_n
+    end
+    let probe = device3(n_out, n_mux, n_vdd)
+    if probe > worst_thin_oxide
+      let worst_thin_oxide = probe
+      set worst_device = {$stage}.xmo_p
+    end
+    let k = k + 1
+  end
+end
+print worst_thin_oxide
+echo "worst_thin_oxide_device = $worst_device"
 .endc
 
 .end
