@@ -29,7 +29,52 @@ xmsb_n  second_b sel_b mux   vss  sg13_lv_nmos w=0.5u l=0.13u
 xmsb_p  second_b sel  mux    vdd  sg13_lv_pmos w=1.0u l=0.13u
 xmo_n   out     mux    vss   vss  sg13_lv_nmos w=1.0u l=0.13u   ; next rank and wire, about 20 fF
 xmo_p   out     mux    vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u
+
+* Local wire on the two nodes that a fast input edge kicks through a gate-drain
+* overlap. Unloaded, each rose over 0.1 V past VDD and put more than 1.32 V
+* across the thin oxide.
+xwfirst_b first_b vss cparasitic c=3f   ; input inverter output to mux
+xwback    back    vss cparasitic c=3f   ; keeper output, minimum drive
 .ends serialiser_stage
+
+* ------------------------------------------------------------------------------
+* Input wires
+* ------------------------------------------------------------------------------
+* Route from the logic's last cells. A kit buffer from a 50 ps ramp overshoots
+* VDD by about 0.09 V into the bare gate load of one line.
+
+xwd0   d0   vss cparasitic c=10f
+xwd1   d1   vss cparasitic c=10f
+xwd2   d2   vss cparasitic c=10f
+xwd3   d3   vss cparasitic c=10f
+xwd4   d4   vss cparasitic c=10f
+xwd5   d5   vss cparasitic c=10f
+xwd6   d6   vss cparasitic c=10f
+xwd7   d7   vss cparasitic c=10f
+xwd8   d8   vss cparasitic c=10f
+xwd9   d9   vss cparasitic c=10f
+xwd10  d10  vss cparasitic c=10f
+xwd11  d11  vss cparasitic c=10f
+xwd12  d12  vss cparasitic c=10f
+xwd13  d13  vss cparasitic c=10f
+xwd14  d14  vss cparasitic c=10f
+xwd15  d15  vss cparasitic c=10f
+xwd16  d16  vss cparasitic c=10f
+xwd17  d17  vss cparasitic c=10f
+xwd18  d18  vss cparasitic c=10f
+xwd19  d19  vss cparasitic c=10f
+xwd20  d20  vss cparasitic c=10f
+xwd21  d21  vss cparasitic c=10f
+xwd22  d22  vss cparasitic c=10f
+xwd23  d23  vss cparasitic c=10f
+xwd24  d24  vss cparasitic c=10f
+xwd25  d25  vss cparasitic c=10f
+xwd26  d26  vss cparasitic c=10f
+xwd27  d27  vss cparasitic c=10f
+xwd28  d28  vss cparasitic c=10f
+xwd29  d29  vss cparasitic c=10f
+xwd30  d30  vss cparasitic c=10f
+xwd31  d31  vss cparasitic c=10f
 
 * ------------------------------------------------------------------------------
 * Rank 1, 312.5 MHz
