@@ -217,6 +217,40 @@ level shifter bench's bias-off operating point (IREF at 0) at slow, even
 with rshunt. The bench gives the bias nets no start values, and both of its
 operating points then converge at all four corners.
 
+4.5 Thin-oxide voltage at the serialiser inputs
+-----------------------------------------------
+
+In the lane every serialiser input is driven by a kit buffer (sg13g2_buf_1)
+from a 50 ps ramp. The serialiser devices carry no drain area and the input
+lines, first_b and the keeper node (back) had no wire estimate, so each of
+these nodes was loaded by little more than gate overlap. A fast edge then
+coupled through the gate-drain overlap of the buffer, the input inverter or
+the keeper and pushed the node about 0.1 V past VDD or below ground. The
+lane bench put 1.3305 V drain to source across the input inverter NMOS of
+xr1s11 at tt and 1.386 V at fast, against the 1.32 V limit of a thin-oxide
+device.
+
+The serialiser bench drives its second stream the same way and prints the
+worst terminal pair over every device of both serialisers. It showed the
+same fault (1.326 V at tt and 1.369 V at fast, at the latch input gate of
+xr1s6). A wire estimate of 10 fF was added on each input line, and 3 fF on
+first_b and back in every stage. The following table gives the worst figure
+after the change (blk_serialiser_cmos at each corner).
+
+==========  ===========  ==================
+Corner      Worst V      Device
+==========  ===========  ==================
+tt          1.265 V      xserb.xr2s7.xmlf_n
+fast        1.318 V      xserb.xr2s5.xmlb_n
+slow        1.204 V      xsera.xr2s2.xmlf_n
+slow_cold   1.235 V      xsera.xr2s0.xmlf_n
+==========  ===========  ==================
+
+Order errors stay at 0 of 128 and clock-to-output is unchanged within 0.5 ps.
+The input lines settle later, by 30 ps at tt (d_after_ck312m 547.6 ps) and
+19 ps at fast. Note that fast keeps only 2 mV of margin, now set by the rank 2
+latches.
+
 5. Output stage
 ===============
 
