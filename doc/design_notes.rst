@@ -201,7 +201,9 @@ stay at or below VDD.
 With 64 kit flip-flops the clock bench needed gmin stepping at slow_cold and
 ran for over 17 CPU minutes. The bench holds the flip-flop reset low at the
 start, starts CK625M high so that every latch starts transparent, and sets
-rshunt. It then runs in about 2.5 minutes.
+rshunt. It then ran in about 2.5 minutes. With its second stream driven
+through kit buffers and the wire estimates of note 4.5, a corner now takes
+about 8 CPU minutes (blk_serialiser_cmos at the four corners).
 
 4.3 Time step of the serialiser bench
 -------------------------------------
