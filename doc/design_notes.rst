@@ -432,3 +432,20 @@ third rising edges of the logic clock, which are the edges measured.
 Some of the 64 lines hold one value over the whole PRBS run, so they have
 no crossing for the first-rank margin, which the margin program rightly
 refuses. The bench skips those lines and prints how many it skipped.
+
+6.7 Operating point at slow
+---------------------------
+
+With the resized output stage the lane's real operating point at slow, the
+third step, needed dynamic gmin stepping and about 14 minutes, after 399 CPU s
+of gmin stepping in the second step. The transient then did not finish inside
+the bench's 40 minute limit, so the lane gives no figure at slow
+(`signoff sim signoff/lane.toml lane --corner slow`). The first-cut output
+stage converged there by plain Newton in the third step. A shunt of 1e10 ohm
+on every node did not avoid the gmin stepping, and neither did a 1 us
+power-up in the second step. The likely cause is the seed itself: the copy
+has no self-heating, so every thermal node starts at a rise of 0 K, while one
+npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
+one-transistor operating point at the slow corner's models). The next step is
+to seed each thermal node with its device's dissipation in the copy times its
+thermal resistance. This is open.
