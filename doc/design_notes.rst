@@ -442,8 +442,9 @@ of gmin stepping in the second step. The transient then did not finish inside
 the bench's 40 minute limit, so the lane gives no figure at slow
 (`signoff sim signoff/lane.toml lane --corner slow`). The first-cut output
 stage converged there by plain Newton in the third step. A shunt of 1e10 ohm
-on every node did not avoid the gmin stepping, and neither did a 1 us
-power-up in the second step. The likely cause is the seed itself: the copy
+on every node did not spare the third step its gmin stepping, and a 1 us
+power-up did not spare the second step (both tried by hand on the slow
+decks). The likely cause is the seed itself: the copy
 has no self-heating, so every thermal node starts at a rise of 0 K, while one
 npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
 one-transistor operating point at the slow corner's models). The next step is
