@@ -23,7 +23,46 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-The table holds every figure measured so far. Each names the run that made it, and every circuit figure comes from the schematic netlists in circuits/, with no extracted layout. The lane bench does not yet finish inside its 40 minute limit, so no figure of the whole lane on transistors stands yet, and signoff/pending lists every row that is not met.
+The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and none comes from a model, which does not exist yet. signoff/pending lists every row and part that is not met.
+
+### 2.1 Lane
+
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. Each column below comes from one run of `signoff sim signoff/lane.toml lane --corner CORNER` on the schematic netlists of the committed circuits. At slow the lane's operating point needs long gmin stepping and the run does not finish inside the bench's 40 minute limit (design note 6.7), so that column is empty. The tap code is chosen from the channel's pulse response until the link model exists. CPU times were taken with six to eight simulations sharing the machine's 8 cores.
+
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Symbol errors | 0 | not run | 0 | 0 | 0 |
+| Symbols checked | 128 | not run | 128 | 128 | at least 127 |
+| Eye height, lower (mV) | 114.0 | not run | 113.6 | 130.0 | at least 50 |
+| Eye height, middle (mV) | 105.4 | not run | 106.2 | 120.6 | at least 50 |
+| Eye height, upper (mV) | 105.8 | not run | 110.9 | 121.6 | at least 50 |
+| Far-end levels 0 to 3 (mV) | -223, -74, +76, +222 | not run | -222, -73, +76, +222 | -236, -78, +81, +235 |  |
+| VCC bounce on die (mVpp) | 11.2 | not run | 10.6 | 10.2 | at most 30 |
+| VCC current (mA) | 121.2 | not run | 112.9 | 127.2 |  |
+| VDD current (mA) | 1.48 | not run | 1.41 | 1.54 |  |
+| Energy per bit (pJ/bit) | 15.24 | not run | 13.49 | 16.79 | at most 20 at tt |
+| Latency, CK312M source edge to far end (UI) | 49 | not run | 49 | 49 |  |
+| Tap code | 4 | 4 | 4 | 4 |  |
+| Die-side clock duty, five clocks (%) | 49.78 to 50.29 | not run | 49.77 to 50.46 | 49.75 to 50.07 | 50 +/- 2 |
+| First CMOS rank, margin inside the deselected half (ps) | 253.1 | not run | 376.6 | 174.3 | above 0 |
+| Second CMOS rank, margin to c625 edges (ps) | 377.2 | not run | 304.6 | 333.9 |  |
+| CML input latches, margin to c1g25 rising edges (ps) | 357.7 | not run | 209.8 | 212.0 |  |
+| Output stage capture, margin to its latch clock (ps) | 92.8 | not run | 93.9 | 93.0 |  |
+| Worst HBT VCE (V) | 1.209 | not run | 1.275 | 1.235 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | 0.425 | not run | 0.446 | 0.416 | 0.3 |
+| Worst reverse VBE (V) | -0.342 | not run | -0.430 | -0.424 | 1.0 |
+| Worst thin-oxide voltage (V) | 1.267 | not run | 1.238 | 1.326 | 1.32 |
+| Logic clock, pin to die (ps) | 283.0 | 403.0 | 383.2 | 205.8 |  |
+| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | 367.5, 333.3 | 372.1, 333.1 | 175.8, 161.5 |  |
+| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | 117.2, 116.1 | 112.5, 112.2 | 61.1, 60.8 |  |
+| CPU time: power-up, operating point of the copy, lane (s) | 41, 25, 817 | 41, 399, not run | 46, 70, 962 | 46, 26, 984 |  |
+| Lane transient: time points, iterations | 7452, 29068 | not run, not run | 7457, 35717 | 7476, 36331 |  |
+
+The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), and the worst thin-oxide voltage by a rank 2 latch of the CMOS serialiser (design note 4.5). Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
+
+### 2.2 Blocks
+
+Each block bench takes its tail bias from the bias block and loads the block with its next stage. The figures below come from `signoff sim signoff/lane.toml BENCH --corner CORNER` at the corners named.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -32,12 +71,11 @@ The table holds every figure measured so far. Each names the run that made it, a
 | Channel first post-cursor, pads and receiver | 20.2 % of the main cursor | | same run |
 | Cells switched per level step, most and least | 1 and 1 | 1 | `decoder` bench at tt (and at slow, slow_cold, fast in its block runs) |
 | Gray to level map errors | 0 | | same runs |
-| PRBS7 symbol errors, lane at tt | not measured | 0 | `lane` bench at tt: its power-up, operating point and transient did not finish inside 40 minutes |
-| Tap code for the lane | 4 | | `lane` bench at tt, chosen from the channel's pulse response until the model exists |
-| Die-side clock duty, c5, c2g5, c1g25 | 49.66 to 49.93 % | 50 +/- 2 % | `blk_clock_rx_cml` at tt, slow, slow_cold, fast |
+| Die-side clock duty, c5, c2g5, c1g25 | 49.71 to 49.94 % | 50 +/- 2 % | `blk_clock_rx_cml` at tt, slow, slow_cold, fast |
 | Die-side clock duty, c625, c312 | 49.06 to 50.47 % | 50 +/- 2 % | `blk_clock_rx_cmos` at tt, slow, slow_cold, fast |
-| CMOS path from CK625M pin to CML crossing | 0.43 to 0.79 ns | spread at most 0.4 ns | `blk_serialiser_cmos` and `blk_level_shifter` at the four corners |
+| CMOS path from CK625M pin to CML crossing | 0.43 to 0.79 ns | spread at most 0.4 ns | `blk_serialiser_cmos` and `blk_level_shifter` at the four corners, before the input wire estimates of design note 4.5 |
 | Serialiser order errors, 32:8 and 8:2 | 0 of 128 and 0 of 40 | 0 | `blk_serialiser_cmos` and `blk_serialiser_cml` at the four corners |
+| Worst thin-oxide voltage, CMOS serialiser | 1.265, 1.204, 1.235 and 1.318 V at tt, slow, slow_cold and fast | 1.32 V | `blk_serialiser_cmos` at the four corners, lines driven through kit buffers |
 | Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
