@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from netlist import KIT_DEVICES, NetlistError, flatten, logical_lines, read_subcircuits, voltage
+
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "measure"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -72,12 +74,6 @@ DIE_CLOCKS = {
     "c1g25": ("xlane.c1g25_p", "xlane.c1g25_n"),
     "c625": ("xlane.c625", None),
     "c312": ("xlane.c312", None),
-}
-
-KIT_DEVICES = {
-    "npn13g2": ("c", "b", "e", "bn"),
-    "sg13_lv_nmos": ("d", "g", "s", "b"),
-    "sg13_lv_pmos": ("d", "g", "s", "b"),
 }
 
 LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
@@ -165,19 +161,6 @@ def ramp_pwl(values, starts, vdd):
 # Netlist handling
 # ------------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def without_self_heating(text):
     # Cells' .nodeset lines act as initial conditions under uic, against
     # supplies at 0 V, so the copy drops them.
@@ -195,65 +178,20 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n", count
 
 
-def read_subcircuits(texts):
-    subcircuits = {}
-    for text in texts:
-        stack = []
-        for line in logical_lines(text):
-            tokens = line.lower().split()
-            if tokens[0] == ".subckt":
-                ports = [t for t in tokens[2:] if "=" not in t]
-                stack.append((tokens[1], ports, []))
-            elif tokens[0] == ".ends":
-                if not stack:
-                    fail(f"unmatched .ends: {line}")
-                name, ports, instances = stack.pop()
-                subcircuits[name] = (ports, instances)
-            elif stack and tokens[0].startswith("x"):
-                stack[-1][2].append(tokens)
-        if stack:
-            fail(f".subckt {stack[-1][0]} has no .ends")
-    return subcircuits
-
-
-def flatten(subcircuits, cell, path, mapping, devices):
-    ports, instances = subcircuits[cell]
-    for tokens in instances:
-        positional = [t for t in tokens[1:] if "=" not in t]
-        model = positional[-1]
-        resolved = []
-        for node in positional[:-1]:
-            if node in mapping:
-                resolved.append(mapping[node])
-            elif node in ("0", "gnd"):
-                resolved.append("0")
-            else:
-                resolved.append(f"{path}.{node}")
-        name = f"{path}.{tokens[0]}"
-        if model in subcircuits:
-            child_ports = subcircuits[model][0]
-            if len(child_ports) != len(resolved):
-                fail(f"{name}: {len(resolved)} nodes for the {len(child_ports)} ports of {model}")
-            flatten(subcircuits, model, name, dict(zip(child_ports, resolved)), devices)
-        elif model in KIT_DEVICES:
-            devices.append((name, model, dict(zip(KIT_DEVICES[model], resolved))))
-
-
 def lane_devices(netlist_text):
-    subcircuits = read_subcircuits([netlist_text, (ROOT / "circuits" / "lane.spice").read_text()])
-    if "biotex_lane" not in subcircuits:
-        fail("biotex_lane is not defined")
-    ports = subcircuits["biotex_lane"][0]
-    if len(ports) != len(LANE_PORTS):
-        fail(f"biotex_lane has {len(ports)} ports, the bench wires {len(LANE_PORTS)}")
-    devices = []
-    flatten(subcircuits, "biotex_lane", "xlane", {p: f"xlane_{p}" for p in ports}, devices)
+    try:
+        subcircuits = read_subcircuits([netlist_text, (ROOT / "circuits" / "lane.spice").read_text()])
+        if "biotex_lane" not in subcircuits:
+            fail("biotex_lane is not defined")
+        ports = subcircuits["biotex_lane"][0]
+        if len(ports) != len(LANE_PORTS):
+            fail(f"biotex_lane has {len(ports)} ports, the bench wires {len(LANE_PORTS)}")
+        devices = []
+        flatten(subcircuits, "biotex_lane", "xlane", {p: f"xlane_{p}" for p in ports}, devices)
+    except NetlistError as error:
+        fail(str(error))
     rename = {f"xlane_{p}": n for p, n in zip(ports, LANE_PORTS)}
     return [(n, m, {k: rename.get(v, v) for k, v in nodes.items()}) for n, m, nodes in devices]
-
-
-def voltage(node):
-    return "0" if node == "0" else f"v({node})"
 
 
 def device_checks(devices):

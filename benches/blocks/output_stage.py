@@ -11,6 +11,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from netlist import KIT_DEVICES, NetlistError, flatten, read_subcircuits, voltage  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 
 UI = 100e-12
@@ -38,12 +41,6 @@ FIRST_CHECKED = LEAD
 STOP_TIME = len(SYMBOLS) * UI + CHANNEL_DELAY + LATENCY_MARGIN
 STRESS_STOP_TIME = (LEAD + len(TRANSITIONS) + 8) * UI + CHANNEL_DELAY + LATENCY_MARGIN
 
-KIT_DEVICES = {
-    "npn13g2": ("c", "b", "e", "bn"),
-    "sg13_lv_nmos": ("d", "g", "s", "b"),
-    "sg13_lv_pmos": ("d", "g", "s", "b"),
-}
-
 DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
              "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
              "trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 "
@@ -56,60 +53,8 @@ def fail(message):
 
 
 # ------------------------------------------------------------------------------
-# Netlist flattening for the device voltage checks
+# Device voltage checks
 # ------------------------------------------------------------------------------
-
-def logical_lines(text):
-    logical = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:]
-        else:
-            logical.append(line)
-    return logical
-
-
-def read_subcircuits(text):
-    subcircuits = {}
-    stack = []
-    for line in logical_lines(text):
-        tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            stack.append((tokens[1], [t for t in tokens[2:] if "=" not in t], []))
-        elif tokens[0] == ".ends" and stack:
-            name, ports, instances = stack.pop()
-            subcircuits[name] = (ports, instances)
-        elif stack and tokens[0].startswith("x"):
-            stack[-1][2].append(tokens)
-    return subcircuits
-
-
-def flatten(subcircuits, cell, path, mapping, devices):
-    ports, instances = subcircuits[cell]
-    for tokens in instances:
-        positional = [t for t in tokens[1:] if "=" not in t]
-        model, nodes = positional[-1], positional[:-1]
-        resolved = []
-        for node in nodes:
-            if node in mapping:
-                resolved.append(mapping[node])
-            elif node in ("0", "gnd"):
-                resolved.append("0")
-            else:
-                resolved.append(f"{path}.{node}")
-        name = f"{path}.{tokens[0]}"
-        if model in subcircuits:
-            flatten(subcircuits, model, name, dict(zip(subcircuits[model][0], resolved)), devices)
-        elif model in KIT_DEVICES:
-            devices.append((name, model, dict(zip(KIT_DEVICES[model], resolved))))
-
-
-def voltage(node):
-    return "0" if node == "0" else f"v({node})"
-
 
 GROUPS = {"xck1": "clock_buffer1", "xck2": "clock_buffer2", "xck3": "clock_buffer3", "xfl": "followers", "xfm": "followers", "xft": "followers",
           "xs": "retiming", "xm": "main_cells", "xt": "tap_cells", "xqd": "dummy", "xqdf": "dummy"}
@@ -514,12 +459,15 @@ def main():
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
 
-    subcircuits = read_subcircuits(Path(env["netlist"]).read_text())
-    if "output_stage" not in subcircuits:
-        fail("output_stage is not defined")
-    devices = []
-    ports = subcircuits["output_stage"][0]
-    flatten(subcircuits, "output_stage", "xdut", dict(zip(ports, DUT_PORTS)), devices)
+    try:
+        subcircuits = read_subcircuits([Path(env["netlist"]).read_text()])
+        if "output_stage" not in subcircuits:
+            fail("output_stage is not defined")
+        devices = []
+        ports = subcircuits["output_stage"][0]
+        flatten(subcircuits, "output_stage", "xdut", dict(zip(ports, DUT_PORTS)), devices)
+    except NetlistError as error:
+        fail(str(error))
     print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
     print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
 

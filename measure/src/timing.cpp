@@ -34,6 +34,22 @@ std::string seconds(double t)
     return text.str();
 }
 
+std::vector<Crossing> dataTransitions(const Waveform& data, double from, double to)
+{
+    auto transitions = findCrossings(data, midThreshold(data, from, to), from, to);
+    if (transitions.empty())
+        throw std::runtime_error("data signal has no crossing between " + seconds(from) +
+                                 " and " + seconds(to));
+    return transitions;
+}
+
+// Clock edges are taken from the whole record so that a data crossing near
+// the window ends still meets its nearest edge.
+std::vector<Crossing> clockEdges(const Waveform& clock, double from, double to)
+{
+    return findCrossings(clock, midThreshold(clock, from, to), clock.start(), clock.end());
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -137,17 +153,9 @@ ClockResult measureClock(const Waveform& clock, double from, double to,
 MarginResult timingMargin(const Waveform& data, const Waveform& clock, Edge edge,
                           double from, double to)
 {
-    const auto transitions = findCrossings(data, midThreshold(data, from, to), from, to);
-    if (transitions.empty())
-        throw std::runtime_error("data signal has no crossing between " + seconds(from) +
-                                 " and " + seconds(to));
-
-    // Clock edges are taken from the whole record so that a data crossing
-    // near the window ends still meets its nearest edge.
-    const auto crossings =
-        findCrossings(clock, midThreshold(clock, from, to), clock.start(), clock.end());
+    const auto transitions = dataTransitions(data, from, to);
     std::vector<double> edges;
-    for (const auto& crossing : crossings)
+    for (const auto& crossing : clockEdges(clock, from, to))
         if (edge == Edge::both || crossing.rising == (edge == Edge::rise))
             edges.push_back(crossing.time);
     if (edges.empty())
@@ -173,12 +181,8 @@ MarginResult timingMargin(const Waveform& data, const Waveform& clock, Edge edge
 MarginResult windowMargin(const Waveform& data, const Waveform& clock, Level level,
                           double from, double to)
 {
-    const auto transitions = findCrossings(data, midThreshold(data, from, to), from, to);
-    if (transitions.empty())
-        throw std::runtime_error("data signal has no crossing between " + seconds(from) +
-                                 " and " + seconds(to));
-    const auto edges =
-        findCrossings(clock, midThreshold(clock, from, to), clock.start(), clock.end());
+    const auto transitions = dataTransitions(data, from, to);
+    const auto edges = clockEdges(clock, from, to);
     if (edges.empty())
         throw std::runtime_error("clock has no edge");
 
