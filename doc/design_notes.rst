@@ -250,8 +250,11 @@ slow_cold   1.235 V      xsera.xr2s0.xmlf_n
 
 Order errors stay at 0 of 128 and clock-to-output is unchanged within 0.5 ps.
 The input lines settle later, by 30 ps at tt (d_after_ck312m 547.6 ps) and
-19 ps at fast. Note that fast keeps only 2 mV of margin, now set by the rank 2
-latches.
+19 ps at fast. Note that fast keeps only 2 mV of margin in the block bench,
+now set by the rank 2 latches. In the lane at fast the worst is still
+1.326 V, drain to gate of the rank 2 latch keeper xser_cmos_l.xr2s6.xmlb_n
+(lane bench at fast), against 1.267 V at tt and 1.238 V at slow_cold. More
+load on the rank 2 latch nodes was not tried. This is open.
 
 5. Output stage
 ===============
