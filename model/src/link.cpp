@@ -25,6 +25,10 @@ public:
     {
         first_ = static_cast<int>(std::floor((step.time.front() - step.edge) / timeStep)) - 1;
         last_ = static_cast<int>(std::ceil((step.time.back() - step.edge) / timeStep)) + 1;
+
+        // End one point before a whole UI, so that the settled tails enter the
+        // sum on the edges and not at one phase inside every UI
+        last_ += (2 * pointsPerUi - 1 - last_ % pointsPerUi) % pointsPerUi;
         for (int j = first_; j <= last_; ++j)
             values_.push_back(step.at(j * timeStep));
         settled_ = step.settled();
