@@ -10,9 +10,9 @@ APT_PKGS := cmake g++ make python3 python3-pip rsync
 PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 
-.PHONY: all deps measure lane channel-plot test unit signoff pending clean
+.PHONY: all deps measure model lane channel-plot test unit signoff pending clean
 
-all: measure
+all: measure model
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -40,6 +40,10 @@ measure: deps
 	cmake -S measure -B $(BUILD)/measure -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/measure -j $(JOBS)
 
+model: deps
+	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(BUILD)/model -j $(JOBS)
+
 # ------------------------------------------------------------------------------
 # Lane at typical
 # ------------------------------------------------------------------------------
@@ -57,8 +61,9 @@ channel-plot: deps
 
 test: unit signoff pending
 
-unit: measure
+unit: measure model
 	ctest --test-dir $(BUILD)/measure --output-on-failure
+	ctest --test-dir $(BUILD)/model -L model --output-on-failure
 
 signoff: measure
 	$(SIGNOFF) run signoff/lane.toml

@@ -204,6 +204,22 @@ TEST(tap_sweep_worked_channel)
     for (int code = 0; code < model::tapCodes; ++code)
         CHECK_NEAR(sweep.worstEye[code] * 1e3, expected[code], 1e-3);
     CHECK(sweep.best == 5);
+
+    // The same channel 650 ps later gives the same eyes, sampled 650 to 749 ps
+    // after the edge. Equal eyes there differ in rounding, so the phase is
+    // not pinned.
+    auto delayed = params;
+    for (auto* step : {&delayed.stepMain, &delayed.stepTap})
+        for (auto& time : step->time)
+            time += 650e-12;
+    const auto later = model::sweepTap(delayed, {8, 8, 8}, window);
+    for (int code = 0; code < model::tapCodes; ++code)
+        CHECK_NEAR(later.worstEye[code] * 1e3, expected[code], 1e-3);
+    CHECK(later.best == 5);
+    const auto eye = model::measureEyes(model::superpose(delayed, window, model::Codes{{8, 8, 8}, 5}),
+                                        window, model::preambleSymbols, model::checkedSymbols);
+    const double instant = eye.latency * model::ui + eye.phase;
+    CHECK(instant >= 650e-12 && instant < 750e-12);
 }
 
 // Without post-cursor every tap code closes the eye by 15 mV per code
