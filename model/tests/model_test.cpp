@@ -3,6 +3,7 @@
 // ==============================================================================
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <string>
 #include <vector>
@@ -22,6 +23,7 @@ namespace {
 // Both have 4.6 mA plus 50 uA per trim code and 0.25 mA per tap code.
 
 const std::string cases = CASES_DIR;
+const std::string work = WORK_DIR;
 constexpr double tight = 1e-6;
 
 model::ModelParams load(const std::string& name)
@@ -42,10 +44,14 @@ std::vector<int> runs(std::initializer_list<std::pair<int, int>> pieces)
     return levels;
 }
 
-void writeFile(const std::string& path, const std::string& text)
+// Written into the build folder
+std::string writeFile(const std::string& name, const std::string& text)
 {
+    const std::string path = work + "/" + name;
+    std::filesystem::create_directories(std::filesystem::path(path).parent_path());
     std::ofstream out(path);
     out << text;
+    return path;
 }
 
 }  // namespace
@@ -377,17 +383,17 @@ TEST(garbled_line_fails)
 
 TEST(bad_step_files_fail)
 {
-    writeFile("short_step.txt", "# current_a 5e-3\n# edge_s 1e-9\n1e-9 0\n2e-9 0.1\n");
-    CHECK_THROWS(model::readStep("short_step.txt"), "short_step.txt", "3 ns");
+    auto path = writeFile("short_step.txt", "# current_a 5e-3\n# edge_s 1e-9\n1e-9 0\n2e-9 0.1\n");
+    CHECK_THROWS(model::readStep(path), "short_step.txt", "3 ns");
 
-    writeFile("no_edge.txt", "# current_a 5e-3\n0 0\n3e-9 0.1\n");
-    CHECK_THROWS(model::readStep("no_edge.txt"), "no_edge.txt", "missing item 'edge_s'");
+    path = writeFile("no_edge.txt", "# current_a 5e-3\n0 0\n3e-9 0.1\n");
+    CHECK_THROWS(model::readStep(path), "no_edge.txt", "missing item 'edge_s'");
 
-    writeFile("backward.txt", "# current_a 5e-3\n# edge_s 0\n0 0\n2e-9 0.1\n1e-9 0.1\n4e-9 0.1\n");
-    CHECK_THROWS(model::readStep("backward.txt"), "backward.txt:5", "does not increase");
+    path = writeFile("backward.txt", "# current_a 5e-3\n# edge_s 0\n0 0\n2e-9 0.1\n1e-9 0.1\n4e-9 0.1\n");
+    CHECK_THROWS(model::readStep(path), "backward.txt:5", "does not increase");
 
-    writeFile("three_fields.txt", "# current_a 5e-3\n# edge_s 0\n0 0 1\n3e-9 0.1\n");
-    CHECK_THROWS(model::readStep("three_fields.txt"), "three_fields.txt:3", "expected 2 fields");
+    path = writeFile("three_fields.txt", "# current_a 5e-3\n# edge_s 0\n0 0 1\n3e-9 0.1\n");
+    CHECK_THROWS(model::readStep(path), "three_fields.txt:3", "expected 2 fields");
 
     const auto step = model::readStep(cases + "/ideal/step_main.txt");
     CHECK_NEAR(step.current, 5e-3, 1e-15);
@@ -397,11 +403,28 @@ TEST(bad_step_files_fail)
     CHECK_NEAR(step.at(10e-9), 0.1, tight);
 }
 
-TEST(sign_of_steps_enforced)
+// A main step that falls, or a tap step that rises, would mirror the levels
+TEST(step_sign_enforced)
 {
-    auto params = load("ideal");
-    CHECK(params.stepMain.settled() > 0.0);
-    CHECK(params.stepTap.settled() < 0.0);
+    const std::string flipped = work + "/flipped";
+    std::filesystem::create_directories(flipped);
+    for (const char* name : {"cells.txt", "held.txt", "supply.txt", "step_tap.txt"})
+        std::filesystem::copy_file(cases + "/ideal/" + name, flipped + "/" + name,
+                                   std::filesystem::copy_options::overwrite_existing);
+    writeFile("flipped/step_main.txt", "# current_a 5e-3\n# edge_s 0\n0 0\n1e-12 -0.1\n3e-9 -0.1\n");
+    CHECK_THROWS(model::readParams(flipped), "step_main.txt", "not positive");
+
+    writeFile("flipped/step_main.txt", "# current_a 5e-3\n# edge_s 0\n0 0\n1e-12 0.1\n3e-9 0.1\n");
+    writeFile("flipped/step_tap.txt", "# current_a 1.75e-3\n# edge_s 0\n0 0\n1e-12 0.035\n3e-9 0.035\n");
+    CHECK_THROWS(model::readParams(flipped), "step_tap.txt", "not negative");
+
+    writeFile("flipped/step_tap.txt", "# current_a 1.75e-3\n# edge_s 0\n0 0\n1e-12 -0.035\n3e-9 -0.035\n");
+    CHECK(model::readParams(flipped).stepTap.settled() < 0.0);
+}
+
+TEST(codes_and_levels_refused)
+{
+    const auto params = load("ideal");
     CHECK_THROWS(model::superpose(params, {0, 1}, model::Codes{{8, 8, 17}, 0}), "trim code 17");
     CHECK_THROWS(model::superpose(params, {0, 1}, model::Codes{{8, 8, 8}, 8}), "tap code 8");
     CHECK_THROWS(model::superpose(params, {0, 4}, model::Codes{}), "level 4");
