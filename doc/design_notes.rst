@@ -453,3 +453,32 @@ npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
 one-transistor operating point at the slow corner's models). The next step is
 to seed each thermal node with its device's dissipation in the copy times its
 thermal resistance. This is open.
+
+7. Link model
+=============
+
+7.1 Settled tails inside the UI
+-------------------------------
+
+Each resampled step ended 3001 grid points after its edge, so the settled
+tails of all earlier symbols entered the sum two points into every UI. The
+rounding of that sum split the flat part of an ideal eye into runs of
+unequal worst eye, and the eye search took its phase next to an edge. With
+ideal steps, trim 0, 8, 16 and tap code 2 (`build/model/biotex_model
+--params tests/cases/model/ideal --trim 0,8,16 --tap 2`) it sampled at 1 ps,
+where 1 ps of jitter reaches the previous symbol, and the error-rate estimate
+read a log10 of -1.20. Ending every step on a whole UI moved the tails to one
+point into the UI and the phase to 0 ps (-0.58). Every resampled step now
+ends one point before a whole UI, so the tails enter on the edges. The same
+run samples at 49 ps and gives -25.36.
+
+7.2 Ties between flat eyes
+--------------------------
+
+The eye search compares worst eyes for exact equality. On a synthetic step
+that is flat over a whole UI, points of the same eye differ in their last
+bits, so the chosen latency and phase can fall anywhere in the flat part.
+The staircase channel delayed by 650 ps was sampled at latency 7 and 24 ps
+rather than at latency 6 and 74 ps, with the same eyes. The tests therefore
+check the sampling instant against the flat part and not a single phase.
+Measured steps have one clear maximum, so this touches only the test cases.
