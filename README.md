@@ -23,7 +23,7 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and none comes from a model, which does not exist yet. signoff/pending lists every row and part that is not met.
+The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout. None comes from the link model, which has no parameters from the block runs yet. signoff/pending lists every row and part that is not met.
 
 ### 2.1 Lane
 
@@ -95,7 +95,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, and `make channel-plot` redraws doc/plots/channel_loss.png.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code and the link model, and `make channel-plot` redraws doc/plots/channel_loss.png.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
@@ -109,5 +109,6 @@ The folders follow the plan.
 | channel/ | the channel subcircuit and its generator |
 | benches/ | ngspice decks, the lane bench and block benches |
 | measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
+| model/ | C++ link model: step superposition, tap sweep and error-rate estimate, with tests |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
