@@ -18,7 +18,7 @@ a_c   = I_main(c, trim_c) / I_step_main
 a_tap = I_tap(tap)        / I_step_tap
 ```
 
-Here g_main and g_tap are the step files with time taken from their own edge (`edge_s`), zero before their first row and held at their last value after their last row. I_main and I_tap come from cells.txt, and I_step from each step file's `current_a`. The three tap cells run at the same code.
+Here g_main and g_tap are the step files with time taken from their own edge (`edge_s`), zero before their first row and held at their last value after their last row. I_main and I_tap come from cells.txt, and I_step from each step file's `current_a`. The three tap cells run at the same code. One main step serves all three main cells and both edges of the 5 GHz clock, so the model carries no skew between cells and no difference between even and odd symbols.
 
 The level with every main and tap bit at 0 is
 
