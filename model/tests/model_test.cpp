@@ -186,7 +186,8 @@ TEST(tap_code_7_deemphasis)
 {
     const auto params = load("ideal");
     const auto levels = runs({{0, 10}, {3, 10}});
-    for (const auto& [tap, expected] : {std::pair<int, double>{7, 6.3484}, {4, 20 * std::log10(18.0 / 12.0)}, {0, 0.0}}) {
+    const std::pair<int, double> expectations[] = {{7, 6.3484}, {4, 20 * std::log10(18.0 / 12.0)}, {0, 0.0}};
+    for (const auto& [tap, expected] : expectations) {
         model::Codes codes;
         codes.tap = tap;
         const auto wave = model::superpose(params, levels, codes);
