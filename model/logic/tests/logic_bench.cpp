@@ -1,0 +1,463 @@
+// ==============================================================================
+// logic_bench.cpp - self-checking bench of biotex_logic around the plant
+// ==============================================================================
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <exception>
+#include <filesystem>
+#include <fstream>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "logic/plant.hpp"
+#include "logic/runner.hpp"
+
+namespace fs = std::filesystem;
+using logic::LogicHarness;
+using logic::LogicOutputs;
+
+namespace {
+
+// ------------------------------------------------------------------------------
+// Tally
+// ------------------------------------------------------------------------------
+
+struct Tally {
+    int checks = 0;
+    int failures = 0;
+    int calFailFlagged = 0;
+
+    bool check(bool ok, const std::string& caseName, const std::string& what)
+    {
+        ++checks;
+        if (!ok) {
+            ++failures;
+            std::printf("miss: %s: %s\n", caseName.c_str(), what.c_str());
+        }
+        return ok;
+    }
+};
+
+// ------------------------------------------------------------------------------
+// Case files
+// ------------------------------------------------------------------------------
+
+struct Case {
+    std::string name;
+    logic::LinearPlant plant;
+    int tap = 0;
+    bool expectDone = true;
+    std::string cause;
+    double minRatio = 0.95;
+    std::vector<std::pair<int, int>> writes;
+};
+
+const std::vector<std::string> kCauses = {"reset_timeout", "bias_timeout", "trim_timeout", "range",
+                                          "moved"};
+
+Case readCase(const fs::path& path)
+{
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path.string() + ": cannot be read");
+    Case result;
+    result.name = path.stem().string();
+    std::string text;
+    int number = 0;
+    while (std::getline(in, text)) {
+        ++number;
+        if (const auto hash = text.find('#'); hash != std::string::npos) text.erase(hash);
+        std::istringstream line(text);
+        std::string key;
+        if (!(line >> key)) continue;
+        auto bad = [&]() {
+            return std::runtime_error(path.string() + ":" + std::to_string(number) +
+                                      ": cannot read '" + key + "'");
+        };
+        auto value = [&]() {
+            double v;
+            if (!(line >> v)) throw bad();
+            return v;
+        };
+        if (key == "cells_ma") {
+            for (double& current : result.plant.cellAtCode8A) current = value() * 1e-3;
+        } else if (key == "load_ohm") {
+            result.plant.loadOhm = value();
+        } else if (key == "rail_offset_mv") {
+            result.plant.railOffsetV = value() * 1e-3;
+        } else if (key == "common_error") {
+            result.plant.commonError = value();
+        } else if (key == "offset_normal_mv") {
+            result.plant.offsetNormalV = value() * 1e-3;
+        } else if (key == "offset_chopped_mv") {
+            result.plant.offsetChoppedV = value() * 1e-3;
+        } else if (key == "decision_time_ns") {
+            result.plant.decisionTimeS = value() * 1e-9;
+        } else if (key == "comparator") {
+            std::string state;
+            if (!(line >> state) || (state != "working" && state != "dead")) throw bad();
+            result.plant.comparatorDead = state == "dead";
+        } else if (key == "tap") {
+            result.tap = static_cast<int>(value());
+        } else if (key == "expect") {
+            std::string outcome;
+            if (!(line >> outcome) || (outcome != "done" && outcome != "fail")) throw bad();
+            result.expectDone = outcome == "done";
+        } else if (key == "cause") {
+            if (!(line >> result.cause) ||
+                std::find(kCauses.begin(), kCauses.end(), result.cause) == kCauses.end())
+                throw bad();
+        } else if (key == "min_ratio") {
+            result.minRatio = value();
+        } else if (key == "write") {
+            std::string address, data;
+            if (!(line >> address >> data)) throw bad();
+            result.writes.emplace_back(std::stoi(address, nullptr, 0), std::stoi(data, nullptr, 0));
+        } else {
+            throw bad();
+        }
+        std::string extra;
+        if (line >> extra) throw bad();
+    }
+    if (!result.expectDone && result.cause.empty())
+        throw std::runtime_error(path.string() + ": a failing case names its cause");
+    return result;
+}
+
+// ------------------------------------------------------------------------------
+// Trim cases
+// ------------------------------------------------------------------------------
+
+bool uniform(std::uint32_t lines) { return lines == 0u || lines == 0xFFFFFFFFu; }
+
+void runCase(const Case& c, Tally& tally)
+{
+    const logic::HeldLevel plant(logic::makeLinearPlant(c.plant));
+    LogicHarness harness(plant);
+
+    bool tapLeak = false;
+    bool linesMixed = false;
+    bool doneEver = false;
+    harness.onWordEdge = [&](const LogicOutputs& out) {
+        if (out.calDone) doneEver = true;
+        if (!out.calDone && out.tapCode != 0) tapLeak = true;
+        if (out.cmpEnable && (!uniform(out.lineMsb) || !uniform(out.lineLsb))) linesMixed = true;
+    };
+
+    logic::TrimOptions options;
+    options.tap = c.tap;
+    options.writes = c.writes;
+    const logic::TrimResult result = logic::runTrim(harness, options);
+    const int status = result.status;
+    const int state = status & 7;
+    const double ratio = plant.levelRatio(result.codes);
+    const auto& codes = result.codes;
+
+    tally.check(result.finished, c.name, "CAL_DONE or CAL_FAIL raised");
+    tally.check(!result.doneAndFailSeen, c.name, "CAL_DONE and CAL_FAIL never high together");
+    tally.check(!tapLeak, c.name, "tap code held at 0 until trim ends");
+    tally.check(!linesMixed, c.name, "lines hold one level while the comparator is on");
+
+    if (c.expectDone) {
+        tally.check(result.calDone, c.name, "CAL_DONE");
+        tally.check(!result.calFail, c.name, "no CAL_FAIL");
+        tally.check(state == logic::kStateRun, c.name, "state run");
+        tally.check(((status >> 5) & 0x1F) == 0, c.name, "no failure cause");
+        const bool inRange = std::min({codes.trim1, codes.trim2, codes.trim3, codes.scale}) >= 0 &&
+                             std::max({codes.trim1, codes.trim2, codes.trim3, codes.scale}) <= 16;
+        tally.check(inRange, c.name, "codes within 0 to 16");
+        tally.check(ratio >= c.minRatio, c.name, "level ratio at least " + std::to_string(c.minRatio));
+        tally.check(codes.tap == c.tap, c.name, "tap code follows TAP after trim");
+        const int trims = harness.readRegister(logic::kCodesTrim);
+        const int other = harness.readRegister(logic::kCodesOther);
+        tally.check(trims == (codes.trim1 | codes.trim2 << 5 | codes.trim3 << 10), c.name,
+                    "trim codes read back");
+        tally.check(other == (codes.scale | codes.tap << 8), c.name, "scale and tap read back");
+    } else {
+        const int causeBit = static_cast<int>(
+            std::find(kCauses.begin(), kCauses.end(), c.cause) - kCauses.begin());
+        tally.check(result.calFail, c.name, "CAL_FAIL");
+        tally.check(!result.calDone && !doneEver, c.name, "CAL_DONE never raised");
+        tally.check(state == logic::kStateFail, c.name, "state fail");
+        tally.check(((status >> (5 + causeBit)) & 1) == 1, c.name, "failure cause " + c.cause);
+        tally.check(codes.tap == 0, c.name, "tap code stays 0 after a failure");
+        if (result.calFail && !result.calDone && !doneEver) ++tally.calFailFlagged;
+    }
+
+    std::printf("case %s: %s, trim %d %d %d, scale %d, tap %d, status 0x%04x, ratio %.4f, %.2f us\n",
+                c.name.c_str(), result.calDone ? "done" : result.calFail ? "fail" : "open",
+                codes.trim1, codes.trim2, codes.trim3, codes.scale, codes.tap, status, ratio,
+                result.settleUs);
+}
+
+// ------------------------------------------------------------------------------
+// Lines as symbols
+// ------------------------------------------------------------------------------
+
+struct LineCycle {
+    std::uint32_t msb;
+    std::uint32_t lsb;
+    bool firstHalf;   // launched by the edge that raised WCLK
+};
+
+using Symbol = std::pair<int, int>;   // MSB, LSB
+
+std::vector<Symbol> symbolsOf(const LineCycle& cycle)
+{
+    std::vector<Symbol> symbols(32);
+    for (int k = 0; k < 32; ++k)
+        symbols[k] = {static_cast<int>(cycle.msb >> k & 1u), static_cast<int>(cycle.lsb >> k & 1u)};
+    return symbols;
+}
+
+// C++ copy of the lane bench's PRBS7 generator
+std::vector<Symbol> lanePrbs7(std::size_t count)
+{
+    unsigned state = 0x7F;
+    std::vector<int> bits;
+    for (std::size_t i = 0; i < 2 * count; ++i) {
+        const int bit = ((state >> 6) ^ (state >> 5)) & 1;
+        state = ((state << 1) | static_cast<unsigned>(bit)) & 0x7F;
+        bits.push_back(bit);
+    }
+    std::vector<Symbol> symbols(count);
+    for (std::size_t n = 0; n < count; ++n) symbols[n] = {bits[2 * n], bits[2 * n + 1]};
+    return symbols;
+}
+
+std::vector<Symbol> wordSymbols(const std::array<std::uint32_t, 4>& word)
+{
+    std::vector<Symbol> symbols(64);
+    for (int n = 0; n < 64; ++n) {
+        const int bit = 2 * n;
+        const int lsb = word[bit / 32] >> (bit % 32) & 1u;
+        const int msb = word[(bit + 1) / 32] >> ((bit + 1) % 32) & 1u;
+        symbols[n] = {msb, lsb};
+    }
+    return symbols;
+}
+
+// first cycle at which 64 expected symbols start on a first-half cycle
+int align(const std::vector<LineCycle>& cycles, const std::vector<Symbol>& expected)
+{
+    for (std::size_t c = 0; c + 1 < cycles.size(); ++c) {
+        if (!cycles[c].firstHalf) continue;
+        const auto first = symbolsOf(cycles[c]);
+        const auto second = symbolsOf(cycles[c + 1]);
+        if (std::equal(first.begin(), first.end(), expected.begin()) &&
+            std::equal(second.begin(), second.end(), expected.begin() + 32))
+            return static_cast<int>(c);
+    }
+    return -1;
+}
+
+logic::HeldLevel matchedPlant() { return logic::HeldLevel(logic::makeLinearPlant({})); }
+
+// ------------------------------------------------------------------------------
+// PRBS7 against the lane bench's generator
+// ------------------------------------------------------------------------------
+
+void runPrbs(Tally& tally)
+{
+    const std::string name = "prbs7";
+    const logic::HeldLevel plant = matchedPlant();
+    LogicHarness harness(plant);
+    const logic::TrimResult trim = logic::runTrim(harness, {});
+    tally.check(trim.calDone, name, "CAL_DONE before data");
+
+    // Gray 11 on every symbol ahead of the sequence, which starts with 00
+    harness.setWord({0xFFFFFFFFu, 0xFFFFFFFFu, 0xFFFFFFFFu, 0xFFFFFFFFu});
+    harness.wclkCycles(4);
+    std::vector<LineCycle> cycles;
+    harness.onFastEdge = [&](const LogicOutputs& out) {
+        cycles.push_back({out.lineMsb, out.lineLsb, out.wclk});
+    };
+    harness.writeRegister(logic::kControl, 0x7);
+    const int words = 16;
+    harness.wclkCycles(words + 8);
+
+    const auto expected = lanePrbs7(64 * words);
+    const int start = align(cycles, expected);
+    tally.check(start >= 0, name, "sequence starts on a word boundary");
+    for (int w = 0; w < words; ++w) {
+        bool ok = start >= 0 && static_cast<std::size_t>(start + 2 * w + 1) < cycles.size();
+        if (ok) {
+            const auto first = symbolsOf(cycles[start + 2 * w]);
+            const auto second = symbolsOf(cycles[start + 2 * w + 1]);
+            ok = cycles[start + 2 * w].firstHalf &&
+                 std::equal(first.begin(), first.end(), expected.begin() + 64 * w) &&
+                 std::equal(second.begin(), second.end(), expected.begin() + 64 * w + 32);
+        }
+        tally.check(ok, name, "word " + std::to_string(w));
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Line order against WORD
+// ------------------------------------------------------------------------------
+
+void runLineOrder(Tally& tally)
+{
+    const std::string name = "line_order";
+    const logic::HeldLevel plant = matchedPlant();
+    LogicHarness harness(plant);
+    const logic::TrimResult trim = logic::runTrim(harness, {});
+    tally.check(trim.calDone, name, "CAL_DONE before data");
+
+    std::mt19937 random(20260);
+    const int words = 20;
+    std::vector<std::array<std::uint32_t, 4>> sent(words);
+    for (auto& word : sent)
+        for (auto& part : word) part = static_cast<std::uint32_t>(random());
+
+    std::vector<LineCycle> cycles;
+    harness.onFastEdge = [&](const LogicOutputs& out) {
+        cycles.push_back({out.lineMsb, out.lineLsb, out.wclk});
+    };
+    for (const auto& word : sent) {
+        harness.setWord(word);
+        harness.wclkCycle();
+    }
+    harness.setWord({0, 0, 0, 0});
+    harness.wclkCycles(6);
+
+    const int start = align(cycles, wordSymbols(sent[0]));
+    tally.check(start >= 0, name, "first word found on a first-half cycle");
+    for (int w = 0; w < words; ++w) {
+        bool ok = start >= 0 && static_cast<std::size_t>(start + 2 * w + 1) < cycles.size();
+        if (ok) {
+            const auto expected = wordSymbols(sent[w]);
+            const auto first = symbolsOf(cycles[start + 2 * w]);
+            const auto second = symbolsOf(cycles[start + 2 * w + 1]);
+            ok = cycles[start + 2 * w].firstHalf &&
+                 std::equal(first.begin(), first.end(), expected.begin()) &&
+                 std::equal(second.begin(), second.end(), expected.begin() + 32);
+        }
+        tally.check(ok, name, "word " + std::to_string(w));
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Register writes and reads
+// ------------------------------------------------------------------------------
+
+struct RegisterSpec {
+    const char* name;
+    int address;
+    int mask;
+    int resetValue;
+};
+
+const std::vector<RegisterSpec> kRegisters = {
+    {"CONTROL", logic::kControl, 0x0007, 0x0003},
+    {"OVERRIDE", logic::kOverride, 0x000F, 0x0000},
+    {"OVERRIDE_TRIM1", logic::kOverrideTrim1, 0x001F, 8},
+    {"OVERRIDE_TRIM2", logic::kOverrideTrim2, 0x001F, 8},
+    {"OVERRIDE_TRIM3", logic::kOverrideTrim3, 0x001F, 8},
+    {"OVERRIDE_SCALE", logic::kOverrideScale, 0x001F, 8},
+    {"TIMEOUT_RESET", logic::kTimeoutReset, 0xFFFF, 0x0010},
+    {"TIMEOUT_BIAS", logic::kTimeoutBias, 0xFFFF, 0x0080},
+    {"TIMEOUT_TRIM", logic::kTimeoutTrim, 0xFFFF, 0x0400},
+    {"BIAS_WAIT", logic::kBiasWait, 0xFFFF, 0x0020},
+    {"SETTLE", logic::kSettle, 0x00FF, 0x0008},
+};
+
+void runRegisters(Tally& tally)
+{
+    const std::string name = "registers";
+    const logic::HeldLevel plant = matchedPlant();
+    LogicHarness harness(plant);
+    harness.reset();
+
+    for (const auto& reg : kRegisters)
+        tally.check(harness.readRegister(reg.address) == reg.resetValue, name,
+                    std::string(reg.name) + " reset value");
+
+    const logic::TrimResult trim = logic::runTrim(harness, {});
+    tally.check(trim.calDone, name, "CAL_DONE before the writes");
+
+    // Code registers take 0 to 16, so their patterns stay in range.
+    for (const auto& reg : kRegisters) {
+        const bool code = reg.mask == 0x001F;
+        const bool control = reg.address == logic::kControl;
+        for (int pattern : {0x5A5A, 0xA5A5}) {
+            int value = pattern & reg.mask;
+            if (code) value = pattern == 0x5A5A ? 5 : 16;
+            if (control) value = pattern == 0x5A5A ? 0x5 : 0x3;
+            harness.writeRegister(reg.address, value);
+            tally.check(harness.readRegister(reg.address) == value, name,
+                        std::string(reg.name) + " reads back 0x" + std::to_string(value));
+        }
+    }
+
+    harness.writeRegister(logic::kOverrideTrim1, 31);
+    tally.check(harness.readRegister(logic::kOverrideTrim1) == 16, name, "code written above 16 reads 16");
+    tally.check(harness.readRegister(0xE) == 0 && harness.readRegister(0xF) == 0, name,
+                "unmapped addresses read 0");
+
+    // overrides reach the DACs
+    harness.writeRegister(logic::kOverrideTrim1, 3);
+    harness.writeRegister(logic::kOverrideTrim2, 12);
+    harness.writeRegister(logic::kOverrideTrim3, 0);
+    harness.writeRegister(logic::kOverrideScale, 14);
+    harness.writeRegister(logic::kOverride, 0xF);
+    harness.wclkCycles(2);
+    const LogicOutputs out = harness.outputs();
+    tally.check(out.trim1 == 3, name, "trim1 override at the DAC");
+    tally.check(out.trim2 == 12, name, "trim2 override at the DAC");
+    tally.check(out.trim3 == 0, name, "trim3 override at the DAC");
+    tally.check(out.scale == 14, name, "scale override at the DAC");
+    tally.check(harness.readRegister(logic::kCodesTrim) == (3 | 12 << 5 | 0 << 10), name,
+                "overridden codes read back");
+
+    // restart with every item overridden: no trim step moves a code
+    for (const auto& reg : kRegisters)
+        if (reg.mask == 0xFFFF || reg.address == logic::kSettle)
+            harness.writeRegister(reg.address, reg.resetValue);
+    harness.writeRegister(logic::kControl, 0xB);
+    harness.wclkCycle();
+    tally.check((harness.readRegister(logic::kControl) & 0x8) == 0, name, "restart reads 0");
+    tally.check((harness.readRegister(logic::kStatus) & 7) != logic::kStateRun, name,
+                "restart leaves run");
+    for (int i = 0; i < 20000 && !harness.outputs().calDone && !harness.outputs().calFail; ++i)
+        harness.wclkCycle();
+    const LogicOutputs after = harness.outputs();
+    tally.check(after.calDone && !after.calFail, name, "CAL_DONE after a restart");
+    tally.check(after.trim1 == 3 && after.trim2 == 12 && after.trim3 == 0 && after.scale == 14,
+                name, "overridden codes kept through trim");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: biotex_logic_bench CASE_DIR\n");
+        return 1;
+    }
+    Tally tally;
+    try {
+        std::vector<fs::path> files;
+        for (const auto& entry : fs::directory_iterator(argv[1]))
+            if (entry.path().extension() == ".txt") files.push_back(entry.path());
+        std::sort(files.begin(), files.end());
+        if (files.empty()) throw std::runtime_error(std::string(argv[1]) + ": no cases");
+
+        for (const auto& file : files) runCase(readCase(file), tally);
+        runPrbs(tally);
+        runLineOrder(tally);
+        runRegisters(tally);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "biotex_logic_bench: %s\n", error.what());
+        return 1;
+    }
+
+    std::printf("failures = %d\n", tally.failures);
+    std::printf("checks = %d\n", tally.checks);
+    std::printf("cal_fail_flagged = %d\n", tally.calFailFlagged);
+    return 0;
+}
