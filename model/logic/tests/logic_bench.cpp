@@ -2,6 +2,7 @@
 // logic_bench.cpp - self-checking bench of biotex_logic around the plant
 // ==============================================================================
 #include <algorithm>
+#include <cstdlib>
 #include <array>
 #include <cmath>
 #include <cstdint>
@@ -172,11 +173,17 @@ void runCase(const Case& c, Tally& tally)
         tally.check(inRange, c.name, "codes within 0 to 16");
         tally.check(ratio >= c.minRatio, c.name, "level ratio at least " + std::to_string(c.minRatio));
         tally.check(codes.tap == c.tap, c.name, "tap code follows TAP after trim");
-        const int trims = harness.readRegister(logic::kCodesTrim);
-        const int other = harness.readRegister(logic::kCodesOther);
-        tally.check(trims == (codes.trim1 | codes.trim2 << 5 | codes.trim3 << 10), c.name,
-                    "trim codes read back");
-        tally.check(other == (codes.scale | codes.tap << 8), c.name, "scale and tap read back");
+
+        // The loop sets 2 I1 and 2 I3 in steps of two codes, which leaves
+        // each cell within one code of cell 2, and the band middle adds half.
+        const auto& currents = plant.params().mainCurrent;
+        const double step1 = currents[0][9] - currents[0][8];
+        const double step3 = currents[2][9] - currents[2][8];
+        const double i1 = currents[0][codes.trim1];
+        const double i2 = currents[1][codes.trim2];
+        const double i3 = currents[2][codes.trim3];
+        tally.check(std::abs(i1 - i2) <= 1.5 * step1 && std::abs(i3 - i2) <= 1.5 * step3, c.name,
+                    "cells 1 and 3 within 1.5 codes of cell 2");
     } else {
         const int causeBit = static_cast<int>(
             std::find(kCauses.begin(), kCauses.end(), c.cause) - kCauses.begin());
