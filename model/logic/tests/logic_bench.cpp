@@ -174,16 +174,18 @@ void runCase(const Case& c, Tally& tally)
         tally.check(ratio >= c.minRatio, c.name, "level ratio at least " + std::to_string(c.minRatio));
         tally.check(codes.tap == c.tap, c.name, "tap code follows TAP after trim");
 
-        // The loop sets 2 I1 and 2 I3 in steps of two codes, which leaves
-        // each cell within one code of cell 2, and the band middle adds half.
+        // A reversal keeps the lower code, which leaves I1 up to one code
+        // under (I2 + I3) / 2 and I3 up to one under (I1 + I2) / 2, and a
+        // scale code is three cell codes on the level 3 sum. Together they
+        // put a cell up to 2.5 codes from cell 2 with the offset cancelled.
         const auto& currents = plant.params().mainCurrent;
         const double step1 = currents[0][9] - currents[0][8];
         const double step3 = currents[2][9] - currents[2][8];
         const double i1 = currents[0][codes.trim1];
         const double i2 = currents[1][codes.trim2];
         const double i3 = currents[2][codes.trim3];
-        tally.check(std::abs(i1 - i2) <= 1.5 * step1 && std::abs(i3 - i2) <= 1.5 * step3, c.name,
-                    "cells 1 and 3 within 1.5 codes of cell 2");
+        tally.check(std::abs(i1 - i2) <= 2.5 * step1 && std::abs(i3 - i2) <= 2.5 * step3, c.name,
+                    "cells 1 and 3 within 2.5 codes of cell 2");
     } else {
         const int causeBit = static_cast<int>(
             std::find(kCauses.begin(), kCauses.end(), c.cause) - kCauses.begin());
