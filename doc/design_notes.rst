@@ -453,3 +453,58 @@ npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
 one-transistor operating point at the slow corner's models). The next step is
 to seed each thermal node with its device's dissipation in the copy times its
 thermal resistance. This is open.
+
+7. Logic
+========
+
+7.1 Reset of the Verilated logic
+--------------------------------
+
+The first bench runs read 0 from every register right after reset, and the
+time-out cases ended in CAL_DONE. Verilator runs an asynchronous reset
+branch only on a falling edge of its reset, and the harness started with
+RST_N already low, so the WCLK flip-flops kept Verilator's zero state until
+the first WCLK edges after release. The harness now holds RST_N high for
+eight CK312M cycles before it asserts it. Icarus takes the step from x to 0
+as an edge, so the reset test did not show this.
+
+7.2 Register writes at reset release
+------------------------------------
+
+The first writes of the time-out cases were lost, because the WCLK domain
+leaves reset two WCLK cycles after RST_N is released and the harness wrote
+on the first edge. The harness now waits three WCLK cycles after release
+before it writes, and a host must do the same.
+
+7.3 Resolution of the trim loop
+-------------------------------
+
+A first check asked that the codes of a part with comparator offsets come
+within one code of the same part trimmed with an offset-free comparator. It
+failed by two codes of cell 3 in the cases mismatch_spread and
+comparator_offset_large, although the offset was cancelled. With no
+disagreement band the loop keeps the lower of the two codes at a reversal,
+so I1 can end up to one code under (I2 + I3) / 2 and I3 up to one code
+under (I1 + I2) / 2. A scale code also moves the level 3 reference by three
+cell codes, so the mean is set only to within three codes of the sum.
+Together these leave a cell up to 2.5 codes from cell 2 on a correct loop,
+and two correct runs can differ by two codes. The check now asks for cells
+1 and 3 within 2.5 codes of cell 2. In the logic bench (`signoff sim
+signoff/lane.toml logic`) the worst is 2.0 codes (cell 3 in
+mismatch_rail_common), and the lowest level ratio is 0.9901.
+
+With the comparator read in one polarity only, cell 1 ends 2.8 codes from
+cell 2 with offsets of 3.7 mV and 5.2 codes with 6 mV, so the case
+comparator_offset_extreme was added to keep that fault well outside the
+tolerance.
+
+7.4 Trim time with wide offsets
+-------------------------------
+
+With offsets of 6 mV each way (comparator_offset_extreme) the disagreement
+band is about nine codes wide. Every pass walks both of its edges, so the
+run from reset to CAL_DONE takes 22.98 us in the logic bench, over the
+stretch goal of 20 us. The four passes of a matched part take 8.82 us, of
+which 3.3 us are the bias wait. A loop that starts the next pass from the
+band's middle, and walks only its edges when a code moves, would shorten
+it. This is open.

@@ -111,3 +111,103 @@ The folders follow the plan.
 | measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
+
+## 5. Logic
+
+The logic (rtl/, top module biotex_logic) runs on WCLK, which it makes by dividing CK312M by 2, and its last serialiser stage runs on CK312M. It captures WORD on WCLK, sends it or its own PRBS7 sequence to the 64 lines, brings the slice up and trims the level ladder against the level comparator. RST_N asserts asynchronously, and its release is synchronised first to CK312M and then to WCLK. The TAP pins and the comparator's decision each pass through two flip-flops on WCLK. The RTL needs Verilator, Yosys with its built-in read_slang and Icarus Verilog besides the tools of section 3.
+
+### 5.1 Ports
+
+The logic has the following ports.
+
+| Port | Dir | Width | Clock | Function |
+|---|---|---|---|---|
+| ck312m | in | 1 | | CK312M from the CMOS clock receiver |
+| rst_n | in | 1 | async | reset, asserted low |
+| word | in | 128 | WCLK | 64 Gray symbols, symbol 0 in bits 1:0 (MSB at bit 1), sent first |
+| tap | in | 3 | async | post-cursor tap code from the TAP pins |
+| reg_addr, reg_wdata, reg_write | in | 4, 16, 1 | WCLK | register write, taken on the WCLK rising edge |
+| reg_rdata | out | 16 | | register read, combinational from reg_addr |
+| cal_done, cal_fail | out | 1, 1 | WCLK | trim status, never high together |
+| wclk | out | 1 | | CK312M divided by 2 |
+| line_msb, line_lsb | out | 32, 32 | CK312M | line k carries symbol k of each 32-symbol group |
+| tap_code | out | 3 | WCLK | tap DAC code, 0 until trim has ended |
+| trim1, trim2, trim3 | out | 5 each | WCLK | main cell trim codes, 0 to 16, reset 8 |
+| scale | out | 5 | WCLK | ladder scale DAC code, 0 to 16, reset 8 |
+| ref_sel | out | 2 | WCLK | ladder reference: 00, 01, 10, 11 for -3, -1, +1, +3 units |
+| chop | out | 1 | WCLK | comparator polarity, 1 for the cross-wired pairs |
+| cmp_enable, bias_enable | out | 1, 1 | WCLK | comparator bias and slice bias |
+| decision | in | 1 | async | comparator output |
+
+The CK312M rising edge that raises WCLK launches symbols 0 to 31 of a word, and the next CK312M rising edge launches symbols 32 to 63 of the same word. A word taken on one WCLK rising edge reaches the lines on the next one.
+
+### 5.2 Registers
+
+The register map is given in the table below. Time-outs and the bias wait count in units of 16 WCLK cycles (102.4 ns), and a time-out of 0 is never reached. A code written above 16 is stored as 16. Addresses 0xE and 0xF read 0. A write within two WCLK cycles of the release of RST_N is lost.
+
+| Address | Field | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0x0 CONTROL | start | 0 | 1 | RW |
+| | trim_enable | 1 | 1 | RW |
+| | prbs_select (run data from PRBS7, else WORD) | 2 | 0 | RW |
+| | restart (back to the reset state, codes to 8) | 3 | 0 | W, reads 0 |
+| 0x1 OVERRIDE | enables for trim1, trim2, trim3, scale | 3:0 | 0 | RW |
+| 0x2 OVERRIDE_TRIM1 | trim1 code | 4:0 | 8 | RW |
+| 0x3 OVERRIDE_TRIM2 | trim2 code | 4:0 | 8 | RW |
+| 0x4 OVERRIDE_TRIM3 | trim3 code | 4:0 | 8 | RW |
+| 0x5 OVERRIDE_SCALE | scale code | 4:0 | 8 | RW |
+| 0x6 TIMEOUT_RESET | reset state time-out | 15:0 | 0x0010 (1.6 us) | RW |
+| 0x7 TIMEOUT_BIAS | bias start time-out | 15:0 | 0x0080 (13.1 us) | RW |
+| 0x8 TIMEOUT_TRIM | trim time-out | 15:0 | 0x0400 (105 us) | RW |
+| 0x9 BIAS_WAIT | wait before the first comparison | 15:0 | 0x0020 (3.3 us) | RW |
+| 0xA SETTLE | WCLK cycles from a change to a comparator reading | 7:0 | 8 | RW |
+| 0xB STATUS | state (0 reset, 1 bias start, 2 trim, 3 run, 4 fail) | 2:0 | 0 | R |
+| | cal_done, cal_fail | 3, 4 | 0 | R |
+| | cause: reset, bias and trim time-out, code at 0 or 16, last pass moved a code by more than 2 | 9:5 | 0 | R |
+| 0xC CODES_TRIM | trim1, trim2, trim3 at the DACs | 4:0, 9:5, 14:10 | 8, 8, 8 | R |
+| 0xD CODES_OTHER | scale, tap_code at the DACs | 4:0, 10:8 | 8, 0 | R |
+
+An overridden code goes to its DAC directly, and the trim loop leaves that item out.
+
+### 5.3 Bring-up
+
+After reset the sequencer waits in the reset state, with bias, comparator and tap DAC off and level 0 on the lines, until start is set. It then enables the bias and the comparator, waits BIAS_WAIT and compares level 0 against +3 units until the comparator answers below in both polarities. Trim follows, and the sequencer then enters run, raises CAL_DONE, turns the comparator off and passes TAP to tap_code. A time-out in any of the first three states, or a failed trim, raises CAL_FAIL and stops in the fail state, with the tap DAC at 0. Run and fail last until a restart or a reset.
+
+### 5.4 Trim loop
+
+Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A code at 0 or 16 that still asks for more fails the trim. After the last pass, a code that this pass moved by more than two fails the trim. Otherwise the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends.
+
+### 5.5 Results
+
+The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures are listed below.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Logic bench failures | 0 | 0 |
+| Logic bench checks | 241 | at least 100 |
+| Cases that must raise CAL_FAIL and did | 4 | at least 1 |
+| Outputs unknown after reset in Icarus | 0 | 0 |
+| Verilator lint warnings | 0 | |
+
+The trim cases of that run are given below. Each plant has a differential load of 51.4 ohm, so one trim code moves a held level by 1.29 mV. A comparator offset is given as the flip point minus the reference, for the normal and the chopped polarity. The level ratio is 3 times the smallest level step over V3 - V0, from the plant at the final codes. The time runs from the release of reset to CAL_DONE or CAL_FAIL.
+
+| Case | Cells at code 8 (mA) | Offsets (mV) | Other | Result | trim1, trim2, trim3, scale | Level ratio | Time (us) |
+|---|---|---|---|---|---|---|---|
+| matched | 5.00, 5.00, 5.00 | 0, 0 | | done | 8, 8, 9, 7 | 0.9967 | 8.82 |
+| mismatch_spread | 5.08, 4.93, 5.00 | -1.5, +1.5 | | done | 7, 10, 8, 7 | 0.9962 | 14.20 |
+| mismatch_low_high | 4.86, 5.00, 5.12 | +1.2, -0.6 | | done | 11, 8, 6, 7 | 0.9984 | 13.48 |
+| rail_offset_common_plus | 5.03, 4.97, 5.02 | 0, 0 | rail 11 mV, ladder +5.5 % | done | 8, 8, 8, 2 | 0.9927 | 8.82 |
+| rail_offset_common_minus | 4.96, 5.04, 4.99 | 0, 0 | rail 22 mV, ladder -5.5 % | done | 9, 7, 8, 15 | 0.9986 | 10.25 |
+| cycling_mismatch | 5.00, 5.00, 5.05 | 0, 0 | | done | 8, 8, 8, 7 | 0.9967 | 8.82 |
+| mismatch_rail_common | 5.05, 4.95, 5.00 | -1.2, +1.4 | rail 11 mV, ladder +5.5 %, decision 2 ns | done | 7, 10, 7, 2 | 0.9901 | 14.55 |
+| comparator_offset_large | 5.06, 4.95, 5.01 | -3.7, +3.7 | | done | 7, 8, 8, 7 | 0.9920 | 16.88 |
+| comparator_offset_extreme | 4.94, 5.05, 5.00 | -6.0, +6.0 | | done | 9, 8, 8, 9 | 0.9953 | 22.98 |
+| tap_strapped | 5.00, 5.00, 5.00 | 0, 0 | TAP at 7 | done, tap_code 7 | 8, 8, 9, 7 | 0.9967 | 8.82 |
+| untrimmable_cell | 5.60, 5.00, 5.00 | 0, 0 | | fail, code at 0 | 0, 8, 8, 11 | | 6.03 |
+| timeout_reset | 5.00, 5.00, 5.00 | 0, 0 | start cleared | fail, reset time-out | | | 1.68 |
+| timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
+| timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
+
+Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 7.3). The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator and 20 random words with their line order, and it writes and reads every register. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+
+biotex_trim --params DIR (build/logic/biotex_trim) runs the same bring-up on a plant made from the model's cells.txt and comparator.txt, and prints the codes, CAL_DONE, CAL_FAIL, trim_settle_us and level_ratio_model.
