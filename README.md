@@ -109,6 +109,9 @@ The folders follow the plan.
 | channel/ | the channel subcircuit and its generator |
 | benches/ | ngspice decks, the lane bench and block benches |
 | measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
+| rtl/ | SystemVerilog logic, one module a file, and its Icarus reset test in rtl/tests/ |
+| model/logic/ | held-level plant, trim runner around the Verilated logic, biotex_trim and the logic bench |
+| tests/ | logic bench cases in tests/cases/logic/ and fault patches in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
 
