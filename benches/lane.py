@@ -59,6 +59,8 @@ POWER_UP_TIME = 500e-9                # lets vbn settle, see the design notes
 POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
 IREF_RAMP = 20e-9                     # after the supplies
+IKF_PER_UNIT = 2.25e-3                # npn13G2 model card, ikf per unit of Nx
+RTH_UNIT4 = 3.26e3                    # npn13G2 rth at Nx = 4, K/W
 
 # The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)
 # stay on the die-side logic clock, less the one that the timing run holds.
@@ -227,6 +229,42 @@ def device_checks(devices):
     return lines
 
 
+# The copy's HBTs run without self-heating, so their thermal nodes sit at
+# 0 K. Each one is seeded for the real operating point with the device's
+# rise, its power in the copy times the kit's rth, because Newton from 0 K
+# at 105 C gives NaN in the temperature limiting and falls back to true gmin
+# stepping. Nx is read back from the instance's model card (ikf is 2.25 mA
+# per unit of Nx), and the power is per device of a multiplied instance.
+
+def thermal_seed_lines(devices):
+    lines = []
+    for name, model, _ in devices:
+        if model != "npn13g2":
+            continue
+        lines += [
+            f"let thermal_power = @q.{name}.qnpn13g2[p] / @q.{name}.qnpn13g2[m]",
+            f"let thermal_units = @{name}:npn13g2_nx_vbic[ikf] / {IKF_PER_UNIT}",
+            f"let thermal_rise = thermal_power * {RTH_UNIT4} * exp(0.9 * ln(4 / thermal_units))",
+            f"echo thermal_seed {name} $&thermal_rise",
+        ]
+    return lines
+
+
+def thermal_seeds(log, devices):
+    wanted = {name for name, model, _ in devices if model == "npn13g2"}
+    seeds = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "thermal_seed":
+            try:
+                seeds[fields[1]] = float(fields[2])
+            except ValueError:
+                fail(f"unreadable thermal seed: {line!r}")
+    if set(seeds) != wanted:
+        fail(f"{len(wanted - set(seeds))} HBTs have no thermal seed in op_copy.log")
+    return [f".nodeset v({name}.t)={rise:.6g}" for name, rise in sorted(seeds.items())]
+
+
 def checked_nodes(devices):
     nodes = set()
     for _, _, terminals in devices:
@@ -301,16 +339,19 @@ def last_point(raw_path):
     return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
 
 
-def write_nodeset(raw_path, path, title):
+def write_nodeset(raw_path, path, title, thermal=()):
     lines = [f"* {title}"]
     for name, value in sorted(last_point(raw_path).items()):
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or node == "0":
+        if "#" in node or node == "0" or node.endswith(".t") and thermal:
             continue
         lines.append(f".nodeset v({node})={value:.6g}")
+    if thermal:
+        lines.append("* thermal nodes, rise over ambient from the copy's dissipation (K)")
+        lines += thermal
     path.write_text("\n".join(lines) + "\n")
     raw_path.unlink()
-    return len(lines) - 1
+    return sum(1 for line in lines if line.startswith(".nodeset"))
 
 
 # ------------------------------------------------------------------------------
@@ -490,8 +531,6 @@ def analysis_lines(analysis):
         return [".option method=gear", ".control", "set filetype=binary",
                 f"tran {POWER_UP_STEP:.6g} {POWER_UP_TIME:.6g} 0 {POWER_UP_STEP:.6g} uic",
                 "rusage all", "write power_up.raw", ".endc"]
-    if analysis == "op":
-        return [".control", "set filetype=binary", "op", "rusage all", "write op.raw", ".endc"]
     return analysis
 
 
@@ -681,17 +720,21 @@ def main():
     write_nodeset(directory / "power_up.raw", directory / "power_up.inc",
                   "last point of the power-up without self-heating")
 
+    operating_point = [".control", "set filetype=binary", "op", "rusage all", "write op.raw"]
     log = run_ngspice(directory, "op_copy.sp",
                       lane_deck(env, copy, symbols, tap_code, timing,
-                                nodeset=directory / "power_up.inc", analysis="op"),
+                                nodeset=directory / "power_up.inc",
+                                analysis=operating_point + thermal_seed_lines(devices) + [".endc"]),
                       "op_copy.log", "step 2, the operating point of the copy without self-heating")
     if not (directory / "op.raw").exists():
         fail("step 2 wrote no op.raw; see op_copy.log")
     print(f"step 2, operating point of the copy: {convergence_aids(log)}")
     run_cost("op_copy", log)
+    seeds = thermal_seeds(log, devices)
     nodes = write_nodeset(directory / "op.raw", directory / "op_copy.inc",
-                          "operating point without self-heating")
+                          "operating point without self-heating", seeds)
     print(f"nodeset_nodes = {nodes}")
+    print(f"thermal_nodes_seeded = {len(seeds)}")
 
     log = run_ngspice(directory, "lane.sp",
                       lane_deck(env, env["netlist"], symbols, tap_code, timing,

@@ -455,9 +455,9 @@ to seed each thermal node with its device's dissipation in the copy times its
 thermal resistance. This is open.
 
 7. Link model
-======
+=============
 
-8.1 Settled tails inside the UI
+7.1 Settled tails inside the UI
 -------------------------------
 
 Each resampled step ended 3001 grid points after its edge, so the settled
@@ -472,7 +472,7 @@ point into the UI and the phase to 0 ps (-0.58). Every resampled step now
 ends one point before a whole UI, so the tails enter on the edges. The same
 run samples at 49 ps and gives -25.36.
 
-8.2 Ties between flat eyes
+7.2 Ties between flat eyes
 --------------------------
 
 The eye search compares worst eyes for exact equality. On a synthetic step
@@ -482,7 +482,7 @@ The staircase channel delayed by 650 ps was sampled at latency 7 and 24 ps
 rather than at latency 6 and 74 ps, with the same eyes. The tests therefore
 check the sampling instant against the flat part and not a single phase.
 Measured steps have one clear maximum, so this touches only the test cases.
-=======
+
 8. Logic
 ========
 
