@@ -15,6 +15,7 @@
 #include <string>
 #include <vector>
 
+#include "logic/lines.hpp"
 #include "logic/plant.hpp"
 #include "logic/runner.hpp"
 
@@ -306,6 +307,33 @@ void runPrbs(Tally& tally)
 }
 
 // ------------------------------------------------------------------------------
+// Recorded lines against the lane bench's PRBS7
+// ------------------------------------------------------------------------------
+
+void runRecordedLines(Tally& tally)
+{
+    const std::string name = "prbs7_lines";
+    const logic::HeldLevel plant = matchedPlant();
+    LogicHarness harness(plant);
+    const int cycles = 4;
+    const logic::LineRecord record = logic::recordPrbsLines(harness, cycles);
+    tally.check(record.calDone, name, "CAL_DONE with PRBS7 selected from reset");
+    tally.check(record.prbsFound && record.startState == logic::kPrbs7Start, name,
+                "first word after run from state 0x7F");
+
+    // line k of cycle c carries symbol 32 c + k
+    const auto expected = lanePrbs7(32 * cycles);
+    for (int c = 0; c < cycles; ++c) {
+        bool ok = static_cast<std::size_t>(c) < record.cycles.size();
+        if (ok) {
+            const auto symbols = symbolsOf({record.cycles[c].msb, record.cycles[c].lsb, c % 2 == 0});
+            ok = std::equal(symbols.begin(), symbols.end(), expected.begin() + 32 * c);
+        }
+        tally.check(ok, name, "cycle " + std::to_string(c));
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Line order against WORD
 // ------------------------------------------------------------------------------
 
@@ -458,6 +486,7 @@ int main(int argc, char** argv)
 
         for (const auto& file : files) runCase(readCase(file), tally);
         runPrbs(tally);
+        runRecordedLines(tally);
         runLineOrder(tally);
         runRegisters(tally);
     } catch (const std::exception& error) {
