@@ -111,7 +111,7 @@ The folders follow the plan.
 | measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
 | model/ | C++ link model: step superposition, tap sweep and error-rate estimate, with tests |
 | rtl/ | SystemVerilog logic, one module a file, and its Icarus reset test in rtl/tests/ |
-| model/logic/ | held-level plant, trim runner around the Verilated logic, biotex_trim and the logic bench |
+| model/logic/ | held-level plant, trim runner around the Verilated logic, biotex_trim, biotex_lines and the logic bench |
 | tests/ | logic bench cases in tests/cases/logic/ and fault patches in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
@@ -188,7 +188,7 @@ The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`
 | Figure | Value | Limit |
 |---|---|---|
 | Logic bench failures | 0 | 0 |
-| Logic bench checks | 241 | at least 100 |
+| Logic bench checks | 247 | at least 100 |
 | Cases that must raise CAL_FAIL and did | 4 | at least 1 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
 | Verilator lint warnings | 0 | |
@@ -212,6 +212,25 @@ The trim cases of that run are given below. Each plant has a differential load o
 | timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
 | timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
 
-Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 7.3). The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator and 20 random words with their line order, and it writes and reads every register. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 7.3). The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
 
 biotex_trim --params DIR (build/logic/biotex_trim) runs the same bring-up on a plant made from the model's cells.txt and comparator.txt, and prints the codes, CAL_DONE, CAL_FAIL, trim_settle_us and level_ratio_model.
+
+biotex_lines [--cycles N] (build/logic/biotex_lines) records the line values of the real logic for the lane bench's 64 line buffers. It brings the Verilated logic up on the matched plant with CONTROL at 0x7 (start, trim_enable and prbs_select), and from run on it samples line_msb and line_lsb after each CK312M rising edge. The generator restarts from 0x7F whenever it is deselected, and its first word reaches the lines on the second WCLK rising edge after CAL_DONE rises. Cycle 0 of the record is the cycle whose lines carry symbols 0 to 31 of the lane bench's PRBS7 stream, so line k of cycle c carries symbol 32c + k. The default of 6 cycles covers the lane bench's preamble, checked and tail words. The program prints the following lines.
+
+| Output | Printed | Meaning |
+|---|---|---|
+| `cycle C MSB LSB` | N times | line_msb and line_lsb of cycle C as 32-bit hex words, bit k for line k |
+| `prbs_start_state = 0x..` | only when not 0x7F | generator state behind the first symbol of the first word after run |
+| `skipped_cycles = S` | with prbs_start_state | CK312M cycles from that word to cycle 0 |
+
+It exits with status 1 and a message when neither CAL_DONE nor CAL_FAIL rises within 20000 WCLK cycles (128 us), when CAL_FAIL rises, when the first word after run is not a word of the lane bench's generator, or when a recorded cycle differs from the lane bench's stream. The output of `biotex_lines --cycles 6` is listed below.
+
+| Cycle | line_msb | line_lsb |
+|---|---|---|
+| 0 | 0xC6F6B648 | 0x4F143040 |
+| 1 | 0xFEA99DD2 | 0x70BE5734 |
+| 2 | 0x4F143040 | 0x637B5B24 |
+| 3 | 0x70BE5734 | 0x7F54CEE9 |
+| 4 | 0x637B5B24 | 0x278A1820 |
+| 5 | 0x7F54CEE9 | 0x385F2B9A |
