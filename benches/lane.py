@@ -14,6 +14,8 @@ from netlist import KIT_DEVICES, NetlistError, flatten, logical_lines, read_subc
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "measure"
+MODEL = ROOT / "build" / "model"
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # ------------------------------------------------------------------------------
@@ -78,9 +80,19 @@ DIE_CLOCKS = {
     "c312": ("xlane.c312", None),
 }
 
+CODE_PINS = ([f"trim{cell}_{bit}" for cell in (1, 2, 3) for bit in range(5)]
+             + [f"scale{bit}" for bit in range(5)] + ["ref_sel0", "ref_sel1", "chop", "cmp_enable"])
 LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
               + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
-              + " c312_logic iref tap0 tap1 tap2 padp padn vcc_die vdd 0").split()
+              + " c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS)
+              + " decision padp padn vcc_die vdd 0").split()
+DECISION_PIN = 2.0e-15                # logic's synchroniser input, kit flip-flop D
+
+TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
+                "level_ratio_model")
+MODEL_FIGURES = ("zoh_rolloff_db", "tap_code", "model_eye_lower_mv", "model_eye_middle_mv",
+                 "model_eye_upper_mv", "log10_ser_estimate", "noise_mv_rms", "jitter_ps_rms",
+                 "symbols_simulated")
 
 
 def fail(message):
@@ -232,9 +244,9 @@ def device_checks(devices):
 # The copy's HBTs run without self-heating, so their thermal nodes sit at
 # 0 K. Each one is seeded for the real operating point with the device's
 # rise, its power in the copy times the kit's rth, because Newton from 0 K
-# at 105 C gives NaN in the temperature limiting and falls back to true gmin
-# stepping. Nx is read back from the instance's model card (ikf is 2.25 mA
-# per unit of Nx), and the power is per device of a multiplied instance.
+# at 105 C gives NaN in the temperature limiting. Nx is read back from the
+# instance's model card (ikf is 2.25 mA per unit of Nx), and the power is
+# per device of a multiplied instance.
 
 def thermal_seed_lines(devices):
     lines = []
@@ -262,7 +274,7 @@ def thermal_seeds(log, devices):
                 fail(f"unreadable thermal seed: {line!r}")
     if set(seeds) != wanted:
         fail(f"{len(wanted - set(seeds))} HBTs have no thermal seed in op_copy.log")
-    return [f".nodeset v({name}.t)={rise:.6g}" for name, rise in sorted(seeds.items())]
+    return sorted((f"{name}.t", rise) for name, rise in seeds.items())
 
 
 def checked_nodes(devices):
@@ -339,6 +351,8 @@ def last_point(raw_path):
     return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
 
 
+# Device-internal nodes (names with #) can't be seeded, so they are left out.
+
 def write_nodeset(raw_path, path, title, thermal=()):
     lines = [f"* {title}"]
     for name, value in sorted(last_point(raw_path).items()):
@@ -348,7 +362,7 @@ def write_nodeset(raw_path, path, title, thermal=()):
         lines.append(f".nodeset v({node})={value:.6g}")
     if thermal:
         lines.append("* thermal nodes, rise over ambient from the copy's dissipation (K)")
-        lines += thermal
+        lines += [f".nodeset v({node})={rise:.6g}" for node, rise in thermal]
     path.write_text("\n".join(lines) + "\n")
     raw_path.unlink()
     return sum(1 for line in lines if line.startswith(".nodeset"))
@@ -443,7 +457,7 @@ def logic_timing(env, directory):
 # Lane deck
 # ------------------------------------------------------------------------------
 
-def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=None):
+def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     vdd, vcc = env["vdd"], env["vcc"]
     power_up = analysis == "power_up"
     lines = [
@@ -469,11 +483,12 @@ def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=No
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
         "",
-        "* tap code",
+        "* tap, trim and comparator codes as the logic leaves them in run",
     ]
-    for bit in range(3):
-        level = vdd if (tap_code >> bit) & 1 else 0.0
-        lines.append(source(f"vtap{bit}", f"tap{bit}", level, f"{level}", power_up))
+    for pin, bit in code_levels(settings).items():
+        level = vdd if bit else 0.0
+        lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
+    lines.append(f"xwdecision decision 0 cparasitic c={DECISION_PIN:.4g}")
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
@@ -488,12 +503,12 @@ def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=No
     # flip-flop's clock-to-Q, so each buffer's ramp starts one buffer delay
     # and half a ramp earlier.
     lines += ["", "* logic's last stage: kit buffers timed as its flip-flops"]
-    words = len(symbols) // 32
+    words = len(drive)
     edge_at = [phases["ck312m"] + c * WORD_PERIOD + timing["source_to_pin"] + timing["pin_to_die"]
                for c in range(words)]
     for stream, tag in ((0, "m"), (1, "l")):
         for line in range(32):
-            values = [symbols[32 * c + line][stream] for c in range(words)]
+            values = [(drive[c][stream] >> line) & 1 for c in range(words)]
             starts = []
             for c in range(1, words):
                 rising = values[c] > values[c - 1]
@@ -509,7 +524,8 @@ def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=No
         "",
         "* slice",
         f"xlane {pins} ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m",
-        "+ c312_logic iref tap0 tap1 tap2 padp padn vcc_die vdd 0 biotex_lane",
+        "+ c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS),
+        "+ decision padp padn vcc_die vdd 0 biotex_lane",
         "",
         "* channel and bench receiver",
         "xch padp padn rxp rxn channel",
@@ -519,8 +535,8 @@ def lane_deck(env, netlist, symbols, tap_code, timing, nodeset=None, analysis=No
         "rrxn rxn board 50",
         "",
     ]
-    if nodeset:
-        lines.append(f".include {nodeset}")
+    if start:
+        lines.append(f".include {start}")
     lines += analysis_lines(analysis)
     lines += [".end", ""]
     return "\n".join(lines)
@@ -580,7 +596,7 @@ def run_tool(name, arguments, directory):
     return figures
 
 
-def measure(env, directory, symbols, checked, launch, stop_time):
+def measure(env, directory, drive, checked, launch, stop_time):
     raw = directory / "lane.raw"
 
     # die-side clock duty
@@ -616,7 +632,7 @@ def measure(env, directory, symbols, checked, launch, stop_time):
     steady = 0
     for stream, tag in ((0, "m"), (1, "l")):
         for line in range(32):
-            values = [symbols[32 * c + line][stream] for c in range(len(symbols) // 32)]
+            values = [(drive[c][stream] >> line) & 1 for c in range(len(drive))]
             if len(set(values)) == 1:
                 steady += 1
                 continue
@@ -654,7 +670,97 @@ def measure(env, directory, symbols, checked, launch, stop_time):
     print(f"vdd_current_ma = {-1000 * vdd_current['mean']:.2f}")
     print(f"power_mw = {1000 * power:.1f}")
     print(f"energy_pj_per_bit = {power / 20e9 * 1e12:.3f}")
-    return duty_fail
+    return duty_fail, eye
+
+
+# ------------------------------------------------------------------------------
+# Model, trim and logic
+# ------------------------------------------------------------------------------
+# In run the logic leaves the comparator off with ref_sel and chop at 0, and
+# the trimmed scale on its DAC.
+
+def code_levels(settings):
+    levels = {f"tap{bit}": (settings["tap"] >> bit) & 1 for bit in range(3)}
+    for cell, code in zip((1, 2, 3), settings["trim"]):
+        levels.update({f"trim{cell}_{bit}": (code >> bit) & 1 for bit in range(5)})
+    levels.update({f"scale{bit}": (settings["scale"] >> bit) & 1 for bit in range(5)})
+    levels.update({"ref_sel0": 0, "ref_sel1": 0, "chop": 0, "cmp_enable": 0})
+    return levels
+
+
+def run_program(path, arguments, directory, log_name, names):
+    if not path.exists():
+        fail(f"{path} is missing; build it with make")
+    result = subprocess.run([str(path), *arguments], cwd=directory, capture_output=True, text=True)
+    (directory / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"{path.name} exited with status {result.returncode}; see {log_name}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                fail(f"{path.name} printed an unreadable figure: {line!r}")
+    missing = [name for name in names if name not in figures]
+    if missing:
+        fail(f"{path.name} printed no {', '.join(missing)}; see {log_name}")
+    return figures
+
+
+def model_stage(env, directory):
+    import level_comparator
+    import model_params
+
+    parameters = directory / "model_params"
+    parameters.mkdir(parents=True, exist_ok=True)
+    block_env = dict(env, dir=directory / "model_runs")
+    block_env["dir"].mkdir(parents=True, exist_ok=True)
+    try:
+        model_params.extract(block_env, parameters)
+        level_comparator.run(block_env, parameters)
+    except Exception as error:
+        fail(f"block runs for the model failed: {error}")
+
+    trim = run_program(MODEL / "logic" / "biotex_trim", ["--params", str(parameters)], directory,
+                       "trim.log", TRIM_FIGURES)
+    for name in TRIM_FIGURES:
+        print(f"{name} = {trim[name]:g}")
+    if trim["cal_done"] != 1 or trim["cal_fail"] != 0:
+        fail("the trim loop on the model did not end in CAL_DONE")
+    codes = tuple(int(trim[f"trim{cell}"]) for cell in (1, 2, 3))
+
+    model = run_program(MODEL / "biotex_model",
+                        ["--params", str(parameters), "--trim", ",".join(str(c) for c in codes)],
+                        directory, "model.log", MODEL_FIGURES)
+    for name in MODEL_FIGURES:
+        print(f"{name} = {model[name]:g}")
+    return {
+        "trim": codes,
+        "scale": int(trim["scale"]),
+        "tap": int(model["tap_code"]),
+        "eyes": [model[f"model_eye_{eye}_mv"] for eye in ("lower", "middle", "upper")],
+    }
+
+
+def logic_lines(directory, cycles):
+    result = subprocess.run([str(MODEL / "logic" / "biotex_lines"), "--cycles", str(cycles)],
+                            cwd=directory, capture_output=True, text=True)
+    (directory / "lines.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"biotex_lines exited with status {result.returncode}; see lines.log")
+    drive = []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "cycle":
+            try:
+                drive.append((int(fields[2], 16), int(fields[3], 16)))
+            except (IndexError, ValueError):
+                fail(f"unreadable line record: {line!r}")
+    if len(drive) != cycles:
+        fail(f"biotex_lines gave {len(drive)} of {cycles} cycles; see lines.log")
+    return drive
 
 
 # ------------------------------------------------------------------------------
@@ -676,15 +782,21 @@ def main():
         fail(f"{missing} is not set; the bench runs under signoff")
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    if mode not in ("model", "lane"):
+        fail(f"unknown mode {mode!r}; give model or lane")
 
-    # tap code
-    tap_code = choose_tap(directory, env["header"])
-    print("tap code chosen from the channel's pulse response (no model yet)")
-    print(f"tap_code = {tap_code}")
+    # model's codes
+    settings = model_stage(env, directory)
+    if mode == "model":
+        return
+    print(f"lane codes from the model: tap {settings['tap']}, trim "
+          f"{', '.join(str(c) for c in settings['trim'])}, scale {settings['scale']}")
 
-    # symbols
+    # symbols sent, and the lines as the logic drives them
     words = PREAMBLE_WORDS + CHECKED_WORDS + TAIL_WORDS
     symbols = symbol_stream(32 * words)
+    drive = logic_lines(directory, words)
     first_checked = 32 * PREAMBLE_WORDS
     checked = symbols[first_checked:first_checked + 32 * CHECKED_WORDS]
     with open(directory / "sent.txt", "w") as sent:
@@ -704,14 +816,14 @@ def main():
 
     # Operating point in three steps, because the slice's own fails from
     # scratch: a power-up and an operating point of a copy without
-    # self-heating, whose point seeds the real one.
+    # self-heating, whose point and thermal rises seed the real one.
     copy_text, heated = without_self_heating(netlist_text)
     copy = directory / "cells_selft0.spice"
     copy.write_text(copy_text)
     print(f"self_heating_off_in_copy = {heated}")
 
     log = run_ngspice(directory, "power_up.sp",
-                      lane_deck(env, copy, symbols, tap_code, timing, analysis="power_up"),
+                      lane_deck(env, copy, drive, settings, timing, analysis="power_up"),
                       "power_up.log", "step 1, the power-up of the copy without self-heating")
     if not (directory / "power_up.raw").exists():
         fail("step 1 wrote no power_up.raw; see power_up.log")
@@ -722,8 +834,8 @@ def main():
 
     operating_point = [".control", "set filetype=binary", "op", "rusage all", "write op.raw"]
     log = run_ngspice(directory, "op_copy.sp",
-                      lane_deck(env, copy, symbols, tap_code, timing,
-                                nodeset=directory / "power_up.inc",
+                      lane_deck(env, copy, drive, settings, timing,
+                                start=directory / "power_up.inc",
                                 analysis=operating_point + thermal_seed_lines(devices) + [".endc"]),
                       "op_copy.log", "step 2, the operating point of the copy without self-heating")
     if not (directory / "op.raw").exists():
@@ -737,8 +849,8 @@ def main():
     print(f"thermal_nodes_seeded = {len(seeds)}")
 
     log = run_ngspice(directory, "lane.sp",
-                      lane_deck(env, env["netlist"], symbols, tap_code, timing,
-                                nodeset=directory / "op_copy.inc",
+                      lane_deck(env, env["netlist"], drive, settings, timing,
+                                start=directory / "op_copy.inc",
                                 analysis=transient_lines(stop_time, devices)),
                       "lane.log", "step 3, the lane's operating point and transient")
     if not (directory / "lane.raw").exists():
@@ -760,7 +872,10 @@ def main():
         print(f"{variable} set by {device}")
     print(f"soa_warnings = {sum(1 for line in log.splitlines() if 'exceeded' in line.lower())}")
 
-    duty_fail = measure(env, directory, symbols, checked, launch, stop_time)
+    duty_fail, eye = measure(env, directory, drive, checked, launch, stop_time)
+    errors = [abs(model - eye[f"eye_{name}_mv"]) / eye[f"eye_{name}_mv"]
+              for model, name in zip(settings["eyes"], ("lower", "middle", "upper"))]
+    print(f"model_eye_error_pct = {100 * max(errors):.2f}")
 
     for key, value in CLOCK_PHASES_PS.items():
         print(f"phase_{key}_ps = {value:g}")
@@ -768,61 +883,6 @@ def main():
 
     if duty_fail:
         fail("die-side clock duty outside 50 +/- 2%: " + ", ".join(duty_fail))
-
-
-# ------------------------------------------------------------------------------
-# Tap code from the channel's pulse response
-# ------------------------------------------------------------------------------
-
-def choose_tap(directory, header):
-    deck = f"""channel pulse for the tap choice
-.include {header}
-.include {ROOT / 'channel' / 'channel.spice'}
-vsp sp 0 pwl(0 0 100p 0 110p 1 200p 1 210p 0)
-vsn sn 0 0
-rsp sp padp 50
-rsn sn padn 50
-cpadp padp 0 200f
-cpadn padn 0 200f
-xch padp padn rxp rxn channel
-crxp rxp 0 200f
-crxn rxn 0 200f
-rrxp rxp 0 50
-rrxn rxn 0 50
-.control
-tran 1p 6n 0 1p
-wrdata pulse.txt v(rxp)-v(rxn)
-.endc
-.end
-"""
-    run_ngspice(directory, "pulse.sp", deck, "pulse.log", "the channel pulse run")
-    samples = []
-    for line in (directory / "pulse.txt").read_text().split("\n"):
-        fields = line.split()
-        if len(fields) >= 2:
-            samples.append((float(fields[0]), float(fields[1])))
-    if len(samples) < 100:
-        fail("the channel pulse run wrote too few points")
-    peak_time = max(samples, key=lambda s: s[1])[0]
-
-    def at(time):
-        for (t0, v0), (t1, v1) in zip(samples, samples[1:]):
-            if t0 <= time <= t1:
-                return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v0
-        return 0.0
-
-    cursors = [at(peak_time + k * UI) for k in range(-2, 12)]
-    best_code, best_eye = 0, -1e9
-    for code in range(8):
-        weight = 0.75 * code / 15.0            # tap current over main current
-        response = [c - weight * p for c, p in zip(cursors, [0.0] + cursors[:-1])]
-        distortion = sum(abs(r) for i, r in enumerate(response) if i != 2)
-        eye = (response[2] - 3 * distortion) / 3
-        if eye > best_eye:
-            best_code, best_eye = code, eye
-    main_cursor = cursors[2]
-    print(f"channel_post_cursor_pct = {100 * cursors[3] / main_cursor:.2f}")
-    return best_code
 
 
 if __name__ == "__main__":

@@ -6,7 +6,10 @@
 + dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dm8 dm9 dm10 dm11 dm12 dm13 dm14 dm15 dm16 dm17 dm18 dm19 dm20 dm21 dm22 dm23 dm24 dm25 dm26 dm27 dm28 dm29 dm30 dm31
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 dl16 dl17 dl18 dl19 dl20 dl21 dl22 dl23 dl24 dl25 dl26 dl27 dl28 dl29 dl30 dl31
 + ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m c312_logic
-+ iref tap0 tap1 tap2 padp padn vcc vdd vss
++ iref tap0 tap1 tap2
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 scale0 scale1 scale2 scale3 scale4
++ ref_sel0 ref_sel1 chop cmp_enable decision padp padn vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Clocks and bias
@@ -57,11 +60,12 @@ xdec_odd  odm_p odm_n odl_p odl_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n vbn vbcml 
 * ------------------------------------------------------------------------------
 * Output stage, pads and decoupling
 * ------------------------------------------------------------------------------
-* Trim codes sit at 8 (binary 01000) until the trim loop drives them.
 xout t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n c5_p c5_n
-+ tap0 tap1 tap2 vss vss vss vdd vss
-+ vss vss vss vdd vss vss vss vss vdd vss
++ tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
 + vbn vbcml padp padn vcc vdd vss output_stage
+xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable decision
++ vbn vcc vdd vss level_comparator
 xpad_p padp vcc vss pad_esd
 xpad_n padn vcc vss pad_esd
 xdecap vcc vss decap

@@ -450,9 +450,24 @@ power-up did not spare the second step (both tried by hand on the slow
 decks). The likely cause is the seed itself: the copy
 has no self-heating, so every thermal node starts at a rise of 0 K, while one
 npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
-one-transistor operating point at the slow corner's models). The next step is
-to seed each thermal node with its device's dissipation in the copy times its
-thermal resistance. This is open.
+one-transistor operating point at the slow corner's models).
+
+Seeding each thermal node with its device's dissipation in the copy times its
+thermal resistance removed the NaN on that one transistor, which then
+converged by plain Newton, and the lane bench now seeds all 487 thermal
+nodes this way. On the lane at slow it did not help: the third step still
+fell from dynamic to true gmin stepping. Holding every node at the copy's
+point and the thermal nodes at their seeds with .ic, for the initial
+transient solution, converged at once at tt but still needed about 20
+minutes of dynamic gmin stepping at slow, and gave eyes 0.8 mV larger at tt
+than the real operating point, so the bench keeps the real one. A start
+with uic from the same values stopped at its first time step at slow
+(timestep too small at a clock receiver transistor). All three were run by
+hand or with `signoff sim signoff/lane.toml lane --corner slow` on the
+decks of the slow corner. The power-up at slow also ends with vbn at
+0.74 V, still rising towards the 0.95 V of the operating point, because the
+bias block charges the tails' gates slowly after IREF arrives. That is why
+the second step needs gmin stepping there. The lane at slow is open.
 
 7. Link model
 =============
