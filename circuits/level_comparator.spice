@@ -112,22 +112,34 @@ xlm3   sm3   gm3  vcc vss level_comparator_line
 * The ladder hangs from vcc, where the pads rest with no cell current, in
 * six equal steps of half a unit. Each tap then equals a pad voltage at the
 * level that it is compared with, so every input pair is balanced at its
-* trip point. The DAC is built from one finger (about 2.5 uA at tt): 92
-* fingers plus one per code, 1% per code and 250 uA at code 8.
+* trip point.
+*
+* The ladder current copies a main cell at 1/17 scale: main source units and
+* a trim finger of the output stage's own sizes, under a cascode biased like
+* the output stage's, so it follows the cell current over the corners and
+* only the rppd error of about 5% is left to the scale code. The code
+* fingers add about 1.1% each.
 
-xrl1   vcc  a1   vss rppd w=4u l=3.7u                         $ 257 ohm, 64 mV at code 8
-xrl2   a1   a2   vss rppd w=4u l=3.7u
-xrl3   a2   a3   vss rppd w=4u l=3.7u
-xrl4   a3   a4   vss rppd w=4u l=3.7u
-xrl5   a4   a5   vss rppd w=4u l=3.7u
-xrl6   a5   a6   vss rppd w=4u l=3.7u
+xrl1   vcc  a1   vss rppd w=4u l=3.12u                        $ 220 ohm, 64 mV at code 8
+xrl2   a1   a2   vss rppd w=4u l=3.12u
+xrl3   a2   a3   vss rppd w=4u l=3.12u
+xrl4   a3   a4   vss rppd w=4u l=3.12u
+xrl5   a4   a5   vss rppd w=4u l=3.12u
+xrl6   a5   a6   vss rppd w=4u l=3.12u
 
-xmlb   a6   vbne vss vss sg13_hv_nmos w=1u l=2u m=92          $ 92% of the code 8 current
-xmls0  a6   vs0  vss vss sg13_hv_nmos w=1u l=2u m=1
-xmls1  a6   vs1  vss vss sg13_hv_nmos w=1u l=2u m=2
-xmls2  a6   vs2  vss vss sg13_hv_nmos w=1u l=2u m=4
-xmls3  a6   vs3  vss vss sg13_hv_nmos w=1u l=2u m=8
-xmls4  a6   vs4  vss vss sg13_hv_nmos w=1u l=2u m=16
+xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
+xmlb   ls   vbne vss  vss sg13_hv_nmos w=10.08u l=0.5u m=3    $ main source units, 242 uA
+xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
+xmls0  ls   vs0  vss  vss sg13_hv_nmos w=1.4u l=2u m=1        $ 3.2 uA per code
+xmls1  ls   vs1  vss  vss sg13_hv_nmos w=1.4u l=2u m=2
+xmls2  ls   vs2  vss  vss sg13_hv_nmos w=1.4u l=2u m=4
+xmls3  ls   vs3  vss  vss sg13_hv_nmos w=1.4u l=2u m=8
+xmls4  ls   vs4  vss  vss sg13_hv_nmos w=1.4u l=2u m=16
+
+* cascode bias, the output stage's at a quarter of its current
+xrcl   vcc   vcasl vss rppd w=0.5u l=193.6u                   $ 100 kohm, 11 uA
+xmcl   vcasl vcasl vcsl vss sg13_hv_nmos w=1.25u l=0.5u
+xrsl   vcsl  vss   vss rppd w=0.5u l=76u                      $ 40 kohm
 
 * Tap switches, hv PMOS with the body at vcc. refp and refn take opposite
 * taps, so the reference common mode stays at a3 for every selection.
