@@ -453,3 +453,55 @@ npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
 one-transistor operating point at the slow corner's models). The next step is
 to seed each thermal node with its device's dissipation in the copy times its
 thermal resistance. This is open.
+
+7. Level comparator
+===================
+
+7.1 Offset from the input tails' output conductance
+---------------------------------------------------
+
+The pads rest 11.6 mV above the ladder in common mode, so every input pair
+works slightly off balance at its trip point. With tails of 15 um by 0.5 um,
+the x and y pairs' tail currents differed by about 5%, because their emitters
+sit one reference apart (385 mV at +3 units). The trip point then lay
+0.51 mV (normal) and 0.44 mV (chopped) below +3 units at tt, with the same
+sign in both polarities, so chopping could not remove it. Tails of 2 um
+length change by 1.2% over 0.4 V of drain, and the offsets at +3 units fell
+to -0.06 and +0.04 mV (`blk_level_comparator` at tt).
+
+7.2 Forward base-collector voltage of the third pair
+----------------------------------------------------
+
+The third pair sinks from hv PMOS diodes, so its collectors sit one PMOS
+gate voltage below vcc while its bases sit one VBE below vcc. With diodes of
+20 um by 1 um the forward base-collector voltage reached 0.328 V at tt
+(xq3n, fully switched), and with 40 um it still reached 0.288 V at slow. At
+80 um the worst is 0.153 V at tt and 0.217 V at slow.
+
+7.3 Ladder current against the cell current
+-------------------------------------------
+
+The first ladder current came from fingers of 1 um by 2 um at 2 V of drain.
+The ladder unit at code 8 was 145.5 mV at slow_cold against 128.3 mV at tt
+(+13.4%), while the pad unit, from the output stage's cell currents and the
+termination at that corner, stays within 2% of tt. That lies outside the
+scale range of 8%. The ladder current is now a copy of a main cell at 1/17
+scale, with the output stage's source unit and trim finger under a cascode
+biased like the output stage's. The code 8 current then follows the cell
+current within 1.5% at every corner, and only the rppd error remains: the
+ladder follows rppd fully and the pad only halfway.
+
+7.4 Scale step at fast
+----------------------
+
+Code fingers of 1.4 um by 2 um gave 1.00% per code at tt but 0.83% at fast,
+where the ladder must rise about 6% to meet the pad, which left less than one
+code of range. Fingers of 0.65 um by 1 um give 1.06% at tt and 1.04% at slow.
+
+7.5 Figures lost between analyses
+---------------------------------
+
+Each ngspice analysis makes a new plot, and the vectors of the last one can
+no longer be read, so the bench's first trip-point sweep found no ladder
+figure to centre on. The bench keeps every figure that a later analysis
+needs as a shell variable.
