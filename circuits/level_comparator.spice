@@ -15,7 +15,7 @@ xq3    c    b    e    vss npn13G2 Nx=1
 xq4    c    b    e    vss npn13G2 Nx=1
 .ends level_comparator_quad
 
-* Twenty-four instances, 1.06 mV of offset sigma for the four transistors
+* Thirty-two instances, 0.92 mV of offset sigma for the four transistors
 * of one polarity.
 .subckt level_comparator_input c b e vss
 xu1    c    b    e    vss level_comparator_quad
@@ -24,6 +24,8 @@ xu3    c    b    e    vss level_comparator_quad
 xu4    c    b    e    vss level_comparator_quad
 xu5    c    b    e    vss level_comparator_quad
 xu6    c    b    e    vss level_comparator_quad
+xu7    c    b    e    vss level_comparator_quad
+xu8    c    b    e    vss level_comparator_quad
 .ends level_comparator_input
 
 * ------------------------------------------------------------------------------
@@ -118,23 +120,24 @@ xlm3   sm3   gm3  vcc vss level_comparator_line
 * a trim finger of the output stage's own sizes, under a cascode biased like
 * the output stage's, so it follows the cell current over the corners and
 * only the rppd error of about 5% is left to the scale code. The code
-* fingers add about 1.1% each.
+* fingers add about 1.1% each. Fingers of 1 um length keep the step near
+* 1% at fast, where 2 um ones fall to 0.83%.
 
-xrl1   vcc  a1   vss rppd w=4u l=3.12u                        $ 220 ohm, 64 mV at code 8
-xrl2   a1   a2   vss rppd w=4u l=3.12u
-xrl3   a2   a3   vss rppd w=4u l=3.12u
-xrl4   a3   a4   vss rppd w=4u l=3.12u
-xrl5   a4   a5   vss rppd w=4u l=3.12u
-xrl6   a5   a6   vss rppd w=4u l=3.12u
+xrl1   vcc  a1   vss rppd w=4u l=3.10u                        $ 219 ohm, 64 mV at code 8
+xrl2   a1   a2   vss rppd w=4u l=3.10u
+xrl3   a2   a3   vss rppd w=4u l=3.10u
+xrl4   a3   a4   vss rppd w=4u l=3.10u
+xrl5   a4   a5   vss rppd w=4u l=3.10u
+xrl6   a5   a6   vss rppd w=4u l=3.10u
 
 xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
 xmlb   ls   vbne vss  vss sg13_hv_nmos w=10.08u l=0.5u m=3    $ main source units, 242 uA
 xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
-xmls0  ls   vs0  vss  vss sg13_hv_nmos w=1.4u l=2u m=1        $ 3.2 uA per code
-xmls1  ls   vs1  vss  vss sg13_hv_nmos w=1.4u l=2u m=2
-xmls2  ls   vs2  vss  vss sg13_hv_nmos w=1.4u l=2u m=4
-xmls3  ls   vs3  vss  vss sg13_hv_nmos w=1.4u l=2u m=8
-xmls4  ls   vs4  vss  vss sg13_hv_nmos w=1.4u l=2u m=16
+xmls0  ls   vs0  vss  vss sg13_hv_nmos w=0.65u l=1u m=1       $ 3.2 uA per code, tracks at fast
+xmls1  ls   vs1  vss  vss sg13_hv_nmos w=0.65u l=1u m=2
+xmls2  ls   vs2  vss  vss sg13_hv_nmos w=0.65u l=1u m=4
+xmls3  ls   vs3  vss  vss sg13_hv_nmos w=0.65u l=1u m=8
+xmls4  ls   vs4  vss  vss sg13_hv_nmos w=0.65u l=1u m=16
 
 * cascode bias, the output stage's at a quarter of its current
 xrcl   vcc   vcasl vss rppd w=0.5u l=193.6u                   $ 100 kohm, 11 uA
@@ -155,7 +158,7 @@ xsm3n  refn gm3  vcc  vcc  sg13_hv_pmos w=2u l=0.5u
 * ------------------------------------------------------------------------------
 * Pad isolation
 * ------------------------------------------------------------------------------
-* 5.2 kohm in series with each pad hides the 48 input instances behind it
+* 5.2 kohm in series with each pad hides the 64 input instances behind it
 * from the pad above a few hundred MHz. Both pads carry the same base
 * current at a trip point, so the drops cancel in the difference.
 
@@ -200,23 +203,20 @@ xw1n   o1n  vss  cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Second stage and followers
 * ------------------------------------------------------------------------------
-* Its bases also reach vcc, so the swing stays at 0.22 V. Sixteen instances
-* a side keep its offset under 0.5 mV at the input.
+* Its bases also reach vcc, so the swing stays at 0.22 V. Thirty-two
+* instances a side keep its offset near 0.3 mV at the input, where the first
+* stage's gain of 2 divides it.
 
-xq2p_1 o2n  o1p  e2   vss level_comparator_quad
-xq2p_2 o2n  o1p  e2   vss level_comparator_quad
-xq2p_3 o2n  o1p  e2   vss level_comparator_quad
-xq2p_4 o2n  o1p  e2   vss level_comparator_quad
-xq2n_1 o2p  o1n  e2   vss level_comparator_quad
-xq2n_2 o2p  o1n  e2   vss level_comparator_quad
-xq2n_3 o2p  o1n  e2   vss level_comparator_quad
-xq2n_4 o2p  o1n  e2   vss level_comparator_quad
+xq2p   o2n  o1p  e2   vss level_comparator_input
+xq2n   o2p  o1n  e2   vss level_comparator_input
 xmt2   e2   vbne vss  vss sg13_hv_nmos w=15u l=0.5u           $ 150 uA
 xr2p   vcc  o2p  vss rppd w=2u l=11u                          $ 1.47 kohm, 0.22 V at 150 uA
 xr2n   vcc  o2n  vss rppd w=2u l=11u                          $ 1.47 kohm, 0.22 V at 150 uA
 
-xqfp   vcc  o2p  fp   vss level_comparator_quad
-xqfn   vcc  o2n  fn   vss level_comparator_quad
+xqfp1  vcc  o2p  fp   vss level_comparator_quad
+xqfp2  vcc  o2p  fp   vss level_comparator_quad
+xqfn1  vcc  o2n  fn   vss level_comparator_quad
+xqfn2  vcc  o2n  fn   vss level_comparator_quad
 xmfp   fp   vbne vss  vss sg13_hv_nmos w=4u l=0.5u            $ 40 uA
 xmfn   fn   vbne vss  vss sg13_hv_nmos w=4u l=0.5u            $ 40 uA
 
@@ -227,13 +227,15 @@ xmfn   fn   vbne vss  vss sg13_hv_nmos w=4u l=0.5u            $ 40 uA
 * swings from rail to rail. An hv NMOS turns o into a 1.2 V level at ol,
 * and decision is forced low while enable is clear.
 
-xq3p   c3n  fp   e3   vss level_comparator_quad
-xq3n   c3p  fn   e3   vss level_comparator_quad
+xq3p1  c3n  fp   e3   vss level_comparator_quad
+xq3p2  c3n  fp   e3   vss level_comparator_quad
+xq3n1  c3p  fn   e3   vss level_comparator_quad
+xq3n2  c3p  fn   e3   vss level_comparator_quad
 xmt3   e3   vbne vss  vss sg13_hv_nmos w=6u l=0.5u            $ 60 uA
-xmdp   c3p  c3p  vcc  vcc sg13_hv_pmos w=40u l=1u             $ low VGS for the collector
-xmdn   c3n  c3n  vcc  vcc sg13_hv_pmos w=40u l=1u
-xmop   o    c3p  vcc  vcc sg13_hv_pmos w=40u l=1u             $ sources c3p's current into o
-xmon   d3   c3n  vcc  vcc sg13_hv_pmos w=40u l=1u
+xmdp   c3p  c3p  vcc  vcc sg13_hv_pmos w=80u l=1u             $ low VGS for the collector
+xmdn   c3n  c3n  vcc  vcc sg13_hv_pmos w=80u l=1u
+xmop   o    c3p  vcc  vcc sg13_hv_pmos w=80u l=1u             $ sources c3p's current into o
+xmon   d3   c3n  vcc  vcc sg13_hv_pmos w=80u l=1u
 xmnd   d3   d3   vss  vss sg13_hv_nmos w=4u l=2u
 xmno   o    d3   vss  vss sg13_hv_nmos w=4u l=2u              $ sinks c3n's current from o
 xwo    o    vss  cparasitic c=5f
