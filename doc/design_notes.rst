@@ -488,15 +488,30 @@ termination at that corner, stays within 2% of tt. That lies outside the
 scale range of 8%. The ladder current is now a copy of a main cell at 1/17
 scale, with the output stage's source unit and trim finger under a cascode
 biased like the output stage's. The code 8 current then follows the cell
-current within 1.5% at every corner, and only the rppd error remains: the
-ladder follows rppd fully and the pad only halfway.
+current within 3% at every corner, and only the rppd error remains: the
+ladder follows rppd fully and the pad only halfway. The table below gives
+the ladder unit at code 8 from `blk_level_comparator` at each corner, and
+the scale code that meets a pad unit of 128.5 mV at tt moved by the
+output stage's cell current and termination at that corner (an estimate
+until the driver bench runs the trim).
+
+==========  ===============  =============  ===================
+Corner      Ladder unit      Code step      Estimated scale
+            at code 8 (mV)   (% of unit)    code at the trim
+==========  ===============  =============  ===================
+tt          129.1            1.06           7.5
+slow        136.4            1.04           2.5
+slow_cold   135.6            1.34           2.8
+fast        123.3            1.12           11.3
+==========  ===============  =============  ===================
 
 7.4 Scale step at fast
 ----------------------
 
 Code fingers of 1.4 um by 2 um gave 1.00% per code at tt but 0.83% at fast,
 where the ladder must rise about 6% to meet the pad, which left less than one
-code of range. Fingers of 0.65 um by 1 um give 1.06% at tt and 1.04% at slow.
+code of range. Fingers of 0.65 um by 1 um keep the step between 1.04% and
+1.34% at every corner (table in note 7.3).
 
 7.5 Figures lost between analyses
 ---------------------------------
