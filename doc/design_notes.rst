@@ -520,3 +520,48 @@ Each ngspice analysis makes a new plot, and the vectors of the last one can
 no longer be read, so the bench's first trip-point sweep found no ladder
 figure to centre on. The bench keeps every figure that a later analysis
 needs as a shell variable.
+
+7.6 Offset of the stages behind the input pairs
+-----------------------------------------------
+
+With 24 instances per input transistor, 16 per second-stage side and 4 per
+follower and third-pair side, five seeds at tt gave normal offsets from
+-2.35 to -0.39 mV (1.55 mV rms) and chopped offsets from -0.74 to +1.22 mV
+(0.77 mV rms). The stages behind the input pairs, which enter with opposite
+sign in the two polarities, carried 0.4 to 1.6 mV of this. They are divided
+only by the first stage's gain of 2.0, which the forward base-collector
+limit on the pad transistors fixes, and the second stage's VBE mismatch
+alone was 1.26 mV at its input for seed 1. The input transistors and the
+second stage now have 32 instances a side, and the followers and third
+pair 8. The table below holds the offsets of the same five seeds
+(`signoff sim signoff/lane.toml blk_level_comparator --corner tt
+--samples 5`).
+
+======  =============  ==============
+Seed    Normal (mV)    Chopped (mV)
+======  =============  ==============
+1       -0.370         +0.532
+2       +1.086         +1.323
+3       -0.187         -0.719
+4       -0.613         +1.275
+5       +1.412         -0.330
+Sigma   0.917          0.924
+======  =============  ==============
+
+Without mismatch the offsets are within 0.09 mV at every corner. At slow
+the trip points at plus and minus 3 units lie 0.3 to 0.5 mV outside the
+reference in both polarities, a gain error of about 0.1% that grows with
+the reference. The bench's per-polarity offset averages the four
+references and hides it, and the scale trim at +3 units takes it out.
+
+7.7 Ladder current mismatch (open)
+----------------------------------
+
+Over the same five seeds the +3 unit tap at code 8 spreads from 384.6 to
+399.8 mV, a sigma of 6.6 mV or 1.7%, almost all from the three main-size
+source units and the trim finger of the scale DAC. At slow and slow_cold
+the scale already sits near code 2.5 to 2.8 (note 7.3), so a part whose
+ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
+DAC units must be made larger for matching while they keep the main
+units' corner behaviour, and both checked in the block testbench. This is
+not done.

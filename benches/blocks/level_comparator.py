@@ -14,7 +14,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 PAD_RESISTANCE = 25.7                  # 50 ohm on die parallel with the line
