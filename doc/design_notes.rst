@@ -552,3 +552,119 @@ stretch goal of 20 us. The four passes of a matched part take 8.82 us, of
 which 3.3 us are the bias wait. A loop that starts the next pass from the
 band's middle, and walks only its edges when a code moves, would shorten
 it. This is open.
+
+one-transistor operating point at the slow corner's models). The next step is
+to seed each thermal node with its device's dissipation in the copy times its
+thermal resistance. This is open.
+
+9. Level comparator
+===================
+
+9.1 Offset from the input tails' output conductance
+---------------------------------------------------
+
+The pads rest 11.6 mV above the ladder in common mode, so every input pair
+works slightly off balance at its trip point. With tails of 15 um by 0.5 um,
+the x and y pairs' tail currents differed by about 5%, because their emitters
+sit one reference apart (385 mV at +3 units). The trip point then lay
+0.51 mV (normal) and 0.44 mV (chopped) below +3 units at tt, with the same
+sign in both polarities, so chopping could not remove it. Tails of 2 um
+length change by 1.2% over 0.4 V of drain, and the offsets at +3 units fell
+to -0.06 and +0.04 mV (`blk_level_comparator` at tt).
+
+9.2 Forward base-collector voltage of the third pair
+----------------------------------------------------
+
+The third pair sinks from hv PMOS diodes, so its collectors sit one PMOS
+gate voltage below vcc while its bases sit one VBE below vcc. With diodes of
+20 um by 1 um the forward base-collector voltage reached 0.328 V at tt
+(xq3n, fully switched), and with 40 um it still reached 0.288 V at slow. At
+80 um the worst is 0.153 V at tt and 0.217 V at slow.
+
+9.3 Ladder current against the cell current
+-------------------------------------------
+
+The first ladder current came from fingers of 1 um by 2 um at 2 V of drain.
+The ladder unit at code 8 was 145.5 mV at slow_cold against 128.3 mV at tt
+(+13.4%), while the pad unit, from the output stage's cell currents and the
+termination at that corner, stays within 2% of tt. That lies outside the
+scale range of 8%. The ladder current is now a copy of a main cell at 1/17
+scale, with the output stage's source unit and trim finger under a cascode
+biased like the output stage's. The code 8 current then follows the cell
+current within 3% at every corner, and only the rppd error remains: the
+ladder follows rppd fully and the pad only halfway. The table below gives
+the ladder unit at code 8 from `blk_level_comparator` at each corner, and
+the scale code that meets a pad unit of 128.5 mV at tt moved by the
+output stage's cell current and termination at that corner (an estimate
+until the driver bench runs the trim).
+
+==========  ===============  =============  ===================
+Corner      Ladder unit      Code step      Estimated scale
+            at code 8 (mV)   (% of unit)    code at the trim
+==========  ===============  =============  ===================
+tt          129.1            1.06           7.5
+slow        136.4            1.04           2.5
+slow_cold   135.6            1.34           2.8
+fast        123.3            1.12           11.3
+==========  ===============  =============  ===================
+
+9.4 Scale step at fast
+----------------------
+
+Code fingers of 1.4 um by 2 um gave 1.00% per code at tt but 0.83% at fast,
+where the ladder must rise about 6% to meet the pad, which left less than one
+code of range. Fingers of 0.65 um by 1 um keep the step between 1.04% and
+1.34% at every corner (table in note 7.3).
+
+9.5 Figures lost between analyses
+---------------------------------
+
+Each ngspice analysis makes a new plot, and the vectors of the last one can
+no longer be read, so the bench's first trip-point sweep found no ladder
+figure to centre on. The bench keeps every figure that a later analysis
+needs as a shell variable.
+
+9.6 Offset of the stages behind the input pairs
+-----------------------------------------------
+
+With 24 instances per input transistor, 16 per second-stage side and 4 per
+follower and third-pair side, five seeds at tt gave normal offsets from
+-2.35 to -0.39 mV (1.55 mV rms) and chopped offsets from -0.74 to +1.22 mV
+(0.77 mV rms). The stages behind the input pairs, which enter with opposite
+sign in the two polarities, carried 0.4 to 1.6 mV of this. They are divided
+only by the first stage's gain of 2.0, which the forward base-collector
+limit on the pad transistors fixes, and the second stage's VBE mismatch
+alone was 1.26 mV at its input for seed 1. The input transistors and the
+second stage now have 32 instances a side, and the followers and third
+pair 8. The table below holds the offsets of the same five seeds
+(`signoff sim signoff/lane.toml blk_level_comparator --corner tt
+--samples 5`).
+
+======  =============  ==============
+Seed    Normal (mV)    Chopped (mV)
+======  =============  ==============
+1       -0.370         +0.532
+2       +1.086         +1.323
+3       -0.187         -0.719
+4       -0.613         +1.275
+5       +1.412         -0.330
+Sigma   0.917          0.924
+======  =============  ==============
+
+Without mismatch the offsets are within 0.09 mV at every corner. At slow
+the trip points at plus and minus 3 units lie 0.3 to 0.5 mV outside the
+reference in both polarities, a gain error of about 0.1% that grows with
+the reference. The bench's per-polarity offset averages the four
+references and hides it, and the scale trim at +3 units takes it out.
+
+9.7 Ladder current mismatch (open)
+----------------------------------
+
+Over the same five seeds the +3 unit tap at code 8 spreads from 384.6 to
+399.8 mV, a sigma of 6.6 mV or 1.7%, almost all from the three main-size
+source units and the trim finger of the scale DAC. At slow and slow_cold
+the scale already sits near code 2.5 to 2.8 (note 7.3), so a part whose
+ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
+DAC units must be made larger for matching while they keep the main
+units' corner behaviour, and both checked in the block testbench. This is
+not done.
