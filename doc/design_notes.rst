@@ -614,7 +614,7 @@ fast        123.3            1.12           11.3
 Code fingers of 1.4 um by 2 um gave 1.00% per code at tt but 0.83% at fast,
 where the ladder must rise about 6% to meet the pad, which left less than one
 code of range. Fingers of 0.65 um by 1 um keep the step between 1.04% and
-1.34% at every corner (table in note 7.3).
+1.34% at every corner (table in note 9.3).
 
 9.5 Figures lost between analyses
 ---------------------------------
@@ -663,7 +663,7 @@ references and hides it, and the scale trim at +3 units takes it out.
 Over the same five seeds the +3 unit tap at code 8 spreads from 384.6 to
 399.8 mV, a sigma of 6.6 mV or 1.7%, almost all from the three main-size
 source units and the trim finger of the scale DAC. At slow and slow_cold
-the scale already sits near code 2.5 to 2.8 (note 7.3), so a part whose
+the scale already sits near code 2.5 to 2.8 (note 9.3), so a part whose
 ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
 DAC units must be made larger for matching while they keep the main
 units' corner behaviour, and both checked in the block testbench. This is
