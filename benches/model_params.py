@@ -1,0 +1,728 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_params.py - link model parameters from output stage runs
+# ==============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import logical_lines  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI = 100e-12
+PAIR = 2 * UI
+CML_SWING = 0.25                       # on-die CML swing of the gates that drive the stage
+CML_EDGE = 25e-12
+CLOCK_DELAY = 187.5e-12                # first rising crossing of the 5 GHz source at 200 ps
+STEP_TIME_MAX = 4e-12
+SUPPLY_TIME_MAX = 2e-12
+ROW_STEP = 1e-12
+
+TRIM_RESET = 8
+TRIM_CODES = range(17)
+TAP_CODES = range(8)
+TAP_STEP_CODE = 7
+LEVELS = range(4)
+SUPPLY_DELTA = 0.025
+LATCH_NUDGE = 0.1                      # half the differential set on each latch of the seed
+
+# Step runs. The data crossing sits 120 ps ahead of the capturing latch
+# clock edge, and the far-end baseline is read over two clock periods that
+# start after the 5 GHz clock's own start-up has crossed the channel and end
+# before the step arrives there.
+STEP_DATA_AT = 850e-12
+RECORD = 3.2e-9
+BASELINE_FROM = 0.8e-9                 # after the clock edge
+BASELINE_TO = 1.2e-9
+ARRIVAL_LIMIT = 0.02                   # step at the end of the baseline, of its final value
+
+SUPPLY_STOP = 0.9e-9
+SUPPLY_FROM = 0.35e-9
+
+DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
+             "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
+             "trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 "
+             "trim3_4 vbn vbcml padp padn vcc_die vdd 0").split()
+
+
+class ModelParamsError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+FAILURE_MARKERS = ("simulation(s) aborted", "timestep too small", "no convergence",
+                   "doanalyses:", "iteration limit reached", "error:")
+
+
+def run_ngspice(directory, name, text):
+    (directory / f"{name}.sp").write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    log_path = directory / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if run.returncode != 0:
+        raise ModelParamsError(f"the {name} run failed (ngspice {run.returncode}); see {name}.log")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if any(marker in lowered for marker in FAILURE_MARKERS) or re.search(r"(^|[\s=])-?nan\b", lowered):
+            raise ModelParamsError(f"the {name} run printed '{line.strip()}'; see {name}.log")
+    if "run_complete" not in log:
+        raise ModelParamsError(f"the {name} run stopped early; see {name}.log")
+    return log, seconds
+
+
+def figures(log, name):
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^fig (\w+) (\S+)$", line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelParamsError(f"the {name} run printed {line.strip()!r}; see {name}.log")
+    return found
+
+
+def read_raw(path):
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ModelParamsError(f"{path.name} is not a binary raw file")
+    count = points = None
+    names = []
+    in_variables = False
+    for line in data[:marker].decode(errors="replace").splitlines():
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif in_variables:
+            fields = line.split()
+            if len(fields) >= 3:
+                names.append(fields[1])
+    body = data[marker + len(b"Binary:\n"):]
+    if count is None or not points or len(names) != count or len(body) != 8 * count * points:
+        raise ModelParamsError(f"{path.name} is truncated or garbled")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+
+def figures(log, name):
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^(fig_\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise ModelParamsError(f"the {name} run printed {line.strip()!r}; see {name}.log")
+            if not np.isfinite(value):
+                raise ModelParamsError(f"the {name} run printed {line.strip()!r}; see {name}.log")
+            found[match.group(1)[4:]] = value
+    return found
+
+
+def require(found, names, run):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelParamsError(f"the {run} run gave no {', '.join(missing[:4])}"
+                               + (" and more" if len(missing) > 4 else "") + f"; see {run}.log")
+
+
+def print_lines(pairs):
+    return [line for name, expression in pairs
+            for line in (f"let fig_{name} = {expression}", f"print fig_{name}")]
+
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+# The clock and data sources hang from the die rail, as the on-die CML gates
+# that drive the stage do, so their levels follow VCC in the supply runs.
+
+def cml(high):
+    return "0" if high else f"-{CML_SWING}"
+
+
+def data_dc(cell):
+    return {"p": f"{{lvl>={cell} ? 0 : -{CML_SWING}}}", "n": f"{{lvl>={cell} ? -{CML_SWING} : 0}}"}
+
+
+def data_step(at):
+    def waveform(polarity):
+        low, high = (cml(0), cml(1)) if polarity == "p" else (cml(1), cml(0))
+        return (f"pwl(0 {low} {number(at - CML_EDGE / 2)} {low} "
+                f"{number(at + CML_EDGE / 2)} {high})")
+    return {"p": waveform("p"), "n": waveform("n")}
+
+
+def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET):
+    lines = [
+        "* supplies, die rail behind the package feed",
+        "vvcc   vcc_pkg 0       {vcc}",
+        "lpkg   vcc_pkg vcc_l   1n",
+        "rpkg   vcc_l   vcc_die 0.2",
+        "xdecap vcc_die 0       decap",
+        "vvdd   vdd     0       {vdd}",
+        "vboard board   0       {vcc}",
+        "",
+        "* reference current",
+        "ibench 0 iref 100u",
+        "rbench iref 0 1meg",
+        "cbench iref 0 1p",
+        "xbias  iref vbn vbcml vcc_die vdd 0 bias",
+        "",
+        "* codes",
+    ]
+    for bit in range(3):
+        lines.append(f"vtap{bit} tap{bit} 0 {number(vdd * ((tap >> bit) & 1))}")
+    for cell in (1, 2, 3):
+        for bit in range(5):
+            lines.append(f"vtrim{cell}_{bit} trim{cell}_{bit} 0 {number(vdd * ((trim >> bit) & 1))}")
+    width = PAIR / 2 - CML_EDGE
+    timing = f"{number(CLOCK_DELAY)} {number(CML_EDGE)} {number(CML_EDGE)} {number(width)} {number(PAIR)}"
+    lines += [
+        "",
+        "* 5 GHz clock, 50 ohm CML source",
+        f"vc5p c5_src_p vcc_die pulse({cml(0)} {cml(1)} {timing})",
+        f"vc5n c5_src_n vcc_die pulse({cml(1)} {cml(0)} {timing})",
+        "rc5p c5_src_p c5_p 50",
+        "rc5n c5_src_n c5_n 50",
+        "",
+        "* thermometer data, 50 ohm CML sources",
+    ]
+    for cell in (1, 2, 3):
+        for side in ("e", "o"):
+            for polarity in ("p", "n"):
+                node = f"t{cell}{side}_{polarity}"
+                lines.append(f"v{node} {node}_src vcc_die {data[cell][polarity]}")
+                lines.append(f"r{node} {node}_src {node} 50")
+    lines += [
+        "",
+        "* block",
+        "xdut " + " ".join(DUT_PORTS) + " output_stage",
+        "",
+        "* pads, channel and receiver",
+        "xpadp padp vcc_die 0 pad_esd",
+        "xpadn padn vcc_die 0 pad_esd",
+        "xch   padp padn rxp rxn channel",
+        "crxp  rxp 0 200f",
+        "crxn  rxn 0 200f",
+        "rrxp  rxp board 50",
+        "rrxn  rxn board 50",
+    ]
+    return lines
+
+
+def deck(title, env, netlist, circuit, control, nodeset=None, level=0):
+    lines = [
+        title,
+        f".include {env['header']}",
+        f".include {netlist}",
+        f".include {ROOT / 'channel' / 'channel.spice'}",
+        ".option warn=1 maxwarns=20 rshunt=1e10",
+        f".param lvl={level}",
+        "",
+    ]
+    lines += circuit
+    if nodeset:
+        lines += ["", f".include {nodeset}"]
+    lines += ["", ".control"] + control + ["echo run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def alter_codes(vdd, trim=None, tap=None):
+    lines = []
+    if trim is not None:
+        for cell in (1, 2, 3):
+            for bit in range(5):
+                lines.append(f"alter vtrim{cell}_{bit} dc = {number(vdd * ((trim >> bit) & 1))}")
+    if tap is not None:
+        for bit in range(3):
+            lines.append(f"alter vtap{bit} dc = {number(vdd * ((tap >> bit) & 1))}")
+    return lines
+
+
+def hv_current(device):
+    return f"@n.{device}.nsg13_hv_nmos[ids]"
+
+
+# ------------------------------------------------------------------------------
+# Seed without self-heating
+# ------------------------------------------------------------------------------
+# The copy's operating point from scratch can leave a holding latch at its
+# balanced middle, so every latch output of the retiming slices is set apart
+# by the thermometer bit and the copy is solved again from there. Its point
+# then seeds every run with self-heating. The seed carries no value on the
+# code switches, the tap cells, the dummy load, the data inputs or anything
+# from the pads outwards: those move with the codes and levels, and a stale
+# value there drives the first Newton steps into the thermal limiter's NaN.
+
+UNSEEDED = re.compile(
+    r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d"
+    r"|xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl)"
+    r"|t\d[eo]_[pn](_src)?|c5_(src_)?[pn]|padp|padn|xpad[pn]\..*|xch\..*|rxp|rxn|board)$")
+SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d))_p$")
+
+
+def without_self_heating(text):
+    lines = []
+    for line in logical_lines(text):
+        tokens = line.split()
+        positional = [t for t in tokens[1:] if "=" not in t]
+        if tokens[0].lower().startswith("x") and positional and positional[-1].lower() == "npn13g2":
+            line += " selft=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def operating_point_state(path):
+    raw = read_raw(path)
+    path.unlink()
+    return {name[2:-1]: float(values[0]) for name, values in raw.items()
+            if name.startswith("v(") and "#" not in name}
+
+
+def slice_pairs(state):
+    pairs = []
+    for node in state:
+        match = SLICE_NODE.match(node)
+        partner = node[:-2] + "_n"
+        if match and partner in state:
+            pairs.append((node, partner, int(match.group(2) or match.group(3))))
+    return pairs
+
+
+def nudged(state, level):
+    result = dict(state)
+    for positive, negative, cell in slice_pairs(state):
+        middle = (state[positive] + state[negative]) / 2
+        sign = 1 if level >= cell else -1
+        result[positive] = middle + sign * LATCH_NUDGE
+        result[negative] = middle - sign * LATCH_NUDGE
+    return result
+
+
+def write_nodeset(path, state, title, by_level=False):
+    swapped = {}
+    if by_level:
+        for positive, negative, cell in slice_pairs(state):
+            swapped[positive] = (cell, state[negative])
+            swapped[negative] = (cell, state[positive])
+    lines = [f"* {title}"]
+    for node in sorted(state):
+        if node == "0" or UNSEEDED.match(node):
+            continue
+        if node in swapped:
+            cell, other = swapped[node]
+            lines.append(f".nodeset v({node})={{lvl>={cell} ? {other:.7g} : {state[node]:.7g}}}")
+        else:
+            lines.append(f".nodeset v({node})={state[node]:.7g}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def seed(env, directory):
+    copy = directory / "cells_selft0.spice"
+    copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
+    data = {cell: data_dc(cell) for cell in (1, 2, 3)}
+    circuit = bench_circuit(data, env["vdd"])
+    control = ["set filetype=binary", "op", "write seed.raw"]
+    seconds = []
+
+    _, cpu = run_ngspice(directory, "seed_scratch", deck(
+        "output stage at level 0, no self-heating, from scratch", env, copy, circuit,
+        [line.replace("seed.raw", "seed_scratch.raw") for line in control]))
+    seconds.append(cpu)
+    scratch = operating_point_state(directory / "seed_scratch.raw")
+
+    nudge_file = directory / "seed_nudge.inc"
+    lines = ["* latch outputs set apart by the data, all else from scratch"]
+    lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(nudged(scratch, 0).items())
+              if node != "0" and not UNSEEDED.match(node)]
+    nudge_file.write_text("\n".join(lines) + "\n")
+    _, cpu = run_ngspice(directory, "seed", deck(
+        "output stage at level 0, no self-heating, latches set", env, copy, circuit, control,
+        nudge_file))
+    seconds.append(cpu)
+    state = operating_point_state(directory / "seed.raw")
+
+    # every slice must follow its bit at level 0
+    for positive, negative, cell in slice_pairs(state):
+        if state[positive] - state[negative] > -0.05:
+            raise ModelParamsError(f"the seed leaves {positive} at {state[positive] - state[negative]:+.3f} V "
+                                   "against level 0; see seed.log")
+
+    nodeset = directory / "seed.inc"
+    write_nodeset(nodeset, state, "level 0 without self-heating, latches swapped per level, a guess only",
+                  by_level=True)
+    return nodeset, sum(seconds)
+
+
+# ------------------------------------------------------------------------------
+# Operating points: cell currents and held levels
+# ------------------------------------------------------------------------------
+
+def held_figures(level):
+    return print_lines([
+        (f"level{level}_near", "v(padp) - v(padn)"),
+        (f"level{level}_far", "v(rxp) - v(rxn)"),
+        (f"level{level}_vcc_current", "-i(vvcc)"),
+        (f"level{level}_vcc_die", "v(vcc_die)"),
+    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)])
+
+
+def operating_points(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {cell: data_dc(cell) for cell in (1, 2, 3)}
+    control = ["op"] + held_figures(0)
+
+    # trim codes, all three cells at once
+    for code in TRIM_CODES:
+        control += alter_codes(vdd, trim=code) + ["op"]
+        control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
+                                for cell in (1, 2, 3)])
+    control += alter_codes(vdd, trim=TRIM_RESET)
+
+    # tap codes
+    for code in TAP_CODES:
+        control += alter_codes(vdd, tap=code) + ["op"]
+        control += print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
+                                for cell in (1, 2, 3)])
+    control += alter_codes(vdd, tap=0)
+
+    # held levels; reset drops the alters and reloads the nodeset for the level
+    for level in LEVELS[1:]:
+        control += [f"alterparam lvl = {level}", "reset", "op"] + held_figures(level)
+
+    log, cpu = run_ngspice(directory, "operating_points", deck(
+        "output stage operating points, self-heating on", env, env["netlist"],
+        bench_circuit(data, vdd), control, nodeset))
+    found = figures(log, "operating_points")
+    names = [f"main{cell}_code{code}" for cell in (1, 2, 3) for code in TRIM_CODES]
+    names += [f"tap{cell}_code{code}" for cell in (1, 2, 3) for code in TAP_CODES]
+    names += [f"level{level}_{item}" for level in LEVELS
+              for item in ("near", "far", "vcc_current", "vcc_die", "main1", "main2", "main3")]
+    require(found, names, "operating_points")
+    return found, cpu
+
+
+# ------------------------------------------------------------------------------
+# Step responses
+# ------------------------------------------------------------------------------
+# One run at tap code 0 gives the main cell's step alone. One at tap code 7
+# adds tap cell 1, which takes the same bit one symbol later, so the tap
+# step is the difference of the two runs.
+
+STEP_VECTORS = ["v(rxp)", "v(rxn)", "v(c5_p)", "v(c5_n)", "v(xdut.e1_p)", "v(xdut.e1_n)",
+                "v(xdut.mc1_p)", "v(xdut.mc1_n)", "v(xdut.ep1_p)", "v(xdut.ep1_n)",
+                "v(xdut.tc1_p)", "v(xdut.tc1_n)"]
+
+
+def switching_edge(time_axis, clock, data, cell_clock, after, rising):
+    """Bench clock crossing at the 5 GHz input whose edge moves the new data through the cell."""
+    data_edges = crossings(time_axis, data, rising=True)
+    data_edges = data_edges[data_edges > after]
+    if not len(data_edges):
+        raise ModelParamsError("the step run shows no data edge at the cell")
+    switch = crossings(time_axis, cell_clock, rising=rising)
+    switch = switch[switch > data_edges[0]]
+    if not len(switch):
+        raise ModelParamsError("the step run shows no cell clock edge after the data")
+    edges = crossings(time_axis, clock, rising=rising)
+    edges = edges[edges < switch[0]]
+    if not len(edges) or switch[0] - edges[-1] > PAIR:
+        raise ModelParamsError("the step run shows no 5 GHz input edge ahead of the cell's switching")
+    return edges[-1], switch[0] - edges[-1]
+
+
+def crossings(time_axis, signal, rising):
+    if rising:
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.nonzero((signal[:-1] > 0) & (signal[1:] <= 0))[0]
+    t0, t1 = time_axis[index], time_axis[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def differential(raw, node):
+    return raw[f"v({node}_p)"] - raw[f"v({node}_n)"]
+
+
+def far_response(raw, edge):
+    time_axis = raw["time"]
+    far = raw["v(rxp)"] - raw["v(rxn)"]
+    window = (time_axis >= edge + BASELINE_FROM) & (time_axis <= edge + BASELINE_TO)
+    if window.sum() < 20:
+        raise ModelParamsError("the step run holds too few points in the baseline window")
+    # time-weighted mean over whole clock periods
+    grid = np.arange(edge + BASELINE_FROM, edge + BASELINE_TO, ROW_STEP)
+    baseline = float(np.mean(np.interp(grid, time_axis, far)))
+    return time_axis, far - baseline
+
+
+def step_runs(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
+    stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
+    control = ["set filetype=binary"]
+    for code in (0, TAP_STEP_CODE):
+        control += alter_codes(vdd, tap=code)
+        control += [f"tran 1p {number(stop)} 0 {number(STEP_TIME_MAX)}",
+                    f"write step_tap{code}.raw " + " ".join(STEP_VECTORS)]
+    log, cpu = run_ngspice(directory, "steps", deck(
+        "output stage steps of main cell 1 and tap cell 1, self-heating on", env, env["netlist"],
+        bench_circuit(data, vdd), control, nodeset))
+
+    runs = {}
+    for code in (0, TAP_STEP_CODE):
+        path = directory / f"step_tap{code}.raw"
+        if not path.exists():
+            raise ModelParamsError(f"the steps run wrote no {path.name}; see steps.log")
+        runs[code] = read_raw(path)
+        path.unlink()
+        if runs[code]["time"][-1] < stop * 0.999:
+            raise ModelParamsError(f"the steps run stopped at {runs[code]['time'][-1]:.4g} s; see steps.log")
+
+    # main step from tap code 0
+    plain = runs[0]
+    clock = differential(plain, "c5")
+    edge, main_delay = switching_edge(plain["time"], clock, differential(plain, "xdut.e1"),
+                                      differential(plain, "xdut.mc1"), STEP_DATA_AT, rising=True)
+    time_plain, main = far_response(plain, edge)
+
+    # tap step from the difference
+    tapped = runs[TAP_STEP_CODE]
+    clock_tapped = differential(tapped, "c5")
+    edge_tapped, _ = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.e1"),
+                                    differential(tapped, "xdut.mc1"), STEP_DATA_AT, rising=True)
+    if abs(edge_tapped - edge) > 0.5e-12:
+        raise ModelParamsError("the two step runs switch main cell 1 at different clock edges")
+    tap_edge, tap_delay = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.ep1"),
+                                         differential(tapped, "xdut.tc1"), STEP_DATA_AT, rising=False)
+    time_tapped, both = far_response(tapped, edge)
+
+    grid_main = edge + np.arange(0, RECORD + ROW_STEP / 2, ROW_STEP)
+    grid_tap = tap_edge + np.arange(0, RECORD + ROW_STEP / 2, ROW_STEP)
+    if grid_tap[-1] > min(time_plain[-1], time_tapped[-1]):
+        raise ModelParamsError("the step runs end before the tap step's record does")
+    main_rows = np.interp(grid_main, time_plain, main)
+    tap_rows = np.interp(grid_tap, time_tapped, both) - np.interp(grid_tap, time_plain, main)
+
+    for name, rows, grid in (("main", main_rows, grid_main), ("tap", tap_rows, grid_tap)):
+        final = np.mean(rows[-2 * int(PAIR / ROW_STEP):])
+        arrived = np.interp(edge + BASELINE_TO, grid, rows)
+        if abs(arrived) > ARRIVAL_LIMIT * abs(final):
+            raise ModelParamsError(f"the {name} step reaches the far end inside its baseline window")
+    return {"edge": edge, "tap_edge": tap_edge, "main_delay": main_delay, "tap_delay": tap_delay,
+            "main": (grid_main, main_rows), "tap": (grid_tap, tap_rows)}, cpu
+
+
+# ------------------------------------------------------------------------------
+# 5 GHz path delay against VCC
+# ------------------------------------------------------------------------------
+
+def supply_runs(env, directory, nodeset):
+    vdd, vcc = env["vdd"], env["vcc"]
+    data = {cell: data_dc(cell) for cell in (1, 2, 3)}
+    control = ["set filetype=binary"]
+    settings = {"high": vcc + SUPPLY_DELTA, "low": vcc - SUPPLY_DELTA}
+    for name, value in settings.items():
+        control += [f"alter vvcc dc = {number(value)}",
+                    f"tran 1p {number(SUPPLY_STOP)} 0 {number(SUPPLY_TIME_MAX)}",
+                    f"write supply_{name}.raw v(c5_p) v(c5_n) v(xdut.mc1_p) v(xdut.mc1_n) v(vcc_die)"]
+    log, cpu = run_ngspice(directory, "supply", deck(
+        "output stage 5 GHz path at VCC +/- 25 mV, self-heating on", env, env["netlist"],
+        bench_circuit(data, vdd), control, nodeset))
+
+    delays, rails = {}, {}
+    for name in settings:
+        path = directory / f"supply_{name}.raw"
+        if not path.exists():
+            raise ModelParamsError(f"the supply run wrote no {path.name}; see supply.log")
+        raw = read_raw(path)
+        path.unlink()
+        time_axis = raw["time"]
+        if time_axis[-1] < SUPPLY_STOP * 0.999:
+            raise ModelParamsError("the supply run stopped early; see supply.log")
+        clock, cell = differential(raw, "c5"), differential(raw, "xdut.mc1")
+        measured = []
+        for rising in (True, False):
+            inputs = crossings(time_axis, clock, rising)
+            outputs = crossings(time_axis, cell, rising)
+            for edge in inputs[inputs > SUPPLY_FROM]:
+                later = outputs[(outputs > edge) & (outputs < edge + UI)]
+                if len(later):
+                    measured.append(later[0] - edge)
+        if len(measured) < 4:
+            raise ModelParamsError(f"the supply run at VCC {name} shows {len(measured)} clock edges at the cells")
+        delays[name] = float(np.mean(measured))
+        window = time_axis > SUPPLY_FROM
+        rails[name] = float(np.mean(raw["v(vcc_die)"][window]))
+    per_mv = (delays["high"] - delays["low"]) / (1e3 * (rails["high"] - rails["low"]))
+    return {"delay_per_mv": per_mv, "delay_high": delays["high"], "delay_low": delays["low"],
+            "rail_high": rails["high"], "rail_low": rails["low"]}, cpu
+
+
+# ------------------------------------------------------------------------------
+# Parameter files
+# ------------------------------------------------------------------------------
+# Each file is written whole or not at all, so a reader never meets a part.
+
+def write_file(directory, name, lines):
+    for line in lines:
+        if line.startswith("#"):
+            continue
+        for field in line.split():
+            try:
+                value = float(field)
+            except ValueError:
+                continue
+            if not np.isfinite(value):
+                raise ModelParamsError(f"{name} would hold a value that is not a number: {line!r}")
+    partial = directory / f".{name}.partial"
+    partial.write_text("\n".join(lines) + "\n")
+    partial.replace(directory / name)
+
+
+def step_lines(title, current, edge, grid, rows):
+    if len(grid) < 2 or grid[-1] - edge < 3e-9 - ROW_STEP / 2 or np.max(np.diff(grid)) > 1.0001e-12:
+        raise ModelParamsError(f"the {title} record is shorter than 3 ns or sparser than 1 ps")
+    lines = [f"# {title}, far end RXP - RXN less its baseline",
+             f"# current_a {current:.6e}",
+             f"# edge_s {edge:.6e}"]
+    lines += [f"{t:.6e} {v:.6e}" for t, v in zip(grid, rows)]
+    return lines
+
+
+def near_end_line(points):
+    # The operating point with the bias off ends in the thermal limiter's NaN
+    # from any seed, so the level with every cell off is taken where the
+    # held levels' line crosses zero steered current.
+    steered, near = [], []
+    for level in LEVELS:
+        currents = [points[f"level{level}_main{cell}"] for cell in (1, 2, 3)]
+        steered.append(sum(currents[:level]) - sum(currents[level:]))
+        near.append(points[f"level{level}_near"])
+    slope, offset = np.polyfit(np.array(steered) / 2, np.array(near), 1)
+    return float(slope), float(offset)
+
+
+def write_parameters(directory, points, steps, supply):
+    edge, tap_edge = steps["edge"], steps["tap_edge"]
+    write_file(directory, "step_main.txt", step_lines(
+        "main cell 1 data 0 to 1 at trim code 8, tap code 0",
+        points[f"main1_code{TRIM_RESET}"], edge, *steps["main"]))
+    write_file(directory, "step_tap.txt", step_lines(
+        f"tap cell 1 data 0 to 1 at tap code {TAP_STEP_CODE}",
+        points[f"tap1_code{TAP_STEP_CODE}"], tap_edge, *steps["tap"]))
+
+    load, offset = near_end_line(points)
+    lines = ["# cell currents, load and rail offset at the near end"]
+    lines += [f"main {cell} {code} {points[f'main{cell}_code{code}']:.6e}"
+              for cell in (1, 2, 3) for code in TRIM_CODES]
+    lines += [f"tap {code} {points[f'tap1_code{code}']:.6e}" for code in TAP_CODES]
+    lines += [f"load_ohm {load:.6f}", f"rail_offset_v {offset:.6e}"]
+    write_file(directory, "cells.txt", lines)
+
+    lines = ["# held levels at trim code 8, tap code 0: near-end and far-end differential, die VCC current"]
+    lines += [f"level {level} {points[f'level{level}_near']:.6e} {points[f'level{level}_far']:.6e} "
+              f"{points[f'level{level}_vcc_current']:.6e}" for level in LEVELS]
+    write_file(directory, "held.txt", lines)
+
+    vcc_die = float(np.mean([points[f"level{level}_vcc_die"] for level in LEVELS]))
+    write_file(directory, "supply.txt", [
+        "# 5 GHz path, clock input to cell switching, against die VCC",
+        f"delay_s_per_mv {supply['delay_per_mv']:.6e}",
+        f"vcc_v {vcc_die:.6f}",
+    ])
+    return load, offset, vcc_die
+
+
+# ------------------------------------------------------------------------------
+# Block runs at one corner
+# ------------------------------------------------------------------------------
+
+def extract(env, directory):
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    for name in ("step_main.txt", "step_tap.txt", "cells.txt", "held.txt", "supply.txt"):
+        (directory / name).unlink(missing_ok=True)
+
+    nodeset, seed_cpu = seed(env, directory)
+    points, points_cpu = operating_points(env, directory, nodeset)
+    steps, steps_cpu = step_runs(env, directory, nodeset)
+    supply, supply_cpu = supply_runs(env, directory, nodeset)
+    load, offset, vcc_die = write_parameters(directory, points, steps, supply)
+
+    main_grid, main_rows = steps["main"]
+    tap_grid, tap_rows = steps["tap"]
+    tail = 2 * int(PAIR / ROW_STEP)
+    summary = {
+        "model_main_step_final_mv": 1e3 * float(np.mean(main_rows[-tail:])),
+        "model_tap_step_final_mv": 1e3 * float(np.mean(tap_rows[-tail:])),
+        "model_held_far_step_mv": 1e3 * (points["level1_far"] - points["level0_far"]),
+        "model_load_ohm": load,
+        "model_rail_offset_mv": 1e3 * offset,
+        "model_cell1_code8_ma": 1e3 * points[f"main1_code{TRIM_RESET}"],
+        "model_tap_code7_ma": 1e3 * points[f"tap1_code{TAP_STEP_CODE}"],
+        "model_held_near_mv": ", ".join(f"{1e3 * points[f'level{level}_near']:+.1f}" for level in LEVELS),
+        "model_held_far_mv": ", ".join(f"{1e3 * points[f'level{level}_far']:+.1f}" for level in LEVELS),
+        "model_vcc_current_ma": 1e3 * points["level0_vcc_current"],
+        "model_vcc_die_v": vcc_die,
+        "model_edge_to_cell_ps": 1e12 * steps["main_delay"],
+        "model_delay_ps_per_mv": 1e12 * supply["delay_per_mv"],
+        "model_seed_cpu_s": seed_cpu,
+        "model_operating_points_cpu_s": points_cpu,
+        "model_steps_cpu_s": steps_cpu,
+        "model_supply_cpu_s": supply_cpu,
+    }
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    return summary
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+        }
+    except KeyError as missing:
+        print(f"model_params: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+        sys.exit(1)
+    try:
+        extract(env, env["dir"])
+    except ModelParamsError as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
