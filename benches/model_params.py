@@ -38,14 +38,14 @@ LATCH_NUDGE = 0.1                      # half the differential set on each latch
 # clock edge, and the far-end baseline is read over two clock periods that
 # start after the 5 GHz clock's own start-up has crossed the channel and end
 # before the step arrives there.
-STEP_DATA_AT = 850e-12
+STEP_DATA_AT = 1050e-12
 RECORD = 3.2e-9
-BASELINE_FROM = 0.8e-9                 # after the clock edge
-BASELINE_TO = 1.2e-9
+BASELINE_FROM = 0.6e-9                 # after the clock edge
+BASELINE_TO = 1.0e-9
 ARRIVAL_LIMIT = 0.02                   # step at the end of the baseline, of its final value
 
-SUPPLY_STOP = 0.9e-9
-SUPPLY_FROM = 0.35e-9
+SUPPLY_STOP = 0.66e-9
+SUPPLY_FROM = 0.28e-9
 
 DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
              "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
@@ -69,6 +69,9 @@ FAILURE_MARKERS = ("simulation(s) aborted", "timestep too small", "no convergenc
                    "doanalyses:", "iteration limit reached", "error:")
 
 
+RUN_SECONDS = {}
+
+
 def run_ngspice(directory, name, text):
     (directory / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -76,6 +79,7 @@ def run_ngspice(directory, name, text):
                          stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    RUN_SECONDS[name] = seconds
     log_path = directory / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     if run.returncode != 0:
@@ -430,7 +434,7 @@ def operating_points(env, directory, nodeset):
 # ------------------------------------------------------------------------------
 # Step responses
 # ------------------------------------------------------------------------------
-# One run at tap code 0 gives the main cell's step alone. One at tap code 7
+# A run at tap code 0 gives the main cell's step alone. One at tap code 7
 # adds tap cell 1, which takes the same bit one symbol later, so the tap
 # step is the difference of the two runs.
 
@@ -486,24 +490,26 @@ def step_runs(env, directory, nodeset):
     vdd = env["vdd"]
     data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
     stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
-    control = ["set filetype=binary"]
-    for code in (0, TAP_STEP_CODE):
-        control += alter_codes(vdd, tap=code)
-        control += [f"tran 1p {number(stop)} 0 {number(STEP_TIME_MAX)}",
-                    f"write step_tap{code}.raw " + " ".join(STEP_VECTORS)]
-    log, cpu = run_ngspice(directory, "steps", deck(
-        "output stage steps of main cell 1 and tap cell 1, self-heating on", env, env["netlist"],
-        bench_circuit(data, vdd), control, nodeset))
+    runs, cpu = {}, 0.0
 
-    runs = {}
+    # Each tap code gets its own run, because a second transient after the
+    # tap sources are altered starts from a state whose far end drifts
+    # through the baseline window.
     for code in (0, TAP_STEP_CODE):
-        path = directory / f"step_tap{code}.raw"
+        name = f"step_tap{code}"
+        control = ["set filetype=binary",
+                   f"tran 1p {number(stop)} 0 {number(STEP_TIME_MAX)}",
+                   f"write {name}.raw " + " ".join(STEP_VECTORS)]
+        _, seconds = run_ngspice(directory, name, deck(
+            f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
+            env["netlist"], bench_circuit(data, vdd, tap=code), control, nodeset))
+        cpu += seconds
+        path = directory / f"{name}.raw"
         if not path.exists():
-            raise ModelParamsError(f"the steps run wrote no {path.name}; see steps.log")
+            raise ModelParamsError(f"the {name} run wrote no {path.name}; see {name}.log")
         runs[code] = read_raw(path)
-        path.unlink()
         if runs[code]["time"][-1] < stop * 0.999:
-            raise ModelParamsError(f"the steps run stopped at {runs[code]['time'][-1]:.4g} s; see steps.log")
+            raise ModelParamsError(f"the {name} run stopped at {runs[code]['time'][-1]:.4g} s; see {name}.log")
 
     # main step from tap code 0
     plain = runs[0]
@@ -530,11 +536,18 @@ def step_runs(env, directory, nodeset):
     main_rows = np.interp(grid_main, time_plain, main)
     tap_rows = np.interp(grid_tap, time_tapped, both) - np.interp(grid_tap, time_plain, main)
 
+    # The glitch ripple stays in the rows, so the baseline window is judged
+    # by its last clock period's mean, which must still be near zero.
+    last_period = edge + BASELINE_TO - PAIR + np.arange(0, PAIR, ROW_STEP)
     for name, rows, grid in (("main", main_rows, grid_main), ("tap", tap_rows, grid_tap)):
-        final = np.mean(rows[-2 * int(PAIR / ROW_STEP):])
-        arrived = np.interp(edge + BASELINE_TO, grid, rows)
-        if abs(arrived) > ARRIVAL_LIMIT * abs(final):
-            raise ModelParamsError(f"the {name} step reaches the far end inside its baseline window")
+        final = np.mean(rows[-int(PAIR / ROW_STEP):])
+        drift = np.mean(np.interp(last_period, grid, rows, left=0.0))
+        if abs(drift) > ARRIVAL_LIMIT * abs(final):
+            raise ModelParamsError(f"the {name} step is not flat at the end of its baseline window "
+                                   f"({1e3 * drift:.2f} of {1e3 * final:.2f} mV over the period ending "
+                                   f"{1e9 * BASELINE_TO:.2f} ns after the edge at {1e9 * edge:.4f} ns)")
+    for code in runs:
+        (directory / f"step_tap{code}.raw").unlink()
     return {"edge": edge, "tap_edge": tap_edge, "main_delay": main_delay, "tap_delay": tap_delay,
             "main": (grid_main, main_rows), "tap": (grid_tap, tap_rows)}, cpu
 
@@ -670,10 +683,11 @@ def extract(env, directory):
     for name in ("step_main.txt", "step_tap.txt", "cells.txt", "held.txt", "supply.txt"):
         (directory / name).unlink(missing_ok=True)
 
-    nodeset, seed_cpu = seed(env, directory)
-    points, points_cpu = operating_points(env, directory, nodeset)
-    steps, steps_cpu = step_runs(env, directory, nodeset)
-    supply, supply_cpu = supply_runs(env, directory, nodeset)
+    RUN_SECONDS.clear()
+    nodeset, _ = seed(env, directory)
+    points, _ = operating_points(env, directory, nodeset)
+    steps, _ = step_runs(env, directory, nodeset)
+    supply, _ = supply_runs(env, directory, nodeset)
     load, offset, vcc_die = write_parameters(directory, points, steps, supply)
 
     main_grid, main_rows = steps["main"]
@@ -693,11 +707,10 @@ def extract(env, directory):
         "model_vcc_die_v": vcc_die,
         "model_edge_to_cell_ps": 1e12 * steps["main_delay"],
         "model_delay_ps_per_mv": 1e12 * supply["delay_per_mv"],
-        "model_seed_cpu_s": seed_cpu,
-        "model_operating_points_cpu_s": points_cpu,
-        "model_steps_cpu_s": steps_cpu,
-        "model_supply_cpu_s": supply_cpu,
     }
+    for name, seconds in RUN_SECONDS.items():
+        summary[f"model_cpu_s_{name}"] = seconds
+    summary["model_cpu_s_total"] = sum(RUN_SECONDS.values())
     for name, value in summary.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
     return summary
