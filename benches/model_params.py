@@ -32,7 +32,6 @@ TAP_CODES = range(8)
 TAP_STEP_CODE = 7
 LEVELS = range(4)
 SUPPLY_DELTA = 0.025
-LATCH_NUDGE = 0.1                      # half the differential set on each latch of the seed
 
 # Step runs. The data crossing sits 120 ps ahead of the capturing latch
 # clock edge, and the far-end baseline is read over two clock periods that
@@ -93,18 +92,6 @@ def run_ngspice(directory, name, text):
     return log, seconds
 
 
-def figures(log, name):
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^fig (\w+) (\S+)$", line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelParamsError(f"the {name} run printed {line.strip()!r}; see {name}.log")
-    return found
-
-
 def read_raw(path):
     data = path.read_bytes()
     marker = data.find(b"Binary:\n")
@@ -129,7 +116,6 @@ def read_raw(path):
         raise ModelParamsError(f"{path.name} is truncated or garbled")
     table = np.frombuffer(body, dtype="<f8").reshape(points, count)
     return {name: table[:, index] for index, name in enumerate(names)}
-
 
 
 def figures(log, name):
@@ -181,7 +167,7 @@ def data_step(at):
     return {"p": waveform("p"), "n": waveform("n")}
 
 
-def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET):
+def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET, clock=None):
     lines = [
         "* supplies, die rail behind the package feed",
         "vvcc   vcc_pkg 0       {vcc}",
@@ -206,11 +192,13 @@ def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET):
             lines.append(f"vtrim{cell}_{bit} trim{cell}_{bit} 0 {number(vdd * ((trim >> bit) & 1))}")
     width = PAIR / 2 - CML_EDGE
     timing = f"{number(CLOCK_DELAY)} {number(CML_EDGE)} {number(CML_EDGE)} {number(width)} {number(PAIR)}"
+    if clock is None:
+        clock = {"p": f"pulse({cml(0)} {cml(1)} {timing})", "n": f"pulse({cml(1)} {cml(0)} {timing})"}
     lines += [
         "",
         "* 5 GHz clock, 50 ohm CML source",
-        f"vc5p c5_src_p vcc_die pulse({cml(0)} {cml(1)} {timing})",
-        f"vc5n c5_src_n vcc_die pulse({cml(1)} {cml(0)} {timing})",
+        f"vc5p c5_src_p vcc_die {clock['p']}",
+        f"vc5n c5_src_n vcc_die {clock['n']}",
         "rc5p c5_src_p c5_p 50",
         "rc5n c5_src_n c5_n 50",
         "",
@@ -275,10 +263,11 @@ def hv_current(device):
 # ------------------------------------------------------------------------------
 # Seed without self-heating
 # ------------------------------------------------------------------------------
-# The copy's operating point from scratch can leave a holding latch at its
-# balanced middle, so every latch output of the retiming slices is set apart
-# by the thermometer bit and the copy is solved again from there. Its point
-# then seeds every run with self-heating. The seed carries no value on the
+# The copy's operating point from scratch leaves the holding latches of the
+# retiming slices at their balanced middle (every one of them at slow_cold),
+# so the copy is clocked through two periods from there, which takes every
+# latch to its data, and is then solved again with the clock held low. That
+# point seeds every run with self-heating. The seed carries no value on the
 # code switches, the tap cells, the dummy load, the data inputs or anything
 # from the pads outwards: those move with the codes and levels, and a stale
 # value there drives the first Newton steps into the thermal limiter's NaN.
@@ -288,6 +277,8 @@ UNSEEDED = re.compile(
     r"|xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl)"
     r"|t\d[eo]_[pn](_src)?|c5_(src_)?[pn]|padp|padn|xpad[pn]\..*|xch\..*|rxp|rxn|board)$")
 SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d))_p$")
+WAKE_EDGES = [100e-12, 200e-12, 300e-12, 400e-12]     # rise, fall, rise, fall
+WAKE_STOP = 550e-12
 
 
 def without_self_heating(text):
@@ -301,11 +292,31 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n"
 
 
-def operating_point_state(path):
+def point_state(path, index):
     raw = read_raw(path)
     path.unlink()
-    return {name[2:-1]: float(values[0]) for name, values in raw.items()
+    return {name[2:-1]: float(values[index]) for name, values in raw.items()
             if name.startswith("v(") and "#" not in name}
+
+
+def wake_clock():
+    def waveform(start_high):
+        level = start_high
+        points = [f"0 {cml(level)}"]
+        for edge in WAKE_EDGES:
+            points.append(f"{number(edge - CML_EDGE / 2)} {cml(level)}")
+            level = 1 - level
+            points.append(f"{number(edge + CML_EDGE / 2)} {cml(level)}")
+        return "pwl(" + " ".join(points) + ")"
+    return {"p": waveform(0), "n": waveform(1)}
+
+
+def check_slices(state, level, run):
+    for positive, negative, cell in slice_pairs(state):
+        difference = state[positive] - state[negative]
+        if (difference if level >= cell else -difference) < 0.05:
+            raise ModelParamsError(f"the {run} run leaves {positive} at {difference:+.3f} V "
+                                   f"against level {level}; see {run}.log")
 
 
 def slice_pairs(state):
@@ -318,17 +329,7 @@ def slice_pairs(state):
     return pairs
 
 
-def nudged(state, level):
-    result = dict(state)
-    for positive, negative, cell in slice_pairs(state):
-        middle = (state[positive] + state[negative]) / 2
-        sign = 1 if level >= cell else -1
-        result[positive] = middle + sign * LATCH_NUDGE
-        result[negative] = middle - sign * LATCH_NUDGE
-    return result
-
-
-def write_nodeset(path, state, title, by_level=False):
+def write_nodeset(path, state, title, by_level=False, every_node=False):
     swapped = {}
     if by_level:
         for positive, negative, cell in slice_pairs(state):
@@ -336,7 +337,7 @@ def write_nodeset(path, state, title, by_level=False):
             swapped[negative] = (cell, state[positive])
     lines = [f"* {title}"]
     for node in sorted(state):
-        if node == "0" or UNSEEDED.match(node):
+        if node == "0" or (UNSEEDED.match(node) and not every_node):
             continue
         if node in swapped:
             cell, other = swapped[node]
@@ -350,37 +351,27 @@ def seed(env, directory):
     copy = directory / "cells_selft0.spice"
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
-    circuit = bench_circuit(data, env["vdd"])
-    control = ["set filetype=binary", "op", "write seed.raw"]
-    seconds = []
 
-    _, cpu = run_ngspice(directory, "seed_scratch", deck(
-        "output stage at level 0, no self-heating, from scratch", env, copy, circuit,
-        [line.replace("seed.raw", "seed_scratch.raw") for line in control]))
-    seconds.append(cpu)
-    scratch = operating_point_state(directory / "seed_scratch.raw")
+    run_ngspice(directory, "seed_wake", deck(
+        "output stage at level 0, no self-heating, clocked through two periods", env, copy,
+        bench_circuit(data, env["vdd"], clock=wake_clock()),
+        ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
+         "write seed_wake.raw"]))
+    woken = point_state(directory / "seed_wake.raw", -1)
+    check_slices(woken, 0, "seed_wake")
+    wake_file = directory / "seed_wake.inc"
+    write_nodeset(wake_file, woken, "copy after two clock periods, a guess only", every_node=True)
 
-    nudge_file = directory / "seed_nudge.inc"
-    lines = ["* latch outputs set apart by the data, all else from scratch"]
-    lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(nudged(scratch, 0).items())
-              if node != "0" and not UNSEEDED.match(node)]
-    nudge_file.write_text("\n".join(lines) + "\n")
-    _, cpu = run_ngspice(directory, "seed", deck(
-        "output stage at level 0, no self-heating, latches set", env, copy, circuit, control,
-        nudge_file))
-    seconds.append(cpu)
-    state = operating_point_state(directory / "seed.raw")
-
-    # every slice must follow its bit at level 0
-    for positive, negative, cell in slice_pairs(state):
-        if state[positive] - state[negative] > -0.05:
-            raise ModelParamsError(f"the seed leaves {positive} at {state[positive] - state[negative]:+.3f} V "
-                                   "against level 0; see seed.log")
+    run_ngspice(directory, "seed", deck(
+        "output stage at level 0, no self-heating, clock held low", env, copy,
+        bench_circuit(data, env["vdd"]), ["set filetype=binary", "op", "write seed.raw"], wake_file))
+    state = point_state(directory / "seed.raw", 0)
+    check_slices(state, 0, "seed")
 
     nodeset = directory / "seed.inc"
     write_nodeset(nodeset, state, "level 0 without self-heating, latches swapped per level, a guess only",
                   by_level=True)
-    return nodeset, sum(seconds)
+    return nodeset
 
 
 # ------------------------------------------------------------------------------
@@ -684,7 +675,7 @@ def extract(env, directory):
         (directory / name).unlink(missing_ok=True)
 
     RUN_SECONDS.clear()
-    nodeset, _ = seed(env, directory)
+    nodeset = seed(env, directory)
     points, _ = operating_points(env, directory, nodeset)
     steps, _ = step_runs(env, directory, nodeset)
     supply, _ = supply_runs(env, directory, nodeset)
@@ -701,8 +692,7 @@ def extract(env, directory):
         "model_rail_offset_mv": 1e3 * offset,
         "model_cell1_code8_ma": 1e3 * points[f"main1_code{TRIM_RESET}"],
         "model_tap_code7_ma": 1e3 * points[f"tap1_code{TAP_STEP_CODE}"],
-        "model_held_near_mv": ", ".join(f"{1e3 * points[f'level{level}_near']:+.1f}" for level in LEVELS),
-        "model_held_far_mv": ", ".join(f"{1e3 * points[f'level{level}_far']:+.1f}" for level in LEVELS),
+        "model_held_far_swing_mv": 1e3 * (points["level3_far"] - points["level0_far"]),
         "model_vcc_current_ma": 1e3 * points["level0_vcc_current"],
         "model_vcc_die_v": vcc_die,
         "model_edge_to_cell_ps": 1e12 * steps["main_delay"],
@@ -712,7 +702,7 @@ def extract(env, directory):
         summary[f"model_cpu_s_{name}"] = seconds
     summary["model_cpu_s_total"] = sum(RUN_SECONDS.values())
     for name, value in summary.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+        print(f"{name} = {value:.6g}", flush=True)
     return summary
 
 
