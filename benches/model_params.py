@@ -85,6 +85,8 @@ def run_ngspice(directory, name, text):
         raise ModelParamsError(f"the {name} run failed (ngspice {run.returncode}); see {name}.log")
     for line in log.splitlines():
         lowered = line.lower()
+        if "temperature limiting function" in lowered:
+            continue
         if any(marker in lowered for marker in FAILURE_MARKERS) or re.search(r"(^|[\s=])-?nan\b", lowered):
             raise ModelParamsError(f"the {name} run printed '{line.strip()}'; see {name}.log")
     if "run_complete" not in log:
@@ -167,7 +169,7 @@ def data_step(at):
     return {"p": waveform("p"), "n": waveform("n")}
 
 
-def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET, clock=None):
+def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, taps=None):
     lines = [
         "* supplies, die rail behind the package feed",
         "vvcc   vcc_pkg 0       {vcc}",
@@ -186,7 +188,8 @@ def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET, clock=None):
         "* codes",
     ]
     for bit in range(3):
-        lines.append(f"vtap{bit} tap{bit} 0 {number(vdd * ((tap >> bit) & 1))}")
+        source = taps[bit] if taps else f"{{vdd*(floor(tapc/{2 ** bit})%2)}}"
+        lines.append(f"vtap{bit} tap{bit} 0 {source}")
     for cell in (1, 2, 3):
         for bit in range(5):
             lines.append(f"vtrim{cell}_{bit} trim{cell}_{bit} 0 {number(vdd * ((trim >> bit) & 1))}")
@@ -227,7 +230,7 @@ def bench_circuit(data, vdd, tap=0, trim=TRIM_RESET, clock=None):
     return lines
 
 
-def deck(title, env, netlist, circuit, control, nodeset=None, level=0):
+def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0):
     lines = [
         title,
         f".include {env['header']}",
@@ -235,6 +238,7 @@ def deck(title, env, netlist, circuit, control, nodeset=None, level=0):
         f".include {ROOT / 'channel' / 'channel.spice'}",
         ".option warn=1 maxwarns=20 rshunt=1e10",
         f".param lvl={level}",
+        f".param tapc={tap}",
         "",
     ]
     lines += circuit
@@ -272,13 +276,12 @@ def hv_current(device):
 # from the pads outwards: those move with the codes and levels, and a stale
 # value there drives the first Newton steps into the thermal limiter's NaN.
 
-UNSEEDED = re.compile(
-    r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d"
-    r"|xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl)"
-    r"|t\d[eo]_[pn](_src)?|c5_(src_)?[pn]|padp|padn|xpad[pn]\..*|xch\..*|rxp|rxn|board)$")
-SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d))_p$")
+UNSEEDED = re.compile(r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d)$")
+SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d)|t(\d)[eo])_p(_src)?$")
+OUTER_PAIR = re.compile(r"^(padp|rxp|xch\..*_p)$")
 WAKE_EDGES = [100e-12, 200e-12, 300e-12, 400e-12]     # rise, fall, rise, fall
 WAKE_STOP = 550e-12
+TAP_EDGE = 100e-12
 
 
 def without_self_heating(text):
@@ -303,7 +306,7 @@ def wake_clock():
     def waveform(start_high):
         level = start_high
         points = [f"0 {cml(level)}"]
-        for edge in WAKE_EDGES:
+        for edge in WAKE_EDGES + [edge + WAKE_STOP for edge in WAKE_EDGES]:
             points.append(f"{number(edge - CML_EDGE / 2)} {cml(level)}")
             level = 1 - level
             points.append(f"{number(edge + CML_EDGE / 2)} {cml(level)}")
@@ -323,27 +326,50 @@ def slice_pairs(state):
     pairs = []
     for node in state:
         match = SLICE_NODE.match(node)
-        partner = node[:-2] + "_n"
+        partner = node[:-6] + "_n_src" if node.endswith("_p_src") else node[:-2] + "_n"
         if match and partner in state:
-            pairs.append((node, partner, int(match.group(2) or match.group(3))))
+            pairs.append((node, partner, int(match.group(2) or match.group(3) or match.group(4))))
     return pairs
 
 
-def write_nodeset(path, state, title, by_level=False, every_node=False):
-    swapped = {}
-    if by_level:
-        for positive, negative, cell in slice_pairs(state):
-            swapped[positive] = (cell, state[negative])
-            swapped[negative] = (cell, state[positive])
+def outer_pairs(state):
+    pairs = []
+    for node in state:
+        if OUTER_PAIR.match(node):
+            partner = node[:-1] + "n"
+            if partner in state:
+                pairs.append((node, partner))
+    return pairs
+
+
+def write_nodeset(path, state, title, tapped):
+    """state: level 0 at tap code 0; tapped: level 0 at the step's tap code."""
+    # Each slice pair swaps once its bit is set, and the pads and the channel
+    # move along the line from level 0 to its mirror, level 3. Every nonzero
+    # tap code starts from the step code's point.
+    by_level = {}
+    for positive, negative, cell in slice_pairs(state):
+        by_level[positive] = [state[negative] if level >= cell else state[positive] for level in LEVELS]
+        by_level[negative] = [state[positive] if level >= cell else state[negative] for level in LEVELS]
+    for positive, negative in outer_pairs(state):
+        for node, other in ((positive, negative), (negative, positive)):
+            low, high = state[node], state[other]
+            by_level[node] = [low + (high - low) * level / LEVELS[-1] for level in LEVELS]
+
     lines = [f"* {title}"]
     for node in sorted(state):
-        if node == "0" or (UNSEEDED.match(node) and not every_node):
+        if node == "0" or UNSEEDED.match(node):
             continue
-        if node in swapped:
-            cell, other = swapped[node]
-            lines.append(f".nodeset v({node})={{lvl>={cell} ? {other:.7g} : {state[node]:.7g}}}")
+        if node in by_level:
+            values = by_level[node]
+            expression = f"{values[-1]:.7g}"
+            for level in reversed(LEVELS[:-1]):
+                expression = f"lvl=={level} ? {values[level]:.7g} : {expression}"
         else:
-            lines.append(f".nodeset v({node})={state[node]:.7g}")
+            expression = f"{state[node]:.7g}"
+        if abs(tapped[node] - state[node]) > 1e-4:
+            expression = f"tapc==0 ? {expression} : {tapped[node]:.7g}"
+        lines.append(f".nodeset v({node})={{{expression}}}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -352,26 +378,54 @@ def seed(env, directory):
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
+    # wake at tap code 0, then again at the step code
+    tap_sources = {}
+    for bit in range(3):
+        high = env["vdd"] * ((TAP_STEP_CODE >> bit) & 1)
+        tap_sources[bit] = (f"pwl(0 0 {number(WAKE_STOP)} 0 {number(WAKE_STOP + TAP_EDGE)} {number(high)})"
+                            if high else "0")
     run_ngspice(directory, "seed_wake", deck(
-        "output stage at level 0, no self-heating, clocked through two periods", env, copy,
-        bench_circuit(data, env["vdd"], clock=wake_clock()),
-        ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
+        "output stage at level 0, no self-heating, clocked through two periods at each tap code",
+        env, copy, bench_circuit(data, env["vdd"], clock=wake_clock(), taps=tap_sources),
+        ["set filetype=binary", f"tran 1p {number(2 * WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
          "write seed_wake.raw"]))
-    woken = point_state(directory / "seed_wake.raw", -1)
-    check_slices(woken, 0, "seed_wake")
+    raw = read_raw(directory / "seed_wake.raw")
+    (directory / "seed_wake.raw").unlink()
+    woken = {}
+    for code, moment in ((0, WAKE_STOP), (TAP_STEP_CODE, 2 * WAKE_STOP)):
+        woken[code] = {name[2:-1]: float(np.interp(moment, raw["time"], values))
+                       for name, values in raw.items() if name.startswith("v(") and "#" not in name}
+        check_slices(woken[code], 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
-    write_nodeset(wake_file, woken, "copy after two clock periods, a guess only", every_node=True)
+    write_plain_nodeset(wake_file, woken[0], "copy after two clock periods, a guess only",
+                        woken[TAP_STEP_CODE])
 
+    control = ["set filetype=binary", "op", "write seed_tap0.raw",
+               f"alterparam tapc = {TAP_STEP_CODE}", "reset", "op", f"write seed_tap{TAP_STEP_CODE}.raw"]
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
-        bench_circuit(data, env["vdd"]), ["set filetype=binary", "op", "write seed.raw"], wake_file))
-    state = point_state(directory / "seed.raw", 0)
-    check_slices(state, 0, "seed")
+        bench_circuit(data, env["vdd"]), control, wake_file))
+    states = {}
+    for code in (0, TAP_STEP_CODE):
+        states[code] = point_state(directory / f"seed_tap{code}.raw", 0)
+        check_slices(states[code], 0, "seed")
 
     nodeset = directory / "seed.inc"
-    write_nodeset(nodeset, state, "level 0 without self-heating, latches swapped per level, a guess only",
-                  by_level=True)
+    write_nodeset(nodeset, states[0], "copy at every level and tap code, a guess only",
+                  states[TAP_STEP_CODE])
     return nodeset
+
+
+def write_plain_nodeset(path, state, title, tapped=None):
+    lines = [f"* {title}"]
+    for node, value in sorted(state.items()):
+        if node == "0":
+            continue
+        if tapped and abs(tapped[node] - value) > 1e-4:
+            lines.append(f".nodeset v({node})={{tapc==0 ? {value:.7g} : {tapped[node]:.7g}}}")
+        else:
+            lines.append(f".nodeset v({node})={value:.7g}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -399,14 +453,15 @@ def operating_points(env, directory, nodeset):
                                 for cell in (1, 2, 3)])
     control += alter_codes(vdd, trim=TRIM_RESET)
 
-    # tap codes
+    # tap codes; reset drops the alters and loads the nodeset for the code
     for code in TAP_CODES:
-        control += alter_codes(vdd, tap=code) + ["op"]
-        control += print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
-                                for cell in (1, 2, 3)])
-    control += alter_codes(vdd, tap=0)
+        if code:
+            control += [f"alterparam tapc = {code}", "reset"]
+        control += ["op"] + print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
+                                         for cell in (1, 2, 3)])
+    control += ["alterparam tapc = 0"]
 
-    # held levels; reset drops the alters and reloads the nodeset for the level
+    # held levels
     for level in LEVELS[1:]:
         control += [f"alterparam lvl = {level}", "reset", "op"] + held_figures(level)
 
@@ -493,7 +548,7 @@ def step_runs(env, directory, nodeset):
                    f"write {name}.raw " + " ".join(STEP_VECTORS)]
         _, seconds = run_ngspice(directory, name, deck(
             f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
-            env["netlist"], bench_circuit(data, vdd, tap=code), control, nodeset))
+            env["netlist"], bench_circuit(data, vdd), control, nodeset, tap=code))
         cpu += seconds
         path = directory / f"{name}.raw"
         if not path.exists():
@@ -620,6 +675,16 @@ def step_lines(title, current, edge, grid, rows):
     return lines
 
 
+def check_held(points):
+    # A latch left at its balanced middle shows as a missing or short step.
+    near = [points[f"level{level}_near"] for level in LEVELS]
+    steps = np.diff(near)
+    if min(steps) <= 0 or max(steps) > 1.2 * min(steps):
+        raise ModelParamsError("the held levels are not evenly ordered ("
+                               + ", ".join(f"{1e3 * value:+.1f}" for value in near)
+                               + " mV at the near end); see operating_points.log")
+
+
 def near_end_line(points):
     # The operating point with the bias off ends in the thermal limiter's NaN
     # from any seed, so the level with every cell off is taken where the
@@ -642,6 +707,7 @@ def write_parameters(directory, points, steps, supply):
         f"tap cell 1 data 0 to 1 at tap code {TAP_STEP_CODE}",
         points[f"tap1_code{TAP_STEP_CODE}"], tap_edge, *steps["tap"]))
 
+    check_held(points)
     load, offset = near_end_line(points)
     lines = ["# cell currents, load and rail offset at the near end"]
     lines += [f"main {cell} {code} {points[f'main{cell}_code{code}']:.6e}"
