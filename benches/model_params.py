@@ -169,7 +169,7 @@ def data_step(at):
     return {"p": waveform("p"), "n": waveform("n")}
 
 
-def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, taps=None):
+def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None):
     lines = [
         "* supplies, die rail behind the package feed",
         "vvcc   vcc_pkg 0       {vcc}",
@@ -188,8 +188,7 @@ def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, taps=None):
         "* codes",
     ]
     for bit in range(3):
-        source = taps[bit] if taps else f"{{vdd*(floor(tapc/{2 ** bit})%2)}}"
-        lines.append(f"vtap{bit} tap{bit} 0 {source}")
+        lines.append(f"vtap{bit} tap{bit} 0 {{vdd*(floor(tapc/{2 ** bit})%2)}}")
     for cell in (1, 2, 3):
         for bit in range(5):
             lines.append(f"vtrim{cell}_{bit} trim{cell}_{bit} 0 {number(vdd * ((trim >> bit) & 1))}")
@@ -281,7 +280,7 @@ SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d)|t(\d)[eo])_
 OUTER_PAIR = re.compile(r"^(padp|rxp|xch\..*_p)$")
 WAKE_EDGES = [100e-12, 200e-12, 300e-12, 400e-12]     # rise, fall, rise, fall
 WAKE_STOP = 550e-12
-TAP_EDGE = 100e-12
+TAP_SWEEP_POINTS = 24
 
 
 def without_self_heating(text):
@@ -299,14 +298,14 @@ def point_state(path, index):
     raw = read_raw(path)
     path.unlink()
     return {name[2:-1]: float(values[index]) for name, values in raw.items()
-            if name.startswith("v(") and "#" not in name}
+            if name.startswith("v(") and "#" not in name and "sweep" not in name}
 
 
 def wake_clock():
     def waveform(start_high):
         level = start_high
         points = [f"0 {cml(level)}"]
-        for edge in WAKE_EDGES + [edge + WAKE_STOP for edge in WAKE_EDGES]:
+        for edge in WAKE_EDGES:
             points.append(f"{number(edge - CML_EDGE / 2)} {cml(level)}")
             level = 1 - level
             points.append(f"{number(edge + CML_EDGE / 2)} {cml(level)}")
@@ -342,11 +341,9 @@ def outer_pairs(state):
     return pairs
 
 
-def write_nodeset(path, state, title, tapped):
-    """state: level 0 at tap code 0; tapped: level 0 at the step's tap code."""
+def write_nodeset(path, state, title):
     # Each slice pair swaps once its bit is set, and the pads and the channel
-    # move along the line from level 0 to its mirror, level 3. Every nonzero
-    # tap code starts from the step code's point.
+    # move along the line from level 0 to its mirror, level 3.
     by_level = {}
     for positive, negative, cell in slice_pairs(state):
         by_level[positive] = [state[negative] if level >= cell else state[positive] for level in LEVELS]
@@ -367,8 +364,6 @@ def write_nodeset(path, state, title, tapped):
                 expression = f"lvl=={level} ? {values[level]:.7g} : {expression}"
         else:
             expression = f"{state[node]:.7g}"
-        if abs(tapped[node] - state[node]) > 1e-4:
-            expression = f"tapc==0 ? {expression} : {tapped[node]:.7g}"
         lines.append(f".nodeset v({node})={{{expression}}}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -378,53 +373,30 @@ def seed(env, directory):
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
-    # wake at tap code 0, then again at the step code
-    tap_sources = {}
-    for bit in range(3):
-        high = env["vdd"] * ((TAP_STEP_CODE >> bit) & 1)
-        tap_sources[bit] = (f"pwl(0 0 {number(WAKE_STOP)} 0 {number(WAKE_STOP + TAP_EDGE)} {number(high)})"
-                            if high else "0")
     run_ngspice(directory, "seed_wake", deck(
-        "output stage at level 0, no self-heating, clocked through two periods at each tap code",
-        env, copy, bench_circuit(data, env["vdd"], clock=wake_clock(), taps=tap_sources),
-        ["set filetype=binary", f"tran 1p {number(2 * WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
+        "output stage at level 0, no self-heating, clocked through two periods", env, copy,
+        bench_circuit(data, env["vdd"], clock=wake_clock()),
+        ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
          "write seed_wake.raw"]))
-    raw = read_raw(directory / "seed_wake.raw")
-    (directory / "seed_wake.raw").unlink()
-    woken = {}
-    for code, moment in ((0, WAKE_STOP), (TAP_STEP_CODE, 2 * WAKE_STOP)):
-        woken[code] = {name[2:-1]: float(np.interp(moment, raw["time"], values))
-                       for name, values in raw.items() if name.startswith("v(") and "#" not in name}
-        check_slices(woken[code], 0, "seed_wake")
+    woken = point_state(directory / "seed_wake.raw", -1)
+    check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
-    write_plain_nodeset(wake_file, woken[0], "copy after two clock periods, a guess only",
-                        woken[TAP_STEP_CODE])
+    write_plain_nodeset(wake_file, woken, "copy after two clock periods, a guess only")
 
-    control = ["set filetype=binary", "op", "write seed_tap0.raw",
-               f"alterparam tapc = {TAP_STEP_CODE}", "reset", "op", f"write seed_tap{TAP_STEP_CODE}.raw"]
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
-        bench_circuit(data, env["vdd"]), control, wake_file))
-    states = {}
-    for code in (0, TAP_STEP_CODE):
-        states[code] = point_state(directory / f"seed_tap{code}.raw", 0)
-        check_slices(states[code], 0, "seed")
+        bench_circuit(data, env["vdd"]), ["set filetype=binary", "op", "write seed.raw"], wake_file))
+    state = point_state(directory / "seed.raw", 0)
+    check_slices(state, 0, "seed")
 
     nodeset = directory / "seed.inc"
-    write_nodeset(nodeset, states[0], "copy at every level and tap code, a guess only",
-                  states[TAP_STEP_CODE])
+    write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
     return nodeset
 
 
-def write_plain_nodeset(path, state, title, tapped=None):
+def write_plain_nodeset(path, state, title):
     lines = [f"* {title}"]
-    for node, value in sorted(state.items()):
-        if node == "0":
-            continue
-        if tapped and abs(tapped[node] - value) > 1e-4:
-            lines.append(f".nodeset v({node})={{tapc==0 ? {value:.7g} : {tapped[node]:.7g}}}")
-        else:
-            lines.append(f".nodeset v({node})={value:.7g}")
+    lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(state.items()) if node != "0"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -453,15 +425,13 @@ def operating_points(env, directory, nodeset):
                                 for cell in (1, 2, 3)])
     control += alter_codes(vdd, trim=TRIM_RESET)
 
-    # tap codes; reset drops the alters and loads the nodeset for the code
+    # tap codes
     for code in TAP_CODES:
-        if code:
-            control += [f"alterparam tapc = {code}", "reset"]
-        control += ["op"] + print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
-                                         for cell in (1, 2, 3)])
-    control += ["alterparam tapc = 0"]
+        control += alter_codes(vdd, tap=code) + ["op"]
+        control += print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
+                                for cell in (1, 2, 3)])
 
-    # held levels
+    # held levels; reset drops the alters and loads the nodeset of the level
     for level in LEVELS[1:]:
         control += [f"alterparam lvl = {level}", "reset", "op"] + held_figures(level)
 
@@ -532,11 +502,32 @@ def far_response(raw, edge):
     return time_axis, far - baseline
 
 
+def tap_seed(env, directory, nodeset):
+    # An operating point at tap code 7 from the tap-0 seed needs gmin
+    # stepping at slow_cold and leaves the latches balanced, so the tap
+    # gates are swept together from 0 to the supply, each point starting
+    # from the last, and the end point seeds the tap-7 run.
+    vdd = env["vdd"]
+    circuit = [line for line in bench_circuit({cell: data_dc(cell) for cell in (1, 2, 3)}, vdd)
+               if not line.startswith("vtap")]
+    circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
+    run_ngspice(directory, "tap_sweep", deck(
+        "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
+        circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
+                  "write tap_sweep.raw"], nodeset))
+    state = point_state(directory / "tap_sweep.raw", -1)
+    check_slices(state, 0, "tap_sweep")
+    path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
+    write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
+    return path
+
+
 def step_runs(env, directory, nodeset):
     vdd = env["vdd"]
     data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
     stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
     runs, cpu = {}, 0.0
+    seeds = {0: nodeset, TAP_STEP_CODE: tap_seed(env, directory, nodeset)}
 
     # Each tap code gets its own run, because a second transient after the
     # tap sources are altered starts from a state whose far end drifts
@@ -548,7 +539,7 @@ def step_runs(env, directory, nodeset):
                    f"write {name}.raw " + " ".join(STEP_VECTORS)]
         _, seconds = run_ngspice(directory, name, deck(
             f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
-            env["netlist"], bench_circuit(data, vdd), control, nodeset, tap=code))
+            env["netlist"], bench_circuit(data, vdd), control, seeds[code], tap=code))
         cpu += seconds
         path = directory / f"{name}.raw"
         if not path.exists():
