@@ -453,3 +453,95 @@ npn13G2 of Nx=1 at 2.1 mW and 105 C sits 23.8 K above ambient (a
 one-transistor operating point at the slow corner's models). The next step is
 to seed each thermal node with its device's dissipation in the copy times its
 thermal resistance. This is open.
+
+7. Model parameters
+===================
+
+The model parameter runs measure the output stage with the bias block, pads,
+decoupling, channel and bench receiver, as in the lane, and write the files
+that the link model reads at each corner. Every figure below comes from
+`signoff sim signoff/lane.toml blk_model_params --corner CORNER`.
+
+7.1 Holding latches at the operating point
+------------------------------------------
+
+With the 5 GHz clock held low, half of the retiming latches hold, and an
+operating point has no data to put in them. The copy without self-heating
+settled them by gmin stepping at tt for levels 0, 1 and 2, but left level 3
+at its balanced middle (PADP minus PADN of 0.01 mV), and at slow_cold, where
+only source stepping converged, every latch was balanced. Holding the bench
+clock at its crossing point makes every latch follow its data, but the copy
+solved again with the clock low went straight back to the balanced middle.
+The seed run now clocks the copy through two periods from its operating
+point, which takes every latch to its data, and solves the copy again with
+the clock held low from the last point. That point converges by plain Newton
+at tt and slow_cold. Every held level reuses it with the latch outputs of the
+slices whose bit differs swapped, which is exact for a symmetric latch.
+
+7.2 Seeds that are not an operating point
+-----------------------------------------
+
+Node voltages taken from a running transient of the copy seeded the heated
+operating point badly. Every point needed dynamic gmin stepping (about 32 s
+each at tt), passed the thermal limiter's NaN and came out with balanced
+latches, and one ran for four minutes before it stopped with timestep too
+small in the bias block's reference npn. Only an operating point of the
+copy, in the same testbench and with the clock held, serves as a seed. The
+seeded point also needs rshunt=1e10 to converge by plain Newton, as in the
+output stage testbench.
+
+7.3 Seed values on the code switches
+------------------------------------
+
+An operating point after a trim or tap code was altered started from the
+seed's values on the code switches, which now fight the new gates, and
+needed dynamic gmin stepping at every code at tt (6 to 12 s each), with one
+NaN and the latches lost at tap code 4. The seed therefore leaves the code
+switches out, and every trim code then converges by plain Newton in about
+2 s. Leaving out the tap cells and the dummy load as well served the tap
+codes at tt, but at slow_cold it stopped even the first operating point from
+converging, so those nodes stay in the seed.
+
+7.4 Tap codes at slow_cold
+--------------------------
+
+At slow_cold, an operating point at a nonzero tap code from the tap-0 seed
+needs dynamic gmin stepping and leaves the latches balanced, in the heated
+netlist and in the copy alike. Seeds taken from the copy stepped through the
+tap codes in a transient, or clocked again after the tap code changed, did
+not help. The tap currents of cells.txt do not depend on the latches, so
+those points are taken after gmin stepping. The tap-7 step run needs the
+latches, so its seed comes from a DC sweep of the three tap gates together
+from 0 to VDD, in which each point starts from the last. The sweep reaches
+tap code 7 with the latches intact, and the step run's operating point then
+converges by plain Newton. The sweep costs about 90 CPU s at slow_cold.
+
+7.5 Operating point with the bias off
+-------------------------------------
+
+With IREF at 0 the operating point passes the thermal limiter's NaN from the
+seed and from scratch alike, and the seeded one had not finished after two
+minutes of gmin stepping. The rail offset in cells.txt is therefore taken
+where the line through the four held near-end levels crosses zero steered
+current, and load_ohm is that line's slope.
+
+7.6 Second transient in one session
+-----------------------------------
+
+With both step transients in one session and the tap code altered between
+them, the far end at tap code 7 drifted from -196 to -223 mV through the
+baseline window, while the same transient alone holds within 1.1 mV of its
+operating point. Each step run now has its own session.
+
+7.7 Far-end baseline
+--------------------
+
+The 5 GHz clock starts at 0.2 ns, and its mux-switch glitches (100 to
+130 mVpp at the pads and 12 mVpp at the far end with level 0 held at tt) move
+the far end by +2.9 mV once they have crossed the channel, about 1.4 ns
+later. A step reaches the far end 1.2 ns after its clock edge. The data step
+is therefore placed for an edge at 1.2 ns, and the baseline is the mean over
+the two clock periods from 0.6 to 1.0 ns after the edge. The glitch pattern
+stays in the rows, because it changes with the cell's data. A baseline read
+over a single point inside the glitch pattern failed the run's flatness
+check, which is now made on the mean of the window's last clock period.
