@@ -276,6 +276,7 @@ def hv_current(device):
 # value there drives the first Newton steps into the thermal limiter's NaN.
 
 UNSEEDED = re.compile(r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d)$")
+TAP_NODE = re.compile(r"^(xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl))$")
 SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d)|t(\d)[eo])_p(_src)?$")
 OUTER_PAIR = re.compile(r"^(padp|rxp|xch\..*_p)$")
 WAKE_EDGES = [100e-12, 200e-12, 300e-12, 400e-12]     # rise, fall, rise, fall
@@ -504,20 +505,37 @@ def far_response(raw, edge):
 
 def tap_seed(env, directory, nodeset):
     # An operating point at tap code 7 from the tap-0 seed needs gmin
-    # stepping at slow_cold and leaves the latches balanced, so the tap
-    # gates are swept together from 0 to the supply, each point starting
-    # from the last, and the end point seeds the tap-7 run.
+    # stepping and leaves the latches balanced. At slow_cold the tap gates
+    # are therefore swept together from 0 to VDD, each point starting from
+    # the last. At tt that sweep stops at its second point, while a plain
+    # operating point converges once the tap cells and the dummy load are
+    # left out of the seed, so each is tried in turn.
     vdd = env["vdd"]
-    circuit = [line for line in bench_circuit({cell: data_dc(cell) for cell in (1, 2, 3)}, vdd)
-               if not line.startswith("vtap")]
-    circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
-    run_ngspice(directory, "tap_sweep", deck(
-        "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
-        circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
-                  "write tap_sweep.raw"], nodeset))
-    state = point_state(directory / "tap_sweep.raw", -1)
-    check_slices(state, 0, "tap_sweep")
+    data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
+
+    partial = directory / "seed_without_taps.inc"
+    partial.write_text("\n".join(line for line in nodeset.read_text().splitlines()
+                                 if not TAP_NODE.match(line.partition("v(")[2].partition(")")[0])) + "\n")
+    try:
+        run_ngspice(directory, "tap_point", deck(
+            f"output stage at tap code {TAP_STEP_CODE}, level 0, self-heating on", env, env["netlist"],
+            bench_circuit(data, vdd), ["set filetype=binary", "op", "write tap_point.raw"], partial,
+            tap=TAP_STEP_CODE))
+        state = point_state(directory / "tap_point.raw", 0)
+        check_slices(state, 0, "tap_point")
+    except ModelParamsError as first:
+        circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
+        circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
+        try:
+            run_ngspice(directory, "tap_sweep", deck(
+                "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
+                circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
+                          "write tap_sweep.raw"], nodeset))
+            state = point_state(directory / "tap_sweep.raw", -1)
+            check_slices(state, 0, "tap_sweep")
+        except ModelParamsError as second:
+            raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: {first}; {second}")
     write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
     return path
 
