@@ -41,7 +41,7 @@ STEP_DATA_AT = 1050e-12
 RECORD = 3.2e-9
 BASELINE_FROM = 0.6e-9                 # after the clock edge
 BASELINE_TO = 1.0e-9
-ARRIVAL_LIMIT = 0.02                   # step at the end of the baseline, of its final value
+ARRIVAL_LIMIT = 0.02                   # of the final value, over the window's last period
 
 SUPPLY_STOP = 0.66e-9
 SUPPLY_FROM = 0.28e-9
@@ -271,9 +271,8 @@ def hv_current(device):
 # so the copy is clocked through two periods from there, which takes every
 # latch to its data, and is then solved again with the clock held low. That
 # point seeds every run with self-heating. The seed carries no value on the
-# code switches, the tap cells, the dummy load, the data inputs or anything
-# from the pads outwards: those move with the codes and levels, and a stale
-# value there drives the first Newton steps into the thermal limiter's NaN.
+# code switches, because a stale gate value there after an alter sends the
+# first Newton steps into the thermal limiter's NaN and gmin stepping.
 
 UNSEEDED = re.compile(r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d)$")
 TAP_NODE = re.compile(r"^(xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl))$")
