@@ -494,7 +494,7 @@ output stage testbench.
 ------------------------------------
 
 An operating point after a trim or tap code was altered started from the
-seed's values on the code switches, which now fight the new gates, and
+seed's values on the code switches, which then fought the new gates, and
 needed dynamic gmin stepping at every code at tt (6 to 12 s each), with one
 NaN and the latches lost at tap code 4. The seed therefore leaves the code
 switches out, and every trim code then converges by plain Newton in about
@@ -502,19 +502,23 @@ switches out, and every trim code then converges by plain Newton in about
 codes at tt, but at slow_cold it stopped even the first operating point from
 converging, so those nodes stay in the seed.
 
-7.4 Tap codes at slow_cold
---------------------------
+7.4 Tap codes
+-------------
 
-At slow_cold, an operating point at a nonzero tap code from the tap-0 seed
-needs dynamic gmin stepping and leaves the latches balanced, in the heated
-netlist and in the copy alike. Seeds taken from the copy stepped through the
-tap codes in a transient, or clocked again after the tap code changed, did
-not help. The tap currents of cells.txt do not depend on the latches, so
-those points are taken after gmin stepping. The tap-7 step run needs the
-latches, so its seed comes from a DC sweep of the three tap gates together
-from 0 to VDD, in which each point starts from the last. The sweep reaches
-tap code 7 with the latches intact, and the step run's operating point then
-converges by plain Newton. The sweep costs about 90 CPU s at slow_cold.
+An operating point at a nonzero tap code from the tap-0 seed needs dynamic
+gmin stepping at tt and slow_cold, passes the thermal limiter's NaN once, and
+can leave the latches balanced. The tap currents of cells.txt do not depend
+on the latches, so those points are kept. The NaN note alone therefore does
+not fail a run, while an aborted analysis, a missing figure or a figure that
+is not a number does. The tap-7 step run needs the latches. Its seed is first
+an operating point at tap code 7 with the tap cells and the dummy load left
+out of the seed, which converges by plain Newton at tt. Where that point
+fails or leaves a latch balanced, the three tap gates are swept together
+from 0 to VDD in a DC sweep, each point starting from the last. The sweep
+reaches tap code 7 with the latches intact at slow_cold in about 90 CPU s,
+but stops at its second point at tt. Seeds taken from the copy stepped
+through the tap codes in a transient, or clocked again after the tap code
+changed, needed gmin stepping at slow_cold and lost the latches.
 
 7.5 Operating point with the bias off
 -------------------------------------
