@@ -549,3 +549,44 @@ the two clock periods from 0.6 to 1.0 ns after the edge. The glitch pattern
 stays in the rows, because it changes with the cell's data. A baseline read
 over a single point inside the glitch pattern failed the run's flatness
 check, which is now made on the mean of the window's last clock period.
+
+7.8 Step against held levels
+----------------------------
+
+The main step's mean over the last 0.4 ns of its record falls 2.5% short of
+the far-end step between held levels 0 and 1 at every corner run (229.97
+against 235.96 mV at tt). Part of it is the channel's slow tail, which still
+rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
+the +2.9 mV that the running clock adds to the far end at level 0 and that
+the held levels, taken with the clock stopped, do not hold. Neither is
+removed from the files. The tap step at tap code 7 is -0.352 of the main
+step at tt, against a current ratio of 0.350.
+
+7.9 Run time
+------------
+
+The runs take more CPU time than the 3 minutes allowed for them at each
+corner. The following table gives the time of each run.
+
+=======================  =======  =========  =======  =======
+Run (CPU s)              tt       slow_cold  fast     slow
+=======================  =======  =========  =======  =======
+seed_wake                16.7     35.8       20.9     SLOW1
+seed                     4.3      2.6        2.8      SLOW2
+operating_points         126.9    135.1      103.5    SLOW3
+tap_point                3.9      (1)        19.4     SLOW4
+tap_sweep                not run  90.9       170.8    SLOW5
+step_tap0                44.3     49.3       52.4     SLOW6
+step_tap7                42.3     54.0       47.2     SLOW7
+supply                   27.1     40.6       37.6     SLOW8
+total                    265.5    408.4      454.6    SLOW9
+=======================  =======  =========  =======  =======
+
+(1) The slow_cold column comes from the run before the plain tap-7
+operating point was tried first, so its sweep ran directly.
+
+Two thirds of the operating-point run is the seven tap codes, each of which
+needs gmin stepping (note 7.4). The tap gate sweep, where it runs, and the
+two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
+that converges without the sweep, and tap-code seeds that spare the gmin
+stepping, would bring the total near the budget at tt. Both are open.
