@@ -512,11 +512,13 @@ on the latches, so those points are kept. The NaN note alone therefore does
 not fail a run, while an aborted analysis, a missing figure or a figure that
 is not a number does. The tap-7 step run needs the latches. Its seed is first
 an operating point at tap code 7 with the tap cells and the dummy load left
-out of the seed, which converges by plain Newton at tt. Where that point
-fails or leaves a latch balanced, the three tap gates are swept together
-from 0 to VDD in a DC sweep, each point starting from the last. The sweep
-reaches tap code 7 with the latches intact at slow_cold in about 90 CPU s,
-but stops at its second point at tt. Seeds taken from the copy stepped
+out of the seed. It converges by plain Newton at tt, and by gmin stepping
+with the latches intact at slow_cold. At fast it converges by true gmin
+stepping with a latch balanced. Where that point fails or leaves a latch
+balanced, the three tap gates are swept together from 0 to VDD in a DC
+sweep, each point starting from the last. The sweep reaches tap code 7 with
+the latches intact at slow_cold (91 CPU s) and at fast (171 CPU s), but
+stops at its second point at tt. Seeds taken from the copy stepped
 through the tap codes in a transient, or clocked again after the tap code
 changed, needed gmin stepping at slow_cold and lost the latches.
 
@@ -559,8 +561,26 @@ against 235.96 mV at tt). Part of it is the channel's slow tail, which still
 rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
 the +2.9 mV that the running clock adds to the far end at level 0 and that
 the held levels, taken with the clock stopped, do not hold. Neither is
-removed from the files. The tap step at tap code 7 is -0.352 of the main
-step at tt, against a current ratio of 0.350.
+removed from the files. The following table gives the summary figures of
+each corner.
+
+==============================================  ========  =========  ========  =======
+Figure                                          tt        slow_cold  fast      slow
+==============================================  ========  =========  ========  =======
+Main step, end of record (mV)                   229.97    226.87     236.37    not run
+Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    not run
+Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
+Tap over main step                              -0.352    -0.349     -0.348    not run
+Tap cell over main cell current                 0.350     0.349      0.349     not run
+Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     not run
+Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     not run
+load_ohm (ohm)                                  50.76     53.59      49.29     not run
+Far-end outer swing, held (mV)                  707.9     698.1      722.7     not run
+Die VCC current, level 0 (mA)                   53.07     49.69      56.68     not run
+Die VCC (V)                                     2.4894    2.3651     2.6137    not run
+5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     not run
+Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  not run
+==============================================  ========  =========  ========  =======
 
 7.9 Run time
 ------------
@@ -571,19 +591,16 @@ corner. The following table gives the time of each run.
 =======================  =======  =========  =======  =======
 Run (CPU s)              tt       slow_cold  fast     slow
 =======================  =======  =========  =======  =======
-seed_wake                16.7     35.8       20.9     SLOW1
-seed                     4.3      2.6        2.8      SLOW2
-operating_points         126.9    135.1      103.5    SLOW3
-tap_point                3.9      (1)        19.4     SLOW4
-tap_sweep                not run  90.9       170.8    SLOW5
-step_tap0                44.3     49.3       52.4     SLOW6
-step_tap7                42.3     54.0       47.2     SLOW7
-supply                   27.1     40.6       37.6     SLOW8
-total                    265.5    408.4      454.6    SLOW9
+seed_wake                16.7     32.1       20.9     not run
+seed                     4.3      2.5        2.8      not run
+operating_points         126.9    155.8      103.5    not run
+tap_point                3.9      17.7       19.4     not run
+tap_sweep                not run  not run    170.8    not run
+step_tap0                44.3     53.0       52.4     not run
+step_tap7                42.3     52.4       47.2     not run
+supply                   27.1     40.3       37.6     not run
+total                    265.5    353.7      454.6    not run
 =======================  =======  =========  =======  =======
-
-(1) The slow_cold column comes from the run before the plain tap-7
-operating point was tried first, so its sweep ran directly.
 
 Two thirds of the operating-point run is the seven tap codes, each of which
 needs gmin stepping (note 7.4). The tap gate sweep, where it runs, and the
