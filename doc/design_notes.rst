@@ -607,3 +607,14 @@ needs gmin stepping (note 7.4). The tap gate sweep, where it runs, and the
 two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
 that converges without the sweep, and tap-code seeds that spare the gmin
 stepping, would bring the total near the budget at tt. Both are open.
+
+7.10 Operating points at slow
+-----------------------------
+
+At slow the copy's operating point from the woken state needs dynamic gmin
+stepping, and so does every operating point with self-heating seeded from
+it, trim codes included, at about 30 CPU s each. Level 0 still comes out
+with its latches set (PADP minus PADN of -361.6 mV). The likely cause is the
+one of the lane's note 6.7: the copy holds every thermal node at 0 K of rise,
+while the heated devices at 105 C sit tens of kelvin above ambient, so the
+seed is further from the heated point than at the other corners.
