@@ -503,12 +503,12 @@ def far_response(raw, edge):
 
 
 def tap_seed(env, directory, nodeset):
-    # An operating point at tap code 7 from the tap-0 seed needs gmin
-    # stepping and leaves the latches balanced. At slow_cold the tap gates
-    # are therefore swept together from 0 to VDD, each point starting from
-    # the last. At tt that sweep stops at its second point, while a plain
-    # operating point converges once the tap cells and the dummy load are
-    # left out of the seed, so each is tried in turn.
+    # An operating point at tap code 7 from the tap-0 seed can leave the
+    # latches balanced. It is tried first with the tap cells and the dummy
+    # load left out of the seed, which serves at tt and slow_cold. Where it
+    # fails or balances a latch (fast), the tap gates are swept together
+    # from 0 to VDD, each point starting from the last. That sweep stops at
+    # its second point at tt, so it is only the second choice.
     vdd = env["vdd"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
