@@ -562,22 +562,24 @@ rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
 the +2.9 mV that the running clock adds to the far end at level 0 and that
 the held levels, taken with the clock stopped, do not hold. Neither is
 removed from the files. The following table gives the summary figures of
-each corner.
+each corner. The slow column holds the operating-point run only, because the
+run at slow did not reach its step runs inside the bench's 30 minutes
+(note 7.10).
 
 ==============================================  ========  =========  ========  =======
 Figure                                          tt        slow_cold  fast      slow
 ==============================================  ========  =========  ========  =======
 Main step, end of record (mV)                   229.97    226.87     236.37    not run
-Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    not run
+Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    223.87
 Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
 Tap over main step                              -0.352    -0.349     -0.348    not run
 Tap cell over main cell current                 0.350     0.349      0.349     not run
-Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     not run
-Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     not run
-load_ohm (ohm)                                  50.76     53.59      49.29     not run
-Far-end outer swing, held (mV)                  707.9     698.1      722.7     not run
-Die VCC current, level 0 (mA)                   53.07     49.69      56.68     not run
-Die VCC (V)                                     2.4894    2.3651     2.6137    not run
+Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     4.768
+Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     1.669
+load_ohm (ohm)                                  50.76     53.59      49.29     50.56
+Far-end outer swing, held (mV)                  707.9     698.1      722.7     671.6
+Die VCC current, level 0 (mA)                   53.07     49.69      56.68     50.58
+Die VCC (V)                                     2.4894    2.3651     2.6137    2.3649
 5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     not run
 Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  not run
 ==============================================  ========  =========  ========  =======
@@ -591,10 +593,10 @@ corner. The following table gives the time of each run.
 =======================  =======  =========  =======  =======
 Run (CPU s)              tt       slow_cold  fast     slow
 =======================  =======  =========  =======  =======
-seed_wake                16.7     32.1       20.9     not run
-seed                     4.3      2.5        2.8      not run
-operating_points         126.9    155.8      103.5    not run
-tap_point                3.9      17.7       19.4     not run
+seed_wake                16.7     32.1       20.9     about 14
+seed                     4.3      2.5        2.8      about 35
+operating_points         126.9    155.8      103.5    about 1260
+tap_point                3.9      17.7       19.4     about 44
 tap_sweep                not run  not run    170.8    not run
 step_tap0                44.3     53.0       52.4     not run
 step_tap7                42.3     52.4       47.2     not run
@@ -617,4 +619,9 @@ it, trim codes included, at about 30 CPU s each. Level 0 still comes out
 with its latches set (PADP minus PADN of -361.6 mV). The likely cause is the
 one of the lane's note 6.7: the copy holds every thermal node at 0 K of rise,
 while the heated devices at 105 C sit tens of kelvin above ambient, so the
-seed is further from the heated point than at the other corners.
+seed is further from the heated point than at the other corners. The
+operating-point run alone took about 1260 CPU s there, the tap-7 point
+balanced a latch, and the run was still in its tap gate sweep when the
+bench's 30 minute limit approached. The slow column of note 7.8 therefore
+holds no step or supply figure. A seed with each thermal node at its
+device's own rise, as proposed in note 6.7, is the open cure.
