@@ -573,7 +573,7 @@ Main step, end of record (mV)                   229.97    226.87     236.37    n
 Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    223.87
 Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
 Tap over main step                              -0.352    -0.349     -0.348    not run
-Tap cell over main cell current                 0.350     0.349      0.349     not run
+Tap cell over main cell current                 0.350     0.349      0.349     0.350
 Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     4.768
 Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     1.669
 load_ohm (ohm)                                  50.76     53.59      49.29     50.56
@@ -597,14 +597,14 @@ seed_wake                16.7     32.1       20.9     about 14
 seed                     4.3      2.5        2.8      about 35
 operating_points         126.9    155.8      103.5    about 1260
 tap_point                3.9      17.7       19.4     about 44
-tap_sweep                not run  not run    170.8    not run
+tap_sweep                not run  not run    170.8    unfinished
 step_tap0                44.3     53.0       52.4     not run
 step_tap7                42.3     52.4       47.2     not run
 supply                   27.1     40.3       37.6     not run
 total                    265.5    353.7      454.6    not run
 =======================  =======  =========  =======  =======
 
-Two thirds of the operating-point run is the seven tap codes, each of which
+Most of the operating-point run is the seven tap codes, each of which
 needs gmin stepping (note 7.4). The tap gate sweep, where it runs, and the
 two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
 that converges without the sweep, and tap-code seeds that spare the gmin
@@ -620,8 +620,8 @@ with its latches set (PADP minus PADN of -361.6 mV). The likely cause is the
 one of the lane's note 6.7: the copy holds every thermal node at 0 K of rise,
 while the heated devices at 105 C sit tens of kelvin above ambient, so the
 seed is further from the heated point than at the other corners. The
-operating-point run alone took about 1260 CPU s there, the tap-7 point
-balanced a latch, and the run was still in its tap gate sweep when the
+operating-point run alone took about 1260 CPU s there, the tap-7 point did
+not keep the latches, and the run was still in its tap gate sweep when the
 bench's 30 minute limit approached. The slow column of note 7.8 therefore
 holds no step or supply figure. A seed with each thermal node at its
 device's own rise, as proposed in note 6.7, is the open cure.
