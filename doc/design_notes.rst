@@ -668,3 +668,175 @@ ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
 DAC units must be made larger for matching while they keep the main
 units' corner behaviour, and both checked in the block testbench. This is
 not done.
+
+10. Model parameters
+====================
+
+The model parameter runs measure the output stage with the bias block, pads,
+decoupling, channel and bench receiver, as in the lane, and write the files
+that the link model reads at each corner. Every figure below comes from
+`signoff sim signoff/lane.toml blk_model_params --corner CORNER`.
+
+10.1 Holding latches at the operating point
+------------------------------------------
+
+With the 5 GHz clock held low, half of the retiming latches hold, and an
+operating point has no data to put in them. The copy without self-heating
+settled them by gmin stepping at tt for levels 0, 1 and 2, but left level 3
+at its balanced middle (PADP minus PADN of 0.01 mV), and at slow_cold, where
+only source stepping converged, every latch was balanced. Holding the bench
+clock at its crossing point makes every latch follow its data, but the copy
+solved again with the clock low went straight back to the balanced middle.
+The seed run now clocks the copy through two periods from its operating
+point, which takes every latch to its data, and solves the copy again with
+the clock held low from the last point. That point converges by plain Newton
+at tt and slow_cold. Every held level reuses it with the latch outputs of the
+slices whose bit differs swapped, which is exact for a symmetric latch.
+
+10.2 Seeds that are not an operating point
+-----------------------------------------
+
+Node voltages taken from a running transient of the copy seeded the heated
+operating point badly. Every point needed dynamic gmin stepping (about 32 s
+each at tt), passed the thermal limiter's NaN and came out with balanced
+latches, and one ran for four minutes before it stopped with timestep too
+small in the bias block's reference npn. Only an operating point of the
+copy, in the same testbench and with the clock held, serves as a seed. The
+seeded point also needs rshunt=1e10 to converge by plain Newton, as in the
+output stage testbench.
+
+10.3 Seed values on the code switches
+------------------------------------
+
+An operating point after a trim or tap code was altered started from the
+seed's values on the code switches, which then fought the new gates, and
+needed dynamic gmin stepping at every code at tt (6 to 12 s each), with one
+NaN and the latches lost at tap code 4. The seed therefore leaves the code
+switches out, and every trim code then converges by plain Newton in about
+2 s. Leaving out the tap cells and the dummy load as well served the tap
+codes at tt, but at slow_cold it stopped even the first operating point from
+converging, so those nodes stay in the seed.
+
+10.4 Tap codes
+-------------
+
+An operating point at a nonzero tap code from the tap-0 seed needs dynamic
+gmin stepping at tt and slow_cold, passes the thermal limiter's NaN once, and
+can leave the latches balanced. The tap currents of cells.txt do not depend
+on the latches, so those points are kept. The NaN note alone therefore does
+not fail a run, while an aborted analysis, a missing figure or a figure that
+is not a number does. The tap-7 step run needs the latches. Its seed is first
+an operating point at tap code 7 with the tap cells and the dummy load left
+out of the seed. It converges by plain Newton at tt, and by gmin stepping
+with the latches intact at slow_cold. At fast it converges by true gmin
+stepping with a latch balanced. Where that point fails or leaves a latch
+balanced, the three tap gates are swept together from 0 to VDD in a DC
+sweep, each point starting from the last. The sweep reaches tap code 7 with
+the latches intact at slow_cold (91 CPU s) and at fast (171 CPU s), but
+stops at its second point at tt. Seeds taken from the copy stepped
+through the tap codes in a transient, or clocked again after the tap code
+changed, needed gmin stepping at slow_cold and lost the latches.
+
+10.5 Operating point with the bias off
+-------------------------------------
+
+With IREF at 0 the operating point passes the thermal limiter's NaN from the
+seed and from scratch alike, and the seeded one had not finished after two
+minutes of gmin stepping. The rail offset in cells.txt is therefore taken
+where the line through the four held near-end levels crosses zero steered
+current, and load_ohm is that line's slope.
+
+10.6 Second transient in one session
+-----------------------------------
+
+With both step transients in one session and the tap code altered between
+them, the far end at tap code 7 drifted from -196 to -223 mV through the
+baseline window, while the same transient alone holds within 1.1 mV of its
+operating point. Each step run now has its own session.
+
+10.7 Far-end baseline
+--------------------
+
+The 5 GHz clock starts at 0.2 ns, and its mux-switch glitches (100 to
+130 mVpp at the pads and 12 mVpp at the far end with level 0 held at tt) move
+the far end by +2.9 mV once they have crossed the channel, about 1.4 ns
+later. A step reaches the far end 1.2 ns after its clock edge. The data step
+is therefore placed for an edge at 1.2 ns, and the baseline is the mean over
+the two clock periods from 0.6 to 1.0 ns after the edge. The glitch pattern
+stays in the rows, because it changes with the cell's data. A baseline read
+over a single point inside the glitch pattern failed the run's flatness
+check, which is now made on the mean of the window's last clock period.
+
+10.8 Step against held levels
+----------------------------
+
+The main step's mean over the last 0.4 ns of its record falls 2.5% short of
+the far-end step between held levels 0 and 1 at every corner run (229.97
+against 235.96 mV at tt). Part of it is the channel's slow tail, which still
+rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
+the +2.9 mV that the running clock adds to the far end at level 0 and that
+the held levels, taken with the clock stopped, do not hold. Neither is
+removed from the files. The following table gives the summary figures of
+each corner. The slow column holds the operating-point run only, because the
+run at slow did not reach its step runs inside the bench's 30 minutes
+(note 10.10).
+
+==============================================  ========  =========  ========  =======
+Figure                                          tt        slow_cold  fast      slow
+==============================================  ========  =========  ========  =======
+Main step, end of record (mV)                   229.97    226.87     236.37    not run
+Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    223.87
+Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
+Tap over main step                              -0.352    -0.349     -0.348    not run
+Tap cell over main cell current                 0.350     0.349      0.349     0.350
+Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     4.768
+Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     1.669
+load_ohm (ohm)                                  50.76     53.59      49.29     50.56
+Far-end outer swing, held (mV)                  707.9     698.1      722.7     671.6
+Die VCC current, level 0 (mA)                   53.07     49.69      56.68     50.58
+Die VCC (V)                                     2.4894    2.3651     2.6137    2.3649
+5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     not run
+Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  not run
+==============================================  ========  =========  ========  =======
+
+10.9 Run time
+------------
+
+The runs take more CPU time than the 3 minutes allowed for them at each
+corner. The following table gives the time of each run.
+
+=======================  =======  =========  =======  =======
+Run (CPU s)              tt       slow_cold  fast     slow
+=======================  =======  =========  =======  =======
+seed_wake                16.7     32.1       20.9     about 14
+seed                     4.3      2.5        2.8      about 35
+operating_points         126.9    155.8      103.5    about 1260
+tap_point                3.9      17.7       19.4     about 44
+tap_sweep                not run  not run    170.8    unfinished
+step_tap0                44.3     53.0       52.4     not run
+step_tap7                42.3     52.4       47.2     not run
+supply                   27.1     40.3       37.6     not run
+total                    265.5    353.7      454.6    not run
+=======================  =======  =========  =======  =======
+
+Most of the operating-point run is the seven tap codes, each of which
+needs gmin stepping (note 10.4). The tap gate sweep, where it runs, and the
+two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
+that converges without the sweep, and tap-code seeds that spare the gmin
+stepping, would bring the total near the budget at tt. Both are open.
+
+10.10 Operating points at slow
+-----------------------------
+
+At slow the copy's operating point from the woken state needs dynamic gmin
+stepping, and so does every operating point with self-heating seeded from
+it, trim codes included, at about 30 CPU s each. Level 0 still comes out
+with its latches set (PADP minus PADN of -361.6 mV). The likely cause is the
+one of the lane's note 6.7: the copy holds every thermal node at 0 K of rise,
+while the heated devices at 105 C sit tens of kelvin above ambient, so the
+seed is further from the heated point than at the other corners. The
+operating-point run alone took about 1260 CPU s there, the tap-7 point did
+not keep the latches, and the run was still in its tap gate sweep when the
+bench's 30 minute limit approached. The slow column of note 10.8 therefore
+holds no step or supply figure. A seed with each thermal node at its
+device's own rise, as proposed in note 6.7, is the open cure.
