@@ -563,8 +563,7 @@ the +2.9 mV that the running clock adds to the far end at level 0 and that
 the held levels, taken with the clock stopped, do not hold. Neither is
 removed from the files. The following table gives the summary figures of
 each corner. The slow column holds the operating-point run only, because the
-run at slow did not reach its step runs inside the bench's 30 minutes
-(note 7.10).
+run at slow stopped on its tap-7 step run (note 7.10).
 
 ==============================================  ========  =========  ========  =======
 Figure                                          tt        slow_cold  fast      slow
@@ -597,11 +596,11 @@ seed_wake                16.7     32.1       20.9     about 14
 seed                     4.3      2.5        2.8      about 35
 operating_points         126.9    155.8      103.5    about 1260
 tap_point                3.9      17.7       19.4     about 44
-tap_sweep                not run  not run    170.8    unfinished
-step_tap0                44.3     53.0       52.4     not run
-step_tap7                42.3     52.4       47.2     not run
+tap_sweep                not run  not run    170.8    about 116
+step_tap0                44.3     53.0       52.4     about 84
+step_tap7                42.3     52.4       47.2     about 94
 supply                   27.1     40.3       37.6     not run
-total                    265.5    353.7      454.6    not run
+total                    265.5    353.7      454.6    failed
 =======================  =======  =========  =======  =======
 
 Most of the operating-point run is the seven tap codes, each of which
@@ -620,8 +619,12 @@ with its latches set (PADP minus PADN of -361.6 mV). The likely cause is the
 one of the lane's note 6.7: the copy holds every thermal node at 0 K of rise,
 while the heated devices at 105 C sit tens of kelvin above ambient, so the
 seed is further from the heated point than at the other corners. The
-operating-point run alone took about 1260 CPU s there, the tap-7 point did
-not keep the latches, and the run was still in its tap gate sweep when the
-bench's 30 minute limit approached. The slow column of note 7.8 therefore
-holds no step or supply figure. A seed with each thermal node at its
-device's own rise, as proposed in note 6.7, is the open cure.
+operating-point run alone took about 1260 CPU s there, and the tap-7 point
+did not keep the latches, so the tap gate sweep ran. Both step runs then
+needed gmin stepping for their operating points, and the far end of the
+tap-7 run was not flat over its baseline window: the tap step read -4.18 mV
+over the window's last clock period and -98.06 mV at the end of its record,
+against about -78 mV from the current ratio. The run therefore stops there
+and writes no file, and the slow column of note 7.8 holds no step or supply
+figure. A seed with each thermal node at its device's own rise, as proposed
+in note 6.7, is the open cure.
