@@ -714,14 +714,16 @@ def model_stage(env, directory):
     import model_params
 
     parameters = directory / "model_params"
-    parameters.mkdir(parents=True, exist_ok=True)
-    block_env = dict(env, dir=directory / "model_runs")
-    block_env["dir"].mkdir(parents=True, exist_ok=True)
     try:
-        model_params.extract(block_env, parameters)
-        level_comparator.run(block_env, parameters)
+        summary = model_params.extract(env, parameters)
+        comparator = level_comparator.run(env, parameters)
     except Exception as error:
         fail(f"block runs for the model failed: {error}")
+    for name, value in summary.items():
+        print(f"{name} = {value:g}")
+    for name in ("offset_normal_mv", "offset_chopped_mv", "ladder_unit_mv", "decision_time_ns",
+                 "pad_load_ff"):
+        print(f"comparator_{name} = {comparator['figures'][name]:g}")
 
     trim = run_program(MODEL / "logic" / "biotex_trim", ["--params", str(parameters)], directory,
                        "trim.log", TRIM_FIGURES)

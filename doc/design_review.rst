@@ -29,8 +29,11 @@ exercised there, and not yet on an extracted output stage.
      - serious
      - Compare PADP minus PADN, trim a ladder scale DAC first at level 3,
        keep cell 2 as the reference.
-     - *later*: driver bench (level_ratio_trimmed, 4 corners, 5 seeds), the
-       model's trim run, a logic case with the rail offset.
+     - logic bench cases rail_offset_common_plus, rail_offset_common_minus
+       and mismatch_rail_common (rail offset with a 5.5% common error); the
+       model's trim run through the Verilated logic (biotex_trim) in the
+       model and lane benches at every corner. *later*: driver bench
+       (level_ratio_trimmed, 4 corners, 5 seeds).
    * - DR2
      - Tap and trim codes moved current between pads and dummy load, so the
        die's VCC current followed the code by 2.2%.
@@ -46,8 +49,8 @@ exercised there, and not yet on an extracted output stage.
      - A set thermometer bit steers into PADN, so PADP minus PADN rises with
        the level.
      - decoder bench (cells_per_level_step_max and _min, level_map_errors);
-       lane bench symbol comparison with the Gray map. *later*: a model unit
-       case.
+       lane bench symbol comparison with the Gray map; the link model's
+       unit case set_bit_raises_padp_minus_padn.
    * - DR4
      - First-rank pass-gate inputs changed on the edge that selected them,
        which left about 50 ps of common window at the first CML latch.
@@ -90,8 +93,11 @@ exercised there, and not yet on an extracted output stage.
      - moderate
      - Settle at the middle of the disagreement band, and build each input
        from several instances.
-     - *later*: driver bench level_ratio_trimmed at 5 seeds, the model's trim
-       run.
+     - the level comparator's block bench (offset 0.92 mV sigma over 5
+       seeds at tt); logic bench cases comparator_offset_large and
+       comparator_offset_extreme; the model's trim run with the comparator's
+       offsets from its block run. *later*: driver bench level_ratio_trimmed
+       at 5 seeds.
 
 2. Cases from the second review
 ===============================
@@ -115,14 +121,14 @@ was simulated by the reviewers. Each held for the plan as written.
      - serious
      - A fixed count of passes, then accept codes that the last pass moved by
        at most two.
-     - *later*: logic bench case with this mismatch.
+     - logic bench case cycling_mismatch (ends in CAL_DONE).
    * - SR2
      - TAP strapped to 7 stays active during trim, so held level 3 falls by
        35% and calibration fails.
      - serious
      - TAP passes through the logic, which holds the tap DAC at code 0 from
        reset until trim ends.
-     - *later*: logic bench case that starts with TAP at 7.
+     - logic bench case tap_strapped (tap_code 0 until trim ends, then 7).
    * - SR3
      - The order of the 32 lines between logic and serialiser was undefined,
        so logic and mux tree could each pass alone and scramble every word
@@ -130,9 +136,9 @@ was simulated by the reviewers. Each held for the plan as written.
      - serious
      - Every 2:1 rank pairs input k with k + N/2, input k first. Line k
        carries symbol k of each 32-symbol group.
-     - lane bench compares the far end with the symbols in WORD order.
-       *later*: flip-flops driven from line values recorded from the
-       Verilated logic.
+     - logic bench line-order and prbs7_lines cases; the lane bench drives its
+       line buffers with the line values recorded from the Verilated logic
+       (biotex_lines) and compares the far end with its own PRBS7 stream.
    * - SR4
      - The lane could pass on the schematic output stage although the
        binding row needs the extracted one.
