@@ -9,8 +9,9 @@ SIGNOFF  := signoff
 APT_PKGS := cmake g++ make python3 python3-pip rsync
 PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
+MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 
-.PHONY: all deps measure model lane channel-plot test unit signoff pending clean
+.PHONY: all deps measure model lane trim-plot channel-plot test unit signoff pending clean
 
 all: measure model
 
@@ -28,8 +29,9 @@ $(BUILD)/.deps:
 	  echo "deps: not root or no apt-get; assuming $(APT_PKGS) are installed"; \
 	fi
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore $(PIP_PKGS)
-	@command -v ngspice >/dev/null || { echo "deps: ngspice is missing"; exit 1; }
-	@command -v $(SIGNOFF) >/dev/null || { echo "deps: signoff is missing"; exit 1; }
+	@for tool in ngspice $(SIGNOFF) verilator iverilog yosys; do \
+	  command -v $$tool >/dev/null || { echo "deps: $$tool is missing"; exit 1; }; \
+	done
 	@touch $@
 
 # ------------------------------------------------------------------------------
@@ -48,9 +50,14 @@ model: deps
 # Lane at typical
 # ------------------------------------------------------------------------------
 
-lane: measure
+lane: measure model
 	$(SIGNOFF) sim signoff/lane.toml lane --corner tt
 	$(PYTHON) benches/plot_eye.py $(LANE_RUN) doc/plots/eye_tt.png
+
+trim-plot: model
+	$(SIGNOFF) sim signoff/lane.toml model --corner tt
+	$(BUILD)/model/logic/biotex_trim --params $(MODEL_RUN)/model_params --trace $(BUILD)/trim_tt.txt
+	$(PYTHON) benches/plot_trim.py $(BUILD)/trim_tt.txt tt doc/plots/trim_tt.png
 
 channel-plot: deps
 	$(PYTHON) channel/plot_loss.py doc/plots/channel_loss.png
@@ -65,7 +72,7 @@ unit: measure model
 	ctest --test-dir $(BUILD)/measure --output-on-failure
 	ctest --test-dir $(BUILD)/model -L model --output-on-failure
 
-signoff: measure
+signoff: measure model
 	$(SIGNOFF) run signoff/lane.toml
 
 pending:

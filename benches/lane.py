@@ -80,13 +80,11 @@ DIE_CLOCKS = {
     "c312": ("xlane.c312", None),
 }
 
-CODE_PINS = ([f"trim{cell}_{bit}" for cell in (1, 2, 3) for bit in range(5)]
-             + [f"scale{bit}" for bit in range(5)] + ["ref_sel0", "ref_sel1", "chop", "cmp_enable"])
+CODE_PINS = [f"trim{cell}_{bit}" for cell in (1, 2, 3) for bit in range(5)]
 LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
               + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
               + " c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS)
-              + " decision padp padn vcc_die vdd 0").split()
-DECISION_PIN = 2.0e-15                # logic's synchroniser input, kit flip-flop D
+              + " padp padn vcc_die vdd 0").split()
 
 TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
                 "level_ratio_model")
@@ -483,12 +481,11 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         "rbench iref 0 1meg",
         "cbench iref 0 1p",
         "",
-        "* tap, trim and comparator codes as the logic leaves them in run",
+        "* tap and trim codes from the model's trim run",
     ]
     for pin, bit in code_levels(settings).items():
         level = vdd if bit else 0.0
         lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
-    lines.append(f"xwdecision decision 0 cparasitic c={DECISION_PIN:.4g}")
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
@@ -525,7 +522,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         "* slice",
         f"xlane {pins} ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m",
         "+ c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS),
-        "+ decision padp padn vcc_die vdd 0 biotex_lane",
+        "+ padp padn vcc_die vdd 0 biotex_lane",
         "",
         "* channel and bench receiver",
         "xch padp padn rxp rxn channel",
@@ -676,15 +673,11 @@ def measure(env, directory, drive, checked, launch, stop_time):
 # ------------------------------------------------------------------------------
 # Model, trim and logic
 # ------------------------------------------------------------------------------
-# In run the logic leaves the comparator off with ref_sel and chop at 0, and
-# the trimmed scale on its DAC.
 
 def code_levels(settings):
     levels = {f"tap{bit}": (settings["tap"] >> bit) & 1 for bit in range(3)}
     for cell, code in zip((1, 2, 3), settings["trim"]):
         levels.update({f"trim{cell}_{bit}": (code >> bit) & 1 for bit in range(5)})
-    levels.update({f"scale{bit}": (settings["scale"] >> bit) & 1 for bit in range(5)})
-    levels.update({"ref_sel0": 0, "ref_sel1": 0, "chop": 0, "cmp_enable": 0})
     return levels
 
 
