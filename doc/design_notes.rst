@@ -469,6 +469,19 @@ decks of the slow corner. The power-up at slow also ends with vbn at
 bias block charges the tails' gates slowly after IREF arrives. That is why
 the second step needs gmin stepping there. The lane at slow is open.
 
+6.8 Level comparator on the lane's pads
+---------------------------------------
+
+With the level comparator wired to the pads in circuits/lane.spice (enable
+low, as the logic leaves it in run), the second step at tt fell back to
+dynamic gmin stepping and had run for over 10 CPU minutes when it was
+stopped, against 18 s without it (`signoff sim signoff/lane.toml lane
+--corner tt`). The likely cause is the comparator's disabled state, in which
+its tails carry no current and several of its 352 npn13G2 instances leave
+nodes defined only by leakage. The lane therefore runs without the
+comparator, whose pad load of 10.5 fF at tt (its block bench) is left out of
+the lane's pads. The comparator's bleed in the disabled state is open.
+
 7. Link model
 =============
 

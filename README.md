@@ -23,44 +23,62 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout. None comes from the link model, which has no parameters from the block runs yet. signoff/pending lists every row and part that is not met.
+The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met.
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. Each column below comes from one run of `signoff sim signoff/lane.toml lane --corner CORNER` on the schematic netlists of the committed circuits. At slow the lane's operating point needs long gmin stepping and the run does not finish inside the bench's 40 minute limit (design note 6.7), so that column is empty. The tap code is chosen from the channel's pulse response until the link model exists. CPU times were taken with six to eight simulations sharing the machine's 8 cores.
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of one `signoff run signoff/lane.toml` on the schematic netlists of the committed circuits, with eight benches sharing the machine's 8 cores. At slow the block runs for the model stop before the lane starts (design notes 6.7 and 10.10), so that column is empty. The level comparator is not on the lane's pads (design note 6.8).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | not run | 0 | 0 | 0 |
 | Symbols checked | 128 | not run | 128 | 128 | at least 127 |
-| Eye height, lower (mV) | 114.0 | not run | 113.6 | 130.0 | at least 50 |
-| Eye height, middle (mV) | 105.4 | not run | 106.2 | 120.6 | at least 50 |
-| Eye height, upper (mV) | 105.8 | not run | 110.9 | 121.6 | at least 50 |
-| Far-end levels 0 to 3 (mV) | -223, -74, +76, +222 | not run | -222, -73, +76, +222 | -236, -78, +81, +235 |  |
+| Eye height, lower (mV) | 110.5 | not run | 113.6 | 131.3 | at least 50 |
+| Eye height, middle (mV) | 118.8 | not run | 120.1 | 132.6 | at least 50 |
+| Eye height, upper (mV) | 108.6 | not run | 114.0 | 126.4 | at least 50 |
+| Model eye error, largest of the three (%) | 7.75 | not run | 4.27 | 4.88 | at most 20 |
+| Far-end levels 0 to 3 (mV) | -218, -73, +74, +217 | not run | -218, -72, +74, +218 | -231, -76, +79, +230 |  |
 | VCC bounce on die (mVpp) | 11.2 | not run | 10.6 | 10.2 | at most 30 |
-| VCC current (mA) | 121.2 | not run | 112.9 | 127.2 |  |
+| VCC current (mA) | 121.3 | not run | 112.9 | 127.3 |  |
 | VDD current (mA) | 1.48 | not run | 1.41 | 1.54 |  |
-| Energy per bit (pJ/bit) | 15.24 | not run | 13.49 | 16.79 | at most 20 at tt |
+| Energy per bit (pJ/bit) | 15.25 | not run | 13.49 | 16.80 | at most 20 at tt |
 | Latency, CK312M source edge to far end (UI) | 49 | not run | 49 | 49 |  |
-| Tap code | 4 | 4 | 4 | 4 |  |
+| Tap code from the model | 6 | not run | 6 | 5 |  |
+| Trim codes and ladder scale from the trim run | 8, 8, 8, 6 | not run | 8, 8, 8, 2 | 8, 8, 8, 12 |  |
 | Die-side clock duty, five clocks (%) | 49.78 to 50.29 | not run | 49.77 to 50.46 | 49.75 to 50.07 | 50 +/- 2 |
 | First CMOS rank, margin inside the deselected half (ps) | 253.1 | not run | 376.6 | 174.3 | above 0 |
 | Second CMOS rank, margin to c625 edges (ps) | 377.2 | not run | 304.6 | 333.9 |  |
 | CML input latches, margin to c1g25 rising edges (ps) | 357.7 | not run | 209.8 | 212.0 |  |
 | Output stage capture, margin to its latch clock (ps) | 92.8 | not run | 93.9 | 93.0 |  |
-| Worst HBT VCE (V) | 1.209 | not run | 1.275 | 1.235 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | 0.425 | not run | 0.446 | 0.416 | 0.3 |
+| Worst HBT VCE (V) | 1.198 | not run | 1.274 | 1.234 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | 0.427 | not run | 0.448 | 0.417 | 0.3 |
 | Worst reverse VBE (V) | -0.342 | not run | -0.430 | -0.424 | 1.0 |
-| Worst thin-oxide voltage (V) | 1.267 | not run | 1.238 | 1.326 | 1.32 |
-| Logic clock, pin to die (ps) | 283.0 | 403.0 | 383.2 | 205.8 |  |
-| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | 367.5, 333.3 | 372.1, 333.1 | 175.8, 161.5 |  |
-| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | 117.2, 116.1 | 112.5, 112.2 | 61.1, 60.8 |  |
-| CPU time: power-up, operating point of the copy, lane (s) | 41, 25, 817 | 41, 399, not run | 46, 70, 962 | 46, 26, 984 |  |
-| Lane transient: time points, iterations | 7452, 29068 | not run, not run | 7457, 35717 | 7476, 36331 |  |
+| Worst thin-oxide voltage (V) | 1.267 | not run | 1.239 | 1.326 | 1.32 |
+| Logic clock, pin to die (ps) | 283.0 | not run | 383.2 | 205.8 |  |
+| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | not run | 372.1, 333.1 | 175.8, 161.5 |  |
+| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | not run | 112.5, 112.2 | 61.1, 60.8 |  |
+| CPU time: power-up, operating point of the copy, lane (s) | 55, 22, 829 | not run | 53, 54, 957 | 62, 15, 982 |  |
+| Lane transient: time points, iterations | 7452, 29106 | not run | 7457, 35891 | 7483, 36376 |  |
 
-The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), and the worst thin-oxide voltage by a rank 2 latch of the CMOS serialiser (design note 4.5). Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
+The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), and the worst thin-oxide voltage by a rank 2 latch of the CMOS serialiser (design note 4.5). Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
 
-### 2.2 Blocks
+### 2.2 Link model and trim
+
+The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml`, with figures from the model (the block runs themselves are on the schematic). At slow the block runs stop on their tap code 7 step run, whose operating points need gmin stepping there (design note 10.10), so that column is empty. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Zero-order-hold roll-off at Nyquist (dB) | 3.922 | not run | 3.922 | 3.922 | 3.87 to 3.97 |
+| Tap code chosen | 6 | not run | 6 | 5 | |
+| Model eyes, lower, middle, upper (mV) | 110.8, 109.7, 117.1 | not run | 113.5, 115.5, 118.8 | 124.9, 126.4, 125.2 | |
+| Estimated symbol error rate, log10 | -64.35 | not run | -53.46 | -70.36 | |
+| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 6 | not run | 8, 8, 8, 2 | 8, 8, 8, 12 | |
+| Trim settled after reset release (us) | 8.10 | not run | 8.82 | 8.64 | at most 20 (stretch) |
+| Comparator offset, normal and chopped (mV) | -0.05, +0.05 | not run | -0.05, +0.05 | -0.03, +0.02 | |
+
+The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model bench's parameters at tt).
+
+### 2.3 Blocks
 
 Each block bench takes its tail bias from the bias block and loads the block with its next stage. The figures below come from `signoff sim signoff/lane.toml BENCH --corner CORNER` at the corners named.
 
@@ -95,9 +113,9 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code and the link model, and `make channel-plot` redraws doc/plots/channel_loss.png.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png.
 
-The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
+The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
 ## 4. Layout of the repository
 
