@@ -710,7 +710,7 @@ def model_stage(env, directory):
     try:
         summary = model_params.extract(env, parameters)
         comparator = level_comparator.run(env, parameters)
-    except Exception as error:
+    except (model_params.ModelParamsError, level_comparator.BenchError) as error:
         fail(f"block runs for the model failed: {error}")
     for name, value in summary.items():
         print(f"{name} = {value:g}")

@@ -14,6 +14,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist import logical_lines  # noqa: E402
+import rawfile  # noqa: E402
+from rawfile import RawFileError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -95,29 +97,10 @@ def run_ngspice(directory, name, text):
 
 
 def read_raw(path):
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ModelParamsError(f"{path.name} is not a binary raw file")
-    count = points = None
-    names = []
-    in_variables = False
-    for line in data[:marker].decode(errors="replace").splitlines():
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif in_variables:
-            fields = line.split()
-            if len(fields) >= 3:
-                names.append(fields[1])
-    body = data[marker + len(b"Binary:\n"):]
-    if count is None or not points or len(names) != count or len(body) != 8 * count * points:
-        raise ModelParamsError(f"{path.name} is truncated or garbled")
-    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    return {name: table[:, index] for index, name in enumerate(names)}
+    try:
+        return rawfile.read_raw(path)
+    except RawFileError as error:
+        raise ModelParamsError(str(error))
 
 
 def figures(log, name):

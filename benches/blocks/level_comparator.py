@@ -6,13 +6,14 @@
 import math
 import os
 import re
-import struct
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+import rawfile  # noqa: E402
+from rawfile import RawFileError  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -49,33 +50,12 @@ def tag(j):
 # ------------------------------------------------------------------------------
 
 def read_raw(path):
-    data = path.read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise BenchError(f"{path.name} is not a binary raw file")
-    count = points = None
-    names = []
-    in_variables = False
-    for line in data[:marker].decode(errors="replace").splitlines():
-        if line.startswith("No. Variables:"):
-            count = int(line.split(":")[1])
-        elif line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
-        elif line.startswith("Variables:"):
-            in_variables = True
-        elif in_variables:
-            fields = line.split()
-            if len(fields) >= 3:
-                names.append(fields[1].lower())
-    body = data[marker + len(b"Binary:\n"):]
-    if count is None or not points or len(names) != count or len(body) != 8 * count * points:
-        raise BenchError(f"{path.name} is truncated or garbled")
-    values = struct.unpack(f"<{count * points}d", body)
-    columns = {}
-    for index, name in enumerate(names):
-        node = name[2:-1] if name.startswith("v(") else name
-        columns[node] = values[index::count]
-    return columns
+    try:
+        vectors = rawfile.read_raw(path)
+    except RawFileError as error:
+        raise BenchError(str(error))
+    return {(name[2:-1] if name.startswith("v(") else name).lower(): column
+            for name, column in vectors.items()}
 
 
 class Extremes:
