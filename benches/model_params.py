@@ -152,7 +152,7 @@ def data_step(at):
     return {"p": waveform("p"), "n": waveform("n")}
 
 
-def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None):
+def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=()):
     lines = [
         "* supplies, die rail behind the package feed",
         "vvcc   vcc_pkg 0       {vcc}",
@@ -209,6 +209,8 @@ def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None):
         "rrxp  rxp board 50",
         "rrxn  rxn board 50",
     ]
+    if extra:
+        lines += [""] + list(extra)
     return lines
 
 
@@ -351,14 +353,14 @@ def write_nodeset(path, state, title):
     path.write_text("\n".join(lines) + "\n")
 
 
-def seed(env, directory):
+def seed(env, directory, extra=()):
     copy = directory / "cells_selft0.spice"
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
     run_ngspice(directory, "seed_wake", deck(
         "output stage at level 0, no self-heating, clocked through two periods", env, copy,
-        bench_circuit(data, env["vdd"], clock=wake_clock()),
+        bench_circuit(data, env["vdd"], clock=wake_clock(), extra=extra),
         ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
          "write seed_wake.raw"]))
     woken = point_state(directory / "seed_wake.raw", -1)
@@ -368,7 +370,7 @@ def seed(env, directory):
 
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
-        bench_circuit(data, env["vdd"]), ["set filetype=binary", "op", "write seed.raw"], wake_file))
+        bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary", "op", "write seed.raw"], wake_file))
     state = point_state(directory / "seed.raw", 0)
     check_slices(state, 0, "seed")
 
