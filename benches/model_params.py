@@ -135,6 +135,8 @@ def print_lines(pairs):
 # ------------------------------------------------------------------------------
 # The clock and data sources hang from the die rail, as the on-die CML gates
 # that drive the stage do, so their levels follow VCC in the supply runs.
+# The channel's near end hangs from line, which is the pads unless a bench
+# puts a bias tee between them.
 
 def cml(high):
     return "0" if high else f"-{CML_SWING}"
@@ -152,7 +154,7 @@ def data_step(at):
     return {"p": waveform("p"), "n": waveform("n")}
 
 
-def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=()):
+def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=(), line=("padp", "padn")):
     lines = [
         "* supplies, die rail behind the package feed",
         "vvcc   vcc_pkg 0       {vcc}",
@@ -203,7 +205,7 @@ def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=()):
         "* pads, channel and receiver",
         "xpadp padp vcc_die 0 pad_esd",
         "xpadn padn vcc_die 0 pad_esd",
-        "xch   padp padn rxp rxn channel",
+        f"xch   {line[0]} {line[1]} rxp rxn channel",
         "crxp  rxp 0 200f",
         "crxn  rxn 0 200f",
         "rrxp  rxp board 50",

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# return_loss.py - differential return loss at the pads
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+from model_params import ModelParamsError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / "build" / "measure" / "return_loss"
+
+BAND_FROM = 10e6
+BAND_TO = 5e9
+PER_DECADE = 20
+SWEEP_STEPS = 54                       # 5 GHz lands on the grid, first point just under 10 MHz
+
+CONTROL_RESISTANCE = 200               # logic cell output
+RESET_SCALE = 8
+PORT_RESISTANCE = 50
+# The tee shunts the port by 8e-5 and adds 3e-5 in series at 10 MHz. Larger
+# parts cost the AC solution digits: 1 H and 1 F read 350 fF per pad as
+# 349.95 fF.
+TEE_INDUCTANCE = 10e-3
+TEE_CAPACITANCE = 10e-6
+
+# Each state is a held level and the comparator's enable. The logic leaves
+# cmp_enable low in run, and the enabled states show what the trim sees.
+STATES = (("level0", 0, 0), ("level3", 3, 0), ("level3_enabled", 3, 1), ("level0_enabled", 0, 1))
+HELD_NEAR_MIN = 0.2                    # V, far from a balanced latch
+CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+
+def comparator_lines(vdd, enable):
+    controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0, "cmp_enable": enable}
+    controls.update({f"scale{bit}": (RESET_SCALE >> bit) & 1 for bit in range(5)})
+    lines = ["* level comparator on the pads, controls from logic cells"]
+    for name, bit in controls.items():
+        lines += [f"v{name} {name}_src 0 dc {model_params.number(vdd * bit)}",
+                  f"r{name} {name}_src {name} {CONTROL_RESISTANCE}"]
+    lines += ["xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable",
+              "+ decision vbn vcc_die vdd 0 level_comparator"]
+    return lines
+
+
+# The channel and receiver keep the pads at the lane's operating point
+# through the tee's chokes, and the port sees the die alone through its
+# blocking capacitors.
+def port_lines():
+    lines = ["", "* differential port, 50 ohm a side, behind a bias tee"]
+    for side, phase in (("p", 0), ("n", 180)):
+        lines += [
+            f"vport{side} port{side}_src 0 dc 0 ac 0.5 {phase}",
+            f"rport{side} port{side}_src port{side} {PORT_RESISTANCE}",
+            f"ctee{side} port{side} pad{side} {TEE_CAPACITANCE:g}",
+            f"ltee{side} pad{side} line{side} {TEE_INDUCTANCE:g}",
+        ]
+    return lines
+
+
+def sweep_start():
+    return BAND_TO / 10 ** (SWEEP_STEPS / PER_DECADE)
+
+
+# ------------------------------------------------------------------------------
+# Port session
+# ------------------------------------------------------------------------------
+
+def state_control(name):
+    control = ["op"]
+    control += model_params.print_lines([
+        (f"{name}_near", "v(padp) - v(padn)"),
+        (f"{name}_padp", "v(padp)"),
+        (f"{name}_padn", "v(padn)"),
+        (f"{name}_cmp_bias", "v(xcmp.vbne)"),
+        (f"{name}_vcc_current", "-i(vvcc)"),
+    ])
+    control += [
+        f"ac dec {PER_DECADE} {model_params.number(sweep_start())} {model_params.number(BAND_TO)}",
+        "let ipadp = -i(vportp)",
+        "let ipadn = -i(vportn)",
+        f"write {name}.raw v(padp) v(padn) ipadp ipadn",
+    ]
+    return control
+
+
+def port_session(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+    circuit = model_params.bench_circuit(
+        data, vdd, extra=comparator_lines(vdd, 0) + port_lines(), line=("linep", "linen"))
+
+    # A new level reloads its own seed by reset, which also drops the enable,
+    # and an enabled state of the same level starts from the disabled point.
+    control = ["set filetype=binary"]
+    level_now, enable_now = 0, 0
+    for name, level, enable in STATES:
+        if level != level_now:
+            control += [f"alterparam lvl = {level}", "reset"]
+            level_now, enable_now = level, 0
+        if enable != enable_now:
+            control += [f"alter vcmp_enable dc = {model_params.number(vdd * enable)}"]
+            enable_now = enable
+        control += state_control(name)
+
+    log, cpu = model_params.run_ngspice(directory, "ports", model_params.deck(
+        "output stage, comparator and pads against a differential port", env, env["netlist"],
+        circuit, control, nodeset))
+    found = model_params.figures(log, "ports")
+    names = [f"{name}_{item}" for name, _, _ in STATES
+             for item in ("near", "padp", "padn", "cmp_bias", "vcc_current")]
+    model_params.require(found, names, "ports")
+    return found, cpu
+
+
+def check_states(found):
+    for name, level, enable in STATES:
+        near = found[f"{name}_near"]
+        if (near if level else -near) < HELD_NEAR_MIN:
+            raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads, "
+                             f"not level {level}; see ports.log")
+        bias = found[f"{name}_cmp_bias"]
+        if (bias > CMP_BIAS_ON) != bool(enable):
+            raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V; see ports.log")
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def measure(directory, name):
+    if not TOOL.exists():
+        raise BenchError(f"{TOOL} is missing; build measure/ first (make measure)")
+    command = [str(TOOL), "--raw", str(directory / f"{name}.raw"), "--pos", "v(padp)",
+               "--neg", "v(padn)", "--ipos", "i(ipadp)", "--ineg", "i(ipadn)",
+               "--from", f"{BAND_FROM:g}", "--to", f"{BAND_TO:g}", "--per-decade", str(PER_DECADE)]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"return_loss on {name}.raw: {run.stderr.strip() or run.returncode}")
+    values = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
+        if not match:
+            raise BenchError(f"return_loss on {name}.raw printed {line.strip()!r}")
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise BenchError(f"return_loss on {name}.raw gave {line.strip()!r}")
+        values[match.group(1)] = value
+    for wanted in ("rl_min_db", "rl_min_freq_hz", "pad_capacitance_ff", "zd_real_ohm", "zd_imag_ohm"):
+        if wanted not in values:
+            raise BenchError(f"return_loss on {name}.raw gave no {wanted}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(env):
+    directory = env["dir"]
+    directory.mkdir(parents=True, exist_ok=True)
+    for name, _, _ in STATES:
+        (directory / f"{name}.raw").unlink(missing_ok=True)
+
+    model_params.RUN_SECONDS.clear()
+    nodeset = model_params.seed(env, directory, extra=comparator_lines(env["vdd"], 0))
+    found, _ = port_session(env, directory, nodeset)
+    check_states(found)
+
+    results = {name: measure(directory, name) for name, _, _ in STATES}
+    worst = min(results, key=lambda name: results[name]["rl_min_db"])
+
+    figures = {
+        "rl_min_db": results[worst]["rl_min_db"],
+        "rl_min_freq_hz": results[worst]["rl_min_freq_hz"],
+    }
+    for name, _, _ in STATES:
+        figures[f"rl_{name}_db"] = results[name]["rl_min_db"]
+        figures[f"rl_{name}_freq_hz"] = results[name]["rl_min_freq_hz"]
+        figures[f"pad_capacitance_{name}_ff"] = results[name]["pad_capacitance_ff"]
+        figures[f"zd_real_{name}_ohm"] = results[name]["zd_real_ohm"]
+        figures[f"zd_imag_{name}_ohm"] = results[name]["zd_imag_ohm"]
+        figures[f"near_{name}_mv"] = 1e3 * found[f"{name}_near"]
+    figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
+    for name, seconds in model_params.RUN_SECONDS.items():
+        figures[f"rl_cpu_s_{name}"] = seconds
+    figures["rl_cpu_s_total"] = sum(model_params.RUN_SECONDS.values())
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    print(f"rl_worst_state: {worst}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+        }
+    except KeyError as missing:
+        print(f"return_loss: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+        sys.exit(1)
+    try:
+        run(env)
+    except (ModelParamsError, BenchError) as error:
+        print(f"return_loss: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
