@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The measure/ folder builds a static library and four command-line programs that measure ngspice transient results for the lane bench. The library reads binary and ASCII raw files with real or complex data, forms single-ended or differential waveforms, searches the PAM4 eye, and measures threshold crossings, clock duty and retiming margin. It uses the C++17 standard library only.
+The measure/ folder builds a static library and five command-line programs that measure ngspice results for the benches. The library reads binary and ASCII raw files with real or complex data, forms single-ended or differential waveforms, searches the PAM4 eye, and measures threshold crossings, clock duty and retiming margin. It also computes the differential return loss of an AC port sweep for the return_loss bench. It uses the C++17 standard library only.
 
 Every program prints its results as `name = number` lines on stdout. On any error it prints one line on stderr, which names the file and the fault, and exits with status 1. A missing file, a truncated or garbled raw file, an unknown vector, a sampling time outside the waveform or an unknown option never gives a result.
 
@@ -18,6 +18,7 @@ The programs and their options are listed below. Times are in seconds. Every opt
 | clock_check   | `--raw FILE --pos VEC [--neg VEC] --from T --to T`                                                   |
 | timing_margin | `--raw FILE --data VEC[,VEC] --clock VEC[,VEC] (--edge rise\|fall\|both \| --within high\|low) --from T --to T` |
 | raw_stats     | `--raw FILE --vec VEC[,VEC] --from T --to T`                                                         |
+| return_loss   | `--raw FILE --pos VEC --neg VEC --ipos VEC --ineg VEC --from F --to F --per-decade N [--reference R]` |
 
 The symbols file holds one sent level (0 to 3) per line. Text after `#` is ignored.
 
@@ -40,6 +41,11 @@ The results of each program are given in the following table.
 | timing_margin | crossings                                     |      | data crossings in the window                    |
 | raw_stats     | min, max                                      | V, A | extremes in the window                          |
 | raw_stats     | mean                                          | V, A | time-weighted mean in the window                |
+| return_loss   | rl_min_db                                     | dB   | smallest differential return loss in the band   |
+| return_loss   | rl_min_freq_hz                                | Hz   | frequency of that point                         |
+| return_loss   | pad_capacitance_ff                            | fF   | capacitance per pad at the top of the band      |
+| return_loss   | zd_real_ohm, zd_imag_ohm                      | ohm  | differential impedance at the top of the band   |
+| return_loss   | band_points                                   |      | sweep points judged                             |
 
 ## 4. Eye Search
 
@@ -57,7 +63,13 @@ The retiming margin is the smallest distance from any data crossing in the windo
 
 With `--within`, every data crossing must fall while the clock is at the given level, as at a pass-gate mux whose input may change only while deselected. The margin of a crossing is its distance to the nearer of the two clock edges around it, positive inside the level and negative outside it, and the smallest is printed. A crossing with no clock edge on one side is an error.
 
-## 6. Build and Tests
+## 6. Return Loss
+
+The return-loss program reads an AC sweep (complex raw file) of the pad voltages and of the port currents flowing into the pads. The differential impedance at each point is Zd = (Vp - Vn) / Id with Id = (Ip - In) / 2, and the return loss is -20 log10 |(Zd - R) / (Zd + R)| against the reference R (100 ohm unless given). Exchanging the pads exchanges voltages and currents together and leaves every figure unchanged. A point whose Zd has a negative real part would deliver power, which only a port wired with voltages and currents of opposite sense can show, so it is an error.
+
+The minimum is taken over the points from --from to --to. The sweep must start at or below --from, hold a point at --to (within a relative 1e-6), rise at every point and have no step wider than 1/N decade inside the band, or the program fails. The pad capacitance is 2 Im(1/Zd) / (2 pi f) at --to, the capacitance from each pad to ground that gives the same differential susceptance.
+
+## 7. Build and Tests
 
 The library, programs and tests are built and run as follows.
 
@@ -76,4 +88,5 @@ The tests are listed in the following table. They write their inputs into the bu
 | timing                    | crossings, 40% duty clock, margin to rising against falling edges, signed margin inside a clock level, window statistics |
 | tools                     | each program on its own raw file, and bad command lines                                |
 | ngspice                   | raw files written by ngspice against the known sine and RC response                   |
+| return_loss               | 100 ohm with 350 fF per pad worked by hand, from memory, a raw file, the program and an ngspice port; exchanged pads, voltages exchanged alone, unequal points in each order, a missing top point, a gap, a late start, empty, garbled and transient input |
 | *_no_options              | each program run without options must fail                                             |
