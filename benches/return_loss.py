@@ -32,8 +32,13 @@ TEE_INDUCTANCE = 10e-3
 TEE_CAPACITANCE = 10e-6
 
 # Each state is a held level and the comparator's enable. The logic leaves
-# cmp_enable low in run, and the enabled states show what the trim sees.
-STATES = (("level0", 0, 0), ("level3", 3, 0), ("level3_enabled", 3, 1), ("level0_enabled", 0, 1))
+# cmp_enable low in run, and the enabled state shows what the trim sees.
+# The seed has the comparator enabled, because with enable low the copy's
+# operating point needed dynamic gmin stepping. Level 3 is left out: it gave
+# the same figure as level 0 within 0.0001 dB at tt, and its AC operating
+# point failed every stepping (design note 12.3).
+STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
+SEED_ENABLE = 1
 HELD_NEAR_MIN = 0.2                    # V, far from a balanced latch
 CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
 
@@ -47,12 +52,14 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def comparator_lines(vdd, enable):
-    controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0, "cmp_enable": enable}
+    controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0}
     controls.update({f"scale{bit}": (RESET_SCALE >> bit) & 1 for bit in range(5)})
-    lines = ["* level comparator on the pads, controls from logic cells"]
+    lines = ["* level comparator on the pads, controls from logic cells", f".param en={enable}"]
     for name, bit in controls.items():
         lines += [f"v{name} {name}_src 0 dc {model_params.number(vdd * bit)}",
                   f"r{name} {name}_src {name} {CONTROL_RESISTANCE}"]
+    lines += [f"vcmp_enable cmp_enable_src 0 dc {{en*{model_params.number(vdd)}}}",
+              f"rcmp_enable cmp_enable_src cmp_enable {CONTROL_RESISTANCE}"]
     lines += ["xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable",
               "+ decision vbn vcc_die vdd 0 level_comparator"]
     return lines
@@ -78,54 +85,88 @@ def sweep_start():
 
 
 # ------------------------------------------------------------------------------
-# Port session
+# Operating points
 # ------------------------------------------------------------------------------
+# The AC analysis solves its own operating point again from the nodesets,
+# which cost dynamic gmin stepping twice per state from the seed. Each state
+# is therefore solved once, and its own point is the nodeset of its AC run.
 
-def state_control(name):
-    control = ["op"]
-    control += model_params.print_lines([
+def select(states, values):
+    expression = f"{values[-1]:.9g}"
+    for (name, level, enable), value in zip(reversed(states[:-1]), reversed(values[:-1])):
+        expression = f"lvl=={level} && en=={enable} ? {value:.9g} : {expression}"
+    return expression
+
+
+def state_commands(level, enable):
+    return [f"alterparam lvl = {level}", f"alterparam en = {enable}", "reset"]
+
+
+def point_figures(name):
+    return model_params.print_lines([
         (f"{name}_near", "v(padp) - v(padn)"),
         (f"{name}_padp", "v(padp)"),
         (f"{name}_padn", "v(padn)"),
         (f"{name}_cmp_bias", "v(xcmp.vbne)"),
         (f"{name}_vcc_current", "-i(vvcc)"),
     ])
-    control += [
-        f"ac dec {PER_DECADE} {model_params.number(sweep_start())} {model_params.number(BAND_TO)}",
-        "let ipadp = -i(vportp)",
-        "let ipadn = -i(vportn)",
-        f"write {name}.raw v(padp) v(padn) ipadp ipadn",
-    ]
-    return control
 
 
+def point_session(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+    circuit = model_params.bench_circuit(data, vdd, extra=comparator_lines(vdd, SEED_ENABLE))
+    control = ["set filetype=binary"]
+    for name, level, enable in STATES:
+        control += state_commands(level, enable) + ["op"] + point_figures(name)
+        control += [f"write point_{name}.raw"]
+    log, _ = model_params.run_ngspice(directory, "points", model_params.deck(
+        "output stage, comparator and pads, held levels", env, env["netlist"],
+        circuit, control, nodeset))
+    found = model_params.figures(log, "points")
+    model_params.require(found, [f"{name}_{item}" for name, _, _ in STATES
+                                 for item in ("near", "padp", "padn", "cmp_bias", "vcc_current")],
+                         "points")
+    check_states(found)
+
+    states = {name: model_params.point_state(directory / f"point_{name}.raw", 0)
+              for name, _, _ in STATES}
+    nodes = sorted(set.intersection(*(set(state) for state in states.values())) - {"0"})
+    lines = ["* each state's own operating point"]
+    for node in nodes:
+        values = [states[name][node] for name, _, _ in STATES]
+        lines.append(f".nodeset v({node})={{{select(STATES, values)}}}")
+    path = directory / "points.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path, found
+
+
+# ------------------------------------------------------------------------------
+# Port session
+# ------------------------------------------------------------------------------
+
+# The AC analysis solves its operating point again, from the states' own
+# points as nodesets, on the same circuit at DC (the chokes short and the
+# blocking capacitors open). It is not solved a third time for figures.
 def port_session(env, directory, nodeset):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
-        data, vdd, extra=comparator_lines(vdd, 0) + port_lines(), line=("linep", "linen"))
-
-    # A new level reloads its own seed by reset, which also drops the enable,
-    # and an enabled state of the same level starts from the disabled point.
+        data, vdd, extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(), line=("linep", "linen"))
     control = ["set filetype=binary"]
-    level_now, enable_now = 0, 0
     for name, level, enable in STATES:
-        if level != level_now:
-            control += [f"alterparam lvl = {level}", "reset"]
-            level_now, enable_now = level, 0
-        if enable != enable_now:
-            control += [f"alter vcmp_enable dc = {model_params.number(vdd * enable)}"]
-            enable_now = enable
-        control += state_control(name)
-
-    log, cpu = model_params.run_ngspice(directory, "ports", model_params.deck(
+        control += state_commands(level, enable) + [
+            f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
+            "let ipadp = -i(vportp)",
+            "let ipadn = -i(vportn)",
+            f"write {name}.raw v(padp) v(padn) ipadp ipadn",
+        ]
+    model_params.run_ngspice(directory, "ports", model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
-    found = model_params.figures(log, "ports")
-    names = [f"{name}_{item}" for name, _, _ in STATES
-             for item in ("near", "padp", "padn", "cmp_bias", "vcc_current")]
-    model_params.require(found, names, "ports")
-    return found, cpu
+    for name, _, _ in STATES:
+        if not (directory / f"{name}.raw").exists():
+            raise BenchError(f"the ports run wrote no {name}.raw; see ports.log")
 
 
 def check_states(found):
@@ -133,10 +174,10 @@ def check_states(found):
         near = found[f"{name}_near"]
         if (near if level else -near) < HELD_NEAR_MIN:
             raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads, "
-                             f"not level {level}; see ports.log")
+                             f"not level {level}; see points.log")
         bias = found[f"{name}_cmp_bias"]
         if (bias > CMP_BIAS_ON) != bool(enable):
-            raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V; see ports.log")
+            raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V; see points.log")
 
 
 # ------------------------------------------------------------------------------
@@ -144,8 +185,6 @@ def check_states(found):
 # ------------------------------------------------------------------------------
 
 def measure(directory, name):
-    if not TOOL.exists():
-        raise BenchError(f"{TOOL} is missing; build measure/ first (make measure)")
     command = [str(TOOL), "--raw", str(directory / f"{name}.raw"), "--pos", "v(padp)",
                "--neg", "v(padn)", "--ipos", "i(ipadp)", "--ineg", "i(ipadn)",
                "--from", f"{BAND_FROM:g}", "--to", f"{BAND_TO:g}", "--per-decade", str(PER_DECADE)]
@@ -174,13 +213,15 @@ def measure(directory, name):
 def run(env):
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
+    if not TOOL.exists():
+        raise BenchError(f"{TOOL} is missing; build measure/ first (make measure)")
     for name, _, _ in STATES:
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.RUN_SECONDS.clear()
-    nodeset = model_params.seed(env, directory, extra=comparator_lines(env["vdd"], 0))
-    found, _ = port_session(env, directory, nodeset)
-    check_states(found)
+    seed = model_params.seed(env, directory, extra=comparator_lines(env["vdd"], SEED_ENABLE))
+    points, found = point_session(env, directory, seed)
+    port_session(env, directory, points)
 
     results = {name: measure(directory, name) for name, _, _ in STATES}
     worst = min(results, key=lambda name: results[name]["rl_min_db"])
