@@ -26,8 +26,8 @@ CONTROL_RESISTANCE = 200               # logic cell output
 RESET_SCALE = 8
 PORT_RESISTANCE = 50
 # The tee shunts the port by 8e-5 and adds 3e-5 in series at 10 MHz. Larger
-# parts cost the AC solution digits: 1 H and 1 F read 350 fF per pad as
-# 349.95 fF.
+# parts cost the AC solution digits: with 1 H and 1 F a known 350 fF per pad
+# read as 349.95 fF.
 TEE_INDUCTANCE = 10e-3
 TEE_CAPACITANCE = 10e-6
 
@@ -87,9 +87,9 @@ def sweep_start():
 # ------------------------------------------------------------------------------
 # Operating points
 # ------------------------------------------------------------------------------
-# The AC analysis solves its own operating point again from the nodesets,
-# which cost dynamic gmin stepping twice per state from the seed. Each state
-# is therefore solved once, and its own point is the nodeset of its AC run.
+# The AC analysis solves its own operating point, and its results hold no
+# DC values to check. The held levels are therefore solved and checked here
+# first, and each state's own point seeds its AC run.
 
 def select(states, values):
     expression = f"{values[-1]:.9g}"
@@ -145,9 +145,8 @@ def point_session(env, directory, nodeset):
 # Port session
 # ------------------------------------------------------------------------------
 
-# The AC analysis solves its operating point again, from the states' own
-# points as nodesets, on the same circuit at DC (the chokes short and the
-# blocking capacitors open). It is not solved a third time for figures.
+# At DC the chokes short and the blocking capacitors open, so the AC run
+# solves the circuit of the points run from the point checked there.
 def port_session(env, directory, nodeset):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}

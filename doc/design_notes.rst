@@ -856,3 +856,88 @@ against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
 lane's operating point at slow either (note 6.7).
+
+12. Return loss
+===============
+
+The return_loss bench measures the differential return loss at the pads
+against 100 ohm from 10 MHz to 5 GHz. The output stage runs on the bias
+block with its decoupling, pad_esd on each pad, the channel and receiver of
+the model parameter runs, and the level comparator wired to the pads as in
+the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 8). The stage
+holds level 0 with the 5 GHz clock stopped, and its operating point is
+seeded as in the model parameter runs (section 10).
+
+Each pad is driven through a bias tee from a 50 ohm port source, and the two
+sources run in opposite phase. The tee's 10 mH choke keeps the channel and
+receiver on the pad for the operating point, so the stage sits where it sits
+in the lane, and its 10 uF capacitor passes the port for the AC analysis, so
+the port sees the die alone. The AC sweep runs at 20 points per decade from
+9.98 MHz to exactly 5 GHz. The return_loss program of measure/ forms the
+differential impedance Zd from the pad voltages and port currents and
+prints the smallest return loss in the band and its frequency, and the
+capacitance per pad at 5 GHz taken from Im(1/Zd).
+
+The table below gives the figures of
+`signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner
+run. The comparator state in run (enable low) and the enabled state are
+both measured, and the row takes the worse.
+
+=================================  ========  =========  ========  ========
+Figure                             tt        slow_cold  fast      slow
+=================================  ========  =========  ========  ========
+Return loss, smallest (dB)         11.262
+Frequency of the smallest (GHz)    5.0
+Return loss, enable high (dB)      11.262
+Capacitance per pad at 5 GHz (fF)  366.81
+Zd at 5 GHz (ohm)                  74.0-j41.4
+PADP minus PADN, level 0 (mV)      -381.1
+CPU time (s)                       306.5
+=================================  ========  =========  ========  ========
+
+12.1 Bias tee parts
+-------------------
+
+With a 1 H choke and a 1 F blocking capacitor, the port check of the measure
+tests read 349.95 fF per pad for a known 350 fF. Parts twelve decades apart
+in admittance cost the AC solution its last digits. The tee now uses 10 mH
+and 10 uF, which read 350.00 fF and shunt or load the port by less than
+1e-4 at 10 MHz.
+
+12.2 Operating point with the comparator disabled
+-------------------------------------------------
+
+With cmp_enable low in the seed, the copy's operating point needed dynamic
+gmin stepping (about 100 CPU s at tt), and so did the heated point seeded
+from it, which had run for about 4 CPU minutes when it was stopped. The AC
+analysis solves its own operating point again, so every state paid this
+twice. The likely cause is the one of note 6.8: with enable low the
+comparator's tails carry no current and several of its nodes are defined
+only by leakage. The seed now has the comparator enabled, which converges
+by plain Newton. The bench solves and checks both states in one points run,
+and each state's point then seeds its own AC run. The disabled state still
+needs dynamic gmin stepping in both runs (54 and 226 CPU s for the points
+and ports runs at tt).
+
+12.3 Level 3
+------------
+
+From the level 0 seed with its latches swapped, level 3 needed dynamic gmin
+stepping with the comparator enabled. With the comparator disabled it
+failed dynamic gmin and source stepping and fell back to a transient
+operating point, and was stopped after about 5 CPU minutes. The AC analysis
+of level 3 with enable high, seeded from its own checked point, failed
+dynamic gmin, true gmin and source stepping. Where level 3 did run (enable
+high at tt), it gave 11.2617 dB against 11.2616 and 11.2617 dB for level 0
+with enable high and low, and 366.81 fF per pad in all three
+(`signoff sim signoff/lane.toml return_loss --corner tt` with an earlier
+form of the bench that held all four states in one session). A held level
+mirrors the stage's state between the pads, and Zd does not change when the
+pads are exchanged, so the bench measures level 0 only.
+
+12.4 Comparator state
+---------------------
+
+The comparator hides its input transistors behind 5.2 kohm, so its state
+barely moves the pad load. Enable high and low differ by less than
+0.001 dB and 0.01 fF at tt.
