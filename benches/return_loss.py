@@ -93,7 +93,7 @@ def sweep_start():
 
 def select(states, values):
     expression = f"{values[-1]:.9g}"
-    for (name, level, enable), value in zip(reversed(states[:-1]), reversed(values[:-1])):
+    for (_, level, enable), value in zip(reversed(states[:-1]), reversed(values[:-1])):
         expression = f"lvl=={level} && en=={enable} ? {value:.9g} : {expression}"
     return expression
 
@@ -195,7 +195,10 @@ def measure(directory, name):
         match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
         if not match:
             raise BenchError(f"return_loss on {name}.raw printed {line.strip()!r}")
-        value = float(match.group(2))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"return_loss on {name}.raw printed {line.strip()!r}")
         if not math.isfinite(value):
             raise BenchError(f"return_loss on {name}.raw gave {line.strip()!r}")
         values[match.group(1)] = value

@@ -878,22 +878,22 @@ differential impedance Zd from the pad voltages and port currents and
 prints the smallest return loss in the band and its frequency, and the
 capacitance per pad at 5 GHz taken from Im(1/Zd).
 
-The table below gives the figures of
-`signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner
-run. The comparator state in run (enable low) and the enabled state are
-both measured, and the row takes the worse.
+The return loss is smallest at 5 GHz at every corner. The table below
+gives the figures of `signoff sim signoff/lane.toml return_loss --corner
+CORNER` at each corner. The comparator state in run (enable low) and the
+enabled state are both measured, and the row takes the worse. The figure at
+slow misses the row's 10 dB.
 
-=================================  ========  =========  ========  ========
-Figure                             tt        slow_cold  fast      slow
-=================================  ========  =========  ========  ========
-Return loss, smallest (dB)         11.262
-Frequency of the smallest (GHz)    5.0
-Return loss, enable high (dB)      11.262
-Capacitance per pad at 5 GHz (fF)  366.81
-Zd at 5 GHz (ohm)                  74.0-j41.4
-PADP minus PADN, level 0 (mV)      -381.1
-CPU time (s)                       306.5
-=================================  ========  =========  ========  ========
+==================================  ============  ============  ============  ============
+Figure                              tt            slow_cold     fast          slow
+==================================  ============  ============  ============  ============
+Return loss, enable low (dB)        11.262        10.574        12.598        9.875
+Return loss, enable high (dB)       11.262        10.574        12.598        9.875
+Capacitance per pad at 5 GHz (fF)   366.81        380.69        315.86        429.23
+Zd at 5 GHz (ohm)                   74.0 - j41.4  75.7 - j48.2  75.2 - j33.7  69.0 - j46.9
+PADP minus PADN, level 0 (mV)       -381.1        -375.8        -389.1        -361.6
+CPU time (s)                        306.5         95.6          132.9         961.2
+==================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
 -------------------
@@ -941,3 +941,68 @@ pads are exchanged, so the bench measures level 0 only.
 The comparator hides its input transistors behind 5.2 kohm, so its state
 barely moves the pad load. Enable high and low differ by less than
 0.001 dB and 0.01 fF at tt.
+
+12.5 Run time
+-------------
+
+The bench takes more CPU time than the 3 minutes allowed for it at tt and
+slow. At slow_cold and fast every operating point converges by plain
+Newton, apart from the wake run's initial point. At tt the disabled state
+needs dynamic gmin stepping in the points run and again in the AC run. At
+slow the seed, both states of the points run and both AC runs need dynamic
+gmin stepping, as in note 10.10. The table below gives the time of each run
+in CPU seconds.
+
+=============  =====  =========  =====  =====
+Run            tt     slow_cold  fast   slow
+=============  =====  =========  =====  =====
+seed_wake      17.2   24.3       64.7   27.7
+seed           8.8    8.0        9.3    133.5
+points         54.2   32.9       32.8   412.5
+ports          226.2  30.5       26.1   387.6
+total          306.5  95.6       132.9  961.2
+=============  =====  =========  =====  =====
+
+12.6 Pad capacitance at slow (open)
+-----------------------------------
+
+At slow each pad carries 429 fF at 5 GHz, against 381 fF at slow_cold, and
+the return loss is 9.875 dB. With the conductance that the bench measures at
+5 GHz (Zd of 69.0 - j46.9 ohm, or 100.9 ohm in parallel with 214.6 fF
+across the pads), 10 dB needs at most about 422 fF per pad, so about 7 fF
+per pad is missing. The plan allowed 400 fF for 55.2 ohm of rppd alone.
+
+The table below splits the load into its parts at the level 0 pad voltages
+of each corner's return_loss run, each part solved alone in a small ngspice
+deck on that run's models (the pad pair's mean for pad_esd, and the PADP
+side of one main and one tap switch, times three each, with their bases and
+tail held at the run's levels).
+
+=====================================================  =========  =====
+Part (fF per pad at 5 GHz)                             slow_cold  slow
+=====================================================  =========  =====
+pad_esd                                                212.3      217.1
+Termination rppd and the 40 fF wiring estimate         45.7       45.8
+Level comparator                                       6.2        6.2
+Three main and three tap switches                      104.6      111.1
+Sum of the parts                                       368.8      380.2
+Whole bench                                            380.7      429.2
+Not accounted for                                      11.9       49.0
+=====================================================  =========  =====
+
+The parts alone move by only 11 fF from slow_cold to slow, while the whole
+load moves by 49 fF, and the real part of the load at 5 GHz is about three
+times that at slow_cold. The likely cause is the drive of the data pairs'
+bases: the parts were solved with ideal sources on the bases and tail, and
+the emitter followers that drive the bases in the stage have an output
+impedance that rises and turns inductive at 105 C, which the base-collector
+capacitance of the 12 data transistors on each pad then sees. This is not
+yet shown.
+
+Two changes would each recover more than the missing 7 fF: the main cells'
+data pairs at Nx=3 in place of 4 (1.8 mA per unit at most, under ICMAX of
+3.5 mA, about 15 fF per pad less), or a pad plate estimate of 135 fF in
+place of 150 fF (a smaller pad, 16.5 fF per pad less at the wcs corner). The
+first belongs to the output stage and the second to the pad, and neither is
+made here. The output stage and the return_loss bench at slow must then be
+rerun.
