@@ -991,18 +991,20 @@ Not accounted for                                      11.9       49.0
 =====================================================  =========  =====
 
 The parts alone move by only 11 fF from slow_cold to slow, while the whole
-load moves by 49 fF, and the real part of the load at 5 GHz is about three
-times that at slow_cold. The likely cause is the drive of the data pairs'
-bases: the parts were solved with ideal sources on the bases and tail, and
-the emitter followers that drive the bases in the stage have an output
-impedance that rises and turns inductive at 105 C, which the base-collector
-capacitance of the 12 data transistors on each pad then sees. This is not
-yet shown.
+load moves by 48.5 fF. The conductance across the pads beyond the
+termination's own is also about three times that at slow_cold (0.85 against
+0.27 mS at 5 GHz). The parts were solved with ideal sources on the data
+pairs' bases and tail, but in the bench at slow the bases of the on data
+transistors move by only 6% of the differential pad voltage at 5 GHz (the
+ports deck of the slow run at level 0, enable high, solved by hand at 5 GHz
+with every node written), so the base drive does not explain the rest. Where
+the remaining 49 fF sits is open.
 
-Two changes would each recover more than the missing 7 fF: the main cells'
-data pairs at Nx=3 in place of 4 (1.8 mA per unit at most, under ICMAX of
-3.5 mA, about 15 fF per pad less), or a pad plate estimate of 135 fF in
-place of 150 fF (a smaller pad, 16.5 fF per pad less at the wcs corner). The
+Two changes would each recover more than the missing 7 fF. The main
+cells' data pairs could be Nx=3 in place of 4 (1.8 mA per unit at most,
+under ICMAX of 3.5 mA), which saves about 15 fF per pad if the switch's
+24.8 fF scales with Nx. The pad plate estimate could be 135 fF in place of
+150 fF (a smaller pad), which saves 16.5 fF per pad at the wcs corner. The
 first belongs to the output stage and the second to the pad, and neither is
 made here. The output stage and the return_loss bench at slow must then be
 rerun.
