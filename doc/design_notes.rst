@@ -993,17 +993,17 @@ Not accounted for                                      11.9       49.0
 The parts alone move by only 11 fF from slow_cold to slow, while the whole
 load moves by 48.5 fF. The conductance across the pads beyond the
 termination's own is also about three times that at slow_cold (0.85 against
-0.27 mS at 5 GHz). The parts were solved with ideal sources on the data pairs' bases and
-tail. In the bench at slow the bases of the on data transistors move by 6%
-of the differential pad voltage at 5 GHz and their emitters by 5.7%,
-against 0.13% for the emitters of the switch alone, and the voltage across
-the on transistors' collector resistance is 3.5 times that of the switch
-alone (the ports deck of the slow run at level 0, enable high, solved by
-hand at 5 GHz with every node written, against the switch deck of the
-table). The remainder therefore sits in the switches through their base
-drive and tail, which the parts alone leave out. A tee of 1 nF and 1 mH in
-place of 10 uF and 10 mH gave the same 429.23 fF, so the figure is not an
-artefact of the tee.
+0.27 mS at 5 GHz). The parts were solved with ideal sources on the data
+pairs' bases and tail. In the bench at slow the bases of the on data
+transistors move by 6% of the differential pad voltage at 5 GHz and their
+emitters by 5.7%, against 0.13% for the emitters of the switch alone, and
+the voltage across the on transistors' collector resistance is 3.5 times
+that of the switch alone (the ports deck of the slow run at level 0, enable
+high, solved by hand at 5 GHz with every node written, against the switch
+deck of the table). The remainder therefore sits in the switches through
+their base drive and tail, which the parts alone leave out. A tee of 1 nF
+and 1 mH in place of 10 uF and 10 mH gave the same 429.23 fF, so the figure
+is not an artefact of the tee.
 
 Two changes would each recover more than the missing 7 fF. The main
 cells' data pairs could be Nx=3 in place of 4 (1.8 mA per unit at most,
