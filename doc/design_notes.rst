@@ -892,7 +892,7 @@ Return loss, enable high (dB)       11.262        10.574        12.598        9.
 Capacitance per pad at 5 GHz (fF)   366.81        380.69        315.86        429.23
 Zd at 5 GHz (ohm)                   74.0 - j41.4  75.7 - j48.2  75.2 - j33.7  69.0 - j46.9
 PADP minus PADN, level 0 (mV)       -381.1        -375.8        -389.1        -361.6
-CPU time (s)                        306.5         95.6          132.9         961.2
+CPU time (s)                        283.7         95.6          132.9         961.2
 ==================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
@@ -916,7 +916,7 @@ comparator's tails carry no current and several of its nodes are defined
 only by leakage. The seed now has the comparator enabled, which converges
 by plain Newton. The bench solves and checks both states in one points run,
 and each state's point then seeds its own AC run. The disabled state still
-needs dynamic gmin stepping in both runs (54 and 226 CPU s for the points
+needs dynamic gmin stepping in both runs (52 and 202 CPU s for the points
 and ports runs at tt).
 
 12.3 Level 3
@@ -956,11 +956,11 @@ in CPU seconds.
 =============  =====  =========  =====  =====
 Run            tt     slow_cold  fast   slow
 =============  =====  =========  =====  =====
-seed_wake      17.2   24.3       64.7   27.7
-seed           8.8    8.0        9.3    133.5
-points         54.2   32.9       32.8   412.5
-ports          226.2  30.5       26.1   387.6
-total          306.5  95.6       132.9  961.2
+seed_wake      21.3   24.3       64.7   27.7
+seed           8.7    8.0        9.3    133.5
+points         51.5   32.9       32.8   412.5
+ports          202.3  30.5       26.1   387.6
+total          283.7  95.6       132.9  961.2
 =============  =====  =========  =====  =====
 
 12.6 Pad capacitance at slow (open)
