@@ -913,11 +913,11 @@ from it, which had run for about 4 CPU minutes when it was stopped. The AC
 analysis solves its own operating point again, so every state paid this
 twice. The likely cause is the one of note 6.8: with enable low the
 comparator's tails carry no current and several of its nodes are defined
-only by leakage. The seed now has the comparator enabled, which converges
-by plain Newton. The bench solves and checks both states in one points run,
-and each state's point then seeds its own AC run. The disabled state still
-needs dynamic gmin stepping in both runs (52 and 202 CPU s for the points
-and ports runs at tt).
+only by leakage. The seed now has the comparator enabled, which converges by
+plain Newton at tt. The bench solves and checks both states in one points
+run, and each state's point then seeds its own AC run. The disabled state
+still needs dynamic gmin stepping in both runs (the points and ports runs
+take 52 and 202 CPU s at tt).
 
 12.3 Level 3
 ------------
@@ -940,7 +940,7 @@ pads are exchanged, so the bench measures level 0 only.
 
 The comparator hides its input transistors behind 5.2 kohm, so its state
 barely moves the pad load. Enable high and low differ by less than
-0.001 dB and 0.01 fF at tt.
+0.001 dB and 0.02 fF at every corner.
 
 12.5 Run time
 -------------
