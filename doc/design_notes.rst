@@ -856,3 +856,160 @@ against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
 lane's operating point at slow either (note 6.7).
+
+12. Return loss
+===============
+
+The return_loss bench measures the differential return loss at the pads
+against 100 ohm from 10 MHz to 5 GHz. The output stage runs on the bias
+block with its decoupling, pad_esd on each pad, the channel and receiver of
+the model parameter runs, and the level comparator wired to the pads as in
+the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 8). The stage
+holds level 0 with the 5 GHz clock stopped, and its operating point is
+seeded as in the model parameter runs (section 10).
+
+Each pad is driven through a bias tee from a 50 ohm port source, and the two
+sources run in opposite phase. The tee's 10 mH choke keeps the channel and
+receiver on the pad for the operating point, so the stage sits where it sits
+in the lane, and its 10 uF capacitor passes the port for the AC analysis, so
+the port sees the die alone. The AC sweep runs at 20 points per decade from
+9.98 MHz to exactly 5 GHz. The return_loss program of measure/ forms the
+differential impedance Zd from the pad voltages and port currents and
+prints the smallest return loss in the band and its frequency, and the
+capacitance per pad at 5 GHz taken from Im(1/Zd).
+
+The return loss is smallest at 5 GHz at every corner. The table below
+gives the figures of `signoff sim signoff/lane.toml return_loss --corner
+CORNER` at each corner. The comparator state in run (enable low) and the
+enabled state are both measured, and the row takes the worse. The figure at
+slow misses the row's 10 dB.
+
+==================================  ============  ============  ============  ============
+Figure                              tt            slow_cold     fast          slow
+==================================  ============  ============  ============  ============
+Return loss, enable low (dB)        11.262        10.574        12.598        9.875
+Return loss, enable high (dB)       11.262        10.574        12.598        9.875
+Capacitance per pad at 5 GHz (fF)   366.81        380.69        315.86        429.23
+Zd at 5 GHz (ohm)                   74.0 - j41.4  75.7 - j48.2  75.2 - j33.7  69.0 - j46.9
+PADP minus PADN, level 0 (mV)       -381.1        -375.8        -389.1        -361.6
+CPU time (s)                        283.7         95.6          132.9         961.2
+==================================  ============  ============  ============  ============
+
+12.1 Bias tee parts
+-------------------
+
+With a 1 H choke and a 1 F blocking capacitor, the port check of the measure
+tests read 349.95 fF per pad for a known 350 fF. Parts twelve decades apart
+in admittance cost the AC solution its last digits. The tee now uses 10 mH
+and 10 uF, which read 350.00 fF and shunt or load the port by less than
+1e-4 at 10 MHz.
+
+12.2 Operating point with the comparator disabled
+-------------------------------------------------
+
+With cmp_enable low in the seed, the copy's operating point needed dynamic
+gmin stepping (about 100 CPU s at tt), and so did the heated point seeded
+from it, which had run for about 4 CPU minutes when it was stopped. The AC
+analysis solves its own operating point again, so every state paid this
+twice. The likely cause is the one of note 6.8: with enable low the
+comparator's tails carry no current and several of its nodes are defined
+only by leakage. The seed now has the comparator enabled, which converges by
+plain Newton at tt. The bench solves and checks both states in one points
+run, and each state's point then seeds its own AC run. The disabled state
+still needs dynamic gmin stepping in both runs (the points and ports runs
+take 52 and 202 CPU s at tt).
+
+12.3 Level 3
+------------
+
+From the level 0 seed with its latches swapped, level 3 needed dynamic gmin
+stepping with the comparator enabled. With the comparator disabled it
+failed dynamic gmin and source stepping and fell back to a transient
+operating point, and was stopped after about 5 CPU minutes. The AC analysis
+of level 3 with enable high, seeded from its own checked point, failed
+dynamic gmin, true gmin and source stepping. Where level 3 did run (enable
+high at tt), it gave 11.2617 dB against 11.2616 and 11.2617 dB for level 0
+with enable high and low, and 366.81 fF per pad in all three
+(`signoff sim signoff/lane.toml return_loss --corner tt` with an earlier
+form of the bench that held all four states in one session). A held level
+mirrors the stage's state between the pads, and Zd does not change when the
+pads are exchanged, so the bench measures level 0 only.
+
+12.4 Comparator state
+---------------------
+
+The comparator hides its input transistors behind 5.2 kohm, so its state
+barely moves the pad load. Enable high and low differ by less than
+0.001 dB and 0.02 fF at every corner.
+
+12.5 Run time
+-------------
+
+The bench takes more CPU time than the 3 minutes allowed for it at tt and
+slow. At slow_cold and fast every operating point converges by plain
+Newton, apart from the wake run's initial point. At tt the disabled state
+needs dynamic gmin stepping in the points run and again in the AC run. At
+slow the seed, both states of the points run and both AC runs need dynamic
+gmin stepping, as in note 10.10. The table below gives the time of each run
+in CPU seconds.
+
+=============  =====  =========  =====  =====
+Run            tt     slow_cold  fast   slow
+=============  =====  =========  =====  =====
+seed_wake      21.3   24.3       64.7   27.7
+seed           8.7    8.0        9.3    133.5
+points         51.5   32.9       32.8   412.5
+ports          202.3  30.5       26.1   387.6
+total          283.7  95.6       132.9  961.2
+=============  =====  =========  =====  =====
+
+12.6 Pad capacitance at slow (open)
+-----------------------------------
+
+At slow each pad carries 429 fF at 5 GHz, against 381 fF at slow_cold, and
+the return loss is 9.875 dB. With the conductance that the bench measures at
+5 GHz (Zd of 69.0 - j46.9 ohm, or 100.9 ohm in parallel with 214.6 fF
+across the pads), 10 dB needs at most about 422 fF per pad, so about 7 fF
+per pad is missing. The plan allowed 400 fF for 55.2 ohm of rppd alone.
+
+The table below splits the load into its parts at the level 0 pad voltages
+of each corner's return_loss run, each part solved alone in a small ngspice
+deck on that run's models (the pad pair's mean for pad_esd, and the PADP
+side of one main and one tap switch, times three each, with their bases and
+tail held at the run's levels).
+
+=====================================================  =========  =====
+Part (fF per pad at 5 GHz)                             slow_cold  slow
+=====================================================  =========  =====
+pad_esd                                                212.3      217.1
+Termination rppd and the 40 fF wiring estimate         45.7       45.8
+Level comparator                                       6.2        6.2
+Three main and three tap switches                      104.6      111.1
+Sum of the parts                                       368.8      380.2
+Whole bench                                            380.7      429.2
+Not accounted for                                      11.9       49.0
+=====================================================  =========  =====
+
+The parts alone move by only 11 fF from slow_cold to slow, while the whole
+load moves by 48.5 fF. The conductance across the pads beyond the
+termination's own is also about three times that at slow_cold (0.85 against
+0.27 mS at 5 GHz). The parts were solved with ideal sources on the data
+pairs' bases and tail. In the bench at slow the bases of the on data
+transistors move by 6% of the differential pad voltage at 5 GHz and their
+emitters by 5.7%, against 0.13% for the emitters of the switch alone, and
+the voltage across the on transistors' collector resistance is 3.5 times
+that of the switch alone (the ports deck of the slow run at level 0, enable
+high, solved by hand at 5 GHz with every node written, against the switch
+deck of the table). The remainder therefore sits in the switches through
+their base drive and tail, which the parts alone leave out. A tee of 1 nF
+and 1 mH in place of 10 uF and 10 mH gave the same 429.23 fF, so the figure
+is not an artefact of the tee.
+
+Two changes would each recover more than the missing 7 fF. The main
+cells' data pairs could be Nx=3 in place of 4 (1.8 mA per unit at most,
+under ICMAX of 3.5 mA), which saves about 15 fF per pad if the switch's
+24.8 fF scales with Nx. The pad plate estimate could be 135 fF in place of
+150 fF (a smaller pad), which saves 16.5 fF per pad at the wcs corner. The
+first belongs to the output stage and the second to the pad, and neither is
+made here. The output stage and the return_loss bench at slow must then be
+rerun.

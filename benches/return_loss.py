@@ -1,0 +1,274 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# return_loss.py - differential return loss at the pads
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_params  # noqa: E402
+from model_params import ModelParamsError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TOOL = ROOT / "build" / "measure" / "return_loss"
+
+BAND_FROM = 10e6
+BAND_TO = 5e9
+PER_DECADE = 20
+SWEEP_STEPS = 54                       # 5 GHz lands on the grid, first point just under 10 MHz
+
+CONTROL_RESISTANCE = 200               # logic cell output
+RESET_SCALE = 8
+PORT_RESISTANCE = 50
+# The tee shunts the port by 8e-5 and adds 3e-5 in series at 10 MHz. Larger
+# parts cost the AC solution digits: with 1 H and 1 F a known 350 fF per pad
+# read as 349.95 fF.
+TEE_INDUCTANCE = 10e-3
+TEE_CAPACITANCE = 10e-6
+
+# Each state is a held level and the comparator's enable. The logic leaves
+# cmp_enable low in run, and the enabled state shows what the trim sees.
+# The seed has the comparator enabled, because with enable low the copy's
+# operating point needed dynamic gmin stepping. Level 3 is left out: it gave
+# the same figure as level 0 within 0.0001 dB at tt, and its AC operating
+# point failed every stepping (design note 12.3).
+STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
+SEED_ENABLE = 1
+HELD_NEAR_MIN = 0.2                    # V, far from a balanced latch
+CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Bench circuit
+# ------------------------------------------------------------------------------
+
+def comparator_lines(vdd, enable):
+    controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0}
+    controls.update({f"scale{bit}": (RESET_SCALE >> bit) & 1 for bit in range(5)})
+    lines = ["* level comparator on the pads, controls from logic cells", f".param en={enable}"]
+    for name, bit in controls.items():
+        lines += [f"v{name} {name}_src 0 dc {model_params.number(vdd * bit)}",
+                  f"r{name} {name}_src {name} {CONTROL_RESISTANCE}"]
+    lines += [f"vcmp_enable cmp_enable_src 0 dc {{en*{model_params.number(vdd)}}}",
+              f"rcmp_enable cmp_enable_src cmp_enable {CONTROL_RESISTANCE}"]
+    lines += ["xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable",
+              "+ decision vbn vcc_die vdd 0 level_comparator"]
+    return lines
+
+
+# The channel and receiver keep the pads at the lane's operating point
+# through the tee's chokes, and the port sees the die alone through its
+# blocking capacitors.
+def port_lines():
+    lines = ["", "* differential port, 50 ohm a side, behind a bias tee"]
+    for side, phase in (("p", 0), ("n", 180)):
+        lines += [
+            f"vport{side} port{side}_src 0 dc 0 ac 0.5 {phase}",
+            f"rport{side} port{side}_src port{side} {PORT_RESISTANCE}",
+            f"ctee{side} port{side} pad{side} {TEE_CAPACITANCE:g}",
+            f"ltee{side} pad{side} line{side} {TEE_INDUCTANCE:g}",
+        ]
+    return lines
+
+
+def sweep_start():
+    return BAND_TO / 10 ** (SWEEP_STEPS / PER_DECADE)
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+# The AC analysis solves its own operating point, and its results hold no
+# DC values to check. The held levels are therefore solved and checked here
+# first, and each state's own point seeds its AC run.
+
+def select(states, values):
+    expression = f"{values[-1]:.9g}"
+    for (_, level, enable), value in zip(reversed(states[:-1]), reversed(values[:-1])):
+        expression = f"lvl=={level} && en=={enable} ? {value:.9g} : {expression}"
+    return expression
+
+
+def state_commands(level, enable):
+    return [f"alterparam lvl = {level}", f"alterparam en = {enable}", "reset"]
+
+
+def point_figures(name):
+    return model_params.print_lines([
+        (f"{name}_near", "v(padp) - v(padn)"),
+        (f"{name}_padp", "v(padp)"),
+        (f"{name}_padn", "v(padn)"),
+        (f"{name}_cmp_bias", "v(xcmp.vbne)"),
+        (f"{name}_vcc_current", "-i(vvcc)"),
+    ])
+
+
+def point_session(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+    circuit = model_params.bench_circuit(data, vdd, extra=comparator_lines(vdd, SEED_ENABLE))
+    control = ["set filetype=binary"]
+    for name, level, enable in STATES:
+        control += state_commands(level, enable) + ["op"] + point_figures(name)
+        control += [f"write point_{name}.raw"]
+    log, _ = model_params.run_ngspice(directory, "points", model_params.deck(
+        "output stage, comparator and pads, held levels", env, env["netlist"],
+        circuit, control, nodeset))
+    found = model_params.figures(log, "points")
+    model_params.require(found, [f"{name}_{item}" for name, _, _ in STATES
+                                 for item in ("near", "padp", "padn", "cmp_bias", "vcc_current")],
+                         "points")
+    check_states(found)
+
+    states = {name: model_params.point_state(directory / f"point_{name}.raw", 0)
+              for name, _, _ in STATES}
+    nodes = sorted(set.intersection(*(set(state) for state in states.values())) - {"0"})
+    lines = ["* each state's own operating point"]
+    for node in nodes:
+        values = [states[name][node] for name, _, _ in STATES]
+        lines.append(f".nodeset v({node})={{{select(STATES, values)}}}")
+    path = directory / "points.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path, found
+
+
+# ------------------------------------------------------------------------------
+# Port session
+# ------------------------------------------------------------------------------
+
+# At DC the chokes short and the blocking capacitors open, so the AC run
+# solves the circuit of the points run from the point checked there.
+def port_session(env, directory, nodeset):
+    vdd = env["vdd"]
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+    circuit = model_params.bench_circuit(
+        data, vdd, extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(), line=("linep", "linen"))
+    control = ["set filetype=binary"]
+    for name, level, enable in STATES:
+        control += state_commands(level, enable) + [
+            f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
+            "let ipadp = -i(vportp)",
+            "let ipadn = -i(vportn)",
+            f"write {name}.raw v(padp) v(padn) ipadp ipadn",
+        ]
+    model_params.run_ngspice(directory, "ports", model_params.deck(
+        "output stage, comparator and pads against a differential port", env, env["netlist"],
+        circuit, control, nodeset))
+    for name, _, _ in STATES:
+        if not (directory / f"{name}.raw").exists():
+            raise BenchError(f"the ports run wrote no {name}.raw; see ports.log")
+
+
+def check_states(found):
+    for name, level, enable in STATES:
+        near = found[f"{name}_near"]
+        if (near if level else -near) < HELD_NEAR_MIN:
+            raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads, "
+                             f"not level {level}; see points.log")
+        bias = found[f"{name}_cmp_bias"]
+        if (bias > CMP_BIAS_ON) != bool(enable):
+            raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V; see points.log")
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def measure(directory, name):
+    command = [str(TOOL), "--raw", str(directory / f"{name}.raw"), "--pos", "v(padp)",
+               "--neg", "v(padn)", "--ipos", "i(ipadp)", "--ineg", "i(ipadn)",
+               "--from", f"{BAND_FROM:g}", "--to", f"{BAND_TO:g}", "--per-decade", str(PER_DECADE)]
+    run = subprocess.run(command, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise BenchError(f"return_loss on {name}.raw: {run.stderr.strip() or run.returncode}")
+    values = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
+        if not match:
+            raise BenchError(f"return_loss on {name}.raw printed {line.strip()!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"return_loss on {name}.raw printed {line.strip()!r}")
+        if not math.isfinite(value):
+            raise BenchError(f"return_loss on {name}.raw gave {line.strip()!r}")
+        values[match.group(1)] = value
+    for wanted in ("rl_min_db", "rl_min_freq_hz", "pad_capacitance_ff", "zd_real_ohm", "zd_imag_ohm"):
+        if wanted not in values:
+            raise BenchError(f"return_loss on {name}.raw gave no {wanted}")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(env):
+    directory = env["dir"]
+    directory.mkdir(parents=True, exist_ok=True)
+    if not TOOL.exists():
+        raise BenchError(f"{TOOL} is missing; build measure/ first (make measure)")
+    for name, _, _ in STATES:
+        (directory / f"{name}.raw").unlink(missing_ok=True)
+
+    model_params.RUN_SECONDS.clear()
+    seed = model_params.seed(env, directory, extra=comparator_lines(env["vdd"], SEED_ENABLE))
+    points, found = point_session(env, directory, seed)
+    port_session(env, directory, points)
+
+    results = {name: measure(directory, name) for name, _, _ in STATES}
+    worst = min(results, key=lambda name: results[name]["rl_min_db"])
+
+    figures = {
+        "rl_min_db": results[worst]["rl_min_db"],
+        "rl_min_freq_hz": results[worst]["rl_min_freq_hz"],
+    }
+    for name, _, _ in STATES:
+        figures[f"rl_{name}_db"] = results[name]["rl_min_db"]
+        figures[f"rl_{name}_freq_hz"] = results[name]["rl_min_freq_hz"]
+        figures[f"pad_capacitance_{name}_ff"] = results[name]["pad_capacitance_ff"]
+        figures[f"zd_real_{name}_ohm"] = results[name]["zd_real_ohm"]
+        figures[f"zd_imag_{name}_ohm"] = results[name]["zd_imag_ohm"]
+        figures[f"near_{name}_mv"] = 1e3 * found[f"{name}_near"]
+    figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
+    for name, seconds in model_params.RUN_SECONDS.items():
+        figures[f"rl_cpu_s_{name}"] = seconds
+    figures["rl_cpu_s_total"] = sum(model_params.RUN_SECONDS.values())
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    print(f"rl_worst_state: {worst}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vcc": float(os.environ["SIGNOFF_VCC"]),
+        }
+    except KeyError as missing:
+        print(f"return_loss: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+        sys.exit(1)
+    try:
+        run(env)
+    except (ModelParamsError, BenchError) as error:
+        print(f"return_loss: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
