@@ -11,7 +11,7 @@ PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 
-.PHONY: all deps measure model lane trim-plot channel-plot test unit signoff pending clean
+.PHONY: all deps measure model lane trim-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
@@ -78,6 +78,15 @@ signoff: measure model
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Block benches at crossed corners, outside CI
+# ------------------------------------------------------------------------------
+# Two ngspice runs at a time. Logs go to build/crossed, and the last lines
+# give one summary line per run.
+
+crossed: deps
+	JOBS=2 LOGS=$(BUILD)/crossed benches/crossed/run.sh
 
 clean:
 	rm -rf $(BUILD)
