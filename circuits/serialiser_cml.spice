@@ -67,28 +67,32 @@ xws2_n  s2_n vss cparasitic c=20f                             $ clock line past 
 * while it is low), so the inputs may move anywhere outside a short window
 * around that edge. Input k + 4 is held a further half period, so the mux
 * sends d[k] while c1g25 is high and d[k + 4] while it is low, and each
-* input changes only while deselected. Latches 0.4 mA, 0.25 V into 625 ohm.
+* input changes only while deselected. Latches 0.4 mA, 0.23 V into 590 ohm.
 
-xla0  d0_p d0_n s1_n s1_p a0_p a0_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xla1  d1_p d1_n s1_n s1_p a1_p a1_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xla2  d2_p d2_n s1_n s1_p a2_p a2_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xla3  d3_p d3_n s1_n s1_p a3_p a3_n vbn vcc vss latch units=4 width=0.5u length=0.96u
+* Latch and rank 1 mux loads are about 7% under their first 0.25 V sizes,
+* because ff tails with wcs rppd at -40 C put 0.31 to 0.32 V of forward
+* base-collector voltage on their pairs.
 
-xlb0  d4_p d4_n s1_n s1_p b0_p b0_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlb1  d5_p d5_n s1_n s1_p b1_p b1_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlb2  d6_p d6_n s1_n s1_p b2_p b2_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlb3  d7_p d7_n s1_n s1_p b3_p b3_n vbn vcc vss latch units=4 width=0.5u length=0.96u
+xla0  d0_p d0_n s1_n s1_p a0_p a0_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xla1  d1_p d1_n s1_n s1_p a1_p a1_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xla2  d2_p d2_n s1_n s1_p a2_p a2_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xla3  d3_p d3_n s1_n s1_p a3_p a3_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
 
-xlh0  b0_p b0_n s1_p s1_n h0_p h0_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlh1  b1_p b1_n s1_p s1_n h1_p h1_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlh2  b2_p b2_n s1_p s1_n h2_p h2_n vbn vcc vss latch units=4 width=0.5u length=0.96u
-xlh3  b3_p b3_n s1_p s1_n h3_p h3_n vbn vcc vss latch units=4 width=0.5u length=0.96u
+xlb0  d4_p d4_n s1_n s1_p b0_p b0_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlb1  d5_p d5_n s1_n s1_p b1_p b1_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlb2  d6_p d6_n s1_n s1_p b2_p b2_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlb3  d7_p d7_n s1_n s1_p b3_p b3_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
 
-* 0.6 mA, 0.25 V into 417 ohm
-xm10  a0_p a0_n h0_p h0_n s1_p s1_n r0_p r0_n vbn vcc vss mux units=6 width=0.6u length=0.70u
-xm11  a1_p a1_n h1_p h1_n s1_p s1_n r1_p r1_n vbn vcc vss mux units=6 width=0.6u length=0.70u
-xm12  a2_p a2_n h2_p h2_n s1_p s1_n r2_p r2_n vbn vcc vss mux units=6 width=0.6u length=0.70u
-xm13  a3_p a3_n h3_p h3_n s1_p s1_n r3_p r3_n vbn vcc vss mux units=6 width=0.6u length=0.70u
+xlh0  b0_p b0_n s1_p s1_n h0_p h0_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlh1  b1_p b1_n s1_p s1_n h1_p h1_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlh2  b2_p b2_n s1_p s1_n h2_p h2_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+xlh3  b3_p b3_n s1_p s1_n h3_p h3_n vbn vcc vss latch units=4 width=0.5u length=0.87u  $ was 0.96 um, VBC 0.316 V
+
+* 0.6 mA, 0.23 V into 385 ohm
+xm10  a0_p a0_n h0_p h0_n s1_p s1_n r0_p r0_n vbn vcc vss mux units=6 width=0.6u length=0.62u  $ was 0.70 um, VBC 0.319 V
+xm11  a1_p a1_n h1_p h1_n s1_p s1_n r1_p r1_n vbn vcc vss mux units=6 width=0.6u length=0.62u  $ was 0.70 um, VBC 0.319 V
+xm12  a2_p a2_n h2_p h2_n s1_p s1_n r2_p r2_n vbn vcc vss mux units=6 width=0.6u length=0.62u  $ was 0.70 um, VBC 0.319 V
+xm13  a3_p a3_n h3_p h3_n s1_p s1_n r3_p r3_n vbn vcc vss mux units=6 width=0.6u length=0.62u  $ was 0.70 um, VBC 0.319 V
 
 * ------------------------------------------------------------------------------
 * Rank 2, 2.5 GHz
@@ -98,10 +102,11 @@ xm13  a3_p a3_n h3_p h3_n s1_p s1_n r3_p r3_n vbn vcc vss mux units=6 width=0.6u
 * edge. Output k is sent while c2g5 is high, and output k + 2, held by a
 * latch closing at the falling edge, while it is low.
 
-* Loads 0.65 um long, not 0.70 um, because edge overshoot on the bias block's
-* vbn put 0.308 V of forward base-collector voltage on the hold pairs at fast.
-xl20  r2_p r2_n s2_p s2_n g0_p g0_n vbn vcc vss latch units=8 width=0.8u length=0.65u
-xl21  r3_p r3_n s2_p s2_n g1_p g1_n vbn vcc vss latch units=8 width=0.8u length=0.65u
+* Loads 0.57 um long, not 0.70 um, because edge overshoot put 0.308 V of
+* forward base-collector voltage on the hold pairs at fast, and 0.322 V with
+* ff tails and wcs rppd at -40 C.
+xl20  r2_p r2_n s2_p s2_n g0_p g0_n vbn vcc vss latch units=8 width=0.8u length=0.57u  $ was 0.65 um, VBC 0.322 V
+xl21  r3_p r3_n s2_p s2_n g1_p g1_n vbn vcc vss latch units=8 width=0.8u length=0.57u  $ was 0.65 um, VBC 0.322 V
 
 * 1.5 mA into the decoder inputs, 0.25 V into 167 ohm
 xm20  r0_p r0_n g0_p g0_n s2_p s2_n ev_p ev_n vbn vcc vss mux units=15 width=1.5u length=0.70u

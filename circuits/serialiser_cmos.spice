@@ -30,11 +30,15 @@ xmsb_p  second_b sel  mux    vdd  sg13_lv_pmos w=1.0u l=0.13u
 xmo_n   out     mux    vss   vss  sg13_lv_nmos w=1.0u l=0.13u   ; next rank and wire, about 20 fF
 xmo_p   out     mux    vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u
 
-* Local wire on the two nodes that a fast input edge kicks through a gate-drain
-* overlap. Unloaded, each rose over 0.1 V past VDD and put more than 1.32 V
-* across the thin oxide.
-xwfirst_b first_b vss cparasitic c=3f   ; input inverter output to mux
-xwback    back    vss cparasitic c=3f   ; keeper output, minimum drive
+* Local wire on the nodes that a fast edge kicks through a gate-drain overlap.
+* Unloaded, first_b and back rose over 0.1 V past VDD and put more than 1.32 V
+* across the thin oxide. At ss, -40 C and 1.26 V the same coupling took
+* second_b 0.088 V past VDD (1.348 V) in rank 2, so hold and second_b carry
+* wire too.
+xwfirst_b  first_b  vss cparasitic c=3f   ; input inverter output to mux
+xwback     back     vss cparasitic c=3f   ; keeper output, minimum drive
+xwhold     hold     vss cparasitic c=3f   ; latch input node, pass-gate kick
+xwsecond_b second_b vss cparasitic c=3f   ; latch output to mux, 1.348 V unloaded
 .ends serialiser_stage
 
 * ------------------------------------------------------------------------------
