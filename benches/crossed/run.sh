@@ -27,8 +27,8 @@ figures_of() {
     blk_clock_rx_cmos)    echo "duty_c625 duty_c312 duty_c312_logic duty_c625_b duty_c312_b current_ma" ;;
     blk_serialiser_cml)   echo "order_errors symbols_checked swing_ev_v supply_current_ma vce_max_v vbc_forward_peak_v tail_vds_min_v setup_ps hold_ps phase_early_errors phase_late_errors" ;;
     blk_serialiser_cmos)  echo "errors symbols_checked tq_rise_max tq_fall_max d_after_ck312m ser_current_ma worst_thin_oxide" ;;
-    blk_level_comparator) echo "offset_normal_mv offset_chopped_mv decision_time_ns pad_load_ff worst_hbt_vce_v worst_hbt_vbc_forward_v worst_hbt_vbe_reverse_v worst_thin_oxide_v" ;;
-    blk_output_stage)     echo "main1_ma outer_swing_vppd deemphasis_code7_db vcc_current_code_spread_pct vcc_current_data_spread_pct pad_low_tap7_v worst_hbt_vce_v worst_hbt_vbc_forward_v worst_hbt_vbe_reverse_v worst_thin_oxide_v" ;;
+    blk_level_comparator) echo "offset_normal_mv offset_chopped_mv ladder_unit_mv ladder_step_min_pct decision_time_ns pad_load_ff supply_current_ma worst_hbt_vce_v worst_hbt_vbc_forward_v worst_hbt_vbe_reverse_v worst_thin_oxide_v bias_off_worst_hbt_vce_v bias_off_worst_thin_oxide_v" ;;
+    blk_output_stage)     echo "main1_ma outer_swing_vppd deemphasis_code7_db vcc_current_code_spread_pct vcc_current_data_spread_pct pad_symbol_errors symbols_checked main_source_vds_v main_source_vdsat_v pad_low_tap7_v worst_hbt_vce_v worst_hbt_vbc_forward_v worst_hbt_vbe_reverse_v worst_thin_oxide_v" ;;
   esac
 }
 
@@ -36,6 +36,7 @@ figures_of() {
 show_figures() {
   local bench=$1 corner=$2 name value line
   local log=build/signoff/crossed_${bench}_${corner}/spec/$bench/$corner/run.log
+  [ -f "$log" ] || log=${log%run.log}command.log
   for name in $(figures_of "$bench"); do
     value=missing
     if [ -f "$log" ]; then
