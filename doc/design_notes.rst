@@ -114,6 +114,20 @@ Level shifter swing                0.311 V    0.286 V     blk_level_shifter, tt
 Every block still meets its own targets on the bias block, so no tail was
 resized. The block benches now take their bias from the bias block itself.
 
+2.9 Bias-off operating point at 105 C with bcs rppd (open)
+----------------------------------------------------------
+
+The bias block bench did not converge at ff_hot_low and ss_fast_passives,
+the two crossed corners (note 13) that join 105 C and the low supplies with
+bcs rppd. The first Newton iteration of the bias-off point (IREF at 0) passes
+the thermal limiter's NaN, and dynamic gmin, true gmin and source stepping
+and the transient operating point then all fail, so the bench prints no
+figure. The locked slow corner differs from ss_fast_passives only in its wcs
+rppd and converges. The bias block is not changed here. Start values for
+the bias-off state on the bias block's nodes, or a seed from an operating
+point with selft=0 as in the output stage testbench (note 5.1), are the
+candidate fixes (note 13.2).
+
 3. CML clock receivers, serialiser and decoder
 ==============================================
 
@@ -182,6 +196,24 @@ slow_cold   0.280 V
 fast        0.295 V
 slow        0.288 V
 ==========  ===========
+
+3.8 Forward base-collector voltage with ff tails and wcs rppd
+-------------------------------------------------------------
+
+At ff_slow_passives (ff, -40 C, high supplies, wcs rppd and cap, bcs hbt)
+the hv NMOS tails carry their most current while the rppd loads are at
+their highest, so every gate of the serialiser swings about 15% more than at
+tt. The worst forward base-collector voltage reached 0.322 V on the rank 2
+hold pairs, 0.319 V on the rank 1 mux data pairs and 0.316 V on the rank 1
+latches (blk_serialiser_cml at ff_slow_passives). The rank 1 latch loads
+were shortened from 0.96 um to 0.87 um, the rank 1 mux loads from 0.70 um to
+0.62 um and the rank 2 latch loads from 0.65 um to 0.57 um. The output muxes
+keep their 0.70 um loads, so the decoder sees the same swing as before. The
+worst figure at that crossing is now 0.2985 V on the output mux data pairs,
+which the change did not touch. Order, setup, hold and phase errors are
+unchanged at ff_slow_passives and at ss_fast_passives, where the output
+swing is lowest (0.2205 V against 0.2247 V before). Note 13.4 gives the
+figures at the locked corners.
 
 4. CMOS clock receivers, serialiser and level shifter
 =====================================================
@@ -255,6 +287,24 @@ now set by the rank 2 latches. In the lane at fast the worst is still
 1.326 V, drain to gate of the rank 2 latch keeper xser_cmos_l.xr2s6.xmlb_n
 (lane bench at fast), against 1.267 V at tt and 1.238 V at slow_cold. More
 load on the rank 2 latch nodes was not tried. This is open.
+
+4.6 Thin-oxide voltage at ss, -40 C and 1.26 V
+----------------------------------------------
+
+At ss_cold_high (ss, -40 C, high supplies, wcs corners) the worst
+terminal pair of the serialisers reached 1.348 V, drain to source across
+the rank 2 latch forward inverter xserb.xr2s3.xmlf_n, against 1.318 V at
+fast. Its output second_b rose 0.088 V past VDD and fell 0.064 V below
+ground, kicked through gate-drain overlaps while the slow devices restore
+it late. At ff_slow_passives the worst was 1.321 V, on the keeper
+xserb.xr2s7.xmlb_n, whose gate is the same node (blk_serialiser_cmos at
+both crossings). A wire estimate of 3 fF was added on hold and second_b in
+every stage, as note 4.5 did for first_b and back. The overshoot of second_b
+fell to 0.050 V and the worst pair at ss_cold_high to 1.314 V, now on the
+rank 1 latch input gate xserb.xr1s15.xmla_n. Order errors stay at 0 of 128
+and clock-to-output moves by under 0.6 ps. The serialiser current rose from
+0.286 to 0.304 mA at that crossing. Note 13.4 gives the figures at the
+locked corners.
 
 5. Output stage
 ===============
