@@ -906,3 +906,153 @@ against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
 lane's operating point at slow either (note 6.7).
+
+13. Crossed corners
+===================
+
+The locked corners move process, temperature and both supplies together.
+Every block bench was also run once at the crossings in the table below,
+which the specification's ranges allow (supplies 5% either way, -40 to
+105 C, any kit corner of the MOS devices, rppd, cap_cmim and npn13G2). They
+are defined in benches/crossed/crossed.toml, which includes the sign-off
+configuration and adds only corners. It lies outside signoff/, so CI does
+not run it. `make crossed` runs every block bench at every crossing, two
+ngspice runs at a time, keeps the logs in build/crossed and prints one line
+per run with its main figures. A run was made as
+`signoff sim benches/crossed/crossed.toml BENCH --corner CROSSING`, and the
+header of each run deck was checked for the kit libraries, temperature and
+both supplies of its crossing.
+
+================  =======  =======  ========  ========  =====  =====  =====
+Crossing          Process  Temp     VDD       VCC       res    cap    hbt
+================  =======  =======  ========  ========  =====  =====  =====
+ss_cold_high      ss       -40 C    1.26 V    2.625 V   wcs    wcs    wcs
+ff_hot_low        ff       105 C    1.14 V    2.375 V   bcs    bcs    bcs
+ss_fast_passives  ss       105 C    1.14 V    2.375 V   bcs    bcs    wcs
+ff_slow_passives  ff       -40 C    1.26 V    2.625 V   wcs    wcs    bcs
+ff_cold_low       ff       -40 C    1.14 V    2.375 V   wcs    wcs    wcs
+================  =======  =======  ========  ========  =====  =====  =====
+
+The first four cross the locked corners' supplies, temperature and
+passives. The fifth, ff_cold_low, aims at the headroom of the HBT stacks,
+which is tightest at low VCC and -40 C where VBE is largest (section 4 of
+the architecture puts the mux-switch stack's worst case at slow_cold). ff
+tails carry the most current from the bias block (104 uA per unit at fast
+against 93 uA at slow_cold, note 2.1) and wcs rppd loads drop the most
+across every load, so every drop in the stacks is largest there.
+
+13.1 Results
+------------
+
+The table below gives the outcome of every run before any mend. A run
+passed when it converged, worked and met its block's own budget. A failed
+run gives the figure that failed.
+
+======================  ================  ================  ================  ================  ================
+Bench                   ss_cold_high      ff_hot_low        ss_fast_passives  ff_slow_passives  ff_cold_low
+======================  ================  ================  ================  ================  ================
+blk_clock_rx_cml        passed            passed            passed            passed            passed
+blk_clock_rx_cmos       passed            passed            passed            passed            passed
+blk_serialiser_cmos     thin oxide        passed            passed            thin oxide        passed
+                        1.348 V                                               1.321 V
+blk_level_shifter       passed            passed            passed            passed            passed
+blk_serialiser_cml      passed            passed            passed            forward VBC       passed
+                                                                              0.322 V
+blk_gray_decoder        passed            passed            passed            passed            passed
+decoder                 passed            passed            passed            passed            passed
+blk_bias                passed            no operating      no operating      passed            passed
+                                          point             point
+blk_pad_esd             passed            passed            passed            passed            passed
+blk_decap               passed            passed            passed            passed            passed
+blk_level_comparator    passed            passed            passed            passed            passed
+blk_output_stage        running           running           running           running           running
+======================  ================  ================  ================  ================  ================
+
+The figures behind the table are given below, as the range over the five
+crossings against the range over the four locked corners. The locked
+ranges come from the same benches at tt, slow, slow_cold and fast
+(`signoff sim signoff/lane.toml BENCH --corner CORNER`), on the circuits
+before the mends of notes 3.8 and 4.6 for every block but the two
+serialisers.
+
+=========================================  ======================  ======================  ==============
+Figure                                     Crossings               Locked corners          Budget
+=========================================  ======================  ======================  ==============
+CML clock duty, c5, c2g5, c1g25            49.73 to 49.93 %        49.71 to 49.94 %        50 +/- 2 %
+CML clock receiver current                 3.74 to 3.97 mA         3.60 to 4.04 mA         6 mA
+CML clock receiver forward VBC, worst      0.182 V                 0.170 V                 0.3 V
+CMOS clock duty, five outputs              49.19 to 50.37 %        49.06 to 50.47 %        50 +/- 2 %
+CMOS clock receiver current                0.56 to 0.69 mA                                 2 mA
+Level shifter swing                        0.250 to 0.322 V        0.278 to 0.290 V
+Level shifter delay                        181 to 282 ps           172 to 289 ps
+Level shifter current                      0.31 to 0.34 mA         0.30 to 0.34 mA         0.4 mA
+Level shifter thin oxide, worst            1.26 V                  1.26 V                  1.32 V
+CMOS serialiser order errors               0 of 128                0 of 128                0
+CMOS serialiser thin oxide, worst          1.348 V                 running                 1.32 V
+CMOS path, CK625M pin to CML crossing      0.447 to 0.766 ns       running                 0.4 ns spread
+CML serialiser order errors                0 of 40                 0 of 40                 0
+CML serialiser forward VBC, worst          0.322 V, 0.2985 V       0.276 V                 0.3 V
+                                           after note 3.8          after note 3.8
+CML serialiser current                     12.35 to 13.71 mA       11.93 to 13.54 mA       20 mA
+CML serialiser tail VDS, lowest            0.448 V                 0.454 V
+Gray decoder forward VBC, worst            0.281 V                 0.261 V                 0.3 V
+Gray decoder current                       2.96 to 3.27 mA         2.86 to 3.23 mA         4 mA
+Gray decoder swing (t1)                    0.202 to 0.240 V        0.213 to 0.229 V
+Gray decoder delay spread over steps       3.6 to 8.8 ps           4.0 to 8.7 ps
+Gray decoder tail VDS, lowest              0.469 V                 0.474 V
+Decoder cells per level step               1 and 1                 1 and 1                 1
+Bias unit, npn (three crossings)           97.8 to 99.2 uA         96.6 to 99.3 uA         100 uA
+Bias unit, hv NMOS (three crossings)       96.7 to 102.0 uA        92.9 to 104.3 uA        100 uA
+Pad capacitance at 2.5 V                   192.5 to 214.9 fF       182.0 to 222.5 fF       200 fF
+Decap resonance                            275 to 305 MHz          275 to 305 MHz
+Decap Q                                    0.87 to 1.12            0.87 to 1.11            near 1
+Rail step for 1 mA, decap bench            1.66 to 1.79 mV         1.67 to 1.79 mV         under 3 mV
+Comparator offset, normal and chopped      -0.15 to +0.15 mV       within 0.09 mV
+Comparator ladder unit at code 8           116.1 to 144.3 mV       123.3 to 136.4 mV
+Comparator ladder step                     0.92 to 1.36 %          1.04 to 1.34 %
+Comparator pad load                        10.0 to 11.4 fF         10.5 fF (tt)            20 fF
+Comparator current                         0.89 to 0.96 mA                                 1.5 mA
+Comparator thin oxide, worst               1.314 V                                         1.32 V
+Comparator forward VBC, worst              0.214 V                                         0.3 V
+=========================================  ======================  ======================  ==============
+
+13.2 Bias block at 105 C with bcs rppd
+--------------------------------------
+
+blk_bias stopped at ff_hot_low and ss_fast_passives on its first analysis,
+the bias-off operating point with IREF at 0, after the thermal limiter's
+NaN and failed gmin and source stepping (note 2.9). Because ss_fast_passives
+differs from the locked slow corner only in its rppd and cap_cmim corners,
+and capacitors play no part in an operating point, the bcs rppd values
+alone move the solver onto the failing path. The bench prints no figure at
+either crossing, so the bias block's currents and device voltages there are
+unknown, and every other block bench at those crossings converged with the
+same bias block in its testbench. No change was made, because the bias
+block is being reworked.
+
+13.3 Serialisers
+----------------
+
+Two blocks failed their own voltage budgets and were mended (notes 3.8 and
+4.6). The CML serialiser's forward base-collector voltage rose with the
+swing at ff_slow_passives, where ff tails and wcs rppd multiply. The CMOS
+serialiser's thin-oxide voltage rose above 1.32 V at the two crossings with
+VDD at 1.26 V and wcs passives, and by 30 mV more at ss_cold_high than at
+the locked fast corner, because the slow devices restore a kicked node
+later. The table below gives the failing figure before and after each mend
+at its crossing.
+
+=====================  ================  ==========================  ==========  ==========  ======
+Bench                  Crossing          Figure                      Before      After       Limit
+=====================  ================  ==========================  ==========  ==========  ======
+blk_serialiser_cml     ff_slow_passives  forward VBC, worst          0.322 V     0.2985 V    0.3 V
+blk_serialiser_cml     ss_fast_passives  output swing (ev)           0.2247 V    0.2205 V
+blk_serialiser_cmos    ss_cold_high      thin oxide, worst           1.348 V     1.314 V     1.32 V
+blk_serialiser_cmos    ff_slow_passives  thin oxide, worst           1.321 V     running      1.32 V
+=====================  ================  ==========================  ==========  ==========  ======
+
+Both mended blocks were run again at the four locked corners
+(`signoff sim signoff/lane.toml BENCH --corner CORNER`), with the results
+below.
+
+The locked-corner runs of both serialisers are still running.
