@@ -1055,4 +1055,45 @@ Both mended blocks were run again at the four locked corners
 (`signoff sim signoff/lane.toml BENCH --corner CORNER`), with the results
 below.
 
-The locked-corner runs of both serialisers are still running.
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+Corner      CML order   CML forward VBC       CML swing   CMOS order  CMOS thin oxide       CMOS tq
+            errors      (before, after)       (ev)        errors      (before, after)       max
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+tt          0 of 40     0.285, 0.266 V        0.259 V     0 of 128    1.265, 1.252 V        354.5 ps
+slow        0 of 40     0.288, 0.267 V        0.252 V     0 of 128    1.204, 1.186 V        499.1 ps
+slow_cold   0 of 40     0.280, 0.262 V        0.250 V     0 of 128    1.235, 1.202 V        485.3 ps
+fast        0 of 40     0.295, 0.276 V        0.269 V     FAST_ROW
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+
+The figures before are those of notes 3.7 and 4.5. The CML serialiser's
+setup and hold figures at the locked corners (-10 to 0 ps and 10 to 20 ps)
+lie in the range that the crossings gave before the change, and it made no
+phase error at any corner.
+
+13.4 Level comparator
+---------------------
+
+The level comparator met every budget of its own at every crossing
+(table in note 13.1). Its worst thin-oxide pair, 1.314 V across
+xdut.xgchn.xmp_i at ss_cold_high, keeps 6 mV to the limit, so the slow
+devices at 1.26 V set the comparator's margin as they do the CMOS
+serialiser's. The ladder unit at code 8 spreads over 116.1 to 144.3 mV,
+against 123.3 to 136.4 mV at the locked corners, and the trim must bring it
+onto the pad unit with the scale DAC. The table below estimates the scale
+code that trim reaches at each crossing as 8 plus the distance between pad
+and ladder units in ladder steps, with the pad unit read from the output
+stage bench at the same crossing as one sixth of its level 3 minus level 0
+at the pads. These pad levels are taken with the clock running and the tap
+off, not held as in trim, so the codes are estimates.
+
+SCALE_TABLE
+
+13.5 Output stage
+-----------------
+
+The output stage bench ran at each crossing with the bias block, pads,
+decap and channel, as at the locked corners. Its figures are given below.
+
+OUTPUT_TABLE
+
+OUTPUT_TEXT
