@@ -969,11 +969,14 @@ blk_output_stage        running           running           running           ru
 ======================  ================  ================  ================  ================  ================
 
 The figures behind the table are given below, as the range over the five
-crossings against the range over the four locked corners. The locked
+crossings against the range over the four locked corners. The crossing
+ranges come from the runs of the table above, before any mend. The locked
 ranges come from the same benches at tt, slow, slow_cold and fast
-(`signoff sim signoff/lane.toml BENCH --corner CORNER`), on the circuits
-before the mends of notes 3.8 and 4.6 for every block but the two
-serialisers.
+(`signoff sim signoff/lane.toml BENCH --corner CORNER`), for the two
+serialisers after the mends of notes 3.8 and 4.6. The CMOS clock duty at
+the locked corners is that of section 2.3 of the README, and the
+comparator's locked figures are those of notes 6.8, 9.3 and 9.6. The
+output stage has a table of its own in note 13.5.
 
 =========================================  ======================  ======================  ==============
 Figure                                     Crossings               Locked corners          Budget
@@ -988,8 +991,9 @@ Level shifter delay                        181 to 282 ps           172 to 289 ps
 Level shifter current                      0.31 to 0.34 mA         0.30 to 0.34 mA         0.4 mA
 Level shifter thin oxide, worst            1.26 V                  1.26 V                  1.32 V
 CMOS serialiser order errors               0 of 128                0 of 128                0
-CMOS serialiser thin oxide, worst          1.348 V                 running                 1.32 V
-CMOS path, CK625M pin to CML crossing      0.447 to 0.766 ns       running                 0.4 ns spread
+CMOS serialiser thin oxide, worst          1.348 V, 1.314 V        1.315 V                 1.32 V
+                                           after note 4.6          after note 4.6
+CMOS path, CK625M pin to CML crossing      0.448 to 0.766 ns       0.430 to 0.788 ns       0.4 ns spread
 CML serialiser order errors                0 of 40                 0 of 40                 0
 CML serialiser forward VBC, worst          0.322 V, 0.2985 V       0.276 V                 0.3 V
                                            after note 3.8          after note 3.8
@@ -1015,6 +1019,14 @@ Comparator current                         0.89 to 0.96 mA                      
 Comparator thin oxide, worst               1.314 V                                         1.32 V
 Comparator forward VBC, worst              0.214 V                                         0.3 V
 =========================================  ======================  ======================  ==============
+
+The CMOS path is the longer of the rising and falling clock-to-output
+delays of the CMOS serialiser from the CK625M pin plus the longer of the
+level shifter's two delays at the same corner. Over all nine corners it
+spans 0.430 ns (fast) to 0.788 ns (slow), a spread of 0.358 ns, so the
+crossings do not widen it. The locked figures of the two serialisers were
+taken after the mends of notes 3.8 and 4.6, which moved no delay by more
+than 1 ps at the crossings where they were checked.
 
 13.2 Bias block at 105 C with bcs rppd
 --------------------------------------
@@ -1062,7 +1074,7 @@ Corner      CML order   CML forward VBC       CML swing   CMOS order  CMOS thin 
 tt          0 of 40     0.285, 0.266 V        0.259 V     0 of 128    1.265, 1.252 V        354.5 ps
 slow        0 of 40     0.288, 0.267 V        0.252 V     0 of 128    1.204, 1.186 V        499.1 ps
 slow_cold   0 of 40     0.280, 0.262 V        0.250 V     0 of 128    1.235, 1.202 V        485.3 ps
-fast        0 of 40     0.295, 0.276 V        0.269 V     FAST_ROW
+fast        0 of 40     0.295, 0.276 V        0.269 V     0 of 128    1.318, 1.315 V        254.2 ps
 ==========  ==========  ====================  ==========  ==========  ====================  ==========
 
 The figures before are those of notes 3.7 and 4.5. The CML serialiser's
@@ -1096,4 +1108,44 @@ decap and channel, as at the locked corners. Its figures are given below.
 
 OUTPUT_TABLE
 
-OUTPUT_TEXT
+The bench met its own budgets at ss_cold_high, and failed at two crossings
+in ways that the locked corners do not show.
+
+At ss_fast_passives the outer swing at the far end is 0.575 Vppd, under the
+0.65 Vppd that the specification sets for the slow corner, against
+0.662 Vppd at slow (note 5.7). The main cells still carry 4.88 mA, more than
+at slow, and the pads still read every symbol. The loss comes from the
+50 ohm termination, which is rppd. At bcs and 105 C it takes a larger share
+of each cell current from the channel and leaves less for the far end, and
+the trim codes (plus or minus 8% of a cell) cannot make up for it. The
+output stage was not changed. Two fixes are proposed: the main cells' tail
+current can follow the inverse of rppd, from a bias reference that sets a
+voltage across an rppd resistor, so that the product with the termination
+holds over the res corner, or the main cells can be raised by about 13%
+(5.65 mA at tt), which costs about 5 mW at tt and moves the stack and pad
+levels at fast. The first keeps the ladder of note 9.3 tracking as well.
+
+At ff_cold_low the main cascode sits at 0.13 V of VDS against 0.24 V of
+saturation voltage, while the main source below it keeps 0.33 V against
+0.20 V. The main tail (top of the cascode) is at 0.466 V, inside the
+0.40 to 0.45 V that section 4 of the architecture allows at slow_cold. The
+cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
+spreads by 0.044% over the held levels, so the cascode's loss of output
+resistance does not show in these figures, but the cell's source is no
+longer shielded from the pad. SLOW_COLD_CASCODE A lower cascode gate
+(vcas) would share the 0.45 V between the two devices, which leaves each
+about 0.23 V, at the edge of saturation for both. The stack is about 0.1 V
+short at this crossing, and the proposed fix is to take vcas from a replica
+of the clock pair's emitter node, so that the cascode follows the top of
+the stack, together with about 0.1 V more at the clock pair's base, which
+note 5.5 shows to cost forward base-collector voltage.
+
+The forward base-collector voltage of the main cells' clock pairs exceeds
+0.3 V at every crossing, as at every locked corner (note 5.5), and reaches
+0.477 V at ss_cold_high (xdut.xm1.xqc_a), the highest figure seen so far.
+The retiming buffers (up to 0.406 V) and the tap cells' clock pairs (up to
+0.355 V) follow the same pattern. This stays open under note 5.5 and is
+not counted as a new failure. The far end reads 15 of 113 symbols wrongly
+at every crossing run. The bench reads the far end with the tap off at a
+fixed phase and holds no limit on it, and the lane judges the far end at
+the model's tap code, so this is not counted either.
