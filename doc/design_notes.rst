@@ -123,10 +123,11 @@ bcs rppd. The first Newton iteration of the bias-off point (IREF at 0) passes
 the thermal limiter's NaN, and dynamic gmin, true gmin and source stepping
 and the transient operating point then all fail, so the bench prints no
 figure. The locked slow corner differs from ss_fast_passives only in its wcs
-rppd and converges. The bias block is not changed here. Start values for
-the bias-off state on the bias block's nodes, or a seed from an operating
-point with selft=0 as in the output stage testbench (note 5.1), are the
-candidate fixes (note 13.2).
+rppd and converges. A copy of the bench deck with start values for the
+bias-off state converged at both crossings by true gmin stepping, and its
+figures fall inside the locked corners' ranges (note 13.2). The failure lies
+in the bench's start, and the proposed fix is to give the bias bench those
+start values. Neither the bias block nor its bench is changed here.
 
 3. CML clock receivers, serialiser and decoder
 ==============================================
@@ -936,7 +937,7 @@ ff_cold_low       ff       -40 C    1.14 V    2.375 V   wcs    wcs    wcs
 The first four cross the locked corners' supplies, temperature and
 passives. The fifth, ff_cold_low, aims at the headroom of the HBT stacks,
 which is tightest at low VCC and -40 C where VBE is largest (section 4 of
-the architecture puts the mux-switch stack's worst case at slow_cold). ff
+Biotex architecture puts the mux-switch stack's worst case at slow_cold). ff
 tails carry the most current from the bias block (104 uA per unit at fast
 against 93 uA at slow_cold, note 2.1) and wcs rppd loads drop the most
 across every load, so every drop in the stacks is largest there.
@@ -974,7 +975,7 @@ ranges come from the runs of the table above, before any mend. The locked
 ranges come from the same benches at tt, slow, slow_cold and fast
 (`signoff sim signoff/lane.toml BENCH --corner CORNER`), for the two
 serialisers after the mends of notes 3.8 and 4.6. The CMOS clock duty at
-the locked corners is that of section 2.3 of the README, and the
+the locked corners is that of section 2.3 of the Biotex README, and the
 comparator's locked figures are those of notes 6.8, 9.3 and 9.6. The
 output stage has a table of its own in note 13.5.
 
@@ -1037,10 +1038,33 @@ NaN and failed gmin and source stepping (note 2.9). Because ss_fast_passives
 differs from the locked slow corner only in its rppd and cap_cmim corners,
 and capacitors play no part in an operating point, the bcs rppd values
 alone move the solver onto the failing path. The bench prints no figure at
-either crossing, so the bias block's currents and device voltages there are
-unknown, and every other block bench at those crossings converged with the
-same bias block in its testbench. No change was made, because the bias
-block is being reworked.
+either crossing. Every other block bench at those crossings converged with
+the same bias block in its testbench.
+
+A copy of the bench deck at each of the two crossings, run by hand with
+ngspice, was given start values for the bias-off state: iref, vbn, vbcml
+and the bias block's xcol, refcol, ydrain, cdrain, fsup and fcol at 0 V,
+and its off and pgate at VCC. The point then passed the same NaN, failed
+dynamic gmin stepping and converged by true gmin stepping, and the whole
+bench ran. Its figures are given below against the locked corners.
+
+==================================  ===========  ================  ================
+Figure                              ff_hot_low   ss_fast_passives  Locked corners
+==================================  ===========  ================  ================
+npn unit (uA)                       99.25        97.44             96.57 to 99.27
+hv NMOS unit (uA)                   101.8        98.43             92.94 to 104.3
+Reference npn VCE, IREF on (V)      1.007        0.894             0.841 to 1.235
+Follower VCE, IREF on (V)           0.909        0.738             0.618 to 1.107
+vbn settling after IREF (ns)        500          552               425 to 677
+vbcml droop, 30 mA step, peak (mV)  20.0         27.2              16.5 to 22.0
+==================================  ===========  ================  ================
+
+The failure therefore lies in the bench's start and not in the circuit.
+The proposed fix is to add those start values to the bias bench, as a
+.nodeset for the bias-off point. The peak droop of vbcml at
+ss_fast_passives, 27.2 mV against 22.0 mV at slow, has no budget of its
+own and is reported only. Neither the bias block nor its bench was
+changed, because the bias block is being reworked.
 
 13.3 Serialisers
 ----------------
@@ -1128,7 +1152,7 @@ levels at fast. The first keeps the ladder of note 9.3 tracking as well.
 At ff_cold_low the main cascode sits at 0.13 V of VDS against 0.24 V of
 saturation voltage, while the main source below it keeps 0.33 V against
 0.20 V. The main tail (top of the cascode) is at 0.466 V, inside the
-0.40 to 0.45 V that section 4 of the architecture allows at slow_cold. The
+0.40 to 0.45 V that section 4 of Biotex architecture allows at slow_cold. The
 cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
 spreads by 0.044% over the held levels, so the cascode's loss of output
 resistance does not show in these figures, but the cell's source is no
