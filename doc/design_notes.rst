@@ -966,7 +966,8 @@ blk_bias                passed            no operating      no operating      pa
 blk_pad_esd             passed            passed            passed            passed            passed
 blk_decap               passed            passed            passed            passed            passed
 blk_level_comparator    passed            passed            passed            passed            passed
-blk_output_stage        running           running           running           running           running
+blk_output_stage        forward VBC       no operating      outer swing       forward VBC       main cascode
+                        0.477 V (5.5)     point at tap 3    0.575 Vppd        0.482 V (5.5)     VDS 0.13 V
 ======================  ================  ================  ================  ================  ================
 
 The figures behind the table are given below, as the range over the five
@@ -1122,7 +1123,27 @@ stage bench at the same crossing as one sixth of its level 3 minus level 0
 at the pads. These pad levels are taken with the clock running and the tap
 off, not held as in trim, so the codes are estimates.
 
-SCALE_TABLE
+==================  ================  ================  ==============  ================
+Crossing            Ladder unit       Pad unit          Step            Scale code
+==================  ================  ================  ==============  ================
+ss_cold_high        141.4 mV          134.7 mV          1.35 %          4.5
+ff_hot_low          119.7 mV          no figure         0.93 %          no figure
+ss_fast_passives    116.1 mV          105.3 mV          1.04 %          -0.9
+ff_slow_passives    144.3 mV          140.6 mV          1.12 %          5.7
+ff_cold_low         139.4 mV          136.9 mV          1.11 %          6.4
+==================  ================  ================  ==============  ================
+
+At ss_fast_passives the estimate lies below code 0. The ladder unit must
+fall by 9.3% to meet the pad unit, while 8 codes of 1.04% move it by 8.3%,
+so the trim would stop at code 0 still asking for less and raise CAL_FAIL.
+The pad unit falls there with the termination's share of the cell current
+(note 13.5), by 18% from tt, while the ladder falls by 10%. SLOW_COLD_CHECK
+The comparator was not changed. The fix proposed for the swing in note 13.5,
+a main current that follows the inverse of rppd, would also hold the pad
+unit, and the ladder, which copies a main cell, would follow it. Failing
+that, the scale DAC needs about two more codes downwards. At ff_hot_low the
+step is 0.93%, the smallest seen, and the pad unit is unknown because the
+output stage bench stopped there.
 
 13.5 Output stage
 -----------------
@@ -1130,10 +1151,46 @@ SCALE_TABLE
 The output stage bench ran at each crossing with the bias block, pads,
 decap and channel, as at the locked corners. Its figures are given below.
 
-OUTPUT_TABLE
+========================================  ==================  ==================  ==================  ==================  ==================
+Figure                                    ss_cold_high        ff_hot_low          ss_fast_passives    ff_slow_passives    ff_cold_low
+========================================  ==================  ==================  ==================  ==================  ==================
+Main cell current, trim code 8 (mA)       4.91                failed              4.88                5.13                4.90
+Outer swing, far end, tap off (Vppd)      0.734               failed              0.575               0.773               0.732
+Pad unit, (level 3 - level 0) / 6 (mV)    134.7               failed              105.3               140.6               136.9
+De-emphasis at tap code 7 (dB)            6.32                failed              6.35                6.32                6.33
+VCC current spread over tap codes (%)     0.10                failed              0.54                0.10                0.13
+VCC current spread over levels (%)        0.026               failed              0.023               0.010               0.044
+Symbol errors at the pads, of 113         0                   failed              0                   0                   0
+Symbol errors far end, tap 0, of 113      15                  failed              15                  15                  15
+Main source VDS, VDSAT (V)                0.39, 0.21          failed              0.33, 0.27          0.44, 0.20          0.33, 0.20
+Main cascode VDS, VDSAT (V)               0.32, 0.23          failed              0.35, 0.30          0.34, 0.23          0.13, 0.24
+Lowest pad voltage at tap 7 (V)           2.077               failed              1.923               2.042               1.818
+Worst VCE (V)                             1.367               failed              1.186               1.343               1.383
+Worst forward VBC (V)                     0.477               failed              0.367               0.482               0.442
+Worst reverse VBE (V)                     -0.362              failed              -0.105              -0.336              -0.363
+Worst thin oxide (V)                      1.262               failed              1.141               1.262               1.143
+========================================  ==================  ==================  ==================  ==================  ==================
 
-The bench met its own budgets at ss_cold_high, and failed at two crossings
-in ways that the locked corners do not show.
+At ff_hot_low the bench stopped at its fourth operating point (tap code 3),
+so it gives no figure there (see below).
+
+Apart from the forward base-collector voltage, which is open at every
+corner (last paragraph), the bench met its own budgets at ss_cold_high and
+ff_slow_passives, and failed at three crossings in ways that the locked
+corners do not show.
+
+At ff_hot_low the operating point at tap code 3 did not converge, and the
+bench stopped there with no figure. The operating points at tap codes 0 to
+2 had passed the thermal limiter's NaN, failed dynamic gmin stepping and
+converged by true gmin stepping. At tap code 3 true gmin stepping, source
+stepping and the transient operating point failed as well, from the same
+kind of guess with selft=0 (note 5.1). As at slow (notes 6.7 and 10.10),
+the guess holds every thermal node at 0 K of rise while the heated devices
+sit tens of kelvin above 105 C. The output stage and its bench were not
+changed. The proposed fix is to seed each thermal node of the guess with
+its device's own rise, as the lane bench does (note 6.7), or to reach tap
+code 3 from the converged point at tap code 2 by stepping the tap gates,
+as the tap-7 sweep of note 10.4 does.
 
 At ss_fast_passives the outer swing at the far end is 0.575 Vppd, under the
 0.65 Vppd that the specification sets for the slow corner, against
