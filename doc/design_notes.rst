@@ -420,6 +420,31 @@ The dummy's data-high level hung 0.25 V under VCC, which put its clock
 transistor at 0.35 V of forward base-collector voltage at tt. Its resistor
 is now 1.43 kohm, for 0.15 V, which gives 0.22 V at tt and 0.27 V at slow.
 
+5.11 Outer swing with bcs rppd at 105 C (open)
+----------------------------------------------
+
+At ss_fast_passives (ss, 105 C, low supplies, bcs rppd and cap, wcs hbt)
+the outer swing at the far end is 0.575 Vppd, under 0.65 Vppd, with the
+main cells at 4.88 mA (blk_output_stage at ss_fast_passives). The rppd
+termination takes a larger share of each cell current there. Note 13.5
+gives the proposed fixes. The block was not changed.
+
+5.12 Main cascode headroom at ff, -40 C and low supplies (open)
+---------------------------------------------------------------
+
+At ff_cold_low (ff, -40 C, low supplies, wcs rppd, cap and hbt) the main
+cascode has 0.13 V of VDS against 0.24 V of saturation voltage, with the
+main tail at 0.466 V (blk_output_stage at ff_cold_low). Note 13.5 compares
+it with slow_cold and gives the proposed fix. The block was not changed.
+
+5.13 Operating point at tap code 3 at ff_hot_low (open)
+-------------------------------------------------------
+
+At ff_hot_low (ff, 105 C, low supplies, bcs corners) the testbench's
+operating point at tap code 3 failed after every stepping method, so the
+bench gives no figure there (blk_output_stage at ff_hot_low). Note 13.5
+gives the proposed fix.
+
 6. Lane
 =======
 
@@ -732,6 +757,15 @@ ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
 DAC units must be made larger for matching while they keep the main
 units' corner behaviour, and both checked in the block testbench. This is
 not done.
+
+9.8 Scale range at ss_fast_passives (open)
+------------------------------------------
+
+At ss_fast_passives the ladder unit at code 8 is 116.1 mV with a step of
+1.04%, while the pad unit from the output stage bench at the same crossing
+is 105.3 mV, so the scale code that trim needs is estimated at -0.9 and
+trim would raise CAL_FAIL (blk_level_comparator and blk_output_stage at
+ss_fast_passives, note 13.4). The block was not changed.
 
 10. Model parameters
 ====================
