@@ -213,7 +213,7 @@ keep their 0.70 um loads, so the decoder sees the same swing as before. The
 worst figure at that crossing is now 0.2985 V on the output mux data pairs,
 which the change did not touch. Order, setup, hold and phase errors are
 unchanged at ff_slow_passives and at ss_fast_passives, where the output
-swing is lowest (0.2205 V against 0.2247 V before). Note 13.4 gives the
+swing is lowest (0.2205 V against 0.2247 V before). Note 13.3 gives the
 figures at the locked corners.
 
 4. CMOS clock receivers, serialiser and level shifter
@@ -304,8 +304,11 @@ every stage, as note 4.5 did for first_b and back. The overshoot of second_b
 fell to 0.050 V and the worst pair at ss_cold_high to 1.314 V, now on the
 rank 1 latch input gate xserb.xr1s15.xmla_n. Order errors stay at 0 of 128
 and clock-to-output moves by under 0.6 ps. The serialiser current rose from
-0.286 to 0.304 mA at that crossing. Note 13.4 gives the figures at the
-locked corners.
+0.286 to 0.304 mA at that crossing. Note 13.3 gives the figures at the
+locked corners, where the worst is now 1.315 V at fast on the same rank 1
+gate. The lane was not run again, so its 1.326 V at fast on the rank 2
+keeper xser_cmos_l.xr2s6.xmlb_n (note 4.5), whose gate is second_b, stands
+until it is.
 
 5. Output stage
 ===============
@@ -1119,7 +1122,7 @@ Bench                  Crossing          Figure                      Before     
 blk_serialiser_cml     ff_slow_passives  forward VBC, worst          0.322 V     0.2985 V    0.3 V
 blk_serialiser_cml     ss_fast_passives  output swing (ev)           0.2247 V    0.2205 V
 blk_serialiser_cmos    ss_cold_high      thin oxide, worst           1.348 V     1.314 V     1.32 V
-blk_serialiser_cmos    ff_slow_passives  thin oxide, worst           1.321 V     running      1.32 V
+blk_serialiser_cmos    ff_slow_passives  thin oxide, worst           1.321 V     1.309 V     1.32 V
 =====================  ================  ==========================  ==========  ==========  ======
 
 Both mended blocks were run again at the four locked corners
