@@ -304,8 +304,9 @@ every stage, as note 4.5 did for first_b and back. The overshoot of second_b
 fell to 0.050 V and the worst pair at ss_cold_high to 1.314 V, now on the
 rank 1 latch input gate xserb.xr1s15.xmla_n. Order errors stay at 0 of 128
 and clock-to-output moves by under 0.6 ps. The serialiser current rose from
-0.286 to 0.304 mA at that crossing. Note 13.3 gives the figures at the
-locked corners, where the worst is now 1.315 V at fast on the same rank 1
+0.286 to 0.304 mA at that crossing. At ff_slow_passives the worst pair
+fell from 1.321 V to 1.309 V, on the same rank 1 gate. Note 13.3 gives the
+figures at the locked corners, where the worst is now 1.315 V at fast on the same rank 1
 gate. The lane was not run again, so its 1.326 V at fast on the rank 2
 keeper xser_cmos_l.xr2s6.xmlb_n (note 4.5), whose gate is second_b, stands
 until it is.
