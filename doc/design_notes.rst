@@ -438,8 +438,9 @@ gives the proposed fixes. The block was not changed.
 
 At ff_cold_low (ff, -40 C, low supplies, wcs rppd, cap and hbt) the main
 cascode has 0.13 V of VDS against 0.24 V of saturation voltage, with the
-main tail at 0.466 V (blk_output_stage at ff_cold_low). Note 13.5 compares
-it with slow_cold and gives the proposed fix. The block was not changed.
+main tail at 0.466 V (blk_output_stage at ff_cold_low). At the locked
+slow_cold corner the cascode already has only 0.167 V against 0.238 V.
+Note 13.5 gives the proposed fix. The block was not changed.
 
 5.13 Operating point at tap code 3 at ff_hot_low (open)
 -------------------------------------------------------
@@ -1175,7 +1176,12 @@ At ss_fast_passives the estimate lies below code 0. The ladder unit must
 fall by 9.3% to meet the pad unit, while 8 codes of 1.04% move it by 8.3%,
 so the trim would stop at code 0 still asking for less and raise CAL_FAIL.
 The pad unit falls there with the termination's share of the cell current
-(note 13.5), by 18% from tt, while the ladder falls by 10%. SLOW_COLD_CHECK
+(note 13.5), by 18% from tt, while the ladder falls by 10%. The same
+estimate at the locked slow_cold corner, from the output stage bench there
+(pad unit 129.7 mV) and the ladder of note 9.3, gives code 4.8, where the
+model's trim run reached code 2 (section 2.2 of the Biotex README). The
+estimate therefore reads about three codes high, and the code at
+ss_fast_passives is likely lower still.
 The comparator was not changed. The fix proposed for the swing in note 13.5,
 a main current that follows the inverse of rppd, would also hold the pad
 unit, and the ladder, which copies a main cell, would follow it. Failing
@@ -1251,7 +1257,13 @@ saturation voltage, while the main source below it keeps 0.33 V against
 cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
 spreads by 0.044% over the held levels, so the cascode's loss of output
 resistance does not show in these figures, but the cell's source is no
-longer shielded from the pad. SLOW_COLD_CASCODE A lower cascode gate
+longer shielded from the pad. The same bench at the locked slow_cold
+corner (`signoff sim signoff/lane.toml blk_output_stage --corner
+slow_cold`) gives 0.167 V of cascode VDS against 0.238 V, with the main
+source at 0.306 V against 0.204 V and the tail at 0.472 V, so the cascode
+is already out of saturation at slow_cold and the crossing takes a further
+0.04 V from it. Note 5.7 gives the source's VDS at slow_cold but not the
+cascode's, and this is the first record of it. A lower cascode gate
 (vcas) would share the 0.45 V between the two devices, which leaves each
 about 0.23 V, at the edge of saturation for both. The stack is about 0.1 V
 short at this crossing, and the proposed fix is to take vcas from a replica
@@ -1265,6 +1277,6 @@ The forward base-collector voltage of the main cells' clock pairs exceeds
 The retiming buffers (up to 0.406 V) and the tap cells' clock pairs (up to
 0.355 V) follow the same pattern. This stays open under note 5.5 and is
 not counted as a new failure. The far end reads 15 of 113 symbols wrongly
-at every crossing run. The bench reads the far end with the tap off at a
+at every crossing run and at slow_cold alike. The bench reads the far end with the tap off at a
 fixed phase and holds no limit on it, and the lane judges the far end at
 the model's tap code, so this is not counted either.
