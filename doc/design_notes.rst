@@ -1009,6 +1009,9 @@ blk_output_stage        forward VBC       no operating      outer swing       fo
                         0.477 V (5.5)     point at tap 3    0.575 Vppd        0.482 V (5.5)     VDS 0.13 V
 ======================  ================  ================  ================  ================  ================
 
+A figure marked (5.5) is the open fault of note 5.5, which every locked
+corner shares.
+
 The figures behind the table are given below, as the range over the five
 crossings against the range over the four locked corners. The crossing
 ranges come from the runs of the table above, before any mend. The locked
@@ -1076,8 +1079,8 @@ blk_bias stopped at ff_hot_low and ss_fast_passives on its first analysis,
 the bias-off operating point with IREF at 0, after the thermal limiter's
 NaN and failed gmin and source stepping (note 2.9). Because ss_fast_passives
 differs from the locked slow corner only in its rppd and cap_cmim corners,
-and capacitors play no part in an operating point, the bcs rppd values
-alone move the solver onto the failing path. The bench prints no figure at
+and capacitors play no part in an operating point, the rppd corner alone
+decides whether the point is found. The bench prints no figure at
 either crossing. Every other block bench at those crossings converged with
 the same bias block in its testbench.
 
@@ -1220,8 +1223,10 @@ so it gives no figure there (see below).
 
 Apart from the forward base-collector voltage, which is open at every
 corner (last paragraph), the bench met its own budgets at ss_cold_high and
-ff_slow_passives, and failed at three crossings in ways that the locked
-corners do not show.
+ff_slow_passives. It failed at the other three crossings: it did not
+converge at ff_hot_low, the swing falls short at ss_fast_passives, and the
+main cascode leaves saturation at ff_cold_low, which the locked slow_cold
+corner turns out to share.
 
 At ff_hot_low the operating point at tap code 3 did not converge, and the
 bench stopped there with no figure. The operating points at tap codes 0 to
@@ -1252,9 +1257,9 @@ levels at fast. The first keeps the ladder of note 9.3 tracking as well.
 
 At ff_cold_low the main cascode sits at 0.13 V of VDS against 0.24 V of
 saturation voltage, while the main source below it keeps 0.33 V against
-0.20 V. The main tail (top of the cascode) is at 0.466 V, inside the
-0.40 to 0.45 V that section 4 of Biotex architecture allows at slow_cold. The
-cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
+0.20 V. The main tail (top of the cascode) is at 0.466 V, a little above
+the 0.40 to 0.45 V that section 4 of Biotex architecture plans at
+slow_cold. The cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
 spreads by 0.044% over the held levels, so the cascode's loss of output
 resistance does not show in these figures, but the cell's source is no
 longer shielded from the pad. The same bench at the locked slow_cold
@@ -1273,10 +1278,10 @@ note 5.5 shows to cost forward base-collector voltage.
 
 The forward base-collector voltage of the main cells' clock pairs exceeds
 0.3 V at every crossing, as at every locked corner (note 5.5), and reaches
-0.477 V at ss_cold_high (xdut.xm1.xqc_a), the highest figure seen so far.
-The retiming buffers (up to 0.406 V) and the tap cells' clock pairs (up to
-0.355 V) follow the same pattern. This stays open under note 5.5 and is
+0.482 V at ff_slow_passives and 0.477 V at ss_cold_high (xdut.xm1.xqc_a),
+the highest figures seen so far. The retiming buffers (up to 0.408 V) and
+the tap cells' clock pairs (up to 0.356 V) follow the same pattern. This stays open under note 5.5 and is
 not counted as a new failure. The far end reads 15 of 113 symbols wrongly
-at every crossing run and at slow_cold alike. The bench reads the far end with the tap off at a
-fixed phase and holds no limit on it, and the lane judges the far end at
-the model's tap code, so this is not counted either.
+at every crossing run and at slow_cold alike. The bench reads the far end
+with the tap off at a fixed phase and holds no limit on it, and the lane
+judges the far end at the model's tap code, so this is not counted either.
