@@ -961,7 +961,8 @@ ngspice runs at a time, keeps the logs in build/crossed and prints one line
 per run with its main figures. A run was made as
 `signoff sim benches/crossed/crossed.toml BENCH --corner CROSSING`, and the
 header of each run deck was checked for the kit libraries, temperature and
-both supplies of its crossing.
+both supplies of its crossing. signoff takes the ESD diodes' corner from
+the process corner (dio_ss or dio_ff).
 
 ================  =======  =======  ========  ========  =====  =====  =====
 Crossing          Process  Temp     VDD       VCC       res    cap    hbt
