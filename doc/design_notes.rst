@@ -42,7 +42,7 @@ An ac point at 0 Hz is singular in ngspice. The channel bench takes a 1 Hz
 point as the DC bin of its FFT.
 
 2. Bias
-=======
+
 
 2.1 Output conductance of the hv NMOS unit
 ------------------------------------------
@@ -114,6 +114,21 @@ Level shifter swing                0.311 V    0.286 V     blk_level_shifter, tt
 Every block still meets its own targets on the bias block, so no tail was
 resized. The block benches now take their bias from the bias block itself.
 
+2.9 Bias-off operating point at 105 C with bcs rppd (open)
+----------------------------------------------------------
+
+The bias block bench did not converge at ff_hot_low and ss_fast_passives,
+the two crossed corners (note 13) that join 105 C and the low supplies with
+bcs rppd. The first Newton iteration of the bias-off point (IREF at 0) passes
+the thermal limiter's NaN, and dynamic gmin, true gmin and source stepping
+and the transient operating point then all fail, so the bench prints no
+figure. The locked slow corner differs from ss_fast_passives only in its wcs
+rppd and converges. A copy of the bench deck with start values for the
+bias-off state converged at both crossings by true gmin stepping, and its
+figures fall inside the locked corners' ranges (note 13.2). The failure lies
+in the bench's start, and the proposed fix is to give the bias bench those
+start values. Neither the bias block nor its bench is changed here.
+
 3. CML clock receivers, serialiser and decoder
 ==============================================
 
@@ -182,6 +197,24 @@ slow_cold   0.280 V
 fast        0.295 V
 slow        0.288 V
 ==========  ===========
+
+3.8 Forward base-collector voltage with ff tails and wcs rppd
+-------------------------------------------------------------
+
+At ff_slow_passives (ff, -40 C, high supplies, wcs rppd and cap, bcs hbt)
+the hv NMOS tails carry their most current while the rppd loads are at
+their highest, so every gate of the serialiser swings about 15% more than at
+tt. The worst forward base-collector voltage reached 0.322 V on the rank 2
+hold pairs, 0.319 V on the rank 1 mux data pairs and 0.316 V on the rank 1
+latches (blk_serialiser_cml at ff_slow_passives). The rank 1 latch loads
+were shortened from 0.96 um to 0.87 um, the rank 1 mux loads from 0.70 um to
+0.62 um and the rank 2 latch loads from 0.65 um to 0.57 um. The output muxes
+keep their 0.70 um loads, so the decoder sees the same swing as before. The
+worst figure at that crossing is now 0.2985 V on the output mux data pairs,
+which the change did not touch. Order, setup, hold and phase errors are
+unchanged at ff_slow_passives and at ss_fast_passives, where the output
+swing is lowest (0.2205 V against 0.2247 V before). Note 13.3 gives the
+figures at the locked corners.
 
 4. CMOS clock receivers, serialiser and level shifter
 =====================================================
@@ -255,6 +288,28 @@ now set by the rank 2 latches. In the lane at fast the worst is still
 1.326 V, drain to gate of the rank 2 latch keeper xser_cmos_l.xr2s6.xmlb_n
 (lane bench at fast), against 1.267 V at tt and 1.238 V at slow_cold. More
 load on the rank 2 latch nodes was not tried. This is open.
+
+4.6 Thin-oxide voltage at ss, -40 C and 1.26 V
+----------------------------------------------
+
+At ss_cold_high (ss, -40 C, high supplies, wcs corners) the worst
+terminal pair of the serialisers reached 1.348 V, drain to source across
+the rank 2 latch forward inverter xserb.xr2s3.xmlf_n, against 1.318 V at
+fast. Its output second_b rose 0.088 V past VDD and fell 0.064 V below
+ground, kicked through gate-drain overlaps while the slow devices restore
+it late. At ff_slow_passives the worst was 1.321 V, on the keeper
+xserb.xr2s7.xmlb_n, whose gate is the same node (blk_serialiser_cmos at
+both crossings). A wire estimate of 3 fF was added on hold and second_b in
+every stage, as note 4.5 did for first_b and back. The overshoot of second_b
+fell to 0.050 V and the worst pair at ss_cold_high to 1.314 V, now on the
+rank 1 latch input gate xserb.xr1s15.xmla_n. Order errors stay at 0 of 128
+and clock-to-output moves by under 0.6 ps. The serialiser current rose from
+0.286 to 0.304 mA at that crossing. At ff_slow_passives the worst pair
+fell from 1.321 V to 1.309 V, on the same rank 1 gate. Note 13.3 gives the
+figures at the locked corners, where the worst is now 1.315 V at fast on the same rank 1
+gate. The lane was not run again, so its 1.326 V at fast on the rank 2
+keeper xser_cmos_l.xr2s6.xmlb_n (note 4.5), whose gate is second_b, stands
+until it is.
 
 5. Output stage
 ===============
@@ -369,8 +424,34 @@ The dummy's data-high level hung 0.25 V under VCC, which put its clock
 transistor at 0.35 V of forward base-collector voltage at tt. Its resistor
 is now 1.43 kohm, for 0.15 V, which gives 0.22 V at tt and 0.27 V at slow.
 
+5.11 Outer swing with bcs rppd at 105 C (open)
+----------------------------------------------
+
+At ss_fast_passives (ss, 105 C, low supplies, bcs rppd and cap, wcs hbt)
+the outer swing at the far end is 0.575 Vppd, under 0.65 Vppd, with the
+main cells at 4.88 mA (blk_output_stage at ss_fast_passives). The rppd
+termination takes a larger share of each cell current there. Note 13.5
+gives the proposed fixes. The block was not changed.
+
+5.12 Main cascode headroom at ff, -40 C and low supplies (open)
+---------------------------------------------------------------
+
+At ff_cold_low (ff, -40 C, low supplies, wcs rppd, cap and hbt) the main
+cascode has 0.13 V of VDS against 0.24 V of saturation voltage, with the
+main tail at 0.466 V (blk_output_stage at ff_cold_low). At the locked
+slow_cold corner the cascode already has only 0.167 V against 0.238 V.
+Note 13.5 gives the proposed fix. The block was not changed.
+
+5.13 Operating point at tap code 3 at ff_hot_low (open)
+-------------------------------------------------------
+
+At ff_hot_low (ff, 105 C, low supplies, bcs corners) the testbench's
+operating point at tap code 3 failed after every stepping method, so the
+bench gives no figure there (blk_output_stage at ff_hot_low). Note 13.5
+gives the proposed fix.
+
 6. Lane
-=======
+
 
 6.1 Operating point of the whole slice
 --------------------------------------
@@ -681,6 +762,15 @@ ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
 DAC units must be made larger for matching while they keep the main
 units' corner behaviour, and both checked in the block testbench. This is
 not done.
+
+9.8 Scale range at ss_fast_passives (open)
+------------------------------------------
+
+At ss_fast_passives the ladder unit at code 8 is 116.1 mV with a step of
+1.04%, while the pad unit from the output stage bench at the same crossing
+is 105.3 mV, so the scale code that trim needs is estimated at -0.9 and
+trim would raise CAL_FAIL (blk_level_comparator and blk_output_stage at
+ss_fast_passives, note 13.4). The block was not changed.
 
 10. Model parameters
 ====================
@@ -1013,3 +1103,343 @@ under ICMAX of 3.5 mA), which saves about 15 fF per pad if the switch's
 first belongs to the output stage and the second to the pad, and neither is
 made here. The output stage and the return_loss bench at slow must then be
 rerun.
+
+13. Crossed corners
+===================
+
+The locked corners move process, temperature and both supplies together.
+Every block bench was also run once at the crossings in the table below,
+which the specification's ranges allow (supplies 5% either way, -40 to
+105 C, any kit corner of the MOS devices, rppd, cap_cmim and npn13G2). They
+are defined in benches/crossed/crossed.toml, which includes the sign-off
+configuration and adds only corners. It lies outside signoff/, so CI does
+not run it. `make crossed` runs every block bench at every crossing, two
+ngspice runs at a time, keeps the logs in build/crossed and prints one line
+per run with its main figures. A run was made as
+`signoff sim benches/crossed/crossed.toml BENCH --corner CROSSING`, and the
+header of each run deck was checked for the kit libraries, temperature and
+both supplies of its crossing. signoff takes the ESD diodes' corner from
+the process corner (dio_ss or dio_ff).
+
+================  =======  =======  ========  ========  =====  =====  =====
+Crossing          Process  Temp     VDD       VCC       res    cap    hbt
+================  =======  =======  ========  ========  =====  =====  =====
+ss_cold_high      ss       -40 C    1.26 V    2.625 V   wcs    wcs    wcs
+ff_hot_low        ff       105 C    1.14 V    2.375 V   bcs    bcs    bcs
+ss_fast_passives  ss       105 C    1.14 V    2.375 V   bcs    bcs    wcs
+ff_slow_passives  ff       -40 C    1.26 V    2.625 V   wcs    wcs    bcs
+ff_cold_low       ff       -40 C    1.14 V    2.375 V   wcs    wcs    wcs
+================  =======  =======  ========  ========  =====  =====  =====
+
+The first four cross the locked corners' supplies, temperature and
+passives. The fifth, ff_cold_low, aims at the headroom of the HBT stacks,
+which is tightest at low VCC and -40 C where VBE is largest (section 4 of
+Biotex architecture puts the mux-switch stack's worst case at slow_cold). ff
+tails carry the most current from the bias block (104 uA per unit at fast
+against 93 uA at slow_cold, note 2.1) and wcs rppd loads drop the most
+across every load, so every drop in the stacks is largest there.
+
+13.1 Results
+------------
+
+The table below gives the outcome of every run before any mend. A run
+passed when it converged, worked and met its block's own budget. A failed
+run gives the figure that failed.
+
+======================  ================  ================  ================  ================  ================
+Bench                   ss_cold_high      ff_hot_low        ss_fast_passives  ff_slow_passives  ff_cold_low
+======================  ================  ================  ================  ================  ================
+blk_clock_rx_cml        passed            passed            passed            passed            passed
+blk_clock_rx_cmos       passed            passed            passed            passed            passed
+blk_serialiser_cmos     thin oxide        passed            passed            thin oxide        passed
+                        1.348 V                                               1.321 V
+blk_level_shifter       passed            passed            passed            passed            passed
+blk_serialiser_cml      passed            passed            passed            forward VBC       passed
+                                                                              0.322 V
+blk_gray_decoder        passed            passed            passed            passed            passed
+decoder                 passed            passed            passed            passed            passed
+blk_bias                passed            no operating      no operating      passed            passed
+                                          point             point
+blk_pad_esd             passed            passed            passed            passed            passed
+blk_decap               passed            passed            passed            passed            passed
+blk_level_comparator    passed            passed            passed            passed            passed
+blk_output_stage        forward VBC       no operating      outer swing       forward VBC       main cascode
+                        0.477 V (5.5)     point at tap 3    0.575 Vppd        0.482 V (5.5)     VDS 0.13 V
+======================  ================  ================  ================  ================  ================
+
+A figure marked (5.5) is the open fault of note 5.5, which every locked
+corner shares.
+
+The figures behind the table are given below, as the range over the five
+crossings against the range over the four locked corners. The crossing
+ranges come from the runs of the table above, before any mend. The locked
+ranges come from the same benches at tt, slow, slow_cold and fast
+(`signoff sim signoff/lane.toml BENCH --corner CORNER`), for the two
+serialisers after the mends of notes 3.8 and 4.6. The CMOS clock duty at
+the locked corners is that of section 2.3 of the Biotex README, and the
+comparator's locked figures are those of notes 6.8, 9.3 and 9.6. The
+output stage has a table of its own in note 13.5.
+
+=========================================  ======================  ======================  ==============
+Figure                                     Crossings               Locked corners          Budget
+=========================================  ======================  ======================  ==============
+CML clock duty, c5, c2g5, c1g25            49.73 to 49.93 %        49.71 to 49.94 %        50 +/- 2 %
+CML clock receiver current                 3.74 to 3.97 mA         3.60 to 4.04 mA         6 mA
+CML clock receiver forward VBC, worst      0.182 V                 0.170 V                 0.3 V
+CMOS clock duty, five outputs              49.19 to 50.37 %        49.06 to 50.47 %        50 +/- 2 %
+CMOS clock receiver current                0.56 to 0.69 mA                                 2 mA
+Level shifter swing                        0.250 to 0.322 V        0.278 to 0.290 V
+Level shifter delay                        181 to 282 ps           172 to 289 ps
+Level shifter current                      0.31 to 0.34 mA         0.30 to 0.34 mA         0.4 mA
+Level shifter thin oxide, worst            1.26 V                  1.26 V                  1.32 V
+CMOS serialiser order errors               0 of 128                0 of 128                0
+CMOS serialiser thin oxide, worst          1.348 V, 1.314 V        1.315 V                 1.32 V
+                                           after note 4.6          after note 4.6
+CMOS path, CK625M pin to CML crossing      0.448 to 0.766 ns       0.430 to 0.788 ns       0.4 ns spread
+CML serialiser order errors                0 of 40                 0 of 40                 0
+CML serialiser forward VBC, worst          0.322 V, 0.2985 V       0.276 V                 0.3 V
+                                           after note 3.8          after note 3.8
+CML serialiser current                     12.35 to 13.71 mA       11.93 to 13.54 mA       20 mA
+CML serialiser tail VDS, lowest            0.448 V                 0.454 V
+Gray decoder forward VBC, worst            0.281 V                 0.261 V                 0.3 V
+Gray decoder current                       2.96 to 3.27 mA         2.86 to 3.23 mA         4 mA
+Gray decoder swing (t1)                    0.202 to 0.240 V        0.213 to 0.229 V
+Gray decoder delay spread over steps       3.6 to 8.8 ps           4.0 to 8.7 ps
+Gray decoder tail VDS, lowest              0.469 V                 0.474 V
+Decoder cells per level step               1 and 1                 1 and 1                 1
+Bias unit, npn (three crossings)           97.8 to 99.2 uA         96.6 to 99.3 uA         100 uA
+Bias unit, hv NMOS (three crossings)       96.7 to 102.0 uA        92.9 to 104.3 uA        100 uA
+Pad capacitance at 2.5 V                   192.5 to 214.9 fF       182.0 to 222.5 fF       200 fF
+Decap resonance                            275 to 305 MHz          275 to 305 MHz
+Decap Q                                    0.87 to 1.12            0.87 to 1.11            near 1
+Rail step for 1 mA, decap bench            1.66 to 1.79 mV         1.67 to 1.79 mV         under 3 mV
+Comparator offset, normal and chopped      -0.15 to +0.15 mV       within 0.09 mV
+Comparator ladder unit at code 8           116.1 to 144.3 mV       123.3 to 136.4 mV
+Comparator ladder step                     0.92 to 1.36 %          1.04 to 1.34 %
+Comparator pad load                        10.0 to 11.4 fF         10.5 fF (tt)            20 fF
+Comparator current                         0.89 to 0.96 mA                                 1.5 mA
+Comparator thin oxide, worst               1.314 V                                         1.32 V
+Comparator forward VBC, worst              0.214 V                                         0.3 V
+=========================================  ======================  ======================  ==============
+
+The CMOS path is the longer of the rising and falling clock-to-output
+delays of the CMOS serialiser from the CK625M pin plus the longer of the
+level shifter's two delays at the same corner. Over all nine corners it
+spans 0.430 ns (fast) to 0.788 ns (slow), a spread of 0.358 ns, so the
+crossings do not widen it. The locked figures of the two serialisers were
+taken after the mends of notes 3.8 and 4.6, which moved no delay by more
+than 1 ps at the crossings where they were checked.
+
+13.2 Bias block at 105 C with bcs rppd
+--------------------------------------
+
+blk_bias stopped at ff_hot_low and ss_fast_passives on its first analysis,
+the bias-off operating point with IREF at 0, after the thermal limiter's
+NaN and failed gmin and source stepping (note 2.9). Because ss_fast_passives
+differs from the locked slow corner only in its rppd and cap_cmim corners,
+and capacitors play no part in an operating point, the rppd corner alone
+decides whether the point is found. The bench prints no figure at
+either crossing. Every other block bench at those crossings converged with
+the same bias block in its testbench.
+
+A copy of the bench deck at each of the two crossings, run by hand with
+ngspice, was given start values for the bias-off state: iref, vbn, vbcml
+and the bias block's xcol, refcol, ydrain, cdrain, fsup and fcol at 0 V,
+and its off and pgate at VCC. The point then passed the same NaN, failed
+dynamic gmin stepping and converged by true gmin stepping, and the whole
+bench ran. Its figures are given below against the locked corners.
+
+==================================  ===========  ================  ================
+Figure                              ff_hot_low   ss_fast_passives  Locked corners
+==================================  ===========  ================  ================
+npn unit (uA)                       99.25        97.44             96.57 to 99.27
+hv NMOS unit (uA)                   101.8        98.43             92.94 to 104.3
+Reference npn VCE, IREF on (V)      1.007        0.894             0.841 to 1.235
+Follower VCE, IREF on (V)           0.909        0.738             0.618 to 1.107
+vbn settling after IREF (ns)        500          552               425 to 677
+vbcml droop, 30 mA step, peak (mV)  20.0         27.2              16.5 to 22.0
+==================================  ===========  ================  ================
+
+The failure therefore lies in the bench's start and not in the circuit.
+The proposed fix is to add those start values to the bias bench, as a
+.nodeset for the bias-off point. The peak droop of vbcml at
+ss_fast_passives, 27.2 mV against 22.0 mV at slow, has no budget of its
+own and is reported only. Neither the bias block nor its bench was
+changed, because the bias block is being reworked.
+
+13.3 Serialisers
+----------------
+
+Two blocks failed their own voltage budgets and were mended (notes 3.8 and
+4.6). The CML serialiser's forward base-collector voltage rose with the
+swing at ff_slow_passives, where ff tails and wcs rppd multiply. The CMOS
+serialiser's thin-oxide voltage rose above 1.32 V at the two crossings with
+VDD at 1.26 V and wcs passives, and by 30 mV more at ss_cold_high than at
+the locked fast corner, because the slow devices restore a kicked node
+later. The table below gives the failing figure before and after each mend
+at its crossing.
+
+=====================  ================  ==========================  ==========  ==========  ======
+Bench                  Crossing          Figure                      Before      After       Limit
+=====================  ================  ==========================  ==========  ==========  ======
+blk_serialiser_cml     ff_slow_passives  forward VBC, worst          0.322 V     0.2985 V    0.3 V
+blk_serialiser_cml     ss_fast_passives  output swing (ev)           0.2247 V    0.2205 V
+blk_serialiser_cmos    ss_cold_high      thin oxide, worst           1.348 V     1.314 V     1.32 V
+blk_serialiser_cmos    ff_slow_passives  thin oxide, worst           1.321 V     1.309 V     1.32 V
+=====================  ================  ==========================  ==========  ==========  ======
+
+Both mended blocks were run again at the four locked corners
+(`signoff sim signoff/lane.toml BENCH --corner CORNER`), with the results
+below.
+
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+Corner      CML order   CML forward VBC       CML swing   CMOS order  CMOS thin oxide       CMOS tq
+            errors      (before, after)       (ev)        errors      (before, after)       max
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+tt          0 of 40     0.285, 0.266 V        0.259 V     0 of 128    1.265, 1.252 V        354.5 ps
+slow        0 of 40     0.288, 0.267 V        0.252 V     0 of 128    1.204, 1.186 V        499.1 ps
+slow_cold   0 of 40     0.280, 0.262 V        0.250 V     0 of 128    1.235, 1.202 V        485.3 ps
+fast        0 of 40     0.295, 0.276 V        0.269 V     0 of 128    1.318, 1.315 V        254.2 ps
+==========  ==========  ====================  ==========  ==========  ====================  ==========
+
+The figures before are those of notes 3.7 and 4.5. The CML serialiser's
+setup and hold figures at the locked corners (-10 to 0 ps and 10 to 20 ps)
+lie in the range that the crossings gave before the change, and it made no
+phase error at any corner.
+
+13.4 Level comparator
+---------------------
+
+The level comparator met every budget of its own at every crossing
+(table in note 13.1). Its worst thin-oxide pair, 1.314 V across
+xdut.xgchn.xmp_i at ss_cold_high, keeps 6 mV to the limit, so the slow
+devices at 1.26 V set the comparator's margin as they do the CMOS
+serialiser's. The ladder unit at code 8 spreads over 116.1 to 144.3 mV,
+against 123.3 to 136.4 mV at the locked corners, and the trim must bring it
+onto the pad unit with the scale DAC. The table below estimates the scale
+code that trim reaches at each crossing as 8 plus the distance between pad
+and ladder units in ladder steps, with the pad unit read from the output
+stage bench at the same crossing as one sixth of its level 3 minus level 0
+at the pads. These pad levels are taken with the clock running and the tap
+off, not held as in trim, so the codes are estimates.
+
+==================  ================  ================  ==============  ================
+Crossing            Ladder unit       Pad unit          Step            Scale code
+==================  ================  ================  ==============  ================
+ss_cold_high        141.4 mV          134.7 mV          1.35 %          4.5
+ff_hot_low          119.7 mV          no figure         0.93 %          no figure
+ss_fast_passives    116.1 mV          105.3 mV          1.04 %          -0.9
+ff_slow_passives    144.3 mV          140.6 mV          1.12 %          5.7
+ff_cold_low         139.4 mV          136.9 mV          1.11 %          6.4
+==================  ================  ================  ==============  ================
+
+At ss_fast_passives the estimate lies below code 0. The ladder unit must
+fall by 9.3% to meet the pad unit, while 8 codes of 1.04% move it by 8.3%,
+so the trim would stop at code 0 still asking for less and raise CAL_FAIL.
+The pad unit falls there with the termination's share of the cell current
+(note 13.5), by 18% from tt, while the ladder falls by 10%. The same
+estimate at the locked slow_cold corner, from the output stage bench there
+(pad unit 129.7 mV) and the ladder of note 9.3, gives code 4.8, where the
+model's trim run reached code 2 (section 2.2 of the Biotex README). The
+estimate therefore reads about three codes high, and the code at
+ss_fast_passives is likely lower still.
+The comparator was not changed. The fix proposed for the swing in note 13.5,
+a main current that follows the inverse of rppd, would also hold the pad
+unit, and the ladder, which copies a main cell, would follow it. Failing
+that, the scale DAC needs about two more codes downwards. At ff_hot_low the
+step is 0.93%, the smallest seen, and the pad unit is unknown because the
+output stage bench stopped there.
+
+13.5 Output stage
+-----------------
+
+The output stage bench ran at each crossing with the bias block, pads,
+decap and channel, as at the locked corners. Its figures are given below.
+
+========================================  ==================  ==================  ==================  ==================  ==================
+Figure                                    ss_cold_high        ff_hot_low          ss_fast_passives    ff_slow_passives    ff_cold_low
+========================================  ==================  ==================  ==================  ==================  ==================
+Main cell current, trim code 8 (mA)       4.91                failed              4.88                5.13                4.90
+Outer swing, far end, tap off (Vppd)      0.734               failed              0.575               0.773               0.732
+Pad unit, (level 3 - level 0) / 6 (mV)    134.7               failed              105.3               140.6               136.9
+De-emphasis at tap code 7 (dB)            6.32                failed              6.35                6.32                6.33
+VCC current spread over tap codes (%)     0.10                failed              0.54                0.10                0.13
+VCC current spread over levels (%)        0.026               failed              0.023               0.010               0.044
+Symbol errors at the pads, of 113         0                   failed              0                   0                   0
+Symbol errors far end, tap 0, of 113      15                  failed              15                  15                  15
+Main source VDS, VDSAT (V)                0.39, 0.21          failed              0.33, 0.27          0.44, 0.20          0.33, 0.20
+Main cascode VDS, VDSAT (V)               0.32, 0.23          failed              0.35, 0.30          0.34, 0.23          0.13, 0.24
+Lowest pad voltage at tap 7 (V)           2.077               failed              1.923               2.042               1.818
+Worst VCE (V)                             1.367               failed              1.186               1.343               1.383
+Worst forward VBC (V)                     0.477               failed              0.367               0.482               0.442
+Worst reverse VBE (V)                     -0.362              failed              -0.105              -0.336              -0.363
+Worst thin oxide (V)                      1.262               failed              1.141               1.262               1.143
+========================================  ==================  ==================  ==================  ==================  ==================
+
+At ff_hot_low the bench stopped at its fourth operating point (tap code 3),
+so it gives no figure there (see below).
+
+Apart from the forward base-collector voltage, which is open at every
+corner (last paragraph), the bench met its own budgets at ss_cold_high and
+ff_slow_passives. It failed at the other three crossings: it did not
+converge at ff_hot_low, the swing falls short at ss_fast_passives, and the
+main cascode leaves saturation at ff_cold_low, which the locked slow_cold
+corner turns out to share.
+
+At ff_hot_low the operating point at tap code 3 did not converge, and the
+bench stopped there with no figure. The operating points at tap codes 0 to
+2 had passed the thermal limiter's NaN, failed dynamic gmin stepping and
+converged by true gmin stepping. At tap code 3 true gmin stepping, source
+stepping and the transient operating point failed as well, from the same
+kind of guess with selft=0 (note 5.1). As at slow (notes 6.7 and 10.10),
+the guess holds every thermal node at 0 K of rise while the heated devices
+sit tens of kelvin above 105 C. The output stage and its bench were not
+changed. The proposed fix is to seed each thermal node of the guess with
+its device's own rise, as the lane bench does (note 6.7), or to reach tap
+code 3 from the converged point at tap code 2 by stepping the tap gates,
+as the tap-7 sweep of note 10.4 does.
+
+At ss_fast_passives the outer swing at the far end is 0.575 Vppd, under the
+0.65 Vppd that the specification sets for the slow corner, against
+0.662 Vppd at slow (note 5.7). The main cells still carry 4.88 mA, more than
+at slow, and the pads still read every symbol. The loss comes from the
+50 ohm termination, which is rppd. At bcs and 105 C it takes a larger share
+of each cell current from the channel and leaves less for the far end, and
+the trim codes (plus or minus 8% of a cell) cannot make up for it. The
+output stage was not changed. Two fixes are proposed: the main cells' tail
+current can follow the inverse of rppd, from a bias reference that sets a
+voltage across an rppd resistor, so that the product with the termination
+holds over the res corner, or the main cells can be raised by about 13%
+(5.65 mA at tt), which costs about 5 mW at tt and moves the stack and pad
+levels at fast. The first keeps the ladder of note 9.3 tracking as well.
+
+At ff_cold_low the main cascode sits at 0.13 V of VDS against 0.24 V of
+saturation voltage, while the main source below it keeps 0.33 V against
+0.20 V. The main tail (top of the cascode) is at 0.466 V, a little above
+the 0.40 to 0.45 V that section 4 of Biotex architecture plans at
+slow_cold. The cell still carries 4.90 mA, the swing is 0.732 Vppd and the supply current
+spreads by 0.044% over the held levels, so the cascode's loss of output
+resistance does not show in these figures, but the cell's source is no
+longer shielded from the pad. The same bench at the locked slow_cold
+corner (`signoff sim signoff/lane.toml blk_output_stage --corner
+slow_cold`) gives 0.167 V of cascode VDS against 0.238 V, with the main
+source at 0.306 V against 0.204 V and the tail at 0.472 V, so the cascode
+is already out of saturation at slow_cold and the crossing takes a further
+0.04 V from it. Note 5.7 gives the source's VDS at slow_cold but not the
+cascode's, and this is the first record of it. A lower cascode gate
+(vcas) would share the 0.45 V between the two devices, which leaves each
+about 0.23 V, at the edge of saturation for both. The stack is about 0.1 V
+short at this crossing, and the proposed fix is to take vcas from a replica
+of the clock pair's emitter node, so that the cascode follows the top of
+the stack, together with about 0.1 V more at the clock pair's base, which
+note 5.5 shows to cost forward base-collector voltage.
+
+The forward base-collector voltage of the main cells' clock pairs exceeds
+0.3 V at every crossing, as at every locked corner (note 5.5), and reaches
+0.482 V at ff_slow_passives and 0.477 V at ss_cold_high (xdut.xm1.xqc_a),
+the highest figures seen so far. The retiming buffers (up to 0.408 V) and
+the tap cells' clock pairs (up to 0.356 V) follow the same pattern. This stays open under note 5.5 and is
+not counted as a new failure. The far end reads 15 of 113 symbols wrongly
+at every crossing run and at slow_cold alike. The bench reads the far end
+with the tap off at a fixed phase and holds no limit on it, and the lane
+judges the far end at the model's tap code, so this is not counted either.
