@@ -42,7 +42,7 @@ An ac point at 0 Hz is singular in ngspice. The channel bench takes a 1 Hz
 point as the DC bin of its FFT.
 
 2. Bias
-
+=======
 
 2.1 Output conductance of the hv NMOS unit
 ------------------------------------------
@@ -451,7 +451,7 @@ bench gives no figure there (blk_output_stage at ff_hot_low). Note 13.5
 gives the proposed fix.
 
 6. Lane
-
+=======
 
 6.1 Operating point of the whole slice
 --------------------------------------
