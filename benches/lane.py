@@ -62,6 +62,8 @@ POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
 IREF_RAMP = 20e-9                     # after the supplies
 IKF_PER_UNIT = 2.25e-3                # npn13G2 model card, ikf per unit of Nx
+TEMP_START = 27.0                     # operating points above it are swept up from it
+TEMP_STEPS = 6
 RTH_UNIT4 = 3.26e3                    # npn13G2 rth at Nx = 4, K/W
 
 # The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)
@@ -323,7 +325,7 @@ def run_cost(step, log):
             print(f"{step}_{names[key]} = {number:g}")
 
 
-def last_point(raw_path):
+def last_point(raw_path, index=-1):
     data = raw_path.read_bytes()
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -345,15 +347,16 @@ def last_point(raw_path):
     body = data[marker + len(b"Binary:\n"):]
     if count is None or not points or len(names) != count or len(body) != 8 * count * points:
         fail(f"{raw_path} is truncated or garbled")
-    values = struct.unpack(f"<{count}d", body[-8 * count:])
+    row = index % points
+    values = struct.unpack(f"<{count}d", body[8 * count * row:8 * count * (row + 1)])
     return {name: value for (name, kind), value in zip(names, values) if kind == "voltage"}
 
 
 # Device-internal nodes (names with #) can't be seeded, so they are left out.
 
-def write_nodeset(raw_path, path, title, thermal=()):
+def write_nodeset(raw_path, path, title, thermal=(), index=-1, keep=False):
     lines = [f"* {title}"]
-    for name, value in sorted(last_point(raw_path).items()):
+    for name, value in sorted(last_point(raw_path, index).items()):
         node = name[2:-1] if name.startswith("v(") else name
         if "#" in node or node == "0" or node.endswith(".t") and thermal:
             continue
@@ -362,7 +365,8 @@ def write_nodeset(raw_path, path, title, thermal=()):
         lines.append("* thermal nodes, rise over ambient from the copy's dissipation (K)")
         lines += [f".nodeset v({node})={rise:.6g}" for node, rise in thermal]
     path.write_text("\n".join(lines) + "\n")
-    raw_path.unlink()
+    if not keep:
+        raw_path.unlink()
     return sum(1 for line in lines if line.startswith(".nodeset"))
 
 
@@ -534,17 +538,42 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     ]
     if start:
         lines.append(f".include {start}")
-    lines += analysis_lines(analysis)
+    lines += analysis_lines(analysis, env)
     lines += [".end", ""]
     return "\n".join(lines)
 
 
-def analysis_lines(analysis):
+def analysis_lines(analysis, env):
     if analysis == "power_up":
-        return [".option method=gear", ".control", "set filetype=binary",
+        # A corner swept up from TEMP_START powers up there, so that the
+        # sweep's first point starts from a state of its own temperature.
+        start = [f"option temp={TEMP_START:g}"] if temperature_sweep(env) else []
+        return [".option method=gear", ".control", "set filetype=binary"] + start + [
                 f"tran {POWER_UP_STEP:.6g} {POWER_UP_TIME:.6g} 0 {POWER_UP_STEP:.6g} uic",
                 "rusage all", "write power_up.raw", ".endc"]
     return analysis
+
+
+# ------------------------------------------------------------------------------
+# Operating points above TEMP_START
+# ------------------------------------------------------------------------------
+# At 105 C plain Newton from a fresh start fails on any npn13G2 pair held off
+# to one side, inside the kit's quasi-saturation branch, so every operating
+# point there costs gmin stepping, 7 to 14 minutes on the lane. The same
+# point converges by plain Newton at TEMP_START and stays converged while the
+# temperature is raised from there in steps. The transient's own operating
+# point can't be swept, so it starts from the swept point of the netlist as
+# given, thermal nodes included.
+
+def temperature_sweep(env):
+    return env["temp"] > TEMP_START + 1
+
+
+def solve(env):
+    if not temperature_sweep(env):
+        return ["op"]
+    step = (env["temp"] - TEMP_START) / TEMP_STEPS
+    return [f"dc temp {TEMP_START:g} {env['temp']:g} {step:g}"]
 
 
 def measured_vectors():
@@ -772,6 +801,7 @@ def main():
             "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vcc": float(os.environ["SIGNOFF_VCC"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except KeyError as missing:
         fail(f"{missing} is not set; the bench runs under signoff")
@@ -827,7 +857,7 @@ def main():
     write_nodeset(directory / "power_up.raw", directory / "power_up.inc",
                   "last point of the power-up without self-heating")
 
-    operating_point = [".control", "set filetype=binary", "op", "rusage all", "write op.raw"]
+    operating_point = [".control", "set filetype=binary"] + solve(env) + ["rusage all", "write op.raw"]
     log = run_ngspice(directory, "op_copy.sp",
                       lane_deck(env, copy, drive, settings, timing,
                                 start=directory / "power_up.inc",
@@ -838,15 +868,34 @@ def main():
     print(f"step 2, operating point of the copy: {convergence_aids(log)}")
     run_cost("op_copy", log)
     seeds = thermal_seeds(log, devices)
+    if temperature_sweep(env):
+        write_nodeset(directory / "op.raw", directory / "op_copy_start.inc",
+                      f"operating point without self-heating at {TEMP_START:g} C", seeds, index=0, keep=True)
     nodes = write_nodeset(directory / "op.raw", directory / "op_copy.inc",
                           "operating point without self-heating", seeds)
     print(f"nodeset_nodes = {nodes}")
     print(f"thermal_nodes_seeded = {len(seeds)}")
+    start = directory / "op_copy.inc"
+
+    # heated point swept up from TEMP_START
+    if temperature_sweep(env):
+        log = run_ngspice(directory, "op_heated.sp",
+                          lane_deck(env, env["netlist"], drive, settings, timing,
+                                    start=directory / "op_copy_start.inc",
+                                    analysis=[".control", "set filetype=binary"] + solve(env)
+                                    + ["rusage all", "write op_heated.raw", ".endc"]),
+                          "op_heated.log", "step 3a, the swept operating point of the lane as given")
+        if not (directory / "op_heated.raw").exists():
+            fail("step 3a wrote no op_heated.raw; see op_heated.log")
+        print(f"step 3a, swept operating point of the lane as given: {convergence_aids(log)}")
+        run_cost("op_heated", log)
+        write_nodeset(directory / "op_heated.raw", directory / "op_heated.inc",
+                      "swept operating point of the lane as given")
+        start = directory / "op_heated.inc"
 
     log = run_ngspice(directory, "lane.sp",
                       lane_deck(env, env["netlist"], drive, settings, timing,
-                                start=directory / "op_copy.inc",
-                                analysis=transient_lines(stop_time, devices)),
+                                start=start, analysis=transient_lines(stop_time, devices)),
                       "lane.log", "step 3, the lane's operating point and transient")
     if not (directory / "lane.raw").exists():
         fail("step 3 wrote no lane.raw; see lane.log")

@@ -48,6 +48,12 @@ ARRIVAL_LIMIT = 0.02                   # of the final value, over the window's l
 SUPPLY_STOP = 0.66e-9
 SUPPLY_FROM = 0.28e-9
 
+# Above this temperature an operating point is followed up from it in a DC
+# temperature sweep, because Newton from a fresh start fails there (see
+# temperature_start).
+TEMP_START = 27.0
+TEMP_STEPS = 6
+
 DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
              "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
              "trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 "
@@ -125,9 +131,45 @@ def require(found, names, run):
                                + (" and more" if len(missing) > 4 else "") + f"; see {run}.log")
 
 
-def print_lines(pairs):
-    return [line for name, expression in pairs
-            for line in (f"let fig_{name} = {expression}", f"print fig_{name}")]
+def print_lines(pairs, env=None):
+    # After a temperature sweep the node vectors hold every sweep point and
+    # the last is the corner's, while device parameters hold only the last.
+    swept = env is not None and temperature_sweep(env)
+    lines = []
+    for name, expression in pairs:
+        lines.append(f"let fig_{name} = {expression}")
+        if swept and "@" not in expression:
+            lines.append(f"let fig_{name} = fig_{name}[{TEMP_STEPS}]")
+        lines.append(f"print fig_{name}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Operating point at the corner's temperature
+# ------------------------------------------------------------------------------
+# At 105 C plain Newton from a fresh start fails on every circuit with an
+# npn13G2 pair held off to one side, down to a two-transistor CML pair on
+# ideal sources, and the kit's quasi-saturation branch (rci, vo, hrcf) is
+# where it stalls. Each start then costs gmin stepping. The same points
+# converge by plain Newton at 27 C and stay converged when the temperature
+# is raised from there in steps, so above TEMP_START every operating point
+# is taken as the last point of such a sweep, from a seed made at TEMP_START.
+
+def corner_temperature(env):
+    value = env.get("temp", os.environ.get("SIGNOFF_TEMP"))
+    return float(value) if value is not None else TEMP_START
+
+
+def temperature_sweep(env):
+    return corner_temperature(env) > TEMP_START + 1
+
+
+def solve(env):
+    if not temperature_sweep(env):
+        return ["op"]
+    temperature = corner_temperature(env)
+    step = (temperature - TEMP_START) / TEMP_STEPS
+    return [f"dc temp {number(TEMP_START)} {number(temperature)} {number(step)}"]
 
 
 # ------------------------------------------------------------------------------
@@ -280,10 +322,14 @@ def without_self_heating(text):
 
 
 def point_state(path, index):
+    return point_states(path, (index,))[0]
+
+
+def point_states(path, indices):
     raw = read_raw(path)
     path.unlink()
-    return {name[2:-1]: float(values[index]) for name, values in raw.items()
-            if name.startswith("v(") and "#" not in name and "sweep" not in name}
+    return [{name[2:-1]: float(values[index]) for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name and "sweep" not in name} for index in indices]
 
 
 def wake_clock():
@@ -358,11 +404,15 @@ def seed(env, directory, extra=()):
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
+    # Where the seed is a temperature sweep, the copy is woken at the sweep's
+    # start. A state woken at 105 C and solved at 27 C came out with every
+    # latch balanced.
+    wake = [f"option temp={number(TEMP_START)}"] if temperature_sweep(env) else []
     run_ngspice(directory, "seed_wake", deck(
         "output stage at level 0, no self-heating, clocked through two periods", env, copy,
         bench_circuit(data, env["vdd"], clock=wake_clock(), extra=extra),
-        ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
-         "write seed_wake.raw"]))
+        wake + ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
+                "write seed_wake.raw"]))
     woken = point_state(directory / "seed_wake.raw", -1)
     check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
@@ -370,13 +420,24 @@ def seed(env, directory, extra=()):
 
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
-        bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary", "op", "write seed.raw"], wake_file))
-    state = point_state(directory / "seed.raw", 0)
+        bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary"] + solve(env) + ["write seed.raw"],
+        wake_file))
+    start, state = point_states(directory / "seed.raw", (0, -1))
     check_slices(state, 0, "seed")
+
+    # The sweep's first point seeds the sweeps of the heated runs.
+    if temperature_sweep(env):
+        check_slices(start, 0, "seed")
+        write_nodeset(directory / "seed_start.inc", start,
+                      f"copy at level 0 and {number(TEMP_START)} C, latches swapped per level, a guess only")
 
     nodeset = directory / "seed.inc"
     write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
     return nodeset
+
+
+def start_seed(env, nodeset):
+    return nodeset.parent / "seed_start.inc" if temperature_sweep(env) else nodeset
 
 
 def write_plain_nodeset(path, state, title):
@@ -389,40 +450,40 @@ def write_plain_nodeset(path, state, title):
 # Operating points: cell currents and held levels
 # ------------------------------------------------------------------------------
 
-def held_figures(level):
+def held_figures(level, env):
     return print_lines([
         (f"level{level}_near", "v(padp) - v(padn)"),
         (f"level{level}_far", "v(rxp) - v(rxn)"),
         (f"level{level}_vcc_current", "-i(vvcc)"),
         (f"level{level}_vcc_die", "v(vcc_die)"),
-    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)])
+    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)], env)
 
 
 def operating_points(env, directory, nodeset):
     vdd = env["vdd"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
-    control = ["op"] + held_figures(0)
+    control = solve(env) + held_figures(0, env)
 
     # trim codes, all three cells at once
     for code in TRIM_CODES:
-        control += alter_codes(vdd, trim=code) + ["op"]
+        control += alter_codes(vdd, trim=code) + solve(env)
         control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
-                                for cell in (1, 2, 3)])
+                                for cell in (1, 2, 3)], env)
     control += alter_codes(vdd, trim=TRIM_RESET)
 
     # tap codes
     for code in TAP_CODES:
-        control += alter_codes(vdd, tap=code) + ["op"]
+        control += alter_codes(vdd, tap=code) + solve(env)
         control += print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
-                                for cell in (1, 2, 3)])
+                                for cell in (1, 2, 3)], env)
 
     # held levels; reset drops the alters and loads the nodeset of the level
     for level in LEVELS[1:]:
-        control += [f"alterparam lvl = {level}", "reset", "op"] + held_figures(level)
+        control += [f"alterparam lvl = {level}", "reset"] + solve(env) + held_figures(level, env)
 
     log, cpu = run_ngspice(directory, "operating_points", deck(
         "output stage operating points, self-heating on", env, env["netlist"],
-        bench_circuit(data, vdd), control, nodeset))
+        bench_circuit(data, vdd), control, start_seed(env, nodeset)))
     found = figures(log, "operating_points")
     names = [f"main{cell}_code{code}" for cell in (1, 2, 3) for code in TRIM_CODES]
     names += [f"tap{cell}_code{code}" for cell in (1, 2, 3) for code in TAP_CODES]
@@ -499,14 +560,14 @@ def tap_seed(env, directory, nodeset):
     path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
 
     partial = directory / "seed_without_taps.inc"
-    partial.write_text("\n".join(line for line in nodeset.read_text().splitlines()
+    partial.write_text("\n".join(line for line in start_seed(env, nodeset).read_text().splitlines()
                                  if not TAP_NODE.match(line.partition("v(")[2].partition(")")[0])) + "\n")
     try:
         run_ngspice(directory, "tap_point", deck(
             f"output stage at tap code {TAP_STEP_CODE}, level 0, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), ["set filetype=binary", "op", "write tap_point.raw"], partial,
+            bench_circuit(data, vdd), ["set filetype=binary"] + solve(env) + ["write tap_point.raw"], partial,
             tap=TAP_STEP_CODE))
-        state = point_state(directory / "tap_point.raw", 0)
+        state = point_state(directory / "tap_point.raw", -1)
         check_slices(state, 0, "tap_point")
     except ModelParamsError as first:
         circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
@@ -775,6 +836,7 @@ def main():
             "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vcc": float(os.environ["SIGNOFF_VCC"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
         }
     except KeyError as missing:
         print(f"model_params: {missing} is not set; the bench runs under signoff", file=sys.stderr)
