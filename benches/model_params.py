@@ -459,23 +459,32 @@ def held_figures(level, env):
     ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)], env)
 
 
+def tap_figures(code, env=None):
+    return print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)], env)
+
+
 def operating_points(env, directory, nodeset):
     vdd = env["vdd"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     control = solve(env) + held_figures(0, env)
 
+    # An alter after a temperature sweep corrupts ngspice's heap (it aborted
+    # with "double free or corruption" at the end of the session), so each
+    # code then starts from a reset circuit.
+    fresh = ["reset"] if temperature_sweep(env) else []
+
     # trim codes, all three cells at once
     for code in TRIM_CODES:
-        control += alter_codes(vdd, trim=code) + solve(env)
+        control += fresh + alter_codes(vdd, trim=code) + solve(env)
         control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
                                 for cell in (1, 2, 3)], env)
-    control += alter_codes(vdd, trim=TRIM_RESET)
+    control += fresh + alter_codes(vdd, trim=TRIM_RESET)
 
-    # tap codes
+    # tap codes; above TEMP_START the nonzero ones run in their own session
+    separate = TAP_CODES[1:] if temperature_sweep(env) else ()
     for code in TAP_CODES:
-        control += alter_codes(vdd, tap=code) + solve(env)
-        control += print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}"))
-                                for cell in (1, 2, 3)], env)
+        if code not in separate:
+            control += alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
 
     # held levels; reset drops the alters and loads the nodeset of the level
     for level in LEVELS[1:]:
@@ -485,6 +494,22 @@ def operating_points(env, directory, nodeset):
         "output stage operating points, self-heating on", env, env["netlist"],
         bench_circuit(data, vdd), control, start_seed(env, nodeset)))
     found = figures(log, "operating_points")
+
+    # A nonzero tap code from the tap-0 seed needs gmin stepping even at
+    # TEMP_START, though less of it than at the corner. Each such code gets
+    # a session of its own, which also keeps its alters ahead of any sweep,
+    # and the one at the step run's tap code keeps its point as that run's
+    # seed.
+    for code in separate:
+        name = f"tap_code{code}"
+        control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
+        if code == TAP_STEP_CODE:
+            control += [f"write {name}.raw"]
+        tap_log, tap_cpu = run_ngspice(directory, name, deck(
+            f"output stage at tap code {code}, self-heating on", env, env["netlist"],
+            bench_circuit(data, vdd), control, start_seed(env, nodeset)))
+        found.update(figures(tap_log, name))
+        cpu += tap_cpu
     names = [f"main{cell}_code{code}" for cell in (1, 2, 3) for code in TRIM_CODES]
     names += [f"tap{cell}_code{code}" for cell in (1, 2, 3) for code in TAP_CODES]
     names += [f"level{level}_{item}" for level in LEVELS
@@ -559,6 +584,16 @@ def tap_seed(env, directory, nodeset):
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
 
+    swept = directory / f"tap_code{TAP_STEP_CODE}.raw"
+    if swept.exists():
+        state = point_state(swept, -1)
+        try:
+            check_slices(state, 0, f"tap_code{TAP_STEP_CODE}")
+            write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
+            return path, state
+        except ModelParamsError:
+            pass
+
     partial = directory / "seed_without_taps.inc"
     partial.write_text("\n".join(line for line in start_seed(env, nodeset).read_text().splitlines()
                                  if not TAP_NODE.match(line.partition("v(")[2].partition(")")[0])) + "\n")
@@ -582,7 +617,21 @@ def tap_seed(env, directory, nodeset):
         except ModelParamsError as second:
             raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: {first}; {second}")
     write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
-    return path
+    return path, state
+
+
+def held_seed(env, directory, path, state):
+    # Above TEMP_START the step run's own operating point, gmin stepped from
+    # the seed, came out with every latch balanced at tap code 7, and the
+    # latches then resolved on the first clock edges inside the baseline
+    # window. The slices' latch nodes are therefore held at the seed, which
+    # is a heated point at the corner, until the transient starts.
+    if not temperature_sweep(env):
+        return path
+    nodes = sorted({node for positive, negative, _ in slice_pairs(state) for node in (positive, negative)})
+    held = directory / f"{path.stem}_held.inc"
+    held.write_text(path.read_text() + "\n".join(f".ic v({node})={state[node]:.7g}" for node in nodes) + "\n")
+    return held
 
 
 def step_runs(env, directory, nodeset):
@@ -590,7 +639,7 @@ def step_runs(env, directory, nodeset):
     data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
     stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
     runs, cpu = {}, 0.0
-    seeds = {0: nodeset, TAP_STEP_CODE: tap_seed(env, directory, nodeset)}
+    seeds = {0: nodeset, TAP_STEP_CODE: held_seed(env, directory, *tap_seed(env, directory, nodeset))}
 
     # Each tap code gets its own run, because a second transient after the
     # tap sources are altered starts from a state whose far end drifts
