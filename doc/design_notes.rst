@@ -482,6 +482,97 @@ nodes defined only by leakage. The lane therefore runs without the
 comparator, whose pad load of 10.5 fF at tt (its block bench) is left out of
 the lane's pads. The comparator's bleed in the disabled state is open.
 
+6.9 Operating points at 105 C
+-----------------------------
+
+At slow every operating point of the model parameter runs and of the lane
+needed gmin stepping (notes 6.7 and 10.10). The cause is the temperature
+and not the seed. The copy's operating point from the woken state
+converges by plain Newton with the slow corner's models at 27 C (2.6 CPU s)
+and needs dynamic gmin stepping with typical models at 105 C (36 CPU s).
+Seeded with its own converged node voltages it still needs gmin stepping at
+105 C. With every npn13G2 at 27 C (dtemp=-78) and the rest of the block at
+105 C it converges by plain Newton. Heating only the HBTs of the bias
+block, of the mux-switches, of the latches or of the clock chain brings the
+gmin stepping back, and heating only the dummy's does not.
+
+The smallest deck that shows it is a CML pair of two npn13G2 with selft=0
+on ideal sources. Balanced, it converges at once. With one side off by
+0.1 V or more it needs gmin stepping at 105 C but not at 27 C. A single
+npn13G2 with its emitter held needs gmin stepping below about 0.3 V of VBE
+at 105 C, and below 0 V at 27 C. Setting rci to 0, vo to 80 V or hrcf to 1
+in a copy of the kit's model card cures both decks, so Newton stalls in the
+model's quasi-saturation branch, which every CML pair with an off side
+meets. No change inside the blocks can remove that, so the fix is in the
+benches.
+
+The same points converge by plain Newton when they are followed up from
+27 C in a DC temperature sweep of six 13 K steps, each step starting from
+the last. The copy's point and the heated point took about 6 CPU s each
+that way. The end point matched the gmin-stepped point within 1.2 mV on
+every node (on the tap cells' floating nodes at tap code 0) and within
+1 uV on PADP minus PADN (both with typical models at 105 C, by hand).
+Above 27 C the model parameter runs and the lane bench now take each
+operating point as the last point of such a sweep, from a seed made at
+27 C. The copy is woken, or powered up in the lane, at 27 C for that seed.
+A transient's own operating point can't be swept, so the step runs, the
+supply run and the lane transient still gmin step, from a heated seed at
+the corner. The tt, slow_cold and fast corners run as before, and the
+model parameters at tt came out identical to the last sign-off run's files
+(`signoff sim signoff/lane.toml blk_model_params --corner tt`).
+
+The following table lists the attempts on the way. Unless named, each ran
+by hand on the model parameter decks of the slow corner.
+
+=============================================  ==============================  ===================================
+Attempt                                        Figure reached                  Why it fell short
+=============================================  ==============================  ===================================
+Newton with itl1 = 1000 (copy, tt at 105 C)    188 CPU s, then gmin stepping   Newton oscillates
+rshunt 1e8, gmin 1e-10, looser tolerances      gmin stepping                   not a floating node or tolerance
+100 kohm bleeds on the tap tails and sources   gmin stepping                   not the tails without current
+Tap code 7, 5 GHz clock at its crossing        gmin stepping                   every tail on, still stalls
+Bias block replaced by fixed vbn and vbcml     true gmin stepping              not the bias block
+Seed swept from a state woken at 105 C         latches balanced (e1 +3 mV)     woken at 27 C instead
+Alters between sweeps in one session           ngspice aborted (double free)   reset before each code
+Nonzero tap codes swept from the 27 C seed     gmin stepping at 27 C, 30 s     one session per code
+Tap-7 step run from a swept seed               every latch balanced at 0 s,    latch nodes held at the seed
+                                               far end not flat (-4.18 mV)     with .ic until the step run starts
+=============================================  ==============================  ===================================
+
+An alter after a temperature sweep corrupted ngspice's heap, and the
+operating point run aborted at its end with "double free or corruption".
+Each code after a sweep therefore starts from a reset circuit, and each
+nonzero tap code runs in its own session. The tap-7 step run's own
+operating point, gmin stepped from the swept seed, came out with every
+latch balanced and PADP equal to PADN, and the latches resolved on the
+first clock edges inside the baseline window. That is the failure of note
+10.10, whose tap step read -4.18 of -98.06 mV over the window's last clock
+period. The slices' latch nodes are now held at the seed with .ic until the
+transient starts, which costs the run true gmin stepping.
+
+The table below gives the model parameter run at slow before and after
+(`signoff sim signoff/lane.toml blk_model_params --corner slow`). The
+figures that both runs reached agree to the digits printed.
+
+======================================  ====================  ====================
+Figure                                  gmin stepping         temperature sweep
+======================================  ====================  ====================
+Result                                  stopped on the tap-7  files written
+                                        step run
+Far-end step, held levels 0 to 1 (mV)   223.87                223.87
+Main cell 1 current, trim code 8 (mA)   4.768                 4.768
+Tap cell current, tap code 7 (mA)       1.669                 1.669
+load_ohm (ohm)                          50.56                 50.56
+Far-end outer swing, held (mV)          671.6                 671.6
+Main step, end of record (mV)           not run               217.60
+Tap step at tap code 7 (mV)             not run               -77.80
+5 GHz input edge to cell clock (ps)     not run               24.97
+Delay against die VCC (ps/mV)           not run               -0.00071
+CPU time, whole run (s)                 about 1650, failed    733
+======================================  ====================  ====================
+
+LANE_RESULTS
+
 7. Link model
 =============
 
