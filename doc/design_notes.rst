@@ -571,8 +571,6 @@ Delay against die VCC (ps/mV)           not run               -0.00071
 CPU time, whole run (s)                 about 1650, failed    733
 ======================================  ====================  ====================
 
-LANE_RESULTS
-
 7. Link model
 =============
 
