@@ -879,16 +879,15 @@ rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
 the +2.9 mV that the running clock adds to the far end at level 0 and that
 the held levels, taken with the clock stopped, do not hold. Neither is
 removed from the files. The following table gives the summary figures of
-each corner. The slow column holds the operating-point run only, because the
-run at slow stopped on its tap-7 step run (note 10.10).
+each corner. The slow column comes from the temperature sweeps of note 6.9.
 
 ==============================================  ========  =========  ========  =======
 Figure                                          tt        slow_cold  fast      slow
 ==============================================  ========  =========  ========  =======
-Main step, end of record (mV)                   229.97    226.87     236.37    not run
+Main step, end of record (mV)                   229.97    226.87     236.37    217.60
 Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    223.87
-Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
-Tap over main step                              -0.352    -0.349     -0.348    not run
+Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    -77.80
+Tap over main step                              -0.352    -0.349     -0.348    -0.358
 Tap cell over main cell current                 0.350     0.349      0.349     0.350
 Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     4.768
 Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     1.669
@@ -896,8 +895,8 @@ load_ohm (ohm)                                  50.76     53.59      49.29     5
 Far-end outer swing, held (mV)                  707.9     698.1      722.7     671.6
 Die VCC current, level 0 (mA)                   53.07     49.69      56.68     50.58
 Die VCC (V)                                     2.4894    2.3651     2.6137    2.3649
-5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     not run
-Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  not run
+5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     24.97
+Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  -0.00071
 ==============================================  ========  =========  ========  =======
 
 10.9 Run time
@@ -909,22 +908,24 @@ corner. The following table gives the time of each run.
 =======================  =======  =========  =======  =======
 Run (CPU s)              tt       slow_cold  fast     slow
 =======================  =======  =========  =======  =======
-seed_wake                16.7     32.1       20.9     about 14
-seed                     4.3      2.5        2.8      about 35
-operating_points         126.9    155.8      103.5    about 1260
-tap_point                3.9      17.7       19.4     about 44
-tap_sweep                not run  not run    170.8    about 116
-step_tap0                44.3     53.0       52.4     about 84
-step_tap7                42.3     52.4       47.2     about 94
-supply                   27.1     40.3       37.6     not run
-total                    265.5    353.7      454.6    failed
+seed_wake                16.7     32.1       20.9     11.8
+seed                     4.3      2.5        2.8      6.0
+operating_points         126.9    155.8      103.5    349.8
+tap_point                3.9      17.7       19.4     not run
+tap_sweep                not run  not run    170.8    not run
+step_tap0                44.3     53.0       52.4     79.6
+step_tap7                42.3     52.4       47.2     181.2
+supply                   27.1     40.3       37.6     104.2
+total                    265.5    353.7      454.6    732.6
 =======================  =======  =========  =======  =======
 
 Most of the operating-point run is the seven tap codes, each of which
 needs gmin stepping (note 10.4). The tap gate sweep, where it runs, and the
 two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
 that converges without the sweep, and tap-code seeds that spare the gmin
-stepping, would bring the total near the budget at tt. Both are open.
+stepping, would bring the total near the budget at tt. Both are open. At
+slow the operating-point figure includes the seven tap-code sessions of
+note 6.9 (209.1 s), and the tap-7 seed comes from the last of them.
 
 10.10 Operating points at slow
 -----------------------------
@@ -944,4 +945,6 @@ over the window's last clock period and -98.06 mV at the end of its record,
 against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
-lane's operating point at slow either (note 6.7).
+lane's operating point at slow either (note 6.7). Note 6.9 gives the cause,
+which is not the seed, and the temperature sweep that replaced the gmin
+stepping. The run at slow now writes its files.
