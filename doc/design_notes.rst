@@ -467,7 +467,8 @@ hand or with `signoff sim signoff/lane.toml lane --corner slow` on the
 decks of the slow corner. The power-up at slow also ends with vbn at
 0.74 V, still rising towards the 0.95 V of the operating point, because the
 bias block charges the tails' gates slowly after IREF arrives. That is why
-the second step needs gmin stepping there. The lane at slow is open.
+the second step needs gmin stepping there. The lane at slow is open, and
+note 6.9 gives what the temperature sweep changed.
 
 6.8 Level comparator on the lane's pads
 ---------------------------------------
@@ -570,6 +571,48 @@ Tap step at tap code 7 (mV)             not run               -77.80
 Delay against die VCC (ps/mV)           not run               -0.00071
 CPU time, whole run (s)                 about 1650, failed    733
 ======================================  ====================  ====================
+
+In the lane the power-up now runs at 27 C, step 2 is a temperature sweep of
+the copy, and a new step 3a sweeps the netlist as given up from the copy's
+27 C point with every thermal node seeded. The transient's own operating
+point then starts from the swept heated point. The table below gives the
+lane's steps at slow, run by hand through the lane bench's own functions on
+the slow decks with trim codes 8, 8, 8, scale code 2 and tap code 6 in
+place of the model's, against the steps of note 6.7.
+
+========================================  ============================  ==============================
+Step at slow                              Note 6.7                      Temperature sweep
+========================================  ============================  ==============================
+Power-up of the copy, 500 ns              at 105 C                      at 27 C, 44 CPU s
+Step 2, copy's operating point            399 CPU s, gmin stepping      122 CPU s, dynamic gmin
+                                                                        stepping at its 27 C point
+Step 3a, swept point as given             not run                       70 CPU s, plain Newton
+Step 3, transient's operating point       about 14 minutes, dynamic     plain Newton failed after
+                                          then true gmin stepping       100 iterations, dynamic gmin
+                                                                        stepping failed after 8
+                                                                        minutes, true gmin stepping
+                                                                        still running after 25
+                                                                        minutes when stopped
+========================================  ============================  ==============================
+
+So the sweep serves the copy and the heated point, but the transient's own
+operating point still falls to true gmin stepping, even from the exact
+heated point, because its first Newton iterations start from the junction
+defaults like any other operating point at 105 C. The lane at slow
+therefore still gives no figure inside its 40 minute limit. A way to start
+the transient from a converged point without a fresh operating point (for
+example from a transient that is itself started at the swept point) is
+open.
+
+The lane bench at slow (`signoff sim signoff/lane.toml lane --corner
+slow`) now passes its model stage, in 675 CPU s for the model parameter
+runs and about 4.5 minutes for the comparator, and then stops on the trim
+loop, which ends in CAL_FAIL with the scale code at 0 and the cell codes at
+8. Held level 3 sits at +361.6 mV at the near end (trim code 8), a pad unit
+of 120.5 mV, while the ladder's +3 unit tap at scale code 0 is +375.0 mV
+(comparator.txt of that run), so the ladder can't come down far enough.
+Note 9.3 estimated scale code 2.5 at slow from a pad unit of 128.5 mV at tt
+moved by the corner. The ladder's range at slow is open (note 9.7).
 
 7. Link model
 =============
