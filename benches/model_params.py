@@ -48,10 +48,7 @@ ARRIVAL_LIMIT = 0.02                   # of the final value, over the window's l
 SUPPLY_STOP = 0.66e-9
 SUPPLY_FROM = 0.28e-9
 
-# Above this temperature an operating point is followed up from it in a DC
-# temperature sweep, because Newton from a fresh start fails there (see
-# temperature_start).
-TEMP_START = 27.0
+TEMP_START = 27.0                      # operating points above it are swept up from it
 TEMP_STEPS = 6
 
 DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
