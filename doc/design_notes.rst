@@ -518,9 +518,10 @@ operating point as the last point of such a sweep, from a seed made at
 27 C. The copy is woken, or powered up in the lane, at 27 C for that seed.
 A transient's own operating point can't be swept, so the step runs, the
 supply run and the lane transient still gmin step, from a heated seed at
-the corner. The tt, slow_cold and fast corners run as before, and the
-model parameters at tt came out identical to the last sign-off run's files
-(`signoff sim signoff/lane.toml blk_model_params --corner tt`).
+the corner. The tt, slow_cold and fast corners run as before, and their
+model parameter files came out byte for byte equal to those of the last
+sign-off run (`signoff sim signoff/lane.toml blk_model_params --corner
+CORNER`).
 
 The following table lists the attempts on the way. Unless named, each ran
 by hand on the model parameter decks of the slow corner.
@@ -587,12 +588,10 @@ Power-up of the copy, 500 ns              at 105 C                      at 27 C,
 Step 2, copy's operating point            399 CPU s, gmin stepping      122 CPU s, dynamic gmin
                                                                         stepping at its 27 C point
 Step 3a, swept point as given             not run                       70 CPU s, plain Newton
-Step 3, transient's operating point       about 14 minutes, dynamic     plain Newton failed after
-                                          then true gmin stepping       100 iterations, dynamic gmin
-                                                                        stepping failed after 8
-                                                                        minutes, true gmin stepping
-                                                                        still running after 25
-                                                                        minutes when stopped
+Step 3, transient's operating point       about 14 minutes, dynamic     about 15.5 minutes, plain
+                                          then true gmin stepping       Newton and dynamic gmin
+                                                                        stepping failed, true gmin
+                                                                        stepping converged
 ========================================  ============================  ==============================
 
 So the sweep serves the copy and the heated point, but the transient's own
@@ -606,7 +605,7 @@ open.
 
 The lane bench at slow (`signoff sim signoff/lane.toml lane --corner
 slow`) now passes its model stage, in 675 CPU s for the model parameter
-runs and about 4.5 minutes for the comparator, and then stops on the trim
+runs and about 4 minutes for the comparator, and then stops on the trim
 loop, which ends in CAL_FAIL with the scale code at 0 and the cell codes at
 8. Held level 3 sits at +361.6 mV at the near end (trim code 8), a pad unit
 of 120.5 mV, while the ladder's +3 unit tap at scale code 0 is +375.0 mV
