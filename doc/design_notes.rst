@@ -599,8 +599,7 @@ operating point still falls to true gmin stepping, even from the exact
 heated point, because its first Newton iterations start from the junction
 defaults like any other operating point at 105 C. The lane at slow
 therefore still gives no figure inside its 40 minute limit. A way to start
-the transient from a converged point without a fresh operating point (for
-example from a transient that is itself started at the swept point) is
+the transient from a converged point without a fresh operating point is
 open.
 
 The lane bench at slow (`signoff sim signoff/lane.toml lane --corner
