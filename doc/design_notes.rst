@@ -594,11 +594,34 @@ Step 3, transient's operating point       about 14 minutes, dynamic     about 15
                                                                         stepping converged
 ========================================  ============================  ==============================
 
+The transient of that run, 7452 time points after its operating point,
+brought step 3 to 1803 CPU s. Its figures follow the fixed codes and not
+the model's, and they stand as a check of the lane at slow, not as the
+lane's figures there. The table below gives them.
+
+=======================================  ======================
+Figure (hand run at slow, fixed codes)   Value
+=======================================  ======================
+Symbol errors                            0 of 128
+Eye height, lower, middle, upper (mV)    91.1, 100.5, 94.3
+Far-end levels 0 to 3 (mV)               -199.8, -66.0, +68.5,
+                                         +200.8
+VCC bounce on die (mVpp)                 8.52
+VCC and VDD current (mA)                 116.96, 1.42
+Energy per bit (pJ/bit)                  13.97
+Die-side clock duty, five clocks (%)     49.87 to 50.24
+Worst HBT VCE (V)                        1.165
+Worst forward base-collector (V)         0.433, xout.xm3.xqc_a
+Worst thin-oxide voltage (V)             1.206
+=======================================  ======================
+
 So the sweep serves the copy and the heated point, but the transient's own
 operating point still falls to true gmin stepping, even from the exact
 heated point, because its first Newton iterations start from the junction
-defaults like any other operating point at 105 C. The lane at slow
-therefore still gives no figure inside its 40 minute limit. A way to start
+defaults like any other operating point at 105 C. With the model stage
+of about 16 minutes ahead of them, the lane's steps at slow (about 34 CPU
+minutes) don't fit inside the bench's 40 minute limit, so the lane at slow
+still gives no figure. A way to start
 the transient from a converged point without a fresh operating point is
 open.
 
