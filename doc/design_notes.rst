@@ -548,7 +548,8 @@ hand or with `signoff sim signoff/lane.toml lane --corner slow` on the
 decks of the slow corner. The power-up at slow also ends with vbn at
 0.74 V, still rising towards the 0.95 V of the operating point, because the
 bias block charges the tails' gates slowly after IREF arrives. That is why
-the second step needs gmin stepping there. The lane at slow is open.
+the second step needs gmin stepping there. The lane at slow is open, and
+note 6.9 gives what the temperature sweep changed.
 
 6.8 Level comparator on the lane's pads
 ---------------------------------------
@@ -562,6 +563,158 @@ its tails carry no current and several of its 352 npn13G2 instances leave
 nodes defined only by leakage. The lane therefore runs without the
 comparator, whose pad load of 10.5 fF at tt (its block bench) is left out of
 the lane's pads. The comparator's bleed in the disabled state is open.
+
+6.9 Operating points at 105 C
+-----------------------------
+
+At slow every operating point of the model parameter runs and of the lane
+needed gmin stepping (notes 6.7 and 10.10). The cause is the temperature
+and not the seed. The copy's operating point from the woken state
+converges by plain Newton with the slow corner's models at 27 C (2.6 CPU s)
+and needs dynamic gmin stepping with typical models at 105 C (36 CPU s).
+Seeded with its own converged node voltages it still needs gmin stepping at
+105 C. With every npn13G2 at 27 C (dtemp=-78) and the rest of the block at
+105 C it converges by plain Newton. Heating only the HBTs of the bias
+block, of the mux-switches, of the latches or of the clock chain brings the
+gmin stepping back, and heating only the dummy's does not.
+
+The smallest deck that shows it is a CML pair of two npn13G2 with selft=0
+on ideal sources. Balanced, it converges at once. With one side off by
+0.1 V or more it needs gmin stepping at 105 C but not at 27 C. A single
+npn13G2 with its emitter held needs gmin stepping below about 0.3 V of VBE
+at 105 C, and below 0 V at 27 C. Setting rci to 0, vo to 80 V or hrcf to 1
+in a copy of the kit's model card cures both decks, so Newton stalls in the
+model's quasi-saturation branch, which every CML pair with an off side
+meets. No change inside the blocks can remove that, so the fix is in the
+benches.
+
+The same points converge by plain Newton when they are followed up from
+27 C in a DC temperature sweep of six 13 K steps, each step starting from
+the last. The copy's point and the heated point took about 6 CPU s each
+that way. The end point matched the gmin-stepped point within 1.2 mV on
+every node (on the tap cells' floating nodes at tap code 0) and within
+1 uV on PADP minus PADN (both with typical models at 105 C, by hand).
+Above 27 C the model parameter runs and the lane bench now take each
+operating point as the last point of such a sweep, from a seed made at
+27 C. The copy is woken, or powered up in the lane, at 27 C for that seed.
+A transient's own operating point can't be swept, so the step runs, the
+supply run and the lane transient still gmin step, from a heated seed at
+the corner. The tt, slow_cold and fast corners run as before, and their
+model parameter files came out byte for byte equal to those of the last
+sign-off run (`signoff sim signoff/lane.toml blk_model_params --corner
+CORNER`).
+
+The following table lists the attempts on the way. Unless named, each ran
+by hand on the model parameter decks of the slow corner.
+
+=============================================  ==============================  ===================================
+Attempt                                        Figure reached                  Why it fell short
+=============================================  ==============================  ===================================
+Newton with itl1 = 1000 (copy, tt at 105 C)    188 CPU s, then gmin stepping   Newton oscillates
+rshunt 1e8, gmin 1e-10, looser tolerances      gmin stepping                   not a floating node or tolerance
+100 kohm bleeds on the tap tails and sources   gmin stepping                   not the tails without current
+Tap code 7, 5 GHz clock at its crossing        gmin stepping                   every tail on, still stalls
+Bias block replaced by fixed vbn and vbcml     true gmin stepping              not the bias block
+Seed swept from a state woken at 105 C         latches balanced (e1 +3 mV)     woken at 27 C instead
+Alters between sweeps in one session           ngspice aborted (double free)   reset before each code
+Nonzero tap codes swept from the 27 C seed     gmin stepping at 27 C, 30 s     one session per code
+Tap-7 step run from a swept seed               every latch balanced at 0 s,    latch nodes held at the seed
+                                               far end not flat (-4.18 mV)     with .ic until the step run starts
+=============================================  ==============================  ===================================
+
+An alter after a temperature sweep corrupted ngspice's heap, and the
+operating point run aborted at its end with "double free or corruption".
+Each code after a sweep therefore starts from a reset circuit, and each
+nonzero tap code runs in its own session. The tap-7 step run's own
+operating point, gmin stepped from the swept seed, came out with every
+latch balanced and PADP equal to PADN, and the latches resolved on the
+first clock edges inside the baseline window. That is the failure of note
+10.10, whose tap step read -4.18 of -98.06 mV over the window's last clock
+period. The slices' latch nodes are now held at the seed with .ic until the
+transient starts, which costs the run true gmin stepping.
+
+The table below gives the model parameter run at slow before and after
+(`signoff sim signoff/lane.toml blk_model_params --corner slow`). The
+figures that both runs reached agree to the digits printed.
+
+======================================  ====================  ====================
+Figure                                  gmin stepping         temperature sweep
+======================================  ====================  ====================
+Result                                  stopped on the tap-7  files written
+                                        step run
+Far-end step, held levels 0 to 1 (mV)   223.87                223.87
+Main cell 1 current, trim code 8 (mA)   4.768                 4.768
+Tap cell current, tap code 7 (mA)       1.669                 1.669
+load_ohm (ohm)                          50.56                 50.56
+Far-end outer swing, held (mV)          671.6                 671.6
+Main step, end of record (mV)           not run               217.60
+Tap step at tap code 7 (mV)             not run               -77.80
+5 GHz input edge to cell clock (ps)     not run               24.97
+Delay against die VCC (ps/mV)           not run               -0.00071
+CPU time, whole run (s)                 about 1650, failed    733
+======================================  ====================  ====================
+
+In the lane the power-up now runs at 27 C, step 2 is a temperature sweep of
+the copy, and a new step 3a sweeps the netlist as given up from the copy's
+27 C point with every thermal node seeded. The transient's own operating
+point then starts from the swept heated point. The table below gives the
+lane's steps at slow, run by hand through the lane bench's own functions on
+the slow decks with trim codes 8, 8, 8, scale code 2 and tap code 6 in
+place of the model's, against the steps of note 6.7.
+
+========================================  ============================  ==============================
+Step at slow                              Note 6.7                      Temperature sweep
+========================================  ============================  ==============================
+Power-up of the copy, 500 ns              at 105 C                      at 27 C, 44 CPU s
+Step 2, copy's operating point            399 CPU s, gmin stepping      122 CPU s, dynamic gmin
+                                                                        stepping at its 27 C point
+Step 3a, swept point as given             not run                       70 CPU s, plain Newton
+Step 3, transient's operating point       about 14 minutes, dynamic     about 15.5 minutes, plain
+                                          then true gmin stepping       Newton and dynamic gmin
+                                                                        stepping failed, true gmin
+                                                                        stepping converged
+========================================  ============================  ==============================
+
+The transient of that run, 7452 time points after its operating point,
+brought step 3 to 1803 CPU s. Its figures follow the fixed codes and not
+the model's, and they stand as a check of the lane at slow, not as the
+lane's figures there. The table below gives them.
+
+=======================================  ======================
+Figure (hand run at slow, fixed codes)   Value
+=======================================  ======================
+Symbol errors                            0 of 128
+Eye height, lower, middle, upper (mV)    91.1, 100.5, 94.3
+Far-end levels 0 to 3 (mV)               -199.8, -66.0, +68.5,
+                                         +200.8
+VCC bounce on die (mVpp)                 8.52
+VCC and VDD current (mA)                 116.96, 1.42
+Energy per bit (pJ/bit)                  13.97
+Die-side clock duty, five clocks (%)     49.87 to 50.24
+Worst HBT VCE (V)                        1.165
+Worst forward base-collector (V)         0.433, xout.xm3.xqc_a
+Worst thin-oxide voltage (V)             1.206
+=======================================  ======================
+
+So the sweep serves the copy and the heated point, but the transient's own
+operating point still falls to true gmin stepping, even from the exact
+heated point, because its first Newton iterations start from the junction
+defaults like any other operating point at 105 C. With the model stage
+of about 16 minutes ahead of them, the lane's steps at slow (about 34 CPU
+minutes) don't fit inside the bench's 40 minute limit, so the lane at slow
+still gives no figure. A way to start
+the transient from a converged point without a fresh operating point is
+open.
+
+The lane bench at slow (`signoff sim signoff/lane.toml lane --corner
+slow`) now passes its model stage, in 675 CPU s for the model parameter
+runs and about 4 minutes for the comparator, and then stops on the trim
+loop, which ends in CAL_FAIL with the scale code at 0 and the cell codes at
+8. Held level 3 sits at +361.6 mV at the near end (trim code 8), a pad unit
+of 120.5 mV, while the ladder's +3 unit tap at scale code 0 is +375.0 mV
+(comparator.txt of that run), so the ladder can't come down far enough.
+Note 9.3 estimated scale code 2.5 at slow from a pad unit of 128.5 mV at tt
+moved by the corner. The ladder's range at slow is open (note 9.7).
 
 7. Link model
 =============
@@ -880,16 +1033,15 @@ rises by about 0.5 mV per 0.2 ns at the end of the 3.2 ns record, and part is
 the +2.9 mV that the running clock adds to the far end at level 0 and that
 the held levels, taken with the clock stopped, do not hold. Neither is
 removed from the files. The following table gives the summary figures of
-each corner. The slow column holds the operating-point run only, because the
-run at slow stopped on its tap-7 step run (note 10.10).
+each corner. The slow column comes from the temperature sweeps of note 6.9.
 
 ==============================================  ========  =========  ========  =======
 Figure                                          tt        slow_cold  fast      slow
 ==============================================  ========  =========  ========  =======
-Main step, end of record (mV)                   229.97    226.87     236.37    not run
+Main step, end of record (mV)                   229.97    226.87     236.37    217.60
 Far-end step, held levels 0 to 1 (mV)           235.96    232.68     240.90    223.87
-Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    not run
-Tap over main step                              -0.352    -0.349     -0.348    not run
+Tap step at tap code 7, end of record (mV)      -81.00    -79.18     -82.30    -77.80
+Tap over main step                              -0.352    -0.349     -0.348    -0.358
 Tap cell over main cell current                 0.350     0.349      0.349     0.350
 Main cell 1 current, trim code 8 (mA)           5.005     4.676      5.263     4.768
 Tap cell current, tap code 7 (mA)               1.754     1.632      1.835     1.669
@@ -897,8 +1049,8 @@ load_ohm (ohm)                                  50.76     53.59      49.29     5
 Far-end outer swing, held (mV)                  707.9     698.1      722.7     671.6
 Die VCC current, level 0 (mA)                   53.07     49.69      56.68     50.58
 Die VCC (V)                                     2.4894    2.3651     2.6137    2.3649
-5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     not run
-Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  not run
+5 GHz input edge to cell clock (ps)             19.70     22.06      15.31     24.97
+Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  -0.00071
 ==============================================  ========  =========  ========  =======
 
 10.9 Run time
@@ -910,22 +1062,24 @@ corner. The following table gives the time of each run.
 =======================  =======  =========  =======  =======
 Run (CPU s)              tt       slow_cold  fast     slow
 =======================  =======  =========  =======  =======
-seed_wake                16.7     32.1       20.9     about 14
-seed                     4.3      2.5        2.8      about 35
-operating_points         126.9    155.8      103.5    about 1260
-tap_point                3.9      17.7       19.4     about 44
-tap_sweep                not run  not run    170.8    about 116
-step_tap0                44.3     53.0       52.4     about 84
-step_tap7                42.3     52.4       47.2     about 94
-supply                   27.1     40.3       37.6     not run
-total                    265.5    353.7      454.6    failed
+seed_wake                16.7     32.1       20.9     11.8
+seed                     4.3      2.5        2.8      6.0
+operating_points         126.9    155.8      103.5    349.8
+tap_point                3.9      17.7       19.4     not run
+tap_sweep                not run  not run    170.8    not run
+step_tap0                44.3     53.0       52.4     79.6
+step_tap7                42.3     52.4       47.2     181.2
+supply                   27.1     40.3       37.6     104.2
+total                    265.5    353.7      454.6    732.6
 =======================  =======  =========  =======  =======
 
 Most of the operating-point run is the seven tap codes, each of which
 needs gmin stepping (note 10.4). The tap gate sweep, where it runs, and the
 two step transients of about 4.4 ns each take most of the rest. A tap-7 seed
 that converges without the sweep, and tap-code seeds that spare the gmin
-stepping, would bring the total near the budget at tt. Both are open.
+stepping, would bring the total near the budget at tt. Both are open. At
+slow the operating-point figure includes the seven tap-code sessions of
+note 6.9 (209.1 s), and the tap-7 seed comes from the last of them.
 
 10.10 Operating points at slow
 -----------------------------
@@ -945,7 +1099,9 @@ over the window's last clock period and -98.06 mV at the end of its record,
 against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
-lane's operating point at slow either (note 6.7).
+lane's operating point at slow either (note 6.7). Note 6.9 gives the cause,
+which is not the seed, and the temperature sweep that replaced the gmin
+stepping. The run at slow now writes its files.
 
 12. Return loss
 ===============
