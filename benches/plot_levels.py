@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plot_levels.py - level ratio before and after trim, per corner and seed
+# ==============================================================================
+"""Level ratio before and after trim over corners and mismatch seeds.
+
+Reads the driver bench's printed figures (command.log of every corner and
+sample folder under RUN/spec/driver/) of one or more signoff runs, for
+example `signoff sim signoff/lane.toml driver --corner tt,slow_cold,fast
+--samples 5`, and draws doc/plots/level_ratio.png. The figure names the
+runs it was made from.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "slow", "slow_cold", "fast")
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<seed>\d+))?$")
+FIGURE = re.compile(r"^(level_ratio_(?:un)?trimmed) = (\S+)$", re.MULTILINE)
+LIMIT = 0.95
+STRETCH = 0.98
+
+
+def collect(runs):
+    found = {}
+    for run in runs:
+        for log in sorted(Path(run).glob("spec/driver/*/command.log")):
+            match = FOLDER.match(log.parent.name)
+            if not match or match["corner"] not in CORNERS:
+                continue
+            figures = dict((name, float(value)) for name, value in FIGURE.findall(log.read_text()))
+            if len(figures) != 2:
+                continue
+            seed = int(match["seed"]) if match["seed"] else 0
+            found[(match["corner"], seed)] = figures
+    return found
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_levels.py RUN [RUN ...] OUTPUT.png")
+    runs, output = sys.argv[1:-1], Path(sys.argv[-1])
+    found = collect(runs)
+    if not found:
+        sys.exit("plot_levels: no driver figures under " + ", ".join(runs))
+
+    corners = [corner for corner in CORNERS if any(key[0] == corner for key in found)]
+    figure, axes = plt.subplots(figsize=(7.5, 4.2))
+    for position, corner in enumerate(corners):
+        seeds = sorted(seed for (name, seed) in found if name == corner)
+        for offset, seed in enumerate(seeds):
+            x = position + 0.12 * (offset - (len(seeds) - 1) / 2)
+            values = found[(corner, seed)]
+            axes.plot(x, values["level_ratio_untrimmed"], "o", color="tab:gray", mfc="none",
+                      label="before trim (codes 8, scale 8)" if (position, offset) == (0, 0) else None)
+            axes.plot(x, values["level_ratio_trimmed"], "o", color="tab:blue",
+                      label="after trim" if (position, offset) == (0, 0) else None)
+    axes.axhline(LIMIT, color="tab:red", linestyle="--", linewidth=1, label=f"limit {LIMIT}")
+    axes.axhline(STRETCH, color="tab:orange", linestyle=":", linewidth=1, label=f"stretch {STRETCH}")
+    axes.set_xticks(range(len(corners)))
+    axes.set_xticklabels(corners)
+    axes.set_ylabel("3 x smallest step / (V3 - V0)")
+    axes.set_title("Driver bench level ratio, nominal and mismatch seeds 1 to 5", fontsize=10)
+    axes.grid(axis="y", alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.text(0.01, 0.01, "runs: " + ", ".join(str(Path(run)) for run in runs), fontsize=6, color="gray")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=120)
+
+
+if __name__ == "__main__":
+    main()
