@@ -39,7 +39,6 @@ ITEMS = (("scale", 3, 3, False), ("trim1", 1, -1, True), ("trim3", 2, 1, False))
 CMP_PORTS = ("padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 "
              "enable decision vbn vcc_die vdd 0").split()
 BIAS_PORTS = "iref vbn vbcml vcc_die vdd 0".split()
-CONTROL_NODE = re.compile(r"^(ref_sel\d|chop|scale\d|enable|decision)(_src)?$|^xcmp\.")
 
 
 class BenchError(Exception):
@@ -71,7 +70,7 @@ def code_expression(name):
     if name == "tap":
         return f"(mode == 5 ? {x} : tapc)"
     cell = int(name[-1])
-    order = f"({x} <= 16 ? {x} : ({x} == {16 + cell} ? 0 : 16))"
+    order = f"({x} == 0 ? 8 : ({x} == 1 ? 16 : ({x} <= 4 ? ({x} == {1 + cell} ? 0 : 16) : 0)))"
     scan = f"mode == {MODES[name]} ? {x} : " if name in MODES else ""
     return f"({scan}(mode == 4 ? {order} : c{cell}))"
 
@@ -127,20 +126,19 @@ def bench_devices(netlist_text):
 # ------------------------------------------------------------------------------
 # Comparator guess
 # ------------------------------------------------------------------------------
-# One operating point at level 0 against +3 units, decision low, gives the
-# comparator's nodes and every heated thermal node. Each later analysis
-# starts where the decision is low, so this guess holds for all of them.
-# Control nodes and the gates behind them change from one analysis to the
-# next and stay out of the guess.
+# One operating point at level 3 against +3 units, near the comparator's
+# trip point, gives its nodes, controls included. Every later analysis
+# starts near a trip point as well, because an operating point with the
+# comparator far off balance needed minutes of gmin stepping.
 
-CONTROL_NODE = re.compile(r"^(ref_sel\d|chop|scale\d|enable|tap\d|trim\d_\d|sweep)(_src)?$|"
-                          r"^xcmp\.(vs\d|vtc|vtn|vbne|chop_n|en_n|r[01]_n|s[13]a|m[13]a|sp[13]|sm[13]|"
-                          r"gp[13]|gm[13]|refp|refn|x\w+\.inv)$")
+COMPARATOR_NODE = re.compile(r"^(ref_sel\d|chop|scale\d|enable|decision)(_src)?$|^xcmp\.")
+
+
 def comparator_guess(env, directory, nodeset):
     control = ["set filetype=binary", "op", "write comparator_guess.raw"]
     mp.run_ngspice(directory, "comparator_guess", mp.deck(
-        "driver bench at level 0, comparator against +3 units, self-heating on", env, env["netlist"],
-        driver_circuit(env["vdd"]), control, nodeset))
+        "driver bench at level 3, comparator against +3 units, self-heating on", env, env["netlist"],
+        driver_circuit(env["vdd"]), control, nodeset, level=3))
     try:
         state = rawfile.read_raw(directory / "comparator_guess.raw")
     except RawFileError as error:
@@ -148,17 +146,10 @@ def comparator_guess(env, directory, nodeset):
     (directory / "comparator_guess.raw").unlink()
     values = {name[2:-1]: float(column[0]) for name, column in state.items()
               if name.startswith("v(") and "#" not in name}
-    if values.get("decision", 1.0) > env["vdd"] / 2:
-        raise BenchError("the comparator guess has its decision high at level 0 against +3 units")
 
-    lines = []
-    for line in nodeset.read_text().splitlines():
-        node = line.partition("v(")[2].partition(")")[0]
-        if node.endswith(".t") and node in values:
-            line = f".nodeset v({node})={values[node]:.7g}"
-        lines.append(line)
+    lines = nodeset.read_text().splitlines()
     lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(values.items())
-              if node.startswith("xcmp.") and not CONTROL_NODE.match(node)]
+              if COMPARATOR_NODE.match(node)]
     path = directory / "guess.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -210,10 +201,9 @@ def delivered_pairs(tag):
 
 
 def held_point(tag, level):
-    # Level 3 is read against +3 units at scale 16, so that the decision
-    # rests low at every held level.
-    scale = CODE_MAX if level == 3 else "$scale"
-    return setting(level, scale=scale) + analysis("op") + level_figures(tag)
+    # Each level is held against its own reference, where the comparator
+    # sits near its trip point and converges best.
+    return setting(level, j=2 * level - 3) + analysis("op") + level_figures(tag)
 
 
 # ------------------------------------------------------------------------------
@@ -226,33 +216,45 @@ def held_point(tag, level):
 # disagreement band. As in the logic, a code with no band settles on the last
 # code that asks for up, and a band settles at its middle, rounded down.
 
-def scan(name, level, j, inverted, chop, vdd):
+def bisect(name, level, j, inverted, chop, vdd):
     tag = f"{name}_c{chop}"
-    # decision low at code 0 where the pad starts below the reference in
-    # that polarity, else at code 16
-    above_at_zero = not inverted
-    low_at_zero = above_at_zero == bool(chop)
-    start, stop, step = (0, CODE_MAX, 1) if low_at_zero else (CODE_MAX, 0, -1)
     above = "decision_high" if chop == 0 else "(1 - decision_high)"
     want_down = above if inverted else f"(1 - {above})"
-    lines = setting(level, j=j, chop=chop, mode=name, start=start)
-    lines += analysis(f"dc vsweep {start} {stop} {step}")
-    lines += [f"set flip_{tag} = {CODE_MAX + 1}", "set index = 0", f"while $index le {CODE_MAX}"]
-    lines += shell_let("probe", f"{start} + {step} * $index")
-    lines += [f"let decision_high = v(decision)[$index] > {vdd / 2}"]
+    parameter = {"scale": "cs", "trim1": "c1", "trim3": "c3"}[name]
+    lines = [
+        "set low = 0",
+        f"set high = {CODE_MAX + 1}",
+        "set tries = 0",
+        "while $low lt $high",
+        "let middle = floor(($low + $high) / 2)",
+        "if $tries lt 2",
+        "if $pass gt 0",
+        f"let guess = $flip_{tag} - $tries",
+        "if guess ge $low",
+        "if guess lt $high",
+        "let middle = guess",
+        "end",
+        "end",
+        "end",
+        "end",
+        'set probe = "$&middle"',
+    ]
+    lines += setting(level, j=j, chop=chop) + [f"alterparam {parameter} = $probe", "reset"]
+    lines += analysis("op")
+    lines += [f"let decision_high = v(decision) gt {vdd / 2}"]
     lines += shell_let("down", want_down)
     lines += shell_let("answer", "decision_high")
-    lines += [f"if $down", f"if $probe lt $flip_{tag}", f"set flip_{tag} = $probe", "end", "end",
-              f"echo search {name} pass $pass level {level} ref {j} chop {chop} code $probe decision $answer"]
-    lines += shell_let("index", "$index + 1")
-    lines += ["end"]
+    lines += ["if $down", "set high = $probe", "else"] + shell_let("low", "$probe + 1") + ["end"]
+    lines += [f"echo search {name} pass $pass level {level} ref {j} chop {chop} code $probe decision $answer"]
+    lines += shell_let("tries", "$tries + 1")
+    lines += ["end", f"set flip_{tag} = $low"]
     return lines
 
 
 def trim_item(name, level, j, inverted, vdd):
     lines = [f"* {name} at level {level} against {j:+d} units", f"set before = ${name}"]
     for chop in (0, 1):
-        lines += scan(name, level, j, inverted, chop, vdd)
+        lines += bisect(name, level, j, inverted, chop, vdd)
 
     # settle in the band
     lines += [f"if $flip_{name}_c0 eq $flip_{name}_c1"]
@@ -308,10 +310,12 @@ def trim_search(vdd):
 # ------------------------------------------------------------------------------
 
 def order_settings():
-    settings = [(code, code, code) for code in range(CODE_MAX + 1)]
-    for low in (1, 2, 3):
-        settings.append(tuple(0 if cell == low else CODE_MAX for cell in (1, 2, 3)))
-    return settings
+    # Reset code, all at 16, the three extremes with one cell at 0, all at
+    # 0. Every point of a sweep costs about 30 CPU s at tt (note 11.2), so
+    # the codes between are left out.
+    settings = [(TRIM_RESET,) * 3, (CODE_MAX,) * 3]
+    settings += [tuple(0 if cell == low else CODE_MAX for cell in (1, 2, 3)) for low in (1, 2, 3)]
+    return settings + [(0, 0, 0)]
 
 
 def sweep_figures(tag, pairs, count):
@@ -323,6 +327,7 @@ def sweep_figures(tag, pairs, count):
 
 def session_control(vdd):
     lines = ["set filetype=binary", "set points = 0"] + [f"set {name} = {TRIM_RESET}" for name in ("trim1", "trim2", "trim3", "scale")]
+    lines += [f"set flip_{item[0]}_c{chop} = 0" for item in ITEMS for chop in (0, 1)]
 
     # held levels before trim
     for level in LEVELS:
@@ -337,15 +342,14 @@ def session_control(vdd):
     # tap codes 0 to 7 at level 3
     pairs = [("far", "v(rxp) - v(rxn)"), ("vcc_current", "-i(vvcc)")] + \
             [(name.partition("_")[2], expression) for name, expression in delivered_pairs("x")]
-    lines += setting(3, scale=CODE_MAX, mode="tap") + analysis(f"dc vsweep 0 {TAP_CODES[-1]} 1")
+    lines += setting(3, mode="tap") + analysis(f"dc vsweep 0 {TAP_CODES[-1]} 1")
     lines += sweep_figures("tap", pairs, len(TAP_CODES))
 
     # level order over the trim codes, and the supply current over them at
     # level 3
     count = len(order_settings())
     for level in LEVELS:
-        scale = CODE_MAX if level == 3 else "$scale"
-        lines += setting(level, scale=scale, mode="order") + analysis(f"dc vsweep 0 {count - 1} 1")
+        lines += setting(level, j=2 * level - 3, mode="order") + analysis(f"dc vsweep 0 {count - 1} 1")
         lines += sweep_figures(f"order{level}_", [("far", "v(rxp) - v(rxn)"), ("vcc_current", "-i(vvcc)")], count)
     lines += ["echo point_files $points"]
     return lines
