@@ -856,3 +856,112 @@ against about -78 mV from the current ratio. The run therefore stops there
 and writes no file, and the slow column of note 10.8 holds no step or supply
 figure. Seeding each thermal node at its device's own rise did not cure the
 lane's operating point at slow either (note 6.7).
+
+11. Driver bench
+================
+
+The driver bench (benches/driver.py) runs the output stage with the bias
+block, the level comparator on the pads, pad_esd, the decoupling, the 1 nH
+and 0.2 ohm VCC feed, the channel and the 50 ohm receivers to the board
+rail, as in the model parameter runs of section 10. The comparator is
+enabled, and its controls, the trim codes, the tap code and the scale code
+come from 1.2 V bench sources through 200 ohm. Every figure comes from one
+ngspice session with self-heating on, so the mismatch sample of a run holds
+from the untrimmed levels through the trim search to the level order sweep.
+The session starts from the seed of note 10.1 and from one operating point
+that gives the comparator's nodes (note 11.3).
+
+Held levels are operating points at tap code 0, each read with the
+comparator against its own reference. The trim search follows the logic's
+rule: the scale at level 3 against +3 units, cell 1 at level 1 against -1
+unit and cell 3 at level 2 against +1 unit, with cell 2 as the reference.
+For each polarity a bisection finds the flip code, the lowest code at which
+that polarity asks for a lower code, in at most five operating points. The
+codes between the two flip codes form the disagreement band, and the code
+settles at its middle, rounded down, or on the last code that asks for up
+where there is no band, as in the logic. From the second pass on, each
+bisection first tries the last flip code and the code below it. Passes
+repeat until none moves a code, at most four, and the three cell codes are
+then shifted together so that their mean is mid-scale. The tap codes are
+a DC sweep at held level 3 and the trimmed codes, and the level order is a
+DC sweep over trim settings at each held level.
+
+The figures are computed as follows.
+
+=================================  ==========================================
+Figure                             Computed from
+=================================  ==========================================
+outer_swing_vppd                   far end, RXP minus RXN, level 3 minus
+                                   level 0, tap code 0, trimmed codes,
+                                   levels held
+level_ratio_untrimmed, _trimmed    3 times the smallest level step over
+                                   V3 - V0 of the four far-end held levels,
+                                   by build/measure/level_ratio; untrimmed
+                                   is trim code 8 and scale 8
+level_order_violations             level pairs (k, k + 1) with V(k + 1) at
+                                   or below V(k), over the level order
+                                   settings
+deemphasis_codeK_db                20 log10((Im + It)/(Im - It)), with Im
+                                   and It the collector currents of the
+                                   three main and three tap cells into the
+                                   pads at level 3
+deemphasis_reversals               tap code steps 0 to 7 whose de-emphasis
+                                   does not rise
+vcc_current_data_spread_pct        die VCC pin current over held levels 0
+                                   to 3, (max - min) / mean x 100
+vcc_current_code_spread_pct        the same over tap codes 0 to 7 and the
+                                   level order settings, at level 3
+=================================  ==========================================
+
+The de-emphasis from the far-end held level 3 at each tap code, against
+tap code 0, is printed beside it as a cross-check (deemphasis_far_codeK_db).
+
+11.1 Comparator in the seed
+---------------------------
+
+With the comparator on the pads, the copy's operating point of the seed
+needed dynamic gmin stepping and had not finished after about two CPU
+minutes at tt. The seed is therefore made without the comparator, as in
+section 10, and one operating point of the heated bench with the
+comparator, at level 3 against +3 units, gives the comparator's nodes for
+every later analysis.
+
+11.2 Cost of an analysis
+------------------------
+
+With the comparator's 352 npn13G2 instances on the pads, every analysis
+costs about 7 to 9 CPU s at tt before its first Newton step converges,
+even from an exact guess (17 iterations against 2.4 s for the output stage
+alone). An operating point after a code or control change, with the
+comparator off balance, fell to dynamic gmin stepping and took 25 to 60 CPU
+s, and with the comparator far off balance (level 0 against +3 units) over
+three CPU minutes. Points of a DC sweep over a code did not converge from
+the previous point either, each falling to gmin stepping. The plan's 60
+operating points per sample at about one CPU second each are out of reach
+with this comparator. The bench holds every level against its own
+reference, where the comparator sits near its trip point, and keeps the
+number of analyses low: about 36 operating points for the search, 8 held
+levels, 8 tap codes and 24 level order points. The level order sweep holds
+only trim code 8, all codes at 16, all at 0 and the three extremes with one
+cell at 0 and the others at 16, and leaves out the codes between. A guess
+for the comparator's nodes that depends on the bench parameters, and a
+sweep of the codes in a transient with held levels were both tried at tt.
+The first needed over two CPU minutes before its first operating point
+fell to gmin stepping, and the second stopped on a time step too small at
+a retiming latch 0.63 ns into the run.
+
+11.3 Stale guesses on the control nodes
+---------------------------------------
+
+A guess that left out the comparator's control nodes and the gates behind
+them, like the code switches of note 10.3, made even the first operating
+point of the session fall to gmin stepping. The guess now holds every
+comparator node at its value in the guess point, and the control nodes
+that an analysis changes start from that value.
+
+11.4 Comparisons in the control language
+----------------------------------------
+
+In ngspice's control language, > and < on a let line redirect the output,
+so the first search read the decision voltage itself as its sign. Every
+comparison in the bench's control lines uses gt, lt and ge.
