@@ -342,7 +342,12 @@ def session_control(vdd):
     # tap codes 0 to 7 at level 3
     pairs = [("far", "v(rxp) - v(rxn)"), ("vcc_current", "-i(vvcc)")] + \
             [(name.partition("_")[2], expression) for name, expression in delivered_pairs("x")]
-    lines += setting(3, mode="tap") + analysis(f"dc vsweep 0 {TAP_CODES[-1]} 1")
+    # device quantities are kept over a sweep only when saved
+    saved = sorted({term.strip() for _, expression in delivered_pairs("x")
+                    for term in expression.replace("(", " ").replace(")", " ").replace("-", "+").split("+")
+                    if term.strip().startswith("@")})
+    lines += setting(3, mode="tap") + ["save all " + " ".join(saved)]
+    lines += analysis(f"dc vsweep 0 {TAP_CODES[-1]} 1")
     lines += sweep_figures("tap", pairs, len(TAP_CODES))
 
     # level order over the trim codes, and the supply current over them at
@@ -407,31 +412,29 @@ def deemphasis_db(main, tap):
 
 def merge_points(directory, count, name):
     # The points of every analysis in one file, so that the device checks
-    # run once over all of them.
-    columns = None
-    rows = []
+    # run once over all of them. Only nodes held by every analysis are kept.
+    tables = []
     for index in range(count):
         path = directory / f"point{index}"
         try:
             raw = rawfile.read_raw(path)
         except (RawFileError, OSError) as error:
             raise BenchError(f"analysis {index}: {error}")
-        voltages = {key: value for key, value in raw.items() if key.startswith("v(") and key != "v(v-sweep)"}
-        if columns is None:
-            columns = sorted(voltages)
-        elif sorted(voltages) != columns:
-            raise BenchError(f"analysis {index} holds other nodes than the first")
-        rows += list(np.column_stack([voltages[key] for key in columns]))
+        tables.append({key: value for key, value in raw.items() if key.startswith("v(")})
         path.unlink()
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
+    columns = sorted(set.intersection(*(set(table) for table in tables)))
+    rows = []
+    for table in tables:
+        rows += list(np.column_stack([table[key] for key in columns]))
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
         raise BenchError("an operating point holds a node voltage that is not a number")
     header = ["Title: driver bench operating points", "Date: none",
               "Plotname: DC transfer characteristic", "Flags: real",
               f"No. Variables: {len(columns) + 1}", f"No. Points: {len(rows)}", "Variables:",
               "\t0\tpoint\tvoltage"]
     header += [f"\t{k + 1}\t{key}\tvoltage" for k, key in enumerate(columns)]
-    data = np.column_stack([np.arange(len(rows), dtype=float), table])
+    data = np.column_stack([np.arange(len(rows), dtype=float), data])
     (directory / name).write_bytes(("\n".join(header) + "\nBinary:\n").encode()
                                    + data.astype("<f8").tobytes())
 
