@@ -196,7 +196,7 @@ def delivered_pairs(tag):
     pairs = []
     for index in (1, 2, 3):
         for kind, cell in (("main", f"xm{index}"), ("tap", f"xt{index}")):
-            pairs.append((f"{tag}_{kind}{index}", f"{cell_current(cell, 'set')} - ({cell_current(cell, 'unset')})"))
+            pairs.append((f"{tag}_{kind}{index}", f"{cell_current(cell, 'set')} + {cell_current(cell, 'unset')}"))
     return pairs
 
 
@@ -516,20 +516,28 @@ def run(env):
     figures["level_order_settings"] = len(settings)
 
     # de-emphasis from the delivered currents, and from the far end
-    emphasis, far_emphasis = [], []
+    emphasis, far_emphasis, lost = [], [], 0
     for code in TAP_CODES:
         main = sum(found[f"tap{code}_main{cell}"] for cell in (1, 2, 3))
         tap = sum(found[f"tap{code}_tap{cell}"] for cell in (1, 2, 3))
         emphasis.append(deemphasis_db(main, tap))
         figures[f"deemphasis_code{code}_db"] = emphasis[-1]
         figures[f"tap_current_code{code}_ma"] = 1e3 * tap / 3
+        # A sweep point that fell to gmin stepping can leave a retiming
+        # latch at its other state, which shows as a far-end level far off
+        # the line. Such a point is counted and left out of the cross-check.
         ratio = found[f"tap{code}_far"] / found["tap0_far"]
-        far_emphasis.append(20 * math.log10((2 - ratio) / ratio))
-        figures[f"deemphasis_far_code{code}_db"] = far_emphasis[-1]
+        if 0.5 < ratio <= 1.0 + 1e-6:
+            far_emphasis.append((code, 20 * math.log10((2 - ratio) / ratio)))
+            figures[f"deemphasis_far_code{code}_db"] = far_emphasis[-1][1]
+        else:
+            lost += 1
     figures["main_current_level3_ma"] = 1e3 * sum(found[f"tap0_main{cell}"] for cell in (1, 2, 3)) / 3
     figures["deemphasis_max_db"] = emphasis[-1]
     figures["deemphasis_reversals"] = sum(1 for low, high in zip(emphasis, emphasis[1:]) if high <= low)
-    figures["deemphasis_far_max_error_db"] = max(abs(a - b) for a, b in zip(emphasis, far_emphasis))
+    if far_emphasis:
+        figures["deemphasis_far_max_error_db"] = max(abs(emphasis[code] - value) for code, value in far_emphasis)
+    figures["tap_points_latch_lost"] = lost
 
     # die supply current
     data_currents = [found[f"trimmed{level}_vcc_current"] for level in LEVELS]

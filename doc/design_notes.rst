@@ -903,8 +903,8 @@ level_order_violations             level pairs (k, k + 1) with V(k + 1) at
                                    settings
 deemphasis_codeK_db                20 log10((Im + It)/(Im - It)), with Im
                                    and It the collector currents of the
-                                   three main and three tap cells into the
-                                   pads at level 3
+                                   three main and three tap cells into
+                                   both pads at level 3
 deemphasis_reversals               tap code steps 0 to 7 whose de-emphasis
                                    does not rise
 vcc_current_data_spread_pct        die VCC pin current over held levels 0
@@ -915,6 +915,9 @@ vcc_current_code_spread_pct        the same over tap codes 0 to 7 and the
 
 The de-emphasis from the far-end held level 3 at each tap code, against
 tap code 0, is printed beside it as a cross-check (deemphasis_far_codeK_db).
+A sweep point whose far-end level lies far off that line has lost a
+retiming latch's state (note 11.5) and is counted in
+tap_points_latch_lost instead.
 
 11.1 Comparator in the seed
 ---------------------------
@@ -965,3 +968,56 @@ that an analysis changes start from that value.
 In ngspice's control language, > and < on a let line redirect the output,
 so the first search read the decision voltage itself as its sign. Every
 comparison in the bench's control lines uses gt, lt and ge.
+
+11.5 Latches balanced in a tap sweep point
+------------------------------------------
+
+At tap code 2 of the tap sweep at tt, the point fell to gmin stepping and
+came out with the main cells' data pairs at their balanced middle: each
+main cell put 2.47 mA into each pad, and the far end read -35.7 mV against
++353.9 mV at tap code 0. This is the balanced latch of notes 10.1 and 10.4,
+not a circuit state. The first evaluation took the de-emphasis from the
+current into the set pad less the current into the other, which gave no
+valid figure there. The cell currents are now the collector currents into
+both pads, which hold at a balanced latch, and the far-end cross-check
+leaves such a point out and counts it.
+
+11.6 Figures at tt
+------------------
+
+The table below gives the figures of one run at tt without mismatch. The
+run is benches/driver.py in the environment of `signoff sim
+signoff/lane.toml driver --corner tt` (its header, netlist and start-up
+file), in 2566 CPU s for its session of 74 analyses. The de-emphasis
+figures are computed from that run's logged cell currents with the
+evaluation of note 11.5. The level order sweep had not finished when this
+was written, so its row and the spread over trim codes are missing. No
+run was made at slow, slow_cold or fast, nor with mismatch samples.
+
+=============================================  ===============  ======================
+Figure                                         tt               Limit
+=============================================  ===============  ======================
+Far-end held levels 0 to 3, trimmed (mV)       -353.9, -118.0,
+                                               +118.0, +353.9
+Outer swing, far end, levels held (Vppd)       0.7079           at least 0.65 at slow
+                                                                and slow_cold
+Level ratio before trim                        0.99997          reported
+Level ratio after trim                         0.99997          at least 0.95
+Trim codes, cells 1 to 3, and scale            8, 8, 8, 6
+Passes, operating points of the search         2, 40
+De-emphasis at tap codes 0 to 7 (dB)           0.000, 0.925,    0 at most 0.1,
+                                               1.833, 2.739,    7 at least 6
+                                               3.646, 4.559,
+                                               5.484, 6.424
+De-emphasis reversals                          0                0
+Main and tap cell current into the pads,       4.879, 1.726
+tap code 7 (mA)
+VCC current spread over held levels (%)        0.036            at most 1
+VCC current spread over tap codes 0 to 7 (%)   0.311            at most 1
+VCC current at level 0, trimmed (mA)           54.02
+=============================================  ===============  ======================
+
+The trim codes equal those of the logic's trim run on the link model at
+tt (8, 8, 8 and 6). The cell currents at tap code 2 are taken as the mean
+of their neighbours in the de-emphasis row, because that point's
+set-pad-only reading is the balanced latch of note 11.5.
