@@ -988,7 +988,7 @@ leaves such a point out and counts it.
 The table below gives the figures of one run at tt without mismatch. The
 run is benches/driver.py in the environment of `signoff sim
 signoff/lane.toml driver --corner tt` (its header, netlist and start-up
-file), in 2566 CPU s for its session of 74 analyses. The de-emphasis
+file). The de-emphasis
 figures are computed from that run's logged cell currents with the
 evaluation of note 11.5. The level order sweep had not finished when this
 was written, so its row and the spread over trim codes are missing. No
@@ -1018,6 +1018,6 @@ VCC current at level 0, trimmed (mA)           54.02
 =============================================  ===============  ======================
 
 The trim codes equal those of the logic's trim run on the link model at
-tt (8, 8, 8 and 6). The cell currents at tap code 2 are taken as the mean
-of their neighbours in the de-emphasis row, because that point's
-set-pad-only reading is the balanced latch of note 11.5.
+tt (8, 8, 8 and 6). At tap code 2 the main cell current in the
+de-emphasis row is the 4.879 mA of every other tap code, because that
+point's set-pad-only reading is the balanced latch of note 11.5.
