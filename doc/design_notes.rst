@@ -1021,3 +1021,17 @@ The trim codes equal those of the logic's trim run on the link model at
 tt (8, 8, 8 and 6). At tap code 2 the main cell current in the
 de-emphasis row is the 4.879 mA of every other tap code, because that
 point's set-pad-only reading is the balanced latch of note 11.5.
+
+11.7 Circuit fault
+------------------
+
+The fault tap_companion_missing (tests/faults/tap_companion_missing.patch)
+writes the 1 mA tap segment of each tap cell out as two plain hv NMOS and
+leaves its companion out, a slip that the segment subcircuit otherwise
+prevents. The die's VCC current then falls by 1.46 mA from tap code 4 on.
+Over tap codes 0 to 7 at held level 3 and tt it spreads by 2.72%, against
+0.31% without the patch, so supply_current_code (at most 1%) catches it.
+Both figures come from the die VCC currents of the tap sweep in the
+session logs of the driver bench at tt, the patched one run by `signoff sim
+signoff/lane.toml driver --corner tt --samples 0` on a patched copy of the
+project.
