@@ -990,9 +990,14 @@ run is benches/driver.py in the environment of `signoff sim
 signoff/lane.toml driver --corner tt` (its header, netlist and start-up
 file). The de-emphasis
 figures are computed from that run's logged cell currents with the
-evaluation of note 11.5. The level order sweep had not finished when this
-was written, so its row and the spread over trim codes are missing. No
-run was made at slow, slow_cold or fast, nor with mismatch samples.
+evaluation of note 11.5. In the level order sweep at level 0, the three
+points with one cell at code 0 and the others at 16 fell to gmin stepping
+and came out with balanced latches (far end +0.004 mV against -353.9 mV at
+code 8), so that sweep counts level pairs out of order that are not
+circuit states, and level_order_violations holds no valid figure. The
+sweeps need a seed that keeps the latches, or operating points with the
+level's nodeset, which is open. No run was made at slow, slow_cold or
+fast, nor with mismatch samples.
 
 =============================================  ===============  ======================
 Figure                                         tt               Limit
