@@ -925,6 +925,41 @@ is 105.3 mV, so the scale code that trim needs is estimated at -0.9 and
 trim would raise CAL_FAIL (blk_level_comparator and blk_output_stage at
 ss_fast_passives, note 13.4). The block was not changed.
 
+9.9 Scale range at slow
+----------------------
+
+The lane bench at slow stopped on CAL_FAIL from the trim run, with the scale
+at code 0 (note 6.9). The held level 3 sat at +361.6 mV at the near end
+while the +3 unit tap at scale code 0 was +375.0 mV, so the ladder could
+not come down to the pad. The ladder's fixed part held a trim finger as
+well as the three main source units and put code 0 only 9% under code 8,
+while the scale code that meets the pad runs from about -3 at slow to 12
+at fast. The trim finger is gone, the code fingers are 1.04 um wide for
+about 1.8% per code, and the main units are 9.9 um wide in place of 10.08,
+so that slow and fast land about as far from the ends. The table below
+gives the +3 unit tap from `signoff sim signoff/lane.toml
+blk_level_comparator --corner CORNER`, and the scale code that meets the
+held level 3 of the return_loss runs at trim code 8 (note 12), an estimate
+until the trim runs on this ladder.
+
+==========  ==========  ==========  ===========  ============  ===========
+Corner      Tap at      Tap at      Step (% of   Held level 3  Estimated
+            code 0      code 16     the unit)    (mV)          scale code
+            (mV)        (mV)
+==========  ==========  ==========  ===========  ============  ===========
+tt          316.5       427.7       1.87         381.1         9.3
+slow        340.2       452.8       1.77         361.6         3.0
+slow_cold   317.1       468.6       2.41         375.8         6.2
+fast        293.3       407.1       2.03         389.1         13.5
+==========  ==========  ==========  ===========  ============  ===========
+
+The offsets of the comparator did not move (within 0.1 mV in each polarity
+at every corner). The coarser step leaves the ladder up to half a step off
+the pad after the scale trim, which moves the trimmed cell 1 and cell 3
+currents by about a quarter of a step, 0.5%. The smallest margin to an end
+of the range is 2.5 codes at fast, against a ladder mismatch of about one
+code sigma (note 9.7).
+
 10. Model parameters
 ====================
 
