@@ -939,8 +939,9 @@ about 1.8% per code, and the main units are 9.9 um wide in place of 10.08,
 so that slow and fast land about as far from the ends. The table below
 gives the +3 unit tap from `signoff sim signoff/lane.toml
 blk_level_comparator --corner CORNER`, and the scale code that meets the
-held level 3 of the return_loss runs at trim code 8 (note 12), an estimate
-until the trim runs on this ladder.
+held level 3, taken as the mirror of level 0 in the return_loss runs at trim
+code 8 (note 12). The codes are estimates until the trim runs on this
+ladder.
 
 ==========  ==========  ==========  ===========  ============  ===========
 Corner      Tap at      Tap at      Step (% of   Held level 3  Estimated
