@@ -195,6 +195,16 @@ xybc   o1n  refn eyc  vss level_comparator_input
 xmtxc  exc  vtc  vss  vss sg13_hv_nmos w=34u l=2u m=2        $ 150 uA, long against CLM
 xmtyc  eyc  vtc  vss  vss sg13_hv_nmos w=34u l=2u m=2        $ 150 uA, long against CLM
 
+* Bleeds on vbn, which stays up while enable is clear. Without them every
+* emitter behind a gated tail is held only by leakage while disabled, and
+* operating points with the comparator disabled needed gmin stepping. The
+* pairs that chop has turned off run on their bleed alone and pass about 1%
+* of their own offset to the input.
+xmbxn  exn  vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
+xmbyn  eyn  vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
+xmbxc  exc  vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
+xmbyc  eyc  vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
+
 xr1p   vcc  o1p  vss rppd w=4u l=11u                          $ 733 ohm, 0.22 V at 300 uA
 xr1n   vcc  o1n  vss rppd w=4u l=11u                          $ 733 ohm, 0.22 V at 300 uA
 xw1p   o1p  vss  cparasitic c=10f
@@ -210,6 +220,7 @@ xw1n   o1n  vss  cparasitic c=10f
 xq2p   o2n  o1p  e2   vss level_comparator_input
 xq2n   o2p  o1n  e2   vss level_comparator_input
 xmt2   e2   vbne vss  vss sg13_hv_nmos w=15u l=0.5u           $ 150 uA
+xmb2   e2   vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
 xr2p   vcc  o2p  vss rppd w=2u l=11u                          $ 1.47 kohm, 0.22 V at 150 uA
 xr2n   vcc  o2n  vss rppd w=2u l=11u                          $ 1.47 kohm, 0.22 V at 150 uA
 
@@ -219,6 +230,8 @@ xqfn1  vcc  o2n  fn   vss level_comparator_quad
 xqfn2  vcc  o2n  fn   vss level_comparator_quad
 xmfp   fp   vbne vss  vss sg13_hv_nmos w=4u l=0.5u            $ 40 uA
 xmfn   fn   vbne vss  vss sg13_hv_nmos w=4u l=0.5u            $ 40 uA
+xmbfp  fp   vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
+xmbfn  fn   vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -232,6 +245,7 @@ xq3p2  c3n  fp   e3   vss level_comparator_quad
 xq3n1  c3p  fn   e3   vss level_comparator_quad
 xq3n2  c3p  fn   e3   vss level_comparator_quad
 xmt3   e3   vbne vss  vss sg13_hv_nmos w=6u l=0.5u            $ 60 uA
+xmb3   e3   vbn  vss  vss sg13_hv_nmos w=0.5u l=2u           $ 1.5 uA
 xmdp   c3p  c3p  vcc  vcc sg13_hv_pmos w=80u l=1u             $ low VGS for the collector
 xmdn   c3n  c3n  vcc  vcc sg13_hv_pmos w=80u l=1u
 xmop   o    c3p  vcc  vcc sg13_hv_pmos w=80u l=1u             $ sources c3p's current into o
@@ -239,6 +253,7 @@ xmon   d3   c3n  vcc  vcc sg13_hv_pmos w=80u l=1u
 xmnd   d3   d3   vss  vss sg13_hv_nmos w=4u l=2u
 xmno   o    d3   vss  vss sg13_hv_nmos w=4u l=2u              $ sinks c3n's current from o
 xwo    o    vss  cparasitic c=5f
+xmoc   o    en_n vss  vss sg13_hv_nmos w=0.5u l=0.5u          $ holds o low while disabled
 
 xmnc   ol   o    vss  vss sg13_hv_nmos w=1u l=0.5u            $ thick gate, o reaches vcc
 xmpc   ol   vss  vdd  vdd sg13_lv_pmos w=0.3u l=2u            $ weak pull-up

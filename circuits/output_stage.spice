@@ -8,15 +8,15 @@
 * Transparent while ck_p is high. The loads hang from top, which the caller
 * feeds through a level-shift resistor.
 
-.subckt output_stage_latch d_p d_n ck_p ck_n q_p q_n top vbn vss
+.subckt output_stage_latch d_p d_n ck_p ck_n q_p q_n top vbn vss l=1.17u
 xqck_t xt   ck_p tail vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xqck_h xh   ck_n tail vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xqt_p  q_n  d_p  xt   vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xqt_n  q_p  d_n  xt   vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xqh_p  q_n  q_p  xh   vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xqh_n  q_p  q_n  xh   vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
-xrl_p  top  q_p  vss  rppd w=1u l=1.17u                      $ 370 ohm, 0.2 V swing
-xrl_n  top  q_n  vss  rppd w=1u l=1.17u                      $ 370 ohm, 0.2 V swing
+xrl_p  top  q_p  vss  rppd w=1u l={l}                        $ 370 ohm at 1.17 um, 0.2 V swing
+xrl_n  top  q_n  vss  rppd w=1u l={l}                        $ 370 ohm at 1.17 um, 0.2 V swing
 xmt    tail vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m=5      $ 5 units, 0.54 mA at VDS 0.75 V
 xw_p   q_p  vss  cparasitic c=5f
 xw_n   q_n  vss  cparasitic c=5f
@@ -26,11 +26,11 @@ xw_n   q_n  vss  cparasitic c=5f
 * CML data buffer
 * ------------------------------------------------------------------------------
 
-.subckt output_stage_buffer d_p d_n q_p q_n top vbn vss
+.subckt output_stage_buffer d_p d_n q_p q_n top vbn vss l=1.17u
 xq_p   q_n  d_p  tail vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
 xq_n   q_p  d_n  tail vss npn13G2 Nx=1                       $ 0.54 mA, near peak fT
-xrl_p  top  q_p  vss  rppd w=1u l=1.17u                      $ 370 ohm, 0.2 V swing
-xrl_n  top  q_n  vss  rppd w=1u l=1.17u                      $ 370 ohm, 0.2 V swing
+xrl_p  top  q_p  vss  rppd w=1u l={l}                        $ 370 ohm at 1.17 um, 0.2 V swing
+xrl_n  top  q_n  vss  rppd w=1u l={l}                        $ 370 ohm at 1.17 um, 0.2 V swing
 xmt    tail vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m=5      $ 5 units, 0.54 mA
 xw_p   q_p  vss  cparasitic c=5f
 xw_n   q_n  vss  cparasitic c=5f
@@ -72,9 +72,18 @@ xmf_n  q_n  vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m={n}
 * Both inputs are captured on the falling edge of lc. The even path ends on
 * a slave open while lc is low and the odd path on one more latch open while
 * lc is high, so each changes while its mux side is deselected. The loads of
-* the three stages on each path hang 0.1, 0.2 and 0.3 V below vcc, so no
-* forward base-collector voltage exceeds 0.3 V and the mux data bases sit at
-* vcc - 0.3 V. The post-cursor latches add half a period at the last level.
+* the first two stages on each path hang 0.1 and 0.2 V below vcc. The stages
+* that drive the mux-switches swing 0.24 V from 0.25 V below vcc, so their low
+* level stays where a 0.2 V swing from 0.3 V put it and no forward
+* base-collector voltage exceeds 0.3 V. The post-cursor latches add half a
+* period at the last level.
+*
+* Every figure above is at the 0.54 mA design tail. The bias block's vbn gives
+* about 0.45 mA, and a 0.16 V swing at the mux data bases left 3.5% of a main
+* cell's current in the off data transistor at 105 C. That transistor's
+* transconductance turned the pad voltage coupled into the 370 ohm loads into
+* pad current, about 15 fF per main cell and pad at 5 GHz. The larger loads
+* give 0.2 V at the real bias.
 
 .subckt output_stage_slice te_p te_n to_p to_n lc_p lc_n e_p e_n o_p o_n
 + ep_p ep_n op_p op_n vbn vcc vss
@@ -82,24 +91,24 @@ xmf_n  q_n  vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m={n}
 * even path
 xrs_e1 vcc   top_e1 vss rppd w=2u l=1.17u                    $ 185 ohm, 0.1 V shift
 xrs_e2 vcc   top_e2 vss rppd w=2u l=2.61u                    $ 370 ohm, 0.2 V shift
-xrs_e3 vcc   top_e3 vss rppd w=2u l=4.05u                    $ 555 ohm, 0.3 V shift
+xrs_e3 vcc   top_e3 vss rppd w=2u l=3.28u                    $ 462 ohm, 0.25 V shift
 xl_e1  te_p  te_n  lc_p lc_n m_e_p m_e_n top_e1 vbn vss output_stage_latch
 xl_e2  m_e_p m_e_n lc_n lc_p s_e_p s_e_n top_e2 vbn vss output_stage_latch
-xb_e   s_e_p s_e_n e_p  e_n  top_e3 vbn vss output_stage_buffer
+xb_e   s_e_p s_e_n e_p  e_n  top_e3 vbn vss output_stage_buffer l=1.44u     $ 444 ohm
 
 * odd path
 xrs_o1 vcc   top_o1 vss rppd w=2u l=1.17u                    $ 185 ohm, 0.1 V shift
 xrs_o2 vcc   top_o2 vss rppd w=2u l=2.61u                    $ 370 ohm, 0.2 V shift
-xrs_o3 vcc   top_o3 vss rppd w=2u l=4.05u                    $ 555 ohm, 0.3 V shift
+xrs_o3 vcc   top_o3 vss rppd w=2u l=3.28u                    $ 462 ohm, 0.25 V shift
 xl_o1  to_p  to_n  lc_p lc_n m_o_p m_o_n top_o1 vbn vss output_stage_latch
 xl_o2  m_o_p m_o_n lc_n lc_p s_o_p s_o_n top_o2 vbn vss output_stage_latch
-xl_o3  s_o_p s_o_n lc_p lc_n o_p   o_n   top_o3 vbn vss output_stage_latch
+xl_o3  s_o_p s_o_n lc_p lc_n o_p   o_n   top_o3 vbn vss output_stage_latch l=1.44u
 
 * post-cursor data
-xrs_ep vcc   top_ep vss rppd w=2u l=4.05u                    $ 555 ohm, 0.3 V shift
-xrs_op vcc   top_op vss rppd w=2u l=4.05u                    $ 555 ohm, 0.3 V shift
-xl_ep  e_p   e_n   lc_p lc_n ep_p  ep_n  top_ep vbn vss output_stage_latch
-xl_op  o_p   o_n   lc_n lc_p op_p  op_n  top_op vbn vss output_stage_latch
+xrs_ep vcc   top_ep vss rppd w=2u l=3.28u                    $ 462 ohm, 0.25 V shift
+xrs_op vcc   top_op vss rppd w=2u l=3.28u                    $ 462 ohm, 0.25 V shift
+xl_ep  e_p   e_n   lc_p lc_n ep_p  ep_n  top_ep vbn vss output_stage_latch l=1.44u
+xl_op  o_p   o_n   lc_n lc_p op_p  op_n  top_op vbn vss output_stage_latch l=1.44u
 
 * wiring to the cells
 xw_e_p  e_p  vss cparasitic c=15f
@@ -233,11 +242,11 @@ xs3    t3e_p t3e_n t3o_p t3o_n lc3_p lc3_n e3_p e3_n o3_p o3_n ep3_p ep3_n
 * high and the odd one while it is low.
 
 xm1    e1_p e1_n o1_p o1_n mc1_p mc1_n padn padp tm1 vss output_stage_switch
-+      nxc=4 nxd=4                                           $ 5.4 mA at most, 1.35 mA per unit
++      nxc=4 nxd=3                                           $ 5.4 mA at most, 1.8 mA per data unit
 xm2    e2_p e2_n o2_p o2_n mc2_p mc2_n padn padp tm2 vss output_stage_switch
-+      nxc=4 nxd=4                                           $ 5.4 mA at most, 1.35 mA per unit
++      nxc=4 nxd=3                                           $ 5.4 mA at most, 1.8 mA per data unit
 xm3    e3_p e3_n o3_p o3_n mc3_p mc3_n padn padp tm3 vss output_stage_switch
-+      nxc=4 nxd=4                                           $ 5.4 mA at most, 1.35 mA per unit
++      nxc=4 nxd=3                                           $ 5.4 mA at most, 1.8 mA per data unit
 
 * ------------------------------------------------------------------------------
 * Tap cells
