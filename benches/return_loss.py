@@ -33,10 +33,10 @@ TEE_CAPACITANCE = 10e-6
 
 # Each state is a held level and the comparator's enable. The logic leaves
 # cmp_enable low in run, and the enabled state shows what the trim sees.
-# The seed has the comparator enabled, because with enable low the copy's
-# operating point needed dynamic gmin stepping. Level 3 is left out: it gave
-# the same figure as level 0 within 0.0001 dB at tt, and its AC operating
-# point failed every stepping (design note 12.3).
+# Each enable gets its own seed, because a point solved from the other
+# enable's seed passed the thermal limiter's NaN and failed every stepping.
+# Level 3 is left out: it gave the same figure as level 0 within 0.0001 dB
+# at tt, and its AC operating point failed every stepping (design note 12.3).
 STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
 SEED_ENABLE = 1
 HELD_NEAR_MIN = 0.2                    # V, far from a balanced latch
@@ -82,6 +82,37 @@ def port_lines():
 
 def sweep_start():
     return BAND_TO / 10 ** (SWEEP_STEPS / PER_DECADE)
+
+
+# ------------------------------------------------------------------------------
+# Seeds
+# ------------------------------------------------------------------------------
+
+def seed_session(env, directory):
+    expressions = {}
+    for enable in sorted({enable for _, _, enable in STATES}, reverse=True):
+        folder = directory / f"seed_enable{enable}"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = model_params.seed(env, folder, extra=comparator_lines(env["vdd"], enable))
+        for name in ("seed_wake", "seed"):
+            model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
+        for line in path.read_text().splitlines():
+            match = re.match(r"^\.nodeset (v\(\S+\))=\{(.*)\}$", line)
+            if match:
+                expressions.setdefault(match.group(1), {})[enable] = match.group(2)
+
+    enables = sorted({enable for _, _, enable in STATES}, reverse=True)
+    lines = ["* each comparator enable's own seed"]
+    for node, by_enable in sorted(expressions.items()):
+        if len(by_enable) < len(enables):
+            continue
+        expression = f"({by_enable[enables[-1]]})"
+        for enable in enables[:-1]:
+            expression = f"en=={enable} ? ({by_enable[enable]}) : {expression}"
+        lines.append(f".nodeset {node}={{{expression}}}")
+    path = directory / "seed.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 # ------------------------------------------------------------------------------
@@ -221,7 +252,7 @@ def run(env):
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.RUN_SECONDS.clear()
-    seed = model_params.seed(env, directory, extra=comparator_lines(env["vdd"], SEED_ENABLE))
+    seed = seed_session(env, directory)
     points, found = point_session(env, directory, seed)
     port_session(env, directory, points)
 

@@ -369,6 +369,42 @@ The dummy's data-high level hung 0.25 V under VCC, which put its clock
 transistor at 0.35 V of forward base-collector voltage at tt. Its resistor
 is now 1.43 kohm, for 0.15 V, which gives 0.22 V at tt and 0.27 V at slow.
 
+5.11 Data swing at the mux-switches
+-----------------------------------
+
+The 370 ohm loads of the stages that drive the mux-switches were sized for
+the 0.54 mA design tail, but the bias block's vbn gives those tails about
+0.45 mA, so the data swing at the mux bases was 0.16 V at every corner. At
+105 C this left 3.5% of a main cell's current in its off data transistor
+(1.2% at tt and 0.5% at slow_cold). The base-collector capacitance of each
+data transistor couples the pad voltage into its base loads, and the off
+transistor's transconductance turned that base voltage into pad current.
+This was the remainder of note 12.6. A deck of one main cell with its last
+retiming stages, clock follower and cascoded source on the slow models,
+solved at 5 GHz with the level 0 pad voltages, gave the load per pad in the
+following table, against 23.7 fF with the cell's bases held by ideal
+sources.
+
+=============================================  ================
+Main cell                                      Load per pad (fF)
+=============================================  ================
+Loads of 370 ohm, data pairs Nx=4              38.9
+Loads of 444 ohm, data pairs Nx=4              31.9
+Loads of 444 ohm, data pairs Nx=3              27.4
+=============================================  ================
+
+The even buffer, the last odd latch and both post-cursor latches now have
+444 ohm loads under 462 ohm shift resistors. They swing 0.2 V at 0.45 mA,
+and their low level stays where it was, so the forward base-collector
+voltage of their input transistors does not rise. The high level at the mux
+bases rises by about 0.04 V, which lowers the clock pairs' forward
+base-collector voltage by the same amount. The main cells' data pairs are
+now Nx=3 in place of Nx=4, at most 1.8 mA per unit against the 3.5 mA of
+ICMAX. Holding only one base of the on pair removed 4 to 6 fF of the 15 fF,
+and holding the clock bases or lowering the clock pair's forward
+base-collector voltage by 60 mV removed nothing, so the clock pair and tail
+play no part.
+
 6. Lane
 =======
 
@@ -681,6 +717,45 @@ ladder runs 2.5% high would need a code below 0 and raise CAL_FAIL. The
 DAC units must be made larger for matching while they keep the main
 units' corner behaviour, and both checked in the block testbench. This is
 not done.
+
+9.8 Disabled state
+------------------
+
+With enable clear every tail, the ladder and the scale DAC stop, and the
+emitters of the input pairs, the second stage, the followers and the third
+pair were held only by leakage. Every operating point that held the
+disabled comparator needed gmin stepping (notes 6.8 and 12.2).
+Each of those eight emitter nodes now has a 1.5 uA bleed from vbn, which
+stays up while the slice bias is on, and an hv NMOS on en_n holds o low
+while enable is clear, so the third pair's mirrors do not balance two
+bleed currents at a high-impedance node. The pairs that chop has turned off
+run on their bleed alone, 1% of their tail, and pass about 1% of their own
+offset to the input. The table below compares the block testbench before
+and after (`signoff sim signoff/lane.toml blk_level_comparator --corner
+tt`).
+
+================================  ============  ============
+Figure                            Before        After
+================================  ============  ============
+Offset, normal and chopped (mV)   -0.05, +0.05  -0.05, +0.05
+Decision time, chop set (ns)      15.09         14.37
+Decision time, chop clear (ns)    11.72         11.35
+Pad load (fF)                     10.54         10.51
+Supply current, enabled (mA)      0.968         0.982
+Supply current, disabled (mA)     0.014         0.028
+Worst reverse VBE (V)             -0.18         -0.43
+CPU time (s)                      196           180
+================================  ============  ============
+
+The worst reverse VBE is on a straight input transistor in the chop
+transient, well inside the 1.0 V limit. In a deck of the comparator and the
+bias block alone, the disabled point solved from the enabled point's node
+values with only the control nodes (enable, the gates' outputs and the
+decision logic) set to their disabled values converges by plain Newton at
+tt and slow_cold, while without the bleeds it needed gmin stepping at tt.
+From the enabled point's values alone, both forms need gmin stepping,
+because the control gates swing between the rails, so a disabled point
+must be seeded from a disabled point (note 12.2).
 
 10. Model parameters
 ====================
