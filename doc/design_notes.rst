@@ -405,6 +405,31 @@ and holding the clock bases or lowering the clock pair's forward
 base-collector voltage by 60 mV removed nothing, so the clock pair and tail
 play no part.
 
+The block testbench before and after the change gives the figures below
+(`signoff sim signoff/lane.toml blk_output_stage --corner CORNER`). The
+fuller switching raises the outer swing, and the 5 GHz chain delays do not
+move. The far-end symbol errors with the tap off are the channel's own
+and are not a check.
+
+================================================  ==============  ==============
+Figure                                            tt              slow
+                                                  before, after   before, after
+================================================  ==============  ==============
+Main cell current, trim code 8 (mA)               5.005, 5.005    4.768, 4.768
+Outer swing, tap off (Vppd)                       0.698, 0.709    0.662, 0.680
+De-emphasis at tap code 7 (dB)                    6.358, 6.358    6.348, 6.348
+Symbol errors at the pads, tap off                0, 0            0, 0
+Far-end symbol errors, tap off                    15, 16          15, 15
+Worst forward base-collector voltage (V)          0.445, 0.417    0.430, 0.403
+Same, retiming stages (V)                         0.374, 0.358    0.385, 0.361
+Same, tap cells (V)                               0.319, 0.303    0.322, 0.280
+Worst HBT VCE (V)                                 1.281, 1.257    1.258, 1.233
+5 GHz pin to cell clock, to latch clock (ps)      12.3, 18.1      15.3, 22.9
+================================================  ==============  ==============
+
+The worst forward base-collector voltage is still on a main cell's clock
+pair at its edges (note 5.5) and stays open.
+
 6. Lane
 =======
 
@@ -991,8 +1016,20 @@ comparator's tails carry no current and several of its nodes are defined
 only by leakage. The seed now has the comparator enabled, which converges by
 plain Newton at tt. The bench solves and checks both states in one points
 run, and each state's point then seeds its own AC run. The disabled state
-still needs dynamic gmin stepping in both runs (the points and ports runs
-take 52 and 202 CPU s at tt).
+still needed dynamic gmin stepping in both runs (the points and ports runs
+took 52 and 202 CPU s at tt).
+
+With the comparator's bleeds (note 9.8) the disabled point solved from the
+enabled seed passed the thermal limiter's NaN at tt, failed dynamic gmin,
+true gmin and source stepping, and had run a transient operating point for
+five minutes when it was stopped. Each comparator enable now has its own
+seed (wake and seed runs of the copy with that enable), and the points run
+seeds each state from the seed of its own enable. The copy with enable low
+now converges by plain Newton at tt. The heated disabled point seeded from
+it still needs dynamic gmin stepping in the points and ports runs at tt,
+and passes the thermal limiter's NaN on the way, so some node of the
+disabled comparator or of its control is still poorly defined. This is
+open.
 
 12.3 Level 3
 ------------
