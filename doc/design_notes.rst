@@ -424,7 +424,8 @@ Worst forward base-collector voltage (V)          0.445, 0.417    0.430, 0.403
 Same, retiming stages (V)                         0.374, 0.358    0.385, 0.361
 Same, tap cells (V)                               0.319, 0.303    0.322, 0.280
 Worst HBT VCE (V)                                 1.281, 1.257    1.258, 1.233
-5 GHz pin to cell clock, to latch clock (ps)      12.3, 18.1      15.3, 22.9
+5 GHz pin to cell clock (ps)                      12.27, 12.27    15.34, 15.34
+5 GHz pin to latch clock (ps)                     18.14, 18.14    22.91, 22.91
 ================================================  ==============  ==============
 
 The worst forward base-collector voltage is still on a main cell's clock
