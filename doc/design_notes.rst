@@ -431,6 +431,13 @@ Worst HBT VCE (V)                                 1.281, 1.257    1.258, 1.233
 The worst forward base-collector voltage is still on a main cell's clock
 pair at its edges (note 5.5) and stays open.
 
+In the model parameter runs at tt (`signoff sim signoff/lane.toml
+blk_model_params --corner tt`) the main step at the far end ends at
+233.02 mV against 229.97 mV before, and the tap step at -82.46 mV against
+-81.00 mV. The step crosses 50% 1382 ps after its clock edge against
+1383 ps before, with 140 ps from 20% to 80% in both, so the cells' edges
+keep their speed. The run took 243.7 CPU s against 270.3 CPU s before.
+
 6. Lane
 =======
 
