@@ -549,7 +549,10 @@ stopped, against 18 s without it (`signoff sim signoff/lane.toml lane
 its tails carry no current and several of its 352 npn13G2 instances leave
 nodes defined only by leakage. The lane therefore runs without the
 comparator, whose pad load of 10.5 fF at tt (its block bench) is left out of
-the lane's pads. The comparator's bleed in the disabled state is open.
+the lane's pads. The comparator now has bleeds for its disabled state
+(note 9.8), but its disabled point in the return_loss bench still needs
+dynamic gmin stepping at tt (note 12.2), and the lane has not been rerun
+with the comparator on its pads.
 
 7. Link model
 =============
