@@ -991,19 +991,21 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER` at each corner. The comparator state in run (enable low) and the
-enabled state are both measured, and the row takes the worse. The figure at
-slow misses the row's 10 dB.
+CORNER` at each corner, after the change of note 5.11. The comparator
+state in run (enable low) and the enabled state are both measured, and the
+row takes the worse. Before that change the same bench gave 11.262,
+10.574, 12.598 and 9.875 dB and 366.81, 380.69, 315.86 and 429.23 fF per
+pad at tt, slow_cold, fast and slow.
 
 ==================================  ============  ============  ============  ============
 Figure                              tt            slow_cold     fast          slow
 ==================================  ============  ============  ============  ============
-Return loss, enable low (dB)        11.262        10.574        12.598        9.875
-Return loss, enable high (dB)       11.262        10.574        12.598        9.875
-Capacitance per pad at 5 GHz (fF)   366.81        380.69        315.86        429.23
-Zd at 5 GHz (ohm)                   74.0 - j41.4  75.7 - j48.2  75.2 - j33.7  69.0 - j46.9
-PADP minus PADN, level 0 (mV)       -381.1        -375.8        -389.1        -361.6
-CPU time (s)                        283.7         95.6          132.9         961.2
+Return loss, enable low (dB)        11.843        11.015        13.041        10.460
+Return loss, enable high (dB)       11.843        11.015        13.041        10.460
+Capacitance per pad at 5 GHz (fF)   339.25        357.41        298.53        389.91
+Zd at 5 GHz (ohm)                   77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
+PADP minus PADN, level 0 (mV)       -385.1        -377.6        -390.2        -371.3
+CPU time (s)                        428.4         155.0         150.8         979.8
 ==================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
@@ -1070,24 +1072,27 @@ barely moves the pad load. Enable high and low differ by less than
 
 The bench takes more CPU time than the 3 minutes allowed for it at tt and
 slow. At slow_cold and fast every operating point converges by plain
-Newton, apart from the wake run's initial point. At tt the disabled state
-needs dynamic gmin stepping in the points run and again in the AC run. At
-slow the seed, both states of the points run and both AC runs need dynamic
-gmin stepping, as in note 10.10. The table below gives the time of each run
-in CPU seconds.
+Newton, the disabled state's included, apart from the wake runs' initial
+points. At tt the disabled state needs dynamic gmin stepping in the points
+run and again in the AC run (note 12.2). At slow both seeds, both states of
+the points run and both AC runs need dynamic gmin stepping, as in note
+10.10. The table below gives the time of each run in CPU seconds, from the
+runs of the table in section 12.
 
-=============  =====  =========  =====  =====
-Run            tt     slow_cold  fast   slow
-=============  =====  =========  =====  =====
-seed_wake      21.3   24.3       64.7   27.7
-seed           8.7    8.0        9.3    133.5
-points         51.5   32.9       32.8   412.5
-ports          202.3  30.5       26.1   387.6
-total          283.7  95.6       132.9  961.2
-=============  =====  =========  =====  =====
+===================  =========  =========  =========  =========
+Run                  tt         slow_cold  fast       slow
+===================  =========  =========  =========  =========
+seed_wake, enabled   27.6       49.6       58.5       27.8
+seed, enabled        8.5        5.9        9.9        130.8
+seed_wake, disabled  28.6       54.5       29.3       21.5
+seed, disabled       8.8        6.5        7.4        107.1
+points               216.6      20.7       22.0       314.8
+ports                138.3      17.8       23.7       377.9
+total                428.4      155.0      150.8      979.8
+===================  =========  =========  =========  =========
 
-12.6 Pad capacitance at slow (open)
------------------------------------
+12.6 Pad capacitance at slow
+----------------------------
 
 At slow each pad carries 429 fF at 5 GHz, against 381 fF at slow_cold, and
 the return loss is 9.875 dB. With the conductance that the bench measures at
@@ -1133,6 +1138,10 @@ cells' data pairs could be Nx=3 in place of 4 (1.8 mA per unit at most,
 under ICMAX of 3.5 mA), which saves about 15 fF per pad if the switch's
 24.8 fF scales with Nx. The pad plate estimate could be 135 fF in place of
 150 fF (a smaller pad), which saves 16.5 fF per pad at the wcs corner. The
-first belongs to the output stage and the second to the pad, and neither is
-made here. The output stage and the return_loss bench at slow must then be
-rerun.
+first belongs to the output stage and the second to the pad.
+
+The remainder came from incomplete switching of the data pairs at 105 C
+(note 5.11). With the mux bases' swing restored and Nx=3 data pairs in the
+main cells, each pad carries 389.91 fF at slow and the return loss is
+10.460 dB, which leaves about 30 fF per pad for the extracted wiring before
+the row's 10 dB. The pad plate estimate is unchanged.
