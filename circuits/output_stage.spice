@@ -78,12 +78,11 @@ xmf_n  q_n  vbn  vss  vss sg13_hv_nmos w=10u l=0.5u m={n}
 * base-collector voltage exceeds 0.3 V. The post-cursor latches add half a
 * period at the last level.
 *
-* Every figure above is at the 0.54 mA design tail. The bias block's vbn gives
-* about 0.45 mA, and a 0.16 V swing at the mux data bases left 3.5% of a main
-* cell's current in the off data transistor at 105 C. That transistor's
-* transconductance turned the pad voltage coupled into the 370 ohm loads into
-* pad current, about 15 fF per main cell and pad at 5 GHz. The larger loads
-* give 0.2 V at the real bias.
+* Every figure above is at the 0.54 mA design tail. The bias block gives
+* these tails about 0.45 mA, where the larger loads still swing 0.2 V. With
+* 0.16 V the off data transistor of a main cell kept 3.5% of the current at
+* 105 C and turned the pad voltage coupled into its base loads into pad
+* current, about 15 fF per cell and pad at 5 GHz.
 
 .subckt output_stage_slice te_p te_n to_p to_n lc_p lc_n e_p e_n o_p o_n
 + ep_p ep_n op_p op_n vbn vcc vss
