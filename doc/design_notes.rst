@@ -431,6 +431,12 @@ Worst HBT VCE (V)                                 1.281, 1.257    1.258, 1.233
 The worst forward base-collector voltage is still on a main cell's clock
 pair at its edges (note 5.5) and stays open.
 
+At slow_cold, after the change only, a main cell carries 4.676 mA, the
+outer swing is 0.701 Vppd, the de-emphasis at tap code 7 is 6.328 dB, no
+symbol is lost at the pads, the worst forward base-collector voltage is
+0.419 V on a clock pair and the worst VCE is 1.334 V (`blk_output_stage`
+at slow_cold).
+
 In the model parameter runs at tt (`signoff sim signoff/lane.toml
 blk_model_params --corner tt`) the main step at the far end ends at
 233.02 mV against 229.97 mV before, and the tap step at -82.46 mV against
