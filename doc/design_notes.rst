@@ -450,6 +450,81 @@ operating point at tap code 3 failed after every stepping method, so the
 bench gives no figure there (blk_output_stage at ff_hot_low). Note 13.5
 gives the proposed fix.
 
+5.14 Data swing at the mux-switches
+-----------------------------------
+
+The 370 ohm loads of the stages that drive the mux-switches were sized for
+the 0.54 mA design tail, but the bias block's vbn gives those tails about
+0.45 mA, so the data swing at the mux bases was 0.16 V at every corner. At
+105 C this left 3.5% of a main cell's current in its off data transistor
+(1.2% at tt and 0.5% at slow_cold). The base-collector capacitance of each
+data transistor couples the pad voltage into its base loads, and the off
+transistor's transconductance turned that base voltage into pad current.
+This was the remainder of note 12.6. A deck of one main cell with its last
+retiming stages, clock follower and cascoded source on the slow models,
+solved at 5 GHz with the level 0 pad voltages, gave the load per pad in the
+following table, against 23.7 fF with the cell's bases held by ideal
+sources.
+
+=============================================  ================
+Main cell                                      Load per pad (fF)
+=============================================  ================
+Loads of 370 ohm, data pairs Nx=4              38.9
+Loads of 444 ohm, data pairs Nx=4              31.9
+Loads of 444 ohm, data pairs Nx=3              27.4
+=============================================  ================
+
+The even buffer, the last odd latch and both post-cursor latches now have
+444 ohm loads under 462 ohm shift resistors. They swing 0.2 V at 0.45 mA,
+and their low level stays where it was, so the forward base-collector
+voltage of their input transistors does not rise. The high level at the mux
+bases rises by about 0.04 V, which lowers the clock pairs' forward
+base-collector voltage by the same amount. The main cells' data pairs are
+now Nx=3 in place of Nx=4, at most 1.8 mA per unit against the 3.5 mA of
+ICMAX. Holding only one base of the on pair removed 4 to 6 fF of the 15 fF,
+and holding the clock bases or lowering the clock pair's forward
+base-collector voltage by 60 mV removed nothing, so the clock pair and tail
+play no part.
+
+The block testbench before and after the change gives the figures below
+(`signoff sim signoff/lane.toml blk_output_stage --corner CORNER`). The
+fuller switching raises the outer swing, and the 5 GHz chain delays do not
+move. The far-end symbol errors with the tap off are the channel's own
+and are not a check.
+
+================================================  ==============  ==============
+Figure                                            tt              slow
+                                                  before, after   before, after
+================================================  ==============  ==============
+Main cell current, trim code 8 (mA)               5.005, 5.005    4.768, 4.768
+Outer swing, tap off (Vppd)                       0.698, 0.709    0.662, 0.680
+De-emphasis at tap code 7 (dB)                    6.358, 6.358    6.348, 6.348
+Symbol errors at the pads, tap off                0, 0            0, 0
+Far-end symbol errors, tap off                    15, 16          15, 15
+Worst forward base-collector voltage (V)          0.445, 0.417    0.430, 0.403
+Same, retiming stages (V)                         0.374, 0.358    0.385, 0.361
+Same, tap cells (V)                               0.319, 0.303    0.322, 0.280
+Worst HBT VCE (V)                                 1.281, 1.257    1.258, 1.233
+5 GHz pin to cell clock (ps)                      12.27, 12.27    15.34, 15.34
+5 GHz pin to latch clock (ps)                     18.14, 18.14    22.91, 22.91
+================================================  ==============  ==============
+
+The worst forward base-collector voltage is still on a main cell's clock
+pair at its edges (note 5.5) and stays open.
+
+At slow_cold, after the change only, a main cell carries 4.676 mA, the
+outer swing is 0.701 Vppd, the de-emphasis at tap code 7 is 6.328 dB, no
+symbol is lost at the pads, the worst forward base-collector voltage is
+0.419 V on a clock pair and the worst VCE is 1.334 V (`blk_output_stage`
+at slow_cold).
+
+In the model parameter runs at tt (`signoff sim signoff/lane.toml
+blk_model_params --corner tt`) the main step at the far end ends at
+233.02 mV against 229.97 mV before, and the tap step at -82.46 mV against
+-81.00 mV. The step crosses 50% 1382 ps after its clock edge against
+1383 ps before, with 140 ps from 20% to 80% in both, so the cells' edges
+keep their speed. The run took 243.7 CPU s against 270.3 CPU s before.
+
 6. Lane
 =======
 
@@ -562,7 +637,10 @@ stopped, against 18 s without it (`signoff sim signoff/lane.toml lane
 its tails carry no current and several of its 352 npn13G2 instances leave
 nodes defined only by leakage. The lane therefore runs without the
 comparator, whose pad load of 10.5 fF at tt (its block bench) is left out of
-the lane's pads. The comparator's bleed in the disabled state is open.
+the lane's pads. The comparator now has bleeds for its disabled state
+(note 9.10), but its disabled point in the return_loss bench still needs
+dynamic gmin stepping at tt (note 12.2), and the lane has not been rerun
+with the comparator on its pads.
 
 6.9 Operating points at 105 C
 -----------------------------
@@ -923,7 +1001,9 @@ At ss_fast_passives the ladder unit at code 8 is 116.1 mV with a step of
 1.04%, while the pad unit from the output stage bench at the same crossing
 is 105.3 mV, so the scale code that trim needs is estimated at -0.9 and
 trim would raise CAL_FAIL (blk_level_comparator and blk_output_stage at
-ss_fast_passives, note 13.4). The block was not changed.
+ss_fast_passives, note 13.4). With the wider scale range of note 9.9 the
+same estimate gives about code 5, inside the range, but no trim has run
+there.
 
 9.9 Scale range at slow
 ----------------------
@@ -960,6 +1040,45 @@ the pad after the scale trim, which moves the trimmed cell 1 and cell 3
 currents by about a quarter of a step, 0.5%. The smallest margin to an end
 of the range is 2.5 codes at fast, against a ladder mismatch of about one
 code sigma (note 9.7).
+
+9.10 Disabled state
+-------------------
+
+With enable clear every tail, the ladder and the scale DAC stop, and the
+emitters of the input pairs, the second stage, the followers and the third
+pair were held only by leakage. Every operating point that held the
+disabled comparator needed gmin stepping (notes 6.8 and 12.2).
+Each of those eight emitter nodes now has a 1.5 uA bleed from vbn, which
+stays up while the slice bias is on, and an hv NMOS on en_n holds o low
+while enable is clear, so the third pair's mirrors do not balance two
+bleed currents at a high-impedance node. The pairs that chop has turned off
+run on their bleed alone, 1% of their tail, and pass about 1% of their own
+offset to the input. The table below compares the block testbench before
+and after (`signoff sim signoff/lane.toml blk_level_comparator --corner
+tt`).
+
+================================  ============  ============
+Figure                            Before        After
+================================  ============  ============
+Offset, normal and chopped (mV)   -0.05, +0.05  -0.05, +0.05
+Decision time, chop set (ns)      15.09         14.37
+Decision time, chop clear (ns)    11.72         11.35
+Pad load (fF)                     10.54         10.51
+Supply current, enabled (mA)      0.968         0.982
+Supply current, disabled (mA)     0.014         0.028
+Worst reverse VBE (V)             -0.18         -0.43
+CPU time (s)                      196           180
+================================  ============  ============
+
+The worst reverse VBE is on a straight input transistor in the chop
+transient, well inside the 1.0 V limit. In a deck of the comparator and the
+bias block alone, the disabled point solved from the enabled point's node
+values with only the control nodes (enable, the gates' outputs and the
+decision logic) set to their disabled values converges by plain Newton at
+tt and slow_cold, while without the bleeds it needed gmin stepping at tt.
+From the enabled point's values alone, both forms need gmin stepping,
+because the control gates swing between the rails, so a disabled point
+must be seeded from a disabled point (note 12.2).
 
 10. Model parameters
 ====================
@@ -1347,19 +1466,21 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER` at each corner. The comparator state in run (enable low) and the
-enabled state are both measured, and the row takes the worse. The figure at
-slow misses the row's 10 dB.
+CORNER` at each corner, after the change of note 5.14. The comparator
+state in run (enable low) and the enabled state are both measured, and the
+row takes the worse. Before that change the same bench gave 11.262,
+10.574, 12.598 and 9.875 dB and 366.81, 380.69, 315.86 and 429.23 fF per
+pad at tt, slow_cold, fast and slow.
 
 ==================================  ============  ============  ============  ============
 Figure                              tt            slow_cold     fast          slow
 ==================================  ============  ============  ============  ============
-Return loss, enable low (dB)        11.262        10.574        12.598        9.875
-Return loss, enable high (dB)       11.262        10.574        12.598        9.875
-Capacitance per pad at 5 GHz (fF)   366.81        380.69        315.86        429.23
-Zd at 5 GHz (ohm)                   74.0 - j41.4  75.7 - j48.2  75.2 - j33.7  69.0 - j46.9
-PADP minus PADN, level 0 (mV)       -381.1        -375.8        -389.1        -361.6
-CPU time (s)                        283.7         95.6          132.9         961.2
+Return loss, enable low (dB)        11.843        11.015        13.041        10.460
+Return loss, enable high (dB)       11.843        11.015        13.041        10.460
+Capacitance per pad at 5 GHz (fF)   339.25        357.41        298.53        389.91
+Zd at 5 GHz (ohm)                   77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
+PADP minus PADN, level 0 (mV)       -385.1        -377.6        -390.2        -371.3
+CPU time (s)                        428.4         155.0         150.8         979.8
 ==================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
@@ -1383,8 +1504,20 @@ comparator's tails carry no current and several of its nodes are defined
 only by leakage. The seed now has the comparator enabled, which converges by
 plain Newton at tt. The bench solves and checks both states in one points
 run, and each state's point then seeds its own AC run. The disabled state
-still needs dynamic gmin stepping in both runs (the points and ports runs
-take 52 and 202 CPU s at tt).
+still needed dynamic gmin stepping in both runs (the points and ports runs
+took 52 and 202 CPU s at tt).
+
+With the comparator's bleeds (note 9.10) the disabled point solved from the
+enabled seed passed the thermal limiter's NaN at tt, failed dynamic gmin,
+true gmin and source stepping, and had run a transient operating point for
+five minutes when it was stopped. Each comparator enable now has its own
+seed (wake and seed runs of the copy with that enable), and the points run
+seeds each state from the seed of its own enable. The copy with enable low
+now converges by plain Newton at tt. The heated disabled point seeded from
+it still needs dynamic gmin stepping in the points and ports runs at tt,
+and passes the thermal limiter's NaN on the way, so some node of the
+disabled comparator or of its control is still poorly defined. This is
+open.
 
 12.3 Level 3
 ------------
@@ -1414,24 +1547,27 @@ barely moves the pad load. Enable high and low differ by less than
 
 The bench takes more CPU time than the 3 minutes allowed for it at tt and
 slow. At slow_cold and fast every operating point converges by plain
-Newton, apart from the wake run's initial point. At tt the disabled state
-needs dynamic gmin stepping in the points run and again in the AC run. At
-slow the seed, both states of the points run and both AC runs need dynamic
-gmin stepping, as in note 10.10. The table below gives the time of each run
-in CPU seconds.
+Newton, the disabled state's included, apart from the wake runs' initial
+points. At tt the disabled state needs dynamic gmin stepping in the points
+run and again in the AC run (note 12.2). At slow both seeds, both states of
+the points run and both AC runs need dynamic gmin stepping, as in note
+10.10. The table below gives the time of each run in CPU seconds, from the
+runs of the table in section 12.
 
-=============  =====  =========  =====  =====
-Run            tt     slow_cold  fast   slow
-=============  =====  =========  =====  =====
-seed_wake      21.3   24.3       64.7   27.7
-seed           8.7    8.0        9.3    133.5
-points         51.5   32.9       32.8   412.5
-ports          202.3  30.5       26.1   387.6
-total          283.7  95.6       132.9  961.2
-=============  =====  =========  =====  =====
+===================  =========  =========  =========  =========
+Run                  tt         slow_cold  fast       slow
+===================  =========  =========  =========  =========
+seed_wake, enabled   27.6       49.6       58.5       27.8
+seed, enabled        8.5        5.9        9.9        130.8
+seed_wake, disabled  28.6       54.5       29.3       21.5
+seed, disabled       8.8        6.5        7.4        107.1
+points               216.6      20.7       22.0       314.8
+ports                138.3      17.8       23.7       377.9
+total                428.4      155.0      150.8      979.8
+===================  =========  =========  =========  =========
 
-12.6 Pad capacitance at slow (open)
------------------------------------
+12.6 Pad capacitance at slow
+----------------------------
 
 At slow each pad carries 429 fF at 5 GHz, against 381 fF at slow_cold, and
 the return loss is 9.875 dB. With the conductance that the bench measures at
@@ -1477,9 +1613,13 @@ cells' data pairs could be Nx=3 in place of 4 (1.8 mA per unit at most,
 under ICMAX of 3.5 mA), which saves about 15 fF per pad if the switch's
 24.8 fF scales with Nx. The pad plate estimate could be 135 fF in place of
 150 fF (a smaller pad), which saves 16.5 fF per pad at the wcs corner. The
-first belongs to the output stage and the second to the pad, and neither is
-made here. The output stage and the return_loss bench at slow must then be
-rerun.
+first belongs to the output stage and the second to the pad.
+
+The remainder came from incomplete switching of the data pairs at 105 C
+(note 5.14). With the mux bases' swing restored and Nx=3 data pairs in the
+main cells, each pad carries 389.91 fF at slow and the return loss is
+10.460 dB, which leaves about 30 fF per pad for the extracted wiring before
+the row's 10 dB. The pad plate estimate is unchanged.
 
 13. Crossed corners
 ===================
@@ -1820,5 +1960,3 @@ not counted as a new failure. The far end reads 15 of 113 symbols wrongly
 at every crossing run and at slow_cold alike. The bench reads the far end
 with the tap off at a fixed phase and holds no limit on it, and the lane
 judges the far end at the model's tap code, so this is not counted either.
-
-lane's operating point at slow either (note 6.7).
