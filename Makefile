@@ -11,7 +11,7 @@ PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 
-.PHONY: all deps measure model lane trim-plot level-plot channel-plot test unit signoff pending crossed clean
+.PHONY: all deps measure model lane driver trim-plot level-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
@@ -59,8 +59,11 @@ trim-plot: model
 	$(BUILD)/model/logic/biotex_trim --params $(MODEL_RUN)/model_params --trace $(BUILD)/trim_tt.txt
 	$(PYTHON) benches/plot_trim.py $(BUILD)/trim_tt.txt tt doc/plots/trim_tt.png
 
+driver: measure
+	$(SIGNOFF) sim benches/driver.toml driver --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/driver_tt
+
 level-plot: measure
-	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels
+	$(SIGNOFF) sim benches/driver.toml driver --corner tt,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels
 	$(PYTHON) benches/plot_levels.py $(BUILD)/signoff/driver_levels doc/plots/level_ratio.png
 
 channel-plot: deps
