@@ -116,16 +116,14 @@ xlm3   sm3   gm3  vcc vss level_comparator_line
 * level that it is compared with, so every input pair is balanced at its
 * trip point.
 *
-* The ladder current copies a main cell at 1/17 scale from main source units
-* of the output stage's density, under a cascode biased like the output
-* stage's, so it follows the cell current over the corners and only the rppd
-* error is left to the scale code. That error spans about 17% from slow to
-* fast, and mismatch adds about 5% at 3 sigma, so each code finger adds
-* about 1.8% and code 0 sits 22% under code 16. The units are 2% narrow so
-* that slow and fast land equally far from the ends. Fingers of 1 um length
-* keep the step even at fast.
+* The ladder current copies a main cell at 1/17 scale: main source units and
+* a trim finger of the output stage's own sizes, under a cascode biased like
+* the output stage's, so it follows the cell current over the corners and
+* only the rppd error of about 5% is left to the scale code. The code
+* fingers add about 1.1% each. Fingers of 1 um length keep the step near
+* 1% at fast, where 2 um ones fall to 0.83%.
 
-xrl1   vcc  a1   vss rppd w=4u l=3.10u                        $ 219 ohm, 62 mV at code 8
+xrl1   vcc  a1   vss rppd w=4u l=3.10u                        $ 219 ohm, 64 mV at code 8
 xrl2   a1   a2   vss rppd w=4u l=3.10u
 xrl3   a2   a3   vss rppd w=4u l=3.10u
 xrl4   a3   a4   vss rppd w=4u l=3.10u
@@ -133,12 +131,13 @@ xrl5   a4   a5   vss rppd w=4u l=3.10u
 xrl6   a5   a6   vss rppd w=4u l=3.10u
 
 xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
-xmlb   ls   vbne vss  vss sg13_hv_nmos w=9.9u l=0.5u m=3      $ main units a little narrow, 238 uA at code 0
-xmls0  ls   vs0  vss  vss sg13_hv_nmos w=1.04u l=1u m=1       $ 5.1 uA per code, tracks at fast
-xmls1  ls   vs1  vss  vss sg13_hv_nmos w=1.04u l=1u m=2
-xmls2  ls   vs2  vss  vss sg13_hv_nmos w=1.04u l=1u m=4
-xmls3  ls   vs3  vss  vss sg13_hv_nmos w=1.04u l=1u m=8
-xmls4  ls   vs4  vss  vss sg13_hv_nmos w=1.04u l=1u m=16
+xmlb   ls   vbne vss  vss sg13_hv_nmos w=10.08u l=0.5u m=3    $ main source units, 242 uA
+xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
+xmls0  ls   vs0  vss  vss sg13_hv_nmos w=0.65u l=1u m=1       $ 3.2 uA per code, tracks at fast
+xmls1  ls   vs1  vss  vss sg13_hv_nmos w=0.65u l=1u m=2
+xmls2  ls   vs2  vss  vss sg13_hv_nmos w=0.65u l=1u m=4
+xmls3  ls   vs3  vss  vss sg13_hv_nmos w=0.65u l=1u m=8
+xmls4  ls   vs4  vss  vss sg13_hv_nmos w=0.65u l=1u m=16
 
 * cascode bias, the output stage's at a quarter of its current
 xrcl   vcc   vcasl vss rppd w=0.5u l=193.6u                   $ 100 kohm, 11 uA
