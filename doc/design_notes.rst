@@ -1001,27 +1001,25 @@ At ss_fast_passives the ladder unit at code 8 is 116.1 mV with a step of
 1.04%, while the pad unit from the output stage bench at the same crossing
 is 105.3 mV, so the scale code that trim needs is estimated at -0.9 and
 trim would raise CAL_FAIL (blk_level_comparator and blk_output_stage at
-ss_fast_passives, note 13.4). With the wider scale range of note 9.9 the
-same estimate gives about code 5, inside the range, but no trim has run
-there.
+ss_fast_passives, note 13.4). The block was not changed (note 9.9).
 
-9.9 Scale range at slow
-----------------------
+9.9 Scale range at slow (open)
+------------------------------
 
 The lane bench at slow stopped on CAL_FAIL from the trim run, with the scale
 at code 0 (note 6.9). The held level 3 sat at +361.6 mV at the near end
 while the +3 unit tap at scale code 0 was +375.0 mV, so the ladder could
-not come down to the pad. The ladder's fixed part held a trim finger as
-well as the three main source units and put code 0 only 9% under code 8,
-while the scale code that meets the pad runs from about -3 at slow to 12
-at fast. The trim finger is gone, the code fingers are 1.04 um wide for
-about 1.8% per code, and the main units are 9.9 um wide in place of 10.08,
-so that slow and fast land about as far from the ends. The table below
-gives the +3 unit tap from `signoff sim signoff/lane.toml
+not come down to the pad. The ladder's fixed part holds a trim finger as
+well as the three main source units and puts code 0 only 9% under code 8,
+while the scale code that meets the pad runs from about -3 at slow to 12 at
+fast.
+
+A ladder without the trim finger, with 1.04 um code fingers for about 1.8%
+per code and 9.9 um main units, reached the pad at every corner. The table
+below gives its +3 unit tap from `signoff sim signoff/lane.toml
 blk_level_comparator --corner CORNER`, and the scale code that meets the
 held level 3, taken as the mirror of level 0 in the return_loss runs at trim
-code 8 (note 12). The codes are estimates until the trim runs on this
-ladder.
+code 8 (note 12).
 
 ==========  ==========  ==========  ===========  ============  ===========
 Corner      Tap at      Tap at      Step (% of   Held level 3  Estimated
@@ -1034,12 +1032,17 @@ slow_cold   317.1       468.6       2.41         375.8         6.2
 fast        293.3       407.1       2.03         389.1         13.5
 ==========  ==========  ==========  ===========  ============  ===========
 
-The offsets of the comparator did not move (within 0.1 mV in each polarity
-at every corner). The coarser step leaves the ladder up to half a step off
-the pad after the scale trim, which moves the trimmed cell 1 and cell 3
-currents by about a quarter of a step, 0.5%. The smallest margin to an end
-of the range is 2.5 codes at fast, against a ladder mismatch of about one
-code sigma (note 9.7).
+The trim run at slow on that ladder (the model stage of `signoff sim
+signoff/lane.toml lane --corner slow`) then stopped on CAL_FAIL in another
+way. The scale settled at code 2, but each scale step moved the targets of
+cells 1 and 3 by more than a cell code, so the cell codes and the scale
+chased each other (cell 1 between 8 and 13, cell 3 between 6 and 13) until
+the sequencer's time-out, 13.1 us after reset release (biotex_trim --trace
+on that run's parameters). The ladder was put back to its 1.1% step, with
+which the loop settles at tt, slow_cold and fast. Reaching the pad at slow
+needs more scale codes at the fine step, which the 5-bit scale field holds
+(17 to 31 are unused) but the logic, its model and its bench limit to 16.
+This is open, together with the mismatch of note 9.7.
 
 9.10 Disabled state
 -------------------
