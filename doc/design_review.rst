@@ -9,7 +9,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it by reading and arithmetic, without
 simulation. The table below keeps each finding with its failing case, its
 severity, the fix taken into the plan and the run that covers it. A run marked
-*later* does not exist yet and stands in signoff/pending. The lane bench runs
+*later* does not exist yet or does not run in CI, and stands in
+signoff/pending. The driver bench exists but runs outside CI (design note
+11.2), so every run that names it is still marked *later*. The lane bench runs
 at all four corners on the schematic netlists, so its coverage below is
 exercised there, and not yet on an extracted output stage.
 
@@ -225,8 +227,10 @@ it. A run marked *later* does not exist yet and stands in signoff/pending.
        that 10 dB of return loss allows.
      - watch
      - The level comparator may load each pad by at most 20 fF.
-     - *later*: return_loss bench at slow, on the schematic and the extracted
-       output stage.
+     - return_loss bench in CI at the four corners on the schematic: 10.46 dB
+       and 389.9 fF per pad at slow, after the mux-switch drive of design
+       note 5.14 (design note 12). *later*: the same on the extracted output
+       stage.
    * - LR7
      - The decoder rows were listed as faults of signoff because the decoder
        deck has no 1.2 V supply.

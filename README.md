@@ -91,18 +91,39 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | Gray to level map errors | 0 | | same runs |
 | Die-side clock duty, c5, c2g5, c1g25 | 49.71 to 49.94 % | 50 +/- 2 % | `blk_clock_rx_cml` at tt, slow, slow_cold, fast |
 | Die-side clock duty, c625, c312 | 49.06 to 50.47 % | 50 +/- 2 % | `blk_clock_rx_cmos` at tt, slow, slow_cold, fast |
-| CMOS path from CK625M pin to CML crossing | 0.43 to 0.79 ns | spread at most 0.4 ns | `blk_serialiser_cmos` and `blk_level_shifter` at the four corners, before the input wire estimates of design note 4.5 |
+| CMOS path from CK625M pin to CML crossing | 0.430 to 0.788 ns | spread at most 0.4 ns | `blk_serialiser_cmos` and `blk_level_shifter` at the four locked and five crossed corners (design note 13) |
 | Serialiser order errors, 32:8 and 8:2 | 0 of 128 and 0 of 40 | 0 | `blk_serialiser_cmos` and `blk_serialiser_cml` at the four corners |
-| Worst thin-oxide voltage, CMOS serialiser | 1.265, 1.204, 1.235 and 1.318 V at tt, slow, slow_cold and fast | 1.32 V | `blk_serialiser_cmos` at the four corners, lines driven through kit buffers |
+| Worst thin-oxide voltage, CMOS serialiser | 1.252, 1.186, 1.202 and 1.315 V at tt, slow, slow_cold and fast | 1.32 V | `blk_serialiser_cmos` at the four corners, lines driven through kit buffers, after the wire of design note 4.6 |
+| Worst forward base-collector voltage, CML serialiser | 0.266, 0.267, 0.262 and 0.276 V at tt, slow, slow_cold and fast | 0.3 V | `blk_serialiser_cml` at the four corners, after the loads of design note 3.8 |
 | Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
 | Output stage main cell current, trim code 8 | 5.00, 4.77, 4.68 and 5.26 mA at tt, slow, slow_cold and fast | 5.0 mA at tt | `blk_output_stage` at the four corners, with the bias block, pads, decap and channel |
 | Output stage far-end held levels, tap off, trim 8 | -0.348, -0.119, +0.115, +0.350 V | | `blk_output_stage` at tt |
-| Output stage outer swing, tap off | 0.698, 0.662, 0.696 and 0.716 Vppd at tt, slow, slow_cold and fast | at least 0.65 Vppd at slow and slow_cold (driver bench, not built) | `blk_output_stage` at the four corners |
-| De-emphasis at tap code 7, from the cell currents | 6.32 to 6.36 dB | at least 6 dB (driver bench, not built) | same runs |
-| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.47 % | at most 1 % (driver bench, not built) | same runs |
+| Output stage outer swing, tap off | 0.709, 0.680 and 0.701 Vppd at tt, slow and slow_cold | at least 0.65 Vppd at slow and slow_cold (driver bench) | `blk_output_stage` at tt, slow and slow_cold after the mux-switch drive of design note 5.14, not rerun at fast |
+| De-emphasis at tap code 7, from the cell currents | 6.328 to 6.358 dB | at least 6 dB (driver bench) | same runs |
+| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.47 % | at most 1 % (driver bench) | `blk_output_stage` at the four corners, before the change of design note 5.14 |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
+| Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 339.3, 389.9, 357.4 and 298.5 fF at tt, slow, slow_cold and fast | | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
+
+### 2.4 Driver bench
+
+The driver bench (benches/driver.py) runs the output stage with the bias block, the enabled level comparator, pads, decoupling, channel and receivers on held levels, and performs the trim search with the logic's rule inside one ngspice session, so that a mismatch sample holds through it. With the comparator's 352 npn13G2 instances on the pads each operating point costs 13 to 40 CPU s at tt, and one run takes about an hour (design note 11.2). The bench therefore runs outside CI from its own configuration, benches/driver.toml, with `make driver`, and its rows stand in signoff/pending. The figures below come from one run at tt without mismatch, benches/driver.py in the environment of `signoff sim signoff/lane.toml driver --corner tt`, which was stopped in its level order sweep (design note 11.6). No run was made at the other corners or with mismatch samples.
+
+| Figure | tt | Limit |
+|---|---|---|
+| Far-end held levels 0 to 3, trimmed (mV) | -353.9, -118.0, +118.0, +353.9 | |
+| Outer swing, far end, levels held (Vppd) | 0.708 | at least 0.65 at slow and slow_cold |
+| Level ratio before and after trim | 0.99997, 0.99997 | after trim at least 0.95 |
+| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 6 | |
+| De-emphasis at tap codes 0 and 7 (dB) | 0.000, 6.42 | at most 0.1 and at least 6 |
+| De-emphasis reversals over tap codes 0 to 7 | 0 | 0 |
+| Die VCC current spread over held levels (%) | 0.036 | at most 1 |
+| Die VCC current spread over tap codes 0 to 7 (%) | 0.311 | at most 1, trim codes not reached |
+| Level pairs out of order | no valid figure (design note 11.6) | 0 |
+
+doc/plots/level_ratio.png holds this tt run only.
 
 ## 3. Getting started
 
@@ -113,7 +134,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. Three targets run outside CI because they take hours: `make driver` runs the driver bench at tt (section 2.4), `make level-plot` runs it at tt, slow_cold and fast with five mismatch samples each and draws doc/plots/level_ratio.png, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
