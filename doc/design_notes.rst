@@ -794,6 +794,40 @@ of 120.5 mV, while the ladder's +3 unit tap at scale code 0 is +375.0 mV
 Note 9.3 estimated scale code 2.5 at slow from a pad unit of 128.5 mV at tt
 moved by the corner. The ladder's range at slow is open (note 9.7).
 
+6.10 Lane after the mux-switch drive and the serialiser mends
+-------------------------------------------------------------
+
+The lane was run again at tt, slow_cold and fast after the mux-switch drive
+of note 5.14, the comparator bleeds of note 9.10 and the serialiser mends of
+notes 3.8 and 4.6, each corner with `signoff sim signoff/lane.toml lane
+--corner CORNER`. Every row the lane bench prints is met at those corners.
+The table below gives its figures. Against the lane of the last sign-off run, the
+eyes opened by 7 to 13 mV at tt and slow_cold and moved by -2.3 to +5.0 mV
+at fast, and the worst forward base-collector voltage fell by 0.03 to
+0.05 V. The model's eyes at slow_cold moved less than
+the lane's, so the model agreement there went from 4.27% to 14.02%. The
+worst thin-oxide voltage is now on a device of clock_rx_cmos at fast,
+1 mV under the plan's 1.32 V.
+
+=============================================  ==============  ==============  ==============
+Figure                                         tt              slow_cold       fast
+=============================================  ==============  ==============  ==============
+Symbol errors, of 128                          0               0               0
+Eyes, lower, middle, upper (mV)                120.8, 129.2,   120.6, 127.3,   129.0, 134.4,
+                                               121.9           122.4           131.4
+Model eyes (mV)                                118.7, 121.2,   110.6, 109.5,   125.8, 126.0,
+                                               122.6           114.3           124.1
+Model eye error, largest (%)                   6.21            14.02           6.24
+Trim codes and scale, tap code                 8, 8, 8, 7, 6   8, 8, 8, 2, 6   8, 8, 8, 12, 6
+VCC bounce (mVpp)                              11.27           10.78           10.21
+VCC and VDD current (mA)                       121.27, 1.50    112.70, 1.44    127.28, 1.57
+Energy (pJ/bit)                                15.25           13.47           16.81
+Worst forward base-collector voltage (V)       0.400           0.395           0.389
+Worst thin-oxide voltage (V)                   1.260           1.221           1.319
+Worst VCE (V)                                  1.180           1.254           1.223
+Lane transient (CPU s)                         963             1160            1181
+=============================================  ==============  ==============  ==============
+
 7. Link model
 =============
 

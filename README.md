@@ -27,7 +27,7 @@ The tables hold every figure measured so far, and each names the run that made i
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of one `signoff run signoff/lane.toml` on the schematic netlists of the committed circuits, with eight benches sharing the machine's 8 cores. At slow the block runs for the model stop before the lane starts (design notes 6.7 and 10.10), so that column is empty. The level comparator is not on the lane's pads (design note 6.8).
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of one `signoff run signoff/lane.toml` on the schematic netlists, with eight benches sharing the machine's 8 cores, before the serialiser mends of design notes 3.8 and 4.6, the mux-switch drive of note 5.14 and the comparator bleeds of note 9.10. After those changes `signoff sim signoff/lane.toml lane` gave 0 errors of 128 at tt, slow_cold and fast, eyes of 120.6 to 134.4 mV, a model eye error of 6.21 to 14.02%, 10.2 to 11.3 mVpp of VCC bounce and 15.25 pJ/bit at tt (design note 6.10). At slow the block runs for the model now converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled, and the trim's ladder range does not reach the pad there (design note 9.9), so that column is empty. The level comparator is not on the lane's pads (design note 6.8).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -60,11 +60,11 @@ The lane bench runs the whole slice on transistors, from the logic's last stage 
 | CPU time: power-up, operating point of the copy, lane (s) | 55, 22, 829 | not run | 53, 54, 957 | 62, 15, 982 |  |
 | Lane transient: time points, iterations | 7452, 29106 | not run | 7457, 35891 | 7483, 36376 |  |
 
-The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), and the worst thin-oxide voltage by a rank 2 latch of the CMOS serialiser (design note 4.5). Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
+The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), 0.389 to 0.400 V after the change of note 5.14. The worst thin-oxide voltage was set by a rank 2 latch of the CMOS serialiser (design note 4.5), and after the mend of note 4.6 by a device of clock_rx_cmos at 1.319 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
 
 ### 2.2 Link model and trim
 
-The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml`, with figures from the model (the block runs themselves are on the schematic). At slow the block runs stop on their tap code 7 step run, whose operating points need gmin stepping there (design note 10.10), so that column is empty. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml`, with figures from the model (the block runs themselves are on the schematic), before the changes named in section 2.1. After them the lane runs of design note 6.10 chose tap code 6 at all three corners, with scale codes 7, 2 and 12 at tt, slow_cold and fast. At slow the model bench stops on its main step run (design notes 6.9 and 9.9), so that column is empty. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
