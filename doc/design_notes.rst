@@ -912,10 +912,6 @@ which 3.3 us are the bias wait. A loop that starts the next pass from the
 band's middle, and walks only its edges when a code moves, would shorten
 it. This is open.
 
-one-transistor operating point at the slow corner's models). The next step is
-to seed each thermal node with its device's dissipation in the copy times its
-thermal resistance. This is open.
-
 9. Level comparator
 ===================
 
@@ -1126,7 +1122,7 @@ that the link model reads at each corner. Every figure below comes from
 `signoff sim signoff/lane.toml blk_model_params --corner CORNER`.
 
 10.1 Holding latches at the operating point
-------------------------------------------
+-------------------------------------------
 
 With the 5 GHz clock held low, half of the retiming latches hold, and an
 operating point has no data to put in them. The copy without self-heating
@@ -1142,7 +1138,7 @@ at tt and slow_cold. Every held level reuses it with the latch outputs of the
 slices whose bit differs swapped, which is exact for a symmetric latch.
 
 10.2 Seeds that are not an operating point
------------------------------------------
+------------------------------------------
 
 Node voltages taken from a running transient of the copy seeded the heated
 operating point badly. Every point needed dynamic gmin stepping (about 32 s
@@ -1154,7 +1150,7 @@ seeded point also needs rshunt=1e10 to converge by plain Newton, as in the
 output stage testbench.
 
 10.3 Seed values on the code switches
-------------------------------------
+-------------------------------------
 
 An operating point after a trim or tap code was altered started from the
 seed's values on the code switches, which then fought the new gates, and
@@ -1166,7 +1162,7 @@ codes at tt, but at slow_cold it stopped even the first operating point from
 converging, so those nodes stay in the seed.
 
 10.4 Tap codes
--------------
+--------------
 
 An operating point at a nonzero tap code from the tap-0 seed needs dynamic
 gmin stepping at tt and slow_cold, passes the thermal limiter's NaN once, and
@@ -1186,7 +1182,7 @@ through the tap codes in a transient, or clocked again after the tap code
 changed, needed gmin stepping at slow_cold and lost the latches.
 
 10.5 Operating point with the bias off
--------------------------------------
+--------------------------------------
 
 With IREF at 0 the operating point passes the thermal limiter's NaN from the
 seed and from scratch alike, and the seeded one had not finished after two
@@ -1195,7 +1191,7 @@ where the line through the four held near-end levels crosses zero steered
 current, and load_ohm is that line's slope.
 
 10.6 Second transient in one session
------------------------------------
+------------------------------------
 
 With both step transients in one session and the tap code altered between
 them, the far end at tap code 7 drifted from -196 to -223 mV through the
@@ -1203,7 +1199,7 @@ baseline window, while the same transient alone holds within 1.1 mV of its
 operating point. Each step run now has its own session.
 
 10.7 Far-end baseline
---------------------
+---------------------
 
 The 5 GHz clock starts at 0.2 ns, and its mux-switch glitches (100 to
 130 mVpp at the pads and 12 mVpp at the far end with level 0 held at tt) move
@@ -1216,7 +1212,7 @@ over a single point inside the glitch pattern failed the run's flatness
 check, which is now made on the mean of the window's last clock period.
 
 10.8 Step against held levels
-----------------------------
+-----------------------------
 
 The main step's mean over the last 0.4 ns of its record falls 2.5% short of
 the far-end step between held levels 0 and 1 at every corner run (229.97
@@ -1246,7 +1242,7 @@ Delay against die VCC (ps/mV)                   -0.00080  -0.00102   -0.00068  -
 ==============================================  ========  =========  ========  =======
 
 10.9 Run time
-------------
+-------------
 
 The runs take more CPU time than the 3 minutes allowed for them at each
 corner. The following table gives the time of each run.
@@ -1274,7 +1270,7 @@ slow the operating-point figure includes the seven tap-code sessions of
 note 6.9 (209.1 s), and the tap-7 seed comes from the last of them.
 
 10.10 Operating points at slow
------------------------------
+------------------------------
 
 At slow the copy's operating point from the woken state needs dynamic gmin
 stepping, and so does every operating point with self-heating seeded from
