@@ -807,7 +807,12 @@ at fast, and the worst forward base-collector voltage fell by 0.03 to
 0.05 V. The model's eyes at slow_cold moved less than
 the lane's, so the model agreement there went from 4.27% to 14.02%. The
 worst thin-oxide voltage is now on a device of clock_rx_cmos at fast,
-1 mV under the plan's 1.32 V.
+1 mV under the plan's 1.32 V. At slow the model stage now stops on its main step run,
+where the far end moves by -14.97 mV over the baseline window of a
+178.78 mV step (the lane and model benches at slow in `signoff run
+signoff/lane.toml`). The same run passed at slow before the change of note
+5.14, with a 217.60 mV step (note 6.9). The cause is not known yet, so
+the lane at slow is open.
 
 =============================================  ==============  ==============  ==============
 Figure                                         tt              slow_cold       fast

@@ -109,7 +109,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) runs the output stage with the bias block, the enabled level comparator, pads, decoupling, channel and receivers on held levels, and performs the trim search with the logic's rule inside one ngspice session, so that a mismatch sample holds through it. With the comparator's 352 npn13G2 instances on the pads each operating point costs 13 to 40 CPU s at tt, and one run takes about an hour (design note 11.2). The bench therefore runs outside CI from its own configuration, benches/driver.toml, with `make driver`, and its rows stand in signoff/pending. The figures below come from one run at tt without mismatch, benches/driver.py in the environment of `signoff sim signoff/lane.toml driver --corner tt`, which was stopped in its level order sweep (design note 11.6). No run was made at the other corners or with mismatch samples.
+The driver bench (benches/driver.py) runs the output stage with the bias block, the enabled level comparator, pads, decoupling, channel and receivers on held levels, and performs the trim search with the logic's rule inside one ngspice session, so that a mismatch sample holds through it. With the comparator's 352 npn13G2 instances on the pads each operating point costs 13 to 40 CPU s at tt, and one run at tt had used 52 CPU minutes when it was stopped in its level order sweep (design note 11.2). The bench therefore runs outside CI from its own configuration, benches/driver.toml, with `make driver`, and its rows stand in signoff/pending. The figures below come from one run at tt without mismatch, benches/driver.py in the environment of `signoff sim signoff/lane.toml driver --corner tt`, which was stopped in its level order sweep (design note 11.6). No run was made at the other corners or with mismatch samples.
 
 | Figure | tt | Limit |
 |---|---|---|
@@ -134,7 +134,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. Three targets run outside CI because they take hours: `make driver` runs the driver bench at tt (section 2.4), `make level-plot` runs it at tt, slow_cold and fast with five mismatch samples each and draws doc/plots/level_ratio.png, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. Three targets run outside CI because they take an hour or more: `make driver` runs the driver bench at tt (section 2.4), `make level-plot` runs it at tt, slow_cold and fast with five mismatch samples each and draws doc/plots/level_ratio.png, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
