@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params as mp  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
+from signoff_env import bench_environment  # noqa: E402
 from lane import device_checks  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 import rawfile  # noqa: E402
@@ -570,18 +571,7 @@ def run(env):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-        }
-    except KeyError as missing:
-        print(f"driver: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        sys.exit(1)
+    env = bench_environment("driver")
     try:
         figures, named, probes, items = run(env)
     except (BenchError, ModelParamsError) as error:

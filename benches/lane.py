@@ -10,7 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from netlist import KIT_DEVICES, NetlistError, flatten, logical_lines, read_subcircuits, voltage
+from netlist import NetlistError, flatten, logical_lines, read_subcircuits, voltage
+from signoff_env import bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "measure"
@@ -793,18 +794,7 @@ def logic_lines(directory, cycles):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        fail(f"{missing} is not set; the bench runs under signoff")
+    env = bench_environment("lane")
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"

@@ -3,7 +3,6 @@
 # model_params.py - link model parameters from output stage runs
 # ==============================================================================
 
-import os
 import re
 import resource
 import subprocess
@@ -15,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist import logical_lines  # noqa: E402
 import rawfile  # noqa: E402
+from signoff_env import bench_environment  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,8 +153,7 @@ def print_lines(pairs, env=None):
 # is taken as the last point of such a sweep, from a seed made at TEMP_START.
 
 def corner_temperature(env):
-    value = env.get("temp", os.environ.get("SIGNOFF_TEMP"))
-    return float(value) if value is not None else TEMP_START
+    return env["temp"]
 
 
 def temperature_sweep(env):
@@ -876,19 +875,7 @@ def extract(env, directory):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        print(f"model_params: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        sys.exit(1)
+    env = bench_environment("model_params")
     try:
         extract(env, env["dir"])
     except ModelParamsError as error:

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
+from signoff_env import bench_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "build" / "measure" / "return_loss"
@@ -282,18 +282,7 @@ def run(env):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-        }
-    except KeyError as missing:
-        print(f"return_loss: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        sys.exit(1)
+    env = bench_environment("return_loss")
     try:
         run(env)
     except (ModelParamsError, BenchError) as error:

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 import rawfile  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
+from signoff_env import bench_environment  # noqa: E402
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -443,18 +444,7 @@ def run(env, directory):
 
 
 def main():
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "vcc": float(os.environ["SIGNOFF_VCC"]),
-        }
-    except KeyError as missing:
-        print(f"level_comparator: {missing} is not set; the bench runs under signoff", file=sys.stderr)
-        sys.exit(1)
+    env = bench_environment("level_comparator")
     try:
         results = run(env, env["dir"])
     except BenchError as error:

@@ -4,14 +4,13 @@
 #include <complex>
 #include <cstdlib>
 #include <filesystem>
-#include <map>
-#include <sstream>
 #include <utility>
 
 #include "check.hpp"
 #include "measure/return_loss.hpp"
 #include "raw_writer.hpp"
 #include "signals.hpp"
+#include "tool_run.hpp"
 
 namespace {
 
@@ -122,37 +121,12 @@ double decibels(double reflection)
 // Tool runs
 // ------------------------------------------------------------------------------
 
-struct Run {
-    int status = 0;
-    std::map<std::string, double> values;
-    std::string errors;
-};
+using toolrun::Run;
+using toolrun::figure;
 
 Run runTool(const std::string& arguments)
 {
-    Run result;
-    const std::string out = folder + "/stdout.txt";
-    const std::string err = folder + "/stderr.txt";
-    result.status = std::system((tool + " " + arguments + " > " + out + " 2> " + err).c_str());
-    result.errors = signals::readText(err);
-    std::istringstream lines(signals::readText(out));
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        std::string name;
-        std::string equals;
-        double value = 0.0;
-        if (fields >> name >> equals >> value && equals == "=")
-            result.values[name] = value;
-    }
-    return result;
-}
-
-double figure(const Run& run, const std::string& name)
-{
-    const auto found = run.values.find(name);
-    CHECK(found != run.values.end());
-    return found == run.values.end() ? std::nan("") : found->second;
+    return toolrun::run(folder, tool + " " + arguments);
 }
 
 std::string portOptions(const std::string& raw)

@@ -3,12 +3,12 @@
 // ==============================================================================
 #include <cstdlib>
 #include <filesystem>
-#include <map>
 #include <sstream>
 
 #include "check.hpp"
 #include "raw_writer.hpp"
 #include "signals.hpp"
+#include "tool_run.hpp"
 
 namespace {
 
@@ -18,40 +18,16 @@ std::string clockTool;
 std::string marginTool;
 std::string statsTool;
 
-struct Run {
-    int status = 0;
-    std::map<std::string, double> values;
-    std::string errors;
-};
+using toolrun::Run;
 
 Run run(const std::string& command)
 {
-    Run result;
-    const std::string out = folder + "/stdout.txt";
-    const std::string err = folder + "/stderr.txt";
-    result.status = std::system((command + " > " + out + " 2> " + err).c_str());
-    result.errors = signals::readText(err);
-
-    std::istringstream lines(signals::readText(out));
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream fields(line);
-        std::string name;
-        std::string equals;
-        double value = 0.0;
-        const bool parsed = static_cast<bool>(fields >> name >> equals >> value) && equals == "=";
-        CHECK(parsed);
-        if (parsed)
-            result.values[name] = value;
-    }
-    return result;
+    return toolrun::run(folder, command);
 }
 
 double value(const Run& result, const std::string& name)
 {
-    const auto found = result.values.find(name);
-    CHECK(found != result.values.end());
-    return found == result.values.end() ? std::nan("") : found->second;
+    return toolrun::figure(result, name);
 }
 
 // ------------------------------------------------------------------------------
