@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -12,7 +11,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from netlist import KIT_DEVICES, NetlistError, flatten, read_subcircuits, voltage  # noqa: E402
+from netlist import NetlistError, flatten, read_subcircuits, voltage  # noqa: E402
+from signoff_env import bench_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -332,6 +332,8 @@ def operating_point(code):
         lines += echo("main_cascode_vds_v", "v(xdut.tm1) - v(xdut.ms1)")
         lines += echo("main_cascode_vdsat_v", hv("xdut.xmc1", "vdss"))
         lines += echo("main_tail_v", "v(xdut.tm1)")
+        lines += echo("dummy_cascode_vds_v", "v(xdut.dt) - v(xdut.md)")
+        lines += echo("dummy_cascode_vdsat_v", hv("xdut.xmdc", "vdss"))
         lines += echo("vcas_v", "v(xdut.vcas)")
         lines += echo("vbn_v", "v(vbn)")
     if code == 7:
@@ -339,6 +341,8 @@ def operating_point(code):
             lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xmt{cell}', 'ids')}")
         lines += echo("tap_source_vds_v", "v(xdut.mt1)")
         lines += echo("tap_segment_vdsat_v", hv("xdut.xh1_2.xmc", "vdss"))
+        lines += echo("tap_cascode_vds_v", "v(xdut.tt1) - v(xdut.mt1)")
+        lines += echo("tap_cascode_vdsat_v", hv("xdut.xmt1", "vdss"))
         lines += echo("tap_companion_ratio", f"{hv('xdut.xh1_2.xmp', 'ids')}/{hv('xdut.xh1_2.xmc', 'ids')}")
     return lines
 
@@ -447,15 +451,7 @@ def stress_run(checks):
 # ------------------------------------------------------------------------------
 
 def main():
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
-        }
-    except KeyError as missing:
-        fail(f"{missing} is not set; the bench runs under signoff")
+    env = bench_environment("output_stage")
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
 
