@@ -440,7 +440,8 @@ At ff_cold_low (ff, -40 C, low supplies, wcs rppd, cap and hbt) the main
 cascode has 0.13 V of VDS against 0.24 V of saturation voltage, with the
 main tail at 0.466 V (blk_output_stage at ff_cold_low). At the locked
 slow_cold corner the cascode already has only 0.167 V against 0.238 V.
-Note 13.5 gives the proposed fix. The block was not changed.
+Note 13.5 gives the proposed fix, and note 5.15 a first attempt, taken
+back.
 
 5.13 Operating point at tap code 3 at ff_hot_low (open)
 -------------------------------------------------------
@@ -524,6 +525,117 @@ blk_model_params --corner tt`) the main step at the far end ends at
 -81.00 mV. The step crosses 50% 1382 ps after its clock edge against
 1383 ps before, with 140 ps from 20% to 80% in both, so the cells' edges
 keep their speed. The run took 243.7 CPU s against 270.3 CPU s before.
+
+5.15 Cascode headroom at the cold corners, first attempt (taken back)
+---------------------------------------------------------------------
+
+Cause. A main tail sits at vcc - 0.25 V - 2 VBE plus the clock pair's
+static forward base-collector voltage, which is 0.47 V at slow_cold and
+ff_cold_low, where the VBE are largest and vcc is 2.375 V. The cascode's
+gate comes from a resistor divider from vcc through a replica at the
+cascodes' 10 uA/um, which holds the sources at 0.31 to 0.45 V of VDS over
+the corners whatever the tail does. The cascode's 0.24 V of saturation
+voltage does not fit above the source at the cold corners (notes 5.12 and
+13.5).
+
+Attempt. Two changes shared the 0.47 V between the source and its cascode.
+
+* The cascodes were made three times wider (1500 um for a main cell,
+  520 um for a tap cell, 3300 um for the dummy), so that they ran at
+  3.3 uA/um with 0.16 V of saturation voltage at slow_cold. The main and
+  dummy cascodes used two fingers per drain (1.7 times the drain junction
+  area of the 500 um cascodes of note 5.4, not 3 times).
+* The cascode gate became a wide-swing bias: one source unit on vbn sets
+  the current, a pmos mirror returns it into a long diode, and vcas is
+  that diode's VGS. The source's saturation voltage and the diode's
+  overdrive both follow vbn, so the sources sat 0.04 to 0.09 V above their
+  saturation voltage at every corner, at 0.25 V of VDS at slow_cold.
+* Every source and segment was made 3.5% wider (59 main units, trim
+  fingers of 2.43 um, tap fingers of 7.91 um), because at 0.30 V in place
+  of 0.38 V of VDS at tt a unit carried 3.5% less. A first run without
+  this, and with tap cascodes of only 260 um, gave 4.83 mA per main cell
+  and 6.10 dB of de-emphasis at tap code 7 at tt.
+
+The gate's netlist was::
+
+  xmvk vkp  vbn  vss vss sg13_hv_nmos w=10.08u l=0.5u  $ one source unit
+  xmvp vkp  vkp  vcc vcc sg13_hv_pmos w=20u l=2u m=8
+  xmvm vcas vkp  vcc vcc sg13_hv_pmos w=20u l=2u m=8
+  xmvc vcas vcas vss vss sg13_hv_nmos w=10.08u l=1.6u  $ sets the margin
+  xcvc vcas vss  cap_cmim w=30u l=30u
+
+The diode's length of 1.6 um was chosen with a design deck of the gate,
+the bias block, one source and one cascode, with each tail held at the
+block bench's figure, at tt, slow, slow_cold, fast and ff_cold_low. That
+deck is not kept in the project: a shorter diode takes the margin from
+the source at slow, and a longer one from the cascode at ff_cold_low. An
+operating point of the block bench's deck at fast with IREF at 0 and
+self-heating off, run by hand, gave vcas at 0.38 V held by leakage, the
+main tails at 1.46 V and 0.35 uA from VCC.
+
+The block bench before and with the attempt (`signoff sim
+signoff/lane.toml blk_output_stage --corner CORNER`, and `signoff sim
+benches/crossed/crossed.toml blk_output_stage --corner ff_cold_low` for the
+crossing, with tap cascodes of 520 um in two fingers per drain) gave:
+
+=========================================  ==============  ==============  ==============  ==============  ==============
+Figure, before and with the attempt        tt              slow            slow_cold       fast            ff_cold_low
+=========================================  ==============  ==============  ==============  ==============  ==============
+Main cell current, trim code 8 (mA)        5.005, 4.994    4.768, 4.923    4.676, 4.697    5.263, 5.161    4.90, 4.93
+Main tail (V)                              0.717, 0.718    0.680, 0.678    0.473, 0.472    0.769, 0.770    0.466, 0.466
+Main source VDS (V)                        0.384, 0.296    0.321, 0.317    0.306, 0.250    0.446, 0.289    0.33, 0.270
+Main source VDSAT (V)                      0.233, 0.232    0.273, 0.273    0.204, 0.203    0.204, 0.203    0.20, 0.200
+Main cascode VDS (V)                       0.333, 0.422    0.359, 0.361    0.167, 0.222    0.324, 0.482    0.13, 0.196
+Main cascode VDSAT (V)                     0.258, 0.181    0.298, 0.214    0.238, 0.158    0.230, 0.157    0.24, 0.158
+Tap cascode VDS, VDSAT, with (V)           0.442, 0.181    0.388, 0.214    0.243, 0.158    0.497, 0.157    0.218, 0.157
+Dummy cascode VDS, VDSAT, with (V)         0.447, 0.173    0.395, 0.202    0.248, 0.155    0.502, 0.154    0.222, 0.154
+Outer swing, tap off (Vppd)                0.709, 0.709    0.680, 0.702    0.701, 0.708    0.721, 0.709    0.732, 0.743
+De-emphasis at tap code 7 (dB)             6.358, 6.339    6.348, 6.346    6.328, 6.288    6.321, 6.286    6.33, 6.288
+VCC current spread, tap codes (%)          0.305, 0.271    0.173, 0.128    0.154, 0.167    0.488, 0.500    0.13, 0.124
+VCC current spread, held levels (%)        0.018, 0.020    0.023, 0.018    0.042, 0.029    0.015, 0.013    0.044, 0.039
+Worst forward base-collector voltage (V)   0.417, 0.425    0.403, 0.414    0.419, 0.433    0.393, 0.402    0.442, 0.423
+Symbol errors at the pads, tap off         0, 0            0, 0            0, 0            0, 0            0, 0
+=========================================  ==============  ==============  ==============  ==============  ==============
+
+The ff_cold_low figures before are those of note 13.5, given there to two
+places. In the block bench every source and cascode stood above its
+saturation voltage at the four locked corners and at ff_cold_low, by at
+least 0.039 V, and the wider cascodes raised the worst forward
+base-collector voltage of the main cells' clock pairs by 8 to 14 mV at the
+locked corners. The return-loss bench with the attempt gave 10.41 dB at
+slow (392.8 fF per pad, against 10.46 dB and 389.9 fF), 11.02 dB at
+slow_cold and 13.05 dB at fast.
+
+Why it was taken back. The other benches lost their operating points
+with it:
+
+* In the lane bench's model stage at tt, with the tap codes chained in
+  one session, code 1 met the thermal limiter's NaN and converged by
+  dynamic gmin stepping, and code 2, started from it, failed every
+  stepping method. In blk_model_params at tt, with each nonzero tap code
+  in its own session from the tap-0 seed (a bench change tried and taken
+  back with the circuit), code 2 failed every stepping method and was
+  still in a transient operating point when it was stopped.
+* At slow_cold the lane bench's seed at tap code 7 left a post-cursor
+  latch balanced, and its swept fallback ended with a slice at the wrong
+  level.
+* The return-loss bench's point with the comparator disabled at tt failed
+  every stepping method and had run a transient operating point for
+  11 CPU minutes when it was stopped.
+* A guess at each tap code on the copy without self-heating, as the block
+  bench makes, ended with a latch flipped at slow_cold and one balanced at
+  fast (a second bench change, also taken back).
+
+The tap code 2 session at tt, rerun by hand with one change at a time,
+converged by plain Newton with the old 170 um tap cascodes, by dynamic
+gmin stepping with 340 um in two fingers per drain or 520 um in single
+fingers, and failed dynamic and true gmin stepping with 260 um in single
+fingers or 520 um in two fingers per drain. With 520 um in single fingers,
+blk_model_params at tt then failed every stepping method at code 1. The seeds of
+these benches sit where convergence turns on details of the circuit, so
+the attempt needs robust seeding of every nonzero tap code before it can
+be taken again. The circuit went back to its committed state, and the
+headroom stays listed (crossed-cascode-headroom).
 
 6. Lane
 =======
@@ -1987,7 +2099,11 @@ about 0.23 V, at the edge of saturation for both. The stack is about 0.1 V
 short at this crossing, and the proposed fix is to take vcas from a replica
 of the clock pair's emitter node, so that the cascode follows the top of
 the stack, together with about 0.1 V more at the clock pair's base, which
-note 5.5 shows to cost forward base-collector voltage.
+note 5.5 shows to cost forward base-collector voltage. Note 5.15 records
+a first attempt by another route, cascodes three times wider under a
+wide-swing gate, which met the headroom in this bench (0.196 V against
+0.158 V at ff_cold_low) but was taken back because the other benches lost
+their operating points.
 
 The forward base-collector voltage of the main cells' clock pairs exceeds
 0.3 V at every crossing, as at every locked corner (note 5.5), and reaches

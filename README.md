@@ -27,54 +27,55 @@ The tables hold every figure measured so far, and each names the run that made i
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of one `signoff run signoff/lane.toml` on the schematic netlists, with eight benches sharing the machine's 8 cores, before the serialiser mends of design notes 3.8 and 4.6, the mux-switch drive of note 5.14 and the comparator bleeds of note 9.10. After those changes `signoff sim signoff/lane.toml lane` gave 0 errors of 128 at tt, slow_cold and fast, eyes of 120.6 to 134.4 mV, a model eye error of 6.21 to 14.02%, 10.2 to 11.3 mVpp of VCC bounce and 15.25 pJ/bit at tt (design note 6.10). At slow the block runs for the model now converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled, and the trim's ladder range does not reach the pad there (design note 9.9), so that column is empty. The level comparator is not on the lane's pads (design note 6.8).
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores; the runs are deterministic, and `signoff sim signoff/lane.toml lane --corner CORNER` on the same tree gives the same figures (design note 6.10). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. The level comparator is not on the lane's pads (design note 6.8).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Symbol errors | 0 | not run | 0 | 0 | 0 |
-| Symbols checked | 128 | not run | 128 | 128 | at least 127 |
-| Eye height, lower (mV) | 110.5 | not run | 113.6 | 131.3 | at least 50 |
-| Eye height, middle (mV) | 118.8 | not run | 120.1 | 132.6 | at least 50 |
-| Eye height, upper (mV) | 108.6 | not run | 114.0 | 126.4 | at least 50 |
-| Model eye error, largest of the three (%) | 7.75 | not run | 4.27 | 4.88 | at most 20 |
-| Far-end levels 0 to 3 (mV) | -218, -73, +74, +217 | not run | -218, -72, +74, +218 | -231, -76, +79, +230 |  |
-| VCC bounce on die (mVpp) | 11.2 | not run | 10.6 | 10.2 | at most 30 |
-| VCC current (mA) | 121.3 | not run | 112.9 | 127.3 |  |
-| VDD current (mA) | 1.48 | not run | 1.41 | 1.54 |  |
-| Energy per bit (pJ/bit) | 15.25 | not run | 13.49 | 16.80 | at most 20 at tt |
-| Latency, CK312M source edge to far end (UI) | 49 | not run | 49 | 49 |  |
-| Tap code from the model | 6 | not run | 6 | 5 |  |
-| Trim codes and ladder scale from the trim run | 8, 8, 8, 6 | not run | 8, 8, 8, 2 | 8, 8, 8, 12 |  |
-| Die-side clock duty, five clocks (%) | 49.78 to 50.29 | not run | 49.77 to 50.46 | 49.75 to 50.07 | 50 +/- 2 |
-| First CMOS rank, margin inside the deselected half (ps) | 253.1 | not run | 376.6 | 174.3 | above 0 |
-| Second CMOS rank, margin to c625 edges (ps) | 377.2 | not run | 304.6 | 333.9 |  |
-| CML input latches, margin to c1g25 rising edges (ps) | 357.7 | not run | 209.8 | 212.0 |  |
-| Output stage capture, margin to its latch clock (ps) | 92.8 | not run | 93.9 | 93.0 |  |
-| Worst HBT VCE (V) | 1.198 | not run | 1.274 | 1.234 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | 0.427 | not run | 0.448 | 0.417 | 0.3 |
-| Worst reverse VBE (V) | -0.342 | not run | -0.430 | -0.424 | 1.0 |
-| Worst thin-oxide voltage (V) | 1.267 | not run | 1.239 | 1.326 | 1.32 |
-| Logic clock, pin to die (ps) | 283.0 | not run | 383.2 | 205.8 |  |
-| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | not run | 372.1, 333.1 | 175.8, 161.5 |  |
-| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | not run | 112.5, 112.2 | 61.1, 60.8 |  |
-| CPU time: power-up, operating point of the copy, lane (s) | 55, 22, 829 | not run | 53, 54, 957 | 62, 15, 982 |  |
-| Lane transient: time points, iterations | 7452, 29106 | not run | 7457, 35891 | 7483, 36376 |  |
+| Symbol errors | 0 | no figure | 0 | 0 | 0 |
+| Symbols checked | 128 | no figure | 128 | 128 | at least 127 |
+| Eye height, lower (mV) | 120.8 | no figure | 120.6 | 129.0 | at least 50 |
+| Eye height, middle (mV) | 129.2 | no figure | 127.3 | 134.4 | at least 50 |
+| Eye height, upper (mV) | 121.9 | no figure | 122.4 | 131.4 | at least 50 |
+| Model eye error, largest of the three (%) | 6.21 | no figure | 14.02 | 6.24 | at most 20 |
+| Far-end levels 0 to 3 (mV) | -219.0, -72.6, +74.1, +217.7 | no figure | -218.1, -72.2, +73.9, +216.9 | -224.3, -74.2, +76.1, +223.5 |  |
+| VCC bounce on die (mVpp) | 11.27 | no figure | 10.78 | 10.21 | at most 30 |
+| VCC current (mA) | 121.27 | no figure | 112.70 | 127.28 |  |
+| VDD current (mA) | 1.50 | no figure | 1.44 | 1.57 |  |
+| Energy per bit (pJ/bit) | 15.25 | no figure | 13.47 | 16.81 | at most 20 at tt |
+| Latency, CK312M source edge to far end (UI) | 49 | no figure | 49 | 49 |  |
+| Tap code from the model | 6 | no figure | 6 | 6 |  |
+| Trim codes and ladder scale from the trim run | 8, 8, 8, 7 | no figure | 8, 8, 8, 2 | 8, 8, 8, 12 |  |
+| Die-side clock duty, five clocks (%) | 49.78 to 50.29 | no figure | 49.77 to 50.46 | 49.76 to 50.08 | 50 +/- 2 |
+| First CMOS rank, margin inside the deselected half (ps) | 253.1 | no figure | 376.7 | 174.2 | above 0 |
+| Second CMOS rank, margin to c625 edges (ps) | 376.1 | no figure | 305.1 | 333.2 |  |
+| CML input latches, margin to c1g25 rising edges (ps) | 357.7 | no figure | 209.8 | 212.0 |  |
+| Output stage capture, margin to its latch clock (ps) | 92.8 | no figure | 94.2 | 93.0 |  |
+| Worst HBT VCE (V) | 1.180 | no figure | 1.254 | 1.223 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | 0.400 | no figure | 0.395 | 0.389 | 0.3 |
+| Worst reverse VBE (V) | -0.342 | no figure | -0.431 | -0.424 | 1.0 |
+| Worst thin-oxide voltage (V) | 1.260 | no figure | 1.221 | 1.319 | 1.32 |
+| Logic clock, pin to die (ps) | 283.0 | no figure | 383.2 | 205.8 |  |
+| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | no figure | 372.1, 333.1 | 175.8, 161.5 |  |
+| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | no figure | 112.5, 112.2 | 61.1, 60.8 |  |
+| CPU time: power-up, operating point of the copy, lane (s) | 64, 23, 1002 | no figure | 64, 98, 1149 | 62, 21, 1179 |  |
+| CPU time: block runs and model before the lane (s) | 230 | no figure | 405 | 421 |  |
+| Lane transient: time points, iterations | 7452, 29048 | no figure | 7457, 35663 | 7475, 36374 |  |
 
-The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell (design note 5.5), 0.389 to 0.400 V after the change of note 5.14. The worst thin-oxide voltage was set by a rank 2 latch of the CMOS serialiser (design note 4.5), and after the mend of note 4.6 by a device of clock_rx_cmos at 1.319 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png.
+The lane's own three steps need 18.2, 21.9 and 21.0 CPU minutes at tt, slow_cold and fast, and the whole bench, with the block runs for the model before them, 22.0, 28.6 and 28.1 CPU minutes, against its signoff limit of 40 minutes. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
 
 ### 2.2 Link model and trim
 
-The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml`, with figures from the model (the block runs themselves are on the schematic), before the changes named in section 2.1. After them the lane runs of design note 6.10 chose tap code 6 at all three corners, with scale codes 7, 2 and 12 at tt, slow_cold and fast. At slow the model bench stops on its main step run (design notes 6.9 and 9.9), so that column is empty. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml` in the same `.ci/run` as section 2.1, with figures from the model (the block runs themselves are on the schematic). At slow the model bench stops on its main step run (design notes 6.9 and 6.10), so that column is empty; before the mux-switch drive of design note 5.14 its trim run there ended in CAL_FAIL because the ladder's scale range does not reach the pad (design note 9.9). The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Zero-order-hold roll-off at Nyquist (dB) | 3.922 | not run | 3.922 | 3.922 | 3.87 to 3.97 |
-| Tap code chosen | 6 | not run | 6 | 5 | |
-| Model eyes, lower, middle, upper (mV) | 110.8, 109.7, 117.1 | not run | 113.5, 115.5, 118.8 | 124.9, 126.4, 125.2 | |
-| Estimated symbol error rate, log10 | -64.35 | not run | -53.46 | -70.36 | |
-| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 6 | not run | 8, 8, 8, 2 | 8, 8, 8, 12 | |
-| Trim settled after reset release (us) | 8.10 | not run | 8.82 | 8.64 | at most 20 (stretch) |
-| Comparator offset, normal and chopped (mV) | -0.05, +0.05 | not run | -0.05, +0.05 | -0.03, +0.02 | |
+| Zero-order-hold roll-off at Nyquist (dB) | 3.922 | no figure | 3.922 | 3.922 | 3.87 to 3.97 |
+| Tap code chosen | 6 | no figure | 6 | 6 | |
+| Model eyes, lower, middle, upper (mV) | 118.7, 121.2, 122.6 | no figure | 110.6, 109.5, 114.3 | 125.8, 126.0, 124.1 | |
+| Estimated symbol error rate, log10 | -59.07 | no figure | -47.18 | -67.06 | |
+| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 7 | no figure | 8, 8, 8, 2 | 8, 8, 8, 12 | |
+| Trim settled after reset release (us) | 7.92 | no figure | 8.82 | 8.64 | at most 20 (stretch) |
+| Comparator offset, normal and chopped (mV) | -0.05, +0.05 | no figure | -0.025, +0.025 | -0.025, +0.025 | |
 
 The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model bench's parameters at tt).
 
@@ -99,13 +100,15 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
 | Output stage main cell current, trim code 8 | 5.00, 4.77, 4.68 and 5.26 mA at tt, slow, slow_cold and fast | 5.0 mA at tt | `blk_output_stage` at the four corners, with the bias block, pads, decap and channel |
-| Output stage far-end held levels, tap off, trim 8 | -0.348, -0.119, +0.115, +0.350 V | | `blk_output_stage` at tt |
-| Output stage outer swing, tap off | 0.709, 0.680 and 0.701 Vppd at tt, slow and slow_cold | at least 0.65 Vppd at slow and slow_cold (driver bench) | `blk_output_stage` at tt, slow and slow_cold after the mux-switch drive of design note 5.14, not rerun at fast |
-| De-emphasis at tap code 7, from the cell currents | 6.328 to 6.358 dB | at least 6 dB (driver bench) | same runs |
-| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.47 % | at most 1 % (driver bench) | `blk_output_stage` at the four corners, before the change of design note 5.14 |
+| Output stage main and tap sources, VDS against VDSAT, least margin | 0.046 V (tap sources, slow) | above 0 at slow and slow_cold | same runs |
+| Output stage cascodes, VDS against VDSAT at slow_cold | main 0.167 against 0.238 V, tap 0.186 against 0.237 V, dummy 0.185 against 0.230 V | above VDSAT (open, design notes 5.12 and 5.15) | `blk_output_stage` at slow_cold |
+| Output stage far-end held levels, tap off, trim 8 | -0.353, -0.120, +0.118, +0.356 V | | `blk_output_stage` at tt |
+| Output stage outer swing, tap off | 0.709, 0.680, 0.701 and 0.721 Vppd at tt, slow, slow_cold and fast | at least 0.65 Vppd at slow and slow_cold (driver bench) | `blk_output_stage` at the four corners |
+| De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
+| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
+| Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
 | Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
 | Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 339.3, 389.9, 357.4 and 298.5 fF at tt, slow, slow_cold and fast | | same runs |
-| Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
 
 ### 2.4 Driver bench
 
