@@ -542,9 +542,9 @@ Attempt. Two changes shared the 0.47 V between the source and its cascode.
 
 * The cascodes were made three times wider (1500 um for a main cell,
   520 um for a tap cell, 3300 um for the dummy), so that they ran at
-  3.3 uA/um with 0.16 V of saturation voltage at slow_cold. The main and
-  dummy cascodes used two fingers per drain (1.7 times the drain junction
-  area of the 500 um cascodes of note 5.4, not 3 times).
+  3.3 uA/um with 0.16 V of saturation voltage at slow_cold. They used two
+  fingers per drain, so a main tail carried 1.7 times the drain junction
+  area of the 500 um cascodes of note 5.4, not 3 times.
 * The cascode gate became a wide-swing bias: one source unit on vbn sets
   the current, a pmos mirror returns it into a long diode, and vcas is
   that diode's VGS. The source's saturation voltage and the diode's
@@ -620,8 +620,8 @@ with it:
   latch balanced, and its swept fallback ended with a slice at the wrong
   level.
 * The return-loss bench's point with the comparator disabled at tt failed
-  every stepping method and had run a transient operating point for
-  11 CPU minutes when it was stopped.
+  every stepping method and went on to a transient operating point; its
+  run had used 11 CPU minutes when it was stopped.
 * A guess at each tap code on the copy without self-heating, as the block
   bench makes, ended with a latch flipped at slow_cold and one balanced at
   fast (a second bench change, also taken back).
@@ -630,9 +630,10 @@ The tap code 2 session at tt, rerun by hand with one change at a time,
 converged by plain Newton with the old 170 um tap cascodes, by dynamic
 gmin stepping with 340 um in two fingers per drain or 520 um in single
 fingers, and failed dynamic and true gmin stepping with 260 um in single
-fingers or 520 um in two fingers per drain. With 520 um in single fingers,
-blk_model_params at tt then failed every stepping method at code 1. The seeds of
-these benches sit where convergence turns on details of the circuit, so
+fingers or 520 um in two fingers per drain. With 520 um in single
+fingers, blk_model_params at tt then failed every stepping method at code
+1. The seeds of these benches sit where convergence turns on details of
+the circuit, so
 the attempt needs robust seeding of every nonzero tap code before it can
 be taken again. The circuit went back to its committed state, and the
 headroom stays listed (crossed-cascode-headroom).
