@@ -631,9 +631,9 @@ converged by plain Newton with the old 170 um tap cascodes, by dynamic
 gmin stepping with 340 um in two fingers per drain or 520 um in single
 fingers, and failed dynamic and true gmin stepping with 260 um in single
 fingers or 520 um in two fingers per drain. With 520 um in single
-fingers, blk_model_params at tt then failed every stepping method at code
-1. The seeds of these benches sit where convergence turns on details of
-the circuit, so
+fingers, blk_model_params at tt then failed every stepping method at tap
+code 1. The seeds of these benches sit where convergence turns on details
+of the circuit, so
 the attempt needs robust seeding of every nonzero tap code before it can
 be taken again. The circuit went back to its committed state, and the
 headroom stays listed (crossed-cascode-headroom).
