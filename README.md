@@ -57,11 +57,11 @@ The lane bench runs the whole slice on transistors, from the logic's last stage 
 | Logic clock, pin to die (ps) | 283.0 | no figure | 383.2 | 205.8 |  |
 | Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | no figure | 372.1, 333.1 | 175.8, 161.5 |  |
 | Line buffer delay, rise and fall (ps) | 83.8, 82.9 | no figure | 112.5, 112.2 | 61.1, 60.8 |  |
-| CPU time: power-up, operating point of the copy, lane (s) | 64, 23, 1002 | no figure | 64, 98, 1149 | 62, 21, 1179 |  |
-| CPU time: block runs and model before the lane (s) | 230 | no figure | 405 | 421 |  |
+| CPU time: power-up, operating point of the copy, lane (s) | 61, 30, 1124 | no figure | 78, 115, 1237 | 62, 24, 1281 |  |
+| CPU time: block runs and model before the lane (s) | 283 | no figure | 448 | 461 |  |
 | Lane transient: time points, iterations | 7452, 29048 | no figure | 7457, 35663 | 7475, 36374 |  |
 
-The lane's own three steps need 18.2, 21.9 and 21.0 CPU minutes at tt, slow_cold and fast, and with the block runs for the model before them 22.0, 28.6 and 28.1 CPU minutes, against the bench's signoff limit of 40 minutes; the short logic timing run and the trim run are not counted in these sums. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
+The CPU times are those of one `.ci/run`, of the tree at 3e7ce08; unlike the simulated figures they change from run to run with the machine's load (the lane transient at tt took 1002 CPU s in the `.ci/run` of the tree at b97d6c9, which gave the same figures otherwise). In this run the lane's own three steps needed 20.3, 23.8 and 22.8 CPU minutes at tt, slow_cold and fast, and with the block runs for the model before them 25.0, 31.3 and 30.4 CPU minutes, against the bench's signoff limit of 40 minutes; the short logic timing run and the trim run are not counted in these sums. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
 
 ### 2.2 Link model and trim
 
