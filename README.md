@@ -61,7 +61,7 @@ The lane bench runs the whole slice on transistors, from the logic's last stage 
 | CPU time: block runs and model before the lane (s) | 283 | no figure | 448 | 461 |  |
 | Lane transient: time points, iterations | 7452, 29048 | no figure | 7457, 35663 | 7475, 36374 |  |
 
-The CPU times are those of one `.ci/run`, of the tree at 3e7ce08; unlike the simulated figures they change from run to run with the machine's load (the lane transient at tt took 1002 CPU s in the `.ci/run` of the tree at b97d6c9, which gave the same figures otherwise). In this run the lane's own three steps needed 20.3, 23.8 and 22.8 CPU minutes at tt, slow_cold and fast, and with the block runs for the model before them 25.0, 31.3 and 30.4 CPU minutes, against the bench's signoff limit of 40 minutes; the short logic timing run and the trim run are not counted in these sums. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
+The CPU times are those of one `.ci/run`, of the tree at 3e7ce08; unlike the simulated figures they change from run to run with the machine's load (the lane transient at tt took 1002 CPU s in the `.ci/run` of the tree at b97d6c9, which gave the same figures otherwise). In this run the lane's own three steps needed 20.2, 23.8 and 22.8 CPU minutes at tt, slow_cold and fast, and with the block runs for the model before them 25.0, 31.3 and 30.5 CPU minutes, against the bench's signoff limit of 40 minutes; the short logic timing run and the trim run are not counted in these sums. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
 
 ### 2.2 Link model and trim
 
