@@ -27,7 +27,7 @@ The tables hold every figure measured so far, and each names the run that made i
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores; the runs are deterministic, and `signoff sim signoff/lane.toml lane --corner CORNER` on the same tree gives the same figures (design note 6.10). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. The level comparator is not on the lane's pads (design note 6.8).
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores. The simulated figures are deterministic: `signoff sim signoff/lane.toml lane --corner CORNER` and every `.ci/run` of the same tree give the same ones (design note 6.10); the CPU times are not (see below). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. The level comparator is not on the lane's pads (design note 6.8).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
