@@ -7,6 +7,7 @@
 # started with one of them missing or unreadable stops with a message naming
 # it and exits non-zero.
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -36,7 +37,9 @@ def bench_environment(bench):
             try:
                 env[key] = float(text)
             except ValueError:
-                print(f"{bench}: {name} is {text!r}, not a number", file=sys.stderr)
+                env[key] = math.nan
+            if not math.isfinite(env[key]):
+                print(f"{bench}: {name} is {text!r}, not a finite number", file=sys.stderr)
                 sys.exit(1)
         elif key == "dir":
             env[key] = Path(text)
