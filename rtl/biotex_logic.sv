@@ -30,6 +30,15 @@ module biotex_logic (
 );
 
     // --------------------------------------------------------------------------
+    // Codes at reset
+    // --------------------------------------------------------------------------
+    // The scale's nominal code is the one that meets the pad unit at tt, so
+    // that a typical part walks only a few codes. Trim codes start at 8.
+
+    localparam logic [4:0] TRIM_RESET    = 5'd8;
+    localparam logic [4:0] SCALE_NOMINAL = 5'd18;
+
+    // --------------------------------------------------------------------------
     // Clocks and resets
     // --------------------------------------------------------------------------
 
@@ -95,7 +104,9 @@ module biotex_logic (
     logic [2:0]  state;
     logic [4:0]  fail_cause;
 
-    biotex_registers u_registers (
+    biotex_registers #(
+        .SCALE_NOMINAL (SCALE_NOMINAL)
+    ) u_registers (
         .clk             (wclk),
         .rst_n           (rst_word_n),
         .reg_addr        (reg_addr),
@@ -175,7 +186,9 @@ module biotex_logic (
         .fail_cause       (fail_cause)
     );
 
-    biotex_trim_loop u_trim_loop (
+    biotex_trim_loop #(
+        .SCALE_NOMINAL (SCALE_NOMINAL)
+    ) u_trim_loop (
         .clk             (wclk),
         .rst_n           (rst_word_n),
         .settle          (settle),
@@ -207,10 +220,10 @@ module biotex_logic (
 
     always_ff @(posedge wclk or negedge rst_word_n) begin
         if (!rst_word_n) begin
-            trim1    <= 5'd8;
-            trim2    <= 5'd8;
-            trim3    <= 5'd8;
-            scale    <= 5'd8;
+            trim1    <= TRIM_RESET;
+            trim2    <= TRIM_RESET;
+            trim3    <= TRIM_RESET;
+            scale    <= SCALE_NOMINAL;
             tap_code <= 3'd0;
         end else begin
             trim1    <= override_enable[0] ? override_trim1 : loop_trim1;

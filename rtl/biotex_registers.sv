@@ -2,7 +2,9 @@
 // biotex_registers.sv - register block on the word clock
 // ==============================================================================
 
-module biotex_registers (
+module biotex_registers #(
+    parameter logic [4:0] SCALE_NOMINAL
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  reg_addr,
@@ -55,11 +57,15 @@ module biotex_registers (
     localparam logic [3:0] ADDR_CODES_TRIM     = 4'hC;
     localparam logic [3:0] ADDR_CODES_OTHER    = 4'hD;
 
-    localparam logic [4:0] CODE_MAX = 5'd16;
+    localparam logic [4:0] TRIM_RESET = 5'd8;
+    localparam logic [4:0] TRIM_MAX   = 5'd16;
+    localparam logic [4:0] SCALE_MAX  = 5'd31;
 
-    // Codes above 16 are not in the DACs, so a written override is clamped.
-    function automatic logic [4:0] clamp_code(input logic [4:0] value);
-        return (value > CODE_MAX) ? CODE_MAX : value;
+    // A written override is clamped to its DAC's range on the whole data
+    // word, so that a value such as 40 reads back as the top code and not
+    // as its low five bits.
+    function automatic logic [4:0] clamp_code(input logic [15:0] value, input logic [4:0] top);
+        return (value > {11'd0, top}) ? top : value[4:0];
     endfunction
 
     // --------------------------------------------------------------------------
@@ -73,10 +79,10 @@ module biotex_registers (
             prbs_select     <= 1'b0;
             restart         <= 1'b0;
             override_enable <= 4'h0;
-            override_trim1  <= 5'd8;
-            override_trim2  <= 5'd8;
-            override_trim3  <= 5'd8;
-            override_scale  <= 5'd8;
+            override_trim1  <= TRIM_RESET;
+            override_trim2  <= TRIM_RESET;
+            override_trim3  <= TRIM_RESET;
+            override_scale  <= SCALE_NOMINAL;
             timeout_reset   <= 16'h0010;
             timeout_bias    <= 16'h0080;
             timeout_trim    <= 16'h0400;
@@ -93,10 +99,10 @@ module biotex_registers (
                         restart     <= reg_wdata[3];
                     end
                     ADDR_OVERRIDE:       override_enable <= reg_wdata[3:0];
-                    ADDR_OVERRIDE_TRIM1: override_trim1  <= clamp_code(reg_wdata[4:0]);
-                    ADDR_OVERRIDE_TRIM2: override_trim2  <= clamp_code(reg_wdata[4:0]);
-                    ADDR_OVERRIDE_TRIM3: override_trim3  <= clamp_code(reg_wdata[4:0]);
-                    ADDR_OVERRIDE_SCALE: override_scale  <= clamp_code(reg_wdata[4:0]);
+                    ADDR_OVERRIDE_TRIM1: override_trim1  <= clamp_code(reg_wdata, TRIM_MAX);
+                    ADDR_OVERRIDE_TRIM2: override_trim2  <= clamp_code(reg_wdata, TRIM_MAX);
+                    ADDR_OVERRIDE_TRIM3: override_trim3  <= clamp_code(reg_wdata, TRIM_MAX);
+                    ADDR_OVERRIDE_SCALE: override_scale  <= clamp_code(reg_wdata, SCALE_MAX);
                     ADDR_TIMEOUT_RESET:  timeout_reset   <= reg_wdata;
                     ADDR_TIMEOUT_BIAS:   timeout_bias    <= reg_wdata;
                     ADDR_TIMEOUT_TRIM:   timeout_trim    <= reg_wdata;

@@ -3,7 +3,8 @@
 // ==============================================================================
 
 module biotex_trim_loop #(
-    parameter int PASSES = 4
+    parameter int         PASSES = 4,
+    parameter logic [4:0] SCALE_NOMINAL
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -43,8 +44,9 @@ module biotex_trim_loop #(
     localparam logic [1:0] REF_PLUS3  = 2'b11;
 
     localparam logic [4:0] CODE_MIN   = 5'd0;
-    localparam logic [4:0] CODE_MAX   = 5'd16;
-    localparam logic [4:0] CODE_RESET = 5'd8;
+    localparam logic [4:0] TRIM_MAX   = 5'd16;
+    localparam logic [4:0] SCALE_MAX  = 5'd31;
+    localparam logic [4:0] TRIM_RESET = 5'd8;
 
     // Lines, frame and synchroniser lie between a change and the comparator
     // reading that sees it, so every wait adds this many word clock cycles.
@@ -149,6 +151,7 @@ module biotex_trim_loop #(
     logic [4:0] snap_trim3;
 
     logic [4:0] code;
+    logic [4:0] code_max;
     logic       item_skipped;
     logic       want_up;
     logic [4:0] code_up;
@@ -161,18 +164,22 @@ module biotex_trim_loop #(
         case (item)
             ITEM_SCALE: begin
                 code         = scale;
+                code_max     = SCALE_MAX;
                 item_skipped = override_enable[3];
             end
             ITEM_CELL1: begin
                 code         = trim1;
+                code_max     = TRIM_MAX;
                 item_skipped = override_enable[0];
             end
             ITEM_CELL3: begin
                 code         = trim3;
+                code_max     = TRIM_MAX;
                 item_skipped = override_enable[2];
             end
             default: begin
-                code         = CODE_RESET;
+                code         = TRIM_RESET;
+                code_max     = TRIM_MAX;
                 item_skipped = 1'b1;
             end
         endcase
@@ -239,17 +246,17 @@ module biotex_trim_loop #(
             pass        <= '0;
             phase       <= PHASE_SEEK;
             last_step   <= STEP_NONE;
-            band_low    <= CODE_RESET;
-            band_high   <= CODE_RESET;
-            snap_scale  <= CODE_RESET;
-            snap_trim1  <= CODE_RESET;
-            snap_trim3  <= CODE_RESET;
+            band_low    <= TRIM_RESET;
+            band_high   <= TRIM_RESET;
+            snap_scale  <= SCALE_NOMINAL;
+            snap_trim1  <= TRIM_RESET;
+            snap_trim3  <= TRIM_RESET;
             level       <= 2'd0;
             ref_sel     <= REF_PLUS3;
-            trim1       <= CODE_RESET;
-            trim2       <= CODE_RESET;
-            trim3       <= CODE_RESET;
-            scale       <= CODE_RESET;
+            trim1       <= TRIM_RESET;
+            trim2       <= TRIM_RESET;
+            trim3       <= TRIM_RESET;
+            scale       <= SCALE_NOMINAL;
             compare_go  <= 1'b0;
             check_done  <= 1'b0;
             check_alive <= 1'b0;
@@ -266,10 +273,10 @@ module biotex_trim_loop #(
                 level   <= 2'd0;
                 ref_sel <= REF_PLUS3;
                 if (reset_codes) begin
-                    trim1      <= CODE_RESET;
-                    trim2      <= CODE_RESET;
-                    trim3      <= CODE_RESET;
-                    scale      <= CODE_RESET;
+                    trim1      <= TRIM_RESET;
+                    trim2      <= TRIM_RESET;
+                    trim3      <= TRIM_RESET;
+                    scale      <= SCALE_NOMINAL;
                     fail_range <= 1'b0;
                     fail_moved <= 1'b0;
                 end
@@ -347,7 +354,7 @@ module biotex_trim_loop #(
                                     if (!agree) begin
                                         band_low  <= code;
                                         band_high <= code;
-                                        if (code < CODE_MAX) begin
+                                        if (code < code_max) begin
                                             set_code(code_up);
                                             phase      <= PHASE_EXPAND_UP;
                                             compare_go <= 1'b1;
@@ -359,7 +366,7 @@ module biotex_trim_loop #(
                                     end else if (want_up) begin
                                         if (last_step == STEP_DOWN) begin
                                             finish_item(code);
-                                        end else if (code == CODE_MAX) begin
+                                        end else if (code == code_max) begin
                                             fail_range <= 1'b1;
                                             trim_done  <= 1'b1;
                                             state      <= STATE_IDLE;
@@ -384,7 +391,7 @@ module biotex_trim_loop #(
                                 end
 
                                 PHASE_EXPAND_UP: begin
-                                    if (!agree && code < CODE_MAX) begin
+                                    if (!agree && code < code_max) begin
                                         band_high  <= code;
                                         set_code(code_up);
                                         compare_go <= 1'b1;

@@ -138,7 +138,7 @@ void readComparator(const std::string& path, PlantParams& params)
         const std::string& key = line.words[0];
         if (key == "ladder") {
             expectWords(path, line, 4);
-            const int scale = integer(path, line, 1, 0, kTrimCodes - 1);
+            const int scale = integer(path, line, 1, 0, kScaleCodes - 1);
             const int units = integer(path, line, 2, -3, 3);
             const int ref = refIndex(units);
             if (ref < 0) fail(path, line, "ladder J must be -3, -1, 1 or 3");
@@ -157,7 +157,7 @@ void readComparator(const std::string& path, PlantParams& params)
             fail(path, line, "unknown item '" + key + "'");
         }
     }
-    for (int scale = 0; scale < kTrimCodes; ++scale)
+    for (int scale = 0; scale < kScaleCodes; ++scale)
         for (int units : kLadderUnits)
             require(seen, "ladder " + std::to_string(scale) + " " + std::to_string(units), path);
     for (const char* key : {"offset_normal_v", "offset_chopped_v", "decision_time_s", "pad_load_f"})

@@ -33,10 +33,10 @@ PlantParams makeLinearPlant(const LinearPlant& linear)
 
     // unit that matches 5 mA cells on the nominal load
     const double unit = linear.loadOhm / 2 * 5e-3 * (1.0 + linear.commonError);
-    for (int scale = 0; scale < kTrimCodes; ++scale)
+    for (int scale = 0; scale < kScaleCodes; ++scale)
         for (int ref = 0; ref < 4; ++ref)
             params.ladderV[scale][ref] =
-                kLadderUnits[ref] * unit * (1.0 + linear.scaleStep * (scale - 8));
+                kLadderUnits[ref] * unit * (1.0 + linear.scaleStep * (scale - kScaleNominal));
 
     params.offsetNormalV = linear.offsetNormalV;
     params.offsetChoppedV = linear.offsetChoppedV;
@@ -100,7 +100,7 @@ double HeldLevel::differential(int level, const Codes& codes) const
 bool HeldLevel::decision(int level, int refSel, bool chop, int scale, const Codes& codes) const
 {
     if (params_.comparatorDead) return false;
-    const double reference = params_.ladderV[clampCode(scale, kTrimCodes - 1)][refSel & 3];
+    const double reference = params_.ladderV[clampCode(scale, kScaleCodes - 1)][refSel & 3];
     const double offset = chop ? params_.offsetChoppedV : params_.offsetNormalV;
     const bool above = differential(level, codes) - reference > offset;
     return above != chop;

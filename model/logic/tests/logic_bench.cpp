@@ -56,6 +56,8 @@ struct Case {
     bool expectDone = true;
     std::string cause;
     double minRatio = 0.95;
+    int scaleLow = 0;    // final scale code expected, both ends inclusive
+    int scaleHigh = logic::kScaleCodes - 1;
     std::vector<std::pair<int, int>> writes;
 };
 
@@ -115,6 +117,10 @@ Case readCase(const fs::path& path)
                 throw bad();
         } else if (key == "min_ratio") {
             result.minRatio = value();
+        } else if (key == "scale") {
+            result.scaleLow = static_cast<int>(value());
+            result.scaleHigh = static_cast<int>(value());
+            if (result.scaleLow > result.scaleHigh) throw bad();
         } else if (key == "write") {
             std::string address, data;
             if (!(line >> address >> data)) throw bad();
@@ -169,9 +175,11 @@ void runCase(const Case& c, Tally& tally)
         tally.check(!result.calFail, c.name, "no CAL_FAIL");
         tally.check(state == logic::kStateRun, c.name, "state run");
         tally.check(((status >> 5) & 0x1F) == 0, c.name, "no failure cause");
-        const bool inRange = std::min({codes.trim1, codes.trim2, codes.trim3, codes.scale}) >= 0 &&
-                             std::max({codes.trim1, codes.trim2, codes.trim3, codes.scale}) <= 16;
-        tally.check(inRange, c.name, "codes within 0 to 16");
+        const bool inRange = std::min({codes.trim1, codes.trim2, codes.trim3}) >= 0 &&
+                             std::max({codes.trim1, codes.trim2, codes.trim3}) < logic::kTrimCodes;
+        tally.check(inRange, c.name, "cell codes within 0 to 16");
+        tally.check(codes.scale >= 0 && codes.scale < logic::kScaleCodes, c.name,
+                    "scale within 0 to 31");
         tally.check(ratio >= c.minRatio, c.name, "level ratio at least " + std::to_string(c.minRatio));
         tally.check(codes.tap == c.tap, c.name, "tap code follows TAP after trim");
 
@@ -197,6 +205,8 @@ void runCase(const Case& c, Tally& tally)
         tally.check(codes.tap == 0, c.name, "tap code stays 0 after a failure");
         if (result.calFail && !result.calDone && !doneEver) ++tally.calFailFlagged;
     }
+    tally.check(codes.scale >= c.scaleLow && codes.scale <= c.scaleHigh, c.name,
+                "scale ends within " + std::to_string(c.scaleLow) + " to " + std::to_string(c.scaleHigh));
 
     std::printf("case %s: %s, trim %d %d %d, scale %d, tap %d, status 0x%04x, ratio %.4f, %.2f us\n",
                 c.name.c_str(), result.calDone ? "done" : result.calFail ? "fail" : "open",
@@ -389,13 +399,16 @@ struct RegisterSpec {
     int resetValue;
 };
 
+constexpr int kTrimTop = logic::kTrimCodes - 1;
+constexpr int kScaleTop = logic::kScaleCodes - 1;
+
 const std::vector<RegisterSpec> kRegisters = {
     {"CONTROL", logic::kControl, 0x0007, 0x0003},
     {"OVERRIDE", logic::kOverride, 0x000F, 0x0000},
-    {"OVERRIDE_TRIM1", logic::kOverrideTrim1, 0x001F, 8},
-    {"OVERRIDE_TRIM2", logic::kOverrideTrim2, 0x001F, 8},
-    {"OVERRIDE_TRIM3", logic::kOverrideTrim3, 0x001F, 8},
-    {"OVERRIDE_SCALE", logic::kOverrideScale, 0x001F, 8},
+    {"OVERRIDE_TRIM1", logic::kOverrideTrim1, 0x001F, logic::kTrimReset},
+    {"OVERRIDE_TRIM2", logic::kOverrideTrim2, 0x001F, logic::kTrimReset},
+    {"OVERRIDE_TRIM3", logic::kOverrideTrim3, 0x001F, logic::kTrimReset},
+    {"OVERRIDE_SCALE", logic::kOverrideScale, 0x001F, logic::kScaleNominal},
     {"TIMEOUT_RESET", logic::kTimeoutReset, 0xFFFF, 0x0010},
     {"TIMEOUT_BIAS", logic::kTimeoutBias, 0xFFFF, 0x0080},
     {"TIMEOUT_TRIM", logic::kTimeoutTrim, 0xFFFF, 0x0400},
@@ -413,17 +426,23 @@ void runRegisters(Tally& tally)
     for (const auto& reg : kRegisters)
         tally.check(harness.readRegister(reg.address) == reg.resetValue, name,
                     std::string(reg.name) + " reset value");
+    const int resetTrims = logic::kTrimReset * (1 | 1 << 5 | 1 << 10);
+    tally.check(harness.readRegister(logic::kCodesTrim) == resetTrims, name, "CODES_TRIM reset value");
+    tally.check(harness.readRegister(logic::kCodesOther) == logic::kScaleNominal, name,
+                "CODES_OTHER reset value");
 
     const logic::TrimResult trim = logic::runTrim(harness, {});
     tally.check(trim.calDone, name, "CAL_DONE before the writes");
 
-    // Code registers take 0 to 16, so their patterns stay in range.
+    // Code registers clamp, so their patterns stay in range.
     for (const auto& reg : kRegisters) {
         const bool code = reg.mask == 0x001F;
+        const bool scale = reg.address == logic::kOverrideScale;
         const bool control = reg.address == logic::kControl;
         for (int pattern : {0x5A5A, 0xA5A5}) {
             int value = pattern & reg.mask;
-            if (code) value = pattern == 0x5A5A ? 5 : 16;
+            if (code) value = pattern == 0x5A5A ? 5 : kTrimTop;
+            if (scale) value = pattern == 0x5A5A ? 21 : kScaleTop;
             if (control) value = pattern == 0x5A5A ? 0x5 : 0x3;
             harness.writeRegister(reg.address, value);
             tally.check(harness.readRegister(reg.address) == value, name,
@@ -433,6 +452,10 @@ void runRegisters(Tally& tally)
 
     harness.writeRegister(logic::kOverrideTrim1, 31);
     tally.check(harness.readRegister(logic::kOverrideTrim1) == 16, name, "code written above 16 reads 16");
+    harness.writeRegister(logic::kOverrideTrim1, 40);
+    tally.check(harness.readRegister(logic::kOverrideTrim1) == 16, name, "trim code written as 40 reads 16");
+    harness.writeRegister(logic::kOverrideScale, 40);
+    tally.check(harness.readRegister(logic::kOverrideScale) == 31, name, "scale written as 40 reads 31");
     tally.check(harness.readRegister(0xE) == 0 && harness.readRegister(0xF) == 0, name,
                 "unmapped addresses read 0");
 
@@ -468,6 +491,67 @@ void runRegisters(Tally& tally)
                 name, "overridden codes kept through trim");
 }
 
+// ------------------------------------------------------------------------------
+// Scale override above 16, clamp at 31 and restart to the nominal code
+// ------------------------------------------------------------------------------
+// With the scale frozen, cells 1 and 3 settle only where the ladder unit
+// equals cell 2, so the part is one whose own trim ends at scale 21 and the
+// override freezes that code.
+
+void runScaleOverride(Tally& tally)
+{
+    const std::string name = "scale_override";
+    logic::LinearPlant linear;
+    linear.cellAtCode8A = {5.03e-3, 4.97e-3, 5.02e-3};
+    linear.commonError = -0.040;
+    const logic::HeldLevel plant(logic::makeLinearPlant(linear));
+    LogicHarness harness(plant);
+    const logic::TrimResult trim = logic::runTrim(harness, {});
+    tally.check(trim.calDone, name, "CAL_DONE before the writes");
+    tally.check(trim.codes.scale == 21, name, "part trims its scale to 21");
+
+    auto scaleRead = [&]() { return harness.readRegister(logic::kCodesOther) & 0x1F; };
+    auto restartAndTrim = [&]() {
+        harness.writeRegister(logic::kControl, 0xB);
+        harness.wclkCycles(4);
+        const LogicOutputs early = harness.outputs();
+        for (int i = 0; i < 20000 && !harness.outputs().calDone && !harness.outputs().calFail; ++i)
+            harness.wclkCycle();
+        return early;
+    };
+
+    // 21 held through a restart and a whole trim
+    harness.writeRegister(logic::kOverrideScale, 21);
+    tally.check(harness.readRegister(logic::kOverrideScale) == 21, name, "OVERRIDE_SCALE reads back 21");
+    harness.writeRegister(logic::kOverride, 0x8);
+    harness.wclkCycles(2);
+    tally.check(harness.outputs().scale == 21, name, "scale 21 at the DAC");
+    tally.check(scaleRead() == 21, name, "CODES_OTHER reads scale 21");
+
+    const LogicOutputs early = restartAndTrim();
+    tally.check(early.scale == 21, name, "scale 21 kept by a restart");
+    const LogicOutputs held = harness.outputs();
+    tally.check(held.calDone && !held.calFail, name, "CAL_DONE with the scale overridden at 21");
+    tally.check(held.scale == 21 && scaleRead() == 21, name, "scale 21 held through trim");
+
+    // a write above 31 reaches the DAC as 31
+    harness.writeRegister(logic::kOverrideScale, 0x3F5);
+    harness.wclkCycles(2);
+    tally.check(harness.readRegister(logic::kOverrideScale) == kScaleTop, name,
+                "scale written as 0x3F5 reads 31");
+    tally.check(harness.outputs().scale == kScaleTop, name, "scale 31 at the DAC");
+
+    // released, a restart puts the scale at its nominal code before trim
+    harness.writeRegister(logic::kOverride, 0x0);
+    const LogicOutputs released = restartAndTrim();
+    tally.check(released.scale == logic::kScaleNominal, name, "restart puts the scale at 18");
+    const LogicOutputs retrimmed = harness.outputs();
+    tally.check(retrimmed.calDone && !retrimmed.calFail, name, "CAL_DONE after the release");
+    tally.check(retrimmed.scale == trim.codes.scale && retrimmed.trim1 == trim.codes.trim1 &&
+                    retrimmed.trim3 == trim.codes.trim3,
+                name, "trim after the release repeats the first codes");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -489,6 +573,7 @@ int main(int argc, char** argv)
         runRecordedLines(tally);
         runLineOrder(tally);
         runRegisters(tally);
+        runScaleOverride(tally);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "biotex_logic_bench: %s\n", error.what());
         return 1;

@@ -9,6 +9,9 @@
 namespace logic {
 
 constexpr int kTrimCodes = 17;
+constexpr int kTrimReset = 8;
+constexpr int kScaleCodes = 32;
+constexpr int kScaleNominal = 18;    // as SCALE_NOMINAL in biotex_logic
 constexpr int kTapCodes = 8;
 constexpr int kCells = 3;
 constexpr std::array<int, 4> kLadderUnits = {-3, -1, 1, 3};   // by ref_sel
@@ -18,7 +21,7 @@ struct PlantParams {
     std::array<double, kTapCodes> tapCurrent{};                         // A, one tap cell
     double loadOhm = 0.0;
     double railOffsetV = 0.0;
-    std::array<std::array<double, 4>, kTrimCodes> ladderV{};            // by scale and ref_sel
+    std::array<std::array<double, 4>, kScaleCodes> ladderV{};           // by scale and ref_sel
     double offsetNormalV = 0.0;
     double offsetChoppedV = 0.0;
     double decisionTimeS = 0.0;
@@ -27,15 +30,16 @@ struct PlantParams {
 };
 
 struct Codes {
-    int trim1 = 8;
-    int trim2 = 8;
-    int trim3 = 8;
-    int scale = 8;
+    int trim1 = kTrimReset;
+    int trim2 = kTrimReset;
+    int trim3 = kTrimReset;
+    int scale = kScaleNominal;
     int tap = 0;
 };
 
 // Linear parameter set for bench cases. Each cell's current scales with its
 // code-8 current, so a mismatch applies to the base current and the steps.
+// The ladder meets 5 mA cells on the nominal load at the nominal scale code.
 struct LinearPlant {
     std::array<double, kCells> cellAtCode8A{5e-3, 5e-3, 5e-3};
     double codeStepA = 50e-6;
