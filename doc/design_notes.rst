@@ -1030,6 +1030,74 @@ which 3.3 us are the bias wait. A loop that starts the next pass from the
 band's middle, and walks only its edges when a code moves, would shorten
 it. This is open.
 
+8.5 Scale codes 0 to 31
+-----------------------
+
+The trim loop, the register block and the DAC registers stopped the ladder
+scale at 16 and put it at 8 at reset and restart, although the scale DAC's
+five binary fingers give codes 0 to 31. The pad at slow needs a scale code
+of about -3 on the present ladder (note 9.9), and a scale written above 16
+was stored as 16 (Biotex design review, review of the corners work, CR5
+and CR11). The scale now runs from 0 to 31, and the cell trims keep 0 to
+16. A scale at 0 that still asks for a lower code, or at 31 that asks for
+a higher one, fails the trim with the range cause, as a cell code does at
+0 and 16. A scale that settles at 0 from a reversal between codes 0 and 1
+is kept. Reset and restart put the scale at 18, the code that meets the pad
+at tt once the ladder's fixed current is lowered (CR5), and the trim codes
+at 8. The code 18 is held once, as SCALE_NOMINAL in biotex_logic, and is
+passed to the register block and the trim loop as a parameter without a
+default, so that no file keeps its own copy.
+
+Each override field now clamps the whole 16-bit write to its own range, 16
+for the trims and 31 for the scale. The old clamp saw only the low five
+bits, so a trim code written as 40 was stored as 8.
+
+The plants of the logic bench now meet 5 mA cells at scale 18, so every
+earlier case trims its scale ten codes higher than before, with the same
+cell codes and times. The table below gives the cases added for the scale,
+from `signoff sim signoff/lane.toml logic --corner tt` (64 CPU s). The
+ladder is given against the load, and the cells are at 5.03, 4.97 and
+5.02 mA where the table does not say otherwise.
+
+===================  ========================  ===============  =====  =========
+Case                 Ladder and settings       Result           Scale  Time (us)
+===================  ========================  ===============  =====  =========
+scale_below_range    +25 %, cells at 5 mA      CAL_FAIL, range  0      6.92
+scale_above_range    -15 %, cells at 5 mA      CAL_FAIL, range  31     6.02
+scale_high_fast      -5.8 %, offsets -1.2 and  CAL_DONE         23     12.94
+                     +1.4 mV
+scale_override_high  -4.0 %, OVERRIDE_SCALE    CAL_DONE         21     6.49
+                     at 21
+===================  ========================  ===============  =====  =========
+
+A further routine freezes the scale at 21 through OVERRIDE_SCALE, reads it
+back, keeps it through a restart and a whole trim, stores a write of 0x3F5
+as 31, and checks that a restart without the override puts the scale back
+at 18. The bench gives 336 checks and 0 failures. With the one-polarity
+test bug applied to a copy (benches/logic.py run there) the same three
+checks fail as before the change.
+
+8.6 Scale frozen by an override
+-------------------------------
+
+The first case for an override above 16 froze the scale at 21 on a part
+whose own trim ends at 20 (ladder 3.5% under the load). It ended in
+CAL_DONE with trim codes 7, 11 and 7, cells 1 and 3 at 2.8 and 3.0 codes
+from cell 2, and failed the bench's 2.5 code check of note 8.3. With the
+ladder 3% under the load, whose own trim also ends at 20, it gave 6, 13 and
+5 (5.7 and 6.9 codes). With the scale left out, cells 1 and 3 hold still
+only where one ladder unit equals cell 2. Each pass moves both by twice the
+difference between cell 2 and the unit, less about one code that the
+lower-code rule at each reversal takes, and the mid-scale shift then moves
+all three together. A scale one code away from the part's own therefore
+walks the cells about three codes in four passes. The same part with the
+ladder 4.0% under the load trims itself to scale 21 and codes 8, 8 and 8,
+and with the scale frozen at 21 it keeps 8, 8 and 8 (scale_override_high).
+An override of the scale must therefore hold the code that the part's own
+trim gave, as in CR11, and the register description says so. The case
+holds that consistent part. A loop that also trims cell 2 while the scale
+is overridden was not tried.
+
 9. Level comparator
 ===================
 

@@ -179,7 +179,7 @@ The logic has the following ports.
 | line_msb, line_lsb | out | 32, 32 | CK312M | line k carries symbol k of each 32-symbol group |
 | tap_code | out | 3 | WCLK | tap DAC code, 0 until trim has ended |
 | trim1, trim2, trim3 | out | 5 each | WCLK | main cell trim codes, 0 to 16, reset 8 |
-| scale | out | 5 | WCLK | ladder scale DAC code, 0 to 16, reset 8 |
+| scale | out | 5 | WCLK | ladder scale DAC code, 0 to 31, reset 18 |
 | ref_sel | out | 2 | WCLK | ladder reference: 00, 01, 10, 11 for -3, -1, +1, +3 units |
 | chop | out | 1 | WCLK | comparator polarity, 1 for the cross-wired pairs |
 | cmp_enable, bias_enable | out | 1, 1 | WCLK | comparator bias and slice bias |
@@ -189,19 +189,19 @@ The CK312M rising edge that raises WCLK launches symbols 0 to 31 of a word, and 
 
 ### 5.2 Registers
 
-The register map is given in the table below. Time-outs and the bias wait count in units of 16 WCLK cycles (102.4 ns), and a time-out of 0 is never reached. A code written above 16 is stored as 16. Addresses 0xE and 0xF read 0. A write within two WCLK cycles of the release of RST_N is lost.
+The register map is given in the table below. Time-outs and the bias wait count in units of 16 WCLK cycles (102.4 ns), and a time-out of 0 is never reached. Each override field clamps the whole written word to its own range, so a trim code written above 16 is stored as 16 and a scale code written above 31 as 31. An overridden scale should be the code that the part's own trim gave (design note 8.6). Addresses 0xE and 0xF read 0. A write within two WCLK cycles of the release of RST_N is lost.
 
 | Address | Field | Bits | Reset | Access |
 |---|---|---|---|---|
 | 0x0 CONTROL | start | 0 | 1 | RW |
 | | trim_enable | 1 | 1 | RW |
 | | prbs_select (run data from PRBS7, else WORD) | 2 | 0 | RW |
-| | restart (back to the reset state, codes to 8) | 3 | 0 | W, reads 0 |
+| | restart (back to the reset state, trim codes to 8, scale to 18) | 3 | 0 | W, reads 0 |
 | 0x1 OVERRIDE | enables for trim1, trim2, trim3, scale | 3:0 | 0 | RW |
 | 0x2 OVERRIDE_TRIM1 | trim1 code | 4:0 | 8 | RW |
 | 0x3 OVERRIDE_TRIM2 | trim2 code | 4:0 | 8 | RW |
 | 0x4 OVERRIDE_TRIM3 | trim3 code | 4:0 | 8 | RW |
-| 0x5 OVERRIDE_SCALE | scale code | 4:0 | 8 | RW |
+| 0x5 OVERRIDE_SCALE | scale code | 4:0 | 18 | RW |
 | 0x6 TIMEOUT_RESET | reset state time-out | 15:0 | 0x0010 (1.6 us) | RW |
 | 0x7 TIMEOUT_BIAS | bias start time-out | 15:0 | 0x0080 (13.1 us) | RW |
 | 0x8 TIMEOUT_TRIM | trim time-out | 15:0 | 0x0400 (105 us) | RW |
@@ -209,9 +209,9 @@ The register map is given in the table below. Time-outs and the bias wait count 
 | 0xA SETTLE | WCLK cycles from a change to a comparator reading | 7:0 | 8 | RW |
 | 0xB STATUS | state (0 reset, 1 bias start, 2 trim, 3 run, 4 fail) | 2:0 | 0 | R |
 | | cal_done, cal_fail | 3, 4 | 0 | R |
-| | cause: reset, bias and trim time-out, code at 0 or 16, last pass moved a code by more than 2 | 9:5 | 0 | R |
+| | cause: reset, bias and trim time-out, code at the end of its range, last pass moved a code by more than 2 | 9:5 | 0 | R |
 | 0xC CODES_TRIM | trim1, trim2, trim3 at the DACs | 4:0, 9:5, 14:10 | 8, 8, 8 | R |
-| 0xD CODES_OTHER | scale, tap_code at the DACs | 4:0, 10:8 | 8, 0 | R |
+| 0xD CODES_OTHER | scale, tap_code at the DACs | 4:0, 10:8 | 18, 0 | R |
 
 An overridden code goes to its DAC directly, and the trim loop leaves that item out.
 
@@ -221,7 +221,7 @@ After reset the sequencer waits in the reset state, with bias, comparator and ta
 
 ### 5.4 Trim loop
 
-Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A code at 0 or 16 that still asks for more fails the trim. After the last pass, a code that this pass moved by more than two fails the trim. Otherwise the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends.
+Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A cell code at 0 or 16, or a scale code at 0 or 31, that still asks for more fails the trim. After the last pass, a code that this pass moved by more than two fails the trim. Otherwise the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends.
 
 ### 5.5 Results
 
@@ -230,8 +230,8 @@ The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`
 | Figure | Value | Limit |
 |---|---|---|
 | Logic bench failures | 0 | 0 |
-| Logic bench checks | 247 | at least 100 |
-| Cases that must raise CAL_FAIL and did | 4 | at least 1 |
+| Logic bench checks | 336 | at least 100 |
+| Cases that must raise CAL_FAIL and did | 6 | at least 1 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
 | Verilator lint warnings | 0 | |
 
@@ -239,22 +239,26 @@ The trim cases of that run are given below. Each plant has a differential load o
 
 | Case | Cells at code 8 (mA) | Offsets (mV) | Other | Result | trim1, trim2, trim3, scale | Level ratio | Time (us) |
 |---|---|---|---|---|---|---|---|
-| matched | 5.00, 5.00, 5.00 | 0, 0 | | done | 8, 8, 9, 7 | 0.9967 | 8.82 |
-| mismatch_spread | 5.08, 4.93, 5.00 | -1.5, +1.5 | | done | 7, 10, 8, 7 | 0.9962 | 14.20 |
-| mismatch_low_high | 4.86, 5.00, 5.12 | +1.2, -0.6 | | done | 11, 8, 6, 7 | 0.9984 | 13.48 |
-| rail_offset_common_plus | 5.03, 4.97, 5.02 | 0, 0 | rail 11 mV, ladder +5.5 % | done | 8, 8, 8, 2 | 0.9927 | 8.82 |
-| rail_offset_common_minus | 4.96, 5.04, 4.99 | 0, 0 | rail 22 mV, ladder -5.5 % | done | 9, 7, 8, 15 | 0.9986 | 10.25 |
-| cycling_mismatch | 5.00, 5.00, 5.05 | 0, 0 | | done | 8, 8, 8, 7 | 0.9967 | 8.82 |
-| mismatch_rail_common | 5.05, 4.95, 5.00 | -1.2, +1.4 | rail 11 mV, ladder +5.5 %, decision 2 ns | done | 7, 10, 7, 2 | 0.9901 | 14.55 |
-| comparator_offset_large | 5.06, 4.95, 5.01 | -3.7, +3.7 | | done | 7, 8, 8, 7 | 0.9920 | 16.88 |
-| comparator_offset_extreme | 4.94, 5.05, 5.00 | -6.0, +6.0 | | done | 9, 8, 8, 9 | 0.9953 | 22.98 |
-| tap_strapped | 5.00, 5.00, 5.00 | 0, 0 | TAP at 7 | done, tap_code 7 | 8, 8, 9, 7 | 0.9967 | 8.82 |
-| untrimmable_cell | 5.60, 5.00, 5.00 | 0, 0 | | fail, code at 0 | 0, 8, 8, 11 | | 6.03 |
+| matched | 5.00, 5.00, 5.00 | 0, 0 | | done | 8, 8, 9, 17 | 0.9967 | 8.82 |
+| mismatch_spread | 5.08, 4.93, 5.00 | -1.5, +1.5 | | done | 7, 10, 8, 17 | 0.9962 | 14.20 |
+| mismatch_low_high | 4.86, 5.00, 5.12 | +1.2, -0.6 | | done | 11, 8, 6, 17 | 0.9984 | 13.48 |
+| rail_offset_common_plus | 5.03, 4.97, 5.02 | 0, 0 | rail 11 mV, ladder +5.5 % | done | 8, 8, 8, 12 | 0.9927 | 8.82 |
+| rail_offset_common_minus | 4.96, 5.04, 4.99 | 0, 0 | rail 22 mV, ladder -5.5 % | done | 9, 7, 8, 25 | 0.9986 | 10.25 |
+| cycling_mismatch | 5.00, 5.00, 5.05 | 0, 0 | | done | 8, 8, 8, 17 | 0.9967 | 8.82 |
+| mismatch_rail_common | 5.05, 4.95, 5.00 | -1.2, +1.4 | rail 11 mV, ladder +5.5 %, decision 2 ns | done | 7, 10, 7, 12 | 0.9901 | 14.55 |
+| comparator_offset_large | 5.06, 4.95, 5.01 | -3.7, +3.7 | | done | 7, 8, 8, 17 | 0.9920 | 16.88 |
+| comparator_offset_extreme | 4.94, 5.05, 5.00 | -6.0, +6.0 | | done | 9, 8, 8, 19 | 0.9953 | 22.98 |
+| tap_strapped | 5.00, 5.00, 5.00 | 0, 0 | TAP at 7 | done, tap_code 7 | 8, 8, 9, 17 | 0.9967 | 8.82 |
+| scale_high_fast | 5.03, 4.97, 5.02 | -1.2, +1.4 | ladder -5.8 % | done | 7, 9, 7, 23 | 0.9960 | 12.94 |
+| scale_override_high | 5.03, 4.97, 5.02 | 0, 0 | ladder -4.0 %, OVERRIDE_SCALE 21 | done | 8, 8, 8, 21 | 0.9927 | 6.49 |
+| untrimmable_cell | 5.60, 5.00, 5.00 | 0, 0 | | fail, code at 0 | 0, 8, 8, 21 | | 6.03 |
+| scale_below_range | 5.00, 5.00, 5.00 | 0, 0 | ladder +25 % | fail, scale at 0 | 8, 8, 8, 0 | | 6.92 |
+| scale_above_range | 5.00, 5.00, 5.00 | 0, 0 | ladder -15 % | fail, scale at 31 | 8, 8, 8, 31 | | 6.02 |
 | timeout_reset | 5.00, 5.00, 5.00 | 0, 0 | start cleared | fail, reset time-out | | | 1.68 |
 | timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
 | timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
 
-Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). The ladder of each plant meets 5 mA cells at scale code 18 and moves 1% of its unit per code, and a case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
 
 biotex_trim --params DIR (build/logic/biotex_trim) runs the same bring-up on a plant made from the model's cells.txt and comparator.txt, and prints the codes, CAL_DONE, CAL_FAIL, trim_settle_us and level_ratio_model.
 
