@@ -975,6 +975,44 @@ rather than at latency 6 and 74 ps, with the same eyes. The tests therefore
 check the sampling instant against the flat part and not a single phase.
 Measured steps have one clear maximum, so this touches only the test cases.
 
+7.3 Ladder file of 32 scale codes
+---------------------------------
+
+The held-level plant of the trim run kept the ladder taps of 17 scale codes
+in an array sized by the cell trim codes, and the logic bench's linear plant
+met the pad at scale code 8. The plant now has a count of its own, 32 scale
+codes, and comparator.txt must give `ladder S J V` for every S from 0 to 31
+and every J of -3, -1, 1 and 3. A missing line fails with the file and the
+missing item (`comparator.txt: missing 'ladder 31 -3'`), and a scale code
+above 31 fails with the file, the line and the allowed range. The model's
+unit tests (`make unit`) read both from tests/cases/model. The linear plant
+now meets 5 mA cells at scale code 18, the logic's nominal code.
+
+The level comparator's committed testbench writes ladder lines for scale
+codes 0 to 16 only, so the trim run of the model bench will stop on the
+missing `ladder 17 -3` until that testbench writes codes 0 to 31 (shown by
+biotex_trim on the parameters of the run below with codes 17 to 31 taken
+out, not by a model bench run). With a working copy of it that
+writes 0 to 31 and holds its own reset scale at 18, `signoff sim
+signoff/lane.toml model --corner tt` (600 CPU s, 239 of them in the model
+parameter runs) gave the codes below. On the present ladder (unit
+142.83 mV at code 18) the first pass walks the scale from 18 down to 7 in
+eleven steps, which adds about 1.8 us to the 7.92 us that the model bench
+of the CI run in Biotex, section 2.2 (Link model and trim), gave with the
+scale reset to 8. Tap code, eyes and error-rate estimate are those of that
+run.
+
+======================================  ======================
+Figure                                  tt
+======================================  ======================
+Trim codes, cells 1 to 3, and scale     8, 8, 8, 7
+cal_done, cal_fail                      1, 0
+Trim settled after reset release (us)   9.715
+Tap code chosen                         6
+Model eyes, lower, middle, upper (mV)   118.7, 121.2, 122.6
+Estimated symbol error rate, log10      -59.07
+======================================  ======================
+
 8. Logic
 ========
 
