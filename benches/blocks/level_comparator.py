@@ -22,8 +22,8 @@ PAD_RESISTANCE = 25.7                  # 50 ohm on die parallel with the line
 RAIL_OFFSET = 0.0116                   # pads' zero-current level above the die rail at tt
 CONTROL_RESISTANCE = 200               # logic cell output
 CONTROL_EDGE = 100e-12
-RESET_SCALE = 8
-SCALES = range(17)
+RESET_SCALE = 18
+SCALES = range(32)
 SELECTIONS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
 SWEEP_HALF_WIDTH = 0.015
 SWEEP_STEP = 100e-6                    # under a tenth of a trim code at the pad, interpolated
@@ -152,13 +152,16 @@ def bench_circuit(env, pads, ref=3, chop=0, chop_waveform=None):
     return lines
 
 
+# At -40 C a sweep point that Newton does not solve within itl2's default
+# of 50 iterations falls to gmin and source stepping from scratch, which the
+# thermal limiter's NaN defeats. itl2 is therefore raised to 500.
 def deck(title, env, body, control):
     lines = [
         title,
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {os.environ['PDK_ROOT']}/{STDCELL}",
-        ".option warn=1 maxwarns=20 rshunt=1e12",
+        ".option warn=1 maxwarns=20 rshunt=1e12 itl2=500",
         "",
     ] + body + ["", ".control", "set noaskquit", "set filetype=binary"] + control + [
         "echo session_complete", ".endc", ".end", ""]
@@ -399,13 +402,13 @@ def run(env, directory):
     figures["offset_chopped_mv"] = 1e3 * results["offset_chopped_v"]
     figures["offset_midpoint_mv"] = 0.5 * (figures["offset_normal_mv"] + figures["offset_chopped_mv"])
 
-    for scale in (0, RESET_SCALE, 16):
+    for scale in (SCALES[0], RESET_SCALE, SCALES[-1]):
         suffix = "" if scale == RESET_SCALE else f"_scale{scale}"
         for j in (-3, -1, 1, 3):
             figures[f"ladder_{tag(j)}_mv{suffix}"] = 1e3 * results["ladder"][scale][j]
     unit = results["ladder"][RESET_SCALE][3] / 3
     steps = [100 * (results["ladder"][scale + 1][3] - results["ladder"][scale][3]) / 3 / unit
-             for scale in range(16)]
+             for scale in SCALES[:-1]]
     figures["ladder_step_pct"] = sum(steps) / len(steps)
     figures["ladder_step_min_pct"] = min(steps)
     figures["ladder_step_max_pct"] = max(steps)
