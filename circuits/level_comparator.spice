@@ -135,7 +135,7 @@ xrl5   a4   a5   vss rppd w=4u l=3.10u
 xrl6   a5   a6   vss rppd w=4u l=3.10u
 
 xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
-xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.45u l=0.5u m=3     $ main source units, 206 uA, scale code 18 at tt
+xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.45u l=0.5u m=3     $ main source units, 207 uA, scale code 18 at tt
 xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
 xmls0  ls   vs0  vss  vss sg13_hv_nmos w=0.65u l=1u m=1       $ 3.2 uA per code, tracks at fast
 xmls1  ls   vs1  vss  vss sg13_hv_nmos w=0.65u l=1u m=2
