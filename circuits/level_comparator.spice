@@ -120,12 +120,12 @@ xlm3   sm3   gm3  vcc vss level_comparator_line
 * finger of the output stage's length, under a cascode biased like the
 * output stage's, so it follows the cell current over the corners and only
 * the rppd error of about 5% is left to the scale code. The units are
-* narrower than the output stage's, so the fixed part lies 11 codes lower
-* and the scale codes at slow and fast sit equally far from 0 and 31. The
-* trim finger stays because it grows against the units at fast, as the
-* cell's trim fingers do. Without it the codes spread 4 codes wider. The code
-* fingers add about 1.1% each. Fingers of 1 um length keep the step near 1%
-* at fast, where 2 um ones fall to 0.83%.
+* narrower than the output stage's, so the fixed part lies about 10 codes
+* lower and the scale codes at slow and fast keep similar margins to 0 and
+* 31. The trim finger stays because it grows against the units at fast, as
+* the cell's trim fingers do. Without it the codes spread 4 codes wider. The
+* code fingers add about 1.1% each. Fingers of 1 um length keep the step
+* near 1% at fast, where 2 um ones fall to 0.83%.
 
 xrl1   vcc  a1   vss rppd w=4u l=3.10u                        $ 219 ohm, 64 mV at code 18
 xrl2   a1   a2   vss rppd w=4u l=3.10u
@@ -135,7 +135,7 @@ xrl5   a4   a5   vss rppd w=4u l=3.10u
 xrl6   a5   a6   vss rppd w=4u l=3.10u
 
 xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
-xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.45u l=0.5u m=3     $ main source units, 207 uA, scale code 18 at tt
+xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.62u l=0.5u m=3     $ main source units, 212 uA, centres slow and fast
 xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
 xmls0  ls   vs0  vss  vss sg13_hv_nmos w=0.65u l=1u m=1       $ 3.2 uA per code, tracks at fast
 xmls1  ls   vs1  vss  vss sg13_hv_nmos w=0.65u l=1u m=2

@@ -1236,21 +1236,26 @@ must be seeded from a disabled point (note 12.2).
 
 The scale code that meets held level 3 ran from about -3 at slow to 12 at
 fast (note 9.9), so trim failed at slow. The logic takes scale codes 0 to
-31 with its reset at 18, and the ladder's fixed part was lowered by 11
-codes to bring every corner inside that span. The three main
-source units of the ladder are 8.45 um wide against the output stage's
-10.08 um, which takes them from 242 to 207 uA at tt. Their length, the trim
-finger, the cascode and the code fingers are unchanged, so the ladder still
-follows the cell current and the mean step stays between 1.06% and 1.30%
-of the unit at code 18.
+31 with its reset at 18, and the ladder's fixed part was lowered by about
+10 codes to bring every corner inside that span. The three main source
+units of the ladder are 8.62 um wide against the output stage's 10.08 um,
+which takes them from 242 to 212 uA at tt. Their length, the trim finger,
+the cascode and the code fingers are unchanged, so the ladder still follows
+the cell current and the mean step stays between 1.05% and 1.29% of the
+unit at code 18.
 
 The table below gives the +3 unit tap at codes 0, 18 and 31 from `signoff
 sim signoff/lane.toml blk_level_comparator --corner CORNER`, and the scale
-code at which the tap meets held level 3 of note 9.9, interpolated between
-the two codes around it. The step is that of the same two codes, in
-percent of held level 3. The codes before the change are those of the trim
-runs in section 2.2 of the Biotex README, and at slow the estimate of note
-9.9.
+code at which the tap meets held level 3, interpolated between the two
+codes around it. The step is that of the same two codes, in percent of
+held level 3. Held level 3 is that of note 9.9 at tt, slow_cold and fast,
+and at slow the level3_near in the operating point log of `signoff sim
+signoff/lane.toml blk_model_params --corner slow` (665 CPU s), whose held
+levels were evenly ordered and which then stopped on its main step run as
+in section 2.2 of the Biotex README. The codes before the change are those
+of the trim runs in the same section, and at slow
+the earlier ladder's tap at code 0 (375.0 mV, note 9.9) moved by its step
+to the same held level.
 
 ==========  ========  ========  ========  ============  ==========  =======  =======
 Corner      Tap at    Tap at    Tap at    Held level 3  Step at     Scale    Scale
@@ -1258,105 +1263,109 @@ Corner      Tap at    Tap at    Tap at    Held level 3  Step at     Scale    Sca
             (mV)      (mV)      (mV)                    crossing    after    before
                                                         (%)
 ==========  ========  ========  ========  ============  ==========  =======  =======
-tt          308.1     382.9     436.3     381.1         1.08        17.6     7
-slow        324.6     402.4     457.2     361.6         1.20        8.5      -3.2
-slow_cold   319.6     418.4     488.6     375.8         1.46        10.2     2
-fast        296.1     370.6     424.1     389.1         1.06        22.5     12
+tt          312.9     387.7     441.0     381.1         1.08        16.4     7
+slow        329.9     407.6     462.3     371.3         1.16        9.5      -0.9
+slow_cold   324.1     422.9     492.9     375.8         1.46        9.4      2
+fast        300.3     374.8     428.2     389.1         1.06        21.5     12
 ==========  ========  ========  ========  ============  ==========  =======  =======
 
-The codes spread over 14.0 between slow and fast, against about 15
-before, because the code fingers now carry a fifth of the ladder current
-at tt and grow against the units at fast and when cold. The scale code at
-tt sits at 17.6 rather than 18, so that slow and fast keep equal distances
-from the ends of the range at three sigma (below).
+The codes spread over 12.0 between slow and fast, against about 13 before,
+because the code fingers now carry a fifth of the ladder current and grow
+against the units at fast and when cold. Held level 3 at slow lay at
+361.6 mV in note 9.9, before the mux-switch drive of note 5.14 lowered the
+current in the off data transistors, most at 105 C, and it now lies at
+371.3 mV. On the earlier level the code at slow would be 7.3.
 
-A first attempt removed the trim finger and set the units to 9.66 um. It
-gave codes of 6.6 at slow, 17.2 at tt and 24.6 at fast (same command), a
-spread of 18.0 codes. The trim finger's current grows against the units'
-from slow to fast, as that of the cell's own trim fingers does, so without
-it the ladder fell behind the cell at fast and ahead of it at slow.
-With the finger kept and the units at 8.62 um the codes were 7.3, 16.4 and
-21.5, and the units were then narrowed to 8.45 um to centre slow and fast.
+Two other widths were run. Units of 8.45 um put every code about 1.1
+higher (tt 17.6, slow 10.7, fast 22.5), which leaves fast only 3.0 codes
+below code 31 at three sigma. A first attempt removed the trim finger and
+set the units to 9.66 um. It gave codes of 6.6 at slow on the earlier level,
+17.2 at tt and 24.6 at fast (same command), 18.0 codes from slow to fast
+against 14.2 with the finger on the same level. The trim finger's current
+grows against the units' from slow to fast, as that of the cell's own trim
+fingers does, so without it the ladder fell behind the cell at fast and
+ahead of it at slow.
 
 Mismatch moves the code that trim reaches. Five mismatch samples at tt
 (`signoff sim signoff/lane.toml blk_level_comparator --corner tt --samples
-5`) gave the +3 unit tap at code 18 between 380.3 and 396.0 mV, a sigma of
-6.4 mV or 1.65%, and codes that meet held level 3 between 14.5 and 18.2
-(1.48 codes sigma). These samples include the mismatch of the testbench's
-own bias block, which the ladder shares with the cells on the die, so the
-figure is pessimistic. At convergence one ladder unit equals cell 2's
-current times the load, so cell 2's mismatch moves the code as well. Its
-sigma is estimated at 1.03% of the cell current from the kit's mismatch
-parameters (7 mV um of threshold, 3 nm of length and width per instance)
-and the current sensitivities of the devices alone at tt's vbn in ngspice.
-Almost all of it is the length error of the 57 main units, which the kit
-draws once for the whole instance. Together the two give 1.95%, and three
-sigma in codes is 5.84% divided by the step at the crossing. The table
-below gives the resulting range of the scale code and its margins to the
-ends.
+5`, 1650 CPU s, on units of 8.45 um) gave the +3 unit tap at code 18
+between 380.3 and 396.0 mV, a sigma of 6.4 mV or 1.65%, and codes that meet
+held level 3 between 14.5 and 18.2 (1.48 codes sigma). The 2% wider units
+change the units' mismatch by 1%. The samples include the mismatch of the
+testbench's own bias block, which the ladder shares with the cells on the
+die, so the figure is pessimistic. At convergence one ladder unit equals
+cell 2's current times the load, so cell 2's mismatch moves the code as
+well. Its sigma is estimated at 1.03% of the cell current from the kit's
+mismatch parameters (7 mV um of threshold, 3 nm of length and width per
+instance) and the current sensitivities of the devices alone at tt's vbn in
+ngspice. Almost all of it is the length error of the 57 main units, which
+the kit draws once for the whole instance. Together the two give 1.95%,
+and three sigma in codes is 5.84% divided by the step at the crossing. The
+table below gives the resulting range of the scale code and its margins to
+the ends.
 
 ==========  =======  ===========  ==============  ===========================
 Corner      Scale    Three sigma  Range at three  Margin
             code     (codes)      sigma
 ==========  =======  ===========  ==============  ===========================
-tt          17.6     5.4          12.2 to 23.0
-slow        8.5      4.9          3.6 to 13.4     3.6 codes above code 0
-slow_cold   10.2     4.0          6.2 to 14.2     6.2 codes above code 0
-fast        22.5     5.5          17.0 to 28.0    3.0 codes below code 31
+tt          16.4     5.4          11.0 to 21.8
+slow        9.5      5.0          4.5 to 14.6     4.5 codes above code 0
+slow_cold   9.4      4.0          5.4 to 13.4     5.4 codes above code 0
+fast        21.5     5.5          16.0 to 27.0    4.0 codes below code 31
 ==========  =======  ===========  ==============  ===========================
 
-The held levels of note 9.9 were taken before the mux-switch drive of note
-5.14, which lowered the current in the off data transistors most at 105 C.
-At tt, slow_cold and fast the codes that they give agree with the trim runs
-of the README. At slow the held level after note 5.14 was not measured in
-this work, and the margin to code 0 stands on the earlier figure. The
-driver bench and the return loss bench still hold the scale at code 8,
-which now gives a ladder 10 codes under the pad, and the model's plant must
-read the ladder at codes 0 to 31 from comparator.txt.
+The held levels at tt, slow_cold and fast were not measured again after
+note 5.14, but the codes that they give agree with the trim runs of the
+README, which came after it. The driver bench and the return loss bench
+still hold the scale at code 8, which now gives a ladder 8 codes under the
+pad at tt, and the model's plant must read the ladder at codes 0 to 31 from
+comparator.txt.
 
 The table below gives the comparator's other figures from the same runs.
 The trip points are now swept at scale code 18. The limits are those of the
 table in note 13.1. The runs at tt, slow and fast were made before the
-change of note 9.12, which only raises an iteration limit.
+change of note 9.12, which only raises an iteration limit, and the run at
+slow_cold after it.
 
 ==================================  ==============  ==============  ==============  ==============  ==========
 Figure                              tt              slow            slow_cold       fast            Limit
 ==================================  ==============  ==============  ==============  ==============  ==========
-Offset, normal and chopped (mV)     -0.050, +0.050  -0.099, +0.076  -0.025, +0.025  -0.025, +0.025
-Decision time, chop set (ns)        14.34           15.42           15.96           13.09
-Decision time, chop clear (ns)      11.33           12.33           13.45           10.12
-Worst forward VBC (V)               0.183           0.212           0.195           0.164           0.3
-Worst thin oxide (V)                1.243           1.190           1.197           1.293           1.32
+Offset, normal and chopped (mV)     -0.050, +0.050  -0.099, +0.101  -0.025, +0.025  -0.025, +0.025
+Decision time, chop set (ns)        14.38           15.45           16.02           13.13
+Decision time, chop clear (ns)      11.36           12.36           13.51           10.16
+Worst forward VBC (V)               0.182           0.209           0.193           0.163           0.3
+Worst thin oxide (V)                1.243           1.189           1.197           1.293           1.32
 Pad load (fF)                       10.51           9.78            10.02           11.73           20
-Supply current at code 18 (mA)      0.961           1.000           0.948           0.909           1.5
-CPU time (s)                        302             440             498             270
+Supply current at code 18 (mA)      0.982           1.004           0.952           0.913           1.5
+CPU time (s)                        343             493             507             267
 ==================================  ==============  ==============  ==============  ==============  ==========
 
-At tt the offsets, decision times and pad load match those of note 9.10
-within 0.04 ns and 0.01 fF. At slow the earlier ladder, in the testbench as
-it was (scale codes 0 to 16, nominal 8), gave offsets of -0.099 and
-+0.101 mV, decision times of 15.47 and 12.39 ns and a worst forward VBC of
-0.202 V (the same command at slow on the tree before this change, 283 CPU
-s). The slow offsets come from the gain error of note 9.6 and did not move.
-Every decision time stays far inside the wait of SETTLE plus 4 WCLK cycles
-(76.8 ns at the reset SETTLE of 8) that a comparison allows.
-The worst forward VBC at slow is now on a pad-side input transistor in the
-ladder sweep at scale code 0, whose +3 unit tap lies 60 mV under the
+At tt the offsets, decision times, pad load and supply current match those
+of note 9.10 within 0.01 ns, 0.01 fF and 0.001 mA. At slow the earlier
+ladder, in the testbench as it was (scale codes 0 to 16, nominal 8), gave
+offsets of -0.099 and +0.101 mV, decision times of 15.47 and 12.39 ns and a
+worst forward VBC of 0.202 V (the same command at slow on the tree before
+this change, 283 CPU s). The slow offsets come from the gain error of note
+9.6 and did not move. Every decision time stays far inside the wait of SETTLE plus 4 WCLK
+cycles (76.8 ns at the reset SETTLE of 8) that a comparison allows. The
+worst forward VBC at slow is now on a pad-side input transistor in the
+ladder sweep at scale code 0, whose +3 unit tap lies 55 mV under the
 testbench's 385 mV between the pads, against 10 mV before.
 
-The disabled point was solved at tt, as in note 9.10, from the enabled
+The disabled point was solved at tt as in note 9.10, from the enabled
 point's node values with the control nodes set to their disabled values.
-It converged with dynamic gmin stepping and gave the 28.1 uA of supply
-current that the testbench prints. The same deck with the earlier ladder,
-at scale code 8 or 18, also needed dynamic gmin stepping, and the new
-ladder at code 8 converged by plain Newton, so the seed rather than the
-ladder decides whether Newton alone suffices.
+It converged with dynamic gmin stepping at scale code 18 and gave the
+28.1 uA of supply current that the testbench prints. In the same deck the
+earlier ladder needed dynamic gmin stepping at scale codes 8 and 18, where
+note 9.10 found plain Newton, so this deck's seed differs from that of note
+9.10 in some node. Units of 8.45 um converged by plain Newton at code 8, so
+the ladder does not decide whether Newton alone suffices.
 
 9.12 Trip sweep at slow_cold
 ----------------------------
 
-At slow_cold the trip-point sweep at +3 units with chop set stopped
-converging at one point near the trip. Dynamic gmin stepping, true gmin
+At slow_cold, on units of 8.45 um, the trip-point sweep at +3 units with
+chop set stopped converging at one point near the trip. Dynamic gmin stepping, true gmin
 stepping and source stepping from scratch then failed, as operating points
 at -40 C do after the thermal limiter's NaN, and ngspice fell back to a
 transient operating point that had not ended after more than 10 CPU
