@@ -738,12 +738,12 @@ def model_stage(env, directory):
 
     parameters = directory / "model_params"
     try:
-        summary = model_params.extract(env, parameters)
+        model_params.extract(env, parameters)
         comparator = level_comparator.run(env, parameters)
     except (model_params.ModelParamsError, level_comparator.BenchError) as error:
         fail(f"block runs for the model failed: {error}")
-    for name, value in summary.items():
-        print(f"{name} = {value:g}")
+
+    # extract has printed the model parameter figures
     for name in ("offset_normal_mv", "offset_chopped_mv", "ladder_unit_mv", "decision_time_ns",
                  "pad_load_ff"):
         print(f"comparator_{name} = {comparator['figures'][name]:g}")
@@ -753,7 +753,8 @@ def model_stage(env, directory):
     for name in TRIM_FIGURES:
         print(f"{name} = {trim[name]:g}")
     if trim["cal_done"] != 1 or trim["cal_fail"] != 0:
-        fail("the trim loop on the model did not end in CAL_DONE")
+        fail(f"the trim loop on the model did not end in CAL_DONE (cal_done {trim['cal_done']:g}, "
+             f"cal_fail {trim['cal_fail']:g}, scale code {trim['scale']:g}); see trim.log")
     codes = tuple(int(trim[f"trim{cell}"]) for cell in (1, 2, 3))
 
     model = run_program(MODEL / "biotex_model",

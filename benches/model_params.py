@@ -51,6 +51,13 @@ SUPPLY_FROM = 0.28e-9
 TEMP_START = 27.0                      # operating points above it are swept up from it
 TEMP_STEPS = 6
 
+# Held state. Every held point's PADP - PADN must lie within PAD_TOLERANCE of
+# one pad unit (the near-end level step at trim code 8) of its level's value.
+# A balanced main-cell latch moves the pads by half a unit, a wrong one by a
+# whole unit.
+PAD_TOLERANCE = 0.1
+HOLD_STOP = 200e-12                    # short transient that reads a held point
+
 DUT_PORTS = ("t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n "
              "c5_p c5_n tap0 tap1 tap2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 "
              "trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim3_0 trim3_1 trim3_2 trim3_3 "
@@ -254,7 +261,7 @@ def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=(), line=("padp"
     return lines
 
 
-def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0):
+def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0, hold=None):
     lines = [
         title,
         f".include {env['header']}",
@@ -268,6 +275,8 @@ def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0):
     lines += circuit
     if nodeset:
         lines += ["", f".include {nodeset}"]
+    if hold:
+        lines += [f".include {hold}"]
     lines += ["", ".control"] + control + ["echo run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -386,15 +395,46 @@ def write_nodeset(path, state, title):
     for node in sorted(state):
         if node == "0" or UNSEEDED.match(node):
             continue
-        if node in by_level:
-            values = by_level[node]
-            expression = f"{values[-1]:.7g}"
-            for level in reversed(LEVELS[:-1]):
-                expression = f"lvl=={level} ? {values[level]:.7g} : {expression}"
-        else:
-            expression = f"{state[node]:.7g}"
+        expression = level_expression(by_level[node]) if node in by_level else f"{state[node]:.7g}"
         lines.append(f".nodeset v({node})={{{expression}}}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def level_expression(values):
+    expression = f"{values[-1]:.7g}"
+    for level in reversed(LEVELS[:-1]):
+        expression = f"lvl=={level} ? {values[level]:.7g} : {expression}"
+    return expression
+
+
+def latch_pairs(state):
+    return [pair for pair in slice_pairs(state) if pair[0].startswith("xdut.")]
+
+
+def write_hold(path, state, title):
+    # .ic acts only in a transient's own operating point, and there it pins
+    # the slice and post-cursor latch nodes of a level-0 state, each pair
+    # swapped for the levels that set its bit.
+    lines = [f"* {title}"]
+    for positive, negative, cell in latch_pairs(state):
+        for node, other in ((positive, negative), (negative, positive)):
+            values = [state[other] if level >= cell else state[node] for level in LEVELS]
+            lines.append(f".ic v({node})={{{level_expression(values)}}}")
+    if len(lines) == 1:
+        raise ModelParamsError(f"{path.name} would hold no latch node")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def hold_path(nodeset):
+    return Path(nodeset).parent / "seed_hold.inc"
+
+
+def shifted_hold(hold, shift, path):
+    lines = [re.sub(r"=\{(.*)\}$", lambda match: f"={{({match.group(1)}) + {number(shift)}}}", line)
+             for line in Path(hold).read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def seed(env, directory, extra=()):
@@ -431,6 +471,7 @@ def seed(env, directory, extra=()):
 
     nodeset = directory / "seed.inc"
     write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
+    write_hold(hold_path(nodeset), state, "copy at level 0, latch nodes held per level")
     return nodeset
 
 
@@ -445,16 +486,156 @@ def write_plain_nodeset(path, state, title):
 
 
 # ------------------------------------------------------------------------------
+# Held points and their pads
+# ------------------------------------------------------------------------------
+# A plain operating point holds no latch, and one that falls to gmin stepping
+# can leave a latch at its balanced middle. Such a point is taken again as
+# the end of a short transient with the clocks static, whose own operating
+# point holds the latch nodes with .ic at the seed's values for the level.
+
+def static_clock():
+    return {"p": f"dc {cml(0)}", "n": f"dc {cml(1)}"}
+
+
+def check_pads(value, expected, unit, run, when="at t=0"):
+    tolerance = PAD_TOLERANCE * abs(unit)
+    if np.isfinite(value) and abs(value - expected) <= tolerance:
+        return
+    state = "balanced" if np.isfinite(value) and abs(value) <= tolerance else "off its level"
+    raise ModelParamsError(f"the {run} run holds PADP - PADN at {1e3 * value:+.2f} mV {when}, "
+                           f"{state}, against {1e3 * expected:+.2f} mV for its level "
+                           f"(tolerance {1e3 * tolerance:.2f} mV); see {run}.log")
+
+
+def pad_unit(points):
+    return (points["level3_near"] - points["level0_near"]) / LEVELS[-1]
+
+
+def steered(level, currents):
+    # A set bit steers a main cell into padn, and a tap cell into padp.
+    return sum(current if level >= cell else -current for cell, current in zip((1, 2, 3), currents))
+
+
+def expected_pads(points, level=0, trim=TRIM_RESET, tap=0):
+    """PADP - PADN for a held level, from the held levels and the steered cell currents."""
+    load, offset = near_end_line(points)
+    if trim == TRIM_RESET:
+        value = points[f"level{level}_near"]
+    else:
+        value = offset + load * steered(level, [points[f"main{cell}_code{trim}"] for cell in (1, 2, 3)]) / 2
+    if tap:
+        value -= load * steered(level, [points[f"tap{cell}_code{tap}"] for cell in (1, 2, 3)]) / 2
+    return value
+
+
+def line_errors(points):
+    load, offset = near_end_line(points)
+    return {level: points[f"level{level}_near"]
+            - (offset + load * steered(level, [points[f"level{level}_main{cell}"] for cell in (1, 2, 3)]) / 2)
+            for level in LEVELS}
+
+
+def held_point(env, directory, name, pairs, nodeset, level=0, tap=0, trim=TRIM_RESET, hold=None,
+               circuit=None, netlist=None, title=None, expected=None, unit=None):
+    """Figures at the end of a short transient that starts from held latches.
+
+    pairs are (figure, expression) as for print_lines; the figure pads
+    (PADP - PADN) is always added. With expected and unit the pads are
+    checked against PAD_TOLERANCE.
+    """
+    if circuit is None:
+        data = {cell: data_dc(cell) for cell in (1, 2, 3)}
+        circuit = bench_circuit(data, env["vdd"], trim=trim, clock=static_clock())
+    pairs = list(pairs) + [("pads", "v(padp) - v(padn)")]
+    saved = sorted({device for _, expression in pairs for device in re.findall(r"@[\w.]+\[\w+\]", expression)})
+    control = ["save all " + " ".join(saved)] if saved else []
+    control.append(f"tran 1p {number(HOLD_STOP)} 0 {number(STEP_TIME_MAX)}")
+    for figure, expression in pairs:
+        control += [f"let fig_{figure} = {expression}",
+                    f"let fig_{figure} = fig_{figure}[length(fig_{figure}) - 1]",
+                    f"print fig_{figure}"]
+    log, _ = run_ngspice(directory, name, deck(
+        title or f"output stage held at level {level}, tap code {tap}, trim code {trim}, self-heating on",
+        env, netlist or env["netlist"], circuit, control, nodeset, level=level, tap=tap,
+        hold=hold or hold_path(nodeset)))
+    found = figures(log, name)
+    require(found, [figure for figure, _ in pairs], name)
+    if expected is not None:
+        check_pads(found["pads"], expected, unit, name, f"{1e12 * HOLD_STOP:.0f} ps after the hold")
+    return found
+
+
+def check_points(env, directory, nodeset, found):
+    """Checks every plain point's pads against its level and retakes those that are off."""
+    retaken = []
+
+    # held levels against the line through them
+    for _ in LEVELS:
+        unit = pad_unit(found)
+        errors = line_errors(found)
+        worst = max(LEVELS, key=lambda level: abs(errors[level]))
+        ordered = unit > 0 and all(found[f"level{level + 1}_near"] > found[f"level{level}_near"]
+                                   for level in LEVELS[:-1])
+        if ordered and abs(errors[worst]) <= PAD_TOLERANCE * unit:
+            break
+        name = f"held_level{worst}"
+        if name in retaken:
+            raise ModelParamsError("the held levels are off their line after a held retake ("
+                                   + ", ".join(f"{1e3 * found[f'level{level}_near']:+.2f}" for level in LEVELS)
+                                   + f" mV at the near end, level {worst} off by {1e3 * errors[worst]:+.2f} mV, "
+                                   f"tolerance {1e3 * PAD_TOLERANCE * abs(unit):.2f} mV)")
+        point = held_point(env, directory, name, held_pairs(worst), nodeset, level=worst)
+        found.update({key: value for key, value in point.items() if key != "pads"})
+        retaken.append(name)
+    unit = pad_unit(found)
+
+    # trim codes and tap codes at level 0
+    for code in TRIM_CODES:
+        expected = expected_pads(found, 0, trim=code)
+        try:
+            check_pads(found[f"pads_trim{code}"], expected, unit, "operating_points", f"at trim code {code}")
+        except ModelParamsError:
+            name = f"held_trim{code}"
+            pairs = [(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
+            point = held_point(env, directory, name, pairs, nodeset, trim=code)
+            found.update({key: value for key, value in point.items() if key != "pads"})
+            found[f"pads_trim{code}"] = point["pads"]
+            check_pads(point["pads"], expected_pads(found, 0, trim=code), unit, name, "at its end")
+            retaken.append(name)
+    for code in TAP_CODES:
+        expected = expected_pads(found, 0, tap=code)
+        try:
+            check_pads(found[f"pads_tap{code}"], expected, unit, "operating_points", f"at tap code {code}")
+        except ModelParamsError:
+            name = f"held_tap{code}"
+            pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
+            point = held_point(env, directory, name, pairs, nodeset, tap=code)
+            found.update({key: value for key, value in point.items() if key != "pads"})
+            found[f"pads_tap{code}"] = point["pads"]
+            check_pads(point["pads"], expected_pads(found, 0, tap=code), unit, name, "at its end")
+            retaken.append(name)
+    return retaken
+
+
+# ------------------------------------------------------------------------------
 # Operating points: cell currents and held levels
 # ------------------------------------------------------------------------------
 
-def held_figures(level, env):
-    return print_lines([
+def held_pairs(level):
+    return [
         (f"level{level}_near", "v(padp) - v(padn)"),
         (f"level{level}_far", "v(rxp) - v(rxn)"),
         (f"level{level}_vcc_current", "-i(vvcc)"),
         (f"level{level}_vcc_die", "v(vcc_die)"),
-    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)], env)
+    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
+
+
+def held_figures(level, env):
+    return print_lines(held_pairs(level), env)
+
+
+def pad_figure(name, env):
+    return print_lines([(name, "v(padp) - v(padn)")], env)
 
 
 def tap_figures(code, env=None):
@@ -475,7 +656,7 @@ def operating_points(env, directory, nodeset):
     for code in TRIM_CODES:
         control += fresh + alter_codes(vdd, trim=code) + solve(env)
         control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
-                                for cell in (1, 2, 3)], env)
+                                for cell in (1, 2, 3)], env) + pad_figure(f"pads_trim{code}", env)
     control += fresh + alter_codes(vdd, trim=TRIM_RESET)
 
     # tap codes; above TEMP_START the nonzero ones run in their own session
@@ -483,6 +664,7 @@ def operating_points(env, directory, nodeset):
     for code in TAP_CODES:
         if code not in separate:
             control += alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
+            control += pad_figure(f"pads_tap{code}", env)
 
     # held levels; reset drops the alters and loads the nodeset of the level
     for level in LEVELS[1:]:
@@ -501,6 +683,7 @@ def operating_points(env, directory, nodeset):
     for code in separate:
         name = f"tap_code{code}"
         control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
+        control += pad_figure(f"pads_tap{code}", env)
         if code == TAP_STEP_CODE:
             control += [f"write {name}.raw"]
         tap_log, tap_cpu = run_ngspice(directory, name, deck(
@@ -512,7 +695,12 @@ def operating_points(env, directory, nodeset):
     names += [f"tap{cell}_code{code}" for cell in (1, 2, 3) for code in TAP_CODES]
     names += [f"level{level}_{item}" for level in LEVELS
               for item in ("near", "far", "vcc_current", "vcc_die", "main1", "main2", "main3")]
+    names += [f"pads_trim{code}" for code in TRIM_CODES] + [f"pads_tap{code}" for code in TAP_CODES]
     require(found, names, "operating_points")
+
+    before = set(RUN_SECONDS)
+    found["held_retakes"] = len(check_points(env, directory, nodeset, found))
+    cpu += sum(seconds for name, seconds in RUN_SECONDS.items() if name not in before)
     return found, cpu
 
 
@@ -523,7 +711,7 @@ def operating_points(env, directory, nodeset):
 # adds tap cell 1, which takes the same bit one symbol later, so the tap
 # step is the difference of the two runs.
 
-STEP_VECTORS = ["v(rxp)", "v(rxn)", "v(c5_p)", "v(c5_n)", "v(xdut.e1_p)", "v(xdut.e1_n)",
+STEP_VECTORS = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "v(c5_p)", "v(c5_n)", "v(xdut.e1_p)", "v(xdut.e1_n)",
                 "v(xdut.mc1_p)", "v(xdut.mc1_n)", "v(xdut.ep1_p)", "v(xdut.ep1_n)",
                 "v(xdut.tc1_p)", "v(xdut.tc1_n)"]
 
@@ -619,25 +807,32 @@ def tap_seed(env, directory, nodeset):
 
 
 def held_seed(env, directory, path, state):
-    # Above TEMP_START the step run's own operating point, gmin stepped from
-    # the seed, came out with every latch balanced at tap code 7, and the
-    # latches then resolved on the first clock edges inside the baseline
-    # window. The slices' latch nodes are therefore held at the seed, which
-    # is a heated point at the corner, until the transient starts.
-    if not temperature_sweep(env):
-        return path
-    nodes = sorted({node for positive, negative, _ in slice_pairs(state) for node in (positive, negative)})
+    # A step run's own operating point came out with every latch balanced at
+    # slow, at either tap code, and the latches then resolved on the first
+    # clock edges inside the baseline window. The latch nodes are therefore
+    # held at the seed, here a heated point at the corner, at every corner.
+    hold = write_hold(directory / f"{path.stem}_hold.inc", state, f"{path.stem}, latch nodes held per level")
     held = directory / f"{path.stem}_held.inc"
-    held.write_text(path.read_text() + "\n".join(f".ic v({node})={state[node]:.7g}" for node in nodes) + "\n")
+    held.write_text(path.read_text() + hold.read_text())
     return held
 
 
-def step_runs(env, directory, nodeset):
+def start_pads(raw, run):
+    if "v(padp)" not in raw or "v(padn)" not in raw:
+        raise ModelParamsError(f"the {run} run wrote no pad voltages; see {run}.log")
+    return float(raw["v(padp)"][0] - raw["v(padn)"][0])
+
+
+def step_runs(env, directory, nodeset, points=None):
+    if points is None:
+        raise ModelParamsError("the step runs need the held levels to check their pads")
     vdd = env["vdd"]
     data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
     stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
-    runs, cpu = {}, 0.0
-    seeds = {0: nodeset, TAP_STEP_CODE: held_seed(env, directory, *tap_seed(env, directory, nodeset))}
+    runs, cpu, pads = {}, 0.0, {}
+    seeds = {0: (nodeset, hold_path(nodeset)),
+             TAP_STEP_CODE: (held_seed(env, directory, *tap_seed(env, directory, nodeset)), None)}
+    unit = pad_unit(points)
 
     # Each tap code gets its own run, because a second transient after the
     # tap sources are altered starts from a state whose far end drifts
@@ -649,7 +844,7 @@ def step_runs(env, directory, nodeset):
                    f"write {name}.raw " + " ".join(STEP_VECTORS)]
         _, seconds = run_ngspice(directory, name, deck(
             f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
-            env["netlist"], bench_circuit(data, vdd), control, seeds[code], tap=code))
+            env["netlist"], bench_circuit(data, vdd), control, seeds[code][0], tap=code, hold=seeds[code][1]))
         cpu += seconds
         path = directory / f"{name}.raw"
         if not path.exists():
@@ -657,6 +852,8 @@ def step_runs(env, directory, nodeset):
         runs[code] = read_raw(path)
         if runs[code]["time"][-1] < stop * 0.999:
             raise ModelParamsError(f"the {name} run stopped at {runs[code]['time'][-1]:.4g} s; see {name}.log")
+        pads[code] = start_pads(runs[code], name)
+        check_pads(pads[code], expected_pads(points, 0, tap=code), unit, name)
 
     # main step from tap code 0
     plain = runs[0]
@@ -686,9 +883,11 @@ def step_runs(env, directory, nodeset):
     # The glitch ripple stays in the rows, so the baseline window is judged
     # by its last clock period's mean, which must still be near zero.
     last_period = edge + BASELINE_TO - PAIR + np.arange(0, PAIR, ROW_STEP)
+    drifts = {}
     for name, rows, grid in (("main", main_rows, grid_main), ("tap", tap_rows, grid_tap)):
         final = np.mean(rows[-int(PAIR / ROW_STEP):])
         drift = np.mean(np.interp(last_period, grid, rows, left=0.0))
+        drifts[name] = float(drift)
         if abs(drift) > ARRIVAL_LIMIT * abs(final):
             raise ModelParamsError(f"the {name} step is not flat at the end of its baseline window "
                                    f"({1e3 * drift:.2f} of {1e3 * final:.2f} mV over the period ending "
@@ -696,36 +895,48 @@ def step_runs(env, directory, nodeset):
     for code in runs:
         (directory / f"step_tap{code}.raw").unlink()
     return {"edge": edge, "tap_edge": tap_edge, "main_delay": main_delay, "tap_delay": tap_delay,
-            "main": (grid_main, main_rows), "tap": (grid_tap, tap_rows)}, cpu
+            "main": (grid_main, main_rows), "tap": (grid_tap, tap_rows),
+            "main_drift": drifts["main"], "tap_drift": drifts["tap"],
+            "pads_tap0": pads[0], "pads_tap7": pads[TAP_STEP_CODE]}, cpu
 
 
 # ------------------------------------------------------------------------------
 # 5 GHz path delay against VCC
 # ------------------------------------------------------------------------------
 
-def supply_runs(env, directory, nodeset):
+def supply_runs(env, directory, nodeset, points=None):
+    if points is None:
+        raise ModelParamsError("the supply run needs the held levels to check its pads")
     vdd, vcc = env["vdd"], env["vcc"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
-    control = ["set filetype=binary"]
-    settings = {"high": vcc + SUPPLY_DELTA, "low": vcc - SUPPLY_DELTA}
-    for name, value in settings.items():
-        control += [f"alter vvcc dc = {number(value)}",
-                    f"tran 1p {number(SUPPLY_STOP)} 0 {number(SUPPLY_TIME_MAX)}",
-                    f"write supply_{name}.raw v(c5_p) v(c5_n) v(xdut.mc1_p) v(xdut.mc1_n) v(vcc_die)"]
-    log, cpu = run_ngspice(directory, "supply", deck(
-        "output stage 5 GHz path at VCC +/- 25 mV, self-heating on", env, env["netlist"],
-        bench_circuit(data, vdd), control, nodeset))
+    settings = {"high": SUPPLY_DELTA, "low": -SUPPLY_DELTA}
+    cpu = 0.0
 
-    delays, rails = {}, {}
-    for name in settings:
-        path = directory / f"supply_{name}.raw"
+    # One session per supply, because the second transient of a session
+    # failed every stepping of its operating point at tt with the latches
+    # held. The held latch nodes move with the die rail.
+    delays, rails, pads = {}, {}, {}
+    for name, delta in settings.items():
+        run = f"supply_{name}"
+        hold = shifted_hold(hold_path(nodeset), delta, directory / f"{run}_hold.inc")
+        control = ["set filetype=binary", f"alter vvcc dc = {number(vcc + delta)}",
+                   f"tran 1p {number(SUPPLY_STOP)} 0 {number(SUPPLY_TIME_MAX)}",
+                   f"write {run}.raw v(c5_p) v(c5_n) v(xdut.mc1_p) v(xdut.mc1_n) v(vcc_die) v(padp) v(padn)"]
+        _, seconds = run_ngspice(directory, run, deck(
+            f"output stage 5 GHz path at VCC {delta * 1e3:+.0f} mV, self-heating on", env, env["netlist"],
+            bench_circuit(data, vdd), control, nodeset, hold=hold))
+        cpu += seconds
+
+        path = directory / f"{run}.raw"
         if not path.exists():
-            raise ModelParamsError(f"the supply run wrote no {path.name}; see supply.log")
+            raise ModelParamsError(f"the {run} run wrote no {path.name}; see {run}.log")
         raw = read_raw(path)
         path.unlink()
         time_axis = raw["time"]
         if time_axis[-1] < SUPPLY_STOP * 0.999:
-            raise ModelParamsError("the supply run stopped early; see supply.log")
+            raise ModelParamsError(f"the {run} run stopped early; see {run}.log")
+        pads[name] = start_pads(raw, run)
+        check_pads(pads[name], points["level0_near"], pad_unit(points), run)
         clock, cell = differential(raw, "c5"), differential(raw, "xdut.mc1")
         measured = []
         for rising in (True, False):
@@ -736,13 +947,14 @@ def supply_runs(env, directory, nodeset):
                 if len(later):
                     measured.append(later[0] - edge)
         if len(measured) < 4:
-            raise ModelParamsError(f"the supply run at VCC {name} shows {len(measured)} clock edges at the cells")
+            raise ModelParamsError(f"the {run} run shows {len(measured)} clock edges at the cells")
         delays[name] = float(np.mean(measured))
         window = time_axis > SUPPLY_FROM
         rails[name] = float(np.mean(raw["v(vcc_die)"][window]))
     per_mv = (delays["high"] - delays["low"]) / (1e3 * (rails["high"] - rails["low"]))
     return {"delay_per_mv": per_mv, "delay_high": delays["high"], "delay_low": delays["low"],
-            "rail_high": rails["high"], "rail_low": rails["low"]}, cpu
+            "rail_high": rails["high"], "rail_low": rails["low"],
+            "pads_high": pads["high"], "pads_low": pads["low"]}, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -844,8 +1056,8 @@ def extract(env, directory):
     RUN_SECONDS.clear()
     nodeset = seed(env, directory)
     points, _ = operating_points(env, directory, nodeset)
-    steps, _ = step_runs(env, directory, nodeset)
-    supply, _ = supply_runs(env, directory, nodeset)
+    steps, _ = step_runs(env, directory, nodeset, points)
+    supply, _ = supply_runs(env, directory, nodeset, points)
     load, offset, vcc_die = write_parameters(directory, points, steps, supply)
 
     main_grid, main_rows = steps["main"]
@@ -864,6 +1076,17 @@ def extract(env, directory):
         "model_vcc_die_v": vcc_die,
         "model_edge_to_cell_ps": 1e12 * steps["main_delay"],
         "model_delay_ps_per_mv": 1e12 * supply["delay_per_mv"],
+        "model_main_drift_mv": 1e3 * steps["main_drift"],
+        "model_tap_drift_mv": 1e3 * steps["tap_drift"],
+        "model_pads_level0_mv": 1e3 * points["level0_near"],
+        "model_pads_level3_mv": 1e3 * points["level3_near"],
+        "model_pads_step_tap0_mv": 1e3 * steps["pads_tap0"],
+        "model_pads_step_tap7_mv": 1e3 * steps["pads_tap7"],
+        "model_pads_step_tap7_expected_mv": 1e3 * expected_pads(points, 0, tap=TAP_STEP_CODE),
+        "model_pads_supply_high_mv": 1e3 * supply["pads_high"],
+        "model_pads_supply_low_mv": 1e3 * supply["pads_low"],
+        "model_pads_tolerance_mv": 1e3 * PAD_TOLERANCE * pad_unit(points),
+        "model_points_held_again": points["held_retakes"],
     }
     for name, seconds in RUN_SECONDS.items():
         summary[f"model_cpu_s_{name}"] = seconds
