@@ -565,6 +565,23 @@ def held_point(env, directory, name, pairs, nodeset, level=0, tap=0, trim=TRIM_R
     return found
 
 
+def retake_nodeset(directory, code, nodeset):
+    # At slow the held transient at tap code 5 failed every stepping from the
+    # tap-0 seed, and converged from its own plain point with the latch nodes
+    # left to the hold.
+    plain = directory / f"tap_code{code}.raw"
+    if not plain.exists():
+        return nodeset
+    raw = read_raw(plain)
+    state = {name[2:-1]: float(values[-1]) for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name and "sweep" not in name}
+    held = {node for positive, negative, _ in latch_pairs(state) for node in (positive, negative)}
+    path = directory / f"held_tap{code}_seed.inc"
+    write_plain_nodeset(path, {node: value for node, value in state.items() if node not in held},
+                        f"plain point at tap code {code}, latch nodes left to the hold")
+    return path
+
+
 def check_points(env, directory, nodeset, found):
     """Checks every plain point's pads against its level and retakes those that are off."""
     retaken = []
@@ -609,7 +626,8 @@ def check_points(env, directory, nodeset, found):
         except ModelParamsError:
             name = f"held_tap{code}"
             pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
-            point = held_point(env, directory, name, pairs, nodeset, tap=code)
+            point = held_point(env, directory, name, pairs, retake_nodeset(directory, code, nodeset),
+                               tap=code, hold=hold_path(nodeset))
             found.update({key: value for key, value in point.items() if key != "pads"})
             found[f"pads_tap{code}"] = point["pads"]
             check_pads(point["pads"], expected_pads(found, 0, tap=code), unit, name, "at its end")
@@ -683,9 +701,7 @@ def operating_points(env, directory, nodeset):
     for code in separate:
         name = f"tap_code{code}"
         control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
-        control += pad_figure(f"pads_tap{code}", env)
-        if code == TAP_STEP_CODE:
-            control += [f"write {name}.raw"]
+        control += pad_figure(f"pads_tap{code}", env) + [f"write {name}.raw"]
         tap_log, tap_cpu = run_ngspice(directory, name, deck(
             f"output stage at tap code {code}, self-heating on", env, env["netlist"],
             bench_circuit(data, vdd), control, start_seed(env, nodeset)))
@@ -701,6 +717,9 @@ def operating_points(env, directory, nodeset):
     before = set(RUN_SECONDS)
     found["held_retakes"] = len(check_points(env, directory, nodeset, found))
     cpu += sum(seconds for name, seconds in RUN_SECONDS.items() if name not in before)
+    for code in separate:
+        if code != TAP_STEP_CODE:
+            (directory / f"tap_code{code}.raw").unlink(missing_ok=True)
     return found, cpu
 
 
