@@ -1409,6 +1409,138 @@ lane's operating point at slow either (note 6.7). Note 6.9 gives the cause,
 which is not the seed, and the temperature sweep that replaced the gmin
 stepping. The run at slow now writes its files.
 
+10.11 Latches held in every held run
+------------------------------------
+
+At slow the model parameter run stopped on its main step run, where the far
+end moved by -14.97 mV over the baseline window of a 178.78 mV step (note
+6.10). The tap-0 step run's own operating point, gmin stepped at 105 C, had
+left every slice latch at its balanced middle, and the latches resolved on
+the first clock edges inside the baseline window. Only the tap-7 run held
+its latch nodes, and only above 27 C (note 6.9). The supply runs started
+from an unchecked state too.
+
+Every transient that starts from a held state now holds the latch nodes
+with .ic: both step runs and both supply runs, at every corner. The held
+nodes are the four internal latch outputs of each slice and its e, o, ep
+and op outputs, 48 nodes in all. Their values come from a level-0 seed, with
+each pair swapped for the levels that set its bit. The tap-0 step run and
+the supply runs take the copy's seed, and the tap-7 run its own heated point
+at tap code 7. In each supply run the held values move with VCC. With the
+hold, the step and supply runs converge by plain Newton at tt, slow_cold
+and fast, and by true gmin stepping at slow.
+
+Each run checks PADP minus PADN at t=0 against the level it holds, and
+stops with both figures when they differ by more than 0.1 of one pad unit,
+the near-end level step at trim code 8 (24.75 to 26.01 mV over the corners
+run). A balanced main-cell latch moves the pads by half a unit. The
+reference is the held level of the operating-point run, with the tap
+cells' steered current times load_ohm added at tap code 7.
+
+The two supply transients ran in one session with VCC altered between them.
+With the latches held, the operating point of the second one failed dynamic
+gmin stepping, true gmin stepping and source stepping at tt (NaN in the
+thermal limiter), and the bench stopped. Each supply now has its own
+session. The low supply alone converged by plain Newton in 14 CPU s at tt
+(by hand on the decks of that run).
+
+10.12 Plain points with lost latches
+------------------------------------
+
+ngspice applies .ic only in a transient's own operating point, so a plain
+operating point holds no latch. The operating-point run now prints the pads
+at every point it takes: the four held levels, trim codes 0 to 16 and tap
+codes 0 to 7, the codes at level 0. The held levels must be ordered and lie
+within the tolerance of note 10.11 of the line through them against steered
+current. Each code point must lie within it of that line at its own cell and
+tap currents. At tt the largest difference was 1.07 mV (tap code 7), and no
+point failed.
+
+A point that fails is taken again as the end of a 200 ps transient with the
+clocks static and the latch nodes held as in note 10.11, and the run stops
+if that point's pads are still off. The retaken point's own operating
+point needed true gmin stepping at slow and slow_cold, and source stepping
+at fast and at tap code 3 at slow_cold. Only tap-code points failed, and the
+following table gives them. Their tap currents agree with
+the retaken points to four digits (1.21774 against 1.21770 mA at tap code
+5 at slow), so the tap currents of earlier runs stand.
+
+==========  ======================================  =================================
+Corner      Plain point, PADP minus PADN (mV)       Retaken, PADP minus PADN (mV)
+==========  ======================================  =================================
+slow        code 1 +0.14, code 2 +0.14,             -350.7, -330.7, -292.1, -273.5,
+            code 4 +0.15, code 5 +94.75,            -255.4
+            code 6 +112.20
+slow_cold   codes 1, 2, 3 and 5 +0.0004,            -357.7, -338.2, -319.1, -281.6,
+            code 7 +509.71                          -245.2
+fast        codes 1, 2 and 4 +0.0003                -370.0, -350.2, -311.2
+==========  ======================================  =================================
+
+At slow the held transient at tap code 5 failed every stepping from the
+tap-0 seed (NaN in the thermal limiter). Seeded from its own plain point,
+with the latch nodes left to the hold, it converged by true gmin stepping in
+90 CPU s (by hand on the decks of that run). Each tap-code point at slow is
+now retaken from its own plain point.
+
+The following table gives the figures of each corner from `signoff sim
+signoff/lane.toml blk_model_params --corner CORNER`. The baseline drift is
+the far end's mean over the last clock period of the baseline window, and
+the run fails when it exceeds 2% of the step's final value.
+
+==============================================  ========  =========  ========  ========
+Figure                                          tt        slow_cold  fast      slow
+==============================================  ========  =========  ========  ========
+Main step, end of record (mV)                   233.01    228.36     237.57    223.49
+Main step, baseline drift (mV)                  +0.042    +0.038     +0.012    +0.055
+Tap step at tap code 7, end of record (mV)      -82.46    -80.09     -82.93    -80.56
+Tap step, baseline drift (mV)                   -0.012    -0.012     -0.003    -0.021
+Held level 0, PADP minus PADN (mV)              -385.05   -377.57    -390.16   -371.27
+Tap-0 step run, pads at t=0 (mV)                -385.04   -377.57    -390.15   -371.46
+Tap-7 step run, pads at t=0 (mV)                -249.02   -245.18    -253.94   -237.83
+Tap-7 step run, expected pads (mV)              -250.10   -245.81    -254.15   -241.33
+Supply runs, pads at t=0, high and low (mV)     -386.47,  -379.97,   -391.40,  -373.41,
+                                                -383.56   -374.93    -388.87   -369.39
+Pad tolerance (mV)                              25.67     25.17      26.01     24.75
+Points retaken                                  0         5          3         5
+Far-end step, held levels 0 to 1 (mV)           238.41    233.78     241.57    229.87
+load_ohm (ohm)                                  51.29     53.84      49.42     51.91
+5 GHz input edge to cell clock (ps)             19.73     22.11      15.34     24.97
+Delay against die VCC (ps/mV)                   -0.00095  -0.00119   -0.00081  -0.00107
+==============================================  ========  =========  ========  ========
+
+The delay sensitivity moved by -0.00013 to -0.00036 ps/mV against note
+10.8, where the two supply transients shared one session and the second
+started from the end of the first. Over the 50 mV step that is at most
+0.018 ps on a delay of 15 to 25 ps. At slow it now reads -0.00107 ps/mV,
+against -0.00127 ps/mV from the supply run with wrong latches.
+
+The following table gives the CPU time of each run.
+
+=======================  =======  =========  =======  =======
+Run (CPU s)              tt       slow_cold  fast     slow
+=======================  =======  =========  =======  =======
+seed_wake                16.0     28.0       19.1     16.4
+seed                     4.5      2.5        2.9      8.1
+operating_points         136.6    241.4      84.0     189.3
+tap_code1 to tap_code7   not run  not run    not run  260.3
+held retakes             not run  305.2      186.9    609.7
+tap_point                4.0      14.9       23.7     not run
+tap_sweep                not run  not run    124.8    not run
+step_tap0                45.6     54.3       44.4     130.9
+step_tap7                45.2     51.7       40.2     162.3
+supply_high              13.9     12.9       10.1     108.0
+supply_low               14.4     13.6       11.0     109.8
+total                    280.2    724.5      547.3    1594.8
+=======================  =======  =========  =======  =======
+
+At slow the run takes 1594.8 CPU s, 609.7 of them for the five held
+retakes, each at about 95 to 134 CPU s of true gmin stepping. The same run
+without the retakes would take about 985 CPU s. The tap-code points would be
+cheaper if the plain points kept their latches, which is open. The model
+bench's time-out was raised from 20 to 70 minutes and the model parameter
+bench's from 30 to 60, so that each is at least twice the CPU time of its
+slowest run.
+
 11. Driver bench
 ================
 
