@@ -1541,6 +1541,16 @@ bench's time-out was raised from 20 to 70 minutes and the model parameter
 bench's from 30 to 60, so that each is at least twice the CPU time of its
 slowest run.
 
+The model bench at slow (`signoff sim signoff/lane.toml model --corner
+slow`) now passes its model parameter runs, with the figures of the slow
+column above, in 1411.4 CPU s, and its comparator runs. The trim on the
+link model then ends in CAL_FAIL with the scale code at 0 and the trim codes
+at 8, 8 and 8. The bench prints cal_fail 1 and stops there, before the link
+model, so zoh_rolloff and the model's eyes give no figure at slow. The
+ladder's scale range at slow stays open (note 9.9). The CPU time of the
+model parameter runs differed by 12% between this run and the model
+parameter bench's, with equal figures, because of the machine's load.
+
 11. Driver bench
 ================
 
