@@ -84,9 +84,11 @@ DIE_CLOCKS = {
 }
 
 CODE_PINS = [f"trim{cell}_{bit}" for cell in (1, 2, 3) for bit in range(5)]
+COMPARATOR_PINS = ["ref_sel0", "ref_sel1", "chop"] + [f"scale{bit}" for bit in range(5)] + ["cmp_enable"]
 LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
               + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
               + " c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS)
+              + " " + " ".join(COMPARATOR_PINS) + " decision"
               + " padp padn vcc_die vdd 0").split()
 
 TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
@@ -491,6 +493,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     for pin, bit in code_levels(settings).items():
         level = vdd if bit else 0.0
         lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
+    lines += comparator_sources(settings, vdd, power_up)
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
@@ -527,6 +530,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         "* slice",
         f"xlane {pins} ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m",
         "+ c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS),
+        "+ " + " ".join(COMPARATOR_PINS) + " decision",
         "+ padp padn vcc_die vdd 0 biotex_lane",
         "",
         "* channel and bench receiver",
@@ -542,6 +546,26 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     lines += analysis_lines(analysis, env)
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+# The level comparator sits on the pads as the logic leaves it in run:
+# enable low, the reference at +3 units, chop clear and the trimmed scale.
+
+REF_PLUS3 = 0b11
+
+
+def comparator_levels(settings):
+    levels = {"ref_sel0": REF_PLUS3 & 1, "ref_sel1": (REF_PLUS3 >> 1) & 1, "chop": 0, "cmp_enable": 0}
+    levels.update({f"scale{bit}": (settings["scale"] >> bit) & 1 for bit in range(5)})
+    return levels
+
+
+def comparator_sources(settings, vdd, power_up):
+    lines = ["", "* level comparator controls in run"]
+    for pin in COMPARATOR_PINS:
+        level = vdd if comparator_levels(settings)[pin] else 0.0
+        lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
+    return lines
 
 
 def analysis_lines(analysis, env):

@@ -8,7 +8,9 @@
 + ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m c312_logic
 + iref tap0 tap1 tap2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4
-+ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 padp padn vcc vdd vss
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4
++ ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable decision
++ padp padn vcc vdd vss
 
 * ------------------------------------------------------------------------------
 * Clocks and bias
@@ -66,4 +68,12 @@ xout t1e_p t1e_n t2e_p t2e_n t3e_p t3e_n t1o_p t1o_n t2o_p t2o_n t3o_p t3o_n c5_
 xpad_p padp vcc vss pad_esd
 xpad_n padn vcc vss pad_esd
 xdecap vcc vss decap
+
+* ------------------------------------------------------------------------------
+* Level comparator
+* ------------------------------------------------------------------------------
+* Placed last, because mismatch draws follow instance order and every block
+* ahead of it keeps the draws it had without the comparator.
+xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4
++ cmp_enable decision vbn vcc vdd vss level_comparator
 .ends biotex_lane
