@@ -548,23 +548,30 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     return "\n".join(lines)
 
 
-# The level comparator sits on the pads as the logic leaves it in run:
-# enable low, the reference at +3 units, chop clear and the trimmed scale.
+# The level comparator sits on the pads as the logic leaves it in run: the
+# reference at +3 units, chop clear, the trimmed scale and enable low. Enable
+# is high at every operating point and falls early in the transient, as at
+# the end of trim, because the lane's operating point with the comparator
+# disabled made no progress in 12 CPU minutes at tt (design note 6.11).
 
 REF_PLUS3 = 0b11
+DISABLE_AT = 200e-12
 
 
 def comparator_levels(settings):
-    levels = {"ref_sel0": REF_PLUS3 & 1, "ref_sel1": (REF_PLUS3 >> 1) & 1, "chop": 0, "cmp_enable": 0}
+    levels = {"ref_sel0": REF_PLUS3 & 1, "ref_sel1": (REF_PLUS3 >> 1) & 1, "chop": 0, "cmp_enable": 1}
     levels.update({f"scale{bit}": (settings["scale"] >> bit) & 1 for bit in range(5)})
     return levels
 
 
 def comparator_sources(settings, vdd, power_up):
-    lines = ["", "* level comparator controls in run"]
+    lines = ["", "* level comparator controls, enable falling as run starts"]
     for pin in COMPARATOR_PINS:
         level = vdd if comparator_levels(settings)[pin] else 0.0
-        lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
+        waveform = f"{level}"
+        if pin == "cmp_enable":
+            waveform = f"pwl(0 {vdd} {DISABLE_AT:.6g} {vdd} {DISABLE_AT + DATA_EDGE:.6g} 0)"
+        lines.append(source(f"v{pin}", pin, level, waveform, power_up))
     return lines
 
 

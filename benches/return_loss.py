@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
@@ -39,8 +41,27 @@ TEE_CAPACITANCE = 10e-6
 # at tt, and its AC operating point failed every stepping (design note 12.3).
 STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
 SEED_ENABLE = 1
-HELD_NEAR_MIN = 0.2                    # V, far from a balanced latch
 CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
+
+# Held points. A plain operating point holds no latch, so each state is the
+# end of a short transient with the clock stopped, whose own operating point
+# holds the slice and post-cursor latch nodes at the seed's values for the
+# level. The pads there and at the AC analysis's own operating point must lie
+# within HELD_TOLERANCE of the seed's pads, a fifth of the 257 mV between
+# adjacent levels at tt.
+HELD_TIME = 200e-12
+HELD_TIME_STEP = 4e-12
+HELD_TOLERANCE = 0.05                  # V, PADP minus PADN
+
+# A later state at the same level is reached in the same run by switching the
+# enable after HELD_TIME, as a logic cell does, because the disabled state's
+# own operating point failed dynamic gmin stepping at tt (design note 12.7).
+ENABLE_DELAY = 50e-12
+ENABLE_EDGE = 50e-12
+SETTLE_TIME = 20e-9
+SETTLE_TIME_STEP = 50e-12
+DRIFT_WINDOW = 1e-9
+LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
 
 
 class BenchError(Exception):
@@ -51,14 +72,14 @@ class BenchError(Exception):
 # Bench circuit
 # ------------------------------------------------------------------------------
 
-def comparator_lines(vdd, enable):
+def comparator_lines(vdd, enable, enable_wave=None):
     controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0}
     controls.update({f"scale{bit}": (RESET_SCALE >> bit) & 1 for bit in range(5)})
     lines = ["* level comparator on the pads, controls from logic cells", f".param en={enable}"]
     for name, bit in controls.items():
         lines += [f"v{name} {name}_src 0 dc {model_params.number(vdd * bit)}",
                   f"r{name} {name}_src {name} {CONTROL_RESISTANCE}"]
-    lines += [f"vcmp_enable cmp_enable_src 0 dc {{en*{model_params.number(vdd)}}}",
+    lines += [f"vcmp_enable cmp_enable_src 0 {enable_wave or f'dc {{en*{model_params.number(vdd)}}}'}",
               f"rcmp_enable cmp_enable_src cmp_enable {CONTROL_RESISTANCE}"]
     lines += ["xcmp padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 cmp_enable",
               "+ decision vbn vcc_die vdd 0 level_comparator"]
@@ -84,6 +105,10 @@ def sweep_start():
     return BAND_TO / 10 ** (SWEEP_STEPS / PER_DECADE)
 
 
+def static_clock():
+    return {"p": model_params.cml(0), "n": model_params.cml(1)}
+
+
 # ------------------------------------------------------------------------------
 # Seeds
 # ------------------------------------------------------------------------------
@@ -103,6 +128,7 @@ def seed_session(env, directory):
 
     enables = sorted({enable for _, _, enable in STATES}, reverse=True)
     lines = ["* each comparator enable's own seed"]
+    holds = ["", "* latch nodes held for the transient's own operating point"]
     for node, by_enable in sorted(expressions.items()):
         if len(by_enable) < len(enables):
             continue
@@ -110,17 +136,37 @@ def seed_session(env, directory):
         for enable in enables[:-1]:
             expression = f"en=={enable} ? ({by_enable[enable]}) : {expression}"
         lines.append(f".nodeset {node}={{{expression}}}")
+        if LATCH_NODE.match(node[2:-1]):
+            holds.append(f".ic {node}={{{expression}}}")
+    if len(holds) < 3:
+        raise BenchError("the seed holds no slice latch node")
     path = directory / "seed.inc"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    held = directory / "held.inc"
+    held.write_text("\n".join(lines + holds) + "\n")
+
+    expected = {}
+    for name, level, enable in STATES:
+        pads = [expressions.get(f"v({pad})", {}).get(enable) for pad in ("padp", "padn")]
+        if None in pads:
+            raise BenchError(f"the seed with enable {enable} holds no pad voltage")
+        expected[name] = level_value(pads[0], level) - level_value(pads[1], level)
+    return held, expected
+
+
+def level_value(expression, level):
+    # the seed's form: lvl==0 ? a : lvl==1 ? b : lvl==2 ? c : d
+    for condition, value in re.findall(r"lvl==(\d+) \? (\S+) :", expression):
+        if int(condition) == level:
+            return float(value)
+    return float(expression.rpartition(":")[2])
 
 
 # ------------------------------------------------------------------------------
-# Operating points
+# Held points
 # ------------------------------------------------------------------------------
-# The AC analysis solves its own operating point, and its results hold no
-# DC values to check. The held levels are therefore solved and checked here
-# first, and each state's own point seeds its AC run.
+# Each state is run for HELD_TIME with the clock stopped, from an operating
+# point with the latch nodes held, and its end state is the state measured.
 
 def select(states, values):
     expression = f"{values[-1]:.9g}"
@@ -143,30 +189,79 @@ def point_figures(name):
     ])
 
 
-def point_session(env, directory, nodeset):
+FIGURE_ITEMS = ("near", "padp", "padn", "cmp_bias", "vcc_current")
+
+
+def held_schedule(states, vdd):
+    # (state, end time) and the enable's waveform through the run
+    ends, points = [], [(0.0, states[0][2])]
+    end = HELD_TIME
+    ends.append((states[0], end))
+    for before, after in zip(states, states[1:]):
+        change = end + ENABLE_DELAY
+        points += [(end, before[2]), (change, before[2]), (change + ENABLE_EDGE, after[2])]
+        end = change + (SETTLE_TIME if after[2] != before[2] else HELD_TIME)
+        ends.append((after, end))
+    wave = "pwl(" + " ".join(f"{time:.6g} {model_params.number(vdd * enable)}" for time, enable in points) + ")"
+    return ends, wave
+
+
+def point_session(env, directory, held, expected):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
-    circuit = model_params.bench_circuit(data, vdd, extra=comparator_lines(vdd, SEED_ENABLE))
-    control = ["set filetype=binary"]
-    for name, level, enable in STATES:
-        control += state_commands(level, enable) + ["op"] + point_figures(name)
-        control += [f"write point_{name}.raw"]
-    log, _ = model_params.run_ngspice(directory, "points", model_params.deck(
-        "output stage, comparator and pads, held levels", env, env["netlist"],
-        circuit, control, nodeset))
-    found = model_params.figures(log, "points")
-    model_params.require(found, [f"{name}_{item}" for name, _, _ in STATES
-                                 for item in ("near", "padp", "padn", "cmp_bias", "vcc_current")],
-                         "points")
-    check_states(found)
+    found, states = {}, {}
+    for level in sorted({level for _, level, _ in STATES}):
+        at_level = [state for state in STATES if state[1] == level]
+        ends, wave = held_schedule(at_level, vdd)
+        stop = ends[-1][1]
+        step = SETTLE_TIME_STEP if len(ends) > 1 else HELD_TIME_STEP
+        run = f"held_level{level}"
+        control = ["set filetype=binary", f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}",
+                   f"write {run}.raw"]
+        model_params.run_ngspice(directory, run, model_params.deck(
+            f"output stage, comparator and pads, level {level} held with the clock stopped", env,
+            env["netlist"], model_params.bench_circuit(
+                data, vdd, clock=static_clock(), extra=comparator_lines(vdd, at_level[0][2], wave)),
+            control, held, level=level))
+        path = directory / f"{run}.raw"
+        if not path.exists():
+            raise BenchError(f"the {run} run wrote no {path.name}; see {run}.log")
+        raw = model_params.read_raw(path)
+        path.unlink()
+        time = raw["time"]
+        if time[-1] < stop * 0.999:
+            raise BenchError(f"the {run} run stopped at {time[-1]:.4g} s; see {run}.log")
+        for (name, level, enable), end in ends:
+            index = int(np.argmin(np.abs(time - end)))
+            if abs(time[index] - end) > 1e-15:
+                raise BenchError(f"the {run} run has no time point at {end:.4g} s")
+            figures = {
+                f"{name}_near": raw["v(padp)"][index] - raw["v(padn)"][index],
+                f"{name}_padp": raw["v(padp)"][index],
+                f"{name}_padn": raw["v(padn)"][index],
+                f"{name}_cmp_bias": raw["v(xcmp.vbne)"][index],
+                f"{name}_vcc_current": -raw["i(vvcc)"][index],
+            }
+            # largest move of any node over the last DRIFT_WINDOW before the state is read
+            earlier = int(np.argmin(np.abs(time - (end - DRIFT_WINDOW)))) if end > DRIFT_WINDOW else 0
+            figures[f"{name}_drift"] = max(abs(values[index] - values[earlier]) for key, values in raw.items()
+                                           if key.startswith("v(") and "#" not in key)
+            if not all(np.isfinite(value) for value in figures.values()):
+                raise BenchError(f"the {run} run gave a value that is not a number at {end:.4g} s")
+            check_state(name, level, enable, figures, expected, run)
+            found.update(figures)
+            states[name] = {key[2:-1]: float(values[index]) for key, values in raw.items()
+                            if key.startswith("v(") and "#" not in key}
 
-    states = {name: model_params.point_state(directory / f"point_{name}.raw", 0)
-              for name, _, _ in STATES}
+    # Every node of the end state seeds the AC analysis's operating point,
+    # the channel's near end (linep, linen there) included.
     nodes = sorted(set.intersection(*(set(state) for state in states.values())) - {"0"})
-    lines = ["* each state's own operating point"]
+    lines = ["* each state's end of its held run"]
     for node in nodes:
         values = [states[name][node] for name, _, _ in STATES]
         lines.append(f".nodeset v({node})={{{select(STATES, values)}}}")
+        if node in ("padp", "padn"):
+            lines.append(f".nodeset v(line{node[3:]})={{{select(STATES, values)}}}")
     path = directory / "points.inc"
     path.write_text("\n".join(lines) + "\n")
     return path, found
@@ -177,12 +272,16 @@ def point_session(env, directory, nodeset):
 # ------------------------------------------------------------------------------
 
 # At DC the chokes short and the blocking capacitors open, so the AC run
-# solves the circuit of the points run from the point checked there.
-def port_session(env, directory, nodeset):
+# solves the circuit of the points run from that run's end state. The AC
+# analysis keeps its own operating point (keepopinfo) as the plot ahead of
+# its own, where the pads are checked again.
+def port_session(env, directory, nodeset, expected):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
-        data, vdd, extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(), line=("linep", "linen"))
+        data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
+        line=("linep", "linen"))
+    circuit += ["", ".option keepopinfo"]
     control = ["set filetype=binary"]
     for name, level, enable in STATES:
         control += state_commands(level, enable) + [
@@ -190,24 +289,39 @@ def port_session(env, directory, nodeset):
             "let ipadp = -i(vportp)",
             "let ipadn = -i(vportn)",
             f"write {name}.raw v(padp) v(padn) ipadp ipadn",
-        ]
-    model_params.run_ngspice(directory, "ports", model_params.deck(
+            "setplot previous",
+            "echo ac_operating_point $curplot",
+        ] + point_figures(f"ac_{name}")
+    log, _ = model_params.run_ngspice(directory, "ports", model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
     for name, _, _ in STATES:
         if not (directory / f"{name}.raw").exists():
             raise BenchError(f"the ports run wrote no {name}.raw; see ports.log")
 
-
-def check_states(found):
+    # each figure must come from an AC analysis's own operating point
+    plots = re.findall(r"^ac_operating_point (\S+)", log, re.MULTILINE)
+    if len(plots) != len(STATES) or not all(plot.startswith("op") for plot in plots):
+        raise BenchError(f"the ports run read its pads from {', '.join(plots) or 'no plot'}, "
+                         "not from each AC operating point; see ports.log")
+    found = model_params.figures(log, "ports")
+    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in STATES for item in FIGURE_ITEMS],
+                         "ports")
     for name, level, enable in STATES:
-        near = found[f"{name}_near"]
-        if (near if level else -near) < HELD_NEAR_MIN:
-            raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads, "
-                             f"not level {level}; see points.log")
-        bias = found[f"{name}_cmp_bias"]
-        if (bias > CMP_BIAS_ON) != bool(enable):
-            raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V; see points.log")
+        check_state(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, "ports")
+    return found
+
+
+def check_state(name, level, enable, found, expected, run):
+    near = found[f"{name}_near"]
+    if abs(near - expected[name]) > HELD_TOLERANCE:
+        raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads in the {run} run, "
+                         f"where the seed holds level {level} at {1e3 * expected[name]:+.1f} mV; "
+                         f"see {run}.log")
+    bias = found[f"{name}_cmp_bias"]
+    if (bias > CMP_BIAS_ON) != bool(enable):
+        raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V in the {run} run; "
+                         f"see {run}.log")
 
 
 # ------------------------------------------------------------------------------
@@ -252,9 +366,9 @@ def run(env):
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.RUN_SECONDS.clear()
-    seed = seed_session(env, directory)
-    points, found = point_session(env, directory, seed)
-    port_session(env, directory, points)
+    held, expected = seed_session(env, directory)
+    points, found = point_session(env, directory, held, expected)
+    ac_found = port_session(env, directory, points, expected)
 
     results = {name: measure(directory, name) for name, _, _ in STATES}
     worst = min(results, key=lambda name: results[name]["rl_min_db"])
@@ -270,6 +384,9 @@ def run(env):
         figures[f"zd_real_{name}_ohm"] = results[name]["zd_real_ohm"]
         figures[f"zd_imag_{name}_ohm"] = results[name]["zd_imag_ohm"]
         figures[f"near_{name}_mv"] = 1e3 * found[f"{name}_near"]
+        figures[f"near_ac_{name}_mv"] = 1e3 * ac_found[f"ac_{name}_near"]
+        figures[f"near_seed_{name}_mv"] = 1e3 * expected[name]
+        figures[f"held_drift_{name}_mv"] = 1e3 * found[f"{name}_drift"]
     figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
     for name, seconds in model_params.RUN_SECONDS.items():
         figures[f"rl_cpu_s_{name}"] = seconds

@@ -1605,6 +1605,20 @@ the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 8). The stage
 holds level 0 with the 5 GHz clock stopped, and its operating point is
 seeded as in the model parameter runs (section 10).
 
+A plain operating point holds no latch, so each held point is the end of a
+short transient with the 5 GHz clock static (note 12.7). The transient's own
+operating point holds the 48 slice and post-cursor latch nodes of the output
+stage with .ic at the seed's values for the level, and the run lasts 200 ps
+with the comparator enabled. For the disabled state the same run goes on,
+enable falls 50 ps later through its 200 ohm over 50 ps, and the state is
+read 20 ns after that. The end state of each run seeds the AC analysis's
+operating point as an exact .nodeset, and the AC analysis keeps that
+operating point (`.option keepopinfo`). The bench reads PADP minus PADN at
+the end of the held run and at the AC operating point, and stops when either
+lies more than 50 mV from the seed's pads for the level held or when the
+comparator's gated bias disagrees with its enable. The seed is the copy
+without self-heating, within 3 mV of the heated pads at tt and slow_cold.
+
 Each pad is driven through a bias tee from a 50 ohm port source, and the two
 sources run in opposite phase. The tee's 10 mH choke keeps the channel and
 receiver on the pad for the operating point, so the stage sits where it sits
