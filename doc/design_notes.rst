@@ -1631,22 +1631,31 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER` at each corner, after the change of note 5.14. The comparator
+CORNER` at each corner with the held points of note 12.7. The comparator
 state in run (enable low) and the enabled state are both measured, and the
-row takes the worse. Before that change the same bench gave 11.262,
-10.574, 12.598 and 9.875 dB and 366.81, 380.69, 315.86 and 429.23 fF per
-pad at tt, slow_cold, fast and slow.
+row takes the worse. At tt the bench stops on the disabled state's AC
+operating point (note 12.7), so its enabled figures there were read by hand
+with the return_loss program from the AC results that the stopped run had
+written. Before the held points the same bench gave 11.843, 11.015, 13.041
+and 10.460 dB at tt, slow_cold, fast and slow (after the change of note
+5.14), and before that change 11.262, 10.574, 12.598 and 9.875 dB.
 
-==================================  ============  ============  ============  ============
-Figure                              tt            slow_cold     fast          slow
-==================================  ============  ============  ============  ============
-Return loss, enable low (dB)        11.843        11.015        13.041        10.460
-Return loss, enable high (dB)       11.843        11.015        13.041        10.460
-Capacitance per pad at 5 GHz (fF)   339.25        357.41        298.53        389.91
-Zd at 5 GHz (ohm)                   77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
-PADP minus PADN, level 0 (mV)       -385.1        -377.6        -390.2        -371.3
-CPU time (s)                        428.4         155.0         150.8         979.8
-==================================  ============  ============  ============  ============
+========================================  ============  ============  ============  ============
+Figure                                    tt            slow_cold     fast          slow
+========================================  ============  ============  ============  ============
+Return loss, enable low (dB)              no figure     11.015        13.041        10.460
+Return loss, enable high (dB)             11.843        11.015        13.041        10.460
+Capacitance per pad at 5 GHz (fF)         339.25        357.41        298.53        389.91
+Zd at 5 GHz (ohm)                         77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
+PADP minus PADN, seed, level 0 (mV)       -382.8        -375.6        -389.4        -367.0
+PADP minus PADN, end of held run,         -385.0        -377.5        -390.1        -371.2
+enable high (mV)
+PADP minus PADN, AC operating point,      -385.0        -377.5        -390.1        -371.2
+enable high (mV)
+PADP minus PADN, AC operating point,      +383.3,       -377.6        -390.2        -371.3
+enable low (mV)                           stopped
+CPU time (s)                              stopped       230.9         183.0         825.1
+========================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
 -------------------
@@ -1710,26 +1719,28 @@ barely moves the pad load. Enable high and low differ by less than
 12.5 Run time
 -------------
 
-The bench takes more CPU time than the 3 minutes allowed for it at tt and
-slow. At slow_cold and fast every operating point converges by plain
-Newton, the disabled state's included, apart from the wake runs' initial
-points. At tt the disabled state needs dynamic gmin stepping in the points
-run and again in the AC run (note 12.2). At slow both seeds, both states of
-the points run and both AC runs need dynamic gmin stepping, as in note
-10.10. The table below gives the time of each run in CPU seconds, from the
-runs of the table in section 12.
+The table below gives the time of each run in CPU seconds, from the runs of
+the table in section 12. The wake runs' initial points need gmin or source
+stepping, as before, and the seeds converge by plain Newton. The held run's own operating point
+converges by plain Newton at tt, slow_cold and fast, and at slow only by
+true gmin stepping after dynamic gmin stepping failed, as note 6.9
+foresaw. Its .ic holds keep the latch nodes through the stepping. The AC
+operating points converge by plain Newton from the held runs' end states,
+apart from the disabled state at tt (note 12.7) and both states at slow,
+which need dynamic gmin stepping. The bench stops at tt before it prints
+its times, so that column is empty.
 
-===================  =========  =========  =========  =========
-Run                  tt         slow_cold  fast       slow
-===================  =========  =========  =========  =========
-seed_wake, enabled   27.6       49.6       58.5       27.8
-seed, enabled        8.5        5.9        9.9        130.8
-seed_wake, disabled  28.6       54.5       29.3       21.5
-seed, disabled       8.8        6.5        7.4        107.1
-points               216.6      20.7       22.0       314.8
-ports                138.3      17.8       23.7       377.9
-total                428.4      155.0      150.8      979.8
-===================  =========  =========  =========  =========
+=====================  =========  =========  =========  =========
+Run                    tt         slow_cold  fast       slow
+=====================  =========  =========  =========  =========
+seed_wake, enabled     stopped    67.4       76.3       22.6
+seed, enabled                     8.5        8.9        27.2
+seed_wake, disabled               76.8       32.7       21.0
+seed, disabled                    10.5       7.9        27.0
+held_level0                       37.3       31.9       385.9
+ports                  stopped    30.4       25.2       341.5
+total                  stopped    230.9      183.0      825.1
+=====================  =========  =========  =========  =========
 
 12.6 Pad capacitance at slow
 ----------------------------
@@ -1785,6 +1796,55 @@ The remainder came from incomplete switching of the data pairs at 105 C
 main cells, each pad carries 389.91 fF at slow and the return loss is
 10.460 dB, which leaves about 30 fF per pad for the extracted wiring before
 the row's 10 dB. The pad plate estimate is unchanged.
+
+12.7 Held points
+----------------
+
+ngspice applies .ic only in a transient's own operating point and .nodeset
+only in the first iterations, so the plain operating points that this bench
+used to take held no latch (design review, Review of the corners work,
+CR9). Each held point is now the end of a short transient, as section 12
+describes. The enabled state converges by plain Newton at every corner run,
+its end lies within 3 mV of the seed, and its AC operating point, solved
+from the end state, converges by plain Newton to within 0.03 mV of it.
+
+The disabled state is open at tt. The table below gives the attempts, each
+with `signoff sim signoff/lane.toml return_loss --corner tt` or by hand on
+the decks of that run.
+
+=================================================  ==================================  ==================================
+Attempt                                            Figure reached                      Why it fell short
+=================================================  ==================================  ==================================
+Disabled state from its own seed, latch nodes      dynamic gmin stepping failed, true  the disabled comparator, as in
+held with .ic, 200 ps run                          gmin stepping still running after   note 12.2
+                                                   8.3 CPU minutes, stopped
+Seeded from the enabled run's end outside the      dynamic gmin stepping after 4 CPU   as above
+comparator and from its own seed inside            minutes, stopped
+Enable falling 50 ps after the enabled state's     held run by plain Newton, pads      the AC operating point from the
+200 ps, read 20 ns later (the bench now)           -385.0 mV; AC operating point by    end state fell to gmin stepping
+                                                   dynamic gmin stepping at +383.3 mV  and lost the latch state
+AC operating point by hand, itl1 = 500             no convergence in 3.5 CPU minutes   Newton does not settle
+AC operating point by hand, rshunt 1e8             dynamic gmin stepping               not the shunt on floating nodes
+AC operating point by hand, gminsteps = 20         spice3 gmin stepping failed, then   no stepping keeps the latches
+                                                   source stepping
+AC operating point by hand, 1 Mohm on dec_a and    dynamic gmin stepping               not these two nodes alone
+ls (diagnostic copy only)
+AC operating point by hand from the enabled end    thermal limiter's NaN, dynamic      not the control nodes
+state with 24 control nodes at disabled values     gmin stepping
+=================================================  ==================================  ==================================
+
+The check of the AC operating point caught the lost latch state: the
+disabled AC point sat at the mirror of level 0, and the bench stopped with
+an error. A hand run of the held deck to 200 ns at tt shows what stays
+poorly defined once enable is low. At 20 ns the third pair and its mirror
+(d3, c3p and c3n) still move by 4.5, 2.6 and 1.9 mV/ns, and at 200 ns the
+decision gate's inner node dec_a and the ladder's source node ls still move
+by 0.15 and 0.10 mV/ns. dec_a lies between two PMOS that are both off, and
+ls between the ladder's cascode and sources, all off, so only leakage
+defines them. Note 12.4 found the two enable states within 0.001 dB of each
+other at every corner, but the bench still measures both, and at tt it gives
+no figure until the disabled comparator's operating point is found without
+gmin stepping.
 
 13. Crossed corners
 ===================

@@ -27,7 +27,7 @@ The tables hold every figure measured so far, and each names the run that made i
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores. The simulated figures are deterministic: `signoff sim signoff/lane.toml lane --corner CORNER` and every `.ci/run` of the same tree give the same ones (design note 6.10); the CPU times are not (see below). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. The level comparator is not on the lane's pads (design note 6.8).
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores. The simulated figures are deterministic: `signoff sim signoff/lane.toml lane --corner CORNER` and every `.ci/run` of the same tree give the same ones (design note 6.10); the CPU times are not (see below). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. These columns come from before the level comparator was put on the lane's pads; design note 6.11 gives the lane at tt with it.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -107,7 +107,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
 | Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
-| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 10.46, 11.02 and 13.04 dB at slow, slow_cold and fast from held points, smallest at 5 GHz; at tt the bench stops on the disabled comparator's AC operating point, and the enabled state read by hand gives 11.84 dB | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
 | Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 339.3, 389.9, 357.4 and 298.5 fF at tt, slow, slow_cold and fast | | same runs |
 
 ### 2.4 Driver bench
