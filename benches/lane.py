@@ -89,7 +89,7 @@ LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" fo
               + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
               + " c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS)
               + " " + " ".join(COMPARATOR_PINS) + " decision"
-              + " padp padn vcc_die vdd 0").split()
+              + " padp padn vcc_die vdd_die 0").split()
 
 TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
                 "level_ratio_model")
@@ -462,6 +462,10 @@ def logic_timing(env, directory):
 # Lane deck
 # ------------------------------------------------------------------------------
 
+# The slice's 1.2 V net is vdd_die. With the comparator's ports on the xlane
+# line, ngspice read a node named vdd there as the parameter {vdd}, which
+# became a net of its own with no supply on it (design note 6.11).
+
 def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     vdd, vcc = env["vdd"], env["vcc"]
     power_up = analysis == "power_up"
@@ -478,7 +482,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         source("vvcc", "vcc_pkg", vcc, f"{vcc}", power_up),
         "lpkg vcc_pkg vcc_l 1n",
         "rpkg vcc_l vcc_die 0.2",
-        source("vvdd", "vdd", vdd, f"{vdd}", power_up),
+        source("vvdd", "vdd_die", vdd, f"{vdd}", power_up),
         source("vvdd_logic", "vdd_logic", vdd, f"{vdd}", power_up),
         source("vboard", "board", vcc, f"{vcc}", power_up),
         "",
@@ -531,7 +535,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         f"xlane {pins} ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m",
         "+ c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS),
         "+ " + " ".join(COMPARATOR_PINS) + " decision",
-        "+ padp padn vcc_die vdd 0 biotex_lane",
+        "+ padp padn vcc_die vdd_die 0 biotex_lane",
         "",
         "* channel and bench receiver",
         "xch padp padn rxp rxn channel",

@@ -946,6 +946,54 @@ Worst VCE (V)                                  1.180           1.254           1
 Lane transient (CPU s)                         963             1160            1181
 =============================================  ==============  ==============  ==============
 
+6.11 Level comparator on the lane's pads, second attempt
+--------------------------------------------------------
+
+The level comparator is now placed on the lane's pads in circuits/lane.spice
+as the slice's last instance, so every other block keeps the mismatch draws
+it had without it. It runs from the slice's own vbn and supplies, and its
+controls are lane ports that the bench drives at the values the logic holds
+in run. The following table lists them.
+
+==========  ======================  ====================================
+Control     Value in run            Set by
+==========  ======================  ====================================
+ref_sel     11 (+3 units)           trim loop, idle
+chop        0                       trim loop, no comparison running
+scale       trimmed code (7 at tt)  trim loop result, from the model's
+                                    trim run
+cmp_enable  0                       sequencer in run
+==========  ======================  ====================================
+
+Enable is high at every operating point of the lane and falls 200 ps into
+the transient over 50 ps, as when the sequencer goes from trim to run. The
+checked symbols start several ns later. The table below gives the
+attempts, each run with `signoff sim signoff/lane.toml lane --corner tt`.
+
+==============================================  ====================================  ====================================
+Attempt                                         Figure reached                        Why it fell short
+==============================================  ====================================  ====================================
+Enable low from the power-up on                 step 1 plain Newton, 100.7 CPU s;     the disabled comparator's operating
+                                                step 2 gmin stepping, 2,508           point, as in note 12.7
+                                                iterations, 325.5 CPU s (19
+                                                iterations and 31 s without the
+                                                comparator); step 3 without a note
+                                                of progress after 11.2 CPU minutes,
+                                                stopped
+Enable high at the operating points, falling    steps 1 to 3 by plain Newton (104.5   ngspice read the vdd token of the
+200 ps into the transient                       and 66.0 CPU s for steps 1 and 2,     longer xlane line as the parameter
+                                                step 2 in 20 iterations), transient   {vdd}, a net of its own without a
+                                                1322 CPU s; 98 errors of 128, c625    supply, so every 1.2 V device of
+                                                and c312 at 73.9 and 85.0% duty,      the slice lost its supply
+                                                VDD current 0.00 mA
+==============================================  ====================================  ====================================
+
+Expanded listings of the lane deck (parse only, by hand) show the {vdd} net
+for the xlane line with 107 nodes, with or without the comparator instance,
+and not for the 97 nodes of the lane without the comparator's ports. The
+bench's 1.2 V net is now named vdd_die, which is no parameter, and the
+listing then holds no {vdd}.
+
 7. Link model
 =============
 
