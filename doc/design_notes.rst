@@ -1665,7 +1665,7 @@ operating point (`.option keepopinfo`). The bench reads PADP minus PADN at
 the end of the held run and at the AC operating point, and stops when either
 lies more than 50 mV from the seed's pads for the level held or when the
 comparator's gated bias disagrees with its enable. The seed is the copy
-without self-heating, within 3 mV of the heated pads at tt and slow_cold.
+without self-heating, within 5 mV of the heated pads at every corner run.
 
 Each pad is driven through a bias tee from a 50 ohm port source, and the two
 sources run in opposite phase. The tee's 10 mH choke keeps the channel and
@@ -1852,9 +1852,10 @@ ngspice applies .ic only in a transient's own operating point and .nodeset
 only in the first iterations, so the plain operating points that this bench
 used to take held no latch (design review, Review of the corners work,
 CR9). Each held point is now the end of a short transient, as section 12
-describes. The enabled state converges by plain Newton at every corner run,
-its end lies within 3 mV of the seed, and its AC operating point, solved
-from the end state, converges by plain Newton to within 0.03 mV of it.
+describes. At every corner run the enabled state's end lies within 5 mV of
+the seed, and its AC operating point, solved from the end state, lies
+within 0.05 mV of that end. Its own operating point converges by plain
+Newton except at slow (note 12.5).
 
 The disabled state is open at tt. The table below gives the attempts, each
 with `signoff sim signoff/lane.toml return_loss --corner tt` or by hand on
@@ -1889,7 +1890,11 @@ poorly defined once enable is low. At 20 ns the third pair and its mirror
 decision gate's inner node dec_a and the ladder's source node ls still move
 by 0.15 and 0.10 mV/ns. dec_a lies between two PMOS that are both off, and
 ls between the ladder's cascode and sources, all off, so only leakage
-defines them. Note 12.4 found the two enable states within 0.001 dB of each
+defines them. The bench prints the largest move of any node over the last
+ns of each held state (held_drift): for the disabled state 3.1 mV at
+slow_cold, 4.2 mV at fast and 104 mV at slow, where leakage is largest,
+and the AC operating point still came out at level 0 at all three. Note
+12.4 found the two enable states within 0.001 dB of each
 other at every corner, but the bench still measures both, and at tt it gives
 no figure until the disabled comparator's operating point is found without
 gmin stepping.
