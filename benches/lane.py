@@ -84,10 +84,12 @@ DIE_CLOCKS = {
 }
 
 CODE_PINS = [f"trim{cell}_{bit}" for cell in (1, 2, 3) for bit in range(5)]
+COMPARATOR_PINS = ["ref_sel0", "ref_sel1", "chop"] + [f"scale{bit}" for bit in range(5)] + ["cmp_enable"]
 LANE_PORTS = (" ".join(f"dm{k}" for k in range(32)) + " " + " ".join(f"dl{k}" for k in range(32))
               + " ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m"
               + " c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS)
-              + " padp padn vcc_die vdd 0").split()
+              + " " + " ".join(COMPARATOR_PINS) + " decision"
+              + " padp padn vcc_die vdd_die 0").split()
 
 TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
                 "level_ratio_model")
@@ -460,6 +462,10 @@ def logic_timing(env, directory):
 # Lane deck
 # ------------------------------------------------------------------------------
 
+# The slice's 1.2 V net is vdd_die. With the comparator's ports on the xlane
+# line, ngspice read a node named vdd there as the parameter {vdd}, which
+# became a net of its own with no supply on it (design note 6.11).
+
 def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     vdd, vcc = env["vdd"], env["vcc"]
     power_up = analysis == "power_up"
@@ -476,7 +482,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         source("vvcc", "vcc_pkg", vcc, f"{vcc}", power_up),
         "lpkg vcc_pkg vcc_l 1n",
         "rpkg vcc_l vcc_die 0.2",
-        source("vvdd", "vdd", vdd, f"{vdd}", power_up),
+        source("vvdd", "vdd_die", vdd, f"{vdd}", power_up),
         source("vvdd_logic", "vdd_logic", vdd, f"{vdd}", power_up),
         source("vboard", "board", vcc, f"{vcc}", power_up),
         "",
@@ -491,6 +497,7 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     for pin, bit in code_levels(settings).items():
         level = vdd if bit else 0.0
         lines.append(source(f"v{pin}", pin, level, f"{level}", power_up))
+    lines += comparator_sources(settings, vdd, power_up)
 
     lines += ["", "* clocks"]
     phases = {k: v * 1e-12 for k, v in CLOCK_PHASES_PS.items()}
@@ -527,7 +534,8 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
         "* slice",
         f"xlane {pins} ck5g_p ck5g_n ck2g5_p ck2g5_n ck1g25_p ck1g25_n ck625m ck312m",
         "+ c312_logic iref tap0 tap1 tap2 " + " ".join(CODE_PINS),
-        "+ padp padn vcc_die vdd 0 biotex_lane",
+        "+ " + " ".join(COMPARATOR_PINS) + " decision",
+        "+ padp padn vcc_die vdd_die 0 biotex_lane",
         "",
         "* channel and bench receiver",
         "xch padp padn rxp rxn channel",
@@ -542,6 +550,33 @@ def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
     lines += analysis_lines(analysis, env)
     lines += [".end", ""]
     return "\n".join(lines)
+
+
+# The level comparator sits on the pads as the logic leaves it in run: the
+# reference at +3 units, chop clear, the trimmed scale and enable low. Enable
+# is high at every operating point and falls early in the transient, as at
+# the end of trim, because the lane's operating point with the comparator
+# disabled made no progress in 12 CPU minutes at tt (design note 6.11).
+
+REF_PLUS3 = 0b11
+DISABLE_AT = 200e-12
+
+
+def comparator_levels(settings):
+    levels = {"ref_sel0": REF_PLUS3 & 1, "ref_sel1": (REF_PLUS3 >> 1) & 1, "chop": 0, "cmp_enable": 1}
+    levels.update({f"scale{bit}": (settings["scale"] >> bit) & 1 for bit in range(5)})
+    return levels
+
+
+def comparator_sources(settings, vdd, power_up):
+    lines = ["", "* level comparator controls, enable falling as run starts"]
+    for pin in COMPARATOR_PINS:
+        level = vdd if comparator_levels(settings)[pin] else 0.0
+        waveform = f"{level}"
+        if pin == "cmp_enable":
+            waveform = f"pwl(0 {vdd} {DISABLE_AT:.6g} {vdd} {DISABLE_AT + DATA_EDGE:.6g} 0)"
+        lines.append(source(f"v{pin}", pin, level, waveform, power_up))
+    return lines
 
 
 def analysis_lines(analysis, env):
