@@ -994,6 +994,29 @@ and not for the 97 nodes of the lane without the comparator's ports. The
 bench's 1.2 V net is now named vdd_die, which is no parameter, and the
 listing then holds no {vdd}.
 
+With that net the lane ran to its end at tt, with all three steps by plain
+Newton. The table below compares it with the lane without the comparator
+(note 6.10). The comparator's pad load took 0.6 to 1.0 mV off the eyes.
+
+==========================================  ====================  ====================
+Figure at tt                                Without comparator    With comparator
+==========================================  ====================  ====================
+Symbol errors, of 128                       0                     0
+Eyes, lower, middle, upper (mV)             120.8, 129.2, 121.9   120.2, 128.3, 121.0
+Model eye error, largest (%)                6.21                  5.54
+VCC bounce (mVpp)                           11.27                 11.14
+VCC and VDD current (mA)                    121.27, 1.50          121.31, 1.50
+Energy (pJ/bit)                             15.25                 15.25
+Worst forward base-collector voltage (V)    0.400                 0.399
+Worst thin-oxide voltage (V)                1.260                 1.260
+Steps 1 and 2 (CPU s)                       61, 30                78.2, 47.1
+Lane transient (CPU s)                      963                   1190
+==========================================  ====================  ====================
+
+The figures with the comparator come from `signoff sim signoff/lane.toml
+lane --corner tt` (model stage 211 CPU s, trim codes 8, 8, 8, scale 7, tap
+6). The lane at slow_cold and fast was not run with the comparator.
+
 7. Link model
 =============
 
