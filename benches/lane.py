@@ -767,7 +767,7 @@ def run_program(path, arguments, directory, log_name, names):
     return figures
 
 
-def model_stage(env, directory):
+def model_stage(env, directory, mode):
     import level_comparator
     import model_params
 
@@ -788,8 +788,14 @@ def model_stage(env, directory):
     for name in TRIM_FIGURES:
         print(f"{name} = {trim[name]:g}")
     if trim["cal_done"] != 1 or trim["cal_fail"] != 0:
-        fail(f"the trim loop on the model did not end in CAL_DONE (cal_done {trim['cal_done']:g}, "
-             f"cal_fail {trim['cal_fail']:g}, scale code {trim['scale']:g}); see trim.log")
+        message = (f"the trim loop on the model did not end in CAL_DONE (cal_done {trim['cal_done']:g}, "
+                   f"cal_fail {trim['cal_fail']:g}, scale code {trim['scale']:g}); see trim.log")
+        # The model bench stops here with cal_fail read as its figure; the lane
+        # bench has no codes to run its lane with, so it fails.
+        if mode == "model":
+            print(f"lane: {message}", file=sys.stderr)
+            sys.exit(0)
+        fail(message)
     codes = tuple(int(trim[f"trim{cell}"]) for cell in (1, 2, 3))
 
     model = run_program(MODEL / "biotex_model",
@@ -838,7 +844,7 @@ def main():
         fail(f"unknown mode {mode!r}; give model or lane")
 
     # model's codes
-    settings = model_stage(env, directory)
+    settings = model_stage(env, directory, mode)
     if mode == "model":
         return
     print(f"lane codes from the model: tap {settings['tap']}, trim "

@@ -42,7 +42,7 @@ def main():
         axes.step(times, [code + offset for code in codes[name]], where="post", label=name)
     axes.set_xlabel("time from reset release (us)")
     axes.set_ylabel("code")
-    axes.set_ylim(-0.5, 16.5)
+    axes.set_ylim(-0.5, 31.5)
     axes.set_title(f"Trim loop on the link model, {corner}")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
