@@ -245,3 +245,111 @@ it. A run marked *later* does not exist yet and stands in signoff/pending.
      - The header says that the loss was fitted to the 7 dB class and which
        values were scaled.
      - channel_loss and channel_pulse_check in CI.
+
+4. Findings on the corners work
+===============================
+
+The corners work was reviewed by reading its netlists, benches and design
+notes, by a clean-clone CI run, and by short probes on copies of the tree. A
+second reading of the changed plan added CR9 to CR11. The table below keeps
+each finding, its fix and the run that covers it. One locked row was added
+for CR6, trim_calibrated. Where a covering run still misses its row, the row
+stands in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - At slow the model parameters' tap-0 step run started with every slice
+       latch within 3.3 mV of balance. The latches resolved inside the
+       baseline window and the main step read "not flat" (-14.97 of
+       178.78 mV).
+     - blocking
+     - Every transient that starts from a held state holds the slice and
+       post-cursor latch nodes with .ic at the seed's values for its level,
+       and checks the pads at t=0 (design note 10.11).
+     - model and lane benches at every corner in CI (zoh_rolloff,
+       trim_calibrated and the lane rows at slow).
+   * - CR2
+     - The supply run at slow started with wrong latches and read
+       -0.00127 ps/mV.
+     - moderate
+     - As CR1. The two supplies now run in sessions of their own (design
+       note 10.11).
+     - model bench's delay_ps_per_mv at every corner (README section 2.2).
+   * - CR3
+     - A driver search point at tt came out balanced (pads +0.50 mV,
+       decision 0), so the search could step the wrong way.
+     - serious
+     - Every held point checks its pads against the level it holds and
+       stops the run when they are off (design note 11).
+     - driver bench at every corner and sample in CI.
+   * - CR4
+     - With 1,611 nodesets and the comparator's decisions changing, each
+       driver operating point cost 10 to 43 CPU s, so the bench ran outside
+       CI and eight binding rows stood pending.
+     - blocking
+     - The plant is measured without the comparator, the comparator's
+       ladder and trip points on the same netlist in the same instance
+       order, the logic's own trim runs on that plant through biotex_trim,
+       and the pads are measured at its codes (design note 11).
+     - driver bench in signoff/lane.toml, four corners, five samples.
+   * - CR5
+     - At slow held level 3 sat below the ladder's +3-unit tap at scale
+       code 0, so the trim ended in CAL_FAIL with the scale at 0.
+     - blocking
+     - Scale codes 0 to 31 in the logic, its model and the benches, CAL_FAIL
+       at 0 or 31, and the ladder's fixed current lowered so that the codes
+       sit near 9.5 at slow and 21.5 at fast (design notes 8.5 and 9.11).
+     - trim_calibrated at every corner, the logic bench's scale_below_range,
+       scale_above_range and scale_high_fast cases, and the driver bench's
+       level_ratio_trimmed.
+   * - CR6
+     - No model row could be moved by a circuit, so no circuit fault could
+       be aimed at a model row.
+     - moderate
+     - trim_calibrated added to the lock. The model bench prints cal_fail
+       and stops there on CAL_FAIL.
+     - the fault main_source_units_high (main cell 1's source 10% high) in
+       CI, caught by trim_calibrated.
+   * - CR7
+     - Under load the lane and model benches passed their time-outs and CI
+       ended SIGNOFF FAIL.
+     - serious
+     - Each bench's time-out is at least twice the CPU time of its slowest
+       run, and the README gives each bench's CPU time per corner and CI's
+       critical path.
+     - CI.
+   * - CR8
+     - The lane bench printed every model-parameter figure twice.
+     - minor
+     - Printed once.
+     - lane bench output at every corner.
+   * - CR9
+     - A plain operating point holds no latch, so held points of the driver
+       and return-loss benches could come out balanced or flipped.
+     - serious
+     - Each held point is the end of a short transient with static clocks
+       and .ic on the latch nodes, and its pads are checked there (design
+       notes 10.12, 11 and 12).
+     - driver and return_loss benches at every corner.
+   * - CR10
+     - On CAL_FAIL the loop stops where it is, so a failed sample's codes
+       read as trimmed and its ratio could pass.
+     - serious
+     - The driver bench prints cal_fail for each sample and fails the sample
+       on CAL_FAIL.
+     - driver bench's level_ratio_trimmed at every corner and sample.
+   * - CR11
+     - The register block clamped the scale at 16 and reset and restart set
+       it to 8.
+     - moderate
+     - Each field clamps to its own range (31 for the scale), and reset and
+       restart put the scale at 18 (design note 8.5).
+     - logic bench routine scale_override and case scale_override_high.
