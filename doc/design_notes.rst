@@ -1552,6 +1552,123 @@ limit of a sweep point, from 50 to 500 let Newton solve that point, and the
 sweep gave the same trip point as the normal polarity. The testbench now
 sets itl2=500 in every session.
 
+9.13 Holds for the disabled state (not taken)
+---------------------------------------------
+
+With enable clear, some comparator nodes lie between devices that are all
+off, or carried under 1 uA into large gates, so leakage or a slow discharge
+set them. The AC operating point of the return_loss bench's disabled state
+then lost the output stage's latch state at tt (note 12.7). Five small
+devices on en_n were tried to hold those nodes while enable is clear,
+placed at the end of the comparator's subcircuit so that the mismatch draws
+of every earlier instance are kept. The table below lists them.
+
+========  =======  ==========================  ==================================
+Node      Held at  Device                      Size and reason
+========  =======  ==========================  ==================================
+ls        vss      hv NMOS on en_n             0.3/2 um, long, so the ladder
+                                               carries about 3 uA through its
+                                               cascode while disabled
+dec_a     vss      lv NMOS on en_n             0.3/0.13 um, carries no current
+d3        vss      hv NMOS on en_n             0.3/0.5 um, minimum
+c3p, c3n  vcc      hv PMOS, 0.5/0.5 um each,   minimum, 1 fF beside the 80 um
+                   gates on a line that sits   diodes. The line is a
+                   at vcc while enabled        level_comparator_line driven by
+                                               en_n, 2 uA while disabled and
+                                               none while enabled
+========  =======  ==========================  ==================================
+
+Every hold was off while enable was set. The third pair's diodes carried
+under 1 uA from the bleed while disabled and still moved by about 2 mV/ns
+20 ns after enable fell, so they are pulled up to vcc, where the mirrors
+are off and d3 and o are held low. The table below compares the block
+testbench with note 9.11's run (`signoff sim signoff/lane.toml
+blk_level_comparator --corner tt`).
+
+==================================  ==============  ==============
+Figure                              Note 9.11       Holds
+==================================  ==============  ==============
+Offset, normal and chopped (mV)     -0.050, +0.050  -0.050, +0.050
++3 unit tap at codes 0, 18, 31      312.9, 387.7,   312.9, 387.7,
+(mV)                                441.0           441.0
+Decision time, chop set (ns)        14.38           14.381
+Decision time, chop clear (ns)      11.36           11.363
+Pad load (fF)                       10.51           10.51
+Supply current at code 18 (mA)      0.982           0.982
+Supply current, disabled (mA)       0.028           0.033
+CPU time (s)                        343             586
+==================================  ==============  ==============
+
+The disabled supply current rises by 4.6 uA, the ladder's current through
+the ls hold and the hold line's pull-up. The worst VCE while disabled rises
+from 0.67 V in the run of the first attempt below to 1.22 V, on a
+third-pair transistor whose collector the hold takes to vcc. It carries no
+current there and stays inside the kit's BVCEO minimum of 1.4 V. The CPU
+time was taken on a shared machine and includes the testbench's Python.
+
+The table below gives the return_loss runs (`signoff sim
+signoff/lane.toml return_loss --corner CORNER`). The first attempt was run
+at tt only.
+
+==========  ===================================  =======================================  ===============================
+Corner      Holds                                Figure reached                           Why it fell short
+==========  ===================================  =======================================  ===============================
+tt          ls, dec_a, d3                        disabled AC operating point by dynamic   the disabled point's Newton,
+                                                 gmin stepping, pads at +383.3 mV where   see below
+                                                 the seed holds -382.8 mV, bench stopped
+tt          ls, dec_a, d3, c3p, c3n              11.843 dB, disabled AC operating point   met
+                                                 by dynamic gmin stepping with the pads
+                                                 at -385.05 mV, held_drift 4.2 mV,
+                                                 250.9 CPU s
+slow_cold   ls, dec_a, d3, c3p, c3n              11.015 dB, both AC operating points by   met
+                                                 plain Newton, held_drift 5.9 mV,
+                                                 162.9 CPU s
+fast        ls, dec_a, d3, c3p, c3n              the seed's operating point (copy         the seed's Newton, see below
+                                                 without self-heating, enable set)
+                                                 failed dynamic gmin stepping, and true
+                                                 gmin stepping left xdut.o1_p at 0 V,
+                                                 bench stopped after 46 CPU s
+slow        ls, dec_a, d3, c3p, c3n              enabled AC operating point by dynamic    the enabled point's stepping,
+                                                 gmin stepping at -1.5 mV, a balanced     see below
+                                                 latch, where the seed holds -367.0 mV,
+                                                 bench stopped after 895 CPU s
+==========  ===================================  =======================================  ===============================
+
+The disabled state's AC operating point still needs dynamic gmin stepping
+at tt and slow, and ends at level 0 at both. Hand runs on the decks of the
+first attempt at tt show that Newton does not suffice for the disabled
+comparator even from an exact start. The ports deck seeded with c3p, c3n,
+d3 and o at their DC values fell to gmin stepping and the mirror level
+again, and so did the same deck seeded exactly with its own gmin-stepped
+solution. In a deck of the comparator and the bias block alone (the block
+testbench's static deck, with KLU), the disabled point seeded exactly with
+its own DC solution also needed dynamic gmin stepping, with or without
+self-heating on the comparator's transistors and with or without the holds
+on c3p and c3n, while the enabled point so seeded converged by plain Newton
+in 1.5 CPU s. Raising itl1 to 3000 did not help. In the same deck with the
+holds, taking out the input stage (its four pairs, tails and bleeds) let the
+disabled point converge by plain Newton, while taking out the second stage,
+the followers and the third pair did not, nor did taking out either the
+straight or the crossed pairs alone. The input pairs running on their
+bleeds alone therefore stop Newton, for a cause not yet found, and no hold
+of the kind above defines them further. Four more hv PMOS on the hold
+line, holding the input emitters at vcc while disabled, did not let it
+converge either and were not kept. A copy with the first stage's loads
+returned to 2.3 V in place of vcc still failed, and one at 2.8 V gave no
+operating point even by stepping, so the collector level was not settled as
+a cause.
+
+The failures at fast and slow are in the enabled state, whose circuit the
+holds change only by off devices. A hand run of the fast seed deck with the
+first attempt's comparator converged by plain Newton in 8.3 CPU s and kept
+the latch state, and the same deck with the two c3 hold PMOS present but
+their gates tied to vcc, always off, again failed dynamic gmin stepping and
+lost it. The seed and the slow AC operating point thus depend on the
+stepping path, which any change to the matrix moves, and the holds do not
+make the bench hold at every corner. The holds were therefore not taken
+into the circuit, which stays as in note 9.11, and the return_loss row
+stays pending at tt.
+
 10. Model parameters
 ====================
 
@@ -2313,6 +2430,12 @@ and the AC operating point still came out at level 0 at all three. Note
 other at every corner, but the bench still measures both, and at tt it gives
 no figure until the disabled comparator's operating point is found without
 gmin stepping.
+
+With the holds of note 9.13, which were not kept, the disabled state held level 0 at tt and
+slow_cold, and the bench gives 11.843 dB at tt (250.9 CPU s) and 11.015 dB
+at slow_cold (162.9 CPU s). At fast the seed and at slow the enabled AC
+operating point then lost the latch state, so the bench stopped there
+(same command at each corner, note 9.13).
 
 13. Crossed corners
 ===================
