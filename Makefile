@@ -59,11 +59,11 @@ trim-plot: model
 	$(BUILD)/model/logic/biotex_trim --params $(MODEL_RUN)/model_params --trace $(BUILD)/trim_tt.txt
 	$(PYTHON) benches/plot_trim.py $(BUILD)/trim_tt.txt tt doc/plots/trim_tt.png
 
-driver: measure
-	$(SIGNOFF) sim benches/driver.toml driver --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/driver_tt
+driver: measure model
+	$(SIGNOFF) sim signoff/lane.toml driver --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/driver_tt
 
-level-plot: measure
-	$(SIGNOFF) sim benches/driver.toml driver --corner tt,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels
+level-plot: measure model
+	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels
 	$(PYTHON) benches/plot_levels.py $(BUILD)/signoff/driver_levels doc/plots/level_ratio.png
 
 channel-plot: deps

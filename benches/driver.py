@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# driver.py - driver bench: trim, levels, de-emphasis, supply current
+# driver.py - driver bench: measured plant, logic trim, trimmed levels
 # ==============================================================================
 
 import math
@@ -13,8 +13,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 import model_params as mp  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
+import level_comparator as lc  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
 from lane import device_checks  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
@@ -23,23 +25,38 @@ from rawfile import RawFileError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL_RATIO = ROOT / "build" / "measure" / "level_ratio"
+BIOTEX_TRIM = ROOT / "build" / "model" / "logic" / "biotex_trim"
 
 CONTROL_RESISTANCE = 200               # logic cell output
-SELECTIONS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
-TRIM_RESET = 8
-CODE_MAX = 16
-PASSES = 4                             # as the logic's trim loop
-MOVE_ACCEPTED = 2                      # codes, last pass
-TAP_CODES = range(8)
-LEVELS = range(4)
+TRIM_CODES = mp.TRIM_CODES
+TRIM_RESET = mp.TRIM_RESET
+SCALE_CODES = lc.SCALES
+SCALE_RESET = lc.RESET_SCALE
+TAP_CODES = mp.TAP_CODES
+LEVELS = mp.LEVELS
+SELECTIONS = lc.SELECTIONS
 
-# Items of a trim pass: code, held level, reference in units, and whether a
-# pad above the reference asks for a lower code.
-ITEMS = (("scale", 3, 3, False), ("trim1", 1, -1, True), ("trim3", 2, 1, False))
+HOLD_TIME = 200e-12
+HOLD_STEP = 10e-12
+STATIC_CLOCK = {"p": f"dc {mp.cml(0)}", "n": f"dc {mp.cml(1)}"}
 
-CMP_PORTS = ("padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 "
+# Held-level check: every held point's near end must lie within this share
+# of one level step of the line through the seed's level 0 and its mirror.
+LEVEL_TOLERANCE = 0.25
+
+# Trip sweeps of the series source at the comparator's PADP input
+TRIP_HALF_WIDTH = 0.012
+TRIP_STEP = 0.4e-3
+
+TRIM_ITEMS = (("scale", 3, 3), ("trim1", 1, -1), ("trim3", 2, 1))
+TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
+                "level_ratio_model")
+
+CMP_PORTS = ("cmp_padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 "
              "enable decision vbn vcc_die vdd 0").split()
 BIAS_PORTS = "iref vbn vbcml vcc_die vdd 0".split()
+LADDER_NODES = {3: ("vcc_die", "xcmp.a6"), 1: ("xcmp.a2", "xcmp.a4"),
+                -1: ("xcmp.a4", "xcmp.a2"), -3: ("xcmp.a6", "vcc_die")}
 
 
 class BenchError(Exception):
@@ -49,66 +66,72 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 # Bench circuit
 # ------------------------------------------------------------------------------
-# Codes and comparator controls come from 1.2 V bench sources through 200 ohm,
-# held at the parameters c1, c2, c3, cs and tapc. The parameter mode lets one
-# code follow the bench's sweep source instead, so that a DC sweep steps
-# through the codes as a chain of operating points, each starting from the
-# last. Every analysis pays about 8 CPU s of device set-up here, against a
-# few tenths of a second per point of a sweep.
+# Every code comes from a 1.2 V bench source through 200 ohm, set by the
+# parameters c1, c2, c3 (trim), tapc and cs (scale). A held point changes
+# them by alterparam and reset.
 
-SWEEP_CODE = "floor(v(sweep) + 0.5)"
-MODES = {"held": 0, "scale": 1, "trim1": 2, "trim3": 3, "order": 4, "tap": 5}
+PARAMETERS = {"c1": TRIM_RESET, "c2": TRIM_RESET, "c3": TRIM_RESET, "cs": SCALE_RESET, "chp": 0, "vpr": 0}
 
 
-def code_expression(name):
-    x = SWEEP_CODE
-    if name == "scale":
-        return f"(mode == 1 ? {x} : cs)"
-    if name == "tap":
-        return f"(mode == 5 ? {x} : tapc)"
-    cell = int(name[-1])
-    order = f"({x} == 0 ? 8 : ({x} == 1 ? 16 : ({x} <= 4 ? ({x} == {1 + cell} ? 0 : 16) : 0)))"
-    scan = f"mode == {MODES[name]} ? {x} : " if name in MODES else ""
-    return f"({scan}(mode == 4 ? {order} : c{cell}))"
-
-
-def bit_source(name, node, code, bit, vdd):
-    value = f"floor(({code}) / {2 ** bit}) - 2 * floor(({code}) / {2 ** (bit + 1)})"
-    return [f"b{name} {node}_src 0 v = {vdd} * ({value})",
-            f"r{name} {node}_src {node} {CONTROL_RESISTANCE}"]
-
-
-def driver_circuit(vdd):
-    data = {cell: mp.data_dc(cell) for cell in (1, 2, 3)}
-    lines = [line for line in mp.bench_circuit(data, vdd)
-             if not line.startswith(("vtap", "vtrim"))]
-    lines += ["", "* bench parameters",
-              f".param c1={TRIM_RESET} c2={TRIM_RESET} c3={TRIM_RESET} cs={TRIM_RESET}",
-              ".param rs1=1 rs0=1 chp=0 en=1 mode=0 x0=0",
-              "", "* sweep source, no load but its own resistor",
-              "vsweep sweep 0 dc {x0}", "rsweep sweep 0 1k",
-              "", "* code sources"]
-    for bit in range(3):
-        lines += bit_source(f"tap{bit}", f"tap{bit}", code_expression("tap"), bit, vdd)
-    for cell in (1, 2, 3):
-        for bit in range(5):
-            lines += bit_source(f"trim{cell}_{bit}", f"trim{cell}_{bit}", code_expression(f"trim{cell}"), bit, vdd)
-    lines += ["", "* level comparator, controls from CMOS bench sources"]
-    for name, value in (("ref_sel0", "rs0"), ("ref_sel1", "rs1"), ("chop", "chp"), ("enable", "en")):
-        lines += [f"v{name} {name}_src 0 dc {{{value} * {vdd}}}",
+def code_sources(prefix, parameter, bits):
+    lines = []
+    for bit in range(bits):
+        name = f"{prefix}{bit}"
+        lines += [f"v{name} {name}_src 0 dc {{vdd * (floor({parameter} / {2 ** bit}) % 2)}}",
                   f"r{name} {name}_src {name} {CONTROL_RESISTANCE}"]
-    for bit in range(5):
-        lines += bit_source(f"scale{bit}", f"scale{bit}", code_expression("scale"), bit, vdd)
-    lines.append("xcmp " + " ".join(CMP_PORTS) + " level_comparator")
     return lines
 
 
-def bench_devices(netlist_text):
+def driver_circuit(vdd, comparator=False, klu=True):
+    data = {cell: mp.data_dc(cell) for cell in (1, 2, 3)}
+    lines = [line for line in mp.bench_circuit(data, vdd, clock=STATIC_CLOCK)
+             if not line.startswith(("vtap", "vtrim"))]
+    if klu:
+        lines = [".option klu", ""] + lines
+    lines += ["", "* codes", ".param " + " ".join(f"{name}={value}" for name, value in PARAMETERS.items())]
+    for cell in (1, 2, 3):
+        lines += code_sources(f"trim{cell}_", f"c{cell}", 5)
+    lines += code_sources("tap", "tapc", 3)
+    if not comparator:
+        return lines
+
+    # The comparator comes last, so that its mismatch draws follow every
+    # other device's and leaving it out changes none of theirs.
+    sel1, sel0 = SELECTIONS[3]
+    lines += ["", "* level comparator controls",
+              f"vref_sel0 ref_sel0_src 0 dc {sel0 * vdd}",
+              f"vref_sel1 ref_sel1_src 0 dc {sel1 * vdd}",
+              "vchop     chop_src     0 dc {chp * vdd}",
+              f"venable   enable_src   0 dc {vdd}"]
+    for name in ("ref_sel0", "ref_sel1", "chop", "enable"):
+        lines.append(f"r{name} {name}_src {name} {CONTROL_RESISTANCE}")
+    lines += code_sources("scale", "cs", 5)
+    lines += ["", "* series source for the trip sweeps, 0 V otherwise",
+              "vprobe cmp_padp padp dc {vpr}",
+              "", "* level comparator",
+              "xcmp " + " ".join(CMP_PORTS) + " level_comparator"]
+    return lines
+
+
+def setting(level=None, codes=None, tap=None, scale=None):
+    lines = [] if level is None else [f"alterparam lvl = {level}"]
+    if codes is not None:
+        lines += [f"alterparam c{cell} = {code}" for cell, code in zip((1, 2, 3), codes)]
+    if tap is not None:
+        lines.append(f"alterparam tapc = {tap}")
+    if scale is not None:
+        lines.append(f"alterparam cs = {scale}")
+    return lines + ["reset"]
+
+
+def bench_devices(netlist_text, comparator):
+    blocks = [("output_stage", "xdut", mp.DUT_PORTS), ("bias", "xbias", BIAS_PORTS)]
+    if comparator:
+        blocks.append(("level_comparator", "xcmp", CMP_PORTS))
     try:
         subcircuits = read_subcircuits([netlist_text])
         devices = []
-        for cell, path, nodes in (("output_stage", "xdut", mp.DUT_PORTS), ("bias", "xbias", BIAS_PORTS),
-                                  ("level_comparator", "xcmp", CMP_PORTS)):
+        for cell, path, nodes in blocks:
             if cell not in subcircuits:
                 raise BenchError(f"{cell} is not defined")
             ports = subcircuits[cell][0]
@@ -121,265 +144,491 @@ def bench_devices(netlist_text):
 
 
 # ------------------------------------------------------------------------------
-# Comparator guess
+# Held points
 # ------------------------------------------------------------------------------
-# One operating point at level 3 against +3 units, near the comparator's
-# trip point, gives its nodes, controls included. Every later analysis
-# starts near a trip point as well, because an operating point with the
-# comparator far off balance needed minutes of gmin stepping.
+# ngspice holds .ic only in a transient's own operating point, so every held
+# point is a short transient with static clocks whose operating point holds
+# the slice and post-cursor latch nodes at the seed's values for the level.
+# Its last point is read.
 
-COMPARATOR_NODE = re.compile(r"^(ref_sel\d|chop|scale\d|enable|decision)(_src)?$|^xcmp\.")
-
-
-def comparator_guess(env, directory, nodeset):
-    control = ["set filetype=binary", "op", "write comparator_guess.raw"]
-    mp.run_ngspice(directory, "comparator_guess", mp.deck(
-        "driver bench at level 3, comparator against +3 units, self-heating on", env, env["netlist"],
-        driver_circuit(env["vdd"]), control, nodeset, level=3))
-    try:
-        state = rawfile.read_raw(directory / "comparator_guess.raw")
-    except RawFileError as error:
-        raise BenchError(str(error))
-    (directory / "comparator_guess.raw").unlink()
-    values = {name[2:-1]: float(column[0]) for name, column in state.items()
-              if name.startswith("v(") and "#" not in name}
-
-    lines = nodeset.read_text().splitlines()
-    lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(values.items())
-              if COMPARATOR_NODE.match(node)]
-    path = directory / "guess.inc"
+def hold_file(directory, seed_file, name, state=None, leave_out=None):
+    expressions = {}
+    for line in seed_file.read_text().splitlines():
+        match = re.match(r"^\.nodeset v\(([^)]+)\)=(.*)$", line)
+        if match:
+            expressions[match.group(1)] = match.group(2)
+    latches = sorted({node for positive, negative, _ in mp.slice_pairs(expressions)
+                      for node in (positive, negative) if node.startswith("xdut.")})
+    if not latches:
+        raise BenchError(f"{seed_file.name} holds no latch node")
+    if state is None:
+        nodesets = expressions
+    else:
+        nodesets = {node: f"{value:.7g}" for node, value in state.items() if node != "0"}
+    lines = [f".nodeset v({node})={value}" for node, value in sorted(nodesets.items())
+             if not (leave_out and leave_out.match(node))]
+    lines += [f".ic v({node})={expressions[node]}" for node in latches]
+    path = directory / f"{name}.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-# ------------------------------------------------------------------------------
-# Control lines
-# ------------------------------------------------------------------------------
-# Every analysis makes a new plot and hides the vectors of the last, so the
-# search keeps its state in shell variables. Each analysis is written out
-# for the device checks.
-
-def shell_let(variable, expression):
-    return [f"let shell_value = {expression}", f'set {variable} = "$&shell_value"']
+def main_currents():
+    return {f"main{cell}": mp.hv_current(f"xdut.xmc{cell}") for cell in (1, 2, 3)}
 
 
-def setting(level, j=3, chop=0, mode="held", scale="$scale", tap=0, start=0):
-    sel1, sel0 = SELECTIONS[j]
-    return [f"alterparam lvl = {level}", f"alterparam x0 = {start}", "alterparam c1 = $trim1", "alterparam c2 = $trim2",
-            "alterparam c3 = $trim3", f"alterparam cs = {scale}", f"alterparam tapc = {tap}",
-            f"alterparam rs1 = {sel1}", f"alterparam rs0 = {sel0}", f"alterparam chp = {chop}",
-            f"alterparam mode = {MODES[mode]}", "reset"]
+def tap_currents():
+    return {f"tap{cell}": mp.hv_current(f"xdut.xmt{cell}") for cell in (1, 2, 3)}
 
 
-def analysis(command):
-    return [command, "write point$points"] + shell_let("points", "$points + 1")
+def ladder_currents():
+    names = {"cascode": "xmlc", "units": "xmlb", "finger": "xmlt"}
+    names.update({f"scale{bit}": f"xmls{bit}" for bit in range(5)})
+    return {name: mp.hv_current(f"xcmp.{device}") for name, device in names.items()}
 
 
-def level_figures(tag):
-    return mp.print_lines([
-        (f"{tag}_far", "v(rxp) - v(rxn)"),
-        (f"{tag}_near", "v(padp) - v(padn)"),
-        (f"{tag}_vcc_current", "-i(vvcc)"),
-    ])
-
-
-def cell_current(cell, into):
-    # collector currents of the data pairs into one pad
-    devices = ("xqa_p", "xqb_p") if into == "set" else ("xqa_n", "xqb_n")
-    return " + ".join(f"@q.xdut.{cell}.{device}.qnpn13g2[ic]" for device in devices)
-
-
-def delivered_pairs(tag):
-    pairs = []
+def delivered_currents():
+    # collector currents of both data pairs into both pads
+    found = {}
     for index in (1, 2, 3):
         for kind, cell in (("main", f"xm{index}"), ("tap", f"xt{index}")):
-            pairs.append((f"{tag}_{kind}{index}", f"{cell_current(cell, 'set')} + {cell_current(cell, 'unset')}"))
-    return pairs
+            found[f"{kind}{index}_ic"] = [f"@q.xdut.{cell}.{device}.qnpn13g2[ic]"
+                                          for device in ("xqa_p", "xqb_p", "xqa_n", "xqb_n")]
+    return found
 
 
-def held_point(tag, level):
-    # Each level is held against its own reference, where the comparator
-    # sits near its trip point and converges best.
-    return setting(level, j=2 * level - 3) + analysis("op") + level_figures(tag)
+def save_line(probes):
+    vectors = set()
+    for value in probes.values():
+        vectors.update([value] if isinstance(value, str) else value)
+    return ["save all " + " ".join(sorted(vectors))] if vectors else []
+
+
+def end_of(path, run, probes):
+    """Pads, VCC current, probes and node voltages at the end of a held point."""
+    try:
+        raw = rawfile.read_raw(path)
+    except (RawFileError, OSError) as error:
+        raise BenchError(f"{run}: {error}")
+    path.unlink()
+    if raw["time"][-1] < HOLD_TIME * 0.999:
+        raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
+
+    def last(name):
+        for key in (name, name.lower(), f"i({name})"):
+            if key in raw:
+                return float(raw[key][-1])
+        raise BenchError(f"the {run} run saved no {name} in {path.name}")
+
+    state = {name[2:-1]: float(values[-1]) for name, values in raw.items()
+             if name.startswith("v(") and "#" not in name}
+    found = {"near": state["padp"] - state["padn"], "far": state["rxp"] - state["rxn"],
+             "vcc_current": -last("i(vvcc)")}
+    for name, vectors in probes.items():
+        vectors = [vectors] if isinstance(vectors, str) else vectors
+        found[name] = sum(last(vector) for vector in vectors)
+    return found, state
+
+
+class HeldPoints:
+    """Checks each held point against its level and keeps its node voltages."""
+
+    def __init__(self, seed_file):
+        text = seed_file.read_text()
+        padp = re.search(r"^\.nodeset v\(padp\)=\{lvl==0 \? (\S+) :", text, re.MULTILINE)
+        padn = re.search(r"^\.nodeset v\(padn\)=\{lvl==0 \? (\S+) :", text, re.MULTILINE)
+        if not padp or not padn:
+            raise BenchError(f"{seed_file.name} holds no level-dependent pad voltages")
+        # the seed's level 0 and its mirror at level 3
+        self.zero = float(padp.group(1)) - float(padn.group(1))
+        self.step = -2 * self.zero / 3
+        self.rows = []
+        self.comparator_rows = []
+
+    def expected(self, level):
+        return self.zero + self.step * level
+
+    def check(self, found, state, tag, level, run, expected=None):
+        expected = self.expected(level) if expected is None else expected
+        if abs(found["near"] - expected) > LEVEL_TOLERANCE * abs(self.step):
+            raise BenchError(f"{tag} of the {run} run sits at {1e3 * found['near']:+.2f} mV at the near end "
+                             f"against {1e3 * expected:+.1f} mV for level {level}; a latch is lost or "
+                             f"balanced (see {run}.log)")
+        try:
+            mp.check_slices(state, level, f"{run} ({tag})")
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        (self.comparator_rows if "xcmp.o" in state else self.rows).append(state)
 
 
 # ------------------------------------------------------------------------------
-# Trim search
+# Runs
 # ------------------------------------------------------------------------------
-# Each polarity's codes come from one sweep over all 17 codes, run from the
-# end where the decision is low. The flip code is the lowest code at which
-# that polarity asks for a lower code. Codes below both flips agree on up,
-# codes from the higher flip on agree on down, and the codes between are the
-# disagreement band. As in the logic, a code with no band settles on the last
-# code that asks for up, and a band settles at its middle, rounded down.
 
-def bisect(name, level, j, inverted, chop, vdd):
-    tag = f"{name}_c{chop}"
-    above = "decision_high" if chop == 0 else "(1 - decision_high)"
-    want_down = above if inverted else f"(1 - {above})"
-    parameter = {"scale": "cs", "trim1": "c1", "trim3": "c3"}[name]
-    lines = [
-        "set low = 0",
-        f"set high = {CODE_MAX + 1}",
-        "set tries = 0",
-        "while $low lt $high",
-        "let middle = floor(($low + $high) / 2)",
-        "if $tries lt 2",
-        "if $pass gt 0",
-        f"let guess = $flip_{tag} - $tries",
-        "if guess ge $low",
-        "if guess lt $high",
-        "let middle = guess",
-        "end",
-        "end",
-        "end",
-        "end",
-        'set probe = "$&middle"',
+def held_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
+                 extra=()):
+    """Held points, each set by alterparam and reset, read at the end of its transient."""
+    probes = probes or {}
+    control = []
+    for tag, lines in points:
+        control += lines + save_line(probes)
+        control += [f"tran 1p {mp.number(HOLD_TIME)} 0 {mp.number(HOLD_STEP)}", f"write {tag}.raw"]
+    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
+    try:
+        mp.run_ngspice(directory, name, mp.deck(title, env, env["netlist"], circuit,
+                                                ["set filetype=binary"] + control, include, level=level))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    return {tag: end_of(directory / f"{tag}.raw", name, probes) for tag, _ in points}
+
+
+def binary_sum(base, bits, code):
+    # a binary-weighted DAC from its code-0 point and each bit alone
+    return base + sum(value - base for bit, value in bits.items() if (code >> bit) & 1)
+
+
+def plant_runs(env, directory, include, notap, held, nominal):
+    """Held levels at the reset codes and cell currents, comparator left out."""
+    reset = (TRIM_RESET,) * 3
+    bit_codes = [1 << bit for bit in range(5) if (1 << bit) <= TRIM_CODES[-1]]
+    points = [(f"plant{level}", setting(level=level, codes=reset)) for level in LEVELS]
+    points += [(f"code{code}", setting(level=0, codes=(code,) * 3))
+               for code in [0] + bit_codes + ([15] if nominal else []) if code != TRIM_RESET]
+    results = held_session(env, directory, "plant", "driver plant, held levels and cell currents at level 0, "
+                           "self-heating on", points, include, {**main_currents(), **tap_currents()})
+    found = {}
+    for tag, (values, state) in results.items():
+        level = int(tag[5:]) if tag.startswith("plant") else 0
+        held.check(values, state, tag, level, "plant")
+        found.update({f"{tag}_{name}": value for name, value in values.items()})
+    for cell in (1, 2, 3):
+        found[f"code{TRIM_RESET}_main{cell}"] = found[f"plant0_main{cell}"]
+
+    # The trim DAC is binary weighted, so every code follows from code 0 and
+    # each bit alone. A run without mismatch checks this at code 15.
+    figures = {}
+    for cell in (1, 2, 3):
+        base = found[f"code0_main{cell}"]
+        bits = {bit: found[f"code{1 << bit}_main{cell}"] for bit in range(5) if (1 << bit) <= TRIM_CODES[-1]}
+        for code in TRIM_CODES:
+            found[f"main{cell}_{code}"] = binary_sum(base, bits, code)
+        if nominal:
+            error = abs(found[f"main{cell}_15"] - found[f"code15_main{cell}"])
+            figures["cell_sum_error_ua"] = max(figures.get("cell_sum_error_ua", 0.0), 1e6 * error)
+
+    # tap currents, each bit alone at level 3; a nonzero tap code needs the
+    # seed without the tap cells (model parameter runs)
+    main = sum(found[f"plant3_main{cell}"] for cell in (1, 2, 3))
+    points = [(f"tapbit{code}", setting(level=3, codes=reset, tap=code)) for code in (1, 2, 4)]
+    results = held_session(env, directory, "plant_taps", "driver plant, tap currents at level 3, "
+                           "self-heating on", points, notap, tap_currents(), level=3)
+    bits = {}
+    for bit, (tag, (values, state)) in enumerate(results.items()):
+        expected = found["plant3_near"] * (main - 3 * values["tap1"]) / main
+        held.check(values, state, tag, 3, "plant_taps", expected)
+        bits[bit] = values["tap1"]
+    for code in TAP_CODES:
+        found[f"tap_{code}"] = binary_sum(found["plant3_tap1"], bits, code)
+    return found, figures
+
+
+def write_cells(directory, found):
+    points = {}
+    for level in LEVELS:
+        points[f"level{level}_near"] = found[f"plant{level}_near"]
+        for cell in (1, 2, 3):
+            points[f"level{level}_main{cell}"] = found[f"plant{level}_main{cell}"]
+    try:
+        mp.check_held(points)
+    except ModelParamsError as error:
+        raise BenchError(f"plant run: {error}")
+    load, offset = mp.near_end_line(points)
+    lines = ["# cell currents, load and rail offset at the near end, comparator left out"]
+    lines += [f"main {cell} {code} {found[f'main{cell}_{code}']:.6e}" for cell in (1, 2, 3) for code in TRIM_CODES]
+    lines += [f"tap {code} {found[f'tap_{code}']:.6e}" for code in TAP_CODES]
+    lines += [f"load_ohm {load:.6f}", f"rail_offset_v {offset:.6e}"]
+    try:
+        mp.write_file(directory, "cells.txt", lines)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    return load, offset
+
+
+def plant_differential(found, load, offset, level, codes):
+    # as the logic's plant: PADP carries the clear cells, PADN the set ones
+    padp = padn = 0.0
+    for cell, code in zip((1, 2, 3), codes):
+        current = found[f"main{cell}_{code}"]
+        if level >= cell:
+            padn += current
+        else:
+            padp += current
+    return (offset - load / 2 * padp) - (offset - load / 2 * padn)
+
+
+# ------------------------------------------------------------------------------
+# Comparator: ladder and trip points
+# ------------------------------------------------------------------------------
+# A held point at level 3 with every scale finger on gives the ladder taps
+# and each finger's current, and every scale code follows from them. Its
+# node voltages seed the trip points, held at the scale nearest the pad,
+# where the second stage's output is read at three inputs about the trip
+# in each polarity.
+
+COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|xcmp\..*)$")
+TRIP_OFFSETS = (-3e-3, 0.0, 3e-3)
+
+
+def comparator_guess(env, directory, name, state, cases):
+    """Comparator nodes from a small deck on the pads' held level 3, a guess only."""
+    vdd = env["vdd"]
+    circuit = [
+        "* die rail and pads at the plant's held level 3, for a guess only",
+        f"vvcc  vcc_die 0 {state['vcc_die']:.7g}",
+        "vvdd  vdd     0 {vdd}",
+        f"vpadp padp    0 {state['padp']:.7g}",
+        f"vpadn padn    0 {state['padn']:.7g}",
+        "ibench 0 iref 100u",
+        "rbench iref 0 1meg",
+        "xbias  iref vbn vbcml vcc_die vdd 0 bias",
+        ".param " + " ".join(f"{name}={value}" for name, value in PARAMETERS.items()),
     ]
-    lines += setting(level, j=j, chop=chop) + [f"alterparam {parameter} = $probe", "reset"]
-    lines += analysis("op")
-    lines += [f"let decision_high = v(decision) gt {vdd / 2}"]
-    lines += shell_let("down", want_down)
-    lines += shell_let("answer", "decision_high")
-    lines += ["if $down", "set high = $probe", "else"] + shell_let("low", "$probe + 1") + ["end"]
-    lines += [f"echo search {name} pass $pass level {level} ref {j} chop {chop} code $probe decision $answer"]
-    lines += shell_let("tries", "$tries + 1")
-    lines += ["end", f"set flip_{tag} = $low"]
-    return lines
+    full = driver_circuit(vdd, comparator=True, klu=False)
+    circuit += full[full.index("* level comparator controls"):]
+    control = []
+    for case, (scale, chop) in cases.items():
+        control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset", "op", f"write guess_{case}.raw"]
+    text = "\n".join([f"comparator guess at held level 3", f".include {env['header']}",
+                      f".include {env['netlist']}", ".option warn=1 maxwarns=20 rshunt=1e10"] + circuit
+                     + [".control", "set filetype=binary"] + control + ["echo run_complete", ".endc", ".end", ""])
+    try:
+        mp.run_ngspice(directory, name, text)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    guesses = {}
+    for case in cases:
+        path = directory / f"guess_{case}.raw"
+        try:
+            raw = rawfile.read_raw(path)
+        except (RawFileError, OSError) as error:
+            raise BenchError(f"{name}: {error}")
+        path.unlink()
+        guesses[case] = {key[2:-1]: float(values[-1]) for key, values in raw.items()
+                         if key.startswith("v(xcmp.") and "#" not in key}
+    return guesses
 
 
-def trim_item(name, level, j, inverted, vdd):
-    lines = [f"* {name} at level {level} against {j:+d} units", f"set before = ${name}"]
+def comparator_runs(env, directory, seed_file, include, held, found, load, offset):
+    top = SCALE_CODES[-1]
+    plant3 = held.rows[3]
+    guess = comparator_guess(env, directory, "comparator_guess_ladder", plant3, {"top": (top, 0)})["top"]
+    start = directory / "hold_comparator.inc"
+    start.write_text(include.read_text() + "".join(f".nodeset v({node})={value:.7g}\n"
+                                                   for node, value in sorted(guess.items())))
+    points = [("ladder", setting(level=3, scale=top))]
+    values, state = held_session(env, directory, "comparator_ladder", "driver bench with the comparator at "
+                                 "level 3, every scale finger on, self-heating on", points, start,
+                                 ladder_currents(), comparator=True, level=3)["ladder"]
+    held.check(values, state, "ladder", 3, "comparator_ladder")
+    fixed = values["units"] + values["finger"]
+    fingers = {bit: values[f"scale{bit}"] for bit in range(5)}
+    total = fixed + sum(fingers.values())
+    if abs(total - values["cascode"]) > 1e-3 * values["cascode"]:
+        raise BenchError(f"the ladder's sources carry {1e6 * total:.3f} uA and its cascode "
+                         f"{1e6 * values['cascode']:.3f} uA; see comparator_ladder.log")
+    tops = {j: state[high] - state[low] for j, (high, low) in LADDER_NODES.items()}
+    taps = {j: np.array([tops[j] * (fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1))
+                         / total for scale in SCALE_CODES]) for j in LADDER_NODES}
+
+    # trip points at the scale nearest the pad; the comparator's nodes in
+    # each polarity come from the small deck
+    reference = int(np.argmin(np.abs(taps[3] - found["plant3_near"])))
+    centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
+    guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
+                               {"chop0": (reference, 0), "chop1": (reference, 1)})
+    exact = hold_file(directory, seed_file, "comparator_exact", state, COMPARATOR_NODE)
+    lines = [f".nodeset v({node})={{chp==0 ? {value:.7g} : {guesses['chop1'][node]:.7g}}}"
+             for node, value in sorted(guesses["chop0"].items()) if node in guesses["chop1"]]
+    exact.write_text(exact.read_text() + "\n".join(lines) + "\n")
+    points = []
     for chop in (0, 1):
-        lines += bisect(name, level, j, inverted, chop, vdd)
+        for index, step in enumerate(TRIP_OFFSETS):
+            points.append((f"trip{chop}_{index}", [f"alterparam chp = {chop}", f"alterparam vpr = {step - centre:.7g}"]
+                           + setting(level=3, scale=reference)))
+    results = held_session(env, directory, "comparator_trips", "driver bench with the comparator, inputs about "
+                           "the trip points at level 3, self-heating on", points, exact, comparator=True, level=3)
+    offsets, errors = {}, []
+    for chop in (0, 1):
+        inputs, outputs = [], []
+        for index, step in enumerate(TRIP_OFFSETS):
+            values, state = results[f"trip{chop}_{index}"]
+            held.check(values, state, f"trip{chop}_{index}", 3, "comparator_trips")
+            inputs.append(step - centre)
+            outputs.append(state["xcmp.o2p"] - state["xcmp.o2n"])
+            errors.append(abs(state[LADDER_NODES[3][0]] - state[LADDER_NODES[3][1]] - taps[3][reference]))
+        trip = root_near(np.array(inputs), np.array(outputs), -centre, chop)
+        # The plant's margin at the reset codes is minus the trip, so the
+        # offset takes up the comparator's own load on the pads as well.
+        offsets[chop] = centre + trip
+    return taps, offsets, reference, 1e3 * max(errors)
 
-    # settle in the band
-    lines += [f"if $flip_{name}_c0 eq $flip_{name}_c1"]
-    lines += shell_let(name, f"$flip_{name}_c0 - 1")
-    lines += [f"if $flip_{name}_c0 eq 0", "set range_fail = 1", f"set {name} = 0", "end",
-              f"if $flip_{name}_c0 gt {CODE_MAX}", "set range_fail = 1", f"set {name} = {CODE_MAX}", "end",
-              "else"]
-    lines += shell_let("band_low", f"$flip_{name}_c0")
-    lines += shell_let("band_high", f"$flip_{name}_c1 - 1")
-    lines += [f"if $flip_{name}_c1 lt $flip_{name}_c0"]
-    lines += shell_let("band_low", f"$flip_{name}_c1")
-    lines += shell_let("band_high", f"$flip_{name}_c0 - 1")
-    lines += ["end"]
-    lines += shell_let(name, "floor(($band_low + $band_high) / 2)")
-    lines += ["end"]
-    lines += shell_let("step", f"abs(${name} - $before)")
-    lines += ["if $step gt $pass_move"] + shell_let("pass_move", "$step") + ["end"]
-    lines += [f"echo item {name} pass $pass code ${name} flips $flip_{name}_c0 $flip_{name}_c1"]
-    return lines
+
+def root_near(inputs, outputs, guess, chop):
+    if np.sign(outputs[0]) == np.sign(outputs[-1]):
+        raise BenchError(f"the second stage does not cross zero over the trip inputs with chop {chop} "
+                         f"({', '.join(f'{1e3 * value:+.1f}' for value in outputs)} mV); the trip is "
+                         "outside the window")
+    roots = np.roots(np.polyfit(inputs - guess, outputs, 2))
+    roots = [root.real + guess for root in roots if abs(root.imag) < 1e-12
+             and inputs[0] <= root.real + guess <= inputs[-1]]
+    if len(roots) != 1:
+        raise BenchError(f"the second stage's fit has {len(roots)} roots in the trip window with chop {chop}")
+    return float(roots[0])
 
 
-def trim_search(vdd):
-    lines = ["* trim passes", "set range_fail = 0", "set pass = 0", "set searching = 1",
-             "while $searching", "set pass_move = 0"]
-    for item in ITEMS:
-        lines += trim_item(*item, vdd)
-    lines += shell_let("pass", "$pass + 1")
-    lines += ["if $pass_move eq 0", "set searching = 0", "end",
-              f"if $pass ge {PASSES}", "set searching = 0", "end", "end"]
+def write_comparator(directory, taps, offsets):
+    lines = ["# level comparator on the driver bench, SI units",
+             f"offset_normal_v {offsets[0]:.6e}",
+             f"offset_chopped_v {offsets[1]:.6e}"]
+    for scale in SCALE_CODES:
+        for j in (-3, -1, 1, 3):
+            lines.append(f"ladder {scale} {j} {taps[j][scale]:.6e}")
+    lines += [f"decision_time_s {DECISION_TIME:.6e}", f"pad_load_f {PAD_LOAD:.6e}"]
+    try:
+        mp.write_file(directory, "comparator.txt", lines)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
 
-    # mean code to mid-scale, as the logic does after the last pass
-    lines += ["* mid-scale shift"]
-    lines += shell_let("code_high", "$trim1")
-    lines += ["if $trim2 gt $code_high"] + shell_let("code_high", "$trim2") + ["end"]
-    lines += ["if $trim3 gt $code_high"] + shell_let("code_high", "$trim3") + ["end"]
-    lines += shell_let("code_low", "$trim1")
-    lines += ["if $trim2 lt $code_low"] + shell_let("code_low", "$trim2") + ["end"]
-    lines += ["if $trim3 lt $code_low"] + shell_let("code_low", "$trim3") + ["end"]
-    lines += shell_let("shift", "floor((49 - $trim1 - $trim2 - $trim3) / 3)")
-    lines += shell_let("shift_ceiling", "24 - $code_high")
-    lines += ["set shift_floor = 0", "if $code_low le 8"] + shell_let("shift_floor", "8 - $code_low") + ["end"]
-    lines += ["if $shift gt $shift_ceiling", "set shift = $shift_ceiling", "end",
-              "if $shift lt $shift_floor", "set shift = $shift_floor", "end"]
-    for name in ("trim1", "trim2", "trim3"):
-        lines += shell_let(name, f"${name} + $shift - 8")
-    lines += ["echo trim_codes $trim1 $trim2 $trim3 $scale",
-              "echo trim_result passes $pass last_move $pass_move range_fail $range_fail"]
-    return lines
+
+# Neither figure moves the trim codes: the decision time only sets the
+# plant's answer lag in whole CK312M half periods, and the pad load is not
+# used by the trim. Both are the block testbench's figures at tt.
+DECISION_TIME = 15.09e-9
+PAD_LOAD = 10.54e-15
 
 
 # ------------------------------------------------------------------------------
-# Session
+# Logic trim
+# ------------------------------------------------------------------------------
+
+def run_trim(directory):
+    if not BIOTEX_TRIM.exists():
+        raise BenchError(f"{BIOTEX_TRIM} is missing; build it with make")
+    result = subprocess.run([str(BIOTEX_TRIM), "--params", str(directory)], cwd=directory,
+                            capture_output=True, text=True)
+    (directory / "trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"biotex_trim exited with status {result.returncode}; see trim.log")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"biotex_trim printed an unreadable figure: {line!r}")
+    missing = [name for name in TRIM_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"biotex_trim printed no {', '.join(missing)}; see trim.log")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Held levels at the trimmed codes
 # ------------------------------------------------------------------------------
 
 def order_settings():
-    # Reset code, all at 16, the three extremes with one cell at 0, all at
-    # 0. Every point of a sweep costs about 30 CPU s at tt (note 11.2), so
-    # the codes between are left out.
-    settings = [(TRIM_RESET,) * 3, (CODE_MAX,) * 3]
-    settings += [tuple(0 if cell == low else CODE_MAX for cell in (1, 2, 3)) for low in (1, 2, 3)]
-    return settings + [(0, 0, 0)]
+    settings = [(code,) * 3 for code in TRIM_CODES]
+    top = TRIM_CODES[-1]
+    return settings + [tuple(0 if cell == low else top for cell in (1, 2, 3)) for low in (1, 2, 3)]
 
 
-def sweep_figures(tag, pairs, count):
-    lines = []
-    for index in range(count):
-        lines += mp.print_lines([(f"{tag}{index}_{name}", f"({expression})[{index}]") for name, expression in pairs])
-    return lines
+def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
+    points = [(f"trimmed{level}", setting(level=level, codes=codes)) for level in LEVELS]
+    if nominal:
+        points += [(f"order{level}_{index}", setting(level=level, codes=setting_codes))
+                   for level in LEVELS for index, setting_codes in enumerate(order_settings())]
+    results = held_session(env, directory, "trimmed", "driver held levels at the trimmed codes, "
+                           "self-heating on", points, include)
+    measured = {}
+    for tag, (values, state) in results.items():
+        level = int(tag[7:]) if tag.startswith("trimmed") else int(tag[5:].partition("_")[0])
+        held.check(values, state, tag, level, "trimmed")
+        measured.update({f"{tag}_{name}": value for name, value in values.items()})
+    if not nominal:
+        return measured
+
+    # tap codes at level 3
+    main = sum(found[f"main{cell}_{code}"] for cell, code in zip((1, 2, 3), codes))
+    points = [(f"tap{code}", setting(level=3, codes=codes, tap=code)) for code in TAP_CODES]
+    results = held_session(env, directory, "trimmed_taps", "driver tap codes at level 3 and the trimmed codes, "
+                           "self-heating on", points, notap, delivered_currents(), level=3)
+    for code in TAP_CODES:
+        values, state = results[f"tap{code}"]
+        expected = measured["trimmed3_near"] * (main - 3 * found[f"tap_{code}"]) / main
+        held.check(values, state, f"tap{code}", 3, "trimmed_taps", expected)
+        measured.update({f"tap{code}_{name}": value for name, value in values.items()})
+    return measured
 
 
-def session_control(vdd):
-    lines = ["set filetype=binary", "set points = 0"] + [f"set {name} = {TRIM_RESET}" for name in ("trim1", "trim2", "trim3", "scale")]
-    lines += [f"set flip_{item[0]}_c{chop} = 0" for item in ITEMS for chop in (0, 1)]
-
-    # held levels before trim
-    for level in LEVELS:
-        lines += held_point(f"untrimmed{level}", level)
-
-    lines += trim_search(vdd)
-
-    # held levels at the trimmed codes
-    for level in LEVELS:
-        lines += held_point(f"trimmed{level}", level)
-
-    # tap codes 0 to 7 at level 3
-    pairs = [("far", "v(rxp) - v(rxn)"), ("vcc_current", "-i(vvcc)")] + \
-            [(name.partition("_")[2], expression) for name, expression in delivered_pairs("x")]
-    # device quantities are kept over a sweep only when saved
-    saved = sorted({term.strip() for _, expression in delivered_pairs("x")
-                    for term in expression.replace("(", " ").replace(")", " ").replace("-", "+").split("+")
-                    if term.strip().startswith("@")})
-    lines += setting(3, mode="tap") + ["save all " + " ".join(saved)]
-    lines += analysis(f"dc vsweep 0 {TAP_CODES[-1]} 1")
-    lines += sweep_figures("tap", pairs, len(TAP_CODES))
-
-    # level order over the trim codes, and the supply current over them at
-    # level 3
-    count = len(order_settings())
-    for level in LEVELS:
-        lines += setting(level, j=2 * level - 3, mode="order") + analysis(f"dc vsweep 0 {count - 1} 1")
-        lines += sweep_figures(f"order{level}_", [("far", "v(rxp) - v(rxn)"), ("vcc_current", "-i(vvcc)")], count)
-    lines += ["echo point_files $points"]
-    return lines
-
-
-def bias_off_control():
-    # IREF and the comparator's enable both at 0
-    return ["alterparam en = 0", "reset", "alter ibench dc = 0", "op", "write point0"]
+def bias_off_run(env, directory, include):
+    control = ["alter venable dc = 0", "alter ibench dc = 0", "op", "write bias_off.raw"]
+    try:
+        mp.run_ngspice(directory, "bias_off", mp.deck(
+            "driver bench with IREF at 0 and the comparator disabled, self-heating on", env, env["netlist"],
+            driver_circuit(env["vdd"], comparator=True), ["set filetype=binary"] + control, include))
+        raw = rawfile.read_raw(directory / "bias_off.raw")
+    except (ModelParamsError, RawFileError, OSError) as error:
+        raise BenchError(f"bias_off: {error}")
+    (directory / "bias_off.raw").unlink()
+    return {name[2:-1]: float(values[-1]) for name, values in raw.items()
+            if name.startswith("v(") and "#" not in name}
 
 
 # ------------------------------------------------------------------------------
-# Results
+# Device checks
 # ------------------------------------------------------------------------------
 
-def parse_search(log):
-    probes = [line.split() for line in log.splitlines() if line.startswith("search ")]
-    items = [line.split() for line in log.splitlines() if line.startswith("item ")]
-    codes = result = None
+def write_states(path, states):
+    # one DC-like raw file, a point per held state, nodes that all hold
+    columns = sorted(set.intersection(*(set(state) for state in states)))
+    data = np.array([[state[key] for key in columns] for state in states])
+    if not np.all(np.isfinite(data)):
+        raise BenchError("a held point holds a node voltage that is not a number")
+    header = ["Title: driver bench held points", "Date: none",
+              "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(columns) + 1}", f"No. Points: {len(states)}", "Variables:",
+              "\t0\tpoint\tvoltage"]
+    header += [f"\t{k + 1}\tv({key})\tvoltage" for k, key in enumerate(columns)]
+    data = np.column_stack([np.arange(len(states), dtype=float), data])
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
+def check_devices(directory, devices, states, name):
+    write_states(directory / f"{name}.raw", states)
+    text = "\n".join([f"driver bench device checks over {name}.raw", ".control", f"load {name}.raw"]
+                     + device_checks(devices) + ["echo run_complete", ".endc", ".end", ""])
+    try:
+        log, _ = mp.run_ngspice(directory, name, text)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    (directory / f"{name}.raw").unlink()
+    found, named = {}, {}
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] == ["trim_codes"]:
-            codes = [int(float(value)) for value in fields[1:5]]
-        elif fields[:1] == ["trim_result"]:
-            result = {fields[k]: int(float(fields[k + 1])) for k in range(1, len(fields) - 1, 2)}
-    if codes is None or result is None or not probes:
-        raise BenchError("the trim search printed no result; see driver.log")
-    return codes, result, probes, items
+        if len(fields) == 3 and fields[0] == "worst_device":
+            named[fields[1]] = fields[2]
+        match = re.match(r"^(worst_\w+_v) = (\S+)$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if len(found) != 4:
+        raise BenchError(f"the device checks gave {len(found)} of 4 figures; see {name}.log")
+    return found, named
 
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
 
 def level_ratio(directory, name, levels):
     path = directory / f"{name}.txt"
@@ -407,104 +656,19 @@ def deemphasis_db(main, tap):
     return 20 * math.log10((main + tap) / (main - tap))
 
 
-def merge_points(directory, count, name):
-    # The points of every analysis in one file, so that the device checks
-    # run once over all of them. Only nodes held by every analysis are kept.
-    tables = []
-    for index in range(count):
-        path = directory / f"point{index}"
-        try:
-            raw = rawfile.read_raw(path)
-        except (RawFileError, OSError) as error:
-            raise BenchError(f"analysis {index}: {error}")
-        tables.append({key: value for key, value in raw.items() if key.startswith("v(")})
-        path.unlink()
-    columns = sorted(set.intersection(*(set(table) for table in tables)))
-    rows = []
-    for table in tables:
-        rows += list(np.column_stack([table[key] for key in columns]))
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError("an operating point holds a node voltage that is not a number")
-    header = ["Title: driver bench operating points", "Date: none",
-              "Plotname: DC transfer characteristic", "Flags: real",
-              f"No. Variables: {len(columns) + 1}", f"No. Points: {len(rows)}", "Variables:",
-              "\t0\tpoint\tvoltage"]
-    header += [f"\t{k + 1}\t{key}\tvoltage" for k, key in enumerate(columns)]
-    data = np.column_stack([np.arange(len(rows), dtype=float), data])
-    (directory / name).write_bytes(("\n".join(header) + "\nBinary:\n").encode()
-                                   + data.astype("<f8").tobytes())
+def nominal_figures(found, figures):
+    emphasis = []
+    for code in TAP_CODES:
+        main = sum(found[f"tap{code}_main{cell}_ic"] for cell in (1, 2, 3))
+        tap = sum(found[f"tap{code}_tap{cell}_ic"] for cell in (1, 2, 3))
+        emphasis.append(deemphasis_db(main, tap))
+    figures["deemphasis_code0_db"] = emphasis[0]
+    figures["deemphasis_max_db"] = emphasis[-1]
+    figures["deemphasis_reversals"] = sum(1 for low, high in zip(emphasis, emphasis[1:]) if high <= low)
+    for code in TAP_CODES[1:-1]:
+        figures[f"deemphasis_tap{code}_db"] = emphasis[code]
 
-
-def check_devices(directory, devices, raw_name, run_name):
-    text = "\n".join([f"driver bench device checks over {raw_name}", ".control", f"load {raw_name}"]
-                     + device_checks(devices) + ["echo run_complete", ".endc", ".end", ""])
-    log, _ = mp.run_ngspice(directory, run_name, text)
-    found, named = {}, {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 3 and fields[0] == "worst_device":
-            named[fields[1]] = fields[2]
-        match = re.match(r"^(worst_\w+_v) = (\S+)$", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if len(found) != 4:
-        raise BenchError(f"the device checks gave {len(found)} of 4 figures; see {run_name}.log")
-    return found, named
-
-
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
-
-def run(env):
-    directory = env["dir"]
-    directory.mkdir(parents=True, exist_ok=True)
-    vdd = env["vdd"]
-    devices = bench_devices(Path(env["netlist"]).read_text())
-    mp.RUN_SECONDS.clear()
-
-    # The copy's seed leaves the comparator out, because with it the copy's
-    # operating point needed minutes of dynamic gmin stepping at tt.
-    nodeset = comparator_guess(env, directory, mp.seed(env, directory))
-
-    log, _ = mp.run_ngspice(directory, "driver", mp.deck(
-        "driver bench, held levels and trim search, self-heating on", env, env["netlist"],
-        driver_circuit(vdd), session_control(vdd), nodeset))
-    found = mp.figures(log, "driver")
-    codes, result, probes, items = parse_search(log)
-    count = re.search(r"^point_files (\d+)", log, re.MULTILINE)
-    if not count:
-        raise BenchError("the driver run printed no count of analyses; see driver.log")
     settings = order_settings()
-    names = [f"{stage}{level}_{item}" for stage in ("untrimmed", "trimmed") for level in LEVELS
-             for item in ("far", "near", "vcc_current")]
-    names += [f"tap{code}_{item}" for code in TAP_CODES
-              for item in ("far", "vcc_current", "main1", "main2", "main3", "tap1", "tap2", "tap3")]
-    names += [f"order{level}_{index}_{item}" for level in LEVELS for index in range(len(settings))
-              for item in ("far", "vcc_current")]
-    mp.require(found, names, "driver")
-
-    figures = {}
-
-    # levels and ratios
-    untrimmed = [found[f"untrimmed{level}_far"] for level in LEVELS]
-    trimmed = [found[f"trimmed{level}_far"] for level in LEVELS]
-    figures["level_ratio_untrimmed"] = level_ratio(directory, "levels_untrimmed", untrimmed)
-    figures["level_ratio_trimmed"] = level_ratio(directory, "levels_trimmed", trimmed)
-    figures["outer_swing_vppd"] = trimmed[3] - trimmed[0]
-    for level in LEVELS:
-        figures[f"far_level{level}_untrimmed_mv"] = 1e3 * untrimmed[level]
-        figures[f"far_level{level}_trimmed_mv"] = 1e3 * trimmed[level]
-    for name, value in zip(("trim1", "trim2", "trim3", "scale"), codes):
-        figures[name] = value
-    figures["trim_passes"] = result["passes"]
-    figures["trim_last_pass_move"] = result["last_move"]
-    figures["trim_range_fail"] = result["range_fail"]
-    figures["trim_moved_fail"] = int(result["last_move"] > MOVE_ACCEPTED and result["passes"] >= PASSES)
-    figures["trim_points"] = len(probes)
-
-    # level order over the trim codes
     violations = 0
     for index in range(len(settings)):
         levels = [found[f"order{level}_{index}_far"] for level in LEVELS]
@@ -512,85 +676,117 @@ def run(env):
     figures["level_order_violations"] = violations
     figures["level_order_settings"] = len(settings)
 
-    # de-emphasis from the delivered currents, and from the far end
-    emphasis, far_emphasis, lost = [], [], 0
-    for code in TAP_CODES:
-        main = sum(found[f"tap{code}_main{cell}"] for cell in (1, 2, 3))
-        tap = sum(found[f"tap{code}_tap{cell}"] for cell in (1, 2, 3))
-        emphasis.append(deemphasis_db(main, tap))
-        figures[f"deemphasis_code{code}_db"] = emphasis[-1]
-        figures[f"tap_current_code{code}_ma"] = 1e3 * tap / 3
-        # A sweep point that fell to gmin stepping can leave a retiming
-        # latch at its other state, which shows as a far-end level far off
-        # the line. Such a point is counted and left out of the cross-check.
-        ratio = found[f"tap{code}_far"] / found["tap0_far"]
-        if 0.5 < ratio <= 1.0 + 1e-6:
-            far_emphasis.append((code, 20 * math.log10((2 - ratio) / ratio)))
-            figures[f"deemphasis_far_code{code}_db"] = far_emphasis[-1][1]
-        else:
-            lost += 1
-    figures["main_current_level3_ma"] = 1e3 * sum(found[f"tap0_main{cell}"] for cell in (1, 2, 3)) / 3
-    figures["deemphasis_max_db"] = emphasis[-1]
-    figures["deemphasis_reversals"] = sum(1 for low, high in zip(emphasis, emphasis[1:]) if high <= low)
-    if far_emphasis:
-        figures["deemphasis_far_max_error_db"] = max(abs(emphasis[code] - value) for code, value in far_emphasis)
-    figures["tap_points_latch_lost"] = lost
+    data = [found[f"trimmed{level}_vcc_current"] for level in LEVELS]
+    codes = [found[f"tap{code}_vcc_current"] for code in TAP_CODES]
+    codes += [found[f"order3_{index}_vcc_current"] for index in range(len(settings))]
+    figures["vcc_current_data_spread_pct"] = spread_pct(data)
+    figures["vcc_current_code_spread_pct"] = spread_pct(codes)
+    figures["vcc_current_level0_ma"] = 1e3 * data[0]
 
-    # die supply current
-    data_currents = [found[f"trimmed{level}_vcc_current"] for level in LEVELS]
-    tap_currents = [found[f"tap{code}_vcc_current"] for code in TAP_CODES]
-    trim_currents = [found[f"order3_{index}_vcc_current"] for index in range(len(settings))]
-    figures["vcc_current_data_spread_pct"] = spread_pct(data_currents)
-    figures["vcc_current_tap_spread_pct"] = spread_pct(tap_currents)
-    figures["vcc_current_trim_spread_pct"] = spread_pct(trim_currents)
-    figures["vcc_current_code_spread_pct"] = spread_pct(tap_currents + trim_currents)
-    figures["vcc_current_level0_ma"] = 1e3 * data_currents[0]
 
-    # device voltages over every point
-    merge_points(directory, int(count.group(1)), "points.raw")
-    worst, named = check_devices(directory, devices, "points.raw", "device_checks")
-    figures.update(worst)
-    figures["analyses"] = int(count.group(1))
-    figures["soa_warnings"] = sum(1 for line in log.splitlines() if "exceeded" in line.lower())
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 
-    # bias off, at fast only
-    if env["corner"] == "fast":
-        mp.run_ngspice(directory, "bias_off", mp.deck(
-            "driver bench with IREF at 0 and the comparator disabled, self-heating on", env,
-            env["netlist"], driver_circuit(vdd), bias_off_control(), None))
-        merge_points(directory, 1, "bias_off.raw")
-        off, off_named = check_devices(directory, devices, "bias_off.raw", "device_checks_bias_off")
-        figures["bias_off_worst_thin_oxide_v"] = off["worst_thin_oxide_v"]
-        named["bias_off_worst_thin_oxide"] = off_named.get("worst_thin_oxide", "none")
+def run(env, report):
+    directory = env["dir"]
+    directory.mkdir(parents=True, exist_ok=True)
+    nominal = not os.environ.get("SIGNOFF_SEED", "").strip()
+    text = Path(env["netlist"]).read_text()
+    mp.RUN_SECONDS.clear()
+
+    # plant without the comparator
+    try:
+        seed_file = mp.seed(env, directory)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    include = hold_file(directory, seed_file, "hold")
+    notap = hold_file(directory, seed_file, "hold_without_taps", leave_out=mp.TAP_NODE)
+    held = HeldPoints(seed_file)
+    found, checks = plant_runs(env, directory, include, notap, held, nominal)
+    load, offset = write_cells(directory, found)
+    untrimmed = [found[f"plant{level}_far"] for level in LEVELS]
+    report("level_ratio_untrimmed", level_ratio(directory, "levels_untrimmed", untrimmed))
+    for name, value in checks.items():
+        report(name, value)
+
+    # comparator on the same netlist, last in order
+    taps, offsets, reference, ladder_error = comparator_runs(env, directory, seed_file, include, held, found,
+                                                             load, offset)
+    write_comparator(directory, taps, offsets)
+    report("comparator_offset_normal_mv", 1e3 * offsets[0])
+    report("comparator_offset_chopped_mv", 1e3 * offsets[1])
+    report("comparator_trip_scale", reference)
+    report("ladder_sum_error_mv", ladder_error)
+
+    # logic trim on the measured plant
+    trim = run_trim(directory)
+    codes = tuple(int(trim[f"trim{cell}"]) for cell in (1, 2, 3))
+    for name in ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail"):
+        report(name, trim[name])
+    report("trim_settle_us", trim["trim_settle_us"])
+    report("plant_level_ratio_trimmed", trim["level_ratio_model"])
+    if trim["cal_fail"] != 0 or trim["cal_done"] != 1:
+        raise BenchError(f"the logic's trim ended in CAL_FAIL (codes {codes}, scale {int(trim['scale'])}); "
+                         "its codes are not trimmed")
+
+    # pads at the logic's codes
+    found.update(trimmed_runs(env, directory, include, notap, held, found, codes, nominal))
+    trimmed = [found[f"trimmed{level}_far"] for level in LEVELS]
+    report("level_ratio_trimmed", level_ratio(directory, "levels_trimmed", trimmed))
+    report("outer_swing_vppd", trimmed[3] - trimmed[0])
+    for level in LEVELS:
+        report(f"far_level{level}_trimmed_mv", 1e3 * trimmed[level])
+
+    if nominal:
+        figures = {}
+        nominal_figures(found, figures)
+        for name, value in figures.items():
+            report(name, value)
+        # The comparator's devices are checked over its own held point.
+        worst, named = check_devices(directory, bench_devices(text, comparator=False), held.rows,
+                                     "device_checks")
+        cmp_worst, cmp_named = check_devices(directory, bench_devices(text, comparator=True),
+                                             held.comparator_rows, "device_checks_comparator")
+        for name, value in cmp_worst.items():
+            if value > worst[name]:
+                worst[name] = value
+                named[name.removesuffix("_v").replace("hbt_", "")] = cmp_named.get(
+                    name.removesuffix("_v").replace("hbt_", ""), "none")
+        for name, value in worst.items():
+            report(name, value)
+        for name, device in sorted(named.items()):
+            print(f"{name} set by {device}")
+        if env["corner"] == "fast":
+            state = bias_off_run(env, directory, include)
+            off, off_named = check_devices(directory, bench_devices(text, comparator=True), [state],
+                                           "device_checks_bias_off")
+            report("bias_off_worst_thin_oxide_v", off["worst_thin_oxide_v"])
+            print(f"bias_off_worst_thin_oxide set by {off_named.get('worst_thin_oxide', 'none')}")
 
     for name, seconds in mp.RUN_SECONDS.items():
-        figures[f"cpu_s_{name}"] = seconds
-    figures["cpu_s_total"] = sum(mp.RUN_SECONDS.values())
-    return figures, named, probes, items
+        report(f"cpu_s_{name}", seconds)
+    report("cpu_s_total", sum(mp.RUN_SECONDS.values()))
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("driver")
+    printed = set()
+
+    def report(name, value):
+        if name in printed:
+            raise BenchError(f"{name} would be printed twice")
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        printed.add(name)
+        print(f"{name} = {value:.6g}")
+
     try:
-        figures, named, probes, items = run(env)
-    except (BenchError, ModelParamsError) as error:
+        run(env, report)
+    except BenchError as error:
         print(f"driver: {error}", file=sys.stderr)
         sys.exit(1)
-
-    for fields in items:
-        print("trim " + " ".join(fields[1:]))
-    print(f"level ratio before trim {figures['level_ratio_untrimmed']:.4f}, after trim "
-          f"{figures['level_ratio_trimmed']:.4f}, codes trim1 {figures['trim1']}, trim2 {figures['trim2']}, "
-          f"trim3 {figures['trim3']}, scale {figures['scale']}")
-    print("outer swing: far end, level 3 minus level 0, tap code 0, trimmed codes, levels held")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"driver: {name} is not a number", file=sys.stderr)
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
-    for name, device in sorted(named.items()):
-        print(f"{name} set by {device}")
     print(f"mismatch seed: {os.environ.get('SIGNOFF_SEED', 'none')}")
 
 
