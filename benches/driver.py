@@ -372,11 +372,11 @@ def plant_differential(found, load, offset, level, codes):
 # A held point at level 3 with every scale finger on gives the ladder taps
 # and each finger's current, and every scale code follows from them. Its
 # node voltages seed the trip points, held at the scale nearest the pad,
-# where the second stage's output is read at three inputs about the trip
+# where the second stage's output is read at four inputs about the trip
 # in each polarity.
 
 COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|xcmp\..*)$")
-TRIP_OFFSETS = (-3e-3, 0.0, 3e-3)
+TRIP_OFFSETS = (-10e-3, -3.3e-3, 3.3e-3, 10e-3)
 
 
 def comparator_guess(env, directory, name, state, cases):
@@ -419,7 +419,7 @@ def comparator_guess(env, directory, name, state, cases):
 
 
 def comparator_runs(env, directory, seed_file, include, held, found, load, offset):
-    top = SCALE_CODES[-1]
+    top = 31                           # every finger of the five-bit DAC
     plant3 = held.rows[3]
     guess = comparator_guess(env, directory, "comparator_guess_ladder", plant3, {"top": (top, 0)})["top"]
     start = directory / "hold_comparator.inc"
@@ -457,20 +457,34 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
                            + setting(level=3, scale=reference)))
     results = held_session(env, directory, "comparator_trips", "driver bench with the comparator, inputs about "
                            "the trip points at level 3, self-heating on", points, exact, comparator=True, level=3)
-    offsets, errors = {}, []
+    # The sum over the fingers misses the fixed units' own change with the
+    # cascode's source, about 1% at the reference scale. Each tap is
+    # corrected in proportion to the DAC current, exact at code 31 and at the
+    # reference scale.
+    measured = {j: np.mean([state[high] - state[low] for _, state in results.values()])
+                for j, (high, low) in LADDER_NODES.items()}
+    currents = np.array([fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1)
+                         for scale in SCALE_CODES])
+    error = 1e3 * (measured[3] - taps[3][reference])
+    if reference != top and currents[reference] != total:
+        share = (total - currents) / (total - currents[reference])
+        taps = {j: taps[j] + (measured[j] - taps[j][reference]) * share for j in LADDER_NODES}
+    centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
+
+    offsets = {}
     for chop in (0, 1):
         inputs, outputs = [], []
         for index, step in enumerate(TRIP_OFFSETS):
             values, state = results[f"trip{chop}_{index}"]
             held.check(values, state, f"trip{chop}_{index}", 3, "comparator_trips")
-            inputs.append(step - centre)
+            inputs.append(state["cmp_padp"] - state["padn"] - taps[3][reference])
             outputs.append(state["xcmp.o2p"] - state["xcmp.o2n"])
-            errors.append(abs(state[LADDER_NODES[3][0]] - state[LADDER_NODES[3][1]] - taps[3][reference]))
-        trip = root_near(np.array(inputs), np.array(outputs), -centre, chop)
-        # The plant's margin at the reset codes is minus the trip, so the
-        # offset takes up the comparator's own load on the pads as well.
-        offsets[chop] = centre + trip
-    return taps, offsets, reference, 1e3 * max(errors)
+        trip = root_near(np.array(inputs), np.array(outputs), 0.0, chop)
+        # The plant's margin at the reset codes is its level less the tap,
+        # and the comparator's is the pad less the tap less this trip, so the
+        # offset also takes up the comparator's own load on the pads.
+        offsets[chop] = trip + centre - (values["near"] - taps[3][reference])
+    return taps, offsets, reference, error
 
 
 def root_near(inputs, outputs, guess, chop):
@@ -478,7 +492,7 @@ def root_near(inputs, outputs, guess, chop):
         raise BenchError(f"the second stage does not cross zero over the trip inputs with chop {chop} "
                          f"({', '.join(f'{1e3 * value:+.1f}' for value in outputs)} mV); the trip is "
                          "outside the window")
-    roots = np.roots(np.polyfit(inputs - guess, outputs, 2))
+    roots = np.roots(np.polyfit(inputs - guess, outputs, 3))
     roots = [root.real + guess for root in roots if abs(root.imag) < 1e-12
              and inputs[0] <= root.real + guess <= inputs[-1]]
     if len(roots) != 1:

@@ -2,13 +2,13 @@
 # ==============================================================================
 # plot_levels.py - level ratio before and after trim, per corner and seed
 # ==============================================================================
-"""Level ratio before and after trim over corners and mismatch seeds.
+"""Level ratio before and after trim over corners and mismatch samples.
 
 Reads the driver bench's printed figures (command.log of every corner and
-sample folder under RUN/spec/driver/) of one or more signoff runs, for
-example `signoff sim signoff/lane.toml driver --corner tt,slow_cold,fast
---samples 5`, and draws doc/plots/level_ratio.png. The figure names the
-runs it was made from.
+sample folder under RUN/spec/driver/). doc/plots/level_ratio.png is drawn
+from the run of `signoff sim signoff/lane.toml driver --corner
+tt,slow,slow_cold,fast --samples 5 -j 2 --out build/signoff/driver_levels`
+(make level-plot), and the figure names the runs it was made from.
 """
 
 import re
@@ -58,7 +58,7 @@ def main():
             x = position + 0.12 * (offset - (len(seeds) - 1) / 2)
             values = found[(corner, seed)]
             axes.plot(x, values["level_ratio_untrimmed"], "o", color="tab:gray", mfc="none",
-                      label="before trim (codes 8, scale 8)" if (position, offset) == (0, 0) else None)
+                      label="before trim (reset codes)" if (position, offset) == (0, 0) else None)
             axes.plot(x, values["level_ratio_trimmed"], "o", color="tab:blue",
                       label="after trim" if (position, offset) == (0, 0) else None)
     axes.axhline(LIMIT, color="tab:red", linestyle="--", linewidth=1, label=f"limit {LIMIT}")
