@@ -11,7 +11,7 @@ PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 
-.PHONY: all deps measure model lane driver trim-plot level-plot channel-plot test unit signoff pending crossed clean
+.PHONY: all deps measure model lane driver driver-search trim-plot level-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
@@ -61,6 +61,9 @@ trim-plot: model
 
 driver: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/driver_tt
+
+driver-search: measure
+	$(SIGNOFF) sim benches/driver_search.toml driver_search --corner tt,slow_cold --samples 2 -j 2 --out $(BUILD)/signoff/driver_search
 
 level-plot: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels

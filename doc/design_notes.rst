@@ -1413,30 +1413,61 @@ stepping. The run at slow now writes its files.
 ================
 
 The driver bench (benches/driver.py) runs the output stage with the bias
-block, the level comparator on the pads, pad_esd, the decoupling, the 1 nH
-and 0.2 ohm VCC feed, the channel and the 50 ohm receivers to the board
-rail, as in the model parameter runs of section 10. The comparator is
-enabled, and its controls, the trim codes, the tap code and the scale code
-come from 1.2 V bench sources through 200 ohm. Every figure comes from one
-ngspice session with self-heating on, so the mismatch sample of a run holds
-from the untrimmed levels through the trim search to the level order sweep.
-The session starts from the seed of note 10.1 and from one operating point
-that gives the comparator's nodes (note 11.3).
+block, pad_esd, the decoupling, the 1 nH and 0.2 ohm VCC feed, the channel
+and the 50 ohm receivers to the board rail, as in the model parameter runs
+of section 10, with the level comparator on the pads. The trim codes, the
+tap code, the scale code and the comparator's controls come from 1.2 V
+bench sources through 200 ohm. signoff runs the bench once for each corner
+and mismatch sample. A run is split over several ngspice sessions, each on
+the run's header and netlist with the same instances in the same order and
+the comparator's instance last. A sample's mismatch is therefore the same
+in every session, and a session without the comparator draws every other
+device as one with it (kit and tool notes, section 2).
 
-Held levels are operating points at tap code 0, each read with the
-comparator against its own reference. The trim search follows the logic's
-rule: the scale at level 3 against +3 units, cell 1 at level 1 against -1
-unit and cell 3 at level 2 against +1 unit, with cell 2 as the reference.
-For each polarity a bisection finds the flip code, the lowest code at which
-that polarity asks for a lower code, in at most five operating points. The
-codes between the two flip codes form the disagreement band, and the code
-settles at its middle, rounded down, or on the last code that asks for up
-where there is no band, as in the logic. From the second pass on, each
-bisection first tries the last flip code and the code below it. Passes
-repeat until none moves a code, at most four, and the three cell codes are
-then shifted together so that their mean is mid-scale. The tap codes are
-a DC sweep at held level 3 and the trimmed codes, and the level order is a
-DC sweep over trim settings at each held level.
+A held point is the operating point of a 200 ps transient with the clocks
+static, in which .ic holds the slice and post-cursor latch nodes at the
+seed's values for the level, read at the transient's end. The seed is that
+of note 10.1. Each held point is checked in two ways, and a point that
+fails either stops the run. The near-end differential must lie within a
+quarter of a level step of the seed's line for the held level (or of level
+3 less the tap cells' share at a nonzero tap code), and every slice latch
+pair must sit at least 50 mV to the side of its bit. Codes change between
+held points by alterparam and reset.
+
+A run takes the following steps.
+
+====  ======================  =================================================
+Step  Sessions                Content
+====  ======================  =================================================
+1     seed_wake, seed         seed of the copy without self-heating (note 10.1)
+2     plant, plant_taps       comparator left out: held levels 0 to 3 at trim
+                              code 8, the cell currents at trim codes 0, 1, 2,
+                              4, 8 and 16 and the tap currents at tap codes 1,
+                              2 and 4, written as cells.txt
+3     comparator_guess_*,     comparator on: ladder taps and scale finger
+      comparator_ladder,      currents at scale code 31, and the second
+      comparator_trips        stage's output at four inputs about the trip
+                              point in each polarity, written as
+                              comparator.txt
+4     biotex_trim             the logic's trim on that plant
+5     trimmed, trimmed_taps   comparator left out: held levels at the logic's
+                              codes, and in the run without mismatch the level
+                              order settings and tap codes 0 to 7
+6     device_checks_*         worst device voltages over every held point
+                              (run without mismatch)
+====  ======================  =================================================
+
+The trim DAC of each cell and the scale DAC are binary weighted, so every
+code's current is the code 0 current plus the step of each set bit, each
+bit measured alone. The ladder taps at scale code 31 are scaled by the DAC
+current of each code. The plant's comparator offsets are taken against the
+plant itself. At the trip point the comparator's input less the measured
+tap is the comparator's own offset, and the plant's level at the reset
+codes less the comparator-loaded pad level is added to it, so the logic's
+plant decides exactly as the comparator on the pads at that point. The
+trim then runs in the Verilated logic (biotex_trim --params on the run's
+folder). A run whose trim ends in CAL_FAIL prints cal_fail and the codes
+and stops with an error, so its codes are never measured as trimmed.
 
 The figures are computed as follows.
 
@@ -1449,14 +1480,16 @@ outer_swing_vppd                   far end, RXP minus RXN, level 3 minus
 level_ratio_untrimmed, _trimmed    3 times the smallest level step over
                                    V3 - V0 of the four far-end held levels,
                                    by build/measure/level_ratio; untrimmed
-                                   is trim code 8 and scale 8
+                                   is trim code 8
 level_order_violations             level pairs (k, k + 1) with V(k + 1) at
-                                   or below V(k), over the level order
-                                   settings
-deemphasis_codeK_db                20 log10((Im + It)/(Im - It)), with Im
+                                   or below V(k) at the far end, over trim
+                                   codes 0 to 16 on all cells and the three
+                                   settings with one cell at 0 and the
+                                   others at 16
+deemphasis_code0_db, _max_db       20 log10((Im + It)/(Im - It)), with Im
                                    and It the collector currents of the
                                    three main and three tap cells into
-                                   both pads at level 3
+                                   both pads at level 3, tap codes 0 and 7
 deemphasis_reversals               tap code steps 0 to 7 whose de-emphasis
                                    does not rise
 vcc_current_data_spread_pct        die VCC pin current over held levels 0
@@ -1465,11 +1498,12 @@ vcc_current_code_spread_pct        the same over tap codes 0 to 7 and the
                                    level order settings, at level 3
 =================================  ==========================================
 
-The de-emphasis from the far-end held level 3 at each tap code, against
-tap code 0, is printed beside it as a cross-check (deemphasis_far_codeK_db).
-A sweep point whose far-end level lies far off that line has lost a
-retiming latch's state (note 11.5) and is counted in
-tap_points_latch_lost instead.
+The level order settings, the tap codes, the device checks and the bias-off
+point at fast are run only without mismatch, and a mismatch sample prints
+the level ratios, the codes and cal_fail. Notes 11.1 to 11.7 record the
+earlier form of the bench, which searched the trim on transistors in one
+ngspice session. It is kept as benches/driver_search.py with its own
+configuration outside CI (`make driver-search`).
 
 11.1 Comparator in the seed
 ---------------------------
