@@ -1628,6 +1628,89 @@ signoff/lane.toml driver --corner tt --samples 0` on a patched copy of the
 project.
 
 
+11.8 Code steps inside a transient
+----------------------------------
+
+To save an operating point per code, a first form of the bench stepped the
+trim and tap codes through one transient from a held point, 150 ps per code
+with 20 ps bit edges. The code switches' edges pulled vbn from 0.899 V to
+0.851 V over 3.6 ns at tt, so the cell currents fell with time (5.00 mA at
+code 8 before the steps, 3.65 mA at code 16 after them), and the tap
+currents had not risen 150 ps after their bits changed. The scale code
+stepped the same way pulled the comparator's vbne from 0.899 V to 0.844 V,
+and the ladder's +3 unit tap did not rise with the code. Every code is
+therefore a held point of its own.
+
+11.9 Operating points that fell to gmin stepping
+------------------------------------------------
+
+A DC sweep over the three trim codes together, each point starting from the
+last, fell to dynamic gmin stepping at 16 of 17 points, in 99 CPU s with
+KLU and 440 CPU s without, both at tt. A DC sweep of a source in series
+with the comparator's PADP input, started from the exact node voltages of a
+held point, fell to gmin stepping as well (547 CPU s for two sweeps of 61
+points without KLU). A held point after an alter of the code sources
+without a reset gave -274 mV at the near end at code 0, where a held point
+from a fresh start gives -355.5 mV. A held point at tap code 7 from the
+seed at tap code 0 failed dynamic and true gmin stepping, as in note 10.4,
+so every nonzero tap code is held from the seed without the tap cells' and
+dummy's nodes.
+
+11.10 KLU
+---------
+
+A session with one held point of the plant deck at tt took 3.56 CPU s with
+`.option klu` and 4.90 CPU s without, the same held level to 8 digits. The
+same deck held at tap code 7 took 28.9 CPU s with KLU and 132.9 CPU s
+without, both ending in failed gmin stepping. Every session of held points
+therefore runs with KLU, and the comparator's small guess deck (note
+11.11) without.
+
+11.11 Comparator's first operating point
+----------------------------------------
+
+With the comparator's nodes missing from the seed, the held point at scale
+code 31 needed dynamic gmin stepping, about 90 CPU s at tt and over 3 CPU
+minutes in mismatch sample 1. A small deck of the comparator and the bias
+block, its pads held at the plant's level 3 pad voltages and its rail at
+the plant's die rail, now gives the comparator's nodes as a guess only, in
+4 CPU s. The held point then converged in 12 CPU s. The trip points in the
+chopped polarity, seeded from the normal polarity's nodes, failed dynamic
+and true gmin stepping, so the guess deck also solves both polarities at
+the reference scale and the trip points' nodeset follows the chop.
+
+11.12 Ladder from the finger currents
+-------------------------------------
+
+Scaling the taps at code 31 by the DAC current alone put the +3 unit tap at
+the reference scale 3.75 mV under the measured tap at tt (6.31 mV at
+slow_cold, 2.10 mV at fast). The fixed source units sit under a cascode
+whose source moves with the DAC current, so their current changes with the
+code as well. Each tap is now corrected in proportion to the DAC current,
+exact at code 31 and at the reference scale. Without the correction the
+difference entered both offsets alike, which chopping does not cancel, and
+the nominal run at tt trimmed to codes 10, 7 and 7 from a plant whose ratio
+was 0.99997 at codes 8.
+
+11.13 Trip window
+-----------------
+
+Three inputs at -3, 0 and +3 mV about the trip point gave a second-stage
+output of +56.0, +32.1 and +7.4 mV at tt without mismatch, so the window
+missed the trip. The second stage has a gain of about 8 and stays near
+linear over 10 mV at its input, so four inputs at -10, -3.3, +3.3 and
++10 mV are fitted with a cubic and its root inside the window is the trip.
+
+11.14 Slow corner
+-----------------
+
+At slow (105 C) every held point's operating point failed dynamic gmin
+stepping and converged by true gmin stepping, about 35 CPU s each in the
+plant session (`signoff sim signoff/lane.toml driver --corner slow`,
+stopped in its plant session). A mismatch sample needs about 25 held points
+and the run without mismatch about 110, so the bench was not run to its end
+at slow. This is open.
+
 12. Return loss
 ===============
 
