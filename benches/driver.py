@@ -620,7 +620,10 @@ def write_states(path, states):
 
 def check_devices(directory, devices, states, name):
     write_states(directory / f"{name}.raw", states)
-    text = "\n".join([f"driver bench device checks over {name}.raw", ".control", f"load {name}.raw"]
+    # A deck with no circuit ends with an error after its control lines, so
+    # the checks hold a resistor and an operating point of their own.
+    text = "\n".join([f"driver bench device checks over {name}.raw", "rcheck check 0 1k", "vcheck check 0 1",
+                      ".control", "op", f"load {name}.raw"]
                      + device_checks(devices) + ["echo run_complete", ".endc", ".end", ""])
     try:
         log, _ = mp.run_ngspice(directory, name, text)
