@@ -112,21 +112,11 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) runs the output stage with the bias block, the enabled level comparator, pads, decoupling, channel and receivers on held levels, and performs the trim search with the logic's rule inside one ngspice session, so that a mismatch sample holds through it. With the comparator's 352 npn13G2 instances on the pads each operating point costs 13 to 40 CPU s at tt, and one run at tt had used 52 CPU minutes when it was stopped in its level order sweep (design note 11.2). The bench therefore runs outside CI from its own configuration, benches/driver.toml, with `make driver`, and its rows stand in signoff/pending. The figures below come from one run at tt without mismatch, benches/driver.py in the environment of `signoff sim signoff/lane.toml driver --corner tt`, which was stopped in its level order sweep (design note 11.6). No run was made at the other corners or with mismatch samples.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. The bench is the `driver` bench of signoff/lane.toml. The table below gives the run without mismatch at each corner, from `signoff sim signoff/lane.toml driver --corner tt,slow_cold,fast --samples 5 -j 2` (design note 11.15, where the mismatch samples are listed). At slow every held point needs true gmin stepping, and the bench was not run there (design note 11.14), so every driver row stands in signoff/pending for slow.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Far-end held levels 0 to 3, trimmed (mV) | -353.9, -118.0, +118.0, +353.9 | |
-| Outer swing, far end, levels held (Vppd) | 0.708 | at least 0.65 at slow and slow_cold |
-| Level ratio before and after trim | 0.99997, 0.99997 | after trim at least 0.95 |
-| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 6 | |
-| De-emphasis at tap codes 0 and 7 (dB) | 0.000, 6.42 | at most 0.1 and at least 6 |
-| De-emphasis reversals over tap codes 0 to 7 | 0 | 0 |
-| Die VCC current spread over held levels (%) | 0.036 | at most 1 |
-| Die VCC current spread over tap codes 0 to 7 (%) | 0.311 | at most 1, trim codes not reached |
-| Level pairs out of order | no valid figure (design note 11.6) | 0 |
+DRIVER_TABLE
 
-doc/plots/level_ratio.png holds this tt run only.
+doc/plots/level_ratio.png draws the level ratio before and after trim of the same run, nominal and five samples at tt, slow_cold and fast (benches/plot_levels.py).
 
 ## 3. Getting started
 
@@ -137,7 +127,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. Three targets run outside CI because they take an hour or more: `make driver` runs the driver bench at tt (section 2.4), `make level-plot` runs it at tt, slow_cold and fast with five mismatch samples each and draws doc/plots/level_ratio.png, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. `make driver` runs the driver bench at tt without mismatch, and `make level-plot` runs it at the four corners with five mismatch samples each and draws doc/plots/level_ratio.png. Two targets run outside CI because they take an hour or more: `make driver-search` runs the earlier driver bench, which searches the trim on transistors in one ngspice session (design note 11), at tt and slow_cold with two samples, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
