@@ -44,11 +44,6 @@ STATIC_CLOCK = {"p": f"dc {mp.cml(0)}", "n": f"dc {mp.cml(1)}"}
 # of one level step of the line through the seed's level 0 and its mirror.
 LEVEL_TOLERANCE = 0.25
 
-# Trip sweeps of the series source at the comparator's PADP input
-TRIP_HALF_WIDTH = 0.012
-TRIP_STEP = 0.4e-3
-
-TRIM_ITEMS = (("scale", 3, 3), ("trim1", 1, -1), ("trim3", 2, 1))
 TRIM_FIGURES = ("trim1", "trim2", "trim3", "scale", "cal_done", "cal_fail", "trim_settle_us",
                 "level_ratio_model")
 

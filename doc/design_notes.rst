@@ -1711,6 +1711,55 @@ stopped in its plant session). A mismatch sample needs about 25 held points
 and the run without mismatch about 110, so the bench was not run to its end
 at slow. This is open.
 
+11.15 Figures at tt, slow_cold and fast
+---------------------------------------
+
+The tables below come from one run, `signoff sim signoff/lane.toml driver
+--corner tt,slow_cold,fast --samples 5 -j 2 --out
+build/signoff/driver_levels`. The first gives the run without mismatch at
+each corner.
+
+NOMINAL_TABLE
+
+The next table gives every run's level ratio before and after trim, the
+logic's codes and cal_fail, and the CPU time of the run. Untrimmed is trim
+code 8 on every cell.
+
+SAMPLE_TABLE
+
+In samples 3 and 5 at tt the ratio after trim is lower than at code 8. In
+sample 3 both offsets lie on the same side (+1.52 and +1.71 mV), and
+chopping cancels only their difference. The likely cause is that the
+common part moves the comparisons of cell 1 (level 1 against -1 unit) and
+cell 3 (level 2 against +1 unit) the same way, which widens one outer step
+and narrows the other by about that offset, about 0.6% of the ratio at
+1.6 mV. Every run still meets the stretch goal of 0.98. The scale codes at
+slow_cold (2 without mismatch) sit near the bottom of the scale range, as
+CR5 of the design review expects before the ladder's fixed current is
+lowered.
+
+11.16 Codes against a transistor search
+---------------------------------------
+
+The codes of the logic on the measured plant have not been compared with
+a trim searched on transistors. The earlier bench (benches/driver_search.py,
+`make driver-search`) performs that search, but one of its runs at tt had
+used 52 CPU minutes when it was stopped (note 11.2), and it was not run for
+the two mismatch samples at tt and slow_cold. It also still searches the
+scale over codes 0 to 16. This is open.
+
+11.17 Comparator figures not measured here
+------------------------------------------
+
+The plant also reads the comparator's decision time and pad load, which
+the bench does not measure. It writes the block testbench's figures at tt
+(15.09 ns and 10.54 fF, note 9.10) at every corner. The decision time only
+sets how many CK312M half periods the plant delays each answer, and the
+pad load is not used by the trim, so neither moves the codes unless the
+decision time at some corner exceeds the logic's wait. Measuring the
+decision time on the driver bench needs a transient with the comparator,
+which is open.
+
 12. Return loss
 ===============
 
