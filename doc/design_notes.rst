@@ -1760,6 +1760,18 @@ decision time at some corner exceeds the logic's wait. Measuring the
 decision time on the driver bench needs a transient with the comparator,
 which is open.
 
+11.18 Tap held point in slow_cold sample 4 (open)
+-------------------------------------------------
+
+In mismatch sample 4 at slow_cold, the first held point of the plant_taps
+session (tap code 1 at level 3, seeded without the tap cells' nodes) passed
+the thermal limiter's NaN and failed dynamic gmin, true gmin and source
+stepping, and the transient's operating point stopped on a time step too
+small (same run as note 11.15). The run stopped there with an error, so
+that sample has no figure. The plant needs the tap currents only to fill
+cells.txt, since the trim runs at tap code 0. A seed at the tap code, as
+in the model parameter runs' tap sweep (note 10.4), was not tried.
+
 12. Return loss
 ===============
 
