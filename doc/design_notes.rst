@@ -1719,13 +1719,56 @@ The tables below come from one run, `signoff sim signoff/lane.toml driver
 build/signoff/driver_levels`. The first gives the run without mismatch at
 each corner.
 
-NOMINAL_TABLE
+==============================================  ==============  ==============  ==============  ==========================
+Figure                                          tt              slow_cold       fast            Limit
+==============================================  ==============  ==============  ==============  ==========================
+Outer swing, far end, levels held (Vppd)        0.7152          0.7013          0.7247          at least 0.65 at slow_cold
+Level ratio before trim                         0.99997         0.99998         0.99999         reported
+Level ratio after trim                          0.99997         0.99998         0.99999         at least 0.95
+Trim codes, cells 1 to 3, and scale             8, 8, 8, 7      8, 8, 8, 2      8, 8, 8, 13
+Comparator offset, normal and chopped (mV)      +0.151, +0.152  +0.114, +0.116  -0.010, -0.009
+Level pairs out of order, 20 settings           0               0               0               0
+De-emphasis at tap code 0 (dB)                  0.0000          0.0000          0.0000          at most 0.1
+De-emphasis at tap code 7 (dB)                  6.362           6.332           6.322           at least 6
+De-emphasis reversals                           0               0               0               0
+VCC current spread over held levels (%)         0.0002          0.0002          0.0000          at most 1
+VCC current spread over codes (%)               0.296           0.178           0.589           at most 1
+VCC current at level 0, trimmed (mA)            53.05           49.67           56.66
+Worst VCE (V)                                   1.127           1.187           1.226
+Worst forward base-collector voltage (V)        0.271           0.280           0.264
+Worst reverse VBE (V)                           -0.243          -0.384          -0.386
+Worst thin-oxide voltage (V)                    1.200           1.140           1.260
+Worst thin-oxide voltage, IREF 0, bias off (V)  -               -               1.260           at fast
+Ladder sum against the measured tap (mV)        3.75            6.31            2.10
+CPU time (s)                                    402             603             850
+==============================================  ==============  ==============  ==============  ==========================
 
 The next table gives every run's level ratio before and after trim, the
 logic's codes and cal_fail, and the CPU time of the run. Untrimmed is trim
 code 8 on every cell.
 
-SAMPLE_TABLE
+=========  =======  ===========  ==========  ===============  ========  =======
+Corner     Sample   Before trim  After trim  Codes and scale  cal_fail  CPU (s)
+=========  =======  ===========  ==========  ===============  ========  =======
+tt         nominal  0.99997      0.99997     8, 8, 8, 7       0         402
+tt         1        0.99311      0.99311     8, 8, 8, 6       0         151
+tt         2        0.99401      0.99681     9, 6, 8, 11      0         170
+tt         3        0.99250      0.98827     9, 7, 9, 8       0         165
+tt         4        0.99410      0.99615     9, 8, 8, 9       0         178
+tt         5        0.99509      0.99421     7, 9, 9, 5       0         141
+slow_cold  nominal  0.99998      0.99998     8, 8, 8, 2       0         603
+slow_cold  1        0.99650      0.99873     8, 7, 8, 1       0         248
+slow_cold  2        0.99245      0.99198     8, 6, 9, 4       0         229
+slow_cold  3        0.99444      0.98456     9, 7, 9, 4       0         230
+slow_cold  4        -            -           -                -         -
+slow_cold  5        0.99485      0.99865     7, 8, 8, 1       0         204
+fast       nominal  0.99999      0.99999     8, 8, 8, 13      0         850
+fast       1        0.99259      0.99425     9, 7, 9, 11      0         208
+fast       2        0.99224      -           10, 8, 12, 16    1         -
+fast       3        0.99120      0.99461     7, 7, 9, 13      0         185
+fast       4        0.99069      0.99526     8, 7, 8, 13      0         247
+fast       5        0.99466      0.99810     7, 8, 8, 9       0         205
+=========  =======  ===========  ==========  ===============  ========  =======
 
 In samples 3 and 5 at tt the ratio after trim is lower than at code 8. In
 sample 3 both offsets lie on the same side (+1.52 and +1.71 mV), and
@@ -1736,7 +1779,9 @@ and narrows the other by about that offset, about 0.6% of the ratio at
 1.6 mV. Every run still meets the stretch goal of 0.98. The scale codes at
 slow_cold (2 without mismatch) sit near the bottom of the scale range, as
 CR5 of the design review expects before the ladder's fixed current is
-lowered.
+lowered. Mismatch sample 2 at fast ended in CAL_FAIL with the scale at 16,
+the top of the range that the logic takes today, so the run printed
+cal_fail = 1 and stopped with an error, and its codes were not measured.
 
 11.16 Codes against a transistor search
 ---------------------------------------

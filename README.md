@@ -114,7 +114,27 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. The bench is the `driver` bench of signoff/lane.toml. The table below gives the run without mismatch at each corner, from `signoff sim signoff/lane.toml driver --corner tt,slow_cold,fast --samples 5 -j 2` (design note 11.15, where the mismatch samples are listed). At slow every held point needs true gmin stepping, and the bench was not run there (design note 11.14), so every driver row stands in signoff/pending for slow.
 
-DRIVER_TABLE
+| Figure | tt | slow_cold | fast | Limit |
+|---|---|---|---|---|
+| Outer swing, far end, levels held (Vppd) | 0.7152 | 0.7013 | 0.7247 | at least 0.65 at slow_cold |
+| Level ratio before trim | 0.99997 | 0.99998 | 0.99999 | reported |
+| Level ratio after trim | 0.99997 | 0.99998 | 0.99999 | at least 0.95 |
+| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 7 | 8, 8, 8, 2 | 8, 8, 8, 13 |  |
+| Comparator offset, normal and chopped (mV) | +0.151, +0.152 | +0.114, +0.116 | -0.010, -0.009 |  |
+| Level pairs out of order, 20 settings | 0 | 0 | 0 | 0 |
+| De-emphasis at tap code 0 (dB) | 0.0000 | 0.0000 | 0.0000 | at most 0.1 |
+| De-emphasis at tap code 7 (dB) | 6.362 | 6.332 | 6.322 | at least 6 |
+| De-emphasis reversals | 0 | 0 | 0 | 0 |
+| VCC current spread over held levels (%) | 0.0002 | 0.0002 | 0.0000 | at most 1 |
+| VCC current spread over codes (%) | 0.296 | 0.178 | 0.589 | at most 1 |
+| VCC current at level 0, trimmed (mA) | 53.05 | 49.67 | 56.66 |  |
+| Worst VCE (V) | 1.127 | 1.187 | 1.226 |  |
+| Worst forward base-collector voltage (V) | 0.271 | 0.280 | 0.264 |  |
+| Worst reverse VBE (V) | -0.243 | -0.384 | -0.386 |  |
+| Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.260 |  |
+| Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | 1.260 | at fast |
+| Ladder sum against the measured tap (mV) | 3.75 | 6.31 | 2.10 |  |
+| CPU time (s) | 402 | 603 | 850 |  |
 
 doc/plots/level_ratio.png draws the level ratio before and after trim of the same run, nominal and five samples at tt, slow_cold and fast (benches/plot_levels.py).
 
