@@ -946,6 +946,54 @@ Worst VCE (V)                                  1.180           1.254           1
 Lane transient (CPU s)                         963             1160            1181
 =============================================  ==============  ==============  ==============
 
+6.11 Level comparator on the lane's pads, second attempt
+--------------------------------------------------------
+
+The level comparator is now placed on the lane's pads in circuits/lane.spice
+as the slice's last instance, so every other block keeps the mismatch draws
+it had without it. It runs from the slice's own vbn and supplies, and its
+controls are lane ports that the bench drives at the values the logic holds
+in run. The following table lists them.
+
+==========  ======================  ====================================
+Control     Value in run            Set by
+==========  ======================  ====================================
+ref_sel     11 (+3 units)           trim loop, idle
+chop        0                       trim loop, no comparison running
+scale       trimmed code (7 at tt)  trim loop result, from the model's
+                                    trim run
+cmp_enable  0                       sequencer in run
+==========  ======================  ====================================
+
+Enable is high at every operating point of the lane and falls 200 ps into
+the transient over 50 ps, as when the sequencer goes from trim to run. The
+checked symbols start several ns later. The table below gives the
+attempts, each run with `signoff sim signoff/lane.toml lane --corner tt`.
+
+==============================================  ====================================  ====================================
+Attempt                                         Figure reached                        Why it fell short
+==============================================  ====================================  ====================================
+Enable low from the power-up on                 step 1 plain Newton, 100.7 CPU s;     the disabled comparator's operating
+                                                step 2 gmin stepping, 2,508           point, as in note 12.7
+                                                iterations, 325.5 CPU s (19
+                                                iterations and 31 s without the
+                                                comparator); step 3 without a note
+                                                of progress after 11.2 CPU minutes,
+                                                stopped
+Enable high at the operating points, falling    steps 1 to 3 by plain Newton (104.5   ngspice read the vdd token of the
+200 ps into the transient                       and 66.0 CPU s for steps 1 and 2,     longer xlane line as the parameter
+                                                step 2 in 20 iterations), transient   {vdd}, a net of its own without a
+                                                1322 CPU s; 98 errors of 128, c625    supply, so every 1.2 V device of
+                                                and c312 at 73.9 and 85.0% duty,      the slice lost its supply
+                                                VDD current 0.00 mA
+==============================================  ====================================  ====================================
+
+Expanded listings of the lane deck (parse only, by hand) show the {vdd} net
+for the xlane line with 107 nodes, with or without the comparator instance,
+and not for the 97 nodes of the lane without the comparator's ports. The
+bench's 1.2 V net is now named vdd_die, which is no parameter, and the
+listing then holds no {vdd}.
+
 7. Link model
 =============
 
@@ -974,6 +1022,44 @@ The staircase channel delayed by 650 ps was sampled at latency 7 and 24 ps
 rather than at latency 6 and 74 ps, with the same eyes. The tests therefore
 check the sampling instant against the flat part and not a single phase.
 Measured steps have one clear maximum, so this touches only the test cases.
+
+7.3 Ladder file of 32 scale codes
+---------------------------------
+
+The held-level plant of the trim run kept the ladder taps of 17 scale codes
+in an array sized by the cell trim codes, and the logic bench's linear plant
+met the pad at scale code 8. The plant now has a count of its own, 32 scale
+codes, and comparator.txt must give `ladder S J V` for every S from 0 to 31
+and every J of -3, -1, 1 and 3. A missing line fails with the file and the
+missing item (`comparator.txt: missing 'ladder 31 -3'`), and a scale code
+above 31 fails with the file, the line and the allowed range. The model's
+unit tests (`make unit`) read both from tests/cases/model. The linear plant
+now meets 5 mA cells at scale code 18, the logic's nominal code.
+
+The level comparator's committed testbench writes ladder lines for scale
+codes 0 to 16 only, so the trim run of the model bench will stop on the
+missing `ladder 17 -3` until that testbench writes codes 0 to 31 (shown by
+biotex_trim on the parameters of the run below with codes 17 to 31 taken
+out, not by a model bench run). With a working copy of it that
+writes 0 to 31 and holds its own reset scale at 18, `signoff sim
+signoff/lane.toml model --corner tt` (600 CPU s, 239 of them in the model
+parameter runs) gave the codes below. On the present ladder (unit
+142.83 mV at code 18) the first pass walks the scale from 18 down to 7 in
+eleven steps, which adds about 1.8 us to the 7.92 us that the model bench
+of the CI run in Biotex, section 2.2 (Link model and trim), gave with the
+scale reset to 8. Tap code, eyes and error-rate estimate are those of that
+run.
+
+======================================  ======================
+Figure                                  tt
+======================================  ======================
+Trim codes, cells 1 to 3, and scale     8, 8, 8, 7
+cal_done, cal_fail                      1, 0
+Trim settled after reset release (us)   9.715
+Tap code chosen                         6
+Model eyes, lower, middle, upper (mV)   118.7, 121.2, 122.6
+Estimated symbol error rate, log10      -59.07
+======================================  ======================
 
 8. Logic
 ========
@@ -1029,6 +1115,74 @@ stretch goal of 20 us. The four passes of a matched part take 8.82 us, of
 which 3.3 us are the bias wait. A loop that starts the next pass from the
 band's middle, and walks only its edges when a code moves, would shorten
 it. This is open.
+
+8.5 Scale codes 0 to 31
+-----------------------
+
+The trim loop, the register block and the DAC registers stopped the ladder
+scale at 16 and put it at 8 at reset and restart, although the scale DAC's
+five binary fingers give codes 0 to 31. The pad at slow needs a scale code
+of about -3 on the present ladder (note 9.9), and a scale written above 16
+was stored as 16 (Biotex design review, review of the corners work, CR5
+and CR11). The scale now runs from 0 to 31, and the cell trims keep 0 to
+16. A scale at 0 that still asks for a lower code, or at 31 that asks for
+a higher one, fails the trim with the range cause, as a cell code does at
+0 and 16. A scale that settles at 0 from a reversal between codes 0 and 1
+is kept. Reset and restart put the scale at 18, the code that meets the pad
+at tt once the ladder's fixed current is lowered (CR5), and the trim codes
+at 8. The code 18 is held once, as SCALE_NOMINAL in biotex_logic, and is
+passed to the register block and the trim loop as a parameter without a
+default, so that no file keeps its own copy.
+
+Each override field now clamps the whole 16-bit write to its own range, 16
+for the trims and 31 for the scale. The old clamp saw only the low five
+bits, so a trim code written as 40 was stored as 8.
+
+The plants of the logic bench now meet 5 mA cells at scale 18, so every
+earlier case trims its scale ten codes higher than before, with the same
+cell codes and times. The table below gives the cases added for the scale,
+from `signoff sim signoff/lane.toml logic --corner tt` (64 CPU s). The
+ladder is given against the load, and the cells are at 5.03, 4.97 and
+5.02 mA where the table does not say otherwise.
+
+===================  ========================  ===============  =====  =========
+Case                 Ladder and settings       Result           Scale  Time (us)
+===================  ========================  ===============  =====  =========
+scale_below_range    +25 %, cells at 5 mA      CAL_FAIL, range  0      6.92
+scale_above_range    -15 %, cells at 5 mA      CAL_FAIL, range  31     6.02
+scale_high_fast      -5.8 %, offsets -1.2 and  CAL_DONE         23     12.94
+                     +1.4 mV
+scale_override_high  -4.0 %, OVERRIDE_SCALE    CAL_DONE         21     6.49
+                     at 21
+===================  ========================  ===============  =====  =========
+
+A further routine freezes the scale at 21 through OVERRIDE_SCALE, reads it
+back, keeps it through a restart and a whole trim, stores a write of 0x3F5
+as 31, and checks that a restart without the override puts the scale back
+at 18. The bench gives 336 checks and 0 failures. With the one-polarity
+test bug applied to a copy (benches/logic.py run there) the same three
+checks fail as before the change.
+
+8.6 Scale frozen by an override
+-------------------------------
+
+The first case for an override above 16 froze the scale at 21 on a part
+whose own trim ends at 20 (ladder 3.5% under the load). It ended in
+CAL_DONE with trim codes 7, 11 and 7, cells 1 and 3 at 2.8 and 3.0 codes
+from cell 2, and failed the bench's 2.5 code check of note 8.3. With the
+ladder 3% under the load, whose own trim also ends at 20, it gave 6, 13 and
+5 (5.7 and 6.9 codes). With the scale left out, cells 1 and 3 hold still
+only where one ladder unit equals cell 2. Each pass moves both by twice the
+difference between cell 2 and the unit, less about one code that the
+lower-code rule at each reversal takes, and the mid-scale shift then moves
+all three together. A scale one code away from the part's own therefore
+walks the cells about three codes in four passes. The same part with the
+ladder 4.0% under the load trims itself to scale 21 and codes 8, 8 and 8,
+and with the scale frozen at 21 it keeps 8, 8 and 8 (scale_override_high).
+An override of the scale must therefore hold the code that the part's own
+trim gave, as in CR11, and the register description says so. The case
+holds that consistent part. A loop that also trims cell 2 while the scale
+is overridden was not tried.
 
 9. Level comparator
 ===================
@@ -1231,6 +1385,150 @@ From the enabled point's values alone, both forms need gmin stepping,
 because the control gates swing between the rails, so a disabled point
 must be seeded from a disabled point (note 12.2).
 
+9.11 Scale range over the corners
+---------------------------------
+
+The scale code that meets held level 3 ran from about -3 at slow to 12 at
+fast (note 9.9), so trim failed at slow. The logic takes scale codes 0 to
+31 with its reset at 18, and the ladder's fixed part was lowered by about
+10 codes to bring every corner inside that span. The three main source
+units of the ladder are 8.62 um wide against the output stage's 10.08 um,
+which takes them from 242 to 212 uA at tt. Their length, the trim finger,
+the cascode and the code fingers are unchanged, so the ladder still follows
+the cell current and the mean step stays between 1.05% and 1.29% of the
+unit at code 18.
+
+The table below gives the +3 unit tap at codes 0, 18 and 31 from `signoff
+sim signoff/lane.toml blk_level_comparator --corner CORNER`, and the scale
+code at which the tap meets held level 3, interpolated between the two
+codes around it. The step is that of the same two codes, in percent of
+held level 3. Held level 3 is that of note 9.9 at tt, slow_cold and fast,
+and at slow the level3_near in the operating point log of `signoff sim
+signoff/lane.toml blk_model_params --corner slow` (665 CPU s), whose held
+levels were evenly ordered and which then stopped on its main step run as
+in section 2.2 of the Biotex README. The codes before the change are those
+of the trim runs in the same section, and at slow
+the earlier ladder's tap at code 0 (375.0 mV, note 9.9) moved by its step
+to the same held level.
+
+==========  ========  ========  ========  ============  ==========  =======  =======
+Corner      Tap at    Tap at    Tap at    Held level 3  Step at     Scale    Scale
+            code 0    code 18   code 31   (mV)          the         code     code
+            (mV)      (mV)      (mV)                    crossing    after    before
+                                                        (%)
+==========  ========  ========  ========  ============  ==========  =======  =======
+tt          312.9     387.7     441.0     381.1         1.08        16.4     7
+slow        329.9     407.6     462.3     371.3         1.16        9.5      -0.9
+slow_cold   324.1     422.9     492.9     375.8         1.46        9.4      2
+fast        300.3     374.8     428.2     389.1         1.06        21.5     12
+==========  ========  ========  ========  ============  ==========  =======  =======
+
+The codes spread over 12.0 between slow and fast, against about 13 before,
+because the code fingers now carry a fifth of the ladder current and grow
+against the units at fast and when cold. Held level 3 at slow lay at
+361.6 mV in note 9.9, before the mux-switch drive of note 5.14 lowered the
+current in the off data transistors, most at 105 C, and it now lies at
+371.3 mV. On the earlier level the code at slow would be 7.3.
+
+Two other widths were run. Units of 8.45 um put every code about 1.1
+higher (tt 17.6, slow 10.7, fast 22.5), which leaves fast only 3.0 codes
+below code 31 at three sigma. A first attempt removed the trim finger and
+set the units to 9.66 um. It gave codes of 6.6 at slow on the earlier level,
+17.2 at tt and 24.6 at fast (same command), 18.0 codes from slow to fast
+against 14.2 with the finger on the same level. The trim finger's current
+grows against the units' from slow to fast, as that of the cell's own trim
+fingers does, so without it the ladder fell behind the cell at fast and
+ahead of it at slow.
+
+Mismatch moves the code that trim reaches. Five mismatch samples at tt
+(`signoff sim signoff/lane.toml blk_level_comparator --corner tt --samples
+5`, 1650 CPU s, on units of 8.45 um) gave the +3 unit tap at code 18
+between 380.3 and 396.0 mV, a sigma of 6.4 mV or 1.65%, and codes that meet
+held level 3 between 14.5 and 18.2 (1.48 codes sigma). The 2% wider units
+change the units' mismatch by 1%. The samples include the mismatch of the
+testbench's own bias block, which the ladder shares with the cells on the
+die, so the figure is pessimistic. At convergence one ladder unit equals
+cell 2's current times the load, so cell 2's mismatch moves the code as
+well. Its sigma is estimated at 1.03% of the cell current from the kit's
+mismatch parameters (7 mV um of threshold, 3 nm of length and width per
+instance) and the current sensitivities of the devices alone at tt's vbn in
+ngspice. Almost all of it is the length error of the 57 main units, which
+the kit draws once for the whole instance. Together the two give 1.95%,
+and three sigma in codes is 5.84% divided by the step at the crossing. The
+table below gives the resulting range of the scale code and its margins to
+the ends.
+
+==========  =======  ===========  ==============  ===========================
+Corner      Scale    Three sigma  Range at three  Margin
+            code     (codes)      sigma
+==========  =======  ===========  ==============  ===========================
+tt          16.4     5.4          11.0 to 21.8
+slow        9.5      5.0          4.5 to 14.6     4.5 codes above code 0
+slow_cold   9.4      4.0          5.4 to 13.4     5.4 codes above code 0
+fast        21.5     5.5          16.0 to 27.0    4.0 codes below code 31
+==========  =======  ===========  ==============  ===========================
+
+The held levels at tt, slow_cold and fast were not measured again after
+note 5.14, but the codes that they give agree with the trim runs of the
+README, which came after it. The driver bench and the return loss bench
+still hold the scale at code 8, which now gives a ladder 8 codes under the
+pad at tt, and the model's plant must read the ladder at codes 0 to 31 from
+comparator.txt.
+
+The table below gives the comparator's other figures from the same runs.
+The trip points are now swept at scale code 18. The limits are those of the
+table in note 13.1. The runs at tt, slow and fast were made before the
+change of note 9.12, which only raises an iteration limit, and the run at
+slow_cold after it.
+
+==================================  ==============  ==============  ==============  ==============  ==========
+Figure                              tt              slow            slow_cold       fast            Limit
+==================================  ==============  ==============  ==============  ==============  ==========
+Offset, normal and chopped (mV)     -0.050, +0.050  -0.099, +0.101  -0.025, +0.025  -0.025, +0.025
+Decision time, chop set (ns)        14.38           15.45           16.02           13.13
+Decision time, chop clear (ns)      11.36           12.36           13.51           10.16
+Worst forward VBC (V)               0.182           0.209           0.193           0.163           0.3
+Worst thin oxide (V)                1.243           1.189           1.197           1.293           1.32
+Pad load (fF)                       10.51           9.78            10.02           11.73           20
+Supply current at code 18 (mA)      0.982           1.004           0.952           0.913           1.5
+CPU time (s)                        343             493             507             267
+==================================  ==============  ==============  ==============  ==============  ==========
+
+At tt the offsets, decision times, pad load and supply current match those
+of note 9.10 within 0.01 ns, 0.01 fF and 0.001 mA. At slow the earlier
+ladder, in the testbench as it was (scale codes 0 to 16, nominal 8), gave
+offsets of -0.099 and +0.101 mV, decision times of 15.47 and 12.39 ns and a
+worst forward VBC of 0.202 V (the same command at slow on the tree before
+this change, 283 CPU s). The slow offsets come from the gain error of note
+9.6 and did not move. Every decision time stays far inside the wait of SETTLE plus 4 WCLK
+cycles (76.8 ns at the reset SETTLE of 8) that a comparison allows. The
+worst forward VBC at slow is now on a pad-side input transistor in the
+ladder sweep at scale code 0, whose +3 unit tap lies 55 mV under the
+testbench's 385 mV between the pads, against 10 mV before.
+
+The disabled point was solved at tt as in note 9.10, from the enabled
+point's node values with the control nodes set to their disabled values.
+It converged with dynamic gmin stepping at scale code 18 and gave the
+28.1 uA of supply current that the testbench prints. In the same deck the
+earlier ladder needed dynamic gmin stepping at scale codes 8 and 18, where
+note 9.10 found plain Newton, so this deck's seed differs from that of note
+9.10 in some node. Units of 8.45 um converged by plain Newton at code 8, so
+the ladder does not decide whether Newton alone suffices.
+
+9.12 Trip sweep at slow_cold
+----------------------------
+
+At slow_cold, on units of 8.45 um, the trip-point sweep at +3 units with
+chop set stopped converging at one point near the trip. Dynamic gmin stepping, true gmin
+stepping and source stepping from scratch then failed, as operating points
+at -40 C do after the thermal limiter's NaN, and ngspice fell back to a
+transient operating point that had not ended after more than 10 CPU
+minutes, when the run was stopped. The sweep failed in the same way alone,
+in a deck of the same circuit and settings. Raising itl2, the iteration
+limit of a sweep point, from 50 to 500 let Newton solve that point, and the
+sweep gave the same trip point as the normal polarity. The testbench now
+sets itl2=500 in every session.
+
 10. Model parameters
 ====================
 
@@ -1408,6 +1706,148 @@ figure. Seeding each thermal node at its device's own rise did not cure the
 lane's operating point at slow either (note 6.7). Note 6.9 gives the cause,
 which is not the seed, and the temperature sweep that replaced the gmin
 stepping. The run at slow now writes its files.
+
+10.11 Latches held in every held run
+------------------------------------
+
+At slow the model parameter run stopped on its main step run, where the far
+end moved by -14.97 mV over the baseline window of a 178.78 mV step (note
+6.10). The tap-0 step run's own operating point, gmin stepped at 105 C, had
+left every slice latch at its balanced middle, and the latches resolved on
+the first clock edges inside the baseline window. Only the tap-7 run held
+its latch nodes, and only above 27 C (note 6.9). The supply runs started
+from an unchecked state too.
+
+Every transient that starts from a held state now holds the latch nodes
+with .ic: both step runs and both supply runs, at every corner. The held
+nodes are the four internal latch outputs of each slice and its e, o, ep
+and op outputs, 48 nodes in all. Their values come from a level-0 seed, with
+each pair swapped for the levels that set its bit. The tap-0 step run and
+the supply runs take the copy's seed, and the tap-7 run its own heated point
+at tap code 7. In each supply run the held values move with VCC. With the
+hold, the step and supply runs converge by plain Newton at tt, slow_cold
+and fast, and by true gmin stepping at slow.
+
+Each run checks PADP minus PADN at t=0 against the level it holds, and
+stops with both figures when they differ by more than 0.1 of one pad unit,
+the near-end level step at trim code 8 (24.75 to 26.01 mV over the corners
+run). A balanced main-cell latch moves the pads by half a unit. The
+reference is the held level of the operating-point run, with the tap
+cells' steered current times load_ohm added at tap code 7.
+
+The two supply transients ran in one session with VCC altered between them.
+With the latches held, the operating point of the second one failed dynamic
+gmin stepping, true gmin stepping and source stepping at tt (NaN in the
+thermal limiter), and the bench stopped. Each supply now has its own
+session. The low supply alone converged by plain Newton in 14 CPU s at tt
+(by hand on the decks of that run).
+
+10.12 Plain points with lost latches
+------------------------------------
+
+ngspice applies .ic only in a transient's own operating point, so a plain
+operating point holds no latch. The operating-point run now prints the pads
+at every point it takes: the four held levels, trim codes 0 to 16 and tap
+codes 0 to 7, the codes at level 0. The held levels must be ordered and lie
+within the tolerance of note 10.11 of the line through them against steered
+current. Each code point must lie within it of that line at its own cell and
+tap currents. At tt the largest difference was 1.07 mV (tap code 7), and no
+point failed.
+
+A point that fails is taken again as the end of a 200 ps transient with the
+clocks static and the latch nodes held as in note 10.11, and the run stops
+if that point's pads are still off. The retaken point's own operating
+point needed true gmin stepping at slow and slow_cold, and source stepping
+at fast and at tap code 3 at slow_cold. Only tap-code points failed, and the
+following table gives them. Their tap currents agree with
+the retaken points to four digits (1.21774 against 1.21770 mA at tap code
+5 at slow), so the tap currents of earlier runs stand.
+
+==========  ======================================  =================================
+Corner      Plain point, PADP minus PADN (mV)       Retaken, PADP minus PADN (mV)
+==========  ======================================  =================================
+slow        code 1 +0.14, code 2 +0.14,             -350.7, -330.7, -292.1, -273.5,
+            code 4 +0.15, code 5 +94.75,            -255.4
+            code 6 +112.20
+slow_cold   codes 1, 2, 3 and 5 +0.0004,            -357.7, -338.2, -319.1, -281.6,
+            code 7 +509.71                          -245.2
+fast        codes 1, 2 and 4 +0.0003                -370.0, -350.2, -311.2
+==========  ======================================  =================================
+
+At slow the held transient at tap code 5 failed every stepping from the
+tap-0 seed (NaN in the thermal limiter). Seeded from its own plain point,
+with the latch nodes left to the hold, it converged by true gmin stepping in
+90 CPU s (by hand on the decks of that run). Each tap-code point at slow is
+now retaken from its own plain point.
+
+The following table gives the figures of each corner from `signoff sim
+signoff/lane.toml blk_model_params --corner CORNER`. The baseline drift is
+the far end's mean over the last clock period of the baseline window, and
+the run fails when it exceeds 2% of the step's final value.
+
+==============================================  ========  =========  ========  ========
+Figure                                          tt        slow_cold  fast      slow
+==============================================  ========  =========  ========  ========
+Main step, end of record (mV)                   233.01    228.36     237.57    223.49
+Main step, baseline drift (mV)                  +0.042    +0.038     +0.012    +0.055
+Tap step at tap code 7, end of record (mV)      -82.46    -80.09     -82.93    -80.56
+Tap step, baseline drift (mV)                   -0.012    -0.012     -0.003    -0.021
+Held level 0, PADP minus PADN (mV)              -385.05   -377.57    -390.16   -371.27
+Tap-0 step run, pads at t=0 (mV)                -385.04   -377.57    -390.15   -371.46
+Tap-7 step run, pads at t=0 (mV)                -249.02   -245.18    -253.94   -237.83
+Tap-7 step run, expected pads (mV)              -250.10   -245.81    -254.15   -241.33
+Supply runs, pads at t=0, high and low (mV)     -386.47,  -379.97,   -391.40,  -373.41,
+                                                -383.56   -374.93    -388.87   -369.39
+Pad tolerance (mV)                              25.67     25.17      26.01     24.75
+Points retaken                                  0         5          3         5
+Far-end step, held levels 0 to 1 (mV)           238.41    233.78     241.57    229.87
+load_ohm (ohm)                                  51.29     53.84      49.42     51.91
+5 GHz input edge to cell clock (ps)             19.73     22.11      15.34     24.97
+Delay against die VCC (ps/mV)                   -0.00095  -0.00119   -0.00081  -0.00107
+==============================================  ========  =========  ========  ========
+
+The delay sensitivity moved by -0.00013 to -0.00036 ps/mV against note
+10.8, where the two supply transients shared one session and the second
+started from the end of the first. Over the 50 mV step that is at most
+0.018 ps on a delay of 15 to 25 ps. At slow it now reads -0.00107 ps/mV,
+against -0.00127 ps/mV from the supply run with wrong latches.
+
+The following table gives the CPU time of each run.
+
+=======================  =======  =========  =======  =======
+Run (CPU s)              tt       slow_cold  fast     slow
+=======================  =======  =========  =======  =======
+seed_wake                16.0     28.0       19.1     16.4
+seed                     4.5      2.5        2.9      8.1
+operating_points         136.6    241.4      84.0     189.3
+tap_code1 to tap_code7   not run  not run    not run  260.3
+held retakes             not run  305.2      186.9    609.7
+tap_point                4.0      14.9       23.7     not run
+tap_sweep                not run  not run    124.8    not run
+step_tap0                45.6     54.3       44.4     130.9
+step_tap7                45.2     51.7       40.2     162.3
+supply_high              13.9     12.9       10.1     108.0
+supply_low               14.4     13.6       11.0     109.8
+total                    280.2    724.5      547.3    1594.8
+=======================  =======  =========  =======  =======
+
+At slow the run takes 1594.8 CPU s, 609.7 of them for the five held
+retakes, each at about 95 to 134 CPU s of true gmin stepping. The same run
+without the retakes would take about 985 CPU s. The tap-code points would be
+cheaper if the plain points kept their latches, which is open. The model
+bench's time-out was raised from 20 to 70 minutes and the model parameter
+bench's from 30 to 60, so that each is at least twice the CPU time of its
+slowest run.
+
+The model bench at slow (`signoff sim signoff/lane.toml model --corner
+slow`) now passes its model parameter runs, with the figures of the slow
+column above, in 1411.4 CPU s, and its comparator runs. The trim on the
+link model then ends in CAL_FAIL with the scale code at 0 and the trim codes
+at 8, 8 and 8. The bench prints cal_fail 1 and stops there, before the link
+model, so zoh_rolloff and the model's eyes give no figure at slow. The
+ladder's scale range at slow stays open (note 9.9). The CPU time of the
+model parameter runs differed by 12% between this run and the model
+parameter bench's, with equal figures, because of the machine's load.
 
 11. Driver bench
 ================
@@ -1828,6 +2268,20 @@ the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 8). The stage
 holds level 0 with the 5 GHz clock stopped, and its operating point is
 seeded as in the model parameter runs (section 10).
 
+A plain operating point holds no latch, so each held point is the end of a
+short transient with the 5 GHz clock static (note 12.7). The transient's own
+operating point holds the 48 slice and post-cursor latch nodes of the output
+stage with .ic at the seed's values for the level, and the run lasts 200 ps
+with the comparator enabled. For the disabled state the same run goes on,
+enable falls 50 ps later through its 200 ohm over 50 ps, and the state is
+read 20 ns after that. The end state of each run seeds the AC analysis's
+operating point as an exact .nodeset, and the AC analysis keeps that
+operating point (`.option keepopinfo`). The bench reads PADP minus PADN at
+the end of the held run and at the AC operating point, and stops when either
+lies more than 50 mV from the seed's pads for the level held or when the
+comparator's gated bias disagrees with its enable. The seed is the copy
+without self-heating, within 5 mV of the heated pads at every corner run.
+
 Each pad is driven through a bias tee from a 50 ohm port source, and the two
 sources run in opposite phase. The tee's 10 mH choke keeps the channel and
 receiver on the pad for the operating point, so the stage sits where it sits
@@ -1840,22 +2294,31 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER` at each corner, after the change of note 5.14. The comparator
+CORNER` at each corner with the held points of note 12.7. The comparator
 state in run (enable low) and the enabled state are both measured, and the
-row takes the worse. Before that change the same bench gave 11.262,
-10.574, 12.598 and 9.875 dB and 366.81, 380.69, 315.86 and 429.23 fF per
-pad at tt, slow_cold, fast and slow.
+row takes the worse. At tt the bench stops on the disabled state's AC
+operating point (note 12.7), so its enabled figures there were read by hand
+with the return_loss program from the AC results that the stopped run had
+written. Before the held points the same bench gave 11.843, 11.015, 13.041
+and 10.460 dB at tt, slow_cold, fast and slow (after the change of note
+5.14), and before that change 11.262, 10.574, 12.598 and 9.875 dB.
 
-==================================  ============  ============  ============  ============
-Figure                              tt            slow_cold     fast          slow
-==================================  ============  ============  ============  ============
-Return loss, enable low (dB)        11.843        11.015        13.041        10.460
-Return loss, enable high (dB)       11.843        11.015        13.041        10.460
-Capacitance per pad at 5 GHz (fF)   339.25        357.41        298.53        389.91
-Zd at 5 GHz (ohm)                   77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
-PADP minus PADN, level 0 (mV)       -385.1        -377.6        -390.2        -371.3
-CPU time (s)                        428.4         155.0         150.8         979.8
-==================================  ============  ============  ============  ============
+========================================  ============  ============  ============  ============
+Figure                                    tt            slow_cold     fast          slow
+========================================  ============  ============  ============  ============
+Return loss, enable low (dB)              no figure     11.015        13.041        10.460
+Return loss, enable high (dB)             11.843        11.015        13.041        10.460
+Capacitance per pad at 5 GHz (fF)         339.25        357.41        298.53        389.91
+Zd at 5 GHz (ohm)                         77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
+PADP minus PADN, seed, level 0 (mV)       -382.8        -375.6        -389.4        -367.0
+PADP minus PADN, end of held run,         -385.0        -377.5        -390.1        -371.2
+enable high (mV)
+PADP minus PADN, AC operating point,      -385.0        -377.5        -390.1        -371.2
+enable high (mV)
+PADP minus PADN, AC operating point,      +383.3,       -377.6        -390.2        -371.3
+enable low (mV)                           stopped
+CPU time (s)                              stopped       230.9         183.0         825.1
+========================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
 -------------------
@@ -1919,26 +2382,28 @@ barely moves the pad load. Enable high and low differ by less than
 12.5 Run time
 -------------
 
-The bench takes more CPU time than the 3 minutes allowed for it at tt and
-slow. At slow_cold and fast every operating point converges by plain
-Newton, the disabled state's included, apart from the wake runs' initial
-points. At tt the disabled state needs dynamic gmin stepping in the points
-run and again in the AC run (note 12.2). At slow both seeds, both states of
-the points run and both AC runs need dynamic gmin stepping, as in note
-10.10. The table below gives the time of each run in CPU seconds, from the
-runs of the table in section 12.
+The table below gives the time of each run in CPU seconds, from the runs of
+the table in section 12. The wake runs' initial points need gmin or source
+stepping, as before, and the seeds converge by plain Newton. The held run's own operating point
+converges by plain Newton at tt, slow_cold and fast, and at slow only by
+true gmin stepping after dynamic gmin stepping failed, as note 6.9
+foresaw. Its .ic holds keep the latch nodes through the stepping. The AC
+operating points converge by plain Newton from the held runs' end states,
+apart from the disabled state at tt (note 12.7) and both states at slow,
+which need dynamic gmin stepping. The bench stops at tt before it prints
+its times, so that column is empty.
 
-===================  =========  =========  =========  =========
-Run                  tt         slow_cold  fast       slow
-===================  =========  =========  =========  =========
-seed_wake, enabled   27.6       49.6       58.5       27.8
-seed, enabled        8.5        5.9        9.9        130.8
-seed_wake, disabled  28.6       54.5       29.3       21.5
-seed, disabled       8.8        6.5        7.4        107.1
-points               216.6      20.7       22.0       314.8
-ports                138.3      17.8       23.7       377.9
-total                428.4      155.0      150.8      979.8
-===================  =========  =========  =========  =========
+=====================  =========  =========  =========  =========
+Run                    tt         slow_cold  fast       slow
+=====================  =========  =========  =========  =========
+seed_wake, enabled     stopped    67.4       76.3       22.6
+seed, enabled                     8.5        8.9        27.2
+seed_wake, disabled               76.8       32.7       21.0
+seed, disabled                    10.5       7.9        27.0
+held_level0                       37.3       31.9       385.9
+ports                  stopped    30.4       25.2       341.5
+total                  stopped    230.9      183.0      825.1
+=====================  =========  =========  =========  =========
 
 12.6 Pad capacitance at slow
 ----------------------------
@@ -1994,6 +2459,60 @@ The remainder came from incomplete switching of the data pairs at 105 C
 main cells, each pad carries 389.91 fF at slow and the return loss is
 10.460 dB, which leaves about 30 fF per pad for the extracted wiring before
 the row's 10 dB. The pad plate estimate is unchanged.
+
+12.7 Held points
+----------------
+
+ngspice applies .ic only in a transient's own operating point and .nodeset
+only in the first iterations, so the plain operating points that this bench
+used to take held no latch (design review, Review of the corners work,
+CR9). Each held point is now the end of a short transient, as section 12
+describes. At every corner run the enabled state's end lies within 5 mV of
+the seed, and its AC operating point, solved from the end state, lies
+within 0.05 mV of that end. Its own operating point converges by plain
+Newton except at slow (note 12.5).
+
+The disabled state is open at tt. The table below gives the attempts, each
+with `signoff sim signoff/lane.toml return_loss --corner tt` or by hand on
+the decks of that run.
+
+=================================================  ==================================  ==================================
+Attempt                                            Figure reached                      Why it fell short
+=================================================  ==================================  ==================================
+Disabled state from its own seed, latch nodes      dynamic gmin stepping failed, true  the disabled comparator, as in
+held with .ic, 200 ps run                          gmin stepping still running after   note 12.2
+                                                   8.3 CPU minutes, stopped
+Seeded from the enabled run's end outside the      dynamic gmin stepping after 4 CPU   as above
+comparator and from its own seed inside            minutes, stopped
+Enable falling 50 ps after the enabled state's     held run by plain Newton, pads      the AC operating point from the
+200 ps, read 20 ns later (the bench now)           -385.0 mV; AC operating point by    end state fell to gmin stepping
+                                                   dynamic gmin stepping at +383.3 mV  and lost the latch state
+AC operating point by hand, itl1 = 500             no convergence in 3.5 CPU minutes   Newton does not settle
+AC operating point by hand, rshunt 1e8             dynamic gmin stepping               not the shunt on floating nodes
+AC operating point by hand, gminsteps = 20         spice3 gmin stepping failed, then   no stepping keeps the latches
+                                                   source stepping
+AC operating point by hand, 1 Mohm on dec_a and    dynamic gmin stepping               not these two nodes alone
+ls (diagnostic copy only)
+AC operating point by hand from the enabled end    thermal limiter's NaN, dynamic      not the control nodes
+state with 24 control nodes at disabled values     gmin stepping
+=================================================  ==================================  ==================================
+
+The check of the AC operating point caught the lost latch state: the
+disabled AC point sat at the mirror of level 0, and the bench stopped with
+an error. A hand run of the held deck to 200 ns at tt shows what stays
+poorly defined once enable is low. At 20 ns the third pair and its mirror
+(d3, c3p and c3n) still move by 4.5, 2.6 and 1.9 mV/ns, and at 200 ns the
+decision gate's inner node dec_a and the ladder's source node ls still move
+by 0.15 and 0.10 mV/ns. dec_a lies between two PMOS that are both off, and
+ls between the ladder's cascode and sources, all off, so only leakage
+defines them. The bench prints the largest move of any node over the last
+ns of each held state (held_drift): for the disabled state 3.1 mV at
+slow_cold, 4.2 mV at fast and 104 mV at slow, where leakage is largest,
+and the AC operating point still came out at level 0 at all three. Note
+12.4 found the two enable states within 0.001 dB of each
+other at every corner, but the bench still measures both, and at tt it gives
+no figure until the disabled comparator's operating point is found without
+gmin stepping.
 
 13. Crossed corners
 ===================
