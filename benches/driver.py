@@ -199,15 +199,21 @@ def save_line(probes):
     return ["save all " + " ".join(sorted(vectors))] if vectors else []
 
 
-def end_of(path, run, probes):
+def end_of(path, run, probes, temperature=None):
     """Pads, VCC current, probes and node voltages at the end of a held point."""
     try:
         raw = rawfile.read_raw(path)
     except (RawFileError, OSError) as error:
         raise BenchError(f"{run}: {error}")
     path.unlink()
-    if raw["time"][-1] < HOLD_TIME * 0.999:
-        raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
+    if temperature is None:
+        if raw["time"][-1] < HOLD_TIME * 0.999:
+            raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
+    else:
+        sweep = [values for name, values in raw.items() if "sweep" in name]
+        if not sweep or abs(sweep[0][-1] - temperature) > 1e-3:
+            raise BenchError(f"the {run} run's temperature sweep in {path.name} did not reach "
+                             f"{temperature:g} C")
 
     def last(name):
         for key in (name, name.lower(), f"i({name})"):
@@ -216,7 +222,7 @@ def end_of(path, run, probes):
         raise BenchError(f"the {run} run saved no {name} in {path.name}")
 
     state = {name[2:-1]: float(values[-1]) for name, values in raw.items()
-             if name.startswith("v(") and "#" not in name}
+             if name.startswith("v(") and "#" not in name and "sweep" not in name}
     found = {"near": state["padp"] - state["padn"], "far": state["rxp"] - state["rxn"],
              "vcc_current": -last("i(vvcc)")}
     for name, vectors in probes.items():
@@ -261,12 +267,30 @@ class HeldPoints:
 # ------------------------------------------------------------------------------
 
 def held_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
-                 extra=()):
+                 extra=(), taps=False):
     """Held points, each set by alterparam and reset, read at the end of its transient."""
+    if swept(env):
+        return swept_session(env, directory, name, title, points, include, probes, comparator, level, extra,
+                             taps)
+    try:
+        return transient_session(env, directory, name, title, points, include, probes, comparator, level,
+                                 extra)
+    except BenchError as error:
+        if not taps:
+            raise
+        print(f"{name}: {error}; its points are taken again from plain points at {mp.TEMP_START:g} C")
+        return swept_session(env, directory, f"{name}_retake", title, points, include, probes, comparator,
+                             level, extra, taps)
+
+
+def transient_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
+                      extra=(), temperature=None):
     probes = probes or {}
     control = []
     for tag, lines in points:
         control += lines + save_line(probes)
+        if temperature is not None:
+            control.append(f"option temp={mp.number(temperature)}")
         control += [f"tran 1p {mp.number(HOLD_TIME)} 0 {mp.number(HOLD_STEP)}", f"write {tag}.raw"]
     circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
     try:
@@ -275,6 +299,102 @@ def held_session(env, directory, name, title, points, include, probes=None, comp
     except ModelParamsError as error:
         raise BenchError(str(error))
     return {tag: end_of(directory / f"{tag}.raw", name, probes) for tag, _ in points}
+
+
+# ------------------------------------------------------------------------------
+# Held points above 27 C
+# ------------------------------------------------------------------------------
+# At 105 C no start of the held transient converges without true gmin
+# stepping (design notes, section 11). Each point is therefore held at
+# 27 C, where the transient is cheap, and its end state is the exact
+# nodeset of a DC temperature sweep to the corner, which keeps each step's
+# state and so the latches. The sweep's last point is the held point.
+
+def swept(env):
+    return mp.temperature_sweep(env)
+
+
+# From an exact start at 27 C a single step to 105 C held the plant's
+# point as well as six, so three steps keep a margin at half the cost.
+SWEEP_STEPS = 3
+
+
+def sweep_line(env):
+    # A step rounded up in size would stop the sweep one point short.
+    temperature = env["temp"]
+    step = (temperature - mp.TEMP_START) / SWEEP_STEPS * (1 - 1e-9)
+    return f"dc temp {mp.number(mp.TEMP_START)} {mp.number(temperature)} {step:.10g}"
+
+
+def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
+    """Held points at 27 C, each from its own plain point at its tap code."""
+    # A held transient at a nonzero tap code from the tap-0 seed without the
+    # tap cells failed every stepping at slow and in one slow_cold sample.
+    # A plain point at 27 C and the tap code gives the other nodes, and the
+    # latch nodes are left to the hold.
+    control = ["set filetype=binary"]
+    for tag, lines in points:
+        control += lines + [f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {tag}_plain.raw"]
+    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
+    try:
+        mp.run_ngspice(directory, f"{name}_plain", mp.deck(f"{title}, plain points at {mp.TEMP_START:g} C",
+                                                           env, env["netlist"], circuit, control, include,
+                                                           level=level))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    holds = "".join(line + "\n" for line in include.read_text().splitlines() if line.startswith(".ic "))
+    results = {}
+    for tag, lines in points:
+        try:
+            raw = rawfile.read_raw(directory / f"{tag}_plain.raw")
+        except (RawFileError, OSError) as error:
+            raise BenchError(f"{name}_plain: {error}")
+        (directory / f"{tag}_plain.raw").unlink()
+        state = {key[2:-1]: float(values[-1]) for key, values in raw.items()
+                 if key.startswith("v(") and "#" not in key}
+        latches = {node for positive, negative, _ in mp.latch_pairs(state) for node in (positive, negative)}
+        start = directory / f"{tag}_plain.inc"
+        start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                 if node != "0" and node not in latches) + holds)
+        results.update(transient_session(env, directory, f"{name}_{tag}_start",
+                                         f"{title}, held at {mp.TEMP_START:g} C", [(tag, lines)], start,
+                                         probes, comparator, level, extra, temperature=mp.TEMP_START))
+    return results
+
+
+def swept_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
+                  extra=(), taps=False):
+    probes = probes or {}
+    if taps:
+        start = tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra)
+    else:
+        start = transient_session(env, directory, f"{name}_start", f"{title}, held at {mp.TEMP_START:g} C",
+                                  points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
+    if abs(env["temp"] - mp.TEMP_START) < 1:
+        return start
+    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
+    results = {}
+    for tag, lines in points:
+        # slices only: the start's levels are those of 27 C
+        _, state = start[tag]
+        held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
+        try:
+            mp.check_slices(state, held_level, f"{name}_start ({tag})")
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset = directory / f"{tag}_start.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        control = ["set filetype=binary"] + lines + save_line(probes) + [sweep_line(env), f"write {tag}.raw"]
+        session = f"{name}_{tag}"
+        try:
+            mp.run_ngspice(directory, session, mp.deck(f"{title}, swept from {mp.TEMP_START:g} C", env,
+                                                       env["netlist"], circuit, control, nodeset, level=level))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        results[tag] = end_of(directory / f"{tag}.raw", session, probes, env["temp"])
+    return results
 
 
 def binary_sum(base, bits, code):
@@ -316,7 +436,7 @@ def plant_runs(env, directory, include, notap, held, nominal):
     main = sum(found[f"plant3_main{cell}"] for cell in (1, 2, 3))
     points = [(f"tapbit{code}", setting(level=3, codes=reset, tap=code)) for code in (1, 2, 4)]
     results = held_session(env, directory, "plant_taps", "driver plant, tap currents at level 3, "
-                           "self-heating on", points, notap, tap_currents(), level=3)
+                           "self-heating on", points, notap, tap_currents(), level=3, taps=True)
     bits = {}
     for bit, (tag, (values, state)) in enumerate(results.items()):
         expected = found["plant3_near"] * (main - 3 * values["tap1"]) / main
@@ -390,9 +510,12 @@ def comparator_guess(env, directory, name, state, cases):
     ]
     full = driver_circuit(vdd, comparator=True, klu=False)
     circuit += full[full.index("* level comparator controls"):]
+    # where held points start at 27 C, so does the guess
+    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
     control = []
     for case, (scale, chop) in cases.items():
-        control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset", "op", f"write guess_{case}.raw"]
+        control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset"] + temperature
+        control += ["op", f"write guess_{case}.raw"]
     text = "\n".join([f"comparator guess at held level 3", f".include {env['header']}",
                       f".include {env['netlist']}", ".option warn=1 maxwarns=20 rshunt=1e10"] + circuit
                      + [".control", "set filetype=binary"] + control + ["echo run_complete", ".endc", ".end", ""])
@@ -571,7 +694,7 @@ def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
     main = sum(found[f"main{cell}_{code}"] for cell, code in zip((1, 2, 3), codes))
     points = [(f"tap{code}", setting(level=3, codes=codes, tap=code)) for code in TAP_CODES]
     results = held_session(env, directory, "trimmed_taps", "driver tap codes at level 3 and the trimmed codes, "
-                           "self-heating on", points, notap, delivered_currents(), level=3)
+                           "self-heating on", points, notap, delivered_currents(), level=3, taps=True)
     for code in TAP_CODES:
         values, state = results[f"tap{code}"]
         expected = measured["trimmed3_near"] * (main - 3 * found[f"tap_{code}"]) / main
@@ -712,8 +835,11 @@ def run(env, report):
         seed_file = mp.seed(env, directory)
     except ModelParamsError as error:
         raise BenchError(str(error))
-    include = hold_file(directory, seed_file, "hold")
-    notap = hold_file(directory, seed_file, "hold_without_taps", leave_out=mp.TAP_NODE)
+    # Above 27 C the held transients run at 27 C, so they take the seed's
+    # sweep start.
+    start_file = mp.start_seed(env, seed_file)
+    include = hold_file(directory, start_file, "hold")
+    notap = hold_file(directory, start_file, "hold_without_taps", leave_out=mp.TAP_NODE)
     held = HeldPoints(seed_file)
     found, checks = plant_runs(env, directory, include, notap, held, nominal)
     load, offset = write_cells(directory, found)
@@ -723,7 +849,7 @@ def run(env, report):
         report(name, value)
 
     # comparator on the same netlist, last in order
-    taps, offsets, reference, ladder_error = comparator_runs(env, directory, seed_file, include, held, found,
+    taps, offsets, reference, ladder_error = comparator_runs(env, directory, start_file, include, held, found,
                                                              load, offset)
     write_comparator(directory, taps, offsets)
     report("comparator_offset_normal_mv", 1e3 * offsets[0])
