@@ -77,13 +77,14 @@ def code_sources(prefix, parameter, bits):
     return lines
 
 
-def driver_circuit(vdd, comparator=False, klu=True):
+def driver_circuit(vdd, comparator=False, klu=True, parameters=None):
     data = {cell: mp.data_dc(cell) for cell in (1, 2, 3)}
     lines = [line for line in mp.bench_circuit(data, vdd, clock=STATIC_CLOCK)
              if not line.startswith(("vtap", "vtrim"))]
     if klu:
         lines = [".option klu", ""] + lines
-    lines += ["", "* codes", ".param " + " ".join(f"{name}={value}" for name, value in PARAMETERS.items())]
+    values = {**PARAMETERS, **(parameters or {})}
+    lines += ["", "* codes", ".param " + " ".join(f"{name}={value}" for name, value in values.items())]
     for cell in (1, 2, 3):
         lines += code_sources(f"trim{cell}_", f"c{cell}", 5)
     lines += code_sources("tap", "tapc", 3)
@@ -372,7 +373,6 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
                                   points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
     if abs(env["temp"] - mp.TEMP_START) < 1:
         return start
-    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
     results = {}
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
@@ -385,11 +385,18 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
         nodeset = directory / f"{tag}_start.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
                                    if node != "0"))
-        control = ["set filetype=binary"] + lines + save_line(probes) + [sweep_line(env), f"write {tag}.raw"]
+        # The codes go into the deck itself. A reset in these sessions was
+        # followed once by stray bytes in a saved vector's name.
+        parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+        deck_level = int(parameters.pop("lvl", level))
+        deck_tap = int(parameters.pop("tapc", 0))
+        circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+        control = ["set filetype=binary"] + save_line(probes) + [sweep_line(env), f"write {tag}.raw"]
         session = f"{name}_{tag}"
         try:
             mp.run_ngspice(directory, session, mp.deck(f"{title}, swept from {mp.TEMP_START:g} C", env,
-                                                       env["netlist"], circuit, control, nodeset, level=level))
+                                                       env["netlist"], circuit, control, nodeset, level=deck_level,
+                                                       tap=deck_tap))
         except ModelParamsError as error:
             raise BenchError(str(error))
         nodeset.unlink()

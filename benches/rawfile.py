@@ -22,7 +22,9 @@ def read_raw(path):
     count = points = None
     names = []
     in_variables = False
-    for line in data[:marker].decode(errors="replace").splitlines():
+    # Split on newlines alone: ngspice has been seen to write stray bytes
+    # into a name, and some of them count as line breaks to splitlines().
+    for line in data[:marker].decode(errors="replace").split("\n"):
         if line.startswith("No. Variables:"):
             count = int(line.split(":")[1])
         elif line.startswith("No. Points:"):
