@@ -311,6 +311,10 @@ def transient_session(env, directory, name, title, points, include, probes=None,
 # nodeset of a DC temperature sweep to the corner, which keeps each step's
 # state and so the latches. The sweep's last point is the held point.
 
+# end states at 27 C, by point, as guesses for later points held at 27 C
+START_STATES = {}
+
+
 def swept(env):
     return mp.temperature_sweep(env)
 
@@ -377,6 +381,7 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
         _, state = start[tag]
+        START_STATES[tag] = state
         held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
         try:
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
@@ -571,7 +576,10 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
                                {"chop0": (reference, 0), "chop1": (reference, 1)})
-    exact = hold_file(directory, seed_file, "comparator_exact", state, COMPARATOR_NODE)
+    # Above 27 C the trips are held at 27 C first, where the ladder's state
+    # at the corner was too far off as a guess (source stepping at slow).
+    start = START_STATES["ladder"] if swept(env) else state
+    exact = hold_file(directory, seed_file, "comparator_exact", start, COMPARATOR_NODE)
     lines = [f".nodeset v({node})={{chp==0 ? {value:.7g} : {guesses['chop1'][node]:.7g}}}"
              for node, value in sorted(guesses["chop0"].items()) if node in guesses["chop1"]]
     exact.write_text(exact.read_text() + "\n".join(lines) + "\n")
