@@ -268,7 +268,7 @@ class HeldPoints:
 # ------------------------------------------------------------------------------
 
 def held_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
-                 extra=(), taps=False):
+                 extra=(), taps=None):
     """Held points, each set by alterparam and reset, read at the end of its transient."""
     if swept(env):
         return swept_session(env, directory, name, title, points, include, probes, comparator, level, extra,
@@ -279,7 +279,7 @@ def held_session(env, directory, name, title, points, include, probes=None, comp
     except BenchError as error:
         if not taps:
             raise
-        print(f"{name}: {error}; its points are taken again from plain points at {mp.TEMP_START:g} C")
+        print(f"{name}: {error}; its points are taken again from tap code 0 at {mp.TEMP_START:g} C")
         return swept_session(env, directory, f"{name}_retake", title, points, include, probes, comparator,
                              level, extra, taps)
 
@@ -322,61 +322,78 @@ def swept(env):
 # From an exact start at 27 C a single step to 105 C held the plant's
 # point as well as six, so three steps keep a margin at half the cost.
 SWEEP_STEPS = 3
+TAP_SWEEP_STEPS = 12
 
 
 def sweep_line(env):
     # A step rounded up in size would stop the sweep one point short.
     temperature = env["temp"]
+    if abs(temperature - mp.TEMP_START) < 1:
+        return f"dc temp {mp.number(temperature)} {mp.number(temperature)} 1"
     step = (temperature - mp.TEMP_START) / SWEEP_STEPS * (1 - 1e-9)
     return f"dc temp {mp.number(mp.TEMP_START)} {mp.number(temperature)} {step:.10g}"
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
-    """Held points at 27 C, each from its own plain point at its tap code."""
-    # A held transient at a nonzero tap code from the tap-0 seed without the
-    # tap cells failed every stepping at slow and in one slow_cold sample.
-    # A plain point at 27 C and the tap code gives the other nodes, and the
-    # latch nodes are left to the hold.
-    control = ["set filetype=binary"]
-    for tag, lines in points:
-        control += lines + [f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {tag}_plain.raw"]
-    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
-    try:
-        mp.run_ngspice(directory, f"{name}_plain", mp.deck(f"{title}, plain points at {mp.TEMP_START:g} C",
-                                                           env, env["netlist"], circuit, control, include,
-                                                           level=level))
-    except ModelParamsError as error:
-        raise BenchError(str(error))
-    holds = "".join(line + "\n" for line in include.read_text().splitlines() if line.startswith(".ic "))
+    """Tap points at 27 C, swept up from an exact point at tap code 0."""
+    # A held transient or a plain point at a nonzero tap code, from the seed
+    # without the tap cells, failed every stepping at slow, and so did a DC
+    # point from a transient that ramped the tap sources (notes 11.18 and
+    # 11.20). Each point is held at tap code 0, and its end state starts a
+    # DC sweep of the set tap bits from 0 to VDD, each step from the last.
+    starts = [(tag, [line for line in lines if not line.startswith("alterparam tapc")]) for tag, lines in points]
+    start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
+                              f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
+                              temperature=mp.TEMP_START)
+    vdd = env["vdd"]
     results = {}
     for tag, lines in points:
+        _, state = start[tag]
+        nodeset = directory / f"{tag}_tap0.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+        deck_level = int(parameters.pop("lvl", level))
+        code = int(parameters.pop("tapc", 0))
+        circuit = [line for line in driver_circuit(vdd, comparator=comparator, parameters=parameters)
+                   if not line.startswith("vtap")]
+        circuit += ["", "* set tap bits ride on one swept source", "vtapsweep tapsweep 0 dc 0"]
+        circuit += [f"vtap{bit} tap{bit}_src {'tapsweep' if (code >> bit) & 1 else '0'} dc 0" for bit in range(3)]
+        circuit += list(extra)
+        session = f"{name}_{tag}_taps"
+        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}",
+                   f"dc vtapsweep 0 {mp.number(vdd)} {mp.number(vdd / TAP_SWEEP_STEPS)}",
+                   f"write {tag}_taps.raw"]
         try:
-            raw = rawfile.read_raw(directory / f"{tag}_plain.raw")
+            mp.run_ngspice(directory, session, mp.deck(f"{title}, tap bits swept at {mp.TEMP_START:g} C", env,
+                                                       env["netlist"], circuit, control, nodeset,
+                                                       level=deck_level, tap=code))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        path = directory / f"{tag}_taps.raw"
+        try:
+            raw = rawfile.read_raw(path)
         except (RawFileError, OSError) as error:
-            raise BenchError(f"{name}_plain: {error}")
-        (directory / f"{tag}_plain.raw").unlink()
-        state = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                 if key.startswith("v(") and "#" not in key}
-        latches = {node for positive, negative, _ in mp.latch_pairs(state) for node in (positive, negative)}
-        start = directory / f"{tag}_plain.inc"
-        start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                 if node != "0" and node not in latches) + holds)
-        results.update(transient_session(env, directory, f"{name}_{tag}_start",
-                                         f"{title}, held at {mp.TEMP_START:g} C", [(tag, lines)], start,
-                                         probes, comparator, level, extra, temperature=mp.TEMP_START))
+            raise BenchError(f"{session}: {error}")
+        path.unlink()
+        sweep = [values for key, values in raw.items() if "sweep" in key]
+        if not sweep or abs(sweep[0][-1] - vdd) > 1e-6:
+            raise BenchError(f"the {session} run's tap sweep did not reach {vdd:g} V")
+        tapped = {key[2:-1]: float(values[-1]) for key, values in raw.items()
+                  if key.startswith("v(") and "#" not in key and "sweep" not in key}
+        results[tag] = (start[tag][0], tapped)
     return results
 
 
 def swept_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
-                  extra=(), taps=False):
+                  extra=(), taps=None):
     probes = probes or {}
     if taps:
-        start = tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra)
+        start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
     else:
         start = transient_session(env, directory, f"{name}_start", f"{title}, held at {mp.TEMP_START:g} C",
                                   points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
-    if abs(env["temp"] - mp.TEMP_START) < 1:
-        return start
     results = {}
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
@@ -448,7 +465,7 @@ def plant_runs(env, directory, include, notap, held, nominal):
     main = sum(found[f"plant3_main{cell}"] for cell in (1, 2, 3))
     points = [(f"tapbit{code}", setting(level=3, codes=reset, tap=code)) for code in (1, 2, 4)]
     results = held_session(env, directory, "plant_taps", "driver plant, tap currents at level 3, "
-                           "self-heating on", points, notap, tap_currents(), level=3, taps=True)
+                           "self-heating on", points, notap, tap_currents(), level=3, taps=include)
     bits = {}
     for bit, (tag, (values, state)) in enumerate(results.items()):
         expected = found["plant3_near"] * (main - 3 * values["tap1"]) / main
@@ -709,7 +726,7 @@ def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
     main = sum(found[f"main{cell}_{code}"] for cell, code in zip((1, 2, 3), codes))
     points = [(f"tap{code}", setting(level=3, codes=codes, tap=code)) for code in TAP_CODES]
     results = held_session(env, directory, "trimmed_taps", "driver tap codes at level 3 and the trimmed codes, "
-                           "self-heating on", points, notap, delivered_currents(), level=3, taps=True)
+                           "self-heating on", points, notap, delivered_currents(), level=3, taps=include)
     for code in TAP_CODES:
         values, state = results[f"tap{code}"]
         expected = measured["trimmed3_near"] * (main - 3 * found[f"tap_{code}"]) / main
