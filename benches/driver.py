@@ -386,11 +386,56 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
     return results
 
 
+def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
+    """Held points at 27 C, each from its own plain point at its tap code."""
+    # A held transient at a nonzero tap code from the tap-0 seed without the
+    # tap cells failed every stepping at slow and in one slow_cold sample.
+    # A plain point at 27 C and the tap code gives the other nodes, and the
+    # latch nodes are left to the hold.
+    control = ["set filetype=binary"]
+    for tag, lines in points:
+        control += lines + [f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {tag}_plain.raw"]
+    circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
+    try:
+        mp.run_ngspice(directory, f"{name}_plain", mp.deck(f"{title}, plain points at {mp.TEMP_START:g} C",
+                                                           env, env["netlist"], circuit, control, include,
+                                                           level=level))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    holds = "".join(line + "\n" for line in include.read_text().splitlines() if line.startswith(".ic "))
+    results = {}
+    for tag, lines in points:
+        try:
+            raw = rawfile.read_raw(directory / f"{tag}_plain.raw")
+        except (RawFileError, OSError) as error:
+            raise BenchError(f"{name}_plain: {error}")
+        (directory / f"{tag}_plain.raw").unlink()
+        state = {key[2:-1]: float(values[-1]) for key, values in raw.items()
+                 if key.startswith("v(") and "#" not in key}
+        latches = {node for positive, negative, _ in mp.latch_pairs(state) for node in (positive, negative)}
+        start = directory / f"{tag}_plain.inc"
+        start.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                 if node != "0" and node not in latches) + holds)
+        results.update(transient_session(env, directory, f"{name}_{tag}_start",
+                                         f"{title}, held at {mp.TEMP_START:g} C", [(tag, lines)], start,
+                                         probes, comparator, level, extra, temperature=mp.TEMP_START))
+    return results
+
+
 def swept_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
                   extra=(), taps=None):
     probes = probes or {}
     if taps:
-        start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
+        # The sweep of the tap bits is tried first, then the plain points.
+        try:
+            start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
+            for tag, lines in points:
+                held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
+                mp.check_slices(start[tag][1], held_level, f"{name}_start ({tag})")
+        except (BenchError, ModelParamsError) as error:
+            print(f"{name}: {error}; its points are taken again from plain points at {mp.TEMP_START:g} C")
+            start = plain_starts(env, directory, f"{name}_plain", title, points, include, probes, comparator,
+                                 level, extra)
     else:
         start = transient_session(env, directory, f"{name}_start", f"{title}, held at {mp.TEMP_START:g} C",
                                   points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
