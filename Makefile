@@ -66,7 +66,7 @@ driver-search: measure
 	$(SIGNOFF) sim benches/driver_search.toml driver_search --corner tt,slow_cold --samples 2 -j 2 --out $(BUILD)/signoff/driver_search
 
 level-plot: measure model
-	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow,slow_cold,fast --samples 5 -j 2 --out $(BUILD)/signoff/driver_levels
+	$(SIGNOFF) sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out $(BUILD)/signoff/driver_levels
 	$(PYTHON) benches/plot_levels.py $(BUILD)/signoff/driver_levels doc/plots/level_ratio.png
 
 channel-plot: deps

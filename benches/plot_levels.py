@@ -7,9 +7,9 @@
 Reads the driver bench's printed figures (command.log of every corner and
 sample folder under RUN/spec/driver/). doc/plots/level_ratio.png is drawn
 from the run of `signoff sim signoff/lane.toml driver --corner
-tt,slow_cold,fast --samples 5 -j 2 --out build/signoff/driver_levels`, which
-leaves out slow (design note 11.14); `make level-plot` runs all four
-corners. The figure names the runs it was made from.
+slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`
+(design note 11.22); `make level-plot` runs all four corners. The figure
+names the runs it was made from.
 """
 
 import re

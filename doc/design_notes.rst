@@ -1867,7 +1867,9 @@ device as one with it (kit and tool notes, section 2).
 A held point is the operating point of a 200 ps transient with the clocks
 static, in which .ic holds the slice and post-cursor latch nodes at the
 seed's values for the level, read at the transient's end. The seed is that
-of note 10.1. Each held point is checked in two ways, and a point that
+of note 10.1. Above 27 C the transient runs at 27 C from the seed's sweep
+start, and its end state is the exact start of a DC temperature sweep to
+the corner, whose last point is the held point (note 11.19). Each held point is checked in two ways, and a point that
 fails either stops the run. The near-end differential must lie within a
 quarter of a level step of the seed's line for the held level (or of level
 3 less the tap cells' share at a nonzero tap code), and every slice latch
@@ -2149,7 +2151,7 @@ stepping and converged by true gmin stepping, about 35 CPU s each in the
 plant session (`signoff sim signoff/lane.toml driver --corner slow`,
 stopped in its plant session). A mismatch sample needs about 25 held points
 and the run without mismatch about 110, so the bench was not run to its end
-at slow. This is open.
+at slow. Note 11.19 gives the fix.
 
 11.15 Figures at tt, slow_cold and fast
 ---------------------------------------
@@ -2256,6 +2258,98 @@ small (same run as note 11.15). The run stopped there with an error, so
 that sample has no figure. The plant needs the tap currents only to fill
 cells.txt, since the trim runs at tap code 0. A seed at the tap code, as
 in the model parameter runs' tap sweep (note 10.4), was not tried.
+Note 11.20 gives the fix.
+
+11.19 Held points above 27 C
+----------------------------
+
+At 27 C a held transient converges by plain Newton at every corner's
+models, and a DC temperature sweep keeps each step's state (note 6.9). At
+slow every held point is therefore first held at 27 C, with the seed's
+sweep start for its nodesets and latch values, and the end state of that
+transient is the exact nodeset of a DC sweep from 27 C to 105 C. The
+sweep's last point is the held point, and it is checked against its level
+as at any other corner. The transient at 27 C is checked on the slices
+only, because its levels are those of 27 C. Each sweep is a session of its
+own, because a nodeset cannot change between analyses, and its codes are
+written into the deck (note 11.21).
+
+On the plant deck at level 0 and trim code 1 at slow, the sweep converged
+by plain Newton at every step. Sweeps of six, three, two and one step gave
+the same near-end level to 0.06 uV, in 7.1, 5.9, 4.8 and 4.3 CPU s (about
+2.5 CPU s of each is the deck's load). The bench takes three steps. A held
+point at slow then costs about 3 CPU s at 27 C and 4 to 5 CPU s for its
+sweep, against about 35 CPU s by true gmin stepping before. The same
+plant point held at level 3 gave +371.27 mV at the near end, the mirror of
+the model parameter runs' held level 0 at slow (note 10.12).
+
+11.20 Tap points at slow
+------------------------
+
+At slow the first tap point of the plant (tap code 1, level 3), held at
+27 C from the seed without the tap cells' nodes, failed as in note 11.18:
+NaN in the thermal limiter, failed dynamic gmin, true gmin and source
+stepping, and a time step too small in the transient's operating point
+(`signoff sim signoff/lane.toml driver --corner slow --samples 0`). Three
+starts were tried for the tap points, each at 27 C and then swept to 105 C
+as in note 11.19.
+
+First, as the model parameter runs do at slow (note 10.12), a plain
+operating point at 27 C and the tap code, from the seed without the tap
+cells' nodes, gave every node but the latch nodes, which were left to the
+hold of the following transient. In the run without mismatch the plain
+points needed dynamic gmin stepping (24 CPU s for three points), and tap
+codes 1, 2 and 4 gave +350.69, +330.71 and +292.13 mV at the near end,
+which agree with the model parameter runs' retaken points at slow (350.7,
+330.7 and 292.1 mV). In mismatch samples 1 and 2 the plain point at tap
+code 1 failed every stepping and stopped on a time step too small (first
+run of note 11.22).
+
+Second, the held transient started at tap code 0, where it converges as
+any level does, and the tap sources ramped to the code over 50 ps. The
+transient's end state then seeded the DC sweep. The tap cells and vbn had
+not settled 150 ps after the ramp (note 11.8), so the DC point's first
+step was off: in sample 4 it fell to gmin stepping and balanced a latch
+(+15.83 mV at the near end against +359.9 mV), and in sample 5 the DC
+point at tap code 2 failed.
+
+Third, which the bench keeps, the held transient at tap code 0 and 27 C
+gives an exact state, and a DC sweep of the set tap bits from 0 to VDD in
+12 steps, each from the last, carries it to the tap code at 27 C. Its last
+point is then swept to the corner's temperature. At tt, slow_cold and fast
+a tap session first runs as before, and only where it fails are its points
+taken again by this route, which covers the failure of note 11.18.
+
+11.21 Stray bytes in a raw file
+-------------------------------
+
+In the first run with the sweeps of note 11.19, each sweep session set its
+codes by alterparam and reset. One sweep at slow wrote a raw file whose
+date line and one saved node name (a latch node of slice 1) held stray
+bytes, one of which counts as a line break to Python's splitlines(), so
+the raw file reader found 3209 names for 3210 vectors and the run stopped.
+The sweep sessions now write their codes into the deck and run no reset,
+and the raw file reader splits its header on newlines alone, so a garbled
+name can no longer shift the vectors. A garbled latch name would still fail
+the slice check.
+
+11.23 Circuit fault and the cost at slow
+----------------------------------------
+
+The fault tap_companion_missing of note 11.7 reruns the driver bench
+without mismatch at every corner. On a copy of the project with the patch
+applied, `signoff sim signoff/lane.toml driver --corner tt --samples 0`
+gave a VCC current spread over codes of 2.733 %, against 0.296 % without
+the patch in the run of note 11.22, so supply_current_code (at most 1 %)
+catches it. That run took 391 CPU s and trimmed to codes 8, 8, 8 and scale
+17. It was made before the tap routes of note 11.20, which do not change
+a run at tt unless a tap session fails.
+
+Splitting the bench into one for the plant, trim and levels and one for
+the de-emphasis and supply-current rows over the codes would shorten each
+run, but every figure that the locked limits name carries the prefix
+driver., which is the bench's name, so the figures cannot move to a second
+bench. The bench stays whole.
 
 12. Return loss
 ===============
