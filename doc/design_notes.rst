@@ -2333,6 +2333,83 @@ and the raw file reader splits its header on newlines alone, so a garbled
 name can no longer shift the vectors. A garbled latch name would still fail
 the slice check.
 
+11.22 Figures at the four corners
+---------------------------------
+
+The tables below come from two runs. The first, `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, gave the
+figures at tt, slow_cold and fast. Its runs at slow stopped in the tap and
+trip points of notes 11.20 and 11.19 while those were being changed, and
+the run without mismatch at slow was then made on its own by `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow`
+with the bench of notes 11.19 to 11.21. At slow the run without mismatch had passed its plant, tap, ladder and trip points when these tables were made, and its figures are not given; the mismatch samples at slow were not run with the final bench.
+The first table gives the runs without mismatch.
+
+==============================================  ==============  ==============  ==============  ==============  ===================================
+Figure                                          tt              slow            slow_cold       fast            Limit
+==============================================  ==============  ==============  ==============  ==============  ===================================
+Outer swing, far end, levels held (Vppd)        0.7152          -               0.6986          0.7247          at least 0.65 at slow and slow_cold
+Level ratio before trim                         0.99997         0.99996         0.99998         0.99999         reported
+Level ratio after trim                          0.99997         -               0.99213         0.99999         at least 0.95
+Trim codes, cells 1 to 3, and scale             8, 8, 8, 17     -               8, 7, 8, 9      8, 8, 8, 21
+Comparator offset, normal and chopped (mV)      +0.146, +0.147  -               +0.083, +0.085  +0.031, +0.032
+Level pairs out of order, 20 settings           0               -               0               0               0
+De-emphasis at tap code 0 (dB)                  0.0000          -               0.0000          0.0000          at most 0.1
+De-emphasis at tap code 7 (dB)                  6.362           -               6.359           6.322           at least 6
+De-emphasis reversals                           0               -               0               0               0
+VCC current spread over held levels (%)         0.0002          -               0.0002          0.0000          at most 1
+VCC current spread over codes (%)               0.296           -               0.179           0.589           at most 1
+VCC current at level 0, trimmed (mA)            53.05           -               49.67           56.66
+Worst VCE (V)                                   1.127           -               1.187           1.226
+Worst forward base-collector voltage (V)        0.271           -               0.280           0.264
+Worst reverse VBE (V)                           -0.243          -               -0.384          -0.386
+Worst thin-oxide voltage (V)                    1.200           -               1.140           1.260
+Worst thin-oxide voltage, IREF 0, bias off (V)  -               -               -               1.260           at fast
+Ladder sum against the measured tap (mV)        2.17            -               4.78            1.13
+CPU time (s)                                    375             -               588             748
+==============================================  ==============  ==============  ==============  ==============  ===================================
+
+The next table gives every run's level ratio before and after trim, the
+logic's codes and cal_fail, and the CPU time of the run. Untrimmed is trim
+code 8 on every cell, and a dash marks a run that stopped.
+
+==========  ========  ============  ===========  ================  =========  ========
+Corner      Sample    Before trim   After trim   Codes and scale   cal_fail   CPU (s)
+==========  ========  ============  ===========  ================  =========  ========
+tt          nominal   0.99997       0.99997      8, 8, 8, 17       0          375
+tt          1         0.99311       0.99846      8, 7, 9, 16       0          149
+tt          2         0.99401       0.99088      9, 6, 10, 19      0          149
+tt          3         0.99250       0.98827      9, 7, 9, 18       0          159
+tt          4         0.99410       0.99615      9, 8, 8, 19       0          144
+tt          5         0.99509       0.99421      7, 9, 9, 15       0          128
+slow        nominal   0.99996       -            -                 -          -
+slow        1         -             -            -                 -          -
+slow        2         -             -            -                 -          -
+slow        3         -             -            -                 -          -
+slow        4         -             -            -                 -          -
+slow        5         -             -            -                 -          -
+slow_cold   nominal   0.99998       0.99213      8, 7, 8, 9        0          588
+slow_cold   1         0.99650       0.99256      9, 8, 8, 9        0          187
+slow_cold   2         0.99245       0.99198      8, 6, 9, 11       0          229
+slow_cold   3         0.99444       0.98848      8, 7, 9, 10       0          198
+slow_cold   4         -             -            -                 -          -
+slow_cold   5         0.99485       0.99865      7, 8, 8, 8        0          187
+fast        nominal   0.99999       0.99999      8, 8, 8, 21       0          748
+fast        1         0.99259       0.99425      9, 7, 9, 21       0          191
+fast        2         0.99224       0.99283      9, 6, 9, 24       0          192
+fast        3         0.99120       0.99106      8, 7, 9, 23       0          183
+fast        4         0.99069       0.99693      9, 8, 8, 23       0          222
+fast        5         0.99466       0.99810      7, 8, 8, 19       0          205
+==========  ========  ============  ===========  ================  =========  ========
+
+With the scale range at 0 to 31, mismatch sample 2 at fast, which ended in
+CAL_FAIL at scale 16 in note 11.15, trims to scale 24. At slow_cold the run
+without mismatch trims to 8, 7, 8 with the ratio at 0.99213, below its
+0.99998 at code 8, as the common comparator offset of note 11.15 allows.
+Mismatch sample 4 at slow_cold stopped in its plant tap points: the tap
+session failed as in note 11.18, and its retake (note 11.20, third start)
+left xdut.ep2_p at -0.201 V at level 3 after the tap sweep, so the slice
+check stopped the run. The fallback to plain points was added after that
+run.
+
 11.23 Circuit fault and the cost at slow
 ----------------------------------------
 

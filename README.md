@@ -112,31 +112,33 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. The bench is the `driver` bench of signoff/lane.toml. The table below gives the run without mismatch at each corner, from `signoff sim signoff/lane.toml driver --corner tt,slow_cold,fast --samples 5 -j 2` (design note 11.15, where the mismatch samples are listed). At slow every held point needs true gmin stepping, and the bench was not run there (design note 11.14), so every driver row stands in signoff/pending for slow.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The bench is the `driver` bench of signoff/lane.toml.
 
-| Figure | tt | slow_cold | fast | Limit |
-|---|---|---|---|---|
-| Outer swing, far end, levels held (Vppd) | 0.7152 | 0.7013 | 0.7247 | at least 0.65 at slow_cold |
-| Level ratio before trim | 0.99997 | 0.99998 | 0.99999 | reported |
-| Level ratio after trim | 0.99997 | 0.99998 | 0.99999 | at least 0.95 |
-| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 7 | 8, 8, 8, 2 | 8, 8, 8, 13 |  |
-| Comparator offset, normal and chopped (mV) | +0.151, +0.152 | +0.114, +0.116 | -0.010, -0.009 |  |
-| Level pairs out of order, 20 settings | 0 | 0 | 0 | 0 |
-| De-emphasis at tap code 0 (dB) | 0.0000 | 0.0000 | 0.0000 | at most 0.1 |
-| De-emphasis at tap code 7 (dB) | 6.362 | 6.332 | 6.322 | at least 6 |
-| De-emphasis reversals | 0 | 0 | 0 | 0 |
-| VCC current spread over held levels (%) | 0.0002 | 0.0002 | 0.0000 | at most 1 |
-| VCC current spread over codes (%) | 0.296 | 0.178 | 0.589 | at most 1 |
-| VCC current at level 0, trimmed (mA) | 53.05 | 49.67 | 56.66 |  |
-| Worst VCE (V) | 1.127 | 1.187 | 1.226 |  |
-| Worst forward base-collector voltage (V) | 0.271 | 0.280 | 0.264 |  |
-| Worst reverse VBE (V) | -0.243 | -0.384 | -0.386 |  |
-| Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.260 |  |
-| Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | 1.260 | at fast |
-| Ladder sum against the measured tap (mV) | 3.75 | 6.31 | 2.10 |  |
-| CPU time (s) | 402 | 603 | 850 |  |
+The table below gives the run without mismatch at each corner. The tt, slow_cold and fast columns come from `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, and the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow` (design note 11.22, where the mismatch samples are listed). At slow the run without mismatch had passed its plant, tap, ladder and trip points when these tables were made, and its figures are not given; the mismatch samples at slow were not run with the final bench.
 
-doc/plots/level_ratio.png draws the level ratio before and after trim of the same run, nominal and five samples at tt, slow_cold and fast (benches/plot_levels.py).
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Outer swing, far end, levels held (Vppd) | 0.7152 | - | 0.6986 | 0.7247 | at least 0.65 at slow and slow_cold |
+| Level ratio before trim | 0.99997 | 0.99996 | 0.99998 | 0.99999 | reported |
+| Level ratio after trim | 0.99997 | - | 0.99213 | 0.99999 | at least 0.95 |
+| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 17 | - | 8, 7, 8, 9 | 8, 8, 8, 21 |  |
+| Comparator offset, normal and chopped (mV) | +0.146, +0.147 | - | +0.083, +0.085 | +0.031, +0.032 |  |
+| Level pairs out of order, 20 settings | 0 | - | 0 | 0 | 0 |
+| De-emphasis at tap code 0 (dB) | 0.0000 | - | 0.0000 | 0.0000 | at most 0.1 |
+| De-emphasis at tap code 7 (dB) | 6.362 | - | 6.359 | 6.322 | at least 6 |
+| De-emphasis reversals | 0 | - | 0 | 0 | 0 |
+| VCC current spread over held levels (%) | 0.0002 | - | 0.0002 | 0.0000 | at most 1 |
+| VCC current spread over codes (%) | 0.296 | - | 0.179 | 0.589 | at most 1 |
+| VCC current at level 0, trimmed (mA) | 53.05 | - | 49.67 | 56.66 |  |
+| Worst VCE (V) | 1.127 | - | 1.187 | 1.226 |  |
+| Worst forward base-collector voltage (V) | 0.271 | - | 0.280 | 0.264 |  |
+| Worst reverse VBE (V) | -0.243 | - | -0.384 | -0.386 |  |
+| Worst thin-oxide voltage (V) | 1.200 | - | 1.140 | 1.260 |  |
+| Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
+| Ladder sum against the measured tap (mV) | 2.17 | - | 4.78 | 1.13 |  |
+| CPU time (s) | 375 | - | 588 | 748 |  |
+
+doc/plots/level_ratio.png draws the level ratio before and after trim of both runs, nominal and mismatch samples (benches/plot_levels.py).
 
 ## 3. Getting started
 
