@@ -2283,6 +2283,12 @@ sweep, against about 35 CPU s by true gmin stepping before. The same
 plant point held at level 3 gave +371.27 mV at the near end, the mirror of
 the model parameter runs' held level 0 at slow (note 10.12).
 
+The trip points first took the ladder point's state at 105 C as their
+guess at 27 C. Their start transient failed dynamic and true gmin stepping
+and was still in source stepping after two minutes, so that run was
+stopped by hand (first run of note 11.22). The trip points now start from
+the ladder point's end state at 27 C.
+
 11.20 Tap points at slow
 ------------------------
 
