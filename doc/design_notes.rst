@@ -2287,7 +2287,18 @@ The trip points first took the ladder point's state at 105 C as their
 guess at 27 C. Their start transient failed dynamic and true gmin stepping
 and was still in source stepping after two minutes, so that run was
 stopped by hand (first run of note 11.22). The trip points now start from
-the ladder point's end state at 27 C.
+the ladder point's end state at 27 C. In the run without mismatch at slow
+of note 11.22 that start converged, but each trip point's sweep fell to
+dynamic gmin stepping at its first step and took 30 to 60 CPU s, because
+the comparator's second stage has not settled at the end of the 200 ps
+transient. The plant, its tap points and the ladder took about 3 CPU
+minutes after the seed, and the trip points about 10. With about 7 CPU
+minutes for the 84 trimmed points and 3 for the tap codes, the run
+without mismatch at slow needs about 24 to 27 CPU minutes, above the 20
+aimed at, and a mismatch sample about 15, above the 6 aimed at, most of
+it in the trip points. A longer hold for the trip points, so that their
+sweeps start settled, is the next step. The bench's time-out (140
+minutes) stays above twice the slowest run.
 
 11.20 Tap points at slow
 ------------------------
@@ -2346,7 +2357,7 @@ The tables below come from two runs. The first, `signoff sim signoff/lane.toml d
 figures at tt, slow_cold and fast. Its runs at slow stopped in the tap and
 trip points of notes 11.20 and 11.19 while those were being changed, and
 the run without mismatch at slow was then made on its own by `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow`
-with the bench of notes 11.19 to 11.21. At slow the run without mismatch had passed its plant, tap, ladder and trip points when these tables were made, and its figures are not given; the mismatch samples at slow were not run with the final bench.
+with the bench of notes 11.19 to 11.21. At slow the run without mismatch had passed its plant, tap and ladder points and was in its trip points when these tables were made, so its column holds only the level ratio before trim. The mismatch samples at slow were not run with the final bench.
 The first table gives the runs without mismatch.
 
 ==============================================  ==============  ==============  ==============  ==============  ===================================
