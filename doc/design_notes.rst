@@ -1993,30 +1993,63 @@ parameter bench's, with equal figures, because of the machine's load.
 ================
 
 The driver bench (benches/driver.py) runs the output stage with the bias
-block, the level comparator on the pads, pad_esd, the decoupling, the 1 nH
-and 0.2 ohm VCC feed, the channel and the 50 ohm receivers to the board
-rail, as in the model parameter runs of section 10. The comparator is
-enabled, and its controls, the trim codes, the tap code and the scale code
-come from 1.2 V bench sources through 200 ohm. Every figure comes from one
-ngspice session with self-heating on, so the mismatch sample of a run holds
-from the untrimmed levels through the trim search to the level order sweep.
-The session starts from the seed of note 10.1 and from one operating point
-that gives the comparator's nodes (note 11.3).
+block, pad_esd, the decoupling, the 1 nH and 0.2 ohm VCC feed, the channel
+and the 50 ohm receivers to the board rail, as in the model parameter runs
+of section 10, with the level comparator on the pads. The trim codes, the
+tap code, the scale code and the comparator's controls come from 1.2 V
+bench sources through 200 ohm. signoff runs the bench once for each corner
+and mismatch sample. A run is split over several ngspice sessions, each on
+the run's header and netlist with the same instances in the same order and
+the comparator's instance last. A sample's mismatch is therefore the same
+in every session, and a session without the comparator draws every other
+device as one with it (kit and tool notes, section 2).
 
-Held levels are operating points at tap code 0, each read with the
-comparator against its own reference. The trim search follows the logic's
-rule: the scale at level 3 against +3 units, cell 1 at level 1 against -1
-unit and cell 3 at level 2 against +1 unit, with cell 2 as the reference.
-For each polarity a bisection finds the flip code, the lowest code at which
-that polarity asks for a lower code, in at most five operating points. The
-codes between the two flip codes form the disagreement band, and the code
-settles at its middle, rounded down, or on the last code that asks for up
-where there is no band, as in the logic. From the second pass on, each
-bisection first tries the last flip code and the code below it. Passes
-repeat until none moves a code, at most four, and the three cell codes are
-then shifted together so that their mean is mid-scale. The tap codes are
-a DC sweep at held level 3 and the trimmed codes, and the level order is a
-DC sweep over trim settings at each held level.
+A held point is the operating point of a 200 ps transient with the clocks
+static, in which .ic holds the slice and post-cursor latch nodes at the
+seed's values for the level, read at the transient's end. The seed is that
+of note 10.1. Above 27 C the transient runs at 27 C from the seed's sweep
+start, and its end state is the exact start of a DC temperature sweep to
+the corner, whose last point is the held point (note 11.19). Each held point is checked in two ways, and a point that
+fails either stops the run. The near-end differential must lie within a
+quarter of a level step of the seed's line for the held level (or of level
+3 less the tap cells' share at a nonzero tap code), and every slice latch
+pair must sit at least 50 mV to the side of its bit. Codes change between
+held points by alterparam and reset.
+
+A run takes the following steps.
+
+====  ======================  =================================================
+Step  Sessions                Content
+====  ======================  =================================================
+1     seed_wake, seed         seed of the copy without self-heating (note 10.1)
+2     plant, plant_taps       comparator left out: held levels 0 to 3 at trim
+                              code 8, the cell currents at trim codes 0, 1, 2,
+                              4, 8 and 16 and the tap currents at tap codes 1,
+                              2 and 4, written as cells.txt
+3     comparator_guess_*,     comparator on: ladder taps and scale finger
+      comparator_ladder,      currents at scale code 31, and the second
+      comparator_trips        stage's output at four inputs about the trip
+                              point in each polarity, written as
+                              comparator.txt
+4     biotex_trim             the logic's trim on that plant
+5     trimmed, trimmed_taps   comparator left out: held levels at the logic's
+                              codes, and in the run without mismatch the level
+                              order settings and tap codes 0 to 7
+6     device_checks_*         worst device voltages over every held point
+                              (run without mismatch)
+====  ======================  =================================================
+
+The trim DAC of each cell and the scale DAC are binary weighted, so every
+code's current is the code 0 current plus the step of each set bit, each
+bit measured alone. The ladder taps at scale code 31 are scaled by the DAC
+current of each code. The plant's comparator offsets are taken against the
+plant itself. At the trip point the comparator's input less the measured
+tap is the comparator's own offset, and the plant's level at the reset
+codes less the comparator-loaded pad level is added to it, so the logic's
+plant decides exactly as the comparator on the pads at that point. The
+trim then runs in the Verilated logic (biotex_trim --params on the run's
+folder). A run whose trim ends in CAL_FAIL prints cal_fail and the codes
+and stops with an error, so its codes are never measured as trimmed.
 
 The figures are computed as follows.
 
@@ -2029,14 +2062,16 @@ outer_swing_vppd                   far end, RXP minus RXN, level 3 minus
 level_ratio_untrimmed, _trimmed    3 times the smallest level step over
                                    V3 - V0 of the four far-end held levels,
                                    by build/measure/level_ratio; untrimmed
-                                   is trim code 8 and scale 8
+                                   is trim code 8
 level_order_violations             level pairs (k, k + 1) with V(k + 1) at
-                                   or below V(k), over the level order
-                                   settings
-deemphasis_codeK_db                20 log10((Im + It)/(Im - It)), with Im
+                                   or below V(k) at the far end, over trim
+                                   codes 0 to 16 on all cells and the three
+                                   settings with one cell at 0 and the
+                                   others at 16
+deemphasis_code0_db, _max_db       20 log10((Im + It)/(Im - It)), with Im
                                    and It the collector currents of the
                                    three main and three tap cells into
-                                   both pads at level 3
+                                   both pads at level 3, tap codes 0 and 7
 deemphasis_reversals               tap code steps 0 to 7 whose de-emphasis
                                    does not rise
 vcc_current_data_spread_pct        die VCC pin current over held levels 0
@@ -2045,11 +2080,12 @@ vcc_current_code_spread_pct        the same over tap codes 0 to 7 and the
                                    level order settings, at level 3
 =================================  ==========================================
 
-The de-emphasis from the far-end held level 3 at each tap code, against
-tap code 0, is printed beside it as a cross-check (deemphasis_far_codeK_db).
-A sweep point whose far-end level lies far off that line has lost a
-retiming latch's state (note 11.5) and is counted in
-tap_points_latch_lost instead.
+The level order settings, the tap codes, the device checks and the bias-off
+point at fast are run only without mismatch, and a mismatch sample prints
+the level ratios, the codes and cal_fail. Notes 11.1 to 11.7 record the
+earlier form of the bench, which searched the trim on transistors in one
+ngspice session. It is kept as benches/driver_search.py with its own
+configuration outside CI (`make driver-search`).
 
 11.1 Comparator in the seed
 ---------------------------
@@ -2173,6 +2209,381 @@ session logs of the driver bench at tt, the patched one run by `signoff sim
 signoff/lane.toml driver --corner tt --samples 0` on a patched copy of the
 project.
 
+
+11.8 Code steps inside a transient
+----------------------------------
+
+To save an operating point per code, a first form of the bench stepped the
+trim and tap codes through one transient from a held point, 150 ps per code
+with 20 ps bit edges. The code switches' edges pulled vbn from 0.899 V to
+0.851 V over 3.6 ns at tt, so the cell currents fell with time (5.00 mA at
+code 8 before the steps, 3.65 mA at code 16 after them), and the tap
+currents had not risen 150 ps after their bits changed. The scale code
+stepped the same way pulled the comparator's vbne from 0.899 V to 0.844 V,
+and the ladder's +3 unit tap did not rise with the code. Every code is
+therefore a held point of its own.
+
+11.9 Operating points that fell to gmin stepping
+------------------------------------------------
+
+A DC sweep over the three trim codes together, each point starting from the
+last, fell to dynamic gmin stepping at 16 of 17 points, in 99 CPU s with
+KLU and 440 CPU s without, both at tt. A DC sweep of a source in series
+with the comparator's PADP input, started from the exact node voltages of a
+held point, fell to gmin stepping as well (547 CPU s for two sweeps of 61
+points without KLU). A held point after an alter of the code sources
+without a reset gave -274 mV at the near end at code 0, where a held point
+from a fresh start gives -355.5 mV. A held point at tap code 7 from the
+seed at tap code 0 failed dynamic and true gmin stepping, as in note 10.4,
+so every nonzero tap code is held from the seed without the tap cells' and
+dummy's nodes.
+
+11.10 KLU
+---------
+
+A session with one held point of the plant deck at tt took 3.56 CPU s with
+`.option klu` and 4.90 CPU s without, the same held level to 8 digits. The
+same deck held at tap code 7 took 28.9 CPU s with KLU and 132.9 CPU s
+without, both ending in failed gmin stepping. Every session of held points
+therefore runs with KLU, and the comparator's small guess deck (note
+11.11) without.
+
+11.11 Comparator's first operating point
+----------------------------------------
+
+With the comparator's nodes missing from the seed, the held point at scale
+code 31 needed dynamic gmin stepping, about 90 CPU s at tt and over 3 CPU
+minutes in mismatch sample 1. A small deck of the comparator and the bias
+block, its pads held at the plant's level 3 pad voltages and its rail at
+the plant's die rail, now gives the comparator's nodes as a guess only, in
+4 CPU s. The held point then converged in 12 CPU s. The trip points in the
+chopped polarity, seeded from the normal polarity's nodes, failed dynamic
+and true gmin stepping, so the guess deck also solves both polarities at
+the reference scale and the trip points' nodeset follows the chop.
+
+11.12 Ladder from the finger currents
+-------------------------------------
+
+Scaling the taps at code 31 by the DAC current alone put the +3 unit tap at
+the reference scale 3.75 mV under the measured tap at tt (6.31 mV at
+slow_cold, 2.10 mV at fast). The fixed source units sit under a cascode
+whose source moves with the DAC current, so their current changes with the
+code as well. Each tap is now corrected in proportion to the DAC current,
+exact at code 31 and at the reference scale. Without the correction the
+difference entered both offsets alike, which chopping does not cancel, and
+the nominal run at tt trimmed to codes 10, 7 and 7 from a plant whose ratio
+was 0.99997 at codes 8.
+
+11.13 Trip window
+-----------------
+
+Three inputs at -3, 0 and +3 mV about the trip point gave a second-stage
+output of +56.0, +32.1 and +7.4 mV at tt without mismatch, so the window
+missed the trip. The second stage has a gain of about 8 and stays near
+linear over 10 mV at its input, so four inputs at -10, -3.3, +3.3 and
++10 mV are fitted with a cubic and its root inside the window is the trip.
+
+11.14 Slow corner
+-----------------
+
+At slow (105 C) every held point's operating point failed dynamic gmin
+stepping and converged by true gmin stepping, about 35 CPU s each in the
+plant session (`signoff sim signoff/lane.toml driver --corner slow`,
+stopped in its plant session). A mismatch sample needs about 25 held points
+and the run without mismatch about 110, so the bench was not run to its end
+at slow. Note 11.19 gives the fix.
+
+11.15 Figures at tt, slow_cold and fast
+---------------------------------------
+
+The tables below come from one run, `signoff sim signoff/lane.toml driver
+--corner tt,slow_cold,fast --samples 5 -j 2 --out
+build/signoff/driver_levels`. The first gives the run without mismatch at
+each corner.
+
+==============================================  ==============  ==============  ==============  ==========================
+Figure                                          tt              slow_cold       fast            Limit
+==============================================  ==============  ==============  ==============  ==========================
+Outer swing, far end, levels held (Vppd)        0.7152          0.7013          0.7247          at least 0.65 at slow_cold
+Level ratio before trim                         0.99997         0.99998         0.99999         reported
+Level ratio after trim                          0.99997         0.99998         0.99999         at least 0.95
+Trim codes, cells 1 to 3, and scale             8, 8, 8, 7      8, 8, 8, 2      8, 8, 8, 13
+Comparator offset, normal and chopped (mV)      +0.151, +0.152  +0.114, +0.116  -0.010, -0.009
+Level pairs out of order, 20 settings           0               0               0               0
+De-emphasis at tap code 0 (dB)                  0.0000          0.0000          0.0000          at most 0.1
+De-emphasis at tap code 7 (dB)                  6.362           6.332           6.322           at least 6
+De-emphasis reversals                           0               0               0               0
+VCC current spread over held levels (%)         0.0002          0.0002          0.0000          at most 1
+VCC current spread over codes (%)               0.296           0.178           0.589           at most 1
+VCC current at level 0, trimmed (mA)            53.05           49.67           56.66
+Worst VCE (V)                                   1.127           1.187           1.226
+Worst forward base-collector voltage (V)        0.271           0.280           0.264
+Worst reverse VBE (V)                           -0.243          -0.384          -0.386
+Worst thin-oxide voltage (V)                    1.200           1.140           1.260
+Worst thin-oxide voltage, IREF 0, bias off (V)  -               -               1.260           at fast
+Ladder sum against the measured tap (mV)        3.75            6.31            2.10
+CPU time (s)                                    402             603             850
+==============================================  ==============  ==============  ==============  ==========================
+
+The next table gives every run's level ratio before and after trim, the
+logic's codes and cal_fail, and the CPU time of the run. Untrimmed is trim
+code 8 on every cell.
+
+=========  =======  ===========  ==========  ===============  ========  =======
+Corner     Sample   Before trim  After trim  Codes and scale  cal_fail  CPU (s)
+=========  =======  ===========  ==========  ===============  ========  =======
+tt         nominal  0.99997      0.99997     8, 8, 8, 7       0         402
+tt         1        0.99311      0.99311     8, 8, 8, 6       0         151
+tt         2        0.99401      0.99681     9, 6, 8, 11      0         170
+tt         3        0.99250      0.98827     9, 7, 9, 8       0         165
+tt         4        0.99410      0.99615     9, 8, 8, 9       0         178
+tt         5        0.99509      0.99421     7, 9, 9, 5       0         141
+slow_cold  nominal  0.99998      0.99998     8, 8, 8, 2       0         603
+slow_cold  1        0.99650      0.99873     8, 7, 8, 1       0         248
+slow_cold  2        0.99245      0.99198     8, 6, 9, 4       0         229
+slow_cold  3        0.99444      0.98456     9, 7, 9, 4       0         230
+slow_cold  4        -            -           -                -         -
+slow_cold  5        0.99485      0.99865     7, 8, 8, 1       0         204
+fast       nominal  0.99999      0.99999     8, 8, 8, 13      0         850
+fast       1        0.99259      0.99425     9, 7, 9, 11      0         208
+fast       2        0.99224      -           10, 8, 12, 16    1         -
+fast       3        0.99120      0.99461     7, 7, 9, 13      0         185
+fast       4        0.99069      0.99526     8, 7, 8, 13      0         247
+fast       5        0.99466      0.99810     7, 8, 8, 9       0         205
+=========  =======  ===========  ==========  ===============  ========  =======
+
+In samples 3 and 5 at tt the ratio after trim is lower than at code 8. In
+sample 3 both offsets lie on the same side (+1.52 and +1.71 mV), and
+chopping cancels only their difference. The likely cause is that the
+common part moves the comparisons of cell 1 (level 1 against -1 unit) and
+cell 3 (level 2 against +1 unit) the same way, which widens one outer step
+and narrows the other by about that offset, about 0.6% of the ratio at
+1.6 mV. Every run still meets the stretch goal of 0.98. The scale codes at
+slow_cold (2 without mismatch) sit near the bottom of the scale range, as
+CR5 of the design review expects before the ladder's fixed current is
+lowered. Mismatch sample 2 at fast ended in CAL_FAIL with the scale at 16,
+the top of the range that the logic takes today, so the run printed
+cal_fail = 1 and stopped with an error, and its codes were not measured.
+
+11.16 Codes against a transistor search
+---------------------------------------
+
+The codes of the logic on the measured plant have not been compared with
+a trim searched on transistors. The earlier bench (benches/driver_search.py,
+`make driver-search`) performs that search, but one of its runs at tt had
+used 52 CPU minutes when it was stopped (note 11.2), and it was not run for
+the two mismatch samples at tt and slow_cold. It also still searches the
+scale over codes 0 to 16. This is open.
+
+11.17 Comparator figures not measured here
+------------------------------------------
+
+The plant also reads the comparator's decision time and pad load, which
+the bench does not measure. It writes the block testbench's figures at tt
+(15.09 ns and 10.54 fF, note 9.10) at every corner. The decision time only
+sets how many CK312M half periods the plant delays each answer, and the
+pad load is not used by the trim, so neither moves the codes unless the
+decision time at some corner exceeds the logic's wait. Measuring the
+decision time on the driver bench needs a transient with the comparator,
+which is open.
+
+11.18 Tap held point in slow_cold sample 4 (open)
+-------------------------------------------------
+
+In mismatch sample 4 at slow_cold, the first held point of the plant_taps
+session (tap code 1 at level 3, seeded without the tap cells' nodes) passed
+the thermal limiter's NaN and failed dynamic gmin, true gmin and source
+stepping, and the transient's operating point stopped on a time step too
+small (same run as note 11.15). The run stopped there with an error, so
+that sample has no figure. The plant needs the tap currents only to fill
+cells.txt, since the trim runs at tap code 0. A seed at the tap code, as
+in the model parameter runs' tap sweep (note 10.4), was not tried.
+Note 11.20 gives the fix.
+
+11.19 Held points above 27 C
+----------------------------
+
+At 27 C a held transient converges by plain Newton at every corner's
+models, and a DC temperature sweep keeps each step's state (note 6.9). At
+slow every held point is therefore first held at 27 C, with the seed's
+sweep start for its nodesets and latch values, and the end state of that
+transient is the exact nodeset of a DC sweep from 27 C to 105 C. The
+sweep's last point is the held point, and it is checked against its level
+as at any other corner. The transient at 27 C is checked on the slices
+only, because its levels are those of 27 C. Each sweep is a session of its
+own, because a nodeset cannot change between analyses, and its codes are
+written into the deck (note 11.21).
+
+On the plant deck at level 0 and trim code 1 at slow, the sweep converged
+by plain Newton at every step. Sweeps of six, three, two and one step gave
+the same near-end level to 0.06 uV, in 7.1, 5.9, 4.8 and 4.3 CPU s (about
+2.5 CPU s of each is the deck's load). The bench takes three steps. A held
+point at slow then costs about 3 CPU s at 27 C and 4 to 5 CPU s for its
+sweep, against about 35 CPU s by true gmin stepping before. The same
+plant point held at level 3 gave +371.27 mV at the near end, the mirror of
+the model parameter runs' held level 0 at slow (note 10.12).
+
+The trip points first took the ladder point's state at 105 C as their
+guess at 27 C. Their start transient failed dynamic and true gmin stepping
+and was still in source stepping after two minutes, so that run was
+stopped by hand (first run of note 11.22). The trip points now start from
+the ladder point's end state at 27 C. In the run without mismatch at slow
+of note 11.22 that start converged, but each trip point's sweep fell to
+dynamic gmin stepping at its first step and took 30 to 60 CPU s, because
+the comparator's second stage has not settled at the end of the 200 ps
+transient. The plant, its tap points and the ladder took about 3 CPU
+minutes after the seed, and the trip points about 10. With about 7 CPU
+minutes for the 84 trimmed points and 3 for the tap codes, the run
+without mismatch at slow needs about 24 to 27 CPU minutes, above the 20
+aimed at, and a mismatch sample about 15, above the 6 aimed at, most of
+it in the trip points. A longer hold for the trip points, so that their
+sweeps start settled, is the next step. The bench's time-out (140
+minutes) stays above twice the slowest run.
+
+11.20 Tap points at slow
+------------------------
+
+At slow the first tap point of the plant (tap code 1, level 3), held at
+27 C from the seed without the tap cells' nodes, failed as in note 11.18:
+NaN in the thermal limiter, failed dynamic gmin, true gmin and source
+stepping, and a time step too small in the transient's operating point
+(`signoff sim signoff/lane.toml driver --corner slow --samples 0`). Three
+starts were tried for the tap points, each at 27 C and then swept to 105 C
+as in note 11.19.
+
+First, as the model parameter runs do at slow (note 10.12), a plain
+operating point at 27 C and the tap code, from the seed without the tap
+cells' nodes, gave every node but the latch nodes, which were left to the
+hold of the following transient. In the run without mismatch the plain
+points needed dynamic gmin stepping (24 CPU s for three points), and tap
+codes 1, 2 and 4 gave +350.69, +330.71 and +292.13 mV at the near end,
+which agree with the model parameter runs' retaken points at slow (350.7,
+330.7 and 292.1 mV). In mismatch samples 1 and 2 the plain point at tap
+code 1 failed every stepping and stopped on a time step too small (first
+run of note 11.22).
+
+Second, the held transient started at tap code 0, where it converges as
+any level does, and the tap sources ramped to the code over 50 ps. The
+transient's end state then seeded the DC sweep. The tap cells and vbn had
+not settled 150 ps after the ramp (note 11.8), so the DC point's first
+step was off: in sample 4 it fell to gmin stepping and balanced a latch
+(+15.83 mV at the near end against +359.9 mV), and in sample 5 the DC
+point at tap code 2 failed.
+
+Third, which the bench keeps, the held transient at tap code 0 and 27 C
+gives an exact state, and a DC sweep of the set tap bits from 0 to VDD in
+12 steps, each from the last, carries it to the tap code at 27 C. Its last
+point is then swept to the corner's temperature. At tt, slow_cold and fast
+a tap session first runs as before, and only where it fails are its points
+taken again by this route, which covers the failure of note 11.18.
+
+11.21 Stray bytes in a raw file
+-------------------------------
+
+In the first run with the sweeps of note 11.19, each sweep session set its
+codes by alterparam and reset. One sweep at slow wrote a raw file whose
+date line and one saved node name (a latch node of slice 1) held stray
+bytes, one of which counts as a line break to Python's splitlines(), so
+the raw file reader found 3209 names for 3210 vectors and the run stopped.
+The sweep sessions now write their codes into the deck and run no reset,
+and the raw file reader splits its header on newlines alone, so a garbled
+name can no longer shift the vectors. A garbled latch name would still fail
+the slice check.
+
+11.22 Figures at the four corners
+---------------------------------
+
+The tables below come from two runs. The first, `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, gave the
+figures at tt, slow_cold and fast. Its runs at slow stopped in the tap and
+trip points of notes 11.20 and 11.19 while those were being changed, and
+the run without mismatch at slow was then made on its own by `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow`
+with the bench of notes 11.19 to 11.21. At slow the run without mismatch had passed its plant, tap and ladder points and was in its trip points when these tables were made, so its column holds only the level ratio before trim. The mismatch samples at slow were not run with the final bench.
+The first table gives the runs without mismatch.
+
+==============================================  ==============  ==============  ==============  ==============  ===================================
+Figure                                          tt              slow            slow_cold       fast            Limit
+==============================================  ==============  ==============  ==============  ==============  ===================================
+Outer swing, far end, levels held (Vppd)        0.7152          -               0.6986          0.7247          at least 0.65 at slow and slow_cold
+Level ratio before trim                         0.99997         0.99996         0.99998         0.99999         reported
+Level ratio after trim                          0.99997         -               0.99213         0.99999         at least 0.95
+Trim codes, cells 1 to 3, and scale             8, 8, 8, 17     -               8, 7, 8, 9      8, 8, 8, 21
+Comparator offset, normal and chopped (mV)      +0.146, +0.147  -               +0.083, +0.085  +0.031, +0.032
+Level pairs out of order, 20 settings           0               -               0               0               0
+De-emphasis at tap code 0 (dB)                  0.0000          -               0.0000          0.0000          at most 0.1
+De-emphasis at tap code 7 (dB)                  6.362           -               6.359           6.322           at least 6
+De-emphasis reversals                           0               -               0               0               0
+VCC current spread over held levels (%)         0.0002          -               0.0002          0.0000          at most 1
+VCC current spread over codes (%)               0.296           -               0.179           0.589           at most 1
+VCC current at level 0, trimmed (mA)            53.05           -               49.67           56.66
+Worst VCE (V)                                   1.127           -               1.187           1.226
+Worst forward base-collector voltage (V)        0.271           -               0.280           0.264
+Worst reverse VBE (V)                           -0.243          -               -0.384          -0.386
+Worst thin-oxide voltage (V)                    1.200           -               1.140           1.260
+Worst thin-oxide voltage, IREF 0, bias off (V)  -               -               -               1.260           at fast
+Ladder sum against the measured tap (mV)        2.17            -               4.78            1.13
+CPU time (s)                                    375             -               588             748
+==============================================  ==============  ==============  ==============  ==============  ===================================
+
+The next table gives every run's level ratio before and after trim, the
+logic's codes and cal_fail, and the CPU time of the run. Untrimmed is trim
+code 8 on every cell, and a dash marks a run that stopped.
+
+==========  ========  ============  ===========  ================  =========  ========
+Corner      Sample    Before trim   After trim   Codes and scale   cal_fail   CPU (s)
+==========  ========  ============  ===========  ================  =========  ========
+tt          nominal   0.99997       0.99997      8, 8, 8, 17       0          375
+tt          1         0.99311       0.99846      8, 7, 9, 16       0          149
+tt          2         0.99401       0.99088      9, 6, 10, 19      0          149
+tt          3         0.99250       0.98827      9, 7, 9, 18       0          159
+tt          4         0.99410       0.99615      9, 8, 8, 19       0          144
+tt          5         0.99509       0.99421      7, 9, 9, 15       0          128
+slow        nominal   0.99996       -            -                 -          -
+slow        1         -             -            -                 -          -
+slow        2         -             -            -                 -          -
+slow        3         -             -            -                 -          -
+slow        4         -             -            -                 -          -
+slow        5         -             -            -                 -          -
+slow_cold   nominal   0.99998       0.99213      8, 7, 8, 9        0          588
+slow_cold   1         0.99650       0.99256      9, 8, 8, 9        0          187
+slow_cold   2         0.99245       0.99198      8, 6, 9, 11       0          229
+slow_cold   3         0.99444       0.98848      8, 7, 9, 10       0          198
+slow_cold   4         -             -            -                 -          -
+slow_cold   5         0.99485       0.99865      7, 8, 8, 8        0          187
+fast        nominal   0.99999       0.99999      8, 8, 8, 21       0          748
+fast        1         0.99259       0.99425      9, 7, 9, 21       0          191
+fast        2         0.99224       0.99283      9, 6, 9, 24       0          192
+fast        3         0.99120       0.99106      8, 7, 9, 23       0          183
+fast        4         0.99069       0.99693      9, 8, 8, 23       0          222
+fast        5         0.99466       0.99810      7, 8, 8, 19       0          205
+==========  ========  ============  ===========  ================  =========  ========
+
+With the scale range at 0 to 31, mismatch sample 2 at fast, which ended in
+CAL_FAIL at scale 16 in note 11.15, trims to scale 24. At slow_cold the run
+without mismatch trims to 8, 7, 8 with the ratio at 0.99213, below its
+0.99998 at code 8, as the common comparator offset of note 11.15 allows.
+Mismatch sample 4 at slow_cold stopped in its plant tap points: the tap
+session failed as in note 11.18, and its retake (note 11.20, third start)
+left xdut.ep2_p at -0.201 V at level 3 after the tap sweep, so the slice
+check stopped the run. The fallback to plain points was added after that
+run.
+
+11.23 Circuit fault and the cost at slow
+----------------------------------------
+
+The fault tap_companion_missing of note 11.7 reruns the driver bench
+without mismatch at every corner. On a copy of the project with the patch
+applied, `signoff sim signoff/lane.toml driver --corner tt --samples 0`
+gave a VCC current spread over codes of 2.733 %, against 0.296 % without
+the patch in the run of note 11.22, so supply_current_code (at most 1 %)
+catches it. That run took 391 CPU s and trimmed to codes 8, 8, 8 and scale
+17. It was made before the tap routes of note 11.20, which do not change
+a run at tt unless a tap session fails.
+
+Splitting the bench into one for the plant, trim and levels and one for
+the de-emphasis and supply-current rows over the codes would shorten each
+run, but every figure that the locked limits name carries the prefix
+driver., which is the bench's name, so the figures cannot move to a second
+bench. The bench stays whole.
 
 12. Return loss
 ===============

@@ -112,21 +112,33 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) runs the output stage with the bias block, the enabled level comparator, pads, decoupling, channel and receivers on held levels, and performs the trim search with the logic's rule inside one ngspice session, so that a mismatch sample holds through it. With the comparator's 352 npn13G2 instances on the pads each operating point costs 13 to 40 CPU s at tt, and one run at tt had used 52 CPU minutes when it was stopped in its level order sweep (design note 11.2). The bench therefore runs outside CI from its own configuration, benches/driver.toml, with `make driver`, and its rows stand in signoff/pending. The figures below come from one run at tt without mismatch, benches/driver.py in the environment of `signoff sim signoff/lane.toml driver --corner tt`, which was stopped in its level order sweep (design note 11.6). No run was made at the other corners or with mismatch samples.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The bench is the `driver` bench of signoff/lane.toml.
 
-| Figure | tt | Limit |
-|---|---|---|
-| Far-end held levels 0 to 3, trimmed (mV) | -353.9, -118.0, +118.0, +353.9 | |
-| Outer swing, far end, levels held (Vppd) | 0.708 | at least 0.65 at slow and slow_cold |
-| Level ratio before and after trim | 0.99997, 0.99997 | after trim at least 0.95 |
-| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 6 | |
-| De-emphasis at tap codes 0 and 7 (dB) | 0.000, 6.42 | at most 0.1 and at least 6 |
-| De-emphasis reversals over tap codes 0 to 7 | 0 | 0 |
-| Die VCC current spread over held levels (%) | 0.036 | at most 1 |
-| Die VCC current spread over tap codes 0 to 7 (%) | 0.311 | at most 1, trim codes not reached |
-| Level pairs out of order | no valid figure (design note 11.6) | 0 |
+The table below gives the run without mismatch at each corner. The tt, slow_cold and fast columns come from `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, and the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow` (design note 11.22, where the mismatch samples are listed). At slow the run without mismatch had passed its plant, tap and ladder points and was in its trip points when these tables were made, so its column holds only the level ratio before trim. The mismatch samples at slow were not run with the final bench.
 
-doc/plots/level_ratio.png holds this tt run only.
+| Figure | tt | slow | slow_cold | fast | Limit |
+|---|---|---|---|---|---|
+| Outer swing, far end, levels held (Vppd) | 0.7152 | - | 0.6986 | 0.7247 | at least 0.65 at slow and slow_cold |
+| Level ratio before trim | 0.99997 | 0.99996 | 0.99998 | 0.99999 | reported |
+| Level ratio after trim | 0.99997 | - | 0.99213 | 0.99999 | at least 0.95 |
+| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 17 | - | 8, 7, 8, 9 | 8, 8, 8, 21 |  |
+| Comparator offset, normal and chopped (mV) | +0.146, +0.147 | - | +0.083, +0.085 | +0.031, +0.032 |  |
+| Level pairs out of order, 20 settings | 0 | - | 0 | 0 | 0 |
+| De-emphasis at tap code 0 (dB) | 0.0000 | - | 0.0000 | 0.0000 | at most 0.1 |
+| De-emphasis at tap code 7 (dB) | 6.362 | - | 6.359 | 6.322 | at least 6 |
+| De-emphasis reversals | 0 | - | 0 | 0 | 0 |
+| VCC current spread over held levels (%) | 0.0002 | - | 0.0002 | 0.0000 | at most 1 |
+| VCC current spread over codes (%) | 0.296 | - | 0.179 | 0.589 | at most 1 |
+| VCC current at level 0, trimmed (mA) | 53.05 | - | 49.67 | 56.66 |  |
+| Worst VCE (V) | 1.127 | - | 1.187 | 1.226 |  |
+| Worst forward base-collector voltage (V) | 0.271 | - | 0.280 | 0.264 |  |
+| Worst reverse VBE (V) | -0.243 | - | -0.384 | -0.386 |  |
+| Worst thin-oxide voltage (V) | 1.200 | - | 1.140 | 1.260 |  |
+| Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
+| Ladder sum against the measured tap (mV) | 2.17 | - | 4.78 | 1.13 |  |
+| CPU time (s) | 375 | - | 588 | 748 |  |
+
+doc/plots/level_ratio.png draws the level ratio before and after trim of both runs, nominal and mismatch samples (benches/plot_levels.py).
 
 ## 3. Getting started
 
@@ -137,7 +149,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. Three targets run outside CI because they take an hour or more: `make driver` runs the driver bench at tt (section 2.4), `make level-plot` runs it at tt, slow_cold and fast with five mismatch samples each and draws doc/plots/level_ratio.png, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. `make driver` runs the driver bench at tt without mismatch, and `make level-plot` runs it at the four corners with five mismatch samples each and draws doc/plots/level_ratio.png. Two targets run outside CI because they take an hour or more: `make driver-search` runs the earlier driver bench, which searches the trim on transistors in one ngspice session (design note 11), at tt and slow_cold with two samples, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
