@@ -10,8 +10,9 @@ They worked concrete cases through it by reading and arithmetic, without
 simulation. The table below keeps each finding with its failing case, its
 severity, the fix taken into the plan and the run that covers it. A run marked
 *later* does not exist yet or does not run in CI, and stands in
-signoff/pending. The driver bench exists but runs outside CI (design note
-11.2), so every run that names it is still marked *later*. The lane bench runs
+signoff/pending. The driver bench has run in CI since the corners work
+(section 4), so a *later* that names it now stands for a run in CI, whose
+rows stay pending where the slow corner gives no figure. The lane bench runs
 at all four corners on the schematic netlists, so its coverage below is
 exercised there, and not yet on an extracted output stage.
 
