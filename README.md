@@ -23,61 +23,73 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-The tables hold every figure measured so far, and each names the run that made it. Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the run of design note 6.11, made before the ladder change of design note 9.11, where the lane bench at tt on this tree was stopped after its model stage), the driver figures from the runs of design note 11.22, and the return loss from the runs of design note 12.7.
+
+| Row | Limit | Worst figure | Corner | Margin | Run |
+|---|---|---|---|---|---|
+| PRBS7 symbol errors, transistors | 0 | 0 of 128 at every corner run | tt, slow_cold, fast | met; slow in section 2.1 | lane bench |
+| Symbols checked | at least 127 | 128 | every corner run | 1 | lane bench |
+| Eye height, lower | at least 50 mV | 120.2 mV | slow_cold | 70.2 mV | lane bench |
+| Eye height, middle | at least 50 mV | 127.6 mV | slow_cold | 77.6 mV | lane bench |
+| Eye height, upper | at least 50 mV | 121.0 mV | tt | 71.0 mV | lane bench |
+| Model against transistor eyes | at most 20 % | 14.20 % | slow_cold | 5.80 % | lane bench |
+| VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
+| Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
+| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6986 Vppd | slow_cold (slow gives no figure) | 0.0486 Vppd | driver bench, pending at slow |
+| Level ratio after trim | at least 0.95 | 0.98827 | tt, sample 3 (slow samples and slow_cold sample 4 give no figure) | 0.03827 | driver bench, pending |
+| Level pairs out of order | 0 | 0 | tt, slow_cold, fast | met there, pending at slow | driver bench |
+| De-emphasis at tap code 7 | at least 6 dB | 6.322 dB | fast | 0.322 dB | driver bench, pending at slow |
+| De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | tt, slow_cold, fast | 0.1 dB | driver bench, pending at slow |
+| De-emphasis reversals | 0 | 0 | tt, slow_cold, fast | met there, pending at slow | driver bench |
+| VCC current spread over held levels | at most 1 % | 0.0002 % | tt, slow_cold | 0.9998 % | driver bench, pending at slow |
+| VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench, pending at slow |
+| Differential return loss to 5 GHz | at least 10 dB | 10.460 dB | slow (tt gives no figure) | 0.460 dB | return_loss bench, pending at tt |
+| Trim calibrated on the model (cal_fail) | 0 | 0 at every corner | every corner | met | model stage of the lane bench |
+| Zero-order-hold roll-off at Nyquist | 3.87 to 3.97 dB | 3.922 dB | every corner | 0.048 dB | model stage of the lane bench |
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. Each column below comes from the lane bench of `signoff run signoff/lane.toml` in `.ci/run` (`make test`) on the schematic netlists, with eight benches sharing the machine's 8 cores. The simulated figures are deterministic: `signoff sim signoff/lane.toml lane --corner CORNER` and every `.ci/run` of the same tree give the same ones (design note 6.10); the CPU times are not (see below). At slow the block runs for the model converge by a temperature sweep (design note 6.9), but the main step run leaves the far end unsettled over its baseline window, so the bench stops before the lane and that column is empty. These columns come from before the level comparator was put on the lane's pads; design note 6.11 gives the lane at tt with it.
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow the block runs hold their latches (design note 10.11), the scale code lies inside the trim range (design note 9.11), and the transient's own operating point converges by true gmin stepping.
+
+The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (SLOW_STATUS), and the tt column from the run of design note 6.11, made with the comparator on the pads before the ladder change of design note 9.11 (trim codes 8, 8, 8 and scale 7 there, against 8, 8, 8 and 17 from the model stage on this tree). The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Symbol errors | 0 | no figure | 0 | 0 | 0 |
-| Symbols checked | 128 | no figure | 128 | 128 | at least 127 |
-| Eye height, lower (mV) | 120.8 | no figure | 120.6 | 129.0 | at least 50 |
-| Eye height, middle (mV) | 129.2 | no figure | 127.3 | 134.4 | at least 50 |
-| Eye height, upper (mV) | 121.9 | no figure | 122.4 | 131.4 | at least 50 |
-| Model eye error, largest of the three (%) | 6.21 | no figure | 14.02 | 6.24 | at most 20 |
-| Far-end levels 0 to 3 (mV) | -219.0, -72.6, +74.1, +217.7 | no figure | -218.1, -72.2, +73.9, +216.9 | -224.3, -74.2, +76.1, +223.5 |  |
-| VCC bounce on die (mVpp) | 11.27 | no figure | 10.78 | 10.21 | at most 30 |
-| VCC current (mA) | 121.27 | no figure | 112.70 | 127.28 |  |
-| VDD current (mA) | 1.50 | no figure | 1.44 | 1.57 |  |
-| Energy per bit (pJ/bit) | 15.25 | no figure | 13.47 | 16.81 | at most 20 at tt |
-| Latency, CK312M source edge to far end (UI) | 49 | no figure | 49 | 49 |  |
-| Tap code from the model | 6 | no figure | 6 | 6 |  |
-| Trim codes and ladder scale from the trim run | 8, 8, 8, 7 | no figure | 8, 8, 8, 2 | 8, 8, 8, 12 |  |
-| Die-side clock duty, five clocks (%) | 49.78 to 50.29 | no figure | 49.77 to 50.46 | 49.76 to 50.08 | 50 +/- 2 |
-| First CMOS rank, margin inside the deselected half (ps) | 253.1 | no figure | 376.7 | 174.2 | above 0 |
-| Second CMOS rank, margin to c625 edges (ps) | 376.1 | no figure | 305.1 | 333.2 |  |
-| CML input latches, margin to c1g25 rising edges (ps) | 357.7 | no figure | 209.8 | 212.0 |  |
-| Output stage capture, margin to its latch clock (ps) | 92.8 | no figure | 94.2 | 93.0 |  |
-| Worst HBT VCE (V) | 1.180 | no figure | 1.254 | 1.223 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | 0.400 | no figure | 0.395 | 0.389 | 0.3 |
-| Worst reverse VBE (V) | -0.342 | no figure | -0.431 | -0.424 | 1.0 |
-| Worst thin-oxide voltage (V) | 1.260 | no figure | 1.221 | 1.319 | 1.32 |
-| Logic clock, pin to die (ps) | 283.0 | no figure | 383.2 | 205.8 |  |
-| Flip-flop clock-to-Q, rise and fall (ps) | 254.5, 228.4 | no figure | 372.1, 333.1 | 175.8, 161.5 |  |
-| Line buffer delay, rise and fall (ps) | 83.8, 82.9 | no figure | 112.5, 112.2 | 61.1, 60.8 |  |
-| CPU time: power-up, operating point of the copy, lane (s) | 61, 30, 1124 | no figure | 78, 115, 1237 | 62, 24, 1281 |  |
-| CPU time: block runs and model before the lane (s) | 283 | no figure | 448 | 461 |  |
-| Lane transient: time points, iterations | 7452, 29048 | no figure | 7457, 35663 | 7475, 36374 |  |
+| Symbol errors | 0 | SL_ERR | 0 | 0 | 0 |
+| Symbols checked | 128 | SL_CHK | 128 | 128 | at least 127 |
+| Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | SL_EYES | 120.2, 127.6, 122.6 | 128.3, 133.4, 130.3 | at least 50 |
+| Model eye error, largest of the three (%) | 5.54 | SL_AGR | 14.20 | 5.55 | at most 20 |
+| VCC bounce on die (mVpp) | 11.14 | SL_BNC | 10.68 | 10.08 | at most 30 |
+| VCC and VDD current (mA) | see design note 6.11 | SL_CUR | 112.98, 1.44 | 127.33, 1.57 |  |
+| Energy per bit (pJ/bit) | 15.25 | SL_EN | 13.50 | 16.81 | at most 20 at tt |
+| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 7 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 21 |  |
+| Worst HBT VCE (V) | see design note 6.11 | SL_VCE | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | see design note 6.11 | SL_VBC | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
+| Worst reverse VBE (V) | see design note 6.11 | SL_VBE | -0.415 | -0.314 | 1.0 |
+| Worst thin-oxide voltage (V) | see design note 6.11 | SL_TOX | 1.221 | 1.319 | 1.32 |
+| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | see design note 6.11 | SL_CPU | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
 
-The CPU times are those of one `.ci/run`, of the tree at 3e7ce08; unlike the simulated figures they change from run to run with the machine's load (the lane transient at tt took 1002 CPU s in the `.ci/run` of the tree at b97d6c9, which gave the same figures otherwise). In this run the lane's own three steps needed 20.2, 23.8 and 22.8 CPU minutes at tt, slow_cold and fast, and with the block runs for the model before them 25.0, 31.3 and 30.5 CPU minutes, against the bench's signoff limit of 40 minutes; the short logic timing run and the trim run are not counted in these sums. The operating point of the copy needed gmin stepping at slow_cold and converged by plain Newton elsewhere. The lane's operating point seeds every npn13G2 thermal node with its device's rise from the copy's dissipation (487 nodes), and the real operating point then converges by plain Newton at tt, slow_cold and fast. The worst forward base-collector voltage is set at every corner by a clock transistor of a main cell, xlane.xout.xm3.xqc_a, on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos, 1 mV under the plan's 1.32 V at fast. Both stand in signoff/pending. The far-end eye at tt is drawn in doc/plots/eye_tt.png from the tt run of the same `.ci/run` (benches/plot_eye.py).
+The worst forward base-collector voltage is set by a clock transistor of a main cell on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos. Both stand in signoff/pending as budgets of the plan. The far-end eye at tt is drawn in doc/plots/eye_tt.png (benches/plot_eye.py) from an earlier run at tt without the comparator on the pads.
 
 ### 2.2 Link model and trim
 
-The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. The lane bench makes the same runs at its corner and then runs the transistor lane with the model's tap code and the logic's trim codes. Each column below comes from the model bench of `signoff run signoff/lane.toml` in the same `.ci/run` as section 2.1, with figures from the model (the block runs themselves are on the schematic). At slow the model bench stops on its main step run (design notes 6.9 and 6.10), so that column is empty; before the mux-switch drive of design note 5.14 its trim run there ended in CAL_FAIL because the ladder's scale range does not reach the pad (design note 9.9). The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. On CAL_FAIL it prints cal_fail and stops before the link model. Every transient of the block runs that starts from a held level holds the slice and post-cursor latch nodes with .ic and checks the pads at t=0 (design note 10.11). The table below comes from the model stage of the lane bench runs of section 2.1 (tt from the lane bench at tt on commit a0df9a7, stopped after its model stage). The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Zero-order-hold roll-off at Nyquist (dB) | 3.922 | no figure | 3.922 | 3.922 | 3.87 to 3.97 |
-| Tap code chosen | 6 | no figure | 6 | 6 | |
-| Model eyes, lower, middle, upper (mV) | 118.7, 121.2, 122.6 | no figure | 110.6, 109.5, 114.3 | 125.8, 126.0, 124.1 | |
-| Estimated symbol error rate, log10 | -59.07 | no figure | -47.18 | -67.06 | |
-| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 7 | no figure | 8, 8, 8, 2 | 8, 8, 8, 12 | |
-| Trim settled after reset release (us) | 7.92 | no figure | 8.82 | 8.64 | at most 20 (stretch) |
-| Comparator offset, normal and chopped (mV) | -0.05, +0.05 | no figure | -0.025, +0.025 | -0.025, +0.025 | |
+| Zero-order-hold roll-off at Nyquist (dB) | 3.922 | 3.922 | 3.922 | 3.922 | 3.87 to 3.97 |
+| cal_fail | 0 | 0 | 0 | 0 | 0 |
+| Tap code chosen | 6 | 6 | 6 | 6 | |
+| Model eyes, lower, middle, upper (mV) | 118.7, 121.2, 122.6 | 103.3, 102.4, 104.8 | 110.6, 109.5, 114.3 | 125.8, 126.0, 124.1 | |
+| Estimated symbol error rate, log10 | -59.06 | -45.04 | -47.17 | -67.05 | |
+| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 17 | 8, 8, 8, 9 | 8, 8, 8, 9 | 8, 8, 8, 21 | scale 0 and 31 raise CAL_FAIL |
+| Trim settled after reset release (us) | 7.92 | 9.36 | 9.36 | 8.46 | at most 20 (stretch) |
+| Main and tap step, final value (mV) | 233.0, -82.5 | 223.5, -80.6 | 228.4, -80.1 | 237.6, -82.9 | |
+| 5 GHz path delay against die VCC (ps/mV) | -0.00095 | -0.00107 | -0.00119 | -0.00081 | |
+| Comparator offset, normal and chopped (mV) | -0.050, +0.050 | -0.099, +0.101 | -0.025, +0.025 | -0.025, +0.025 | |
+| CPU time of the model parameter runs (s) | 190 | 1353 | 587 | 517 | |
 
-The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model bench's parameters at tt).
+The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The scale codes sit 9 codes above code 0 at slow and 10 below code 31 at fast, more than three sigma of the ladder's and cell 2's mismatch at each end (design note 9.11). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py) from a run before the scale range was widened.
 
 ### 2.3 Blocks
 
@@ -139,6 +151,21 @@ The table below gives the run without mismatch at each corner. The tt, slow_cold
 | CPU time (s) | 375 | - | 588 | 748 |  |
 
 doc/plots/level_ratio.png draws the level ratio before and after trim of both runs, nominal and mismatch samples (benches/plot_levels.py).
+
+### 2.5 Run time and CI
+
+`signoff run signoff/lane.toml` runs every bench at every corner and sample side by side, one ngspice thread per run, as many runs at a time as the machine has cores, and then the planted faults. The table below gives each bench's CPU time per corner, read from the benches' own CPU figures in the runs named in sections 2.1 to 2.4 and design notes 9.11 and 12.7 (on a shared machine, so they are upper bounds for an idle one). The lane and model rows add the level comparator's block run from design note 9.11. Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run.
+
+| Bench | tt | slow | slow_cold | fast | minutes |
+|---|---|---|---|---|---|
+| lane (model stage and lane) | about 30 min | LANE_SLOW_CPU | 47 min | 43 min | 140 |
+| model | 9 min | 31 min | 18 min | 13 min | 70 |
+| driver, run without mismatch | 6 min | about 25 min (estimate, design note 11.19) | 10 min | 12 min | 140 |
+| driver, each mismatch sample | 2 to 3 min | about 15 min (estimate) | 3 to 4 min | 3 to 4 min | 140 |
+| return_loss | 4 to 7 min | 14 min | 4 min | 3 min | 40 |
+| logic | 1 min, at one corner | | | | none |
+
+The critical path of CI is the lane at slow: its model stage, about 31 CPU minutes, and its lane step, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. CI_TIME_LINE The two circuit faults are planted at the release only, because each reruns its bench at every corner after the spec check and would add about 40 minutes (signoff/pending, fault-circuits-in-ci).
 
 ## 3. Getting started
 
