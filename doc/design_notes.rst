@@ -3191,3 +3191,20 @@ not counted as a new failure. The far end reads 15 of 113 symbols wrongly
 at every crossing run and at slow_cold alike. The bench reads the far end
 with the tap off at a fixed phase and holds no limit on it, and the lane
 judges the far end at the model's tap code, so this is not counted either.
+
+13.6 Crossings after the corners work
+-------------------------------------
+
+The crossed runs of this section were made before the ladder current of
+note 9.11, the latch holds of notes 10.11 and 11.19 and the comparator on
+the lane's pads. Of the blocks those changes touch, only the level
+comparator changed as a circuit, and its block bench was not run again at
+the crossings. A run at ss_fast_passives (`signoff sim
+benches/crossed/crossed.toml blk_level_comparator --corner
+ss_fast_passives`) passed its 20 minute time-out in its ladder sweep, on a
+machine loaded with eight other runs, and the runs at the other crossings
+were stopped with it, so the comparator's scale range at the crossings
+(note 9.8) is not known for the new ladder. The failures of note 13.1
+stand as the project's pending keys crossed-outer-swing,
+crossed-cascode-headroom, crossed-operating-points and lane-forward-vbc,
+and the comparator's crossings as crossed-comparator.
