@@ -1059,14 +1059,14 @@ above 31 fails with the file, the line and the allowed range. The model's
 unit tests (`make unit`) read both from tests/cases/model. The linear plant
 now meets 5 mA cells at scale code 18, the logic's nominal code.
 
-The level comparator's committed testbench writes ladder lines for scale
-codes 0 to 16 only, so the trim run of the model bench will stop on the
-missing `ladder 17 -3` until that testbench writes codes 0 to 31 (shown by
-biotex_trim on the parameters of the run below with codes 17 to 31 taken
-out, not by a model bench run). With a working copy of it that
+The level comparator's testbench wrote ladder lines for scale codes 0 to
+16 only when this change was made, so the trim run of the model bench
+stopped on the missing `ladder 17 -3` until the testbench was extended to
+codes 0 to 31 with note 9.11 (shown by biotex_trim on the parameters of
+the run below with codes 17 to 31 taken out, not by a model bench run). With a working copy of it that
 writes 0 to 31 and holds its own reset scale at 18, `signoff sim
 signoff/lane.toml model --corner tt` (600 CPU s, 239 of them in the model
-parameter runs) gave the codes below. On the present ladder (unit
+parameter runs) gave the codes below. On the ladder before note 9.11 (unit
 142.83 mV at code 18) the first pass walks the scale from 18 down to 7 in
 eleven steps, which adds about 1.8 us to the 7.92 us that the model bench
 of the CI run in Biotex, section 2.2 (Link model and trim), gave with the
