@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,9 +19,9 @@ from lane import device_checks  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 import rawfile  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
+from driver import BenchError, deemphasis_db, level_ratio, spread_pct  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVEL_RATIO = ROOT / "build" / "measure" / "level_ratio"
 
 CONTROL_RESISTANCE = 200               # logic cell output
 SELECTIONS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
@@ -40,10 +39,6 @@ ITEMS = (("scale", 3, 3, False), ("trim1", 1, -1, True), ("trim3", 2, 1, False))
 CMP_PORTS = ("padp padn ref_sel0 ref_sel1 chop scale0 scale1 scale2 scale3 scale4 "
              "enable decision vbn vcc_die vdd 0").split()
 BIAS_PORTS = "iref vbn vbcml vcc_die vdd 0".split()
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -379,32 +374,6 @@ def parse_search(log):
     if codes is None or result is None or not probes:
         raise BenchError("the trim search printed no result; see driver.log")
     return codes, result, probes, items
-
-
-def level_ratio(directory, name, levels):
-    path = directory / f"{name}.txt"
-    path.write_text("# far-end held levels, RXP - RXN (V)\n"
-                    + "".join(f"level {level} {value:.9e}\n" for level, value in enumerate(levels)))
-    if not LEVEL_RATIO.exists():
-        raise BenchError(f"{LEVEL_RATIO} is missing; build measure/ first (make measure)")
-    run = subprocess.run([str(LEVEL_RATIO), "--levels", str(path)], capture_output=True, text=True)
-    if run.returncode != 0:
-        raise BenchError(f"level_ratio failed on {path.name}: {run.stderr.strip()}")
-    match = re.search(r"^level_ratio = (\S+)$", run.stdout, re.MULTILINE)
-    if not match:
-        raise BenchError(f"level_ratio printed no ratio for {path.name}")
-    return float(match.group(1))
-
-
-def spread_pct(values):
-    values = np.asarray(values)
-    return 100 * (values.max() - values.min()) / values.mean()
-
-
-def deemphasis_db(main, tap):
-    if main <= tap:
-        raise BenchError(f"tap current {tap:.4g} A reaches the main current {main:.4g} A")
-    return 20 * math.log10((main + tap) / (main - tap))
 
 
 def merge_points(directory, count, name):
