@@ -27,11 +27,11 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
-| PRBS7 symbol errors, transistors | 0 | 0 of 128 at every corner run | tt, slow_cold, fast | met; slow in section 2.1 | lane bench |
-| Symbols checked | at least 127 | 128 | every corner run | 1 | lane bench |
-| Eye height, lower | at least 50 mV | 120.2 mV | slow_cold | 70.2 mV | lane bench |
-| Eye height, middle | at least 50 mV | 127.6 mV | slow_cold | 77.6 mV | lane bench |
-| Eye height, upper | at least 50 mV | 121.0 mV | tt | 71.0 mV | lane bench |
+| PRBS7 symbol errors, transistors | 0 | 0 of 128 | every corner | met on the schematic; the extracted output stage is pending | lane bench |
+| Symbols checked | at least 127 | 128 | every corner | 1 | lane bench |
+| Eye height, lower | at least 50 mV | 107.9 mV | slow | 57.9 mV | lane bench |
+| Eye height, middle | at least 50 mV | 113.4 mV | slow | 63.4 mV | lane bench |
+| Eye height, upper | at least 50 mV | 110.8 mV | slow | 60.8 mV | lane bench |
 | Model against transistor eyes | at most 20 % | 14.20 % | slow_cold | 5.80 % | lane bench |
 | VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
 | Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
@@ -51,23 +51,23 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 
 The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow the block runs hold their latches (design note 10.11), the scale code lies inside the trim range (design note 9.11), and the transient's own operating point converges by true gmin stepping.
 
-The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (SLOW_STATUS), and the tt column from the run of design note 6.11, made with the comparator on the pads before the ladder change of design note 9.11 (trim codes 8, 8, 8 and scale 7 there, against 8, 8, 8 and 17 from the model stage on this tree). The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
+The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (on the same tree), and the tt column from the run of design note 6.11, made with the comparator on the pads before the ladder change of design note 9.11 (trim codes 8, 8, 8 and scale 7 there, against 8, 8, 8 and 17 from the model stage on this tree). The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Symbol errors | 0 | SL_ERR | 0 | 0 | 0 |
-| Symbols checked | 128 | SL_CHK | 128 | 128 | at least 127 |
-| Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | SL_EYES | 120.2, 127.6, 122.6 | 128.3, 133.4, 130.3 | at least 50 |
-| Model eye error, largest of the three (%) | 5.54 | SL_AGR | 14.20 | 5.55 | at most 20 |
-| VCC bounce on die (mVpp) | 11.14 | SL_BNC | 10.68 | 10.08 | at most 30 |
-| VCC and VDD current (mA) | see design note 6.11 | SL_CUR | 112.98, 1.44 | 127.33, 1.57 |  |
-| Energy per bit (pJ/bit) | 15.25 | SL_EN | 13.50 | 16.81 | at most 20 at tt |
+| Symbol errors | 0 | 0 | 0 | 0 | 0 |
+| Symbols checked | 128 | 128 | 128 | 128 | at least 127 |
+| Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | 107.9, 113.4, 110.8 | 120.2, 127.6, 122.6 | 128.3, 133.4, 130.3 | at least 50 |
+| Model eye error, largest of the three (%) | 5.54 | 9.66 | 14.20 | 5.55 | at most 20 |
+| VCC bounce on die (mVpp) | 11.14 | 8.61 | 10.68 | 10.08 | at most 30 |
+| VCC and VDD current (mA) | see design note 6.11 | 117.00, 1.45 | 112.98, 1.44 | 127.33, 1.57 |  |
+| Energy per bit (pJ/bit) | 15.25 | 13.98 | 13.50 | 16.81 | at most 20 at tt |
 | Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 7 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 21 |  |
-| Worst HBT VCE (V) | see design note 6.11 | SL_VCE | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | see design note 6.11 | SL_VBC | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
-| Worst reverse VBE (V) | see design note 6.11 | SL_VBE | -0.415 | -0.314 | 1.0 |
-| Worst thin-oxide voltage (V) | see design note 6.11 | SL_TOX | 1.221 | 1.319 | 1.32 |
-| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | see design note 6.11 | SL_CPU | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
+| Worst HBT VCE (V) | see design note 6.11 | 1.144 | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | see design note 6.11 | 0.424 | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
+| Worst reverse VBE (V) | see design note 6.11 | -0.168 | -0.415 | -0.314 | 1.0 |
+| Worst thin-oxide voltage (V) | see design note 6.11 | 1.198 | 1.221 | 1.319 | 1.32 |
+| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | see design note 6.11 | 1353, 62, 220, 2199 (and 107 for the swept operating point) | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
 
 The worst forward base-collector voltage is set by a clock transistor of a main cell on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos. Both stand in signoff/pending as budgets of the plan. The far-end eye at tt is drawn in doc/plots/eye_tt.png (benches/plot_eye.py) from an earlier run at tt without the comparator on the pads.
 
@@ -158,7 +158,7 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of both ru
 
 | Bench | tt | slow | slow_cold | fast | minutes |
 |---|---|---|---|---|---|
-| lane (model stage and lane) | about 30 min | LANE_SLOW_CPU | 47 min | 43 min | 140 |
+| lane (model stage and lane) | about 30 min | 74 min | 47 min | 43 min | 150 |
 | model | 9 min | 31 min | 18 min | 13 min | 70 |
 | driver, run without mismatch | 6 min | about 25 min (estimate, design note 11.19) | 10 min | 12 min | 140 |
 | driver, each mismatch sample | 2 to 3 min | about 15 min (estimate) | 3 to 4 min | 3 to 4 min | 140 |
