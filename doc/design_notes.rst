@@ -1017,6 +1017,24 @@ The figures with the comparator come from `signoff sim signoff/lane.toml
 lane --corner tt` (model stage 211 CPU s, trim codes 8, 8, 8, scale 7, tap
 6). The lane at slow_cold and fast was not run with the comparator.
 
+6.12 Lane at slow
+-----------------
+
+With the latch holds of note 10.11 and the ladder of note 9.11, the lane
+bench at slow ran to its end with the model's codes (tap 6, trim 8, 8, 8,
+scale 9) and the comparator on the pads (`signoff sim signoff/lane.toml
+lane --corner slow` on the tree of commit a0df9a7). It read 0 symbol
+errors of 128, eyes of 107.9, 113.4 and 110.8 mV, a model agreement of
+9.66% and 8.61 mVpp of VCC bounce. The far-end levels were -205.3, -68.0,
++69.7 and +204.8 mV. The operating point of the copy needed gmin stepping,
+the swept point of the lane converged by plain Newton, and the transient's
+own operating point needed gmin stepping, as expected at 105 C (note 6.9).
+The CPU times were 1353 s for the model parameter runs, 62 s for the
+power-up, 220 s for the copy's operating point, 107 s for the swept point
+and 2199 s for the lane step (operating point and transient), on a machine
+shared with up to nine other runs. The slow lane is the longest run of CI,
+so the lane bench's time-out is 150 minutes.
+
 7. Link model
 =============
 
