@@ -2603,6 +2603,22 @@ run, but every figure that the locked limits name carries the prefix
 driver., which is the bench's name, so the figures cannot move to a second
 bench. The bench stays whole.
 
+11.24 Slow run without mismatch, trip points (open)
+--------------------------------------------------
+
+The run without mismatch at slow, on the tree of commit a0df9a7
+(`signoff sim signoff/lane.toml driver --corner slow --samples 0`), passed
+its plant, tap and ladder points and stopped in its comparator trip
+points. The first trip point, carried from 27 C to 105 C by the
+temperature sweep of note 11.19, read +1.54 mV at the near end where
+level 3 is +367.0 mV, so a slice latch was lost or balanced on the way,
+and the pad check stopped the run. Its level ratio before trim was
+0.999963. The trip points' sweeps start from a state that has not settled
+within the 200 ps hold (note 11.22), which is the likely cause. A longer
+hold for the trip points, or the trip points taken from the comparator's
+own DC sweep with the pads held by the plant's point, was not tried. The
+eight driver rows stay pending at slow.
+
 12. Return loss
 ===============
 
