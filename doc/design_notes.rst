@@ -2604,7 +2604,7 @@ driver., which is the bench's name, so the figures cannot move to a second
 bench. The bench stays whole.
 
 11.24 Slow run without mismatch, trip points (open)
---------------------------------------------------
+---------------------------------------------------
 
 The run without mismatch at slow, on the tree of commit a0df9a7
 (`signoff sim signoff/lane.toml driver --corner slow --samples 0`), passed
