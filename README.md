@@ -89,7 +89,7 @@ The model bench runs the block runs that give the link model its parameters (ben
 | Comparator offset, normal and chopped (mV) | -0.050, +0.050 | -0.099, +0.101 | -0.025, +0.025 | -0.025, +0.025 | |
 | CPU time of the model parameter runs (s) | 190 | 1353 | 587 | 517 | |
 
-The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The scale codes sit 9 codes above code 0 at slow and 10 below code 31 at fast, more than three sigma of the ladder's and cell 2's mismatch at each end (design note 9.11). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py) from a run before the scale range was widened.
+The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The scale codes sit 9 codes above code 0 at slow and 10 below code 31 at fast, more than three sigma of the ladder's and cell 2's mismatch at each end (design note 9.11). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model parameters that the lane bench at tt wrote on commit a0df9a7): the scale starts at 18 and settles at 17, and the run ends in CAL_DONE at 7.92 us.
 
 ### 2.3 Blocks
 
