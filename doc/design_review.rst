@@ -317,15 +317,17 @@ stands in signoff/pending with its figure.
      - moderate
      - trim_calibrated added to the lock. The model bench prints cal_fail
        and stops there on CAL_FAIL.
-     - the fault main_source_units_high (main cell 1's source 10% high) in
-       CI, caught by trim_calibrated.
+     - the fault main_source_units_high (main cell 1's source 10% high) on
+       trim_calibrated, planted at the release only because its reruns at
+       every corner would take CI past its time (signoff/pending). A hand run
+       at tt on a patched copy ended with cal_fail 1.
    * - CR7
      - Under load the lane and model benches passed their time-outs and CI
        ended SIGNOFF FAIL.
      - serious
      - Each bench's time-out is at least twice the CPU time of its slowest
        run, and the README gives each bench's CPU time per corner and CI's
-       critical path.
+       critical path (the lane at slow, about 74 CPU minutes).
      - CI.
    * - CR8
      - The lane bench printed every model-parameter figure twice.
