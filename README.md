@@ -126,7 +126,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner. The tt, slow_cold and fast columns come from `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, and the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow` (design note 11.22, where the mismatch samples are listed). At slow the run without mismatch had passed its plant, tap and ladder points and was in its trip points when these tables were made, so its column holds only the level ratio before trim. The mismatch samples at slow were not run with the final bench.
+The table below gives the run without mismatch at each corner. The tt, slow_cold and fast columns come from `signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/driver_levels`, and the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/driver_slow` (design note 11.22, where the mismatch samples are listed). At slow the run without mismatch passed its plant, tap and ladder points and then stopped in its comparator trip points, where one held point lost its latch on the way from 27 C to 105 C (design note 11.24, `signoff sim signoff/lane.toml driver --corner slow --samples 0` on commit a0df9a7), so its column holds only the level ratio before trim. The mismatch samples at slow were not run with the final bench.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
