@@ -23,7 +23,7 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the run of design note 6.11, made before the ladder change of design note 9.11, where the lane bench at tt on this tree was stopped after its model stage), the driver figures from the runs of design note 11.22, and the return loss from the runs of design note 12.7.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.22, and the return loss from the runs of design note 12.7.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 
 The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow the block runs hold their latches (design note 10.11), the scale code lies inside the trim range (design note 9.11), and the transient's own operating point converges by true gmin stepping.
 
-The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (on the same tree), and the tt column from the run of design note 6.11, made with the comparator on the pads before the ladder change of design note 9.11 (trim codes 8, 8, 8 and scale 7 there, against 8, 8, 8 and 17 from the model stage on this tree). The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
+The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (on the same tree), and the tt column from the lane bench of `.ci/run` on the same commit. The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -60,14 +60,14 @@ The table below gives the lane at each corner. The slow_cold and fast columns co
 | Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | 107.9, 113.4, 110.8 | 120.2, 127.6, 122.6 | 128.3, 133.4, 130.3 | at least 50 |
 | Model eye error, largest of the three (%) | 5.54 | 9.66 | 14.20 | 5.55 | at most 20 |
 | VCC bounce on die (mVpp) | 11.14 | 8.61 | 10.68 | 10.08 | at most 30 |
-| VCC and VDD current (mA) | see design note 6.11 | 117.00, 1.45 | 112.98, 1.44 | 127.33, 1.57 |  |
+| VCC and VDD current (mA) | 121.31, 1.50 | 117.00, 1.45 | 112.98, 1.44 | 127.33, 1.57 |  |
 | Energy per bit (pJ/bit) | 15.25 | 13.98 | 13.50 | 16.81 | at most 20 at tt |
-| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 7 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 21 |  |
-| Worst HBT VCE (V) | see design note 6.11 | 1.144 | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | see design note 6.11 | 0.424 | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
-| Worst reverse VBE (V) | see design note 6.11 | -0.168 | -0.415 | -0.314 | 1.0 |
-| Worst thin-oxide voltage (V) | see design note 6.11 | 1.198 | 1.221 | 1.319 | 1.32 |
-| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | see design note 6.11 | 1353, 62, 220, 2199 (and 107 for the swept operating point) | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
+| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 17 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 21 |  |
+| Worst HBT VCE (V) | 1.180 | 1.144 | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | 0.399 | 0.424 | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
+| Worst reverse VBE (V) | -0.211 | -0.168 | -0.415 | -0.314 | 1.0 |
+| Worst thin-oxide voltage (V) | 1.260 | 1.198 | 1.221 | 1.319 | 1.32 |
+| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | 268, 54, 25, 1571 | 1353, 62, 220, 2199 (and 107 for the swept operating point) | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
 
 The worst forward base-collector voltage is set by a clock transistor of a main cell on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos. Both stand in signoff/pending as budgets of the plan. The far-end eye at tt is drawn in doc/plots/eye_tt.png (benches/plot_eye.py) from an earlier run at tt without the comparator on the pads.
 
