@@ -165,7 +165,7 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of both ru
 | return_loss | 4 to 7 min | 14 min | 4 min | 3 min | 40 |
 | logic | 1 min, at one corner | | | | none |
 
-The critical path of CI is the lane at slow: its model stage, about 31 CPU minutes, and its lane step, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. CI_TIME_LINE The two circuit faults are planted at the release only, because each reruns its bench at every corner after the spec check and would add about 40 minutes (signoff/pending, fault-circuits-in-ci).
+The critical path of CI is the lane at slow: its model stage, about 31 CPU minutes, and its lane step, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. `.ci/run` on commit a0df9a7, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (11:25 to 13:06), of which the spec check took 5978 s, and ended SIGNOFF OPEN. The two circuit faults are planted at the release only, because each reruns its bench at every corner after the spec check and would add about 40 minutes (signoff/pending, fault-circuits-in-ci).
 
 ## 3. Getting started
 
