@@ -1033,7 +1033,8 @@ The CPU times were 1353 s for the model parameter runs, 62 s for the
 power-up, 220 s for the copy's operating point, 107 s for the swept point
 and 2199 s for the lane step (operating point and transient), on a machine
 shared with up to nine other runs. The slow lane is the longest run of CI,
-so the lane bench's time-out is 150 minutes.
+so the lane bench's time-out is 180 minutes, twice its slow run of about
+86 CPU minutes in the `.ci/run` on commit a0df9a7.
 
 7. Link model
 =============

@@ -158,8 +158,8 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of both ru
 
 | Bench | tt | slow | slow_cold | fast | minutes |
 |---|---|---|---|---|---|
-| lane (model stage and lane) | about 30 min | 74 min | 47 min | 43 min | 150 |
-| model | 9 min | 31 min | 18 min | 13 min | 70 |
+| lane (model stage and lane) | about 30 min | 74 min, about 86 in `.ci/run` | 47 min | 43 min | 180 |
+| model | 9 min | 31 min, about 40 in `.ci/run` (model parameters 1523 s and the comparator's block run) | 18 min | 13 min | 90 |
 | driver, run without mismatch | 6 min | about 25 min (estimate, design note 11.19) | 10 min | 12 min | 140 |
 | driver, each mismatch sample | 2 to 3 min | about 15 min (estimate) | 3 to 4 min | 3 to 4 min | 140 |
 | return_loss | 4 to 7 min | 14 min | 4 min | 3 min | 40 |
