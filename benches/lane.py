@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from netlist import NetlistError, flatten, logical_lines, read_subcircuits, voltage
+from parallel import side_by_side
 from signoff_env import bench_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -771,10 +772,11 @@ def model_stage(env, directory, mode):
     import level_comparator
     import model_params
 
+    # The comparator's block run shares no file with the output stage runs.
     parameters = directory / "model_params"
     try:
-        model_params.extract(env, parameters)
-        comparator = level_comparator.run(env, parameters)
+        _, comparator = side_by_side(lambda: model_params.extract(env, parameters),
+                                    lambda: level_comparator.run(env, parameters))
     except (model_params.ModelParamsError, level_comparator.BenchError) as error:
         fail(f"block runs for the model failed: {error}")
 

@@ -3,8 +3,8 @@
 # model_params.py - link model parameters from output stage runs
 # ==============================================================================
 
+import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from netlist import logical_lines  # noqa: E402
+from parallel import side_by_side  # noqa: E402
 import rawfile  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
@@ -85,16 +86,18 @@ RUN_SECONDS = {}
 
 def run_ngspice(directory, name, text):
     (directory / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Runs go side by side, so each run's CPU time is its own child's.
+    process = subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
     RUN_SECONDS[name] = seconds
     log_path = directory / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if run.returncode != 0:
-        raise ModelParamsError(f"the {name} run failed (ngspice {run.returncode}); see {name}.log")
+    if process.returncode != 0:
+        raise ModelParamsError(f"the {name} run failed (ngspice {process.returncode}); see {name}.log")
     for line in log.splitlines():
         lowered = line.lower()
         if "temperature limiting function" in lowered:
@@ -606,32 +609,33 @@ def check_points(env, directory, nodeset, found):
         retaken.append(name)
     unit = pad_unit(found)
 
-    # trim codes and tap codes at level 0
-    for code in TRIM_CODES:
-        expected = expected_pads(found, 0, trim=code)
-        try:
-            check_pads(found[f"pads_trim{code}"], expected, unit, "operating_points", f"at trim code {code}")
-        except ModelParamsError:
-            name = f"held_trim{code}"
-            pairs = [(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
-            point = held_point(env, directory, name, pairs, nodeset, trim=code)
-            found.update({key: value for key, value in point.items() if key != "pads"})
-            found[f"pads_trim{code}"] = point["pads"]
-            check_pads(point["pads"], expected_pads(found, 0, trim=code), unit, name, "at its end")
-            retaken.append(name)
-    for code in TAP_CODES:
-        expected = expected_pads(found, 0, tap=code)
-        try:
-            check_pads(found[f"pads_tap{code}"], expected, unit, "operating_points", f"at tap code {code}")
-        except ModelParamsError:
-            name = f"held_tap{code}"
-            pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
-            point = held_point(env, directory, name, pairs, retake_nodeset(directory, code, nodeset),
-                               tap=code, hold=hold_path(nodeset))
-            found.update({key: value for key, value in point.items() if key != "pads"})
-            found[f"pads_tap{code}"] = point["pads"]
-            check_pads(point["pads"], expected_pads(found, 0, tap=code), unit, name, "at its end")
-            retaken.append(name)
+    # trim codes and tap codes at level 0; the retakes run side by side
+    def trim_retake(code):
+        pairs = [(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
+        return held_point(env, directory, f"held_trim{code}", pairs, nodeset, trim=code)
+
+    def tap_retake(code):
+        pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
+        return held_point(env, directory, f"held_tap{code}", pairs, retake_nodeset(directory, code, nodeset),
+                          tap=code, hold=hold_path(nodeset))
+
+    retakes = []
+    for kind, codes, retake in (("trim", TRIM_CODES, trim_retake), ("tap", TAP_CODES, tap_retake)):
+        for code in codes:
+            settings = {kind: code}
+            try:
+                check_pads(found[f"pads_{kind}{code}"], expected_pads(found, 0, **settings), unit,
+                           "operating_points", f"at {kind} code {code}")
+            except ModelParamsError:
+                retakes.append((kind, code, settings, retake))
+    points = side_by_side(*[lambda code=code, retake=retake: retake(code) for _, code, _, retake in retakes]) \
+        if retakes else []
+    for (kind, code, settings, _), point in zip(retakes, points):
+        name = f"held_{kind}{code}"
+        found.update({key: value for key, value in point.items() if key != "pads"})
+        found[f"pads_{kind}{code}"] = point["pads"]
+        check_pads(point["pads"], expected_pads(found, 0, **settings), unit, name, "at its end")
+        retaken.append(name)
     return retaken
 
 
@@ -688,24 +692,29 @@ def operating_points(env, directory, nodeset):
     for level in LEVELS[1:]:
         control += [f"alterparam lvl = {level}", "reset"] + solve(env) + held_figures(level, env)
 
-    log, cpu = run_ngspice(directory, "operating_points", deck(
-        "output stage operating points, self-heating on", env, env["netlist"],
-        bench_circuit(data, vdd), control, start_seed(env, nodeset)))
-    found = figures(log, "operating_points")
+    def main_session():
+        return run_ngspice(directory, "operating_points", deck(
+            "output stage operating points, self-heating on", env, env["netlist"],
+            bench_circuit(data, vdd), control, start_seed(env, nodeset)))
 
     # A nonzero tap code from the tap-0 seed needs gmin stepping even at
     # TEMP_START, though less of it than at the corner. Each such code gets
     # a session of its own, which also keeps its alters ahead of any sweep,
     # and the one at the step run's tap code keeps its point as that run's
     # seed.
-    for code in separate:
+    def tap_session(code):
         name = f"tap_code{code}"
-        control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
-        control += pad_figure(f"pads_tap{code}", env) + [f"write {name}.raw"]
+        tap_control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
+        tap_control += pad_figure(f"pads_tap{code}", env) + [f"write {name}.raw"]
         tap_log, tap_cpu = run_ngspice(directory, name, deck(
             f"output stage at tap code {code}, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), control, start_seed(env, nodeset)))
-        found.update(figures(tap_log, name))
+            bench_circuit(data, vdd), tap_control, start_seed(env, nodeset)))
+        return figures(tap_log, name), tap_cpu
+
+    (log, cpu), *taps = side_by_side(main_session, *[lambda code=code: tap_session(code) for code in separate])
+    found = figures(log, "operating_points")
+    for tap_found, tap_cpu in taps:
+        found.update(tap_found)
         cpu += tap_cpu
     names = [f"main{cell}_code{code}" for cell in (1, 2, 3) for code in TRIM_CODES]
     names += [f"tap{cell}_code{code}" for cell in (1, 2, 3) for code in TAP_CODES]
@@ -848,31 +857,38 @@ def step_runs(env, directory, nodeset, points=None):
     vdd = env["vdd"]
     data = {1: data_step(STEP_DATA_AT), 2: data_dc(2), 3: data_dc(3)}
     stop = STEP_DATA_AT + PAIR + UI + RECORD + 50e-12
-    runs, cpu, pads = {}, 0.0, {}
-    seeds = {0: (nodeset, hold_path(nodeset)),
-             TAP_STEP_CODE: (held_seed(env, directory, *tap_seed(env, directory, nodeset)), None)}
     unit = pad_unit(points)
 
     # Each tap code gets its own run, because a second transient after the
     # tap sources are altered starts from a state whose far end drifts
     # through the baseline window.
-    for code in (0, TAP_STEP_CODE):
+    def step_run(code):
+        if code == 0:
+            seed_file, hold = nodeset, hold_path(nodeset)
+        else:
+            seed_file, hold = held_seed(env, directory, *tap_seed(env, directory, nodeset)), None
         name = f"step_tap{code}"
         control = ["set filetype=binary",
                    f"tran 1p {number(stop)} 0 {number(STEP_TIME_MAX)}",
                    f"write {name}.raw " + " ".join(STEP_VECTORS)]
         _, seconds = run_ngspice(directory, name, deck(
             f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
-            env["netlist"], bench_circuit(data, vdd), control, seeds[code][0], tap=code, hold=seeds[code][1]))
-        cpu += seconds
+            env["netlist"], bench_circuit(data, vdd), control, seed_file, tap=code, hold=hold))
         path = directory / f"{name}.raw"
         if not path.exists():
             raise ModelParamsError(f"the {name} run wrote no {path.name}; see {name}.log")
-        runs[code] = read_raw(path)
-        if runs[code]["time"][-1] < stop * 0.999:
-            raise ModelParamsError(f"the {name} run stopped at {runs[code]['time'][-1]:.4g} s; see {name}.log")
-        pads[code] = start_pads(runs[code], name)
-        check_pads(pads[code], expected_pads(points, 0, tap=code), unit, name)
+        raw = read_raw(path)
+        if raw["time"][-1] < stop * 0.999:
+            raise ModelParamsError(f"the {name} run stopped at {raw['time'][-1]:.4g} s; see {name}.log")
+        pads = start_pads(raw, name)
+        check_pads(pads, expected_pads(points, 0, tap=code), unit, name)
+        return raw, pads, seconds
+
+    codes = (0, TAP_STEP_CODE)
+    results = dict(zip(codes, side_by_side(*[lambda code=code: step_run(code) for code in codes])))
+    runs = {code: result[0] for code, result in results.items()}
+    pads = {code: result[1] for code, result in results.items()}
+    cpu = sum(result[2] for result in results.values())
 
     # main step from tap code 0
     plain = runs[0]
@@ -929,13 +945,11 @@ def supply_runs(env, directory, nodeset, points=None):
     vdd, vcc = env["vdd"], env["vcc"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     settings = {"high": SUPPLY_DELTA, "low": -SUPPLY_DELTA}
-    cpu = 0.0
 
     # One session per supply, because the second transient of a session
     # failed every stepping of its operating point at tt with the latches
     # held. The held latch nodes move with the die rail.
-    delays, rails, pads = {}, {}, {}
-    for name, delta in settings.items():
+    def supply_run(name, delta):
         run = f"supply_{name}"
         hold = shifted_hold(hold_path(nodeset), delta, directory / f"{run}_hold.inc")
         control = ["set filetype=binary", f"alter vvcc dc = {number(vcc + delta)}",
@@ -944,7 +958,6 @@ def supply_runs(env, directory, nodeset, points=None):
         _, seconds = run_ngspice(directory, run, deck(
             f"output stage 5 GHz path at VCC {delta * 1e3:+.0f} mV, self-heating on", env, env["netlist"],
             bench_circuit(data, vdd), control, nodeset, hold=hold))
-        cpu += seconds
 
         path = directory / f"{run}.raw"
         if not path.exists():
@@ -954,8 +967,8 @@ def supply_runs(env, directory, nodeset, points=None):
         time_axis = raw["time"]
         if time_axis[-1] < SUPPLY_STOP * 0.999:
             raise ModelParamsError(f"the {run} run stopped early; see {run}.log")
-        pads[name] = start_pads(raw, run)
-        check_pads(pads[name], points["level0_near"], pad_unit(points), run)
+        pads = start_pads(raw, run)
+        check_pads(pads, points["level0_near"], pad_unit(points), run)
         clock, cell = differential(raw, "c5"), differential(raw, "xdut.mc1")
         measured = []
         for rising in (True, False):
@@ -967,9 +980,15 @@ def supply_runs(env, directory, nodeset, points=None):
                     measured.append(later[0] - edge)
         if len(measured) < 4:
             raise ModelParamsError(f"the {run} run shows {len(measured)} clock edges at the cells")
-        delays[name] = float(np.mean(measured))
         window = time_axis > SUPPLY_FROM
-        rails[name] = float(np.mean(raw["v(vcc_die)"][window]))
+        return float(np.mean(measured)), float(np.mean(raw["v(vcc_die)"][window])), pads, seconds
+
+    results = dict(zip(settings, side_by_side(*[lambda name=name, delta=delta: supply_run(name, delta)
+                                                for name, delta in settings.items()])))
+    delays = {name: result[0] for name, result in results.items()}
+    rails = {name: result[1] for name, result in results.items()}
+    pads = {name: result[2] for name, result in results.items()}
+    cpu = sum(result[3] for result in results.values())
     per_mv = (delays["high"] - delays["low"]) / (1e3 * (rails["high"] - rails["low"]))
     return {"delay_per_mv": per_mv, "delay_high": delays["high"], "delay_low": delays["low"],
             "rail_high": rails["high"], "rail_low": rails["low"],
@@ -1075,8 +1094,8 @@ def extract(env, directory):
     RUN_SECONDS.clear()
     nodeset = seed(env, directory)
     points, _ = operating_points(env, directory, nodeset)
-    steps, _ = step_runs(env, directory, nodeset, points)
-    supply, _ = supply_runs(env, directory, nodeset, points)
+    (steps, _), (supply, _) = side_by_side(lambda: step_runs(env, directory, nodeset, points),
+                                           lambda: supply_runs(env, directory, nodeset, points))
     load, offset, vcc_die = write_parameters(directory, points, steps, supply)
 
     main_grid, main_rows = steps["main"]

@@ -2008,6 +2008,45 @@ ladder's scale range at slow stays open (note 9.9). The CPU time of the
 model parameter runs differed by 12% between this run and the model
 parameter bench's, with equal figures, because of the machine's load.
 
+10.13 Runs side by side
+-----------------------
+
+The model stage of the lane bench at slow took about 44 CPU minutes, every
+run in turn, and was the first half of CI's critical path. Most of its runs
+do not depend on each other, so they now run side by side, one ngspice
+thread each. The seven tap-code sessions at slow run beside the
+operating-point session, the held retakes of note 10.12 run together, and
+the two step runs and the two supply runs run together. The level
+comparator's block run goes beside the output stage runs, with its ladder
+split into four sessions of eight scale codes and its trip sweeps into one
+session per tap. Each run's CPU time is read from its own child process, so
+the figures of note 10.9 stay per run.
+
+The figures did not move. The comparator parameter file at tt was equal to
+the byte before and after, the block bench's 46 printed figures at tt were
+equal, and the model bench's trim codes, eyes and delay sensitivity at tt
+and slow were equal to every printed digit. The table below gives the model
+bench at slow before and after (`signoff sim signoff/lane.toml model
+--corner slow`, runs model_slow and model_slow2 of this change). Both ran
+on a machine with 9 to 13 runs on its 8 cores, so their wall times are
+upper bounds and their CPU times carry the load.
+
+==================================================  ======  ======
+Model bench at slow                                  before  after
+==================================================  ======  ======
+Wall time (min)                                     28.6    20.5
+CPU time of every process (s)                       2610    3055
+CPU time of the output stage runs (s)               1521    1770
+Longest chain of output stage runs, CPU (s)         1521    about 575
+==================================================  ======  ======
+
+The longest chain after the change is the seed (21 CPU s), the
+operating-point session (198 s), the slowest held retake (154 s) and the
+tap-7 step run with its seed (about 200 s). The comparator's block run at
+slow took 1232 CPU s in all and 11.2 minutes of wall time under the same
+load, beside it (`signoff sim signoff/lane.toml blk_level_comparator
+--corner slow`).
+
 11. Driver bench
 ================
 

@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+from parallel import side_by_side  # noqa: E402
 import rawfile  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
@@ -24,6 +25,7 @@ CONTROL_RESISTANCE = 200               # logic cell output
 CONTROL_EDGE = 100e-12
 RESET_SCALE = 18
 SCALES = range(32)
+LADDER_CHUNK = 8                       # scale codes per ladder session
 SELECTIONS = {-3: (0, 0), -1: (0, 1), 1: (1, 0), 3: (1, 1)}
 SWEEP_HALF_WIDTH = 0.015
 SWEEP_STEP = 100e-6                    # under a tenth of a trim code at the pad, interpolated
@@ -221,40 +223,51 @@ def tap_expression(j):
 
 
 # ------------------------------------------------------------------------------
-# Session 1: ladder, trip points, pad load, bias off
+# Static sessions: ladder, trip points, pad load, bias off
 # ------------------------------------------------------------------------------
 # The pads sit where the output stage holds them for each comparison: the
 # cell-free level is the die rail plus the rail offset, and each pad lies
 # below it by the ladder's own drop to the matching tap. padn is held and
 # padp swept, so the comparison is made at the level the trim uses.
 
-def static_session(env, directory):
-    vdd = env["vdd"]
+def static_pads(env):
     rail = env["vcc"] + RAIL_OFFSET
-    control = []
+    return rail - 0.385, rail
 
-    # ladder against the scale code
-    control += alter_controls(env, ref=3, chop=0)
-    for scale in SCALES:
+
+def ladder_session(env, directory, scales, name):
+    control = alter_controls(env, ref=3, chop=0)
+    for scale in scales:
         control += alter_controls(env, scale=scale)
         control += ["op"]
         for j in TAPS:
             control += echo(f"ladder_{tag(j)}_s{scale}", tap_expression(j))
         control += echo(f"current_s{scale}", "-i(vcmp)")
         control += [f"write ladder_s{scale}.raw all"]
-    control += alter_controls(env, scale=RESET_SCALE)
+    return run_ngspice(directory, name,
+                       deck(f"level comparator, ladder at scale codes {scales[0]} to {scales[-1]}", env,
+                            bench_circuit(env, static_pads(env)), control))
+
+
+def static_session(env, directory, taps, loads):
+    vdd = env["vdd"]
+    rail = env["vcc"] + RAIL_OFFSET
+
+    # ladder at the reset scale, the sweeps' centre
+    control = alter_controls(env, ref=3, chop=0, scale=RESET_SCALE)
     control += ["op"]
     for j in TAPS:
         control += echo(f"drop_{tag(j)}", f"v(vcmp) - v({TAPS[j][1]})")
+        control += echo(f"centre_{tag(j)}", tap_expression(j))
 
     # trip points, padn held, padp swept
-    for j in (3, 1, -1, -3):
+    for j in taps:
         for chop in (0, 1):
             name = f"{tag(j)}_c{chop}"
             control += alter_controls(env, ref=j, chop=chop)
             control += [
                 f"let low = {rail} - $k_drop_{tag(j)}",
-                f"let centre = low + $k_ladder_{tag(j)}_s{RESET_SCALE}",
+                f"let centre = low + $k_centre_{tag(j)}",
                 f"let start = centre - {SWEEP_HALF_WIDTH}",
                 f"let stop = centre + {SWEEP_HALF_WIDTH}",
                 'set low_v = "$&low"',
@@ -270,6 +283,11 @@ def static_session(env, directory):
                 f"echo ref_{name} = $&ref_{name}",
                 f"write sweep_{name}.raw all",
             ]
+
+    if not loads:
+        return run_ngspice(directory, f"trips_{tag(taps[0])}",
+                           deck(f"level comparator, trip points at tap {tag(taps[0])}", env,
+                                bench_circuit(env, static_pads(env)), control))
 
     # pad load with the comparator on, held at level 3 against +3 units
     control += alter_controls(env, ref=3, chop=0)
@@ -304,14 +322,13 @@ def static_session(env, directory):
     control += ["alter ibench dc = 0", "op"]
     control += echo("current_no_iref", "-i(vcmp)") + ["write off_iref.raw all"]
 
-    pads = (rail - 0.385, rail)
     return run_ngspice(directory, "static",
-                       deck("level comparator, ladder, trip points and pad load", env,
-                            bench_circuit(env, pads), control))
+                       deck("level comparator, trip points and pad load", env,
+                            bench_circuit(env, static_pads(env)), control))
 
 
 # ------------------------------------------------------------------------------
-# Session 2: decision time
+# Transient session: decision time
 # ------------------------------------------------------------------------------
 # padp sits one trim code beyond the later of the two trip points at +1
 # unit, so chop flips the decision with the least input the trim relies on.
@@ -373,7 +390,15 @@ def run(env, directory):
     mapping = {port: ("0" if node == "0" else node) for port, node in zip(ports, DUT_PORTS)}
     flatten(subcircuits, "level_comparator", "xdut", mapping, devices)
 
-    static = static_session(env, directory)
+    # The ladder's operating points and the trip sweeps are most of the
+    # block's time, so they run in sessions side by side.
+    chunks = [SCALES[start:start + LADDER_CHUNK] for start in range(0, len(SCALES), LADDER_CHUNK)]
+    runs = side_by_side(*[lambda j=j: static_session(env, directory, (j,), loads=j == 3) for j in (3, 1, -1, -3)],
+                        *[lambda chunk=chunk, index=index: ladder_session(env, directory, chunk, f"ladder{index}")
+                          for index, chunk in enumerate(chunks)])
+    static = {}
+    for figures in runs:
+        static.update(figures)
     transient = transient_session(env, directory, static)
 
     extremes = Extremes(devices)
