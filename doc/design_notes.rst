@@ -2037,7 +2037,7 @@ Model bench at slow                                  before  after
 Wall time (min)                                     28.6    20.5
 CPU time of every process (s)                       2610    3055
 CPU time of the output stage runs (s)               1521    1770
-Longest chain of output stage runs, CPU (s)         1521    about 575
+Longest chain of runs, CPU (s)                      2610    about 575
 ==================================================  ======  ======
 
 The longest chain after the change is the seed (21 CPU s), the
