@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
+import level_comparator  # noqa: E402
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
@@ -25,7 +27,6 @@ PER_DECADE = 20
 SWEEP_STEPS = 54                       # 5 GHz lands on the grid, first point just under 10 MHz
 
 CONTROL_RESISTANCE = 200               # logic cell output
-RESET_SCALE = 8
 PORT_RESISTANCE = 50
 # The tee shunts the port by 8e-5 and adds 3e-5 in series at 10 MHz. Larger
 # parts cost the AC solution digits: with 1 H and 1 F a known 350 fF per pad
@@ -61,6 +62,14 @@ ENABLE_EDGE = 50e-12
 SETTLE_TIME = 20e-9
 SETTLE_TIME_STEP = 50e-12
 DRIFT_WINDOW = 1e-9
+# Second starts, taken only where a seed or an AC operating point loses its
+# level. The disabled comparator stops plain Newton, and dynamic gmin
+# stepping from its usual 1e-3 S can take the latches off their state. A
+# seed then starts its stepping at 1e-6 S (note 12.8), and an AC operating
+# point is solved under KLU, whose stepping kept the level (note 12.9).
+SEED_SECOND_START = (".option gminfactor=1e4",)
+PORT_SECOND_START = (".option klu",)
+
 LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
 
 
@@ -74,7 +83,7 @@ class BenchError(Exception):
 
 def comparator_lines(vdd, enable, enable_wave=None):
     controls = {"ref_sel0": 0, "ref_sel1": 0, "chop": 0}
-    controls.update({f"scale{bit}": (RESET_SCALE >> bit) & 1 for bit in range(5)})
+    controls.update({f"scale{bit}": (level_comparator.RESET_SCALE >> bit) & 1 for bit in range(5)})
     lines = ["* level comparator on the pads, controls from logic cells", f".param en={enable}"]
     for name, bit in controls.items():
         lines += [f"v{name} {name}_src 0 dc {model_params.number(vdd * bit)}",
@@ -116,11 +125,7 @@ def static_clock():
 def seed_session(env, directory):
     expressions = {}
     for enable in sorted({enable for _, _, enable in STATES}, reverse=True):
-        folder = directory / f"seed_enable{enable}"
-        folder.mkdir(parents=True, exist_ok=True)
-        path = model_params.seed(env, folder, extra=comparator_lines(env["vdd"], enable))
-        for name in ("seed_wake", "seed"):
-            model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
+        path = enable_seed(env, directory, enable)
         for line in path.read_text().splitlines():
             match = re.match(r"^\.nodeset (v\(\S+\))=\{(.*)\}$", line)
             if match:
@@ -152,6 +157,28 @@ def seed_session(env, directory):
             raise BenchError(f"the seed with enable {enable} holds no pad voltage")
         expected[name] = level_value(pads[0], level) - level_value(pads[1], level)
     return held, expected
+
+
+def enable_seed(env, directory, enable):
+    lines = comparator_lines(env["vdd"], enable)
+    folder = directory / f"seed_enable{enable}"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        path = model_params.seed(env, folder, extra=lines)
+        suffix = ""
+    except ModelParamsError as error:
+        print(f"return_loss: seed with enable {enable}: {error}; it is solved again from a gentler gmin start",
+              flush=True)
+        for name in ("seed_wake", "seed"):
+            if name in model_params.RUN_SECONDS:
+                model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
+        folder = directory / f"seed_enable{enable}_again"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = model_params.seed(env, folder, extra=lines + list(SEED_SECOND_START))
+        suffix = "_again"
+    for name in ("seed_wake", "seed"):
+        model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
+    return path
 
 
 def level_value(expression, level):
@@ -275,15 +302,15 @@ def point_session(env, directory, held, expected):
 # solves the circuit of the points run from that run's end state. The AC
 # analysis keeps its own operating point (keepopinfo) as the plot ahead of
 # its own, where the pads are checked again.
-def port_session(env, directory, nodeset, expected):
+def port_session(env, directory, nodeset, expected, states=STATES, run="ports", options=()):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
         data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
         line=("linep", "linen"))
-    circuit += ["", ".option keepopinfo"]
+    circuit += ["", ".option keepopinfo"] + list(options)
     control = ["set filetype=binary"]
-    for name, level, enable in STATES:
+    for name, level, enable in states:
         control += state_commands(level, enable) + [
             f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
             "let ipadp = -i(vportp)",
@@ -292,36 +319,61 @@ def port_session(env, directory, nodeset, expected):
             "setplot previous",
             "echo ac_operating_point $curplot",
         ] + point_figures(f"ac_{name}")
-    log, _ = model_params.run_ngspice(directory, "ports", model_params.deck(
+    log, _ = model_params.run_ngspice(directory, run, model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
-    for name, _, _ in STATES:
+    for name, _, _ in states:
         if not (directory / f"{name}.raw").exists():
-            raise BenchError(f"the ports run wrote no {name}.raw; see ports.log")
+            raise BenchError(f"the {run} run wrote no {name}.raw; see {run}.log")
 
     # each figure must come from an AC analysis's own operating point
     plots = re.findall(r"^ac_operating_point (\S+)", log, re.MULTILINE)
-    if len(plots) != len(STATES) or not all(plot.startswith("op") for plot in plots):
-        raise BenchError(f"the ports run read its pads from {', '.join(plots) or 'no plot'}, "
-                         "not from each AC operating point; see ports.log")
-    found = model_params.figures(log, "ports")
-    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in STATES for item in FIGURE_ITEMS],
-                         "ports")
-    for name, level, enable in STATES:
-        check_state(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, "ports")
-    return found
+    if len(plots) != len(states) or not all(plot.startswith("op") for plot in plots):
+        raise BenchError(f"the {run} run read its pads from {', '.join(plots) or 'no plot'}, "
+                         f"not from each AC operating point; see {run}.log")
+    found = model_params.figures(log, run)
+    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in states for item in FIGURE_ITEMS], run)
+    failed = {}
+    for name, level, enable in states:
+        error = state_error(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
+        if error:
+            failed[name] = error
+    return found, failed
+
+
+def ports(env, directory, nodeset, expected):
+    found, failed = port_session(env, directory, nodeset, expected)
+    routes = {name: 1 for name, _, _ in STATES}
+    if failed:
+        for error in failed.values():
+            print(f"return_loss: {error}; the state is solved again under KLU", flush=True)
+        again = [state for state in STATES if state[0] in failed]
+        for name, _, _ in again:
+            (directory / f"{name}.raw").unlink(missing_ok=True)
+            routes[name] = 2
+        retaken, still = port_session(env, directory, nodeset, expected, again, "ports_again",
+                                      PORT_SECOND_START)
+        if still:
+            raise BenchError(next(iter(still.values())))
+        found.update(retaken)
+    return found, routes
+
+
+def state_error(name, level, enable, found, expected, run):
+    near = found[f"{name}_near"]
+    if abs(near - expected[name]) > HELD_TOLERANCE:
+        return (f"{name} holds {1e3 * near:+.1f} mV at the pads in the {run} run, "
+                f"where the seed holds level {level} at {1e3 * expected[name]:+.1f} mV; see {run}.log")
+    bias = found[f"{name}_cmp_bias"]
+    if (bias > CMP_BIAS_ON) != bool(enable):
+        return f"{name} has the comparator's gated bias at {bias:.3f} V in the {run} run; see {run}.log"
+    return None
 
 
 def check_state(name, level, enable, found, expected, run):
-    near = found[f"{name}_near"]
-    if abs(near - expected[name]) > HELD_TOLERANCE:
-        raise BenchError(f"{name} holds {1e3 * near:+.1f} mV at the pads in the {run} run, "
-                         f"where the seed holds level {level} at {1e3 * expected[name]:+.1f} mV; "
-                         f"see {run}.log")
-    bias = found[f"{name}_cmp_bias"]
-    if (bias > CMP_BIAS_ON) != bool(enable):
-        raise BenchError(f"{name} has the comparator's gated bias at {bias:.3f} V in the {run} run; "
-                         f"see {run}.log")
+    error = state_error(name, level, enable, found, expected, run)
+    if error:
+        raise BenchError(error)
 
 
 # ------------------------------------------------------------------------------
@@ -368,7 +420,7 @@ def run(env):
     model_params.RUN_SECONDS.clear()
     held, expected = seed_session(env, directory)
     points, found = point_session(env, directory, held, expected)
-    ac_found = port_session(env, directory, points, expected)
+    ac_found, routes = ports(env, directory, points, expected)
 
     results = {name: measure(directory, name) for name, _, _ in STATES}
     worst = min(results, key=lambda name: results[name]["rl_min_db"])
@@ -387,6 +439,7 @@ def run(env):
         figures[f"near_ac_{name}_mv"] = 1e3 * ac_found[f"ac_{name}_near"]
         figures[f"near_seed_{name}_mv"] = 1e3 * expected[name]
         figures[f"held_drift_{name}_mv"] = 1e3 * found[f"{name}_drift"]
+        figures[f"ac_route_{name}"] = routes[name]
     figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
     for name, seconds in model_params.RUN_SECONDS.items():
         figures[f"rl_cpu_s_{name}"] = seconds
