@@ -2627,7 +2627,8 @@ The return_loss bench measures the differential return loss at the pads
 against 100 ohm from 10 MHz to 5 GHz. The output stage runs on the bias
 block with its decoupling, pad_esd on each pad, the channel and receiver of
 the model parameter runs, and the level comparator wired to the pads as in
-the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 8). The stage
+the lane (controls through 200 ohm, ref_sel 0, chop 0, scale 18, the
+logic's reset code). The stage
 holds level 0 with the 5 GHz clock stopped, and its operating point is
 seeded as in the model parameter runs (section 10).
 
@@ -2657,19 +2658,20 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER` at each corner with the held points of note 12.7. The comparator
-state in run (enable low) and the enabled state are both measured, and the
-row takes the worse. At tt the bench stops on the disabled state's AC
-operating point (note 12.7), so its enabled figures there were read by hand
-with the return_loss program from the AC results that the stopped run had
-written. Before the held points the same bench gave 11.843, 11.015, 13.041
-and 10.460 dB at tt, slow_cold, fast and slow (after the change of note
-5.14), and before that change 11.262, 10.574, 12.598 and 9.875 dB.
+CORNER --out build/signoff/rl_CORNER`, run one corner at a time with the
+bench of notes 12.8 and 12.9. The comparator state in run (enable low) and
+the enabled state are both measured, and the row takes the worse. A seed or
+AC operating point that fails its pad check is solved once more from a
+second start, and only the disabled state at tt takes one (its seed and its
+AC operating point). Before the held points the same bench gave 11.843,
+11.015, 13.041 and 10.460 dB at tt, slow_cold, fast and slow (after the
+change of note 5.14), and before that change 11.262, 10.574, 12.598 and
+9.875 dB.
 
 ========================================  ============  ============  ============  ============
 Figure                                    tt            slow_cold     fast          slow
 ========================================  ============  ============  ============  ============
-Return loss, enable low (dB)              no figure     11.015        13.041        10.460
+Return loss, enable low (dB)              11.843        11.015        13.041        10.460
 Return loss, enable high (dB)             11.843        11.015        13.041        10.460
 Capacitance per pad at 5 GHz (fF)         339.25        357.41        298.53        389.91
 Zd at 5 GHz (ohm)                         77.2 - j40.5  78.8 - j47.5  76.8 - j32.7  74.2 - j47.7
@@ -2678,9 +2680,11 @@ PADP minus PADN, end of held run,         -385.0        -377.5        -390.1    
 enable high (mV)
 PADP minus PADN, AC operating point,      -385.0        -377.5        -390.1        -371.2
 enable high (mV)
-PADP minus PADN, AC operating point,      +383.3,       -377.6        -390.2        -371.3
-enable low (mV)                           stopped
-CPU time (s)                              stopped       230.9         183.0         825.1
+PADP minus PADN, end of held run,         -385.1        -377.6        -390.2        -371.3
+enable low (mV)
+PADP minus PADN, AC operating point,      -385.1,       -377.6        -390.2        -371.3
+enable low (mV)                           under KLU
+CPU time (s)                              570.8         174.0         163.0         1137.6
 ========================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
@@ -2747,26 +2751,35 @@ barely moves the pad load. Enable high and low differ by less than
 
 The table below gives the time of each run in CPU seconds, from the runs of
 the table in section 12. The wake runs' initial points need gmin or source
-stepping, as before, and the seeds converge by plain Newton. The held run's own operating point
-converges by plain Newton at tt, slow_cold and fast, and at slow only by
-true gmin stepping after dynamic gmin stepping failed, as note 6.9
-foresaw. Its .ic holds keep the latch nodes through the stepping. The AC
-operating points converge by plain Newton from the held runs' end states,
-apart from the disabled state at tt (note 12.7) and both states at slow,
-which need dynamic gmin stepping. The bench stops at tt before it prints
-its times, so that column is empty.
+stepping, as before. The seeds converge by plain Newton, apart from the
+disabled seed at tt, which needs its second start (note 12.8). The held
+run's own operating point converges by plain Newton at tt, slow_cold and
+fast, and at slow only by true gmin stepping after dynamic gmin stepping
+failed, as note 6.9 foresaw. Its .ic holds keep the latch nodes through the
+stepping. The AC operating points converge by plain Newton from the held
+runs' end states, apart from the disabled state at tt, which needs its
+second start (note 12.9), and both states at slow, which need dynamic gmin
+stepping and keep their level.
 
-=====================  =========  =========  =========  =========
-Run                    tt         slow_cold  fast       slow
-=====================  =========  =========  =========  =========
-seed_wake, enabled     stopped    67.4       76.3       22.6
-seed, enabled                     8.5        8.9        27.2
-seed_wake, disabled               76.8       32.7       21.0
-seed, disabled                    10.5       7.9        27.0
-held_level0                       37.3       31.9       385.9
-ports                  stopped    30.4       25.2       341.5
-total                  stopped    230.9      183.0      825.1
-=====================  =========  =========  =========  =========
+==================================  =========  =========  =========  =========
+Run                                 tt         slow_cold  fast       slow
+==================================  =========  =========  =========  =========
+seed_wake, enabled                  18.8       62.6       68.0       16.2
+seed, enabled                       8.4        7.3        7.8        25.0
+seed_wake, disabled                 26.9       54.0       27.4       21.8
+seed, disabled                      101.1      5.6        9.2        26.2
+seed_wake, disabled, second start   17.2
+seed, disabled, second start        114.9
+held_level0                         26.9       24.5       26.5       674.2
+ports                               159.4      19.9       24.1       374.2
+ports, second start                 97.2
+total                               570.8      174.0      163.0      1137.6
+==================================  =========  =========  =========  =========
+
+The held run at slow took 674 CPU s against 386 CPU s before, all of it in
+the stepping of its own operating point, and the slow run as a whole took
+19.0 CPU minutes (20.4 minutes on a shared machine). The bench's time-out
+of 40 minutes is 2.1 times that CPU time.
 
 12.6 Pad capacitance at slow
 ----------------------------
@@ -2882,6 +2895,77 @@ slow_cold, and the bench gives 11.843 dB at tt (250.9 CPU s) and 11.015 dB
 at slow_cold (162.9 CPU s). At fast the seed and at slow the enabled AC
 operating point then lost the latch state, so the bench stopped there
 (same command at each corner, note 9.13).
+
+12.8 Seed with the comparator disabled
+--------------------------------------
+
+The copy's operating point with enable low, which note 12.2 found by plain
+Newton at tt, now falls to dynamic gmin stepping there. The stepping starts
+at 1e-3 S on every node, which takes the output stage's latches off their
+state, and it ends with xdut.ep1_p at +0.188 V against level 0, so the bench
+stopped in its seed. The `.ci/run` on commit a0df9a7 stopped in the same
+way, as signoff/pending records. It was reproduced with the comparator at
+scale code 8 (`signoff sim signoff/lane.toml
+return_loss --corner tt --out build/signoff/rl_tt_base`, 179 CPU s) and
+again at scale code 18 with the same figure (first route of the tt run in
+the table below), so the scale code plays no part in it.
+
+The comparator's scale is now the reset code of the logic (18), read from
+the comparator testbench in place of the old copy of code 8. The scale sets
+only the ladder current, and the ladder is off with the comparator, so the
+disabled seed was not expected to depend on it.
+
+Where a seed's slice check fails, the seed is solved again with `.option
+gminfactor=1e4`, which starts dynamic gmin stepping at 1e-6 S. Every
+other seed of the four corner runs converged by plain Newton and took the
+first route. The following table gives the disabled seed at tt, from the first route and
+from the second start of the same run.
+
+==========================  ===================================  ==========
+Start                       Result                               CPU time
+                                                                 (s)
+==========================  ===================================  ==========
+Dynamic gmin from 1e-3 S    xdut.ep1_p at +0.188 V, level lost   101.1
+Dynamic gmin from 1e-6 S    level 0, pads at -382.79 mV          114.9
+==========================  ===================================  ==========
+
+The disabled seed's pads lie 0.02 mV from those of the enabled seed
+(-382.77 mV).
+
+12.9 AC operating point with the comparator disabled
+----------------------------------------------------
+
+With the seed of note 12.8, the held run reached both states by plain
+Newton at tt, and the disabled state's AC operating point again fell to
+dynamic gmin stepping and came out at the mirror of level 0 (+383.3 mV
+against the seed's -382.8 mV), as in note 12.7. A first form of the
+second start solved that state again with the stepping from 1e-6 S of note
+12.8 and reached the same mirror, and the bench stopped (`signoff sim
+signoff/lane.toml return_loss --corner tt`, 678 CPU s, run folder kept as
+build/signoff/rl_tt_try1). The table below gives the attempts on that
+run's second ports deck, each run by hand on one thread.
+
+=================================  ==================================  ===================================
+Attempt                            Figure reached                      Why it fell short
+=================================  ==================================  ===================================
+Dynamic gmin stepping from 1e-6 S  +383.25 mV, the same solution to    after a failed first step the
+(gminfactor 1e4), 169 CPU s        eight digits                        stepping of ngspice returns to 1e-3 S
+Spice3 gmin stepping from 1e-4 S   stepping failed, source stepping    a step on the way down failed
+(gminsteps 6), stopped after       still running
+about 5 CPU minutes
+KLU, dynamic gmin stepping from    level 0, pads at -385.05 mV,        met
+1e-3 S, 90 CPU s                   stepping completed
+=================================  ==================================  ===================================
+
+Under KLU plain Newton still fails, but the stepping keeps the latches. An
+AC operating point that fails its pad check is therefore solved again in a
+second ports run under KLU, with only the states that failed. The enabled
+state at tt and both states at the other corners take the first route
+under Sparse. At tt the two states then agree
+within 0.0001 dB and 0.01 fF (11.8429 and 11.8430 dB, 339.254 and
+339.248 fF), as note 12.4 expects, so the solver does not move the
+figure. The bench prints the route of each AC operating point
+(ac_route_STATE, 1 or 2).
 
 13. Crossed corners
 ===================
