@@ -62,6 +62,7 @@ ENABLE_EDGE = 50e-12
 SETTLE_TIME = 20e-9
 SETTLE_TIME_STEP = 50e-12
 DRIFT_WINDOW = 1e-9
+
 # Second starts, taken only where a seed or an AC operating point loses its
 # level. The disabled comparator stops plain Newton, and dynamic gmin
 # stepping from its usual 1e-3 S can take the latches off their state. A
