@@ -23,7 +23,7 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.22, and the return loss from the runs of design note 12.7.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.22, and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 | De-emphasis reversals | 0 | 0 | tt, slow_cold, fast | met there, pending at slow | driver bench |
 | VCC current spread over held levels | at most 1 % | 0.0002 % | tt, slow_cold | 0.9998 % | driver bench, pending at slow |
 | VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench, pending at slow |
-| Differential return loss to 5 GHz | at least 10 dB | 10.460 dB | slow (tt gives no figure) | 0.460 dB | return_loss bench, pending at tt |
+| Differential return loss to 5 GHz | at least 10 dB | 10.460 dB | slow | 0.460 dB | return_loss bench |
 | Trim calibrated on the model (cal_fail) | 0 | 0 at every corner | every corner | met | model stage of the lane bench |
 | Zero-order-hold roll-off at Nyquist | 3.87 to 3.97 dB | 3.922 dB | every corner | 0.048 dB | model stage of the lane bench |
 
@@ -119,7 +119,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
 | Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
-| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 10.46, 11.02 and 13.04 dB at slow, slow_cold and fast from held points, smallest at 5 GHz; at tt the bench stops on the disabled comparator's AC operating point, and the enabled state read by hand gives 11.84 dB | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
 | Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 339.3, 389.9, 357.4 and 298.5 fF at tt, slow, slow_cold and fast | | same runs |
 
 ### 2.4 Driver bench
@@ -162,7 +162,7 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of both ru
 | model | 9 min | 31 min, about 40 in `.ci/run` (model parameters 1523 s and the comparator's block run) | 18 min | 13 min | 90 |
 | driver, run without mismatch | 6 min | about 25 min (estimate, design note 11.19) | 10 min | 12 min | 140 |
 | driver, each mismatch sample | 2 to 3 min | about 15 min (estimate) | 3 to 4 min | 3 to 4 min | 140 |
-| return_loss | 4 to 7 min | 14 min | 4 min | 3 min | 40 |
+| return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
 | logic | 1 min, at one corner | | | | none |
 
 The critical path of CI is the lane at slow: its model stage, about 31 CPU minutes, and its lane step, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. `.ci/run` on commit a0df9a7, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (11:25 to 13:06), of which the spec check took 5978 s, and ended SIGNOFF OPEN. The two circuit faults are planted at the release only, because each reruns its bench at every corner after the spec check and would add about 40 minutes (signoff/pending, fault-circuits-in-ci).
