@@ -62,7 +62,8 @@ trim-plot: model
 driver: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/driver_tt
 
-driver-search: measure
+driver-search: measure model
+	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow_cold --samples 2 -j 1 --out $(BUILD)/signoff/driver_codes
 	$(SIGNOFF) sim benches/driver_search.toml driver_search --corner tt,slow_cold --samples 2 -j 2 --out $(BUILD)/signoff/driver_search
 
 level-plot: measure model
