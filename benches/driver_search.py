@@ -24,7 +24,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DRIVER_RUN = ROOT / "build" / "signoff" / "driver_codes"
 
 PASSES = 4                             # as the logic's trim loop
-WINDOW = 1                             # codes either side of the start
 WIDEN = 2                              # codes added where an edge lies outside
 
 # Items of a pass: code parameter, held level, reference in units and the
@@ -190,7 +189,7 @@ class Search:
             states[code] = state
         return states
 
-    def nodeset(self, name, item, batch, states, guesses):
+    def nodeset(self, name, item, states, guesses):
         parameter, level, _, _ = ITEMS[item]
         key = parameter if parameter != "cs" else None
         lines = []
@@ -203,11 +202,15 @@ class Search:
             lines.append(f".nodeset v({node})={{{expression}}}")
         comparator_nodes = sorted(set.intersection(*(set(guess) for guess in guesses.values())))
         for node in comparator_nodes:
-            by_chop = []
+            by_chop = {}
             for chop in (0, 1):
-                values = {code: guesses[(code, chop)][node] for code in batch}
-                by_chop.append(keyed(parameter, values))
-            lines.append(f".nodeset v({node})={{chp==0 ? ({by_chop[0]}) : ({by_chop[1]})}}")
+                values = {code: guess[node] for (code, polarity), guess in guesses.items() if polarity == chop}
+                if values:
+                    by_chop[chop] = keyed(parameter, values)
+            if len(by_chop) == 1:
+                lines.append(f".nodeset v({node})={{{next(iter(by_chop.values()))}}}")
+            else:
+                lines.append(f".nodeset v({node})={{chp==0 ? ({by_chop[0]}) : ({by_chop[1]})}}")
 
         # latch holds from the seed, per level
         holds = [line for line in self.include.read_text().splitlines() if line.startswith(".ic ")]
@@ -215,27 +218,27 @@ class Search:
         path.write_text("\n".join(lines + holds) + "\n")
         return path
 
-    def compare(self, item, codes, batch, tag):
-        """Decisions of both polarities at each code of the batch."""
+    def compare(self, item, codes, points, tag):
+        """Decisions at each code and polarity of the batch."""
         parameter, level, reference, _ = ITEMS[item]
         sel1, sel0 = SELECTIONS[reference]
         name = f"{tag}_{item}_b{self.batches}"
         self.batches += 1
+        batch = sorted({code for code, _ in points})
         states = self.plant_states(f"{name}_plant", codes, item, batch)
 
         cases = {}
-        for code in batch:
+        for code, chop in points:
             state = states[code] if parameter != "cs" else states[codes["scale"]]
-            for chop in (0, 1):
-                parameters = {PARAMETER_OF[n]: codes[n] for n in CODE_NAMES}
-                parameters.update({parameter: code, "chp": chop})
-                cases[(code, chop)] = (parameters, state)
+            parameters = {PARAMETER_OF[n]: codes[n] for n in CODE_NAMES}
+            parameters.update({parameter: code, "chp": chop})
+            cases[(code, chop)] = (parameters, state)
         guesses = comparator_guesses(self.env, self.directory, f"{name}_guess",
                                      {f"{code}_{chop}": case for (code, chop), case in cases.items()}, reference)
         guesses = {(int(case.split("_")[0]), int(case.split("_")[1])): value for case, value in guesses.items()}
         if parameter == "cs":
             states = {code: states[codes["scale"]] for code in batch}
-        nodeset = self.nodeset(name, item, batch, states, guesses)
+        nodeset = self.nodeset(name, item, states, guesses)
 
         control = ["set filetype=binary"]
         for (code, chop), (parameters, _) in cases.items():
@@ -267,24 +270,32 @@ class Search:
             self.points += 1
         return answers
 
-    def item(self, item, codes, tag):
+    def item(self, item, codes, tag, previous=None):
         """The item's code by the logic's rule, from both polarities' flips."""
+        # Each polarity is read at the two codes about its flip of the last
+        # pass, or in the first pass at the driver bench's code and the next,
+        # and widened by two codes on the side where its flip lies outside.
         _, _, _, top = ITEMS[item]
         start = codes[item]
         answers = {}
-        batch = [code for code in range(start - WINDOW, start + WINDOW + 1) if 0 <= code <= top]
-        while batch:
-            answers.update(self.compare(item, codes, batch, tag))
-            batch = []
+        probes = {chop: [previous[chop] - 1, previous[chop]] if previous else [start, start + 1] for chop in (0, 1)}
+        while True:
+            points = sorted({(code, chop) for chop, wanted in probes.items() for code in wanted
+                             if 0 <= code <= top and (code, chop) not in answers})
+            if not points:
+                break
+            answers.update(self.compare(item, codes, points, tag))
+            probes = {}
             for chop in (0, 1):
                 read = sorted(code for code, polarity in answers if polarity == chop)
                 ups = [code for code in read if answers[(code, chop)]]
                 downs = [code for code in read if not answers[(code, chop)]]
-                if not downs and read[-1] < top:
-                    batch += range(read[-1] + 1, min(read[-1] + WIDEN, top) + 1)
-                if not ups and read[0] > 0:
-                    batch += range(max(read[0] - WIDEN, 0), read[0])
-            batch = sorted(set(batch) - {code for code, _ in answers})
+                if not downs:
+                    probes[chop] = [read[-1] + 1, read[-1] + WIDEN]
+                elif not ups:
+                    probes[chop] = [read[0] - 1, read[0] - WIDEN]
+                else:
+                    probes[chop] = list(range(max(ups) + 1, min(downs)))
 
         flips = []
         for chop in (0, 1):
@@ -355,12 +366,13 @@ def run(env, driver_run, report, log):
         report(f"driver_{name}", final[name])
     report("driver_level_ratio_trimmed", driver["level_ratio_trimmed"])
 
-    range_fail, passes, windows = False, 0, {}
+    range_fail, passes, windows, last_flips = False, 0, {}, {}
     for number in range(PASSES):
         passes += 1
         moved = False
         for item in ITEMS:
-            code, flips, failed, window = search.item(item, codes, f"pass{number}")
+            code, flips, failed, window = search.item(item, codes, f"pass{number}", last_flips.get(item))
+            last_flips[item] = flips
             range_fail |= failed
             windows.setdefault(item, []).append(window)
             moved |= code != codes[item]
