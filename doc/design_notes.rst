@@ -3243,3 +3243,82 @@ were stopped with it, so the comparator's scale range at the crossings
 stand as the project's pending keys crossed-outer-swing,
 crossed-cascode-headroom, crossed-operating-points and lane-forward-vbc,
 and the comparator's crossings as crossed-comparator.
+
+13.7 Level comparator at the crossings after the ladder change
+--------------------------------------------------------------
+
+The comparator's block testbench was run again at each crossing on the
+ladder of note 9.11 (main source units of 8.62 um, scale codes 0 to 31, reset
+code 18) and the iteration limit of note 9.12. Each run was made alone, one
+after another, as `signoff sim benches/crossed/crossed.toml
+blk_level_comparator --corner CROSSING --out build/crossed/cmp_CROSSING`,
+and the header of each run deck held the kit libraries, temperature and
+supplies of its crossing. The CPU time is that of the whole command
+(user and system time of the signoff process and its children).
+
+The table below gives the figures. A run passed when the testbench ended
+without an error and met the limits of note 13.1, which are repeated in the
+last column. The column for ss_fast_passives holds the figures of the
+testbench's first session, read from its log, because the run stopped
+before the testbench printed anything (see below).
+
+==================================  ==============  ==============  ================  ================  ==============  ==========
+Figure                              ss_cold_high    ff_hot_low      ss_fast_passives  ff_slow_passives  ff_cold_low     Limit
+==================================  ==============  ==============  ================  ================  ==============  ==========
+Outcome                             passed          passed          time-out          passed            passed
+Offset, normal and chopped (mV)     -0.025, +0.025  -0.150, +0.151  -0.125, +0.125    -0.025, +0.025    -0.050, +0.050
++3 unit tap at code 0 (mV)          337.2           291.8           280.5             351.5             340.0
++3 unit tap at code 18 (mV)         440.9           352.3           346.7             438.8             423.9
++3 unit tap at code 31 (mV)         514.9           395.4           393.3             501.4             484.0
+Step, mean (% of the unit)          1.30            0.95            1.05              1.10              1.10
+Step, least and greatest (%)        1.29, 1.32      0.94, 0.96      1.02, 1.08        1.09, 1.11        1.09, 1.11
+Decision time, chop set (ns)        15.80           13.04           not run           13.29             14.40
+Decision time, chop clear (ns)      13.13           9.61            not run           10.42             11.57
+Pad load (fF)                       10.02           11.35           10.46             10.66             10.01           20
+Supply current at code 18 (mA)      0.993           0.939           0.969             0.950             0.911           1.5
+Supply current, highest code (mA)   1.045           1.032           1.064             0.994             0.954           1.5
+Supply current, disabled (mA)       0.032           0.027           0.027             0.031             0.028
+Worst forward VBC (V)               0.190           0.173           not run           0.167             0.168           0.3
+Worst thin oxide (V)                1.315           1.165           not run           1.292             1.176           1.32
+Worst VCE (V)                       1.122           0.900           not run           1.185             1.196           1.4
+Worst reverse VBE (V)               -0.524          -0.307          not run           -0.507            -0.538          -1.0
+CPU time (s)                        324             909             1154, stopped     341               509
+==================================  ==============  ==============  ================  ================  ==============  ==========
+
+At ss_fast_passives the run reached its time-out of 20 minutes (the
+testbench's minutes in the sign-off configuration) and was stopped after
+1154 CPU s. Its first session had ended, ladder, trip sweeps, pad load and
+both disabled points included, and the decision-time transient had run for
+about one minute. At ff_hot_low that transient took about a minute, so the
+run at ss_fast_passives needed about 21 minutes. Every one of the 46
+operating points and sweep starts of the first session fell to dynamic
+gmin stepping, as at every crossing, but at 105 C each costs two to three
+times as much as at -40 C. The decision times and device voltages at
+ss_fast_passives were therefore not measured, and the run counts as failed.
+Neither the testbench nor its minutes were changed. Either the minutes
+must be raised or the 32 ladder points at 105 C made cheaper, for example
+from a start at 27 C swept up in temperature as the driver bench does
+(note 11.19).
+
+Every other crossing met every limit. The thin-oxide voltage at
+ss_cold_high, 1.315 V across xdut.xgchn.xmp_i in the transient, again
+keeps only 5 mV to the limit, as in note 13.4. The offsets lie within
+0.15 mV, the largest at the two crossings at 105 C. They are of opposite
+sign in the two polarities, so the middle of the two trip points lies
+within 0.001 mV of the reference at every crossing (offset_midpoint_mv,
+0.000 mV at ss_fast_passives from its session log).
+
+The testbench prints no scale code. The span of the +3 unit tap from code 0
+to code 31 is the range of held level 3 that trim can meet, 337.2 to
+514.9 mV at ss_cold_high, 291.8 to 395.4 mV at ff_hot_low, 280.5 to
+393.3 mV at ss_fast_passives, 351.5 to 501.4 mV at ff_slow_passives and
+340.0 to 484.0 mV at ff_cold_low. The held level 3 at the crossings was not
+measured in this work, so the code that trim reaches there, and its margin
+to code 0 or 31, is not known. The pad units that note 13.4 took from the
+output stage bench, before the changes of note 5.14 and with the clock
+running, would all lie inside these spans. The ladder's fixed part now
+sits at the bottom of each span, which meets the concern of note 9.8 if
+the held level at ss_fast_passives is near that earlier estimate. A held
+level 3 from the model parameter runs at each crossing
+(`signoff sim benches/crossed/crossed.toml blk_model_params --corner
+CROSSING`) would settle it and was not run.
