@@ -3294,8 +3294,15 @@ run at ss_fast_passives needed about 21 minutes. Every one of the 46
 operating points and sweep starts of the first session fell to dynamic
 gmin stepping, as at every crossing, but at 105 C each costs two to three
 times as much as at -40 C. The decision times and device voltages at
-ss_fast_passives were therefore not measured, and the run counts as failed.
-Neither the testbench nor its minutes were changed. Either the minutes
+ss_fast_passives were therefore not measured by the testbench, and the run
+counts as failed. The transient deck that the testbench had written
+(transient.sp in the run folder) was then run by hand with ngspice on the
+run's start-up file, one thread, in build/crossed/hand_ss_fast_passives. It
+ended without error in 78 CPU s and gave decision times of 15.74 ns with
+chop set and 12.47 ns with chop clear, with the decision high before chop
+was set, within the 76.8 ns that a comparison allows. The device voltages
+of that run were not scanned. Neither the testbench nor its minutes were
+changed. Either the minutes
 must be raised or the 32 ladder points at 105 C made cheaper, for example
 from a start at 27 C swept up in temperature as the driver bench does
 (note 11.19).
