@@ -3272,8 +3272,8 @@ Offset, normal and chopped (mV)     -0.025, +0.025  -0.150, +0.151  -0.125, +0.1
 +3 unit tap at code 31 (mV)         514.9           395.4           393.3             501.4             484.0
 Step, mean (% of the unit)          1.30            0.95            1.05              1.10              1.10
 Step, least and greatest (%)        1.29, 1.32      0.94, 0.96      1.02, 1.08        1.09, 1.11        1.09, 1.11
-Decision time, chop set (ns)        15.80           13.04           not run           13.29             14.40
-Decision time, chop clear (ns)      13.13           9.61            not run           10.42             11.57
+Decision time, chop set (ns)        15.80           13.04           15.74, by hand    13.29             14.40
+Decision time, chop clear (ns)      13.13           9.61            12.47, by hand    10.42             11.57
 Pad load (fF)                       10.02           11.35           10.46             10.66             10.01           20
 Supply current at code 18 (mA)      0.993           0.939           0.969             0.950             0.911           1.5
 Supply current, highest code (mA)   1.045           1.032           1.064             0.994             0.954           1.5
