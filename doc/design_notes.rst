@@ -2620,6 +2620,126 @@ hold for the trip points, or the trip points taken from the comparator's
 own DC sweep with the pads held by the plant's point, was not tried. The
 eight driver rows stay pending at slow.
 
+11.25 Trim codes searched on transistors
+----------------------------------------
+
+The search of benches/driver_search.py now runs on the driver bench's own
+circuit, imported from benches/driver.py as it stands (driver_circuit,
+setting, hold_file, HeldPoints, end_of, transient_session, level_ratio and
+the bench's constants), with the comparator's reference selection taken
+from two parameters in place of its fixed +3 units. Each comparison is a
+held point with the comparator on the pads, read as the logic reads it:
+the decision at the item's held level against its reference, in both
+polarities. The items of a pass are the logic's: the scale at level 3
+against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2
+against +1 unit. Each polarity's flip is the lowest code at which it asks
+for a lower code. Where both flips are equal the item takes the code below
+them, and otherwise the middle of the disagreement band, rounded down, as
+the trim loop does. Passes repeat with the new codes until a pass moves no
+code, at most four, as the logic runs four. The mid-scale shift of the
+logic follows. The scale is searched over codes 0 to 31 and the cells over
+0 to 16.
+
+A search over whole code ranges is not affordable, so each item is searched
+in a window about the driver bench's codes. The first pass starts at the
+driver bench's codes less its mid-scale shift, which cell 2 gives, because
+the logic leaves cell 2 at code 8 until the shift. Each polarity is read at
+that code and the next, and is widened by two codes on the side where its
+flip lies outside, until the window holds a code that asks for a higher
+code and one that asks for a lower code in both polarities. Both edges of
+the band therefore lie inside the window read. Later passes start each
+polarity at the two codes about its flip of the last pass. In mismatch
+sample 1 at tt the first form of the bench read three codes about the
+start in both polarities and widened both polarities together, which finds
+the same flips at a higher cost.
+
+Each comparison point is a 200 ps transient with the clocks static, whose
+operating point holds the slice latches with .ic at the seed's values, as
+in every held point of the driver bench, and is checked in the same two
+ways. Its nodesets come from a plant point without the comparator at the
+same codes and from the comparator's small guess deck on that point's pads
+(note 11.11). The search reads the driver bench's codes from that bench's
+run of the same sample, the folder whose header and netlist match its own
+line for line, and driver_search.toml lists the cells in the driver
+bench's order, so both runs draw the same mismatch. As a check, the far-end
+held levels at the driver bench's codes are measured again in the search
+run, and their level ratio equals the driver bench's own to six digits in
+every run of the table below.
+
+The runs were made as follows:
+
+- driver bench, `signoff sim signoff/lane.toml driver --corner
+  tt,slow_cold --samples 2 -j 1 --out build/signoff/driver_codes`
+  (1732 CPU s of user time for the command, its four samples and the two
+  runs without mismatch),
+- search at tt, `signoff sim benches/driver_search.toml driver_search
+  --corner tt --samples 2 -j 1 --out build/signoff/driver_search_tt`,
+- search at slow_cold, the same with `--corner slow_cold --out
+  build/signoff/driver_search_slow_cold`.
+
+With --samples 2, signoff ran only the two mismatch samples of this bench.
+A search at tt without mismatch, made on the first form of the bench
+(`signoff sim benches/driver_search.toml driver_search --corner tt
+--samples 0 --out build/signoff/driver_search_try`), found the driver
+bench's codes (8, 8, 8 and scale 17) in one pass of 18 points and
+236 CPU s. The table below gives the codes of both benches after the
+mid-scale shift, the search's codes less the driver bench's, the far-end
+level ratio at both sets of codes, and the CPU time of each run.
+
+==========  ======  ============  ============  ============  ========  ========  ==========  ==========  ======  =======  =======
+Corner      Sample  Driver bench  Search        Search less   Ratio at  Ratio at  Ratio       Passes      Points  Driver   Search
+                    codes         codes         driver        driver    search    difference                      CPU (s)  CPU (s)
+                                                              codes     codes
+==========  ======  ============  ============  ============  ========  ========  ==========  ==========  ======  =======  =======
+tt          1       8, 7, 9, 16   8, 8, 9, 16   0, +1, 0, 0   0.99846   0.99604   -0.00242    4, settled  112     150      1607
+tt          2       9, 6, 10, 19  9, 6, 8, 20   0, 0, -2, +1  0.99088   0.99681   +0.00593    4, cycle    84      126      1185
+slow_cold   1       9, 8, 8, 9    8, 7, 8, 9    -1, -1, 0, 0  0.99256   0.99873   +0.00617    4, cycle    80      207      1080
+slow_cold   2       8, 6, 9, 11   9, 6, 10, 11  +1, 0, +1, 0  0.99198   0.98429   -0.00769    4, cycle    84      252      1079
+==========  ======  ============  ============  ============  ========  ========  ==========  ==========  ======  =======  =======
+
+The codes are cells 1 to 3 and the scale. The CPU times are the
+benches' own cpu_s_total, the ngspice sessions of each run. The windows
+read reached scale codes 7 to 22 and cell codes 5 to 14, and held the code
+at and the code below both flips of every item in every pass. No point of
+any run left its decision within 10% of VDD of the threshold.
+
+The search and the logic agree within two codes on every item, and the
+scale within one. The mid-scale shift moves the three cells together, so
+a difference common to all three is one step of the shift, not a
+different trim. Relative to cell 2, the search put cells 1 and 3 one code
+lower in tt sample 1, cell 3 two codes lower in tt sample 2, cell 3 one
+code higher in slow_cold sample 1 and cells 1 and 3 one code higher in
+slow_cold sample 2. The level ratio moved by -0.0077 to +0.0062 between the
+two sets of codes, higher at the search's codes in two samples and lower in
+two, so neither trim is the better one on these four samples. Every ratio
+stays above the stretch goal of 0.98. The cause of the differences was
+not analysed. The plant of the driver bench gives the comparator one offset
+per polarity, taken at level 3 against +3 units at the reset codes, while
+the search reads each reference at its own level, which is one candidate.
+
+Only tt sample 1 settled, in its fourth pass. The three others cycle: tt
+sample 2 between scale 20 with cell 3 at 10 and scale 19 with cell 3 at 11
+(codes before the shift), slow_cold sample 1 between scale 8 with cell 3
+at 10 and scale 9 with cell 3 at 9, and slow_cold sample 2 through three
+sets of codes within a code of each other in the scale and cell 1 and two
+codes in cell 3. Each scale code moves the targets of cells 1 and 3 by
+about a code, as in note 9.9 on a smaller scale, so on transistors the loop does not settle on one set of
+codes in these samples. The codes above are those after the search's
+fourth pass from the driver bench's codes. The logic runs four passes from
+its reset codes and so ends at some member of such a cycle, and the driver
+bench's codes and the search's can then differ by a code even where the
+plant matches the circuit. The level ratio at the other members of
+the cycles was not measured.
+
+Each search took 18 to 27 CPU minutes for one sample, against 2 to 4
+minutes for the driver bench, and the search of note 11.2, over whole code
+ranges, had used 52 CPU minutes at tt when it was stopped. The samples
+without mismatch at slow_cold and the corners slow and fast were not
+searched, and the search runs only where a held point needs no
+temperature sweep (not at slow). Note 11.16 stays open in part, because
+four samples at two corners do not settle whether the logic's codes and a
+transistor search agree in general.
+
 12. Return loss
 ===============
 
@@ -3249,8 +3369,8 @@ and the comparator's crossings as crossed-comparator.
 
 The comparator's block testbench was run again at each crossing on the
 ladder of note 9.11 (main source units of 8.62 um, scale codes 0 to 31, reset
-code 18) and the iteration limit of note 9.12. Each run was made alone, one
-after another, as `signoff sim benches/crossed/crossed.toml
+code 18) and the iteration limit of note 9.12. The runs were made one at a
+time, as `signoff sim benches/crossed/crossed.toml
 blk_level_comparator --corner CROSSING --out build/crossed/cmp_CROSSING`,
 and the header of each run deck held the kit libraries, temperature and
 supplies of its crossing. The CPU time is that of the whole command
