@@ -162,10 +162,9 @@ def comparator_guesses(env, directory, name, cases, reference):
 # nodeset, so that one session holds every point of the batch.
 
 class Search:
-    def __init__(self, env, directory, seed_file, include, held):
+    def __init__(self, env, directory, include, held):
         self.env = env
         self.directory = directory
-        self.seed_file = seed_file
         self.include = include
         self.held = held
         self.batches = 0
@@ -355,7 +354,7 @@ def run(env, driver_run, report, log):
     seed_file = mp.seed(env, directory)
     include = hold_file(directory, seed_file, "hold")
     held = HeldPoints(seed_file)
-    search = Search(env, directory, seed_file, include, held)
+    search = Search(env, directory, include, held)
 
     # The logic leaves cell 2 at its reset code until the mid-scale shift, so
     # the driver's codes less that shift are where its passes ended.
