@@ -2659,7 +2659,7 @@ hold for the trip points, or the trip points taken from the comparator's
 own DC sweep with the pads held by the plant's point, was not tried. The
 eight driver rows stay pending at slow.
 
-11.25 Trim codes searched on transistors
+11.28 Trim codes searched on transistors
 ----------------------------------------
 
 The search of benches/driver_search.py now runs on the driver bench's own
