@@ -147,7 +147,7 @@ def bench_devices(netlist_text, comparator):
 # the slice and post-cursor latch nodes at the seed's values for the level.
 # Its last point is read.
 
-def hold_file(directory, seed_file, name, state=None, leave_out=None):
+def hold_file(directory, seed_file, name, leave_out=None):
     expressions = {}
     for line in seed_file.read_text().splitlines():
         match = re.match(r"^\.nodeset v\(([^)]+)\)=(.*)$", line)
@@ -157,11 +157,7 @@ def hold_file(directory, seed_file, name, state=None, leave_out=None):
                       for node in (positive, negative) if node.startswith("xdut.")})
     if not latches:
         raise BenchError(f"{seed_file.name} holds no latch node")
-    if state is None:
-        nodesets = expressions
-    else:
-        nodesets = {node: f"{value:.7g}" for node, value in state.items() if node != "0"}
-    lines = [f".nodeset v({node})={value}" for node, value in sorted(nodesets.items())
+    lines = [f".nodeset v({node})={value}" for node, value in sorted(expressions.items())
              if not (leave_out and leave_out.match(node))]
     lines += [f".ic v({node})={expressions[node]}" for node in latches]
     path = directory / f"{name}.inc"
@@ -311,10 +307,6 @@ def transient_session(env, directory, name, title, points, include, probes=None,
 # nodeset of a DC temperature sweep to the corner, which keeps each step's
 # state and so the latches. The sweep's last point is the held point.
 
-# end states at 27 C, by point, as guesses for later points held at 27 C
-START_STATES = {}
-
-
 def swept(env):
     return mp.temperature_sweep(env)
 
@@ -443,7 +435,6 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
         _, state = start[tag]
-        START_STATES[tag] = state
         held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
         try:
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
@@ -559,16 +550,17 @@ def plant_differential(found, load, offset, level, codes):
 # Comparator: ladder and trip points
 # ------------------------------------------------------------------------------
 # A held point at level 3 with every scale finger on gives the ladder taps
-# and each finger's current, and every scale code follows from them. Its
-# node voltages seed the trip points, held at the scale nearest the pad,
-# where the second stage's output is read at four inputs about the trip
-# in each polarity.
+# and each finger's current, and every scale code follows from them. The
+# trips are operating points at the scale nearest the pad and the corner's
+# temperature, with the pads and the die rail held by ideal sources at the
+# ladder point's values. The second stage's output is read at four inputs
+# about the trip in each polarity.
 
-COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|xcmp\..*)$")
+COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|cmp_padp|xcmp\..*)$")
 TRIP_OFFSETS = (-10e-3, -3.3e-3, 3.3e-3, 10e-3)
 
 
-def comparator_guess(env, directory, name, state, cases):
+def comparator_guess(env, directory, name, state, cases, at_corner=False):
     """Comparator nodes from a small deck on the pads' held level 3, a guess only."""
     vdd = env["vdd"]
     circuit = [
@@ -584,8 +576,8 @@ def comparator_guess(env, directory, name, state, cases):
     ]
     full = driver_circuit(vdd, comparator=True, klu=False)
     circuit += full[full.index("* level comparator controls"):]
-    # where held points start at 27 C, so does the guess
-    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
+    # where held points start at 27 C, so does the ladder's guess
+    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) and not at_corner else []
     control = []
     for case, (scale, chop) in cases.items():
         control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset"] + temperature
@@ -610,7 +602,64 @@ def comparator_guess(env, directory, name, state, cases):
     return guesses
 
 
-def comparator_runs(env, directory, seed_file, include, held, found, load, offset):
+def trip_circuit(vdd, ladder, parameters):
+    # Every instance keeps its place, so a sample's draws hold. The package
+    # feed is cut from the held die rail.
+    lines, cut = [], False
+    for line in driver_circuit(vdd, comparator=True, parameters=parameters):
+        if line.split()[:1] == ["rpkg"]:
+            line, cut = "rpkg   vcc_l   vcc_feed 0.2", True
+        lines.append(line)
+    if not cut:
+        raise BenchError("the trip deck found no rpkg to cut")
+    lines += ["", "* die rail and pads at the ladder point",
+              f"vdie  vcc_die 0 {ladder['vcc_die']:.9g}",
+              f"vpadp padp    0 {ladder['padp']:.9g}",
+              f"vpadn padn    0 {ladder['padn']:.9g}"]
+    return lines
+
+
+def trip_points(env, directory, ladder, guesses, reference, centre):
+    """Operating points about the trip in each chop polarity, pads and die rail held."""
+    results = {}
+    for chop in (0, 1):
+        name = f"comparator_trips{chop}"
+        nodes = {node: value for node, value in ladder.items()
+                 if node not in ("0", "padp", "padn", "vcc_die") and not COMPARATOR_NODE.match(node)}
+        nodes.update(guesses[f"chop{chop}"])
+        nodeset = directory / f"{name}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(nodes.items())))
+        # A dc sweep of vprobe from these nodesets fell to gmin stepping and
+        # failed where an op converged by plain Newton, so each input is an op.
+        circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop})
+        control = ["set filetype=binary"]
+        for index, step in enumerate(TRIP_OFFSETS):
+            control += [f"alter vprobe dc = {step - centre:.9g}", "op", f"write trip{chop}_{index}.raw"]
+        try:
+            mp.run_ngspice(directory, name, mp.deck(
+                f"driver bench comparator about its trip with chop {chop}, pads and die rail held", env,
+                env["netlist"], circuit, control, nodeset, level=3))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        for index in range(len(TRIP_OFFSETS)):
+            tag = f"trip{chop}_{index}"
+            try:
+                raw = rawfile.read_raw(directory / f"{tag}.raw")
+            except (RawFileError, OSError) as error:
+                raise BenchError(f"{name}: {error}")
+            (directory / f"{tag}.raw").unlink()
+            state = {key[2:-1]: float(values[-1]) for key, values in raw.items()
+                     if key.startswith("v(") and "#" not in key}
+            try:
+                mp.check_slices(state, 3, f"{name} ({tag})")
+            except ModelParamsError as error:
+                raise BenchError(str(error))
+            results[tag] = state
+    return results
+
+
+def comparator_runs(env, directory, include, held, found, load, offset):
     top = 31                           # every finger of the five-bit DAC
     plant3 = held.rows[3]
     guess = comparator_guess(env, directory, "comparator_guess_ladder", plant3, {"top": (top, 0)})["top"]
@@ -632,31 +681,18 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
     taps = {j: np.array([tops[j] * (fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1))
                          / total for scale in SCALE_CODES]) for j in LADDER_NODES}
 
-    # trip points at the scale nearest the pad; the comparator's nodes in
-    # each polarity come from the small deck
+    # trip sweeps at the scale nearest the pad, at the corner's temperature
     reference = int(np.argmin(np.abs(taps[3] - found["plant3_near"])))
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
-                               {"chop0": (reference, 0), "chop1": (reference, 1)})
-    # Above 27 C the trips are held at 27 C first, where the ladder's state
-    # at the corner was too far off as a guess (source stepping at slow).
-    start = START_STATES["ladder"] if swept(env) else state
-    exact = hold_file(directory, seed_file, "comparator_exact", start, COMPARATOR_NODE)
-    lines = [f".nodeset v({node})={{chp==0 ? {value:.7g} : {guesses['chop1'][node]:.7g}}}"
-             for node, value in sorted(guesses["chop0"].items()) if node in guesses["chop1"]]
-    exact.write_text(exact.read_text() + "\n".join(lines) + "\n")
-    points = []
-    for chop in (0, 1):
-        for index, step in enumerate(TRIP_OFFSETS):
-            points.append((f"trip{chop}_{index}", [f"alterparam chp = {chop}", f"alterparam vpr = {step - centre:.7g}"]
-                           + setting(level=3, scale=reference)))
-    results = held_session(env, directory, "comparator_trips", "driver bench with the comparator, inputs about "
-                           "the trip points at level 3, self-heating on", points, exact, comparator=True, level=3)
+                               {"chop0": (reference, 0), "chop1": (reference, 1)}, at_corner=True)
+    trips = trip_points(env, directory, state, guesses, reference, centre)
+
     # The sum over the fingers misses the fixed units' own change with the
     # cascode's source, about 1% at the reference scale. Each tap is
     # corrected in proportion to the DAC current, exact at code 31 and at the
     # reference scale.
-    measured = {j: np.mean([state[high] - state[low] for _, state in results.values()])
+    measured = {j: np.mean([point[high] - point[low] for point in trips.values()])
                 for j, (high, low) in LADDER_NODES.items()}
     currents = np.array([fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1)
                          for scale in SCALE_CODES])
@@ -666,18 +702,15 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
         taps = {j: taps[j] + (measured[j] - taps[j][reference]) * share for j in LADDER_NODES}
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
 
+    # The plant's margin at the reset codes is its level less the tap, and
+    # the comparator's is the pad less the tap less this trip, so the offset
+    # also takes up the comparator's own load on the pads.
     offsets = {}
     for chop in (0, 1):
-        inputs, outputs = [], []
-        for index, step in enumerate(TRIP_OFFSETS):
-            values, state = results[f"trip{chop}_{index}"]
-            held.check(values, state, f"trip{chop}_{index}", 3, "comparator_trips")
-            inputs.append(state["cmp_padp"] - state["padn"] - taps[3][reference])
-            outputs.append(state["xcmp.o2p"] - state["xcmp.o2n"])
-        trip = root_near(np.array(inputs), np.array(outputs), 0.0, chop)
-        # The plant's margin at the reset codes is its level less the tap,
-        # and the comparator's is the pad less the tap less this trip, so the
-        # offset also takes up the comparator's own load on the pads.
+        points = [trips[f"trip{chop}_{index}"] for index in range(len(TRIP_OFFSETS))]
+        inputs = np.array([point["cmp_padp"] - point["padn"] - taps[3][reference] for point in points])
+        outputs = np.array([point["xcmp.o2p"] - point["xcmp.o2n"] for point in points])
+        trip = root_near(inputs, outputs, 0.0, chop)
         offsets[chop] = trip + centre - (values["near"] - taps[3][reference])
     return taps, offsets, reference, error
 
@@ -926,8 +959,7 @@ def run(env, report):
         report(name, value)
 
     # comparator on the same netlist, last in order
-    taps, offsets, reference, ladder_error = comparator_runs(env, directory, start_file, include, held, found,
-                                                             load, offset)
+    taps, offsets, reference, ladder_error = comparator_runs(env, directory, include, held, found, load, offset)
     write_comparator(directory, taps, offsets)
     report("comparator_offset_normal_mv", 1e3 * offsets[0])
     report("comparator_offset_chopped_mv", 1e3 * offsets[1])
