@@ -311,10 +311,15 @@ def swept(env):
     return mp.temperature_sweep(env)
 
 
+# end states at 27 C, by point, as the trip points' start above 27 C
+START_STATES = {}
+
+
 # From an exact start at 27 C a single step to 105 C held the plant's
 # point as well as six, so three steps keep a margin at half the cost.
 SWEEP_STEPS = 3
-TAP_SWEEP_STEPS = 12
+TAP_STEPS = 12
+TAP_RETRIES = 8
 
 
 def sweep_line(env):
@@ -327,12 +332,12 @@ def sweep_line(env):
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
-    """Tap points at 27 C, swept up from an exact point at tap code 0."""
+    """Tap points at 27 C, carried from an exact point at tap code 0."""
     # A held transient or a plain point at a nonzero tap code, from the seed
     # without the tap cells, failed every stepping at slow, and so did a DC
     # point from a transient that ramped the tap sources (notes 11.18 and
-    # 11.20). Each point is held at tap code 0, and its end state starts a
-    # DC sweep of the set tap bits from 0 to VDD, each step from the last.
+    # 11.20). Each point is held at tap code 0 and the set tap bits are then
+    # raised to VDD in steps, each an op from the last one's exact state.
     starts = [(tag, [line for line in lines if not line.startswith("alterparam tapc")]) for tag, lines in points]
     start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
                               f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
@@ -340,42 +345,56 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
     vdd = env["vdd"]
     results = {}
     for tag, lines in points:
-        _, state = start[tag]
-        nodeset = directory / f"{tag}_tap0.inc"
-        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                   if node != "0"))
         parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
         deck_level = int(parameters.pop("lvl", level))
         code = int(parameters.pop("tapc", 0))
-        circuit = [line for line in driver_circuit(vdd, comparator=comparator, parameters=parameters)
-                   if not line.startswith("vtap")]
-        circuit += ["", "* set tap bits ride on one swept source", "vtapsweep tapsweep 0 dc 0"]
-        circuit += [f"vtap{bit} tap{bit}_src {'tapsweep' if (code >> bit) & 1 else '0'} dc 0" for bit in range(3)]
-        circuit += list(extra)
-        session = f"{name}_{tag}_taps"
-        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}",
-                   f"dc vtapsweep 0 {mp.number(vdd)} {mp.number(vdd / TAP_SWEEP_STEPS)}",
-                   f"write {tag}_taps.raw"]
-        try:
-            mp.run_ngspice(directory, session, mp.deck(f"{title}, tap bits swept at {mp.TEMP_START:g} C", env,
-                                                       env["netlist"], circuit, control, nodeset,
-                                                       level=deck_level, tap=code))
-        except ModelParamsError as error:
-            raise BenchError(str(error))
-        nodeset.unlink()
-        path = directory / f"{tag}_taps.raw"
-        try:
-            raw = rawfile.read_raw(path)
-        except (RawFileError, OSError) as error:
-            raise BenchError(f"{session}: {error}")
-        path.unlink()
-        sweep = [values for key, values in raw.items() if "sweep" in key]
-        if not sweep or abs(sweep[0][-1] - vdd) > 1e-6:
-            raise BenchError(f"the {session} run's tap sweep did not reach {vdd:g} V")
-        tapped = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                  if key.startswith("v(") and "#" not in key and "sweep" not in key}
-        results[tag] = (start[tag][0], tapped)
+        state = raise_taps(env, directory, f"{name}_{tag}", title, start[tag][1], parameters, code, deck_level,
+                           comparator, extra)
+        results[tag] = (start[tag][0], state)
     return results
+
+
+def raise_taps(env, directory, name, title, state, parameters, code, level, comparator, extra):
+    # A dc sweep of the tap bits fell to gmin stepping at its first point even
+    # from an exact nodeset, and in slow sample 2 failed where the code
+    # inverters switch, while an op from the same nodeset converged by plain
+    # Newton. A step is taken again at half the size when its op needs gmin
+    # stepping or moves a slice latch, because gmin stepping there balanced
+    # the slices.
+    vdd = env["vdd"]
+    circuit = [line for line in driver_circuit(vdd, comparator=comparator, parameters=parameters)
+               if not line.startswith("vtap")]
+    circuit += ["", "* set tap bits ride on one source", "vtapsweep tapsweep 0 dc {tapv}"]
+    circuit += [f"vtap{bit} tap{bit}_src {'tapsweep' if (code >> bit) & 1 else '0'} dc 0" for bit in range(3)]
+    circuit += list(extra)
+    full = vdd / TAP_STEPS
+    reached, step, retries, index = 0.0, full, 0, 0
+    while reached < vdd * (1 - 1e-9):
+        target = min(vdd, reached + step)
+        session = f"{name}_taps{index}"
+        nodeset = directory / f"{session}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {session}.raw"]
+        text = mp.deck(f"{title}, tap bits at {target:.4g} V and {mp.TEMP_START:g} C", env, env["netlist"],
+                       [f".param tapv={target:.9g}"] + circuit, control, nodeset, level=level, tap=code)
+        try:
+            log, _ = mp.run_ngspice(directory, session, text)
+            if "gmin stepping" in log:
+                raise ModelParamsError(f"the {session} run needed gmin stepping")
+            found = read_state(directory / f"{session}.raw", session)
+            mp.check_slices(found, level, session)
+        except (ModelParamsError, BenchError) as error:
+            retries += 1
+            if retries > TAP_RETRIES:
+                raise BenchError(f"{error}; the tap bits stopped at {reached:.4g} V after {TAP_RETRIES} "
+                                 "halved steps")
+            step /= 2
+            continue
+        nodeset.unlink()
+        state, reached, index = found, target, index + 1
+        step = min(full, 2 * step)
+    return state
 
 
 def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
@@ -435,6 +454,7 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
         _, state = start[tag]
+        START_STATES[tag] = state
         held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
         try:
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
@@ -560,7 +580,7 @@ COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|cmp_padp|xc
 TRIP_OFFSETS = (-10e-3, -3.3e-3, 3.3e-3, 10e-3)
 
 
-def comparator_guess(env, directory, name, state, cases, at_corner=False):
+def comparator_guess(env, directory, name, state, cases):
     """Comparator nodes from a small deck on the pads' held level 3, a guess only."""
     vdd = env["vdd"]
     circuit = [
@@ -576,8 +596,8 @@ def comparator_guess(env, directory, name, state, cases, at_corner=False):
     ]
     full = driver_circuit(vdd, comparator=True, klu=False)
     circuit += full[full.index("* level comparator controls"):]
-    # where held points start at 27 C, so does the ladder's guess
-    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) and not at_corner else []
+    # where held points start at 27 C, so does the guess
+    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
     control = []
     for case, (scale, chop) in cases.items():
         control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset"] + temperature
@@ -619,20 +639,23 @@ def trip_circuit(vdd, ladder, parameters):
     return lines
 
 
-def trip_points(env, directory, ladder, guesses, reference, centre):
-    """Operating points about the trip in each chop polarity, pads and die rail held."""
-    results = {}
+def trip_points(env, directory, ladder, start, guesses, reference, centre):
+    """Second stage about the trip in each chop polarity, pads and die rail held."""
+    # Operating points of this deck converged by plain Newton at 27 C and fell
+    # to gmin stepping at 105 C, about 110 CPU s each, as did a dc sweep of
+    # vprobe at 27 C. Above 27 C each point is therefore an op at 27 C swept
+    # to the corner, as the held points are.
+    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
+    states = {}
     for chop in (0, 1):
         name = f"comparator_trips{chop}"
-        nodes = {node: value for node, value in ladder.items()
+        nodes = {node: value for node, value in start.items()
                  if node not in ("0", "padp", "padn", "vcc_die") and not COMPARATOR_NODE.match(node)}
         nodes.update(guesses[f"chop{chop}"])
         nodeset = directory / f"{name}.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(nodes.items())))
-        # A dc sweep of vprobe from these nodesets fell to gmin stepping and
-        # failed where an op converged by plain Newton, so each input is an op.
         circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop})
-        control = ["set filetype=binary"]
+        control = ["set filetype=binary"] + temperature
         for index, step in enumerate(TRIP_OFFSETS):
             control += [f"alter vprobe dc = {step - centre:.9g}", "op", f"write trip{chop}_{index}.raw"]
         try:
@@ -642,21 +665,43 @@ def trip_points(env, directory, ladder, guesses, reference, centre):
         except ModelParamsError as error:
             raise BenchError(str(error))
         nodeset.unlink()
-        for index in range(len(TRIP_OFFSETS)):
+        for index, step in enumerate(TRIP_OFFSETS):
             tag = f"trip{chop}_{index}"
-            try:
-                raw = rawfile.read_raw(directory / f"{tag}.raw")
-            except (RawFileError, OSError) as error:
-                raise BenchError(f"{name}: {error}")
-            (directory / f"{tag}.raw").unlink()
-            state = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                     if key.startswith("v(") and "#" not in key}
-            try:
-                mp.check_slices(state, 3, f"{name} ({tag})")
-            except ModelParamsError as error:
-                raise BenchError(str(error))
-            results[tag] = state
+            states[tag] = (read_state(directory / f"{tag}.raw", name), chop, step)
+    if not swept(env):
+        return {tag: state for tag, (state, _, _) in states.items()}
+
+    results = {}
+    for tag, (state, chop, step) in states.items():
+        nodeset = directory / f"{tag}_start.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop, "vpr": f"{step - centre:.9g}"})
+        name = f"comparator_{tag}"
+        try:
+            mp.run_ngspice(directory, name, mp.deck(
+                f"driver bench comparator about its trip with chop {chop}, swept from {mp.TEMP_START:g} C", env,
+                env["netlist"], circuit, ["set filetype=binary", sweep_line(env), f"write {tag}.raw"], nodeset,
+                level=3))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        results[tag] = read_state(directory / f"{tag}.raw", name, env["temp"])
     return results
+
+
+def read_state(path, run, temperature=None):
+    try:
+        raw = rawfile.read_raw(path)
+    except (RawFileError, OSError) as error:
+        raise BenchError(f"{run}: {error}")
+    path.unlink()
+    if temperature is not None:
+        sweep = [values for key, values in raw.items() if "sweep" in key]
+        if not sweep or abs(sweep[0][-1] - temperature) > 1e-3:
+            raise BenchError(f"the {run} run's temperature sweep did not reach {temperature:g} C")
+    return {key[2:-1]: float(values[-1]) for key, values in raw.items()
+            if key.startswith("v(") and "#" not in key and "sweep" not in key}
 
 
 def comparator_runs(env, directory, include, held, found, load, offset):
@@ -685,8 +730,9 @@ def comparator_runs(env, directory, include, held, found, load, offset):
     reference = int(np.argmin(np.abs(taps[3] - found["plant3_near"])))
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
-                               {"chop0": (reference, 0), "chop1": (reference, 1)}, at_corner=True)
-    trips = trip_points(env, directory, state, guesses, reference, centre)
+                               {"chop0": (reference, 0), "chop1": (reference, 1)})
+    start = START_STATES["ladder"] if swept(env) else state
+    trips = trip_points(env, directory, state, start, guesses, reference, centre)
 
     # The sum over the fingers misses the fixed units' own change with the
     # cascode's source, about 1% at the reference scale. Each tap is
