@@ -318,8 +318,6 @@ START_STATES = {}
 # From an exact start at 27 C a single step to 105 C held the plant's
 # point as well as six, so three steps keep a margin at half the cost.
 SWEEP_STEPS = 3
-TAP_STEPS = 12
-TAP_RETRIES = 8
 
 
 def sweep_line(env):
@@ -332,12 +330,15 @@ def sweep_line(env):
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
-    """Tap points at 27 C, carried from an exact point at tap code 0."""
+    """Tap points at 27 C, each an op from an exact point at tap code 0."""
     # A held transient or a plain point at a nonzero tap code, from the seed
     # without the tap cells, failed every stepping at slow, and so did a DC
     # point from a transient that ramped the tap sources (notes 11.18 and
-    # 11.20). Each point is held at tap code 0 and the set tap bits are then
-    # raised to VDD in steps, each an op from the last one's exact state.
+    # 11.20). A dc sweep or ops in small steps of the tap bits fell to gmin
+    # stepping where the code inputs cross VDD/2 and balanced the slices
+    # (note 11.26). Each point is therefore held at tap code 0, and its exact
+    # state, with the code switches of the set bits turned over, is the
+    # nodeset of an op at the tap code.
     starts = [(tag, [line for line in lines if not line.startswith("alterparam tapc")]) for tag, lines in points]
     start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
                               f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
@@ -348,53 +349,27 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
         parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
         deck_level = int(parameters.pop("lvl", level))
         code = int(parameters.pop("tapc", 0))
-        state = raise_taps(env, directory, f"{name}_{tag}", title, start[tag][1], parameters, code, deck_level,
-                           comparator, extra)
-        results[tag] = (start[tag][0], state)
-    return results
-
-
-def raise_taps(env, directory, name, title, state, parameters, code, level, comparator, extra):
-    # A dc sweep of the tap bits fell to gmin stepping at its first point even
-    # from an exact nodeset, and in slow sample 2 failed where the code
-    # inverters switch, while an op from the same nodeset converged by plain
-    # Newton. A step is taken again at half the size when its op needs gmin
-    # stepping or moves a slice latch, because gmin stepping there balanced
-    # the slices.
-    vdd = env["vdd"]
-    circuit = [line for line in driver_circuit(vdd, comparator=comparator, parameters=parameters)
-               if not line.startswith("vtap")]
-    circuit += ["", "* set tap bits ride on one source", "vtapsweep tapsweep 0 dc {tapv}"]
-    circuit += [f"vtap{bit} tap{bit}_src {'tapsweep' if (code >> bit) & 1 else '0'} dc 0" for bit in range(3)]
-    circuit += list(extra)
-    full = vdd / TAP_STEPS
-    reached, step, retries, index = 0.0, full, 0, 0
-    while reached < vdd * (1 - 1e-9):
-        target = min(vdd, reached + step)
-        session = f"{name}_taps{index}"
+        state = dict(start[tag][1])
+        for bit in range(3):
+            if (code >> bit) & 1:
+                state[f"tap{bit}_src"] = state[f"tap{bit}"] = vdd
+                state[f"xdut.xct{bit}.inv"] = 0.0
+                state[f"xdut.ton{bit}"], state[f"xdut.toff{bit}"] = state[f"xdut.toff{bit}"], state[f"xdut.ton{bit}"]
+        session = f"{name}_{tag}_tap"
         nodeset = directory / f"{session}.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
                                    if node != "0"))
-        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {session}.raw"]
-        text = mp.deck(f"{title}, tap bits at {target:.4g} V and {mp.TEMP_START:g} C", env, env["netlist"],
-                       [f".param tapv={target:.9g}"] + circuit, control, nodeset, level=level, tap=code)
+        circuit = driver_circuit(vdd, comparator=comparator, parameters=parameters) + list(extra)
+        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {tag}_tap.raw"]
         try:
-            log, _ = mp.run_ngspice(directory, session, text)
-            if "gmin stepping" in log:
-                raise ModelParamsError(f"the {session} run needed gmin stepping")
-            found = read_state(directory / f"{session}.raw", session)
-            mp.check_slices(found, level, session)
-        except (ModelParamsError, BenchError) as error:
-            retries += 1
-            if retries > TAP_RETRIES:
-                raise BenchError(f"{error}; the tap bits stopped at {reached:.4g} V after {TAP_RETRIES} "
-                                 "halved steps")
-            step /= 2
-            continue
+            mp.run_ngspice(directory, session, mp.deck(f"{title}, op at the tap code and {mp.TEMP_START:g} C",
+                                                       env, env["netlist"], circuit, control, nodeset,
+                                                       level=deck_level, tap=code))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
         nodeset.unlink()
-        state, reached, index = found, target, index + 1
-        step = min(full, 2 * step)
-    return state
+        results[tag] = (start[tag][0], read_state(directory / f"{tag}_tap.raw", session))
+    return results
 
 
 def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
@@ -437,7 +412,7 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
                   extra=(), taps=None):
     probes = probes or {}
     if taps:
-        # The sweep of the tap bits is tried first, then the plain points.
+        # The op from tap code 0 is tried first, then the plain points.
         try:
             start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
             for tag, lines in points:

@@ -2047,8 +2047,9 @@ Step  Sessions                Content
                               2 and 4, written as cells.txt
 3     comparator_guess_*,     comparator on: ladder taps and scale finger
       comparator_ladder,      currents at scale code 31, and the second
-      comparator_trips        stage's output at four inputs about the trip
-                              point in each polarity, written as
+      comparator_trip*        stage's output at four inputs about the trip
+                              point in each polarity with the pads and die
+                              rail held (note 11.25), written as
                               comparator.txt
 4     biotex_trim             the logic's trim on that plant
 5     trimmed, trimmed_taps   comparator left out: held levels at the logic's
