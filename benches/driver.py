@@ -330,7 +330,7 @@ def sweep_line(env):
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
-    """Tap points at 27 C, each held from an exact point at tap code 0."""
+    """Tap points at 27 C, each an op from an exact point at tap code 0."""
     # A held transient or a plain point at a nonzero tap code, from the seed
     # without the tap cells, failed every stepping at slow, and so did a DC
     # point from a transient that ramped the tap sources (notes 11.18 and
@@ -338,13 +338,13 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
     # stepping where the code inputs cross VDD/2 and balanced the slices
     # (note 11.26). Each point is therefore held at tap code 0, and its exact
     # state, with the code switches of the set bits turned over, is the
-    # nodeset of a held transient at the tap code.
+    # nodeset of an op at the tap code.
     starts = [(tag, [line for line in lines if not line.startswith("alterparam tapc")]) for tag, lines in points]
     start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
                               f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
                               temperature=mp.TEMP_START)
     vdd = env["vdd"]
-    holds = "".join(line + "\n" for line in include.read_text().splitlines() if line.startswith(".ic "))
+    latches = re.findall(r"^\.ic v\(([^)]+)\)", include.read_text(), re.MULTILINE)
     results = {}
     for tag, lines in points:
         code = int(re.search(r"^alterparam tapc = (\d+)$", "\n".join(lines), re.MULTILINE).group(1))
@@ -354,15 +354,35 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
                 state[f"tap{bit}_src"] = state[f"tap{bit}"] = vdd
                 state[f"xdut.xct{bit}.inv"] = 0.0
                 state[f"xdut.ton{bit}"], state[f"xdut.toff{bit}"] = state[f"xdut.toff{bit}"], state[f"xdut.ton{bit}"]
-        # The latch nodes stay held: an op from this nodeset alone converged
-        # with a slice latch turned over in slow samples 1 and 2.
-        nodeset = directory / f"{tag}_tap.inc"
-        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                   if node != "0") + holds)
-        results.update(transient_session(env, directory, f"{name}_{tag}_tap", f"{title}, held at the tap code "
-                                         f"and {mp.TEMP_START:g} C", [(tag, lines)], nodeset, probes, comparator,
-                                         level, extra, temperature=mp.TEMP_START))
+        found = tap_op(env, directory, f"{name}_{tag}_tap", title, state, lines, comparator, extra)
+        try:
+            mp.check_slices(found, level, f"{name}_{tag}_tap")
+        except ModelParamsError:
+            # An op from that nodeset converged by gmin stepping with a slice
+            # latch turned over in slow samples 1 and 2. The latch nodes are
+            # put back on their side from tap code 0 and the op is taken again.
+            found.update({node: start[tag][1][node] for node in latches})
+            found = tap_op(env, directory, f"{name}_{tag}_latches", title, found, lines, comparator, extra)
+        results[tag] = (start[tag][0], found)
     return results
+
+
+def tap_op(env, directory, session, title, state, lines, comparator, extra):
+    parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+    level = int(parameters.pop("lvl"))
+    code = int(parameters.pop("tapc"))
+    nodeset = directory / f"{session}.inc"
+    nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                               if node != "0"))
+    circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+    control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {session}.raw"]
+    try:
+        mp.run_ngspice(directory, session, mp.deck(f"{title}, op at the tap code and {mp.TEMP_START:g} C", env,
+                                                   env["netlist"], circuit, control, nodeset, level=level, tap=code))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    nodeset.unlink()
+    return read_state(directory / f"{session}.raw", session)
 
 
 def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
