@@ -2619,7 +2619,192 @@ and the pad check stopped the run. Its level ratio before trim was
 within the 200 ps hold (note 11.22), which is the likely cause. A longer
 hold for the trip points, or the trip points taken from the comparator's
 own DC sweep with the pads held by the plant's point, was not tried. The
-eight driver rows stay pending at slow.
+eight driver rows stay pending at slow. Note 11.25 gives the fix.
+
+11.25 Comparator trip points with the pads held
+-----------------------------------------------
+
+The trip points of note 11.24 were held transients whose second stage had
+not settled in 200 ps, and the temperature sweep from their end state fell
+to gmin stepping and lost a slice latch. They are now taken on a deck that
+holds the pads and the die rail with ideal sources at the ladder point's
+values (padp, padn and vcc_die) and cuts the package feed from the die rail
+(rpkg ends on a node of its own). Every instance stays in its place, the
+comparator last, so a sample's draws are those of the other sessions. The
+output stage stays powered and biased as in the bench. Because the pads and
+the rail are held, its latches cannot move the comparator's inputs, and the
+trip points carry no slice check. Each polarity's four inputs about the trip
+(note 11.13) are operating points, one alter of vprobe each, with the
+ladder point's nodes and the comparator guess of note 11.11 as nodesets. At
+tt, slow_cold and fast they are taken at the corner's temperature from the
+ladder point. At slow they are taken at 27 C from the ladder point's start
+and each is swept to 105 C in its own session, as the held points are (note
+11.19). The correction of the taps at the reference scale (note 11.12) is
+kept, with the taps read at the trip points.
+
+Three other forms were tried first, on mismatch sample 1 at tt unless
+stated.
+
+=====================================================  ======================================================
+Form                                                   Result
+=====================================================  ======================================================
+Output stage cut off, every port on ground             singular matrix inside the stage and at xbias.xqref,
+                                                       dynamic and true gmin and source stepping failed and
+                                                       the op stopped on a time step too small, also with
+                                                       selft=0 on every HBT of a test copy (150 CPU s)
+Stage powered, dc sweep of vprobe from the nodesets    thermal limiter NaN and gmin stepping at the first
+                                                       point, stopped on a time step too small, where an op
+                                                       of the same deck from the same nodesets converged by
+                                                       plain Newton in 5.7 CPU s
+Stage powered, ops at 105 C (slow, no mismatch)        first op by dynamic gmin stepping, about 110 CPU s,
+                                                       so eight would cost about 15 CPU minutes
+=====================================================  ======================================================
+
+The draws were checked on mismatch sample 1 at tt against the held trip
+points of commit 5436170, run in a copy of that tree (`signoff sim
+signoff/lane.toml driver --corner tt --samples 2 -j 2 --out
+build/signoff/old_tt2`), and the run of note 11.27. The difference of the
+normal and chopped offsets, which is twice the input pairs' own offset,
+was -2.0154 mV before and -2.0137 mV after, and the ladder's +3 unit tap at
+the reference scale less its scaled value (ladder_sum_error_mv) was
+2.65636 mV before and 2.66735 mV after, so the draws hold to a few
+microvolts. Both offsets moved together by -0.215 mV (-1.11768 to -1.33223
+mV normal, +0.89772 to +0.68145 mV chopped). In sample 2 the difference was
+0.5217 against 0.5239 mV and both offsets moved by +0.287 mV. Without
+mismatch at tt the offsets are unchanged (+0.146 mV both). The common part
+is the second stage's, which chopping does not swap. The held transient
+started it from the guess deck, whose draws differ, and read it before it
+had settled, so the old figure carried part of that start. The new points
+are settled operating points.
+
+At tt the trip sessions took 42 CPU s against 65 for the held trip points
+(sample 1). At slow each of the eight temperature sweeps took 15 to 146 CPU
+s in the runs of note 11.27, because the first point of a DC sweep, even from the exact state of the
+27 C op, often passed the thermal limiter's NaN and fell to gmin stepping,
+as every tap sweep of note 11.26 did. Taking only one point per polarity
+through the sweep and the other three as ops at 105 C from its exact state
+would remove six sweeps, and was not tried.
+
+11.26 Tap points at slow from tap code 0
+----------------------------------------
+
+With the third start of note 11.20, mismatch sample 2 at slow stopped in
+its plant tap points. The dc sweep of the set tap bits for tap code 2
+stopped at 0.57 V, half of VDD, where the code inputs switch, and the
+plain points that follow stopped on a time step too small (an earlier run
+into build/signoff/drv_slow5 on the bench of note 11.25, stopped by hand). Every tap sweep, also in the runs that passed, began
+with the thermal limiter's NaN and gmin stepping at its first point,
+although its nodeset was the exact state at tap code 0 and an op from that
+nodeset converged by plain Newton. The following starts were tried. The
+first three and the fourth's first result were run by hand on that
+sample's tap code 2 deck, the rest in the bench.
+
+=====================================================  ======================================================
+Start at 27 C                                          Result
+=====================================================  ======================================================
+dc sweep in 48 steps in place of 12                    stopped at 0.57 V as before
+ops in 12 steps, each from the last one's state        plain Newton up to 0.475 V, then gmin stepping and
+                                                       the slices balanced (-21.7 mV at the near end); with
+                                                       each failed step halved, up to eight times, the run
+                                                       without mismatch and sample 1 stopped at 0.561 and
+                                                       0.537 V
+op at the tap code from the state at tap code 0        dynamic, true gmin and source stepping failed
+the same with the set bits' code switches turned       dynamic gmin stepping, 11.6 CPU s, +352.7 mV at the
+over (tap node at VDD, inv at 0, ton and toff          near end with the slices in place; in the bench,
+exchanged)                                             samples 1 and 2 came out with xdut.e1_p turned over
+                                                       (-0.225 V)
+the same nodeset in a held transient, latch nodes      the transient's operating point failed (NaN, time
+held by .ic                                            step too small) in samples 1 and 2
+=====================================================  ======================================================
+
+The bench keeps the fourth start. Where a slice latch has turned over, the
+slice and post-cursor latch nodes are put back at their values at tap code
+0 and the op is taken again from that state. The point then goes through
+the temperature sweep and the pad check of note 11.19 unchanged. The
+retake was needed at one to three of the three tap points of every slow
+sample and at six of the seven tap codes of the run without mismatch
+(note 11.27), and every retaken point passed its pad check.
+A failed start still falls back to the plain points of note 11.20.
+
+11.27 Figures at slow with the held trip and tap points
+-------------------------------------------------------
+
+The tables below come from the bench of notes 11.25 and 11.26. The slow
+figures are from `signoff sim signoff/lane.toml driver --corner slow
+--samples 5 -j 3 --out build/signoff/drv_slow5`, the tt figures from
+`signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out
+build/signoff/drv_tt2` and the slow_cold column from `signoff sim
+signoff/lane.toml driver --corner slow_cold --samples 0 --out
+build/signoff/drv_cold0`. The slow_cold run was made on the bench before
+the tap starts of note 11.26, which only a failed tap session reaches, and
+it reached none. The first table gives the runs without mismatch.
+
+=============================================  ==============  ==============  ==============  ===================================
+Figure                                         tt              slow            slow_cold       Limit
+=============================================  ==============  ==============  ==============  ===================================
+Outer swing, far end, levels held (Vppd)       0.7152          0.6879          0.6986          at least 0.65 at slow and slow_cold
+Level ratio before trim                        0.99997         0.99996         0.99998         reported
+Level ratio after trim                         0.99997         0.99501         0.99213         at least 0.95
+Trim codes, cells 1 to 3, and scale            8, 8, 8, 17     8, 7, 8, 9      8, 7, 8, 9
+Comparator offset, normal and chopped (mV)     +0.146, +0.146  +0.568, +0.568  +0.091, +0.091
+Level pairs out of order, 20 settings          0               0               0               0
+De-emphasis at tap code 0 (dB)                 0.0000          0.0000          0.0000          at most 0.1
+De-emphasis at tap code 7 (dB)                 6.362           6.376           6.359           at least 6
+De-emphasis reversals                          0               0               0               0
+VCC current spread over held levels (%)        0.0002          0.0014          0.0002          at most 1
+VCC current spread over codes (%)              0.296           0.216           0.179           at most 1
+VCC current at level 0, trimmed (mA)           53.05           50.58           49.67
+Worst VCE (V)                                  1.127           -               1.187
+Worst forward base-collector voltage (V)       0.271           -               0.280
+Worst reverse VBE (V)                          -0.243          -               -0.384
+Worst thin-oxide voltage (V)                   1.200           -               1.140
+Ladder sum against the measured tap (mV)       2.18            5.93            4.79
+CPU time (s)                                   375             -               533
+=============================================  ==============  ==============  ==============  ===================================
+
+The run without mismatch at slow printed every figure above and then
+stopped in its device checks. One of its held states lacked the node
+xdut.xs1.xl_e2.xt, so the checks' expression on it was invalid ("RHS ...
+invalid" in device_checks.log), and the bench exited with an error, so
+signoff counts its rows as not measured. The node is in every other state,
+and its loss looks like the garbled raw file name of note 11.21, again in
+slice 1. It was not traced to a session, because the raw files are removed
+once read. The run took 29.6 minutes on the shared machine (15:47 to 16:17
+by its files), and it printed no CPU total.
+
+The next table gives the mismatch samples, with the number of tap points
+whose op was taken again with the latch nodes put back (note 11.26).
+
+=========  ======  ===========  ==========  ===============  ==============  ========  =======  =======
+Corner     Sample  Before trim  After trim  Codes and scale  Offsets (mV)    cal_fail  Retakes  CPU (s)
+=========  ======  ===========  ==========  ===============  ==============  ========  =======  =======
+tt         1       0.99311      0.99619     8, 7, 8, 17      -1.332, +0.681  0         -        122
+tt         2       0.99401      -           11, 8, 12, 19    +1.199, +0.675  1         -        -
+slow       1       0.99151      0.99072     6, 7, 10, 8      -4.382, -1.849  0         1        653
+slow       2       0.99410      0.99710     9, 6, 8, 12      +1.832, +1.143  0         2        542
+slow       3       0.99455      0.98913     9, 7, 9, 10      +1.842, +2.093  0         3        959
+slow       4       0.99687      0.99421     10, 7, 8, 10     +1.632, +1.329  0         3        418
+slow       5       0.99154      0.99606     6, 9, 9, 8       -3.717, -1.920  0         3        795
+=========  ======  ===========  ==========  ===============  ==============  ========  =======  =======
+
+Every slow sample trimmed and met the level ratio limit and its stretch
+goal (0.98913 at least, sample 3). Mismatch sample 2 at tt, however, ended
+in CAL_FAIL at codes 11, 8, 12 and scale 19, with the plant's ratio at
+0.98896 there, where the held trip points of commit 5436170 had trimmed it
+to 9, 6, 10 and scale 19 with 0.99088 after trim. Its offsets moved by
++0.287 mV (note 11.25), so the trim's outcome turns on about 0.3 mV of
+comparator offset in this sample. The bench prints cal_fail and stops with
+an error, so level_ratio_trimmed is not met at tt in that sample. Why the
+logic ends in CAL_FAIL there rather than at a code is open.
+
+Mismatch sample 4 at slow_cold was not run with this bench.
+
+At slow a mismatch sample took 418 to 959 CPU s, above the 6 CPU minutes
+aimed at, most of it in the trip sweeps of note 11.25 (242 of 542 CPU s in
+sample 2, 623 of 959 in sample 3). The slowest run, the one without
+mismatch at slow, took 29.6 minutes, so the bench's time-out of 140
+minutes is more than twice its slowest run. Fast was not run with this
+bench.
 
 12. Return loss
 ===============
