@@ -629,10 +629,10 @@ def trip_circuit(vdd, ladder, parameters):
 
 def trip_points(env, directory, ladder, start, guesses, reference, centre):
     """Second stage about the trip in each chop polarity, pads and die rail held."""
-    # Operating points of this deck converged by plain Newton at 27 C and fell
-    # to gmin stepping at 105 C, about 110 CPU s each, as did a dc sweep of
-    # vprobe at 27 C. Above 27 C each point is therefore an op at 27 C swept
-    # to the corner, as the held points are.
+    # Ops of this deck converged by plain Newton at 27 C and fell to gmin
+    # stepping at 105 C, about 110 CPU s each, and a dc sweep of vprobe failed
+    # even at 27 C. Above 27 C each point is therefore an op at 27 C swept to
+    # the corner, as the held points are.
     temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
     states = {}
     for chop in (0, 1):
@@ -714,7 +714,7 @@ def comparator_runs(env, directory, include, held, found, load, offset):
     taps = {j: np.array([tops[j] * (fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1))
                          / total for scale in SCALE_CODES]) for j in LADDER_NODES}
 
-    # trip sweeps at the scale nearest the pad, at the corner's temperature
+    # trip points at the scale nearest the pad
     reference = int(np.argmin(np.abs(taps[3] - found["plant3_near"])))
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
