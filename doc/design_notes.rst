@@ -2733,11 +2733,9 @@ The tables below come from the bench of notes 11.25 and 11.26. The slow
 figures are from `signoff sim signoff/lane.toml driver --corner slow
 --samples 5 -j 3 --out build/signoff/drv_slow5`, the tt figures from
 `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out
-build/signoff/drv_tt2` and the slow_cold column from `signoff sim
-signoff/lane.toml driver --corner slow_cold --samples 0 --out
-build/signoff/drv_cold0`. The slow_cold run was made on the bench before
-the tap starts of note 11.26, which only a failed tap session reaches, and
-it reached none. The first table gives the runs without mismatch.
+build/signoff/drv_tt2` and the slow_cold figures from `signoff sim
+signoff/lane.toml driver --corner slow_cold --samples 4 -j 2 --out
+build/signoff/drv_cold4`. The first table gives the runs without mismatch.
 
 =============================================  ==============  ==============  ==============  ===================================
 Figure                                         tt              slow            slow_cold       Limit
@@ -2759,7 +2757,7 @@ Worst forward base-collector voltage (V)       0.271           -               0
 Worst reverse VBE (V)                          -0.243          -               -0.384
 Worst thin-oxide voltage (V)                   1.200           -               1.140
 Ladder sum against the measured tap (mV)       2.18            5.93            4.79
-CPU time (s)                                   375             -               533
+CPU time (s)                                   375             -               625
 =============================================  ==============  ==============  ==============  ===================================
 
 The run without mismatch at slow printed every figure above and then
@@ -2785,10 +2783,14 @@ slow       2       0.99410      0.99710     9, 6, 8, 12      +1.832, +1.143  0  
 slow       3       0.99455      0.98913     9, 7, 9, 10      +1.842, +2.093  0         3        959
 slow       4       0.99687      0.99421     10, 7, 8, 10     +1.632, +1.329  0         3        418
 slow       5       0.99154      0.99606     6, 9, 9, 8       -3.717, -1.920  0         3        795
+slow_cold  1       0.99650      0.99477     9, 7, 8, 9       -0.765, +0.966  0         0        243
+slow_cold  2       0.99245      0.99198     8, 6, 9, 11      +0.859, +0.579  0         0        235
+slow_cold  3       0.99444      0.99444     8, 8, 8, 11      +0.040, +0.049  0         0        197
+slow_cold  4       -            -           -                -               -         3        -
 =========  ======  ===========  ==========  ===============  ==============  ========  =======  =======
 
-Every slow sample trimmed and met the level ratio limit and its stretch
-goal (0.98913 at least, sample 3). Mismatch sample 2 at tt, however, ended
+Every slow sample and slow_cold samples 1 to 3 trimmed and met the level
+ratio limit and its stretch goal (0.98913 at least, slow sample 3). Mismatch sample 2 at tt, however, ended
 in CAL_FAIL at codes 11, 8, 12 and scale 19, with the plant's ratio at
 0.98896 there, where the held trip points of commit 5436170 had trimmed it
 to 9, 6, 10 and scale 19 with 0.99088 after trim. Its offsets moved by
@@ -2797,7 +2799,15 @@ comparator offset in this sample. The bench prints cal_fail and stops with
 an error, so level_ratio_trimmed is not met at tt in that sample. Why the
 logic ends in CAL_FAIL there rather than at a code is open.
 
-Mismatch sample 4 at slow_cold was not run with this bench.
+Mismatch sample 4 at slow_cold still stops in its plant tap points. Its
+tap session at -40 C failed as in note 11.18, and the retake of note 11.26
+gave every tap point at 27 C with its slices in place, after putting the
+latch nodes back at all three. The temperature sweep of tap code 1 from
+27 C to -40 C then passed the thermal limiter's NaN, needed true gmin
+stepping at its first point and lost a latch, so its pad check stopped the
+run (+134.92 mV at the near end against +370.2 mV less the tap's share).
+Taking the tap points at slow_cold as ops at -40 C from the retaken 27 C
+state, in place of the sweep, was not tried.
 
 At slow a mismatch sample took 418 to 959 CPU s, above the 6 CPU minutes
 aimed at, most of it in the trip sweeps of note 11.25 (242 of 542 CPU s in
