@@ -2764,11 +2764,14 @@ The run without mismatch at slow printed every figure above and then
 stopped in its device checks. One of its held states lacked the node
 xdut.xs1.xl_e2.xt, so the checks' expression on it was invalid ("RHS ...
 invalid" in device_checks.log), and the bench exited with an error, so
-signoff counts its rows as not measured. The node is in every other state,
-and its loss looks like the garbled raw file name of note 11.21, again in
-slice 1. It was not traced to a session, because the raw files are removed
-once read. The run took 29.6 minutes on the shared machine (15:47 to 16:17
-by its files), and it printed no CPU total.
+signoff counts its rows at slow as not measured. The node is in every
+other state. `signoff sim signoff/lane.toml driver --corner slow --samples
+0 --out build/signoff/drv_slow0` on the same bench stopped in the same way
+with the same figures, so the loss is repeatable and not the random
+garbled name of note 11.21. It was not traced to a session, because the
+raw files are removed once read, and it is open. The runs took 29.6 and
+22.3 minutes on the shared machine (by their files), and neither printed a
+CPU total.
 
 The next table gives the mismatch samples, with the number of tap points
 whose op was taken again with the latch nodes put back (note 11.26).
