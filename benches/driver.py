@@ -147,7 +147,7 @@ def bench_devices(netlist_text, comparator):
 # the slice and post-cursor latch nodes at the seed's values for the level.
 # Its last point is read.
 
-def hold_file(directory, seed_file, name, state=None, leave_out=None):
+def hold_file(directory, seed_file, name, leave_out=None):
     expressions = {}
     for line in seed_file.read_text().splitlines():
         match = re.match(r"^\.nodeset v\(([^)]+)\)=(.*)$", line)
@@ -157,11 +157,7 @@ def hold_file(directory, seed_file, name, state=None, leave_out=None):
                       for node in (positive, negative) if node.startswith("xdut.")})
     if not latches:
         raise BenchError(f"{seed_file.name} holds no latch node")
-    if state is None:
-        nodesets = expressions
-    else:
-        nodesets = {node: f"{value:.7g}" for node, value in state.items() if node != "0"}
-    lines = [f".nodeset v({node})={value}" for node, value in sorted(nodesets.items())
+    lines = [f".nodeset v({node})={value}" for node, value in sorted(expressions.items())
              if not (leave_out and leave_out.match(node))]
     lines += [f".ic v({node})={expressions[node]}" for node in latches]
     path = directory / f"{name}.inc"
@@ -311,18 +307,17 @@ def transient_session(env, directory, name, title, points, include, probes=None,
 # nodeset of a DC temperature sweep to the corner, which keeps each step's
 # state and so the latches. The sweep's last point is the held point.
 
-# end states at 27 C, by point, as guesses for later points held at 27 C
-START_STATES = {}
-
-
 def swept(env):
     return mp.temperature_sweep(env)
+
+
+# end states at 27 C, by point, as the trip points' start above 27 C
+START_STATES = {}
 
 
 # From an exact start at 27 C a single step to 105 C held the plant's
 # point as well as six, so three steps keep a margin at half the cost.
 SWEEP_STEPS = 3
-TAP_SWEEP_STEPS = 12
 
 
 def sweep_line(env):
@@ -335,55 +330,59 @@ def sweep_line(env):
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
-    """Tap points at 27 C, swept up from an exact point at tap code 0."""
+    """Tap points at 27 C, each an op from an exact point at tap code 0."""
     # A held transient or a plain point at a nonzero tap code, from the seed
     # without the tap cells, failed every stepping at slow, and so did a DC
     # point from a transient that ramped the tap sources (notes 11.18 and
-    # 11.20). Each point is held at tap code 0, and its end state starts a
-    # DC sweep of the set tap bits from 0 to VDD, each step from the last.
+    # 11.20). A dc sweep or ops in small steps of the tap bits fell to gmin
+    # stepping where the code inputs cross VDD/2 and balanced the slices
+    # (note 11.26). Each point is therefore held at tap code 0, and its exact
+    # state, with the code switches of the set bits turned over, is the
+    # nodeset of an op at the tap code.
     starts = [(tag, [line for line in lines if not line.startswith("alterparam tapc")]) for tag, lines in points]
     start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
                               f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
                               temperature=mp.TEMP_START)
     vdd = env["vdd"]
+    latches = re.findall(r"^\.ic v\(([^)]+)\)", include.read_text(), re.MULTILINE)
     results = {}
     for tag, lines in points:
-        _, state = start[tag]
-        nodeset = directory / f"{tag}_tap0.inc"
-        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                   if node != "0"))
-        parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
-        deck_level = int(parameters.pop("lvl", level))
-        code = int(parameters.pop("tapc", 0))
-        circuit = [line for line in driver_circuit(vdd, comparator=comparator, parameters=parameters)
-                   if not line.startswith("vtap")]
-        circuit += ["", "* set tap bits ride on one swept source", "vtapsweep tapsweep 0 dc 0"]
-        circuit += [f"vtap{bit} tap{bit}_src {'tapsweep' if (code >> bit) & 1 else '0'} dc 0" for bit in range(3)]
-        circuit += list(extra)
-        session = f"{name}_{tag}_taps"
-        control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}",
-                   f"dc vtapsweep 0 {mp.number(vdd)} {mp.number(vdd / TAP_SWEEP_STEPS)}",
-                   f"write {tag}_taps.raw"]
+        code = int(re.search(r"^alterparam tapc = (\d+)$", "\n".join(lines), re.MULTILINE).group(1))
+        state = dict(start[tag][1])
+        for bit in range(3):
+            if (code >> bit) & 1:
+                state[f"tap{bit}_src"] = state[f"tap{bit}"] = vdd
+                state[f"xdut.xct{bit}.inv"] = 0.0
+                state[f"xdut.ton{bit}"], state[f"xdut.toff{bit}"] = state[f"xdut.toff{bit}"], state[f"xdut.ton{bit}"]
+        found = tap_op(env, directory, f"{name}_{tag}_tap", title, state, lines, comparator, extra)
         try:
-            mp.run_ngspice(directory, session, mp.deck(f"{title}, tap bits swept at {mp.TEMP_START:g} C", env,
-                                                       env["netlist"], circuit, control, nodeset,
-                                                       level=deck_level, tap=code))
-        except ModelParamsError as error:
-            raise BenchError(str(error))
-        nodeset.unlink()
-        path = directory / f"{tag}_taps.raw"
-        try:
-            raw = rawfile.read_raw(path)
-        except (RawFileError, OSError) as error:
-            raise BenchError(f"{session}: {error}")
-        path.unlink()
-        sweep = [values for key, values in raw.items() if "sweep" in key]
-        if not sweep or abs(sweep[0][-1] - vdd) > 1e-6:
-            raise BenchError(f"the {session} run's tap sweep did not reach {vdd:g} V")
-        tapped = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                  if key.startswith("v(") and "#" not in key and "sweep" not in key}
-        results[tag] = (start[tag][0], tapped)
+            mp.check_slices(found, level, f"{name}_{tag}_tap")
+        except ModelParamsError:
+            # An op from that nodeset converged by gmin stepping with a slice
+            # latch turned over in slow samples 1 and 2. The latch nodes are
+            # put back on their side from tap code 0 and the op is taken again.
+            found.update({node: start[tag][1][node] for node in latches})
+            found = tap_op(env, directory, f"{name}_{tag}_latches", title, found, lines, comparator, extra)
+        results[tag] = (start[tag][0], found)
     return results
+
+
+def tap_op(env, directory, session, title, state, lines, comparator, extra):
+    parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+    level = int(parameters.pop("lvl"))
+    code = int(parameters.pop("tapc"))
+    nodeset = directory / f"{session}.inc"
+    nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                               if node != "0"))
+    circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+    control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {session}.raw"]
+    try:
+        mp.run_ngspice(directory, session, mp.deck(f"{title}, op at the tap code and {mp.TEMP_START:g} C", env,
+                                                   env["netlist"], circuit, control, nodeset, level=level, tap=code))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    nodeset.unlink()
+    return read_state(directory / f"{session}.raw", session)
 
 
 def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
@@ -426,7 +425,7 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
                   extra=(), taps=None):
     probes = probes or {}
     if taps:
-        # The sweep of the tap bits is tried first, then the plain points.
+        # The op from tap code 0 is tried first, then the plain points.
         try:
             start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
             for tag, lines in points:
@@ -559,12 +558,13 @@ def plant_differential(found, load, offset, level, codes):
 # Comparator: ladder and trip points
 # ------------------------------------------------------------------------------
 # A held point at level 3 with every scale finger on gives the ladder taps
-# and each finger's current, and every scale code follows from them. Its
-# node voltages seed the trip points, held at the scale nearest the pad,
-# where the second stage's output is read at four inputs about the trip
-# in each polarity.
+# and each finger's current, and every scale code follows from them. The
+# trips are operating points at the scale nearest the pad and the corner's
+# temperature, with the pads and the die rail held by ideal sources at the
+# ladder point's values. The second stage's output is read at four inputs
+# about the trip in each polarity.
 
-COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|xcmp\..*)$")
+COMPARATOR_NODE = re.compile(r"^(scale\d(_src)?|chop(_src)?|decision|cmp_padp|xcmp\..*)$")
 TRIP_OFFSETS = (-10e-3, -3.3e-3, 3.3e-3, 10e-3)
 
 
@@ -610,7 +610,89 @@ def comparator_guess(env, directory, name, state, cases):
     return guesses
 
 
-def comparator_runs(env, directory, seed_file, include, held, found, load, offset):
+def trip_circuit(vdd, ladder, parameters):
+    # Every instance keeps its place, so a sample's draws hold. The package
+    # feed is cut from the held die rail.
+    lines, cut = [], False
+    for line in driver_circuit(vdd, comparator=True, parameters=parameters):
+        if line.split()[:1] == ["rpkg"]:
+            line, cut = "rpkg   vcc_l   vcc_feed 0.2", True
+        lines.append(line)
+    if not cut:
+        raise BenchError("the trip deck found no rpkg to cut")
+    lines += ["", "* die rail and pads at the ladder point",
+              f"vdie  vcc_die 0 {ladder['vcc_die']:.9g}",
+              f"vpadp padp    0 {ladder['padp']:.9g}",
+              f"vpadn padn    0 {ladder['padn']:.9g}"]
+    return lines
+
+
+def trip_points(env, directory, ladder, start, guesses, reference, centre):
+    """Second stage about the trip in each chop polarity, pads and die rail held."""
+    # Ops of this deck converged by plain Newton at 27 C and fell to gmin
+    # stepping at 105 C, about 110 CPU s each, and a dc sweep of vprobe failed
+    # even at 27 C. Above 27 C each point is therefore an op at 27 C swept to
+    # the corner, as the held points are.
+    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
+    states = {}
+    for chop in (0, 1):
+        name = f"comparator_trips{chop}"
+        nodes = {node: value for node, value in start.items()
+                 if node not in ("0", "padp", "padn", "vcc_die") and not COMPARATOR_NODE.match(node)}
+        nodes.update(guesses[f"chop{chop}"])
+        nodeset = directory / f"{name}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(nodes.items())))
+        circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop})
+        control = ["set filetype=binary"] + temperature
+        for index, step in enumerate(TRIP_OFFSETS):
+            control += [f"alter vprobe dc = {step - centre:.9g}", "op", f"write trip{chop}_{index}.raw"]
+        try:
+            mp.run_ngspice(directory, name, mp.deck(
+                f"driver bench comparator about its trip with chop {chop}, pads and die rail held", env,
+                env["netlist"], circuit, control, nodeset, level=3))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        for index, step in enumerate(TRIP_OFFSETS):
+            tag = f"trip{chop}_{index}"
+            states[tag] = (read_state(directory / f"{tag}.raw", name), chop, step)
+    if not swept(env):
+        return {tag: state for tag, (state, _, _) in states.items()}
+
+    results = {}
+    for tag, (state, chop, step) in states.items():
+        nodeset = directory / f"{tag}_start.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop, "vpr": f"{step - centre:.9g}"})
+        name = f"comparator_{tag}"
+        try:
+            mp.run_ngspice(directory, name, mp.deck(
+                f"driver bench comparator about its trip with chop {chop}, swept from {mp.TEMP_START:g} C", env,
+                env["netlist"], circuit, ["set filetype=binary", sweep_line(env), f"write {tag}.raw"], nodeset,
+                level=3))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        results[tag] = read_state(directory / f"{tag}.raw", name, env["temp"])
+    return results
+
+
+def read_state(path, run, temperature=None):
+    try:
+        raw = rawfile.read_raw(path)
+    except (RawFileError, OSError) as error:
+        raise BenchError(f"{run}: {error}")
+    path.unlink()
+    if temperature is not None:
+        sweep = [values for key, values in raw.items() if "sweep" in key]
+        if not sweep or abs(sweep[0][-1] - temperature) > 1e-3:
+            raise BenchError(f"the {run} run's temperature sweep did not reach {temperature:g} C")
+    return {key[2:-1]: float(values[-1]) for key, values in raw.items()
+            if key.startswith("v(") and "#" not in key and "sweep" not in key}
+
+
+def comparator_runs(env, directory, include, held, found, load, offset):
     top = 31                           # every finger of the five-bit DAC
     plant3 = held.rows[3]
     guess = comparator_guess(env, directory, "comparator_guess_ladder", plant3, {"top": (top, 0)})["top"]
@@ -632,31 +714,19 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
     taps = {j: np.array([tops[j] * (fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1))
                          / total for scale in SCALE_CODES]) for j in LADDER_NODES}
 
-    # trip points at the scale nearest the pad; the comparator's nodes in
-    # each polarity come from the small deck
+    # trip points at the scale nearest the pad
     reference = int(np.argmin(np.abs(taps[3] - found["plant3_near"])))
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
                                {"chop0": (reference, 0), "chop1": (reference, 1)})
-    # Above 27 C the trips are held at 27 C first, where the ladder's state
-    # at the corner was too far off as a guess (source stepping at slow).
     start = START_STATES["ladder"] if swept(env) else state
-    exact = hold_file(directory, seed_file, "comparator_exact", start, COMPARATOR_NODE)
-    lines = [f".nodeset v({node})={{chp==0 ? {value:.7g} : {guesses['chop1'][node]:.7g}}}"
-             for node, value in sorted(guesses["chop0"].items()) if node in guesses["chop1"]]
-    exact.write_text(exact.read_text() + "\n".join(lines) + "\n")
-    points = []
-    for chop in (0, 1):
-        for index, step in enumerate(TRIP_OFFSETS):
-            points.append((f"trip{chop}_{index}", [f"alterparam chp = {chop}", f"alterparam vpr = {step - centre:.7g}"]
-                           + setting(level=3, scale=reference)))
-    results = held_session(env, directory, "comparator_trips", "driver bench with the comparator, inputs about "
-                           "the trip points at level 3, self-heating on", points, exact, comparator=True, level=3)
+    trips = trip_points(env, directory, state, start, guesses, reference, centre)
+
     # The sum over the fingers misses the fixed units' own change with the
     # cascode's source, about 1% at the reference scale. Each tap is
     # corrected in proportion to the DAC current, exact at code 31 and at the
     # reference scale.
-    measured = {j: np.mean([state[high] - state[low] for _, state in results.values()])
+    measured = {j: np.mean([point[high] - point[low] for point in trips.values()])
                 for j, (high, low) in LADDER_NODES.items()}
     currents = np.array([fixed + sum(current for bit, current in fingers.items() if (scale >> bit) & 1)
                          for scale in SCALE_CODES])
@@ -666,18 +736,15 @@ def comparator_runs(env, directory, seed_file, include, held, found, load, offse
         taps = {j: taps[j] + (measured[j] - taps[j][reference]) * share for j in LADDER_NODES}
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
 
+    # The plant's margin at the reset codes is its level less the tap, and
+    # the comparator's is the pad less the tap less this trip, so the offset
+    # also takes up the comparator's own load on the pads.
     offsets = {}
     for chop in (0, 1):
-        inputs, outputs = [], []
-        for index, step in enumerate(TRIP_OFFSETS):
-            values, state = results[f"trip{chop}_{index}"]
-            held.check(values, state, f"trip{chop}_{index}", 3, "comparator_trips")
-            inputs.append(state["cmp_padp"] - state["padn"] - taps[3][reference])
-            outputs.append(state["xcmp.o2p"] - state["xcmp.o2n"])
-        trip = root_near(np.array(inputs), np.array(outputs), 0.0, chop)
-        # The plant's margin at the reset codes is its level less the tap,
-        # and the comparator's is the pad less the tap less this trip, so the
-        # offset also takes up the comparator's own load on the pads.
+        points = [trips[f"trip{chop}_{index}"] for index in range(len(TRIP_OFFSETS))]
+        inputs = np.array([point["cmp_padp"] - point["padn"] - taps[3][reference] for point in points])
+        outputs = np.array([point["xcmp.o2p"] - point["xcmp.o2n"] for point in points])
+        trip = root_near(inputs, outputs, 0.0, chop)
         offsets[chop] = trip + centre - (values["near"] - taps[3][reference])
     return taps, offsets, reference, error
 
@@ -926,8 +993,7 @@ def run(env, report):
         report(name, value)
 
     # comparator on the same netlist, last in order
-    taps, offsets, reference, ladder_error = comparator_runs(env, directory, start_file, include, held, found,
-                                                             load, offset)
+    taps, offsets, reference, ladder_error = comparator_runs(env, directory, include, held, found, load, offset)
     write_comparator(directory, taps, offsets)
     report("comparator_offset_normal_mv", 1e3 * offsets[0])
     report("comparator_offset_chopped_mv", 1e3 * offsets[1])
