@@ -3743,11 +3743,16 @@ run's start-up file, one thread, in build/crossed/hand_ss_fast_passives. It
 ended without error in 78 CPU s and gave decision times of 15.74 ns with
 chop set and 12.47 ns with chop clear, with the decision high before chop
 was set, within the 76.8 ns that a comparison allows. The device voltages
-of that run were not scanned. Neither the testbench nor its minutes were
-changed. Either the minutes
-must be raised or the 32 ladder points at 105 C made cheaper, for example
-from a start at 27 C swept up in temperature as the driver bench does
-(note 11.19).
+of that run were not scanned.
+
+The testbench was then run again at ss_fast_passives with its ladder and
+trip sweeps in sessions side by side (note 10.13), with the same command.
+It passed in 6.1 minutes of wall time (1424 CPU s over every session) and
+gave the figures of the table's column again to the printed digit, with
+decision times of 15.74 and 12.47 ns. Its device voltages were scanned:
+worst forward VBC 0.211 V, thin oxide 1.189 V, VCE 0.865 V and reverse VBE
+-0.331 V, each inside its limit. The comparator therefore works at every
+crossing.
 
 Every other crossing met every limit. The thin-oxide voltage at
 ss_cold_high, 1.315 V across xdut.xgchn.xmp_i in the transient, again
