@@ -299,8 +299,12 @@ stands in signoff/pending with its figure.
      - The plant is measured without the comparator, the comparator's
        ladder and trip points on the same netlist in the same instance
        order, the logic's own trim runs on that plant through biotex_trim,
-       and the pads are measured at its codes (design note 11).
-     - driver bench in signoff/lane.toml, four corners, five samples.
+       and the pads are measured at its codes (design note 11). The trip
+       points are operating points with the pads and die rail held at the
+       ladder point's values (design note 11.25).
+     - driver bench in signoff/lane.toml, four corners, five samples. At
+       slow the run without mismatch still stops in its device checks
+       (design note 11.27, signoff/pending).
    * - CR5
      - At slow held level 3 sat below the ladder's +3-unit tap at scale
        code 0, so the trim ended in CAL_FAIL with the scale at 0.
@@ -318,16 +322,17 @@ stands in signoff/pending with its figure.
      - trim_calibrated added to the lock. The model bench prints cal_fail
        and stops there on CAL_FAIL.
      - the fault main_source_units_high (main cell 1's source 10% high) on
-       trim_calibrated, planted at the release only because its reruns at
-       every corner would take CI past its time (signoff/pending). A hand run
-       at tt on a patched copy ended with cal_fail 1.
+       trim_calibrated, planted in CI. A hand run at tt on a patched copy
+       ended with cal_fail 1.
    * - CR7
      - Under load the lane and model benches passed their time-outs and CI
        ended SIGNOFF FAIL.
      - serious
      - Each bench's time-out is at least twice the CPU time of its slowest
        run, and the README gives each bench's CPU time per corner and CI's
-       critical path (the lane at slow, about 74 CPU minutes).
+       critical path (the lane at slow). The model stage's independent runs
+       go side by side, which shortens that path by about 30 CPU minutes
+       (design note 10.13).
      - CI.
    * - CR8
      - The lane bench printed every model-parameter figure twice.
