@@ -196,13 +196,25 @@ def save_line(probes):
     return ["save all " + " ".join(sorted(vectors))] if vectors else []
 
 
-def end_of(path, run, probes, temperature=None):
-    """Pads, VCC current, probes and node voltages at the end of a held point."""
+# After a temperature sweep ngspice has written raw files with stray bytes
+# in a vector's name at slow (design note 11.29). That node's voltage is then
+# lost to the held state and to the device checks, so such a file fails.
+def held_raw(path, run):
     try:
         raw = rawfile.read_raw(path)
     except (RawFileError, OSError) as error:
         raise BenchError(f"{run}: {error}")
+    garbled = [name for name in raw if not re.fullmatch(r"[!-~]+", name)]
+    if garbled:
+        raise BenchError(f"the {run} run wrote {path.name} with {len(garbled)} garbled vector name(s), "
+                         f"first {garbled[0]!r}")
     path.unlink()
+    return raw
+
+
+def end_of(path, run, probes, temperature=None):
+    """Pads, VCC current, probes and node voltages at the end of a held point."""
+    raw = held_raw(path, run)
     if temperature is None:
         if raw["time"][-1] < HOLD_TIME * 0.999:
             raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
@@ -679,11 +691,7 @@ def trip_points(env, directory, ladder, start, guesses, reference, centre):
 
 
 def read_state(path, run, temperature=None):
-    try:
-        raw = rawfile.read_raw(path)
-    except (RawFileError, OSError) as error:
-        raise BenchError(f"{run}: {error}")
-    path.unlink()
+    raw = held_raw(path, run)
     if temperature is not None:
         sweep = [values for key, values in raw.items() if "sweep" in key]
         if not sweep or abs(sweep[0][-1] - temperature) > 1e-3:

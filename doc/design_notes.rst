@@ -2978,6 +2978,35 @@ temperature sweep (not at slow). Note 11.16 stays open in part, because
 four samples at two corners do not settle whether the logic's codes and a
 transistor search agree in general.
 
+11.29 Garbled vector names after a temperature sweep (open)
+------------------------------------------------------------
+
+The device checks' missing node of note 11.27 was traced with the run
+without mismatch at slow made again with every raw file kept (`signoff sim
+signoff/lane.toml driver --corner slow --samples 0 --out
+build/signoff/drv_slow0_debug`, on the bench of note 11.27 with the files'
+removal left out). In 6 of the 8 trimmed tap sessions (tap0.raw to
+tap7.raw), each a held point at 27 C swept to 105 C, one vector name in
+the raw file's header held stray bytes after its first 18 characters,
+for example 'v(xdut.xs1.xl_e2.x' followed by binary bytes. The 123 other
+raw files of the run, the plant's and the trip points' swept sessions
+included, were clean. The data of each file was whole, so only that
+node's name was lost, and the held state then lacked the node. In that run
+the garbled names fell on nodes that no device check reads, so the run
+passed every row at slow (outer swing 0.6879 Vppd, supply_current_code
+0.2155 %), while the two runs of note 11.27 lost xdut.xs1.xl_e2.xt, which
+the checks read, and stopped. Whether a run at slow passes therefore turns
+on which name ngspice garbles, which looks like the heap damage after a
+temperature sweep that note 6.9 met as a double free.
+
+The bench now fails a held point whose raw file holds a name with bytes
+outside printable ASCII, naming the file, so a lost node is never dropped
+from the device checks unseen and the outcome at slow no longer turns on
+which node was hit. The rows at slow stay pending. Writing the trimmed tap
+points' states without a temperature sweep in the same session, or
+recovering the name from the deck's node order, is the next step and was
+not tried.
+
 12. Return loss
 ===============
 

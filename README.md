@@ -126,7 +126,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 5 -j 3 --out build/signoff/drv_slow5` and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the bench before them (design note 11.22), and fast was not run on the present bench outside CI. At slow the run prints every row's figure and then stops in its device checks, where one held state lacks the node xdut.xs1.xl_e2.xt, so its device voltages are missing and signoff reads its rows at slow as not measured.
+The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 5 -j 3 --out build/signoff/drv_slow5` and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the bench before them (design note 11.22), and fast was not run on the present bench outside CI. At slow the run prints every row's figure and then stops, because ngspice writes some of its temperature-swept raw files with a garbled vector name, whose node would be lost to the device checks (design note 11.29), so signoff reads its rows at slow as not measured.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
