@@ -3007,6 +3007,31 @@ points' states without a temperature sweep in the same session, or
 recovering the name from the deck's node order, is the next step and was
 not tried.
 
+11.30 Fast and the mismatch samples in CI
+-----------------------------------------
+
+The driver bench of `.ci/run` on commit 8a56e55, the bench of notes 11.25,
+11.26 and 11.29, ran fast for the first time. Its run without mismatch met
+every driver row there: outer swing 0.7247 Vppd, de-emphasis 0.0000 dB at
+tap code 0 and 6.322 dB at tap code 7 with no reversal, no level pair out
+of order, VCC current spreads of 0.0000 and 0.589 %, and level ratios of
+0.99999 before and after trim at codes 8, 8, 8 and scale 21, in 923 CPU s.
+The table below gives the level ratio after trim of the 20 mismatch runs
+of that CI run.
+
+=========  ===========================================  =================
+Corner     Samples 1 to 5                               CPU per sample (s)
+=========  ===========================================  =================
+tt         0.99619, CAL_FAIL, 0.99146, 0.99410, 0.99221  147 to 170
+slow       0.99072, 0.99710, 0.98913, 0.99421, 0.99606  398 to 1036
+slow_cold  0.99477, 0.99198, 0.99444, none, 0.99866     204 to 247
+fast       0.99650, 0.99283, 0.99107, 0.99693, 0.99810  178 to 198
+=========  ===========================================  =================
+
+The two runs without a figure are those of note 11.27, tt sample 2 in
+CAL_FAIL and slow_cold sample 4 in its tap sweep. The run without mismatch
+at slow stopped on a garbled name in tap0.raw, as note 11.29 expects.
+
 12. Return loss
 ===============
 
