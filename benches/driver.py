@@ -193,7 +193,11 @@ def save_line(probes):
     vectors = set()
     for value in probes.values():
         vectors.update([value] if isinstance(value, str) else value)
-    return ["save all " + " ".join(sorted(vectors))] if vectors else []
+    # Two commands: one 'save all' with the device vectors on the same line
+    # garbled a node's name in the raw file after a temperature sweep, in
+    # every run of one trimmed tap deck at slow; the two-command form wrote
+    # the same data with every name whole (design note 11.31).
+    return ["save all", "save " + " ".join(sorted(vectors))] if vectors else []
 
 
 # After a temperature sweep ngspice has written raw files with stray bytes
