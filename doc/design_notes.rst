@@ -1226,6 +1226,64 @@ trim gave, as in CR11, and the register description says so. The case
 holds that consistent part. A loop that also trims cell 2 while the scale
 is overridden was not tried.
 
+8.7 Trim passes without a fixed point
+-------------------------------------
+
+Mismatch sample 2 at tt ends in CAL_FAIL on the driver bench with codes
+11, 8, 12 and scale 19. The trace of biotex_trim on that sample's plant
+(`build/model/logic/biotex_trim --params DIR --trace FILE` on the
+cells.txt and comparator.txt of the `.ci/run` on commit 8a56e55) shows the
+cause. The fourth pass starts at scale 21, cell 1 at 11 and cell 3 at 9,
+and ends at scale 19, 11 and 12, so cell 3 moves by three codes and the
+moved test fails. The loop does not settle in this sample at all.
+
+benches/trim_cycle.py applies the loop's rule to a driver run's plant
+files pass by pass. Each item takes the middle of the band where the two
+polarities disagree, or else the highest code that asks for a step up. On
+sample 2 at tt it gives the same codes as the trace for eight passes and
+finds no set of codes that a pass leaves unchanged. One scale code moves
+the ladder unit by about one cell code, and cell 3's target, which is cell
+1 plus cell 2 less the unit, by about two, so the loop is left circling
+among nearby codes. The table below gives the script's run on the 23
+plants of that CI run that printed their files.
+
+=============================  =======  ===========================================
+Plants                         Count    Result of eight passes from reset
+=============================  =======  ===========================================
+with a fixed point             7        tt, fast and fast samples 1, 3 and 4, tt
+                                        sample 5, slow sample 2
+without a fixed point          16       every other sample and the runs without
+                                        mismatch at slow and slow_cold
+=============================  =======  ===========================================
+
+The codes of every one of the eight passes met the level ratio limit on
+every plant, the lowest being 0.97322 (slow sample 2). The logic runs four passes and
+fails a trim whose last pass moved a code by more than two, so whether a
+cycling sample passes depends on where the fourth pass falls in its cycle.
+Sample 2 at tt is the one in 20 where it fell on a move of three. The
+level ratio at its CAL_FAIL codes is 0.98896 on the plant.
+
+Three changes to the loop were tried on the same plant files, each with
+biotex_trim rebuilt from the changed RTL or with the script. None was kept,
+and level_ratio_trimmed stays pending for this sample.
+
+#. Up to eight passes, ending at the first pass that moves no code. Sample
+   2 at tt still cycled through eight passes and ended in CAL_FAIL.
+#. The same, with the last pass trimming cells 1 and 3 while the scale
+   stays where the pass before left it. Every plant then ended in CAL_DONE,
+   but the cells walked as in note 8.6, and the plant's ratio fell to
+   0.97092 in sample 2 at tt and below 0.99 in 13 of the 23 plants.
+#. A scale step of half the size, by ladder taps taken midway between the
+   measured ones in a copy of the script. Within twelve passes 14 of the 19
+   mismatch samples settled (4 with the present step), but sample 2 at tt
+   still cycled. Trimming cell 2 as a fourth item on level 2, also in a
+   copy of the script, settled most samples but let all three codes drift
+   to the ends of their ranges (scale 31 and cells at 16 in some).
+
+A loop that settles needs a rule that accounts for the two-code coupling
+between the scale and cell 3, for example a final pass that holds the
+scale and trims cell 3 only once. It is open.
+
 9. Level comparator
 ===================
 
