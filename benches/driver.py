@@ -609,6 +609,11 @@ def comparator_guess(env, directory, name, state, cases):
     text = "\n".join([f"comparator guess at held level 3", f".include {env['header']}",
                       f".include {env['netlist']}", ".option warn=1 maxwarns=20 rshunt=1e10"] + circuit
                      + [".control", "set filetype=binary"] + control + ["echo run_complete", ".endc", ".end", ""])
+    return guess_states(directory, name, text, cases, lambda node: node.startswith("xcmp."))
+
+
+def guess_states(directory, name, text, cases, keep):
+    """Runs a deck that writes guess_CASE.raw per case and reads the kept nodes."""
     try:
         mp.run_ngspice(directory, name, text)
     except ModelParamsError as error:
@@ -622,7 +627,7 @@ def comparator_guess(env, directory, name, state, cases):
             raise BenchError(f"{name}: {error}")
         path.unlink()
         guesses[case] = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                         if key.startswith("v(xcmp.") and "#" not in key}
+                         if key.startswith("v(") and "#" not in key and keep(key[2:-1])}
     return guesses
 
 

@@ -14,11 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 import model_params as mp  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
-import rawfile  # noqa: E402
-from rawfile import RawFileError  # noqa: E402
 from driver import (BenchError, HOLD_STEP, HOLD_TIME, HeldPoints, LEVELS, PARAMETERS,  # noqa: E402
-                    SCALE_CODES, SELECTIONS, TRIM_CODES, TRIM_RESET, driver_circuit, end_of, hold_file,
-                    level_ratio, setting, transient_session)
+                    SCALE_CODES, SELECTIONS, TRIM_CODES, TRIM_RESET, driver_circuit, end_of, guess_states,
+                    hold_file, level_ratio, setting, transient_session)
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER_RUN = ROOT / "build" / "signoff" / "driver_codes"
@@ -135,21 +133,7 @@ def comparator_guesses(env, directory, name, cases, reference):
     text = "\n".join([f"comparator guesses against {reference:+d} units", f".include {env['header']}",
                       f".include {env['netlist']}", ".option warn=1 maxwarns=20 rshunt=1e10"] + circuit
                      + [".control"] + control + ["echo run_complete", ".endc", ".end", ""])
-    try:
-        mp.run_ngspice(directory, name, text)
-    except ModelParamsError as error:
-        raise BenchError(str(error))
-    guesses = {}
-    for case in cases:
-        path = directory / f"guess_{case}.raw"
-        try:
-            raw = rawfile.read_raw(path)
-        except (RawFileError, OSError) as error:
-            raise BenchError(f"{name}: {error}")
-        path.unlink()
-        guesses[case] = {key[2:-1]: float(values[-1]) for key, values in raw.items()
-                         if key.startswith("v(") and "#" not in key and COMPARATOR_NODE.match(key[2:-1])}
-    return guesses
+    return guess_states(directory, name, text, cases, COMPARATOR_NODE.match)
 
 
 # ------------------------------------------------------------------------------
