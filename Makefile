@@ -68,7 +68,7 @@ driver-search: measure model
 
 level-plot: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out $(BUILD)/signoff/driver_levels
-	$(PYTHON) benches/plot_levels.py $(BUILD)/signoff/driver_levels doc/plots/level_ratio.png
+	$(PYTHON) benches/plot_levels.py --label "signoff sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3" $(BUILD)/signoff/driver_levels doc/plots/level_ratio.png
 
 channel-plot: deps
 	$(PYTHON) channel/plot_loss.py doc/plots/channel_loss.png

@@ -150,7 +150,7 @@ The table below gives the run without mismatch at each corner. The tt column com
 | Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
 | CPU time (s) | 375 | not printed, 22 to 30 min of wall time | 533 | 923 |  |
 
-doc/plots/level_ratio.png draws the level ratio before and after trim of the runs of design note 11.22, nominal and mismatch samples (benches/plot_levels.py), and has not been redrawn from the runs of design note 11.27.
+doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit 8a56e55, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks a run with no figure after trim: tt sample 2 (CAL_FAIL, design note 8.7) and the slow run without mismatch (the garbled raw file of design note 11.29). slow_cold sample 4 printed no figure and is named under the plot.
 
 ### 2.5 Run time and CI
 
