@@ -19,6 +19,7 @@ from model_params import ModelParamsError  # noqa: E402
 import level_comparator as lc  # noqa: E402
 from signoff_env import bench_environment  # noqa: E402
 from lane import device_checks  # noqa: E402
+from parallel import side_by_side  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 import rawfile  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
@@ -335,6 +336,9 @@ START_STATES = {}
 # point as well as six, so three steps keep a margin at half the cost.
 SWEEP_STEPS = 3
 
+# sweeps of one session's points at a time
+SWEEP_WIDTH = 4
+
 
 def sweep_line(env):
     # A step rounded up in size would stop the sweep one point short.
@@ -454,7 +458,6 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
     else:
         start = transient_session(env, directory, f"{name}_start", f"{title}, held at {mp.TEMP_START:g} C",
                                   points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
-    results = {}
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
         _, state = start[tag]
@@ -464,9 +467,11 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
         except ModelParamsError as error:
             raise BenchError(str(error))
+
+    def sweep(tag, lines):
         nodeset = directory / f"{tag}_start.inc"
-        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                   if node != "0"))
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n"
+                                   for node, value in sorted(start[tag][1].items()) if node != "0"))
         # The codes go into the deck itself. A reset in these sessions was
         # followed once by stray bytes in a saved vector's name.
         parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
@@ -482,8 +487,11 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
         except ModelParamsError as error:
             raise BenchError(str(error))
         nodeset.unlink()
-        results[tag] = end_of(directory / f"{tag}.raw", session, probes, env["temp"])
-    return results
+        return end_of(directory / f"{tag}.raw", session, probes, env["temp"])
+
+    found = side_by_side(*[lambda tag=tag, lines=lines: sweep(tag, lines) for tag, lines in points],
+                         width=SWEEP_WIDTH)
+    return {tag: values for (tag, _), values in zip(points, found)}
 
 
 def binary_sum(base, bits, code):

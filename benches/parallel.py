@@ -5,9 +5,9 @@
 from concurrent.futures import ThreadPoolExecutor
 
 
-def side_by_side(*calls):
-    """Run independent callables at once, one thread each, results in order."""
-    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+def side_by_side(*calls, width=None):
+    """Run independent callables at once, at most width of them, results in order."""
+    with ThreadPoolExecutor(max_workers=min(len(calls), width or len(calls))) as pool:
         futures = [pool.submit(call) for call in calls]
         errors = [future.exception() for future in futures]
     for error in errors:
