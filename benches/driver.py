@@ -194,32 +194,54 @@ def save_line(probes):
     vectors = set()
     for value in probes.values():
         vectors.update([value] if isinstance(value, str) else value)
-    # Two commands: one 'save all' with the device vectors on the same line
-    # garbled a node's name in the raw file after a temperature sweep, in
-    # every run of one trimmed tap deck at slow; the two-command form wrote
-    # the same data with every name whole (design note 11.31).
-    return ["save all", "save " + " ".join(sorted(vectors))] if vectors else []
+    return ["save all " + " ".join(sorted(vectors))] if vectors else []
 
 
-# After a temperature sweep ngspice has written raw files with stray bytes
-# in a vector's name at slow (design note 11.29). That node's voltage is then
-# lost to the held state and to the device checks, so such a file fails.
-def held_raw(path, run):
+# After a temperature sweep that saves the HBTs' collector currents, ngspice
+# writes some raw files with stray bytes after the first 18 characters of
+# one node's name (the next byte may be printable), while every value stays
+# whole (design notes 11.29 and 11.31). Where the run's node names are
+# known, each such name is put back from the one missing node that shares
+# its readable start, and any other garbled file fails.
+GARBLE_START = 18
+
+
+def held_raw(path, run, nodes=None):
     try:
         raw = rawfile.read_raw(path)
     except (RawFileError, OSError) as error:
         raise BenchError(f"{run}: {error}")
     garbled = [name for name in raw if not re.fullmatch(r"[!-~]+", name)]
-    if garbled:
+    if garbled and nodes:
+        raw = recovered_names(raw, garbled, nodes, path, run)
+    elif garbled:
         raise BenchError(f"the {run} run wrote {path.name} with {len(garbled)} garbled vector name(s), "
                          f"first {garbled[0]!r}")
     path.unlink()
     return raw
 
 
-def end_of(path, run, probes, temperature=None):
+def recovered_names(raw, garbled, nodes, path, run):
+    missing = [f"v({node})" for node in sorted(nodes) if f"v({node})" not in raw]
+    names = {}
+    for name in garbled:
+        start = re.match(r"[!-~]*", name).group(0)[:GARBLE_START]
+        matches = [candidate for candidate in missing if candidate.startswith(start)]
+        if len(start) < 8 or len(matches) != 1 or matches[0] in names.values():
+            raise BenchError(f"the {run} run wrote {path.name} with the garbled vector name {name!r}, "
+                             f"which matches {len(matches)} missing node(s)")
+        names[name] = matches[0]
+    if len(missing) != len(garbled):
+        raise BenchError(f"the {run} run's {path.name} lacks {len(missing)} node(s) and holds "
+                         f"{len(garbled)} garbled name(s)")
+    for name, node in names.items():
+        print(f"{run}: {path.name} names {node} with stray bytes ({name!r}); the name is put back")
+    return {names.get(name, name): values for name, values in raw.items()}
+
+
+def end_of(path, run, probes, temperature=None, nodes=None):
     """Pads, VCC current, probes and node voltages at the end of a held point."""
-    raw = held_raw(path, run)
+    raw = held_raw(path, run, nodes)
     if temperature is None:
         if raw["time"][-1] < HOLD_TIME * 0.999:
             raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
@@ -487,7 +509,7 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
         except ModelParamsError as error:
             raise BenchError(str(error))
         nodeset.unlink()
-        return end_of(directory / f"{tag}.raw", session, probes, env["temp"])
+        return end_of(directory / f"{tag}.raw", session, probes, env["temp"], start[tag][1])
 
     found = side_by_side(*[lambda tag=tag, lines=lines: sweep(tag, lines) for tag, lines in points],
                          width=SWEEP_WIDTH)
