@@ -3036,8 +3036,8 @@ temperature sweep (not at slow). Note 11.16 stays open in part, because
 four samples at two corners do not settle whether the logic's codes and a
 transistor search agree in general.
 
-11.29 Garbled vector names after a temperature sweep (open)
-------------------------------------------------------------
+11.29 Garbled vector names after a temperature sweep
+----------------------------------------------------
 
 The device checks' missing node of note 11.27 was traced with the run
 without mismatch at slow made again with every raw file kept (`signoff sim
@@ -3089,6 +3089,43 @@ fast       0.99650, 0.99283, 0.99107, 0.99693, 0.99810  178 to 198
 The two runs without a figure are those of note 11.27, tt sample 2 in
 CAL_FAIL and slow_cold sample 4 in its tap sweep. The run without mismatch
 at slow stopped on a garbled name in tap0.raw, as note 11.29 expects.
+
+11.31 Garbled names put back
+----------------------------
+
+The garbled names of note 11.29 were traced on a copy of one trimmed tap
+deck of the slow run, run alone. With the HBTs' collector currents
+(@q...[ic]) saved next to every node, the temperature sweep wrote one node
+name with stray bytes in 15 of 16 runs of that deck.
+Without those saves it wrote every name whole in six runs of six. Saving
+every node and the currents by two save commands wrote whole names in 24
+runs of that deck, but in the bench it still garbled a name in tap2.raw at
+slow, so it was taken back. The stray bytes always start after the first
+18 characters of the name (the first 16 of the node's own name), and the
+values are untouched. Three garbled files of the copy, with their names
+put back, equal a clean run of the same deck in every name and value.
+
+A swept point's node names are known from its start at 27 C, which is the
+same circuit. The bench now puts each garbled name back from the one node
+that is missing from the file and shares its first 18 characters, and
+fails the file where no node or more than one fits, or where the counts
+of missing nodes and garbled names differ. It prints each name it puts
+back. Collector currents are still needed at 105 C for the de-emphasis,
+and an op or a held transient at 105 C from the swept state as a nodeset or
+.ic fell to gmin stepping and left that state (pads 0.366 and 0.449 V
+against 0.370 V), so the currents stay in the sweep. The sweeps of one
+session's points now also run four at a time.
+
+`signoff sim signoff/lane.toml driver --corner slow --samples 0 --out
+build/signoff/drv_slow0` then met every driver row at slow: outer swing
+0.6879 Vppd, no level pair out of order, de-emphasis 0.0000 dB at tap code
+0 and 6.376 dB at tap code 7 with no reversal, VCC current spreads of
+0.0014 % over held levels and 0.216 % over codes, and level ratios of
+0.99996 before and 0.99501 after trim at codes 8, 7, 8 and scale 9. Nine
+names were put back in seven of the eight trimmed tap files (three in
+tap3.raw). Its device checks gave a worst VCE of 1.114 V, forward VBC of
+0.280 V, reverse VBE of -0.084 V and thin-oxide voltage of 1.14 V. The run
+took 1426 CPU s and 17.8 minutes on the shared machine.
 
 12. Return loss
 ===============
