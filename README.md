@@ -23,7 +23,7 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.27 (tt, slow and slow_cold) and from the driver bench of `.ci/run` on commit 8a56e55 (fast and the mismatch samples), and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.27 (tt and slow_cold), of design note 11.31 (slow) and from the driver bench of `.ci/run` on commit 8a56e55 (fast and the mismatch samples), and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -35,14 +35,14 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 | Model against transistor eyes | at most 20 % | 14.20 % | slow_cold | 5.80 % | lane bench |
 | VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
 | Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
-| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow (printed before the run's device checks stop it) | 0.0379 Vppd | driver bench, pending at slow |
-| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, slow_cold sample 4 gives no figure) | 0.03913 | driver bench of `.ci/run`, pending |
-| Level pairs out of order | 0 | 0 | every corner (slow printed before the device checks) | met at tt, slow_cold and fast, pending at slow | driver bench |
-| De-emphasis at tap code 7 | at least 6 dB | 6.322 dB | fast | 0.322 dB | driver bench, pending at slow |
-| De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner (slow printed before the device checks) | 0.1 dB | driver bench, pending at slow |
-| De-emphasis reversals | 0 | 0 | every corner (slow printed before the device checks) | met at tt, slow_cold and fast, pending at slow | driver bench |
-| VCC current spread over held levels | at most 1 % | 0.0014 % | slow (printed before the device checks) | 0.9986 % | driver bench, pending at slow |
-| VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench, pending at slow |
+| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow | 0.0379 Vppd | driver bench |
+| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, design note 8.7, and slow_cold sample 4 gives no figure) | 0.03913 | driver bench of `.ci/run`, pending |
+| Level pairs out of order | 0 | 0 | every corner | met | driver bench |
+| De-emphasis at tap code 7 | at least 6 dB | 6.322 dB | fast | 0.322 dB | driver bench |
+| De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner | 0.1 dB | driver bench |
+| De-emphasis reversals | 0 | 0 | every corner | met | driver bench |
+| VCC current spread over held levels | at most 1 % | 0.0014 % | slow | 0.9986 % | driver bench |
+| VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench |
 | Differential return loss to 5 GHz | at least 10 dB | 10.460 dB | slow | 0.460 dB | return_loss bench |
 | Trim calibrated on the model (cal_fail) | 0 | 0 at every corner | every corner | met | model stage of the lane bench |
 | Zero-order-hold roll-off at Nyquist | 3.87 to 3.97 dB | 3.922 dB | every corner | 0.048 dB | model stage of the lane bench |
@@ -124,9 +124,9 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The bench is the `driver` bench of signoff/lane.toml.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The sweeps of one session's points run four at a time. ngspice writes some swept raw files with stray bytes in one node's name, and the bench puts each such name back from the one missing node that shares its readable start, or fails the file (design note 11.31). The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 5 -j 3 --out build/signoff/drv_slow5` and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55, the same bench. At slow the run prints every row's figure and then stops, because ngspice writes some of its temperature-swept raw files with a garbled vector name, whose node would be lost to the device checks (design note 11.29), so signoff reads its rows at slow as not measured.
+The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/drv_slow0` on the bench of design note 11.31, and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55, the same bench as tt's.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -142,13 +142,13 @@ The table below gives the run without mismatch at each corner. The tt column com
 | VCC current spread over held levels (%) | 0.0002 | 0.0014 | 0.0002 | 0.0000 | at most 1 |
 | VCC current spread over codes (%) | 0.296 | 0.216 | 0.179 | 0.589 | at most 1 |
 | VCC current at level 0, trimmed (mA) | 53.05 | 50.58 | 49.67 | 56.66 |  |
-| Worst VCE (V) | 1.127 | - | 1.187 | 1.226 |  |
-| Worst forward base-collector voltage (V) | 0.271 | - | 0.280 | 0.264 |  |
-| Worst reverse VBE (V) | -0.243 | - | -0.384 | -0.386 |  |
-| Worst thin-oxide voltage (V) | 1.200 | - | 1.140 | 1.260 |  |
+| Worst VCE (V) | 1.127 | 1.114 | 1.187 | 1.226 |  |
+| Worst forward base-collector voltage (V) | 0.271 | 0.280 | 0.280 | 0.264 |  |
+| Worst reverse VBE (V) | -0.243 | -0.084 | -0.384 | -0.386 |  |
+| Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.140 | 1.260 |  |
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
 | Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
-| CPU time (s) | 375 | not printed, 22 to 30 min of wall time | 533 | 923 |  |
+| CPU time (s) | 375 | 1426 | 533 | 923 |  |
 
 doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit 8a56e55, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks a run with no figure after trim: tt sample 2 (CAL_FAIL, design note 8.7) and the slow run without mismatch (the garbled raw file of design note 11.29). slow_cold sample 4 printed no figure and is named under the plot.
 
@@ -160,12 +160,12 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 |---|---|---|---|---|---|
 | lane (model stage and lane) | about 30 min of CPU | 74 min of CPU before the model stage's runs went side by side; its model stage is now about 10 CPU minutes of longest chain and the lane step about 43 | 47 min of CPU | 43 min of CPU | 180 |
 | model | 10 min of wall time | 20.5 min of wall time on a machine with 9 to 13 runs on 8 cores (design note 10.13) | 18 min of CPU before the change | 13 min of CPU before the change | 90 |
-| driver, run without mismatch | 7 min | 22 to 30 min of wall time (design note 11.27) | 9 to 12 min | 15 min | 140 |
+| driver, run without mismatch | 7 min | 24 min of CPU, 17.8 min of wall time (design note 11.31) | 9 to 12 min | 15 min | 140 |
 | driver, each mismatch sample | 2 to 3 min | 7 to 17 min | 3 to 4 min | 3 min | 140 |
 | return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
 | logic | 1 min, at one corner | | | | none |
 
-The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity and main_source_units_high, which reruns the model bench at every corner. tap_companion_missing is planted at the release only (signoff/pending, fault-circuits-in-ci). `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
+The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench's runs without mismatch at every corner. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
 
 ## 3. Getting started
 
