@@ -262,6 +262,8 @@ After reset the sequencer waits in the reset state, with bias, comparator and ta
 
 Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A cell code at 0 or 16, or a scale code at 0 or 31, that still asks for more fails the trim. After the last pass, a code that this pass moved by more than two fails the trim. Otherwise the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends.
 
+One scale code moves cell 3's target by about two cell codes, so on most of the driver bench's transistor plants the passes never reach a set of codes that a further pass would leave alone, and the fourth pass lands somewhere in a small cycle. Every member of those cycles met the level ratio limit, but in mismatch sample 2 at tt the fourth pass moves cell 3 by three codes and trim ends in CAL_FAIL (design note 8.7, where the loop changes tried so far are recorded).
+
 ### 5.5 Results
 
 The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures are listed below.
