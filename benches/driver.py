@@ -216,10 +216,13 @@ def held_raw(path, run):
     return raw
 
 
-def end_of(path, run, probes, temperature=None):
+def end_of(path, run, probes, temperature=None, op=False):
     """Pads, VCC current, probes and node voltages at the end of a held point."""
     raw = held_raw(path, run)
-    if temperature is None:
+    if op:
+        if "time" in raw or any(len(values) != 1 for values in raw.values()):
+            raise BenchError(f"the {run} run wrote {path.name} with more than one operating point")
+    elif temperature is None:
         if raw["time"][-1] < HOLD_TIME * 0.999:
             raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
     else:
@@ -464,6 +467,10 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
         except ModelParamsError as error:
             raise BenchError(str(error))
+        if cold(env):
+            results[tag] = cold_point(env, directory, f"{name}_{tag}", title, state, lines, include, probes,
+                                      comparator, held_level, extra)
+            continue
         nodeset = directory / f"{tag}_start.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
                                    if node != "0"))
@@ -484,6 +491,53 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
         nodeset.unlink()
         results[tag] = end_of(directory / f"{tag}.raw", session, probes, env["temp"])
     return results
+
+
+# ------------------------------------------------------------------------------
+# Held points below 27 C
+# ------------------------------------------------------------------------------
+# A point that needs a start at 27 C is carried to -40 C by an op at the
+# corner's temperature, not by a temperature sweep. The sweep of a tap point
+# from its exact state at 27 C passed the thermal limiter's NaN, fell to true
+# gmin stepping at its first step and lost a latch (design note 11.32).
+
+def cold(env):
+    return env["temp"] < mp.TEMP_START - 1
+
+
+def cold_point(env, directory, session, title, state, lines, include, probes, comparator, level, extra):
+    """Op at the corner's temperature from the point's exact state at 27 C."""
+    latches = re.findall(r"^\.ic v\(([^)]+)\)", include.read_text(), re.MULTILINE)
+    parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+    parameters.pop("lvl", None)
+    deck_tap = int(parameters.pop("tapc", 0))
+    circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+    guess = state
+    for attempt in ("cold", "cold_latches"):
+        run = f"{session}_{attempt}"
+        nodeset = directory / f"{run}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(guess.items())
+                                   if node != "0"))
+        control = ["set filetype=binary"] + save_line(probes) + ["op", f"write {run}.raw"]
+        try:
+            mp.run_ngspice(directory, run, mp.deck(f"{title}, op at {env['temp']:g} C from {mp.TEMP_START:g} C",
+                                                   env, env["netlist"], circuit, control, nodeset, level=level,
+                                                   tap=deck_tap))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        found, point = end_of(directory / f"{run}.raw", run, probes, op=True)
+        try:
+            mp.check_slices(point, level, run)
+            return found, point
+        except ModelParamsError as error:
+            if attempt == "cold_latches":
+                raise BenchError(str(error))
+            print(f"{run}: {error}; the latch nodes are put back and the op is taken again")
+
+        # A slice latch turned over: its nodes go back to the 27 C state
+        # and the op is taken again, as at 27 C.
+        guess = {**point, **{node: state[node] for node in latches}}
 
 
 def binary_sum(base, bits, code):

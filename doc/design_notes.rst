@@ -2849,7 +2849,7 @@ latch nodes back at all three. The temperature sweep of tap code 1 from
 stepping at its first point and lost a latch, so its pad check stopped the
 run (+134.92 mV at the near end against +370.2 mV less the tap's share).
 Taking the tap points at slow_cold as ops at -40 C from the retaken 27 C
-state, in place of the sweep, was not tried.
+state, in place of the sweep, was not tried. Note 11.32 gives the fix.
 
 At slow a mismatch sample took 418 to 959 CPU s, above the 6 CPU minutes
 aimed at, most of it in the trip sweeps of note 11.25 (242 of 542 CPU s in
@@ -3031,6 +3031,61 @@ fast       0.99650, 0.99283, 0.99107, 0.99693, 0.99810  178 to 198
 The two runs without a figure are those of note 11.27, tt sample 2 in
 CAL_FAIL and slow_cold sample 4 in its tap sweep. The run without mismatch
 at slow stopped on a garbled name in tap0.raw, as note 11.29 expects.
+
+11.32 Tap points below 27 C
+---------------------------
+
+A tap session that fails at the corner's temperature is taken again at
+27 C from tap code 0 (note 11.26). Above 27 C each retaken point is still
+carried to the corner by the temperature sweep of note 11.19, so slow is
+unchanged, and at tt the retake keeps its one-point sweep. Below 27 C each
+point is now an operating point at the corner's temperature, with the
+point's exact state at 27 C (the retaken state, latch nodes put back) as
+its nodeset. Where that op leaves a slice latch turned over, the latch
+nodes are put back at their 27 C values and the op is taken again, as at
+27 C. The point then goes through the slice and pad checks of any held
+point. Fast also runs at -40 C and takes this route wherever its tap
+session fails, but it was not run with this bench.
+
+The bench was run as `signoff sim signoff/lane.toml driver --corner
+slow_cold --samples 4 -j 2 --out build/signoff/cold4b` (26.4 minutes of
+user time for the command, 15.1 minutes of wall time). In mismatch sample
+4 the tap session at -40 C failed as in note 11.18, with a time step too
+small in the transient's operating point at xbias.xqfol, and the three tap
+points were retaken at 27 C with the latch nodes put back at each, as in
+note 11.27. The table below gives the ops at -40 C that followed.
+
+========  =============================================  ===================================
+Tap code  Op from the 27 C state                         Op with the latch nodes put back
+========  =============================================  ===================================
+1         thermal limiter NaN, dynamic gmin stepping     plain Newton, 2.5 CPU s, slices and
+          failed, true gmin stepping, 31.7 CPU s,        pads in place
+          xdut.e1_p turned over (-0.222 V)
+2         plain Newton, 2.5 CPU s, slices and pads in    not needed
+          place
+4         plain Newton, 2.3 CPU s, slices and pads in    not needed
+          place
+========  =============================================  ===================================
+
+Sample 4 then trimmed without CAL_FAIL. Its level ratio was 0.99411
+before trim and 0.99743 after, at codes 9, 8, 8 and scale 10, with
+comparator offsets of +0.134 mV normal and +0.100 mV chopped, in 299 CPU s
+(cpu_s_total). The tap session and its retakes took 184 CPU s of that.
+The shorter sweep in more steps and the start from the plant's level-3
+point at -40 C with the code switches turned over were therefore not
+tried. A first run into build/signoff/cold4 gave the same figures, but its
+second op at -40 C had the session name of the 27 C retake and overwrote
+that retake's log, so the ops at -40 C now have names of their own.
+
+The run without mismatch and samples 1 to 3 take no retake at slow_cold,
+and in the same run they gave exactly the figures of note 11.27: outer
+swing 0.6986 Vppd, level ratio 0.99213 after trim at codes 8, 7, 8 and
+scale 9, de-emphasis 0.0000 and 6.359 dB at tap codes 0 and 7, VCC
+current spreads of 0.0002 and 0.179 %, and level ratios after trim of
+0.99477, 0.99198 and 0.99444 in samples 1 to 3. The run without mismatch
+alone, `signoff sim signoff/lane.toml driver --corner slow_cold --samples
+0 --out build/signoff/cold0`, met every driver row at slow_cold and printed
+the same figures to the last digit, in 627 CPU s.
 
 12. Return loss
 ===============

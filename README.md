@@ -36,7 +36,7 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 | VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
 | Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
 | Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow (printed before the run's device checks stop it) | 0.0379 Vppd | driver bench, pending at slow |
-| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, slow_cold sample 4 gives no figure) | 0.03913 | driver bench of `.ci/run`, pending |
+| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, and slow_cold sample 4, with no figure there, gives 0.99743 with the bench of design note 11.32) | 0.03913 | driver bench of `.ci/run`, pending |
 | Level pairs out of order | 0 | 0 | every corner (slow printed before the device checks) | met at tt, slow_cold and fast, pending at slow | driver bench |
 | De-emphasis at tap code 7 | at least 6 dB | 6.322 dB | fast | 0.322 dB | driver bench, pending at slow |
 | De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner (slow printed before the device checks) | 0.1 dB | driver bench, pending at slow |
