@@ -239,10 +239,13 @@ def recovered_names(raw, garbled, nodes, path, run):
     return {names.get(name, name): values for name, values in raw.items()}
 
 
-def end_of(path, run, probes, temperature=None, nodes=None):
+def end_of(path, run, probes, temperature=None, nodes=None, op=False):
     """Pads, VCC current, probes and node voltages at the end of a held point."""
     raw = held_raw(path, run, nodes)
-    if temperature is None:
+    if op:
+        if "time" in raw or any(len(values) != 1 for values in raw.values()):
+            raise BenchError(f"the {run} run wrote {path.name} with more than one operating point")
+    elif temperature is None:
         if raw["time"][-1] < HOLD_TIME * 0.999:
             raise BenchError(f"the {run} run stopped at {raw['time'][-1]:.4g} s in {path.name}")
     else:
@@ -491,6 +494,10 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
             raise BenchError(str(error))
 
     def sweep(tag, lines):
+        if cold(env):
+            held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
+            return cold_point(env, directory, f"{name}_{tag}", title, start[tag][1], lines, include, probes,
+                              comparator, held_level, extra)
         nodeset = directory / f"{tag}_start.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n"
                                    for node, value in sorted(start[tag][1].items()) if node != "0"))
@@ -514,6 +521,53 @@ def swept_session(env, directory, name, title, points, include, probes=None, com
     found = side_by_side(*[lambda tag=tag, lines=lines: sweep(tag, lines) for tag, lines in points],
                          width=SWEEP_WIDTH)
     return {tag: values for (tag, _), values in zip(points, found)}
+
+
+# ------------------------------------------------------------------------------
+# Held points below 27 C
+# ------------------------------------------------------------------------------
+# A point that needs a start at 27 C is carried to -40 C by an op at the
+# corner's temperature, not by a temperature sweep. The sweep of a tap point
+# from its exact state at 27 C passed the thermal limiter's NaN, fell to true
+# gmin stepping at its first step and lost a latch (design note 11.32).
+
+def cold(env):
+    return env["temp"] < mp.TEMP_START - 1
+
+
+def cold_point(env, directory, session, title, state, lines, include, probes, comparator, level, extra):
+    """Op at the corner's temperature from the point's exact state at 27 C."""
+    latches = re.findall(r"^\.ic v\(([^)]+)\)", include.read_text(), re.MULTILINE)
+    parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+    parameters.pop("lvl", None)
+    deck_tap = int(parameters.pop("tapc", 0))
+    circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+    guess = state
+    for attempt in ("cold", "cold_latches"):
+        run = f"{session}_{attempt}"
+        nodeset = directory / f"{run}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(guess.items())
+                                   if node != "0"))
+        control = ["set filetype=binary"] + save_line(probes) + ["op", f"write {run}.raw"]
+        try:
+            mp.run_ngspice(directory, run, mp.deck(f"{title}, op at {env['temp']:g} C from {mp.TEMP_START:g} C",
+                                                   env, env["netlist"], circuit, control, nodeset, level=level,
+                                                   tap=deck_tap))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        found, point = end_of(directory / f"{run}.raw", run, probes, nodes=state, op=True)
+        try:
+            mp.check_slices(point, level, run)
+            return found, point
+        except ModelParamsError as error:
+            if attempt == "cold_latches":
+                raise BenchError(str(error))
+            print(f"{run}: {error}; the latch nodes are put back and the op is taken again")
+
+        # A slice latch turned over: its nodes go back to the 27 C state
+        # and the op is taken again, as at 27 C.
+        guess = {**point, **{node: state[node] for node in latches}}
 
 
 def binary_sum(base, bits, code):
