@@ -124,7 +124,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). The sweeps of one session's points run four at a time. ngspice writes some swept raw files with stray bytes in one node's name, and the bench puts each such name back from the one missing node that shares its readable start, or fails the file (design note 11.31). The bench is the `driver` bench of signoff/lane.toml.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. ngspice writes some swept raw files with stray bytes in one node's name, and the bench puts each such name back from the one missing node that shares its readable start, or fails the file (design note 11.31). The bench is the `driver` bench of signoff/lane.toml.
 
 The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/drv_slow0` on the bench of design note 11.31, and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55, the same bench as tt's.
 
