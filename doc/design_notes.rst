@@ -3888,3 +3888,139 @@ the held level at ss_fast_passives is near that earlier estimate. A held
 level 3 from the model parameter runs at each crossing
 (`signoff sim benches/crossed/crossed.toml blk_model_params --corner
 CROSSING`) would settle it and was not run.
+
+13.8 Trim range at the crossings
+--------------------------------
+
+The driver bench was run without mismatch at each crossing to find the
+held level 3 that the trim meets and the scale code that the logic reaches
+on it. Each run was made as `signoff sim benches/crossed/crossed.toml
+driver --corner CROSSING --samples 0 -j 1 --out
+build/signoff/crossed_driver_CROSSING`, two at a time, and the header of
+each run deck held the kit libraries, temperature and supplies of its
+crossing. The held level 3 is the near-end level of the bench's ladder
+point (level 3 at trim code 8 with the comparator on), read from the pad
+sources of comparator_trips0.sp in the run folder. The plant line of the
+run's cells.txt gives the same level within 0.04 mV. The outer swing is
+the far-end figure that the bench prints at the logic's codes, and the
+margins are those of the logic's scale code to codes 0 and 31.
+
+The table below gives the outcome of each run.
+
+================  ============  ==============  ===========  ========  ======  =======  =============================================
+Crossing          Held level 3  Outer swing,    Codes,       cal_fail  Margin  Margin   Run (--out)
+                  near end      far end         cells 1 to             to 0    to 31
+                  (mV)          (Vppd)          3, scale
+================  ============  ==============  ===========  ========  ======  =======  =============================================
+ss_cold_high      397.4         0.7382          8, 8, 8, 10  0         10      21       build/signoff/crossed_driver_ss_cold_high
+ff_hot_low        not measured  not measured    none         none      none    none     build/signoff/crossed_driver_ff_hot_low
+ss_fast_passives  330.5         0.6140 at code  9, 8, 8, 14  0         14      17       build/signoff/crossed_driver_ss_fast_passives
+                                8, not printed
+ff_slow_passives  417.0         0.7746          8, 8, 8, 13  0         13      18       build/signoff/crossed_driver_ff_slow_passives
+ff_cold_low       395.9         0.7354          8, 8, 8, 12  0         12      19       build/signoff/crossed_driver_ff_cold_low
+================  ============  ==============  ===========  ========  ======  =======  =============================================
+
+The logic trimmed with CAL_DONE at every crossing where the bench reached
+its trim, and the three runs at -40 C ended without an error in 406, 642
+and 600 CPU s (ss_cold_high, ff_slow_passives and ff_cold_low, user and
+system time of the whole command).
+
+At ss_fast_passives the logic set cell 1 one code up, which raises the
+near-end level 3 by 0.9 mV on the plant line. The bench then stopped in
+its trimmed tap points after 1120 CPU s, because tap1.raw, a held point at
+27 C swept to 105 C, held the garbled vector name
+'v(xdut.xs1.xl_e2.x' followed by stray bytes, the fault of note 11.29 at
+slow. The outer swing at the logic's codes was therefore not printed. The
+table gives the far-end levels at trim code 8 that the bench wrote to
+levels_untrimmed.txt in the same run.
+
+At ff_hot_low the bench stopped in its first held session, plant_start,
+after 365 CPU s and before any figure. Its seed converged at 27 C and at
+105 C by dynamic gmin stepping, but each of the ten held points at 27 C
+taken from the seed's sweep start then passed the thermal limiter's NaN
+and failed dynamic gmin, true gmin and source stepping, the last trouble
+being at the bias block's reference npn (xbias.xqref). The bias bench
+failed in the same way at this crossing (note 2.9). The bench was not
+changed. The held levels at ff_hot_low were then taken from `signoff sim
+benches/crossed/crossed.toml blk_model_params --corner ff_hot_low -j 1
+--out build/signoff/crossed_model_params_ff_hot_low`, whose operating
+points at trim code 8, swept from 27 C to 105 C, converged and gave level
+3 at +368.5 mV at the near end and +342.3 mV at the far end (0.6845 Vppd
+of outer swing). Levels 0 and 3 mirror each other to 0.001 mV. The plain
+point at level 1 lost a latch (-0.2 mV) and was taken again as a held
+point at -122.8 mV by true gmin stepping. That run then stopped in its
+step transient at tap code 7, whose operating point failed every stepping
+as the output stage's at tap code 3 does at this crossing (note 5.13),
+after 2846 CPU s over its sessions side by side. The logic's code at
+ff_hot_low is therefore estimated from that level and the ladder of note
+13.7.
+
+Note 9.11 puts the three-sigma spread of the code that trim reaches at
+5.84% divided by the ladder step at the crossing, from 1.95% of sigma for
+the ladder's source units and scale DAC together with cell 2. At the
+locked corners this leaves 4.5 codes above code 0 at slow, 5.4 at
+slow_cold and 4.0 codes below code 31 at fast. The table below applies the
+same rule at the crossings. The scale code is the one at which the +3 unit
+tap of the run's comparator.txt meets the held level 3, interpolated
+between the two codes around it, and the step is that of the same two
+codes in percent of held level 3. At ff_hot_low the tap is that of the
+block testbench in note 13.7 (352.3 mV at code 18 and 395.4 mV at code 31),
+which lies within 1.0 mV of the driver bench's tap at codes 0, 18 and 31
+at the other crossings.
+
+================  =======  ============  ===========  ==============  =====================================
+Crossing          Scale    Step at the   Three sigma  Range at three  Margin
+                  code     crossing (%)  (codes)      sigma
+================  =======  ============  ===========  ==============  =====================================
+ss_cold_high      10.5     1.43          4.1          6.4 to 14.6     6.4 codes above code 0
+ff_hot_low        22.9     0.90          6.5          16.4 to 29.4    1.6 codes below code 31, estimated
+ss_fast_passives  13.8     1.08          5.4          8.4 to 19.1     8.4 codes above code 0
+ff_slow_passives  13.6     1.15          5.1          8.5 to 18.7     8.5 codes above code 0
+ff_cold_low       12.1     1.17          5.0          7.1 to 17.1     7.1 codes above code 0
+================  =======  ============  ===========  ==============  =====================================
+
+The logic's code sits within 0.6 code of the interpolated one at the four
+crossings that trimmed. Those four keep more margin than any locked corner,
+so the bottom of the scale is not reached at ss_fast_passives, whose code
+is 13.8 on the present ladder against the estimate of -0.9 on the earlier
+one (note 9.8). ff_hot_low is left. Its ladder step is the smallest of any
+corner and its code the highest, so on the estimate its three-sigma range
+ends 1.6 codes below code 31, less than the 4.0 codes at fast, and the
+logic's trim was not run there. The crossed-trim-range item
+therefore stays open for ff_hot_low.
+
+The table below gives the driver bench's other figures at the three
+crossings at -40 C, where every row of the locked corners was met.
+
+==============================================  ============  ================  ============  ===================================
+Figure                                          ss_cold_high  ff_slow_passives  ff_cold_low   Limit at the locked corners
+==============================================  ============  ================  ============  ===================================
+Outer swing, far end, levels held (Vppd)        0.7382        0.7746            0.7354        at least 0.65 at slow and slow_cold
+Level ratio after trim                          0.99999       1.00000           0.99998       at least 0.95
+Comparator offset, both polarities (mV)         +0.086        +0.000            +0.055
+Level pairs out of order, 20 settings           0             0                 0             0
+De-emphasis at tap code 0 (dB)                  0.0000        0.0000            0.0000        at most 0.1
+De-emphasis at tap code 7 (dB)                  6.324         6.321             6.338         at least 6
+De-emphasis reversals                           0             0                 0             0
+VCC current spread over held levels (%)         0.0003        0.0000            0.0002        at most 1
+VCC current spread over codes (%)               0.114         0.099             0.155         at most 1
+VCC current at level 0, trimmed (mA)            52.41         54.65             51.75
+Worst VCE (V)                                   1.207         1.173             1.199
+Worst forward base-collector voltage (V)        0.293         0.305             0.292
+Worst reverse VBE (V)                           -0.377        -0.357            -0.376
+Worst thin-oxide voltage (V)                    1.260         1.260             1.140
+CPU time of the bench (s)                       400           636               593
+==============================================  ============  ================  ============  ===================================
+
+At ss_fast_passives and ff_hot_low every driver row (outer_swing,
+levels_ordered, deemphasis_range, deemphasis_off, deemphasis_monotonic,
+supply_current_data and supply_current_code) reads as not measured,
+because the bench stopped. At ss_fast_passives the far-end swing at trim
+code 8 is 0.6140 Vppd, under 0.65 Vppd, as crossed-outer-swing records for
+blk_output_stage (0.575 Vppd, note 5.11). At ff_hot_low the model
+parameter bench's 0.6845 Vppd meets it. The worst forward base-collector
+voltage at ff_slow_passives is 0.305 V, on xdut.xs3.xb_e.xq_p over the
+held points, above the plan's 0.3 V. No row reads the driver bench's
+device figures, and at the locked corners they stay between 0.264 and
+0.280 V (note 11.22). The thin-oxide figure of 1.260 V at the crossings
+with VDD at 1.26 V is the supply itself, inside the 1.32 V limit.
