@@ -2089,14 +2089,14 @@ bench at slow before and after (`signoff sim signoff/lane.toml model
 on a machine with 9 to 13 runs on its 8 cores, so their wall times are
 upper bounds and their CPU times carry the load.
 
-==================================================  ======  ======
-Model bench at slow                                  before  after
-==================================================  ======  ======
-Wall time (min)                                     28.6    20.5
-CPU time of every process (s)                       2610    3055
-CPU time of the output stage runs (s)               1521    1770
-Longest chain of runs, CPU (s)                      2610    about 575
-==================================================  ======  ======
+======================================  ======  =========
+Model bench at slow                     before  after
+======================================  ======  =========
+Wall time (min)                         28.6    20.5
+CPU time of every process (s)           2610    3055
+CPU time of the output stage runs (s)   1521    1770
+Longest chain of runs, CPU (s)          2610    about 575
+======================================  ======  =========
 
 The longest chain after the change is the seed (21 CPU s), the
 operating-point session (198 s), the slowest held retake (154 s) and the
@@ -3077,14 +3077,14 @@ of order, VCC current spreads of 0.0000 and 0.589 %, and level ratios of
 The table below gives the level ratio after trim of the 20 mismatch runs
 of that CI run.
 
-=========  ===========================================  =================
-Corner     Samples 1 to 5                               CPU per sample (s)
-=========  ===========================================  =================
+=========  ============================================  ==================
+Corner     Samples 1 to 5                                CPU per sample (s)
+=========  ============================================  ==================
 tt         0.99619, CAL_FAIL, 0.99146, 0.99410, 0.99221  147 to 170
-slow       0.99072, 0.99710, 0.98913, 0.99421, 0.99606  398 to 1036
-slow_cold  0.99477, 0.99198, 0.99444, none, 0.99866     204 to 247
-fast       0.99650, 0.99283, 0.99107, 0.99693, 0.99810  178 to 198
-=========  ===========================================  =================
+slow       0.99072, 0.99710, 0.98913, 0.99421, 0.99606   398 to 1036
+slow_cold  0.99477, 0.99198, 0.99444, none, 0.99866      204 to 247
+fast       0.99650, 0.99283, 0.99107, 0.99693, 0.99810   178 to 198
+=========  ============================================  ==================
 
 The two runs without a figure are those of note 11.27, tt sample 2 in
 CAL_FAIL and slow_cold sample 4 in its tap sweep. The run without mismatch
