@@ -4024,7 +4024,9 @@ its trimmed tap points after 1120 CPU s, because tap1.raw, a held point at
 'v(xdut.xs1.xl_e2.x' followed by stray bytes, the fault of note 11.29 at
 slow. The outer swing at the logic's codes was therefore not printed. The
 table gives the far-end levels at trim code 8 that the bench wrote to
-levels_untrimmed.txt in the same run.
+levels_untrimmed.txt in the same run. These runs used the bench before note
+11.31, which now puts such a name back, and ss_fast_passives was not run
+again with it.
 
 At ff_hot_low the bench stopped in its first held session, plant_start,
 after 365 CPU s and before any figure. Its seed converged at 27 C and at

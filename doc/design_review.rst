@@ -302,9 +302,10 @@ stands in signoff/pending with its figure.
        and the pads are measured at its codes (design note 11). The trip
        points are operating points with the pads and die rail held at the
        ladder point's values (design note 11.25).
-     - driver bench in signoff/lane.toml, four corners, five samples. At
-       slow the run without mismatch still stops in its device checks
-       (design note 11.27, signoff/pending).
+     - driver bench in signoff/lane.toml, four corners, five samples. Every
+       driver row is met at slow since garbled names in swept raw files are
+       put back (design note 11.31). The fault tap_companion_missing on
+       supply_current_code is planted in CI.
    * - CR5
      - At slow held level 3 sat below the ladder's +3-unit tap at scale
        code 0, so the trim ended in CAL_FAIL with the scale at 0.
@@ -353,7 +354,9 @@ stands in signoff/pending with its figure.
      - serious
      - The driver bench prints cal_fail for each sample and fails the sample
        on CAL_FAIL.
-     - driver bench's level_ratio_trimmed at every corner and sample.
+     - driver bench's level_ratio_trimmed at every corner and sample. tt
+       sample 2 ends in CAL_FAIL because the trim passes cycle on its plant
+       (design note 8.7), so the row stays pending there.
    * - CR11
      - The register block clamped the scale at 16 and reset and restart set
        it to 8.
