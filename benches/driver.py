@@ -202,7 +202,8 @@ def save_line(probes):
 # one node's name (the next byte may be printable), while every value stays
 # whole (design notes 11.29 and 11.31). Where the run's node names are
 # known, each such name is put back from the one missing node that shares
-# its readable start, and any other garbled file fails.
+# its readable start, and a file that still lacks a node fails, as does
+# any other garbled file.
 GARBLE_START = 18
 
 
@@ -212,7 +213,7 @@ def held_raw(path, run, nodes=None):
     except (RawFileError, OSError) as error:
         raise BenchError(f"{run}: {error}")
     garbled = [name for name in raw if not re.fullmatch(r"[!-~]+", name)]
-    if garbled and nodes:
+    if nodes:
         raw = recovered_names(raw, garbled, nodes, path, run)
     elif garbled:
         raise BenchError(f"the {run} run wrote {path.name} with {len(garbled)} garbled vector name(s), "

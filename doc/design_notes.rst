@@ -3127,6 +3127,20 @@ tap3.raw). Its device checks gave a worst VCE of 1.114 V, forward VBC of
 0.280 V, reverse VBE of -0.084 V and thin-oxide voltage of 1.14 V. The run
 took 1426 CPU s and 17.8 minutes on the shared machine.
 
+The `.ci/run` on commit e45eff2 put back seven such names at slow, but its
+tap0.raw held a line break among the stray bytes, so the raw file reader
+found one line too many in the header and failed the file, and the seven
+driver rows at slow read as not measured (that run was stopped in its
+faults check, its spec check having failed). The reader now finds each
+variable by its index in turn, from one tab, index and tab to the next,
+so a name keeps whatever bytes ngspice wrote into it, line breaks and tabs
+included, and the bench puts it back or fails the file as above. A copy of
+a clean tap file with a line break and a tab written into one name read
+back, once the name was put back, equal to the clean file in every name and
+value, and a file cut short or missing one variable's entry still fails.
+A held point whose file lacks a node of its start now fails even where no
+name is garbled.
+
 11.32 Tap points below 27 C
 ---------------------------
 
