@@ -3141,6 +3141,16 @@ value, and a file cut short or missing one variable's entry still fails.
 A held point whose file lacks a node of its start now fails even where no
 name is garbled.
 
+The `.ci/run` on commit d4a785c met every driver row at slow with this
+reader. Its faults check, however, did not count tap_companion_missing as
+caught. The faulted copy's supply_current_code was 2.733, 2.749 and 2.636 %
+at tt, slow_cold and fast, against 1 %, but its driver run at slow stopped
+on a tap0.raw with two garbled names of the same readable start
+('v(xdut.xs1.xl_e1.x'), which the bench can't tell apart, and an error is
+not a catch. The fault is planted at the release only again until such a
+file can be read, for example by taking the collector currents from a run
+that saves no device vector in the sweep.
+
 11.32 Tap points below 27 C
 ---------------------------
 

@@ -165,7 +165,7 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 | return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
 | logic | 1 min, at one corner | | | | none |
 
-The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench's runs without mismatch at every corner. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
+The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity and main_source_units_high, which reruns the model bench at every corner. tap_companion_missing is planted at the release only, because in the `.ci/run` on commit d4a785c its faulted driver run at slow stopped on a raw file with two garbled names that the bench can't tell apart (signoff/pending, fault-circuits-in-ci). `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
 
 ## 3. Getting started
 
