@@ -3151,6 +3151,17 @@ not a catch. The fault is planted at the release only again until such a
 file can be read, for example by taking the collector currents from a run
 that saves no device vector in the sweep.
 
+Putting names back works on the file, not at the cause. On the copy of the
+tap0 deck, a sweep that saved only the 24 collector currents and five
+nodes garbled one current's name ('i(@q.xdut.xm3.xqa_' and stray bytes) in
+24 runs of 24, so the damage comes from the collector-current vectors in a
+temperature sweep, whatever else is saved. Such a name is not put back,
+and the run then stops where the probe is read. The fix at the cause is a
+de-emphasis figure at 105 C that needs no device vector in the sweep. It is
+open, and so are two smaller points of the bench: cold_point of note 11.32
+repeats the op and latch put-back of tap_starts and tap_op at another
+temperature, and the two could be one routine.
+
 11.32 Tap points below 27 C
 ---------------------------
 
