@@ -180,16 +180,6 @@ def ladder_currents():
     return {name: mp.hv_current(f"xcmp.{device}") for name, device in names.items()}
 
 
-def delivered_currents():
-    # collector currents of both data pairs into both pads
-    found = {}
-    for index in (1, 2, 3):
-        for kind, cell in (("main", f"xm{index}"), ("tap", f"xt{index}")):
-            found[f"{kind}{index}_ic"] = [f"@q.xdut.{cell}.{device}.qnpn13g2[ic]"
-                                          for device in ("xqa_p", "xqb_p", "xqa_n", "xqb_n")]
-    return found
-
-
 def save_line(probes):
     vectors = set()
     for value in probes.values():
@@ -936,11 +926,14 @@ def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
     if not nominal:
         return measured
 
-    # tap codes at level 3
+    # Tap codes at level 3. The de-emphasis takes the cells' currents from
+    # their cascodes' drain currents: a temperature sweep that saves the
+    # HBTs' collector currents garbles vector names (design note 11.33).
     main = sum(found[f"main{cell}_{code}"] for cell, code in zip((1, 2, 3), codes))
     points = [(f"tap{code}", setting(level=3, codes=codes, tap=code)) for code in TAP_CODES]
     results = held_session(env, directory, "trimmed_taps", "driver tap codes at level 3 and the trimmed codes, "
-                           "self-heating on", points, notap, delivered_currents(), level=3, taps=include)
+                           "self-heating on", points, notap, {**main_currents(), **tap_currents()}, level=3,
+                           taps=include)
     for code in TAP_CODES:
         values, state = results[f"tap{code}"]
         expected = measured["trimmed3_near"] * (main - 3 * found[f"tap_{code}"]) / main
@@ -1040,8 +1033,8 @@ def deemphasis_db(main, tap):
 def nominal_figures(found, figures):
     emphasis = []
     for code in TAP_CODES:
-        main = sum(found[f"tap{code}_main{cell}_ic"] for cell in (1, 2, 3))
-        tap = sum(found[f"tap{code}_tap{cell}_ic"] for cell in (1, 2, 3))
+        main = sum(found[f"tap{code}_main{cell}"] for cell in (1, 2, 3))
+        tap = sum(found[f"tap{code}_tap{cell}"] for cell in (1, 2, 3))
         emphasis.append(deemphasis_db(main, tap))
     figures["deemphasis_code0_db"] = emphasis[0]
     figures["deemphasis_max_db"] = emphasis[-1]

@@ -2186,9 +2186,11 @@ level_order_violations             level pairs (k, k + 1) with V(k + 1) at
                                    settings with one cell at 0 and the
                                    others at 16
 deemphasis_code0_db, _max_db       20 log10((Im + It)/(Im - It)), with Im
-                                   and It the collector currents of the
-                                   three main and three tap cells into
-                                   both pads at level 3, tap codes 0 and 7
+                                   and It the drain currents of the three
+                                   main and three tap cells' cascodes at
+                                   level 3, tap codes 0 and 7 (the
+                                   collector currents into both pads
+                                   before note 11.33)
 deemphasis_reversals               tap code steps 0 to 7 whose de-emphasis
                                    does not rise
 vcc_current_data_spread_pct        die VCC pin current over held levels 0
@@ -3216,6 +3218,56 @@ current spreads of 0.0002 and 0.179 %, and level ratios after trim of
 alone, `signoff sim signoff/lane.toml driver --corner slow_cold --samples
 0 --out build/signoff/cold0`, met every driver row at slow_cold and printed
 the same figures to the last digit, in 627 CPU s.
+
+11.33 De-emphasis from the cascodes' currents
+---------------------------------------------
+
+Note 11.31 left the cause of the garbled names open: the trimmed tap
+sessions saved the 24 collector currents of the main and tap cells'
+switches (@q...[ic]) in their temperature sweep, and such a sweep garbles
+a name. The de-emphasis now takes each cell's current from the drain
+current of its cascode (@n...[ids] of xmc1 to xmc3 and xmt1 to xmt3),
+which feeds the cell's switch and carries every trim or tap segment that
+is on. The plant's swept sessions saved exactly these currents in every
+run of note 11.29 and wrote whole names. The trimmed tap sessions now save
+them too, and no session of the bench saves an HBT vector.
+
+A cascode's current reaches the pads less the base currents of the
+switch's clock and data pairs, so the figure differs from the one taken
+from the collector currents by the difference of those losses between the
+main and tap cells. The two runs below measured that difference on the
+same codes as the collector-current runs of the README's table.
+
+===========================  ==========================  ==========================
+Figure                       tt                          slow
+===========================  ==========================  ==========================
+De-emphasis at tap code 7,   6.362 dB (run of note       6.376 dB (run of note
+collector currents           11.27, build/signoff/       11.31, build/signoff/
+                             drv_tt2)                    drv_slow0)
+De-emphasis at tap code 7,   6.358 dB                    6.367 dB
+cascode currents
+De-emphasis at tap code 0    0.0000 dB                   0.0000 dB
+Names put back               none                        none
+Other driver rows and trim   unchanged to the last       unchanged to the last
+codes                        printed digit               printed digit
+CPU (cpu_s_total)            325 s                       1272 s, 15.3 minutes of
+                                                         wall time
+===========================  ==========================  ==========================
+
+The runs were `signoff sim signoff/lane.toml driver --corner tt --samples
+0 --out build/signoff/q_tt0` and `signoff sim signoff/lane.toml driver
+--corner slow --samples 0 --out build/signoff/q_slow0`, side by side. At
+slow no raw file held a garbled name, against nine names put back in
+seven files in the run of note 11.31. The put-back of note 11.31 stays in
+the bench as a guard: it prints each name it puts back and fails a file it
+can't read.
+
+The same slow run on a copy of the tree with
+tests/faults/tap_companion_missing.patch applied (`signoff sim
+signoff/lane.toml driver --corner slow --samples 0 --out
+build/signoff/f_slow0` in that copy) wrote every name whole and gave a
+supply_current_code of 2.866 % against the limit of 1 %, in 1332 CPU s,
+so the fault is planted in CI again.
 
 12. Return loss
 ===============

@@ -303,11 +303,10 @@ stands in signoff/pending with its figure.
        points are operating points with the pads and die rail held at the
        ladder point's values (design note 11.25).
      - driver bench in signoff/lane.toml, four corners, five samples. Every
-       driver row is met at slow since garbled names in swept raw files are
-       put back (design note 11.31). The fault tap_companion_missing on
-       supply_current_code is planted at the release only, because its
-       faulted run at slow can stop on two garbled names that the bench
-       can't tell apart (signoff/pending).
+       driver row is met at slow since no swept session saves an HBT
+       vector, which garbled names in the raw files (design notes 11.31 and
+       11.33). The fault tap_companion_missing on supply_current_code is
+       planted in CI.
    * - CR5
      - At slow held level 3 sat below the ladder's +3-unit tap at scale
        code 0, so the trim ended in CAL_FAIL with the scale at 0.

@@ -124,9 +124,9 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. ngspice writes some swept raw files with stray bytes in one node's name, and the bench puts each such name back from the one missing node that shares its readable start, or fails the file (design note 11.31). The bench is the `driver` bench of signoff/lane.toml.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. No swept session saves an HBT vector: a temperature sweep that saved the switches' collector currents wrote raw files with stray bytes in a node's name (design note 11.31), so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench still puts a garbled name back from the one missing node that shares its readable start, or fails the file. The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner. The tt column comes from `signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out build/signoff/drv_tt2`, the slow column from `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/drv_slow0` on the bench of design note 11.31, and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, all on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55, the same bench as tt's.
+The table below gives the run without mismatch at each corner. The tt and slow columns come from `signoff sim signoff/lane.toml driver --corner tt --samples 0 --out build/signoff/q_tt0` and `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/q_slow0` on the bench of design note 11.33, and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55. The slow_cold and fast columns take the de-emphasis from the collector currents, which gave 0.004 dB more at tt and 0.009 dB more at slow than the cascodes' currents (design note 11.33).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The table below gives the run without mismatch at each corner. The tt column com
 | Comparator offset, normal and chopped (mV) | +0.146, +0.146 | +0.568, +0.568 | +0.091, +0.091 | +0.024, +0.024 |  |
 | Level pairs out of order, 20 settings | 0 | 0 | 0 | 0 | 0 |
 | De-emphasis at tap code 0 (dB) | 0.0000 | 0.0000 | 0.0000 | 0.0000 | at most 0.1 |
-| De-emphasis at tap code 7 (dB) | 6.362 | 6.376 | 6.359 | 6.322 | at least 6 |
+| De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.359 | 6.322 | at least 6 |
 | De-emphasis reversals | 0 | 0 | 0 | 0 | 0 |
 | VCC current spread over held levels (%) | 0.0002 | 0.0014 | 0.0002 | 0.0000 | at most 1 |
 | VCC current spread over codes (%) | 0.296 | 0.216 | 0.179 | 0.589 | at most 1 |
@@ -148,7 +148,7 @@ The table below gives the run without mismatch at each corner. The tt column com
 | Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.140 | 1.260 |  |
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
 | Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
-| CPU time (s) | 375 | 1426 | 533 | 923 |  |
+| CPU time (s) | 325 | 1272 | 533 | 923 |  |
 
 doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit 8a56e55, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks a run with no figure after trim: tt sample 2 (CAL_FAIL, design note 8.7) and the slow run without mismatch (the garbled raw file of design note 11.29). slow_cold sample 4 printed no figure and is named under the plot.
 
@@ -160,12 +160,12 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 |---|---|---|---|---|---|
 | lane (model stage and lane) | about 30 min of CPU | 74 min of CPU before the model stage's runs went side by side; its model stage is now about 10 CPU minutes of longest chain and the lane step about 43 | 47 min of CPU | 43 min of CPU | 180 |
 | model | 10 min of wall time | 20.5 min of wall time on a machine with 9 to 13 runs on 8 cores (design note 10.13) | 18 min of CPU before the change | 13 min of CPU before the change | 90 |
-| driver, run without mismatch | 7 min | 24 min of CPU, 17.8 min of wall time (design note 11.31) | 9 to 12 min | 15 min | 140 |
+| driver, run without mismatch | 7 min | 21 to 24 min of CPU, 15 to 18 min of wall time (design notes 11.31 and 11.33) | 9 to 12 min | 15 min | 140 |
 | driver, each mismatch sample | 2 to 3 min | 7 to 17 min | 3 to 4 min | 3 min | 140 |
 | return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
 | logic | 1 min, at one corner | | | | none |
 
-The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity and main_source_units_high, which reruns the model bench at every corner. tap_companion_missing is planted at the release only, because in the `.ci/run` on commit d4a785c its faulted driver run at slow stopped on a raw file with two garbled names that the bench can't tell apart (signoff/pending, fault-circuits-in-ci). `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
+The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench at every corner. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
 
 ## 3. Getting started
 
