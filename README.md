@@ -23,7 +23,7 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the runs of design note 11.27 (tt and slow_cold), of design note 11.31 (slow) and from the driver bench of `.ci/run` on commit 8a56e55 (fast and the mismatch samples), and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the driver bench of `.ci/run` on commit efc3c05 (every corner and mismatch sample), and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
@@ -35,10 +35,10 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 | Model against transistor eyes | at most 20 % | 14.20 % | slow_cold | 5.80 % | lane bench |
 | VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
 | Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
-| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow | 0.0379 Vppd | driver bench |
-| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, design note 8.7; slow_cold sample 4, with no figure in that run, gives 0.99743 with the bench of design note 11.32) | 0.03913 | driver bench of `.ci/run` on commit 8a56e55, pending |
+| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow, run without mismatch (0.6800 in slow sample 3) | 0.0379 Vppd | driver bench |
+| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, design note 8.7) | 0.03913 | driver bench, pending for tt sample 2 |
 | Level pairs out of order | 0 | 0 | every corner | met | driver bench |
-| De-emphasis at tap code 7 | at least 6 dB | 6.322 dB | fast | 0.322 dB | driver bench |
+| De-emphasis at tap code 7 | at least 6 dB | 6.321 dB | fast | 0.321 dB | driver bench |
 | De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner | 0.1 dB | driver bench |
 | De-emphasis reversals | 0 | 0 | every corner | met | driver bench |
 | VCC current spread over held levels | at most 1 % | 0.0014 % | slow | 0.9986 % | driver bench |
@@ -126,7 +126,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. No swept session saves an HBT vector: a temperature sweep that saved the switches' collector currents wrote raw files with stray bytes in a node's name (design note 11.31), so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench still puts a garbled name back from the one missing node that shares its readable start, or fails the file. The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner. The tt and slow columns come from `signoff sim signoff/lane.toml driver --corner tt --samples 0 --out build/signoff/q_tt0` and `signoff sim signoff/lane.toml driver --corner slow --samples 0 --out build/signoff/q_slow0` on the bench of design note 11.33, and the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, on the bench of design notes 11.25 and 11.26 (design note 11.27, where the mismatch samples are listed). The fast column comes from the driver bench of `.ci/run` on commit 8a56e55. The slow_cold and fast columns take the de-emphasis from the collector currents, which gave 0.004 dB more at tt and 0.009 dB more at slow than the cascodes' currents (design note 11.33).
+The table below gives the run without mismatch at each corner, from the driver bench of `.ci/run` on commit efc3c05, the bench of design note 11.33. Every figure but the de-emphasis and the CPU time equals, to the printed digit, the runs that the table gave before: the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, on the bench of design notes 11.25 and 11.26 (design note 11.27), the fast column of the driver bench of `.ci/run` on commit 8a56e55, and the tt and slow columns of design note 11.33. The de-emphasis now comes from the cascodes' currents, which give 0.001 to 0.009 dB less at tap code 7 than the collector currents did (6.362, 6.376, 6.359 and 6.322 dB at tt, slow, slow_cold and fast).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -137,7 +137,7 @@ The table below gives the run without mismatch at each corner. The tt and slow c
 | Comparator offset, normal and chopped (mV) | +0.146, +0.146 | +0.568, +0.568 | +0.091, +0.091 | +0.024, +0.024 |  |
 | Level pairs out of order, 20 settings | 0 | 0 | 0 | 0 | 0 |
 | De-emphasis at tap code 0 (dB) | 0.0000 | 0.0000 | 0.0000 | 0.0000 | at most 0.1 |
-| De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.359 | 6.322 | at least 6 |
+| De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.356 | 6.321 | at least 6 |
 | De-emphasis reversals | 0 | 0 | 0 | 0 | 0 |
 | VCC current spread over held levels (%) | 0.0002 | 0.0014 | 0.0002 | 0.0000 | at most 1 |
 | VCC current spread over codes (%) | 0.296 | 0.216 | 0.179 | 0.589 | at most 1 |
@@ -148,9 +148,9 @@ The table below gives the run without mismatch at each corner. The tt and slow c
 | Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.140 | 1.260 |  |
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
 | Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
-| CPU time (s) | 325 | 1272 | 533 | 923 |  |
+| CPU time (s) | 351 | 1390 | 640 | 892 |  |
 
-doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit 8a56e55, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks a run with no figure after trim: tt sample 2 (CAL_FAIL, design note 8.7) and the slow run without mismatch (the garbled raw file of design note 11.29). slow_cold sample 4 printed no figure and is named under the plot.
+doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit efc3c05, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks the one run with no figure after trim, tt sample 2 (CAL_FAIL, design note 8.7).
 
 ### 2.5 Run time and CI
 
@@ -165,7 +165,7 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 | return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
 | logic | 1 min, at one corner | | | | none |
 
-The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench at every corner. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
+The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench at every corner. `.ci/run` on commit efc3c05, in a fresh clone beside the shared folder with an empty HOME, took 104 minutes (04:35 to 06:19) and ended SIGNOFF OPEN: its spec check passed 27 of 34 items in 4449 s, the seven others being on the pending list, and its faults check caught all three planted faults in 1723 s. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
 
 ## 3. Getting started
 
