@@ -3270,8 +3270,9 @@ supply_current_code of 2.866 % against the limit of 1 %, in 1332 CPU s,
 so the fault is planted in CI again.
 
 The `.ci/run` on commit efc3c05, the first with this bench, ended SIGNOFF
-OPEN in 104 minutes. Its 24 driver runs, four corners and five mismatch
-samples each, wrote every name whole, and the runs without mismatch gave
+OPEN in 104 minutes. Its 24 driver runs, at each of the four corners one
+without mismatch and five mismatch samples, printed no garbled name (none
+put back, no file failed), and the runs without mismatch gave
 6.358, 6.367, 6.356 and 6.321 dB at tap code 7 at tt, slow, slow_cold and
 fast. Its faults check caught logic_one_polarity, main_source_units_high
 and tap_companion_missing in 1723 s. doc/plots/level_ratio.png is drawn

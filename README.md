@@ -126,7 +126,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. No swept session saves an HBT vector: a temperature sweep that saved the switches' collector currents wrote raw files with stray bytes in a node's name (design note 11.31), so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench still puts a garbled name back from the one missing node that shares its readable start, or fails the file. The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner, from the driver bench of `.ci/run` on commit efc3c05, the bench of design note 11.33. Every figure but the de-emphasis and the CPU time equals, to the printed digit, the runs that the table gave before: the slow_cold column from `signoff sim signoff/lane.toml driver --corner slow_cold --samples 0 --out build/signoff/drv_cold0`, on the bench of design notes 11.25 and 11.26 (design note 11.27), the fast column of the driver bench of `.ci/run` on commit 8a56e55, and the tt and slow columns of design note 11.33. The de-emphasis now comes from the cascodes' currents, which give 0.001 to 0.009 dB less at tap code 7 than the collector currents did (6.362, 6.376, 6.359 and 6.322 dB at tt, slow, slow_cold and fast).
+The table below gives the run without mismatch at each corner, from the driver bench of `.ci/run` on commit efc3c05, the bench of design note 11.33. Its de-emphasis comes from the cascodes' drain currents, 0.001 to 0.009 dB below the figures that the collector currents gave before (design note 11.33); every other figure but the CPU time equals the earlier runs of design notes 11.27, 11.30 and 11.31 to the printed digit.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
