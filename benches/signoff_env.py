@@ -7,8 +7,10 @@
 # started with one of them missing or unreadable stops with a message naming
 # it and exits non-zero.
 
+import atexit
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -46,3 +48,16 @@ def bench_environment(bench):
         else:
             env[key] = text
     return env
+
+
+# ngspice's own timer follows the wall clock under load, so a bench's CPU is
+# the operating system's account of every child it has waited for.
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def report_cpu(prefix=""):
+    def report():
+        print(f"{prefix}cpu_children_s = {children_cpu_s():.1f}", flush=True)
+    atexit.register(report)
