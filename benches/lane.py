@@ -10,9 +10,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from hot_start import hbt_off_lines, hot, stepped_points
 from netlist import NetlistError, flatten, logical_lines, read_subcircuits, voltage
 from parallel import side_by_side
-from signoff_env import bench_environment
+from signoff_env import bench_environment, report_cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "build" / "measure"
@@ -64,8 +65,6 @@ POWER_UP_RAMP = 100e-9                # 20 ns stalled at slow and slow_cold
 POWER_UP_STEP = 1e-9
 IREF_RAMP = 20e-9                     # after the supplies
 IKF_PER_UNIT = 2.25e-3                # npn13G2 model card, ikf per unit of Nx
-TEMP_START = 27.0                     # operating points above it are swept up from it
-TEMP_STEPS = 6
 RTH_UNIT4 = 3.26e3                    # npn13G2 rth at Nx = 4, K/W
 
 # The logic's 64 flip-flop clock pins (2.8 fF each in the kit's Liberty)
@@ -294,12 +293,18 @@ def checked_nodes(devices):
 
 def run_ngspice(directory, deck_name, text, log_name, what):
     (directory / deck_name).write_text(text)
-    run = subprocess.run(["ngspice", "-b", "-o", log_name, deck_name], cwd=directory,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    log = (directory / log_name).read_text(errors="replace")
-    if run.returncode != 0 or re.search(r"aborted|simulation\(s\) aborted|Error:", log):
+    process = subprocess.Popen(["ngspice", "-b", "-o", log_name, deck_name], cwd=directory,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    RUN_CPU[log_name] = usage.ru_utime + usage.ru_stime
+    log_path = directory / log_name
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"aborted|simulation\(s\) aborted|Error:", log):
         fail(f"{what} failed; see {log_name}")
     return log
+
+
+RUN_CPU = {}
 
 
 def convergence_aids(log):
@@ -311,12 +316,13 @@ def convergence_aids(log):
     return ", ".join(aids) if aids else "plain Newton"
 
 
-def run_cost(step, log):
+# ngspice's own analysis time follows the wall clock under load, so the CPU
+# printed is the operating system's account of the run.
+def run_cost(step, log, log_name):
     names = {
         "Total iterations": "iterations",
         "Transient timepoints": "timepoints",
         "Rejected timepoints": "rejected_timepoints",
-        "Total analysis time (seconds)": "cpu_s",
     }
     for line in log.splitlines():
         key, _, value = line.partition("=")
@@ -327,6 +333,7 @@ def run_cost(step, log):
             except (ValueError, IndexError):
                 fail(f"unreadable ngspice usage line: {line!r}")
             print(f"{step}_{names[key]} = {number:g}")
+    print(f"{step}_cpu_s = {RUN_CPU[log_name]:.1f}")
 
 
 def last_point(raw_path, index=-1):
@@ -372,6 +379,53 @@ def write_nodeset(raw_path, path, title, thermal=(), index=-1, keep=False):
     if not keep:
         raw_path.unlink()
     return sum(1 for line in lines if line.startswith(".nodeset"))
+
+
+# ------------------------------------------------------------------------------
+# Start of the transient
+# ------------------------------------------------------------------------------
+# A start by gmin stepping can leave a retiming latch at its unstable middle,
+# which the first data resolves with a slow tail across the checked symbols.
+# So every output-stage latch must hold a side at t=0, and the far end must
+# sit on the DC level of the symbols that the main and post-cursor latches
+# hold, from the model at the lane's codes.
+
+OUTPUT_LATCH = re.compile(r"^xlane\.xout\.(xs\d\.[ms]_[eo]|(?:e|o|ep|op)\d)_p$")
+LATCH_HELD = 0.05                     # V, as for the model runs' held points
+START_TOLERANCE = 0.2                 # of the smallest held level step
+
+
+def start_level(raw_path, directory):
+    state = {name[2:-1] if name.startswith("v(") else name: value
+             for name, value in last_point(raw_path, 0).items()}
+    latches = [(name, state[name] - state[name[:-2] + "_n"]) for name in state
+               if OUTPUT_LATCH.match(name) and name[:-2] + "_n" in state]
+    if not latches:
+        fail("lane.raw holds no output-stage latch node at t=0")
+    weakest = min(latches, key=lambda latch: abs(latch[1]))
+    print(f"start_latches = {len(latches)}")
+    print(f"start_weakest_latch_mv = {1000 * abs(weakest[1]):.1f}")
+    if abs(weakest[1]) < LATCH_HELD:
+        fail(f"the lane's start leaves {weakest[0]} at {1000 * weakest[1]:+.1f} mV, no latch state")
+
+    levels = {}
+    for line in (directory / "model.log").read_text().splitlines():
+        match = re.match(r"^start_far_(\d)(\d)_mv\s*=\s*(\S+)$", line.strip())
+        if match:
+            levels[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    if len(levels) != 16:
+        fail(f"model.log gives {len(levels)} of the 16 start levels")
+    held = [levels[level, level] for level in range(4)]
+    tolerance = START_TOLERANCE * min(high - low for low, high in zip(held, held[1:]))
+    far = 1000 * (state["rxp"] - state["rxn"])
+    (main_level, tap_level), expected = min(levels.items(), key=lambda item: abs(item[1] - far))
+    print(f"start_far_mv = {far:.2f}")
+    print(f"start_main_level = {main_level}")
+    print(f"start_tap_level = {tap_level}")
+    print(f"start_far_error_mv = {far - expected:.2f}")
+    if not tolerance > abs(far - expected):
+        fail(f"the far end starts at {far:.1f} mV, {far - expected:+.1f} mV from its nearest DC level "
+             f"(main {main_level}, post-cursor {tap_level}), outside {tolerance:.1f} mV")
 
 
 # ------------------------------------------------------------------------------
@@ -582,35 +636,24 @@ def comparator_sources(settings, vdd, power_up):
 
 def analysis_lines(analysis, env):
     if analysis == "power_up":
-        # A corner swept up from TEMP_START powers up there, so that the
-        # sweep's first point starts from a state of its own temperature.
-        start = [f"option temp={TEMP_START:g}"] if temperature_sweep(env) else []
-        return [".option method=gear", ".control", "set filetype=binary"] + start + [
+        return [".option method=gear", ".control", "set filetype=binary",
                 f"tran {POWER_UP_STEP:.6g} {POWER_UP_TIME:.6g} 0 {POWER_UP_STEP:.6g} uic",
                 "rusage all", "write power_up.raw", ".endc"]
     return analysis
 
 
 # ------------------------------------------------------------------------------
-# Operating points above TEMP_START
+# Starts at 105 C
 # ------------------------------------------------------------------------------
-# At 105 C plain Newton from a fresh start fails on any npn13G2 pair held off
-# to one side, inside the kit's quasi-saturation branch, so every operating
-# point there costs gmin stepping, 7 to 14 minutes on the lane. The same
-# point converges by plain Newton at TEMP_START and stays converged while the
-# temperature is raised from there in steps. The transient's own operating
-# point can't be swept, so it starts from the swept point of the netlist as
-# given, thermal nodes included.
+# ngspice starts an HBT that is not marked off at VBE = Vcrit, and at 105 C
+# that start meets the NaN of the kit's thermal limiter, so every operating
+# point fell to gmin stepping (15 minutes and more on the lane). Marked off,
+# from nodesets of the copy at the corner, Newton converges at once. The
+# copy's own point starts the same way, because plain Newton at 105 C also
+# stalls on pairs held off to one side.
 
-def temperature_sweep(env):
-    return env["temp"] > TEMP_START + 1
-
-
-def solve(env):
-    if not temperature_sweep(env):
-        return ["op"]
-    step = (env["temp"] - TEMP_START) / TEMP_STEPS
-    return [f"dc temp {TEMP_START:g} {env['temp']:g} {step:g}"]
+def start_lines(env, devices):
+    return hbt_off_lines(devices) if hot(env["temp"]) else []
 
 
 def measured_vectors():
@@ -621,7 +664,12 @@ def measured_vectors():
     return sorted(vectors)
 
 
-def transient_lines(stop_time, devices):
+def start_vectors(devices):
+    latches = sorted(node for node in checked_nodes(devices) if OUTPUT_LATCH.match(node))
+    return [f"v({node})" for positive in latches for node in (positive, positive[:-2] + "_n")]
+
+
+def transient_lines(stop_time, devices, env):
     saved = measured_vectors() + sorted(f"v({n})" for n in checked_nodes(devices)) \
         + ["vvcc#branch", "vvdd#branch"]
     lines = []
@@ -630,9 +678,10 @@ def transient_lines(stop_time, devices):
     lines += [
         ".control",
         "set filetype=binary",
+    ] + start_lines(env, devices) + [
         f"tran {TIME_STEP_MAX:.6g} {stop_time:.6g}",
         "rusage all",
-        "write lane.raw i(vvcc) i(vvdd) " + " ".join(measured_vectors()),
+        "write lane.raw i(vvcc) i(vvdd) " + " ".join(measured_vectors() + start_vectors(devices)),
     ]
     lines += device_checks(devices)
     lines.append(".endc")
@@ -839,6 +888,7 @@ def logic_lines(directory, cycles):
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("lane")
+    report_cpu()
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
     mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
@@ -887,11 +937,12 @@ def main():
     if not (directory / "power_up.raw").exists():
         fail("step 1 wrote no power_up.raw; see power_up.log")
     print(f"step 1, power-up of the copy: {convergence_aids(log)}")
-    run_cost("power_up", log)
+    run_cost("power_up", log, "power_up.log")
     write_nodeset(directory / "power_up.raw", directory / "power_up.inc",
                   "last point of the power-up without self-heating")
 
-    operating_point = [".control", "set filetype=binary"] + solve(env) + ["rusage all", "write op.raw"]
+    operating_point = [".control", "set filetype=binary"] + start_lines(env, devices) \
+        + ["op", "rusage all", "write op.raw"]
     log = run_ngspice(directory, "op_copy.sp",
                       lane_deck(env, copy, drive, settings, timing,
                                 start=directory / "power_up.inc",
@@ -900,42 +951,28 @@ def main():
     if not (directory / "op.raw").exists():
         fail("step 2 wrote no op.raw; see op_copy.log")
     print(f"step 2, operating point of the copy: {convergence_aids(log)}")
-    run_cost("op_copy", log)
+    run_cost("op_copy", log, "op_copy.log")
+    stepped = stepped_points(log)
     seeds = thermal_seeds(log, devices)
-    if temperature_sweep(env):
-        write_nodeset(directory / "op.raw", directory / "op_copy_start.inc",
-                      f"operating point without self-heating at {TEMP_START:g} C", seeds, index=0, keep=True)
     nodes = write_nodeset(directory / "op.raw", directory / "op_copy.inc",
                           "operating point without self-heating", seeds)
     print(f"nodeset_nodes = {nodes}")
     print(f"thermal_nodes_seeded = {len(seeds)}")
-    start = directory / "op_copy.inc"
-
-    # heated point swept up from TEMP_START
-    if temperature_sweep(env):
-        log = run_ngspice(directory, "op_heated.sp",
-                          lane_deck(env, env["netlist"], drive, settings, timing,
-                                    start=directory / "op_copy_start.inc",
-                                    analysis=[".control", "set filetype=binary"] + solve(env)
-                                    + ["rusage all", "write op_heated.raw", ".endc"]),
-                          "op_heated.log", "step 3a, the swept operating point of the lane as given")
-        if not (directory / "op_heated.raw").exists():
-            fail("step 3a wrote no op_heated.raw; see op_heated.log")
-        print(f"step 3a, swept operating point of the lane as given: {convergence_aids(log)}")
-        run_cost("op_heated", log)
-        write_nodeset(directory / "op_heated.raw", directory / "op_heated.inc",
-                      "swept operating point of the lane as given")
-        start = directory / "op_heated.inc"
+    print(f"hbt_off_start = {1 if hot(env['temp']) else 0}")
 
     log = run_ngspice(directory, "lane.sp",
                       lane_deck(env, env["netlist"], drive, settings, timing,
-                                start=start, analysis=transient_lines(stop_time, devices)),
+                                start=directory / "op_copy.inc",
+                                analysis=transient_lines(stop_time, devices, env)),
                       "lane.log", "step 3, the lane's operating point and transient")
     if not (directory / "lane.raw").exists():
         fail("step 3 wrote no lane.raw; see lane.log")
     operating_point = log.split("Initial Transient Solution")[0]
     print(f"step 3, operating point of the lane as given: {convergence_aids(operating_point)}")
-    run_cost("lane", log)
+    run_cost("lane", log, "lane.log")
+    stepped += stepped_points(operating_point)
+    print(f"lane_stepped_points = {stepped}")
+    start_level(directory / "lane.raw", directory)
 
     worst_device = {}
     for line in log.splitlines():

@@ -198,11 +198,19 @@ double zeroLevel(const ModelParams& params, const Codes& codes)
 
 double heldLevel(const ModelParams& params, const Codes& codes, int level)
 {
-    const auto bits = thermometer(level);
+    return splitLevel(params, codes, level, level);
+}
+
+// A start with static clocks can hold one symbol in the main cells' latches
+// and another in the post-cursor latches.
+double splitLevel(const ModelParams& params, const Codes& codes, int mainLevel, int tapLevel)
+{
+    const auto mainBits = thermometer(mainLevel);
+    const auto tapBits = thermometer(tapLevel);
     double volts = zeroLevel(params, codes);
     for (int cell = 0; cell < cells; ++cell)
-        volts += bits[cell] * (mainScale(params, codes, cell) * params.stepMain.settled() +
-                               tapScale(params, codes) * params.stepTap.settled());
+        volts += mainBits[cell] * mainScale(params, codes, cell) * params.stepMain.settled() +
+                 tapBits[cell] * tapScale(params, codes) * params.stepTap.settled();
     return volts;
 }
 

@@ -199,6 +199,25 @@ TEST(tap_code_7_deemphasis)
     }
 }
 
+// Main cells at level 3 over post-cursor cells at level 0 give the first
+// symbol of a 0 to 3 step, 20.25 against 9.75 held about the middle at tap
+// code 7
+TEST(split_start_levels)
+{
+    const auto params = load("ideal");
+    model::Codes codes;
+    codes.tap = 7;
+    for (int level = 0; level < model::levels; ++level)
+        CHECK_NEAR(model::splitLevel(params, codes, level, level), model::heldLevel(params, codes, level), tight);
+    const double base = model::splitLevel(params, codes, 0, 0);
+    const double middle = 0.5 * (base + model::splitLevel(params, codes, 3, 3));
+    const double first = model::splitLevel(params, codes, 3, 0) - middle;
+    const double held = model::splitLevel(params, codes, 3, 3) - middle;
+    CHECK_NEAR(20 * std::log10(first / held), 6.3484, 1e-3);
+    CHECK(model::splitLevel(params, codes, 0, 3) < base);
+    CHECK(model::splitLevel(params, codes, 3, 0) > model::splitLevel(params, codes, 3, 3));
+}
+
 // Staircase per cell: cursor 80 mV, post-cursors 20 - 4c and -c mV at tap
 // code c, so every eye is 80 - 3 (|20 - 4c| + c) mV
 TEST(tap_sweep_worked_channel)

@@ -121,6 +121,15 @@ int main(int argc, char** argv)
         print("jitter_ps_rms", jitter * 1e12, 3);
         std::printf("%-22s = %d\n", "symbols_simulated", rate.symbols);
         print("held_far_error_mv", heldError * 1e3, 3);
+
+        // DC far-end levels at the chosen codes, main cells at one level and
+        // post-cursor cells at another, for the lane's check of its start
+        for (int mainLevel = 0; mainLevel < model::levels; ++mainLevel)
+            for (int tapLevel = 0; tapLevel < model::levels; ++tapLevel) {
+                const std::string name = "start_far_" + std::to_string(mainLevel) +
+                                         std::to_string(tapLevel) + "_mv";
+                print(name.c_str(), model::splitLevel(params, codes, mainLevel, tapLevel) * 1e3, 3);
+            }
         print("supply_delay_pp_ps", (*longest - *shortest) * 1e12, 4);
         return 0;
     } catch (const std::exception& error) {

@@ -68,6 +68,7 @@ double zeroLevel(const ModelParams& params, const Codes& codes);
 
 // Settled far-end level of a held symbol level
 double heldLevel(const ModelParams& params, const Codes& codes, int level);
+double splitLevel(const ModelParams& params, const Codes& codes, int mainLevel, int tapLevel);
 
 // Far-end waveform on a 1 ps grid from the first edge (t = 0) to one UI
 // past the last symbol. Every bit is 0 before symbol 0.
