@@ -7,16 +7,19 @@ import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
+import hot_start  # noqa: E402
 import level_comparator  # noqa: E402
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
-from signoff_env import bench_environment  # noqa: E402
+from netlist import NetlistError, flatten, logical_lines, read_subcircuits  # noqa: E402
+from signoff_env import bench_environment, report_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "build" / "measure" / "return_loss"
@@ -119,6 +122,40 @@ def static_clock():
     return {"p": model_params.cml(0), "n": model_params.cml(1)}
 
 
+def bench_devices(env, circuit):
+    texts = [Path(env["netlist"]).read_text(), (ROOT / "channel" / "channel.spice").read_text()]
+    devices = []
+    try:
+        subcircuits = read_subcircuits(texts)
+        for line in logical_lines("\n".join(circuit)):
+            tokens = line.lower().split()
+            if not tokens[0].startswith("x"):
+                continue
+            positional = [token for token in tokens[1:] if "=" not in token]
+            cell, nodes = positional[-1], positional[:-1]
+            if cell not in subcircuits:
+                raise BenchError(f"{tokens[0]}: {cell} is not defined")
+            ports = subcircuits[cell][0]
+            if len(ports) != len(nodes):
+                raise BenchError(f"{tokens[0]}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+            flatten(subcircuits, cell, tokens[0], dict(zip(ports, nodes)), devices)
+    except NetlistError as error:
+        raise BenchError(str(error))
+    return devices
+
+
+# At 105 C each operating point starts with every HBT off from nodesets near
+# its solution (see hot_start). reset drops the alters, so they are written
+# again after each one.
+def off_lines(env, circuit):
+    if not hot_start.hot(env["temp"]):
+        return []
+    lines = hot_start.hbt_off_lines(bench_devices(env, circuit))
+    if not lines:
+        raise BenchError("the bench circuit holds no npn13g2 to start off")
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Seeds
 # ------------------------------------------------------------------------------
@@ -160,12 +197,45 @@ def seed_session(env, directory):
     return held, expected
 
 
+# At 105 C the copy without self-heating is woken at the corner and its
+# operating point is solved from the woken state with every HBT off, in
+# place of the model parameter runs' wake at 27 C and temperature sweep.
+def copy_seed(env, directory, extra=()):
+    if not hot_start.hot(env["temp"]):
+        return model_params.seed(env, directory, extra=extra)
+    copy = directory / "cells_selft0.spice"
+    copy.write_text(model_params.without_self_heating(Path(env["netlist"]).read_text()))
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+
+    model_params.run_ngspice(directory, "seed_wake", model_params.deck(
+        "output stage at level 0, no self-heating, clocked through two periods", env, copy,
+        model_params.bench_circuit(data, env["vdd"], clock=model_params.wake_clock(), extra=extra),
+        ["set filetype=binary", f"tran 1p {model_params.WAKE_STOP:.6g} 0 {model_params.STEP_TIME_MAX:.6g}",
+         "write seed_wake.raw"]))
+    woken = model_params.point_state(directory / "seed_wake.raw", -1)
+    model_params.check_slices(woken, 0, "seed_wake")
+    wake_file = directory / "seed_wake.inc"
+    model_params.write_plain_nodeset(wake_file, woken, "copy after two clock periods, a guess only")
+
+    circuit = model_params.bench_circuit(data, env["vdd"], extra=extra)
+    model_params.run_ngspice(directory, "seed", model_params.deck(
+        "output stage at level 0, no self-heating, clock held low", env, copy, circuit,
+        ["set filetype=binary"] + off_lines(env, circuit) + ["op", "write seed.raw"], wake_file))
+    state = model_params.point_state(directory / "seed.raw", -1)
+    model_params.check_slices(state, 0, "seed")
+
+    nodeset = directory / "seed.inc"
+    model_params.write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
+    model_params.write_hold(model_params.hold_path(nodeset), state, "copy at level 0, latch nodes held per level")
+    return nodeset
+
+
 def enable_seed(env, directory, enable):
     lines = comparator_lines(env["vdd"], enable)
     folder = directory / f"seed_enable{enable}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        path = model_params.seed(env, folder, extra=lines)
+        path = copy_seed(env, folder, extra=lines)
         suffix = ""
     except ModelParamsError as error:
         print(f"return_loss: seed with enable {enable}: {error}; it is solved again from a gentler gmin start",
@@ -175,7 +245,7 @@ def enable_seed(env, directory, enable):
                 model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
         folder = directory / f"seed_enable{enable}_again"
         folder.mkdir(parents=True, exist_ok=True)
-        path = model_params.seed(env, folder, extra=lines + list(SEED_SECOND_START))
+        path = copy_seed(env, folder, extra=lines + list(SEED_SECOND_START))
         suffix = "_again"
     for name in ("seed_wake", "seed"):
         model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
@@ -244,13 +314,13 @@ def point_session(env, directory, held, expected):
         stop = ends[-1][1]
         step = SETTLE_TIME_STEP if len(ends) > 1 else HELD_TIME_STEP
         run = f"held_level{level}"
-        control = ["set filetype=binary", f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}",
-                   f"write {run}.raw"]
+        circuit = model_params.bench_circuit(
+            data, vdd, clock=static_clock(), extra=comparator_lines(vdd, at_level[0][2], wave))
+        control = ["set filetype=binary"] + off_lines(env, circuit) + [
+            f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}", f"write {run}.raw"]
         model_params.run_ngspice(directory, run, model_params.deck(
             f"output stage, comparator and pads, level {level} held with the clock stopped", env,
-            env["netlist"], model_params.bench_circuit(
-                data, vdd, clock=static_clock(), extra=comparator_lines(vdd, at_level[0][2], wave)),
-            control, held, level=level))
+            env["netlist"], circuit, control, held, level=level))
         path = directory / f"{run}.raw"
         if not path.exists():
             raise BenchError(f"the {run} run wrote no {path.name}; see {run}.log")
@@ -310,9 +380,10 @@ def port_session(env, directory, nodeset, expected, states=STATES, run="ports", 
         data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
         line=("linep", "linen"))
     circuit += ["", ".option keepopinfo"] + list(options)
+    off = off_lines(env, circuit)
     control = ["set filetype=binary"]
     for name, level, enable in states:
-        control += state_commands(level, enable) + [
+        control += state_commands(level, enable) + off + [
             f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
             "let ipadp = -i(vportp)",
             "let ipadn = -i(vportn)",
@@ -419,6 +490,7 @@ def run(env):
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.RUN_SECONDS.clear()
+    started = time.time()
     held, expected = seed_session(env, directory)
     points, found = point_session(env, directory, held, expected)
     ac_found, routes = ports(env, directory, points, expected)
@@ -445,15 +517,31 @@ def run(env):
     for name, seconds in model_params.RUN_SECONDS.items():
         figures[f"rl_cpu_s_{name}"] = seconds
     figures["rl_cpu_s_total"] = sum(model_params.RUN_SECONDS.values())
+    stepped = stepped_runs(directory, started)
+    figures["stepped_points"] = sum(stepped.values())
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     print(f"rl_worst_state: {worst}")
+    for name, count in stepped.items():
+        print(f"rl_stepped: {name} {count}")
+
+
+# operating points of this run's ngspice runs that fell to gmin or source stepping
+def stepped_runs(directory, since):
+    stepped = {}
+    for path in sorted(directory.rglob("*.log")):
+        if path.stat().st_mtime >= since:
+            count = hot_start.stepped_points(path.read_text(errors="replace"))
+            if count:
+                stepped[str(path.relative_to(directory).with_suffix(""))] = count
+    return stepped
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("return_loss")
+    report_cpu()
     try:
         run(env)
     except (ModelParamsError, BenchError) as error:
