@@ -69,9 +69,9 @@ DRIFT_WINDOW = 1e-9
 # Second starts, taken only where a seed or an AC operating point loses its
 # level. The disabled comparator stops plain Newton, and dynamic gmin
 # stepping from its usual 1e-3 S can take the latches off their state. A
-# seed then starts its stepping at 1e-6 S (note 12.8), and an AC operating
-# point is solved under KLU, whose stepping kept the level (note 12.9).
-SEED_SECOND_START = (".option gminfactor=1e4",)
+# seed is then solved again from the same woken state with every HBT off
+# (note 12.10), and an AC operating point under KLU, whose stepping kept the
+# level (note 12.9).
 PORT_SECOND_START = (".option klu",)
 
 LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
@@ -147,8 +147,8 @@ def bench_devices(env, circuit):
 # At 105 C each operating point starts with every HBT off from nodesets near
 # its solution (see hot_start). reset drops the alters, so they are written
 # again after each one.
-def off_lines(env, circuit):
-    if not hot_start.hot(env["temp"]):
+def off_lines(env, circuit, every_corner=False):
+    if not (every_corner or hot_start.hot(env["temp"])):
         return []
     lines = hot_start.hbt_off_lines(bench_devices(env, circuit))
     if not lines:
@@ -216,11 +216,16 @@ def copy_seed(env, directory, extra=()):
     model_params.check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
     model_params.write_plain_nodeset(wake_file, woken, "copy after two clock periods, a guess only")
+    return off_seed(env, directory, copy, wake_file, extra)
 
+
+def off_seed(env, directory, copy, wake_file, extra):
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(data, env["vdd"], extra=extra)
     model_params.run_ngspice(directory, "seed", model_params.deck(
         "output stage at level 0, no self-heating, clock held low", env, copy, circuit,
-        ["set filetype=binary"] + off_lines(env, circuit) + ["op", "write seed.raw"], wake_file))
+        ["set filetype=binary"] + off_lines(env, circuit, every_corner=True) + ["op", "write seed.raw"],
+        wake_file))
     state = model_params.point_state(directory / "seed.raw", -1)
     model_params.check_slices(state, 0, "seed")
 
@@ -238,17 +243,21 @@ def enable_seed(env, directory, enable):
         path = copy_seed(env, folder, extra=lines)
         suffix = ""
     except ModelParamsError as error:
-        print(f"return_loss: seed with enable {enable}: {error}; it is solved again from a gentler gmin start",
+        copy, wake_file = folder / "cells_selft0.spice", folder / "seed_wake.inc"
+        if not wake_file.exists():
+            raise BenchError(f"seed with enable {enable}: {error}")
+        print(f"return_loss: seed with enable {enable}: {error}; it is solved again with every HBT off",
               flush=True)
         for name in ("seed_wake", "seed"):
             if name in model_params.RUN_SECONDS:
                 model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
         folder = directory / f"seed_enable{enable}_again"
         folder.mkdir(parents=True, exist_ok=True)
-        path = copy_seed(env, folder, extra=lines + list(SEED_SECOND_START))
+        path = off_seed(env, folder, copy, wake_file, lines)
         suffix = "_again"
     for name in ("seed_wake", "seed"):
-        model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
+        if name in model_params.RUN_SECONDS:
+            model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
     return path
 
 
