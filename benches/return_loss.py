@@ -66,13 +66,13 @@ SETTLE_TIME = 20e-9
 SETTLE_TIME_STEP = 50e-12
 DRIFT_WINDOW = 1e-9
 
-# Second starts, taken only where a seed or an AC operating point loses its
-# level. The disabled comparator stops plain Newton, and dynamic gmin
-# stepping from its usual 1e-3 S can take the latches off their state. A
-# seed is then solved again from the same woken state with every HBT off
-# (note 12.10), and an AC operating point under KLU, whose stepping kept the
-# level (note 12.9).
-PORT_SECOND_START = (".option klu",)
+# The disabled comparator stops plain Newton at tt, and dynamic gmin stepping
+# from its usual 1e-3 S can take the latches off their state. A seed that
+# loses its level is solved again from the same woken state with every HBT
+# off (note 12.11). The AC operating points are solved under KLU, whose
+# stepping kept the level (note 12.9), and which was measured on this deck
+# at every corner (note 12.11).
+PORT_SOLVER = (".option klu",)
 
 LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
 
@@ -382,16 +382,17 @@ def point_session(env, directory, held, expected):
 # solves the circuit of the points run from that run's end state. The AC
 # analysis keeps its own operating point (keepopinfo) as the plot ahead of
 # its own, where the pads are checked again.
-def port_session(env, directory, nodeset, expected, states=STATES, run="ports", options=()):
+def ports(env, directory, nodeset, expected):
     vdd = env["vdd"]
+    run = "ports"
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
         data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
         line=("linep", "linen"))
-    circuit += ["", ".option keepopinfo"] + list(options)
+    circuit += ["", ".option keepopinfo"] + list(PORT_SOLVER)
     off = off_lines(env, circuit)
     control = ["set filetype=binary"]
-    for name, level, enable in states:
+    for name, level, enable in STATES:
         control += state_commands(level, enable) + off + [
             f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
             "let ipadp = -i(vportp)",
@@ -403,41 +404,20 @@ def port_session(env, directory, nodeset, expected, states=STATES, run="ports", 
     log, _ = model_params.run_ngspice(directory, run, model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
-    for name, _, _ in states:
+    for name, _, _ in STATES:
         if not (directory / f"{name}.raw").exists():
             raise BenchError(f"the {run} run wrote no {name}.raw; see {run}.log")
 
     # each figure must come from an AC analysis's own operating point
     plots = re.findall(r"^ac_operating_point (\S+)", log, re.MULTILINE)
-    if len(plots) != len(states) or not all(plot.startswith("op") for plot in plots):
+    if len(plots) != len(STATES) or not all(plot.startswith("op") for plot in plots):
         raise BenchError(f"the {run} run read its pads from {', '.join(plots) or 'no plot'}, "
                          f"not from each AC operating point; see {run}.log")
     found = model_params.figures(log, run)
-    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in states for item in FIGURE_ITEMS], run)
-    failed = {}
-    for name, level, enable in states:
-        error = state_error(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
-        if error:
-            failed[name] = error
-    return found, failed
-
-
-def ports(env, directory, nodeset, expected):
-    found, failed = port_session(env, directory, nodeset, expected)
-    routes = {name: 1 for name, _, _ in STATES}
-    if failed:
-        for error in failed.values():
-            print(f"return_loss: {error}; the state is solved again under KLU", flush=True)
-        again = [state for state in STATES if state[0] in failed]
-        for name, _, _ in again:
-            (directory / f"{name}.raw").unlink(missing_ok=True)
-            routes[name] = 2
-        retaken, still = port_session(env, directory, nodeset, expected, again, "ports_again",
-                                      PORT_SECOND_START)
-        if still:
-            raise BenchError(next(iter(still.values())))
-        found.update(retaken)
-    return found, routes
+    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in STATES for item in FIGURE_ITEMS], run)
+    for name, level, enable in STATES:
+        check_state(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
+    return found
 
 
 def state_error(name, level, enable, found, expected, run):
@@ -502,7 +482,7 @@ def run(env):
     started = time.time()
     held, expected = seed_session(env, directory)
     points, found = point_session(env, directory, held, expected)
-    ac_found, routes = ports(env, directory, points, expected)
+    ac_found = ports(env, directory, points, expected)
 
     results = {name: measure(directory, name) for name, _, _ in STATES}
     worst = min(results, key=lambda name: results[name]["rl_min_db"])
@@ -521,7 +501,6 @@ def run(env):
         figures[f"near_ac_{name}_mv"] = 1e3 * ac_found[f"ac_{name}_near"]
         figures[f"near_seed_{name}_mv"] = 1e3 * expected[name]
         figures[f"held_drift_{name}_mv"] = 1e3 * found[f"{name}_drift"]
-        figures[f"ac_route_{name}"] = routes[name]
     figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
     for name, seconds in model_params.RUN_SECONDS.items():
         figures[f"rl_cpu_s_{name}"] = seconds
