@@ -3316,15 +3316,17 @@ capacitance per pad at 5 GHz taken from Im(1/Zd).
 
 The return loss is smallest at 5 GHz at every corner. The table below
 gives the figures of `signoff sim signoff/lane.toml return_loss --corner
-CORNER --out build/signoff/rl_CORNER`, run one corner at a time with the
-bench of notes 12.8 and 12.9. The comparator state in run (enable low) and
-the enabled state are both measured, and the row takes the worse. A seed or
-AC operating point that fails its pad check is solved once more from a
-second start, and only the disabled state at tt takes one (its seed and its
-AC operating point). Before the held points the same bench gave 11.843,
-11.015, 13.041 and 10.460 dB at tt, slow_cold, fast and slow (after the
-change of note 5.14), and before that change 11.262, 10.574, 12.598 and
-9.875 dB.
+CORNER -j 1 --out build/signoff/rl_CORNER` on commit 954f56d, run one corner
+at a time, with the HBT-off start at 105 C of note 12.10 and the solver and
+second start of note 12.11. The comparator state in run (enable low) and
+the enabled state are both measured, and the row takes the worse. A seed
+that fails its slice check is solved once more from a second start, and
+only the disabled seed at tt takes one. The AC operating points are solved
+under KLU at every corner. Every figure but the CPU time equals that of
+the bench of notes 12.8 and 12.9 to the printed digit (note 12.10). Before
+the held points the same bench gave 11.843, 11.015, 13.041 and 10.460 dB
+at tt, slow_cold, fast and slow (after the change of note 5.14), and
+before that change 11.262, 10.574, 12.598 and 9.875 dB.
 
 ========================================  ============  ============  ============  ============
 Figure                                    tt            slow_cold     fast          slow
@@ -3340,9 +3342,10 @@ PADP minus PADN, AC operating point,      -385.0        -377.5        -390.1    
 enable high (mV)
 PADP minus PADN, end of held run,         -385.1        -377.6        -390.2        -371.3
 enable low (mV)
-PADP minus PADN, AC operating point,      -385.1,       -377.6        -390.2        -371.3
-enable low (mV)                           under KLU
-CPU time (s)                              570.8         174.0         163.0         1137.6
+PADP minus PADN, AC operating point,      -385.1        -377.6        -390.2        -371.3
+enable low (mV)
+CPU time of the children (s)              175.5         76.0          65.4          48.5
+Operating points that stepped             5             2             2             2
 ========================================  ============  ============  ============  ============
 
 12.1 Bias tee parts
@@ -3624,6 +3627,144 @@ within 0.0001 dB and 0.01 fF (11.8429 and 11.8430 dB, 339.254 and
 339.248 fF), as note 12.4 expects, so the solver does not move the
 figure. The bench prints the route of each AC operating point
 (ac_route_STATE, 1 or 2).
+
+12.10 Operating points at 105 C
+-------------------------------
+
+At slow the held run's own operating point fell to dynamic and then true
+gmin stepping (674 CPU s), and both AC operating points to dynamic gmin
+stepping (374 CPU s), so the slow run took 19.0 CPU minutes against 9.5 at
+tt (note 12.5). ngspice starts every HBT that is not marked off at VBE =
+Vcrit, and at 105 C with self-heating that start meets a NaN in the
+temperature limiter, so no plain start converged there.
+
+At 105 C every operating point of the bench now starts with each of its
+549 HBTs marked off (195 in the output stage, 352 in the level comparator
+and 2 in the bias block, one `alter @q.NAME.qnpn13g2[off]=1` line each),
+from nodesets near its solution. The held run's own operating point starts
+from the seed with the latch nodes held, and each AC operating point from
+the held run's end state. reset drops the alters, so in the ports run the
+lines follow each state's reset. The seed copy without self-heating is
+woken at 105 C and its operating point is solved there from the woken
+state with every HBT off, in place of the wake at 27 C and the temperature
+sweep to 105 C. Every held point keeps its latch holds and its pad checks.
+
+A first form of the change kept the seed's wake at 27 C. Both seeds'
+operating points at 105 C then fell to dynamic gmin stepping (11.3 and
+12.0 CPU s) and kept level 0 (run folder build/signoff/rl_slow_first).
+Woken at 105 C, they converge by plain Newton in 3.5 to 3.9 CPU s, with
+the seed's pads at -367.02 mV in both forms.
+
+The bench prints stepped_points, the number of operating points of its
+ngspice runs that fell to gmin or source stepping, and names each such run
+(rl_stepped). At slow two remain: the own operating points of the two wake
+transients (seed_enable1/seed_wake and seed_enable0/seed_wake). They start
+from nothing, with no nodeset, so an off start can't help them, and they
+step at every corner.
+
+The table below sets the figures before the change beside those after it.
+Before are the runs of the table in section 12 as it stood with the bench
+of notes 12.8 and 12.9 (CPU time from note 12.5, the sum of its ngspice
+runs), and a rerun of that bench at slow beside the runs after the change
+(commit 7f3bbfd with only the print of cpu_children_s added, `signoff sim
+signoff/lane.toml return_loss --corner slow -j 1 --out
+build/signoff/rl_slow_before`). After are the runs of commit 954f56d
+(`signoff sim signoff/lane.toml return_loss --corner CORNER -j 1 --out
+build/signoff/rl_CORNER`), one at a time. The CPU time is cpu_children_s,
+the operating system's account of the bench's children.
+
+==============================  ==============  ==============  ==============  ==============
+Figure                          tt              slow_cold       fast            slow
+==============================  ==============  ==============  ==============  ==============
+Return loss before (dB)         11.843          11.015          13.041          10.460
+Return loss after (dB)          11.843          11.015          13.041          10.460
+Capacitance per pad before      339.25          357.41          298.53          389.91
+(fF)
+Capacitance per pad after (fF)  339.25          357.41          298.53          389.91
+CPU time before (s)             570.8           174.0           163.0           1137.6
+CPU time, rerun before (s)                                                      364.3
+CPU time after (s)              175.5           76.0            65.4            48.5
+Operating points that stepped,                                                  5
+rerun before
+Operating points that stepped,  5               2               2               2
+after
+==============================  ==============  ==============  ==============  ==============
+
+The figures agree to the printed digit at every corner, and the bench
+prints each one digit further (10.4596 dB and 389.906 fF at slow, before
+and after). At slow the pads at the seed, at the end of the held run and
+at each AC operating point agree with the rerun before within 0.01 mV. In
+that rerun the held run's own operating point fell to true gmin stepping
+after dynamic gmin stepping failed (189.6 CPU s) and both AC operating
+points to dynamic gmin stepping (135.6 CPU s), as in note 12.5. The CPU
+times of note 12.5 were taken on a busier machine, and the same bench
+took 364.3 CPU s at slow in the rerun where note 12.5 gives 1137.6. The
+tt run of commit 5abcf65, which changed nothing at tt, likewise took
+269.4 CPU s against 570.8. The cost table of the architecture's benches
+section allows 10, 5, 3 and 3 CPU minutes at tt, slow, slow_cold and fast,
+against 2.9, 0.8, 1.3 and 1.1 measured after the change.
+
+12.11 Second starts and the solver at tt
+----------------------------------------
+
+At tt the disabled seed still loses level 0 on dynamic gmin stepping
+(note 12.8, 59.2 CPU s in the tt run of section 12). Its second start is
+now the same operating point solved from the same woken state with every
+HBT off. It still falls to dynamic gmin stepping, but keeps level 0 with
+the pads at -382.79 mV, as the start from 1e-6 S of note 12.8 did, in
+9.6 CPU s against 55.4 CPU s for the wake and seed of that start (run
+folder build/signoff/rl_tt_first on commit 5abcf65).
+
+The off start is no general start below 105 C. As the first route of the
+seeds, it was run by hand on the seed decks of the slow_cold and fast runs
+of commit 096c735, where the plain start converges by plain Newton in 3.3
+to 4.2 CPU s. The table below gives the results.
+
+==========  ======  =========================================  =====================================  ========
+Corner      Enable  Start                                      Result                                 CPU (s)
+==========  ======  =========================================  =====================================  ========
+slow_cold   high    dynamic gmin stepping failed, true gmin    latches balanced, pads at -0.005 mV    13.6
+                    stepping
+slow_cold   low     dynamic gmin stepping failed, true gmin    latches balanced, pads at +0.001 mV    13.7
+                    stepping
+fast        high    dynamic gmin stepping                      xdut.e1_p at +0.203 V against level 0  9.1
+fast        low     dynamic gmin stepping                      level 0, pads at -389.41 mV            7.6
+==========  ======  =========================================  =====================================  ========
+
+On the ports deck of the tt run of commit 5abcf65, an off start after each
+reset made both AC operating points fall to dynamic gmin stepping, where
+the enabled one had converged by plain Newton, and the disabled one again
+came out at the mirror of level 0 (+383.25 mV, 23.3 CPU s). The off start
+is therefore kept to 105 C and to the seed's second start.
+
+The ports deck with both states under `.option klu` (and the deck's own
+rshunt of 1e10) was run by hand at all four corners on the ports decks of
+the runs of commit 096c735 (5abcf65 at slow, whose ports deck is the
+same). The table below sets it beside the bench's
+figures under Sparse from the same runs, where at tt the disabled state
+came from the second ports run under KLU of note 12.9.
+
+==========  =========================================  ==================  ==================  ==================  ==================
+Corner      AC operating points under KLU              Return loss, high   Capacitance, high   CPU under KLU (s)   CPU under Sparse
+                                                       and low (dB)        and low (fF)                            (s)
+==========  =========================================  ==================  ==================  ==================  ==================
+tt          enabled by plain Newton, disabled by       11.8429, 11.8430    339.254, 339.248    62.4                80.9 and 56.9
+            dynamic gmin stepping at -385.05 mV
+slow        both by plain Newton                       10.4596, 10.4596    389.906, 389.902    8.8                 11.8
+slow_cold   both by plain Newton                       11.0151, 11.0152    357.409, 357.395    7.8                 10.3
+fast        both by plain Newton                       13.0406, 13.0406    298.534, 298.533    9.8                 10.2
+==========  =========================================  ==================  ==================  ==================  ==================
+
+Every figure equals that under Sparse to the printed digit at every
+corner. KLU was thus measured on this deck at tt, slow, slow_cold and
+fast, and the bench now solves the ports deck under KLU at every corner in
+one run. The second ports run and the ac_route figures are gone. The
+seeds and the held run stay under Sparse.
+
+At tt five operating points still step: the two wake transients' own
+points, the disabled seed's first route and its second start, and the
+disabled state's AC operating point under KLU, which keeps level 0. At
+slow_cold and fast only the two wake transients' points step.
 
 13. Crossed corners
 ===================

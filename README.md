@@ -119,7 +119,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
 | Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
-| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER` (design note 12) |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.84, 10.46, 11.02 and 13.04 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz | at least 10 dB | `signoff sim signoff/lane.toml return_loss --corner CORNER -j 1` on commit 954f56d, every HBT off at the start of each operating point at 105 C, 175.5, 48.5, 76.0 and 65.4 CPU s (design notes 12.10 and 12.11) |
 | Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 339.3, 389.9, 357.4 and 298.5 fF at tt, slow, slow_cold and fast | | same runs |
 
 ### 2.4 Driver bench
