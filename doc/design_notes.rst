@@ -3725,10 +3725,10 @@ Corner      Enable  Start                                      Result           
 ==========  ======  =========================================  =====================================  ========
 slow_cold   high    dynamic gmin stepping failed, true gmin    latches balanced, pads at -0.005 mV    13.6
                     stepping
-slow_cold   low     dynamic gmin stepping failed, true gmin    latches balanced, pads at +0.001 mV    13.7
+slow_cold   low     dynamic gmin stepping failed, true gmin    latches balanced, pads at +0.001 mV    13.8
                     stepping
-fast        high    dynamic gmin stepping                      xdut.e1_p at +0.203 V against level 0  9.1
-fast        low     dynamic gmin stepping                      level 0, pads at -389.41 mV            7.6
+fast        high    dynamic gmin stepping                      xdut.e1_p at +0.203 V against level 0  9.2
+fast        low     dynamic gmin stepping                      level 0, pads at -389.41 mV            7.7
 ==========  ======  =========================================  =====================================  ========
 
 On the ports deck of the tt run of commit 5abcf65, an off start after each
