@@ -7,16 +7,19 @@ import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
+import hot_start  # noqa: E402
 import level_comparator  # noqa: E402
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
-from signoff_env import bench_environment  # noqa: E402
+from netlist import NetlistError, flatten, logical_lines, read_subcircuits  # noqa: E402
+from signoff_env import bench_environment, report_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOOL = ROOT / "build" / "measure" / "return_loss"
@@ -63,13 +66,13 @@ SETTLE_TIME = 20e-9
 SETTLE_TIME_STEP = 50e-12
 DRIFT_WINDOW = 1e-9
 
-# Second starts, taken only where a seed or an AC operating point loses its
-# level. The disabled comparator stops plain Newton, and dynamic gmin
-# stepping from its usual 1e-3 S can take the latches off their state. A
-# seed then starts its stepping at 1e-6 S (note 12.8), and an AC operating
-# point is solved under KLU, whose stepping kept the level (note 12.9).
-SEED_SECOND_START = (".option gminfactor=1e4",)
-PORT_SECOND_START = (".option klu",)
+# The disabled comparator stops plain Newton at tt, and dynamic gmin stepping
+# from its usual 1e-3 S can take the latches off their state. A seed that
+# loses its level is solved again from the same woken state with every HBT
+# off (note 12.11). The AC operating points are solved under KLU, whose
+# stepping kept the level (note 12.9), and which was measured on this deck
+# at every corner (note 12.11).
+PORT_SOLVER = (".option klu",)
 
 LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
 
@@ -119,6 +122,40 @@ def static_clock():
     return {"p": model_params.cml(0), "n": model_params.cml(1)}
 
 
+def bench_devices(env, circuit):
+    texts = [Path(env["netlist"]).read_text(), (ROOT / "channel" / "channel.spice").read_text()]
+    devices = []
+    try:
+        subcircuits = read_subcircuits(texts)
+        for line in logical_lines("\n".join(circuit)):
+            tokens = line.lower().split()
+            if not tokens[0].startswith("x"):
+                continue
+            positional = [token for token in tokens[1:] if "=" not in token]
+            cell, nodes = positional[-1], positional[:-1]
+            if cell not in subcircuits:
+                raise BenchError(f"{tokens[0]}: {cell} is not defined")
+            ports = subcircuits[cell][0]
+            if len(ports) != len(nodes):
+                raise BenchError(f"{tokens[0]}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
+            flatten(subcircuits, cell, tokens[0], dict(zip(ports, nodes)), devices)
+    except NetlistError as error:
+        raise BenchError(str(error))
+    return devices
+
+
+# At 105 C each operating point starts with every HBT off from nodesets near
+# its solution (see hot_start). reset drops the alters, so they are written
+# again after each one.
+def off_lines(env, circuit, every_corner=False):
+    if not (every_corner or hot_start.hot(env["temp"])):
+        return []
+    lines = hot_start.hbt_off_lines(bench_devices(env, circuit))
+    if not lines:
+        raise BenchError("the bench circuit holds no npn13g2 to start off")
+    return lines
+
+
 # ------------------------------------------------------------------------------
 # Seeds
 # ------------------------------------------------------------------------------
@@ -160,25 +197,67 @@ def seed_session(env, directory):
     return held, expected
 
 
+# At 105 C the copy without self-heating is woken at the corner and its
+# operating point is solved from the woken state with every HBT off, in
+# place of the model parameter runs' wake at 27 C and temperature sweep.
+def copy_seed(env, directory, extra=()):
+    if not hot_start.hot(env["temp"]):
+        return model_params.seed(env, directory, extra=extra)
+    copy = directory / "cells_selft0.spice"
+    copy.write_text(model_params.without_self_heating(Path(env["netlist"]).read_text()))
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+
+    model_params.run_ngspice(directory, "seed_wake", model_params.deck(
+        "output stage at level 0, no self-heating, clocked through two periods", env, copy,
+        model_params.bench_circuit(data, env["vdd"], clock=model_params.wake_clock(), extra=extra),
+        ["set filetype=binary", f"tran 1p {model_params.WAKE_STOP:.6g} 0 {model_params.STEP_TIME_MAX:.6g}",
+         "write seed_wake.raw"]))
+    woken = model_params.point_state(directory / "seed_wake.raw", -1)
+    model_params.check_slices(woken, 0, "seed_wake")
+    wake_file = directory / "seed_wake.inc"
+    model_params.write_plain_nodeset(wake_file, woken, "copy after two clock periods, a guess only")
+    return off_seed(env, directory, copy, wake_file, extra)
+
+
+def off_seed(env, directory, copy, wake_file, extra):
+    data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
+    circuit = model_params.bench_circuit(data, env["vdd"], extra=extra)
+    model_params.run_ngspice(directory, "seed", model_params.deck(
+        "output stage at level 0, no self-heating, clock held low", env, copy, circuit,
+        ["set filetype=binary"] + off_lines(env, circuit, every_corner=True) + ["op", "write seed.raw"],
+        wake_file))
+    state = model_params.point_state(directory / "seed.raw", -1)
+    model_params.check_slices(state, 0, "seed")
+
+    nodeset = directory / "seed.inc"
+    model_params.write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
+    model_params.write_hold(model_params.hold_path(nodeset), state, "copy at level 0, latch nodes held per level")
+    return nodeset
+
+
 def enable_seed(env, directory, enable):
     lines = comparator_lines(env["vdd"], enable)
     folder = directory / f"seed_enable{enable}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        path = model_params.seed(env, folder, extra=lines)
+        path = copy_seed(env, folder, extra=lines)
         suffix = ""
     except ModelParamsError as error:
-        print(f"return_loss: seed with enable {enable}: {error}; it is solved again from a gentler gmin start",
+        copy, wake_file = folder / "cells_selft0.spice", folder / "seed_wake.inc"
+        if not wake_file.exists():
+            raise BenchError(f"seed with enable {enable}: {error}")
+        print(f"return_loss: seed with enable {enable}: {error}; it is solved again with every HBT off",
               flush=True)
         for name in ("seed_wake", "seed"):
             if name in model_params.RUN_SECONDS:
                 model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
         folder = directory / f"seed_enable{enable}_again"
         folder.mkdir(parents=True, exist_ok=True)
-        path = model_params.seed(env, folder, extra=lines + list(SEED_SECOND_START))
+        path = off_seed(env, folder, copy, wake_file, lines)
         suffix = "_again"
     for name in ("seed_wake", "seed"):
-        model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
+        if name in model_params.RUN_SECONDS:
+            model_params.RUN_SECONDS[f"{name}_enable{enable}{suffix}"] = model_params.RUN_SECONDS.pop(name)
     return path
 
 
@@ -244,13 +323,13 @@ def point_session(env, directory, held, expected):
         stop = ends[-1][1]
         step = SETTLE_TIME_STEP if len(ends) > 1 else HELD_TIME_STEP
         run = f"held_level{level}"
-        control = ["set filetype=binary", f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}",
-                   f"write {run}.raw"]
+        circuit = model_params.bench_circuit(
+            data, vdd, clock=static_clock(), extra=comparator_lines(vdd, at_level[0][2], wave))
+        control = ["set filetype=binary"] + off_lines(env, circuit) + [
+            f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}", f"write {run}.raw"]
         model_params.run_ngspice(directory, run, model_params.deck(
             f"output stage, comparator and pads, level {level} held with the clock stopped", env,
-            env["netlist"], model_params.bench_circuit(
-                data, vdd, clock=static_clock(), extra=comparator_lines(vdd, at_level[0][2], wave)),
-            control, held, level=level))
+            env["netlist"], circuit, control, held, level=level))
         path = directory / f"{run}.raw"
         if not path.exists():
             raise BenchError(f"the {run} run wrote no {path.name}; see {run}.log")
@@ -303,16 +382,18 @@ def point_session(env, directory, held, expected):
 # solves the circuit of the points run from that run's end state. The AC
 # analysis keeps its own operating point (keepopinfo) as the plot ahead of
 # its own, where the pads are checked again.
-def port_session(env, directory, nodeset, expected, states=STATES, run="ports", options=()):
+def ports(env, directory, nodeset, expected):
     vdd = env["vdd"]
+    run = "ports"
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
         data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
         line=("linep", "linen"))
-    circuit += ["", ".option keepopinfo"] + list(options)
+    circuit += ["", ".option keepopinfo"] + list(PORT_SOLVER)
+    off = off_lines(env, circuit)
     control = ["set filetype=binary"]
-    for name, level, enable in states:
-        control += state_commands(level, enable) + [
+    for name, level, enable in STATES:
+        control += state_commands(level, enable) + off + [
             f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
             "let ipadp = -i(vportp)",
             "let ipadn = -i(vportn)",
@@ -323,41 +404,20 @@ def port_session(env, directory, nodeset, expected, states=STATES, run="ports", 
     log, _ = model_params.run_ngspice(directory, run, model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
-    for name, _, _ in states:
+    for name, _, _ in STATES:
         if not (directory / f"{name}.raw").exists():
             raise BenchError(f"the {run} run wrote no {name}.raw; see {run}.log")
 
     # each figure must come from an AC analysis's own operating point
     plots = re.findall(r"^ac_operating_point (\S+)", log, re.MULTILINE)
-    if len(plots) != len(states) or not all(plot.startswith("op") for plot in plots):
+    if len(plots) != len(STATES) or not all(plot.startswith("op") for plot in plots):
         raise BenchError(f"the {run} run read its pads from {', '.join(plots) or 'no plot'}, "
                          f"not from each AC operating point; see {run}.log")
     found = model_params.figures(log, run)
-    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in states for item in FIGURE_ITEMS], run)
-    failed = {}
-    for name, level, enable in states:
-        error = state_error(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
-        if error:
-            failed[name] = error
-    return found, failed
-
-
-def ports(env, directory, nodeset, expected):
-    found, failed = port_session(env, directory, nodeset, expected)
-    routes = {name: 1 for name, _, _ in STATES}
-    if failed:
-        for error in failed.values():
-            print(f"return_loss: {error}; the state is solved again under KLU", flush=True)
-        again = [state for state in STATES if state[0] in failed]
-        for name, _, _ in again:
-            (directory / f"{name}.raw").unlink(missing_ok=True)
-            routes[name] = 2
-        retaken, still = port_session(env, directory, nodeset, expected, again, "ports_again",
-                                      PORT_SECOND_START)
-        if still:
-            raise BenchError(next(iter(still.values())))
-        found.update(retaken)
-    return found, routes
+    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in STATES for item in FIGURE_ITEMS], run)
+    for name, level, enable in STATES:
+        check_state(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
+    return found
 
 
 def state_error(name, level, enable, found, expected, run):
@@ -419,9 +479,10 @@ def run(env):
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.RUN_SECONDS.clear()
+    started = time.time()
     held, expected = seed_session(env, directory)
     points, found = point_session(env, directory, held, expected)
-    ac_found, routes = ports(env, directory, points, expected)
+    ac_found = ports(env, directory, points, expected)
 
     results = {name: measure(directory, name) for name, _, _ in STATES}
     worst = min(results, key=lambda name: results[name]["rl_min_db"])
@@ -440,20 +501,35 @@ def run(env):
         figures[f"near_ac_{name}_mv"] = 1e3 * ac_found[f"ac_{name}_near"]
         figures[f"near_seed_{name}_mv"] = 1e3 * expected[name]
         figures[f"held_drift_{name}_mv"] = 1e3 * found[f"{name}_drift"]
-        figures[f"ac_route_{name}"] = routes[name]
     figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
     for name, seconds in model_params.RUN_SECONDS.items():
         figures[f"rl_cpu_s_{name}"] = seconds
     figures["rl_cpu_s_total"] = sum(model_params.RUN_SECONDS.values())
+    stepped = stepped_runs(directory, started)
+    figures["stepped_points"] = sum(stepped.values())
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     print(f"rl_worst_state: {worst}")
+    for name, count in stepped.items():
+        print(f"rl_stepped: {name} {count}")
+
+
+# operating points of this run's ngspice runs that fell to gmin or source stepping
+def stepped_runs(directory, since):
+    stepped = {}
+    for path in sorted(directory.rglob("*.log")):
+        if path.stat().st_mtime >= since:
+            count = hot_start.stepped_points(path.read_text(errors="replace"))
+            if count:
+                stepped[str(path.relative_to(directory).with_suffix(""))] = count
+    return stepped
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("return_loss")
+    report_cpu()
     try:
         run(env)
     except (ModelParamsError, BenchError) as error:
