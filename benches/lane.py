@@ -30,8 +30,8 @@ WORD_PERIOD = 32 * UI                 # CK312M period, 32 symbols per line cycle
 PREAMBLE_WORDS = 1                    # fills the serialiser pipeline
 CHECKED_WORDS = 4                     # 128 PRBS7 symbols
 TAIL_WORDS = 1
-LATENCY_MIN = 3e-9                    # line launch to far end, search range
-LATENCY_MAX = 6.5e-9
+LATENCY_MIN = 4.0e-9                  # line launch to far end, search range about
+LATENCY_MAX = 6.0e-9                  # the 4.9 ns measured at tt and slow
 
 # Bench clock phases: mid-swing crossing of the first rising edge at each
 # source, in ps. One set for every corner. CK625M rises 580 ps after each
