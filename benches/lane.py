@@ -771,34 +771,55 @@ def run_program(path, arguments, directory, log_name, names):
 def model_stage(env, directory, mode):
     import level_comparator
     import model_params
+    from signoff_env import report_cpu
 
-    # The comparator's block run shares no file with the output stage runs.
+    report_cpu()
+
+    # The held levels and the comparator are all that the trim reads, so the
+    # step and supply runs wait for a trim that ends in CAL_DONE. The
+    # comparator's block run shares no file with the output stage runs.
     parameters = directory / "model_params"
     try:
-        _, comparator = side_by_side(lambda: model_params.extract(env, parameters),
-                                    lambda: level_comparator.run(env, parameters))
+        held, comparator = side_by_side(lambda: model_params.extract_held(env, parameters),
+                                        lambda: level_comparator.run(env, parameters))
     except (model_params.ModelParamsError, level_comparator.BenchError) as error:
         fail(f"block runs for the model failed: {error}")
 
-    # extract has printed the model parameter figures
     for name in ("offset_normal_mv", "offset_chopped_mv", "ladder_unit_mv", "decision_time_ns",
                  "pad_load_ff"):
         print(f"comparator_{name} = {comparator['figures'][name]:g}")
+    for name, (seconds, stepped) in comparator["runs"].items():
+        print(f"comparator_cpu_s_{name} = {seconds:.6g}")
+        print(f"comparator_stepped_points_{name} = {stepped}")
+    comparator_stepped = sum(stepped for _, stepped in comparator["runs"].values())
+
+    def totals():
+        seconds, stepped = model_params.totals()
+        print(f"model_cpu_s_total = {seconds:.6g}")
+        print(f"model_stepped_points = {stepped + comparator_stepped}")
 
     trim = run_program(MODEL / "logic" / "biotex_trim", ["--params", str(parameters)], directory,
                        "trim.log", TRIM_FIGURES)
     for name in TRIM_FIGURES:
         print(f"{name} = {trim[name]:g}")
-    if trim["cal_done"] != 1 or trim["cal_fail"] != 0:
-        message = (f"the trim loop on the model did not end in CAL_DONE (cal_done {trim['cal_done']:g}, "
-                   f"cal_fail {trim['cal_fail']:g}, scale code {trim['scale']:g}); see trim.log")
-        # The model bench stops here with cal_fail read as its figure; the lane
-        # bench has no codes to run its lane with, so it fails.
-        if mode == "model":
-            print(f"lane: {message}", file=sys.stderr)
-            sys.exit(0)
-        fail(message)
+
+    # On CAL_FAIL the stage stops with cal_fail as its figure and exits 0, so
+    # that the rows that need the later runs fail for want of a figure.
+    if trim["cal_fail"] != 0:
+        totals()
+        print(f"lane: the trim loop on the model ended in CAL_FAIL (scale code {trim['scale']:g}); "
+              "the step, supply and model runs and the lane are not run; see trim.log", file=sys.stderr)
+        sys.exit(0)
+    if trim["cal_done"] != 1:
+        totals()
+        fail("the trim loop on the model ended in neither CAL_DONE nor CAL_FAIL; see trim.log")
     codes = tuple(int(trim[f"trim{cell}"]) for cell in (1, 2, 3))
+
+    try:
+        model_params.extract_dynamic(env, parameters, held)
+    except model_params.ModelParamsError as error:
+        fail(f"block runs for the model failed: {error}")
+    totals()
 
     model = run_program(MODEL / "biotex_model",
                         ["--params", str(parameters), "--trim", ",".join(str(c) for c in codes)],

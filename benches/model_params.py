@@ -12,10 +12,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist import logical_lines  # noqa: E402
+import hot_start  # noqa: E402
+from netlist import NetlistError, flatten, logical_lines, read_subcircuits  # noqa: E402
 from parallel import side_by_side  # noqa: E402
 import rawfile  # noqa: E402
-from signoff_env import bench_environment  # noqa: E402
+from signoff_env import bench_environment, report_cpu  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,8 +50,7 @@ ARRIVAL_LIMIT = 0.02                   # of the final value, over the window's l
 SUPPLY_STOP = 0.66e-9
 SUPPLY_FROM = 0.28e-9
 
-TEMP_START = 27.0                      # operating points above it are swept up from it
-TEMP_STEPS = 6
+TEMP_START = 27.0                      # the driver bench's retakes at 27 C
 
 # Held state. Every held point's PADP - PADN must lie within PAD_TOLERANCE of
 # one pad unit (the near-end level step at trim code 8) of its level's value.
@@ -82,6 +82,7 @@ FAILURE_MARKERS = ("simulation(s) aborted", "timestep too small", "no convergenc
 
 
 RUN_SECONDS = {}
+STEPPED = {}
 
 
 def run_ngspice(directory, name, text):
@@ -96,6 +97,7 @@ def run_ngspice(directory, name, text):
     RUN_SECONDS[name] = seconds
     log_path = directory / f"{name}.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    STEPPED[name] = hot_start.stepped_points(log)
     if process.returncode != 0:
         raise ModelParamsError(f"the {name} run failed (ngspice {process.returncode}); see {name}.log")
     for line in log.splitlines():
@@ -138,44 +140,55 @@ def require(found, names, run):
                                + (" and more" if len(missing) > 4 else "") + f"; see {run}.log")
 
 
-def print_lines(pairs, env=None):
-    # After a temperature sweep the node vectors hold every sweep point and
-    # the last is the corner's, while device parameters hold only the last.
-    swept = env is not None and temperature_sweep(env)
+def print_lines(pairs):
     lines = []
     for name, expression in pairs:
-        lines.append(f"let fig_{name} = {expression}")
-        if swept and "@" not in expression:
-            lines.append(f"let fig_{name} = fig_{name}[{TEMP_STEPS}]")
-        lines.append(f"print fig_{name}")
+        lines += [f"let fig_{name} = {expression}", f"print fig_{name}"]
     return lines
 
 
 # ------------------------------------------------------------------------------
-# Operating point at the corner's temperature
+# Hot start
 # ------------------------------------------------------------------------------
-# At 105 C plain Newton from a fresh start fails on every circuit with an
-# npn13G2 pair held off to one side, down to a two-transistor CML pair on
-# ideal sources, and the kit's quasi-saturation branch (rci, vo, hrcf) is
-# where it stalls. Each start then costs gmin stepping. The same points
-# converge by plain Newton at 27 C and stay converged when the temperature
-# is raised from there in steps, so above TEMP_START every operating point
-# is taken as the last point of such a sweep, from a seed made at TEMP_START.
-
-def corner_temperature(env):
-    return env["temp"]
-
+# ngspice starts an HBT that is not marked off at VBE = Vcrit, which at 105 C
+# with self-heating meets a NaN in the temperature limiter, and every such
+# operating point then falls to gmin stepping. In a hot corner each analysis
+# therefore starts with every HBT marked off, from nodesets near the point.
 
 def temperature_sweep(env):
-    return corner_temperature(env) > TEMP_START + 1
+    """Whether the driver bench carries its held points up from TEMP_START."""
+    return env["temp"] > TEMP_START + 1
 
 
-def solve(env):
-    if not temperature_sweep(env):
-        return ["op"]
-    temperature = corner_temperature(env)
-    step = (temperature - TEMP_START) / TEMP_STEPS
-    return [f"dc temp {number(TEMP_START)} {number(temperature)} {number(step)}"]
+def hbt_off(env, netlist, circuit):
+    """The off lines for every HBT of the bench circuit, none below the hot limit."""
+    if not hot_start.hot(env["temp"]):
+        return []
+    try:
+        subcircuits = read_subcircuits([Path(netlist).read_text()])
+        devices = []
+        for line in logical_lines("\n".join(circuit)):
+            tokens = line.lower().split()
+            positional = [token for token in tokens[1:] if "=" not in token]
+            if tokens[0].startswith("x") and positional and positional[-1] in subcircuits:
+                ports = subcircuits[positional[-1]][0]
+                flatten(subcircuits, positional[-1], tokens[0], dict(zip(ports, positional[:-1])), devices)
+    except NetlistError as error:
+        raise ModelParamsError(str(error))
+    lines = hot_start.hbt_off_lines(devices)
+    if not lines:
+        raise ModelParamsError("the bench circuit holds no HBT to start off")
+    return lines
+
+
+def started(control, off):
+    """control with the off lines ahead of it and after every reset, which drops alters."""
+    lines = list(off)
+    for line in control:
+        lines.append(line)
+        if line.strip() == "reset":
+            lines += off
+    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -264,7 +277,7 @@ def bench_circuit(data, vdd, trim=TRIM_RESET, clock=None, extra=(), line=("padp"
     return lines
 
 
-def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0, hold=None):
+def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0, hold=None, off=False):
     lines = [
         title,
         f".include {env['header']}",
@@ -280,6 +293,8 @@ def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0, ho
         lines += ["", f".include {nodeset}"]
     if hold:
         lines += [f".include {hold}"]
+    if off:
+        control = started(control, hbt_off(env, netlist, circuit))
     lines += ["", ".control"] + control + ["echo run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -445,15 +460,13 @@ def seed(env, directory, extra=()):
     copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
-    # Where the seed is a temperature sweep, the copy is woken at the sweep's
-    # start. A state woken at 105 C and solved at 27 C came out with every
-    # latch balanced.
-    wake = [f"option temp={number(TEMP_START)}"] if temperature_sweep(env) else []
+    # The wake's own operating point has nothing to start from and is the
+    # one point of the stage left to stepping.
     run_ngspice(directory, "seed_wake", deck(
         "output stage at level 0, no self-heating, clocked through two periods", env, copy,
         bench_circuit(data, env["vdd"], clock=wake_clock(), extra=extra),
-        wake + ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
-                "write seed_wake.raw"]))
+        ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
+         "write seed_wake.raw"], off=True))
     woken = point_state(directory / "seed_wake.raw", -1)
     check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
@@ -461,25 +474,15 @@ def seed(env, directory, extra=()):
 
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
-        bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary"] + solve(env) + ["write seed.raw"],
-        wake_file))
-    start, state = point_states(directory / "seed.raw", (0, -1))
+        bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary", "op", "write seed.raw"],
+        wake_file, off=True))
+    state = point_state(directory / "seed.raw", -1)
     check_slices(state, 0, "seed")
-
-    # The sweep's first point seeds the sweeps of the heated runs.
-    if temperature_sweep(env):
-        check_slices(start, 0, "seed")
-        write_nodeset(directory / "seed_start.inc", start,
-                      f"copy at level 0 and {number(TEMP_START)} C, latches swapped per level, a guess only")
 
     nodeset = directory / "seed.inc"
     write_nodeset(nodeset, state, "copy at level 0, latches swapped per level, a guess only")
     write_hold(hold_path(nodeset), state, "copy at level 0, latch nodes held per level")
     return nodeset
-
-
-def start_seed(env, nodeset):
-    return nodeset.parent / "seed_start.inc" if temperature_sweep(env) else nodeset
 
 
 def write_plain_nodeset(path, state, title):
@@ -560,7 +563,7 @@ def held_point(env, directory, name, pairs, nodeset, level=0, tap=0, trim=TRIM_R
     log, _ = run_ngspice(directory, name, deck(
         title or f"output stage held at level {level}, tap code {tap}, trim code {trim}, self-heating on",
         env, netlist or env["netlist"], circuit, control, nodeset, level=level, tap=tap,
-        hold=hold or hold_path(nodeset)))
+        hold=hold or hold_path(nodeset), off=True))
     found = figures(log, name)
     require(found, [figure for figure, _ in pairs], name)
     if expected is not None:
@@ -652,66 +655,77 @@ def held_pairs(level):
     ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
 
 
-def held_figures(level, env):
-    return print_lines(held_pairs(level), env)
+def held_figures(level):
+    return print_lines(held_pairs(level))
 
 
-def pad_figure(name, env):
-    return print_lines([(name, "v(padp) - v(padn)")], env)
+def pad_figure(name):
+    return print_lines([(name, "v(padp) - v(padn)")])
 
 
-def tap_figures(code, env=None):
-    return print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)], env)
+def tap_figures(code):
+    return print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)])
+
+
+def tap_sweep(env, directory, nodeset, code):
+    """Tap currents and pads at code, the set tap gates swept together from tap code 0.
+
+    An operating point at a nonzero tap code from the tap-0 seed fell to gmin
+    stepping at 105 C even from the HBT-off start, and left the latches
+    balanced. Each point of a sweep starts from the last, so only its first
+    point, at tap code 0, starts from the seed.
+    """
+    vdd = env["vdd"]
+    data = {cell: data_dc(cell) for cell in (1, 2, 3)}
+    name = f"tap_code{code}"
+    circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
+    circuit.append("vtapsweep tapsweep 0 0")
+    circuit += [f"vtap{bit} tap{bit} {'tapsweep' if (code >> bit) & 1 else '0'} 0" for bit in range(3)]
+    control = ["set filetype=binary", f"dc vtapsweep 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}"]
+    pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
+    pairs.append((f"pads_tap{code}", "v(padp) - v(padn)"))
+    for figure, expression in pairs:
+        control.append(f"let fig_{figure} = {expression}")
+        if "@" not in expression:
+            control.append(f"let fig_{figure} = fig_{figure}[length(fig_{figure}) - 1]")
+        control.append(f"print fig_{figure}")
+    control.append(f"write {name}.raw")
+    log, seconds = run_ngspice(directory, name, deck(
+        f"output stage, tap gates of code {code} swept from 0 at level 0, self-heating on", env, env["netlist"],
+        circuit, control, nodeset, off=True))
+    return figures(log, name), seconds
 
 
 def operating_points(env, directory, nodeset):
     vdd = env["vdd"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
-    control = solve(env) + held_figures(0, env)
-
-    # An alter after a temperature sweep corrupts ngspice's heap (it aborted
-    # with "double free or corruption" at the end of the session), so each
-    # code then starts from a reset circuit.
-    fresh = ["reset"] if temperature_sweep(env) else []
+    control = ["set filetype=binary", "op"] + held_figures(0)
 
     # trim codes, all three cells at once
     for code in TRIM_CODES:
-        control += fresh + alter_codes(vdd, trim=code) + solve(env)
+        control += alter_codes(vdd, trim=code) + ["op"]
         control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
-                                for cell in (1, 2, 3)], env) + pad_figure(f"pads_trim{code}", env)
-    control += fresh + alter_codes(vdd, trim=TRIM_RESET)
+                                for cell in (1, 2, 3)]) + pad_figure(f"pads_trim{code}")
+    control += alter_codes(vdd, trim=TRIM_RESET)
 
-    # tap codes; above TEMP_START the nonzero ones run in their own session
-    separate = TAP_CODES[1:] if temperature_sweep(env) else ()
+    # tap codes; in a hot corner the nonzero ones are swept in sessions of
+    # their own
+    swept = TAP_CODES[1:] if hot_start.hot(env["temp"]) else ()
     for code in TAP_CODES:
-        if code not in separate:
-            control += alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
-            control += pad_figure(f"pads_tap{code}", env)
+        if code not in swept:
+            control += alter_codes(vdd, tap=code) + ["op"] + tap_figures(code) + pad_figure(f"pads_tap{code}")
 
     # held levels; reset drops the alters and loads the nodeset of the level
     for level in LEVELS[1:]:
-        control += [f"alterparam lvl = {level}", "reset"] + solve(env) + held_figures(level, env)
+        control += [f"alterparam lvl = {level}", "reset", "op"] + held_figures(level)
 
     def main_session():
         return run_ngspice(directory, "operating_points", deck(
             "output stage operating points, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), control, start_seed(env, nodeset)))
+            bench_circuit(data, vdd), control, nodeset, off=True))
 
-    # A nonzero tap code from the tap-0 seed needs gmin stepping even at
-    # TEMP_START, though less of it than at the corner. Each such code gets
-    # a session of its own, which also keeps its alters ahead of any sweep,
-    # and the one at the step run's tap code keeps its point as that run's
-    # seed.
-    def tap_session(code):
-        name = f"tap_code{code}"
-        tap_control = ["set filetype=binary"] + alter_codes(vdd, tap=code) + solve(env) + tap_figures(code, env)
-        tap_control += pad_figure(f"pads_tap{code}", env) + [f"write {name}.raw"]
-        tap_log, tap_cpu = run_ngspice(directory, name, deck(
-            f"output stage at tap code {code}, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), tap_control, start_seed(env, nodeset)))
-        return figures(tap_log, name), tap_cpu
-
-    (log, cpu), *taps = side_by_side(main_session, *[lambda code=code: tap_session(code) for code in separate])
+    (log, cpu), *taps = side_by_side(main_session, *[lambda code=code: tap_sweep(env, directory, nodeset, code)
+                                                     for code in swept])
     found = figures(log, "operating_points")
     for tap_found, tap_cpu in taps:
         found.update(tap_found)
@@ -726,7 +740,7 @@ def operating_points(env, directory, nodeset):
     before = set(RUN_SECONDS)
     found["held_retakes"] = len(check_points(env, directory, nodeset, found))
     cpu += sum(seconds for name, seconds in RUN_SECONDS.items() if name not in before)
-    for code in separate:
+    for code in swept:
         if code != TAP_STEP_CODE:
             (directory / f"tap_code{code}.raw").unlink(missing_ok=True)
     return found, cpu
@@ -809,13 +823,13 @@ def tap_seed(env, directory, nodeset):
             pass
 
     partial = directory / "seed_without_taps.inc"
-    partial.write_text("\n".join(line for line in start_seed(env, nodeset).read_text().splitlines()
+    partial.write_text("\n".join(line for line in nodeset.read_text().splitlines()
                                  if not TAP_NODE.match(line.partition("v(")[2].partition(")")[0])) + "\n")
     try:
         run_ngspice(directory, "tap_point", deck(
             f"output stage at tap code {TAP_STEP_CODE}, level 0, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), ["set filetype=binary"] + solve(env) + ["write tap_point.raw"], partial,
-            tap=TAP_STEP_CODE))
+            bench_circuit(data, vdd), ["set filetype=binary", "op", "write tap_point.raw"], partial,
+            tap=TAP_STEP_CODE, off=True))
         state = point_state(directory / "tap_point.raw", -1)
         check_slices(state, 0, "tap_point")
     except ModelParamsError as first:
@@ -825,7 +839,7 @@ def tap_seed(env, directory, nodeset):
             run_ngspice(directory, "tap_sweep", deck(
                 "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
                 circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
-                          "write tap_sweep.raw"], nodeset))
+                          "write tap_sweep.raw"], nodeset, off=True))
             state = point_state(directory / "tap_sweep.raw", -1)
             check_slices(state, 0, "tap_sweep")
         except ModelParamsError as second:
@@ -873,7 +887,7 @@ def step_runs(env, directory, nodeset, points=None):
                    f"write {name}.raw " + " ".join(STEP_VECTORS)]
         _, seconds = run_ngspice(directory, name, deck(
             f"output stage, main cell 1 data step at tap code {code}, self-heating on", env,
-            env["netlist"], bench_circuit(data, vdd), control, seed_file, tap=code, hold=hold))
+            env["netlist"], bench_circuit(data, vdd), control, seed_file, tap=code, hold=hold, off=True))
         path = directory / f"{name}.raw"
         if not path.exists():
             raise ModelParamsError(f"the {name} run wrote no {path.name}; see {name}.log")
@@ -957,7 +971,7 @@ def supply_runs(env, directory, nodeset, points=None):
                    f"write {run}.raw v(c5_p) v(c5_n) v(xdut.mc1_p) v(xdut.mc1_n) v(vcc_die) v(padp) v(padn)"]
         _, seconds = run_ngspice(directory, run, deck(
             f"output stage 5 GHz path at VCC {delta * 1e3:+.0f} mV, self-heating on", env, env["netlist"],
-            bench_circuit(data, vdd), control, nodeset, hold=hold))
+            bench_circuit(data, vdd), control, nodeset, hold=hold, off=True))
 
         path = directory / f"{run}.raw"
         if not path.exists():
@@ -1049,15 +1063,7 @@ def near_end_line(points):
     return float(slope), float(offset)
 
 
-def write_parameters(directory, points, steps, supply):
-    edge, tap_edge = steps["edge"], steps["tap_edge"]
-    write_file(directory, "step_main.txt", step_lines(
-        "main cell 1 data 0 to 1 at trim code 8, tap code 0",
-        points[f"main1_code{TRIM_RESET}"], edge, *steps["main"]))
-    write_file(directory, "step_tap.txt", step_lines(
-        f"tap cell 1 data 0 to 1 at tap code {TAP_STEP_CODE}",
-        points[f"tap1_code{TAP_STEP_CODE}"], tap_edge, *steps["tap"]))
-
+def write_held(directory, points):
     check_held(points)
     load, offset = near_end_line(points)
     lines = ["# cell currents, load and rail offset at the near end"]
@@ -1071,6 +1077,17 @@ def write_parameters(directory, points, steps, supply):
     lines += [f"level {level} {points[f'level{level}_near']:.6e} {points[f'level{level}_far']:.6e} "
               f"{points[f'level{level}_vcc_current']:.6e}" for level in LEVELS]
     write_file(directory, "held.txt", lines)
+    return load, offset
+
+
+def write_dynamic(directory, points, steps, supply):
+    edge, tap_edge = steps["edge"], steps["tap_edge"]
+    write_file(directory, "step_main.txt", step_lines(
+        "main cell 1 data 0 to 1 at trim code 8, tap code 0",
+        points[f"main1_code{TRIM_RESET}"], edge, *steps["main"]))
+    write_file(directory, "step_tap.txt", step_lines(
+        f"tap cell 1 data 0 to 1 at tap code {TAP_STEP_CODE}",
+        points[f"tap1_code{TAP_STEP_CODE}"], tap_edge, *steps["tap"]))
 
     vcc_die = float(np.mean([points[f"level{level}_vcc_die"] for level in LEVELS]))
     write_file(directory, "supply.txt", [
@@ -1078,32 +1095,41 @@ def write_parameters(directory, points, steps, supply):
         f"delay_s_per_mv {supply['delay_per_mv']:.6e}",
         f"vcc_v {vcc_die:.6f}",
     ])
-    return load, offset, vcc_die
+    return vcc_die
 
 
 # ------------------------------------------------------------------------------
 # Block runs at one corner
 # ------------------------------------------------------------------------------
+# The held stage writes cells.txt and held.txt, all that the trim reads
+# besides the comparator's file, and the step and supply stage the rest.
 
-def extract(env, directory):
+PARAMETER_FILES = ("step_main.txt", "step_tap.txt", "cells.txt", "held.txt", "supply.txt")
+
+
+def print_figures(summary):
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def print_runs(names):
+    for name in names:
+        print(f"model_cpu_s_{name} = {RUN_SECONDS[name]:.6g}", flush=True)
+        print(f"model_stepped_points_{name} = {STEPPED[name]}", flush=True)
+
+
+def extract_held(env, directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    for name in ("step_main.txt", "step_tap.txt", "cells.txt", "held.txt", "supply.txt"):
+    for name in PARAMETER_FILES:
         (directory / name).unlink(missing_ok=True)
 
     RUN_SECONDS.clear()
+    STEPPED.clear()
     nodeset = seed(env, directory)
     points, _ = operating_points(env, directory, nodeset)
-    (steps, _), (supply, _) = side_by_side(lambda: step_runs(env, directory, nodeset, points),
-                                           lambda: supply_runs(env, directory, nodeset, points))
-    load, offset, vcc_die = write_parameters(directory, points, steps, supply)
-
-    main_grid, main_rows = steps["main"]
-    tap_grid, tap_rows = steps["tap"]
-    tail = 2 * int(PAIR / ROW_STEP)
-    summary = {
-        "model_main_step_final_mv": 1e3 * float(np.mean(main_rows[-tail:])),
-        "model_tap_step_final_mv": 1e3 * float(np.mean(tap_rows[-tail:])),
+    load, offset = write_held(directory, points)
+    print_figures({
         "model_held_far_step_mv": 1e3 * (points["level1_far"] - points["level0_far"]),
         "model_load_ohm": load,
         "model_rail_offset_mv": 1e3 * offset,
@@ -1111,32 +1137,57 @@ def extract(env, directory):
         "model_tap_code7_ma": 1e3 * points[f"tap1_code{TAP_STEP_CODE}"],
         "model_held_far_swing_mv": 1e3 * (points["level3_far"] - points["level0_far"]),
         "model_vcc_current_ma": 1e3 * points["level0_vcc_current"],
+        "model_pads_level0_mv": 1e3 * points["level0_near"],
+        "model_pads_level3_mv": 1e3 * points["level3_near"],
+        "model_pads_tolerance_mv": 1e3 * PAD_TOLERANCE * pad_unit(points),
+        "model_points_held_again": points["held_retakes"],
+    })
+    print_runs(list(RUN_SECONDS))
+    return {"nodeset": nodeset, "points": points}
+
+
+def extract_dynamic(env, directory, held):
+    directory = Path(directory)
+    nodeset, points = held["nodeset"], held["points"]
+    before = set(RUN_SECONDS)
+    (steps, _), (supply, _) = side_by_side(lambda: step_runs(env, directory, nodeset, points),
+                                           lambda: supply_runs(env, directory, nodeset, points))
+    vcc_die = write_dynamic(directory, points, steps, supply)
+
+    main_rows, tap_rows = steps["main"][1], steps["tap"][1]
+    tail = 2 * int(PAIR / ROW_STEP)
+    print_figures({
+        "model_main_step_final_mv": 1e3 * float(np.mean(main_rows[-tail:])),
+        "model_tap_step_final_mv": 1e3 * float(np.mean(tap_rows[-tail:])),
         "model_vcc_die_v": vcc_die,
         "model_edge_to_cell_ps": 1e12 * steps["main_delay"],
         "model_delay_ps_per_mv": 1e12 * supply["delay_per_mv"],
         "model_main_drift_mv": 1e3 * steps["main_drift"],
         "model_tap_drift_mv": 1e3 * steps["tap_drift"],
-        "model_pads_level0_mv": 1e3 * points["level0_near"],
-        "model_pads_level3_mv": 1e3 * points["level3_near"],
         "model_pads_step_tap0_mv": 1e3 * steps["pads_tap0"],
         "model_pads_step_tap7_mv": 1e3 * steps["pads_tap7"],
         "model_pads_step_tap7_expected_mv": 1e3 * expected_pads(points, 0, tap=TAP_STEP_CODE),
         "model_pads_supply_high_mv": 1e3 * supply["pads_high"],
         "model_pads_supply_low_mv": 1e3 * supply["pads_low"],
-        "model_pads_tolerance_mv": 1e3 * PAD_TOLERANCE * pad_unit(points),
-        "model_points_held_again": points["held_retakes"],
-    }
-    for name, seconds in RUN_SECONDS.items():
-        summary[f"model_cpu_s_{name}"] = seconds
-    summary["model_cpu_s_total"] = sum(RUN_SECONDS.values())
-    for name, value in summary.items():
-        print(f"{name} = {value:.6g}", flush=True)
-    return summary
+    })
+    print_runs([name for name in RUN_SECONDS if name not in before])
+
+
+def totals():
+    return sum(RUN_SECONDS.values()), sum(STEPPED.values())
+
+
+def extract(env, directory):
+    extract_dynamic(env, directory, extract_held(env, directory))
+    seconds, stepped = totals()
+    print(f"model_cpu_s_total = {seconds:.6g}")
+    print(f"model_stepped_points = {stepped}")
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("model_params")
+    report_cpu()
     try:
         extract(env, env["dir"])
     except ModelParamsError as error:

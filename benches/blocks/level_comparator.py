@@ -11,6 +11,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import hot_start  # noqa: E402
+import model_params  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
 from parallel import side_by_side  # noqa: E402
 import rawfile  # noqa: E402
@@ -156,27 +158,47 @@ def bench_circuit(env, pads, ref=3, chop=0, chop_waveform=None):
 
 # At -40 C a sweep point that Newton does not solve within itl2's default
 # of 50 iterations falls to gmin and source stepping from scratch, which the
-# thermal limiter's NaN defeats. itl2 is therefore raised to 500.
-def deck(title, env, body, control):
+# thermal limiter's NaN defeats. itl2 is therefore raised to 500. In a hot
+# corner every session starts each HBT off from the seed's nodesets.
+def deck(title, env, body, control, netlist=None, seed=None):
+    netlist = netlist or env["netlist"]
     lines = [
         title,
         f".include {env['header']}",
-        f".include {env['netlist']}",
+        f".include {netlist}",
         f".include {os.environ['PDK_ROOT']}/{STDCELL}",
         ".option warn=1 maxwarns=20 rshunt=1e12 itl2=500",
         "",
-    ] + body + ["", ".control", "set noaskquit", "set filetype=binary"] + control + [
+    ] + body
+    if seed:
+        lines += ["", f".include {seed}"]
+    try:
+        control = model_params.started(control, model_params.hbt_off(env, netlist, body))
+    except model_params.ModelParamsError as error:
+        raise BenchError(str(error))
+    lines += ["", ".control", "set noaskquit", "set filetype=binary"] + control + [
         "echo session_complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+RUN_SECONDS = {}
+STEPPED = {}
+
+
 def run_ngspice(directory, name, text):
     (directory / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    log = (directory / f"{name}.log").read_text(errors="replace")
-    if run.returncode != 0:
-        raise BenchError(f"{name} run failed (ngspice {run.returncode}); see {name}.log")
+
+    # Sessions go side by side, so each one's CPU time is its own child's.
+    process = subprocess.Popen(["ngspice", "-b", "-o", f"{name}.log", f"{name}.sp"], cwd=directory,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    RUN_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    log_path = directory / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    STEPPED[name] = hot_start.stepped_points(log)
+    returncode = os.waitstatus_to_exitcode(status)
+    if returncode != 0:
+        raise BenchError(f"{name} run failed (ngspice {returncode}); see {name}.log")
     for marker in ("simulation(s) aborted", "Timestep too small", "no convergence",
                    "doAnalyses:", "iteration limit reached", "measure failed"):
         if marker.lower() in log.lower():
@@ -235,7 +257,31 @@ def static_pads(env):
     return rail - 0.385, rail
 
 
-def ladder_session(env, directory, scales, name):
+# A seed value left on a node that a control sets sends the first Newton
+# steps after an alter into the thermal limiter's NaN, so the seed leaves
+# those nodes out.
+CONTROL_NODE = re.compile(r"^((ref_sel\d|chop|enable|scale\d)(_src)?|"
+                          r"xdut\.(vs\d|vtc|vtn|chop_n|en_n|r[01]_n|[sm][13]a|s[pm]\d|g[pm]\d|x\w+\.inv))$")
+
+
+def seed_session(env, directory):
+    """Nodesets for a hot corner, from an operating point of a copy without self-heating."""
+    copy = directory / "comparator_selft0.spice"
+    copy.write_text(model_params.without_self_heating(Path(env["netlist"]).read_text()))
+    run_ngspice(directory, "comparator_seed",
+                deck("level comparator at the reset scale, no self-heating", env,
+                     bench_circuit(env, static_pads(env)), ["op", "write comparator_seed.raw"], netlist=copy))
+    try:
+        state = model_params.point_state(directory / "comparator_seed.raw", -1)
+    except model_params.ModelParamsError as error:
+        raise BenchError(str(error))
+    seed = directory / "comparator_seed.inc"
+    state = {node: value for node, value in state.items() if not CONTROL_NODE.match(node)}
+    model_params.write_plain_nodeset(seed, state, "comparator copy at the reset scale, a guess only")
+    return seed
+
+
+def ladder_session(env, directory, scales, name, seed=None):
     control = alter_controls(env, ref=3, chop=0)
     for scale in scales:
         control += alter_controls(env, scale=scale)
@@ -246,10 +292,10 @@ def ladder_session(env, directory, scales, name):
         control += [f"write ladder_s{scale}.raw all"]
     return run_ngspice(directory, name,
                        deck(f"level comparator, ladder at scale codes {scales[0]} to {scales[-1]}", env,
-                            bench_circuit(env, static_pads(env)), control))
+                            bench_circuit(env, static_pads(env)), control, seed=seed))
 
 
-def static_session(env, directory, taps, loads):
+def static_session(env, directory, taps, loads, seed=None):
     vdd = env["vdd"]
     rail = env["vcc"] + RAIL_OFFSET
 
@@ -287,7 +333,7 @@ def static_session(env, directory, taps, loads):
     if not loads:
         return run_ngspice(directory, f"trips_{tag(taps[0])}",
                            deck(f"level comparator, trip points at tap {tag(taps[0])}", env,
-                                bench_circuit(env, static_pads(env)), control))
+                                bench_circuit(env, static_pads(env)), control, seed=seed))
 
     # pad load with the comparator on, held at level 3 against +3 units
     control += alter_controls(env, ref=3, chop=0)
@@ -324,7 +370,7 @@ def static_session(env, directory, taps, loads):
 
     return run_ngspice(directory, "static",
                        deck("level comparator, trip points and pad load", env,
-                            bench_circuit(env, static_pads(env)), control))
+                            bench_circuit(env, static_pads(env)), control, seed=seed))
 
 
 # ------------------------------------------------------------------------------
@@ -333,7 +379,7 @@ def static_session(env, directory, taps, loads):
 # padp sits one trim code beyond the later of the two trip points at +1
 # unit, so chop flips the decision with the least input the trim relies on.
 
-def transient_session(env, directory, static):
+def transient_session(env, directory, static, seed=None):
     vdd = env["vdd"]
     rail = env["vcc"] + RAIL_OFFSET
     low = rail - static["drop_p1"]
@@ -355,7 +401,7 @@ def transient_session(env, directory, static):
     return run_ngspice(directory, "transient",
                        deck("level comparator, decision time after chop", env,
                             bench_circuit(env, (low, low + beyond), ref=1,
-                                          chop_waveform=waveform), control))
+                                          chop_waveform=waveform), control, seed=seed))
 
 
 # ------------------------------------------------------------------------------
@@ -392,14 +438,19 @@ def run(env, directory):
 
     # The ladder's operating points and the trip sweeps are most of the
     # block's time, so they run in sessions side by side.
+    RUN_SECONDS.clear()
+    STEPPED.clear()
+    seed = seed_session(env, directory) if hot_start.hot(env["temp"]) else None
     chunks = [SCALES[start:start + LADDER_CHUNK] for start in range(0, len(SCALES), LADDER_CHUNK)]
-    runs = side_by_side(*[lambda j=j: static_session(env, directory, (j,), loads=j == 3) for j in (3, 1, -1, -3)],
-                        *[lambda chunk=chunk, index=index: ladder_session(env, directory, chunk, f"ladder{index}")
+    runs = side_by_side(*[lambda j=j: static_session(env, directory, (j,), loads=j == 3, seed=seed)
+                          for j in (3, 1, -1, -3)],
+                        *[lambda chunk=chunk, index=index: ladder_session(env, directory, chunk, f"ladder{index}",
+                                                                          seed)
                           for index, chunk in enumerate(chunks)])
     static = {}
     for figures in runs:
         static.update(figures)
-    transient = transient_session(env, directory, static)
+    transient = transient_session(env, directory, static, seed)
 
     extremes = Extremes(devices)
     raws = [f"ladder_s{scale}.raw" for scale in SCALES]
@@ -467,6 +518,7 @@ def run(env, directory):
 
     write_parameters(directory, results)
     results["figures"] = figures
+    results["runs"] = {name: (RUN_SECONDS[name], STEPPED[name]) for name in RUN_SECONDS}
     results["devices"] = devices_named
     return results
 
@@ -485,6 +537,10 @@ def main():
         print(f"{name} = {value:.6g}")
     for name, device in results["devices"].items():
         print(f"{name}: {device}")
+    for name, (seconds, stepped) in results["runs"].items():
+        print(f"cpu_s_{name} = {seconds:.6g}")
+        print(f"stepped_points_{name} = {stepped}")
+    print(f"stepped_points = {sum(stepped for _, stepped in results['runs'].values())}")
     print(f"seed = {os.environ.get('SIGNOFF_SEED', 'none')}")
 
 
