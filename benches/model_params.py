@@ -485,6 +485,11 @@ def seed(env, directory, extra=()):
     return nodeset
 
 
+def start_seed(env, nodeset):
+    """The driver bench's start file, now the corner's own seed at every corner."""
+    return nodeset
+
+
 def write_plain_nodeset(path, state, title):
     lines = [f"* {title}"]
     lines += [f".nodeset v({node})={value:.7g}" for node, value in sorted(state.items()) if node != "0"]

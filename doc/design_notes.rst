@@ -1746,6 +1746,53 @@ make the bench hold at every corner. The holds were therefore not taken
 into the circuit, which stays as in note 9.11, and the return_loss row
 stays pending at tt.
 
+9.14 Operating points at 105 C
+-----------------------------
+
+At slow every operating point of the block's sessions fell to dynamic gmin
+stepping, 50 of them in the model bench's run before the change below: the
+32 ladder points, the point at the reset scale in each of the four trip
+sessions, the first point of each of the eight trip sweeps, the three AC
+points of the pad load, the two bias-off points and the transient's own
+point. ngspice starts every HBT that is not marked
+off at VBE = Vcrit, which at 105 C with self-heating meets the temperature
+limiter's NaN (kit notes, section 2).
+
+In a hot corner each session now starts every analysis with every HBT of
+the comparator and the bias block marked off, from the nodesets of a seed.
+The seed is an operating point of a copy without self-heating in the same
+testbench at the reset scale, with the selection at +3 units and chop
+clear. It leaves out every node that a control sets: the selection, chop,
+enable and scale inputs, the gates' inverters, the tail gates vtc and vtn
+and the selection lines. With those nodes in the seed every ladder point
+but the seed's own scale code fell to gmin stepping, because a stale value
+on a gate after an alter sends the first Newton steps into the NaN, as in
+the output stage's code switches (note 10.3). Below 27 C and at tt the
+sessions start as before, from no seed.
+
+The following table gives the points that still stepped at slow in the
+model bench of note 10.14 (run model_slow). Each was dynamic gmin stepping
+except the point without IREF, which went on to true gmin stepping.
+
+=============================  ============================================
+Session                        Points that stepped
+=============================  ============================================
+comparator_seed                the seed itself, from no nodesets
+ladder0, ladder1               scale codes 0, 1, 4, 5 and 10
+static (trips at +3 units)     first point of the sweep with chop set,
+                               enable clear, and IREF at 0
+trips_p1, trips_m1             first point of the sweep with chop set
+trips_m3                       first points of both sweeps
+=============================  ============================================
+
+The chopped sweeps start with the other pair of tails on, so their emitter
+and collector nodes lie far from the seed's, and the same holds for the
+ladder points on the far side of the comparator's trip from the seed. A
+second seed with chop set, in sessions split by chop, is the next step and
+was not tried. comparator.txt came out equal to the run before the change
+in every value but the +1 and -1 unit taps at scale code 22, which moved by
+1 uV (141.505 to 141.504 mV). The comparator's sessions took 361 CPU s.
+
 10. Model parameters
 ====================
 
@@ -2104,6 +2151,130 @@ tap-7 step run with its seed (about 200 s). The comparator's block run at
 slow took 1232 CPU s in all and 11.2 minutes of wall time under the same
 load, beside it (`signoff sim signoff/lane.toml blk_level_comparator
 --corner slow`).
+
+10.14 Operating points at 105 C from the HBT-off start
+------------------------------------------------------
+
+The temperature sweeps of note 6.9 took the output stage's operating points
+at slow by plain Newton, but every transient's own operating point, the held
+retakes and the nonzero tap codes still fell to gmin stepping (17 points in
+the run below), and the stage took about 12 CPU minutes for its output
+stage runs. The cause is where ngspice starts an HBT, not the quasi-saturation
+branch that note 6.9 suspected (kit notes, section 2). In a hot corner every
+analysis of the model parameter runs now starts with every HBT of the bench
+circuit marked off, one alter line per HBT (197 in the output stage's
+testbench), placed ahead of the first analysis and again after every reset,
+which drops alters. The nodesets come from the corner's own seed: the copy
+without self-heating is woken by its two clock periods at the corner's
+temperature and solved there with the clock held low, as at the other
+corners. The temperature sweeps, their 27 C wake and the resets between codes
+that the sweeps needed are gone, and the trim codes, tap code 0 and the held
+levels share one session again. Below 27 C and at tt the runs are as before.
+
+An operating point at a nonzero tap code from the tap-0 seed still fell to
+gmin stepping from the off start and left the latches balanced (pads at
+-1.7 mV at tap code 1). Leaving the tap cells' nodes out of the seed did the
+same. In a hot corner each nonzero tap code is therefore the last point of
+a DC sweep of its set tap gates from 0 V to VDD in 24 steps, whose first
+point is tap code 0 from the seed. Each sweep keeps the latches, and its last
+point seeds that code's held retake and, at tap code 7, the tap-7 step run.
+Each sweep still falls to dynamic gmin stepping at one point where the tap
+gates cross about 0.3 to 0.6 V, in the copy without self-heating too, and
+raising itl2 to 500 or taking 96 steps did not remove it. The following
+table gives the points of the model parameter runs that still step at each
+corner run (`model_stepped_points_NAME` of the model bench).
+
+=====================  ==========================  ==========================
+Run                    slow                        tt
+=====================  ==========================  ==========================
+seed_wake              1, from no nodesets         1, from no nodesets
+tap_code1 to 7         1 each, inside the sweep    not run
+operating_points       0                           7, the nonzero tap codes
+                                                   (note 10.4)
+every other run        0                           0
+=====================  ==========================  ==========================
+
+With the comparator's 13 (note 9.14) the stage at slow printed
+model_stepped_points = 21, against 67 before (17 in the output stage runs
+and 50 in the comparator's). At tt it printed 58, 8 of them here and 50 in
+the comparator's sessions, which at 27 C take no seed and step at every
+point as before.
+
+The following table gives the model bench at slow before the change, on
+the tree of commit 7f3bbfd, and after it, on commit 6da89c0 (`signoff sim
+signoff/lane.toml model --corner slow -j 1 --out
+build/signoff/model_slow_before` and `--out build/signoff/model_slow`).
+Both ran on a machine loaded with 15 to 20 other runs.
+
+==============================================  ===========  ===========
+Figure at slow                                  before       after
+==============================================  ===========  ===========
+Held level 0, PADP minus PADN (mV)              -371.267     -371.267
+Far-end step, held levels 0 to 1 (mV)           229.868      229.867
+Far-end outer swing, held (mV)                  689.628      689.628
+load_ohm (ohm)                                  51.9111      51.9111
+Main cell 1 current, trim code 8 (mA)           4.76802      4.76802
+Tap cell current, tap code 7 (mA)               1.66877      1.66877
+Main step, end of record (mV)                   223.492      223.492
+Tap step at tap code 7, end of record (mV)      -80.5601     -80.5602
+Main and tap step, baseline drift (mV)          +0.0547,     +0.0548,
+                                                -0.0211      -0.0212
+Tap-0 step run, pads at t=0 (mV)                -371.461     -371.464
+Tap-7 step run, pads at t=0 (mV)                -237.828     -237.828
+Supply runs, pads at t=0, high and low (mV)     -373.41,     -373.413,
+                                                -369.39      -369.392
+5 GHz input edge to cell clock (ps)             24.9749      24.9749
+Delay against die VCC (ps/mV)                   -0.00107128  -0.00107128
+Comparator offsets, normal and chopped (mV)     -0.09875,    -0.09875,
+                                                +0.10075     +0.10075
+Ladder unit (mV)                                135.853      135.853
+Trim codes, scale code, cal_fail                8, 8, 8, 9,  8, 8, 8, 9,
+                                                0            0
+Trim time (us)                                  9.357        9.357
+Tap code, zoh_rolloff (dB)                      6, 3.922     6, 3.922
+Model eyes, lower, middle, upper (mV)           103.284,     103.280,
+                                                102.429,     102.416,
+                                                104.753      104.749
+log10 of the estimated symbol error rate        -45.04       -45.04
+Points retaken                                  5            0
+Points that stepped                             67           21
+==============================================  ===========  ===========
+
+Every held level agrees to 0.003 mV, and every row of the parameter files
+to 2.5 uV (the step rows) or less. The start state that moved the rest is
+the step and supply runs' transient operating point, which before came from
+true gmin stepping and now from plain Newton from the off start. Both lie
+within ngspice's tolerances of the same point, the tap-0 step run's pads at
+t=0 3 uV apart, and the model's middle eye takes that difference in its
+step rows as 0.013 mV.
+
+The following table gives the CPU time of each run, from its own child
+process. The bench's children's CPU time (cpu_children_s) is new with this
+change, so the run before has none, and GNU time was not run around it.
+
+=======================  ==========  ==========  ==========
+Run (CPU s)              slow        slow        tt
+                         before      after       after
+=======================  ==========  ==========  ==========
+seed_wake                7.6         4.2         6.2
+seed                     3.1         1.6         1.6
+operating_points         75.7        28.1        53.6
+tap_code1 to tap_code7   111.2       106.8       not run
+held retakes             280.4       not run     not run
+tap_point                not run     not run     1.6
+step_tap0                63.8        12.8        13.4
+step_tap7                86.5        14.0        14.3
+supply_high              60.1        4.6         4.5
+supply_low               54.5        4.4         4.3
+model_cpu_s_total        742.9       176.4       99.3
+comparator sessions      not taken   361         302
+cpu_children_s           not taken   538.2       402.4
+=======================  ==========  ==========  ==========
+
+The model stage now takes 9.0 CPU minutes at slow and 6.7 at tt, inside the
+4.5 to 10 minutes that architecture section 7 gives it, and the comparator's
+sessions are two thirds of it at both. GNU time around the two signoff
+commands gave 541.5 and 405.3 CPU s and 9.1 and 7.5 minutes of wall time.
 
 11. Driver bench
 ================
