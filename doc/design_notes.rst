@@ -1793,6 +1793,12 @@ was not tried. comparator.txt came out equal to the run before the change
 in every value but the +1 and -1 unit taps at scale code 22, which moved by
 1 uV (141.505 to 141.504 mV). The comparator's sessions took 361 CPU s.
 
+The same seed was tried at tt, without the off lines, on the block
+testbench with the tt netlist of the model bench's run. Its ladder sessions
+still stepped at 22 of 32 points, and the static session's point without
+IREF failed dynamic gmin, true gmin and source stepping, so the run was
+stopped and tt keeps its start without a seed.
+
 10. Model parameters
 ====================
 
@@ -2182,23 +2188,32 @@ Each sweep still falls to dynamic gmin stepping at one point where the tap
 gates cross about 0.3 to 0.6 V, in the copy without self-heating too, and
 raising itl2 to 500 or taking 96 steps did not remove it. The following
 table gives the points of the model parameter runs that still step at each
-corner run (`model_stepped_points_NAME` of the model bench).
+corner run (`model_stepped_points_NAME` of the model bench). The runs below
+27 C and at tt take the same path as before the change.
 
-=====================  ==========================  ==========================
-Run                    slow                        tt
-=====================  ==========================  ==========================
-seed_wake              1, from no nodesets         1, from no nodesets
-tap_code1 to 7         1 each, inside the sweep    not run
-operating_points       0                           7, the nonzero tap codes
-                                                   (note 10.4)
-every other run        0                           0
-=====================  ==========================  ==========================
+=====================  ===============  ===============  ===============  ===============
+Run                    slow             tt               slow_cold        fast
+=====================  ===============  ===============  ===============  ===============
+seed_wake              1                1                1                1
+tap_code1 to 7         1 each, inside   not run          not run          not run
+                       the sweep
+operating_points       0                7, the nonzero   7, the nonzero   7, the nonzero
+                                        tap codes        tap codes        tap codes
+                                        (note 10.4)
+held retakes           not run          not run          1 each at tap    1 each at tap
+                                                         codes 1, 2, 3,   codes 1, 2, 4
+                                                         5 and 7
+tap_point              not run          0                1                1
+tap_sweep              not run          not run          not run          6
+every other run        0                0                0                0
+Comparator's sessions  13 (note 9.14)   50               67               66
+model_stepped_points   21               58               81               84
+=====================  ===============  ===============  ===============  ===============
 
-With the comparator's 13 (note 9.14) the stage at slow printed
-model_stepped_points = 21, against 67 before (17 in the output stage runs
-and 50 in the comparator's). At tt it printed 58, 8 of them here and 50 in
-the comparator's sessions, which at 27 C take no seed and step at every
-point as before.
+Before the change the stage at slow stepped at 67 points, 17 in the output
+stage runs and 50 in the comparator's. At the other corners the
+comparator's sessions take no seed and step at nearly every point, as
+before.
 
 The following table gives the model bench at slow before the change, on
 the tree of commit 7f3bbfd, and after it, on commit 6da89c0 (`signoff sim
@@ -2275,6 +2290,52 @@ The model stage now takes 9.0 CPU minutes at slow and 6.7 at tt, inside the
 4.5 to 10 minutes that architecture section 7 gives it, and the comparator's
 sessions are two thirds of it at both. GNU time around the two signoff
 commands gave 541.5 and 405.3 CPU s and 9.1 and 7.5 minutes of wall time.
+
+10.15 Trim ahead of the step and supply runs
+--------------------------------------------
+
+The trim reads only cells.txt and comparator.txt, so the model parameter
+runs are split in two. The held stage is the seed, the operating points and
+their retakes, and it writes cells.txt and held.txt. The step and supply
+stage is the two step runs and the two supply runs, and it writes
+step_main.txt, step_tap.txt and supply.txt. The model stage runs the held
+stage beside the comparator's block run and then the trim. Only a trim that
+ends in CAL_DONE goes on to the step and supply runs, side by side, and the
+link model. On CAL_FAIL the stage prints the trim's figures, cal_fail = 1
+among them, with its CPU and stepped points, and exits 0 in the model and
+lane modes alike, without the later runs or the lane. The lane's rows and
+the model rows other than trim_calibrated then fail for want of a figure,
+while the run that catches trim_calibrated is not voided. A trim that ends
+in neither state fails the bench.
+
+The fault main_source_units_high was applied to a copy of commit 6da89c0,
+built, and run with the model bench (`signoff sim signoff/lane.toml model
+--corner CORNER -j 1 --out build/signoff/fault_CORNER`). The following
+table gives the result.
+
+=====================================  ==========  ==========
+Figure                                 tt          slow
+=====================================  ==========  ==========
+cal_fail, cal_done                     1, 0        1, 0
+Trim codes and scale code at the stop  0, 8, 8,    0, 8, 8,
+                                       20          11
+Exit status of the signoff command     0           0
+Step, supply and model runs            not run     not run
+Output stage runs (CPU s)              64.6        156.1
+cpu_children_s                         392.5       549.1
+Points that stepped                    58          21
+=====================================  ==========  ==========
+
+Cell 1 runs into code 0 at both corners. The fault's runs cost about as
+much as a run without it, because the comparator's sessions (302 CPU s at
+tt and 361 at slow, note 9.14) are now most of the stage, and the step and
+supply runs that CAL_FAIL skips take under 40 CPU s at either corner. The
+model bench without the fault took 578.9 CPU s at slow_cold and 448.7 at
+fast (cpu_children_s, runs model_slow_cold and model_fast), with 54 and 52
+CPU s in the step and supply runs. The fault's four corners therefore need
+about 31 CPU minutes against the 20 of architecture section 7, and the
+comparator's sessions, with their stepped points at every corner but slow,
+are the next cost to cut.
 
 11. Driver bench
 ================
