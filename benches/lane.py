@@ -820,9 +820,6 @@ def run_program(path, arguments, directory, log_name, names):
 def model_stage(env, directory, mode):
     import level_comparator
     import model_params
-    from signoff_env import report_cpu
-
-    report_cpu()
 
     # The held levels and the comparator are all that the trim reads, so the
     # step and supply runs wait for a trim that ends in CAL_DONE. The
