@@ -151,7 +151,7 @@ module biotex_logic (
     logic       check_alive;
     logic       trim_done;
     logic       fail_range;
-    logic       fail_moved;
+    logic       fail_unsettled;
     logic [1:0] held_level;
     logic [4:0] loop_trim1;
     logic [4:0] loop_trim2;
@@ -172,7 +172,7 @@ module biotex_logic (
         .check_alive      (check_alive),
         .trim_done        (trim_done),
         .fail_range       (fail_range),
-        .fail_moved       (fail_moved),
+        .fail_unsettled   (fail_unsettled),
         .state            (state),
         .check_go         (check_go),
         .trim_go          (trim_go),
@@ -209,7 +209,7 @@ module biotex_logic (
         .check_alive     (check_alive),
         .trim_done       (trim_done),
         .fail_range      (fail_range),
-        .fail_moved      (fail_moved)
+        .fail_unsettled  (fail_unsettled)
     );
 
     // --------------------------------------------------------------------------

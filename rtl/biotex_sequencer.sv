@@ -17,7 +17,7 @@ module biotex_sequencer (
     input  logic        check_alive,
     input  logic        trim_done,
     input  logic        fail_range,
-    input  logic        fail_moved,
+    input  logic        fail_unsettled,
 
     output logic [2:0]  state,
     output logic        check_go,
@@ -42,7 +42,7 @@ module biotex_sequencer (
     localparam int CAUSE_BIAS_TIMEOUT  = 1;
     localparam int CAUSE_TRIM_TIMEOUT  = 2;
     localparam int CAUSE_RANGE         = 3;
-    localparam int CAUSE_MOVED         = 4;
+    localparam int CAUSE_UNSETTLED     = 4;
 
     // --------------------------------------------------------------------------
     // State timer
@@ -161,11 +161,11 @@ module biotex_sequencer (
                             loop_abort                     <= 1'b1;
                         end else if (trim_done) begin
                             cmp_enable <= 1'b0;
-                            if (fail_range || fail_moved) begin
-                                state                   <= STATE_FAIL;
-                                cal_fail                <= 1'b1;
-                                fail_cause[CAUSE_RANGE] <= fail_range;
-                                fail_cause[CAUSE_MOVED] <= fail_moved;
+                            if (fail_range || fail_unsettled) begin
+                                state                       <= STATE_FAIL;
+                                cal_fail                    <= 1'b1;
+                                fail_cause[CAUSE_RANGE]     <= fail_range;
+                                fail_cause[CAUSE_UNSETTLED] <= fail_unsettled;
                             end else begin
                                 state    <= STATE_RUN;
                                 run      <= 1'b1;

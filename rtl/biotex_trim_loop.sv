@@ -27,7 +27,7 @@ module biotex_trim_loop #(
     output logic       check_alive,
     output logic       trim_done,
     output logic       fail_range,
-    output logic       fail_moved
+    output logic       fail_unsettled
 );
 
     // --------------------------------------------------------------------------
@@ -128,7 +128,7 @@ module biotex_trim_loop #(
     localparam logic [2:0] STATE_CHECK   = 3'd1;
     localparam logic [2:0] STATE_ITEM    = 3'd2;
     localparam logic [2:0] STATE_COMPARE = 3'd3;
-    localparam logic [2:0] STATE_MOVED   = 3'd4;
+    localparam logic [2:0] STATE_JUDGE   = 3'd4;
     localparam logic [2:0] STATE_CENTRE  = 3'd5;
 
     localparam logic [1:0] PHASE_SEEK        = 2'd0;
@@ -231,9 +231,36 @@ module biotex_trim_loop #(
         return 5'({1'b0, value} + biased - 6'd8);
     endfunction
 
-    function automatic logic moved(input logic [4:0] current, input logic [4:0] previous);
-        return (current > previous) ? (current - previous > 5'd2) : (previous - current > 5'd2);
+    // --------------------------------------------------------------------------
+    // Judgement of the last pass
+    // --------------------------------------------------------------------------
+    // One scale code moves the ladder unit by about one cell code, so cell 1's
+    // target by about one code and cell 3's by about two. A last pass whose
+    // cell moves stay within that coupling of its scale move, plus one code
+    // of quantisation, is dithering, and the loop ends at the middle of the
+    // codes of its last two passes. Any larger move fails the trim.
+
+    localparam logic [4:0] DITHER_SCALE = 5'd2;
+
+    function automatic logic [4:0] distance(input logic [4:0] current, input logic [4:0] previous);
+        return (current > previous) ? current - previous : previous - current;
     endfunction
+
+    logic [4:0] move_scale;
+    logic [4:0] move_trim1;
+    logic [4:0] move_trim3;
+    logic       settled;
+    logic       dithering;
+
+    always_comb begin
+        move_scale = distance(scale, snap_scale);
+        move_trim1 = distance(trim1, snap_trim1);
+        move_trim3 = distance(trim3, snap_trim3);
+        settled    = move_scale == '0 && move_trim1 == '0 && move_trim3 == '0;
+        dithering  = move_scale <= DITHER_SCALE &&
+                     move_trim1 <= move_scale + 5'd1 &&
+                     move_trim3 <= {move_scale[3:0], 1'b0} + 5'd1;
+    end
 
     // --------------------------------------------------------------------------
     // Passes
@@ -241,28 +268,28 @@ module biotex_trim_loop #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= STATE_IDLE;
-            item        <= ITEM_SCALE;
-            pass        <= '0;
-            phase       <= PHASE_SEEK;
-            last_step   <= STEP_NONE;
-            band_low    <= TRIM_RESET;
-            band_high   <= TRIM_RESET;
-            snap_scale  <= SCALE_NOMINAL;
-            snap_trim1  <= TRIM_RESET;
-            snap_trim3  <= TRIM_RESET;
-            level       <= 2'd0;
-            ref_sel     <= REF_PLUS3;
-            trim1       <= TRIM_RESET;
-            trim2       <= TRIM_RESET;
-            trim3       <= TRIM_RESET;
-            scale       <= SCALE_NOMINAL;
-            compare_go  <= 1'b0;
-            check_done  <= 1'b0;
-            check_alive <= 1'b0;
-            trim_done   <= 1'b0;
-            fail_range  <= 1'b0;
-            fail_moved  <= 1'b0;
+            state          <= STATE_IDLE;
+            item           <= ITEM_SCALE;
+            pass           <= '0;
+            phase          <= PHASE_SEEK;
+            last_step      <= STEP_NONE;
+            band_low       <= TRIM_RESET;
+            band_high      <= TRIM_RESET;
+            snap_scale     <= SCALE_NOMINAL;
+            snap_trim1     <= TRIM_RESET;
+            snap_trim3     <= TRIM_RESET;
+            level          <= 2'd0;
+            ref_sel        <= REF_PLUS3;
+            trim1          <= TRIM_RESET;
+            trim2          <= TRIM_RESET;
+            trim3          <= TRIM_RESET;
+            scale          <= SCALE_NOMINAL;
+            compare_go     <= 1'b0;
+            check_done     <= 1'b0;
+            check_alive    <= 1'b0;
+            trim_done      <= 1'b0;
+            fail_range     <= 1'b0;
+            fail_unsettled <= 1'b0;
         end else begin
             compare_go <= 1'b0;
             check_done <= 1'b0;
@@ -277,8 +304,8 @@ module biotex_trim_loop #(
                     trim2      <= TRIM_RESET;
                     trim3      <= TRIM_RESET;
                     scale      <= SCALE_NOMINAL;
-                    fail_range <= 1'b0;
-                    fail_moved <= 1'b0;
+                    fail_range     <= 1'b0;
+                    fail_unsettled <= 1'b0;
                 end
             end else begin
                 case (state)
@@ -293,8 +320,8 @@ module biotex_trim_loop #(
                         end else if (trim_go) begin
                             item       <= ITEM_SCALE;
                             pass       <= '0;
-                            fail_range <= 1'b0;
-                            fail_moved <= 1'b0;
+                            fail_range     <= 1'b0;
+                            fail_unsettled <= 1'b0;
                             state      <= STATE_ITEM;
                         end
                     end
@@ -317,7 +344,7 @@ module biotex_trim_loop #(
                         end
                         if (item == ITEM_END) begin
                             if (pass == LAST_PASS) begin
-                                state <= STATE_MOVED;
+                                state <= STATE_JUDGE;
                             end else begin
                                 pass <= pass + 3'd1;
                                 item <= ITEM_SCALE;
@@ -426,15 +453,19 @@ module biotex_trim_loop #(
                         end
                     end
 
-                    // codes that the last pass moved by more than two fail
-                    STATE_MOVED: begin
-                        if (moved(scale, snap_scale) || moved(trim1, snap_trim1) ||
-                            moved(trim3, snap_trim3)) begin
-                            fail_moved <= 1'b1;
-                            trim_done  <= 1'b1;
-                            state      <= STATE_IDLE;
-                        end else begin
+                    // settled, dithering or failed
+                    STATE_JUDGE: begin
+                        if (settled) begin
                             state <= STATE_CENTRE;
+                        end else if (dithering) begin
+                            scale <= middle(scale, snap_scale);
+                            trim1 <= middle(trim1, snap_trim1);
+                            trim3 <= middle(trim3, snap_trim3);
+                            state <= STATE_CENTRE;
+                        end else begin
+                            fail_unsettled <= 1'b1;
+                            trim_done      <= 1'b1;
+                            state          <= STATE_IDLE;
                         end
                     end
 

@@ -21,9 +21,9 @@ PlantParams makeLinearPlant(const LinearPlant& linear)
 {
     PlantParams params;
     for (int cell = 0; cell < kCells; ++cell) {
-        const double scale = linear.cellAtCode8A[cell] / (4.6e-3 + 8 * 50e-6);
+        const double scale = linear.cellAtCode8A[cell] / 5e-3;
         for (int code = 0; code < kTrimCodes; ++code)
-            params.mainCurrent[cell][code] = scale * (4.6e-3 + code * linear.codeStepA);
+            params.mainCurrent[cell][code] = scale * (5e-3 + (code - kTrimReset) * linear.codeStepA);
     }
     for (int code = 0; code < kTapCodes; ++code)
         params.tapCurrent[code] = code * linear.tapStepA;

@@ -52,6 +52,8 @@ struct Tally {
 struct Case {
     std::string name;
     logic::LinearPlant plant;
+    std::array<std::vector<double>, logic::kCells> cellTable;   // A by code, from a measured plant
+    std::array<std::vector<double>, 4> ladderTable;             // V by scale, by ref_sel
     int tap = 0;
     bool expectDone = true;
     std::string cause;
@@ -62,7 +64,7 @@ struct Case {
 };
 
 const std::vector<std::string> kCauses = {"reset_timeout", "bias_timeout", "trim_timeout", "range",
-                                          "moved"};
+                                          "unsettled"};
 
 Case readCase(const fs::path& path)
 {
@@ -95,6 +97,22 @@ Case readCase(const fs::path& path)
             result.plant.railOffsetV = value() * 1e-3;
         } else if (key == "common_error") {
             result.plant.commonError = value();
+        } else if (key == "code_step_ua") {
+            result.plant.codeStepA = value() * 1e-6;
+        } else if (key == "scale_step") {
+            result.plant.scaleStep = value();
+        } else if (key == "cell_ma") {
+            const int cell = static_cast<int>(value());
+            if (cell < 1 || cell > logic::kCells || !result.cellTable[cell - 1].empty()) throw bad();
+            for (int code = 0; code < logic::kTrimCodes; ++code)
+                result.cellTable[cell - 1].push_back(value() * 1e-3);
+        } else if (key == "ladder_mv") {
+            const int units = static_cast<int>(value());
+            const auto ref = std::find(logic::kLadderUnits.begin(), logic::kLadderUnits.end(), units);
+            if (ref == logic::kLadderUnits.end()) throw bad();
+            auto& row = result.ladderTable[ref - logic::kLadderUnits.begin()];
+            if (!row.empty()) throw bad();
+            for (int scale = 0; scale < logic::kScaleCodes; ++scale) row.push_back(value() * 1e-3);
         } else if (key == "offset_normal_mv") {
             result.plant.offsetNormalV = value() * 1e-3;
         } else if (key == "offset_chopped_mv") {
@@ -133,7 +151,30 @@ Case readCase(const fs::path& path)
     }
     if (!result.expectDone && result.cause.empty())
         throw std::runtime_error(path.string() + ": a failing case names its cause");
+    const auto given = [](const auto& rows) {
+        return std::count_if(rows.begin(), rows.end(), [](const auto& row) { return !row.empty(); });
+    };
+    const auto cells = given(result.cellTable);
+    const auto ladders = given(result.ladderTable);
+    if ((cells || ladders) && (cells != logic::kCells || ladders != 4))
+        throw std::runtime_error(path.string() + ": a measured plant gives cell_ma for every cell "
+                                 "and ladder_mv for every reference");
     return result;
+}
+
+// A measured plant takes its cells and ladder from the case, and its taps,
+// offsets and decision time from the linear set.
+logic::PlantParams plantOf(const Case& c)
+{
+    logic::PlantParams params = logic::makeLinearPlant(c.plant);
+    if (c.cellTable[0].empty()) return params;
+    for (int cell = 0; cell < logic::kCells; ++cell)
+        for (int code = 0; code < logic::kTrimCodes; ++code)
+            params.mainCurrent[cell][code] = c.cellTable[cell][code];
+    for (int ref = 0; ref < 4; ++ref)
+        for (int scale = 0; scale < logic::kScaleCodes; ++scale)
+            params.ladderV[scale][ref] = c.ladderTable[ref][scale];
+    return params;
 }
 
 // ------------------------------------------------------------------------------
@@ -144,7 +185,7 @@ bool uniform(std::uint32_t lines) { return lines == 0u || lines == 0xFFFFFFFFu; 
 
 void runCase(const Case& c, Tally& tally)
 {
-    const logic::HeldLevel plant(logic::makeLinearPlant(c.plant));
+    const logic::HeldLevel plant(plantOf(c));
     LogicHarness harness(plant);
 
     bool tapLeak = false;
@@ -503,7 +544,7 @@ void runScaleOverride(Tally& tally)
     const std::string name = "scale_override";
     logic::LinearPlant linear;
     linear.cellAtCode8A = {5.03e-3, 4.97e-3, 5.02e-3};
-    linear.commonError = -0.040;
+    linear.commonError = -0.042;
     const logic::HeldLevel plant(logic::makeLinearPlant(linear));
     LogicHarness harness(plant);
     const logic::TrimResult trim = logic::runTrim(harness, {});
