@@ -11,7 +11,7 @@ PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 
-.PHONY: all deps measure model lane driver driver-search trim-plot level-plot channel-plot test unit signoff pending crossed clean
+.PHONY: all deps measure model lane driver driver-search trim-plot trim-seeds level-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
@@ -65,6 +65,12 @@ driver: measure model
 driver-search: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow_cold --samples 2 -j 1 --out $(BUILD)/signoff/driver_codes
 	$(SIGNOFF) sim benches/driver_search.toml driver_search --corner tt,slow_cold --samples 2 -j 2 --out $(BUILD)/signoff/driver_search
+
+# Ten mismatch seeds of their own (signoff's second draw), then the trim
+# rule on every plant. The summary is build/trim_seeds.txt.
+trim-seeds: measure model
+	-$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow_cold --samples 10 --seed 1 -j 3 --out $(BUILD)/signoff/trim_seeds
+	$(PYTHON) benches/trim_cycle.py --summary $(BUILD)/trim_seeds.txt $(BUILD)/signoff/trim_seeds/spec/driver/*/ > $(BUILD)/trim_seeds.log
 
 level-plot: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out $(BUILD)/signoff/driver_levels

@@ -155,7 +155,8 @@ def judge(before, after):
     scale_move, trim1_move, trim3_move = moves
     if not any(moves):
         return "settled", after
-    if scale_move <= DITHER_SCALE and trim1_move <= scale_move + 1 and trim3_move <= 2 * scale_move + 1:
+    reach = max(scale_move, 1)
+    if scale_move <= DITHER_SCALE and trim1_move <= reach + 1 and trim3_move <= 2 * reach + 1:
         return "dithering", tuple(middle(now, then) for now, then in zip(after, before))
     return "unsettled", after
 
