@@ -70,7 +70,8 @@ driver-search: measure model
 # rule on every plant. The summary is build/trim_seeds.txt.
 trim-seeds: measure model
 	-$(SIGNOFF) sim signoff/lane.toml driver --corner tt,slow_cold --samples 10 --seed 1 -j 3 --out $(BUILD)/signoff/trim_seeds
-	$(PYTHON) benches/trim_cycle.py --summary $(BUILD)/trim_seeds.txt $(BUILD)/signoff/trim_seeds/spec/driver/*/ > $(BUILD)/trim_seeds.log
+	$(PYTHON) benches/trim_cycle.py --rtl $(BUILD)/model/logic/biotex_trim --summary $(BUILD)/trim_seeds.txt \
+	  $(BUILD)/signoff/trim_seeds/spec/driver/*/ > $(BUILD)/trim_seeds.log
 
 level-plot: measure model
 	$(SIGNOFF) sim signoff/lane.toml driver --corner slow,tt,slow_cold,fast --samples 5 -j 3 --out $(BUILD)/signoff/driver_levels

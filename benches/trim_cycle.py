@@ -4,7 +4,7 @@
 # ==============================================================================
 """Trim passes and the last pass's judgement, worked on driver plant files.
 
-usage: trim_cycle.py [--passes N] [--summary FILE] RUN_DIR...
+usage: trim_cycle.py [--passes N] [--summary FILE] [--rtl BIOTEX_TRIM] RUN_DIR...
 
 Each RUN_DIR holds cells.txt and comparator.txt of one driver run. Every
 item walks its code comparison by comparison as biotex_trim_loop does, and
@@ -13,10 +13,13 @@ of the last two passes' codes) or unsettled, unless an item fails on its
 range first. The script prints the passes, the judgement, the final codes
 and the plant's level ratio before and after trim. With --passes N it also
 prints N further passes from the reset codes and every set of codes that a
-pass leaves unchanged.
+pass leaves unchanged. With --rtl it also runs biotex_trim on each plant
+and counts the plants whose codes or flags differ from the script's.
 """
 
 import argparse
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -224,7 +227,18 @@ def report(directory, passes):
                     except RangeFailure:
                         pass
         print("fixed points (scale/trim1/trim3):", " ".join(fixed) or "none")
-    return outcome, before, after
+    return outcome, before, after, final
+
+
+def rtl_agrees(program, directory, outcome, final):
+    run = subprocess.run([str(program), "--params", str(directory)], capture_output=True, text=True)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE))
+    if run.returncode != 0 or "cal_done" not in figures:
+        return False
+    if final is None:
+        return figures["cal_fail"] == "1" and figures["cal_done"] == "0"
+    codes = tuple(int(figures[name]) for name in ("trim1", "trim2", "trim3", "scale"))
+    return figures["cal_done"] == "1" and figures["cal_fail"] == "0" and codes == final
 
 
 def main():
@@ -232,14 +246,19 @@ def main():
     parser.add_argument("runs", nargs="+", type=Path)
     parser.add_argument("--passes", type=int, default=0)
     parser.add_argument("--summary", type=Path)
+    parser.add_argument("--rtl", type=Path)
     args = parser.parse_args()
 
-    rows, broken = [], []
+    rows, broken, differing = [], [], []
     for directory in args.runs:
         try:
-            rows.append((directory, *report(directory, args.passes)))
+            outcome, before, after, final = report(directory, args.passes)
         except (OSError, ValueError) as error:
             broken.append(f"{directory}: {error}")
+            continue
+        rows.append((directory, outcome, before, after))
+        if args.rtl and not rtl_agrees(args.rtl, directory, outcome, final):
+            differing.append(str(directory))
 
     lines = [f"{'run':<48} {'outcome':<10} {'before':>8} {'after':>8}"]
     for directory, outcome, before, after in rows:
@@ -254,11 +273,14 @@ def main():
         lines.append(f"lowest_ratio_after_trim = {min(trimmed):.5f}")
     lines.append(f"at_or_above_{BINDING_RATIO} = {sum(ratio >= BINDING_RATIO for ratio in trimmed)}")
     lines.append(f"at_or_above_{STRETCH_RATIO} = {sum(ratio >= STRETCH_RATIO for ratio in trimmed)}")
+    if args.rtl:
+        lines.append(f"rtl_differs = {len(differing)}")
     lines += [f"cal_fail: {name}" for name in failed] + [f"unreadable: {line}" for line in broken]
+    lines += [f"rtl_differs: {name}" for name in differing]
     print("\n".join(lines))
     if args.summary:
         args.summary.write_text("\n".join(lines) + "\n")
-    if broken or failed or not rows or min(trimmed, default=0.0) < BINDING_RATIO:
+    if broken or failed or differing or not rows or min(trimmed, default=0.0) < BINDING_RATIO:
         sys.exit(1)
 
 
