@@ -260,10 +260,10 @@ def main():
         if args.rtl and not rtl_agrees(args.rtl, directory, outcome, final):
             differing.append(str(directory))
 
-    lines = [f"{'run':<48} {'outcome':<10} {'before':>8} {'after':>8}"]
+    lines = [f"{'run':<56} {'outcome':<10} {'before':>8} {'after':>8}"]
     for directory, outcome, before, after in rows:
         shown = "none" if after is None else f"{after:.5f}"
-        lines.append(f"{str(directory):<48} {outcome:<10} {before:8.5f} {shown:>8}")
+        lines.append(f"{str(directory):<56} {outcome:<10} {before:8.5f} {shown:>8}")
     trimmed = [after for _, _, _, after in rows if after is not None]
     failed = [str(directory) for directory, _, _, after in rows if after is None]
     lines.append(f"plants = {len(rows)}")

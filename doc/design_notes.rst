@@ -1284,6 +1284,88 @@ A loop that settles needs a rule that accounts for the two-code coupling
 between the scale and cell 3, for example a final pass that holds the
 scale and trims cell 3 only once. It is open.
 
+8.8 Trim passes that dither
+---------------------------
+
+The loop of note 8.7 failed any last pass that moved a code by more than
+two, so a plant whose passes circle without a fixed point passed or failed
+by where its fourth pass fell. One scale code moves the ladder unit by 0.85
+to 1.20 cell codes on the driver plants (fast to slow_cold), so cell 1's
+target by about one code and cell 3's, which is cell 1 plus cell 2 less the
+unit, by about two. A cell also follows the scale move of the pass before
+while the scale holds, which gives moves such as (0, 2, 2) for scale, cell
+1 and cell 3 in mismatch sample 4 at tt.
+
+The loop still runs four passes, and a range hit in any pass still fails
+the trim. After the fourth pass each code is compared with its value after
+the third, and R is the scale's move, or 1 when the scale held. The pass
+dithers when the scale moved by at most two codes, cell 1 by at most R + 1
+and cell 3 by at most 2R + 1, which is the coupling of R scale codes plus
+one code of quantisation. A dithering loop ends at the middle of each
+code's two values, rounded down as in a disagreement band, and then takes
+the mid-scale shift. A pass with no move has settled, and any larger move
+fails the trim with the cause bit that the moved test had, now called
+unsettled. The judgement uses only the codes that the loop already holds,
+takes one word clock cycle as before, and so leaves every trim time of the
+logic bench unchanged.
+
+The rule was chosen on the plants of `signoff sim signoff/lane.toml driver
+--corner tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/plants` on
+commit 7f3bbfd (samples 1 to 5 are signoff's seeds 1 to 5, and the run
+without mismatch is a further plant at each corner). `benches/trim_cycle.py
+--passes 8 --rtl build/model/logic/biotex_trim RUN_DIR...` walks each
+comparison as the RTL does and gave the same codes and flags as biotex_trim
+built from the changed RTL on all 18 plants. The table below compares the
+plant's level ratio at the reset codes, after the old loop and after the
+new one. Judged after any of passes 3 to 12 instead of the fourth, every
+plant dithers or settles, and the lowest ratio over those ends is 0.98944
+(slow_cold sample 5).
+
+=====================  ==========  ==========  ==========  ===========
+Plant                  Reset       Old loop    New loop    Fourth pass
+=====================  ==========  ==========  ==========  ===========
+tt                     1.00000     1.00000     1.00000     settled
+tt samples 1 to 5      0.99277 to  0.99180 to  0.99348 to  dithering
+                       0.99652     0.99782,    0.99782
+                                   CAL_FAIL
+                                   in 2
+slow_cold              1.00000     0.99214     1.00000     dithering
+slow_cold samples      0.99199 to  0.99169 to  0.99464 to  4 dithering,
+1 to 5                 0.99612     0.99829     0.99829     1 settled
+fast                   1.00000     1.00000     1.00000     settled
+fast samples 1 to 5    0.99036 to  0.99119 to  0.99119 to  4 dithering,
+                       0.99492     0.99776     0.99776     1 settled
+=====================  ==========  ==========  ==========  ===========
+
+Every plant trims, the lowest ratio after trim is 0.99119 (fast sample 3,
+which settles) and all 18 meet the stretch of 0.98. Sample 2 at tt ends at
+codes 9, 6, 8 and scale 20 with a ratio of 0.99606, against 0.98896 at the
+old loop's failing codes. The run without mismatch at slow_cold now ends at
+8, 8, 8 (ratio 1.00000 on the plant) instead of 8, 7, 8 (0.99214), because
+the middle of its last two passes falls on the cycle's best member. The new
+loop ends no better than the reset codes in 7 of the 18 plants against 10
+with the old one, so the reference error that the loop trims toward is
+still there (Biotex design review, review of the sign-off cost, SC13). The slow corner's plants were not
+run.
+
+The rule is safe for three reasons. Range failures are tested in every
+pass as before, so a cell 1.5 codes past code 0 (cell1_past_range), where
+its target moves by about one code with the scale, still fails on its
+first range hit. The middle of two dithering codes lies between two members
+of the cycle, each within the coupling of the other, and on the plants
+above it met the ratio whenever the other members did. A loop whose moves
+are larger than one or two scale codes' coupling still fails. The logic
+bench has three such cases (unsettled_coarse_scale, unsettled_fine_cells
+and unsettled_slow), plants whose coupling is 7 to 13 cell codes a scale
+code, and with the judgement replaced by an accepting one in a copy of the
+tree each of them ends in CAL_DONE and the bench gives 12 failures. The
+case driver_tt_sample2 holds sample 2's plant, typed from its cells.txt and
+comparator.txt.
+
+The case scale_override_high and the scale override routine of the bench
+used a part with its ladder 4.0 % under the load, whose own trim now ends at
+the middle scale 20, so both use a part 4.2 % under, which settles at 21.
+
 9. Level comparator
 ===================
 

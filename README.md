@@ -260,46 +260,61 @@ After reset the sequencer waits in the reset state, with bias, comparator and ta
 
 ### 5.4 Trim loop
 
-Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A cell code at 0 or 16, or a scale code at 0 or 31, that still asks for more fails the trim. After the last pass, a code that this pass moved by more than two fails the trim. Otherwise the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends.
+Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A cell code at 0 or 16, or a scale code at 0 or 31, that still asks for more fails the trim in any pass.
 
-One scale code moves cell 3's target by about two cell codes, so on most of the driver bench's transistor plants the passes never reach a set of codes that a further pass would leave alone, and the fourth pass lands somewhere in a small cycle. Every member of those cycles met the level ratio limit, but in mismatch sample 2 at tt the fourth pass moves cell 3 by three codes and trim ends in CAL_FAIL (design note 8.7, where the loop changes tried so far are recorded).
+One scale code moves the ladder unit by about one cell code, so it moves cell 1's target by about one code and cell 3's by about two. On most transistor plants the passes therefore circle among nearby codes and never reach a set that a further pass would leave alone (design note 8.7). After the fourth pass each code is compared with its value after the third, and the trim ends as given in the table below. R is the number of codes by which the scale moved in the fourth pass, or 1 when it held, because a cell still follows the scale move of the pass before.
+
+| Fourth pass | Moves | Codes kept | Result |
+|---|---|---|---|
+| settled | none | those of the fourth pass | CAL_DONE |
+| dithering | scale at most 2, cell 1 at most R + 1, cell 3 at most 2R + 1 | middle of the third and fourth passes' codes, rounded down, for each item | CAL_DONE |
+| unsettled | any larger move | | CAL_FAIL, STATUS cause bit 9 |
+
+After a settled or dithering end, the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends. On the driver bench's plants at tt, slow_cold and fast every trim ended settled or dithering and met the stretch level ratio of 0.98 (design note 8.8).
 
 ### 5.5 Results
 
-The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures are listed below.
+The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures from that command on commit 7cced1f are listed below.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Logic bench failures | 0 | 0 |
-| Logic bench checks | 336 | at least 100 |
-| Cases that must raise CAL_FAIL and did | 6 | at least 1 |
+| Logic bench checks | 390 | at least 100 |
+| Cases that must raise CAL_FAIL and did | 10 | at least 1 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
 | Verilator lint warnings | 0 | |
 
-The trim cases of that run are given below. Each plant has a differential load of 51.4 ohm, so one trim code moves a held level by 1.29 mV. A comparator offset is given as the flip point minus the reference, for the normal and the chopped polarity. The level ratio is 3 times the smallest level step over V3 - V0, from the plant at the final codes. The time runs from the release of reset to CAL_DONE or CAL_FAIL.
+The trim cases of that run are given below. Each linear plant has a differential load of 51.4 ohm and 50 uA cell steps unless the case says otherwise, so one trim code moves a held level by 1.29 mV. Its ladder meets 5 mA cells at scale code 18 and moves 1 % of its unit per code. The case driver_tt_sample2 holds instead the cell currents at every code, the ladder at every scale code and the offsets of mismatch sample 2 at tt of the driver bench, typed from that run's cells.txt and comparator.txt. A comparator offset is given as the flip point minus the reference, for the normal and the chopped polarity. The level ratio is 3 times the smallest level step over V3 - V0, from the plant at the final codes. The time runs from the release of reset to CAL_DONE or CAL_FAIL. A failed case gives the codes at which the loop stopped.
 
 | Case | Cells at code 8 (mA) | Offsets (mV) | Other | Result | trim1, trim2, trim3, scale | Level ratio | Time (us) |
 |---|---|---|---|---|---|---|---|
-| matched | 5.00, 5.00, 5.00 | 0, 0 | | done | 8, 8, 9, 17 | 0.9967 | 8.82 |
-| mismatch_spread | 5.08, 4.93, 5.00 | -1.5, +1.5 | | done | 7, 10, 8, 17 | 0.9962 | 14.20 |
-| mismatch_low_high | 4.86, 5.00, 5.12 | +1.2, -0.6 | | done | 11, 8, 6, 17 | 0.9984 | 13.48 |
-| rail_offset_common_plus | 5.03, 4.97, 5.02 | 0, 0 | rail 11 mV, ladder +5.5 % | done | 8, 8, 8, 12 | 0.9927 | 8.82 |
-| rail_offset_common_minus | 4.96, 5.04, 4.99 | 0, 0 | rail 22 mV, ladder -5.5 % | done | 9, 7, 8, 25 | 0.9986 | 10.25 |
-| cycling_mismatch | 5.00, 5.00, 5.05 | 0, 0 | | done | 8, 8, 8, 17 | 0.9967 | 8.82 |
-| mismatch_rail_common | 5.05, 4.95, 5.00 | -1.2, +1.4 | rail 11 mV, ladder +5.5 %, decision 2 ns | done | 7, 10, 7, 12 | 0.9901 | 14.55 |
-| comparator_offset_large | 5.06, 4.95, 5.01 | -3.7, +3.7 | | done | 7, 8, 8, 17 | 0.9920 | 16.88 |
-| comparator_offset_extreme | 4.94, 5.05, 5.00 | -6.0, +6.0 | | done | 9, 8, 8, 19 | 0.9953 | 22.98 |
-| tap_strapped | 5.00, 5.00, 5.00 | 0, 0 | TAP at 7 | done, tap_code 7 | 8, 8, 9, 17 | 0.9967 | 8.82 |
-| scale_high_fast | 5.03, 4.97, 5.02 | -1.2, +1.4 | ladder -5.8 % | done | 7, 9, 7, 23 | 0.9960 | 12.94 |
-| scale_override_high | 5.03, 4.97, 5.02 | 0, 0 | ladder -4.0 %, OVERRIDE_SCALE 21 | done | 8, 8, 8, 21 | 0.9927 | 6.49 |
+| matched | 5.00, 5.00, 5.00 | 0, 0 | | done, dithering | 8, 8, 8, 17 | 1.0000 | 8.82 |
+| mismatch_spread | 5.08, 4.93, 5.00 | -1.5, +1.5 | | done, dithering | 7, 10, 8, 16 | 0.9962 | 14.20 |
+| mismatch_low_high | 4.86, 5.00, 5.12 | +1.2, -0.6 | | done, dithering | 10, 8, 5, 17 | 0.9965 | 13.48 |
+| rail_offset_common_plus | 5.03, 4.97, 5.02 | 0, 0 | rail 11 mV, ladder +5.5 % | done, settled | 8, 8, 8, 12 | 0.9927 | 8.82 |
+| rail_offset_common_minus | 4.96, 5.04, 4.99 | 0, 0 | rail 22 mV, ladder -5.5 % | done, dithering | 9, 7, 8, 24 | 0.9986 | 10.25 |
+| cycling_mismatch | 5.00, 5.00, 5.05 | 0, 0 | | done, dithering | 8, 9, 8, 17 | 0.9934 | 8.82 |
+| mismatch_rail_common | 5.05, 4.95, 5.00 | -1.2, +1.4 | rail 11 mV, ladder +5.5 %, decision 2 ns | done, dithering | 7, 10, 8, 11 | 0.9967 | 14.55 |
+| comparator_offset_large | 5.06, 4.95, 5.01 | -3.7, +3.7 | | done, settled | 7, 8, 8, 17 | 0.9920 | 16.88 |
+| comparator_offset_extreme | 4.94, 5.05, 5.00 | -6.0, +6.0 | | done, dithering | 9, 8, 8, 19 | 0.9953 | 22.98 |
+| tap_strapped | 5.00, 5.00, 5.00 | 0, 0 | TAP at 7 | done, tap_code 7 | 8, 8, 8, 17 | 1.0000 | 8.82 |
+| scale_high_fast | 5.03, 4.97, 5.02 | -1.2, +1.4 | ladder -5.8 % | done, settled | 7, 9, 7, 23 | 0.9960 | 12.94 |
+| scale_override_high | 5.03, 4.97, 5.02 | 0, 0 | ladder -4.2 %, OVERRIDE_SCALE 21 | done | 8, 8, 8, 21 | 0.9927 | 6.49 |
+| driver_tt_sample2 | 5.217, 5.303, 5.210 | +1.20, +0.68 | measured plant, load 51.5 ohm, decision 15.09 ns | done, dithering | 9, 6, 8, 20 | 0.9961 | 12.40 |
 | untrimmable_cell | 5.60, 5.00, 5.00 | 0, 0 | | fail, code at 0 | 0, 8, 8, 21 | | 6.03 |
+| cell1_past_range | 5.525, 5.00, 5.00 | 0, 0 | cell 1 1.5 codes past code 0 | fail, code at 0 | 0, 8, 8, 21 | | 6.03 |
 | scale_below_range | 5.00, 5.00, 5.00 | 0, 0 | ladder +25 % | fail, scale at 0 | 8, 8, 8, 0 | | 6.92 |
 | scale_above_range | 5.00, 5.00, 5.00 | 0, 0 | ladder -15 % | fail, scale at 31 | 8, 8, 8, 31 | | 6.02 |
+| unsettled_coarse_scale | 5.03, 4.97, 5.02 | 0, 0 | ladder 3 % a code, cells 25 uA a code | fail, unsettled | 9, 8, 8, 18 | | 12.40 |
+| unsettled_fine_cells | 5.03, 4.97, 5.02 | 0, 0 | ladder 2 % a code, cells 15 uA a code | fail, unsettled | 9, 8, 14, 17 | | 13.47 |
+| unsettled_slow | 5.00, 5.00, 5.00 | 0, 0 | cells 15 uA a code | fail, unsettled | 9, 8, 12, 17 | | 13.47 |
 | timeout_reset | 5.00, 5.00, 5.00 | 0, 0 | start cleared | fail, reset time-out | | | 1.68 |
 | timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
 | timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
 
-Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). The ladder of each plant meets 5 mA cells at scale code 18 and moves 1% of its unit per code, and a case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+The three unsettled cases are plants on which one scale code moves cell 3 by 7 to 13 codes instead of about two. They fail only on the judgement of the fourth pass, and with that judgement replaced by an accepting one (a copy of the tree with the dithering test set to 1) the bench gives 12 failures, four on each of them. Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). A case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied to a copy of commit 7cced1f the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+
+benches/trim_cycle.py works the same passes and judgement on a driver run's cells.txt and comparator.txt, comparison by comparison as the RTL walks them, and prints the codes of each pass, the outcome, the final codes and the plant's level ratio before and after trim. `make trim-seeds` runs the driver bench at tt and slow_cold with ten mismatch seeds of signoff's second draw (`--seed 1`) and the script on every plant, and writes build/trim_seeds.txt (design note 8.8).
 
 biotex_trim --params DIR (build/logic/biotex_trim) runs the same bring-up on a plant made from the model's cells.txt and comparator.txt, and prints the codes, CAL_DONE, CAL_FAIL, trim_settle_us and level_ratio_model.
 
