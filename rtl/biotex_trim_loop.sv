@@ -304,10 +304,10 @@ module biotex_trim_loop #(
                 level   <= 2'd0;
                 ref_sel <= REF_PLUS3;
                 if (reset_codes) begin
-                    trim1      <= TRIM_RESET;
-                    trim2      <= TRIM_RESET;
-                    trim3      <= TRIM_RESET;
-                    scale      <= SCALE_NOMINAL;
+                    trim1          <= TRIM_RESET;
+                    trim2          <= TRIM_RESET;
+                    trim3          <= TRIM_RESET;
+                    scale          <= SCALE_NOMINAL;
                     fail_range     <= 1'b0;
                     fail_unsettled <= 1'b0;
                 end
@@ -322,11 +322,11 @@ module biotex_trim_loop #(
                             compare_go <= 1'b1;
                             state      <= STATE_CHECK;
                         end else if (trim_go) begin
-                            item       <= ITEM_SCALE;
-                            pass       <= '0;
+                            item           <= ITEM_SCALE;
+                            pass           <= '0;
                             fail_range     <= 1'b0;
                             fail_unsettled <= 1'b0;
-                            state      <= STATE_ITEM;
+                            state          <= STATE_ITEM;
                         end
                     end
 
