@@ -159,7 +159,7 @@ def judge(before, after):
     if not any(moves):
         return "settled", after
     reach = max(scale_move, 1)
-    if scale_move <= DITHER_SCALE and trim1_move <= reach + 1 and trim3_move <= 2 * reach + 1:
+    if scale_move <= DITHER_SCALE and max(trim1_move, trim3_move) <= 2 * reach + 1:
         return "dithering", tuple(middle(now, then) for now, then in zip(after, before))
     return "unsettled", after
 

@@ -235,12 +235,12 @@ module biotex_trim_loop #(
     // Judgement of the last pass
     // --------------------------------------------------------------------------
     // One scale code moves the ladder unit by about one cell code, so cell 1's
-    // target by about one code and cell 3's by about two, and a cell can
-    // still follow the scale move of the pass before when the scale holds.
+    // target by about one code and cell 3's by about two. Cell 1 also
+    // follows cell 3's move of the pass before, even when the scale holds.
     // The last pass dithers when the scale moved by at most two codes and
-    // each cell by at most that coupling of the scale's move (of one code
-    // when it held) plus one code. A dithering loop ends at the middle of its
-    // last two passes' codes, and any larger move fails the trim.
+    // each cell by at most twice the scale's move (once when it held) plus
+    // one code. A dithering loop ends at the middle of its last two passes'
+    // codes, and any larger move fails the trim.
 
     localparam logic [4:0] DITHER_SCALE = 5'd2;
 
@@ -251,7 +251,7 @@ module biotex_trim_loop #(
     logic [4:0] move_scale;
     logic [4:0] move_trim1;
     logic [4:0] move_trim3;
-    logic [4:0] reach;
+    logic [3:0] reach;
     logic       settled;
     logic       dithering;
 
@@ -259,11 +259,11 @@ module biotex_trim_loop #(
         move_scale = distance(scale, snap_scale);
         move_trim1 = distance(trim1, snap_trim1);
         move_trim3 = distance(trim3, snap_trim3);
-        reach      = (move_scale == '0) ? 5'd1 : move_scale;
+        reach      = (move_scale == '0) ? 4'd1 : move_scale[3:0];
         settled    = move_scale == '0 && move_trim1 == '0 && move_trim3 == '0;
         dithering  = move_scale <= DITHER_SCALE &&
-                     move_trim1 <= reach + 5'd1 &&
-                     move_trim3 <= {reach[3:0], 1'b0} + 5'd1;
+                     move_trim1 <= {reach, 1'b0} + 5'd1 &&
+                     move_trim3 <= {reach, 1'b0} + 5'd1;
     end
 
     // --------------------------------------------------------------------------
