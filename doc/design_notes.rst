@@ -1292,30 +1292,33 @@ two, so a plant whose passes circle without a fixed point passed or failed
 by where its fourth pass fell. One scale code moves the ladder unit by 0.85
 to 1.20 cell codes on the driver plants (fast to slow_cold), so cell 1's
 target by about one code and cell 3's, which is cell 1 plus cell 2 less the
-unit, by about two. A cell also follows the scale move of the pass before
-while the scale holds, which gives moves such as (0, 2, 2) for scale, cell
-1 and cell 3 in mismatch sample 4 at tt.
+unit, by about two. Cell 1 also follows cell 3's move of the pass before,
+so a pass can move both cells while the scale holds. Mismatch sample 4 at
+tt circles through a move of (0, 2, 2) for scale, cell 1 and cell 3, and
+seed 10007 of the second run below through (0, 3, 3).
 
 The loop still runs four passes, and a range hit in any pass still fails
 the trim. After the fourth pass each code is compared with its value after
 the third, and R is the scale's move, or 1 when the scale held. The pass
-dithers when the scale moved by at most two codes, cell 1 by at most R + 1
-and cell 3 by at most 2R + 1, which is the coupling of R scale codes plus
-one code of quantisation. A dithering loop ends at the middle of each
-code's two values, rounded down as in a disagreement band, and then takes
-the mid-scale shift. A pass with no move has settled, and any larger move
+dithers when the scale moved by at most two codes and each cell by at most
+2R + 1, which is the coupling of R scale codes to cell 3 plus one code of
+quantisation. A dithering loop ends at the middle of each code's two
+values, rounded down as in a disagreement band, and then takes the
+mid-scale shift. A pass with no move has settled, and any larger move
 fails the trim with the cause bit that the moved test had, now called
 unsettled. The judgement uses only the codes that the loop already holds,
 takes one word clock cycle as before, and so leaves every trim time of the
-logic bench unchanged.
+logic bench unchanged. A first form of the rule allowed cell 1 only R + 1
+codes, and the plant of seed 10007 would have failed it had its fourth
+pass fallen on the (0, 3, 3) move.
 
 The rule was chosen on the plants of `signoff sim signoff/lane.toml driver
 --corner tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/plants` on
 commit 7f3bbfd (samples 1 to 5 are signoff's seeds 1 to 5, and the run
 without mismatch is a further plant at each corner). `benches/trim_cycle.py
---passes 8 --rtl build/model/logic/biotex_trim RUN_DIR...` walks each
-comparison as the RTL does and gave the same codes and flags as biotex_trim
-built from the changed RTL on all 18 plants. The table below compares the
+--passes 8 --rtl build/logic/biotex_trim RUN_DIR...` walks each comparison
+as the RTL does, and gave the same codes and flags as biotex_trim built by
+the logic bench from the RTL of commit 36d414e on all 18 plants. The table below compares the
 plant's level ratio at the reset codes, after the old loop and after the
 new one. Judged after any of passes 3 to 12 instead of the fourth, every
 plant dithers or settles, and the lowest ratio over those ends is 0.98944

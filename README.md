@@ -262,12 +262,12 @@ After reset the sequencer waits in the reset state, with bias, comparator and ta
 
 Trim runs exactly four passes. Each pass trims the ladder scale at held level 3 against +3 units, cell 1 at level 1 against -1 unit and cell 3 at level 2 against +1 unit, and cell 2 stays the reference. While trim runs, every symbol on the lines carries the held level. A comparison waits SETTLE plus 4 cycles after a change (the frame, line and synchroniser latency), reads the decision with chop at 0, sets chop, waits again and reads it with chop at 1. The sign is the decision XOR chop. When both readings agree, the code steps by one in the direction that the sign asks for. When they disagree, the loop finds both edges of the disagreement band and settles at its middle, rounded down. When the sign reverses between two codes with no band between them, the lower code is kept. A cell code at 0 or 16, or a scale code at 0 or 31, that still asks for more fails the trim in any pass.
 
-One scale code moves the ladder unit by about one cell code, so it moves cell 1's target by about one code and cell 3's by about two. On most transistor plants the passes therefore circle among nearby codes and never reach a set that a further pass would leave alone (design note 8.7). After the fourth pass each code is compared with its value after the third, and the trim ends as given in the table below. R is the number of codes by which the scale moved in the fourth pass, or 1 when it held, because a cell still follows the scale move of the pass before.
+One scale code moves the ladder unit by about one cell code, so it moves cell 1's target by about one code and cell 3's by about two. On most transistor plants the passes therefore circle among nearby codes and never reach a set that a further pass would leave alone (design note 8.7). Cell 1 also follows cell 3's move of the pass before, even while the scale holds. After the fourth pass each code is compared with its value after the third, and the trim ends as given in the table below, where R is the number of codes by which the scale moved in the fourth pass, or 1 when it held.
 
 | Fourth pass | Moves | Codes kept | Result |
 |---|---|---|---|
 | settled | none | those of the fourth pass | CAL_DONE |
-| dithering | scale at most 2, cell 1 at most R + 1, cell 3 at most 2R + 1 | middle of the third and fourth passes' codes, rounded down, for each item | CAL_DONE |
+| dithering | scale at most 2, cells 1 and 3 at most 2R + 1 each | middle of the third and fourth passes' codes, rounded down, for each item | CAL_DONE |
 | unsettled | any larger move | | CAL_FAIL, STATUS cause bit 9 |
 
 After a settled or dithering end, the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends. On the driver bench's plants at tt, slow_cold and fast every trim ended settled or dithering and met the stretch level ratio of 0.98 (design note 8.8).
@@ -305,14 +305,14 @@ The trim cases of that run are given below. Each linear plant has a differential
 | cell1_past_range | 5.525, 5.00, 5.00 | 0, 0 | cell 1 1.5 codes past code 0 | fail, code at 0 | 0, 8, 8, 21 | | 6.03 |
 | scale_below_range | 5.00, 5.00, 5.00 | 0, 0 | ladder +25 % | fail, scale at 0 | 8, 8, 8, 0 | | 6.92 |
 | scale_above_range | 5.00, 5.00, 5.00 | 0, 0 | ladder -15 % | fail, scale at 31 | 8, 8, 8, 31 | | 6.02 |
-| unsettled_coarse_scale | 5.03, 4.97, 5.02 | 0, 0 | ladder 3 % a code, cells 25 uA a code | fail, unsettled | 9, 8, 8, 18 | | 12.40 |
+| unsettled_coarse_scale | 5.05, 4.95, 5.00 | 0, 0 | ladder 3 % a code, cells 40 uA a code | fail, unsettled | 6, 8, 9, 17 | | 10.96 |
 | unsettled_fine_cells | 5.03, 4.97, 5.02 | 0, 0 | ladder 2 % a code, cells 15 uA a code | fail, unsettled | 9, 8, 14, 17 | | 13.47 |
 | unsettled_slow | 5.00, 5.00, 5.00 | 0, 0 | cells 15 uA a code | fail, unsettled | 9, 8, 12, 17 | | 13.47 |
 | timeout_reset | 5.00, 5.00, 5.00 | 0, 0 | start cleared | fail, reset time-out | | | 1.68 |
 | timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
 | timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
 
-The three unsettled cases are plants on which one scale code moves cell 3 by 7 to 13 codes instead of about two. They fail only on the judgement of the fourth pass, and with that judgement replaced by an accepting one (a copy of the tree with the dithering test set to 1) the bench gives 12 failures, four on each of them. Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). A case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied to a copy of commit 7cced1f the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+The three unsettled cases are plants on which one scale code moves cell 3 by 7 to 13 codes instead of about two, and unsettled_coarse_scale and unsettled_fine_cells never settle. They fail only on the judgement of the fourth pass, and with that judgement replaced by an accepting one (a copy of the tree with the dithering test set to 1) the bench gives 12 failures, four on each of them. Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). A case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied to a copy of commit 7cced1f the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
 
 benches/trim_cycle.py works the same passes and judgement on a driver run's cells.txt and comparator.txt, comparison by comparison as the RTL walks them, and prints the codes of each pass, the outcome, the final codes and the plant's level ratio before and after trim. `make trim-seeds` runs the driver bench at tt and slow_cold with ten mismatch seeds of signoff's second draw (`--seed 1`) and the script on every plant, and writes build/trim_seeds.txt (design note 8.8).
 
