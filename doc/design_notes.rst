@@ -1348,22 +1348,44 @@ old loop's failing codes. The run without mismatch at slow_cold now ends at
 the middle of its last two passes falls on the cycle's best member. The new
 loop ends no better than the reset codes in 7 of the 18 plants against 10
 with the old one, so the reference error that the loop trims toward is
-still there (Biotex design review, review of the sign-off cost, SC13). The slow corner's plants were not
-run.
+still there (Biotex design review, review of the sign-off cost, SC13).
+
+The rule was then run on plants it was not chosen on. `make trim-seeds`
+on commit cff67fb runs `signoff sim signoff/lane.toml driver --corner
+tt,slow_cold --samples 10 --seed 1 -j 3 --out build/signoff/trim_seeds`,
+whose samples are signoff's seeds 10001 to 10010, and benches/trim_cycle.py
+with --rtl on every plant of it. It took 24 minutes of wall time and 42
+CPU minutes (the runs' own cpu_s_total). The driver runs of that commit
+trimmed with the first form of the rule, which gave the same codes on every
+one of these plants, and trim_cycle.py was run again on them with
+biotex_trim built from commit 6dc7125. The summary (build/trim_seeds.txt)
+gives 22 plants, tt and slow_cold with and without mismatch, no CAL_FAIL,
+no plant whose RTL codes differ from the script's, and a lowest plant
+ratio after trim of 0.98773 (tt seed 10006, which settles), so all 22
+reach 0.98. In the same run the driver bench measured a lowest level ratio
+after trim of 0.98726 on transistors (tt seed 10003), 0.99998 without
+mismatch at slow_cold against 0.99213 before, and trim times of 7.9 to
+14.2 us. Judged after any of passes 3 to 12, no plant of this run fails as
+unsettled, and the lowest ratio over those ends is 0.98541 (tt seed
+10004). The new loop ends no better than the reset codes in 14 of these 22
+plants.
 
 The rule is safe for three reasons. Range failures are tested in every
 pass as before, so a cell 1.5 codes past code 0 (cell1_past_range), where
 its target moves by about one code with the scale, still fails on its
-first range hit. The middle of two dithering codes lies between two members
-of the cycle, each within the coupling of the other, and on the plants
-above it met the ratio whenever the other members did. A loop whose moves
-are larger than one or two scale codes' coupling still fails. The logic
-bench has three such cases (unsettled_coarse_scale, unsettled_fine_cells
-and unsettled_slow), plants whose coupling is 7 to 13 cell codes a scale
-code, and with the judgement replaced by an accepting one in a copy of the
-tree each of them ends in CAL_DONE and the bench gives 12 failures. The
-case driver_tt_sample2 holds sample 2's plant, typed from its cells.txt and
-comparator.txt.
+first range hit. The middle of two dithering codes lies between two
+successive members of the cycle, and on all 40 plants above the middle of
+any two successive passes from the third to the twelfth met the stretch of
+0.98. A loop whose moves are larger than one or two scale codes' coupling
+still fails. The logic bench has three such cases (unsettled_coarse_scale,
+unsettled_fine_cells and unsettled_slow), plants whose coupling is 7 to 13
+cell codes a scale code, and with the judgement replaced by an accepting
+one in a copy of commit 36d414e each of them ends in CAL_DONE and the bench
+gives 12 failures. The case driver_tt_sample2 holds sample 2's plant, typed
+from its cells.txt and comparator.txt. With the test bug
+logic_one_polarity applied to a copy of the same commit, the bench gives
+the same 3 failures as before (comparator_offset_large,
+comparator_offset_extreme and timeout_bias).
 
 The case scale_override_high and the scale override routine of the bench
 used a part with its ladder 4.0 % under the load, whose own trim now ends at
