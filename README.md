@@ -274,7 +274,7 @@ After a settled or dithering end, the three cell codes move together by the roun
 
 ### 5.5 Results
 
-The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures from that command on commit 7cced1f are listed below.
+The logic bench (`signoff sim signoff/lane.toml logic --out build/signoff/logic`, benches/logic.py) lints the RTL with `verilator --lint-only -Wall`, reads and synthesises it in Yosys, runs the Verilated logic around a held-level plant of the pads and comparator (model/logic/) and runs the Icarus reset test (rtl/tests/reset_tb.sv). Its figures from that command on commit 161d671 are listed below.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -312,9 +312,9 @@ The trim cases of that run are given below. Each linear plant has a differential
 | timeout_bias | 5.00, 5.00, 5.00 | | comparator output held low | fail, bias time-out | | | 13.13 |
 | timeout_trim | 5.00, 5.00, 5.00 | 0, 0 | TIMEOUT_TRIM 2 | fail, trim time-out | | | 3.73 |
 
-The three unsettled cases are plants on which one scale code moves cell 3 by 7 to 13 codes instead of about two, and unsettled_coarse_scale and unsettled_fine_cells never settle. They fail only on the judgement of the fourth pass, and with that judgement replaced by an accepting one (a copy of the tree with the dithering test set to 1) the bench gives 12 failures, four on each of them. Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). A case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied to a copy of commit 7cced1f the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
+The three unsettled cases are plants on which one scale code moves cell 3 by 7 to 13 codes instead of about two, and unsettled_coarse_scale and unsettled_fine_cells never settle. They fail only on the judgement of the fourth pass, and with that judgement replaced by an accepting one (a copy of commit 36d414e with the dithering test set to 1) the bench gives 12 failures, four on each of them. Every trim case also checks that tap_code stays 0 until trim has ended, that the lines hold one level while the comparator is on, and that cells 1 and 3 end within 2.5 codes of cell 2 (design note 8.3). A case may give the range its scale must end in. The bench further compares 16 words of PRBS7 with a C++ copy of the lane bench's generator, the first 4 cycles recorded by biotex_lines' routine with the same copy in line order, and 20 random words with their line order, and it writes and reads every register. It also freezes the scale through OVERRIDE_SCALE at 21, the code of the part's own trim, through a restart and a whole trim, writes 0x3F5 there and reads 31, and checks that a restart puts the scale back at 18. tests/faults/logic_one_polarity.patch reads the comparator in one polarity only, and with it applied to a copy of commit 36d414e, whose RTL and bench are those of commit 161d671, the bench gives 3 failures (comparator_offset_large, comparator_offset_extreme and timeout_bias).
 
-benches/trim_cycle.py works the same passes and judgement on a driver run's cells.txt and comparator.txt, comparison by comparison as the RTL walks them, and prints the codes of each pass, the outcome, the final codes and the plant's level ratio before and after trim. `make trim-seeds` runs the driver bench at tt and slow_cold with ten mismatch seeds of signoff's second draw (`--seed 1`) and the script on every plant, and writes build/trim_seeds.txt (design note 8.8).
+benches/trim_cycle.py works the same passes and judgement on a driver run's cells.txt and comparator.txt, comparison by comparison as the RTL walks them, and prints the codes of each pass, the outcome, the final codes and the plant's level ratio before and after trim. `make trim-seeds` runs the driver bench at tt and slow_cold with ten mismatch seeds of signoff's second draw (`--seed 1`) and the script on every plant, and writes build/trim_seeds.txt. Its run on commit cff67fb, about 42 CPU minutes, gave 22 plants with no CAL_FAIL, a lowest plant ratio after trim of 0.98773 and all 22 at 0.98 or more (design note 8.8).
 
 biotex_trim --params DIR (build/logic/biotex_trim) runs the same bring-up on a plant made from the model's cells.txt and comparator.txt, and prints the codes, CAL_DONE, CAL_FAIL, trim_settle_us and level_ratio_model.
 
