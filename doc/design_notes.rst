@@ -1370,13 +1370,29 @@ unsettled, and the lowest ratio over those ends is 0.98541 (tt seed
 10004). The new loop ends no better than the reset codes in 14 of these 22
 plants.
 
+The slow corner's plants came last, from `signoff sim signoff/lane.toml
+driver --corner slow --samples 5 -j 2 --out build/signoff/plants_slow` on
+commit 6dc7125, whose driver runs trimmed with the final rule (26 minutes
+of wall time, 39 CPU minutes). There one scale code moves the unit by 1.34
+to 1.58 cell codes. All 6 plants dither at the fourth pass and trim, the
+lowest plant ratio after trim is 0.98329 (sample 1, whose comparator
+offsets are -4.4 and -1.8 mV), and the driver bench measured 0.98826 to
+0.99606 on transistors for the samples and 0.99996 without mismatch,
+against 0.99501 before, with trim times of 12.2 to 15.3 us. Judged after
+passes 3 to 12 instead, sample 2 would fail as unsettled after its third
+pass, a move of (1, -2, -4) while it still converges to a fixed point at
+the sixth, and sample 1 would end as low as 0.97751. The slow corner
+therefore meets the binding limit at every end seen, but the stretch only
+at the fourth pass that the loop takes.
+
 The rule is safe for three reasons. Range failures are tested in every
 pass as before, so a cell 1.5 codes past code 0 (cell1_past_range), where
 its target moves by about one code with the scale, still fails on its
 first range hit. The middle of two dithering codes lies between two
-successive members of the cycle, and on all 40 plants above the middle of
-any two successive passes from the third to the twelfth met the stretch of
-0.98. A loop whose moves are larger than one or two scale codes' coupling
+successive members of the cycle, and on all 46 plants above the middle of
+any two successive passes from the third to the twelfth met the binding
+limit of 0.95, and on the 40 plants of tt, slow_cold and fast the stretch
+of 0.98. A loop whose moves are larger than one or two scale codes' coupling
 still fails. The logic bench has three such cases (unsettled_coarse_scale,
 unsettled_fine_cells and unsettled_slow), plants whose coupling is 7 to 13
 cell codes a scale code, and with the judgement replaced by an accepting

@@ -270,7 +270,7 @@ One scale code moves the ladder unit by about one cell code, so it moves cell 1'
 | dithering | scale at most 2, cells 1 and 3 at most 2R + 1 each | middle of the third and fourth passes' codes, rounded down, for each item | CAL_DONE |
 | unsettled | any larger move | | CAL_FAIL, STATUS cause bit 9 |
 
-After a settled or dithering end, the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends. On the driver bench's plants at tt, slow_cold and fast every trim ended settled or dithering and met the stretch level ratio of 0.98 (design note 8.8).
+After a settled or dithering end, the three cell codes move together by the rounded distance of their mean from 8, as far as the range allows, and trim ends. On the 46 driver plants of design note 8.8, at tt, slow, slow_cold and fast, every trim ended settled or dithering and met the stretch level ratio of 0.98, the lowest being 0.98329 (slow sample 1).
 
 ### 5.5 Results
 
