@@ -1310,7 +1310,9 @@ unsettled. The judgement uses only the codes that the loop already holds,
 takes one word clock cycle as before, and so leaves every trim time of the
 logic bench unchanged. A first form of the rule allowed cell 1 only R + 1
 codes, and the plant of seed 10007 would have failed it had its fourth
-pass fallen on the (0, 3, 3) move.
+pass fallen on the (0, 3, 3) move. Cell 1's bound was widened after that
+run, so the seeds' plants bore on the final rule, and only the slow
+corner's plants below were not seen before it was fixed.
 
 The rule was chosen on the plants of `signoff sim signoff/lane.toml driver
 --corner tt,slow_cold,fast --samples 5 -j 3 --out build/signoff/plants` on
@@ -1318,9 +1320,9 @@ commit 7f3bbfd (samples 1 to 5 are signoff's seeds 1 to 5, and the run
 without mismatch is a further plant at each corner). `benches/trim_cycle.py
 --passes 8 --rtl build/logic/biotex_trim RUN_DIR...` walks each comparison
 as the RTL does, and gave the same codes and flags as biotex_trim built by
-the logic bench from the RTL of commit 36d414e on all 18 plants. The table below compares the
-plant's level ratio at the reset codes, after the old loop and after the
-new one. Judged after any of passes 3 to 12 instead of the fourth, every
+the logic bench from the RTL of commit 36d414e on all 18 plants. The table
+below compares the plant's level ratio at the reset codes, after the old
+loop and after the new one. Judged after any of passes 3 to 12 instead of the fourth, every
 plant dithers or settles, and the lowest ratio over those ends is 0.98944
 (slow_cold sample 5).
 
