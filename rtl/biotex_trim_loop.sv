@@ -27,7 +27,7 @@ module biotex_trim_loop #(
     output logic       check_alive,
     output logic       trim_done,
     output logic       fail_range,
-    output logic       fail_moved
+    output logic       fail_unsettled
 );
 
     // --------------------------------------------------------------------------
@@ -128,7 +128,7 @@ module biotex_trim_loop #(
     localparam logic [2:0] STATE_CHECK   = 3'd1;
     localparam logic [2:0] STATE_ITEM    = 3'd2;
     localparam logic [2:0] STATE_COMPARE = 3'd3;
-    localparam logic [2:0] STATE_MOVED   = 3'd4;
+    localparam logic [2:0] STATE_JUDGE   = 3'd4;
     localparam logic [2:0] STATE_CENTRE  = 3'd5;
 
     localparam logic [1:0] PHASE_SEEK        = 2'd0;
@@ -231,9 +231,40 @@ module biotex_trim_loop #(
         return 5'({1'b0, value} + biased - 6'd8);
     endfunction
 
-    function automatic logic moved(input logic [4:0] current, input logic [4:0] previous);
-        return (current > previous) ? (current - previous > 5'd2) : (previous - current > 5'd2);
+    // --------------------------------------------------------------------------
+    // Judgement of the last pass
+    // --------------------------------------------------------------------------
+    // One scale code moves the ladder unit by about one cell code, so cell 1's
+    // target by about one code and cell 3's by about two. Cell 1 also
+    // follows cell 3's move of the pass before, even when the scale holds.
+    // The last pass dithers when the scale moved by at most two codes and
+    // each cell by at most twice the scale's move (once when it held) plus
+    // one code. A dithering loop ends at the middle of its last two passes'
+    // codes, and any larger move fails the trim.
+
+    localparam logic [4:0] DITHER_SCALE = 5'd2;
+
+    function automatic logic [4:0] distance(input logic [4:0] current, input logic [4:0] previous);
+        return (current > previous) ? current - previous : previous - current;
     endfunction
+
+    logic [4:0] move_scale;
+    logic [4:0] move_trim1;
+    logic [4:0] move_trim3;
+    logic [3:0] reach;
+    logic       settled;
+    logic       dithering;
+
+    always_comb begin
+        move_scale = distance(scale, snap_scale);
+        move_trim1 = distance(trim1, snap_trim1);
+        move_trim3 = distance(trim3, snap_trim3);
+        reach      = (move_scale == '0) ? 4'd1 : move_scale[3:0];
+        settled    = move_scale == '0 && move_trim1 == '0 && move_trim3 == '0;
+        dithering  = move_scale <= DITHER_SCALE &&
+                     move_trim1 <= {reach, 1'b0} + 5'd1 &&
+                     move_trim3 <= {reach, 1'b0} + 5'd1;
+    end
 
     // --------------------------------------------------------------------------
     // Passes
@@ -241,28 +272,28 @@ module biotex_trim_loop #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state       <= STATE_IDLE;
-            item        <= ITEM_SCALE;
-            pass        <= '0;
-            phase       <= PHASE_SEEK;
-            last_step   <= STEP_NONE;
-            band_low    <= TRIM_RESET;
-            band_high   <= TRIM_RESET;
-            snap_scale  <= SCALE_NOMINAL;
-            snap_trim1  <= TRIM_RESET;
-            snap_trim3  <= TRIM_RESET;
-            level       <= 2'd0;
-            ref_sel     <= REF_PLUS3;
-            trim1       <= TRIM_RESET;
-            trim2       <= TRIM_RESET;
-            trim3       <= TRIM_RESET;
-            scale       <= SCALE_NOMINAL;
-            compare_go  <= 1'b0;
-            check_done  <= 1'b0;
-            check_alive <= 1'b0;
-            trim_done   <= 1'b0;
-            fail_range  <= 1'b0;
-            fail_moved  <= 1'b0;
+            state          <= STATE_IDLE;
+            item           <= ITEM_SCALE;
+            pass           <= '0;
+            phase          <= PHASE_SEEK;
+            last_step      <= STEP_NONE;
+            band_low       <= TRIM_RESET;
+            band_high      <= TRIM_RESET;
+            snap_scale     <= SCALE_NOMINAL;
+            snap_trim1     <= TRIM_RESET;
+            snap_trim3     <= TRIM_RESET;
+            level          <= 2'd0;
+            ref_sel        <= REF_PLUS3;
+            trim1          <= TRIM_RESET;
+            trim2          <= TRIM_RESET;
+            trim3          <= TRIM_RESET;
+            scale          <= SCALE_NOMINAL;
+            compare_go     <= 1'b0;
+            check_done     <= 1'b0;
+            check_alive    <= 1'b0;
+            trim_done      <= 1'b0;
+            fail_range     <= 1'b0;
+            fail_unsettled <= 1'b0;
         end else begin
             compare_go <= 1'b0;
             check_done <= 1'b0;
@@ -273,12 +304,12 @@ module biotex_trim_loop #(
                 level   <= 2'd0;
                 ref_sel <= REF_PLUS3;
                 if (reset_codes) begin
-                    trim1      <= TRIM_RESET;
-                    trim2      <= TRIM_RESET;
-                    trim3      <= TRIM_RESET;
-                    scale      <= SCALE_NOMINAL;
-                    fail_range <= 1'b0;
-                    fail_moved <= 1'b0;
+                    trim1          <= TRIM_RESET;
+                    trim2          <= TRIM_RESET;
+                    trim3          <= TRIM_RESET;
+                    scale          <= SCALE_NOMINAL;
+                    fail_range     <= 1'b0;
+                    fail_unsettled <= 1'b0;
                 end
             end else begin
                 case (state)
@@ -291,11 +322,11 @@ module biotex_trim_loop #(
                             compare_go <= 1'b1;
                             state      <= STATE_CHECK;
                         end else if (trim_go) begin
-                            item       <= ITEM_SCALE;
-                            pass       <= '0;
-                            fail_range <= 1'b0;
-                            fail_moved <= 1'b0;
-                            state      <= STATE_ITEM;
+                            item           <= ITEM_SCALE;
+                            pass           <= '0;
+                            fail_range     <= 1'b0;
+                            fail_unsettled <= 1'b0;
+                            state          <= STATE_ITEM;
                         end
                     end
 
@@ -317,7 +348,7 @@ module biotex_trim_loop #(
                         end
                         if (item == ITEM_END) begin
                             if (pass == LAST_PASS) begin
-                                state <= STATE_MOVED;
+                                state <= STATE_JUDGE;
                             end else begin
                                 pass <= pass + 3'd1;
                                 item <= ITEM_SCALE;
@@ -426,15 +457,19 @@ module biotex_trim_loop #(
                         end
                     end
 
-                    // codes that the last pass moved by more than two fail
-                    STATE_MOVED: begin
-                        if (moved(scale, snap_scale) || moved(trim1, snap_trim1) ||
-                            moved(trim3, snap_trim3)) begin
-                            fail_moved <= 1'b1;
-                            trim_done  <= 1'b1;
-                            state      <= STATE_IDLE;
-                        end else begin
+                    // settled, dithering or failed
+                    STATE_JUDGE: begin
+                        if (settled) begin
                             state <= STATE_CENTRE;
+                        end else if (dithering) begin
+                            scale <= middle(scale, snap_scale);
+                            trim1 <= middle(trim1, snap_trim1);
+                            trim3 <= middle(trim3, snap_trim3);
+                            state <= STATE_CENTRE;
+                        end else begin
+                            fail_unsettled <= 1'b1;
+                            trim_done      <= 1'b1;
+                            state          <= STATE_IDLE;
                         end
                     end
 
