@@ -176,7 +176,7 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
 | `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
 
-`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. `make driver` runs the driver bench at tt without mismatch, and `make level-plot` runs it at the four corners with five mismatch samples each and draws doc/plots/level_ratio.png. Two targets run outside CI because they take an hour or more: `make driver-search` runs the earlier driver bench, which searches the trim on transistors in one ngspice session (design note 11), at tt and slow_cold with two samples, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
+`make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. `make driver` runs the driver bench at tt without mismatch, and `make level-plot` runs it at the four corners with five mismatch samples each and draws doc/plots/level_ratio.png. `make trim-seeds` runs the driver bench at tt and slow_cold with ten further mismatch seeds and works the trim loop on every plant (section 5.4). Two targets run outside CI because they take an hour or more: `make driver-search` runs the earlier driver bench, which searches the trim on transistors in one ngspice session (design note 11), at tt and slow_cold with two samples, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
 The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
@@ -248,7 +248,7 @@ The register map is given in the table below. Time-outs and the bias wait count 
 | 0xA SETTLE | WCLK cycles from a change to a comparator reading | 7:0 | 8 | RW |
 | 0xB STATUS | state (0 reset, 1 bias start, 2 trim, 3 run, 4 fail) | 2:0 | 0 | R |
 | | cal_done, cal_fail | 3, 4 | 0 | R |
-| | cause: reset, bias and trim time-out, code at the end of its range, last pass moved a code by more than 2 | 9:5 | 0 | R |
+| | cause: reset, bias and trim time-out, code at the end of its range, trim did not settle (the fourth pass moved a code further than dithering allows) | 9:5 | 0 | R |
 | 0xC CODES_TRIM | trim1, trim2, trim3 at the DACs | 4:0, 9:5, 14:10 | 8, 8, 8 | R |
 | 0xD CODES_OTHER | scale, tap_code at the DACs | 4:0, 10:8 | 18, 0 | R |
 
