@@ -17,7 +17,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "blocks"))
 import model_params as mp  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
 import level_comparator as lc  # noqa: E402
-from signoff_env import bench_environment  # noqa: E402
+from signoff_env import bench_environment, report_cpu  # noqa: E402
+import hot_start  # noqa: E402
 from lane import device_checks  # noqa: E402
 from parallel import side_by_side  # noqa: E402
 from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
@@ -299,9 +300,6 @@ class HeldPoints:
 def held_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
                  extra=(), taps=None):
     """Held points, each set by alterparam and reset, read at the end of its transient."""
-    if swept(env):
-        return swept_session(env, directory, name, title, points, include, probes, comparator, level, extra,
-                             taps)
     try:
         return transient_session(env, directory, name, title, points, include, probes, comparator, level,
                                  extra)
@@ -318,7 +316,7 @@ def transient_session(env, directory, name, title, points, include, probes=None,
     probes = probes or {}
     control = []
     for tag, lines in points:
-        control += lines + save_line(probes)
+        control += lines + off_lines(env, comparator) + save_line(probes)
         if temperature is not None:
             control.append(f"option temp={mp.number(temperature)}")
         control += [f"tran 1p {mp.number(HOLD_TIME)} 0 {mp.number(HOLD_STEP)}", f"write {tag}.raw"]
@@ -332,37 +330,132 @@ def transient_session(env, directory, name, title, points, include, probes=None,
 
 
 # ------------------------------------------------------------------------------
-# Held points above 27 C
+# Hot starts
 # ------------------------------------------------------------------------------
-# At 105 C no start of the held transient converges without true gmin
-# stepping (design notes, section 11). Each point is therefore held at
-# 27 C, where the transient is cheap, and its end state is the exact
-# nodeset of a DC temperature sweep to the corner, which keeps each step's
-# state and so the latches. The sweep's last point is the held point.
+# ngspice starts an HBT at VBE = Vcrit, which at 105 C with self-heating
+# meets a NaN in the temperature limiter, so every point there starts with
+# each HBT marked off and from nodesets near its solution. reset drops the
+# alters, so the off lines follow each reset.
 
-def swept(env):
-    return mp.temperature_sweep(env)
-
-
-# end states at 27 C, by point, as the trip points' start above 27 C
-START_STATES = {}
+def hot(env):
+    return hot_start.hot(env["temp"])
 
 
-# From an exact start at 27 C a single step to 105 C held the plant's
-# point as well as six, so three steps keep a margin at half the cost.
-SWEEP_STEPS = 3
+def hbt_off(env, netlist_text):
+    if not hot(env):
+        return {False: [], True: []}
+    return {comparator: hot_start.hbt_off_lines(bench_devices(netlist_text, comparator))
+            for comparator in (False, True)}
 
-# sweeps of one session's points at a time
-SWEEP_WIDTH = 4
+
+def off_lines(env, comparator, keep=None):
+    lines = env.get("off", {}).get(comparator, [])
+    return [line for line in lines if keep is None or keep(line)]
+
+
+# code parameter, bit, code input, inverter, on and off gates of each switch
+def code_switches():
+    switches = [(f"c{cell}", bit, f"trim{cell}_{bit}", f"xdut.xc{cell}_{bit}.inv", f"xdut.on{cell}_{bit}",
+                 f"xdut.off{cell}_{bit}") for cell in (1, 2, 3) for bit in range(5)]
+    switches += [("tapc", bit, f"tap{bit}", f"xdut.xct{bit}.inv", f"xdut.ton{bit}", f"xdut.toff{bit}")
+                 for bit in range(3)]
+    return switches
+
+
+def seeded_hold(directory, name, states, codes, vdd, leave_out=None, override=None):
+    """Nodesets and latch holds from exact held states by level, code switches set by the deck's codes."""
+    levels = sorted(states)
+    nodes = set.intersection(*(set(state) for state in states.values())) - {"0"}
+
+    def value(node):
+        values = [states[level][node] for level in levels]
+        expression = f"{values[-1]:.9g}"
+        if max(values) != min(values):
+            for level, held in reversed(list(zip(levels[:-1], values[:-1]))):
+                expression = f"lvl=={level} ? {held:.9g} : {expression}"
+        return f"({expression})"
+
+    # A switch whose bit differs from the held state's has its gates swapped
+    # and its inverter turned over.
+    switched = {}
+    for parameter, bit, code, inverter, on, off in code_switches():
+        if parameter not in codes:
+            continue
+        bit_set = f"(floor({parameter} / {2 ** bit}) % 2)"
+        held_bit = (codes[parameter] >> bit) & 1
+        switched[code] = switched[f"{code}_src"] = f"{vdd:.6g} * {bit_set}"
+        switched[inverter] = f"{vdd:.6g} * (1 - {bit_set})"
+        switched[on] = f"{bit_set} == {held_bit} ? {value(on)} : {value(off)}"
+        switched[off] = f"{bit_set} == {held_bit} ? {value(off)} : {value(on)}"
+
+    latches = sorted({node for positive, negative, _ in mp.latch_pairs(states[levels[0]])
+                      for node in (positive, negative)})
+    if not latches:
+        raise BenchError(f"the states seeding {name} hold no latch node")
+    override = override or {}
+    lines = [f".nodeset v({node})={{{switched.get(node, value(node))}}}" for node in sorted(nodes)
+             if node not in override and not (leave_out and leave_out.match(node))]
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in sorted(override.items()) if node != "0"]
+    lines += [f".ic v({node})={{{value(node)}}}" for node in latches]
+    path = directory / f"{name}_seed.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def hot_tap_session(env, directory, name, title, points, state, probes, tap_state=None, level=3):
+    """Tap points held from the exact state at tap code 0, the tap switches set by the code."""
+    # The tap cells carry no current at tap code 0, and a start from that
+    # state at a tap code fell to source stepping. Their nodes come from a
+    # held point at a tap code instead. Where there is none yet, the first
+    # point starts from an op of the copy without self-heating.
+    vdd = env["vdd"]
+    every = list(points)
+    results = {}
+    try:
+        if tap_state is None:
+            (tag, lines), points = points[0], points[1:]
+            guess = tap_guess(env, directory, f"{name}_guess", title, lines, state, level)
+            first = seeded_hold(directory, f"{name}_{tag}", {level: state}, {"tapc": 0}, vdd, override=guess)
+            results.update(transient_session(env, directory, f"{name}_{tag}", title, [(tag, lines)], first, probes,
+                                             level=level))
+            tap_state = results[tag][1]
+        taps = {node: value for node, value in tap_state.items() if mp.TAP_NODE.match(node)}
+        seeded = seeded_hold(directory, name, {level: state}, {"tapc": 0}, vdd, override=taps)
+        results.update(transient_session(env, directory, name, title, points, seeded, probes, level=level))
+        return results
+    except BenchError as error:
+        print(f"{name}: {error}; its points are taken as ops from the state at tap code 0")
+    latches = {node for positive, negative, _ in mp.latch_pairs(state) for node in (positive, negative)}
+    return tap_ops(env, directory, f"{name}_ops", title, every, {tag: state for tag, _ in every}, latches,
+                   probes, False, level, (), None)
+
+
+def tap_guess(env, directory, session, title, lines, state, level):
+    """Op of the copy without self-heating at a tap code, a guess only."""
+    seeded = seeded_hold(directory, session, {level: state}, {"tapc": 0}, env["vdd"], leave_out=mp.TAP_NODE)
+    control = ["set filetype=binary"] + lines + off_lines(env, False) + ["op", f"write {session}.raw"]
+    try:
+        mp.run_ngspice(directory, session, mp.deck(f"{title}, guess without self-heating", env,
+                                                   directory / "cells_selft0.spice", driver_circuit(env["vdd"]),
+                                                   control, seeded, level=level))
+    except ModelParamsError as error:
+        raise BenchError(str(error))
+    return read_state(directory / f"{session}.raw", session)
+
+
+# ------------------------------------------------------------------------------
+# Tap points retaken from tap code 0
+# ------------------------------------------------------------------------------
+# A tap session that fails at tt, slow_cold or fast is taken again at 27 C
+# from tap code 0 and brought to the corner by a one-point sweep at 27 C or
+# an op below it.
+
+SWEEP_WIDTH = 4                        # sweeps of one session at a time
 
 
 def sweep_line(env):
-    # A step rounded up in size would stop the sweep one point short.
-    temperature = env["temp"]
-    if abs(temperature - mp.TEMP_START) < 1:
-        return f"dc temp {mp.number(temperature)} {mp.number(temperature)} 1"
-    step = (temperature - mp.TEMP_START) / SWEEP_STEPS * (1 - 1e-9)
-    return f"dc temp {mp.number(mp.TEMP_START)} {mp.number(temperature)} {step:.10g}"
+    temperature = mp.number(env["temp"])
+    return f"dc temp {temperature} {temperature} 1"
 
 
 def tap_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
@@ -379,31 +472,40 @@ def tap_starts(env, directory, name, title, points, include, probes, comparator,
     start = transient_session(env, directory, f"{name}_start", f"{title}, held at tap code 0 and "
                               f"{mp.TEMP_START:g} C", starts, include, probes, comparator, level, extra,
                               temperature=mp.TEMP_START)
-    vdd = env["vdd"]
     latches = re.findall(r"^\.ic v\(([^)]+)\)", include.read_text(), re.MULTILINE)
+    found = tap_ops(env, directory, name, title, points, {tag: state for tag, (_, state) in start.items()},
+                    latches, {}, comparator, level, extra, mp.TEMP_START)
+    return {tag: (start[tag][0], state) for tag, (_, state) in found.items()}
+
+
+def tap_ops(env, directory, name, title, points, starts, latches, probes, comparator, level, extra, temperature):
+    """Ops at each point's tap code from its state at tap code 0, latch nodes put back where turned over."""
+    vdd = env["vdd"]
     results = {}
     for tag, lines in points:
         code = int(re.search(r"^alterparam tapc = (\d+)$", "\n".join(lines), re.MULTILINE).group(1))
-        state = dict(start[tag][1])
+        state = dict(starts[tag])
         for bit in range(3):
             if (code >> bit) & 1:
                 state[f"tap{bit}_src"] = state[f"tap{bit}"] = vdd
                 state[f"xdut.xct{bit}.inv"] = 0.0
                 state[f"xdut.ton{bit}"], state[f"xdut.toff{bit}"] = state[f"xdut.toff{bit}"], state[f"xdut.ton{bit}"]
-        found = tap_op(env, directory, f"{name}_{tag}_tap", title, state, lines, comparator, extra)
+        values, found = tap_op(env, directory, f"{name}_{tag}_tap", title, state, lines, probes, comparator,
+                               extra, temperature)
         try:
             mp.check_slices(found, level, f"{name}_{tag}_tap")
         except ModelParamsError:
             # An op from that nodeset converged by gmin stepping with a slice
             # latch turned over in slow samples 1 and 2. The latch nodes are
             # put back on their side from tap code 0 and the op is taken again.
-            found.update({node: start[tag][1][node] for node in latches})
-            found = tap_op(env, directory, f"{name}_{tag}_latches", title, found, lines, comparator, extra)
-        results[tag] = (start[tag][0], found)
+            found.update({node: starts[tag][node] for node in latches})
+            values, found = tap_op(env, directory, f"{name}_{tag}_latches", title, found, lines, probes,
+                                   comparator, extra, temperature)
+        results[tag] = (values, found)
     return results
 
 
-def tap_op(env, directory, session, title, state, lines, comparator, extra):
+def tap_op(env, directory, session, title, state, lines, probes, comparator, extra, temperature):
     parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
     level = int(parameters.pop("lvl"))
     code = int(parameters.pop("tapc"))
@@ -411,14 +513,18 @@ def tap_op(env, directory, session, title, state, lines, comparator, extra):
     nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
                                if node != "0"))
     circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
-    control = ["set filetype=binary", f"option temp={mp.number(mp.TEMP_START)}", "op", f"write {session}.raw"]
+    where = env["temp"] if temperature is None else temperature
+    control = ["set filetype=binary"] + off_lines(env, comparator) + save_line(probes)
+    if temperature is not None:
+        control.append(f"option temp={mp.number(temperature)}")
+    control += ["op", f"write {session}.raw"]
     try:
-        mp.run_ngspice(directory, session, mp.deck(f"{title}, op at the tap code and {mp.TEMP_START:g} C", env,
+        mp.run_ngspice(directory, session, mp.deck(f"{title}, op at the tap code and {where:g} C", env,
                                                    env["netlist"], circuit, control, nodeset, level=level, tap=code))
     except ModelParamsError as error:
         raise BenchError(str(error))
     nodeset.unlink()
-    return read_state(directory / f"{session}.raw", session)
+    return end_of(directory / f"{session}.raw", session, probes, op=True)
 
 
 def plain_starts(env, directory, name, title, points, include, probes, comparator, level, extra):
@@ -457,27 +563,21 @@ def plain_starts(env, directory, name, title, points, include, probes, comparato
     return results
 
 
-def swept_session(env, directory, name, title, points, include, probes=None, comparator=False, level=0,
-                  extra=(), taps=None):
+def swept_session(env, directory, name, title, points, include, probes, comparator, level, extra, taps):
     probes = probes or {}
-    if taps:
-        # The op from tap code 0 is tried first, then the plain points.
-        try:
-            start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
-            for tag, lines in points:
-                held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
-                mp.check_slices(start[tag][1], held_level, f"{name}_start ({tag})")
-        except (BenchError, ModelParamsError) as error:
-            print(f"{name}: {error}; its points are taken again from plain points at {mp.TEMP_START:g} C")
-            start = plain_starts(env, directory, f"{name}_plain", title, points, include, probes, comparator,
-                                 level, extra)
-    else:
-        start = transient_session(env, directory, f"{name}_start", f"{title}, held at {mp.TEMP_START:g} C",
-                                  points, include, probes, comparator, level, extra, temperature=mp.TEMP_START)
+    # The op from tap code 0 is tried first, then the plain points.
+    try:
+        start = tap_starts(env, directory, name, title, points, taps, probes, comparator, level, extra)
+        for tag, lines in points:
+            held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
+            mp.check_slices(start[tag][1], held_level, f"{name}_start ({tag})")
+    except (BenchError, ModelParamsError) as error:
+        print(f"{name}: {error}; its points are taken again from plain points at {mp.TEMP_START:g} C")
+        start = plain_starts(env, directory, f"{name}_plain", title, points, include, probes, comparator,
+                             level, extra)
     for tag, lines in points:
         # slices only: the start's levels are those of 27 C
         _, state = start[tag]
-        START_STATES[tag] = state
         held_level = int(re.search(r"^alterparam lvl = (\d)$", "\n".join(lines), re.MULTILINE).group(1))
         try:
             mp.check_slices(state, held_level, f"{name}_start ({tag})")
@@ -570,16 +670,29 @@ def plant_runs(env, directory, include, notap, held, nominal):
     """Held levels at the reset codes and cell currents, comparator left out."""
     reset = (TRIM_RESET,) * 3
     bit_codes = [1 << bit for bit in range(5) if (1 << bit) <= TRIM_CODES[-1]]
-    points = [(f"plant{level}", setting(level=level, codes=reset)) for level in LEVELS]
-    points += [(f"code{code}", setting(level=0, codes=(code,) * 3))
-               for code in [0] + bit_codes + ([15] if nominal else []) if code != TRIM_RESET]
-    results = held_session(env, directory, "plant", "driver plant, held levels and cell currents at level 0, "
-                           "self-heating on", points, include, {**main_currents(), **tap_currents()})
-    found = {}
-    for tag, (values, state) in results.items():
-        level = int(tag[5:]) if tag.startswith("plant") else 0
-        held.check(values, state, tag, level, "plant")
-        found.update({f"{tag}_{name}": value for name, value in values.items()})
+    levels = [(f"plant{level}", setting(level=level, codes=reset)) for level in LEVELS]
+    codes = [(f"code{code}", setting(level=0, codes=(code,) * 3))
+             for code in [0] + bit_codes + ([15] if nominal else []) if code != TRIM_RESET]
+    title = "driver plant, held levels and cell currents at level 0, self-heating on"
+    probes = {**main_currents(), **tap_currents()}
+    found, states = {}, {}
+
+    def check(results, run):
+        for tag, (values, state) in results.items():
+            level = int(tag[5:]) if tag.startswith("plant") else 0
+            held.check(values, state, tag, level, run)
+            found.update({f"{tag}_{name}": value for name, value in values.items()})
+            states[tag] = state
+
+    # At 105 C the code points start from the held level 0 with their
+    # switches set, where the seed leaves the switches free.
+    if hot(env):
+        check(held_session(env, directory, "plant", title, levels, include, probes), "plant")
+        seeded = seeded_hold(directory, "plant_codes", {0: states["plant0"]}, {f"c{cell}": TRIM_RESET
+                                                                             for cell in (1, 2, 3)}, env["vdd"])
+        check(held_session(env, directory, "plant_codes", title, codes, seeded, probes, level=0), "plant_codes")
+    else:
+        check(held_session(env, directory, "plant", title, levels + codes, include, probes), "plant")
     for cell in (1, 2, 3):
         found[f"code{TRIM_RESET}_main{cell}"] = found[f"plant0_main{cell}"]
 
@@ -599,8 +712,12 @@ def plant_runs(env, directory, include, notap, held, nominal):
     # seed without the tap cells (model parameter runs)
     main = sum(found[f"plant3_main{cell}"] for cell in (1, 2, 3))
     points = [(f"tapbit{code}", setting(level=3, codes=reset, tap=code)) for code in (1, 2, 4)]
-    results = held_session(env, directory, "plant_taps", "driver plant, tap currents at level 3, "
-                           "self-heating on", points, notap, tap_currents(), level=3, taps=include)
+    title = "driver plant, tap currents at level 3, self-heating on"
+    if hot(env):
+        results = hot_tap_session(env, directory, "plant_taps", title, points, states["plant3"], tap_currents())
+    else:
+        results = held_session(env, directory, "plant_taps", title, points, notap, tap_currents(), level=3,
+                               taps=include)
     bits = {}
     for bit, (tag, (values, state)) in enumerate(results.items()):
         expected = found["plant3_near"] * (main - 3 * values["tap1"]) / main
@@ -608,7 +725,8 @@ def plant_runs(env, directory, include, notap, held, nominal):
         bits[bit] = values["tap1"]
     for code in TAP_CODES:
         found[f"tap_{code}"] = binary_sum(found["plant3_tap1"], bits, code)
-    return found, figures
+    plant = {level: states[f"plant{level}"] for level in LEVELS}
+    return found, figures, plant, results["tapbit1"][1]
 
 
 def write_cells(directory, found):
@@ -675,11 +793,11 @@ def comparator_guess(env, directory, name, state, cases):
     ]
     full = driver_circuit(vdd, comparator=True, klu=False)
     circuit += full[full.index("* level comparator controls"):]
-    # where held points start at 27 C, so does the guess
-    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
+    # the guess deck holds the bias and the comparator only
+    off = off_lines(env, True, lambda line: line.startswith(("alter @q.xbias.", "alter @q.xcmp.")))
     control = []
     for case, (scale, chop) in cases.items():
-        control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset"] + temperature
+        control += [f"alterparam cs = {scale}", f"alterparam chp = {chop}", "reset"] + off
         control += ["op", f"write guess_{case}.raw"]
     text = "\n".join([f"comparator guess at held level 3", f".include {env['header']}",
                       f".include {env['netlist']}", ".option warn=1 maxwarns=20 rshunt=1e10"] + circuit
@@ -723,25 +841,22 @@ def trip_circuit(vdd, ladder, parameters):
     return lines
 
 
-def trip_points(env, directory, ladder, start, guesses, reference, centre):
+def trip_points(env, directory, ladder, guesses, reference, centre):
     """Second stage about the trip in each chop polarity, pads and die rail held."""
-    # Ops of this deck converged by plain Newton at 27 C and fell to gmin
-    # stepping at 105 C, about 110 CPU s each, and a dc sweep of vprobe failed
-    # even at 27 C. Above 27 C each point is therefore an op at 27 C swept to
-    # the corner, as the held points are.
-    temperature = [f"option temp={mp.number(mp.TEMP_START)}"] if swept(env) else []
+    # A dc sweep of vprobe failed even at 27 C, so each input is an op.
     states = {}
     for chop in (0, 1):
         name = f"comparator_trips{chop}"
-        nodes = {node: value for node, value in start.items()
+        nodes = {node: value for node, value in ladder.items()
                  if node not in ("0", "padp", "padn", "vcc_die") and not COMPARATOR_NODE.match(node)}
         nodes.update(guesses[f"chop{chop}"])
         nodeset = directory / f"{name}.inc"
         nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(nodes.items())))
         circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop})
-        control = ["set filetype=binary"] + temperature
+        control = ["set filetype=binary"]
         for index, step in enumerate(TRIP_OFFSETS):
-            control += [f"alter vprobe dc = {step - centre:.9g}", "op", f"write trip{chop}_{index}.raw"]
+            control += [f"alter vprobe dc = {step - centre:.9g}"] + off_lines(env, True)
+            control += ["op", f"write trip{chop}_{index}.raw"]
         try:
             mp.run_ngspice(directory, name, mp.deck(
                 f"driver bench comparator about its trip with chop {chop}, pads and die rail held", env,
@@ -752,34 +867,11 @@ def trip_points(env, directory, ladder, start, guesses, reference, centre):
         for index, step in enumerate(TRIP_OFFSETS):
             tag = f"trip{chop}_{index}"
             states[tag] = (read_state(directory / f"{tag}.raw", name), chop, step)
-    if not swept(env):
-        return {tag: state for tag, (state, _, _) in states.items()}
-
-    results = {}
-    for tag, (state, chop, step) in states.items():
-        nodeset = directory / f"{tag}_start.inc"
-        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
-                                   if node != "0"))
-        circuit = trip_circuit(env["vdd"], ladder, {"cs": reference, "chp": chop, "vpr": f"{step - centre:.9g}"})
-        name = f"comparator_{tag}"
-        try:
-            mp.run_ngspice(directory, name, mp.deck(
-                f"driver bench comparator about its trip with chop {chop}, swept from {mp.TEMP_START:g} C", env,
-                env["netlist"], circuit, ["set filetype=binary", sweep_line(env), f"write {tag}.raw"], nodeset,
-                level=3))
-        except ModelParamsError as error:
-            raise BenchError(str(error))
-        nodeset.unlink()
-        results[tag] = read_state(directory / f"{tag}.raw", name, env["temp"])
-    return results
+    return {tag: state for tag, (state, _, _) in states.items()}
 
 
-def read_state(path, run, temperature=None):
+def read_state(path, run):
     raw = held_raw(path, run)
-    if temperature is not None:
-        sweep = [values for key, values in raw.items() if "sweep" in key]
-        if not sweep or abs(sweep[0][-1] - temperature) > 1e-3:
-            raise BenchError(f"the {run} run's temperature sweep did not reach {temperature:g} C")
     return {key[2:-1]: float(values[-1]) for key, values in raw.items()
             if key.startswith("v(") and "#" not in key and "sweep" not in key}
 
@@ -788,9 +880,12 @@ def comparator_runs(env, directory, include, held, found, load, offset):
     top = 31                           # every finger of the five-bit DAC
     plant3 = held.rows[3]
     guess = comparator_guess(env, directory, "comparator_guess_ladder", plant3, {"top": (top, 0)})["top"]
-    start = directory / "hold_comparator.inc"
-    start.write_text(include.read_text() + "".join(f".nodeset v({node})={value:.7g}\n"
-                                                   for node, value in sorted(guess.items())))
+    if hot(env):
+        start = seeded_hold(directory, "comparator_ladder", {3: plant3}, {}, env["vdd"], override=guess)
+    else:
+        start = directory / "hold_comparator.inc"
+        start.write_text(include.read_text() + "".join(f".nodeset v({node})={value:.7g}\n"
+                                                       for node, value in sorted(guess.items())))
     points = [("ladder", setting(level=3, scale=top))]
     values, state = held_session(env, directory, "comparator_ladder", "driver bench with the comparator at "
                                  "level 3, every scale finger on, self-heating on", points, start,
@@ -811,8 +906,7 @@ def comparator_runs(env, directory, include, held, found, load, offset):
     centre = plant_differential(found, load, offset, 3, (TRIM_RESET,) * 3) - taps[3][reference]
     guesses = comparator_guess(env, directory, "comparator_guess_trips", plant3,
                                {"chop0": (reference, 0), "chop1": (reference, 1)})
-    start = START_STATES["ladder"] if swept(env) else state
-    trips = trip_points(env, directory, state, start, guesses, reference, centre)
+    trips = trip_points(env, directory, state, guesses, reference, centre)
 
     # The sum over the fingers misses the fixed units' own change with the
     # cascode's source, about 1% at the reference scale. Each tap is
@@ -911,11 +1005,17 @@ def order_settings():
     return settings + [tuple(0 if cell == low else top for cell in (1, 2, 3)) for low in (1, 2, 3)]
 
 
-def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
+def trimmed_runs(env, directory, include, notap, held, found, plant, tap_state, codes, nominal):
     points = [(f"trimmed{level}", setting(level=level, codes=codes)) for level in LEVELS]
     if nominal:
         points += [(f"order{level}_{index}", setting(level=level, codes=setting_codes))
                    for level in LEVELS for index, setting_codes in enumerate(order_settings())]
+
+    # At 105 C each point starts from the plant's held point at its level,
+    # its code switches set as its own codes set them.
+    if hot(env):
+        include = seeded_hold(directory, "trimmed", plant, {f"c{cell}": TRIM_RESET for cell in (1, 2, 3)},
+                              env["vdd"])
     results = held_session(env, directory, "trimmed", "driver held levels at the trimmed codes, "
                            "self-heating on", points, include)
     measured = {}
@@ -931,9 +1031,13 @@ def trimmed_runs(env, directory, include, notap, held, found, codes, nominal):
     # HBTs' collector currents garbles vector names (design note 11.33).
     main = sum(found[f"main{cell}_{code}"] for cell, code in zip((1, 2, 3), codes))
     points = [(f"tap{code}", setting(level=3, codes=codes, tap=code)) for code in TAP_CODES]
-    results = held_session(env, directory, "trimmed_taps", "driver tap codes at level 3 and the trimmed codes, "
-                           "self-heating on", points, notap, {**main_currents(), **tap_currents()}, level=3,
-                           taps=include)
+    title = "driver tap codes at level 3 and the trimmed codes, self-heating on"
+    probes = {**main_currents(), **tap_currents()}
+    if hot(env):
+        results = hot_tap_session(env, directory, "trimmed_taps", title, points, results["trimmed3"][1], probes,
+                                  tap_state)
+    else:
+        results = held_session(env, directory, "trimmed_taps", title, points, notap, probes, level=3, taps=include)
     for code in TAP_CODES:
         values, state = results[f"tap{code}"]
         expected = measured["trimmed3_near"] * (main - 3 * found[f"tap_{code}"]) / main
@@ -1068,19 +1172,17 @@ def run(env, report):
     nominal = not os.environ.get("SIGNOFF_SEED", "").strip()
     text = Path(env["netlist"]).read_text()
     mp.RUN_SECONDS.clear()
+    env["off"] = hbt_off(env, text)
 
     # plant without the comparator
     try:
         seed_file = mp.seed(env, directory)
     except ModelParamsError as error:
         raise BenchError(str(error))
-    # Above 27 C the held transients run at 27 C, so they take the seed's
-    # sweep start.
-    start_file = mp.start_seed(env, seed_file)
-    include = hold_file(directory, start_file, "hold")
-    notap = hold_file(directory, start_file, "hold_without_taps", leave_out=mp.TAP_NODE)
+    include = hold_file(directory, seed_file, "hold")
+    notap = hold_file(directory, seed_file, "hold_without_taps", leave_out=mp.TAP_NODE)
     held = HeldPoints(seed_file)
-    found, checks = plant_runs(env, directory, include, notap, held, nominal)
+    found, checks, plant, tap_state = plant_runs(env, directory, include, notap, held, nominal)
     load, offset = write_cells(directory, found)
     untrimmed = [found[f"plant{level}_far"] for level in LEVELS]
     report("level_ratio_untrimmed", level_ratio(directory, "levels_untrimmed", untrimmed))
@@ -1107,7 +1209,7 @@ def run(env, report):
                          "its codes are not trimmed")
 
     # pads at the logic's codes
-    found.update(trimmed_runs(env, directory, include, notap, held, found, codes, nominal))
+    found.update(trimmed_runs(env, directory, include, notap, held, found, plant, tap_state, codes, nominal))
     trimmed = [found[f"trimmed{level}_far"] for level in LEVELS]
     report("level_ratio_trimmed", level_ratio(directory, "levels_trimmed", trimmed))
     report("outer_swing_vppd", trimmed[3] - trimmed[0])
@@ -1145,9 +1247,24 @@ def run(env, report):
     report("cpu_s_total", sum(mp.RUN_SECONDS.values()))
 
 
+# Every session's log is read for operating points that fell to gmin or
+# source stepping, the run's own and those of a failed run alike.
+def report_stepping(directory):
+    counts = {}
+    for name in mp.RUN_SECONDS:
+        log = directory / f"{name}.log"
+        if log.exists():
+            counts[name] = hot_start.stepped_points(log.read_text(errors="replace"))
+    for name, count in counts.items():
+        if count:
+            print(f"stepped in {name}: {count}")
+    print(f"stepped_points = {sum(counts.values())}")
+
+
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     env = bench_environment("driver")
+    report_cpu()
     printed = set()
 
     def report(name, value):
@@ -1162,7 +1279,9 @@ def main():
         run(env, report)
     except BenchError as error:
         print(f"driver: {error}", file=sys.stderr)
+        report_stepping(env["dir"])
         sys.exit(1)
+    report_stepping(env["dir"])
     print(f"mismatch seed: {os.environ.get('SIGNOFF_SEED', 'none')}")
 
 
