@@ -326,7 +326,47 @@ def transient_session(env, directory, name, title, points, include, probes=None,
                                                 ["set filetype=binary"] + control, include, level=level))
     except ModelParamsError as error:
         raise BenchError(str(error))
-    return {tag: end_of(directory / f"{tag}.raw", name, probes) for tag, _ in points}
+    results = {tag: end_of(directory / f"{tag}.raw", name, probes) for tag, _ in points}
+    if env.get("settle") and temperature is None:
+        results = settled(env, directory, name, title, points, results, probes, comparator, extra)
+    return results
+
+
+# At the end of the hold the near end has settled, but the far end and the
+# die rail still show the transient's own operating point, in which the latch
+# nodes sat at their .ic values, because the channel and the package feed
+# answer the latches' release only after a nanosecond or more. At 105 C each
+# held point is therefore also solved as an op from its exact end state,
+# which keeps the latches, and that op is the point read.
+SETTLE_LIMIT = 1e-3                    # op against the held near end (V)
+
+
+def settled(env, directory, name, title, points, results, probes, comparator, extra):
+    found = {}
+    for tag, lines in points:
+        session = f"{name}_{tag}_op"
+        _, state = results[tag]
+        parameters = dict(re.findall(r"^alterparam (\w+) = (\S+)$", "\n".join(lines), re.MULTILINE))
+        level = int(parameters.pop("lvl"))
+        code = int(parameters.pop("tapc", 0))
+        nodeset = directory / f"{session}.inc"
+        nodeset.write_text("".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(state.items())
+                                   if node != "0"))
+        circuit = driver_circuit(env["vdd"], comparator=comparator, parameters=parameters) + list(extra)
+        control = ["set filetype=binary"] + off_lines(env, comparator) + save_line(probes)
+        control += ["op", f"write {session}.raw"]
+        try:
+            mp.run_ngspice(directory, session, mp.deck(f"{title}, op from the held point's end", env, env["netlist"],
+                                                       circuit, control, nodeset, level=level, tap=code))
+        except ModelParamsError as error:
+            raise BenchError(str(error))
+        nodeset.unlink()
+        found[tag] = end_of(directory / f"{session}.raw", session, probes, op=True)
+        moved = found[tag][0]["near"] - results[tag][0]["near"]
+        if abs(moved) > SETTLE_LIMIT:
+            raise BenchError(f"the op of {tag} sits {1e3 * moved:+.3f} mV from its held near end; it left the "
+                             f"held state (see {session}.log)")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -1173,6 +1213,7 @@ def run(env, report):
     text = Path(env["netlist"]).read_text()
     mp.RUN_SECONDS.clear()
     env["off"] = hbt_off(env, text)
+    env["settle"] = hot(env)
 
     # plant without the comparator
     try:
