@@ -319,7 +319,9 @@ def transient_session(env, directory, name, title, points, include, probes=None,
         control += lines + off_lines(env, comparator) + save_line(probes)
         if temperature is not None:
             control.append(f"option temp={mp.number(temperature)}")
-        control += [f"tran 1p {mp.number(HOLD_TIME)} 0 {mp.number(HOLD_STEP)}", f"write {tag}.raw"]
+        # Every plot kept in memory slows each later reset, so a session of
+        # 84 points took three times its points' own cost.
+        control += [f"tran 1p {mp.number(HOLD_TIME)} 0 {mp.number(HOLD_STEP)}", f"write {tag}.raw", "destroy all"]
     circuit = driver_circuit(env["vdd"], comparator=comparator) + list(extra)
     try:
         mp.run_ngspice(directory, name, mp.deck(title, env, env["netlist"], circuit,
