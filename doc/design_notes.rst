@@ -2123,9 +2123,9 @@ device as one with it (kit and tool notes, section 2).
 A held point is the operating point of a 200 ps transient with the clocks
 static, in which .ic holds the slice and post-cursor latch nodes at the
 seed's values for the level, read at the transient's end. The seed is that
-of note 10.1. Above 27 C the transient runs at 27 C from the seed's sweep
-start, and its end state is the exact start of a DC temperature sweep to
-the corner, whose last point is the held point (note 11.19). Each held point is checked in two ways, and a point that
+of note 10.1. At 105 C every operating point starts with each HBT marked
+off, from nodesets near its solution, and the off lines follow every reset
+(note 11.34). Each held point is checked in two ways, and a point that
 fails either stops the run. The near-end differential must lie within a
 quarter of a level step of the seed's line for the held level (or of level
 3 less the tap cells' share at a nonzero tap code), and every slice latch
@@ -3277,6 +3277,182 @@ put back, no file failed), and the runs without mismatch gave
 fast. Its faults check caught logic_one_polarity, main_source_units_high
 and tap_companion_missing in 1723 s. doc/plots/level_ratio.png is drawn
 from that run's driver bench.
+
+11.34 Hot start at 105 C
+-----------------------
+
+At slow every operating point of the bench now starts at 105 C with each
+HBT marked off, one `alter @q.NAME.qnpn13g2[off]=1` line per HBT of the
+deck, from nodesets near its solution (kit and tool notes, section 2).
+ngspice's reset drops every alter, so the lines follow each reset and
+precede each analysis, the held transient's own operating point included.
+The 27 C holds, the temperature sweeps of notes 11.19 and 11.25 and the
+tap routes of notes 11.20 and 11.26 are no longer used at slow, and no
+session at slow saves an HBT vector or writes a garbled name. Every held
+point keeps its latch hold and its two checks. tt, slow_cold and fast
+start as before. Each point starts from the state in the table below.
+
+=====================================  =====================================================
+Points at 105 C                        Nodesets and latch holds
+=====================================  =====================================================
+Plant, levels 0 to 3                   seed of note 10.1 at 105 C, as at the other corners
+Plant, trim code points at level 0     the plant's held level 0, code switches set by the
+                                       point's codes
+Comparator ladder                      the plant's held level 3 and the comparator guess of
+                                       note 11.11
+Trip points                            the ladder point and the guess, as at the other
+                                       corners
+Trimmed levels and order settings      the plant's held point at the same level, code
+                                       switches set by the point's codes
+Tap points, plant and trimmed          the held point at tap code 0 (plant or trimmed level
+                                       3), tap switches set by the code, the tap cells'
+                                       nodes from the plant's held point at tap code 1
+First plant tap point (tap code 1)     an op of the copy without self-heating at that code,
+                                       a guess only
+=====================================  =====================================================
+
+A code switch is set by its code input and inverter at 0 or VDD and by
+its on and off gates, which are exchanged where the point's bit differs
+from the held state's. The nodesets are expressions of the deck's level
+and code parameters, so one session holds all its points. The tap cells
+carry no current at tap code 0. In the first form of the change, run
+uncommitted into build/signoff/driver_slow0_first, their nodes were left
+to Newton, and all three plant tap points and all eight trimmed tap
+points fell to source stepping (39 and 123 CPU s). An op of
+the copy without self-heating at tap code 1 still needs dynamic gmin
+stepping (5 CPU s), but its state starts the heated point at tap code 1
+by plain Newton, and that point's tap cell nodes start every other tap
+point.
+
+A held transient at 105 C read at its end did not give the figures of the
+swept points. The near end settles within 100 ps of the latches' release,
+but the far end and the die rail still show the transient's own operating
+point, in which the latch nodes sat at their .ic values, because the
+channel and the package feed answer the release only after a nanosecond or
+more. The table below gives trimmed level 1 of the run without mismatch and
+plant levels of mismatch sample 1, run by hand on the bench's decks.
+
+=============================  ============  ============  ============  ============
+Far end (mV)                   At t = 0      At 200 ps     At 4 ns       Op from the
+                                                                         200 ps state
+=============================  ============  ============  ============  ============
+Trimmed level 1, no mismatch   -114.0629     -114.0629     -114.0783     -114.0783
+Plant level 0, sample 1        -351.4775     -351.4775     -351.0401     -
+Plant level 3, sample 1        +359.0583     +359.0582     +359.6765     -
+=============================  ============  ============  ============  ============
+
+The near end of sample 1 moved by up to 0.64 mV between t = 0 and 200 ps,
+and its ratio before trim read 0.99081 at 200 ps against 0.99150 at 4 ns
+and 0.99151 in note 11.27. Read at 200 ps, the run without mismatch gave a
+ratio after trim of 0.99492 against 0.99501 and comparator offsets of
++0.554 mV against +0.568 mV, the trip deck holding the die rail 10 uV below
+its settled value. Each held point at 105 C is therefore also solved as an
+op from its exact end state, with every HBT off, and that op is the point
+read. The op must lie within 1 mV of the held near end, or the run stops.
+Every such op converged by plain Newton, in 1.2 to 4.4 CPU s with the
+deck's load (156 CPU s for the 106 held points of the run without
+mismatch).
+
+A session with many held points kept every plot in memory, and each reset
+then grew slower. The 84 trimmed points took 451 CPU s in the bench and
+140 CPU s when run alone with `destroy all` after each point's write, so
+every held session now destroys its plots after each point, at every
+corner.
+
+The bench prints stepped_points, the operating points that fell to gmin
+or source stepping, counted over its sessions' logs, and cpu_children_s.
+At slow, with and without mismatch, five points stepped, all in decks that
+give only a guess: seed_wake (the copy's power-up, note 10.1), the copy's
+op at tap code 1 (plant_taps_guess), and the comparator guess decks
+(comparator_guess_ladder, one op, and comparator_guess_trips, two ops),
+which have no nodesets and step at 27 C too. No held point, op or trip
+point stepped.
+
+The runs were made as follows, each `signoff sim signoff/lane.toml
+driver` with the options given:
+
+- `--corner slow --samples 0 -j 1 --out build/signoff/driver_slow0_second`
+  on commit 0d35cc9, held points read at the end of the hold,
+- `--corner slow --samples 0 -j 1 --out build/signoff/driver_slow0` on
+  commit 4f1acd6, with the ops from the end states,
+- `--corner slow --samples 5 -j 2 --out build/signoff/driver_slow5` on
+  commit 7937899, with the plots destroyed, which ran the run without
+  mismatch and samples 1 to 5,
+- `--corner tt --samples 0 -j 1 --out build/signoff/driver_tt0` and
+  `--corner slow_cold --samples 0 -j 1 --out build/signoff/driver_cold0` on
+  commit 7937899.
+
+The table below gives the run without mismatch at slow before the change,
+from the `.ci/run` on commit efc3c05 (the README's table), and after it.
+
+==============================================  ==============  ==============  ==============
+Figure                                          efc3c05         0d35cc9         7937899
+==============================================  ==============  ==============  ==============
+Outer swing, far end, levels held (Vppd)        0.6879          0.6879          0.6879
+Level ratio before trim                         0.99996         0.99996         0.99996
+Level ratio after trim                          0.99501         0.99492         0.99501
+Trim codes, cells 1 to 3, and scale             8, 7, 8, 9      8, 7, 8, 9      8, 7, 8, 9
+Comparator offset, normal and chopped (mV)      +0.568, +0.568  +0.554, +0.554  +0.568, +0.568
+Level pairs out of order, 20 settings           0               0               0
+De-emphasis at tap code 0 (dB)                  0.0000          0.0000          0.0000
+De-emphasis at tap code 7 (dB)                  6.367           6.367           6.367
+De-emphasis reversals                           0               0               0
+VCC current spread over held levels (%)         0.0014          0.0015          0.0014
+VCC current spread over codes (%)               0.216           0.206           0.216
+VCC current at level 0, trimmed (mA)            50.58           50.58           50.58
+Worst VCE (V)                                   1.114           1.114           1.114
+Worst forward base-collector voltage (V)        0.280           0.280           0.280
+Worst reverse VBE (V)                           -0.084          -0.084          -0.084
+Worst thin-oxide voltage (V)                    1.140           1.140           1.140
+Ladder sum against the measured tap (mV)        5.93            5.94            5.93
+Stepped points                                  -               5               5
+CPU (s)                                         1390            552.5           390.8
+==============================================  ==============  ==============  ==============
+
+The CPU is cpu_s_total for efc3c05 and cpu_children_s for the others.
+Commit 4f1acd6, without the destroyed plots, gave the figures of 7937899
+to the last printed digit in 734.2 CPU s. The next table gives the
+mismatch samples at slow, from note 11.27 (the bench of notes 11.25 and
+11.26) and from the run on commit 7937899.
+
+======  ===============  ===============  ===============  ===============  ========  =======  ========
+Sample  Before trim      After trim       Codes and scale  Offsets (mV)     Stepped   CPU (s)  CPU (s)
+        11.27, now       11.27, now       11.27, now       now                        11.27    now
+======  ===============  ===============  ===============  ===============  ========  =======  ========
+1       0.99151 0.99151  0.99072 0.99072  6, 7, 10, 8      -4.382, -1.849   5         653      112.7
+2       0.99410 0.99410  0.99710 0.99710  9, 6, 8, 12      +1.832, +1.143   5         542      120.0
+3       0.99455 0.99455  0.98913 0.98913  9, 7, 9, 10      +1.842, +2.093   5         959      111.9
+4       0.99687 0.99687  0.99421 0.99421  10, 7, 8, 10     +1.632, +1.329   5         418      114.1
+5       0.99154 0.99154  0.99606 0.99606  6, 9, 9, 8       -3.717, -1.920   5         795      117.6
+======  ===============  ===============  ===============  ===============  ========  =======  ========
+
+Every sample gave the codes and offsets of note 11.27 to the printed
+digit. Without mismatch the run at slow takes 6.5 CPU minutes against its
+line of 11 in the cost table, and a sample about 2 against 3.5. At tt
+and slow_cold the run without mismatch gave every figure of the README's
+table to the printed digit, and the same figures to six digits as on
+commit 0d35cc9, in 186.1 and 308.8 CPU s against 242.4 and 357.7 before
+the plots were destroyed. They printed 4 and 15 stepped points, the guess
+decks above and at slow_cold also the 11 tap points. Fast was not run.
+
+The fault tap_companion_missing was run on a copy of commit 7937899 with
+tests/faults/tap_companion_missing.patch applied (`signoff sim
+signoff/lane.toml driver --corner slow --samples 0 -j 1 --out
+build/signoff/fault_slow0` in that copy). Its supply_current_code was
+2.866 % against the specification's limit of 1 %, in 391.9 CPU s, so the
+fault is still caught at slow. The same fault on commit 0d35cc9 gave
+2.869 % in 543.1 CPU s. With 3.1, 5.1 and 6.5 CPU minutes at tt,
+slow_cold and slow and the 14.9 of the `.ci/run` on commit efc3c05 at
+fast, the fault's rerun at four corners comes to about 30 CPU minutes
+against its line of 43, fast not having been run with this bench.
+
+Three points stay open. slow_cold still takes its tap points by gmin or
+source stepping at -40 C (note 11.18), where the tap start of this note
+was not tried. The comparator guess decks step at every corner. The ops
+from the held points' end states take 156 of the 391 CPU s of the run
+without mismatch at slow, and a held point read later than 200 ps, or
+latch holds closer to the point's own state, were not tried in their
+place.
 
 12. Return loss
 ===============

@@ -124,7 +124,7 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 ### 2.4 Driver bench
 
-The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) each point is held at 27 C and carried to 105 C by a DC temperature sweep from its exact end state, where it is checked again (design note 11.19). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state instead (design note 11.32). The sweeps of one session's points run four at a time. No swept session saves an HBT vector: a temperature sweep that saved the switches' collector currents wrote raw files with stray bytes in a node's name (design note 11.31), so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench still puts a garbled name back from the one missing node that shares its readable start, or fails the file. The bench is the `driver` bench of signoff/lane.toml.
+The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) every operating point starts with each HBT marked off, from nodesets near its solution, because ngspice's default start of an HBT there meets a NaN in the temperature limiter and falls to gmin stepping. The plant's levels start from the seed, and its code points, the trimmed levels and the level order settings from the plant's held point at their level with the code switches set by their own codes. A tap point starts from the held point at tap code 0 with the tap cells' nodes taken from a held point at a tap code. Each held point at 105 C is then read as an operating point from its exact end state, because at the end of the hold the far end and the die rail still show the transient's own operating point (design note 11.34). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state (design note 11.32). No session saves an HBT vector, so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench prints stepped_points, the number of its operating points that fell to gmin or source stepping, and cpu_children_s, the CPU time of all its ngspice runs. The bench is the `driver` bench of signoff/lane.toml.
 
 The table below gives the run without mismatch at each corner, from the driver bench of `.ci/run` on commit efc3c05, the bench of design note 11.33. Its de-emphasis comes from the cascodes' drain currents, 0.001 to 0.009 dB below the figures that the collector currents gave before (design note 11.33); every other figure but the CPU time equals the earlier runs of design notes 11.27, 11.30 and 11.31 to the printed digit.
 
@@ -149,6 +149,8 @@ The table below gives the run without mismatch at each corner, from the driver b
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
 | Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
 | CPU time (s) | 351 | 1390 | 640 | 892 |  |
+
+The bench of design note 11.34 (commit 7937899) gives every figure of the slow column to the printed digit in 391 CPU s (cpu_children_s), and each of its mismatch samples at slow in 112 to 120 CPU s, with 5 stepped points in each run, all in decks that only give a guess.
 
 doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit efc3c05, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks the one run with no figure after trim, tt sample 2 (CAL_FAIL, design note 8.7).
 
