@@ -3434,6 +3434,12 @@ table to the printed digit, and the same figures to six digits as on
 commit 0d35cc9, in 186.1 and 308.8 CPU s against 242.4 and 357.7 before
 the plots were destroyed. They printed 4 and 15 stepped points, the guess
 decks above and at slow_cold also the 11 tap points. Fast was not run.
+`signoff sim signoff/lane.toml driver --corner tt --samples 2 -j 2 --out
+build/signoff/driver_tt2` on commit 7937899 gave sample 1 0.99311 before
+and 0.99619 after trim, and sample 2 0.99401 before trim and CAL_FAIL, as
+in note 11.27. Sample 2 printed its ratio before trim and cal_fail and
+then failed, without a ratio after trim. The samples took 63.5 and 60.7
+CPU s.
 
 The fault tap_companion_missing was run on a copy of commit 7937899 with
 tests/faults/tap_companion_missing.patch applied (`signoff sim
