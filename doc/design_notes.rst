@@ -3438,7 +3438,10 @@ decks above and at slow_cold also the 11 tap points. Fast was not run.
 build/signoff/driver_tt2` on commit 7937899 gave sample 1 0.99311 before
 and 0.99619 after trim, and sample 2 0.99401 before trim and CAL_FAIL, as
 in note 11.27. Sample 2 printed its ratio before trim and cal_fail and
-then failed, without a ratio after trim. The samples took 63.5 and 60.7
+then failed, without a ratio after trim. signoff voids every figure of a
+run that exits non-zero, so level_ratio_untrimmed reads as not measured
+at that sample, while its printed figure stays in the run's command.log,
+which benches/plot_levels.py reads. The samples took 63.5 and 60.7
 CPU s.
 
 The fault tap_companion_missing was run on a copy of commit 7937899 with
