@@ -1247,9 +1247,13 @@ def run(env, report):
         report(name, trim[name])
     report("trim_settle_us", trim["trim_settle_us"])
     report("plant_level_ratio_trimmed", trim["level_ratio_model"])
+    # On CAL_FAIL the sample stops here and exits 0, so that its rows after
+    # trim fail for want of a figure while the ratio before trim still counts.
     if trim["cal_fail"] != 0 or trim["cal_done"] != 1:
-        raise BenchError(f"the logic's trim ended in CAL_FAIL (codes {codes}, scale {int(trim['scale'])}); "
-                         "its codes are not trimmed")
+        print(f"driver: the logic's trim ended in CAL_FAIL (codes {codes}, scale {int(trim['scale'])}); "
+              "its codes are not trimmed and the pads are not measured there", file=sys.stderr)
+        report_run_cpu(report)
+        return
 
     # pads at the logic's codes
     found.update(trimmed_runs(env, directory, include, notap, held, found, plant, tap_state, codes, nominal))
@@ -1285,6 +1289,10 @@ def run(env, report):
             report("bias_off_worst_thin_oxide_v", off["worst_thin_oxide_v"])
             print(f"bias_off_worst_thin_oxide set by {off_named.get('worst_thin_oxide', 'none')}")
 
+    report_run_cpu(report)
+
+
+def report_run_cpu(report):
     for name, seconds in mp.RUN_SECONDS.items():
         report(f"cpu_s_{name}", seconds)
     report("cpu_s_total", sum(mp.RUN_SECONDS.values()))
