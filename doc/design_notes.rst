@@ -2265,7 +2265,10 @@ step rows as 0.013 mV.
 
 The following table gives the CPU time of each run, from its own child
 process. The bench's children's CPU time (cpu_children_s) is new with this
-change, so the run before has none, and GNU time was not run around it.
+change, so the run before has none. That run was made again under GNU time
+(`--out build/signoff/model_slow_before2`) with every figure equal to the
+first, and the last row gives GNU time's user and system time of each
+signoff command.
 
 =======================  ==========  ==========  ==========
 Run (CPU s)              slow        slow        tt
@@ -2284,12 +2287,14 @@ supply_low               54.5        4.4         4.3
 model_cpu_s_total        742.9       176.4       99.3
 comparator sessions      not taken   361         302
 cpu_children_s           not taken   538.2       402.4
+whole command            1249.2      541.5       405.3
 =======================  ==========  ==========  ==========
 
-The model stage now takes 9.0 CPU minutes at slow and 6.7 at tt, inside the
-4.5 to 10 minutes that architecture section 7 gives it, and the comparator's
-sessions are two thirds of it at both. GNU time around the two signoff
-commands gave 541.5 and 405.3 CPU s and 9.1 and 7.5 minutes of wall time.
+The second run before the change gave 679.1 CPU s for the output stage
+runs, so the comparator's sessions took about 565 there. The model stage
+now takes 9.0 CPU minutes at slow, against 20.8 before, and 6.7 at tt,
+inside the 4.5 to 10 minutes that architecture section 7 gives it. The
+comparator's sessions are two thirds of it at both corners.
 
 10.15 Trim ahead of the step and supply runs
 --------------------------------------------
