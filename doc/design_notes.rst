@@ -1747,7 +1747,7 @@ into the circuit, which stays as in note 9.11, and the return_loss row
 stays pending at tt.
 
 9.14 Operating points at 105 C
------------------------------
+------------------------------
 
 At slow every operating point of the block's sessions fell to dynamic gmin
 stepping, 50 of them in the model bench's run before the change below: the
