@@ -1754,9 +1754,9 @@ stepping, 50 of them in the model bench's run before the change below: the
 32 ladder points, the point at the reset scale in each of the four trip
 sessions, the first point of each of the eight trip sweeps, the three AC
 points of the pad load, the two bias-off points and the transient's own
-point. ngspice starts every HBT that is not marked
-off at VBE = Vcrit, which at 105 C with self-heating meets the temperature
-limiter's NaN (kit notes, section 2).
+point. ngspice starts every HBT that is not marked off at VBE = Vcrit,
+which at 105 C with self-heating meets the temperature limiter's NaN (kit
+notes, section 2).
 
 In a hot corner each session now starts every analysis with every HBT of
 the comparator and the bias block marked off, from the nodesets of a seed.
@@ -2164,7 +2164,7 @@ load, beside it (`signoff sim signoff/lane.toml blk_level_comparator
 The temperature sweeps of note 6.9 took the output stage's operating points
 at slow by plain Newton, but every transient's own operating point, the held
 retakes and the nonzero tap codes still fell to gmin stepping (17 points in
-the run below), and the stage took about 12 CPU minutes for its output
+all in the run below), and the stage took about 12 CPU minutes for its output
 stage runs. The cause is where ngspice starts an HBT, not the quasi-saturation
 branch that note 6.9 suspected (kit notes, section 2). In a hot corner every
 analysis of the model parameter runs now starts with every HBT of the bench
