@@ -2333,8 +2333,8 @@ Points that stepped                    58          21
 
 Cell 1 runs into code 0 at both corners. The lane bench of the same copy
 at tt (`signoff sim signoff/lane.toml lane --corner tt -j 1 --out
-build/signoff/fault_lane_tt`) stopped at the same point after 333.9 CPU s
-of GNU time, and signoff read its figures: trim_calibrated was missed with
+build/signoff/fault_lane_tt`) stopped at the same point after 332.4 CPU s
+(cpu_children_s), and signoff read its figures: trim_calibrated was missed with
 cal_fail 1, the lane rows and the other model rows gave no value, and
 trim_settle was met. The fault's runs cost about as
 much as a run without it, because the comparator's sessions (302 CPU s at
