@@ -1872,16 +1872,16 @@ into the circuit, which stays as in note 9.11, and the return_loss row
 stays pending at tt.
 
 9.14 Operating points at 105 C
------------------------------
+------------------------------
 
 At slow every operating point of the block's sessions fell to dynamic gmin
 stepping, 50 of them in the model bench's run before the change below: the
 32 ladder points, the point at the reset scale in each of the four trip
 sessions, the first point of each of the eight trip sweeps, the three AC
 points of the pad load, the two bias-off points and the transient's own
-point. ngspice starts every HBT that is not marked
-off at VBE = Vcrit, which at 105 C with self-heating meets the temperature
-limiter's NaN (kit notes, section 2).
+point. ngspice starts every HBT that is not marked off at VBE = Vcrit,
+which at 105 C with self-heating meets the temperature limiter's NaN (kit
+notes, section 2).
 
 In a hot corner each session now starts every analysis with every HBT of
 the comparator and the bias block marked off, from the nodesets of a seed.
@@ -2289,7 +2289,7 @@ load, beside it (`signoff sim signoff/lane.toml blk_level_comparator
 The temperature sweeps of note 6.9 took the output stage's operating points
 at slow by plain Newton, but every transient's own operating point, the held
 retakes and the nonzero tap codes still fell to gmin stepping (17 points in
-the run below), and the stage took about 12 CPU minutes for its output
+all in the run below), and the stage took about 12 CPU minutes for its output
 stage runs. The cause is where ngspice starts an HBT, not the quasi-saturation
 branch that note 6.9 suspected (kit notes, section 2). In a hot corner every
 analysis of the model parameter runs now starts with every HBT of the bench
@@ -2390,7 +2390,10 @@ step rows as 0.013 mV.
 
 The following table gives the CPU time of each run, from its own child
 process. The bench's children's CPU time (cpu_children_s) is new with this
-change, so the run before has none, and GNU time was not run around it.
+change, so the run before has none. That run was made again under GNU time
+(`--out build/signoff/model_slow_before2`) with every figure equal to the
+first, and the last row gives GNU time's user and system time of each
+signoff command.
 
 =======================  ==========  ==========  ==========
 Run (CPU s)              slow        slow        tt
@@ -2409,12 +2412,14 @@ supply_low               54.5        4.4         4.3
 model_cpu_s_total        742.9       176.4       99.3
 comparator sessions      not taken   361         302
 cpu_children_s           not taken   538.2       402.4
+whole command            1249.2      541.5       405.3
 =======================  ==========  ==========  ==========
 
-The model stage now takes 9.0 CPU minutes at slow and 6.7 at tt, inside the
-4.5 to 10 minutes that architecture section 7 gives it, and the comparator's
-sessions are two thirds of it at both. GNU time around the two signoff
-commands gave 541.5 and 405.3 CPU s and 9.1 and 7.5 minutes of wall time.
+The second run before the change gave 679.1 CPU s for the output stage
+runs, so the comparator's sessions took about 565 there. The model stage
+now takes 9.0 CPU minutes at slow, against 20.8 before, and 6.7 at tt,
+inside the 4.5 to 10 minutes that architecture section 7 gives it. The
+comparator's sessions are two thirds of it at both corners.
 
 10.15 Trim ahead of the step and supply runs
 --------------------------------------------
@@ -2451,7 +2456,12 @@ cpu_children_s                         392.5       549.1
 Points that stepped                    58          21
 =====================================  ==========  ==========
 
-Cell 1 runs into code 0 at both corners. The fault's runs cost about as
+Cell 1 runs into code 0 at both corners. The lane bench of the same copy
+at tt (`signoff sim signoff/lane.toml lane --corner tt -j 1 --out
+build/signoff/fault_lane_tt`) stopped at the same point after 332.4 CPU s
+(cpu_children_s), and signoff read its figures: trim_calibrated was missed with
+cal_fail 1, the lane rows and the other model rows gave no value, and
+trim_settle was met. The fault's runs cost about as
 much as a run without it, because the comparator's sessions (302 CPU s at
 tt and 361 at slow, note 9.14) are now most of the stage, and the step and
 supply runs that CAL_FAIL skips take under 40 CPU s at either corner. The
