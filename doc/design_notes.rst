@@ -1036,6 +1036,71 @@ shared with up to nine other runs. The slow lane is the longest run of CI,
 so the lane bench's time-out is 180 minutes, twice its slow run of about
 86 CPU minutes in the `.ci/run` on commit a0df9a7.
 
+6.13 Starts at 105 C and the lane's span
+----------------------------------------
+
+At slow the lane's operating points were swept up from 27 C (note 6.9): the
+copy's point by a DC temperature sweep, then a swept point of the netlist as
+given, and the transient's own operating point still fell to true gmin
+stepping. That start held no level (the retiming pair t1e flipped and the
+far end at -1.3 mV), and its tail moved the checked symbols (kit notes,
+section 2). The power-up of the copy without self-heating now runs at the
+corner's temperature, the copy's operating point and the transient's own
+start with every HBT marked off (839 alter lines, ahead of each analysis),
+and the transient starts from the copy's point and its thermal rises as
+nodesets. The swept point is gone. The copy's operating point at slow still
+falls to dynamic gmin stepping, with or without the off lines (1,697 and
+1,403 iterations, the latter from a hand run of the same deck), and is the
+one point that the bench counts as stepped (lane_stepped_points = 1). The
+transient's own operating point converges by plain Newton.
+
+Every lane run now checks its start at t=0. Each of the 24 latch pairs of
+the output stage's slices must hold a side by at least 50 mV, and the far
+end must lie within 20 % of a level step of the DC level that the link
+model gives for its main cells at one level and its post-cursor cells at
+another (start_far_AB_mv of biotex_model, at the lane's codes). At tt and
+slow the start held level 0 in both the main and the post-cursor cells,
+-5.2 and -6.3 mV from the model's level, with the weakest latch at 158 and
+164 mV.
+
+The eye search spanned 3.0 to 6.5 ns of latency, and the transient ran to
+the end of that window. The latency measured 49 UI at tt and slow, so the
+search now spans 4.0 to 6.0 ns and the transient ends 0.5 ns earlier.
+
+The following table compares the lane at slow before the change (`signoff
+sim signoff/lane.toml lane --corner slow` on the tree of commit a0df9a7,
+note 6.12) with the runs of this change (`signoff sim signoff/lane.toml
+lane --corner CORNER -j 1 --out build/signoff/lane_CORNER_b` on commit
+72ec84e). The CPU figures after the change are the operating system's
+account of each ngspice run; those before are ngspice's own timer on a
+loaded machine (kit notes, section 2).
+
+=======================================  ==============  ==============  ==============
+Figure                                   slow before     slow after      tt after
+=======================================  ==============  ==============  ==============
+Symbol errors of 128                     0               0               0
+Eyes, lower, middle, upper (mV)          107.9, 113.4,   107.97, 113.34, 120.20, 128.29,
+                                         110.8           109.64          120.96
+Model eye error (%)                      9.66            9.64            5.54
+VCC bounce (mVpp)                        8.61            8.59            11.14
+Energy per bit (pJ/bit)                  13.98           13.96           15.25
+Worst forward base-collector voltage (V) 0.424           0.402           0.399
+Start, far end (mV)                      not checked     -236.32         -248.03
+Copy's operating point                   gmin stepping,  gmin stepping,  plain Newton,
+                                         220 s           61.6 s          26.5 s
+Swept point                              107 s           not run         not run
+Lane step, op and transient              2199 s,         546.4 s,        553.8 s,
+                                         gmin stepping   plain Newton    plain Newton
+Model stage, all its runs                1353 s          480.7 s         362.8 s
+Whole bench (cpu_children_s)             about 86 min    1136.7 s        990.9 s
+=======================================  ==============  ==============  ==============
+
+The upper eye moved by 1.2 mV and the middle by 0.06 mV at slow. The start
+state moved them: the off start holds level 0 where the gmin-stepped start
+held no level, and the kit notes' hand run of the same off start gave the
+same 107.97, 113.34 and 109.64 mV. The forward base-collector voltage moved
+with the same start. Every other figure agrees to its printed digit.
+
 7. Link model
 =============
 
