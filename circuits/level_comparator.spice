@@ -74,11 +74,11 @@ xmcp_p chop_n chop vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u
 xmcp_n chop_n chop vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 xgchn  chop_n vtn  vbne vdd vss level_comparator_gate w=2u  $ 0.5 pF of tail gates
 
-xgs0   scale0 vs0  vbne vdd vss level_comparator_gate
-xgs1   scale1 vs1  vbne vdd vss level_comparator_gate
-xgs2   scale2 vs2  vbne vdd vss level_comparator_gate
-xgs3   scale3 vs3  vbne vdd vss level_comparator_gate
-xgs4   scale4 vs4  vbne vdd vss level_comparator_gate
+xgs0   scale0 vs0  lnd  vdd vss level_comparator_gate
+xgs1   scale1 vs1  lnd  vdd vss level_comparator_gate
+xgs2   scale2 vs2  lnd  vdd vss level_comparator_gate
+xgs3   scale3 vs3  lnd  vdd vss level_comparator_gate
+xgs4   scale4 vs4  lnd  vdd vss level_comparator_gate
 
 * reference select decode, one NOR2 per line
 xmr0_p r0_n  ref_sel0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -120,12 +120,14 @@ xlm3   sm3   gm3  vcc vss level_comparator_line
 * finger of the output stage's length, under a cascode biased like the
 * output stage's, so it follows the cell current over the corners and only
 * the rppd error of about 5% is left to the scale code. The units are
-* narrower than the output stage's, so the fixed part lies about 10 codes
-* lower and the scale codes at slow and fast keep similar margins to 0 and
-* 31. The trim finger stays because it grows against the units at fast, as
-* the cell's trim fingers do. Without it the codes spread 4 codes wider. The
-* code fingers add about 1.1% each. Fingers of 1 um length keep the step
-* near 1% at fast, where 2 um ones fall to 0.83%.
+* narrower than the output stage's, so the scale codes at slow and fast keep
+* similar margins to 0 and 31. The trim finger stays because it grows
+* against the units at fast, as the cell's trim fingers do.
+*
+* Each scale code adds 2/14 of a copy of the cell's trim finger, so the
+* scale step follows the cell's trim step over the corners. A scale step of
+* three trim codes or more at the pads moves the one-unit taps by a whole
+* trim code, and the trim then leaves equal cells a code apart.
 
 xrl1   vcc  a1   vss rppd w=4u l=3.10u                        $ 219 ohm, 64 mV at code 18
 xrl2   a1   a2   vss rppd w=4u l=3.10u
@@ -135,13 +137,20 @@ xrl5   a4   a5   vss rppd w=4u l=3.10u
 xrl6   a5   a6   vss rppd w=4u l=3.10u
 
 xmlc   a6   vcasl ls  vss sg13_hv_nmos w=10u l=0.5u m=3       $ cascode, cell density
-xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.62u l=0.5u m=3     $ main source units, 212 uA, centres slow and fast
+xmlb   ls   vbne vss  vss sg13_hv_nmos w=8.84u l=0.5u m=3     $ main source units, 217 uA, centre the scale codes
 xmlt   ls   vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u         $ trim finger, 25 uA
-xmls0  ls   vs0  vss  vss sg13_hv_nmos w=0.65u l=1u m=1       $ 3.2 uA per code, tracks at fast
-xmls1  ls   vs1  vss  vss sg13_hv_nmos w=0.65u l=1u m=2
-xmls2  ls   vs2  vss  vss sg13_hv_nmos w=0.65u l=1u m=4
-xmls3  ls   vs3  vss  vss sg13_hv_nmos w=0.65u l=1u m=8
-xmls4  ls   vs4  vss  vss sg13_hv_nmos w=0.65u l=1u m=16
+xmls0  ls   vs0  vss  vss sg13_hv_nmos w=1u l=2u m=2           $ copies of the diode's units, 2/14 per code
+xmls1  ls   vs1  vss  vss sg13_hv_nmos w=1u l=2u m=4
+xmls2  ls   vs2  vss  vss sg13_hv_nmos w=1u l=2u m=8
+xmls3  ls   vs3  vss  vss sg13_hv_nmos w=1u l=2u m=16
+xmls4  ls   vs4  vss  vss sg13_hv_nmos w=1u l=2u m=32
+
+* code step from a copy of the cell's trim finger
+xmlr   lrs  vbne vss  vss sg13_hv_nmos w=2.35u l=0.5u           $ 25 uA, the cell's trim finger
+xmlrc  lrd  vcasl lrs vss sg13_hv_nmos w=2.5u l=0.5u            $ cascode, cell density
+xmlpd  lrd  lrd  vcc  vcc sg13_hv_pmos w=2u l=4u               $ long, the two drains sit at different levels
+xmlpo  lnd  lrd  vcc  vcc sg13_hv_pmos w=2u l=4u
+xmlnd  lnd  lnd  vss  vss sg13_hv_nmos w=1u l=2u m=14          $ 14 units for the 25 uA copy
 
 * cascode bias, the output stage's at a quarter of its current
 xrcl   vcc   vcasl vss rppd w=0.5u l=193.6u                   $ 100 kohm, 11 uA
