@@ -1746,71 +1746,71 @@ make the bench hold at every corner. The holds were therefore not taken
 into the circuit, which stays as in note 9.11, and the return_loss row
 stays pending at tt.
 
-9.14 Reference of the one-unit comparisons (open)
--------------------------------------------------
+9.14 Scale step against the cell's trim step
+--------------------------------------------
 
 The trim loop sets cell 1 at level 1 against the -1 unit tap and cell 3 at
 level 2 against the +1 unit tap, at the scale code that its scale item
-found against level 3. With equal cells the level that each target should
-meet is -V3/3 or +V3/3. In the driver bench without mismatch at slow and
-slow_cold the loop set cells 1 and 3 one code above cell 2 on a plant whose
-cells were equal, so its targets lay about a code away from those levels. A
-target's error has three parts: the ratio of the one-unit taps to the +3
-unit tap, the quantisation of the scale, and the comparator's offset at
-each reference.
+found against level 3. With equal cells each target should meet -V3/3 or
++V3/3. In the driver bench without mismatch at slow and slow_cold the loop
+set cells 1 and 3 one code above cell 2 on a plant whose cells were equal
+(ratios of 0.99996 and 0.99998 before trim, 0.99501 and 0.99213 after), so
+its targets lay about a code away from those levels. A target's error has
+three parts: the ratio of the one-unit taps to the +3 unit tap, the
+quantisation of the scale, and the comparator's offset at each reference.
 
 The cell items keep the lower code at a reversal. Cell 1 raises level 1
 with its code, so it ends with level 1 up to one code under its target, and
 cell 3 lowers level 2 with its code, so it ends with level 2 up to one code
 above its target. Equal cells therefore stay at code 8 while cell 1's
 target lies 0 to u above -V3/3 and cell 3's lies 0 to u below +V3/3, where
-u is one cell code at the pads. The error of each target is counted from
+u is one trim code at the pads. The error of each target is counted from
 the middle of that window and must stay under half a code. The scale item
 also keeps the lower code, so the +3 unit tap ends q under level 3, with q
 between 0 and one scale step, and both one-unit targets lie q/3 inside
-their levels. The two rules complement each other. As q/3 runs from 0 to a
+their levels. The two rules complement each other: as q/3 runs from 0 to a
 third of the step, cell 1's error runs from -u/2 to step/3 - u/2 (cell 3's
-likewise with its sign turned), so it stays under half a code only while a
-third of the scale step, with the offset terms added, is less than one cell
-code. A gain error of the comparator is absorbed by the scale, so the
-offset terms are d(-1) + d(+3)/3 for cell 1 and d(+1) - d(+3)/3 for cell 3,
-with d(j) the trip point less the tap at reference j. The driver bench's
-plant applies its one offset at +3 units, d, at every reference, which
-makes those terms 4d/3 and 2d/3.
+likewise with its sign turned). The error stays under half a code only
+while a third of the scale step, with the offset term added, is less than
+one trim code, that is while one scale step moves the +3 unit tap by less
+than three trim codes. A gain error of the comparator is absorbed by the
+scale, so the offset terms are d(-1) + d(+3)/3 for cell 1 and d(+1) -
+d(+3)/3 for cell 3, with d(j) the trip point less the tap at reference j
+(normal and chopped averaged). The driver bench's plant applies its one
+offset at +3 units, d, at every reference, which makes those terms 4d/3 and
+2d/3.
 
-The terms were taken from the following runs on commit 7f3bbfd. The driver
-runs at tt and slow_cold are `signoff sim signoff/lane.toml driver --corner
-CORNER --samples 0 -j 1` into build/signoff/drv_tt0 and
-build/signoff/drv_cold0. The plant files at slow and fast come from runs of
-the same commit made beside this work, `signoff sim signoff/lane.toml
-driver --corner slow --samples 0 -j 1` with a driver bench under change
-(its codes, 8, 7, 8 and scale 9, and its offset of +0.554 mV agree with the
-README's run at slow) and `signoff sim signoff/lane.toml driver --corner
-tt,slow_cold,fast --samples 5 -j 3` with the logic under change, whose
-cells.txt and comparator.txt do not depend on the logic. The comparator's
-offsets per reference are those of `signoff sim signoff/lane.toml
-blk_level_comparator --corner CORNER` at each corner. The table below gives
-the terms in millivolts.
+The table below gives the terms in millivolts for the ladder as it was
+(commit 7f3bbfd). The driver runs at tt and slow_cold are `signoff sim
+signoff/lane.toml driver --corner CORNER --samples 0 -j 1` into
+build/signoff/drv_tt0 and drv_cold0. The plant files at slow and fast come
+from runs of the same commit made beside this work, `signoff sim
+signoff/lane.toml driver --corner slow --samples 0 -j 1` with a driver
+bench under change (its codes, 8, 7, 8 and scale 9, and its offset of
++0.554 mV agree with the README's run at slow, +0.568 mV) and `signoff sim
+signoff/lane.toml driver --corner tt,slow_cold,fast --samples 5 -j 3` with
+the logic under change, whose cells.txt and comparator.txt do not depend on
+the logic. The offsets per reference are those of `signoff sim
+signoff/lane.toml blk_level_comparator --corner CORNER` into
+build/signoff/blk_tt0, blk_slow0, blk_cold0 and blk_fast0.
 
 ==============================================  ========  ========  ==========  ========
-Term                                            tt        slow      slow_cold   fast
+Term (mV)                                       tt        slow      slow_cold   fast
 ==============================================  ========  ========  ==========  ========
 Held level 3 at code 8, V3                      385.04    371.25    377.55      390.15
-One cell code at the pads, u                    1.261     1.020     1.523       1.613
+One trim code at the pads, u                    1.261     1.020     1.523       1.613
 Half a code, the budget                         0.631     0.510     0.761       0.807
-Scale step at the code reached (% of V3)        4.095     4.216     5.393       4.095
-                                                (1.06)    (1.14)    (1.43)      (1.05)
-Third of the step, the span of q/3              1.365     1.405     1.798       1.365
+Scale step at the code reached                  4.095     4.216     5.393       4.095
+Scale step in trim codes                        3.25      4.13      3.54        2.54
 q/3 in this run                                 0.634     0.750     1.436       1.163
 One-unit tap less a third of the +3 unit tap    0.0001    0.0001    0.0000      0.0001
-Comparator offset term, cell 1 and cell 3       -0.007,   +0.028,   +0.020,     +0.010,
-(testbench offsets per reference)               +0.007    -0.027    -0.020      -0.010
+Offset term, cell 1 and cell 3, testbench       -0.007,   +0.028,   +0.020,     +0.010,
+offsets per reference                           +0.007    -0.027    -0.020      -0.010
 Driver bench offset d and its term 4d/3         0.146,    0.554,    0.091,      0.024,
                                                 0.195     0.739     0.121       0.031
-Worst error of cell 1's target, comparator      0.741     0.923     1.057       0.568
-offsets of the testbench
+Worst error of cell 1's target, testbench       0.741     0.923     1.057       0.568
+offsets
 The same with the driver bench's offset         0.929     1.634     1.158       0.589
-Scale step that meets the budget (% of V3)      0.98      0.80      1.19        1.23
 ==============================================  ========  ========  ==========  ========
 
 The tap ratio is exact. The six ladder resistors are equal, and a base
@@ -1823,110 +1823,128 @@ every scale code's taps by it before it writes comparator.txt (note 11.12),
 so it never reaches the loop and is not the error that the loop trims
 toward. The comparator's own offset terms stay under 0.03 mV. At slow its
 trip points lie about 0.1% outside every reference (+0.418 mV at +3 units
-and +0.112 mV at +1 unit, normal and chopped averaged), a gain error that
-the scale absorbs, while the driver bench's plant carries the +3 unit
-figure to the one-unit references as well.
+and +0.112 mV at +1 unit), a gain error that the scale absorbs, while the
+driver bench's plant carries the +3 unit figure to the one-unit references.
 
-The reference error is thus the scale's quantisation, which reaches a third
-of a scale step, 1.37 to 1.80 mV, against cell codes of 1.02 to 1.61 mV,
-with the driver bench's offset added. At slow_cold q/3 was 1.436 mV and
-4d/3 0.121 mV, so cell 1's target lay 1.557 mV above -V3/3, 0.034 mV more
-than one code. Cell 1 stepped to 9, level 2 rose with it and cell 3
-followed to 9, and the next pass took scale 10, whose one-unit taps lie
-1.80 mV further out, which sent cell 1 back to 8 and cell 3 to 7. The
-passes cycle with a period of three (benches/trim_cycle.py on drv_cold0:
-scale 9 at 9, 9, then scale 10 at 8, 7, then scale 9 at 8, 8), and the
-fourth pass ends at 9, 8, 9, which the common shift makes 8, 7, 8. At slow
-q/3 was 0.750 mV and 4d/3 0.739 mV, 1.489 mV against a code of 1.020 mV,
-with the same cycle. With the offset set to zero in a copy of either plant,
-the same rule holds 8, 8, 8. At tt (0.828 mV against 1.261 mV) and fast
-(1.194 mV against 1.613 mV) the target fell inside the window. Where q
-falls depends on where level 3 lies between two scale codes, so the rule of
-benches/trim_cycle.py was also run on copies of each plant with the ladder
-moved by 200 even fractions of a step. The table below gives the share of
-those positions at which the plant without mismatch ends four passes away
-from 8, 8, 8. Without the offset the share equals (step/3 - u)/(step/3).
+The reference error was therefore the scale's quantisation, up to 1.37 to
+1.80 mV against trim codes of 1.02 to 1.61 mV, with the driver bench's
+offset added. At slow_cold q/3 was 1.436 mV and 4d/3 0.121 mV, so cell 1's
+target lay 1.557 mV above -V3/3, 0.034 mV more than one code. Cell 1
+stepped to 9, level 2 rose with it and cell 3 followed to 9, and the next
+pass took scale 10, whose one-unit taps lie 1.80 mV further out, which sent
+cell 1 back to 8 and cell 3 to 7. The passes cycle with a period of three
+(benches/trim_cycle.py on drv_cold0), and the fourth pass ends at 9, 8, 9,
+which the common shift makes 8, 7, 8. At slow q/3 was 0.750 mV and 4d/3
+0.739 mV, 1.489 mV against a code of 1.020 mV, with the same cycle. With
+the offset set to zero in a copy of either plant, the same rule holds 8, 8,
+8. Where q falls depends on where level 3 lies between two scale codes, so
+the rule of benches/trim_cycle.py was also run on copies of each plant with
+the ladder moved by 200 even fractions of a step. Without the offset the
+share of positions that end four passes away from 8, 8, 8 equals (step/3 -
+u)/(step/3): 7.5% at tt, 27.0% at slow, 15.0% at slow_cold and none at
+fast. With the driver bench's offset it was 15.0%, 64.5%, 25.5% and 1.0%.
 
-==================================  ========  ========  ==========  ========
-Plant                               tt        slow      slow_cold   fast
-==================================  ========  ========  ==========  ========
-As measured (%)                     15.0      64.5      25.5        1.0
-Offset set to zero (%)              7.5       27.0      15.0        0
-Taps scaled to 0.8 of the step (%)  0         56.0      0           1.5
-The same, offset zero (%)           0         9.0       0           0
-==================================  ========  ========  ==========  ========
+The scale step in trim codes ran from 2.54 at fast to 4.13 at slow because
+the code fingers (0.65 um by 1 um) did not follow the cell's trim step. One
+trim code is 39 uA at slow against 49 uA at tt, 57 uA at slow_cold and 65
+uA at fast, while the fingers stepped 1.14% of the ladder at slow and 1.06%
+at tt. A finer step from the same fingers was tried first: fingers of 0.52
+um, with the main units widened from 8.62 to 9.03 um to keep the codes in
+the range. It held both plants at 8, 8, 8 (driver runs into
+build/signoff/drv_f08_tt and drv_f08_cold) but left 3.36 trim codes per
+step at slow, and the corners then spread from code 8.3 at slow to 25.0 at
+fast, so the three-sigma span of note 9.11 (5.84% of the ladder) reached
+2.0 codes above code 0 and 1.2 codes past code 31 (blk_level_comparator
+into build/signoff/blk_f08_CORNER). It was not kept.
 
-The budget holds where a third of the scale step is at most u less the
-offset term: 0.98% of V3 at tt, 0.80% at slow, 1.19% at slow_cold and 1.23%
-at fast with the testbench's offsets. The present step meets it at fast
-only. Slow sets the step, because one cell code there is 39 uA against 49
-uA at tt, 57 uA at slow_cold and 65 uA at fast, while the scale fingers,
-0.65 um by 1 um, step 1.14% of the ladder at slow against 1.06% at tt. One
-scale step is thus 2.5 cell codes at fast, 3.2 at tt, 3.5 at slow_cold and
-4.1 at slow.
+Each scale code now adds 2/14 of a copy of the cell's trim finger. A finger
+of the output stage's size (2.35 um by 0.5 um) under a cascode on the
+ladder's cascode bias feeds a long PMOS mirror and an NMOS diode of 14
+units, and the code fingers are 2 to 32 copies of those units, so the scale
+step follows the trim step over the corners. The main units are 8.84 um,
+which puts the codes near the middle of the range again. The ladder, its
+cascode and the trim finger are unchanged. The table below gives the new
+step, in millivolts, from the driver runs at tt, slow and slow_cold (the
+same command into build/signoff/drv_mir_tt, drv_mir_slow and drv_mir_cold,
+commit cb5b04f, whose devices every run used) and from the block testbench
+at fast (into build/signoff/blk_mir_fast, with blk_mir_tt, blk_mir_slow and
+blk_mir_cold at the other corners).
 
-One mend in the ladder's sizing was run. Code fingers of 0.52 um in place
-of 0.65 um make the step 0.8 times as large, and main source units of 9.03
-um in place of 8.62 um raise the fixed part so that the codes stay near the
-middle of the range. The table below compares it with the ladder as it is,
-from the driver bench without mismatch (same command into
-build/signoff/drv_f08_tt and drv_f08_cold) and the block testbench at each
-corner (into build/signoff/blk_tt0, blk_slow0, blk_cold0 and blk_fast0, and
-blk_f08_tt, blk_f08_slow, blk_f08_cold and blk_f08_fast). The scale code
-that meets held level 3 (the first table's V3) is interpolated on the
-testbench's +3 unit tap, and its three-sigma span is the 5.84% of note 9.11
-divided by the step at the crossing.
+==============================================  ========  ========  ==========  ========
+Term (mV)                                       tt        slow      slow_cold   fast
+==============================================  ========  ========  ==========  ========
+Scale step at the code reached                  3.179     2.337     3.295       4.284
+Scale step in trim codes                        2.52      2.29      2.16        2.66
+Scale step (% of V3)                            0.83      0.63      0.87        1.10
+Offset term, cell 1, testbench offsets          -0.007    +0.024    -0.003      +0.017
+Worst error of cell 1's target, testbench       0.436     0.293     0.340       0.638
+offsets
+Half a code, the budget                         0.631     0.510     0.761       0.807
+Driver bench offset d and its term 4d/3         0.158,    0.598,    0.126,      -
+                                                0.211     0.797     0.168
+Worst error with the driver bench's offset      0.640     1.066     0.505       -
+==============================================  ========  ========  ==========  ========
 
-============================================  ====================  ====================
-Figure                                        As it is              0.52 um fingers
-============================================  ====================  ====================
-Level ratio before and after trim, tt         0.99997, 0.99997      0.99997, 0.99997
-Trim codes and scale, tt                      8, 8, 8, 17           8, 8, 8, 18
-Level ratio before and after trim, slow_cold  0.99998, 0.99213      0.99998, 0.99998
-Trim codes and scale, slow_cold               8, 7, 8, 9            8, 8, 8, 10
-Driver bench offset d, tt and slow_cold (mV)  +0.146, +0.091        +0.160, +0.119
-Driver CPU time, tt and slow_cold (s)         220, 358              243, 372
-Step at the crossing, tt, slow, slow_cold,    1.07, 1.16, 1.45,     0.84, 0.92, 1.11,
-fast (% of V3)                                1.05                  0.81
-Scale code at held level 3, tt, slow,         17.4, 9.5, 9.7,       18.6, 8.3, 10.0,
-slow_cold, fast                               21.7                  25.0
-Three-sigma span, slow and fast               4.5 to 14.5,          2.0 to 14.6,
-                                              16.2 to 27.3          17.8 to 32.2
-Offset, normal and chopped, at +1 unit,       -0.047, +0.053        -0.043, +0.057
-tt (mV)
-Pad load, tt, slow, slow_cold, fast (fF)      10.51, 9.78, 10.02,   10.51, 9.78, 10.02,
-                                              11.73                 11.72
-Supply current at code 18, tt, slow,          0.982, 1.004, 0.952,  0.963, 1.001, 0.943,
-slow_cold, fast (mA)                          0.913                 0.906
-Decision time, chop set, worst (ns)           16.02 (slow_cold)     15.90 (slow_cold)
-Worst forward base-collector voltage (V)      0.209 (slow)          0.203 (slow)
-Worst thin-oxide voltage (V)                  1.293 (fast)          1.292 (fast)
-============================================  ====================  ====================
+With the testbench's offsets every corner now meets the budget, the least
+margin being 0.17 mV at fast. With the driver bench's own offset, slow does
+not: its 4d/3 of 0.797 mV alone exceeds half a code, and on copies of the
+new plant with the ladder moved as above 28.0% of the positions end away
+from 8, 8, 8 (none without the offset). The positions at slow_cold give
+7.5% with the offset and none without it, and those at tt none either way.
+The measured positions of all three runs trim to 8, 8, 8. The table below
+compares the driver bench without mismatch and the block testbench before
+and after. The before column at slow is the README's run (the `.ci/run` on
+commit efc3c05). The scale code that meets held level 3 is interpolated on
+the testbench's +3 unit tap at V3 of the first table, and its three-sigma
+span is 5.84% of the ladder divided by the step there.
 
-The finer step holds both plants at 8, 8, 8, and on copies of the new
-plants with the ladder moved as above no position left 8, 8, 8 at tt or
-slow_cold. It does not meet the budget at slow, where its step is 0.92%
-against 0.80%. It also spends the scale range. A smaller step spreads the
-corners over more codes (8.3 to 25.0 against 9.5 to 21.7), and the
-three-sigma span now reaches 2.0 codes above code 0 at slow and 1.2 codes
-past code 31 at fast, where the ladder as it is leaves 4.5 and 3.7 codes.
-No choice of the fixed part leaves the margin of about 2.5 codes at each
-end that the architecture's budget keeps for the scale, and a step that
-meets the budget at slow would need more codes still. The sizing was
-therefore not changed. The comparator's offsets moved by at most 0.012 mV
-with the fingers, and its pad load, decision time and device voltages by no
-more than the table shows. The driver run at slow was not made with the
-finer step.
+==================================================  ======================  ======================
+Figure                                              Before                  After
+==================================================  ======================  ======================
+Level ratio before and after trim, tt               0.99997, 0.99997        0.99997, 0.99997
+Trim codes and scale, tt                            8, 8, 8, 17             8, 8, 8, 20
+Level ratio before and after trim, slow             0.99996, 0.99501        0.99996, 0.99996
+Trim codes and scale, slow                          8, 7, 8, 9              8, 8, 8, 14
+Level ratio before and after trim, slow_cold        0.99998, 0.99213        0.99998, 0.99998
+Trim codes and scale, slow_cold                     8, 7, 8, 9              8, 8, 8, 14
+Driver CPU time, tt, slow, slow_cold (s)            220, 1390, 358          232, 589, 387
+Scale code at held level 3, tt, slow, slow_cold,    17.4, 9.5, 9.7, 21.7    20.4, 14.5, 14.2, 19.7
+fast
+Three-sigma span, lowest and highest code           4.5 (slow),             5.4 (slow),
+                                                    27.3 (fast)             27.4 (tt)
+Offset at +3 units, normal and chopped, slow (mV)   +0.318, +0.518          +0.285, +0.485
+Pad load, tt, slow, slow_cold, fast (fF)            10.51, 9.78, 10.02,     10.50, 9.77, 10.01,
+                                                    11.73                   11.73
+Supply current at code 18, tt, slow, slow_cold,     0.982, 1.004, 0.952,    0.963, 0.983, 0.963,
+fast (mA)                                           0.913                   1.009
+Largest supply current over the codes (mA)          1.043 (slow)            1.083 (fast)
+Decision time, chop set, worst (ns)                 16.02 (slow_cold)       15.35 (slow_cold)
+Worst forward base-collector voltage (V)            0.209 (slow)            0.203 (slow)
+Worst VCE (V)                                       1.142 (fast)            1.142 (fast)
+Worst thin-oxide voltage (V)                        1.293 (fast)            1.294 (fast)
+==================================================  ======================  ======================
 
-The mend lies outside the ladder's sizing. A scale of finer resolution
-needs more than 31 codes (a sixth bit in the logic and its register), or
-the loop must stop trimming the cells against a scale that has moved, as in
-the rules tried in note 8.7. Scale fingers whose current followed the
-cell's trim step over temperature would let one step size serve every
-corner, but no finger of the kind was found here. The driver bench's plant
-would also follow the comparator more closely with an offset per reference,
-which at slow would take the cell 1 term from 0.739 to 0.028 mV.
+At tt the driver bench's other figures did not move. At slow and slow_cold,
+where the codes changed, the outer swing is 0.6896 and 0.7013 Vppd against
+0.6879 and 0.6986 before, and the de-emphasis at tap code 7 is 6.348 and
+6.328 dB against 6.367 and 6.356 dB. The scale codes now lie 5.4 codes
+above code 0 at slow and 3.6 codes below code 31 at tt at three sigma,
+against 4.5 and 3.7 before. The mirror's own mismatch, which scales the
+step, was not run in mismatch samples, nor were the lane, model, return
+loss and crossed-corner benches on the new ladder. On the 15 mismatch
+plants of the run at tt, slow_cold and fast named above, with the taps of
+each plant scaled about its crossing to the new step (an estimate, not a
+run), the plants with a set of codes that a pass leaves alone rose from 5
+to 8 and the plants whose ratio after four passes is no better than before
+fell from 9 to 6. The mismatch samples keep the comparator's input offsets,
+which chopping moves only to the middle of their band (note 8.3).
 
+Two parts remain open. The driver bench's plant applies the offset found at
++3 units at every reference, which at slow makes the cell 1 term 0.797 mV
+where the testbench's offsets give 0.024 mV, so the driver bench can still
+set cells a code apart at slow on some ladders. An offset per reference in
+the plant, or trip points at the one-unit references, would remove it. The
+trim loop's cycles on the mismatch plants (note 8.7) also remain.
 10. Model parameters
 ====================
 
