@@ -1929,15 +1929,20 @@ where the codes changed, the outer swing is 0.6896 and 0.7013 Vppd against
 0.6879 and 0.6986 before, and the de-emphasis at tap code 7 is 6.348 and
 6.328 dB against 6.367 and 6.356 dB. The scale codes now lie 5.4 codes
 above code 0 at slow and 3.6 codes below code 31 at tt at three sigma,
-against 4.5 and 3.7 before. The mirror's own mismatch, which scales the
-step, was not run in mismatch samples, nor were the lane, model, return
-loss and crossed-corner benches on the new ladder. On the 15 mismatch
-plants of the run at tt, slow_cold and fast named above, with the taps of
-each plant scaled about its crossing to the new step (an estimate, not a
-run), the plants with a set of codes that a pass leaves alone rose from 5
-to 8 and the plants whose ratio after four passes is no better than before
-fell from 9 to 6. The mismatch samples keep the comparator's input offsets,
-which chopping moves only to the middle of their band (note 8.3).
+against 4.5 and 3.7 before. The return loss bench with the new ladder
+(`signoff sim signoff/lane.toml return_loss --corner CORNER -j 1` into
+build/signoff/rl_mir_fast and rl_mir_cold) gives 13.04 dB at fast and
+11.015 dB at slow_cold with 298.54 and 357.40 fF per pad, as in section 2.3
+of the README, with both enable states solved. The mirror's own mismatch,
+which scales the step, was not run in mismatch samples, nor were the lane,
+model and crossed-corner benches, or the return loss bench at tt and slow,
+on the new ladder. On the 15 mismatch plants of the run at tt, slow_cold
+and fast named above, with the taps of each plant scaled about its crossing
+to the new step (an estimate, not a run), the plants with a set of codes
+that a pass leaves alone rose from 5 to 8 and the plants whose ratio after
+four passes is no better than before fell from 9 to 6. The mismatch samples
+keep the comparator's input offsets, which chopping moves only to the
+middle of their band (note 8.3).
 
 Two parts remain open. The driver bench's plant applies the offset found at
 +3 units at every reference, which at slow makes the cell 1 term 0.797 mV
