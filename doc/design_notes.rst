@@ -1931,18 +1931,19 @@ where the codes changed, the outer swing is 0.6896 and 0.7013 Vppd against
 above code 0 at slow and 3.6 codes below code 31 at tt at three sigma,
 against 4.5 and 3.7 before. The return loss bench with the new ladder
 (`signoff sim signoff/lane.toml return_loss --corner CORNER -j 1` into
-build/signoff/rl_mir_fast and rl_mir_cold) gives 13.04 dB at fast and
-11.015 dB at slow_cold with 298.54 and 357.40 fF per pad, as in section 2.3
-of the README, with both enable states solved. The mirror's own mismatch,
-which scales the step, was not run in mismatch samples, nor were the lane,
-model and crossed-corner benches, or the return loss bench at tt and slow,
-on the new ladder. On the 15 mismatch plants of the run at tt, slow_cold
-and fast named above, with the taps of each plant scaled about its crossing
-to the new step (an estimate, not a run), the plants with a set of codes
-that a pass leaves alone rose from 5 to 8 and the plants whose ratio after
-four passes is no better than before fell from 9 to 6. The mismatch samples
-keep the comparator's input offsets, which chopping moves only to the
-middle of their band (note 8.3).
+build/signoff/rl_mir_tt, rl_mir_fast and rl_mir_cold) gives 11.843 dB at
+tt, 13.04 dB at fast and 11.015 dB at slow_cold with 339.25, 298.54 and
+357.40 fF per pad, as in section 2.3 of the README, with both enable states
+solved (the disabled state's held drift at tt is 13.9 mV, not compared with
+a run before). The mirror's own mismatch, which scales the step, was not
+run in mismatch samples, nor were the lane, model and crossed-corner
+benches, or the return loss bench at slow, on the new ladder. On the 15
+mismatch plants of the run at tt, slow_cold and fast named above, with the
+taps of each plant scaled about its crossing to the new step (an estimate,
+not a run), the plants with a set of codes that a pass leaves alone rose
+from 5 to 8 and the plants whose ratio after four passes is no better than
+before fell from 9 to 6. The mismatch samples keep the comparator's input
+offsets, which chopping moves only to the middle of their band (note 8.3).
 
 Two parts remain open. The driver bench's plant applies the offset found at
 +3 units at every reference, which at slow makes the cell 1 term 0.797 mV
