@@ -365,3 +365,126 @@ stands in signoff/pending with its figure.
      - Each field clamps to its own range (31 for the scale), and reset and
        restart put the scale at 18 (design note 8.5).
      - logic bench routine scale_override and case scale_override_high.
+
+5. Findings on the sign-off cost
+================================
+
+The sign-off cost was reviewed by reading the run folders of a clean-clone
+CI run and by runs on copies of the tree, and a second reading of the
+changed plan added SC8 to SC12. The table below keeps each finding, its fix
+and the run that covers it. CPU times are the operating system's account
+of each run's children.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SC1
+     - The spec check's runs summed to about 500 CPU minutes, so CI took
+       104 to 109 minutes on 8 cores before the layout and the flow.
+     - blocking
+     - A CPU line for every run and fault in the plan's cost table, about
+       300 CPU minutes for the spec and fault checks, through SC2 to SC12.
+     - README section 2.5, the CPU of each run of the final `.ci/run`
+       against its line.
+   * - SC2
+     - Every operating point at 105 C fell to gmin stepping, because
+       ngspice starts each HBT at VBE = Vcrit, which meets the thermal
+       limiter's NaN. The lane at slow cost about 74 CPU minutes, and its
+       gmin-stepped start held no level.
+     - blocking
+     - Every operating point at 105 C starts with every HBT marked off, from
+       nodesets near its solution, and the temperature sweeps are gone
+       (design notes 6.13, 9.14, 10.14, 11.34 and 12.10).
+     - lane, model stage, driver and return_loss at slow, each against the
+       tree before the change in those notes; each bench prints its
+       stepped points, and the lane checks its latches and far end at t=0.
+   * - SC3
+     - ngspice's own timer follows the wall clock under load.
+     - serious
+     - Each command bench prints cpu_children_s from getrusage of its
+       children, and each run's CPU from wait4.
+     - README section 2.5.
+   * - SC4
+     - The model bench and the lane bench's model stage made the same block
+       runs at every corner.
+     - serious
+     - The model rows read the lane bench's model stage; the model bench
+       stays for design runs and no row reads it.
+     - the lock check and the fault main_source_units_high.
+   * - SC5
+     - A fault reran a long bench at every corner.
+     - serious
+     - The trim runs straight after the held-level and comparator runs, so
+       CAL_FAIL skips the step and supply runs (design note 10.15); the
+       driver's run without mismatch at slow went from 1390 to about 390
+       CPU s (design note 11.34).
+     - the faults check's time in the final `.ci/run`. The comparator's
+       sessions keep main_source_units_high at about 30 CPU minutes over
+       four corners, over its line of 20.
+   * - SC6
+     - Mismatch sample 2 at tt ended in CAL_FAIL, and most plants had no
+       fixed point of the trim passes.
+     - serious
+     - A fourth pass whose moves lie within the scale-to-cell coupling
+       dithers and ends at the middle of the last two passes; a larger move
+       fails as unsettled, and range failures stay failures (design note
+       8.8).
+     - benches/trim_cycle.py on the driver plants, the logic bench cases
+       driver_tt_sample2, cell1_past_range and the three unsettled cases,
+       `make trim-seeds`, and level_ratio_trimmed at every sample.
+   * - SC7
+     - KLU's "out of memory" on the lane is a nodeset on a node without a
+       diagonal element.
+     - moderate
+     - KLU with rshunt only on decks measured at all four corners: the
+       return-loss ports deck (design note 12.11). The lane stays on
+       Sparse, because it was not measured under KLU at four corners.
+     - return_loss at every corner.
+   * - SC8
+     - The budget's lines did not add up.
+     - serious
+     - Every run and fault has a line, and the total is their sum.
+     - README section 2.5 against the plan's cost table.
+   * - SC9
+     - A lane failure voided the model rows, and CAL_FAIL voided the run of
+       the fault aimed at trim_calibrated.
+     - serious
+     - On CAL_FAIL the lane bench prints cal_fail and exits 0 before its
+       later runs (design note 10.15); the driver bench does the same for a
+       sample.
+     - the fault main_source_units_high in `.ci/run`.
+   * - SC10
+     - A rule for a dithering trim could not be seen to fail.
+     - serious
+     - The logic bench's unsettled cases fail only by not settling; with
+       the judgement made to accept in a copy, they end in CAL_DONE and the
+       bench fails (design note 8.8).
+     - logic bench and the recorded run of `make trim-seeds`.
+   * - SC11
+     - The HBT-off start was lost at every reset.
+     - serious
+     - The off lines follow every reset; a trimmed point is seeded from the
+       plant point at its codes; every held point keeps its pad check.
+     - each bench's stepped points at slow.
+   * - SC12
+     - Fault reruns could pass signoff's 60-minute time-out.
+     - serious
+     - `patience = 2` in signoff/lane.toml, and each fault's rerun close to
+       its line.
+     - the faults check's time in the final `.ci/run`.
+   * - SC13
+     - The trim left equal cells a code apart at slow and slow_cold.
+     - serious
+     - The cause was the scale's quantisation: one scale step moved the
+       +3 tap by more than three trim codes. Each scale code now adds a
+       copy of the cell's trim finger, so the step stays under three trim
+       codes at every corner, within a budget of half a trim code (design
+       note 9.15).
+     - driver bench without mismatch at tt, slow and slow_cold (codes 8,
+       8, 8) and level_ratio_trimmed at every sample.
