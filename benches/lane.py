@@ -395,29 +395,34 @@ LATCH_HELD = 0.05                     # V, as for the model runs' held points
 START_TOLERANCE = 0.2                 # of the smallest held level step
 
 
-# At slow_cold the copy's operating point, found by gmin stepping, leaves the
-# slices' latches at their unstable middle, and the lane's own point then
-# does too. Such a pair is held by .ic in the transient's operating point at
-# the level-0 side (p below n, as every pair sits at tt) with the swing of
-# the pairs that did resolve, and released at t=0.
-def latch_holds(nodeset_path, hold_path):
+# The copy's operating point, found by gmin stepping, can leave the slices'
+# latches at their unstable middle (at slow_cold, and at slow with the scale
+# fingers of design note 9.15), and the lane's own point then does too. Such
+# a pair is held by .ic in the transient's operating point, about the copy's
+# middle, at the difference that the model stage's seed of the output stage
+# holds at level 0 at the same corner, and released at t=0.
+SEED_LEVEL0 = re.compile(r"^\.nodeset v\(xdut\.(\S+)\)=\{lvl==0 \? (\S+) :", re.MULTILINE)
+
+
+def latch_holds(nodeset_path, seed_path, hold_path):
     values = {node: float(value) for node, value in
               re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", nodeset_path.read_text(), re.MULTILINE)}
     pairs = [(node, node[:-2] + "_n") for node in values
              if OUTPUT_LATCH.match(node) and node[:-2] + "_n" in values]
     if not pairs:
         fail(f"{nodeset_path.name} holds no output-stage latch node")
-    swings = [abs(values[p] - values[n]) for p, n in pairs]
     balanced = [(p, n) for p, n in pairs if abs(values[p] - values[n]) < LATCH_HELD]
     lines = nodeset_path.read_text().splitlines()
     if balanced:
-        if max(swings) < LATCH_HELD:
-            fail(f"every output-stage latch of {nodeset_path.name} is balanced, so none gives a swing")
-        half = max(swings) / 2
-        lines.append("* balanced latch pairs held at the level-0 side")
+        seed = {f"xlane.xout.{node}": float(value) for node, value in SEED_LEVEL0.findall(seed_path.read_text())}
+        lines.append("* balanced latch pairs held at their level-0 difference in the model stage's seed")
         for positive, negative in sorted(balanced):
-            middle = (values[positive] + values[negative]) / 2
-            lines += [f".ic v({positive})={middle - half:.6g}", f".ic v({negative})={middle + half:.6g}"]
+            if positive not in seed or negative not in seed:
+                fail(f"{seed_path.name} gives no level-0 value for {positive} and {negative}")
+            middle, half = (values[positive] + values[negative]) / 2, (seed[positive] - seed[negative]) / 2
+            if abs(2 * half) < LATCH_HELD:
+                fail(f"{seed_path.name} holds {positive} balanced too")
+            lines += [f".ic v({positive})={middle + half:.6g}", f".ic v({negative})={middle - half:.6g}"]
     hold_path.write_text("\n".join(lines) + "\n")
     print(f"start_latches_held = {len(balanced)}")
 
@@ -1004,7 +1009,7 @@ def main():
     print(f"nodeset_nodes = {nodes}")
     print(f"thermal_nodes_seeded = {len(seeds)}")
     print(f"hbt_off_start = {1 if hot(env['temp']) else 0}")
-    latch_holds(directory / "op_copy.inc", directory / "lane_start.inc")
+    latch_holds(directory / "op_copy.inc", directory / "model_params" / "seed.inc", directory / "lane_start.inc")
 
     log = run_ngspice(directory, "lane.sp",
                       lane_deck(env, env["netlist"], drive, settings, timing,

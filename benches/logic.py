@@ -9,6 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from signoff_env import report_cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "logic"
 RTL = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
@@ -44,6 +46,7 @@ def figures(text, names, step):
 
 
 def main():
+    report_cpu()
     if not RTL:
         fail("no SystemVerilog in rtl/")
     shutil.rmtree(BUILD, ignore_errors=True)

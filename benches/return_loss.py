@@ -382,17 +382,41 @@ def point_session(env, directory, held, expected):
 # solves the circuit of the points run from that run's end state. The AC
 # analysis keeps its own operating point (keepopinfo) as the plot ahead of
 # its own, where the pads are checked again.
+# With the scale code fingers of design note 9.15 the disabled state's AC
+# operating point at tt came out balanced under KLU and held level 0 under
+# Sparse, so a state that loses its level is solved again under Sparse.
 def ports(env, directory, nodeset, expected):
+    try:
+        return port_session(env, directory, nodeset, expected, STATES, "ports", PORT_SOLVER)
+    except PortLevelLost as lost:
+        print(f"return_loss: {lost.message}; the lost states are solved again under Sparse", flush=True)
+        found = lost.found
+        again = [state for state in STATES if state[0] in lost.names]
+        for name, _, _ in again:
+            (directory / f"{name}.raw").unlink(missing_ok=True)
+        try:
+            found.update(port_session(env, directory, nodeset, expected, again, "ports_sparse", ()))
+        except PortLevelLost as still:
+            raise BenchError(still.message)
+        return found
+
+
+class PortLevelLost(Exception):
+    def __init__(self, message, names, found):
+        super().__init__(message)
+        self.message, self.names, self.found = message, names, found
+
+
+def port_session(env, directory, nodeset, expected, states, run, solver):
     vdd = env["vdd"]
-    run = "ports"
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
         data, vdd, clock=static_clock(), extra=comparator_lines(vdd, SEED_ENABLE) + port_lines(),
         line=("linep", "linen"))
-    circuit += ["", ".option keepopinfo"] + list(PORT_SOLVER)
+    circuit += ["", ".option keepopinfo"] + list(solver)
     off = off_lines(env, circuit)
     control = ["set filetype=binary"]
-    for name, level, enable in STATES:
+    for name, level, enable in states:
         control += state_commands(level, enable) + off + [
             f"ac dec {PER_DECADE} {sweep_start():.13g} {BAND_TO:.13g}",
             "let ipadp = -i(vportp)",
@@ -404,19 +428,24 @@ def ports(env, directory, nodeset, expected):
     log, _ = model_params.run_ngspice(directory, run, model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
         circuit, control, nodeset))
-    for name, _, _ in STATES:
+    for name, _, _ in states:
         if not (directory / f"{name}.raw").exists():
             raise BenchError(f"the {run} run wrote no {name}.raw; see {run}.log")
 
     # each figure must come from an AC analysis's own operating point
     plots = re.findall(r"^ac_operating_point (\S+)", log, re.MULTILINE)
-    if len(plots) != len(STATES) or not all(plot.startswith("op") for plot in plots):
+    if len(plots) != len(states) or not all(plot.startswith("op") for plot in plots):
         raise BenchError(f"the {run} run read its pads from {', '.join(plots) or 'no plot'}, "
                          f"not from each AC operating point; see {run}.log")
     found = model_params.figures(log, run)
-    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in STATES for item in FIGURE_ITEMS], run)
-    for name, level, enable in STATES:
-        check_state(name, level, enable, {key[3:]: value for key, value in found.items()}, expected, run)
+    model_params.require(found, [f"ac_{name}_{item}" for name, _, _ in states for item in FIGURE_ITEMS], run)
+    errors = {name: state_error(name, level, enable, {key[3:]: value for key, value in found.items()}, expected,
+                                run) for name, level, enable in states}
+    lost = {name: error for name, error in errors.items() if error}
+    if lost:
+        dropped = {f"ac_{name}_{item}" for name in lost for item in FIGURE_ITEMS}
+        kept = {key: value for key, value in found.items() if key not in dropped}
+        raise PortLevelLost("; ".join(lost.values()), set(lost), kept)
     return found
 
 

@@ -1054,6 +1054,16 @@ falls to dynamic gmin stepping, with or without the off lines (1,697 and
 one point that the bench counts as stepped (lane_stepped_points = 1). The
 transient's own operating point converges by plain Newton.
 
+The same copy's point left every latch of the output stage balanced at
+slow_cold, and at slow too once the scale code fingers of note 9.15 were in
+(the `.ci/run` on commit 0ad84db stopped there). A balanced latch pair is
+therefore held by .ic in the transient's own operating point, about the
+copy's middle, at the difference that the model stage's seed of the output
+stage holds at level 0 at the same corner, and released at t=0. A first
+form took the largest swing among the copy's resolved pairs and failed
+where none was resolved. At tt and fast no pair is balanced and nothing is
+held.
+
 Every lane run now checks its start at t=0. Each of the 24 latch pairs of
 the output stage's slices must hold a side by at least 50 mV, and the far
 end must lie within 20 % of a level step of the DC level that the link
@@ -4588,6 +4598,20 @@ At tt five operating points still step: the two wake transients' own
 points, the disabled seed's first route and its second start, and the
 disabled state's AC operating point under KLU, which keeps level 0. At
 slow_cold and fast only the two wake transients' points step.
+
+12.12 AC operating point at tt with the scale code fingers
+---------------------------------------------------------
+
+In the `.ci/run` on commit 0ad84db, after the scale code fingers of note
+9.15, the bench at tt stopped: the disabled state's AC operating point under
+KLU came out balanced (+0.0 mV at the pads against the seed's -382.8 mV).
+The same ports deck run by hand under Sparse held level 0 in both states
+(-385.05 and -385.03 mV, 46 CPU s). A state that loses its level under KLU
+is now solved again under Sparse in a second ports run, and a state lost
+there too fails the bench. `signoff sim signoff/lane.toml return_loss
+--corner tt -j 1 --out build/signoff/rl_tt_fix` then gave 11.843 dB and
+339.25 fF per pad, as before the fingers, with the second ports run for the
+disabled state (186.4 CPU s in all).
 
 13. Crossed corners
 ===================

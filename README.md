@@ -49,7 +49,7 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow the block runs hold their latches (design note 10.11), the scale code lies inside the trim range (design note 9.11), and the transient's own operating point converges by true gmin stepping.
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow every operating point starts with every HBT marked off from nodesets of the copy without self-heating at the corner, and the transient's own operating point converges by plain Newton (design note 6.13). Where the copy's operating point leaves a latch of the output stage balanced, as at slow_cold, the transient's operating point holds that latch at the level-0 side by .ic. The bench checks its start at t=0: every latch pair of the output stage must hold a side by 50 mV, and the far end must lie within 20 % of a level step of the link model's DC level for the symbols that its main and post-cursor latches hold. The bench fails otherwise.
 
 The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (on the same tree), and the tt column from the lane bench of `.ci/run` on the same commit. The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
 
