@@ -23,20 +23,20 @@ A set thermometer bit steers its cell's current into PADN, so PADP minus PADN ri
 
 ## 2. Results
 
-Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. The lane and model figures come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7 (tt from the lane bench of `.ci/run` on the same commit), the driver figures from the driver bench of `.ci/run` on commit efc3c05 (every corner and mismatch sample), and the return loss from `signoff sim signoff/lane.toml return_loss --corner CORNER` at each corner on the return-loss bench of design notes 12.8 and 12.9.
+Every circuit figure comes from the schematic netlists in circuits/, with no extracted layout, and the figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. Unless a row says otherwise, every figure of sections 2.1, 2.2, 2.4 and 2.5 comes from the `.ci/run` on commit 2b1743d in a fresh clone (its spec check, every corner and mismatch sample).
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistors | 0 | 0 of 128 | every corner | met on the schematic; the extracted output stage is pending | lane bench |
 | Symbols checked | at least 127 | 128 | every corner | 1 | lane bench |
-| Eye height, lower | at least 50 mV | 107.9 mV | slow | 57.9 mV | lane bench |
-| Eye height, middle | at least 50 mV | 113.4 mV | slow | 63.4 mV | lane bench |
-| Eye height, upper | at least 50 mV | 110.8 mV | slow | 60.8 mV | lane bench |
-| Model against transistor eyes | at most 20 % | 14.20 % | slow_cold | 5.80 % | lane bench |
+| Eye height, lower | at least 50 mV | 108.3 mV | slow | 58.3 mV | lane bench |
+| Eye height, middle | at least 50 mV | 113.7 mV | slow | 63.7 mV | lane bench |
+| Eye height, upper | at least 50 mV | 110.0 mV | slow | 60.0 mV | lane bench |
+| Model against transistor eyes | at most 20 % | 13.77 % | slow_cold | 6.23 % | lane bench |
 | VCC bounce on die | at most 30 mVpp | 11.14 mVpp | tt | 18.86 mVpp | lane bench |
-| Energy per bit | at most 20 pJ/bit at tt | 15.25 pJ/bit | tt | 4.75 pJ/bit | lane bench |
-| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6879 Vppd | slow, run without mismatch (0.6800 in slow sample 3) | 0.0379 Vppd | driver bench |
-| Level ratio after trim | at least 0.95 | 0.98913 | slow, sample 3 (tt sample 2 ends in CAL_FAIL, design note 8.7) | 0.03913 | driver bench, pending for tt sample 2 |
+| Energy per bit | at most 20 pJ/bit at tt | 15.26 pJ/bit | tt | 4.74 pJ/bit | lane bench |
+| Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6784 Vppd | slow, sample 3 (0.6879 without mismatch) | 0.0284 Vppd | driver bench |
+| Level ratio after trim | at least 0.95 | 0.98041 | slow, sample 1 | 0.03041 | driver bench, every sample trims |
 | Level pairs out of order | 0 | 0 | every corner | met | driver bench |
 | De-emphasis at tap code 7 | at least 6 dB | 6.321 dB | fast | 0.321 dB | driver bench |
 | De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner | 0.1 dB | driver bench |
@@ -51,45 +51,52 @@ Every circuit figure comes from the schematic netlists in circuits/, with no ext
 
 The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow every operating point starts with every HBT marked off from nodesets of the copy without self-heating at the corner, and the transient's own operating point converges by plain Newton (design note 6.13). Where the copy's operating point leaves a latch of the output stage balanced, as at slow_cold, the transient's operating point holds that latch at the level-0 side by .ic. The bench checks its start at t=0: every latch pair of the output stage must hold a side by 50 mV, and the far end must lie within 20 % of a level step of the link model's DC level for the symbols that its main and post-cursor latches hold. The bench fails otherwise.
 
-The table below gives the lane at each corner. The slow_cold and fast columns come from `signoff sim signoff/lane.toml lane --corner CORNER` on the tree of commit a0df9a7, the slow column from the same command (on the same tree), and the tt column from the lane bench of `.ci/run` on the same commit. The simulated figures repeat between runs of the same tree; the CPU times do not, because they depend on the machine's load.
+The table below gives the lane at each corner from the `.ci/run` on commit 2b1743d. The simulated figures repeat between runs of the same tree. The CPU times are the operating system's account of each ngspice run.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Symbol errors | 0 | 0 | 0 | 0 | 0 |
 | Symbols checked | 128 | 128 | 128 | 128 | at least 127 |
-| Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | 107.9, 113.4, 110.8 | 120.2, 127.6, 122.6 | 128.3, 133.4, 130.3 | at least 50 |
-| Model eye error, largest of the three (%) | 5.54 | 9.66 | 14.20 | 5.55 | at most 20 |
-| VCC bounce on die (mVpp) | 11.14 | 8.61 | 10.68 | 10.08 | at most 30 |
-| VCC and VDD current (mA) | 121.31, 1.50 | 117.00, 1.45 | 112.98, 1.44 | 127.33, 1.57 |  |
-| Energy per bit (pJ/bit) | 15.25 | 13.98 | 13.50 | 16.81 | at most 20 at tt |
-| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 17 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 9 | 6; 8, 8, 8, 21 |  |
-| Worst HBT VCE (V) | 1.180 | 1.144 | 1.255 | 1.221 | 1.6, or 1.4 with a high-impedance base |
-| Worst forward base-collector voltage (V) | 0.399 | 0.424 | 0.423 | 0.388 | 0.3 (open, design note 5.5) |
-| Worst reverse VBE (V) | -0.211 | -0.168 | -0.415 | -0.314 | 1.0 |
+| Eye height, lower, middle, upper (mV) | 120.2, 128.3, 121.0 | 108.3, 113.7, 110.0 | 120.1, 126.9, 121.7 | 128.3, 133.4, 130.3 | at least 50 |
+| Model eye error, largest of the three (%) | 5.54 | 9.90 | 13.77 | 5.56 | at most 20 |
+| VCC bounce on die (mVpp) | 11.14 | 8.61 | 10.63 | 10.08 | at most 30 |
+| VCC and VDD current (mA) | 121.33, 1.50 | 117.00, 1.45 | 112.75, 1.44 | 127.34, 1.57 |  |
+| Energy per bit (pJ/bit) | 15.26 | 13.98 | 13.47 | 16.81 | at most 20 at tt |
+| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 20 | 6; 8, 8, 8, 14 | 6; 8, 8, 8, 14 | 6; 8, 8, 8, 19 |  |
+| Latency, line launch to far end (UI) | 49 | 49 | 49 | 49 |  |
+| Start: far end, error against the model's DC level (mV) | -248.0, -5.2 | -236.6, -6.6 | -243.6, -6.2 | -253.0, -3.2 | within 20 % of a level step |
+| Start: latch pairs held by .ic, weakest pair (mV) | 0, 157.9 | 24, 164.1 | 18, 154.2 | 0, 150.7 | at least 50 |
+| Operating points that stepped, lane steps and model stage | 0, 58 | 1, 23 | 1, 81 | 0, 84 |  |
+| Worst HBT VCE (V) | 1.180 | 1.145 | 1.254 | 1.221 | 1.6, or 1.4 with a high-impedance base |
+| Worst forward base-collector voltage (V) | 0.399 | 0.403 | 0.394 | 0.388 | 0.3 (open, design note 5.5) |
+| Worst reverse VBE (V) | -0.211 | -0.097 | -0.340 | -0.313 | 1.0 |
 | Worst thin-oxide voltage (V) | 1.260 | 1.198 | 1.221 | 1.319 | 1.32 |
-| CPU time: model parameters, power-up, operating point of the copy, lane step (s) | 268, 54, 25, 1571 | 1353, 62, 220, 2199 (and 107 for the swept operating point) | 587, 68, 89, 1539 | 517, 96, 73, 1630 |  |
+| CPU time: power-up, operating point of the copy, lane step (s) | 42, 27, 593 | 35, 46, 603 | 34, 53, 759 | 33, 24, 766 |  |
+| CPU time of the whole bench, model stage included (s) | 1179 | 1364 | 1438 | 1293 |  |
+
+The lane step at slow went from 2199 CPU s by true gmin stepping to 603 s from the HBT-off start (design note 6.13). The upper eye at slow reads 110.0 mV against 110.8 mV from the gmin-stepped start, which held no level.
 
 The worst forward base-collector voltage is set by a clock transistor of a main cell on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos. Both stand in signoff/pending as budgets of the plan. The far-end eye at tt is drawn in doc/plots/eye_tt.png (benches/plot_eye.py) from an earlier run at tt without the comparator on the pads.
 
 ### 2.2 Link model and trim
 
-The model bench runs the block runs that give the link model its parameters (benches/model_params.py and the level comparator's bench), the trim loop of the Verilated logic on the model's held-level plant (biotex_trim) and the link model (biotex_model), and stops there. On CAL_FAIL it prints cal_fail and stops before the link model. Every transient of the block runs that starts from a held level holds the slice and post-cursor latch nodes with .ic and checks the pads at t=0 (design note 10.11). The table below comes from the model stage of the lane bench runs of section 2.1 (tt from the lane bench at tt on commit a0df9a7, stopped after its model stage). The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+The model stage runs the held-level runs of the output stage (benches/model_params.py) beside the level comparator's block run, then the trim loop of the Verilated logic on that plant (biotex_trim). Only a trim that ends in CAL_DONE goes on to the step and supply runs and the link model (biotex_model). On CAL_FAIL the stage prints cal_fail = 1 and exits 0, so that the lane's rows fail for want of a figure while trim_calibrated reads the failure (design note 10.15). The model rows of the specification read this stage of the lane bench, and the model bench, the same stage alone, serves design runs and no row reads it. Every transient of the block runs that starts from a held level holds the slice and post-cursor latch nodes with .ic and checks the pads at t=0 (design note 10.11), and at slow every operating point starts with every HBT marked off (design note 10.14). The table below comes from the lane bench of the `.ci/run` on commit 2b1743d. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Zero-order-hold roll-off at Nyquist (dB) | 3.922 | 3.922 | 3.922 | 3.922 | 3.87 to 3.97 |
 | cal_fail | 0 | 0 | 0 | 0 | 0 |
 | Tap code chosen | 6 | 6 | 6 | 6 | |
-| Model eyes, lower, middle, upper (mV) | 118.7, 121.2, 122.6 | 103.3, 102.4, 104.8 | 110.6, 109.5, 114.3 | 125.8, 126.0, 124.1 | |
+| Model eyes, lower, middle, upper (mV) | 118.7, 121.2, 122.6 | 103.3, 102.4, 104.7 | 110.6, 109.5, 114.3 | 125.8, 126.0, 124.1 | |
 | Estimated symbol error rate, log10 | -59.06 | -45.04 | -47.17 | -67.05 | |
-| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 17 | 8, 8, 8, 9 | 8, 8, 8, 9 | 8, 8, 8, 21 | scale 0 and 31 raise CAL_FAIL |
-| Trim settled after reset release (us) | 7.92 | 9.36 | 9.36 | 8.46 | at most 20 (stretch) |
+| Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 20 | 8, 8, 8, 14 | 8, 8, 8, 14 | 8, 8, 8, 19 | scale 0 and 31 raise CAL_FAIL |
+| Trim settled after reset release (us) | 8.28 | 8.46 | 8.46 | 8.10 | at most 20 (stretch) |
 | Main and tap step, final value (mV) | 233.0, -82.5 | 223.5, -80.6 | 228.4, -80.1 | 237.6, -82.9 | |
 | 5 GHz path delay against die VCC (ps/mV) | -0.00095 | -0.00107 | -0.00119 | -0.00081 | |
-| Comparator offset, normal and chopped (mV) | -0.050, +0.050 | -0.099, +0.101 | -0.025, +0.025 | -0.025, +0.025 | |
-| CPU time of the model parameter runs (s) | 190 | 1353 | 587 | 517 | |
+| Comparator offset, normal and chopped (mV) | -0.050, +0.050 | -0.075, +0.076 | -0.050, +0.050 | -0.025, +0.025 | |
+| CPU time, output stage runs and comparator sessions (s) | 134, 365 | 200, 463 | 300, 277 | 305, 151 | |
 
-The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. The scale codes sit 9 codes above code 0 at slow and 10 below code 31 at fast, more than three sigma of the ladder's and cell 2's mismatch at each end (design note 9.11). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model parameters that the lane bench at tt wrote on commit a0df9a7): the scale starts at 18 and settles at 17, and the run ends in CAL_DONE at 7.92 us.
+The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. Each scale code adds a copy of the cell's trim finger, so one scale step moves the ladder by fewer than three trim codes at every corner (design note 9.15). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model parameters that the lane bench at tt wrote on commit a0df9a7, before the scale code fingers): the scale starts at 18 and settles at 17 there, where the `.ci/run` on commit 2b1743d settles at 20.
 
 ### 2.3 Blocks
 
@@ -126,48 +133,54 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) every operating point starts with each HBT marked off, from nodesets near its solution, because ngspice's default start of an HBT there meets a NaN in the temperature limiter and falls to gmin stepping. The plant's levels start from the seed, and its code points, the trimmed levels and the level order settings from the plant's held point at their level with the code switches set by their own codes. A tap point starts from the held point at tap code 0 with the tap cells' nodes taken from a held point at a tap code. Each held point at 105 C is then read as an operating point from its exact end state, because at the end of the hold the far end and the die rail still show the transient's own operating point (design note 11.34). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state (design note 11.32). No session saves an HBT vector, so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench prints stepped_points, the number of its operating points that fell to gmin or source stepping, and cpu_children_s, the CPU time of all its ngspice runs. The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner, from the driver bench of `.ci/run` on commit efc3c05, the bench of design note 11.33. Its de-emphasis comes from the cascodes' drain currents, 0.001 to 0.009 dB below the figures that the collector currents gave before (design note 11.33); every other figure but the CPU time equals the earlier runs of design notes 11.27, 11.30 and 11.31 to the printed digit.
+The table below gives the run without mismatch at each corner, from the driver bench of the `.ci/run` on commit 2b1743d. At slow the figures of the plant and of the tap and order points (swing, ratio before trim, de-emphasis, current spreads, device voltages) equal those of the run before the HBT-off start, the `.ci/run` on commit efc3c05, to the printed digit (design note 11.34). The comparator offsets, the trim codes and the scale, and with them the ratio after trim and the trimmed swing at slow_cold, moved with the scale code fingers of design note 9.15 and the settling trim loop of design note 8.8.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
-| Outer swing, far end, levels held (Vppd) | 0.7152 | 0.6879 | 0.6986 | 0.7247 | at least 0.65 at slow and slow_cold |
+| Outer swing, far end, levels held (Vppd) | 0.7152 | 0.6879 | 0.7013 | 0.7247 | at least 0.65 at slow and slow_cold |
 | Level ratio before trim | 0.99997 | 0.99996 | 0.99998 | 0.99999 | reported |
-| Level ratio after trim | 0.99997 | 0.99501 | 0.99213 | 0.99999 | at least 0.95 |
-| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 17 | 8, 7, 8, 9 | 8, 7, 8, 9 | 8, 8, 8, 21 |  |
-| Comparator offset, normal and chopped (mV) | +0.146, +0.146 | +0.568, +0.568 | +0.091, +0.091 | +0.024, +0.024 |  |
+| Level ratio after trim | 0.99997 | 0.99490 | 0.99998 | 0.99999 | at least 0.95 |
+| Trim codes, cells 1 to 3, and scale | 8, 8, 8, 20 | 8, 8, 7, 14 | 8, 8, 8, 14 | 8, 8, 8, 19 |  |
+| Comparator offset, normal and chopped (mV) | +0.158, +0.158 | +0.598, +0.598 | +0.126, +0.126 | +0.023, +0.023 |  |
 | Level pairs out of order, 20 settings | 0 | 0 | 0 | 0 | 0 |
 | De-emphasis at tap code 0 (dB) | 0.0000 | 0.0000 | 0.0000 | 0.0000 | at most 0.1 |
-| De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.356 | 6.321 | at least 6 |
+| De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.328 | 6.321 | at least 6 |
 | De-emphasis reversals | 0 | 0 | 0 | 0 | 0 |
 | VCC current spread over held levels (%) | 0.0002 | 0.0014 | 0.0002 | 0.0000 | at most 1 |
-| VCC current spread over codes (%) | 0.296 | 0.216 | 0.179 | 0.589 | at most 1 |
+| VCC current spread over codes (%) | 0.296 | 0.216 | 0.178 | 0.589 | at most 1 |
 | VCC current at level 0, trimmed (mA) | 53.05 | 50.58 | 49.67 | 56.66 |  |
 | Worst VCE (V) | 1.127 | 1.114 | 1.187 | 1.226 |  |
 | Worst forward base-collector voltage (V) | 0.271 | 0.280 | 0.280 | 0.264 |  |
 | Worst reverse VBE (V) | -0.243 | -0.084 | -0.384 | -0.386 |  |
 | Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.140 | 1.260 |  |
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
-| Ladder sum against the measured tap (mV) | 2.18 | 5.93 | 4.79 | 1.14 |  |
-| CPU time (s) | 351 | 1390 | 640 | 892 |  |
+| Operating points that stepped | 4 | 5 | 15 | 16 |  |
+| CPU time, cpu_children_s (s) | 208 | 365 | 340 | 453 |  |
 
-The bench of design note 11.34 (commit 7937899) gives every figure of the slow column to the printed digit in 391 CPU s (cpu_children_s), and each of its mismatch samples at slow in 112 to 120 CPU s, with 5 stepped points in each run, all in decks that only give a guess.
+Over all 24 runs of that CI (the run without mismatch and samples 1 to 5 at each corner) every sample trims, the lowest level ratio after trim is 0.98041 (slow sample 1), and all 24 reach the stretch row's 0.98. Ten runs end with a ratio no better than before trim, five of them lower (slow without mismatch, slow samples 1, 3 and 4, and fast sample 3). At slow without mismatch the trim leaves cell 3 one code below the others, because the bench applies the offset of its +3-unit trip to every reference (design note 9.15).
 
-doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit efc3c05, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane). A cross on the limit line marks the one run with no figure after trim, tt sample 2 (CAL_FAIL, design note 8.7).
+doc/plots/level_ratio.png draws the level ratio before and after trim of the driver bench in the `.ci/run` on commit 2b1743d, nominal and mismatch samples at the four corners (benches/plot_levels.py on that run's build/signoff/lane).
 
 ### 2.5 Run time and CI
 
-`signoff run signoff/lane.toml` runs every bench at every corner and sample side by side, one ngspice thread per run, as many runs at a time as the machine has cores, and then the planted faults. Inside the model stage of the lane and model benches, the runs that do not depend on each other also go side by side, one ngspice thread each (design note 10.13), so that stage's wall time is its longest chain of runs rather than their sum. The table below gives each bench's time per corner, read from the runs named in sections 2.1 to 2.4 and design notes 9.11, 10.13, 11.27 and 12.9 (on a shared machine, so they are upper bounds for an idle one). Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run.
+`signoff run signoff/lane.toml` runs every bench at every corner and sample side by side, one ngspice thread per run, as many runs at a time as the machine has cores, and then the planted faults. Inside the model stage and the driver bench, runs that do not depend on each other also go side by side, one ngspice thread each. Every command bench prints cpu_children_s, the CPU time of all the runs it waited for, from the operating system's account (getrusage of its children), because ngspice's own timer follows the wall clock under load.
 
-| Bench | tt | slow | slow_cold | fast | minutes |
-|---|---|---|---|---|---|
-| lane (model stage and lane) | about 30 min of CPU | 74 min of CPU before the model stage's runs went side by side; its model stage is now about 10 CPU minutes of longest chain and the lane step about 43 | 47 min of CPU | 43 min of CPU | 180 |
-| model | 10 min of wall time | 20.5 min of wall time on a machine with 9 to 13 runs on 8 cores (design note 10.13) | 18 min of CPU before the change | 13 min of CPU before the change | 90 |
-| driver, run without mismatch | 7 min | 21 to 24 min of CPU, 15 to 18 min of wall time (design notes 11.31 and 11.33) | 9 to 12 min | 15 min | 140 |
-| driver, each mismatch sample | 2 to 3 min | 7 to 17 min | 3 to 4 min | 3 min | 140 |
-| return_loss | 10 min | 19 min | 3 min | 3 min | 50 |
-| logic | 1 min, at one corner | | | | none |
+The `.ci/run` on commit 2b1743d, in a fresh clone beside the shared folder with an empty HOME and CI=true on an otherwise idle 8-core machine, took 40 minutes of wall time (19:53 to 20:33 UTC) and 211 CPU minutes under GNU time, builds included. It ended SIGNOFF OPEN: its spec check passed 28 of 34 items in 1335 s, the six others being the flow rows on the pending list, and its faults check caught all three planted faults in 1036 s. The table below gives each run's CPU time (cpu_children_s) against its line in the cost table of the plan (Biotex architecture, section 7).
 
-The critical path of CI is the lane at slow: its model stage, now about 10 CPU minutes of longest chain, and its lane step, about 43 CPU minutes, whose operating point needs true gmin stepping at 105 C (design note 6.9). The whole spec check holds about 500 CPU minutes, so on 8 cores it can't finish in under about an hour even when packed perfectly, and CI's aim of 30 minutes is not met. That CPU time, not the critical path, now sets the floor. The planted faults follow the spec check: logic_one_polarity, main_source_units_high, which reruns the model bench at every corner, and tap_companion_missing, which reruns the driver bench at every corner. `.ci/run` on commit efc3c05, in a fresh clone beside the shared folder with an empty HOME, took 104 minutes (04:35 to 06:19) and ended SIGNOFF OPEN: its spec check passed 27 of 34 items in 4449 s, the seven others being on the pending list, and its faults check caught all three planted faults in 1723 s. `.ci/run` on commit 8a56e55, in a fresh clone beside the shared folder with an empty HOME, took 101 minutes (17:37 to 19:18) and ended SIGNOFF OPEN. Its spec check took 4863 s, against 5978 s on commit a0df9a7, and passed 20 of 34 items, and its faults check caught both planted faults in 1154 s. The lane at slow was still the last run of the spec check: its model stage ended 21 minutes after the start, on a machine with 20 to 40 runs at a time on its 8 cores, and its lane step took 2926 CPU s.
+| Run | Measured (CPU minutes) | Line of the cost table |
+|---|---|---|
+| lane at tt, slow, slow_cold, fast | 19.6, 22.7, 24.0, 21.6 | 27, 36, 33, 34 |
+| driver without mismatch at tt, slow, slow_cold, fast | 3.5, 6.1, 5.7, 7.6 | 6, 11, 11, 15 |
+| driver mismatch samples, 5 at each corner | 1.0 to 1.4 at tt, 1.6 to 1.7 at slow, 1.8 to 2.3 at slow_cold, 1.7 to 1.9 at fast; 33.2 in all | 2.5 at tt, 3.5 elsewhere; 62 in all |
+| return_loss at tt, slow, slow_cold, fast | 3.1, 0.9, 1.5, 1.3 | 10, 5, 3, 3 |
+| logic | 0.6 | 3, with the channel and decoder decks |
+| spec check, command benches | 151.2 | |
+| fault main_source_units_high, lane bench to CAL_FAIL at four corners | 30.8 | 20, unmet (signoff/pending) |
+| fault tap_companion_missing, driver without mismatch at four corners | 25.6 | 43 |
+| fault logic_one_polarity | 0.6 | 1 |
+| spec and fault checks | 208.2 | about 300 |
+
+The channel and decoder benches are plain decks that print no CPU time, so they are counted only in the GNU time total. The fault main_source_units_high is over its line because the comparator's sessions, 2.5 to 7.7 CPU minutes a corner, run beside the held-level runs before the trim can fail (design note 10.15). The lane at slow_cold is the longest run, and the lane bench's four runs set the critical path. Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run's CPU, and `patience = 2` doubles every time-out. The lane's transient stays on Sparse, because KLU was not measured on it at every corner, and only the return-loss ports deck runs under KLU (design note 12.11). On 4 cores the same 211 CPU minutes take about 53 minutes at best. On 2 cores they take at least 106 of CI's 120 minutes, which leaves no room for the layout and the flow.
 
 ## 3. Getting started
 
