@@ -356,8 +356,8 @@ stands in signoff/pending with its figure.
      - The driver bench prints cal_fail for each sample and fails the sample
        on CAL_FAIL.
      - driver bench's level_ratio_trimmed at every corner and sample. tt
-       sample 2 ends in CAL_FAIL because the trim passes cycle on its plant
-       (design note 8.7), so the row stays pending there.
+       sample 2 ended in CAL_FAIL because the trim passes cycle on its plant
+       (design note 8.7); with the settling loop of SC6 every sample trims.
    * - CR11
      - The register block clamped the scale at 16 and reset and restart set
        it to 8.
@@ -390,7 +390,7 @@ of each run's children.
      - blocking
      - A CPU line for every run and fault in the plan's cost table, about
        300 CPU minutes for the spec and fault checks, through SC2 to SC12.
-     - README section 2.5, the CPU of each run of the final `.ci/run`
+     - README section 2.5, the CPU of each run of the `.ci/run` on commit 2b1743d
        against its line.
    * - SC2
      - Every operating point at 105 C fell to gmin stepping, because
@@ -424,7 +424,7 @@ of each run's children.
        CAL_FAIL skips the step and supply runs (design note 10.15); the
        driver's run without mismatch at slow went from 1390 to about 390
        CPU s (design note 11.34).
-     - the faults check's time in the final `.ci/run`. The comparator's
+     - the faults check's time in the `.ci/run` on commit 2b1743d. The comparator's
        sessions keep main_source_units_high at about 30 CPU minutes over
        four corners, over its line of 20.
    * - SC6
@@ -477,7 +477,7 @@ of each run's children.
      - serious
      - `patience = 2` in signoff/lane.toml, and each fault's rerun close to
        its line.
-     - the faults check's time in the final `.ci/run`.
+     - the faults check's time in the `.ci/run` on commit 2b1743d.
    * - SC13
      - The trim left equal cells a code apart at slow and slow_cold.
      - serious
