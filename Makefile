@@ -10,8 +10,10 @@ APT_PKGS := cmake g++ make python3 python3-pip rsync
 PIP_PKGS := numpy matplotlib
 LANE_RUN := $(BUILD)/signoff/lane.sim.lane/spec/lane/tt
 MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
+CONFIGS  := signoff/lane.toml signoff/output_stage.toml
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all deps measure model lane driver driver-search trim-plot trim-seeds level-plot channel-plot test unit signoff pending crossed clean
+.PHONY: all deps measure model layout layout-plot lane driver driver-search trim-plot trim-seeds level-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
@@ -29,7 +31,7 @@ $(BUILD)/.deps:
 	  echo "deps: not root or no apt-get; assuming $(APT_PKGS) are installed"; \
 	fi
 	$(PYTHON) -m pip install --quiet --no-cache-dir --root-user-action=ignore $(PIP_PKGS)
-	@for tool in ngspice $(SIGNOFF) verilator iverilog yosys; do \
+	@for tool in ngspice $(SIGNOFF) verilator iverilog yosys klayout magic netgen; do \
 	  command -v $$tool >/dev/null || { echo "deps: $$tool is missing"; exit 1; }; \
 	done
 	@touch $@
@@ -45,6 +47,22 @@ measure: deps
 model: deps
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release >/dev/null
 	cmake --build $(BUILD)/model -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Drawn output core
+# ------------------------------------------------------------------------------
+# Magic's extraction writes one transistor per finger, so the netlist that
+# the benches simulate is the same extraction with parallel fingers merged.
+
+layout: deps
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd output=$(BUILD)/layout/output_core.gds -r layout/output_core.py
+	$(SIGNOFF) extract signoff/output_stage.toml output_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/output_core.spice $(BUILD)/layout/output_core.spice
+
+layout-plot: deps
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -rd output=$(BUILD)/layout/output_core.gds -rd png=doc/plots/layout.png -r layout/output_core.py
 
 # ------------------------------------------------------------------------------
 # Lane at typical
@@ -84,14 +102,17 @@ channel-plot: deps
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff pending
+test: layout unit signoff pending
 
 unit: measure model
 	ctest --test-dir $(BUILD)/measure --output-on-failure
 	ctest --test-dir $(BUILD)/model -L model --output-on-failure
 
-signoff: measure model
-	$(SIGNOFF) run signoff/lane.toml
+# Every configuration runs, and a failure in one fails the target at the end.
+signoff: measure model layout
+	@status=0; for config in $(CONFIGS); do \
+	  echo "$(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"

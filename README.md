@@ -189,11 +189,13 @@ On a fresh machine of this kind, two commands do everything, set-up included:
 | Command | What it does |
 |---|---|
 | `make lane` | installs the packages, builds the measurement code, runs the lane bench at tt and writes doc/plots/eye_tt.png |
-| `make test` | installs the packages, builds, runs the unit tests, then `signoff run signoff/lane.toml` whole, then prints signoff/pending |
+| `make test` | installs the packages, builds, draws and extracts the output core, runs the unit tests, then `signoff run` on signoff/lane.toml and signoff/output_stage.toml whole, then prints signoff/pending |
 
 `make test` is the test command, and `.ci/run` calls it. `make` alone builds the measurement code, the link model and the Verilated logic. `make channel-plot` redraws doc/plots/channel_loss.png, and `make trim-plot` runs the model bench at tt and draws the trim loop's codes against time in doc/plots/trim_tt.png. `make driver` runs the driver bench at tt without mismatch, and `make level-plot` runs it at the four corners with five mismatch samples each and draws doc/plots/level_ratio.png. `make trim-seeds` runs the driver bench at tt and slow_cold with ten further mismatch seeds and works the trim loop on every plant (section 5.4). Two targets run outside CI because they take an hour or more: `make driver-search` runs the earlier driver bench, which searches the trim on transistors in one ngspice session (design note 11), at tt and slow_cold with two samples, and `make crossed` runs every block bench at the crossed corners of design note 13 and prints one line per run.
 
-The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
+`make layout` draws the output core with layout/output_core.py into build/layout/output_core.gds, extracts it with `signoff extract signoff/output_stage.toml output_core`, and merges the extraction's parallel fingers with layout/merge_fingers.py into build/layout/output_core.spice, the netlist that signoff/output_stage.toml names as the core's extraction. `make layout-plot` draws the layout into doc/plots/layout.png.
+
+The project needs the `signoff` command, which judges every bench against the locked limits in signoff/lane.limits.toml. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. Besides signoff it uses ngspice with the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and netgen, CMake and a C++17 compiler, Verilator, Icarus Verilog and Yosys, and python3 with numpy and matplotlib. `make deps` installs what the registries serve. No package named in the specification had to be replaced.
 
 ## 4. Layout of the repository
 
