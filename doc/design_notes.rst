@@ -638,6 +638,39 @@ the attempt needs robust seeding of every nonzero tap code before it can
 be taken again. The circuit went back to its committed state, and the
 headroom stays listed (crossed-cascode-headroom).
 
+5.16 Clock skew between the main and tap cells (open)
+-----------------------------------------------------
+
+The 5 GHz clock reaches the main cells' clock pairs about 2 ps later than
+the tap cells', which exceeds the 2 ps skew budget at slow and slow_cold.
+Every cell has its own follower of ten sink units, but a main cell's clock
+pair has four emitter units per side and a tap cell's only two, so the
+main cells' followers drive about twice the base load. In the schematic
+the three main cells share one delay and the three tap cells another, and
+their difference is the whole skew.
+
+The skew bench (`signoff sim signoff/output_stage.toml skew --corner
+CORNER --schematic --out build/signoff/skew_CORNER` on commit 9879867)
+measures each clock-pair base pair's crossing against the bench clock's,
+averaged over the last four periods of a 1.5 ns transient. It gave the
+following delays, identical to the printed digits within each group.
+
+=========  ===============  ===============  ===============  ===============  =========
+Corner     Main rise (ps)   Main fall (ps)   Tap rise (ps)    Tap fall (ps)    Skew (ps)
+=========  ===============  ===============  ===============  ===============  =========
+tt         18.879           18.000           17.023           16.061           1.939
+slow       23.877           22.955           21.456           20.569           2.421
+slow_cold  20.982           20.250           19.010           18.048           2.202
+fast       14.637           13.764           13.336           12.266           1.499
+=========  ===============  ===============  ===============  ===============  =========
+
+The skew is the larger of the rise and fall spreads. Two fixes are open,
+and neither was tried: the tap cells' followers can carry a dummy clock
+load equal to two more emitter units per side, or the main cells'
+followers can be given more sink current in proportion to their load. The
+extracted core adds each follower's drawn line to its clock pair, so the
+figure is to be taken again on the extraction.
+
 6. Lane
 =======
 
