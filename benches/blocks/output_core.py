@@ -107,9 +107,8 @@ def bench_circuit():
     return lines
 
 
-def deck(title, env, core, circuit, control, nodeset=None):
-    lines = [title, f".include {env['header']}", f".include {core}"]
-    lines += [f".include {path}" for path in INCLUDES]
+def deck(title, env, netlists, circuit, control, nodeset=None):
+    lines = [title, f".include {env['header']}"] + [f".include {path}" for path in netlists]
     lines += [".option warn=1 maxwarns=20 rshunt=1e10", ""] + circuit
     if nodeset:
         lines += ["", f".include {nodeset}"]
@@ -178,11 +177,8 @@ def guess(env, directory, circuit):
         copy = directory / f"selft0_{path.name}"
         copy.write_text(without_self_heating(path.read_text()))
         copies.append(copy)
-    text = deck("output core, operating point without self-heating", env, copies[0], circuit,
-                ["set filetype=binary", "op", "write guess.raw"])
-    for original, copy in zip(INCLUDES, copies[1:]):
-        text = text.replace(f".include {original}\n", f".include {copy}\n")
-    run_ngspice(directory, "guess", text)
+    run_ngspice(directory, "guess", deck("output core, operating point without self-heating", env, copies,
+                                         circuit, ["set filetype=binary", "op", "write guess.raw"]))
     try:
         state = read_raw(directory / "guess.raw")
     except RawFileError as error:
@@ -265,8 +261,8 @@ def main():
             f"tran 0.5p {STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
             "write skew.raw",
         ]
-        run_ngspice(directory, "skew", deck("output core, 5 GHz clock at the cells' clock pairs",
-                                            env, env["netlist"], circuit, control, nodeset))
+        run_ngspice(directory, "skew", deck("output core, 5 GHz clock at the cells' clock pairs", env,
+                                            [env["netlist"]] + INCLUDES, circuit, control, nodeset))
         try:
             table = read_raw(directory / "skew.raw")
         except RawFileError as error:
