@@ -269,19 +269,22 @@ def check(name, model, schematic, parameters):
         return
 
     # A MOS is compared on its whole width, a resistor finger by finger.
-    scaled = ("w",) if model.startswith("sg13_") else ()
+    drawn = {size: value(parameters[size]) for size in SIZES}
+    wanted = {size: value(schematic[size]) for size in SIZES}
+    drawn_count = value(parameters.get("m", "1"))
+    wanted_count = value(schematic.get("m", "1"))
+    if model.startswith("sg13_"):
+        drawn["w"] *= drawn_count * value(parameters.get("ng", "1"))
+        wanted["w"] *= wanted_count * value(schematic.get("ng", "1"))
+    elif drawn_count != wanted_count:
+        raise MergeError(f"{name}: drawn m={drawn_count:g} against m={wanted_count:g}")
     for size in SIZES:
-        drawn = value(parameters[size])
-        wanted = value(schematic[size])
-        if size in scaled:
-            drawn *= value(parameters.get("m", "1")) * value(parameters.get("ng", "1"))
-            wanted *= value(schematic.get("m", "1"))
-        elif value(parameters.get("m", "1")) != value(schematic.get("m", "1")):
-            raise MergeError(f"{name}: drawn m={parameters.get('m', '1')} against m={schematic.get('m', '1')}")
-        if abs(drawn - wanted) > TOLERANCE * wanted:
-            raise MergeError(f"{name}: drawn {size} {drawn:.6g} against {wanted:.6g}")
+        if abs(drawn[size] - wanted[size]) > TOLERANCE * wanted[size]:
+            raise MergeError(f"{name}: drawn {size} {drawn[size]:.6g} against {wanted[size]:.6g}")
 
 
+# Devices go out in the schematic's flattened order, so that mismatch
+# samples draw in the same instance order as on the schematic.
 def write(path, cell, ports, devices, named, kept, source):
     lines = [f"* {cell}, extracted with parallel fingers merged from {source}",
              f".subckt {cell} {' '.join(ports)}"]
