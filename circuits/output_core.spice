@@ -89,6 +89,16 @@ xft1   k2_p k2_n tc1_p tc1_n vbn vcc vss output_core_follower n=10   $ one cell
 xft2   k2_p k2_n tc2_p tc2_n vbn vcc vss output_core_follower n=10   $ one cell
 xft3   k2_p k2_n tc3_p tc3_n vbn vcc vss output_core_follower n=10   $ one cell
 
+* A tap cell's clock pair has half the units of a main cell's, so its
+* follower would run about 2.6 ps early at slow. Each tap follower carries a
+* MIM load that brings its cell's switching onto the main cells'.
+xcl1_p tc1_p vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+xcl1_n tc1_n vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+xcl2_p tc2_p vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+xcl2_n tc2_n vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+xcl3_p tc3_p vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+xcl3_n tc3_n vss cap_cmim w=4.6u l=4.6u                      $ 32 fF, skew under 0.5 ps
+
 * ------------------------------------------------------------------------------
 * Retiming
 * ------------------------------------------------------------------------------

@@ -671,6 +671,34 @@ followers can be given more sink current in proportion to their load. The
 extracted core adds each follower's drawn line to its clock pair, so the
 figure is to be taken again on the extraction.
 
+The bench now times each cell where it switches, at the crossing of its
+clock pair's two collector currents, and keeps the base crossings as
+extra figures. At slow the tap cells switched 2.6 to 3.1 ps ahead of the
+main cells by that measure, more than at the bases, because the tap
+cells' clock pairs run at a lower current density. A lower sink current
+in the tap followers made them faster, not slower (five units: 20.6 ps at
+the bases against 21.5 ps with ten), because a follower's own sink
+drain is most of its load. Each tap follower output now carries a
+cap_cmim of 4.6 by 4.6 um (about 32 fF) to vss. Swept at slow on sides of
+3, 4.5 and 6 um, the rise and fall spreads cross zero at about 4.9 and
+4.3 um, and 4.6 um keeps both under 0.5 ps. The same bench gave the
+following at each corner (`signoff sim signoff/output_stage.toml skew
+--corner CORNER --schematic --out build/signoff/skew_fix_CORNER`, on the
+schematic core with the MIM loads).
+
+=========  ===============  ===============  ===============  ===============  =========
+Corner     Main rise (ps)   Main fall (ps)   Tap rise (ps)    Tap fall (ps)    Skew (ps)
+=========  ===============  ===============  ===============  ===============  =========
+tt         20.724           18.778           20.219           19.003           0.504
+slow       26.185           24.133           25.731           24.508           0.454
+slow_cold  23.208           21.110           22.750           21.467           0.457
+fast       16.197           14.239           15.713           14.405           0.484
+=========  ===============  ===============  ===============  ===============  =========
+
+A MIM does not follow the clock pair's diffusion capacitance over the
+corners, but the spread stays within 0.05 ps of the slow figure at every
+corner, which leaves 1.5 ps of the budget to the drawn wiring.
+
 6. Lane
 =======
 

@@ -206,17 +206,15 @@ def crossings(time, signal, rising):
 
 
 def vector(table, node):
-    for name in (f"v({node})", node):
+    for name in (f"v({node})", node, f"i({node})"):
         if name in table:
             return table[name]
     raise BenchError(f"the transient wrote no {node}")
 
 
-def delays(table, cell, start):
+def delays(table, cell, start, signal):
     time = table["time"]
     reference = vector(table, CLOCK[0]) - vector(table, CLOCK[1])
-    base = f"xdut.xcore.{cell}"
-    signal = vector(table, f"{base}_p") - vector(table, f"{base}_n")
     found = {}
     for edge, rising in (("rise", True), ("fall", False)):
         clock_edges = crossings(time, reference, rising)
@@ -233,6 +231,30 @@ def delays(table, cell, start):
     return found
 
 
+# A cell switches when its clock pair's two collector currents cross. The
+# pair is found by its bases on the follower's outputs, so the same search
+# serves the schematic and the extracted core.
+def clock_pairs(devices):
+    pairs = {}
+    for cell in CELLS:
+        sides = {}
+        for side in ("p", "n"):
+            base = f"xdut.xcore.{cell}_{side}"
+            sides[side] = [name for name, model, nodes in devices
+                           if model == "npn13g2" and nodes["b"] == base]
+            if not sides[side]:
+                raise BenchError(f"no clock-pair transistor has its base on {base}")
+        pairs[cell] = sides
+    return pairs
+
+
+def collector_current(table, names):
+    total = 0
+    for name in names:
+        total = total + vector(table, f"@q.{name}.qnpn13g2[ic]")
+    return total
+
+
 # ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
@@ -247,16 +269,20 @@ def main():
     try:
         nodeset = guess(env, directory, circuit)
 
+        texts = [Path(env["netlist"]).read_text()] + [path.read_text() for path in INCLUDES]
+        devices = bench_devices(texts, circuit)
+        pairs = clock_pairs(devices)
+
         # HBT-off start at 105 C
         off = []
         if hot_start.hot(env["temp"]):
-            texts = [Path(env["netlist"]).read_text()] + [path.read_text() for path in INCLUDES]
-            off = hot_start.hbt_off_lines(bench_devices(texts, circuit))
+            off = hot_start.hbt_off_lines(devices)
             if not off:
                 raise BenchError("the bench circuit holds no npn13g2 to start off")
 
         saved = [f"v({node})" for node in CLOCK]
         saved += [f"v(xdut.xcore.{cell}_{side})" for cell in CELLS for side in ("p", "n")]
+        saved += [f"@q.{name}.qnpn13g2[ic]" for cell in CELLS for side in ("p", "n") for name in pairs[cell][side]]
         control = ["set filetype=binary", "save " + " ".join(saved)] + off + [
             f"tran 0.5p {STOP_TIME * 1e12:.0f}p 0 {TIME_STEP_MAX * 1e12:.0f}p",
             "write skew.raw",
@@ -269,7 +295,12 @@ def main():
             raise BenchError(str(error))
 
         start = STOP_TIME - PERIODS_MEASURED * PERIOD
-        measured = {cell: delays(table, cell, start) for cell in CELLS}
+        measured, arrival = {}, {}
+        for cell in CELLS:
+            base = f"xdut.xcore.{cell}"
+            arrival[cell] = delays(table, cell, start, vector(table, f"{base}_p") - vector(table, f"{base}_n"))
+            measured[cell] = delays(table, cell, start, collector_current(table, pairs[cell]["p"])
+                                    - collector_current(table, pairs[cell]["n"]))
     except BenchError as error:
         print(f"output_core: {error}", file=sys.stderr)
         sys.exit(1)
@@ -278,6 +309,7 @@ def main():
     # skew is the wider spread of the two.
     for cell in CELLS:
         for edge in ("rise", "fall"):
+            print(f"{cell}_base_{edge}_ps = {arrival[cell][edge] * 1e12:.4f}")
             print(f"{cell}_delay_{edge}_ps = {measured[cell][edge] * 1e12:.4f}")
         print(f"{cell}_delay_ps = {np.mean(list(measured[cell].values())) * 1e12:.4f}")
     spreads = {}
