@@ -204,16 +204,17 @@ def bus_y(mos, which):
 
 PITCH   = 100.0
 WIDTH   = 3 * PITCH
-PADN    = (0.0, 7.0)
-PADP    = (15.0, 22.0)
-Y_DATA  = 27.18
+PADN    = (0.0, 4.5)
+PADP    = (11.0, 15.5)
+PAD_SPAN = (5.0, 293.5)
+Y_DATA  = 20.0
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
 Y_CASC  = Y_FOLLOW + 14.2
 Y_SOURCE = Y_CASC + 13.0
 Y_CHANNEL = Y_SOURCE + 12.8
 TRACK   = 1.0
-VCC_RAIL = (Y_CLOCK + 4.9, Y_CLOCK + 7.4)
+VCC_RAIL = (Y_DATA + 4.5, Y_FOLLOW - 0.5)
 
 COLUMNS = {
     # kind: centre in the slice, clock Nx, data Nx
@@ -224,9 +225,14 @@ BASES = {
     # (side, position): net stem of the base; a and b pairs of the switch
     "main": {(-1, "outer"): "e%d_n", (-1, "inner"): "e%d_p",
              (1, "inner"): "o%d_p", (1, "outer"): "o%d_n"},
-    "tap":  {(-1, "outer"): "op%d_p", (-1, "inner"): "op%d_n",
-             (1, "inner"): "ep%d_n", (1, "outer"): "ep%d_p"},
+    "tap":  {(-1, "outer"): "ep%d_n", (-1, "inner"): "ep%d_p",
+             (1, "inner"): "op%d_p", (1, "outer"): "op%d_n"},
 }
+# A main cell steers a set bit into padn, a tap cell into padp.
+SET_RAIL = {"main": PADN, "tap": PADP}
+UNSET_RAIL = {"main": PADP, "tap": PADN}
+FOLLOWER_TRACK = {"main": {-1: "k2_p", 1: "k2_n"}, "tap": {-1: "k2_n", 1: "k2_p"}}
+DROP_WIDTH = {"main": 2.7, "tap": 1.2}
 CHANNEL_NETS = ["ms1", "ms2", "ms3", "mt1", "mt2", "mt3"]
 TRACKS = {
     "vbn_follow": Y_FOLLOW + 12.0,
@@ -275,12 +281,17 @@ def column(cell, kind, slice_index, x0, devices):
             span = 1.85 * (nx_data - 1)
             origin = c + side * u_core - span / 2 if side < 0 else c + side * u_core + span / 2
             q = npn(cell, nx_data, origin, Y_DATA, *data_trans)
-            cx0, _, cx1, ctop = q["collector"]
-            rect(cell, "Metal1", cx0, 22.6, cx1, ctop)
-            via_array(cell, 1, cx0 + 0.06, 22.66, cx1 - 0.06, 23.24)
-            rail = PADN if position == "inner" else PADP
-            rect(cell, "Metal2", cx0, rail[0] + 1.0, cx1, 23.3)
-            stack(cell, 2, 5, (cx0 + cx1) / 2, (rail[0] + rail[1]) / 2, cx1 - cx0, rail[1] - rail[0] - 2.0)
+            # Metal2 straight off the collector bar: a Metal1 strap would
+            # add to the pad nets at twice the area capacitance.
+            cx0, cbot, cx1, ctop = q["collector"]
+            net = BASES[kind][(side, position)]
+            rail = SET_RAIL[kind] if net.endswith("_p") else UNSET_RAIL[kind]
+            via_array(cell, 1, cx0 + 0.06, cbot + 0.06, cx1 - 0.06, ctop - 0.06)
+            rect(cell, "Metal2", cx0, cbot, cx1, ctop)
+            drop = DROP_WIDTH[kind]
+            xd = (cx0 + cx1) / 2
+            rect(cell, "Metal2", xd - drop / 2, rail[0] + 0.5, xd + drop / 2, ctop)
+            stack(cell, 2, 5, xd, (rail[0] + rail[1]) / 2, drop, rail[1] - rail[0] - 1.0)
             bx0, bbot, bx1, _ = q["base"]
             rect(cell, "Metal1", bx0, bbot, bx1, Y_DATA + 4.3)
             xb = c + side * u_core
@@ -289,8 +300,9 @@ def column(cell, kind, slice_index, x0, devices):
             ex0, ey0, ex1, ey1 = q["emitter"]
             via_array(cell, 2, ex0 + 0.06, ey0 + 0.06, ex1 - 0.06, ey1 - 0.06)
 
-        # emitter bus of the pair and the clock collector dropping onto it
-        rect(cell, "Metal3", x(side, inner - core_data / 2), Y_DATA - 2.6,
+        # emitter bus of the pair, kept off the collectors below it, and the
+        # clock collector dropping onto it
+        rect(cell, "Metal3", x(side, inner - core_data / 2), Y_DATA - 0.7,
              x(side, outer + core_data / 2), Y_DATA + 2.6)
         origin = x(side, drop_out - 0.925)
         clock = npn(cell, nx_clock, origin, Y_CLOCK, *data_trans)
@@ -298,8 +310,8 @@ def column(cell, kind, slice_index, x0, devices):
         rect(cell, "Metal1", cx0, Y_DATA + 6.6, cx1, cbot + 0.1)
         dx0, dx1 = sorted((x(side, drop_u - drop_half), x(side, drop_u + drop_half)))
         via_array(cell, 1, max(dx0, cx0) + 0.06, Y_DATA + 6.66, min(dx1, cx1) - 0.06, Y_DATA + 7.24)
-        rect(cell, "Metal2", dx0, Y_DATA - 2.5, dx1, Y_DATA + 7.3)
-        via_array(cell, 2, dx0 + 0.06, Y_DATA - 2.44, dx1 - 0.06, Y_DATA + 2.44)
+        rect(cell, "Metal2", dx0, Y_DATA - 0.7, dx1, Y_DATA + 7.3)
+        via_array(cell, 2, dx0 + 0.06, Y_DATA - 0.64, dx1 - 0.06, Y_DATA + 2.54)
         ex0, ey0, ex1, ey1 = clock["emitter"]
         via_array(cell, 2, ex0 + 0.06, ey0 + 0.06, ex1 - 0.06, ey1 - 0.06)
         bx0, _, bx1, btop = clock["base"]
@@ -316,7 +328,7 @@ def column(cell, kind, slice_index, x0, devices):
         rect(cell, "Metal1", min(cx0, vx - 0.4), Y_CLOCK + 5.2, max(cx1, vx + 0.4), Y_CLOCK + 6.0)
         stack(cell, 1, 5, vx, Y_CLOCK + 5.6, 0.8, 0.8)
         bx0, bbot, bx1, btop = follower["base"]
-        track = TRACKS["k2_p" if side < 0 else "k2_n"]
+        track = TRACKS[FOLLOWER_TRACK[kind][side]]
         rect(cell, "Metal1", bx0, track - 0.3, bx1, btop)
         stack(cell, 1, 3, fx, track, 0.6, 0.6)
         stack(cell, 2, 4, fx, Y_CLOCK, 0.6, 0.6)
@@ -399,18 +411,19 @@ def termination(cell):
     device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, PADN[1])
     device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, PADP[0], 0, True)
     rect(cell, "Metal1", x0 + 0.02, PADN[1] + 2.19, x0 + 11.98, PADP[0] - 2.19)
-    for y0, y1, head in ((PADN[0] + 0.5, PADN[1] - 0.13, PADN), (PADP[0] + 0.13, PADP[1] - 0.5, PADP)):
+    for y0, y1 in ((PADN[1] - 2.5, PADN[1] - 0.13), (PADP[0] + 0.13, PADP[0] + 2.5)):
         rect(cell, "Metal1", x0 - 1.0, y0, x0 + 13.0, y1)
-        for sx in (x0 + 0.4, x0 + 11.6):
-            stack(cell, 1, 5, sx, (head[0] + head[1]) / 2, 2.0, head[1] - head[0] - 2.0)
+        for sx in (x0 + 0.2, x0 + 11.8):
+            stack(cell, 1, 5, sx, (y0 + y1) / 2, 2.2, y1 - y0)
 
     # vcc from the row rail, Metal2 and Metal3 under the padp rail
-    gx0, gx1 = x0 + 1.8, x0 + 10.2
-    rect(cell, "Metal4", x0 + 2.8, 22.6, x0 + 13.0, VCC_RAIL[1])
+    gx0, gx1 = x0 + 2.0, x0 + 10.0
+    top = PADP[1] + 0.6
+    rect(cell, "Metal4", x0 + 2.8, top, x0 + 13.0, VCC_RAIL[1])
     via_array(cell, 4, x0 + 2.86, VCC_RAIL[0] + 0.06, x0 + 12.94, VCC_RAIL[1] - 0.06)
-    stack(cell, 2, 4, (x0 + 2.8 + gx1) / 2, 23.1, gx1 - x0 - 2.8, 1.0)
-    rect(cell, "Metal2", gx0, PADN[1] + 2.3, gx1, 23.6)
-    rect(cell, "Metal3", gx0, PADN[1] + 2.3, gx1, 23.6)
+    stack(cell, 2, 4, (x0 + 2.8 + gx1) / 2, top + 0.5, gx1 - x0 - 2.8, 1.0)
+    rect(cell, "Metal2", gx0, PADN[1] + 2.3, gx1, top + 1.0)
+    rect(cell, "Metal3", gx0, PADN[1] + 2.3, gx1, top + 1.0)
     via_array(cell, 1, gx0 + 0.06, PADN[1] + 2.36, gx1 - 0.06, PADP[0] - 2.36)
     via_array(cell, 2, gx0 + 0.06, PADN[1] + 2.36, gx1 - 0.06, PADP[0] - 2.36)
 
@@ -429,8 +442,8 @@ def cell_row(cell, data_labels=True):
             lines.update(column(cell, kind, k, x0, devices))
 
     # pad rails and termination
-    rail(cell, "padn", *PADN, 3.0, WIDTH - 3.0)
-    rail(cell, "padp", *PADP, 3.0, WIDTH - 3.0)
+    rail(cell, "padn", *PADN, *PAD_SPAN)
+    rail(cell, "padp", *PADP, *PAD_SPAN)
     termination(cell)
 
     # supplies: vcc over the followers, vss over the source rows
