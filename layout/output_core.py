@@ -1,0 +1,481 @@
+# ==============================================================================
+# output_core.py - drawn output core from kit device cells
+# ==============================================================================
+
+import pya
+
+
+# ==============================================================================
+# Retiming slice
+# ==============================================================================
+# One slice of the retiming (seven latches, the even buffer and the eight
+# level-shift resistors) with its latch clock follower, as the cell
+# output_core_slice. Every figure is in um, in the tile's own coordinates.
+
+SLICE_LAYERS = {
+    "activ":   (1, 0),
+    "poly":    (5, 0),
+    "cont":    (6, 0),
+    "metal1":  (8, 0),
+    "via1":    (19, 0),
+    "metal2":  (10, 0),
+    "via2":    (29, 0),
+    "metal3":  (30, 0),
+    "via3":    (49, 0),
+    "metal4":  (50, 0),
+    "via4":    (66, 0),
+    "metal5":  (67, 0),
+}
+
+# tile
+SLICE_WIDTH  = 100.0
+STAGE_PITCH  = 25.0
+ROW_GAP      = 3.0
+
+# rotated npn13G2: device pitch and terminal lines off its centre
+NPN_PITCH    = 7.11
+NPN_HALF     = 3.35
+LINE_C       = -1.13
+LINE_B       = 1.145
+BAR_C        = 0.925
+BAR_B        = 0.975
+
+# wires
+LINE_W       = 0.24
+EMIT_W       = 0.30
+RUN_W        = 0.30
+RUN_PITCH    = 0.65
+VIA          = 0.19
+VIA_GAP      = 0.22
+STACK_PAD    = 0.80
+
+# stage, with row H of the npns at y = 0
+ROW_T        = 10.3
+RUN_B        = {"xt": 6.45, "ck": 5.80, "xh": 5.15, "qp": 4.50, "qn": 3.85}
+RUN_C        = {"lc_p": -3.85, "lc_n": -4.50, "vbn": -5.15}
+RUN_A        = [14.15, 14.80, 15.45, 16.10]
+CHANNEL_A    = 16.25
+LOAD_Y       = 17.15
+TOP_RUN      = 19.47
+SHIFT_Y      = 20.37
+TAIL_Y       = -17.15
+STAGE_BOTTOM = -19.6
+STAGE_TOP    = 24.6
+CK_JOG       = 3.5
+
+# supply rails of a stage row, against its own origin
+VSS_BAND     = (-20.9, -14.9)
+VCC_BAND     = (19.5, 25.5)
+FOLLOWER_VCC = 2.0
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+def slice_box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*SLICE_LAYERS[layer])
+    cell.shapes(index).insert(pya.DBox(min(x1, x2), min(y1, y2),
+                                       max(x1, x2), max(y1, y2)))
+
+
+def slice_vline(cell, layer, x, y1, y2, width=LINE_W):
+    slice_box(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def slice_hline(cell, layer, y, x1, x2, width=RUN_W):
+    slice_box(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def slice_via(cell, level, x, y, nx=1, ny=1):
+    # via squares only; the metals around them are drawn by the caller
+    layer = ["via1", "via2", "via3", "via4"][level - 1]
+    step = VIA + VIA_GAP
+    for i in range(nx):
+        for j in range(ny):
+            cx = x + (i - (nx - 1) / 2) * step
+            cy = y + (j - (ny - 1) / 2) * step
+            slice_box(cell, layer, cx - VIA / 2, cy - VIA / 2,
+                      cx + VIA / 2, cy + VIA / 2)
+
+
+def slice_stack(cell, x, y, first=1, last=4, nx=2, ny=2):
+    # via stack from metal `first` up to metal `last` + 1, with pads between
+    half_x = max(STACK_PAD, nx * VIA + (nx - 1) * VIA_GAP + 0.2) / 2
+    half_y = max(STACK_PAD, ny * VIA + (ny - 1) * VIA_GAP + 0.2) / 2
+    for level in range(first, last + 1):
+        slice_via(cell, level, x, y, nx, ny)
+        slice_box(cell, "metal%d" % (level + 1), x - half_x, y - half_y,
+                  x + half_x, y + half_y)
+
+
+def slice_run(cell, y, xs, layer="metal3"):
+    # horizontal run through the given via points, with via2 on each
+    slice_hline(cell, layer, y, min(xs) - 0.15, max(xs) + 0.15)
+    for x in xs:
+        slice_via(cell, 2, x, y)
+
+
+def slice_place(cell, child, x, y, trans=pya.DTrans.R0):
+    cell.insert(pya.DCellInstArray(child.cell_index(),
+                                   pya.DTrans(trans, pya.DVector(x, y))))
+
+
+def slice_device(layout, name, params, cache={}):
+    key = (id(layout), name, tuple(sorted(params.items())))
+    if key not in cache:
+        cache[key] = layout.create_cell(name, "SG13_dev", params)
+    return cache[key]
+
+
+# ------------------------------------------------------------------------------
+# Source transistor
+# ------------------------------------------------------------------------------
+# nmosHV of ng fingers of 10 um with its active area from (0, 0). Sources are
+# joined on a Metal1 bar below, drains on a bar above, and the gates by a
+# poly bar with a contact at its west end. The PCell leaves the gates bare.
+
+MOS_SOURCE   = (-1.3, -0.5)
+MOS_DRAIN    = (11.0, 11.5)
+MOS_GATE     = (-0.82, 10.33)
+
+
+def slice_mos(layout, ng):
+    name = "output_core_slice_nmos%d" % ng
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(name)
+    mos = slice_device(layout, "nmosHV", {"w": "%du" % (10 * ng), "l": "0.5u", "ng": ng})
+    slice_place(cell, mos, 0, 0)
+    width = 0.88 * ng + 0.3
+
+    # sources and drains
+    for i in range(ng + 1):
+        x = 0.07 + 0.88 * i
+        if i % 2 == 0:
+            slice_box(cell, "metal1", x, MOS_SOURCE[1], x + 0.16, 0)
+        else:
+            slice_box(cell, "metal1", x, 10, x + 0.16, MOS_DRAIN[0])
+    last_drain = 0.07 + 0.88 * (ng if ng % 2 else ng - 1)
+    slice_box(cell, "metal1", 0.07, MOS_SOURCE[0], width - 0.07, MOS_SOURCE[1])
+    slice_box(cell, "metal1", 0.95, MOS_DRAIN[0], last_drain + 0.16, MOS_DRAIN[1])
+
+    # gates
+    slice_box(cell, "poly", -1.05, 10.1, 0.34 + 0.88 * (ng - 1) + 0.5, 10.56)
+    slice_box(cell, "cont", MOS_GATE[0] - 0.08, MOS_GATE[1] - 0.08,
+              MOS_GATE[0] + 0.08, MOS_GATE[1] + 0.08)
+    slice_box(cell, "metal1", -1.1, 10.08, -0.54, 10.58)
+    slice_via(cell, 1, *MOS_GATE)
+
+    # substrate tie under the source bar
+    tap = slice_device(layout, "ptap1", {"w": "1u", "l": "1u"})
+    slice_place(cell, tap, width / 2 - 0.5, -2.6)
+    slice_box(cell, "metal1", width / 2 - 0.42, -2.52, width / 2 + 0.42, MOS_SOURCE[1])
+
+    # source bar up to a Metal5 pad every few um
+    count = max(1, int(width // 4))
+    for k in range(count):
+        x = round(width * (k + 0.5) / count / 0.005) * 0.005
+        slice_stack(cell, x, sum(MOS_SOURCE) / 2, 1, 4, 2, 1)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# CML stage
+# ------------------------------------------------------------------------------
+# Three columns of rotated npn13G2 (p half west, clock pair in the middle,
+# n half east) in two rows: the track pair at ROW_T over the hold pair. Each
+# terminal leaves its device as a Metal2 line: collector west of the
+# emitter, base east (mirrored in the east column). Internal nets join on
+# Metal3 runs in the channel between the rows.
+
+def slice_npn(layout, cell, x, y, east):
+    npn = slice_device(layout, "npn13G2", {"Nx": 1})
+    slice_place(cell, npn, x, y, pya.DTrans.M45 if east else pya.DTrans.R90)
+    sign = -1 if east else 1
+    xc, xb = x + sign * LINE_C, x + sign * LINE_B
+    for dy in (-0.4, 0.4):
+        slice_via(cell, 1, xc, y + dy)
+        slice_via(cell, 1, xb, y + dy)
+    return xc, x, xb
+
+
+def slice_stage(layout, kind, load, shift):
+    name = "output_core_slice_%s_%s_%s" % (kind, load, shift)
+    name = name.replace(".", "p")
+    cell = layout.cell(name)
+    if cell is not None:
+        return cell
+    cell = layout.create_cell(name)
+    m2, m3 = "metal2", "metal3"
+    west, east = -NPN_PITCH, NPN_PITCH
+    tail_top = ROW_T
+
+    # track row: data pair, and the clock transistor in a latch
+    cw, ew, bw = slice_npn(layout, cell, west, ROW_T, False)
+    ce, ee, be = slice_npn(layout, cell, east, ROW_T, True)
+    slice_vline(cell, m2, ew, RUN_B["xt"] - 0.15, ROW_T, EMIT_W)
+    slice_vline(cell, m2, ee, RUN_B["xt"] - 0.15, ROW_T, EMIT_W)
+    slice_vline(cell, m2, bw, ROW_T - BAR_B, CHANNEL_A)
+    slice_vline(cell, m2, be, ROW_T - BAR_B, CHANNEL_A)
+    bottom_q = ROW_T - BAR_C
+    if kind == "latch":
+        cc, ec, bc = slice_npn(layout, cell, 0, ROW_T, False)
+        slice_vline(cell, m2, cc, RUN_B["xt"] - 0.15, ROW_T + BAR_C)
+        slice_vline(cell, m2, bc, RUN_B["ck"] - 0.15, ROW_T + BAR_B)
+        slice_run(cell, RUN_B["xt"], [ew, cc, ee])
+        slice_run(cell, RUN_B["ck"], [bc, CK_JOG])
+        slice_vline(cell, m2, CK_JOG, RUN_C["lc_n"] - 0.15, RUN_B["ck"] + 0.15)
+
+        # hold row
+        cw2, ew2, bw2 = slice_npn(layout, cell, west, 0, False)
+        cc2, ec2, bc2 = slice_npn(layout, cell, 0, 0, False)
+        ce2, ee2, be2 = slice_npn(layout, cell, east, 0, True)
+        slice_vline(cell, m2, ew2, 0, RUN_B["xh"] + 0.15, EMIT_W)
+        slice_vline(cell, m2, ee2, 0, RUN_B["xh"] + 0.15, EMIT_W)
+        slice_vline(cell, m2, cc2, -BAR_C, RUN_B["xh"] + 0.15)
+        slice_run(cell, RUN_B["xh"], [ew2, cc2, ee2])
+        slice_vline(cell, m2, bw2, -BAR_B, RUN_B["qp"] + 0.15)
+        slice_vline(cell, m2, be2, -BAR_B, RUN_B["qn"] + 0.15)
+        slice_run(cell, RUN_B["qp"], [bw2, ce])
+        slice_run(cell, RUN_B["qn"], [cw, be2])
+        slice_vline(cell, m2, bc2, RUN_C["lc_n"] - 0.15, BAR_B)
+        bottom_q = -BAR_C
+    else:
+        slice_run(cell, RUN_B["xt"], [ew, 0, ee])
+        tail_top = RUN_B["xt"] + 0.15
+
+    # tail
+    mos = slice_mos(layout, 5)
+    slice_place(cell, mos, -2.35, TAIL_Y)
+    drain_y = TAIL_Y + sum(MOS_DRAIN) / 2
+    slice_via(cell, 1, 0, drain_y)
+    slice_vline(cell, m2, 0, drain_y - 0.15, tail_top, EMIT_W)
+    gate_x, gate_y = -2.35 + MOS_GATE[0], TAIL_Y + MOS_GATE[1]
+    slice_box(cell, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+    slice_vline(cell, m2, gate_x, gate_y, RUN_C["vbn"] + 0.15)
+    slice_via(cell, 2, gate_x, RUN_C["vbn"])
+
+    # loads on the collector lines
+    resistor = slice_device(layout, "rppd", {"w": "1u", "l": "%su" % load})
+    top_via = LOAD_Y + float(load) + 0.28
+    for x in (cw, ce):
+        slice_place(cell, resistor, x - 0.5, LOAD_Y)
+        slice_vline(cell, m2, x, bottom_q, LOAD_Y - 0.05)
+        slice_via(cell, 1, x, LOAD_Y - 0.28)
+        slice_via(cell, 1, x, top_via)
+        slice_vline(cell, m2, x, top_via - 0.15, TOP_RUN + 0.15)
+    slice_run(cell, TOP_RUN, [cw, 0, ce])
+
+    # level shift from vcc
+    shifter = slice_device(layout, "rppd", {"w": "2u", "l": "%su" % shift})
+    slice_place(cell, shifter, -1, SHIFT_Y)
+    slice_via(cell, 1, 0, SHIFT_Y - 0.28)
+    slice_vline(cell, m2, 0, TOP_RUN - 0.15, SHIFT_Y - 0.05)
+    slice_stack(cell, 0, SHIFT_Y + float(shift) + 0.28, 1, 4, 3, 1)
+    return cell
+
+
+# ------------------------------------------------------------------------------
+# Slice tile
+# ------------------------------------------------------------------------------
+# Even path in the west half, odd path mirrored in the east half. The first
+# row holds the input latches, the second the stages that drive the cells,
+# whose outputs run straight down to the south edge. The follower sits on
+# top, and lc and vbn go down the middle of the tile.
+
+def draw_slice(layout):
+    tile = layout.create_cell("output_core_slice")
+    m2, m3 = "metal2", "metal3"
+    ck_polarity = {"e1": "p", "e2": "n", "ep": "p", "o1": "p", "o2": "n",
+                   "o3": "p", "op": "n"}
+    stages = {  # name: row, column, kind, load, shift
+        "e1": (1, 0, "latch", "1.17", "1.17"),
+        "e2": (1, 1, "latch", "1.17", "2.61"),
+        "e":  (2, 0, "buffer", "1.44", "3.28"),
+        "ep": (2, 1, "latch", "1.44", "3.28"),
+        "o1": (1, 3, "latch", "1.17", "1.17"),
+        "o2": (1, 2, "latch", "1.17", "2.61"),
+        "o3": (2, 3, "latch", "1.44", "3.28"),
+        "op": (2, 2, "latch", "1.44", "3.28"),
+    }
+    row_y = {2: -VSS_BAND[0]}
+    row_y[1] = row_y[2] + STAGE_TOP - STAGE_BOTTOM + ROW_GAP
+
+    def at(name, local_x):
+        # tile x of a stage's local x; the east half is mirrored
+        row, column, _, _, _ = stages[name]
+        centre = STAGE_PITCH * (column + 0.5)
+        return centre - local_x if column >= 2 else centre + local_x
+
+    # stages
+    for name, (row, column, kind, load, shift) in stages.items():
+        cell = slice_stage(layout, kind, load, shift)
+        mirror = pya.DTrans.M90 if column >= 2 else pya.DTrans.R0
+        slice_place(tile, cell, at(name, 0), row_y[row], mirror)
+
+    # clock lines onto the row's lc runs
+    for name, polarity in ck_polarity.items():
+        y0 = row_y[stages[name][0]]
+        track, hold = ("lc_p", "lc_n") if polarity == "p" else ("lc_n", "lc_p")
+        slice_via(tile, 2, at(name, CK_JOG), y0 + RUN_C[track])
+        slice_via(tile, 2, at(name, LINE_B), y0 + RUN_C[hold])
+
+    # row runs of lc and vbn, fed down the middle
+    middle = {"lc_p": 49.3, "vbn": 50.0, "lc_n": 50.7}
+    for row in (1, 2):
+        for net, y in RUN_C.items():
+            slice_hline(tile, m3, row_y[row] + y, 0.5, SLICE_WIDTH - 0.5)
+            slice_via(tile, 2, middle[net], row_y[row] + y)
+
+    # data between stages, mirrored into the east half
+    q_p, q_n = NPN_PITCH - LINE_C, LINE_C - NPN_PITCH
+    d_p, d_n = LINE_B - NPN_PITCH, NPN_PITCH - LINE_B
+    gap_n, gap_p = 24.4, 25.6
+    links = [  # row, run, (stage, local x) or tile x of each end
+        (1, 0, ("e1", q_p), ("e2", d_p)),
+        (1, 1, ("e1", q_n), ("e2", d_n)),
+        (1, 2, ("e2", q_n), gap_n),
+        (1, 3, ("e2", q_p), gap_p),
+        (2, 0, ("e", q_p), ("ep", d_p)),
+        (2, 1, ("e", q_n), ("ep", d_n)),
+        (2, 2, gap_n, ("e", d_n)),
+        (2, 3, gap_p, ("e", d_p)),
+    ]
+    mirror_name = {"e1": "o1", "e2": "o2", "e": "o3", "ep": "op"}
+    for row, run, first, second in links:
+        y = row_y[row] + RUN_A[run]
+        for east in (False, True):
+            xs = []
+            for end in (first, second):
+                if isinstance(end, tuple):
+                    name = mirror_name[end[0]] if east else end[0]
+                    xs.append(at(name, end[1]))
+                else:
+                    xs.append(SLICE_WIDTH - end if east else end)
+            slice_run(tile, y, xs)
+    for x in (gap_n, gap_p):
+        for xx in (x, SLICE_WIDTH - x):
+            slice_vline(tile, m2, xx, row_y[2] + RUN_A[2 if x == gap_n else 3] - 0.15,
+                        row_y[1] + RUN_A[2 if x == gap_n else 3] + 0.15)
+
+    # outputs down to the south edge
+    pins = {}
+    outputs = {"e": "e", "ep": "ep", "o3": "o", "op": "op"}
+    for name, port in outputs.items():
+        for suffix, local in (("_p", q_p), ("_n", q_n)):
+            x = at(name, local)
+            slice_vline(tile, m2, x, 0, row_y[2] - BAR_C + (ROW_T if name == "e" else 0))
+            pins[port + suffix] = (round(x, 3), 0.0)
+
+    # follower on top
+    strip = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC + 0.5
+    npn_y = strip + NPN_HALF
+    run_lc = npn_y + NPN_HALF + 0.5
+    run_vbn = run_lc + RUN_PITCH
+    run_k3n = run_vbn + RUN_PITCH
+    run_k3p = run_k3n + RUN_PITCH
+    mos_y = run_k3p + 0.5 + 11.5
+    height = mos_y + 1.3 + 1.5 + 3.0
+    follower = slice_mos(layout, 16)
+    mos_width = 0.88 * 16 + 0.3
+    for east in (False, True):
+        def fx(x):
+            return SLICE_WIDTH - x if east else x
+        npn = slice_device(layout, "npn13G2", {"Nx": 1})
+        slice_place(tile, npn, fx(29.0), npn_y, pya.DTrans.M45 if east else pya.DTrans.R90)
+        xc, xe, xb = fx(29.0 + LINE_C), fx(29.0), fx(29.0 + LINE_B)
+        for dy in (-0.4, 0.4):
+            slice_via(tile, 1, xc, npn_y + dy)
+            slice_via(tile, 1, xb, npn_y + dy)
+        vcc_y = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC - 1.0
+        slice_vline(tile, m2, xc, vcc_y - 0.45, npn_y + BAR_C)
+        slice_stack(tile, xc, vcc_y, 2, 4, 1, 2)
+        slice_vline(tile, m2, xe, npn_y, run_lc + 0.15, EMIT_W)
+        slice_vline(tile, m2, xb, npn_y - BAR_B, (run_k3n if east else run_k3p) + 0.15)
+        slice_via(tile, 2, xb, run_k3n if east else run_k3p)
+        mos_x = 34.5
+        slice_place(tile, follower, fx(mos_x), mos_y,
+                    pya.DTrans.R180 if east else pya.DTrans.M0)
+        drain_x = fx(mos_x + mos_width / 2)
+        drain_y = mos_y - sum(MOS_DRAIN) / 2
+        slice_via(tile, 1, drain_x, drain_y)
+        slice_vline(tile, m2, drain_x, run_lc - 0.15, drain_y + 0.15)
+        gate_x, gate_y = fx(mos_x + MOS_GATE[0]), mos_y - MOS_GATE[1]
+        slice_box(tile, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
+        slice_vline(tile, m2, gate_x, run_vbn - 0.15, gate_y)
+        slice_via(tile, 2, gate_x, run_vbn)
+        lc = middle["lc_n" if east else "lc_p"]
+        slice_run(tile, run_lc, [xe, drain_x, lc])
+    for net, x in middle.items():
+        top = run_vbn if net == "vbn" else run_lc
+        slice_vline(tile, m2, x, row_y[2] + RUN_C[net] - 0.15, top + 0.15)
+        slice_via(tile, 2, x, top)
+
+    # inputs from the north edge
+    for port, name, local in (("te_p", "e1", d_p), ("te_n", "e1", d_n),
+                              ("to_p", "o1", d_p), ("to_n", "o1", d_n)):
+        x = at(name, local)
+        slice_vline(tile, m2, x, row_y[1] + CHANNEL_A - 0.1, height)
+        pins[port] = (round(x, 3), round(height, 3))
+
+    # rails and crossing runs
+    rails = {
+        "vss": [(row_y[row] + VSS_BAND[0], row_y[row] + VSS_BAND[1]) for row in (2, 1)]
+               + [(mos_y + 1.3 - 3.0, height)],
+        "vcc": [(row_y[2] + VCC_BAND[0], row_y[2] + VCC_BAND[1]),
+                (row_y[1] + VCC_BAND[0], row_y[1] + VCC_BAND[1] + FOLLOWER_VCC)],
+    }
+    for bands in rails.values():
+        for y1, y2 in bands:
+            slice_box(tile, "metal5", 0, y1, SLICE_WIDTH, y2)
+
+    # Metal4 straps join the rails of a net inside the tile
+    straps = {"vcc": (25.0, SLICE_WIDTH - 25.0), "vss": (SLICE_WIDTH / 2,)}
+    for net, xs in straps.items():
+        bands = rails[net]
+        for x in xs:
+            slice_box(tile, "metal4", x - 1.0, min(b[0] for b in bands) + 0.5,
+                      x + 1.0, max(b[1] for b in bands) - 0.5)
+            for y1, y2 in bands:
+                slice_via(tile, 4, x, (y1 + y2) / 2, 3, 3)
+    slice_hline(tile, m3, run_vbn, 0, SLICE_WIDTH)
+    slice_hline(tile, m3, run_k3n, 0, SLICE_WIDTH)
+    slice_hline(tile, m3, run_k3p, 0, SLICE_WIDTH)
+
+    places = {"width": SLICE_WIDTH, "height": round(height, 3)}
+    places.update(pins)
+    places["k3_p"] = round(run_k3p, 3)
+    places["k3_n"] = round(run_k3n, 3)
+    places["vbn"] = round(run_vbn, 3)
+    for net, bands in rails.items():
+        places[net] = [(round((a + b) / 2, 3), round(b - a, 3)) for a, b in bands]
+    return tile, places
+
+
+# ------------------------------------------------------------------------------
+# Tile alone
+# ------------------------------------------------------------------------------
+
+def slice_main():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    tile, places = draw_slice(layout)
+    texts = {"metal2": (10, 25), "metal3": (30, 25), "metal5": (67, 25)}
+    for port in ("te_p", "te_n", "to_p", "to_n", "e_p", "e_n", "o_p", "o_n",
+                 "ep_p", "ep_n", "op_p", "op_n"):
+        x, y = places[port]
+        y = y - 0.2 if y > 0 else 0.2
+        tile.shapes(layout.layer(*texts["metal2"])).insert(pya.DText(port, x, y))
+    for port in ("k3_p", "k3_n", "vbn"):
+        tile.shapes(layout.layer(*texts["metal3"])).insert(
+            pya.DText(port, 0.5, places[port]))
+    for port in ("vcc", "vss"):
+        tile.shapes(layout.layer(*texts["metal5"])).insert(
+            pya.DText(port, 0.5, places[port][0][0]))
+    layout.write(output)
+    print(places)
+
+
+slice_main()
