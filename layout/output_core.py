@@ -432,23 +432,24 @@ def draw_slice(layout):
             slice_box(tile, "metal5", 0, y1, SLICE_WIDTH, y2)
 
     # Metal4 straps join the rails of a net inside the tile
-    straps = {"vcc": (25.0, SLICE_WIDTH - 25.0), "vss": (SLICE_WIDTH / 2,)}
-    for net, xs in straps.items():
+    straps = {"vcc": ((25.0, 3.0), (SLICE_WIDTH - 25.0, 3.0)),
+              "vss": ((SLICE_WIDTH / 2, 5.0),)}
+    for net, places in straps.items():
         bands = rails[net]
-        for x in xs:
-            slice_box(tile, "metal4", x - 1.0, min(b[0] for b in bands) + 0.5,
-                      x + 1.0, max(b[1] for b in bands) - 0.5)
+        for x, width in places:
+            slice_box(tile, "metal4", x - width / 2, min(b[0] for b in bands) + 0.5,
+                      x + width / 2, max(b[1] for b in bands) - 0.5)
             for y1, y2 in bands:
-                slice_via(tile, 4, x, (y1 + y2) / 2, 3, 3)
+                slice_via(tile, 4, x, (y1 + y2) / 2, int(width / 0.41), 3)
     slice_hline(tile, m3, run_vbn, 0, SLICE_WIDTH)
     slice_hline(tile, m3, run_k3n, 0, SLICE_WIDTH)
     slice_hline(tile, m3, run_k3p, 0, SLICE_WIDTH)
 
     places = {"width": SLICE_WIDTH, "height": round(height, 3)}
     places.update(pins)
-    places["k3_p"] = round(run_k3p, 3)
-    places["k3_n"] = round(run_k3n, 3)
-    places["vbn"] = round(run_vbn, 3)
+    places["k3_p"] = (round(run_k3p, 3), RUN_W)
+    places["k3_n"] = (round(run_k3n, 3), RUN_W)
+    places["vbn"] = (round(run_vbn, 3), RUN_W)
     for net, bands in rails.items():
         places[net] = [(round((a + b) / 2, 3), round(b - a, 3)) for a, b in bands]
     return tile, places
@@ -470,7 +471,7 @@ def slice_main():
         tile.shapes(layout.layer(*texts["metal2"])).insert(pya.DText(port, x, y))
     for port in ("k3_p", "k3_n", "vbn"):
         tile.shapes(layout.layer(*texts["metal3"])).insert(
-            pya.DText(port, 0.5, places[port]))
+            pya.DText(port, 0.5, places[port][0]))
     for port in ("vcc", "vss"):
         tile.shapes(layout.layer(*texts["metal5"])).insert(
             pya.DText(port, 0.5, places[port][0][0]))
