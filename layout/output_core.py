@@ -52,7 +52,7 @@ STACK_PAD    = 0.80
 # stage, with row H of the npns at y = 0
 ROW_T        = 10.3
 RUN_B        = {"xt": 6.45, "ck": 5.80, "xh": 5.15, "qp": 4.50, "qn": 3.85}
-RUN_C        = {"lc_p": -3.85, "lc_n": -4.50, "vbn": -5.15}
+RUN_C        = {"upper": -3.85, "lower": -4.50, "vbn": -5.15}
 RUN_A        = [14.15, 14.80, 15.45, 16.10]
 CHANNEL_A    = 16.25
 LOAD_Y       = 17.15
@@ -226,7 +226,7 @@ def slice_stage(layout, kind, load, shift):
         slice_vline(cell, m2, bc, RUN_B["ck"] - 0.15, ROW_T + BAR_B)
         slice_run(cell, RUN_B["xt"], [ew, cc, ee])
         slice_run(cell, RUN_B["ck"], [bc, CK_JOG])
-        slice_vline(cell, m2, CK_JOG, RUN_C["lc_n"] - 0.15, RUN_B["ck"] + 0.15)
+        slice_vline(cell, m2, CK_JOG, RUN_C["lower"] - 0.15, RUN_B["ck"] + 0.15)
 
         # hold row
         cw2, ew2, bw2 = slice_npn(layout, cell, west, 0, False)
@@ -240,7 +240,7 @@ def slice_stage(layout, kind, load, shift):
         slice_vline(cell, m2, be2, -BAR_B, RUN_B["qn"] + 0.15)
         slice_run(cell, RUN_B["qp"], [bw2, ce])
         slice_run(cell, RUN_B["qn"], [cw, be2])
-        slice_vline(cell, m2, bc2, RUN_C["lc_n"] - 0.15, BAR_B)
+        slice_vline(cell, m2, bc2, RUN_C["lower"] - 0.15, BAR_B)
         bottom_q = -BAR_C
     else:
         slice_run(cell, RUN_B["xt"], [ew, 0, ee])
@@ -315,17 +315,23 @@ def draw_slice(layout):
         mirror = pya.DTrans.M90 if column >= 2 else pya.DTrans.R0
         slice_place(tile, cell, at(name, 0), row_y[row], mirror)
 
+    # The two rows take lc_p and lc_n in opposite order, so both nets see
+    # the same neighbours in all.
+    lc_run = {1: {"lc_p": RUN_C["upper"], "lc_n": RUN_C["lower"], "vbn": RUN_C["vbn"]},
+              2: {"lc_n": RUN_C["upper"], "lc_p": RUN_C["lower"], "vbn": RUN_C["vbn"]}}
+
     # clock lines onto the row's lc runs
     for name, polarity in ck_polarity.items():
         y0 = row_y[stages[name][0]]
         track, hold = ("lc_p", "lc_n") if polarity == "p" else ("lc_n", "lc_p")
-        slice_via(tile, 2, at(name, CK_JOG), y0 + RUN_C[track])
-        slice_via(tile, 2, at(name, LINE_B), y0 + RUN_C[hold])
+        row = stages[name][0]
+        slice_via(tile, 2, at(name, CK_JOG), y0 + lc_run[row][track])
+        slice_via(tile, 2, at(name, LINE_B), y0 + lc_run[row][hold])
 
     # row runs of lc and vbn, fed down the middle
     middle = {"lc_p": 49.3, "vbn": 50.0, "lc_n": 50.7}
     for row in (1, 2):
-        for net, y in RUN_C.items():
+        for net, y in lc_run[row].items():
             slice_hline(tile, m3, row_y[row] + y, 0.5, SLICE_WIDTH - 0.5)
             slice_via(tile, 2, middle[net], row_y[row] + y)
 
@@ -343,10 +349,12 @@ def draw_slice(layout):
         (2, 2, gap_n, ("e", d_n)),
         (2, 3, gap_p, ("e", d_p)),
     ]
+    # The p and n runs of a link are drawn over the same span, so the
+    # crossing from one side of a stage to the other loads both alike.
     mirror_name = {"e1": "o1", "e2": "o2", "e": "o3", "ep": "op"}
-    for row, run, first, second in links:
-        y = row_y[row] + RUN_A[run]
-        for east in (False, True):
+    for east in (False, True):
+        ends = []
+        for row, run, first, second in links:
             xs = []
             for end in (first, second):
                 if isinstance(end, tuple):
@@ -354,7 +362,14 @@ def draw_slice(layout):
                     xs.append(at(name, end[1]))
                 else:
                     xs.append(SLICE_WIDTH - end if east else end)
-            slice_run(tile, y, xs)
+            ends.append((row, run, xs))
+        for row, run, xs in ends:
+            pair = [other for r, n, other in ends if r == row and n // 2 == run // 2]
+            span = [min(min(x) for x in pair), max(max(x) for x in pair)]
+            y = row_y[row] + RUN_A[run]
+            slice_hline(tile, m3, y, span[0] - 0.15, span[1] + 0.15)
+            for x in xs:
+                slice_via(tile, 2, x, y)
     for x in (gap_n, gap_p):
         for xx in (x, SLICE_WIDTH - x):
             slice_vline(tile, m2, xx, row_y[2] + RUN_A[2 if x == gap_n else 3] - 0.15,
@@ -372,11 +387,13 @@ def draw_slice(layout):
     # follower on top
     strip = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC + 0.5
     npn_y = strip + NPN_HALF
+    # the k3 pair runs between two vbn runs
     run_lc = npn_y + NPN_HALF + 0.5
     run_vbn = run_lc + RUN_PITCH
-    run_k3n = run_vbn + RUN_PITCH
-    run_k3p = run_k3n + RUN_PITCH
-    mos_y = run_k3p + 0.5 + 11.5
+    run_k3p = run_vbn + RUN_PITCH
+    run_k3n = run_k3p + RUN_PITCH
+    run_gate = run_k3n + RUN_PITCH
+    mos_y = run_gate + 0.5 + 11.5
     height = mos_y + 1.3 + 1.5 + 3.0
     follower = slice_mos(layout, 16)
     mos_width = 0.88 * 16 + 0.3
@@ -404,14 +421,15 @@ def draw_slice(layout):
         slice_vline(tile, m2, drain_x, run_lc - 0.15, drain_y + 0.15)
         gate_x, gate_y = fx(mos_x + MOS_GATE[0]), mos_y - MOS_GATE[1]
         slice_box(tile, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
-        slice_vline(tile, m2, gate_x, run_vbn - 0.15, gate_y)
-        slice_via(tile, 2, gate_x, run_vbn)
+        slice_vline(tile, m2, gate_x, run_gate - 0.15, gate_y)
+        slice_via(tile, 2, gate_x, run_gate)
         lc = middle["lc_n" if east else "lc_p"]
         slice_run(tile, run_lc, [xe, drain_x, lc])
     for net, x in middle.items():
-        top = run_vbn if net == "vbn" else run_lc
-        slice_vline(tile, m2, x, row_y[2] + RUN_C[net] - 0.15, top + 0.15)
+        top = run_gate if net == "vbn" else run_lc
+        slice_vline(tile, m2, x, row_y[2] + lc_run[2][net] - 0.15, top + 0.15)
         slice_via(tile, 2, x, top)
+    slice_via(tile, 2, middle["vbn"], run_vbn)
 
     # inputs from the north edge
     for port, name, local in (("te_p", "e1", d_p), ("te_n", "e1", d_n),
@@ -441,15 +459,14 @@ def draw_slice(layout):
                       x + width / 2, max(b[1] for b in bands) - 0.5)
             for y1, y2 in bands:
                 slice_via(tile, 4, x, (y1 + y2) / 2, int(width / 0.41), 3)
-    slice_hline(tile, m3, run_vbn, 0, SLICE_WIDTH)
-    slice_hline(tile, m3, run_k3n, 0, SLICE_WIDTH)
-    slice_hline(tile, m3, run_k3p, 0, SLICE_WIDTH)
+    for y in (run_vbn, run_k3p, run_k3n, run_gate):
+        slice_hline(tile, m3, y, 0, SLICE_WIDTH)
 
     places = {"width": SLICE_WIDTH, "height": round(height, 3)}
     places.update(pins)
     places["k3_p"] = (round(run_k3p, 3), RUN_W)
     places["k3_n"] = (round(run_k3n, 3), RUN_W)
-    places["vbn"] = (round(run_vbn, 3), RUN_W)
+    places["vbn"] = [(round(run_vbn, 3), RUN_W), (round(run_gate, 3), RUN_W)]
     for net, bands in rails.items():
         places[net] = [(round((a + b) / 2, 3), round(b - a, 3)) for a, b in bands]
     return tile, places
@@ -471,7 +488,7 @@ def slice_main():
         tile.shapes(layout.layer(*texts["metal2"])).insert(pya.DText(port, x, y))
     for port in ("k3_p", "k3_n", "vbn"):
         tile.shapes(layout.layer(*texts["metal3"])).insert(
-            pya.DText(port, 0.5, places[port][0]))
+            pya.DText(port, 0.5, places[port][0] if port != "vbn" else places[port][0][0]))
     for port in ("vcc", "vss"):
         tile.shapes(layout.layer(*texts["metal5"])).insert(
             pya.DText(port, 0.5, places[port][0][0]))
