@@ -13,7 +13,6 @@ import pya
 # output_core_slice. Every figure is in um, in the tile's own coordinates.
 
 SLICE_LAYERS = {
-    "activ":   (1, 0),
     "poly":    (5, 0),
     "cont":    (6, 0),
     "metal1":  (8, 0),
@@ -32,17 +31,21 @@ SLICE_WIDTH  = 100.0
 STAGE_PITCH  = 25.0
 ROW_GAP      = 3.0
 
-# rotated npn13G2: device pitch and terminal lines off its centre
+# rotated npn13G2: device pitch, terminal lines and vias off its centre
 NPN_PITCH    = 7.11
 NPN_HALF     = 3.35
-LINE_C       = -1.13
+LINE_C       = -1.16
+VIA_C        = -1.13
 LINE_B       = 1.145
 BAR_C        = 0.925
 BAR_B        = 0.975
 
-# wires
+# wires; a line that carries bias current is at least 1 um wide per mA
 LINE_W       = 0.24
+COLLECTOR_W  = 0.30
 EMIT_W       = 0.30
+TAIL_W       = 0.60
+FOLLOWER_W   = 1.00
 RUN_W        = 0.30
 RUN_PITCH    = 0.65
 VIA          = 0.19
@@ -58,13 +61,13 @@ CHANNEL_A    = 16.25
 LOAD_Y       = 17.15
 TOP_RUN      = 19.47
 SHIFT_Y      = 20.37
-TAIL_Y       = -17.15
-STAGE_BOTTOM = -19.6
+TAIL_Y       = -17.55
+STAGE_BOTTOM = -20.3
 STAGE_TOP    = 24.6
 CK_JOG       = 3.5
 
 # supply rails of a stage row, against its own origin
-VSS_BAND     = (-20.9, -14.9)
+VSS_BAND     = (-21.5, -15.5)
 VCC_BAND     = (19.5, 25.5)
 FOLLOWER_VCC = 2.0
 
@@ -136,7 +139,7 @@ def slice_device(layout, name, params, cache={}):
 # poly bar with a contact at its west end. The PCell leaves the gates bare.
 
 MOS_SOURCE   = (-1.3, -0.5)
-MOS_DRAIN    = (11.0, 11.5)
+MOS_DRAIN    = (11.0, 11.9)
 MOS_GATE     = (-0.82, 10.33)
 
 
@@ -177,7 +180,7 @@ def slice_mos(layout, ng):
     count = max(1, int(width // 4))
     for k in range(count):
         x = round(width * (k + 0.5) / count / 0.005) * 0.005
-        slice_stack(cell, x, sum(MOS_SOURCE) / 2, 1, 4, 2, 1)
+        slice_stack(cell, x, sum(MOS_SOURCE) / 2, 1, 4, 3, 1)
     return cell
 
 
@@ -194,11 +197,10 @@ def slice_npn(layout, cell, x, y, east):
     npn = slice_device(layout, "npn13G2", {"Nx": 1})
     slice_place(cell, npn, x, y, pya.DTrans.M45 if east else pya.DTrans.R90)
     sign = -1 if east else 1
-    xc, xb = x + sign * LINE_C, x + sign * LINE_B
     for dy in (-0.4, 0.4):
-        slice_via(cell, 1, xc, y + dy)
-        slice_via(cell, 1, xb, y + dy)
-    return xc, x, xb
+        slice_via(cell, 1, x + sign * VIA_C, y + dy)
+        slice_via(cell, 1, x + sign * LINE_B, y + dy)
+    return x + sign * LINE_C, x, x + sign * LINE_B
 
 
 def slice_stage(layout, kind, load, shift):
@@ -222,7 +224,7 @@ def slice_stage(layout, kind, load, shift):
     bottom_q = ROW_T - BAR_C
     if kind == "latch":
         cc, ec, bc = slice_npn(layout, cell, 0, ROW_T, False)
-        slice_vline(cell, m2, cc, RUN_B["xt"] - 0.15, ROW_T + BAR_C)
+        slice_vline(cell, m2, cc, RUN_B["xt"] - 0.15, ROW_T + BAR_C, COLLECTOR_W)
         slice_vline(cell, m2, bc, RUN_B["ck"] - 0.15, ROW_T + BAR_B)
         slice_run(cell, RUN_B["xt"], [ew, cc, ee])
         slice_run(cell, RUN_B["ck"], [bc, CK_JOG])
@@ -234,7 +236,7 @@ def slice_stage(layout, kind, load, shift):
         ce2, ee2, be2 = slice_npn(layout, cell, east, 0, True)
         slice_vline(cell, m2, ew2, 0, RUN_B["xh"] + 0.15, EMIT_W)
         slice_vline(cell, m2, ee2, 0, RUN_B["xh"] + 0.15, EMIT_W)
-        slice_vline(cell, m2, cc2, -BAR_C, RUN_B["xh"] + 0.15)
+        slice_vline(cell, m2, cc2, -BAR_C, RUN_B["xh"] + 0.15, COLLECTOR_W)
         slice_run(cell, RUN_B["xh"], [ew2, cc2, ee2])
         slice_vline(cell, m2, bw2, -BAR_B, RUN_B["qp"] + 0.15)
         slice_vline(cell, m2, be2, -BAR_B, RUN_B["qn"] + 0.15)
@@ -250,8 +252,8 @@ def slice_stage(layout, kind, load, shift):
     mos = slice_mos(layout, 5)
     slice_place(cell, mos, -2.35, TAIL_Y)
     drain_y = TAIL_Y + sum(MOS_DRAIN) / 2
-    slice_via(cell, 1, 0, drain_y)
-    slice_vline(cell, m2, 0, drain_y - 0.15, tail_top, EMIT_W)
+    slice_via(cell, 1, 0, drain_y, 1, 2)
+    slice_vline(cell, m2, 0, drain_y - 0.4, tail_top, TAIL_W)
     gate_x, gate_y = -2.35 + MOS_GATE[0], TAIL_Y + MOS_GATE[1]
     slice_box(cell, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
     slice_vline(cell, m2, gate_x, gate_y, RUN_C["vbn"] + 0.15)
@@ -262,17 +264,20 @@ def slice_stage(layout, kind, load, shift):
     top_via = LOAD_Y + float(load) + 0.28
     for x in (cw, ce):
         slice_place(cell, resistor, x - 0.5, LOAD_Y)
-        slice_vline(cell, m2, x, bottom_q, LOAD_Y - 0.05)
+        slice_vline(cell, m2, x, bottom_q, LOAD_Y - 0.05, COLLECTOR_W)
         slice_via(cell, 1, x, LOAD_Y - 0.28)
         slice_via(cell, 1, x, top_via)
-        slice_vline(cell, m2, x, top_via - 0.15, TOP_RUN + 0.15)
-    slice_run(cell, TOP_RUN, [cw, 0, ce])
+        slice_vline(cell, m2, x, top_via - 0.15, TOP_RUN + 0.15, COLLECTOR_W)
+    slice_hline(cell, m3, TOP_RUN, cw - 0.15, ce + 0.15)
+    slice_via(cell, 2, cw, TOP_RUN)
+    slice_via(cell, 2, ce, TOP_RUN)
 
     # level shift from vcc
     shifter = slice_device(layout, "rppd", {"w": "2u", "l": "%su" % shift})
     slice_place(cell, shifter, -1, SHIFT_Y)
-    slice_via(cell, 1, 0, SHIFT_Y - 0.28)
-    slice_vline(cell, m2, 0, TOP_RUN - 0.15, SHIFT_Y - 0.05)
+    slice_via(cell, 1, 0, SHIFT_Y - 0.28, 2, 1)
+    slice_via(cell, 2, 0, TOP_RUN, 2, 1)
+    slice_vline(cell, m2, 0, TOP_RUN - 0.15, SHIFT_Y - 0.05, 0.8)
     slice_stack(cell, 0, SHIFT_Y + float(shift) + 0.28, 1, 4, 3, 1)
     return cell
 
@@ -381,55 +386,67 @@ def draw_slice(layout):
     for name, port in outputs.items():
         for suffix, local in (("_p", q_p), ("_n", q_n)):
             x = at(name, local)
-            slice_vline(tile, m2, x, 0, row_y[2] - BAR_C + (ROW_T if name == "e" else 0))
+            slice_vline(tile, m2, x, 0, row_y[2] - BAR_C + (ROW_T if name == "e" else 0),
+                        COLLECTOR_W)
             pins[port + suffix] = (round(x, 3), 0.0)
 
-    # follower on top
+    # follower on top; the k3 pair runs between two vbn runs
     strip = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC + 0.5
     npn_y = strip + NPN_HALF
-    # the k3 pair runs between two vbn runs
-    run_lc = npn_y + NPN_HALF + 0.5
-    run_vbn = run_lc + RUN_PITCH
+    run_lc = npn_y + NPN_HALF + 0.8
+    run_vbn = run_lc + 1.0
     run_k3p = run_vbn + RUN_PITCH
     run_k3n = run_k3p + RUN_PITCH
     run_gate = run_k3n + RUN_PITCH
-    mos_y = run_gate + 0.5 + 11.5
-    height = mos_y + 1.3 + 1.5 + 3.0
+    mos_y = run_gate + 0.5 + MOS_DRAIN[1]
+    height = mos_y + 3.9
+    vcc_y = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC - 1.5
     follower = slice_mos(layout, 16)
+    mos_x, npn_x = 34.5, 29.0
     mos_width = 0.88 * 16 + 0.3
     for east in (False, True):
         def fx(x):
             return SLICE_WIDTH - x if east else x
+
+        # npn: collector down to vcc, base up to k3, emitter to lc
         npn = slice_device(layout, "npn13G2", {"Nx": 1})
-        slice_place(tile, npn, fx(29.0), npn_y, pya.DTrans.M45 if east else pya.DTrans.R90)
-        xc, xe, xb = fx(29.0 + LINE_C), fx(29.0), fx(29.0 + LINE_B)
+        slice_place(tile, npn, fx(npn_x), npn_y, pya.DTrans.M45 if east else pya.DTrans.R90)
+        xc, xe, xb = fx(npn_x + LINE_C), fx(npn_x), fx(npn_x + LINE_B)
         for dy in (-0.4, 0.4):
-            slice_via(tile, 1, xc, npn_y + dy)
+            slice_via(tile, 1, fx(npn_x + VIA_C), npn_y + dy)
             slice_via(tile, 1, xb, npn_y + dy)
-        vcc_y = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC - 1.0
-        slice_vline(tile, m2, xc, vcc_y - 0.45, npn_y + BAR_C)
-        slice_stack(tile, xc, vcc_y, 2, 4, 1, 2)
-        slice_vline(tile, m2, xe, npn_y, run_lc + 0.15, EMIT_W)
-        slice_vline(tile, m2, xb, npn_y - BAR_B, (run_k3n if east else run_k3p) + 0.15)
-        slice_via(tile, 2, xb, run_k3n if east else run_k3p)
-        mos_x = 34.5
+        slice_vline(tile, m2, xc, npn_y - NPN_HALF, npn_y + BAR_C, COLLECTOR_W)
+        xv = fx(npn_x + LINE_C - 0.35)
+        slice_vline(tile, m2, xv, vcc_y - 0.5, npn_y - NPN_HALF + 0.3, FOLLOWER_W)
+        slice_stack(tile, xv, vcc_y, 2, 4, 2, 2)
+        slice_vline(tile, m2, xe, npn_y, run_lc + 0.5, FOLLOWER_W)
+        k3 = run_k3n if east else run_k3p
+        slice_vline(tile, m2, xb, npn_y - BAR_B, k3 + 0.15)
+        slice_via(tile, 2, xb, k3)
+
+        # source transistor, turned over so that its drain faces the runs
         slice_place(tile, follower, fx(mos_x), mos_y,
                     pya.DTrans.R180 if east else pya.DTrans.M0)
         drain_x = fx(mos_x + mos_width / 2)
         drain_y = mos_y - sum(MOS_DRAIN) / 2
-        slice_via(tile, 1, drain_x, drain_y)
-        slice_vline(tile, m2, drain_x, run_lc - 0.15, drain_y + 0.15)
+        slice_via(tile, 1, drain_x, drain_y, 2, 2)
+        slice_vline(tile, m2, drain_x, run_lc - 0.5, drain_y + 0.4, FOLLOWER_W)
         gate_x, gate_y = fx(mos_x + MOS_GATE[0]), mos_y - MOS_GATE[1]
         slice_box(tile, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
         slice_vline(tile, m2, gate_x, run_gate - 0.15, gate_y)
         slice_via(tile, 2, gate_x, run_gate)
+
+        # lc run to the middle line
         lc = middle["lc_n" if east else "lc_p"]
-        slice_run(tile, run_lc, [xe, drain_x, lc])
+        slice_hline(tile, m3, run_lc, min(xe, lc) - 0.5, max(xe, lc) + 0.5, FOLLOWER_W)
+        slice_via(tile, 2, xe, run_lc, 2, 2)
+        slice_via(tile, 2, drain_x, run_lc, 2, 2)
+        slice_via(tile, 2, lc, run_lc)
     for net, x in middle.items():
         top = run_gate if net == "vbn" else run_lc
         slice_vline(tile, m2, x, row_y[2] + lc_run[2][net] - 0.15, top + 0.15)
-        slice_via(tile, 2, x, top)
     slice_via(tile, 2, middle["vbn"], run_vbn)
+    slice_via(tile, 2, middle["vbn"], run_gate)
 
     # inputs from the north edge
     for port, name, local in (("te_p", "e1", d_p), ("te_n", "e1", d_n),
@@ -441,7 +458,7 @@ def draw_slice(layout):
     # rails and crossing runs
     rails = {
         "vss": [(row_y[row] + VSS_BAND[0], row_y[row] + VSS_BAND[1]) for row in (2, 1)]
-               + [(mos_y + 1.3 - 3.0, height)],
+               + [(height - 6.0, height)],
         "vcc": [(row_y[2] + VCC_BAND[0], row_y[2] + VCC_BAND[1]),
                 (row_y[1] + VCC_BAND[0], row_y[1] + VCC_BAND[1] + FOLLOWER_VCC)],
     }
