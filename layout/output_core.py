@@ -54,21 +54,21 @@ STACK_PAD    = 0.80
 
 # stage, with row H of the npns at y = 0
 ROW_T        = 10.3
-RUN_B        = {"xt": 6.45, "ck": 5.80, "xh": 5.15, "qp": 4.50, "qn": 3.85}
+RUN_B        = {"ck": 6.45, "xt": 5.80, "qp": 5.15, "qn": 4.50, "xh": 3.85}
 RUN_C        = {"upper": -3.85, "lower": -4.50, "vbn": -5.15}
-RUN_A        = [14.15, 14.80, 15.45, 16.10]
-CHANNEL_A    = 16.25
-LOAD_Y       = 17.15
-TOP_RUN      = 19.47
-SHIFT_Y      = 20.37
+RUN_A        = [14.15, 14.80, 16.10, 16.75]
+CHANNEL_A    = 16.90
+LOAD_Y       = 17.80
+TOP_RUN      = 20.12
+SHIFT_Y      = 21.02
 TAIL_Y       = -17.55
 STAGE_BOTTOM = -20.3
-STAGE_TOP    = 24.6
+STAGE_TOP    = 25.25
 CK_JOG       = 3.5
 
 # supply rails of a stage row, against its own origin
 VSS_BAND     = (-21.5, -15.5)
-VCC_BAND     = (19.5, 25.5)
+VCC_BAND     = (20.15, 26.15)
 FOLLOWER_VCC = 2.0
 
 
