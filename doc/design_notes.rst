@@ -5202,3 +5202,68 @@ held points, above the plan's 0.3 V. No row reads the driver bench's
 device figures, and at the locked corners they stay between 0.264 and
 0.280 V (note 11.22). The thin-oxide figure of 1.260 V at the crossings
 with VDD at 1.26 V is the supply itself, inside the 1.32 V limit.
+
+14. Layout
+==========
+
+14.1 Placement by two numbers
+-----------------------------
+
+A first probe of the kit's device cells placed every instance at the
+origin. KLayout reads pya.DTrans(x, y) with two numbers as a rotation code
+and a mirror flag, not as a shift. Every placement now passes a DVector.
+
+14.2 Via stack pads under their via arrays
+------------------------------------------
+
+The retiming slice failed M2.c1 to V4.c1 at each level-shift resistor,
+where a row of three vias sat in the 0.8 um square pad of the via stack.
+The pads are now sized from the via array, with 0.1 um beyond it on each
+side.
+
+14.3 Base line beside the emitter Metal2
+----------------------------------------
+
+A Metal2 line drawn on the base bar of a turned npn13G2 ended 0.235 um from
+the device's own emitter Metal2, under the 0.24 um that M2.e asks beside a
+line wider than 0.195 um. The base line is drawn 5 nm further out
+(1.145 um from the device centre), and the collector line, widened to
+0.3 um, grows outwards only.
+
+14.4 Via positions off the 5 nm grid
+------------------------------------
+
+Via stacks spread evenly along the source bar of the 16-finger follower
+transistor fell off the drawing grid. Their positions are rounded to 5 nm.
+
+14.5 Via4 arrays of more than three rows
+----------------------------------------
+
+The 5 by 5 Via4 arrays that join the Metal4 straps to the supply rails
+broke V4.b1, which asks for a wider spacing in arrays of more than three
+rows and columns. The arrays have three rows.
+
+14.6 Supply rails of one net in separate bands
+----------------------------------------------
+
+The slice's vcc and vss each lie on several Metal5 rails across the tile.
+Labelled on one of them, LVS found the first-row shift resistors and the
+follower collectors on a separate vcc net. Metal4 straps now join the
+rails of each net inside the tile, so the tile holds one net each.
+
+14.7 Unequal loads on the p and n sides of the slice
+----------------------------------------------------
+
+The first slice routing loaded the two sides of several differential nets
+unequally. Extracted by signoff's pex check on the tile alone (a
+configuration under build/ with output_core_slice as its cell), ep_p
+carried 9.3 fF against 7.9 fF for ep_n, the second even latch output
+20.7 fF (p) against 23.0 fF (n), k3_p 17.9 fF against 26.7 fF for k3_n,
+and lc_p 78.8 fF against 95.7 fF for lc_n. The causes were runs of a pair
+with different lengths and different neighbours in the channels. The
+channel runs are now ordered so that each side has the same neighbours,
+the two runs of a data pair cover the same span, the k3 pair lies between
+two vbn runs, and the two stage rows take the lc pair in opposite order.
+Every pair is then within 3% (ep 9.54 and 9.34 fF, second even latch
+output 21.02 and 21.59 fF, k3 27.00 and 27.05 fF, lc 89.26 and 87.85 fF),
+from the same check on commit 2abe3dd.

@@ -124,11 +124,9 @@ def slice_place(cell, child, x, y, trans=pya.DTrans.R0):
                                    pya.DTrans(trans, pya.DVector(x, y))))
 
 
-def slice_device(layout, name, params, cache={}):
-    key = (id(layout), name, tuple(sorted(params.items())))
-    if key not in cache:
-        cache[key] = layout.create_cell(name, "SG13_dev", params)
-    return cache[key]
+def slice_device(layout, name, params):
+    # the library hands back its existing variant for equal parameters
+    return layout.create_cell(name, "SG13_dev", params)
 
 
 # ------------------------------------------------------------------------------
@@ -291,6 +289,9 @@ def slice_stage(layout, kind, load, shift):
 # top, and lc and vbn go down the middle of the tile.
 
 def draw_slice(layout):
+    # Returns the cell and its places: each pin as (x, y) on Metal2, the k3
+    # runs as (y, width) on Metal3, and vbn (Metal3), vcc and vss (Metal5) as
+    # lists of (y, width) of runs that cross the tile from edge to edge.
     tile = layout.create_cell("output_core_slice")
     m2, m3 = "metal2", "metal3"
     ck_polarity = {"e1": "p", "e2": "n", "ep": "p", "o1": "p", "o2": "n",
@@ -494,23 +495,25 @@ def draw_slice(layout):
 # ------------------------------------------------------------------------------
 
 def slice_main():
+    # Labels go into the tile only when it is drawn alone as the top cell.
     layout = pya.Layout()
     layout.dbu = 0.001
     tile, places = draw_slice(layout)
     texts = {"metal2": (10, 25), "metal3": (30, 25), "metal5": (67, 25)}
+
+    def label(layer, port, x, y):
+        tile.shapes(layout.layer(*texts[layer])).insert(pya.DText(port, x, y))
+
     for port in ("te_p", "te_n", "to_p", "to_n", "e_p", "e_n", "o_p", "o_n",
                  "ep_p", "ep_n", "op_p", "op_n"):
         x, y = places[port]
-        y = y - 0.2 if y > 0 else 0.2
-        tile.shapes(layout.layer(*texts["metal2"])).insert(pya.DText(port, x, y))
-    for port in ("k3_p", "k3_n", "vbn"):
-        tile.shapes(layout.layer(*texts["metal3"])).insert(
-            pya.DText(port, 0.5, places[port][0] if port != "vbn" else places[port][0][0]))
-    for port in ("vcc", "vss"):
-        tile.shapes(layout.layer(*texts["metal5"])).insert(
-            pya.DText(port, 0.5, places[port][0][0]))
-    layout.write(output)
-    print(places)
+        label("metal2", port, x, y - 0.2 if y > 0 else 0.2)
+    label("metal3", "k3_p", 0.5, places["k3_p"][0])
+    label("metal3", "k3_n", 0.5, places["k3_n"][0])
+    label("metal3", "vbn", 0.5, places["vbn"][0][0])
+    label("metal5", "vcc", 0.5, places["vcc"][0][0])
+    label("metal5", "vss", 0.5, places["vss"][0][0])
+    layout.write(globals().get("output", "build/layout/output_core_slice.gds"))
 
 
 slice_main()
