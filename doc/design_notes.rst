@@ -5239,9 +5239,9 @@ transistor fell off the drawing grid. Their positions are rounded to 5 nm.
 14.5 Via4 arrays of more than three rows
 ----------------------------------------
 
-The 5 by 5 Via4 arrays that join the Metal4 straps to the supply rails
-broke V4.b1, which asks for a wider spacing in arrays of more than three
-rows and columns. The arrays have three rows.
+The Via4 arrays of five rows that join the Metal4 straps to the supply
+rails broke V4.b1, which asks for a wider spacing in arrays of more than
+three rows and columns. The arrays have three rows.
 
 14.6 Supply rails of one net in separate bands
 ----------------------------------------------
@@ -5256,14 +5256,14 @@ rails of each net inside the tile, so the tile holds one net each.
 
 The first slice routing loaded the two sides of several differential nets
 unequally. Extracted by signoff's pex check on the tile alone (a
-configuration under build/ with output_core_slice as its cell), ep_p
-carried 9.3 fF against 7.9 fF for ep_n, the second even latch output
-20.7 fF (p) against 23.0 fF (n), k3_p 17.9 fF against 26.7 fF for k3_n,
-and lc_p 78.8 fF against 95.7 fF for lc_n. The causes were runs of a pair
-with different lengths and different neighbours in the channels. The
-channel runs are now ordered so that each side has the same neighbours,
-the two runs of a data pair cover the same span, the k3 pair lies between
-two vbn runs, and the two stage rows take the lc pair in opposite order.
-Every pair is then within 3% (ep 9.54 and 9.34 fF, second even latch
-output 21.02 and 21.59 fF, k3 27.00 and 27.05 fF, lc 89.26 and 87.85 fF),
-from the same check on commit 2abe3dd.
+configuration under build/ with output_core_slice as its cell) on commit
+e014678, the buffer output carried 6.92 fF on e_p against 9.45 fF on e_n,
+the second even latch output 17.96 fF (p) against 15.55 fF (n), k3 17.87
+fF (p) against 26.74 fF (n), and lc 78.79 fF (p) against 95.72 fF (n). The
+causes were runs of a pair with different lengths and different
+neighbours in the channels. The channel runs are now ordered so that each
+side has the same neighbours, the two runs of a data pair cover the same
+span, the k3 pair lies between two vbn runs, and the two stage rows take
+the lc pair in opposite order. The same check on commit 2abe3dd puts every
+pair within 3%: e 11.78 and 11.87 fF, second even latch output 21.02 and
+21.59 fF, k3 27.00 and 27.05 fF, lc 89.26 and 87.85 fF.
