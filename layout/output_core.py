@@ -12,7 +12,7 @@ import pya
 # level-shift resistors) with its latch clock follower, as the cell
 # output_core_slice. Every figure is in um, in the tile's own coordinates.
 
-SLICE_LAYERS = {
+SLICE_LAYERS       = {
     "poly":    (5, 0),
     "cont":    (6, 0),
     "metal1":  (8, 0),
@@ -27,49 +27,49 @@ SLICE_LAYERS = {
 }
 
 # tile
-SLICE_WIDTH  = 100.0
-STAGE_PITCH  = 25.0
-ROW_GAP      = 3.0
+SLICE_WIDTH        = 100.0
+SLICE_STAGE_PITCH  = 25.0
+SLICE_ROW_GAP      = 3.0
 
 # rotated npn13G2: device pitch, terminal lines and vias off its centre
-NPN_PITCH    = 7.11
-NPN_HALF     = 3.35
-LINE_C       = -1.16
-VIA_C        = -1.13
-LINE_B       = 1.145
-BAR_C        = 0.925
-BAR_B        = 0.975
+SLICE_NPN_PITCH    = 7.11
+SLICE_NPN_HALF     = 3.35
+SLICE_LINE_C       = -1.16
+SLICE_VIA_C        = -1.13
+SLICE_LINE_B       = 1.145
+SLICE_BAR_C        = 0.925
+SLICE_BAR_B        = 0.975
 
 # wires; a line that carries bias current is at least 1 um wide per mA
-LINE_W       = 0.24
-COLLECTOR_W  = 0.30
-EMIT_W       = 0.30
-TAIL_W       = 0.60
-FOLLOWER_W   = 1.00
-RUN_W        = 0.30
-RUN_PITCH    = 0.65
-VIA          = 0.19
-VIA_GAP      = 0.22
-STACK_PAD    = 0.80
+SLICE_LINE_W       = 0.24
+SLICE_COLLECTOR_W  = 0.30
+SLICE_EMIT_W       = 0.30
+SLICE_TAIL_W       = 0.60
+SLICE_FOLLOWER_W   = 1.00
+SLICE_RUN_W        = 0.30
+SLICE_RUN_PITCH    = 0.65
+SLICE_VIA          = 0.19
+SLICE_VIA_GAP      = 0.22
+SLICE_STACK_PAD    = 0.80
 
 # stage, with row H of the npns at y = 0
-ROW_T        = 10.3
-RUN_B        = {"ck": 6.45, "xt": 5.80, "qp": 5.15, "qn": 4.50, "xh": 3.85}
-RUN_C        = {"upper": -3.85, "lower": -4.50, "vbn": -5.15}
-RUN_A        = [14.15, 14.80, 16.10, 16.75]
-CHANNEL_A    = 16.90
-LOAD_Y       = 17.80
-TOP_RUN      = 20.12
-SHIFT_Y      = 21.02
-TAIL_Y       = -17.55
-STAGE_BOTTOM = -20.3
-STAGE_TOP    = 25.25
-CK_JOG       = 3.5
+SLICE_ROW_T        = 10.3
+SLICE_RUN_B        = {"ck": 6.45, "xt": 5.80, "qp": 5.15, "qn": 4.50, "xh": 3.85}
+SLICE_RUN_C        = {"upper": -3.85, "lower": -4.50, "vbn": -5.15}
+SLICE_RUN_A        = [14.15, 14.80, 16.10, 16.75]
+SLICE_CHANNEL_A    = 16.90
+SLICE_LOAD_Y       = 17.80
+SLICE_TOP_RUN      = 20.12
+SLICE_SHIFT_Y      = 21.02
+SLICE_TAIL_Y       = -17.55
+SLICE_STAGE_BOTTOM = -20.3
+SLICE_STAGE_TOP    = 25.25
+SLICE_CK_JOG       = 3.5
 
 # supply rails of a stage row, against its own origin
-VSS_BAND     = (-21.5, -15.5)
-VCC_BAND     = (20.15, 26.15)
-FOLLOWER_VCC = 2.0
+SLICE_VSS_BAND     = (-21.5, -15.5)
+SLICE_VCC_BAND     = (20.15, 26.15)
+SLICE_FOLLOWER_VCC = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -82,30 +82,30 @@ def slice_box(cell, layer, x1, y1, x2, y2):
                                        max(x1, x2), max(y1, y2)))
 
 
-def slice_vline(cell, layer, x, y1, y2, width=LINE_W):
+def slice_vline(cell, layer, x, y1, y2, width=SLICE_LINE_W):
     slice_box(cell, layer, x - width / 2, y1, x + width / 2, y2)
 
 
-def slice_hline(cell, layer, y, x1, x2, width=RUN_W):
+def slice_hline(cell, layer, y, x1, x2, width=SLICE_RUN_W):
     slice_box(cell, layer, x1, y - width / 2, x2, y + width / 2)
 
 
 def slice_via(cell, level, x, y, nx=1, ny=1):
     # via squares only; the metals around them are drawn by the caller
     layer = ["via1", "via2", "via3", "via4"][level - 1]
-    step = VIA + VIA_GAP
+    step = SLICE_VIA + SLICE_VIA_GAP
     for i in range(nx):
         for j in range(ny):
             cx = x + (i - (nx - 1) / 2) * step
             cy = y + (j - (ny - 1) / 2) * step
-            slice_box(cell, layer, cx - VIA / 2, cy - VIA / 2,
-                      cx + VIA / 2, cy + VIA / 2)
+            slice_box(cell, layer, cx - SLICE_VIA / 2, cy - SLICE_VIA / 2,
+                      cx + SLICE_VIA / 2, cy + SLICE_VIA / 2)
 
 
 def slice_stack(cell, x, y, first=1, last=4, nx=2, ny=2):
     # via stack from metal `first` up to metal `last` + 1, with pads between
-    half_x = max(STACK_PAD, nx * VIA + (nx - 1) * VIA_GAP + 0.2) / 2
-    half_y = max(STACK_PAD, ny * VIA + (ny - 1) * VIA_GAP + 0.2) / 2
+    half_x = max(SLICE_STACK_PAD, nx * SLICE_VIA + (nx - 1) * SLICE_VIA_GAP + 0.2) / 2
+    half_y = max(SLICE_STACK_PAD, ny * SLICE_VIA + (ny - 1) * SLICE_VIA_GAP + 0.2) / 2
     for level in range(first, last + 1):
         slice_via(cell, level, x, y, nx, ny)
         slice_box(cell, "metal%d" % (level + 1), x - half_x, y - half_y,
@@ -136,9 +136,9 @@ def slice_device(layout, name, params):
 # joined on a Metal1 bar below, drains on a bar above, and the gates by a
 # poly bar with a contact at its west end. The PCell leaves the gates bare.
 
-MOS_SOURCE   = (-1.3, -0.5)
-MOS_DRAIN    = (11.0, 11.9)
-MOS_GATE     = (-0.82, 10.33)
+SLICE_MOS_SOURCE   = (-1.3, -0.5)
+SLICE_MOS_DRAIN    = (11.0, 11.9)
+SLICE_MOS_GATE     = (-0.82, 10.33)
 
 
 def slice_mos(layout, ng):
@@ -155,30 +155,30 @@ def slice_mos(layout, ng):
     for i in range(ng + 1):
         x = 0.07 + 0.88 * i
         if i % 2 == 0:
-            slice_box(cell, "metal1", x, MOS_SOURCE[1], x + 0.16, 0)
+            slice_box(cell, "metal1", x, SLICE_MOS_SOURCE[1], x + 0.16, 0)
         else:
-            slice_box(cell, "metal1", x, 10, x + 0.16, MOS_DRAIN[0])
+            slice_box(cell, "metal1", x, 10, x + 0.16, SLICE_MOS_DRAIN[0])
     last_drain = 0.07 + 0.88 * (ng if ng % 2 else ng - 1)
-    slice_box(cell, "metal1", 0.07, MOS_SOURCE[0], width - 0.07, MOS_SOURCE[1])
-    slice_box(cell, "metal1", 0.95, MOS_DRAIN[0], last_drain + 0.16, MOS_DRAIN[1])
+    slice_box(cell, "metal1", 0.07, SLICE_MOS_SOURCE[0], width - 0.07, SLICE_MOS_SOURCE[1])
+    slice_box(cell, "metal1", 0.95, SLICE_MOS_DRAIN[0], last_drain + 0.16, SLICE_MOS_DRAIN[1])
 
     # gates
     slice_box(cell, "poly", -1.05, 10.1, 0.34 + 0.88 * (ng - 1) + 0.5, 10.56)
-    slice_box(cell, "cont", MOS_GATE[0] - 0.08, MOS_GATE[1] - 0.08,
-              MOS_GATE[0] + 0.08, MOS_GATE[1] + 0.08)
+    slice_box(cell, "cont", SLICE_MOS_GATE[0] - 0.08, SLICE_MOS_GATE[1] - 0.08,
+              SLICE_MOS_GATE[0] + 0.08, SLICE_MOS_GATE[1] + 0.08)
     slice_box(cell, "metal1", -1.1, 10.08, -0.54, 10.58)
-    slice_via(cell, 1, *MOS_GATE)
+    slice_via(cell, 1, *SLICE_MOS_GATE)
 
     # substrate tie under the source bar
     tap = slice_device(layout, "ptap1", {"w": "1u", "l": "1u"})
     slice_place(cell, tap, width / 2 - 0.5, -2.6)
-    slice_box(cell, "metal1", width / 2 - 0.42, -2.52, width / 2 + 0.42, MOS_SOURCE[1])
+    slice_box(cell, "metal1", width / 2 - 0.42, -2.52, width / 2 + 0.42, SLICE_MOS_SOURCE[1])
 
     # source bar up to a Metal5 pad every few um
     count = max(1, int(width // 4))
     for k in range(count):
         x = round(width * (k + 0.5) / count / 0.005) * 0.005
-        slice_stack(cell, x, sum(MOS_SOURCE) / 2, 1, 4, 3, 1)
+        slice_stack(cell, x, sum(SLICE_MOS_SOURCE) / 2, 1, 4, 3, 1)
     return cell
 
 
@@ -186,7 +186,7 @@ def slice_mos(layout, ng):
 # CML stage
 # ------------------------------------------------------------------------------
 # Three columns of rotated npn13G2 (p half west, clock pair in the middle,
-# n half east) in two rows: the track pair at ROW_T over the hold pair. Each
+# n half east) in two rows: the track pair at SLICE_ROW_T over the hold pair. Each
 # terminal leaves its device as a Metal2 line: collector west of the
 # emitter, base east (mirrored in the east column). Internal nets join on
 # Metal3 runs in the channel between the rows.
@@ -196,9 +196,9 @@ def slice_npn(layout, cell, x, y, east):
     slice_place(cell, npn, x, y, pya.DTrans.M45 if east else pya.DTrans.R90)
     sign = -1 if east else 1
     for dy in (-0.4, 0.4):
-        slice_via(cell, 1, x + sign * VIA_C, y + dy)
-        slice_via(cell, 1, x + sign * LINE_B, y + dy)
-    return x + sign * LINE_C, x, x + sign * LINE_B
+        slice_via(cell, 1, x + sign * SLICE_VIA_C, y + dy)
+        slice_via(cell, 1, x + sign * SLICE_LINE_B, y + dy)
+    return x + sign * SLICE_LINE_C, x, x + sign * SLICE_LINE_B
 
 
 def slice_stage(layout, kind, load, shift):
@@ -209,74 +209,74 @@ def slice_stage(layout, kind, load, shift):
         return cell
     cell = layout.create_cell(name)
     m2, m3 = "metal2", "metal3"
-    west, east = -NPN_PITCH, NPN_PITCH
-    tail_top = ROW_T
+    west, east = -SLICE_NPN_PITCH, SLICE_NPN_PITCH
+    tail_top = SLICE_ROW_T
 
     # track row: data pair, and the clock transistor in a latch
-    cw, ew, bw = slice_npn(layout, cell, west, ROW_T, False)
-    ce, ee, be = slice_npn(layout, cell, east, ROW_T, True)
-    slice_vline(cell, m2, ew, RUN_B["xt"] - 0.15, ROW_T, EMIT_W)
-    slice_vline(cell, m2, ee, RUN_B["xt"] - 0.15, ROW_T, EMIT_W)
-    slice_vline(cell, m2, bw, ROW_T - BAR_B, CHANNEL_A)
-    slice_vline(cell, m2, be, ROW_T - BAR_B, CHANNEL_A)
-    bottom_q = ROW_T - BAR_C
+    cw, ew, bw = slice_npn(layout, cell, west, SLICE_ROW_T, False)
+    ce, ee, be = slice_npn(layout, cell, east, SLICE_ROW_T, True)
+    slice_vline(cell, m2, ew, SLICE_RUN_B["xt"] - 0.15, SLICE_ROW_T, SLICE_EMIT_W)
+    slice_vline(cell, m2, ee, SLICE_RUN_B["xt"] - 0.15, SLICE_ROW_T, SLICE_EMIT_W)
+    slice_vline(cell, m2, bw, SLICE_ROW_T - SLICE_BAR_B, SLICE_CHANNEL_A)
+    slice_vline(cell, m2, be, SLICE_ROW_T - SLICE_BAR_B, SLICE_CHANNEL_A)
+    bottom_q = SLICE_ROW_T - SLICE_BAR_C
     if kind == "latch":
-        cc, ec, bc = slice_npn(layout, cell, 0, ROW_T, False)
-        slice_vline(cell, m2, cc, RUN_B["xt"] - 0.15, ROW_T + BAR_C, COLLECTOR_W)
-        slice_vline(cell, m2, bc, RUN_B["ck"] - 0.15, ROW_T + BAR_B)
-        slice_run(cell, RUN_B["xt"], [ew, cc, ee])
-        slice_run(cell, RUN_B["ck"], [bc, CK_JOG])
-        slice_vline(cell, m2, CK_JOG, RUN_C["lower"] - 0.15, RUN_B["ck"] + 0.15)
+        cc, ec, bc = slice_npn(layout, cell, 0, SLICE_ROW_T, False)
+        slice_vline(cell, m2, cc, SLICE_RUN_B["xt"] - 0.15, SLICE_ROW_T + SLICE_BAR_C, SLICE_COLLECTOR_W)
+        slice_vline(cell, m2, bc, SLICE_RUN_B["ck"] - 0.15, SLICE_ROW_T + SLICE_BAR_B)
+        slice_run(cell, SLICE_RUN_B["xt"], [ew, cc, ee])
+        slice_run(cell, SLICE_RUN_B["ck"], [bc, SLICE_CK_JOG])
+        slice_vline(cell, m2, SLICE_CK_JOG, SLICE_RUN_C["lower"] - 0.15, SLICE_RUN_B["ck"] + 0.15)
 
         # hold row
         cw2, ew2, bw2 = slice_npn(layout, cell, west, 0, False)
         cc2, ec2, bc2 = slice_npn(layout, cell, 0, 0, False)
         ce2, ee2, be2 = slice_npn(layout, cell, east, 0, True)
-        slice_vline(cell, m2, ew2, 0, RUN_B["xh"] + 0.15, EMIT_W)
-        slice_vline(cell, m2, ee2, 0, RUN_B["xh"] + 0.15, EMIT_W)
-        slice_vline(cell, m2, cc2, -BAR_C, RUN_B["xh"] + 0.15, COLLECTOR_W)
-        slice_run(cell, RUN_B["xh"], [ew2, cc2, ee2])
-        slice_vline(cell, m2, bw2, -BAR_B, RUN_B["qp"] + 0.15)
-        slice_vline(cell, m2, be2, -BAR_B, RUN_B["qn"] + 0.15)
-        slice_run(cell, RUN_B["qp"], [bw2, ce])
-        slice_run(cell, RUN_B["qn"], [cw, be2])
-        slice_vline(cell, m2, bc2, RUN_C["lower"] - 0.15, BAR_B)
-        bottom_q = -BAR_C
+        slice_vline(cell, m2, ew2, 0, SLICE_RUN_B["xh"] + 0.15, SLICE_EMIT_W)
+        slice_vline(cell, m2, ee2, 0, SLICE_RUN_B["xh"] + 0.15, SLICE_EMIT_W)
+        slice_vline(cell, m2, cc2, -SLICE_BAR_C, SLICE_RUN_B["xh"] + 0.15, SLICE_COLLECTOR_W)
+        slice_run(cell, SLICE_RUN_B["xh"], [ew2, cc2, ee2])
+        slice_vline(cell, m2, bw2, -SLICE_BAR_B, SLICE_RUN_B["qp"] + 0.15)
+        slice_vline(cell, m2, be2, -SLICE_BAR_B, SLICE_RUN_B["qn"] + 0.15)
+        slice_run(cell, SLICE_RUN_B["qp"], [bw2, ce])
+        slice_run(cell, SLICE_RUN_B["qn"], [cw, be2])
+        slice_vline(cell, m2, bc2, SLICE_RUN_C["lower"] - 0.15, SLICE_BAR_B)
+        bottom_q = -SLICE_BAR_C
     else:
-        slice_run(cell, RUN_B["xt"], [ew, 0, ee])
-        tail_top = RUN_B["xt"] + 0.15
+        slice_run(cell, SLICE_RUN_B["xt"], [ew, 0, ee])
+        tail_top = SLICE_RUN_B["xt"] + 0.15
 
     # tail
     mos = slice_mos(layout, 5)
-    slice_place(cell, mos, -2.35, TAIL_Y)
-    drain_y = TAIL_Y + sum(MOS_DRAIN) / 2
+    slice_place(cell, mos, -2.35, SLICE_TAIL_Y)
+    drain_y = SLICE_TAIL_Y + sum(SLICE_MOS_DRAIN) / 2
     slice_via(cell, 1, 0, drain_y, 1, 2)
-    slice_vline(cell, m2, 0, drain_y - 0.4, tail_top, TAIL_W)
-    gate_x, gate_y = -2.35 + MOS_GATE[0], TAIL_Y + MOS_GATE[1]
+    slice_vline(cell, m2, 0, drain_y - 0.4, tail_top, SLICE_TAIL_W)
+    gate_x, gate_y = -2.35 + SLICE_MOS_GATE[0], SLICE_TAIL_Y + SLICE_MOS_GATE[1]
     slice_box(cell, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
-    slice_vline(cell, m2, gate_x, gate_y, RUN_C["vbn"] + 0.15)
-    slice_via(cell, 2, gate_x, RUN_C["vbn"])
+    slice_vline(cell, m2, gate_x, gate_y, SLICE_RUN_C["vbn"] + 0.15)
+    slice_via(cell, 2, gate_x, SLICE_RUN_C["vbn"])
 
     # loads on the collector lines
     resistor = slice_device(layout, "rppd", {"w": "1u", "l": "%su" % load})
-    top_via = LOAD_Y + float(load) + 0.28
+    top_via = SLICE_LOAD_Y + float(load) + 0.28
     for x in (cw, ce):
-        slice_place(cell, resistor, x - 0.5, LOAD_Y)
-        slice_vline(cell, m2, x, bottom_q, LOAD_Y - 0.05, COLLECTOR_W)
-        slice_via(cell, 1, x, LOAD_Y - 0.28)
+        slice_place(cell, resistor, x - 0.5, SLICE_LOAD_Y)
+        slice_vline(cell, m2, x, bottom_q, SLICE_LOAD_Y - 0.05, SLICE_COLLECTOR_W)
+        slice_via(cell, 1, x, SLICE_LOAD_Y - 0.28)
         slice_via(cell, 1, x, top_via)
-        slice_vline(cell, m2, x, top_via - 0.15, TOP_RUN + 0.15, COLLECTOR_W)
-    slice_hline(cell, m3, TOP_RUN, cw - 0.15, ce + 0.15)
-    slice_via(cell, 2, cw, TOP_RUN)
-    slice_via(cell, 2, ce, TOP_RUN)
+        slice_vline(cell, m2, x, top_via - 0.15, SLICE_TOP_RUN + 0.15, SLICE_COLLECTOR_W)
+    slice_hline(cell, m3, SLICE_TOP_RUN, cw - 0.15, ce + 0.15)
+    slice_via(cell, 2, cw, SLICE_TOP_RUN)
+    slice_via(cell, 2, ce, SLICE_TOP_RUN)
 
     # level shift from vcc
     shifter = slice_device(layout, "rppd", {"w": "2u", "l": "%su" % shift})
-    slice_place(cell, shifter, -1, SHIFT_Y)
-    slice_via(cell, 1, 0, SHIFT_Y - 0.28, 2, 1)
-    slice_via(cell, 2, 0, TOP_RUN, 2, 1)
-    slice_vline(cell, m2, 0, TOP_RUN - 0.15, SHIFT_Y - 0.05, 0.8)
-    slice_stack(cell, 0, SHIFT_Y + float(shift) + 0.28, 1, 4, 3, 1)
+    slice_place(cell, shifter, -1, SLICE_SHIFT_Y)
+    slice_via(cell, 1, 0, SLICE_SHIFT_Y - 0.28, 2, 1)
+    slice_via(cell, 2, 0, SLICE_TOP_RUN, 2, 1)
+    slice_vline(cell, m2, 0, SLICE_TOP_RUN - 0.15, SLICE_SHIFT_Y - 0.05, 0.8)
+    slice_stack(cell, 0, SLICE_SHIFT_Y + float(shift) + 0.28, 1, 4, 3, 1)
     return cell
 
 
@@ -306,13 +306,13 @@ def draw_slice(layout):
         "o3": (2, 3, "latch", "1.44", "3.28"),
         "op": (2, 2, "latch", "1.44", "3.28"),
     }
-    row_y = {2: -VSS_BAND[0]}
-    row_y[1] = row_y[2] + STAGE_TOP - STAGE_BOTTOM + ROW_GAP
+    row_y = {2: -SLICE_VSS_BAND[0]}
+    row_y[1] = row_y[2] + SLICE_STAGE_TOP - SLICE_STAGE_BOTTOM + SLICE_ROW_GAP
 
     def at(name, local_x):
         # tile x of a stage's local x; the east half is mirrored
         row, column, _, _, _ = stages[name]
-        centre = STAGE_PITCH * (column + 0.5)
+        centre = SLICE_STAGE_PITCH * (column + 0.5)
         return centre - local_x if column >= 2 else centre + local_x
 
     # stages
@@ -323,16 +323,16 @@ def draw_slice(layout):
 
     # The two rows take lc_p and lc_n in opposite order, so both nets see
     # the same neighbours in all.
-    lc_run = {1: {"lc_p": RUN_C["upper"], "lc_n": RUN_C["lower"], "vbn": RUN_C["vbn"]},
-              2: {"lc_n": RUN_C["upper"], "lc_p": RUN_C["lower"], "vbn": RUN_C["vbn"]}}
+    lc_run = {1: {"lc_p": SLICE_RUN_C["upper"], "lc_n": SLICE_RUN_C["lower"], "vbn": SLICE_RUN_C["vbn"]},
+              2: {"lc_n": SLICE_RUN_C["upper"], "lc_p": SLICE_RUN_C["lower"], "vbn": SLICE_RUN_C["vbn"]}}
 
     # clock lines onto the row's lc runs
     for name, polarity in ck_polarity.items():
         y0 = row_y[stages[name][0]]
         track, hold = ("lc_p", "lc_n") if polarity == "p" else ("lc_n", "lc_p")
         row = stages[name][0]
-        slice_via(tile, 2, at(name, CK_JOG), y0 + lc_run[row][track])
-        slice_via(tile, 2, at(name, LINE_B), y0 + lc_run[row][hold])
+        slice_via(tile, 2, at(name, SLICE_CK_JOG), y0 + lc_run[row][track])
+        slice_via(tile, 2, at(name, SLICE_LINE_B), y0 + lc_run[row][hold])
 
     # row runs of lc and vbn, fed down the middle
     middle = {"lc_p": 49.3, "vbn": 50.0, "lc_n": 50.7}
@@ -342,8 +342,8 @@ def draw_slice(layout):
             slice_via(tile, 2, middle[net], row_y[row] + y)
 
     # data between stages, mirrored into the east half
-    q_p, q_n = NPN_PITCH - LINE_C, LINE_C - NPN_PITCH
-    d_p, d_n = LINE_B - NPN_PITCH, NPN_PITCH - LINE_B
+    q_p, q_n = SLICE_NPN_PITCH - SLICE_LINE_C, SLICE_LINE_C - SLICE_NPN_PITCH
+    d_p, d_n = SLICE_LINE_B - SLICE_NPN_PITCH, SLICE_NPN_PITCH - SLICE_LINE_B
     gap_n, gap_p = 24.4, 25.6
     links = [  # row, run, (stage, local x) or tile x of each end
         (1, 0, ("e1", q_p), ("e2", d_p)),
@@ -372,14 +372,14 @@ def draw_slice(layout):
         for row, run, xs in ends:
             pair = [other for r, n, other in ends if r == row and n // 2 == run // 2]
             span = [min(min(x) for x in pair), max(max(x) for x in pair)]
-            y = row_y[row] + RUN_A[run]
+            y = row_y[row] + SLICE_RUN_A[run]
             slice_hline(tile, m3, y, span[0] - 0.15, span[1] + 0.15)
             for x in xs:
                 slice_via(tile, 2, x, y)
     for x in (gap_n, gap_p):
         for xx in (x, SLICE_WIDTH - x):
-            slice_vline(tile, m2, xx, row_y[2] + RUN_A[2 if x == gap_n else 3] - 0.15,
-                        row_y[1] + RUN_A[2 if x == gap_n else 3] + 0.15)
+            slice_vline(tile, m2, xx, row_y[2] + SLICE_RUN_A[2 if x == gap_n else 3] - 0.15,
+                        row_y[1] + SLICE_RUN_A[2 if x == gap_n else 3] + 0.15)
 
     # outputs down to the south edge
     pins = {}
@@ -387,21 +387,21 @@ def draw_slice(layout):
     for name, port in outputs.items():
         for suffix, local in (("_p", q_p), ("_n", q_n)):
             x = at(name, local)
-            slice_vline(tile, m2, x, 0, row_y[2] - BAR_C + (ROW_T if name == "e" else 0),
-                        COLLECTOR_W)
+            slice_vline(tile, m2, x, 0, row_y[2] - SLICE_BAR_C + (SLICE_ROW_T if name == "e" else 0),
+                        SLICE_COLLECTOR_W)
             pins[port + suffix] = (round(x, 3), 0.0)
 
     # follower on top; the k3 pair runs between two vbn runs
-    strip = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC + 0.5
-    npn_y = strip + NPN_HALF
-    run_lc = npn_y + NPN_HALF + 0.8
+    strip = row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC + 0.5
+    npn_y = strip + SLICE_NPN_HALF
+    run_lc = npn_y + SLICE_NPN_HALF + 0.8
     run_vbn = run_lc + 1.0
-    run_k3p = run_vbn + RUN_PITCH
-    run_k3n = run_k3p + RUN_PITCH
-    run_gate = run_k3n + RUN_PITCH
-    mos_y = run_gate + 0.5 + MOS_DRAIN[1]
+    run_k3p = run_vbn + SLICE_RUN_PITCH
+    run_k3n = run_k3p + SLICE_RUN_PITCH
+    run_gate = run_k3n + SLICE_RUN_PITCH
+    mos_y = run_gate + 0.5 + SLICE_MOS_DRAIN[1]
     height = mos_y + 3.9
-    vcc_y = row_y[1] + VCC_BAND[1] + FOLLOWER_VCC - 1.5
+    vcc_y = row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC - 1.5
     follower = slice_mos(layout, 16)
     mos_x, npn_x = 34.5, 29.0
     mos_width = 0.88 * 16 + 0.3
@@ -412,34 +412,34 @@ def draw_slice(layout):
         # npn: collector down to vcc, base up to k3, emitter to lc
         npn = slice_device(layout, "npn13G2", {"Nx": 1})
         slice_place(tile, npn, fx(npn_x), npn_y, pya.DTrans.M45 if east else pya.DTrans.R90)
-        xc, xe, xb = fx(npn_x + LINE_C), fx(npn_x), fx(npn_x + LINE_B)
+        xc, xe, xb = fx(npn_x + SLICE_LINE_C), fx(npn_x), fx(npn_x + SLICE_LINE_B)
         for dy in (-0.4, 0.4):
-            slice_via(tile, 1, fx(npn_x + VIA_C), npn_y + dy)
+            slice_via(tile, 1, fx(npn_x + SLICE_VIA_C), npn_y + dy)
             slice_via(tile, 1, xb, npn_y + dy)
-        slice_vline(tile, m2, xc, npn_y - NPN_HALF, npn_y + BAR_C, COLLECTOR_W)
-        xv = fx(npn_x + LINE_C - 0.35)
-        slice_vline(tile, m2, xv, vcc_y - 0.5, npn_y - NPN_HALF + 0.3, FOLLOWER_W)
+        slice_vline(tile, m2, xc, npn_y - SLICE_NPN_HALF, npn_y + SLICE_BAR_C, SLICE_COLLECTOR_W)
+        xv = fx(npn_x + SLICE_LINE_C - 0.35)
+        slice_vline(tile, m2, xv, vcc_y - 0.5, npn_y - SLICE_NPN_HALF + 0.3, SLICE_FOLLOWER_W)
         slice_stack(tile, xv, vcc_y, 2, 4, 2, 2)
-        slice_vline(tile, m2, xe, npn_y, run_lc + 0.5, FOLLOWER_W)
+        slice_vline(tile, m2, xe, npn_y, run_lc + 0.5, SLICE_FOLLOWER_W)
         k3 = run_k3n if east else run_k3p
-        slice_vline(tile, m2, xb, npn_y - BAR_B, k3 + 0.15)
+        slice_vline(tile, m2, xb, npn_y - SLICE_BAR_B, k3 + 0.15)
         slice_via(tile, 2, xb, k3)
 
         # source transistor, turned over so that its drain faces the runs
         slice_place(tile, follower, fx(mos_x), mos_y,
                     pya.DTrans.R180 if east else pya.DTrans.M0)
         drain_x = fx(mos_x + mos_width / 2)
-        drain_y = mos_y - sum(MOS_DRAIN) / 2
+        drain_y = mos_y - sum(SLICE_MOS_DRAIN) / 2
         slice_via(tile, 1, drain_x, drain_y, 2, 2)
-        slice_vline(tile, m2, drain_x, run_lc - 0.5, drain_y + 0.4, FOLLOWER_W)
-        gate_x, gate_y = fx(mos_x + MOS_GATE[0]), mos_y - MOS_GATE[1]
+        slice_vline(tile, m2, drain_x, run_lc - 0.5, drain_y + 0.4, SLICE_FOLLOWER_W)
+        gate_x, gate_y = fx(mos_x + SLICE_MOS_GATE[0]), mos_y - SLICE_MOS_GATE[1]
         slice_box(tile, m2, gate_x - 0.2, gate_y - 0.2, gate_x + 0.2, gate_y + 0.2)
         slice_vline(tile, m2, gate_x, run_gate - 0.15, gate_y)
         slice_via(tile, 2, gate_x, run_gate)
 
         # lc run to the middle line
         lc = middle["lc_n" if east else "lc_p"]
-        slice_hline(tile, m3, run_lc, min(xe, lc) - 0.5, max(xe, lc) + 0.5, FOLLOWER_W)
+        slice_hline(tile, m3, run_lc, min(xe, lc) - 0.5, max(xe, lc) + 0.5, SLICE_FOLLOWER_W)
         slice_via(tile, 2, xe, run_lc, 2, 2)
         slice_via(tile, 2, drain_x, run_lc, 2, 2)
         slice_via(tile, 2, lc, run_lc)
@@ -453,15 +453,15 @@ def draw_slice(layout):
     for port, name, local in (("te_p", "e1", d_p), ("te_n", "e1", d_n),
                               ("to_p", "o1", d_p), ("to_n", "o1", d_n)):
         x = at(name, local)
-        slice_vline(tile, m2, x, row_y[1] + CHANNEL_A - 0.1, height)
+        slice_vline(tile, m2, x, row_y[1] + SLICE_CHANNEL_A - 0.1, height)
         pins[port] = (round(x, 3), round(height, 3))
 
     # rails and crossing runs
     rails = {
-        "vss": [(row_y[row] + VSS_BAND[0], row_y[row] + VSS_BAND[1]) for row in (2, 1)]
+        "vss": [(row_y[row] + SLICE_VSS_BAND[0], row_y[row] + SLICE_VSS_BAND[1]) for row in (2, 1)]
                + [(height - 6.0, height)],
-        "vcc": [(row_y[2] + VCC_BAND[0], row_y[2] + VCC_BAND[1]),
-                (row_y[1] + VCC_BAND[0], row_y[1] + VCC_BAND[1] + FOLLOWER_VCC)],
+        "vcc": [(row_y[2] + SLICE_VCC_BAND[0], row_y[2] + SLICE_VCC_BAND[1]),
+                (row_y[1] + SLICE_VCC_BAND[0], row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC)],
     }
     for bands in rails.values():
         for y1, y2 in bands:
@@ -482,9 +482,9 @@ def draw_slice(layout):
 
     places = {"width": SLICE_WIDTH, "height": round(height, 3)}
     places.update(pins)
-    places["k3_p"] = (round(run_k3p, 3), RUN_W)
-    places["k3_n"] = (round(run_k3n, 3), RUN_W)
-    places["vbn"] = [(round(run_vbn, 3), RUN_W), (round(run_gate, 3), RUN_W)]
+    places["k3_p"] = (round(run_k3p, 3), SLICE_RUN_W)
+    places["k3_n"] = (round(run_k3n, 3), SLICE_RUN_W)
+    places["vbn"] = [(round(run_vbn, 3), SLICE_RUN_W), (round(run_gate, 3), SLICE_RUN_W)]
     for net, bands in rails.items():
         places[net] = [(round((a + b) / 2, 3), round(b - a, 3)) for a, b in bands]
     return tile, places
