@@ -12,7 +12,7 @@ import pya
 # level-shift resistors) with its latch clock follower, as the cell
 # output_core_slice. Every figure is in um, in the tile's own coordinates.
 
-SLICE_LAYERS       = {
+SLICE_LAYERS = {
     "poly":    (5, 0),
     "cont":    (6, 0),
     "metal1":  (8, 0),
@@ -69,7 +69,6 @@ SLICE_CK_JOG       = 3.5
 # supply rails of a stage row, against its own origin
 SLICE_VSS_BAND     = (-21.5, -15.5)
 SLICE_VCC_BAND     = (20.15, 26.15)
-SLICE_FOLLOWER_VCC = 2.0
 
 
 # ------------------------------------------------------------------------------
@@ -391,17 +390,17 @@ def draw_slice(layout):
                         SLICE_COLLECTOR_W)
             pins[port + suffix] = (round(x, 3), 0.0)
 
-    # follower on top; the k3 pair runs between two vbn runs
-    strip = row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC + 0.5
-    npn_y = strip + SLICE_NPN_HALF
-    run_lc = npn_y + SLICE_NPN_HALF + 0.8
+    # follower on top, its npn beside the source transistor over the runs;
+    # the k3 pair runs between two vbn runs
+    run_lc = row_y[1] + SLICE_VCC_BAND[1] + 1.1
     run_vbn = run_lc + 1.0
     run_k3p = run_vbn + SLICE_RUN_PITCH
     run_k3n = run_k3p + SLICE_RUN_PITCH
     run_gate = run_k3n + SLICE_RUN_PITCH
     mos_y = run_gate + 0.5 + SLICE_MOS_DRAIN[1]
+    npn_y = mos_y - SLICE_MOS_DRAIN[1] + 0.3 + SLICE_NPN_HALF
     height = mos_y + 3.9
-    vcc_y = row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC - 1.5
+    vcc_y = row_y[1] + SLICE_VCC_BAND[1] - 1.0
     follower = slice_mos(layout, 16)
     mos_x, npn_x = 34.5, 29.0
     mos_width = 0.88 * 16 + 0.3
@@ -409,7 +408,7 @@ def draw_slice(layout):
         def fx(x):
             return SLICE_WIDTH - x if east else x
 
-        # npn: collector down to vcc, base up to k3, emitter to lc
+        # npn: collector down to vcc, base down to k3, emitter down to lc
         npn = slice_device(layout, "npn13G2", {"Nx": 1})
         slice_place(tile, npn, fx(npn_x), npn_y, pya.DTrans.M45 if east else pya.DTrans.R90)
         xc, xe, xb = fx(npn_x + SLICE_LINE_C), fx(npn_x), fx(npn_x + SLICE_LINE_B)
@@ -420,9 +419,9 @@ def draw_slice(layout):
         xv = fx(npn_x + SLICE_LINE_C - 0.35)
         slice_vline(tile, m2, xv, vcc_y - 0.5, npn_y - SLICE_NPN_HALF + 0.3, SLICE_FOLLOWER_W)
         slice_stack(tile, xv, vcc_y, 2, 4, 2, 2)
-        slice_vline(tile, m2, xe, npn_y, run_lc + 0.5, SLICE_FOLLOWER_W)
+        slice_vline(tile, m2, xe, run_lc - 0.5, npn_y, SLICE_FOLLOWER_W)
         k3 = run_k3n if east else run_k3p
-        slice_vline(tile, m2, xb, npn_y - SLICE_BAR_B, k3 + 0.15)
+        slice_vline(tile, m2, xb, k3 - 0.15, npn_y + SLICE_BAR_B)
         slice_via(tile, 2, xb, k3)
 
         # source transistor, turned over so that its drain faces the runs
@@ -461,7 +460,7 @@ def draw_slice(layout):
         "vss": [(row_y[row] + SLICE_VSS_BAND[0], row_y[row] + SLICE_VSS_BAND[1]) for row in (2, 1)]
                + [(height - 6.0, height)],
         "vcc": [(row_y[2] + SLICE_VCC_BAND[0], row_y[2] + SLICE_VCC_BAND[1]),
-                (row_y[1] + SLICE_VCC_BAND[0], row_y[1] + SLICE_VCC_BAND[1] + SLICE_FOLLOWER_VCC)],
+                (row_y[1] + SLICE_VCC_BAND[0], row_y[1] + SLICE_VCC_BAND[1])],
     }
     for bands in rails.values():
         for y1, y2 in bands:
