@@ -1072,3 +1072,14 @@ else:
         core(top)
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
+
+# picture in the kit's layer colours
+if png:
+    view = pya.LayoutView()
+    view.load_layout(output)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, 1000, 1000)
