@@ -688,9 +688,12 @@ def draw_slice(layout):
 
 PITCH   = 100.0
 WIDTH   = 3 * PITCH
-PADN    = (0.0, 4.5)
-PADP    = (11.0, 15.5)
+LOWER   = (0.0, 4.5)
+UPPER   = (11.0, 15.5)
 PAD_SPAN = (5.0, 293.5)
+# The pad rails change places at two points, so that padp and padn each run
+# in the far band under about half of the collector width.
+TWISTS  = (51.85, 200.0)
 Y_DATA  = 20.0
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
@@ -713,8 +716,8 @@ BASES = {
              (1, "inner"): "op%d_p", (1, "outer"): "op%d_n"},
 }
 # A main cell steers a set bit into padn, a tap cell into padp.
-SET_RAIL = {"main": PADN, "tap": PADP}
-UNSET_RAIL = {"main": PADP, "tap": PADN}
+SET_PAD = {"main": "padn", "tap": "padp"}
+UNSET_PAD = {"main": "padp", "tap": "padn"}
 FOLLOWER_TRACK = {"main": {-1: "k2_p", 1: "k2_n"}, "tap": {-1: "k2_n", 1: "k2_p"}}
 DROP_WIDTH = {"main": 2.7, "tap": 1.2}
 CHANNEL_NETS = ["ms1", "ms2", "ms3", "mt1", "mt2", "mt3"]
@@ -775,7 +778,8 @@ def column(cell, kind, slice_index, x0, devices):
             # add to the pad nets at twice the area capacitance.
             cx0, cbot, cx1, ctop = q["collector"]
             net = BASES[kind][(side, position)]
-            rail = SET_RAIL[kind] if net.endswith("_p") else UNSET_RAIL[kind]
+            pad = SET_PAD[kind] if net.endswith("_p") else UNSET_PAD[kind]
+            rail = band(pad, cx0)
             via_array(cell, 1, cx0 + 0.06, cbot + 0.06, cx1 - 0.06, ctop - 0.06)
             rect(cell, "Metal2", cx0, cbot, cx1, ctop)
             drop = DROP_WIDTH[kind]
@@ -889,6 +893,40 @@ def column(cell, kind, slice_index, x0, devices):
 # Cell row
 # ------------------------------------------------------------------------------
 
+def band(pad, x):
+    """Band of a pad rail at x: padp runs in the upper band west of the
+    first twist and east of the second."""
+    upper = "padn" if TWISTS[0] < x < TWISTS[1] else "padp"
+    return UPPER if pad == upper else LOWER
+
+
+def pad_rails(cell):
+    """Both pad rails on Metal5 with their twists; at a twist the rail that
+    climbs crosses under the other on Metal3."""
+    ends = [PAD_SPAN[0]] + [t for t in TWISTS] + [PAD_SPAN[1]]
+    for i in range(3):
+        west, east = ends[i], ends[i + 1]
+        for pad in ("padp", "padn"):
+            y0, y1 = band(pad, (west + east) / 2)
+            x0 = west if i == 0 else (west - 1.0 if (y0, y1) == LOWER else west + 3.0)
+            x1 = east if i == 2 else (east + 1.0 if (y0, y1) == UPPER else east - 3.0)
+            rail(cell, pad, y0, y1, x0, x1)
+    for xt in TWISTS:
+        # falling rail: Metal4 from the upper band to the lower one
+        rect(cell, "Metal4", xt - 1.0, LOWER[0] + 0.3, xt + 1.0, UPPER[1] - 0.3)
+        for y0, y1 in (LOWER, UPPER):
+            via_array(cell, 4, xt - 0.94, y0 + 0.36, xt + 0.94, y1 - 0.36)
+        # climbing rail: Metal4 up into the gap, across the falling one on
+        # Metal3, and Metal4 up into the upper band
+        gap = (LOWER[1] + 1.5, UPPER[0] - 1.5)
+        for x, y0, y1 in ((xt - 4.0, LOWER[0] + 0.3, gap[1]), (xt + 4.0, gap[0], UPPER[1] - 0.3)):
+            rect(cell, "Metal4", x - 1.0, y0, x + 1.0, y1)
+            stack(cell, 3, 4, x, (gap[0] + gap[1]) / 2, 2.0, gap[1] - gap[0])
+        via_array(cell, 4, xt - 4.94, LOWER[0] + 0.36, xt - 3.06, LOWER[1] - 0.36)
+        via_array(cell, 4, xt + 3.06, UPPER[0] + 0.36, xt + 4.94, UPPER[1] - 0.36)
+        rect(cell, "Metal3", xt - 5.0, gap[0], xt + 5.0, gap[1])
+
+
 def rail(cell, net, y0, y1, x0=0.0, x1=WIDTH):
     rect(cell, "Metal5", x0, y0, x1, y1)
     label(cell, 5, net, (x0 + x1) / 2, (y0 + y1) / 2)
@@ -898,24 +936,24 @@ def termination(cell):
     """Both 50 ohm loads at the middle of the south edge, mirrored about the
     vcc strip between them, each with its pad head under its own rail."""
     x0 = WIDTH / 2 - 6.0
-    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, PADN[1])
-    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, PADP[0], 0, True)
-    rect(cell, "Metal1", x0 + 0.02, PADN[1] + 2.19, x0 + 11.98, PADP[0] - 2.19)
-    for y0, y1 in ((PADN[1] - 2.5, PADN[1] - 0.13), (PADP[0] + 0.13, PADP[0] + 2.5)):
+    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, LOWER[1])
+    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, UPPER[0], 0, True)
+    rect(cell, "Metal1", x0 + 0.02, LOWER[1] + 2.19, x0 + 11.98, UPPER[0] - 2.19)
+    for y0, y1 in ((LOWER[1] - 2.5, LOWER[1] - 0.13), (UPPER[0] + 0.13, UPPER[0] + 2.5)):
         rect(cell, "Metal1", x0 - 1.0, y0, x0 + 13.0, y1)
         for sx in (x0 + 0.2, x0 + 11.8):
             stack(cell, 1, 5, sx, (y0 + y1) / 2, 2.2, y1 - y0)
 
     # vcc from the row rail, Metal2 and Metal3 under the padp rail
     gx0, gx1 = x0 + 2.0, x0 + 10.0
-    top = PADP[1] + 0.6
+    top = UPPER[1] + 0.6
     rect(cell, "Metal4", x0 + 2.8, top, x0 + 13.0, VCC_RAIL[1])
     via_array(cell, 4, x0 + 2.86, VCC_RAIL[0] + 0.06, x0 + 12.94, VCC_RAIL[1] - 0.06)
     stack(cell, 2, 4, (x0 + 2.8 + gx1) / 2, top + 0.5, gx1 - x0 - 2.8, 1.0)
-    rect(cell, "Metal2", gx0, PADN[1] + 2.3, gx1, top + 1.0)
-    rect(cell, "Metal3", gx0, PADN[1] + 2.3, gx1, top + 1.0)
-    via_array(cell, 1, gx0 + 0.06, PADN[1] + 2.36, gx1 - 0.06, PADP[0] - 2.36)
-    via_array(cell, 2, gx0 + 0.06, PADN[1] + 2.36, gx1 - 0.06, PADP[0] - 2.36)
+    rect(cell, "Metal2", gx0, LOWER[1] + 2.3, gx1, top + 1.0)
+    rect(cell, "Metal3", gx0, LOWER[1] + 2.3, gx1, top + 1.0)
+    via_array(cell, 1, gx0 + 0.06, LOWER[1] + 2.36, gx1 - 0.06, UPPER[0] - 2.36)
+    via_array(cell, 2, gx0 + 0.06, LOWER[1] + 2.36, gx1 - 0.06, UPPER[0] - 2.36)
 
 
 def cell_row(cell, data_labels=True):
@@ -932,8 +970,7 @@ def cell_row(cell, data_labels=True):
             lines.update(column(cell, kind, k, x0, devices))
 
     # pad rails and termination
-    rail(cell, "padn", *PADN, *PAD_SPAN)
-    rail(cell, "padp", *PADP, *PAD_SPAN)
+    pad_rails(cell)
     termination(cell)
 
     # supplies: vcc over the followers, vss over the source rows
