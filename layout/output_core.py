@@ -221,7 +221,8 @@ def slice_stage(layout, kind, load, shift):
     bottom_q = SLICE_ROW_T - SLICE_BAR_C
     if kind == "latch":
         cc, ec, bc = slice_npn(layout, cell, 0, SLICE_ROW_T, False)
-        slice_vline(cell, m2, cc, SLICE_RUN_B["xt"] - 0.15, SLICE_ROW_T + SLICE_BAR_C, SLICE_COLLECTOR_W)
+        slice_vline(cell, m2, cc, SLICE_RUN_B["xt"] - 0.15, SLICE_ROW_T + SLICE_BAR_C,
+                    SLICE_COLLECTOR_W)
         slice_vline(cell, m2, bc, SLICE_RUN_B["ck"] - 0.15, SLICE_ROW_T + SLICE_BAR_B)
         slice_run(cell, SLICE_RUN_B["xt"], [ew, cc, ee])
         slice_run(cell, SLICE_RUN_B["ck"], [bc, SLICE_CK_JOG])
@@ -322,16 +323,16 @@ def draw_slice(layout):
 
     # The two rows take lc_p and lc_n in opposite order, so both nets see
     # the same neighbours in all.
-    lc_run = {1: {"lc_p": SLICE_RUN_C["upper"], "lc_n": SLICE_RUN_C["lower"], "vbn": SLICE_RUN_C["vbn"]},
-              2: {"lc_n": SLICE_RUN_C["upper"], "lc_p": SLICE_RUN_C["lower"], "vbn": SLICE_RUN_C["vbn"]}}
+    upper, lower, vbn = SLICE_RUN_C["upper"], SLICE_RUN_C["lower"], SLICE_RUN_C["vbn"]
+    lc_run = {1: {"lc_p": upper, "lc_n": lower, "vbn": vbn},
+              2: {"lc_n": upper, "lc_p": lower, "vbn": vbn}}
 
     # clock lines onto the row's lc runs
     for name, polarity in ck_polarity.items():
-        y0 = row_y[stages[name][0]]
-        track, hold = ("lc_p", "lc_n") if polarity == "p" else ("lc_n", "lc_p")
         row = stages[name][0]
-        slice_via(tile, 2, at(name, SLICE_CK_JOG), y0 + lc_run[row][track])
-        slice_via(tile, 2, at(name, SLICE_LINE_B), y0 + lc_run[row][hold])
+        track, hold = ("lc_p", "lc_n") if polarity == "p" else ("lc_n", "lc_p")
+        slice_via(tile, 2, at(name, SLICE_CK_JOG), row_y[row] + lc_run[row][track])
+        slice_via(tile, 2, at(name, SLICE_LINE_B), row_y[row] + lc_run[row][hold])
 
     # row runs of lc and vbn, fed down the middle
     middle = {"lc_p": 49.3, "vbn": 50.0, "lc_n": 50.7}
@@ -375,19 +376,19 @@ def draw_slice(layout):
             slice_hline(tile, m3, y, span[0] - 0.15, span[1] + 0.15)
             for x in xs:
                 slice_via(tile, 2, x, y)
-    for x in (gap_n, gap_p):
+    for x, run in ((gap_n, 2), (gap_p, 3)):
         for xx in (x, SLICE_WIDTH - x):
-            slice_vline(tile, m2, xx, row_y[2] + SLICE_RUN_A[2 if x == gap_n else 3] - 0.15,
-                        row_y[1] + SLICE_RUN_A[2 if x == gap_n else 3] + 0.15)
+            slice_vline(tile, m2, xx, row_y[2] + SLICE_RUN_A[run] - 0.15,
+                        row_y[1] + SLICE_RUN_A[run] + 0.15)
 
     # outputs down to the south edge
     pins = {}
     outputs = {"e": "e", "ep": "ep", "o3": "o", "op": "op"}
     for name, port in outputs.items():
+        top = row_y[2] - SLICE_BAR_C + (SLICE_ROW_T if name == "e" else 0)
         for suffix, local in (("_p", q_p), ("_n", q_n)):
             x = at(name, local)
-            slice_vline(tile, m2, x, 0, row_y[2] - SLICE_BAR_C + (SLICE_ROW_T if name == "e" else 0),
-                        SLICE_COLLECTOR_W)
+            slice_vline(tile, m2, x, 0, top, SLICE_COLLECTOR_W)
             pins[port + suffix] = (round(x, 3), 0.0)
 
     # follower on top, its npn beside the source transistor over the runs;
