@@ -731,10 +731,10 @@ TRACKS = {
     "k2_n":       Y_DATA + 6.0,
 }
 XMS_SHIFT = 50.0    # main source centred in the slice, under both columns
-MS_STRAPS = (33.0, 37.0)
+MS_STRAPS = (34.0, 37.6)
 MS_PORT   = 68.0
 MT_PORT   = 3.0     # from the tap column centre
-VSS_STACKS = (26.5, 35.0, 44.5, 59.0, 66.0, 70.8)
+VSS_STACKS = (26.5, 44.5, 59.0, 66.0, 70.8)
 
 # Metal4 feeds from the row's supply rails up to the tile's, clear of the
 # tile's own Metal4
@@ -826,16 +826,16 @@ def column(cell, kind, slice_index, x0, devices):
         track = TRACKS[FOLLOWER_TRACK[kind][side]]
         rect(cell, "Metal1", bx0, track - 0.3, bx1, btop)
         stack(cell, 1, 3, fx, track, 0.6, 0.6)
-        stack(cell, 2, 4, fx, Y_CLOCK, 0.6, 0.6)
-        stack(cell, 3, 4, fx, Y_CLOCK + 4.3, 0.6, 0.8)
+        stack(cell, 2, 4, fx, Y_CLOCK, 1.0, 1.0)
+        stack(cell, 3, 4, fx, Y_CLOCK + 4.3, 1.0, 0.8)
         run(cell, 3, fx, Y_CLOCK + 4.3, clock_base, Y_CLOCK + 4.3, 0.8)
 
         source_info = devices["follower"]
         width = source_info["right"] - source_info["left"]
         left = x(side, source_edge) if side < 0 else x(side, source_edge) - width
         source = place(cell, source_info, left - source_info["left"], Y_FOLLOW)
-        run(cell, 4, fx, Y_CLOCK, fx, bus_y(source, "bus_b"), 0.6)
-        stack(cell, 3, 4, fx, bus_y(source, "bus_b"), 0.6, 3.0)
+        run(cell, 4, fx, Y_CLOCK, fx, bus_y(source, "bus_b"), 1.0)
+        stack(cell, 3, 4, fx, bus_y(source, "bus_b"), 1.0, 3.0)
         for u in (source_edge - 0.6, source_edge - width + 0.6):
             stack(cell, 3, 5, x(side, u), bus_y(source, "bus_a"), 0.8, 3.0)
         gate_x = x(side, source_edge - width / 2 + 1.0)
@@ -855,9 +855,9 @@ def column(cell, kind, slice_index, x0, devices):
         source = place(cell, source_info, x0 + XMS_SHIFT - half - source_info["left"], Y_SOURCE)
         gate_tap(cell, source, x0 + XMS_SHIFT - 3.0, TRACKS["vbn_main"])
         for sx in MS_STRAPS:
-            run(cell, 4, x0 + sx, bus_y(cascode, "bus_b"), x0 + sx, bus_y(source, "bus_b"), 1.6)
-            stack(cell, 3, 4, x0 + sx, bus_y(cascode, "bus_b"), 1.6, 3.0)
-            stack(cell, 3, 4, x0 + sx, bus_y(source, "bus_b"), 1.6, 3.0)
+            run(cell, 4, x0 + sx, bus_y(cascode, "bus_b"), x0 + sx, bus_y(source, "bus_b"), 2.4)
+            stack(cell, 3, 4, x0 + sx, bus_y(cascode, "bus_b"), 2.4, 3.0)
+            stack(cell, 3, 4, x0 + sx, bus_y(source, "bus_b"), 2.4, 3.0)
         for sx in VSS_STACKS:
             stack(cell, 3, 5, x0 + sx, bus_y(source, "bus_a"), 0.8, 3.0)
         port_x = x0 + MS_PORT
@@ -879,10 +879,10 @@ def column(cell, kind, slice_index, x0, devices):
     stack(cell, 3, 4, port_x, port_track, 0.6, 0.5)
     run(cell, 3, port_x, port_track, WIDTH, port_track, 0.5)
     for side in (-1, 1):
-        tx = x(side, 1.0)
-        run(cell, 4, tx, Y_CLOCK, tx, bus_y(tail, "bus_a"), 1.6)
-        stack(cell, 3, 4, tx, Y_CLOCK, 1.6, 4.0)
-        stack(cell, 3, 4, tx, bus_y(tail, "bus_a"), 1.6, 3.0)
+        tx = x(side, 1.4)
+        run(cell, 4, tx, Y_CLOCK, tx, bus_y(tail, "bus_a"), 2.4)
+        stack(cell, 3, 4, tx, Y_CLOCK, 2.4, 4.0)
+        stack(cell, 3, 4, tx, bus_y(tail, "bus_a"), 2.4, 3.0)
 
     # substrate tie
     device(cell, "ptap1", {"w": "1u", "l": "1u"}, ptap[0] - 0.5, ptap[1] - 0.5)
