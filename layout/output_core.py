@@ -781,10 +781,9 @@ def column(cell, kind, slice_index, x0, devices):
             net = BASES[kind][(side, position)]
             pad = SET_PAD[kind] if net.endswith("_p") else UNSET_PAD[kind]
             rail = band(pad, cx0)
-            via_array(cell, 1, cx0 + 0.06, cbot + 0.06, cx1 - 0.06, ctop - 0.06)
-            rect(cell, "Metal2", cx0, cbot, cx1, ctop)
             drop = DROP_WIDTH[kind]
             xd = (cx0 + cx1) / 2
+            via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
             rect(cell, "Metal2", xd - drop / 2, rail[0] + 0.5, xd + drop / 2, ctop)
             stack(cell, 2, 5, xd, (rail[0] + rail[1]) / 2, drop, rail[1] - rail[0] - 1.0)
             bx0, bbot, bx1, _ = q["base"]
@@ -793,11 +792,11 @@ def column(cell, kind, slice_index, x0, devices):
             stack(cell, 1, 4, xb, Y_DATA + 3.9, 1.0, 0.8)
             lines[xb] = BASES[kind][(side, position)] % k
             ex0, ey0, ex1, ey1 = q["emitter"]
-            via_array(cell, 2, ex0 + 0.06, ey0 + 0.06, ex1 - 0.06, ey1 - 0.06)
+            via_array(cell, 2, ex0 + 0.06, Y_DATA - 0.24, ex1 - 0.06, ey1 - 0.06)
 
         # emitter bus of the pair, kept off the collectors below it, and the
         # clock collector dropping onto it
-        rect(cell, "Metal3", x(side, inner - core_data / 2), Y_DATA - 0.7,
+        rect(cell, "Metal3", x(side, inner - core_data / 2), Y_DATA - 0.3,
              x(side, outer + core_data / 2), Y_DATA + 2.6)
         origin = x(side, drop_out - 0.925)
         clock = npn(cell, nx_clock, origin, Y_CLOCK, *data_trans)
@@ -805,8 +804,8 @@ def column(cell, kind, slice_index, x0, devices):
         rect(cell, "Metal1", cx0, Y_DATA + 6.6, cx1, cbot + 0.1)
         dx0, dx1 = sorted((x(side, drop_u - drop_half), x(side, drop_u + drop_half)))
         via_array(cell, 1, max(dx0, cx0) + 0.06, Y_DATA + 6.66, min(dx1, cx1) - 0.06, Y_DATA + 7.24)
-        rect(cell, "Metal2", dx0, Y_DATA - 0.7, dx1, Y_DATA + 7.3)
-        via_array(cell, 2, dx0 + 0.06, Y_DATA - 0.64, dx1 - 0.06, Y_DATA + 2.54)
+        rect(cell, "Metal2", dx0, Y_DATA - 0.3, dx1, Y_DATA + 7.3)
+        via_array(cell, 2, dx0 + 0.06, Y_DATA - 0.24, dx1 - 0.06, Y_DATA + 2.54)
         ex0, ey0, ex1, ey1 = clock["emitter"]
         via_array(cell, 2, ex0 + 0.06, ey0 + 0.06, ex1 - 0.06, ey1 - 0.06)
         bx0, _, bx1, btop = clock["base"]
