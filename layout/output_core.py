@@ -733,13 +733,13 @@ TRACKS = {
 XMS_SHIFT = 50.0    # main source centred in the slice, under both columns
 MS_STRAPS = (34.0, 37.6)
 MS_PORT   = 68.0
-MT_PORT   = 3.0     # from the tap column centre
+MT_PORT   = 0.0     # from the tap column centre, clear of both data pairs
 VSS_STACKS = (26.5, 44.5, 59.0, 66.0, 70.8)
 
 # Metal4 feeds from the row's supply rails up to the tile's, clear of the
 # tile's own Metal4
-VCC_FEEDS = ((13.5, 17.4), (29.6, 31.9), (83.6, 86.6))
-VSS_FEED  = (52.9, 57.5)
+VCC_FEEDS = ((98.4, 101.6),)
+VSS_FEED  = (47.5, 52.5)
 DATA_TRACKS = ["e_n", "e_p", "ep_n", "ep_p", "op_p", "op_n", "o_p", "o_n"]
 
 
@@ -835,8 +835,7 @@ def column(cell, kind, slice_index, x0, devices):
         source = place(cell, source_info, left - source_info["left"], Y_FOLLOW)
         run(cell, 4, fx, Y_CLOCK, fx, bus_y(source, "bus_b"), 1.0)
         stack(cell, 3, 4, fx, bus_y(source, "bus_b"), 1.0, 3.0)
-        for u in (source_edge - 0.6, source_edge - width + 0.6):
-            stack(cell, 3, 5, x(side, u), bus_y(source, "bus_a"), 0.8, 3.0)
+        stack(cell, 3, 5, x(side, source_edge - width + 0.6), bus_y(source, "bus_a"), 0.8, 3.0)
         gate_x = x(side, source_edge - width / 2 + 1.0)
         gate_tap(cell, source, gate_x, TRACKS["vbn_follow"])
 
@@ -873,7 +872,7 @@ def column(cell, kind, slice_index, x0, devices):
         stack(cell, 3, 4, port_x, bus_y(cascode, "bus_b"), 0.6, 3.0)
         port_track = Y_CHANNEL + CHANNEL_NETS.index("mt%d" % k) * TRACK
         tail = cascode
-        ptap = (c, Y_SOURCE + 2.45)
+        ptap = (c + 2.5, Y_SOURCE + 2.45)
     run(cell, 4, port_x, bus_y(cascode if kind == "tap" else source, "bus_b"), port_x, port_track, 0.6)
     stack(cell, 3, 4, port_x, port_track, 0.6, 0.5)
     run(cell, 3, port_x, port_track, WIDTH, port_track, 0.5)
@@ -1026,15 +1025,21 @@ def core(cell):
         x0 = (k - 1) * PITCH
         cell.insert(pya.DCellInstArray(tile.cell_index(), pya.DTrans(x0, y_tile)))
 
-        # outputs down to the switch bases
-        for i, pin in enumerate(DATA_TRACKS):
+        # outputs down to the switch bases; the shorter run of a pair goes
+        # on past its pin to the length of the other
+        def span(pin):
             stem, polarity = pin.split("_")
-            xl = lines["%s%d_%s" % (stem, k, polarity)]
-            xp = x0 + places[pin][0]
+            return x0 + places[pin][0], lines["%s%d_%s" % (stem, k, polarity)]
+
+        for i, pin in enumerate(DATA_TRACKS):
+            xp, xl = span(pin)
+            other = pin[:-1] + ("n" if pin.endswith("p") else "p")
+            extra = max(0.0, abs(span(other)[1] - span(other)[0]) - abs(xl - xp))
+            end = xp + extra * (1 if xp > xl else -1)
             y = first + i * TRACK
             run(cell, 2, xp, y, xp, y_tile + 0.12, 0.24)
             stack(cell, 2, 3, xp, y, 0.42, 0.5)
-            run(cell, 3, xp, y, xl, y, 0.5)
+            run(cell, 3, end, y, xl, y, 0.5)
             stack(cell, 3, 4, xl, y, 0.6, 0.5)
             run(cell, 4, xl, Y_DATA + 3.9, xl, y, 0.6)
 
@@ -1046,15 +1051,19 @@ def core(cell):
         # supplies up to the tile's lowest rails
         vcc = places["vcc"][0]
         vcc_band = (y_tile + vcc[0] - vcc[1] / 2 + 0.2, y_tile + vcc[0] + vcc[1] / 2 - 0.2)
+        # vcc feeds only on the slice edges: inside a tile they would run
+        # over the data lines on one side of a pair. Via4 sits between the
+        # follower collector stacks that a feed covers.
         for a, b in VCC_FEEDS:
+            if x0 + b > WIDTH:
+                continue
             rect(cell, "Metal4", x0 + a, VCC_RAIL[1] - 3.0, x0 + b, vcc_band[1])
-            via_array(cell, 4, x0 + a + 0.06, VCC_RAIL[1] - 2.94, x0 + b - 0.06, VCC_RAIL[1] - 0.06)
-            via_array(cell, 4, x0 + a + 0.06, vcc_band[0], x0 + b - 0.06, vcc_band[1])
+            via_array(cell, 4, x0 + a + 0.7, VCC_RAIL[1] - 2.94, x0 + b - 0.7, VCC_RAIL[1] - 0.06)
+            via_array(cell, 4, x0 + a + 0.7, vcc_band[0], x0 + b - 0.7, vcc_band[1])
         vss = places["vss"][0]
         vss_band = (y_tile + vss[0] - vss[1] / 2 + 0.2, y_tile + vss[0] + vss[1] / 2 - 0.2)
         gx0, gx1 = x0 + VSS_FEED[0], x0 + VSS_FEED[1]
-        rect(cell, "Metal4", gx0, Y_SOURCE, gx1, vss_band[1])
-        via_array(cell, 4, gx0 + 0.06, vss_band[0], gx1 - 0.06, vss_band[1])
+        rect(cell, "Metal4", gx0, Y_SOURCE, gx1, y_tile + 1.0)
 
     # vbn on to the tiles' run, k3 from the west edge
     vbn = y_tile + places["vbn"][0][0]
