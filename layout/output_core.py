@@ -113,13 +113,11 @@ def npn(cell, nx, x, y, rotation=0, mirror=False):
         "collector": (-0.925, bottom, 0.925 + span, top),
         "base":      (-0.975, -1.26, 0.975 + span, -1.02),
         "emitter":   (-0.925, -0.785, 0.925 + span, 0.77),
-        "box":       (-3.35, -3.33, 3.35 + span, 3.78),
     }
     out = {}
     for key, box in parts.items():
         b = moved(trans, box)
         out[key] = (b.left, b.bottom, b.right, b.top)
-    out["centre"] = x + span / 2
     return out
 
 
@@ -175,7 +173,7 @@ def mos_cell(name, finger, fingers, length="0.5u"):
 
 def place(cell, info, x, y):
     """Place a strapped MOS; returns its buses and gate bar in parent units."""
-    cell.insert(pya.DCellInstArray(info["cell"].cell_index(), pya.DTrans(x, y)))
+    cell.insert(pya.DCellInstArray(info["cell"].cell_index(), pya.DTrans(pya.DVector(x, y))))
     return {"left": x + info["left"], "right": x + info["right"],
             "bus_a": (y + info["bus_a"][0], y + info["bus_a"][1]),
             "bus_b": (y + info["bus_b"][0], y + info["bus_b"][1]),
@@ -773,8 +771,7 @@ def column(cell, kind, slice_index, x0, devices):
         # data pairs
         for position, u_core in (("inner", inner), ("outer", outer)):
             span = 1.85 * (nx_data - 1)
-            origin = c + side * u_core - span / 2 if side < 0 else c + side * u_core + span / 2
-            q = npn(cell, nx_data, origin, Y_DATA, *data_trans)
+            q = npn(cell, nx_data, x(side, u_core + span / 2), Y_DATA, *data_trans)
             # Metal2 straight off the collector bar: a Metal1 strap would
             # add to the pad nets at twice the area capacitance.
             cx0, cbot, cx1, ctop = q["collector"]
@@ -790,7 +787,7 @@ def column(cell, kind, slice_index, x0, devices):
             rect(cell, "Metal1", bx0, bbot, bx1, Y_DATA + 4.3)
             xb = c + side * u_core
             stack(cell, 1, 4, xb, Y_DATA + 3.9, 1.0, 0.8)
-            lines[xb] = BASES[kind][(side, position)] % k
+            lines[xb] = net % k
             ex0, ey0, ex1, ey1 = q["emitter"]
             via_array(cell, 2, ex0 + 0.06, Y_DATA - 0.24, ex1 - 0.06, ey1 - 0.06)
 
@@ -1023,7 +1020,7 @@ def core(cell):
 
     for k in (1, 2, 3):
         x0 = (k - 1) * PITCH
-        cell.insert(pya.DCellInstArray(tile.cell_index(), pya.DTrans(x0, y_tile)))
+        cell.insert(pya.DCellInstArray(tile.cell_index(), pya.DTrans(pya.DVector(x0, y_tile))))
 
         # outputs down to the switch bases; the shorter run of a pair goes
         # on past its pin to the length of the other
