@@ -5267,3 +5267,87 @@ span, the k3 pair lies between two vbn runs, and the two stage rows take
 the lc pair in opposite order. The same check on commit 2abe3dd puts every
 pair within 3%: e 11.78 and 11.87 fF, second even latch output 21.02 and
 21.59 fF, k3 27.00 and 27.05 fF, lc 89.26 and 87.85 fF.
+
+14.8 Clock followers too close to their clock pairs
+---------------------------------------------------
+
+The first cell row placed each clock follower 0.3 um from the npn13G2 of
+its clock pair. The pSD rings of the two device cells then broke pSD.b
+(0.31 um) at all twelve followers. The followers now sit 0.5 um away.
+
+14.9 Follower sources meeting across a slice edge
+-------------------------------------------------
+
+The follower sources at the outer ends of two neighbouring columns came
+within 0.1 um of each other across the slice edge, and their Metal3 buses
+broke M3.b. Each source now ends 0.5 um inside the outer edge of its
+follower, and the data pairs of a cell close up to 0.6 um in the middle to
+keep the main and tap columns inside their slice.
+
+14.10 Overlapping via stacks of one net
+---------------------------------------
+
+A padp via stack of the termination overlapped the via stack of the
+nearest main cell collector. Both were padp, but the two arrays together
+left vias of odd size and spacing (V2.a to V4.a, V2.b, V3.b). Via stacks of
+one net are now placed apart, never over one another.
+
+14.11 Pad net capacitance of the cell row
+-----------------------------------------
+
+The first cell row, extracted alone by signoff's pex check (a
+configuration under build/ with the row as its cell, commit 884fa0b), put
+99.3 fF of wiring on padp and 118.2 fF on padn, against about 40 fF that
+the return loss at slow allows for the drawn pad nets. The pad rails were
+7 um wide, each collector reached its rail through a Metal1 strap, and the
+emitter buses of the data pairs lay over the collector bars. The rails are
+now 4.5 um wide, each collector leaves its bar on Metal2 only as wide as
+its drop (2.7 um in a main cell, 1.2 um in a tap cell), and the emitter
+buses stop clear of the collectors. The whole core, extracted by
+`signoff run signoff/output_stage.toml -v` on commit 0249e92 and summed from
+build/signoff/output_stage/netlists/output_core.spice, carries 72.4 fF on
+padp and 78.1 fF on padn. The following table gives the largest parts on
+that commit.
+
+=====================================  ===========  ===========
+Counterpart                            padp (fF)    padn (fF)
+=====================================  ===========  ===========
+vss (substrate)                        50.1         51.9
+The other pad                          10.1         10.1
+Emitter nodes of the six cells         10.2         10.1
+vcc                                    0.8          4.7
+=====================================  ===========  ===========
+
+About 25 fF of each pad's share to vss is the rail itself, 288 um of
+Metal5 under the six cells, half of it fringe. The rails must reach cells
+that span the three slice pitches, so the drawn pad nets stay above 40 fF
+in this floorplan. Narrowing the rails from 4.5 to 3 um took off another
+5.7 fF on padp and 6.2 fF on padn in a trial run of the same check, but left the rails
+further under the current they carry. This stays open.
+
+14.12 Unequal pad nets from stacked rails
+-----------------------------------------
+
+With padp in the upper band and padn in the lower one, every padn
+collector crossed under the padp rail, and the core on commit 844b0da
+carried 71.3 fF on padp against 82.9 fF on padn (the same check). The
+rails now change places at x = 51.85 um and x = 200 um, so that each pad
+is in the far band under about half of the collector width. The climbing
+rail crosses the falling one on Metal3 in the gap between the bands. The
+remaining 5.7 fF difference on commit 0249e92 is mostly the termination's
+vcc strap, which passes under the upper band (padn at the middle of the
+core).
+
+14.13 Supply feeds beside the data lines
+----------------------------------------
+
+The first vcc feeds from the row up to the tiles ran 0.3 um beside the
+Metal4 line of one input of each data pair. On commit 844b0da e1_p carried
+10.2 fF to vcc against 2.6 fF on e1_n, and op1_p 8.3 fF against 2.6 fF.
+The vcc feeds now run only on the slice edges, the mt ports run midway
+between the tap pairs, and each pair's channel runs are drawn to one
+length. On commit 0249e92 the p and n inputs of every switch pair agree
+within 6% (e1 23.7 and 24.5 fF, o1 38.0 and 39.0 fF, ep1 27.2 and 25.8 fF,
+op1 25.1 and 24.5 fF). The o inputs carry about 14 fF more than the e
+inputs, because the tile drives e at its west edge, over the main cell,
+and o at its east edge, over the tap cell.
