@@ -5318,8 +5318,10 @@ Emitter nodes of the six cells         10.2         10.1
 vcc                                    0.8          4.7
 =====================================  ===========  ===========
 
-About 25 fF of each pad's share to vss is the rail itself, 288 um of
-Metal5 under the six cells, half of it fringe. The rails must reach cells
+By the Metal5 coefficients of the kit's Magic extraction (7.1 aF/um2 of
+area and 27.5 aF/um of edge), about 25 fF of each pad's share to vss is
+the rail itself, 288 um of Metal5 under the six cells, more than half of
+it at the edges. The rails must reach cells
 that span the three slice pitches, so the drawn pad nets stay above 40 fF
 in this floorplan. Narrowing the rails from 4.5 to 3 um took off another
 5.7 fF on padp and 6.2 fF on padn in a trial run of the same check, but left the rails
