@@ -810,7 +810,7 @@ def column(cell, kind, slice_index, x0, devices):
         clock_base = x(side, base_out - 0.4)
         stack(cell, 1, 3, clock_base, Y_CLOCK + 4.3, 0.6, 0.8)
 
-        # follower: npn on k2, its source below the cascode row
+        # follower: npn on k2, its source in the row above
         fx = x(side, follow_u)
         follower = npn(cell, 1, fx, Y_CLOCK, *follow_trans)
         cx0, cbot, cx1, ctop = follower["collector"]
@@ -940,7 +940,7 @@ def termination(cell):
         for sx in (x0 + 0.2, x0 + 11.8):
             stack(cell, 1, 5, sx, (y0 + y1) / 2, 2.2, y1 - y0)
 
-    # vcc from the row rail, Metal2 and Metal3 under the padp rail
+    # vcc from the row rail, on Metal2 and Metal3 under the upper band
     gx0, gx1 = x0 + 2.0, x0 + 10.0
     top = UPPER[1] + 0.6
     rect(cell, "Metal4", x0 + 2.8, top, x0 + 13.0, VCC_RAIL[1])
@@ -969,7 +969,7 @@ def cell_row(cell, data_labels=True):
     pad_rails(cell)
     termination(cell)
 
-    # supplies: vcc over the followers, vss over the source rows
+    # supplies: vcc over the pairs and followers, vss over the source rows
     vss_follow = (Y_FOLLOW + 0.25, Y_FOLLOW + 4.65)
     vss_source = (Y_SOURCE + 0.25, Y_SOURCE + 4.65)
     rail(cell, "vcc", *VCC_RAIL)
