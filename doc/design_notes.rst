@@ -5321,10 +5321,10 @@ vcc                                    0.8          4.7
 By the Metal5 coefficients of the kit's Magic extraction (7.1 aF/um2 of
 area and 27.5 aF/um of edge), about 25 fF of each pad's share to vss is
 the rail itself, 288 um of Metal5 under the six cells, more than half of
-it at the edges. The rails must reach cells
-that span the three slice pitches, so the drawn pad nets stay above 40 fF
-in this floorplan. Narrowing the rails from 4.5 to 3 um took off another
-5.7 fF on padp and 6.2 fF on padn in a trial run of the same check, but left the rails
+it at the edges. The rails must reach cells that span the three slice
+pitches, so the drawn pad nets stay above 40 fF in this floorplan.
+Narrowing the rails from 4.5 to 3 um took off another 5.7 fF on padp and
+6.2 fF on padn in a trial run of the same check, but left the rails
 further under the current they carry. This stays open.
 
 14.12 Unequal pad nets from stacked rails
@@ -5351,5 +5351,6 @@ between the tap pairs, and each pair's channel runs are drawn to one
 length. On commit 0249e92 the p and n inputs of every switch pair agree
 within 6% (e1 23.7 and 24.5 fF, o1 38.0 and 39.0 fF, ep1 27.2 and 25.8 fF,
 op1 25.1 and 24.5 fF). The o inputs carry about 14 fF more than the e
-inputs, because the tile drives e at its west edge, over the main cell,
-and o at its east edge, over the tap cell.
+inputs. The tile's o pins lie at its east edge, over the tap cell, so their
+channel runs are about 50 um long against 3 um for e. The rest of the
+difference was not broken down.
