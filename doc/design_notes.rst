@@ -5333,12 +5333,14 @@ further under the current they carry. This stays open.
 With padp in the upper band and padn in the lower one, every padn
 collector crossed under the padp rail, and the core on commit 844b0da
 carried 71.3 fF on padp against 82.9 fF on padn (the same check). The
-rails now change places at x = 51.85 um and x = 200 um, so that each pad
-is in the far band under about half of the collector width. The climbing
-rail crosses the falling one on Metal3 in the gap between the bands. The
-remaining 5.7 fF difference on commit 0249e92 is mostly the termination's
-vcc strap, which passes under the upper band (padn at the middle of the
-core).
+rails now change places at two column gaps, and the climbing rail crosses
+the falling one on Metal3 in the gap between the bands. With the changes
+at x = 51.85 um and x = 200 um (commit 0249e92) padn still carried 5.7 fF
+more than padp, 4.7 fF of it to vcc from the termination's vcc strap,
+which passes under the upper band. With the second change moved to
+x = 251.85 um, padp runs in the far band under more collector width, which
+offsets the strap. The same check on the following commit gives 75.2 fF
+on padp and 75.4 fF on padn.
 
 14.13 Supply feeds beside the data lines
 ----------------------------------------

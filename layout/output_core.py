@@ -690,9 +690,10 @@ WIDTH   = 3 * PITCH
 LOWER   = (0.0, 4.5)
 UPPER   = (11.0, 15.5)
 PAD_SPAN = (5.0, 293.5)
-# The pad rails change places at two points, so that padp and padn each run
-# in the far band under about half of the collector width.
-TWISTS  = (51.85, 200.0)
+# The pad rails change places at two column gaps. The points are chosen so
+# that the far band's collector drops and the termination's vcc strap,
+# which passes under the upper band, load padp and padn alike.
+TWISTS  = (51.85, 251.85)
 Y_DATA  = 20.0
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
