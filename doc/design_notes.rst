@@ -5339,7 +5339,7 @@ at x = 51.85 um and x = 200 um (commit 0249e92) padn still carried 5.7 fF
 more than padp, 4.7 fF of it to vcc from the termination's vcc strap,
 which passes under the upper band. With the second change moved to
 x = 251.85 um, padp runs in the far band under more collector width, which
-offsets the strap. The same check on the following commit gives 75.2 fF
+offsets the strap. The same check on commit 96b335d gives 75.2 fF
 on padp and 75.4 fF on padn.
 
 14.13 Supply feeds beside the data lines
