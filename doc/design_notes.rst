@@ -5263,3 +5263,157 @@ held points, above the plan's 0.3 V. No row reads the driver bench's
 device figures, and at the locked corners they stay between 0.264 and
 0.280 V (note 11.22). The thin-oxide figure of 1.260 V at the crossings
 with VDD at 1.26 V is the supply itself, inside the 1.32 V limit.
+
+14. Layout
+==========
+
+14.1 Placement by two numbers
+-----------------------------
+
+A first probe of the kit's device cells placed every instance at the
+origin. KLayout reads pya.DTrans(x, y) with two numbers as a rotation code
+and a mirror flag, not as a shift. Every placement now passes a DVector.
+
+14.2 Via stack pads under their via arrays
+------------------------------------------
+
+The retiming slice failed M2.c1 to V4.c1 at each level-shift resistor,
+where a row of three vias sat in the 0.8 um square pad of the via stack.
+The pads are now sized from the via array, with 0.1 um beyond it on each
+side.
+
+14.3 Base line beside the emitter Metal2
+----------------------------------------
+
+A Metal2 line drawn on the base bar of a turned npn13G2 ended 0.235 um from
+the device's own emitter Metal2, under the 0.24 um that M2.e asks beside a
+line wider than 0.195 um. The base line is drawn 5 nm further out
+(1.145 um from the device centre), and the collector line, widened to
+0.3 um, grows outwards only.
+
+14.4 Via positions off the 5 nm grid
+------------------------------------
+
+Via stacks spread evenly along the source bar of the 16-finger follower
+transistor fell off the drawing grid. Their positions are rounded to 5 nm.
+
+14.5 Via4 arrays of more than three rows
+----------------------------------------
+
+The Via4 arrays of five rows that join the Metal4 straps to the supply
+rails broke V4.b1, which asks for a wider spacing in arrays of more than
+three rows and columns. The arrays have three rows.
+
+14.6 Supply rails of one net in separate bands
+----------------------------------------------
+
+The slice's vcc and vss each lie on several Metal5 rails across the tile.
+Labelled on one of them, LVS found the first-row shift resistors and the
+follower collectors on a separate vcc net. Metal4 straps now join the
+rails of each net inside the tile, so the tile holds one net each.
+
+14.7 Unequal loads on the p and n sides of the slice
+----------------------------------------------------
+
+The first slice routing loaded the two sides of several differential nets
+unequally. Extracted by signoff's pex check on the tile alone (a
+configuration under build/ with output_core_slice as its cell) on commit
+e014678, the buffer output carried 6.92 fF on e_p against 9.45 fF on e_n,
+the second even latch output 17.96 fF (p) against 15.55 fF (n), k3 17.87
+fF (p) against 26.74 fF (n), and lc 78.79 fF (p) against 95.72 fF (n). The
+causes were runs of a pair with different lengths and different
+neighbours in the channels. The channel runs are now ordered so that each
+side has the same neighbours, the two runs of a data pair cover the same
+span, the k3 pair lies between two vbn runs, and the two stage rows take
+the lc pair in opposite order. The same check on commit 2abe3dd puts every
+pair within 3%: e 11.78 and 11.87 fF, second even latch output 21.02 and
+21.59 fF, k3 27.00 and 27.05 fF, lc 89.26 and 87.85 fF.
+
+14.8 Clock followers too close to their clock pairs
+---------------------------------------------------
+
+The first cell row placed each clock follower 0.3 um from the npn13G2 of
+its clock pair. The pSD rings of the two device cells then broke pSD.b
+(0.31 um) at all twelve followers. The followers now sit 0.5 um away.
+
+14.9 Follower sources meeting across a slice edge
+-------------------------------------------------
+
+The follower sources at the outer ends of two neighbouring columns came
+within 0.1 um of each other across the slice edge, and their Metal3 buses
+broke M3.b. Each source now ends 0.5 um inside the outer edge of its
+follower, and the data pairs of a cell close up to 0.6 um in the middle to
+keep the main and tap columns inside their slice.
+
+14.10 Overlapping via stacks of one net
+---------------------------------------
+
+A padp via stack of the termination overlapped the via stack of the
+nearest main cell collector. Both were padp, but the two arrays together
+left vias of odd size and spacing (V2.a to V4.a, V2.b, V3.b). Via stacks of
+one net are now placed apart, never over one another.
+
+14.11 Pad net capacitance of the cell row
+-----------------------------------------
+
+The first cell row, extracted alone by signoff's pex check (a
+configuration under build/ with the row as its cell, commit 884fa0b), put
+99.3 fF of wiring on padp and 118.2 fF on padn, against about 40 fF that
+the return loss at slow allows for the drawn pad nets. The pad rails were
+7 um wide, each collector reached its rail through a Metal1 strap, and the
+emitter buses of the data pairs lay over the collector bars. The rails are
+now 4.5 um wide, each collector leaves its bar on Metal2 only as wide as
+its drop (2.7 um in a main cell, 1.2 um in a tap cell), and the emitter
+buses stop clear of the collectors. The whole core, extracted by
+`signoff run signoff/output_stage.toml -v` on commit 0249e92 and summed from
+build/signoff/output_stage/netlists/output_core.spice, carries 72.4 fF on
+padp and 78.1 fF on padn. The following table gives the largest parts on
+that commit.
+
+=====================================  ===========  ===========
+Counterpart                            padp (fF)    padn (fF)
+=====================================  ===========  ===========
+vss (substrate)                        50.1         51.9
+The other pad                          10.1         10.1
+Emitter nodes of the six cells         10.2         10.1
+vcc                                    0.8          4.7
+=====================================  ===========  ===========
+
+By the Metal5 coefficients of the kit's Magic extraction (7.1 aF/um2 of
+area and 27.5 aF/um of edge), about 25 fF of each pad's share to vss is
+the rail itself, 288 um of Metal5 under the six cells, more than half of
+it at the edges. The rails must reach cells that span the three slice
+pitches, so the drawn pad nets stay above 40 fF in this floorplan.
+Narrowing the rails from 4.5 to 3 um took off another 5.7 fF on padp and
+6.2 fF on padn in a trial run of the same check, but left the rails
+further under the current they carry. This stays open.
+
+14.12 Unequal pad nets from stacked rails
+-----------------------------------------
+
+With padp in the upper band and padn in the lower one, every padn
+collector crossed under the padp rail, and the core on commit 844b0da
+carried 71.3 fF on padp against 82.9 fF on padn (the same check). The
+rails now change places at two column gaps, and the climbing rail crosses
+the falling one on Metal3 in the gap between the bands. With the changes
+at x = 51.85 um and x = 200 um (commit 0249e92) padn still carried 5.7 fF
+more than padp, 4.7 fF of it to vcc from the termination's vcc strap,
+which passes under the upper band. With the second change moved to
+x = 251.85 um, padp runs in the far band under more collector width, which
+offsets the strap. The same check on commit 96b335d gives 75.2 fF
+on padp and 75.4 fF on padn.
+
+14.13 Supply feeds beside the data lines
+----------------------------------------
+
+The first vcc feeds from the row up to the tiles ran 0.3 um beside the
+Metal4 line of one input of each data pair. On commit 844b0da e1_p carried
+10.2 fF to vcc against 2.6 fF on e1_n, and op1_p 8.3 fF against 2.6 fF.
+The vcc feeds now run only on the slice edges, the mt ports run midway
+between the tap pairs, and each pair's channel runs are drawn to one
+length. On commit 0249e92 the p and n inputs of every switch pair agree
+within 6% (e1 23.7 and 24.5 fF, o1 38.0 and 39.0 fF, ep1 27.2 and 25.8 fF,
+op1 25.1 and 24.5 fF). The o inputs carry about 14 fF more than the e
+inputs. The tile's o pins lie at its east edge, over the tap cell, so their
+channel runs are about 50 um long against 3 um for e. The rest of the
+difference was not broken down.
