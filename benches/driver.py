@@ -21,7 +21,7 @@ from signoff_env import bench_environment, report_cpu  # noqa: E402
 import hot_start  # noqa: E402
 from lane import device_checks  # noqa: E402
 from parallel import side_by_side  # noqa: E402
-from netlist import NetlistError, flatten, read_subcircuits  # noqa: E402
+from netlist import OUTPUT_STAGE, NetlistError, flatten, netlist_text, read_subcircuits  # noqa: E402
 import rawfile  # noqa: E402
 from rawfile import RawFileError  # noqa: E402
 
@@ -122,12 +122,12 @@ def setting(level=None, codes=None, tap=None, scale=None):
     return lines + ["reset"]
 
 
-def bench_devices(netlist_text, comparator):
+def bench_devices(text, comparator):
     blocks = [("output_stage", "xdut", mp.DUT_PORTS), ("bias", "xbias", BIAS_PORTS)]
     if comparator:
         blocks.append(("level_comparator", "xcmp", CMP_PORTS))
     try:
-        subcircuits = read_subcircuits([netlist_text])
+        subcircuits = read_subcircuits([text, OUTPUT_STAGE.read_text()])
         devices = []
         for cell, path, nodes in blocks:
             if cell not in subcircuits:
@@ -168,11 +168,11 @@ def hold_file(directory, seed_file, name, leave_out=None):
 
 
 def main_currents():
-    return {f"main{cell}": mp.hv_current(f"xdut.xmc{cell}") for cell in (1, 2, 3)}
+    return {f"main{cell}": mp.hv_current(f"xdut.xcore.xmc{cell}") for cell in (1, 2, 3)}
 
 
 def tap_currents():
-    return {f"tap{cell}": mp.hv_current(f"xdut.xmt{cell}") for cell in (1, 2, 3)}
+    return {f"tap{cell}": mp.hv_current(f"xdut.xcore.xmt{cell}") for cell in (1, 2, 3)}
 
 
 def ladder_currents():
@@ -383,10 +383,10 @@ def hot(env):
     return hot_start.hot(env["temp"])
 
 
-def hbt_off(env, netlist_text):
+def hbt_off(env, text):
     if not hot(env):
         return {False: [], True: []}
-    return {comparator: hot_start.hbt_off_lines(bench_devices(netlist_text, comparator))
+    return {comparator: hot_start.hbt_off_lines(bench_devices(text, comparator))
             for comparator in (False, True)}
 
 
@@ -397,10 +397,11 @@ def off_lines(env, comparator, keep=None):
 
 # code parameter, bit, code input, inverter, on and off gates of each switch
 def code_switches():
-    switches = [(f"c{cell}", bit, f"trim{cell}_{bit}", f"xdut.xc{cell}_{bit}.inv", f"xdut.on{cell}_{bit}",
-                 f"xdut.off{cell}_{bit}") for cell in (1, 2, 3) for bit in range(5)]
-    switches += [("tapc", bit, f"tap{bit}", f"xdut.xct{bit}.inv", f"xdut.ton{bit}", f"xdut.toff{bit}")
-                 for bit in range(3)]
+    switches = [(f"c{cell}", bit, f"trim{cell}_{bit}", f"xdut.xsup.xc{cell}_{bit}.inv",
+                 f"xdut.xsup.on{cell}_{bit}", f"xdut.xsup.off{cell}_{bit}")
+                for cell in (1, 2, 3) for bit in range(5)]
+    switches += [("tapc", bit, f"tap{bit}", f"xdut.xsup.xct{bit}.inv", f"xdut.xsup.ton{bit}",
+                  f"xdut.xsup.toff{bit}") for bit in range(3)]
     return switches
 
 
@@ -461,7 +462,7 @@ def hot_tap_session(env, directory, name, title, points, state, probes, tap_stat
             results.update(transient_session(env, directory, f"{name}_{tag}", title, [(tag, lines)], first, probes,
                                              level=level))
             tap_state = results[tag][1]
-        taps = {node: value for node, value in tap_state.items() if mp.TAP_NODE.match(node)}
+        taps = {node: value for node, value in tap_state.items() if mp.tap_nodes(env).match(node)}
         seeded = seeded_hold(directory, name, {level: state}, {"tapc": 0}, vdd, override=taps)
         results.update(transient_session(env, directory, name, title, points, seeded, probes, level=level))
         return results
@@ -474,7 +475,8 @@ def hot_tap_session(env, directory, name, title, points, state, probes, tap_stat
 
 def tap_guess(env, directory, session, title, lines, state, level):
     """Op of the copy without self-heating at a tap code, a guess only."""
-    seeded = seeded_hold(directory, session, {level: state}, {"tapc": 0}, env["vdd"], leave_out=mp.TAP_NODE)
+    seeded = seeded_hold(directory, session, {level: state}, {"tapc": 0}, env["vdd"],
+                         leave_out=mp.tap_nodes(env))
     control = ["set filetype=binary"] + lines + off_lines(env, False) + ["op", f"write {session}.raw"]
     try:
         mp.run_ngspice(directory, session, mp.deck(f"{title}, guess without self-heating", env,
@@ -530,8 +532,9 @@ def tap_ops(env, directory, name, title, points, starts, latches, probes, compar
         for bit in range(3):
             if (code >> bit) & 1:
                 state[f"tap{bit}_src"] = state[f"tap{bit}"] = vdd
-                state[f"xdut.xct{bit}.inv"] = 0.0
-                state[f"xdut.ton{bit}"], state[f"xdut.toff{bit}"] = state[f"xdut.toff{bit}"], state[f"xdut.ton{bit}"]
+                on, off = f"xdut.xsup.ton{bit}", f"xdut.xsup.toff{bit}"
+                state[f"xdut.xsup.xct{bit}.inv"] = 0.0
+                state[on], state[off] = state[off], state[on]
         values, found = tap_op(env, directory, f"{name}_{tag}_tap", title, state, lines, probes, comparator,
                                extra, temperature)
         try:
@@ -1212,7 +1215,11 @@ def run(env, report):
     directory = env["dir"]
     directory.mkdir(parents=True, exist_ok=True)
     nominal = not os.environ.get("SIGNOFF_SEED", "").strip()
-    text = Path(env["netlist"]).read_text()
+    text = netlist_text(env["netlist"])
+    try:
+        mp.core_form(env)
+    except ModelParamsError as error:
+        raise BenchError(str(error))
     mp.RUN_SECONDS.clear()
     env["off"] = hbt_off(env, text)
     env["settle"] = hot(env)
@@ -1223,7 +1230,7 @@ def run(env, report):
     except ModelParamsError as error:
         raise BenchError(str(error))
     include = hold_file(directory, seed_file, "hold")
-    notap = hold_file(directory, seed_file, "hold_without_taps", leave_out=mp.TAP_NODE)
+    notap = hold_file(directory, seed_file, "hold_without_taps", leave_out=mp.tap_nodes(env))
     held = HeldPoints(seed_file)
     found, checks, plant, tap_state = plant_runs(env, directory, include, notap, held, nominal)
     load, offset = write_cells(directory, found)

@@ -334,6 +334,7 @@ def run(env, driver_run, report, log):
     folder, driver = driver_codes(env, driver_run)
     log(f"driver run: {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}")
     mp.RUN_SECONDS.clear()
+    mp.core_form(env)
 
     seed_file = mp.seed(env, directory)
     include = hold_file(directory, seed_file, "hold")

@@ -11,7 +11,8 @@ import sys
 from pathlib import Path
 
 from hot_start import hbt_off_lines, hot, stepped_points
-from netlist import NetlistError, flatten, logical_lines, read_subcircuits, voltage
+from netlist import (OUTPUT_STAGE, NetlistError, flatten, logical_lines, netlist_text, read_subcircuits,
+                     voltage)
 from parallel import side_by_side
 from signoff_env import bench_environment, report_cpu
 
@@ -51,7 +52,8 @@ CLOCK_PHASES_PS = {
 TIMING_STAGES = {
     "cmos_rank2": (("xlane.xser_cmos_m.r0", None), ("xlane.c625", None), "both"),
     "cml_input": (("xlane.sm0_p", "xlane.sm0_n"), ("xlane.c1g25_p", "xlane.c1g25_n"), "rise"),
-    "output_capture": (("xlane.t1e_p", "xlane.t1e_n"), ("xlane.xout.lc1_p", "xlane.xout.lc1_n"), "fall"),
+    "output_capture": (("xlane.t1e_p", "xlane.t1e_n"), ("xlane.xout.xcore.lc1_p", "xlane.xout.xcore.lc1_n"),
+                       "fall"),
 }
 
 CML_SWING = 0.5                       # Vppd at the pins
@@ -195,9 +197,10 @@ def without_self_heating(text):
     return "\n".join(lines) + "\n", count
 
 
-def lane_devices(netlist_text):
+def lane_devices(text):
     try:
-        subcircuits = read_subcircuits([netlist_text, (ROOT / "circuits" / "lane.spice").read_text()])
+        texts = [text, OUTPUT_STAGE.read_text(), (ROOT / "circuits" / "lane.spice").read_text()]
+        subcircuits = read_subcircuits(texts)
         if "biotex_lane" not in subcircuits:
             fail("biotex_lane is not defined")
         ports = subcircuits["biotex_lane"][0]
@@ -390,7 +393,7 @@ def write_nodeset(raw_path, path, title, thermal=(), index=-1, keep=False):
 # sit on the DC level of the symbols that the main and post-cursor latches
 # hold, from the model at the lane's codes.
 
-OUTPUT_LATCH = re.compile(r"^xlane\.xout\.(xs\d\.[ms]_[eo]|(?:e|o|ep|op)\d)_p$")
+OUTPUT_LATCH = re.compile(r"^xlane\.xout\.xcore\.(?:[ms]_[eo]|e|o|ep|op)\d_p$")
 LATCH_HELD = 0.05                     # V, as for the model runs' held points
 START_TOLERANCE = 0.2                 # of the smallest held level step
 
@@ -553,13 +556,14 @@ def logic_timing(env, directory):
 # line, ngspice read a node named vdd there as the parameter {vdd}, which
 # became a net of its own with no supply on it (design note 6.11).
 
-def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None):
+def lane_deck(env, netlist, drive, settings, timing, start=None, analysis=None, stage=OUTPUT_STAGE):
     vdd, vcc = env["vdd"], env["vcc"]
     power_up = analysis == "power_up"
     lines = [
         f"Biotex lane at {env['corner']}",
         f".include {env['header']}",
         f".include {netlist}",
+        f".include {stage}",
         f".include {ROOT / 'circuits' / 'lane.spice'}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
         f".include {os.environ['PDK_ROOT']}/{STDCELL}",
@@ -858,6 +862,7 @@ def model_stage(env, directory, mode):
     # comparator's block run shares no file with the output stage runs.
     parameters = directory / "model_params"
     try:
+        model_params.core_form(env)
         held, comparator = side_by_side(lambda: model_params.extract_held(env, parameters),
                                         lambda: level_comparator.run(env, parameters))
     except (model_params.ModelParamsError, level_comparator.BenchError) as error:
@@ -963,8 +968,8 @@ def main():
         for symbol in checked:
             sent.write(f"{GRAY_TO_LEVEL[symbol]}\n")
 
-    netlist_text = Path(env["netlist"]).read_text()
-    devices = lane_devices(netlist_text)
+    text = netlist_text(env["netlist"])
+    devices = lane_devices(text)
     print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
     print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
 
@@ -976,13 +981,15 @@ def main():
     # Operating point in three steps, because the slice's own fails from
     # scratch: a power-up and an operating point of a copy without
     # self-heating, whose point and thermal rises seed the real one.
-    copy_text, heated = without_self_heating(netlist_text)
+    copy_text, heated = without_self_heating(text)
     copy = directory / "cells_selft0.spice"
     copy.write_text(copy_text)
+    stage_copy = directory / "output_stage_copy.spice"
+    stage_copy.write_text(without_self_heating(OUTPUT_STAGE.read_text())[0])
     print(f"self_heating_off_in_copy = {heated}")
 
     log = run_ngspice(directory, "power_up.sp",
-                      lane_deck(env, copy, drive, settings, timing, analysis="power_up"),
+                      lane_deck(env, copy, drive, settings, timing, analysis="power_up", stage=stage_copy),
                       "power_up.log", "step 1, the power-up of the copy without self-heating")
     if not (directory / "power_up.raw").exists():
         fail("step 1 wrote no power_up.raw; see power_up.log")
@@ -996,7 +1003,8 @@ def main():
     log = run_ngspice(directory, "op_copy.sp",
                       lane_deck(env, copy, drive, settings, timing,
                                 start=directory / "power_up.inc",
-                                analysis=operating_point + thermal_seed_lines(devices) + [".endc"]),
+                                analysis=operating_point + thermal_seed_lines(devices) + [".endc"],
+                                stage=stage_copy),
                       "op_copy.log", "step 2, the operating point of the copy without self-heating")
     if not (directory / "op.raw").exists():
         fail("step 2 wrote no op.raw; see op_copy.log")
@@ -1045,7 +1053,8 @@ def main():
 
     for key, value in CLOCK_PHASES_PS.items():
         print(f"phase_{key}_ps = {value:g}")
-    print("lane netlist: every block from its schematic in circuits/, no extracted layout")
+    print("lane netlist: every block from its schematic in circuits/"
+          + (", output_core from its extraction" if env["extracted"] else ", no extracted layout"))
 
     if duty_fail:
         fail("die-side clock duty outside 50 +/- 2%: " + ", ".join(duty_fail))

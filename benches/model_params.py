@@ -13,7 +13,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import hot_start  # noqa: E402
-from netlist import NetlistError, flatten, logical_lines, read_subcircuits  # noqa: E402
+from netlist import (OUTPUT_STAGE, NetlistError, core_extracted, core_name, flatten,  # noqa: E402
+                     logical_lines, netlist_text, read_subcircuits, report_core)
 from parallel import side_by_side  # noqa: E402
 import rawfile  # noqa: E402
 from signoff_env import bench_environment, report_cpu  # noqa: E402
@@ -165,7 +166,7 @@ def hbt_off(env, netlist, circuit):
     if not hot_start.hot(env["temp"]):
         return []
     try:
-        subcircuits = read_subcircuits([Path(netlist).read_text()])
+        subcircuits = read_subcircuits([netlist_text(netlist), OUTPUT_STAGE.read_text()])
         devices = []
         for line in logical_lines("\n".join(circuit)):
             tokens = line.lower().split()
@@ -282,6 +283,7 @@ def deck(title, env, netlist, circuit, control, nodeset=None, level=0, tap=0, ho
         title,
         f".include {env['header']}",
         f".include {netlist}",
+        f".include {OUTPUT_STAGE}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
         ".option warn=1 maxwarns=20 rshunt=1e10",
         f".param lvl={level}",
@@ -326,13 +328,28 @@ def hv_current(device):
 # code switches, because a stale gate value there after an alter sends the
 # first Newton steps into the thermal limiter's NaN and gmin stepping.
 
-UNSEEDED = re.compile(r"^(xdut\.(on|off)\d_\d|xdut\.t(on|off)\d|xdut\.xct?\d(_\d)?\.inv|tap\d|trim\d_\d)$")
-TAP_NODE = re.compile(r"^(xdut\.(tt|mt)\d|xdut\.xt\d\..*|xdut\.(dt|md|dx|dl))$")
-SLICE_NODE = re.compile(r"^(xdut\.xs(\d)\..*|xdut\.(?:e|o|ep|op)(\d)|t(\d)[eo])_p(_src)?$")
+UNSEEDED = re.compile(r"^(xdut\.xsup\.(on|off)\d_\d|xdut\.xsup\.t(on|off)\d|xdut\.xsup\.xct?\d(_\d)?\.inv|"
+                      r"tap\d|trim\d_\d)$")
+SLICE_NODE = re.compile(r"^(xdut\.xcore\.(?:[ms]_[eo]|e|o|ep|op)(\d)|t(\d)[eo])_p(_src)?$")
 OUTER_PAIR = re.compile(r"^(padp|rxp|xch\..*_p)$")
 WAKE_EDGES = [100e-12, 200e-12, 300e-12, 400e-12]     # rise, fall, rise, fall
 WAKE_STOP = 550e-12
 TAP_SWEEP_POINTS = 24
+
+
+def core_form(env):
+    """Whether the netlist's output_core is its extraction, kept in env and printed."""
+    try:
+        env["extracted"] = core_extracted(read_subcircuits([netlist_text(env["netlist"])]))
+    except NetlistError as error:
+        raise ModelParamsError(str(error))
+    report_core(env["extracted"])
+
+
+def tap_nodes(env):
+    """Every node in the tap cells and their sources, and the dummy load's."""
+    cells = "|".join(re.escape(core_name(f"xt{cell}.", env["extracted"])) for cell in (1, 2, 3))
+    return re.compile(rf"^(xdut\.xcore\.(tt\d|(?:{cells}).+)|xdut\.mt\d|xdut\.xsup\.(dt|md|dx|dl))$")
 
 
 def without_self_heating(text):
@@ -383,7 +400,7 @@ def slice_pairs(state):
         match = SLICE_NODE.match(node)
         partner = node[:-6] + "_n_src" if node.endswith("_p_src") else node[:-2] + "_n"
         if match and partner in state:
-            pairs.append((node, partner, int(match.group(2) or match.group(3) or match.group(4))))
+            pairs.append((node, partner, int(match.group(2) or match.group(3))))
     return pairs
 
 
@@ -457,7 +474,7 @@ def shifted_hold(hold, shift, path):
 
 def seed(env, directory, extra=()):
     copy = directory / "cells_selft0.spice"
-    copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
+    copy.write_text(without_self_heating(netlist_text(env["netlist"])))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
 
     # The wake's own operating point has nothing to start from and is the
@@ -619,11 +636,11 @@ def check_points(env, directory, nodeset, found):
 
     # trim codes and tap codes at level 0; the retakes run side by side
     def trim_retake(code):
-        pairs = [(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
+        pairs = [(f"main{cell}_code{code}", hv_current(f"xdut.xcore.xmc{cell}")) for cell in (1, 2, 3)]
         return held_point(env, directory, f"held_trim{code}", pairs, nodeset, trim=code)
 
     def tap_retake(code):
-        pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
+        pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xcore.xmt{cell}")) for cell in (1, 2, 3)]
         return held_point(env, directory, f"held_tap{code}", pairs, retake_nodeset(directory, code, nodeset),
                           tap=code, hold=hold_path(nodeset))
 
@@ -657,7 +674,7 @@ def held_pairs(level):
         (f"level{level}_far", "v(rxp) - v(rxn)"),
         (f"level{level}_vcc_current", "-i(vvcc)"),
         (f"level{level}_vcc_die", "v(vcc_die)"),
-    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xmc{cell}")) for cell in (1, 2, 3)]
+    ] + [(f"level{level}_main{cell}", hv_current(f"xdut.xcore.xmc{cell}")) for cell in (1, 2, 3)]
 
 
 def held_figures(level):
@@ -669,7 +686,7 @@ def pad_figure(name):
 
 
 def tap_figures(code):
-    return print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)])
+    return print_lines([(f"tap{cell}_code{code}", hv_current(f"xdut.xcore.xmt{cell}")) for cell in (1, 2, 3)])
 
 
 def tap_sweep(env, directory, nodeset, code):
@@ -687,7 +704,7 @@ def tap_sweep(env, directory, nodeset, code):
     circuit.append("vtapsweep tapsweep 0 0")
     circuit += [f"vtap{bit} tap{bit} {'tapsweep' if (code >> bit) & 1 else '0'} 0" for bit in range(3)]
     control = ["set filetype=binary", f"dc vtapsweep 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}"]
-    pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xmt{cell}")) for cell in (1, 2, 3)]
+    pairs = [(f"tap{cell}_code{code}", hv_current(f"xdut.xcore.xmt{cell}")) for cell in (1, 2, 3)]
     pairs.append((f"pads_tap{code}", "v(padp) - v(padn)"))
     for figure, expression in pairs:
         control.append(f"let fig_{figure} = {expression}")
@@ -709,7 +726,7 @@ def operating_points(env, directory, nodeset):
     # trim codes, all three cells at once
     for code in TRIM_CODES:
         control += alter_codes(vdd, trim=code) + ["op"]
-        control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xmc{cell}"))
+        control += print_lines([(f"main{cell}_code{code}", hv_current(f"xdut.xcore.xmc{cell}"))
                                 for cell in (1, 2, 3)]) + pad_figure(f"pads_trim{code}")
     control += alter_codes(vdd, trim=TRIM_RESET)
 
@@ -758,9 +775,10 @@ def operating_points(env, directory, nodeset):
 # adds tap cell 1, which takes the same bit one symbol later, so the tap
 # step is the difference of the two runs.
 
-STEP_VECTORS = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "v(c5_p)", "v(c5_n)", "v(xdut.e1_p)", "v(xdut.e1_n)",
-                "v(xdut.mc1_p)", "v(xdut.mc1_n)", "v(xdut.ep1_p)", "v(xdut.ep1_n)",
-                "v(xdut.tc1_p)", "v(xdut.tc1_n)"]
+STEP_VECTORS = ["v(rxp)", "v(rxn)", "v(padp)", "v(padn)", "v(c5_p)", "v(c5_n)",
+                "v(xdut.xcore.e1_p)", "v(xdut.xcore.e1_n)",
+                "v(xdut.xcore.mc1_p)", "v(xdut.xcore.mc1_n)", "v(xdut.xcore.ep1_p)", "v(xdut.xcore.ep1_n)",
+                "v(xdut.xcore.tc1_p)", "v(xdut.xcore.tc1_n)"]
 
 
 def switching_edge(time_axis, clock, data, cell_clock, after, rising):
@@ -828,8 +846,9 @@ def tap_seed(env, directory, nodeset):
             pass
 
     partial = directory / "seed_without_taps.inc"
+    taps = tap_nodes(env)
     partial.write_text("\n".join(line for line in nodeset.read_text().splitlines()
-                                 if not TAP_NODE.match(line.partition("v(")[2].partition(")")[0])) + "\n")
+                                 if not taps.match(line.partition("v(")[2].partition(")")[0])) + "\n")
     try:
         run_ngspice(directory, "tap_point", deck(
             f"output stage at tap code {TAP_STEP_CODE}, level 0, self-heating on", env, env["netlist"],
@@ -912,19 +931,19 @@ def step_runs(env, directory, nodeset, points=None):
     # main step from tap code 0
     plain = runs[0]
     clock = differential(plain, "c5")
-    edge, main_delay = switching_edge(plain["time"], clock, differential(plain, "xdut.e1"),
-                                      differential(plain, "xdut.mc1"), STEP_DATA_AT, rising=True)
+    edge, main_delay = switching_edge(plain["time"], clock, differential(plain, "xdut.xcore.e1"),
+                                      differential(plain, "xdut.xcore.mc1"), STEP_DATA_AT, rising=True)
     time_plain, main = far_response(plain, edge)
 
     # tap step from the difference
     tapped = runs[TAP_STEP_CODE]
     clock_tapped = differential(tapped, "c5")
-    edge_tapped, _ = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.e1"),
-                                    differential(tapped, "xdut.mc1"), STEP_DATA_AT, rising=True)
+    edge_tapped, _ = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.xcore.e1"),
+                                    differential(tapped, "xdut.xcore.mc1"), STEP_DATA_AT, rising=True)
     if abs(edge_tapped - edge) > 0.5e-12:
         raise ModelParamsError("the two step runs switch main cell 1 at different clock edges")
-    tap_edge, tap_delay = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.ep1"),
-                                         differential(tapped, "xdut.tc1"), STEP_DATA_AT, rising=False)
+    tap_edge, tap_delay = switching_edge(tapped["time"], clock_tapped, differential(tapped, "xdut.xcore.ep1"),
+                                         differential(tapped, "xdut.xcore.tc1"), STEP_DATA_AT, rising=False)
     time_tapped, both = far_response(tapped, edge)
 
     grid_main = edge + np.arange(0, RECORD + ROW_STEP / 2, ROW_STEP)
@@ -973,7 +992,8 @@ def supply_runs(env, directory, nodeset, points=None):
         hold = shifted_hold(hold_path(nodeset), delta, directory / f"{run}_hold.inc")
         control = ["set filetype=binary", f"alter vvcc dc = {number(vcc + delta)}",
                    f"tran 1p {number(SUPPLY_STOP)} 0 {number(SUPPLY_TIME_MAX)}",
-                   f"write {run}.raw v(c5_p) v(c5_n) v(xdut.mc1_p) v(xdut.mc1_n) v(vcc_die) v(padp) v(padn)"]
+                   f"write {run}.raw v(c5_p) v(c5_n) v(xdut.xcore.mc1_p) v(xdut.xcore.mc1_n) v(vcc_die) "
+                   "v(padp) v(padn)"]
         _, seconds = run_ngspice(directory, run, deck(
             f"output stage 5 GHz path at VCC {delta * 1e3:+.0f} mV, self-heating on", env, env["netlist"],
             bench_circuit(data, vdd), control, nodeset, hold=hold, off=True))
@@ -988,7 +1008,7 @@ def supply_runs(env, directory, nodeset, points=None):
             raise ModelParamsError(f"the {run} run stopped early; see {run}.log")
         pads = start_pads(raw, run)
         check_pads(pads, points["level0_near"], pad_unit(points), run)
-        clock, cell = differential(raw, "c5"), differential(raw, "xdut.mc1")
+        clock, cell = differential(raw, "c5"), differential(raw, "xdut.xcore.mc1")
         measured = []
         for rising in (True, False):
             inputs = crossings(time_axis, clock, rising)

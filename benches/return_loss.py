@@ -18,7 +18,8 @@ import hot_start  # noqa: E402
 import level_comparator  # noqa: E402
 import model_params  # noqa: E402
 from model_params import ModelParamsError  # noqa: E402
-from netlist import NetlistError, flatten, logical_lines, read_subcircuits  # noqa: E402
+from netlist import (OUTPUT_STAGE, NetlistError, flatten, logical_lines, netlist_text,  # noqa: E402
+                     read_subcircuits)
 from signoff_env import bench_environment, report_cpu  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,7 +75,7 @@ DRIFT_WINDOW = 1e-9
 # at every corner (note 12.11).
 PORT_SOLVER = (".option klu",)
 
-LATCH_NODE = re.compile(r"^xdut\.(xs\d\..+|(e|o|ep|op)\d)_[pn]$")
+LATCH_NODE = re.compile(r"^xdut\.xcore\.(?:[ms]_[eo]|e|o|ep|op)\d_[pn]$")
 
 
 class BenchError(Exception):
@@ -123,7 +124,8 @@ def static_clock():
 
 
 def bench_devices(env, circuit):
-    texts = [Path(env["netlist"]).read_text(), (ROOT / "channel" / "channel.spice").read_text()]
+    texts = [netlist_text(env["netlist"]), OUTPUT_STAGE.read_text(),
+             (ROOT / "channel" / "channel.spice").read_text()]
     devices = []
     try:
         subcircuits = read_subcircuits(texts)
@@ -204,7 +206,7 @@ def copy_seed(env, directory, extra=()):
     if not hot_start.hot(env["temp"]):
         return model_params.seed(env, directory, extra=extra)
     copy = directory / "cells_selft0.spice"
-    copy.write_text(model_params.without_self_heating(Path(env["netlist"]).read_text()))
+    copy.write_text(model_params.without_self_heating(netlist_text(env["netlist"])))
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
 
     model_params.run_ngspice(directory, "seed_wake", model_params.deck(
@@ -507,6 +509,7 @@ def run(env):
     for name, _, _ in STATES:
         (directory / f"{name}.raw").unlink(missing_ok=True)
 
+    model_params.core_form(env)
     model_params.RUN_SECONDS.clear()
     started = time.time()
     held, expected = seed_session(env, directory)

@@ -11,7 +11,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from netlist import NetlistError, flatten, read_subcircuits, voltage  # noqa: E402
+from netlist import (OUTPUT_STAGE, NetlistError, core_extracted, flatten, netlist_text,  # noqa: E402
+                     report_core, stage_subcircuits, voltage)
 from signoff_env import bench_environment  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,13 +57,25 @@ def fail(message):
 # Device voltage checks
 # ------------------------------------------------------------------------------
 
-GROUPS = {"xck1": "clock_buffer1", "xck2": "clock_buffer2", "xck3": "clock_buffer3", "xfl": "followers", "xfm": "followers", "xft": "followers",
-          "xs": "retiming", "xm": "main_cells", "xt": "tap_cells", "xqd": "dummy", "xqdf": "dummy"}
+# Matched on the name below xcore or xsup. A leaf's instance name ends in a
+# dot in the schematic and in an underscore in the extracted core.
+GROUPS = [
+    (r"xck(\d)\.", "clock_buffer{}"),
+    (r"xf[lmt]\d[._]", "followers"),
+    (r"x[lb]\d_", "retiming"),
+    (r"xm\d[._]", "main_cells"),
+    (r"xt\d[._]", "tap_cells"),
+    (r"xqd(\d|f)$", "dummy"),
+]
 
 
 def group(name):
-    instance = name.split(".")[1]
-    return GROUPS.get(instance, GROUPS.get(re.sub(r"[\d_]+$", "", instance), "other"))
+    below = name.split(".", 2)[-1]
+    for pattern, label in GROUPS:
+        match = re.match(pattern, below)
+        if match:
+            return label.format(*match.groups())
+    return "other"
 
 
 def device_checks(devices):
@@ -181,6 +194,7 @@ def deck(title, env, netlist, body_control, tap_code, nodeset=None):
         title,
         f".include {env['header']}",
         f".include {netlist}",
+        f".include {OUTPUT_STAGE}",
         f".include {ROOT / 'channel' / 'channel.spice'}",
         ".option warn=1 maxwarns=20 rshunt=1e10",
         "",
@@ -251,7 +265,7 @@ def run_ngspice(directory, name, text):
 def guess(env, directory, tap_code):
     copy = directory / "cells_no_self_heating.spice"
     if not copy.exists():
-        copy.write_text(without_self_heating(Path(env["netlist"]).read_text()))
+        copy.write_text(without_self_heating(netlist_text(env["netlist"])))
     name = f"guess_tap{tap_code}"
     control = ["set filetype=ascii", "op", f"write {name}.raw"]
     log, elapsed = run_ngspice(directory, name,
@@ -321,29 +335,31 @@ def operating_point(code):
     lines += echo("vcc_current_ma", "1e3*i(vsense)")
     if code == 0:
         for cell in (1, 2, 3):
-            lines += echo(f"main{cell}_ma", f"1e3*{hv(f'xdut.xmc{cell}', 'ids')}")
+            lines += echo(f"main{cell}_ma", f"1e3*{hv(f'xdut.xcore.xmc{cell}', 'ids')}")
         lines += echo("main_source_vds_v", "v(xdut.ms1)")
-        lines += echo("main_source_vdsat_v", hv("xdut.xms1", "vdss"))
-        lines += echo("trim_code8_ma", f"1e3*{hv('xdut.xg1_3.xmc', 'ids')}")
-        lines += echo("trim_companion_ratio", f"{hv('xdut.xg1_3.xmp', 'ids')}/{hv('xdut.xg1_3.xmc', 'ids')}")
-        lines += echo("trim_segment_vdsat_v", hv("xdut.xg1_3.xmc", "vdss"))
-        lines += echo("dummy_source_vds_v", "v(xdut.md)")
-        lines += echo("dummy_segment_vdsat_v", hv("xdut.xg1_0.xmd", "vdss"))
-        lines += echo("main_cascode_vds_v", "v(xdut.tm1) - v(xdut.ms1)")
-        lines += echo("main_cascode_vdsat_v", hv("xdut.xmc1", "vdss"))
-        lines += echo("main_tail_v", "v(xdut.tm1)")
-        lines += echo("dummy_cascode_vds_v", "v(xdut.dt) - v(xdut.md)")
-        lines += echo("dummy_cascode_vdsat_v", hv("xdut.xmdc", "vdss"))
+        lines += echo("main_source_vdsat_v", hv("xdut.xcore.xms1", "vdss"))
+        lines += echo("trim_code8_ma", f"1e3*{hv('xdut.xsup.xg1_3.xmc', 'ids')}")
+        lines += echo("trim_companion_ratio",
+                      f"{hv('xdut.xsup.xg1_3.xmp', 'ids')}/{hv('xdut.xsup.xg1_3.xmc', 'ids')}")
+        lines += echo("trim_segment_vdsat_v", hv("xdut.xsup.xg1_3.xmc", "vdss"))
+        lines += echo("dummy_source_vds_v", "v(xdut.xsup.md)")
+        lines += echo("dummy_segment_vdsat_v", hv("xdut.xsup.xg1_0.xmd", "vdss"))
+        lines += echo("main_cascode_vds_v", "v(xdut.xcore.tm1) - v(xdut.ms1)")
+        lines += echo("main_cascode_vdsat_v", hv("xdut.xcore.xmc1", "vdss"))
+        lines += echo("main_tail_v", "v(xdut.xcore.tm1)")
+        lines += echo("dummy_cascode_vds_v", "v(xdut.xsup.dt) - v(xdut.xsup.md)")
+        lines += echo("dummy_cascode_vdsat_v", hv("xdut.xsup.xmdc", "vdss"))
         lines += echo("vcas_v", "v(xdut.vcas)")
         lines += echo("vbn_v", "v(vbn)")
     if code == 7:
         for cell in (1, 2, 3):
-            lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xmt{cell}', 'ids')}")
+            lines += echo(f"tap{cell}_code7_ma", f"1e3*{hv(f'xdut.xcore.xmt{cell}', 'ids')}")
         lines += echo("tap_source_vds_v", "v(xdut.mt1)")
-        lines += echo("tap_segment_vdsat_v", hv("xdut.xh1_2.xmc", "vdss"))
-        lines += echo("tap_cascode_vds_v", "v(xdut.tt1) - v(xdut.mt1)")
-        lines += echo("tap_cascode_vdsat_v", hv("xdut.xmt1", "vdss"))
-        lines += echo("tap_companion_ratio", f"{hv('xdut.xh1_2.xmp', 'ids')}/{hv('xdut.xh1_2.xmc', 'ids')}")
+        lines += echo("tap_segment_vdsat_v", hv("xdut.xsup.xh1_2.xmc", "vdss"))
+        lines += echo("tap_cascode_vds_v", "v(xdut.xcore.tt1) - v(xdut.mt1)")
+        lines += echo("tap_cascode_vdsat_v", hv("xdut.xcore.xmt1", "vdss"))
+        lines += echo("tap_companion_ratio",
+                      f"{hv('xdut.xsup.xh1_2.xmp', 'ids')}/{hv('xdut.xsup.xh1_2.xmc', 'ids')}")
     return lines
 
 
@@ -456,14 +472,14 @@ def main():
     directory.mkdir(parents=True, exist_ok=True)
 
     try:
-        subcircuits = read_subcircuits([Path(env["netlist"]).read_text()])
-        if "output_stage" not in subcircuits:
-            fail("output_stage is not defined")
+        subcircuits = stage_subcircuits(env["netlist"])
+        extracted = core_extracted(subcircuits)
         devices = []
         ports = subcircuits["output_stage"][0]
         flatten(subcircuits, "output_stage", "xdut", dict(zip(ports, DUT_PORTS)), devices)
     except NetlistError as error:
         fail(str(error))
+    report_core(extracted)
     print(f"devices_hbt = {sum(1 for d in devices if d[1] == 'npn13g2')}")
     print(f"devices_thin_oxide = {sum(1 for d in devices if d[1] != 'npn13g2')}")
 
