@@ -638,6 +638,63 @@ the attempt needs robust seeding of every nonzero tap code before it can
 be taken again. The circuit went back to its committed state, and the
 headroom stays listed (crossed-cascode-headroom).
 
+5.16 Figures of the split output stage on the schematic
+-------------------------------------------------------
+
+The output stage is now the drawn output_core and the schematic
+output_support under the upper level output_stage. The core's schematic
+carries no estimated wire loads, which had put 5 to 20 fF on each latch
+output, data line, clock line and tail of the old slices and cells, and
+the pad wiring is a 10 fF strap in place of 40 fF, because the core's own
+pad wiring will come from its extraction. The schematic core is therefore
+lighter than the layout will be, and the figures below move for that
+reason alone. The DC currents, the driver bench's held levels and the trim
+codes do not move.
+
+The following table compares each bench at tt. The block bench before is
+`signoff sim signoff/lane.toml blk_output_stage --corner tt` on a copy of
+commit 903b30b, and the other benches before are those of the `.ci/run` on
+commit 2b1743d. The benches after ran on commit 8a6c715
+(`signoff sim signoff/lane.toml BENCH --corner tt`, with `--samples 0 -j 1`
+for the driver bench), and the model figures are those of the lane bench's
+model stage.
+
+=============================================  ==============  ==============
+Figure at tt                                   before          after
+=============================================  ==============  ==============
+5 GHz pin to cell clock (ps)                   12.27           12.02
+5 GHz pin to latch clock (ps)                  18.14           17.80
+Outer swing, tap off (Vppd)                    0.709           0.702
+Worst forward base-collector voltage (V)       0.417           0.513
+Same, retiming stages (V)                      0.358           0.446
+Same, tap cells (V)                            0.303           0.326
+Worst HBT VCE (V)                              1.257           1.361
+Model, data edge to cell switching (ps)        19.73           18.54
+Model, main step final value (mV)              233.01          230.93
+Model eyes, lower, middle, upper (mV)          118.7, 121.2,   107.8, 108.4,
+                                               122.6           110.0
+Return loss (dB)                               11.84           12.51
+Pad capacitance (fF)                           339.3           311.9
+Lane eyes, lower, middle, upper (mV)           120.2, 128.3,   118.5, 126.8,
+                                               121.0           116.9
+Lane, model against transistor eyes (%)        5.54            14.53
+Lane, worst forward base-collector (V)         0.399           0.502
+Lane, worst HBT VCE (V)                        1.180           1.262
+Lane, output capture margin (ps)               92.8            91.8
+=============================================  ==============  ==============
+
+The driver bench's figures, all taken at held points, are those of commit
+2b1743d to four digits. The pads lose 27 fF, of which 30 fF is the pad
+wiring, so the return loss gains 0.67 dB. The edges are faster, and the
+edge glitches of note 5.5 grow with them: the clock pairs of the main cells
+reach 0.513 V of forward base-collector voltage in the block bench and
+0.502 V in the lane (xlane.xout.xcore.xm1.xqc_a), against the 0.3 V limit
+that note 5.5 already leaves open. The transistor eyes lose 1.5 to 4 mV,
+and the model eyes 11 to 13 mV, which note 10.16 explains. Every row of
+the lane, model, driver and return-loss benches is still met at tt. These
+figures are to be taken again on the extracted core, whose wiring returns
+the loads.
+
 6. Lane
 =======
 
@@ -2752,6 +2809,28 @@ CPU s in the step and supply runs. The fault's four corners therefore need
 about 31 CPU minutes against the 20 of architecture section 7, and the
 comparator's sessions, with their stepped points at every corner but slow,
 are the next cost to cut.
+
+10.16 Model eyes and the lead of the step record
+------------------------------------------------
+
+The main step's record starts at the data edge, 300 ps before the 5 GHz
+clock's ripple first reaches the far end. Over those 300 ps the record is
+flat at the far end's level without the clock, less a baseline taken with
+the clock running, so it holds the clock's DC feedthrough at the far end.
+The link model superposes the record from the data edge, so this offset
+enters every symbol as if it were a pre-cursor. On the split output stage
+(note 5.16) the offset went from -3.0 to -6.1 mV, while the settled step
+lost only 2 mV, and the model eyes fell from 118.7 to 107.8 mV (lower eye,
+tap code 6) against 120.2 to 118.5 mV on transistors. The model against
+transistor eyes went from 5.54 to 14.53%, within its 20% row but with less
+margin.
+
+The same parameters with the first 1.3 ns of the main step taken from the
+run on commit 2b1743d, and nothing else changed, gave eyes of 116.7, 120.1
+and 122.9 mV (`build/model/biotex_model --trim 8,8,8` on a copy of the
+lane run's model_params). This is open. The step runs should drop the
+record ahead of the clock's arrival at the far end, or take the baseline
+from that stretch, and the change must be checked at every corner.
 
 11. Driver bench
 ================
