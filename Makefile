@@ -54,10 +54,14 @@ model: deps
 # Magic's extraction writes one transistor per finger, so the netlist that
 # the benches simulate is the same extraction with parallel fingers merged.
 
-layout: deps
+gds: deps
 	@mkdir -p $(BUILD)/layout
 	$(KLAYOUT) -rd output=$(BUILD)/layout/output_core.gds -r layout/output_core.py
-	$(SIGNOFF) extract signoff/output_stage.toml output_core
+
+# Magic's extraction is taken with the configuration's own netlist left out,
+# because that netlist is what the merge below writes.
+layout: gds
+	$(SIGNOFF) extract -D core_netlist= signoff/output_stage.toml output_core
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/output_core.spice $(BUILD)/layout/output_core.spice
 
 layout-plot: deps
