@@ -13,7 +13,7 @@ MODEL_RUN := $(BUILD)/signoff/lane.sim.model/spec/model/tt
 CONFIGS  := signoff/lane.toml signoff/output_stage.toml
 KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all deps measure model layout layout-plot lane driver driver-search trim-plot trim-seeds level-plot channel-plot test unit signoff pending crossed clean
+.PHONY: all deps gds measure model layout layout-plot lane driver driver-search trim-plot trim-seeds level-plot channel-plot test unit signoff pending crossed clean
 
 all: measure model
 
