@@ -17,6 +17,7 @@ DEVICES = {
     "sg13_lv_pmos": (("d", "g", "s", "b"), (0, 2)),
     "npn13g2": (("c", "b", "e", "bn"), None),
     "rppd": (("1", "2", "bn"), (0, 1)),
+    "cap_cmim": (("1", "2"), None),
 }
 MOS_JUNCTIONS = (("ad", "as"), ("pd", "ps"))
 SIZES = ("w", "l")                   # compared within TOLERANCE, the rest exactly

@@ -14,7 +14,7 @@ LAYERS = {
     "Metal1":  (8, 0),   "Via1":    (19, 0),  "Metal2":  (10, 0),
     "Via2":    (29, 0),  "Metal3":  (30, 0),  "Via3":    (49, 0),
     "Metal4":  (50, 0),  "Via4":    (66, 0),  "Metal5":  (67, 0),
-    "TGO":     (44, 0),
+    "TGO":     (44, 0),   "TopVia1": (125, 0),  "TopMetal1": (126, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
@@ -191,6 +191,18 @@ def gate_tap(cell, mos, x, track_y):
 def bus_y(mos, which):
     lo, hi = mos[which]
     return (lo + hi) / 2
+
+
+def mim_load(cell, x, y0):
+    """cap_cmim centred on x, its Metal5 plate from y0 up; returns the height
+    of the Metal5 island above it that takes the top plate down to Metal4."""
+    device(cell, "cmim", {"w": "%gu" % MIM_SIDE, "l": "%gu" % MIM_SIDE},
+           x - MIM_SIDE / 2, y0 + MIM_PLATE)
+    island = y0 + MIM_SIDE + 2 * MIM_PLATE + 0.75
+    stack(cell, 4, 5, x, island, 1.0, 1.0)
+    rect(cell, "TopVia1", x - 0.21, island - 0.21, x + 0.21, island + 0.21)
+    rect(cell, "TopMetal1", x - 0.82, y0 + MIM_PLATE + 1.0, x + 0.82, island + 0.82)
+    return island
 
 
 # ==============================================================================
@@ -702,6 +714,12 @@ Y_SOURCE = Y_CASC + 13.0
 Y_CHANNEL = Y_SOURCE + 12.8
 TRACK   = 1.0
 VCC_RAIL = (Y_DATA + 4.5, Y_FOLLOW - 0.5)
+VSS_FOLLOW = (Y_FOLLOW + 0.25, Y_FOLLOW + 4.65)
+VSS_SOURCE = (Y_SOURCE + 0.25, Y_SOURCE + 4.65)
+
+# tap follower loads: cap_cmim side, Metal5 beyond it (MIM.c)
+MIM_SIDE  = 4.6
+MIM_PLATE = 0.6
 
 COLUMNS = {
     # kind: centre in the slice, clock Nx, data Nx
@@ -832,6 +850,10 @@ def column(cell, kind, slice_index, x0, devices):
         left = x(side, source_edge) if side < 0 else x(side, source_edge) - width
         source = place(cell, source_info, left - source_info["left"], Y_FOLLOW)
         run(cell, 4, fx, Y_CLOCK, fx, bus_y(source, "bus_b"), 1.0)
+        if kind == "tap":
+            # The plate overlaps the vss rail, so it needs no feed of its own.
+            island = mim_load(cell, fx, VSS_FOLLOW[1] - 0.5)
+            run(cell, 4, fx, bus_y(source, "bus_b"), fx, island, 1.0)
         stack(cell, 3, 4, fx, bus_y(source, "bus_b"), 1.0, 3.0)
         stack(cell, 3, 5, x(side, source_edge - width + 0.6), bus_y(source, "bus_a"), 0.8, 3.0)
         gate_x = x(side, source_edge - width / 2 + 1.0)
@@ -971,8 +993,7 @@ def cell_row(cell, data_labels=True):
     termination(cell)
 
     # supplies: vcc over the pairs and followers, vss over the source rows
-    vss_follow = (Y_FOLLOW + 0.25, Y_FOLLOW + 4.65)
-    vss_source = (Y_SOURCE + 0.25, Y_SOURCE + 4.65)
+    vss_follow, vss_source = VSS_FOLLOW, VSS_SOURCE
     rail(cell, "vcc", *VCC_RAIL)
     rail(cell, "vss", *vss_follow)
     rail(cell, "vss", *vss_source)
