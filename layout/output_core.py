@@ -15,10 +15,11 @@ LAYERS = {
     "Via2":    (29, 0),  "Metal3":  (30, 0),  "Via3":    (49, 0),
     "Metal4":  (50, 0),  "Via4":    (66, 0),  "Metal5":  (67, 0),
     "TGO":     (44, 0),   "TopVia1": (125, 0),  "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),  "TopMetal2": (134, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS   = ["Via1", "Via2", "Via3", "Via4"]
-LABELS = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
+LABELS = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 7: (134, 25)}
 
 VIA_SIZE   = 0.19
 VIA_PITCH  = 0.48    # array spacing of 0.29 (V1.b1 and up)
@@ -699,13 +700,16 @@ def draw_slice(layout):
 
 PITCH   = 100.0
 WIDTH   = 3 * PITCH
-LOWER   = (0.0, 4.5)
-UPPER   = (11.0, 15.5)
+# Pad rails on TopMetal2, the near band just south of the collector bars
+# and the far band 8 um clear of it, beyond Magic's coupling halo.
+NEAR    = (15.5, 18.5)
+FAR     = (4.45, 7.45)
 PAD_SPAN = (5.0, 293.5)
 # The pad rails change places at two column gaps. The points are chosen so
-# that the far band's collector drops and the termination's vcc strap,
-# which passes under the upper band, load padp and padn alike.
+# that the far band's collector drops load padp and padn alike.
 TWISTS  = (51.85, 251.85)
+TWIST_JOG = 8.0
+TERM_Y  = (4.5, 11.0)    # origins of the two loads, clear of the cells' pSD
 Y_DATA  = 20.0
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
@@ -799,9 +803,11 @@ def column(cell, kind, slice_index, x0, devices):
             rail = band(pad, cx0)
             drop = DROP_WIDTH[kind]
             xd = (cx0 + cx1) / 2
+            rail_y = (rail[0] + rail[1]) / 2
             via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
-            rect(cell, "Metal2", xd - drop / 2, rail[0] + 0.5, xd + drop / 2, ctop)
-            stack(cell, 2, 5, xd, (rail[0] + rail[1]) / 2, drop, rail[1] - rail[0] - 1.0)
+            stack(cell, 2, 5, xd, ctop - 0.6, drop, 1.2)
+            rect(cell, "Metal5", xd - drop / 2, rail_y, xd + drop / 2, ctop)
+            top_stack(cell, xd, rail_y, drop)
             bx0, bbot, bx1, _ = q["base"]
             rect(cell, "Metal1", bx0, bbot, bx1, Y_DATA + 4.3)
             xb = c + side * u_core
@@ -913,37 +919,48 @@ def column(cell, kind, slice_index, x0, devices):
 # ------------------------------------------------------------------------------
 
 def band(pad, x):
-    """Band of a pad rail at x: padp runs in the upper band west of the
+    """Band of a pad rail at x: padp runs in the near band west of the
     first twist and east of the second."""
-    upper = "padn" if TWISTS[0] < x < TWISTS[1] else "padp"
-    return UPPER if pad == upper else LOWER
+    near = "padn" if TWISTS[0] < x < TWISTS[1] else "padp"
+    return NEAR if pad == near else FAR
+
+
+def top_stack(cell, x, y, width):
+    """Metal5 to TopMetal2 at (x, y): TopVia1 pairs under one TopVia2."""
+    rect(cell, "Metal5", x - width / 2, y - 0.8, x + width / 2, y + 0.8)
+    columns = [x] if width < 1.5 else [x - 0.42, x + 0.42]
+    for cx in columns:
+        for cy in (y - 0.42, y + 0.42):
+            rect(cell, "TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    rect(cell, "TopMetal1", x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+    rect(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
 def pad_rails(cell):
-    """Both pad rails on Metal5 with their twists; at a twist the rail that
-    climbs crosses under the other on Metal3."""
+    """Both pad rails on TopMetal2 with their twists; at a twist the rail
+    that climbs crosses under the other on TopMetal1."""
     ends = [PAD_SPAN[0]] + [t for t in TWISTS] + [PAD_SPAN[1]]
+    half = (NEAR[1] - NEAR[0]) / 2
     for i in range(3):
         west, east = ends[i], ends[i + 1]
         for pad in ("padp", "padn"):
             y0, y1 = band(pad, (west + east) / 2)
-            x0 = west if i == 0 else (west - 1.0 if (y0, y1) == LOWER else west + 3.0)
-            x1 = east if i == 2 else (east + 1.0 if (y0, y1) == UPPER else east - 3.0)
-            rail(cell, pad, y0, y1, x0, x1)
+            near = (y0, y1) == NEAR
+            x0 = west if i == 0 else (west + TWIST_JOG - half if near else west - half)
+            x1 = east if i == 2 else (east + half if near else east - TWIST_JOG + half)
+            rect(cell, "TopMetal2", x0, y0, x1, y1)
+            label(cell, 7, pad, (x0 + x1) / 2, (y0 + y1) / 2)
+    far_y, near_y = sum(FAR) / 2, sum(NEAR) / 2
+    middle = (far_y + near_y) / 2
     for xt in TWISTS:
-        # falling rail: Metal4 from the upper band to the lower one
-        rect(cell, "Metal4", xt - 1.0, LOWER[0] + 0.3, xt + 1.0, UPPER[1] - 0.3)
-        for y0, y1 in (LOWER, UPPER):
-            via_array(cell, 4, xt - 0.94, y0 + 0.36, xt + 0.94, y1 - 0.36)
-        # climbing rail: Metal4 up into the gap, across the falling one on
-        # Metal3, and Metal4 up into the upper band
-        gap = (LOWER[1] + 1.5, UPPER[0] - 1.5)
-        for x, y0, y1 in ((xt - 4.0, LOWER[0] + 0.3, gap[1]), (xt + 4.0, gap[0], UPPER[1] - 0.3)):
-            rect(cell, "Metal4", x - 1.0, y0, x + 1.0, y1)
-            stack(cell, 3, 4, x, (gap[0] + gap[1]) / 2, 2.0, gap[1] - gap[0])
-        via_array(cell, 4, xt - 4.94, LOWER[0] + 0.36, xt - 3.06, LOWER[1] - 0.36)
-        via_array(cell, 4, xt + 3.06, UPPER[0] + 0.36, xt + 4.94, UPPER[1] - 0.36)
-        rect(cell, "Metal3", xt - 5.0, gap[0], xt + 5.0, gap[1])
+        # falling rail: straight down on TopMetal2
+        rect(cell, "TopMetal2", xt - half, far_y, xt + half, near_y)
+        # climbing rail: up to the middle, across on TopMetal1, and up again
+        for x, y0, y1 in ((xt - TWIST_JOG, far_y, middle + 1.05), (xt + TWIST_JOG, middle - 1.05, near_y)):
+            rect(cell, "TopMetal2", x - half, y0, x + half, y1)
+            rect(cell, "TopMetal1", x - 1.05, middle - 1.05, x + 1.05, middle + 1.05)
+            rect(cell, "TopVia2", x - 0.45, middle - 0.45, x + 0.45, middle + 0.45)
+        rect(cell, "TopMetal1", xt - TWIST_JOG, middle - 0.95, xt + TWIST_JOG, middle + 0.95)
 
 
 def rail(cell, net, y0, y1, x0=0.0, x1=WIDTH):
@@ -955,24 +972,29 @@ def termination(cell):
     """Both 50 ohm loads at the middle of the south edge, mirrored about the
     vcc strip between them, each with its pad head under its own rail."""
     x0 = WIDTH / 2 - 6.0
-    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, LOWER[1])
-    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, UPPER[0], 0, True)
-    rect(cell, "Metal1", x0 + 0.02, LOWER[1] + 2.19, x0 + 11.98, UPPER[0] - 2.19)
-    for y0, y1 in ((LOWER[1] - 2.5, LOWER[1] - 0.13), (UPPER[0] + 0.13, UPPER[0] + 2.5)):
+    low, high = TERM_Y
+    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, low)
+    device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, high, 0, True)
+    rect(cell, "Metal1", x0 + 0.02, low + 2.19, x0 + 11.98, high - 2.19)
+    for (y0, y1), rail in (((low - 2.5, low - 0.13), FAR), ((high + 0.13, high + 2.5), NEAR)):
         rect(cell, "Metal1", x0 - 1.0, y0, x0 + 13.0, y1)
+        head = (y0 + y1) / 2
         for sx in (x0 + 0.2, x0 + 11.8):
-            stack(cell, 1, 5, sx, (y0 + y1) / 2, 2.2, y1 - y0)
+            stack(cell, 1, 5, sx, head, 2.2, y1 - y0)
+            top_stack(cell, sx, head, 2.2)
+            rect(cell, "TopMetal2", sx - 1.05, head, sx + 1.05, sum(rail) / 2)
+            rect(cell, "TopMetal2", sx - 1.05, head - 1.05, sx + 1.05, head + 1.05)
 
     # vcc from the row rail, on Metal2 and Metal3 under the upper band
     gx0, gx1 = x0 + 2.0, x0 + 10.0
-    top = UPPER[1] + 0.6
+    top = high + 5.1
     rect(cell, "Metal4", x0 + 2.8, top, x0 + 13.0, VCC_RAIL[1])
     via_array(cell, 4, x0 + 2.86, VCC_RAIL[0] + 0.06, x0 + 12.94, VCC_RAIL[1] - 0.06)
     stack(cell, 2, 4, (x0 + 2.8 + gx1) / 2, top + 0.5, gx1 - x0 - 2.8, 1.0)
-    rect(cell, "Metal2", gx0, LOWER[1] + 2.3, gx1, top + 1.0)
-    rect(cell, "Metal3", gx0, LOWER[1] + 2.3, gx1, top + 1.0)
-    via_array(cell, 1, gx0 + 0.06, LOWER[1] + 2.36, gx1 - 0.06, UPPER[0] - 2.36)
-    via_array(cell, 2, gx0 + 0.06, LOWER[1] + 2.36, gx1 - 0.06, UPPER[0] - 2.36)
+    rect(cell, "Metal2", gx0, low + 2.3, gx1, top + 1.0)
+    rect(cell, "Metal3", gx0, low + 2.3, gx1, top + 1.0)
+    via_array(cell, 1, gx0 + 0.06, low + 2.36, gx1 - 0.06, high - 2.36)
+    via_array(cell, 2, gx0 + 0.06, low + 2.36, gx1 - 0.06, high - 2.36)
 
 
 def cell_row(cell, data_labels=True):
