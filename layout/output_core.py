@@ -702,15 +702,16 @@ PITCH   = 100.0
 WIDTH   = 3 * PITCH
 # Pad rails on TopMetal2, the near band just south of the collector bars
 # and the far band 8 um clear of it, beyond Magic's coupling halo.
-NEAR    = (15.5, 18.5)
-FAR     = (4.45, 7.45)
+Y_DATA  = 20.0
+BAR_Y   = Y_DATA - 1.42          # middle of the data pairs' via stacks
+NEAR    = (BAR_Y - 1.0, BAR_Y + 1.0)
+FAR     = (NEAR[0] - 10.05, NEAR[0] - 8.05)
 PAD_SPAN = (5.0, 293.5)
 # The pad rails change places at two column gaps. The points are chosen so
 # that the far band's collector drops load padp and padn alike.
 TWISTS  = (51.85, 251.85)
 TWIST_JOG = 8.0
-TERM_Y  = (4.5, 11.0)    # origins of the two loads, clear of the cells' pSD
-Y_DATA  = 20.0
+TERM_Y  = (6.5, 13.0)    # origins of the two loads, clear of the cells' pSD
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
 Y_CASC  = Y_FOLLOW + 14.2
@@ -805,9 +806,12 @@ def column(cell, kind, slice_index, x0, devices):
             xd = (cx0 + cx1) / 2
             rail_y = (rail[0] + rail[1]) / 2
             via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
-            stack(cell, 2, 5, xd, ctop - 0.6, drop, 1.2)
-            rect(cell, "Metal5", xd - drop / 2, rail_y, xd + drop / 2, ctop)
-            top_stack(cell, xd, rail_y, drop)
+            stack(cell, 2, 5, xd, ctop - 0.4, drop, 0.8)
+            if rail == NEAR:
+                near_stack(cell, xd, ctop - 0.4, drop)
+            else:
+                rect(cell, "Metal5", xd - drop / 2, rail_y, xd + drop / 2, ctop)
+                top_stack(cell, xd, rail_y, drop)
             bx0, bbot, bx1, _ = q["base"]
             rect(cell, "Metal1", bx0, bbot, bx1, Y_DATA + 4.3)
             xb = c + side * u_core
@@ -919,21 +923,38 @@ def column(cell, kind, slice_index, x0, devices):
 # ------------------------------------------------------------------------------
 
 def band(pad, x):
-    """Band of a pad rail at x: padp runs in the near band west of the
+    """Band of a pad rail at x: padn runs in the near band west of the
     first twist and east of the second."""
-    near = "padn" if TWISTS[0] < x < TWISTS[1] else "padp"
+    near = "padp" if TWISTS[0] < x < TWISTS[1] else "padn"
     return NEAR if pad == near else FAR
+
+
+def top_vias(cell, x, y, vias):
+    """TopVia1 at each of vias, one TopVia2 at (x, y), TopMetal1 over all."""
+    for cx, cy in vias:
+        rect(cell, "TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    xs = [cx for cx, _ in vias]
+    ys = [cy for _, cy in vias]
+    rect(cell, "TopMetal1", min(min(xs) - 0.63, x - 0.95), min(min(ys) - 0.63, y - 0.95),
+         max(max(xs) + 0.63, x + 0.95), max(max(ys) + 0.63, y + 0.95))
+    rect(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
 
 
 def top_stack(cell, x, y, width):
     """Metal5 to TopMetal2 at (x, y): TopVia1 pairs under one TopVia2."""
     rect(cell, "Metal5", x - width / 2, y - 0.8, x + width / 2, y + 0.8)
     columns = [x] if width < 1.5 else [x - 0.42, x + 0.42]
-    for cx in columns:
-        for cy in (y - 0.42, y + 0.42):
-            rect(cell, "TopVia1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
-    rect(cell, "TopMetal1", x - 1.05, y - 1.05, x + 1.05, y + 1.05)
-    rect(cell, "TopVia2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
+    top_vias(cell, x, y, [(cx, cy) for cx in columns for cy in (y - 0.42, y + 0.42)])
+
+
+def near_stack(cell, x, y, width):
+    """Near rail over a collector's via stack: two TopVia1 in its Metal5
+    pad, one more row to the south where the pad is narrow."""
+    if width >= 1.5:
+        top_vias(cell, x, y, [(x - 0.42, y), (x + 0.42, y)])
+    else:
+        rect(cell, "Metal5", x - width / 2, y - 1.15, x + width / 2, y + 0.4)
+        top_vias(cell, x, y, [(x, y), (x, y - 0.84)])
 
 
 def pad_rails(cell):
