@@ -707,10 +707,11 @@ BAR_Y   = Y_DATA - 1.42          # middle of the data pairs' via stacks
 NEAR    = (BAR_Y - 1.0, BAR_Y + 1.0)
 FAR     = (NEAR[0] - 10.05, NEAR[0] - 8.05)
 PAD_SPAN = (5.0, 293.5)
-# The pad rails change places at two column gaps. The points are chosen so
-# that the far band's collector drops load padp and padn alike.
-TWISTS  = (51.85, 251.85)
+# The pad rails change places once, in the middle column gap, so that each
+# rail is near three cells and far from the other three.
+TWISTS  = (152.75,)
 TWIST_JOG = 8.0
+TERM_X  = 44.0
 TERM_Y  = (6.5, 13.0)    # origins of the two loads, clear of the cells' pSD
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
@@ -923,9 +924,9 @@ def column(cell, kind, slice_index, x0, devices):
 # ------------------------------------------------------------------------------
 
 def band(pad, x):
-    """Band of a pad rail at x: padn runs in the near band west of the
-    first twist and east of the second."""
-    near = "padp" if TWISTS[0] < x < TWISTS[1] else "padn"
+    """Band of a pad rail at x: padp runs in the near band west of the
+    twist."""
+    near = "padp" if x < TWISTS[0] else "padn"
     return NEAR if pad == near else FAR
 
 
@@ -962,13 +963,14 @@ def pad_rails(cell):
     that climbs crosses under the other on TopMetal1."""
     ends = [PAD_SPAN[0]] + [t for t in TWISTS] + [PAD_SPAN[1]]
     half = (NEAR[1] - NEAR[0]) / 2
-    for i in range(3):
+    last = len(ends) - 2
+    for i in range(last + 1):
         west, east = ends[i], ends[i + 1]
         for pad in ("padp", "padn"):
             y0, y1 = band(pad, (west + east) / 2)
             near = (y0, y1) == NEAR
             x0 = west if i == 0 else (west + TWIST_JOG - half if near else west - half)
-            x1 = east if i == 2 else (east + half if near else east - TWIST_JOG + half)
+            x1 = east if i == last else (east + half if near else east - TWIST_JOG + half)
             rect(cell, "TopMetal2", x0, y0, x1, y1)
             label(cell, 7, pad, (x0 + x1) / 2, (y0 + y1) / 2)
     far_y, near_y = sum(FAR) / 2, sum(NEAR) / 2
@@ -990,9 +992,9 @@ def rail(cell, net, y0, y1, x0=0.0, x1=WIDTH):
 
 
 def termination(cell):
-    """Both 50 ohm loads at the middle of the south edge, mirrored about the
-    vcc strip between them, each with its pad head under its own rail."""
-    x0 = WIDTH / 2 - 6.0
+    """Both 50 ohm loads in the first column gap, mirrored about the vcc
+    strip between them, each with its pad head under its own rail."""
+    x0 = TERM_X
     low, high = TERM_Y
     device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, low)
     device(cell, "rppd", {"w": "12u", "l": "2.06u"}, x0, high, 0, True)
