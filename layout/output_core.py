@@ -706,12 +706,13 @@ Y_DATA  = 20.0
 BAR_Y   = Y_DATA - 1.42          # middle of the data pairs' via stacks
 NEAR    = (BAR_Y - 1.0, BAR_Y + 1.0)
 FAR     = (NEAR[0] - 10.05, NEAR[0] - 8.05)
-PAD_SPAN = (5.0, 293.5)
 # The pad rails change places once, in the middle column gap, so that each
 # rail is near three cells and far from the other three.
 TWISTS  = (152.75,)
 TWIST_JOG = 8.0
 TERM_X  = 44.0
+TERM_HEADS = (0.2, 11.8)
+DROPS   = {"padp": [], "padn": []}    # x of each TopVia2 on a pad rail
 TERM_Y  = (6.5, 13.0)    # origins of the two loads, clear of the cells' pSD
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
@@ -806,6 +807,7 @@ def column(cell, kind, slice_index, x0, devices):
             drop = DROP_WIDTH[kind]
             xd = (cx0 + cx1) / 2
             rail_y = (rail[0] + rail[1]) / 2
+            DROPS[pad].append((xd, rail))
             via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
             stack(cell, 2, 5, xd, ctop - 0.4, drop, 0.8)
             if rail == NEAR:
@@ -961,7 +963,7 @@ def near_stack(cell, x, y, width):
 def pad_rails(cell):
     """Both pad rails on TopMetal2 with their twists; at a twist the rail
     that climbs crosses under the other on TopMetal1."""
-    ends = [PAD_SPAN[0]] + [t for t in TWISTS] + [PAD_SPAN[1]]
+    ends = [0.0] + [t for t in TWISTS] + [WIDTH]
     half = (NEAR[1] - NEAR[0]) / 2
     last = len(ends) - 2
     for i in range(last + 1):
@@ -969,8 +971,18 @@ def pad_rails(cell):
         for pad in ("padp", "padn"):
             y0, y1 = band(pad, (west + east) / 2)
             near = (y0, y1) == NEAR
-            x0 = west if i == 0 else (west + TWIST_JOG - half if near else west - half)
-            x1 = east if i == last else (east + half if near else east - TWIST_JOG + half)
+            # the outer ends stop 0.95 um past the last TopVia2 on them
+            heads = [TERM_X + dx for dx in TERM_HEADS]
+            xs = [x for x, rail in DROPS[pad] if rail == (y0, y1)] + heads
+            xs = [x for x in xs if west < x < east]
+            if i == 0:
+                x0 = min(xs) - 0.95
+            else:
+                x0 = west + TWIST_JOG - half if near else west - half
+            if i == last:
+                x1 = max(xs) + 0.95
+            else:
+                x1 = east + half if near else east - TWIST_JOG + half
             rect(cell, "TopMetal2", x0, y0, x1, y1)
             label(cell, 7, pad, (x0 + x1) / 2, (y0 + y1) / 2)
     far_y, near_y = sum(FAR) / 2, sum(NEAR) / 2
@@ -1002,7 +1014,7 @@ def termination(cell):
     for (y0, y1), rail in (((low - 2.5, low - 0.13), FAR), ((high + 0.13, high + 2.5), NEAR)):
         rect(cell, "Metal1", x0 - 1.0, y0, x0 + 13.0, y1)
         head = (y0 + y1) / 2
-        for sx in (x0 + 0.2, x0 + 11.8):
+        for sx in (x0 + dx for dx in TERM_HEADS):
             stack(cell, 1, 5, sx, head, 2.2, y1 - y0)
             top_stack(cell, sx, head, 2.2)
             rect(cell, "TopMetal2", sx - 1.05, head, sx + 1.05, sum(rail) / 2)
