@@ -703,7 +703,7 @@ WIDTH   = 3 * PITCH
 # Pad rails on TopMetal2, the near band just south of the collector bars
 # and the far band 8 um clear of it, beyond Magic's coupling halo.
 Y_DATA  = 20.0
-BAR_Y   = Y_DATA - 1.42          # middle of the data pairs' via stacks
+BAR_Y   = Y_DATA - 1.42          # near rail, over the collector bars
 NEAR    = (BAR_Y - 1.0, BAR_Y + 1.0)
 FAR     = (NEAR[0] - 10.05, NEAR[0] - 8.05)
 # The pad rails change places once, in the middle column gap, so that each
@@ -809,11 +809,15 @@ def column(cell, kind, slice_index, x0, devices):
             rail_y = (rail[0] + rail[1]) / 2
             DROPS[pad].append((xd, rail))
             via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
-            stack(cell, 2, 5, xd, ctop - 0.4, drop, 0.8)
+            # The stack sits south of the bar and its Metal2 stops short of
+            # the bar's top edge, away from the emitter's Metal2.
+            stack_y = cbot - 0.14
+            rect(cell, "Metal2", xd - drop / 2, stack_y - 0.25, xd + drop / 2, ctop - 0.075)
+            stack(cell, 2, 5, xd, stack_y, drop, 0.5)
             if rail == NEAR:
-                near_stack(cell, xd, ctop - 0.4, drop)
+                near_stack(cell, xd, stack_y, drop)
             else:
-                rect(cell, "Metal5", xd - drop / 2, rail_y, xd + drop / 2, ctop)
+                rect(cell, "Metal5", xd - drop / 2, rail_y, xd + drop / 2, stack_y + 0.25)
                 top_stack(cell, xd, rail_y, drop)
             bx0, bbot, bx1, _ = q["base"]
             rect(cell, "Metal1", bx0, bbot, bx1, Y_DATA + 4.3)
@@ -951,13 +955,14 @@ def top_stack(cell, x, y, width):
 
 
 def near_stack(cell, x, y, width):
-    """Near rail over a collector's via stack: two TopVia1 in its Metal5
-    pad, one more row to the south where the pad is narrow."""
+    """Near rail over a collector's via stack at height y: two TopVia1 in
+    its Metal5 pad, one more row to the south where the pad is narrow."""
     if width >= 1.5:
-        top_vias(cell, x, y, [(x - 0.42, y), (x + 0.42, y)])
+        vias = [(x - 0.42, y), (x + 0.42, y)]
     else:
-        rect(cell, "Metal5", x - width / 2, y - 1.15, x + width / 2, y + 0.4)
-        top_vias(cell, x, y, [(x, y), (x, y - 0.84)])
+        vias = [(x, y), (x, y - 0.84)]
+    rect(cell, "Metal5", x - width / 2, min(vy for _, vy in vias) - 0.31, x + width / 2, y + 0.31)
+    top_vias(cell, x, BAR_Y, vias)
 
 
 def pad_rails(cell):
