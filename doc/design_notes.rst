@@ -5495,3 +5495,123 @@ op1 25.1 and 24.5 fF). The o inputs carry about 14 fF more than the e
 inputs. The tile's o pins lie at its east edge, over the tap cell, so their
 channel runs are about 50 um long against 3 um for e. The rest of the
 difference was not broken down.
+
+14.14 Tap follower loads missing from the drawing
+-------------------------------------------------
+
+The six cap_cmim loads of note 5.16 came into the schematic after the core
+was drawn, so `make layout` stopped on an LVS mismatch (six cap_cmim
+missing), and the finger merge did not know the device. Each tap follower
+output now carries the kit's cmim PCell of 4.6 by 4.6 um, placed over its
+follower source. The Metal5 bottom plate overlaps the vss rail of that row
+and needs no feed of its own. The TopMetal1 top plate reaches the
+follower's Metal4 output line through a Metal5 island just north of the
+plate. The west follower (tc_n) and the east one (tc_p) carry mirrored
+copies, alike in all three tap columns. Magic extracts w and l of 4.6 um,
+LVS matches, and the finger merge passes cap_cmim through unchanged.
+
+The skew bench on the extraction (`signoff run signoff/output_stage.toml
+-v` on commit 692a690) gave the following spreads of the six cells'
+switching times.
+
+=========  ================  ================  =========
+Corner     Rise spread (ps)  Fall spread (ps)  Skew (ps)
+=========  ================  ================  =========
+tt         0.185             0.971             0.971
+slow       0.075             1.046             1.046
+slow_cold  0.207             1.164             1.164
+fast       0.344             0.827             0.827
+=========  ================  ================  =========
+
+On the falling edge the tap cells switch about 1 ps after the main cells
+at every corner, against 0.45 to 0.50 ps on the schematic. The drawn tc
+nets carry about 1.5 fF more wiring than the mc nets (30.3 against 28.5 fF
+on slice 1), part of it the top plate's strap. The row's 2 ps is met with
+about 0.8 ps to spare.
+
+14.15 Pad net capacitance against the return loss
+-------------------------------------------------
+
+With the MIM loads drawn, the extracted core carried 75.2 fF on padp and
+75.4 fF on padn (note 14.12), and the return-loss bench at slow gave
+9.59 dB, under the specification's 10 dB. The pad nets were cut in five
+steps, each signed off clean in DRC and LVS with the skew row met:
+
+1. The pad rails moved from Metal5 (4.5 um) to TopMetal2 (3 um). Each
+   collector climbs to Metal5 at its bar and drops on Metal5 to its rail,
+   where TopVia1, a TopMetal1 pad and TopVia2 reach the rail. The bands lie
+   8.05 um apart, just beyond the 8 um sidehalo of the kit's Magic
+   extraction, so the rails themselves do not couple. The termination stays at its old height with
+   TopMetal2 strips from its heads to the rails (note 14.16).
+2. The near band lies over the collectors' via stacks, so a near
+   collector needs no Metal5 drop, and the far band moves up with it.
+   The rails are 2 um wide (TopMetal2's minimum) and the bar stacks 0.8 um
+   high.
+3. One twist in the middle column gap replaces the two twists. The
+   termination moved from that gap into the first one.
+4. The outer rail ends stop 0.95 um past the last TopVia2 on them.
+5. The collector via stacks lie south of the bars, 0.5 um high, and the
+   Metal2 on a bar stops 0.075 um short of its north edge, away from the
+   emitter's Metal2.
+
+The following table gives each step's wiring on the pad nets, summed from
+the merged extraction that `make layout` writes, and the return-loss
+bench at slow (`signoff sim signoff/lane.toml return_loss --corner slow
+-j 1 --out build/signoff/rl_slow_STEP`). The pad capacitance is the
+bench's pad_capacitance_level0_ff, in which the coupling between the pads
+counts twice.
+
+=====  =======  =========  =========  ============  ===========  =========
+Step   Commit   padp (fF)  padn (fF)  Between (fF)  Bench (fF)   RL (dB)
+=====  =======  =========  =========  ============  ===========  =========
+0      692a690  75.22      75.42      10.09         435.64       9.593
+1      2dff908  65.04      66.69      5.23          421.46       9.849
+2      f59db49  61.95      61.85      4.00          416.21       9.945
+3      fde034c  60.43      59.92      2.99          413.42       9.998
+4      e2252cf  59.68      59.06      2.99          412.61       10.013
+5      411baa5  57.55      56.89      2.81          410.23       10.058
+=====  =======  =========  =========  ============  ===========  =========
+
+The return loss at slow now meets 10 dB by 0.06 dB. The other corners were
+not run. The pad nets lost 17.7 fF (padp) and 18.5 fF (padn) and the
+coupling between them 7.3 fF, short of the 40 fF per pad that was aimed
+for. On commit 411baa5 each pad carries about 37 to 40 fF to vss, 2.8 fF
+to the other pad, 10.9 fF to the six cells' emitter nodes and 1.8 to
+5.1 fF to vcc, the last where the near rail runs 4.9 um from the vcc
+rail's Metal5.
+
+Three parts set the floor. TopMetal2's edge term in the kit's Magic
+coefficients (31.2 aF/um) exceeds Metal5's (27.5 aF/um), so the higher
+layer saves only the area term, and 2 um rails over about 285 um still
+take about 20 fF per pad. Each pad has twelve collectors, and in scratch
+Magic runs on the flattened layout of commit e2252cf with the bar vias cut
+(Via1 or Via4 over the bars, scripts not kept) the npn13G2 collector bars
+with their emitter coupling took about 9 to 11 fF per pad and the bar via
+stacks about 12 fF. By the same coefficients each TopMetal1 pad
+under a rail adds about 0.3 fF. Moving the six switches together near the middle of the south edge
+was not tried: with their followers beside them they span about 250 um
+against 285 um now, worth about 2.5 fF per pad, and about 5.5 fF if the
+followers moved above the switches. This stays open.
+
+14.16 Termination head against a data pair's pSD
+------------------------------------------------
+
+In the first TopMetal2 drawing the upper termination load moved up with
+the near band to 15.5 um, and its head's pSD came within 0.31 um of the
+pSD of the nearest main cell data transistor (pSD.b at 144.47, 16.17 um).
+The loads went back to their earlier height (commit 2dff908), and
+TopMetal2 strips join their heads to the rails. Since commit f59db49 they
+sit 2 um higher, at 6.5 and 13 um, still clear of the cells.
+
+14.17 Pad net balance after the rail changes
+--------------------------------------------
+
+Each change of the rails moved the balance between the pads, because the
+near rail runs close to the vcc rail and the far rail is reached through
+the longer drops. With the near band over the collector stacks and padn
+near in the middle section, Magic's extraction of the tree (the same
+script that signoff runs) gave 60.92 fF on padp against 62.91 fF on padn.
+With padp near in the middle section instead, commit f59db49 gives 61.95
+and 61.85 fF. The single twist first gave 59.23 fF on padp against 61.59 fF
+on padn with padn near in the west half. With padp near there, commit
+fde034c gives 60.43 and 59.92 fF.
