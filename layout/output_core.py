@@ -700,8 +700,9 @@ def draw_slice(layout):
 
 PITCH   = 100.0
 WIDTH   = 3 * PITCH
-# Pad rails on TopMetal2, the near band just south of the collector bars
-# and the far band 8 um clear of it, beyond Magic's coupling halo.
+# Pad rails on TopMetal2: the near band over the data pairs' collector
+# bars, the far band 8.05 um clear of it, beyond the 8 um coupling halo of
+# Magic's extraction.
 Y_DATA  = 20.0
 BAR_Y   = Y_DATA - 1.42          # near rail, over the collector bars
 NEAR    = (BAR_Y - 1.0, BAR_Y + 1.0)
@@ -712,7 +713,7 @@ TWISTS  = (152.75,)
 TWIST_JOG = 8.0
 TERM_X  = 44.0
 TERM_HEADS = (0.2, 11.8)
-DROPS   = {"padp": [], "padn": []}    # x of each TopVia2 on a pad rail
+DROPS   = {"padp": [], "padn": []}    # (x, band) of each collector's TopVia2
 TERM_Y  = (6.5, 13.0)    # origins of the two loads, clear of the cells' pSD
 Y_CLOCK = Y_DATA + 11.1
 Y_FOLLOW = Y_CLOCK + 8.2
@@ -1025,7 +1026,7 @@ def termination(cell):
             rect(cell, "TopMetal2", sx - 1.05, head, sx + 1.05, sum(rail) / 2)
             rect(cell, "TopMetal2", sx - 1.05, head - 1.05, sx + 1.05, head + 1.05)
 
-    # vcc from the row rail, on Metal2 and Metal3 under the upper band
+    # vcc from the row rail, on Metal2 and Metal3 between the loads
     gx0, gx1 = x0 + 2.0, x0 + 10.0
     top = high + 5.1
     rect(cell, "Metal4", x0 + 2.8, top, x0 + 13.0, VCC_RAIL[1])
