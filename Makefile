@@ -111,6 +111,7 @@ test: layout unit signoff pending
 unit: measure model
 	ctest --test-dir $(BUILD)/measure --output-on-failure
 	ctest --test-dir $(BUILD)/model -L model --output-on-failure
+	$(PYTHON) benches/step_record_test.py
 
 # Every configuration runs, and a failure in one fails the target at the end.
 signoff: measure model layout

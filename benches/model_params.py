@@ -41,7 +41,7 @@ SUPPLY_DELTA = 0.025
 # Step runs. The data crossing sits 120 ps ahead of the capturing latch
 # clock edge, and the far-end baseline is read over two clock periods that
 # start after the 5 GHz clock's own start-up has crossed the channel and end
-# before the step arrives there.
+# before the step arrives there. The records start with that window.
 STEP_DATA_AT = 1050e-12
 RECORD = 3.2e-9
 BASELINE_FROM = 0.6e-9                 # after the clock edge
@@ -812,16 +812,58 @@ def differential(raw, node):
     return raw[f"v({node}_p)"] - raw[f"v({node}_n)"]
 
 
+def clock_profile(time_axis, values, start):
+    """Mean of a signal over one clock period, folded from the two periods from start."""
+    grid = start + np.arange(0, 2 * PAIR - ROW_STEP / 2, ROW_STEP)
+    if len(time_axis) < 2 or grid[0] < time_axis[0] or grid[-1] > time_axis[-1]:
+        raise ModelParamsError(f"the record does not cover two clock periods from {1e9 * start:.4f} ns")
+    samples = np.interp(grid, time_axis, values)
+    if not np.all(np.isfinite(samples)):
+        raise ModelParamsError("the record holds a value that is not a number")
+    return samples.reshape(2, -1).mean(axis=0)
+
+
+def at_phase(profile, start, times):
+    phase = np.rint((np.asarray(times) - start) / ROW_STEP).astype(int) % len(profile)
+    return profile[phase]
+
+
 def far_response(raw, edge):
+    # The baseline is the far end's settled waveform over one clock period,
+    # taken at every row by clock phase, so that the clock's ripple ahead of
+    # the step is not superposed as if the data had caused it.
     time_axis = raw["time"]
     far = raw["v(rxp)"] - raw["v(rxn)"]
     window = (time_axis >= edge + BASELINE_FROM) & (time_axis <= edge + BASELINE_TO)
     if window.sum() < 20:
         raise ModelParamsError("the step run holds too few points in the baseline window")
-    # time-weighted mean over whole clock periods
-    grid = np.arange(edge + BASELINE_FROM, edge + BASELINE_TO, ROW_STEP)
-    baseline = float(np.mean(np.interp(grid, time_axis, far)))
-    return time_axis, far - baseline
+    start = edge + BASELINE_FROM
+    return time_axis, far - at_phase(clock_profile(time_axis, far, start), start, time_axis)
+
+
+def without_alternating_ripple(grid, rows):
+    """Rows with the settled ripple that alternates from one UI to the next removed after the step."""
+    # One step serves the even and the odd symbols in the link model, which
+    # places it at either clock phase. The part of the settled ripple that
+    # changes sign from one UI to the next is fixed to the 5 GHz clock, not
+    # to the edge, so it is taken out from the 50 % crossing on. The last two
+    # clock periods give it, less the channel's slow tail as a line through
+    # their means.
+    span = int(round(2 * PAIR / ROW_STEP))
+    if len(grid) != len(rows) or len(grid) < 2 * span or not np.all(np.isfinite(rows)):
+        raise ModelParamsError("the step record is shorter than two clock periods or holds a value "
+                               "that is not a number")
+    tail_time, tail = grid[-span:], rows[-span:].reshape(2, -1)
+    slope = (tail[1].mean() - tail[0].mean()) / PAIR
+    profile = (tail - slope * (tail_time.reshape(2, -1) - tail_time[0])).mean(axis=0)
+    alternating = (profile - np.roll(profile, -len(profile) // 2)) / 2
+
+    final = float(np.mean(rows[-span // 2:]))
+    crossed = np.nonzero(np.abs(rows) >= 0.5 * abs(final))[0]
+    if final == 0.0 or not len(crossed):
+        raise ModelParamsError("the step record never reaches half its final value")
+    after = np.arange(len(rows)) >= crossed[0]
+    return rows - np.where(after, at_phase(alternating, tail_time[0], grid), 0.0)
 
 
 def tap_seed(env, directory, nodeset):
@@ -946,15 +988,19 @@ def step_runs(env, directory, nodeset, points=None):
                                          differential(tapped, "xdut.xcore.tc1"), STEP_DATA_AT, rising=False)
     time_tapped, both = far_response(tapped, edge)
 
-    grid_main = edge + np.arange(0, RECORD + ROW_STEP / 2, ROW_STEP)
-    grid_tap = tap_edge + np.arange(0, RECORD + ROW_STEP / 2, ROW_STEP)
+    # Rows before the baseline window would hold the far end from before the
+    # clock's start-up crossed the channel.
+    grid_main = edge + np.arange(BASELINE_FROM, RECORD + ROW_STEP / 2, ROW_STEP)
+    grid_tap = tap_edge + np.arange(round((edge + BASELINE_FROM - tap_edge) / ROW_STEP) * ROW_STEP,
+                                    RECORD + ROW_STEP / 2, ROW_STEP)
     if grid_tap[-1] > min(time_plain[-1], time_tapped[-1]):
         raise ModelParamsError("the step runs end before the tap step's record does")
-    main_rows = np.interp(grid_main, time_plain, main)
-    tap_rows = np.interp(grid_tap, time_tapped, both) - np.interp(grid_tap, time_plain, main)
+    main_rows = without_alternating_ripple(grid_main, np.interp(grid_main, time_plain, main))
+    tap_rows = without_alternating_ripple(
+        grid_tap, np.interp(grid_tap, time_tapped, both) - np.interp(grid_tap, time_plain, main))
 
-    # The glitch ripple stays in the rows, so the baseline window is judged
-    # by its last clock period's mean, which must still be near zero.
+    # The window's last clock period holds half the change from its first
+    # one, which must still be near zero.
     last_period = edge + BASELINE_TO - PAIR + np.arange(0, PAIR, ROW_STEP)
     drifts = {}
     for name, rows, grid in (("main", main_rows, grid_main), ("tap", tap_rows, grid_tap)):
@@ -1058,7 +1104,7 @@ def write_file(directory, name, lines):
 def step_lines(title, current, edge, grid, rows):
     if len(grid) < 2 or grid[-1] - edge < 3e-9 - ROW_STEP / 2 or np.max(np.diff(grid)) > 1.0001e-12:
         raise ModelParamsError(f"the {title} record is shorter than 3 ns or sparser than 1 ps")
-    lines = [f"# {title}, far end RXP - RXN less its baseline",
+    lines = [f"# {title}, far end RXP - RXN less its baseline over one clock period",
              f"# current_a {current:.6e}",
              f"# edge_s {edge:.6e}"]
     lines += [f"{t:.6e} {v:.6e}" for t, v in zip(grid, rows)]

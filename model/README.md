@@ -68,13 +68,13 @@ The model reads five files from one directory. In each, `#` starts a comment, ea
 
 | File | Items | Meaning |
 |---|---|---|
-| step_main.txt | `# current_a I`, `# edge_s T`, rows `time_s volts` | far-end change when one main cell's data goes from 0 to 1 at the clock edge T, baseline subtracted |
+| step_main.txt | `# current_a I`, `# edge_s T`, rows `time_s volts` | far-end change when one main cell's data goes from 0 to 1 at the clock edge T, less the far end's settled waveform over one clock period before the step |
 | step_tap.txt | the same | the same for one tap cell at tap code 7, negative |
 | cells.txt | `main CELL CODE CURRENT_A` (cells 1 to 3, codes 0 to 16), `tap CODE CURRENT_A` (codes 0 to 7, one tap cell), `load_ohm R`, `rail_offset_v V` | cell currents, near-end differential load, PADP - PADN with every cell off |
 | held.txt | `level L NEAR_V FAR_V VCC_CURRENT_A` (L 0 to 3) | held levels at trim 8, tap 0, and the die's VCC pin current |
 | supply.txt | `delay_s_per_mv D`, `vcc_v V` | 5 GHz path delay change per mV of VCC, die VCC at the corner |
 
-Step rows must rise in time and reach at least 3 ns past the edge. The block runs write them at most 1 ps apart, and the model interpolates linearly between rows of any spacing. A main step that settles at or below 0 V, or a tap step that settles at or above 0 V, is rejected because it breaks the sign convention.
+Step rows must rise in time and reach at least 3 ns past the edge. The block runs start them 0.6 ns after the edge, where the clock's own start-up has crossed the channel, and take out of the settled part the clock ripple that changes sign from one UI to the next, because the model places one step at both clock phases (Biotex design notes, note 10.17). The block runs write them at most 1 ps apart, and the model interpolates linearly between rows of any spacing. A main step that settles at or below 0 V, or a tap step that settles at or above 0 V, is rejected because it breaks the sign convention.
 
 ## 3. Program
 
