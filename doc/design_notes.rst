@@ -2892,6 +2892,122 @@ lane run's model_params). This is open. The step runs should drop the
 record ahead of the clock's arrival at the far end, or take the baseline
 from that stretch, and the change must be checked at every corner.
 
+10.17 Clock ripple in the step records
+--------------------------------------
+
+The far end of a step run carries the ripple of the 5 GHz clock's mux
+switches (note 10.7), and the step records kept it, because their baseline
+was a mean. The link model places one record at every symbol, launched by
+either clock edge. Sampled at one phase, the part of the ripple that repeats
+every UI is the same at every symbol, so ahead of the step it adds nothing
+and after it only shifts the level. The part that changes sign from one UI
+to the next (the clock-period component) follows the 5 GHz clock, not the
+edge, but the model adds it with a sign set by each symbol's parity. Ahead
+of the step's arrival, about 12 UI after the edge, it becomes a pre-cursor
+that alternates from one symbol to the next, and after the arrival it sums
+the alternating part of every earlier step. The lead of note 10.16 adds an
+offset on top.
+
+The clock-period component grew with the split output stage and again with
+the drawn core, and the model's error grew with it. The following table
+gives the main step records of the lane runs at tt and slow on commit
+2b1743d (CI, schematic with estimated wire loads) and on commit c6e6838
+with the extraction of the drawing before the tap-follower MIMs in a
+working tree (`signoff sim signoff/lane.toml lane --corner CORNER -j 1
+--out build/signoff/lane_ext_CORNER`). The lead is the record's mean over
+its first 300 ps. The ripple is taken over one clock period folded from
+the baseline window, and its parts are amplitudes of the 5 and 10 GHz
+components.
+
+=========================================  ========  ========  ========  ========
+Main step record                           tt        slow      tt        slow
+                                           2b1743d   2b1743d   drawn     drawn
+=========================================  ========  ========  ========  ========
+Lead (mV)                                  -3.01     -3.91     -2.67     -1.87
+Ripple ahead, peak to peak (mV)            12.87     13.51     20.18     17.96
+Clock-period part ahead (mV)               0.06      0.62      0.83      1.51
+UI-period part ahead (mV)                  6.16      6.49      9.18      7.53
+Clock-period part, settled (mV)            0.34      0.22      0.36      0.43
+Settled step (mV)                          233.44    223.93    233.84    225.52
+Model against transistor eyes (%)          5.54      9.90      11.92     37.88
+=========================================  ========  ========  ========  ========
+
+The model stage alone on commit 50cbd62 at slow (`signoff sim
+signoff/lane.toml model --corner slow -j 1 --out build/signoff/model_slow`)
+wrote a main step within 0.6 mV of that of the earlier drawing and gave
+model eyes of 80.1, 60.3 and 75.3 mV at tap code 6. The lane's far end at
+slow on the drawn core was set against the model's waveform for the same
+symbols at tap code 6, each sampled 25 ps into the UI. A fit of the difference on the levels around
+each symbol gave coefficients of about +4 and -4 mV per level step that
+alternate over the 10 symbols that follow the sampled one, a pre-cursor
+that no channel gives.
+
+The step records are now taken as follows, for both steps at every corner:
+
+- The baseline is the far end's mean waveform over one clock period, folded
+  from the two periods of the baseline window, and is subtracted from every
+  row at its clock phase.
+- The rows start at the baseline window, 0.6 ns after the edge, so the lead
+  of note 10.16 is gone.
+- From the record's 50 % crossing on, the clock-period component of the
+  settled ripple is subtracted. It is taken from the record's last two clock
+  periods, less a line through their means for the channel's slow tail.
+
+The UI-period component that the step adds or removes stays in the record,
+because it moves with the data and the model places it right at either
+edge. The flatness check of note 10.7 reads the same figure as before, half
+the change between the window's two periods. The new functions are tested on
+signals with known answers (benches/step_record_test.py, run by `make
+unit`).
+
+The same processing on copies of the lane runs' parameter files
+(`build/model/biotex_model --trim 8,8,8 --params COPY`) gave the model eyes
+in the following table, with the lead alone dropped, as note 10.16 proposed,
+for comparison.
+
+=========================================  =====================  =====================  =====================  =====================
+Model eyes, lower, middle, upper (mV)      tt 2b1743d             slow 2b1743d           tt drawn               slow drawn
+=========================================  =====================  =====================  =====================  =====================
+Records as written                         118.7, 121.2, 122.6    103.3, 102.4, 104.7    110.7, 103.1, 113.7    79.5, 58.0, 73.7
+                                           (tap 6)                (tap 6)                (tap 5)                (tap 6)
+Lead dropped                               122.7, 122.7, 123.1    103.4, 108.9, 106.1    113.5, 109.7, 109.8    83.0, 69.7, 75.4
+                                           (tap 6)                (tap 5)                (tap 5)                (tap 5)
+New records                                129.5, 129.8, 129.4    119.1, 120.9, 118.1    124.3, 123.2, 122.9    104.5, 101.9, 100.0
+                                           (tap 6)                (tap 6)                (tap 6)                (tap 7)
+Transistor eyes of the run                 120.2, 128.3, 121.0    108.3, 113.7, 110.0    119.6, 117.0, 116.0    91.4, 93.3, 95.6
+=========================================  =====================  =====================  =====================  =====================
+
+The lane bench was run with the new records on commit 743d939 (`signoff
+sim signoff/lane.toml lane --corner CORNER -j 1 --out
+build/signoff/lane_CORNER`), with the drawn core's extraction of `make
+layout` on that commit. The following table gives its figures.
+
+==================================  =====================  =====================  =====================  =====================
+Lane bench, commit 743d939          tt                     slow                   slow_cold              fast
+==================================  =====================  =====================  =====================  =====================
+Model tap code                      6                      7                      7                      6
+Model eyes (mV)                     123.9, 123.2, 124.0    106.8, 103.1, 102.6    113.9, 116.7, 112.7    133.6, 133.7, 134.7
+Transistor eyes (mV)                119.6, 123.7, 121.6    94.1, 97.1, 99.0       109.0, 111.1, 114.4    130.9, 134.3, 133.8
+Model against transistor eyes (%)   3.64                   13.41                  5.01                   2.11
+Symbol errors, model and lane       0, 0                   0, 0                   0, 0                   0, 0
+Bench CPU, cpu_children_s (s)       1161.7                 1335.9                 1370.5                 1238.3
+==================================  =====================  =====================  =====================  =====================
+
+Every row of the four runs was met. The model stage's flatness figures
+stayed under 0.03 mV at every corner.
+A fit of the lane's far end against the model's waveform at slow, as above,
+now gives pre-cursor coefficients under 1 mV.
+
+The model is now above the transistors, and most at slow on the drawn
+core. The lane's far end shows a difference between even and odd symbols
+that the model, with one step for both edges, cannot carry. Sampled 25 ps
+into the UI on the runs above, the outer swing (level 3 less level 0) of even
+symbols differed from that of odd ones by about 30 mV at slow and 17 mV at
+tt in the lane runs of commit 743d939, and by 16 mV at slow on commit
+2b1743d, against under 5 mV in the model's waveforms. Steps launched by
+either clock edge, with the model taking each symbol's step from its own
+edge, would carry it. This is open.
+
 11. Driver bench
 ================
 
