@@ -1091,12 +1091,24 @@ def trimmed_runs(env, directory, include, notap, held, found, plant, tap_state, 
     return measured
 
 
+# With the bias off, KLU loses the extracted core's point at fast, from the
+# held point's nodesets and from none. Sparse finds it from no nodesets by
+# source stepping, so a failed point is solved again that way. A bias-off
+# point carries none of the held point's currents, so its nodesets only
+# mislead Newton there.
 def bias_off_run(env, directory, include):
     control = ["alter venable dc = 0", "alter ibench dc = 0", "op", "write bias_off.raw"]
+    title = "driver bench with IREF at 0 and the comparator disabled, self-heating on"
     try:
-        mp.run_ngspice(directory, "bias_off", mp.deck(
-            "driver bench with IREF at 0 and the comparator disabled, self-heating on", env, env["netlist"],
-            driver_circuit(env["vdd"], comparator=True), ["set filetype=binary"] + control, include))
+        try:
+            mp.run_ngspice(directory, "bias_off", mp.deck(
+                title, env, env["netlist"], driver_circuit(env["vdd"], comparator=True),
+                ["set filetype=binary"] + control, include))
+        except ModelParamsError as error:
+            print(f"bias_off under KLU: {error}; solved again under Sparse")
+            mp.run_ngspice(directory, "bias_off_sparse", mp.deck(
+                title, env, env["netlist"], driver_circuit(env["vdd"], comparator=True, klu=False),
+                ["set filetype=binary"] + control))
         raw = rawfile.read_raw(directory / "bias_off.raw")
     except (ModelParamsError, RawFileError, OSError) as error:
         raise BenchError(f"bias_off: {error}")

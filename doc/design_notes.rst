@@ -4366,6 +4366,23 @@ without mismatch at slow, and a held point read later than 200 ps, or
 latch holds closer to the point's own state, were not tried in their
 place.
 
+11.35 Bias-off point on the extracted core
+------------------------------------------
+
+The thin-oxide check at fast takes an operating point with IREF at 0 and
+the bias off. On the extracted output core it failed under KLU in the
+`.ci/run` on commit 93404ac: gmin and source stepping failed on singular
+matrices at nodes of the core, the support and the comparator, and the
+transient operating point stopped with a time step too small at
+xbias.xqref. The point starts from the held point's 891 nodesets, which
+describe a biased stage. By hand, the same deck failed under KLU without
+the nodesets too (16 CPU s), and converged under Sparse without them by
+source stepping (111 CPU s). A point that fails under KLU is now solved
+again under Sparse from no nodesets. `signoff sim signoff/lane.toml driver
+--corner fast --samples 0 -j 1` then met every driver row at fast (outer
+swing 0.7247 Vppd, de-emphasis 6.321 dB, code current spread 0.589 %) in
+575.5 CPU s, with 17 stepped points.
+
 12. Return loss
 ===============
 

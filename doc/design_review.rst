@@ -488,3 +488,70 @@ of each run's children.
        note 9.15).
      - driver bench without mismatch at tt, slow and slow_cold (codes 8,
        8, 8) and level_ratio_trimmed at every sample.
+
+6. Findings on the drawn output core
+====================================
+
+Drawing the output stage split it into the drawn core (output_core) and the
+schematic support (output_support), and added a block row and a
+configuration, so the faults that this work found are kept here. They come
+from the runs of that work on the schematic and on the extraction, named
+in the design notes. No reader outside the work went through the changed
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC1
+     - The tap cells switched 2.6 to 3.1 ps ahead of the main cells at
+       slow on the schematic, against the plan's 2 ps skew between cells,
+       because their clock pairs have half the emitter units behind the
+       same followers.
+     - serious
+     - A 32 fF cap_cmim on each tap follower's output (design note 5.16).
+       The skew is 0.45 to 0.50 ps on the schematic and 0.83 to 1.16 ps on
+       the extraction.
+     - cell_clock_skew of signoff/output_stage.toml at every corner.
+   * - DC2
+     - The drawn pad nets carried 75 fF each against the schematic's 40 fF
+       estimate, and the return loss at slow fell to 9.59 dB with 435.6 fF
+       per pad.
+     - serious
+     - Pad rails on TopMetal2, 2 um wide and 8 um apart with one twist,
+       the termination in the first column gap and shorter collector
+       stacks: 57 fF per pad and 10.06 dB at slow (design note 14.15). The
+       margin of 0.06 dB is watched.
+     - return_loss at every corner on the extraction.
+   * - DC3
+     - On the extraction the model's eyes fell 38 % below the transistors'
+       at slow, because the step records kept the part of the 5 GHz clock
+       ripple that changes sign every UI, which the model adds as an
+       alternating pre-cursor.
+     - serious
+     - The step records' baseline is the settled waveform over one clock
+       period, and the alternating ripple is removed from the settled step
+       (design note 10.17).
+     - model_eye_agreement at every corner.
+   * - DC4
+     - Magic's extraction writes one transistor per finger, 974 devices
+       in the core against 317 in its schematic, which would slow every
+       bench that holds the core.
+     - moderate
+     - layout/merge_fingers.py merges parallel fingers into one device
+       with m and keeps every capacitor; signoff takes it as the core's
+       extraction once it matches the schematic.
+     - the lane bench's CPU at every corner against its line.
+   * - DC5
+     - With the core drawn, the fault main_source_units_high patched only
+       the schematic, which no bench simulates any more, so the fault could
+       no longer move trim_calibrated.
+     - moderate
+     - The patch writes the same slip into the schematic and the layout
+       script, and its build remakes the extraction.
+     - the faults check.

@@ -12,9 +12,12 @@ The drawing shows one bit stream of the data path (MSB and LSB each have their o
                                                                                          | even, odd
                                                                                          v
                       MSB and LSB, even and odd --> 2 x gray_decoder --> output_stage
-                                                                          | half-rate latches, 1 UI delay
-                                                                          | 3 main cells 5 mA, 3 tap cells
-                                                                          | mux-switches at 5 GHz
+                                                                          | output_core (drawn): half-rate latches,
+                                                                          |   1 UI delay, clock followers, 3 main cells
+                                                                          |   5 mA, 3 tap cells, mux-switches at 5 GHz,
+                                                                          |   sources, termination
+                                                                          | output_support: 5 GHz chain, trim and tap
+                                                                          |   segments, dummy load, cascode bias
                                                                           v
                            pad_esd (200 fF) -- PADP/PADN -- package + coupled stripline -- 200 fF, 2 x 50 ohm
 ```
@@ -203,15 +206,16 @@ The folders follow the plan.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one hand-written subcircuit per block, and lane.spice, which wires them |
+| circuits/ | one hand-written subcircuit per block, and the upper levels lane.spice and output_stage.spice, which wire them |
+| layout/ | the KLayout script that draws the output core, and the merge of its extraction's parallel fingers |
 | channel/ | the channel subcircuit and its generator |
 | benches/ | ngspice decks, the lane bench and block benches |
 | measure/ | C++ waveform reader, PAM4 slicer and eye, clock and timing measurements, with tests |
 | model/ | C++ link model: step superposition, tap sweep and error-rate estimate, with tests |
 | rtl/ | SystemVerilog logic, one module a file, and its Icarus reset test in rtl/tests/ |
 | model/logic/ | held-level plant, trim runner around the Verilated logic, biotex_trim, biotex_lines and the logic bench |
-| tests/ | logic bench cases in tests/cases/logic/ and fault patches in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| tests/ | logic bench cases in tests/cases/logic/ and the planted faults' patches in tests/faults/ |
+| signoff/ | the sign-off configurations (lane.toml for the slice, output_stage.toml for the drawn core), the locked limits copy and the pending list |
 | doc/ | design review, design notes and plots |
 
 ## 5. Logic
