@@ -517,7 +517,8 @@ plan.
      - A 32 fF cap_cmim on each tap follower's output (design note 5.16).
        The skew is 0.45 to 0.50 ps on the schematic and 0.83 to 1.16 ps on
        the extraction.
-     - cell_clock_skew of signoff/output_stage.toml at every corner.
+     - cell_clock_skew of signoff/output_stage.toml at every corner, in
+       the `.ci/run` on commit 32424dc.
    * - DC2
      - The drawn pad nets carried 75 fF each against the schematic's 40 fF
        estimate, and the return loss at slow fell to 9.59 dB with 435.6 fF
@@ -527,7 +528,8 @@ plan.
        the termination in the first column gap and shorter collector
        stacks: 57 fF per pad and 10.06 dB at slow (design note 14.15). The
        margin of 0.06 dB is watched.
-     - return_loss at every corner on the extraction.
+     - return_loss at every corner on the extraction, in the `.ci/run` on
+       commit 32424dc.
    * - DC3
      - On the extraction the model's eyes fell 38 % below the transistors'
        at slow, because the step records kept the part of the 5 GHz clock
@@ -537,7 +539,8 @@ plan.
      - The step records' baseline is the settled waveform over one clock
        period, and the alternating ripple is removed from the settled step
        (design note 10.17).
-     - model_eye_agreement at every corner.
+     - model_eye_agreement at every corner, in the `.ci/run` on commit
+       32424dc.
    * - DC4
      - Magic's extraction writes one transistor per finger, 974 devices
        in the core against 317 in its schematic, which would slow every
@@ -546,7 +549,8 @@ plan.
      - layout/merge_fingers.py merges parallel fingers into one device
        with m and keeps every capacitor; signoff takes it as the core's
        extraction once it matches the schematic.
-     - the lane bench's CPU at every corner against its line.
+     - the lane bench's CPU at every corner against its line (README
+       section 2.5).
    * - DC5
      - With the core drawn, the fault main_source_units_high patched only
        the schematic, which no bench simulates any more, so the fault could
@@ -554,4 +558,4 @@ plan.
      - moderate
      - The patch writes the same slip into the schematic and the layout
        script, and its build remakes the extraction.
-     - the faults check.
+     - the faults check of the `.ci/run` on commit 32424dc.
