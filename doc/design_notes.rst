@@ -2870,7 +2870,7 @@ about 31 CPU minutes against the 20 of architecture section 7, and the
 comparator's sessions, with their stepped points at every corner but slow,
 are the next cost to cut.
 
-10.16 Model eyes and the lead of the step record
+10.16 Model eyes and the head of the step record
 ------------------------------------------------
 
 The main step's record starts at the data edge, 300 ps before the 5 GHz
@@ -2905,7 +2905,7 @@ to the next (the clock-period component) follows the 5 GHz clock, not the
 edge, but the model adds it with a sign set by each symbol's parity. Ahead
 of the step's arrival, about 12 UI after the edge, it becomes a pre-cursor
 that alternates from one symbol to the next, and after the arrival it sums
-the alternating part of every earlier step. The lead of note 10.16 adds an
+the alternating part of every earlier step. The head of note 10.16 adds an
 offset on top.
 
 The clock-period component grew with the split output stage and again with
@@ -2914,7 +2914,7 @@ gives the main step records of the lane runs at tt and slow on commit
 2b1743d (CI, schematic with estimated wire loads) and on commit c6e6838
 with the extraction of the drawing before the tap-follower MIMs in a
 working tree (`signoff sim signoff/lane.toml lane --corner CORNER -j 1
---out build/signoff/lane_ext_CORNER`). The lead is the record's mean over
+--out build/signoff/lane_ext_CORNER`). The head is the record's mean over
 its first 300 ps. The ripple is taken over one clock period folded from
 the baseline window, and its parts are amplitudes of the 5 and 10 GHz
 components.
@@ -2923,7 +2923,7 @@ components.
 Main step record                           tt        slow      tt        slow
                                            2b1743d   2b1743d   drawn     drawn
 =========================================  ========  ========  ========  ========
-Lead (mV)                                  -3.01     -3.91     -2.67     -1.87
+Head (mV)                                  -3.01     -3.91     -2.67     -1.87
 Ripple ahead, peak to peak (mV)            12.87     13.51     20.18     17.96
 Clock-period part ahead (mV)               0.06      0.62      0.83      1.51
 UI-period part ahead (mV)                  6.16      6.49      9.18      7.53
@@ -2947,7 +2947,7 @@ The step records are now taken as follows, for both steps at every corner:
 - The baseline is the far end's mean waveform over one clock period, folded
   from the two periods of the baseline window, and is subtracted from every
   row at its clock phase.
-- The rows start at the baseline window, 0.6 ns after the edge, so the lead
+- The rows start at the baseline window, 0.6 ns after the edge, so the head
   of note 10.16 is gone.
 - From the record's 50 % crossing on, the clock-period component of the
   settled ripple is subtracted. It is taken from the record's last two clock
@@ -2962,7 +2962,7 @@ unit`).
 
 The same processing on copies of the lane runs' parameter files
 (`build/model/biotex_model --trim 8,8,8 --params COPY`) gave the model eyes
-in the following table, with the lead alone dropped, as note 10.16 proposed,
+in the following table, with the head alone dropped, as note 10.16 proposed,
 for comparison.
 
 =========================================  =====================  =====================  =====================  =====================
@@ -2970,7 +2970,7 @@ Model eyes, lower, middle, upper (mV)      tt 2b1743d             slow 2b1743d  
 =========================================  =====================  =====================  =====================  =====================
 Records as written                         118.7, 121.2, 122.6    103.3, 102.4, 104.7    110.7, 103.1, 113.7    79.5, 58.0, 73.7
                                            (tap 6)                (tap 6)                (tap 5)                (tap 6)
-Lead dropped                               122.7, 122.7, 123.1    103.4, 108.9, 106.1    113.5, 109.7, 109.8    83.0, 69.7, 75.4
+Head dropped                               122.7, 122.7, 123.1    103.4, 108.9, 106.1    113.5, 109.7, 109.8    83.0, 69.7, 75.4
                                            (tap 6)                (tap 5)                (tap 5)                (tap 5)
 New records                                129.5, 129.8, 129.4    119.1, 120.9, 118.1    124.3, 123.2, 122.9    104.5, 101.9, 100.0
                                            (tap 6)                (tap 6)                (tap 6)                (tap 7)
