@@ -472,7 +472,7 @@ def shifted_hold(hold, shift, path):
     return path
 
 
-def seed(env, directory, extra=()):
+def seed(env, directory, extra=(), tap=0):
     copy = directory / "cells_selft0.spice"
     copy.write_text(without_self_heating(netlist_text(env["netlist"])))
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
@@ -483,7 +483,7 @@ def seed(env, directory, extra=()):
         "output stage at level 0, no self-heating, clocked through two periods", env, copy,
         bench_circuit(data, env["vdd"], clock=wake_clock(), extra=extra),
         ["set filetype=binary", f"tran 1p {number(WAKE_STOP)} 0 {number(STEP_TIME_MAX)}",
-         "write seed_wake.raw"], off=True))
+         "write seed_wake.raw"], tap=tap, off=True))
     woken = point_state(directory / "seed_wake.raw", -1)
     check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
@@ -492,7 +492,7 @@ def seed(env, directory, extra=()):
     run_ngspice(directory, "seed", deck(
         "output stage at level 0, no self-heating, clock held low", env, copy,
         bench_circuit(data, env["vdd"], extra=extra), ["set filetype=binary", "op", "write seed.raw"],
-        wake_file, off=True))
+        wake_file, tap=tap, off=True))
     state = point_state(directory / "seed.raw", -1)
     check_slices(state, 0, "seed")
 

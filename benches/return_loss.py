@@ -46,6 +46,12 @@ TEE_CAPACITANCE = 10e-6
 # at tt, and its AC operating point failed every stepping (design note 12.3).
 STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
 SEED_ENABLE = 1
+
+# Tap code 0 leaves the tap cells without current, and code 7 puts the most
+# current through their switches on the pads, which loads the pads most
+# (design note 12.13). Each code is a whole session of its own, from its own
+# seed, because its held pads lie a tap step away from code 0's.
+TAP_CODES = (0, 7)
 CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
 
 # Held points. A plain operating point holds no latch, so each state is the
@@ -162,10 +168,10 @@ def off_lines(env, circuit, every_corner=False):
 # Seeds
 # ------------------------------------------------------------------------------
 
-def seed_session(env, directory):
+def seed_session(env, directory, tap):
     expressions = {}
     for enable in sorted({enable for _, _, enable in STATES}, reverse=True):
-        path = enable_seed(env, directory, enable)
+        path = enable_seed(env, directory, enable, tap)
         for line in path.read_text().splitlines():
             match = re.match(r"^\.nodeset (v\(\S+\))=\{(.*)\}$", line)
             if match:
@@ -202,9 +208,9 @@ def seed_session(env, directory):
 # At 105 C the copy without self-heating is woken at the corner and its
 # operating point is solved from the woken state with every HBT off, in
 # place of the model parameter runs' wake at 27 C and temperature sweep.
-def copy_seed(env, directory, extra=()):
+def copy_seed(env, directory, tap, extra=()):
     if not hot_start.hot(env["temp"]):
-        return model_params.seed(env, directory, extra=extra)
+        return model_params.seed(env, directory, extra=extra, tap=tap)
     copy = directory / "cells_selft0.spice"
     copy.write_text(model_params.without_self_heating(netlist_text(env["netlist"])))
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
@@ -213,21 +219,21 @@ def copy_seed(env, directory, extra=()):
         "output stage at level 0, no self-heating, clocked through two periods", env, copy,
         model_params.bench_circuit(data, env["vdd"], clock=model_params.wake_clock(), extra=extra),
         ["set filetype=binary", f"tran 1p {model_params.WAKE_STOP:.6g} 0 {model_params.STEP_TIME_MAX:.6g}",
-         "write seed_wake.raw"]))
+         "write seed_wake.raw"], tap=tap))
     woken = model_params.point_state(directory / "seed_wake.raw", -1)
     model_params.check_slices(woken, 0, "seed_wake")
     wake_file = directory / "seed_wake.inc"
     model_params.write_plain_nodeset(wake_file, woken, "copy after two clock periods, a guess only")
-    return off_seed(env, directory, copy, wake_file, extra)
+    return off_seed(env, directory, copy, wake_file, extra, tap)
 
 
-def off_seed(env, directory, copy, wake_file, extra):
+def off_seed(env, directory, copy, wake_file, extra, tap):
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(data, env["vdd"], extra=extra)
     model_params.run_ngspice(directory, "seed", model_params.deck(
         "output stage at level 0, no self-heating, clock held low", env, copy, circuit,
         ["set filetype=binary"] + off_lines(env, circuit, every_corner=True) + ["op", "write seed.raw"],
-        wake_file))
+        wake_file, tap=tap))
     state = model_params.point_state(directory / "seed.raw", -1)
     model_params.check_slices(state, 0, "seed")
 
@@ -237,25 +243,26 @@ def off_seed(env, directory, copy, wake_file, extra):
     return nodeset
 
 
-def enable_seed(env, directory, enable):
+def enable_seed(env, directory, enable, tap):
     lines = comparator_lines(env["vdd"], enable)
     folder = directory / f"seed_enable{enable}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        path = copy_seed(env, folder, extra=lines)
+        path = copy_seed(env, folder, tap, extra=lines)
         suffix = ""
     except ModelParamsError as error:
         copy, wake_file = folder / "cells_selft0.spice", folder / "seed_wake.inc"
         if not wake_file.exists():
             raise BenchError(f"seed with enable {enable}: {error}")
-        print(f"return_loss: seed with enable {enable}: {error}; it is solved again with every HBT off",
+        print(f"return_loss: tap code {tap}, seed with enable {enable}: {error}; "
+              "it is solved again with every HBT off",
               flush=True)
         for name in ("seed_wake", "seed"):
             if name in model_params.RUN_SECONDS:
                 model_params.RUN_SECONDS[f"{name}_enable{enable}"] = model_params.RUN_SECONDS.pop(name)
         folder = directory / f"seed_enable{enable}_again"
         folder.mkdir(parents=True, exist_ok=True)
-        path = off_seed(env, folder, copy, wake_file, lines)
+        path = off_seed(env, folder, copy, wake_file, lines, tap)
         suffix = "_again"
     for name in ("seed_wake", "seed"):
         if name in model_params.RUN_SECONDS:
@@ -315,7 +322,7 @@ def held_schedule(states, vdd):
     return ends, wave
 
 
-def point_session(env, directory, held, expected):
+def point_session(env, directory, held, expected, tap):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     found, states = {}, {}
@@ -331,7 +338,7 @@ def point_session(env, directory, held, expected):
             f"tran {HELD_TIME_STEP:.6g} {stop:.6g} 0 {step:.6g}", f"write {run}.raw"]
         model_params.run_ngspice(directory, run, model_params.deck(
             f"output stage, comparator and pads, level {level} held with the clock stopped", env,
-            env["netlist"], circuit, control, held, level=level))
+            env["netlist"], circuit, control, held, level=level, tap=tap))
         path = directory / f"{run}.raw"
         if not path.exists():
             raise BenchError(f"the {run} run wrote no {path.name}; see {run}.log")
@@ -387,17 +394,18 @@ def point_session(env, directory, held, expected):
 # With the scale code fingers of design note 9.15 the disabled state's AC
 # operating point at tt came out balanced under KLU and held level 0 under
 # Sparse, so a state that loses its level is solved again under Sparse.
-def ports(env, directory, nodeset, expected):
+def ports(env, directory, nodeset, expected, tap):
     try:
-        return port_session(env, directory, nodeset, expected, STATES, "ports", PORT_SOLVER)
+        return port_session(env, directory, nodeset, expected, STATES, "ports", PORT_SOLVER, tap)
     except PortLevelLost as lost:
-        print(f"return_loss: {lost.message}; the lost states are solved again under Sparse", flush=True)
+        print(f"return_loss: tap code {tap}, {lost.message}; the lost states are solved again under Sparse",
+              flush=True)
         found = lost.found
         again = [state for state in STATES if state[0] in lost.names]
         for name, _, _ in again:
             (directory / f"{name}.raw").unlink(missing_ok=True)
         try:
-            found.update(port_session(env, directory, nodeset, expected, again, "ports_sparse", ()))
+            found.update(port_session(env, directory, nodeset, expected, again, "ports_sparse", (), tap))
         except PortLevelLost as still:
             raise BenchError(still.message)
         return found
@@ -409,7 +417,7 @@ class PortLevelLost(Exception):
         self.message, self.names, self.found = message, names, found
 
 
-def port_session(env, directory, nodeset, expected, states, run, solver):
+def port_session(env, directory, nodeset, expected, states, run, solver, tap):
     vdd = env["vdd"]
     data = {cell: model_params.data_dc(cell) for cell in (1, 2, 3)}
     circuit = model_params.bench_circuit(
@@ -429,7 +437,7 @@ def port_session(env, directory, nodeset, expected, states, run, solver):
         ] + point_figures(f"ac_{name}")
     log, _ = model_params.run_ngspice(directory, run, model_params.deck(
         "output stage, comparator and pads against a differential port", env, env["netlist"],
-        circuit, control, nodeset))
+        circuit, control, nodeset, tap=tap))
     for name, _, _ in states:
         if not (directory / f"{name}.raw").exists():
             raise BenchError(f"the {run} run wrote no {name}.raw; see {run}.log")
@@ -506,43 +514,57 @@ def run(env):
     directory.mkdir(parents=True, exist_ok=True)
     if not TOOL.exists():
         raise BenchError(f"{TOOL} is missing; build measure/ first (make measure)")
-    for name, _, _ in STATES:
-        (directory / f"{name}.raw").unlink(missing_ok=True)
+    folders = {code: directory / f"tap{code}" for code in TAP_CODES}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, _, _ in STATES:
+            (folder / f"{name}.raw").unlink(missing_ok=True)
 
     model_params.core_form(env)
-    model_params.RUN_SECONDS.clear()
     started = time.time()
-    held, expected = seed_session(env, directory)
-    points, found = point_session(env, directory, held, expected)
-    ac_found = ports(env, directory, points, expected)
+    seconds, results, found, ac_found, expected = {}, {}, {}, {}, {}
+    for code, folder in folders.items():
+        model_params.RUN_SECONDS.clear()
+        held, seeded = seed_session(env, folder, code)
+        points, held_found = point_session(env, folder, held, seeded, code)
+        port_found = ports(env, folder, points, seeded, code)
+        for name, _, _ in STATES:
+            key = (code, name)
+            results[key] = measure(folder, name)
+            found[key] = {item: held_found[f"{name}_{item}"] for item in ("near", "drift")}
+            ac_found[key] = port_found[f"ac_{name}_near"]
+            expected[key] = seeded[name]
+        seconds.update({f"tap{code}_{name}": value for name, value in model_params.RUN_SECONDS.items()})
 
-    results = {name: measure(directory, name) for name, _, _ in STATES}
-    worst = min(results, key=lambda name: results[name]["rl_min_db"])
-
+    worst = min(results, key=lambda key: results[key]["rl_min_db"])
     figures = {
         "rl_min_db": results[worst]["rl_min_db"],
         "rl_min_freq_hz": results[worst]["rl_min_freq_hz"],
+        "rl_min_tap_code": worst[0],
     }
-    for name, _, _ in STATES:
-        figures[f"rl_{name}_db"] = results[name]["rl_min_db"]
-        figures[f"rl_{name}_freq_hz"] = results[name]["rl_min_freq_hz"]
-        figures[f"pad_capacitance_{name}_ff"] = results[name]["pad_capacitance_ff"]
-        figures[f"zd_real_{name}_ohm"] = results[name]["zd_real_ohm"]
-        figures[f"zd_imag_{name}_ohm"] = results[name]["zd_imag_ohm"]
-        figures[f"near_{name}_mv"] = 1e3 * found[f"{name}_near"]
-        figures[f"near_ac_{name}_mv"] = 1e3 * ac_found[f"ac_{name}_near"]
-        figures[f"near_seed_{name}_mv"] = 1e3 * expected[name]
-        figures[f"held_drift_{name}_mv"] = 1e3 * found[f"{name}_drift"]
-    figures["pad_capacitance_max_ff"] = max(results[name]["pad_capacitance_ff"] for name, _, _ in STATES)
-    for name, seconds in model_params.RUN_SECONDS.items():
-        figures[f"rl_cpu_s_{name}"] = seconds
-    figures["rl_cpu_s_total"] = sum(model_params.RUN_SECONDS.values())
+    for code in TAP_CODES:
+        figures[f"rl_tap{code}_db"] = min(results[(code, name)]["rl_min_db"] for name, _, _ in STATES)
+    for (code, name), values in results.items():
+        state = f"tap{code}_{name}"
+        figures[f"rl_{state}_db"] = values["rl_min_db"]
+        figures[f"rl_{state}_freq_hz"] = values["rl_min_freq_hz"]
+        figures[f"pad_capacitance_{state}_ff"] = values["pad_capacitance_ff"]
+        figures[f"zd_real_{state}_ohm"] = values["zd_real_ohm"]
+        figures[f"zd_imag_{state}_ohm"] = values["zd_imag_ohm"]
+        figures[f"near_{state}_mv"] = 1e3 * found[(code, name)]["near"]
+        figures[f"near_ac_{state}_mv"] = 1e3 * ac_found[(code, name)]
+        figures[f"near_seed_{state}_mv"] = 1e3 * expected[(code, name)]
+        figures[f"held_drift_{state}_mv"] = 1e3 * found[(code, name)]["drift"]
+    figures["pad_capacitance_max_ff"] = max(values["pad_capacitance_ff"] for values in results.values())
+    for name, value in seconds.items():
+        figures[f"rl_cpu_s_{name}"] = value
+    figures["rl_cpu_s_total"] = sum(seconds.values())
     stepped = stepped_runs(directory, started)
     figures["stepped_points"] = sum(stepped.values())
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    print(f"rl_worst_state: {worst}")
+    print(f"rl_worst_state: tap{worst[0]}_{worst[1]}")
     for name, count in stepped.items():
         print(f"rl_stepped: {name} {count}")
 

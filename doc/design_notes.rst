@@ -4885,6 +4885,35 @@ there too fails the bench. `signoff sim signoff/lane.toml return_loss
 339.25 fF per pad, as before the fingers, with the second ports run for the
 disabled state (186.4 CPU s in all).
 
+12.13 Pad capacitance at the largest tap code
+---------------------------------------------
+
+Every deck of the bench used to hold tap code 0, where the tap DAC's
+current runs in the dummy load and the tap cells carry none. At higher
+codes that current runs in the three tap cells, whose data pairs have
+their collectors on the pads, and the pads' capacitance at 5 GHz rises
+with it. The bench now runs its whole session (seeds, held points and
+ports) once at tap code 0 and once at tap code 7, each from its own seed,
+and rl_min_db takes the worst of the four states.
+
+On the extracted core of commit 1102b2d the bench gave the figures below
+(`signoff sim signoff/lane.toml return_loss --corner
+slow,tt,slow_cold,fast -j 4 --out build/signoff/rl_base`, four corners
+side by side on a loaded machine). The return loss at slow misses the
+specification's 10 dB at tap code 7.
+
+==========================================  ========  ========  =========  ========
+Figure                                      tt        slow      slow_cold  fast
+==========================================  ========  ========  =========  ========
+Return loss, tap code 0 (dB)                11.214    10.058    10.453     12.220
+Return loss, tap code 7 (dB)                11.167    9.980     10.409     12.201
+Capacitance per pad, tap code 0 (fF)        366.78    410.23    383.66     331.30
+Capacitance per pad, tap code 7 (fF)        368.73    414.68    385.17     332.05
+CPU time of the children (s)                524.3     175.7     297.1      272.2
+==========================================  ========  ========  =========  ========
+
+The CPU times are those of four benches run at once beside layout runs.
+
 13. Crossed corners
 ===================
 

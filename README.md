@@ -46,7 +46,7 @@ The drawn output core (output_core, section 2.6) is simulated from its extracted
 | De-emphasis reversals | 0 | 0 | every corner | met | driver bench |
 | VCC current spread over held levels | at most 1 % | 0.0014 % | slow | 0.9986 % | driver bench |
 | VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench |
-| Differential return loss to 5 GHz | at least 10 dB | 10.058 dB | slow | 0.058 dB | return_loss bench, output core extracted |
+| Differential return loss to 5 GHz | at least 10 dB | 9.980 dB at tap code 7 | slow | -0.020 dB, fails (signoff/pending) | return_loss bench at tap codes 0 and 7, output core extracted, run of design note 12.13 |
 | Trim calibrated on the model (cal_fail) | 0 | 0 at every corner | every corner | met | model stage of the lane bench |
 | Zero-order-hold roll-off at Nyquist | 3.87 to 3.97 dB | 3.922 dB | every corner | 0.048 dB | model stage of the lane bench |
 | 5 GHz clock skew between the six cells (block row) | at most 2 ps | 1.163 ps | slow_cold | 0.837 ps | skew bench of signoff/output_stage.toml, extracted |
@@ -130,8 +130,9 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
 | Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
-| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm | 11.21, 10.06, 10.45, 12.22 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz | at least 10 dB | return_loss bench in the `.ci/run` on commit 32424dc, output core extracted, 170.3, 54.6, 77.6, 75.9 CPU s |
-| Capacitance per pad at 5 GHz, output stage, pad_esd and comparator | 366.8, 410.2, 383.7, 331.3 fF at tt, slow, slow_cold and fast | | same runs |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm, tap code 7 | 11.17, 9.98, 10.41, 12.20 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz, so slow fails | at least 10 dB | return_loss bench at tap codes 0 and 7, output core extracted (design note 12.13) |
+| The same at tap code 0 | 11.21, 10.06, 10.45, 12.22 dB | | same runs |
+| Capacitance per pad at 5 GHz, output stage, pad_esd and comparator, tap codes 0 and 7 | 366.8 and 368.7, 410.2 and 414.7, 383.7 and 385.2, 331.3 and 332.1 fF at tt, slow, slow_cold and fast | | same runs |
 
 ### 2.4 Driver bench
 
@@ -204,10 +205,10 @@ layout/output_core.py draws the core with KLayout from the kit's SG13_dev PCells
 | Pad net capacitance, padp and padn, of which to vss | 57.6 and 56.9 fF, 36.9 and 39.6 fF | |
 | Capacitance between padp and padn | 2.81 fF | |
 | 5 GHz clock skew between the six cells, at their clock pairs' current crossing (cell_clock_skew) | 0.970, 1.045, 1.163, 0.825 ps at tt, slow, slow_cold and fast | at most 2 ps |
-| Differential return loss at the pads, to 5 GHz | 11.21, 10.06, 10.45, 12.22 dB | at least 10 dB |
+| Differential return loss at the pads, to 5 GHz, at tap code 7 (design note 12.13) | 11.17, 9.98, 10.41, 12.20 dB, so slow fails | at least 10 dB |
 | Planted fault termination_short (padp's termination drawn 10 % short) | caught by LVS | caught |
 
-The drawn pad nets first carried 75 fF each against the schematic's 40 fF estimate, and the return loss at slow fell to 9.59 dB. Rails on TopMetal2, narrower and farther apart, with one twist and shorter collector stacks brought them to 58 fF and the return loss at slow to 10.06 dB (design note 14.15), a margin that stays thin.
+The drawn pad nets first carried 75 fF each against the schematic's 40 fF estimate, and the return loss at slow fell to 9.59 dB. Rails on TopMetal2, narrower and farther apart, with one twist and shorter collector stacks brought them to 58 fF and the return loss at slow to 10.06 dB at tap code 0 (design note 14.15). At tap code 7 the tap cells' switches add about 4.5 fF per pad, and the return loss at slow is 9.98 dB, under the specification's 10 dB (design note 12.13).
 
 ## 3. Getting started
 
