@@ -559,3 +559,25 @@ plan.
      - The patch writes the same slip into the schematic and the layout
        script, and its build remakes the extraction.
      - the faults check of the `.ci/run` on commit 32424dc.
+
+7. Findings on the documents
+============================
+
+The row below came from reading the README against the lane bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DD1
+     - The README gave no drive for the bench clocks and IREF, so clocks
+       lined up on a common edge would put the rank hand-offs at the edges
+       of their windows.
+     - moderate
+     - README section 1.1 gives the lane bench's levels, edges and phases.
+     - no run; the values are those of benches/lane.py.

@@ -24,6 +24,21 @@ The drawing shows one bit stream of the data path (MSB and LSB each have their o
 
 A set thermometer bit steers its cell's current into PADN, so PADP minus PADN rises with the level, and Gray 10 is the highest level. Every 2:1 serialising rank with N inputs pairs input k with input k + N/2 and sends input k first, so line k of the 32 between logic and serialiser carries symbol k of each 32-symbol group.
 
+### 1.1 Clock and reference inputs
+
+The slice works only with its clocks and reference current driven as the lane bench drives them, and the table below gives those settings.
+
+| Pin | Drive |
+|---|---|
+| CK5G_P/N, CK2G5_P/N, CK1G25_P/N | 500 mVppd at the pins, DC-coupled from 50 ohm per side centred on VCC minus 0.25 V (terminated to VCC on die), 25 ps edges |
+| CK625M, CK312M | 0 to VDD from 50 ohm, 60 ps edges |
+| IREF | 100 uA into the pin, from a source of 1 Mohm and 1 pF |
+| Clock phases | mid-swing crossing of each clock's first rising edge at its source: CK312M 400 ps, CK625M 980 ps, CK1G25 380 ps, CK2G5 110 ps, CK5G 102 ps (P side), one set at every corner |
+
+The CML clock receivers terminate each pin to VCC on die, so a source that is not centred near VCC leaves them without headroom. IREF sets every tail current, so the swing and the trim range follow its value.
+
+Every lane figure of section 2.1 was simulated with this one set of phases, and no window around it has been measured. The phases place the hand-offs between the CMOS ranks, the CML ranks and the output stage. CK625M rises 580 ps after CK312M, so that rank 1 of the CMOS serialiser has settled when rank 2 selects it. CK1G25 captures the level shifters' data in the middle of its 800 ps bit, and CK2G5 rises 130 ps after each CK1G25 edge. CK5G places the output stage's capture in the middle of the decoders' bit. Clocks lined up on a common edge, as a shared synthesiser gives them by default, move these hand-offs to the edges of their windows.
+
 ## 2. Results
 
 The drawn output core (output_core, section 2.6) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist in circuits/, with estimated wire loads. The figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. Unless a row says otherwise, every figure of sections 2.1, 2.2, 2.4, 2.5 and 2.6 comes from the `.ci/run` on commit 32424dc in a fresh clone (its spec check, every corner and mismatch sample).
