@@ -189,13 +189,17 @@ xm3    e3_p e3_n o3_p o3_n mc3_p mc3_n padn padp tm3 vss output_core_switch
 * Each takes the previous symbol with the opposite sign, the odd one of the
 * pair before while the main cells send even and the even one while they
 * send odd.
+*
+* The data transistors are one unit each, as densely run as a main cell's,
+* because their collectors sit on the pads and the load they add there grows
+* with the tap current.
 
 xt1    op1_p op1_n ep1_p ep1_n tc1_p tc1_n padp padn tt1 vss output_core_switch
-+      nxc=2 nxd=2                                           $ 1.75 mA at most
++      nxc=2 nxd=1                                           $ 1.75 mA at most, one data unit
 xt2    op2_p op2_n ep2_p ep2_n tc2_p tc2_n padp padn tt2 vss output_core_switch
-+      nxc=2 nxd=2                                           $ 1.75 mA at most
++      nxc=2 nxd=1                                           $ 1.75 mA at most, one data unit
 xt3    op3_p op3_n ep3_p ep3_n tc3_p tc3_n padp padn tt3 vss output_core_switch
-+      nxc=2 nxd=2                                           $ 1.75 mA at most
++      nxc=2 nxd=1                                           $ 1.75 mA at most, one data unit
 
 * ------------------------------------------------------------------------------
 * Main and tap sources

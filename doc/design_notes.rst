@@ -4914,6 +4914,44 @@ CPU time of the children (s)                524.3     175.7     297.1      272.2
 
 The CPU times are those of four benches run at once beside layout runs.
 
+Each tap cell's data pairs were two units (Nx=2) for at most 1.75 mA, a
+density of 0.875 mA per unit against the main cells' 1.8 mA. They are now
+one unit each, as densely run as a main cell's data units and within
+ICMAX of 3.5 mA per unit. The twelve tap data transistors on the pads
+then carry half the collector area, and with it half the collector-base
+and collector-substrate capacitance and the part of the load that follows
+the tap current. The drawn tap columns close in around the narrower pairs
+(note 14.18), and the wiring on the pad nets falls from 57.55 and 56.89 fF
+to 55.67 and 54.94 fF (padp and padn, summed from the merged extraction
+that `make layout` writes). DRC and LVS are clean
+(`signoff run signoff/output_stage.toml --only drc,lvs,pex`).
+
+The table below gives the bench on the mended core, from the same command
+with `--out build/signoff/rl_fix1` in the work tree of the mend, again four
+corners at once. At slow the return loss at tap code 7 rises from 9.980 to
+10.356 dB, and the capacitance that the tap current adds at slow falls
+from 4.45 to 3.90 fF per pad.
+
+==========================================  ========  ========  =========  ========
+Figure                                      tt        slow      slow_cold  fast
+==========================================  ========  ========  =========  ========
+Return loss, tap code 0 (dB)                11.592    10.419    10.822     12.595
+Return loss, tap code 7 (dB)                11.558    10.356    10.797     12.586
+Capacitance per pad, tap code 0 (fF)        349.75    391.32    365.57     315.89
+Capacitance per pad, tap code 7 (fF)        351.29    395.22    366.68     316.21
+CPU time of the children (s)                311.1     151.2     239.0      227.5
+==========================================  ========  ========  =========  ========
+
+On the same core the skew bench (`signoff sim signoff/output_stage.toml
+skew --corner tt,slow,slow_cold,fast -j 4 --out build/signoff/skew_fix1`)
+gives 0.852, 1.154, 1.217 and 1.034 ps at tt, slow, slow_cold and fast,
+against 0.970, 1.045, 1.163 and 0.825 ps before. The driver bench without
+mismatch (`signoff sim signoff/lane.toml driver --corner
+slow,fast,tt,slow_cold --samples 0 -j 4 --out build/signoff/driver_fix1`)
+gives de-emphasis at tap code 7 of 6.358, 6.367, 6.328 and 6.321 dB and
+a VCC current spread over codes of at most 0.588 %, as before to the
+printed digit, and every other driver row met.
+
 13. Crossed corners
 ===================
 
@@ -5777,3 +5815,20 @@ With padp near in the middle section instead, commit f59db49 gives 61.95
 and 61.85 fF. The single twist first gave 59.23 fF on padp against 61.59 fF
 on padn with padn near in the west half. With padp near there, commit
 fde034c gives 60.43 and 59.92 fF.
+
+14.18 One-unit data pairs of the tap cells
+------------------------------------------
+
+With the tap cells' data pairs at one unit (note 12.13), the column
+formulas moved each tap cell's base lines inward, and the west outer base
+line of each tap cell came to lie over the main source's Metal4 port run
+at 68.0 um in its slice. LVS found ms1 to ms3 joined to slice nets. The
+port run now sits at 71.1 um, midway between the two west base lines of
+the tap cell and still over the source's bus.
+
+The collector bar of a one-unit npn13G2 is 0.24 um high against 0.44 um
+above one unit. The Metal2 of a collector drop stops 0.075 um short of the
+bar's north edge, clear of the emitter's Metal2 (note 14.15), so Via1
+centred in the bar broke M2.c1 at all 36 vias of the tap cells. On a
+one-unit bar Metal1 now steps 0.15 um south of the bar, and the vias
+straddle its south edge with 0.055 um of Metal2 beyond them to the north.

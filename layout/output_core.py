@@ -732,7 +732,7 @@ MIM_PLATE = 0.6
 COLUMNS = {
     # kind: centre in the slice, clock Nx, data Nx
     "main": (23.5, 4, 3),
-    "tap":  (78.35, 2, 2),
+    "tap":  (78.35, 2, 1),
 }
 BASES = {
     # (side, position): net stem of the base; a and b pairs of the switch
@@ -757,7 +757,7 @@ TRACKS = {
 }
 XMS_SHIFT = 50.0    # main source centred in the slice, under both columns
 MS_STRAPS = (34.0, 37.6)
-MS_PORT   = 68.0
+MS_PORT   = 71.1
 MT_PORT   = 0.0     # from the tap column centre, clear of both data pairs
 VSS_STACKS = (26.5, 44.5, 59.0, 66.0, 70.8)
 
@@ -809,7 +809,15 @@ def column(cell, kind, slice_index, x0, devices):
             xd = (cx0 + cx1) / 2
             rail_y = (rail[0] + rail[1]) / 2
             DROPS[pad].append((xd, rail))
-            via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
+            if nx_data == 1:
+                # A one-unit bar is too thin for Via1 inside the Metal2
+                # that stops short of it, so the vias straddle its south
+                # edge over a short Metal1 step.
+                via_y = cbot + 0.015
+                rect(cell, "Metal1", xd - drop / 2, via_y - 0.15, xd + drop / 2, cbot + 0.01)
+                via_array(cell, 1, xd - drop / 2 + 0.06, via_y - 0.095, xd + drop / 2 - 0.06, via_y + 0.095)
+            else:
+                via_array(cell, 1, xd - drop / 2 + 0.06, cbot + 0.06, xd + drop / 2 - 0.06, ctop - 0.06)
             # The stack sits south of the bar and its Metal2 stops short of
             # the bar's top edge, away from the emitter's Metal2.
             stack_y = cbot - 0.14
