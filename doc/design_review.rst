@@ -559,6 +559,13 @@ plan.
      - The patch writes the same slip into the schematic and the layout
        script, and its build remakes the extraction.
      - the faults check of the `.ci/run` on commit 32424dc.
+   * - DC6
+     - At tap code 7 the tap current in the tap switches on the pads gave
+       9.98 dB of return loss at slow, where every deck held code 0.
+     - serious
+     - The bench runs codes 0 and 7, and the tap data pairs are one unit
+       (design note 12.13).
+     - return_loss at every corner.
 
 7. Findings on the documents
 ============================
