@@ -869,10 +869,13 @@ def without_alternating_ripple(grid, rows):
 def tap_seed(env, directory, nodeset):
     # An operating point at tap code 7 from the tap-0 seed can leave the
     # latches balanced. It is tried first with the tap cells and the dummy
-    # load left out of the seed, which serves at tt and slow_cold. Where it
-    # fails or balances a latch (fast), the tap gates are swept together
-    # from 0 to VDD, each point starting from the last. That sweep stops at
-    # its second point at tt, so it is only the second choice.
+    # load left out of the seed, which serves at tt. Where it fails or
+    # balances a latch (slow_cold, fast), the same point is taken as the end
+    # of a short transient with the clock static, whose own operating point
+    # holds the latch nodes at the seed's level-0 values. The tap gates swept
+    # together from 0 to VDD, each point starting from the last, are the
+    # last choice, because that sweep stops at its second point at tt and
+    # flipped a latch at slow_cold.
     vdd = env["vdd"]
     data = {cell: data_dc(cell) for cell in (1, 2, 3)}
     path = directory / f"seed_tap{TAP_STEP_CODE}.inc"
@@ -899,17 +902,26 @@ def tap_seed(env, directory, nodeset):
         state = point_state(directory / "tap_point.raw", -1)
         check_slices(state, 0, "tap_point")
     except ModelParamsError as first:
-        circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
-        circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
         try:
-            run_ngspice(directory, "tap_sweep", deck(
-                "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
-                circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
-                          "write tap_sweep.raw"], nodeset, off=True))
-            state = point_state(directory / "tap_sweep.raw", -1)
-            check_slices(state, 0, "tap_sweep")
+            run_ngspice(directory, "tap_held", deck(
+                f"output stage at tap code {TAP_STEP_CODE}, level 0, latches held, self-heating on", env,
+                env["netlist"], bench_circuit(data, vdd, clock=static_clock()),
+                ["set filetype=binary", f"tran 1p {number(HOLD_STOP)} 0 {number(STEP_TIME_MAX)}",
+                 "write tap_held.raw"], partial, tap=TAP_STEP_CODE, hold=hold_path(nodeset), off=True))
+            state = point_state(directory / "tap_held.raw", -1)
+            check_slices(state, 0, "tap_held")
         except ModelParamsError as second:
-            raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: {first}; {second}")
+            circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
+            circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
+            try:
+                run_ngspice(directory, "tap_sweep", deck(
+                    "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
+                    circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
+                              "write tap_sweep.raw"], nodeset, off=True))
+                state = point_state(directory / "tap_sweep.raw", -1)
+                check_slices(state, 0, "tap_sweep")
+            except ModelParamsError as third:
+                raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: {first}; {second}; {third}")
     write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
     return path, state
 

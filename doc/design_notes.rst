@@ -3008,6 +3008,27 @@ tt in the lane runs of commit 743d939, and by 16 mV at slow on commit
 either clock edge, with the model taking each symbol's step from its own
 edge, would carry it. This is open.
 
+10.18 Tap seed at slow_cold with one-unit tap data pairs
+--------------------------------------------------------
+
+With the tap cells' data pairs at one unit (note 12.13), the lane bench's
+model stage stopped at slow_cold in the `.ci/run` on commit 203f9cf. The
+plain operating point at tap code 7 from the tap-0 seed without the tap
+nodes failed dynamic and true gmin stepping and came out with
+xdut.xcore.e1_p balanced (+0.000 V), and the tap gate sweep after it left
+that node at +0.214 V, the wrong side for level 0. Run by hand on that
+run's deck, the same point taken as the end of a 200 ps transient with the
+clock static and the latch nodes held by .ic at the seed's level-0 values
+kept level 0 (e1 at -0.214 V, pads at -245.7 mV) in 55.6 CPU s, its own
+operating point reached after true gmin stepping failed.
+
+The seed now takes that held point after a failed plain point and before
+the sweep. `signoff sim signoff/lane.toml lane --corner slow_cold -j 1
+--out build/signoff/lane_sc_fix` then took it (53.6 CPU s, one operating
+point stepped), the tap-7 step run started at -245.73 mV against
+-245.82 mV expected, and the lane gave 0 errors in 128 symbols, eyes of
+109.5, 116.1 and 116.2 mV and a model error of 4.59 % in 2121.6 CPU s.
+
 11. Driver bench
 ================
 
