@@ -4973,6 +4973,21 @@ gives de-emphasis at tap code 7 of 6.358, 6.367, 6.328 and 6.321 dB and
 a VCC current spread over codes of at most 0.588 %, as before to the
 printed digit, and every other driver row met.
 
+The `.ci/run` on commit 6facc93 gave the return-loss figures of the table
+above to the printed digit, in 376.5, 166.8, 276.2 and 272.0 CPU s at tt,
+slow, slow_cold and fast. The two sessions cost about twice the one at tap
+code 0, and slow_cold and fast exceed their lines of 3 CPU minutes in the
+cost table of the plan (signoff/pending). In that run the model chose tap
+code 7 at tt, where it chose 6 before, and every row of the lane held at
+every corner (README section 2.1). Its first run, on commit 203f9cf,
+stopped in the lane's model stage at slow_cold (note 10.18).
+
+The output stage's block bench on the same tree (`signoff sim
+signoff/lane.toml blk_output_stage --corner tt,slow,slow_cold,fast -j 4
+--out build/signoff/blk_os_fix`) gives the main cascode at slow_cold
+0.166 V of VDS against 0.238 V of saturation voltage, 0.001 V less than
+before (signoff/pending), and no pad symbol error in 113 at any corner.
+
 13. Crossed corners
 ===================
 

@@ -565,7 +565,7 @@ plan.
      - serious
      - The bench runs codes 0 and 7, and the tap data pairs are one unit
        (design note 12.13).
-     - return_loss at every corner.
+     - return_loss at every corner, in the `.ci/run` on commit 6facc93.
 
 7. Findings on the documents
 ============================

@@ -41,17 +41,17 @@ Every lane figure of section 2.1 was simulated with this one set of phases, and 
 
 ## 2. Results
 
-The drawn output core (output_core, section 2.6) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist in circuits/, with estimated wire loads. The figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. Unless a row says otherwise, every figure of sections 2.1, 2.2, 2.4, 2.5 and 2.6 comes from the `.ci/run` on commit 32424dc in a fresh clone (its spec check, every corner and mismatch sample).
+The drawn output core (output_core, section 2.6) is simulated from its extracted layout in every bench that holds it, and every other block from its schematic netlist in circuits/, with estimated wire loads. The figures of section 2.2 come from the link model. signoff/pending lists every row and part that is not met. The table below opens the results with every binding row of the specification and every locked row that gates, at its worst corner and sample, with its margin to the limit. Unless a row says otherwise, every figure of sections 2.1, 2.2, 2.4, 2.5 and 2.6 comes from the `.ci/run` on commit 6facc93 in a fresh clone (its spec check, every corner and mismatch sample).
 
 | Row | Limit | Worst figure | Corner | Margin | Run |
 |---|---|---|---|---|---|
 | PRBS7 symbol errors, transistors | 0 | 0 of 128 | every corner | met, output core extracted | lane bench |
 | Symbols checked | at least 127 | 128 | every corner | 1 | lane bench |
-| Eye height, lower | at least 50 mV | 94.1 mV | slow | 44.1 mV | lane bench |
-| Eye height, middle | at least 50 mV | 96.6 mV | slow | 46.6 mV | lane bench |
-| Eye height, upper | at least 50 mV | 99.0 mV | slow | 49.0 mV | lane bench |
-| Model against transistor eyes | at most 20 % | 12.99 % | slow | 7.01 % | lane bench |
-| VCC bounce on die | at most 30 mVpp | 9.64 mVpp | tt | 20.36 mVpp | lane bench |
+| Eye height, lower | at least 50 mV | 93.0 mV | slow | 43.0 mV | lane bench |
+| Eye height, middle | at least 50 mV | 93.7 mV | slow | 43.7 mV | lane bench |
+| Eye height, upper | at least 50 mV | 99.8 mV | slow | 49.8 mV | lane bench |
+| Model against transistor eyes | at most 20 % | 14.70 % | slow | 5.30 % | lane bench |
+| VCC bounce on die | at most 30 mVpp | 9.67 mVpp | tt | 20.33 mVpp | lane bench |
 | Energy per bit | at most 20 pJ/bit at tt | 15.23 pJ/bit | tt | 4.77 pJ/bit | lane bench |
 | Outer swing, tap off, levels held | at least 0.65 Vppd at slow and slow_cold | 0.6807 Vppd | slow, sample 3 (0.6879 without mismatch) | 0.0307 Vppd | driver bench |
 | Level ratio after trim | at least 0.95 | 0.98799 | fast, sample 5 | 0.03799 | driver bench, every sample trims |
@@ -60,62 +60,62 @@ The drawn output core (output_core, section 2.6) is simulated from its extracted
 | De-emphasis at tap code 0 | at most 0.1 dB | 0.0000 dB | every corner | 0.1 dB | driver bench |
 | De-emphasis reversals | 0 | 0 | every corner | met | driver bench |
 | VCC current spread over held levels | at most 1 % | 0.0014 % | slow | 0.9986 % | driver bench |
-| VCC current spread over codes | at most 1 % | 0.589 % | fast | 0.411 % | driver bench |
-| Differential return loss to 5 GHz | at least 10 dB | 9.980 dB at tap code 7 | slow | -0.020 dB, fails (signoff/pending) | return_loss bench at tap codes 0 and 7, output core extracted, run of design note 12.13 |
+| VCC current spread over codes | at most 1 % | 0.588 % | fast | 0.412 % | driver bench |
+| Differential return loss to 5 GHz | at least 10 dB | 10.356 dB at tap code 7 | slow | 0.356 dB | return_loss bench at tap codes 0 and 7, output core extracted |
 | Trim calibrated on the model (cal_fail) | 0 | 0 at every corner | every corner | met | model stage of the lane bench |
 | Zero-order-hold roll-off at Nyquist | 3.87 to 3.97 dB | 3.922 dB | every corner | 0.048 dB | model stage of the lane bench |
-| 5 GHz clock skew between the six cells (block row) | at most 2 ps | 1.163 ps | slow_cold | 0.837 ps | skew bench of signoff/output_stage.toml, extracted |
+| 5 GHz clock skew between the six cells (block row) | at most 2 ps | 1.217 ps | slow_cold | 0.783 ps | skew bench of signoff/output_stage.toml, extracted |
 
 ### 2.1 Lane
 
 The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow every operating point starts with every HBT marked off from nodesets of the copy without self-heating at the corner, and the transient's own operating point converges by plain Newton (design note 6.13). Where the copy's operating point leaves a latch of the output stage balanced, as at slow_cold, the transient's operating point holds that latch at the level-0 side by .ic. The bench checks its start at t=0: every latch pair of the output stage must hold a side by 50 mV, and the far end must lie within 20 % of a level step of the link model's DC level for the symbols that its main and post-cursor latches hold. The bench fails otherwise.
 
-The table below gives the lane at each corner from the `.ci/run` on commit 32424dc, on the extracted output core. The simulated figures repeat between runs of the same tree. The CPU times are the operating system's account of each ngspice run.
+The table below gives the lane at each corner from the `.ci/run` on commit 6facc93, on the extracted output core. The simulated figures repeat between runs of the same tree. The CPU times are the operating system's account of each ngspice run.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Netlist of output_core | extracted | extracted | extracted | extracted |  |
 | Symbol errors | 0 | 0 | 0 | 0 | 0 |
 | Symbols checked | 128 | 128 | 128 | 128 | at least 127 |
-| Eye height, lower, middle, upper (mV) | 119.6, 123.2, 121.3 | 94.1, 96.6, 99.0 | 109.2, 111.4, 114.5 | 131.2, 134.4, 133.8 | at least 50 |
-| Model eye error, largest of the three (%) | 4.27 | 12.99 | 4.99 | 1.79 | at most 20 |
-| VCC bounce on die (mVpp) | 9.64 | 7.97 | 9.32 | 8.66 | at most 30 |
+| Eye height, lower, middle, upper (mV) | 114.9, 118.8, 117.7 | 93.0, 93.7, 99.8 | 109.5, 116.1, 116.2 | 131.2, 132.4, 133.0 | at least 50 |
+| Model eye error, largest of the three (%) | 9.61 | 14.70 | 4.59 | 1.80 | at most 20 |
+| VCC bounce on die (mVpp) | 9.67 | 7.98 | 9.32 | 8.70 | at most 30 |
 | VCC and VDD current (mA) | 121.10, 1.50 | 116.62, 1.45 | 112.38, 1.44 | 127.09, 1.57 |  |
 | Energy per bit (pJ/bit) | 15.23 | 13.93 | 13.43 | 16.78 | at most 20 at tt |
-| Tap code, trim codes and ladder scale from the model | 6; 8, 8, 8, 20 | 7; 8, 8, 8, 14 | 7; 8, 8, 8, 14 | 6; 8, 8, 8, 19 |  |
+| Tap code, trim codes and ladder scale from the model | 7; 8, 8, 8, 20 | 7; 8, 8, 8, 14 | 7; 8, 8, 8, 14 | 6; 8, 8, 8, 19 |  |
 | Latency, line launch to far end (UI) | 49 | 49 | 49 | 49 |  |
-| Start: far end, error against the model's DC level (mV) | -248.0, 1.4 | -220.1, 0.3 | -226.8, 0.3 | -253.0, 2.2 | within 20 % of a level step |
-| Start: latch pairs held by .ic, weakest pair (mV) | 0, 157.9 | 0, 164.3 | 0, 154.3 | 0, 150.7 | at least 50 |
-| Operating points that stepped, lane steps and model stage | 0, 58 | 1, 23 | 1, 84 | 0, 84 |  |
-| Worst HBT VCE (V) | 1.181 | 1.147 | 1.262 | 1.219 | 1.6, or 1.4 with a high-impedance base |
+| Start: far end, error against the model's DC level (mV) | -231.6, 3.3 | -222.4, 2.3 | -227.4, 2.9 | -253.1, 3.2 | within 20 % of a level step |
+| Start: latch pairs held by .ic, weakest pair (mV) | 0, 157.9 | 0, 164.3 | 3, 154.3 | 0, 150.7 | at least 50 |
+| Operating points that stepped, lane steps and model stage | 0, 58 | 1, 23 | 1, 81 | 0, 80 |  |
+| Worst HBT VCE (V) | 1.179 | 1.145 | 1.260 | 1.219 | 1.6, or 1.4 with a high-impedance base |
 | Worst forward base-collector voltage (V) | 0.353 | 0.362 | 0.370 | 0.345 | 0.3 (open, design note 5.5) |
-| Worst reverse VBE (V) | -0.211 | -0.097 | -0.340 | -0.313 | 1.0 |
+| Worst reverse VBE (V) | -0.210 | -0.096 | -0.340 | -0.313 | 1.0 |
 | Worst thin-oxide voltage (V) | 1.260 | 1.198 | 1.221 | 1.319 | 1.32 |
-| CPU time: power-up, operating point of the copy, lane step (s) | 41, 30, 643 | 39, 65, 625 | 38, 61, 816 | 38, 25, 782 |  |
-| CPU time of the whole bench, model stage included (s) | 1197 | 1410 | 1614 | 1338 |  |
+| CPU time: power-up, operating point of the copy, lane step (s) | 48, 37, 956 | 44, 80, 933 | 47, 82, 1244 | 46, 40, 1219 |  |
+| CPU time of the whole bench, model stage included (s) | 1638 | 1853 | 2154 | 1913 |  |
 
-On the extracted core the eyes at slow read 94.1, 96.6 and 99.0 mV, against 108.3, 113.7 and 110.0 mV on the schematic with its estimated wire loads in the `.ci/run` on commit 2b1743d. The lane step took 643, 625, 816, 782 CPU s at tt, slow, slow_cold and fast, against 593, 603, 759 and 766 s on that schematic, 2 to 8 % more, because the extraction adds its wiring capacitors to the core. The model stage's step records take their baseline over one clock period, so that the 5 GHz ripple that changes sign every UI is not superposed as a pre-cursor (design note 10.17).
+With the tap cells' data pairs at one unit (design note 12.13) the model chooses tap code 7 at tt, where it chose 6 before, and the eyes at tt read 114.9, 118.8 and 117.7 mV against 119.6, 123.2 and 121.3 mV at tap code 6 on the core before that change. Both were run side by side on the same machine (`signoff sim signoff/lane.toml lane --corner tt -j 1`, on this tree and on commit 1102b2d), where the lane bench took 1397.5 and 1432.0 CPU s, so the change does not raise the bench's cost. The CPU times in the table above are 31 to 43 % above those of the `.ci/run` on commit 32424dc (1197, 1410, 1614 and 1338 s for the whole bench), because this machine runs the same ngspice iterations more slowly (28,549 iterations at 7,294 time points in the lane step at tt, as before). The model stage's step records take their baseline over one clock period, so that the 5 GHz ripple that changes sign every UI is not superposed as a pre-cursor (design note 10.17).
 
 The worst forward base-collector voltage is set by a clock transistor of a main cell on switching edges (design note 5.5), and the worst thin-oxide voltage by the drain to source of xlane.xclk_cmos.xm6t1_n in clock_rx_cmos. Both stand in signoff/pending as budgets of the plan. The far-end eye at tt is drawn in doc/plots/eye_tt.png (benches/plot_eye.py) from an earlier run at tt without the comparator on the pads.
 
 ### 2.2 Link model and trim
 
-The model stage runs the held-level runs of the output stage (benches/model_params.py) beside the level comparator's block run, then the trim loop of the Verilated logic on that plant (biotex_trim). Only a trim that ends in CAL_DONE goes on to the step and supply runs and the link model (biotex_model). On CAL_FAIL the stage prints cal_fail = 1 and exits 0, so that the lane's rows fail for want of a figure while trim_calibrated reads the failure (design note 10.15). The model rows of the specification read this stage of the lane bench, and the model bench, the same stage alone, serves design runs and no row reads it. Every transient of the block runs that starts from a held level holds the slice and post-cursor latch nodes with .ic and checks the pads at t=0 (design note 10.11), and at slow every operating point starts with every HBT marked off (design note 10.14). The table below comes from the lane bench of the `.ci/run` on commit 32424dc. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
+The model stage runs the held-level runs of the output stage (benches/model_params.py) beside the level comparator's block run, then the trim loop of the Verilated logic on that plant (biotex_trim). Only a trim that ends in CAL_DONE goes on to the step and supply runs and the link model (biotex_model). On CAL_FAIL the stage prints cal_fail = 1 and exits 0, so that the lane's rows fail for want of a figure while trim_calibrated reads the failure (design note 10.15). The model rows of the specification read this stage of the lane bench, and the model bench, the same stage alone, serves design runs and no row reads it. Every transient of the block runs that starts from a held level holds the slice and post-cursor latch nodes with .ic and checks the pads at t=0 (design note 10.11), and at slow every operating point starts with every HBT marked off (design note 10.14). The table below comes from the lane bench of the `.ci/run` on commit 6facc93. The error-rate estimate assumes 3 mV rms of Gaussian noise at the receiver and 1 ps rms of Gaussian jitter over 1024 simulated symbols. It is an estimate, not a measured rate.
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
 | Zero-order-hold roll-off at Nyquist (dB) | 3.922 | 3.922 | 3.922 | 3.922 | 3.87 to 3.97 |
 | cal_fail | 0 | 0 | 0 | 0 | 0 |
-| Tap code chosen | 6 | 7 | 7 | 6 | |
-| Model eyes, lower, middle, upper (mV) | 124.7, 125.2, 123.1 | 106.4, 103.0, 103.0 | 114.6, 116.7, 113.8 | 133.5, 133.2, 134.0 | |
-| Estimated symbol error rate, log10 | -58.84 | -36.00 | -40.93 | -64.01 | |
+| Tap code chosen | 7 | 7 | 7 | 6 | |
+| Model eyes, lower, middle, upper (mV) | 125.9, 125.1, 126.2 | 106.7, 102.4, 101.8 | 114.5, 115.4, 114.7 | 133.6, 133.1, 133.9 | |
+| Estimated symbol error rate, log10 | -53.20 | -38.77 | -39.92 | -63.56 | |
 | Trim codes, cells 1 to 3, and ladder scale | 8, 8, 8, 20 | 8, 8, 8, 14 | 8, 8, 8, 14 | 8, 8, 8, 19 | scale 0 and 31 raise CAL_FAIL |
 | Trim settled after reset release (us) | 8.28 | 8.46 | 8.46 | 8.10 | at most 20 (stretch) |
-| Main and tap step, final value (mV) | 233.4, -82.4 | 225.1, -80.6 | 227.4, -79.4 | 237.3, -82.7 | |
+| Main and tap step, final value (mV) | 233.4, -80.8 | 225.1, -78.2 | 227.4, -77.8 | 237.3, -82.0 | |
 | 5 GHz path delay against die VCC (ps/mV) | -0.00120 | -0.00135 | -0.00153 | -0.00108 | |
-| CPU time, output stage runs (s) | 128 | 249 | 409 | 330 | |
+| CPU time, output stage runs (s) | 162 | 295 | 430 | 395 | |
 
-The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. Each scale code adds a copy of the cell's trim finger, so one scale step moves the ladder by fewer than three trim codes at every corner (design note 9.15). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model parameters that the lane bench at tt wrote on commit a0df9a7, before the scale code fingers): the scale starts at 18 and settles at 17 there, where the `.ci/run` on commit 32424dc settles at 20.
+The schematic has no mismatch in these runs, so the three cells trim to the same code and the scale code alone follows the ladder's corner. Each scale code adds a copy of the cell's trim finger, so one scale step moves the ladder by fewer than three trim codes at every corner (design note 9.15). The trim loop's codes against time at tt are drawn in doc/plots/trim_tt.png (benches/plot_trim.py on the biotex_trim trace of the model parameters that the lane bench at tt wrote on commit a0df9a7, before the scale code fingers): the scale starts at 18 and settles at 17 there, where the `.ci/run` on commit 6facc93 settles at 20.
 
 ### 2.3 Blocks
 
@@ -137,23 +137,23 @@ Each block bench takes its tail bias from the bias block and loads the block wit
 | Bias unit currents, npn and hv NMOS | 96.6 to 99.3 and 92.9 to 104.3 uA | 100 uA | `blk_bias` at the four corners |
 | Pad capacitance with ESD at 2.5 V | 201 fF | 200 fF | `blk_pad_esd` at tt |
 | Rail resonance and Q with the decap | 292 MHz, 0.99 | Q near 1 | `blk_decap` at tt |
-| Output stage main cell current, trim code 8 | 5.00, 4.77, 4.68 and 5.26 mA at tt, slow, slow_cold and fast | 5.0 mA at tt | `blk_output_stage` at the four corners, with the bias block, pads, decap and channel |
+| Output stage main cell current, trim code 8 | 5.00, 4.77, 4.68 and 5.26 mA at tt, slow, slow_cold and fast | 5.0 mA at tt | `blk_output_stage` at the four corners on commit 6facc93 (`--out build/signoff/blk_os_fix`), with the bias block, pads, decap and channel |
 | Output stage main and tap sources, VDS against VDSAT, least margin | 0.046 V (tap sources, slow) | above 0 at slow and slow_cold | same runs |
-| Output stage cascodes, VDS against VDSAT at slow_cold | main 0.167 against 0.238 V, tap 0.186 against 0.237 V, dummy 0.185 against 0.230 V | above VDSAT (open, design notes 5.12 and 5.15) | `blk_output_stage` at slow_cold |
-| Output stage far-end held levels, tap off, trim 8 | -0.353, -0.120, +0.118, +0.356 V | | `blk_output_stage` at tt |
-| Output stage outer swing, tap off | 0.709, 0.680, 0.701 and 0.721 Vppd at tt, slow, slow_cold and fast | at least 0.65 Vppd at slow and slow_cold (driver bench) | `blk_output_stage` at the four corners |
+| Output stage cascodes, VDS against VDSAT at slow_cold | main 0.166 against 0.238 V, tap 0.186 against 0.237 V, dummy 0.185 against 0.230 V | above VDSAT (open, design notes 5.12 and 5.15) | same run at slow_cold |
+| Output stage far-end held levels, tap off, trim 8 | -0.357, -0.122, +0.119, +0.360 V | | same run at tt |
+| Output stage outer swing, tap off | 0.717, 0.689, 0.706 and 0.729 Vppd at tt, slow, slow_cold and fast | at least 0.65 Vppd at slow and slow_cold (driver bench) | same runs |
 | De-emphasis at tap code 7, from the cell currents | 6.321 to 6.358 dB | at least 6 dB (driver bench) | same runs |
-| Die VCC current spread over held levels and over tap codes | at most 0.042 % and 0.49 % | at most 1 % (driver bench) | same runs |
+| Die VCC current spread over held levels and over tap codes | at most 0.108 % and 0.49 % | at most 1 % (driver bench) | same runs |
 | Output stage symbol errors at the pads, tap off | 0 of 113 | | same runs |
-| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm, tap code 7 | 11.17, 9.98, 10.41, 12.20 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz, so slow fails | at least 10 dB | return_loss bench at tap codes 0 and 7, output core extracted (design note 12.13) |
-| The same at tap code 0 | 11.21, 10.06, 10.45, 12.22 dB | | same runs |
-| Capacitance per pad at 5 GHz, output stage, pad_esd and comparator, tap codes 0 and 7 | 366.8 and 368.7, 410.2 and 414.7, 383.7 and 385.2, 331.3 and 332.1 fF at tt, slow, slow_cold and fast | | same runs |
+| Differential return loss at the pads, 10 MHz to 5 GHz, against 100 ohm, tap code 7 | 11.56, 10.36, 10.80, 12.59 dB at tt, slow, slow_cold and fast from held points, smallest at 5 GHz | at least 10 dB | return_loss bench at tap codes 0 and 7 in the `.ci/run` on commit 6facc93, output core extracted, 376.5, 166.8, 276.2, 272.0 CPU s |
+| The same at tap code 0 | 11.59, 10.42, 10.82, 12.59 dB | | same runs |
+| Capacitance per pad at 5 GHz, output stage, pad_esd and comparator, tap codes 0 and 7 | 349.7 and 351.3, 391.3 and 395.2, 365.6 and 366.7, 315.9 and 316.2 fF at tt, slow, slow_cold and fast | | same runs |
 
 ### 2.4 Driver bench
 
 The driver bench (benches/driver.py) measures the trim plant on transistors, runs the logic's trim on it and measures the pads at the logic's codes, for each corner and mismatch sample (design note 11). The plant (cell currents at their codes, held levels) is measured with the level comparator left out, and the comparator's ladder and trip points on the same netlist with the comparator's instance last, so a sample's mismatch is the same in every session. The trip points are operating points of a deck whose pads and die rail are held by ideal sources at the ladder point's values, so no latch of the output stage can move the comparator's inputs (design note 11.25). Every held point is the end of a 200 ps transient whose operating point holds the slice and post-cursor latches, checked against its level. At slow (105 C) every operating point starts with each HBT marked off, from nodesets near its solution, because ngspice's default start of an HBT there meets a NaN in the temperature limiter and falls to gmin stepping. The plant's levels start from the seed, and its code points, the trimmed levels and the level order settings from the plant's held point at their level with the code switches set by their own codes. A tap point starts from the held point at tap code 0 with the tap cells' nodes taken from a held point at a tap code. Each held point at 105 C is then read as an operating point from its exact end state, because at the end of the hold the far end and the die rail still show the transient's own operating point (design note 11.34). Below 27 C a tap point that has to be taken again at 27 C is brought to the corner by an operating point from its exact 27 C state (design note 11.32). No session saves an HBT vector, so the de-emphasis takes the cells' currents from their cascodes' drain currents (design note 11.33). The bench prints stepped_points, the number of its operating points that fell to gmin or source stepping, and cpu_children_s, the CPU time of all its ngspice runs. The bench is the `driver` bench of signoff/lane.toml.
 
-The table below gives the run without mismatch at each corner, from the driver bench of the `.ci/run` on commit 32424dc. The driver works at held points, so its DC figures equal those of the schematic core to the printed digit. At fast the bias-off point is solved under Sparse after KLU loses it on the extracted core (design note 11.35).
+The table below gives the run without mismatch at each corner, from the driver bench of the `.ci/run` on commit 6facc93. The driver works at held points, so its DC figures equal those of the schematic core to the printed digit. At fast the bias-off point is solved under Sparse after KLU loses it on the extracted core (design note 11.35).
 
 | Figure | tt | slow | slow_cold | fast | Limit |
 |---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The table below gives the run without mismatch at each corner, from the driver b
 | De-emphasis at tap code 7 (dB) | 6.358 | 6.367 | 6.328 | 6.321 | at least 6 |
 | De-emphasis reversals | 0 | 0 | 0 | 0 | 0 |
 | VCC current spread over held levels (%) | 0.0002 | 0.0014 | 0.0002 | 0.0000 | at most 1 |
-| VCC current spread over codes (%) | 0.296 | 0.215 | 0.178 | 0.589 | at most 1 |
+| VCC current spread over codes (%) | 0.295 | 0.217 | 0.178 | 0.588 | at most 1 |
 | VCC current at level 0, trimmed (mA) | 53.05 | 50.58 | 49.67 | 56.66 |  |
 | Worst VCE (V) | 1.127 | 1.114 | 1.187 | 1.226 |  |
 | Worst forward base-collector voltage (V) | 0.271 | 0.280 | 0.280 | 0.264 |  |
@@ -175,7 +175,7 @@ The table below gives the run without mismatch at each corner, from the driver b
 | Worst thin-oxide voltage (V) | 1.200 | 1.140 | 1.140 | 1.260 |  |
 | Worst thin-oxide voltage, IREF 0, bias off (V) | - | - | - | 1.260 | at fast |
 | Operating points that stepped | 4 | 5 | 15 | 17 |  |
-| CPU time, cpu_children_s (s) | 196 | 387 | 343 | 571 |  |
+| CPU time, cpu_children_s (s) | 277 | 424 | 413 | 663 |  |
 
 Over all 24 runs of that CI (the run without mismatch and samples 1 to 5 at each corner) every sample trims, the lowest level ratio after trim is 0.98799 (fast, sample 5), and all 24 reach the stretch row's 0.98. 12 runs end with a ratio no better than before trim, 9 of them lower (fast, sample 5, slow, slow_cold, sample 3, slow_cold, sample 5, slow, sample 2, slow, sample 3, slow, sample 5, tt, sample 3, tt, sample 5). The split of the output stage changed the instances' order, and with it every sample's mismatch draws, so the samples are not those of earlier runs. At slow without mismatch the trim leaves cell 3 one code below the others, because the bench applies the offset of its +3-unit trip to every reference (design note 9.15).
 
@@ -185,23 +185,23 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 
 `signoff run signoff/lane.toml` runs every bench at every corner and sample side by side, one ngspice thread per run, as many runs at a time as the machine has cores, and then the planted faults. Inside the model stage and the driver bench, runs that do not depend on each other also go side by side, one ngspice thread each. Every command bench prints cpu_children_s, the CPU time of all the runs it waited for, from the operating system's account (getrusage of its children), because ngspice's own timer follows the wall clock under load.
 
-The `.ci/run` on commit 32424dc, in a fresh clone beside the shared folder with an empty HOME and CI=true on an otherwise idle 8-core machine, took 41.5 minutes of wall time and 214 CPU minutes under GNU time, builds and the layout included. Its verdicts were SIGNOFF OPEN lane and SIGNOFF PASS output_stage. The spec check of signoff/lane.toml passed 28 of 34 items in 1462 s, the six others being the flow rows on the pending list, and its faults check caught 3 of 3 planted faults in 954 s. signoff/output_stage.toml passed DRC, LVS, its extraction, its row and its fault. The table below gives each run's CPU time (cpu_children_s) against its line in the cost table of the plan (Biotex architecture, section 7).
+The `.ci/run` on commit 6facc93, in a fresh clone beside the shared folder with an empty HOME and CI=true on an otherwise idle 8-core machine, took 55.7 minutes of wall time and 295 CPU minutes under GNU time, builds and the layout included. Its verdicts were SIGNOFF OPEN lane and SIGNOFF PASS output_stage. The spec check of signoff/lane.toml passed 28 of 34 items in 1940 s, the six others being the flow rows on the pending list, and its faults check caught 3 of 3 planted faults in 1295 s. signoff/output_stage.toml passed DRC, LVS, its extraction, its row and its fault. The table below gives each run's CPU time (cpu_children_s) against its line in the cost table of the plan (Biotex architecture, section 7).
 
 | Run | Measured (CPU minutes) | Line of the cost table |
 |---|---|---|
-| lane at tt, slow, slow_cold, fast | 20.0, 23.5, 26.9, 22.3 | 27, 36, 33, 34 |
-| driver without mismatch at tt, slow, slow_cold, fast | 3.3, 6.4, 5.7, 9.5 | 6, 11, 11, 15 |
-| driver mismatch samples, 5 at each corner | 1.2 to 1.3 at tt, 1.7 to 1.8 at slow, 1.8 to 2.1 at slow_cold, 1.7 to 1.9 at fast; 34.2 in all | 2.5 at tt, 3.5 elsewhere; 62 in all |
-| return_loss at tt, slow, slow_cold, fast | 2.8, 0.9, 1.3, 1.3 | 10, 5, 3, 3 |
-| logic | 0.4 | 3, with the channel and decoder decks |
-| spec check, command benches | 158.6 | |
-| fault main_source_units_high, layout remade, lane bench to CAL_FAIL at four corners | 26.5 | 20, unmet (signoff/pending) |
-| fault tap_companion_missing, driver without mismatch at four corners | 23.1 | 43 |
-| fault logic_one_polarity | 0.5 | 1 |
-| spec and fault checks of signoff/lane.toml | 208.7 | about 300 |
-| signoff/output_stage.toml: DRC, LVS, extraction, the skew bench at four corners and the layout fault | skew bench 1.3; DRC, LVS, extraction and the fault 9, 6, 6 and 10 s of check time | 5 |
+| lane at tt, slow, slow_cold, fast | 27.3, 30.9, 35.9, 31.9 | 27, 36, 33, 34, unmet at tt and slow_cold (signoff/pending) |
+| driver without mismatch at tt, slow, slow_cold, fast | 4.6, 7.1, 6.9, 11.1 | 6, 11, 11, 15 |
+| driver mismatch samples, 5 at each corner | 1.4 to 1.6 at tt, 1.8 to 1.9 at slow, 1.8 to 2.2 at slow_cold, 2.2 to 2.5 at fast; 39.0 in all | 2.5 at tt, 3.5 elsewhere; 62 in all |
+| return_loss at tt, slow, slow_cold, fast, tap codes 0 and 7 | 6.3, 2.8, 4.6, 4.5 | 10, 5, 3, 3, unmet at slow_cold and fast (signoff/pending) |
+| logic | 0.6 | 3, with the channel and decoder decks |
+| spec check, command benches | 213.3 | |
+| fault main_source_units_high, layout remade, lane bench to CAL_FAIL at four corners | 42.7 | 20, unmet (signoff/pending) |
+| fault tap_companion_missing, driver without mismatch at four corners | 31.1 | 43 |
+| fault logic_one_polarity | 0.6 | 1 |
+| spec and fault checks of signoff/lane.toml | 287.7 | about 300 |
+| signoff/output_stage.toml: DRC, LVS, extraction, the skew bench at four corners and the layout fault | skew bench 2.1; DRC, LVS, extraction and the fault 15, 9, 8 and 9 s of check time | 5 |
 
-The channel and decoder benches are plain decks that print no CPU time, so they are counted only in the GNU time total. The fault main_source_units_high is over its line because the comparator's sessions, 2.5 to 7.7 CPU minutes a corner, run beside the held-level runs before the trim can fail (design note 10.15). The lane at slow_cold is the longest run, and the lane bench's four runs set the critical path. Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run's CPU, and `patience = 2` doubles every time-out. The lane's transient stays on Sparse, because KLU was not measured on it at every corner, and only the return-loss ports deck runs under KLU (design note 12.11). On 4 cores the same 214 CPU minutes take about 54 minutes at best. On 2 cores they take at least 107 of CI's 120 minutes, which leaves no room for the flow.
+The channel and decoder benches are plain decks that print no CPU time, so they are counted only in the GNU time total. The same ngspice runs cost more CPU on this machine than in the `.ci/run` on commit 32424dc, which took 214 CPU minutes: run side by side here, the lane bench at tt took 1432.0 CPU s on commit 1102b2d against 1197 s in that run, with the same iterations. The return_loss bench runs a whole session at each of tap codes 0 and 7, so it costs about twice what it did at tap code 0 alone, and run two corners at a time on an idle machine it took 3.6 CPU minutes at slow_cold and at fast (`signoff sim signoff/lane.toml return_loss --corner slow_cold,fast -j 2`). The fault main_source_units_high is over its line because the comparator's sessions run beside the held-level runs before the trim can fail (design note 10.15). The lane at slow_cold is the longest run, and the lane bench's four runs set the critical path. Each bench's `minutes` in signoff/lane.toml is at least 1.6 times its slowest run's CPU in this run, and `patience = 2` doubles every time-out. The lane's transient stays on Sparse, because KLU was not measured on it at every corner, and only the return-loss ports deck runs under KLU (design note 12.11). On 4 cores the same 295 CPU minutes take about 74 minutes at best. On 2 cores they take more than CI's 120 minutes.
 
 ### 2.6 Drawn output core
 
@@ -209,21 +209,21 @@ The output core (circuits/output_core.spice) holds what the specification names 
 
 layout/output_core.py draws the core with KLayout from the kit's SG13_dev PCells (npn13G2, nmosHV, rppd, cmim, ptap1) and straight metal runs that it states. The three retiming slices are one tile placed three times side by side, each slice's main and tap cell sit under it, every cell follower and its run to its clock pair are drawn alike, and the pad rails run on TopMetal2 along the south edge with one twist, so that padp and padn carry the same load. Each tap follower carries a 32 fF MIM load that brings the tap cells' switching onto the main cells' (design note 5.16). doc/plots/layout.png is drawn by the script's own run (`make layout-plot`).
 
-`make layout` draws the cell, takes Magic's extraction with `signoff extract` and merges its parallel fingers with layout/merge_fingers.py (974 devices into 317, every one of the 2223 other elements kept). signoff/output_stage.toml (kind analog) names that netlist as the core's extraction, and signoff/lane.toml simulates it in every bench that holds the output stage, each of which prints output_core_extracted = 1. The table below gives the core's figures from the `.ci/run` on commit 32424dc.
+`make layout` draws the cell, takes Magic's extraction with `signoff extract` and merges its parallel fingers with layout/merge_fingers.py (974 devices into 317, every one of the 2223 other elements kept). signoff/output_stage.toml (kind analog) names that netlist as the core's extraction, and signoff/lane.toml simulates it in every bench that holds the output stage, each of which prints output_core_extracted = 1. The table below gives the core's figures from the `.ci/run` on commit 6facc93, and the pad nets summed from its merged extraction.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Cell size (CELL.area_um2) | 61731 um2, 300 um wide | |
 | DRC, kit deck | no violation | 0 |
 | LVS against circuits/output_core.spice | match | match |
-| Wiring capacitance (CELL.wiring_fF) | 4391 fF | |
-| Pad net capacitance, padp and padn, of which to vss | 57.6 and 56.9 fF, 36.9 and 39.6 fF | |
-| Capacitance between padp and padn | 2.81 fF | |
-| 5 GHz clock skew between the six cells, at their clock pairs' current crossing (cell_clock_skew) | 0.970, 1.045, 1.163, 0.825 ps at tt, slow, slow_cold and fast | at most 2 ps |
-| Differential return loss at the pads, to 5 GHz, at tap code 7 (design note 12.13) | 11.17, 9.98, 10.41, 12.20 dB, so slow fails | at least 10 dB |
+| Wiring capacitance (CELL.wiring_fF) | 4373 fF | |
+| Pad net capacitance, padp and padn, of which to vss | 55.7 and 54.9 fF, 36.1 and 38.7 fF | |
+| Capacitance between padp and padn | 2.78 fF | |
+| 5 GHz clock skew between the six cells, at their clock pairs' current crossing (cell_clock_skew) | 0.852, 1.154, 1.217, 1.034 ps at tt, slow, slow_cold and fast | at most 2 ps |
+| Differential return loss at the pads, to 5 GHz, at tap code 7 | 11.56, 10.36, 10.80, 12.59 dB | at least 10 dB |
 | Planted fault termination_short (padp's termination drawn 10 % short) | caught by LVS | caught |
 
-The drawn pad nets first carried 75 fF each against the schematic's 40 fF estimate, and the return loss at slow fell to 9.59 dB. Rails on TopMetal2, narrower and farther apart, with one twist and shorter collector stacks brought them to 58 fF and the return loss at slow to 10.06 dB at tap code 0 (design note 14.15). At tap code 7 the tap cells' switches add about 4.5 fF per pad, and the return loss at slow is 9.98 dB, under the specification's 10 dB (design note 12.13).
+The drawn pad nets first carried 75 fF each against the schematic's 40 fF estimate, and the return loss at slow fell to 9.59 dB. Rails on TopMetal2, narrower and farther apart, with one twist and shorter collector stacks brought them to 58 fF (design note 14.15). The tap cells' data transistors sit on the pads, and the load they add grows with the tap current, so the return loss is measured at tap codes 0 and 7. Each tap data transistor is one unit, as densely run as a main cell's, which leaves 10.36 dB at slow at tap code 7 (design notes 12.13 and 14.18).
 
 ## 3. Getting started
 
