@@ -564,20 +564,23 @@ def line_errors(points):
 
 
 def held_point(env, directory, name, pairs, nodeset, level=0, tap=0, trim=TRIM_RESET, hold=None,
-               circuit=None, netlist=None, title=None, expected=None, unit=None):
+               circuit=None, netlist=None, title=None, expected=None, unit=None, write=False):
     """Figures at the end of a short transient that starts from held latches.
 
     pairs are (figure, expression) as for print_lines; the figure pads
     (PADP - PADN) is always added. With expected and unit the pads are
-    checked against PAD_TOLERANCE.
+    checked against PAD_TOLERANCE. With write the run also writes NAME.raw.
     """
     if circuit is None:
         data = {cell: data_dc(cell) for cell in (1, 2, 3)}
         circuit = bench_circuit(data, env["vdd"], trim=trim, clock=static_clock())
     pairs = list(pairs) + [("pads", "v(padp) - v(padn)")]
     saved = sorted({device for _, expression in pairs for device in re.findall(r"@[\w.]+\[\w+\]", expression)})
-    control = ["save all " + " ".join(saved)] if saved else []
+    control = ["set filetype=binary"] if write else []
+    control += ["save all " + " ".join(saved)] if saved else []
     control.append(f"tran 1p {number(HOLD_STOP)} 0 {number(STEP_TIME_MAX)}")
+    if write:
+        control.append(f"write {name}.raw")
     for figure, expression in pairs:
         control += [f"let fig_{figure} = {expression}",
                     f"let fig_{figure} = fig_{figure}[length(fig_{figure}) - 1]",
@@ -894,34 +897,40 @@ def tap_seed(env, directory, nodeset):
     taps = tap_nodes(env)
     partial.write_text("\n".join(line for line in nodeset.read_text().splitlines()
                                  if not taps.match(line.partition("v(")[2].partition(")")[0])) + "\n")
-    try:
+
+    def plain():
         run_ngspice(directory, "tap_point", deck(
             f"output stage at tap code {TAP_STEP_CODE}, level 0, self-heating on", env, env["netlist"],
             bench_circuit(data, vdd), ["set filetype=binary", "op", "write tap_point.raw"], partial,
             tap=TAP_STEP_CODE, off=True))
-        state = point_state(directory / "tap_point.raw", -1)
-        check_slices(state, 0, "tap_point")
-    except ModelParamsError as first:
+        return "tap_point"
+
+    def held():
+        held_point(env, directory, "tap_held", [], partial, tap=TAP_STEP_CODE, hold=hold_path(nodeset),
+                   title=f"output stage at tap code {TAP_STEP_CODE}, level 0, latches held, self-heating on",
+                   write=True)
+        return "tap_held"
+
+    def sweep():
+        circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
+        circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
+        run_ngspice(directory, "tap_sweep", deck(
+            "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
+            circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
+                      "write tap_sweep.raw"], nodeset, off=True))
+        return "tap_sweep"
+
+    errors = []
+    for route in (plain, held, sweep):
         try:
-            run_ngspice(directory, "tap_held", deck(
-                f"output stage at tap code {TAP_STEP_CODE}, level 0, latches held, self-heating on", env,
-                env["netlist"], bench_circuit(data, vdd, clock=static_clock()),
-                ["set filetype=binary", f"tran 1p {number(HOLD_STOP)} 0 {number(STEP_TIME_MAX)}",
-                 "write tap_held.raw"], partial, tap=TAP_STEP_CODE, hold=hold_path(nodeset), off=True))
-            state = point_state(directory / "tap_held.raw", -1)
-            check_slices(state, 0, "tap_held")
-        except ModelParamsError as second:
-            circuit = [line for line in bench_circuit(data, vdd) if not line.startswith("vtap")]
-            circuit += ["vtap0 tap0 0 0", "vtap1 tap1 tap0 0", "vtap2 tap2 tap0 0"]
-            try:
-                run_ngspice(directory, "tap_sweep", deck(
-                    "output stage, tap gates swept together at level 0, self-heating on", env, env["netlist"],
-                    circuit, ["set filetype=binary", f"dc vtap0 0 {number(vdd)} {number(vdd / TAP_SWEEP_POINTS)}",
-                              "write tap_sweep.raw"], nodeset, off=True))
-                state = point_state(directory / "tap_sweep.raw", -1)
-                check_slices(state, 0, "tap_sweep")
-            except ModelParamsError as third:
-                raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: {first}; {second}; {third}")
+            run = route()
+            state = point_state(directory / f"{run}.raw", -1)
+            check_slices(state, 0, run)
+            break
+        except ModelParamsError as error:
+            errors.append(str(error))
+    else:
+        raise ModelParamsError(f"no seed at tap code {TAP_STEP_CODE}: " + "; ".join(errors))
     write_plain_nodeset(path, state, f"tap code {TAP_STEP_CODE} at level 0, self-heating on")
     return path, state
 

@@ -46,13 +46,13 @@ TEE_CAPACITANCE = 10e-6
 # at tt, and its AC operating point failed every stepping (design note 12.3).
 STATES = (("level0_enabled", 0, 1), ("level0", 0, 0))
 SEED_ENABLE = 1
+CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
 
 # Tap code 0 leaves the tap cells without current, and code 7 puts the most
 # current through their switches on the pads, which loads the pads most
 # (design note 12.13). Each code is a whole session of its own, from its own
 # seed, because its held pads lie a tap step away from code 0's.
 TAP_CODES = (0, 7)
-CMP_BIAS_ON = 0.3                      # V on the gated bias, vbn is near 0.9 V
 
 # Held points. A plain operating point holds no latch, so each state is the
 # end of a short transient with the clock stopped, whose own operating point

@@ -757,7 +757,7 @@ TRACKS = {
 }
 XMS_SHIFT = 50.0    # main source centred in the slice, under both columns
 MS_STRAPS = (34.0, 37.6)
-MS_PORT   = 71.1
+MS_PORT   = 71.1    # between the tap cell's two west base lines
 MT_PORT   = 0.0     # from the tap column centre, clear of both data pairs
 VSS_STACKS = (26.5, 44.5, 59.0, 66.0, 70.8)
 
