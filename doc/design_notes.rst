@@ -4977,7 +4977,8 @@ The `.ci/run` on commit 6facc93 gave the return-loss figures of the table
 above to the printed digit, in 376.5, 166.8, 276.2 and 272.0 CPU s at tt,
 slow, slow_cold and fast. The two sessions cost about twice the one at tap
 code 0, and slow_cold and fast exceed their lines of 3 CPU minutes in the
-cost table of the plan (signoff/pending). In that run the model chose tap
+cost table of the plan in that run. The `.ci/run` on commit 313c75b gave
+the same figures in 2.7 CPU minutes at each, within those lines. In that run the model chose tap
 code 7 at tt, where it chose 6 before, and every row of the lane held at
 every corner (README section 2.1). Its first run, on commit 203f9cf,
 stopped in the lane's model stage at slow_cold (note 10.18).
