@@ -168,7 +168,8 @@ def mos_cell(name, finger, fingers, length="0.5u"):
         rect(cell, "Cont", c - 0.08, finger + 0.33, c + 0.08, finger + 0.49)
     rect(cell, "Metal1", g0, finger + 0.28, g1, finger + 0.54)
     info = {"left": left, "right": right, "bus_a": bus_a, "bus_b": bus_b,
-            "gate": finger + 0.41, "top": finger + 0.64, "cell": cell}
+            "gate": finger + 0.41, "top": finger + 0.64, "tgo": finger + 1.0,
+            "strips": strips, "cell": cell}
     return info
 
 
@@ -178,7 +179,8 @@ def place(cell, info, x, y):
     return {"left": x + info["left"], "right": x + info["right"],
             "bus_a": (y + info["bus_a"][0], y + info["bus_a"][1]),
             "bus_b": (y + info["bus_b"][0], y + info["bus_b"][1]),
-            "gate": y + info["gate"], "top": y + info["top"]}
+            "gate": y + info["gate"], "top": y + info["top"], "tgo": y + info["tgo"],
+            "strips": [x + sx for sx in info["strips"]]}
 
 
 def gate_tap(cell, mos, x, track_y):
@@ -904,6 +906,18 @@ def column(cell, kind, slice_index, x0, devices):
             stack(cell, 3, 4, x0 + sx, bus_y(source, "bus_b"), 2.4, 3.0)
         for sx in VSS_STACKS:
             stack(cell, 3, 5, x0 + sx, bus_y(source, "bus_a"), 0.8, 3.0)
+        # Substrate tie strip in the gap between cascode and source, 0.29 um
+        # clear of both thick-oxide regions (TGO.b 0.27), so that no part of
+        # either device lies more than 12 um from a tie (LU.b 20 um). Metal1
+        # tabs join it to the source's even strips, which are vss.
+        tie_x0 = cascode["left"] + 0.15
+        tie_x1 = source["right"] - 0.15
+        tie_y0 = cascode["tgo"] + 0.29
+        tie_y1 = Y_SOURCE - 0.52 - 0.29
+        device(cell, "ptap1", {"w": "%.3fu" % (tie_x1 - tie_x0), "l": "%.3fu" % (tie_y1 - tie_y0)},
+               tie_x0, tie_y0)
+        for sx in source["strips"][::2]:
+            rect(cell, "Metal1", sx - 0.105, tie_y0 + 0.5, sx + 0.105, Y_SOURCE + 0.3)
         port_x = x0 + MS_PORT
         stack(cell, 3, 4, port_x, bus_y(source, "bus_b"), 0.6, 3.0)
         port_track = Y_CHANNEL + CHANNEL_NETS.index("ms%d" % k) * TRACK

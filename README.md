@@ -207,7 +207,7 @@ The channel and decoder benches are plain decks that print no CPU time, so they 
 
 The output core (circuits/output_core.spice) holds what the specification names for the drawing: the half-rate retiming latches, the six mux-switch cells with their cascoded sources and the 50 ohm termination, with the clock followers and the wiring that feeds the cells, because their matching sets the skew between cells. The 5 GHz chain, the code switches and segments, the dummy load and the cascode bias stay schematic in circuits/output_support.spice with their estimated wire loads, and circuits/output_stage.spice joins the two with a 10 fF strap per pad from the core's edge to the pad.
 
-layout/output_core.py draws the core with KLayout from the kit's SG13_dev PCells (npn13G2, nmosHV, rppd, cmim, ptap1) and straight metal runs that it states. The three retiming slices are one tile placed three times side by side, each slice's main and tap cell sit under it, every cell follower and its run to its clock pair are drawn alike, and the pad rails run on TopMetal2 along the south edge with one twist, so that padp and padn carry the same load. Each tap follower carries a 32 fF MIM load that brings the tap cells' switching onto the main cells' (design note 5.16). doc/plots/layout.png is drawn by the script's own run (`make layout-plot`).
+layout/output_core.py draws the core with KLayout from the kit's SG13_dev PCells (npn13G2, nmosHV, rppd, cmim, ptap1) and straight metal runs that it states. The three retiming slices are one tile placed three times side by side, each slice's main and tap cell sit under it, every cell follower and its run to its clock pair are drawn alike, and the pad rails run on TopMetal2 along the south edge with one twist, so that padp and padn carry the same load. Each tap follower carries a 32 fF MIM load that brings the tap cells' switching onto the main cells' (design note 5.16). Each main cell's cascode and source have a substrate tie strip in the gap between them, across the width of both and joined to the source's vss strips, so that no part of their N+ Activ lies more than about 12 um from a tie, against the 20 um of the kit's latch-up rule LU.b. doc/plots/layout.png is drawn by the script's own run (`make layout-plot`).
 
 `make layout` draws the cell, takes Magic's extraction with `signoff extract` and merges its parallel fingers with layout/merge_fingers.py (974 devices into 317, every one of the 2223 other elements kept). signoff/output_stage.toml (kind analog) names that netlist as the core's extraction, and signoff/lane.toml simulates it in every bench that holds the output stage, each of which prints output_core_extracted = 1. The table below gives the core's figures from the `.ci/run` on commit 6facc93, and the pad nets summed from its merged extraction.
 
