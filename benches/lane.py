@@ -398,16 +398,19 @@ LATCH_HELD = 0.05                     # V, as for the model runs' held points
 START_TOLERANCE = 0.2                 # of the smallest held level step
 
 
-# The copy's operating point, found by gmin stepping, can leave the slices'
-# latches at their unstable middle (at slow_cold, and at slow with the scale
-# fingers of design note 9.15), and the lane's own point then does too. Such
-# a pair is held by .ic in the transient's operating point, about the copy's
-# middle, at the difference that the model stage's seed of the output stage
-# holds at level 0 at the same corner, and released at t=0.
+# The power-up holds its clocks still, and at the slow corners it ends with
+# the slices' latches at their unstable middle, from which the copy's
+# operating point can fail plain Newton and every stepping (slow_cold). Such
+# a pair starts the copy's point from nodesets about the power-up's middle,
+# at the difference that the model stage's seed of the output stage holds at
+# level 0 at the same corner. The copy's point, found by gmin stepping, can
+# still leave a pair at its middle, and the lane's own point then does too.
+# Such a pair is held by .ic in the transient's operating point at the same
+# difference, and released at t=0.
 SEED_LEVEL0 = re.compile(r"^\.nodeset v\(xdut\.(\S+)\)=\{lvl==0 \? (\S+) :", re.MULTILINE)
 
 
-def latch_holds(nodeset_path, seed_path, hold_path):
+def latch_holds(nodeset_path, seed_path, hold_path, card=".ic", figure="start_latches_held"):
     values = {node: float(value) for node, value in
               re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", nodeset_path.read_text(), re.MULTILINE)}
     pairs = [(node, node[:-2] + "_n") for node in values
@@ -425,9 +428,12 @@ def latch_holds(nodeset_path, seed_path, hold_path):
             middle, half = (values[positive] + values[negative]) / 2, (seed[positive] - seed[negative]) / 2
             if abs(2 * half) < LATCH_HELD:
                 fail(f"{seed_path.name} holds {positive} balanced too")
-            lines += [f".ic v({positive})={middle + half:.6g}", f".ic v({negative})={middle - half:.6g}"]
+            if card == ".nodeset":
+                lines = [line for line in lines
+                         if not line.startswith((f".nodeset v({positive})=", f".nodeset v({negative})="))]
+            lines += [f"{card} v({positive})={middle + half:.6g}", f"{card} v({negative})={middle - half:.6g}"]
     hold_path.write_text("\n".join(lines) + "\n")
-    print(f"start_latches_held = {len(balanced)}")
+    print(f"{figure} = {len(balanced)}")
 
 
 def start_level(raw_path, directory):
@@ -998,11 +1004,14 @@ def main():
     write_nodeset(directory / "power_up.raw", directory / "power_up.inc",
                   "last point of the power-up without self-heating")
 
+    latch_holds(directory / "power_up.inc", directory / "model_params" / "seed.inc",
+                directory / "power_up_start.inc", card=".nodeset", figure="power_up_latches_held")
+
     operating_point = [".control", "set filetype=binary"] + start_lines(env, devices) \
         + ["op", "rusage all", "write op.raw"]
     log = run_ngspice(directory, "op_copy.sp",
                       lane_deck(env, copy, drive, settings, timing,
-                                start=directory / "power_up.inc",
+                                start=directory / "power_up_start.inc",
                                 analysis=operating_point + thermal_seed_lines(devices) + [".endc"],
                                 stage=stage_copy),
                       "op_copy.log", "step 2, the operating point of the copy without self-heating")

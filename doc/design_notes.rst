@@ -1228,6 +1228,37 @@ held no level, and the kit notes' hand run of the same off start gave the
 same 107.97, 113.34 and 109.64 mV. The forward base-collector voltage moved
 with the same start. Every other figure agrees to its printed digit.
 
+6.14 Copy's operating point from a balanced power-up
+----------------------------------------------------
+
+The power-up holds the clocks still, and at slow and slow_cold it ends
+with all 24 latch pairs of the output stage's slices balanced within 1 mV
+and carrying little current (e1 at 2.342 V on both sides at slow_cold,
+26 mV under the die's VCC). In the `.ci/run` on commit 5d55d84 the copy's
+operating point at slow_cold started from that state failed plain Newton,
+dynamic and true gmin stepping, source stepping and the transient
+operating point, with a singular matrix at the latch top nodes
+xlane.xout.xcore.h1_o2 and h1_ep, after about 33 CPU minutes. The same
+deck had converged before the drawn core gained its substrate tie strips,
+which added 7 fF of wiring and left the pad nets as they were, so that
+start was marginal before the drawing changed.
+
+Each balanced pair of the power-up's last point now starts the copy's
+operating point from nodesets about the power-up's middle, at the
+difference that the model stage's seed of the output stage holds at level
+0 at the same corner (power_up_latches_held counts them); the .ic holds of
+note 6.13 stay for any pair that the copy's point still leaves balanced.
+At tt and fast no pair is balanced at the power-up's end and the start is
+unchanged. Run by hand on the failed run's decks, the copy's point at
+slow_cold converged in 83 CPU s with every pair on its level-0 side, and at
+slow it reached the point that the same `.ci/run` had found, within 5 uV
+on every named node. `signoff sim signoff/lane.toml lane --corner slow_cold
+-j 1 --out build/signoff/lane_sc` then held 24 pairs, took the copy's point
+by gmin stepping in 96.3 CPU s, left no pair for the .ic holds, started
+the far end at -227.35 mV (2.95 mV from the model's level) and gave 0
+errors in 128 symbols, eyes of 109.483, 116.063 and 116.177 mV and a model
+error of 4.59 % in 1833.5 CPU s.
+
 7. Link model
 =============
 
