@@ -68,7 +68,7 @@ The drawn output core (output_core, section 2.6) is simulated from its extracted
 
 ### 2.1 Lane
 
-The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow every operating point starts with every HBT marked off from nodesets of the copy without self-heating at the corner, and the transient's own operating point converges by plain Newton (design note 6.13). Where the copy's operating point leaves a latch of the output stage balanced, as at slow_cold, the transient's operating point holds that latch at the level-0 side by .ic. The bench checks its start at t=0: every latch pair of the output stage must hold a side by 50 mV, and the far end must lie within 20 % of a level step of the link model's DC level for the symbols that its main and post-cursor latches hold. The bench fails otherwise.
+The lane bench runs the whole slice on transistors, from the logic's last stage to the far-end receiver, and sends 128 PRBS7 symbols after one word of preamble. It first makes the block runs and the trim and model runs of section 2.2 at its corner, and then runs the lane with the model's tap code and the logic's trim codes. Its 64 line buffers are driven with the line values recorded from the Verilated logic in run with PRBS7 selected (biotex_lines), and the far end is compared with the bench's own PRBS7 stream. The level comparator sits on the pads, enabled at the operating points and disabled 200 ps into the transient as the sequencer leaves it in run (design note 6.11). At slow every operating point starts with every HBT marked off from nodesets of the copy without self-heating at the corner, and the transient's own operating point converges by plain Newton (design note 6.13). The power-up holds the clocks still, and where it ends with a latch of the output stage balanced, as at slow and slow_cold, the copy's operating point starts that latch from nodesets on the level-0 side of the model stage's seed (design note 6.14). Where the copy's operating point still leaves a latch balanced, the transient's operating point holds it at the level-0 side by .ic. The bench checks its start at t=0: every latch pair of the output stage must hold a side by 50 mV, and the far end must lie within 20 % of a level step of the link model's DC level for the symbols that its main and post-cursor latches hold. The bench fails otherwise.
 
 The table below gives the lane at each corner from the `.ci/run` on commit 6facc93, on the extracted output core. The simulated figures repeat between runs of the same tree. The CPU times are the operating system's account of each ngspice run.
 
@@ -209,17 +209,17 @@ The output core (circuits/output_core.spice) holds what the specification names 
 
 layout/output_core.py draws the core with KLayout from the kit's SG13_dev PCells (npn13G2, nmosHV, rppd, cmim, ptap1) and straight metal runs that it states. The three retiming slices are one tile placed three times side by side, each slice's main and tap cell sit under it, every cell follower and its run to its clock pair are drawn alike, and the pad rails run on TopMetal2 along the south edge with one twist, so that padp and padn carry the same load. Each tap follower carries a 32 fF MIM load that brings the tap cells' switching onto the main cells' (design note 5.16). Each main cell's cascode and source have a substrate tie strip in the gap between them, across the width of both and joined to the source's vss strips, so that no part of their N+ Activ lies more than about 12 um from a tie, against the 20 um of the kit's latch-up rule LU.b. doc/plots/layout.png is drawn by the script's own run (`make layout-plot`).
 
-`make layout` draws the cell, takes Magic's extraction with `signoff extract` and merges its parallel fingers with layout/merge_fingers.py (974 devices into 317, every one of the 2223 other elements kept). signoff/output_stage.toml (kind analog) names that netlist as the core's extraction, and signoff/lane.toml simulates it in every bench that holds the output stage, each of which prints output_core_extracted = 1. The table below gives the core's figures from the `.ci/run` on commit 6facc93, and the pad nets summed from its merged extraction.
+`make layout` draws the cell, takes Magic's extraction with `signoff extract` and merges its parallel fingers with layout/merge_fingers.py (974 devices into 317, every one of the 2223 other elements kept). signoff/output_stage.toml (kind analog) names that netlist as the core's extraction, and signoff/lane.toml simulates it in every bench that holds the output stage, each of which prints output_core_extracted = 1. The table below gives the core's figures from the `.ci/run` on commit 5d55d84, and the pad nets summed from its merged extraction.
 
 | Figure | Value | Limit |
 |---|---|---|
 | Cell size (CELL.area_um2) | 61731 um2, 300 um wide | |
 | DRC, kit deck | no violation | 0 |
 | LVS against circuits/output_core.spice | match | match |
-| Wiring capacitance (CELL.wiring_fF) | 4373 fF | |
+| Wiring capacitance (CELL.wiring_fF) | 4380 fF | |
 | Pad net capacitance, padp and padn, of which to vss | 55.7 and 54.9 fF, 36.1 and 38.7 fF | |
 | Capacitance between padp and padn | 2.78 fF | |
-| 5 GHz clock skew between the six cells, at their clock pairs' current crossing (cell_clock_skew) | 0.852, 1.154, 1.217, 1.034 ps at tt, slow, slow_cold and fast | at most 2 ps |
+| 5 GHz clock skew between the six cells, at their clock pairs' current crossing (cell_clock_skew) | 1.034, 1.154, 1.217, 0.852 ps at tt, slow, slow_cold and fast | at most 2 ps |
 | Differential return loss at the pads, to 5 GHz, at tap code 7 | 11.56, 10.36, 10.80, 12.59 dB | at least 10 dB |
 | Planted fault termination_short (padp's termination drawn 10 % short) | caught by LVS | caught |
 
