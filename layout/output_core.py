@@ -162,13 +162,14 @@ def mos_cell(name, finger, fingers, length="0.5u"):
     # gate bar
     g0, g1 = gates[0][0], gates[-1][1]
     rect(cell, "GatPoly", g0, finger + 0.18, g1, finger + 0.64)
-    rect(cell, "TGO", -0.27, -0.52, strips[-1] + 0.35, finger + 1.0)
+    tgo = (-0.52, finger + 1.0)
+    rect(cell, "TGO", -0.27, tgo[0], strips[-1] + 0.35, tgo[1])
     for a, b in gates:
         c = (a + b) / 2
         rect(cell, "Cont", c - 0.08, finger + 0.33, c + 0.08, finger + 0.49)
     rect(cell, "Metal1", g0, finger + 0.28, g1, finger + 0.54)
     info = {"left": left, "right": right, "bus_a": bus_a, "bus_b": bus_b,
-            "gate": finger + 0.41, "top": finger + 0.64, "tgo": finger + 1.0,
+            "gate": finger + 0.41, "top": finger + 0.64, "tgo": tgo,
             "strips": strips, "cell": cell}
     return info
 
@@ -179,7 +180,7 @@ def place(cell, info, x, y):
     return {"left": x + info["left"], "right": x + info["right"],
             "bus_a": (y + info["bus_a"][0], y + info["bus_a"][1]),
             "bus_b": (y + info["bus_b"][0], y + info["bus_b"][1]),
-            "gate": y + info["gate"], "top": y + info["top"], "tgo": y + info["tgo"],
+            "gate": y + info["gate"], "top": y + info["top"], "tgo": (y + info["tgo"][0], y + info["tgo"][1]),
             "strips": [x + sx for sx in info["strips"]]}
 
 
@@ -912,8 +913,8 @@ def column(cell, kind, slice_index, x0, devices):
         # tabs join it to the source's even strips, which are vss.
         tie_x0 = cascode["left"] + 0.15
         tie_x1 = source["right"] - 0.15
-        tie_y0 = cascode["tgo"] + 0.29
-        tie_y1 = Y_SOURCE - 0.52 - 0.29
+        tie_y0 = cascode["tgo"][1] + 0.29
+        tie_y1 = source["tgo"][0] - 0.29
         device(cell, "ptap1", {"w": "%.3fu" % (tie_x1 - tie_x0), "l": "%.3fu" % (tie_y1 - tie_y0)},
                tie_x0, tie_y0)
         for sx in source["strips"][::2]:
