@@ -1259,6 +1259,12 @@ the far end at -227.35 mV (2.95 mV from the model's level) and gave 0
 errors in 128 symbols, eyes of 109.483, 116.063 and 116.177 mV and a model
 error of 4.59 % in 1833.5 CPU s.
 
+Why the power-up ends with the latches nearly idle was not found: the
+level-shift resistor above the latches carries 5 mV at the power-up's last
+point against 78 mV at the copy's operating point at slow_cold. The
+nodesets mend the copy's start, not the power-up, which still ends in that
+state at slow and slow_cold.
+
 7. Link model
 =============
 
@@ -5900,3 +5906,28 @@ bar's north edge, clear of the emitter's Metal2 (note 14.15), so Via1
 centred in the bar broke M2.c1 at all 36 vias of the tap cells. On a
 one-unit bar Metal1 now steps 0.15 um south of the bar, and the vias
 straddle its south edge with 0.055 um of Metal2 beyond them to the north.
+
+14.19 Substrate ties of the main cascode and source
+---------------------------------------------------
+
+The latch-up rule LU.b asks that every part of the N+ Activ outside NWell
+lie within 20 um of a substrate tie. The main cascode (44.3 um wide) and
+main source (50.5 um wide) of each slice had one tie, by the main
+column's follower sources, so the middle of the cascode's north edge and
+the east part of the source lay farther: six parts in the three slices,
+at (23.5, 59.09), (123.5, 59.09), (223.5, 59.09) and on the three
+sources. The kit's LU.b deck passes a device once any part of it lies
+within the 20 um, so the drawing passed the sign-off DRC with them.
+
+A ptap1 strip now fills the 3 um gap between the two devices, across the
+width of both, 0.29 um clear of both thick-oxide regions (TGO.b 0.27 um),
+and Metal1 tabs join it to the source's even strips, which are vss. No
+part of either device lies more than about 12 um from it. A KLayout script
+outside the project, which sizes the ties by 20 um in the kit deck's
+octagon steps and keeps what remains of the N+ Activ, found the six parts
+on the old drawing and none on the drawing of the `.ci/run` on commit
+624ee6b; it is not one of the project's checks. That run's DRC, LVS and
+extraction passed, the wiring rose from 4373 to 4380 fF, the pad nets
+stayed at 55.7 and 54.9 fF, and the clock skew at tt read 1.0341 ps
+against 1.0340 ps on the old drawing (`signoff sim
+signoff/output_stage.toml skew --corner tt`).

@@ -185,23 +185,23 @@ doc/plots/level_ratio.png draws the level ratio before and after trim of the dri
 
 `signoff run signoff/lane.toml` runs every bench at every corner and sample side by side, one ngspice thread per run, as many runs at a time as the machine has cores, and then the planted faults. Inside the model stage and the driver bench, runs that do not depend on each other also go side by side, one ngspice thread each. Every command bench prints cpu_children_s, the CPU time of all the runs it waited for, from the operating system's account (getrusage of its children), because ngspice's own timer follows the wall clock under load.
 
-The `.ci/run` on commit 6facc93, in a fresh clone beside the shared folder with an empty HOME and CI=true on an otherwise idle 8-core machine, took 55.7 minutes of wall time and 295 CPU minutes under GNU time, builds and the layout included. Its verdicts were SIGNOFF OPEN lane and SIGNOFF PASS output_stage. The spec check of signoff/lane.toml passed 28 of 34 items in 1940 s, the six others being the flow rows on the pending list, and its faults check caught 3 of 3 planted faults in 1295 s. signoff/output_stage.toml passed DRC, LVS, its extraction, its row and its fault. The last `.ci/run`, on commit 313c75b (the tap seed's routes through the held-point helper and the lane's time-out, design note 10.18), gave the same verdicts and simulated figures in 40.6 minutes of wall time and 229 CPU minutes under GNU time, with the lane at 23.3, 27.0, 28.7 and 25.4 CPU minutes, return_loss at 4.0, 1.9, 2.7 and 2.7 at tt, slow, slow_cold and fast, and the fault main_source_units_high at 26.1, so there every line but that fault's was met. The table below gives each run's CPU time (cpu_children_s) against its line in the cost table of the plan (Biotex architecture, section 7).
+The last `.ci/run`, on commit 624ee6b, in a fresh clone beside the shared folder with an empty HOME and CI=true on an otherwise idle 8-core machine, took 45.5 minutes of wall time and 248 CPU minutes under GNU time (14765 s user and 124 s system of it and its children), builds and the layout included. Its verdicts were SIGNOFF OPEN lane and SIGNOFF PASS output_stage. The spec check of signoff/lane.toml passed 28 of 34 items in 1579 s, the six others being the flow rows on the pending list, and its faults check caught 3 of 3 planted faults in 1062 s. signoff/output_stage.toml passed DRC, LVS, its extraction, its row and its fault. The table below gives each run's CPU time (cpu_children_s) in that `.ci/run` against its line in the cost table of the plan (Biotex architecture, section 7).
 
 | Run | Measured (CPU minutes) | Line of the cost table |
 |---|---|---|
-| lane at tt, slow, slow_cold, fast | 27.3, 30.9, 35.9, 31.9 | 27, 36, 33, 34, missed at tt and slow_cold in this run only |
-| driver without mismatch at tt, slow, slow_cold, fast | 4.6, 7.1, 6.9, 11.1 | 6, 11, 11, 15 |
-| driver mismatch samples, 5 at each corner | 1.4 to 1.6 at tt, 1.8 to 1.9 at slow, 1.8 to 2.2 at slow_cold, 2.2 to 2.5 at fast; 39.0 in all | 2.5 at tt, 3.5 elsewhere; 62 in all |
-| return_loss at tt, slow, slow_cold, fast, tap codes 0 and 7 | 6.3, 2.8, 4.6, 4.5 | 10, 5, 3, 3, missed at slow_cold and fast in this run only |
-| logic | 0.6 | 3, with the channel and decoder decks |
-| spec check, command benches | 213.3 | |
-| fault main_source_units_high, layout remade, lane bench to CAL_FAIL at four corners | 42.7 | 20, unmet (signoff/pending) |
-| fault tap_companion_missing, driver without mismatch at four corners | 31.1 | 43 |
-| fault logic_one_polarity | 0.6 | 1 |
-| spec and fault checks of signoff/lane.toml | 287.7 | about 300 |
-| signoff/output_stage.toml: DRC, LVS, extraction, the skew bench at four corners and the layout fault | skew bench 2.1; DRC, LVS, extraction and the fault 15, 9, 8 and 9 s of check time | 5 |
+| lane at tt, slow, slow_cold, fast | 22.3, 25.8, 30.5, 25.7 | 27, 36, 33, 34 |
+| driver without mismatch at tt, slow, slow_cold, fast | 3.8, 7.4, 7.0, 9.2 | 6, 11, 11, 15 |
+| driver mismatch samples, 5 at each corner | 1.4 to 1.5 at tt, 1.8 to 2.3 at slow, 1.8 to 2.2 at slow_cold, 1.9 to 2.1 at fast; 37.5 in all | 2.5 at tt, 3.5 elsewhere; 62 in all |
+| return_loss at tt, slow, slow_cold, fast, tap codes 0 and 7 | 4.7, 2.0, 3.1, 3.2 | 10, 5, 3, 3, missed at slow_cold and fast |
+| logic | 0.5 | 3, with the channel and decoder decks |
+| spec check, command benches | 182.5 | |
+| fault main_source_units_high, layout remade, lane bench to CAL_FAIL at four corners | 33.3 | 20, unmet (signoff/pending) |
+| fault tap_companion_missing, driver without mismatch at four corners | 25.6 | 43 |
+| fault logic_one_polarity | 0.5 | 1 |
+| spec and fault checks of signoff/lane.toml | 241.9 | about 300 |
+| signoff/output_stage.toml: DRC, LVS, extraction, the skew bench at four corners and the layout fault | skew bench 1.6; DRC, LVS, extraction and the fault 11, 7, 6 and 10 s of check time | 5 |
 
-The channel and decoder benches are plain decks that print no CPU time, so they are counted only in the GNU time total. The same ngspice runs cost CPU that follows the machine's load, and more than in the `.ci/run` on commit 32424dc, which took 214 CPU minutes: run side by side here, the lane bench at tt took 1432.0 CPU s on commit 1102b2d against 1197 s in that run, with the same iterations. The return_loss bench runs a whole session at each of tap codes 0 and 7, so it costs about twice what it did at tap code 0 alone, and run two corners at a time beside two lane runs it took 3.6 CPU minutes at slow_cold and at fast (`signoff sim signoff/lane.toml return_loss --corner slow_cold,fast -j 2`), against its lines of 3. The lines that this run missed and the run on commit 313c75b met stay close to their limits. The fault main_source_units_high is over its line because the comparator's sessions run beside the held-level runs before the trim can fail (design note 10.15). The lane at slow_cold is the longest run, and the lane bench's four runs set the critical path. Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run's CPU when run alone, the lane's 75 against 35.4 CPU minutes at slow_cold (design note 10.18), and `patience = 2` doubles every time-out. The lane's transient stays on Sparse, because KLU was not measured on it at every corner, and only the return-loss ports deck runs under KLU (design note 12.11). On 4 cores the 229 to 295 CPU minutes of these runs take about 57 to 74 minutes at best. On 2 cores they take about 115 minutes or more, which leaves CI's 120 minutes no room.
+The channel and decoder benches are plain decks that print no CPU time, so they are counted only in the GNU time total. The same ngspice runs cost CPU that follows the machine's load, and more than in the `.ci/run` on commit 32424dc, which took 214 CPU minutes: run side by side here, the lane bench at tt took 1432.0 CPU s on commit 1102b2d against 1197 s in that run, with the same iterations. The return_loss bench runs a whole session at each of tap codes 0 and 7, so it costs about twice what it did at tap code 0 alone, and run two corners at a time beside two lane runs it took 3.6 CPU minutes at slow_cold and at fast (`signoff sim signoff/lane.toml return_loss --corner slow_cold,fast -j 2`), against its lines of 3. The return_loss lines that this run missed, by 0.14 and 0.16 CPU minutes at slow_cold and fast, were met in the `.ci/run` on commit 313c75b (2.7 and 2.7), and stay close to their limits. The fault main_source_units_high is over its line because the comparator's sessions run beside the held-level runs before the trim can fail (design note 10.15). The lane at slow_cold is the longest run, and the lane bench's four runs set the critical path. Each bench's `minutes` in signoff/lane.toml is at least twice its slowest run's CPU when run alone, the lane's 75 against 30.6 CPU minutes at slow_cold (1833.5 CPU s, design note 6.14), and `patience = 2` doubles every time-out. The lane's transient stays on Sparse, because KLU was not measured on it at every corner, and only the return-loss ports deck runs under KLU (design note 12.11). On 4 cores the 229 to 295 CPU minutes of the `.ci/runs` on commits 6facc93, 313c75b and 624ee6b take about 57 to 74 minutes at best. On 2 cores they take about 115 minutes or more, which leaves CI's 120 minutes no room.
 
 ### 2.6 Drawn output core
 
